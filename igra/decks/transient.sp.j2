@@ -1,0 +1,27 @@
+{# One transient on one cell: supplies, piecewise-linear inputs, output loads and measurements.
+   Every transient Igra runs is this deck with other stimuli. Initialisation is explicit: `uic` from
+   all nodes at 0 V, then the plan's own initialising input sequence, never a hidden retry. #}
+{% import "measures.j2" as meas %}
+* igra: {{ purpose }}
+* cell {{ cell }}, {{ corner }} corner, {{ temperature }} C, VDD {{ vdd }} V, inputs: {{ input_shape }}
+.include {{ model_card }}
+.temp {{ temperature }}
+.options klu
+{{ subckt }}
+
+X{{ cell }} {{ ports | join(' ') }} {{ cell }}
+V{{ power }} {{ power }} 0 {{ vdd }}
+V{{ ground }} {{ ground }} 0 0
+{% for s in sources %}
+V{{ s.pin }} {{ s.pin }} 0 PWL({% for t, v in s.points %}{{ '%.9g' % t }} {{ '%.6g' % v }}{{ ' ' if not loop.last }}{% endfor %})
+{% endfor %}
+{% for pin, farad in loads %}
+C{{ pin }} {{ pin }} 0 {{ '%.6g' % farad }}
+{% endfor %}
+
+.save {{ saved | join(' ') }}
+.tran {{ '%.4g' % tstep }} {{ '%.6g' % tstop }} uic
+{% for m in measures %}
+{{ meas[m.kind](m, vdd) }}
+{% endfor %}
+.end

@@ -1,0 +1,113 @@
+"""The ASAP7 kit on this machine: where its netlists, model cards and shipped Liberty files are.
+
+Everything path-like about the kit lives here, so the rest of Igra speaks of flavours (R, L, SL),
+corners (TT, FF, SS) and cell names only.
+"""
+from __future__ import annotations
+
+import difflib
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+FLAVOURS = ("R", "L", "SL")
+CORNERS = ("TT", "FF", "SS")
+VT_NAME = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+NETLIST_KINDS = ("extracted", "plain")
+
+# Shipped Liberty families; a cell is compared with the one that holds it.
+LIBERTY_FAMILIES = ("SEQ", "INVBUF", "SIMPLE", "AO", "OA")
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+class KitError(RuntimeError):
+    """The kit, or something asked of it, is not there; the message says what and where."""
+
+
+def _env_dir(var: str, sub: str) -> Path:
+    value = os.environ.get(var)
+    if not value:
+        raise KitError(f"${var} is not set: Igra needs it to find {sub}")
+    path = Path(value) / sub
+    if not path.is_dir():
+        raise KitError(f"${var}={value} has no {sub}/ (looked for {path})")
+    return path
+
+
+def cell_suffix(flavour: str) -> str:
+    return f"_ASAP7_75t_{flavour}"
+
+
+@dataclass(frozen=True)
+class Kit:
+    """One flavour and corner of ASAP7: the files a characterisation run reads."""
+
+    pdk: Path        # $PDK_ROOT/asap7
+    platform: Path   # $FLOW_HOME/platforms/asap7
+    flavour: str = "R"
+    corner: str = "TT"
+    netlist_kind: str = "extracted"
+    extra: Path | None = None  # folder with netlists missing from release 28 (kit-extra)
+
+    @classmethod
+    def from_env(cls, flavour: str = "R", corner: str = "TT", netlist_kind: str = "extracted") -> "Kit":
+        if flavour not in FLAVOURS:
+            raise KitError(f"unknown flavour {flavour!r}: choose one of {', '.join(FLAVOURS)}")
+        if corner not in CORNERS:
+            raise KitError(f"unknown corner {corner!r}: choose one of {', '.join(CORNERS)}")
+        if netlist_kind not in NETLIST_KINDS:
+            raise KitError(f"unknown netlist kind {netlist_kind!r}: choose one of {', '.join(NETLIST_KINDS)}")
+        extra = Path(os.environ.get("IGRA_KIT_EXTRA", REPO.parent / "shared" / "kit-extra"))
+        return cls(pdk=_env_dir("PDK_ROOT", "asap7"), platform=_env_dir("FLOW_HOME", "platforms/asap7"),
+                   flavour=flavour, corner=corner, netlist_kind=netlist_kind,
+                   extra=extra if extra.is_dir() else None)
+
+    @property
+    def tag(self) -> str:
+        return f"asap7_{self.flavour}_{self.corner}"
+
+    @property
+    def netlist(self) -> Path:
+        ext = "sp" if self.netlist_kind == "extracted" else "cdl"
+        return self._exists(self.pdk / "netlist" / f"asap7sc7p5t_28_{self.flavour}.{ext}")
+
+    @property
+    def extra_netlist(self) -> Path | None:
+        """Release-27 plain netlist of cells absent from release 28, if the kit-extra folder is here."""
+        if self.extra is None:
+            return None
+        path = self.extra / f"ASYNC_DFFHx1_ASAP7_75t_{self.flavour}.cdl"
+        return path if path.is_file() else None
+
+    @property
+    def model_card(self) -> Path:
+        return self._exists(self.pdk / "models" / "ngspice" / f"7nm_{self.corner}.pm")
+
+    @property
+    def osdi(self) -> Path:
+        return self._exists(self.pdk / "models" / "osdi" / "bsimcmg.osdi")
+
+    def shipped_liberty(self, family: str) -> Path:
+        """The shipped NLDM Liberty of one family; the newest where several are shipped."""
+        folder = self.platform / "lib" / "NLDM"
+        found = sorted(folder.glob(f"asap7sc7p5t_{family}_{VT_NAME[self.flavour]}_{self.corner}_nldm_*.lib*"),
+                       key=lambda p: p.name.split("_nldm_")[1])
+        if not found:
+            raise KitError(f"no shipped {family} Liberty for {self.flavour}/{self.corner} in {folder}")
+        return found[-1]
+
+    def subckt_name(self, cell: str) -> str:
+        return cell if cell.endswith(cell_suffix(self.flavour)) else cell + cell_suffix(self.flavour)
+
+    @staticmethod
+    def _exists(path: Path) -> Path:
+        if not path.is_file():
+            raise KitError(f"kit file missing: {path}")
+        return path
+
+
+def unknown_cell_message(cell: str, known: list[str]) -> str:
+    near = difflib.get_close_matches(cell, known, n=4, cutoff=0.6)
+    hint = f"; did you mean {', '.join(near)}?" if near else ""
+    return f"no cell {cell!r} in the netlist{hint}"

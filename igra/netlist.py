@@ -1,0 +1,213 @@
+"""SPICE/CDL subcircuit reader, flattener and writer.
+
+Reads `.subckt` blocks with `+` continuation lines, `*` and `$` comments, and the nested `PM_…`
+parasitic subcircuits of Calibre-extracted files. Writes subcircuits back adapted for ngspice's OSDI
+BSIM-CMG: instance names start with N and `W=` is dropped (the fin count sets the width).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+
+
+class NetlistError(ValueError):
+    """A netlist could not be read; the message names the file and line."""
+
+
+def spice_number(text: str) -> float:
+    """Value of a SPICE number such as `0.0041f`, `20n`, `1.5meg`."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+@dataclass(frozen=True)
+class Device:
+    """One element line: a MOSFET (M), resistor (R), capacitor (C) or subcircuit instance (X)."""
+
+    kind: str                  # element letter: M, R, C or X
+    name: str
+    nodes: tuple[str, ...]
+    model: str = ""            # MOS model or instantiated subcircuit
+    value: float = 0.0         # R in ohm, C in farad
+    params: tuple[tuple[str, str], ...] = ()
+
+    def param(self, key: str, default: str | None = None) -> str | None:
+        for k, v in self.params:
+            if k.lower() == key.lower():
+                return v
+        return default
+
+    def with_param(self, key: str, value: str) -> "Device":
+        params = tuple((k, value if k.lower() == key.lower() else v) for k, v in self.params)
+        return replace(self, params=params)
+
+    # MOSFET terminals
+    @property
+    def drain(self) -> str: return self.nodes[0]
+    @property
+    def gate(self) -> str: return self.nodes[1]
+    @property
+    def source(self) -> str: return self.nodes[2]
+    @property
+    def bulk(self) -> str: return self.nodes[3]
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+
+
+@dataclass
+class Netlist:
+    """All subcircuits of one file, by name as written."""
+
+    path: Path
+    subckts: dict[str, Subckt]
+
+    def __contains__(self, name: str) -> bool:
+        return name in self.subckts
+
+    def __getitem__(self, name: str) -> Subckt:
+        return self.subckts[name]
+
+    def cells(self) -> list[str]:
+        """Subcircuits not instantiated by any other one (the standard cells, not the PM_ nets)."""
+        used = {d.model for s in self.subckts.values() for d in s.devices if d.kind == "X"}
+        return [n for n in self.subckts if n not in used]
+
+    def dependencies(self, name: str) -> list[str]:
+        """`name` and every subcircuit it instantiates, callees first."""
+        order: list[str] = []
+
+        def visit(n: str) -> None:
+            if n in order:
+                return
+            if n not in self.subckts:
+                raise NetlistError(f"{self.path}: subcircuit {n!r} is instantiated but not defined")
+            for d in self.subckts[n].devices:
+                if d.kind == "X":
+                    visit(d.model)
+            order.append(n)
+
+        visit(name)
+        return order
+
+    def flatten(self, name: str) -> list[Device]:
+        """The devices of `name` with every instance expanded; inner nets named `inst/net`."""
+        sub = self.subckts[name]
+        out: list[Device] = []
+        for d in sub.devices:
+            if d.kind != "X":
+                out.append(d)
+                continue
+            inner = self.subckts[d.model]
+            if len(inner.ports) != len(d.nodes):
+                raise NetlistError(f"{d.name}: {len(d.nodes)} nodes for {len(inner.ports)} ports of {d.model}")
+            mapping = {p.lower(): n for p, n in zip(inner.ports, d.nodes)}
+            for e in self.flatten(d.model):
+                nodes = tuple(mapping.get(n.lower(), f"{d.name}/{n}") for n in e.nodes)
+                out.append(replace(e, name=f"{d.name}/{e.name}", nodes=nodes))
+        return out
+
+    def spice_text(self, name: str, osdi: bool = True) -> str:
+        """SPICE text of `name` and its callees, adapted for the OSDI model when `osdi` is set."""
+        return "\n".join(write_subckt(self.subckts[n], osdi) for n in self.dependencies(name))
+
+
+def _logical_lines(path: Path, text: str):
+    """Yield (line number, text) with comments removed and continuations joined."""
+    current, start = None, 0
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("$", 1)[0].rstrip()
+        stripped = line.lstrip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if current is None:
+                raise NetlistError(f"{path}:{no}: continuation line with nothing to continue")
+            current += " " + stripped[1:].strip()
+            continue
+        if current is not None:
+            yield start, current
+        current, start = stripped, no
+    if current is not None:
+        yield start, current
+
+
+def _device(path: Path, no: int, words: list[str]) -> Device:
+    name, kind = words[0], words[0][0].upper()
+    positional = [w for w in words[1:] if "=" not in w]
+    params = tuple(tuple(w.split("=", 1)) for w in words[1:] if "=" in w)
+    try:
+        if kind == "M":
+            return Device(kind, name, tuple(positional[:4]), model=positional[4], params=params)
+        if kind in "RC":
+            return Device(kind, name, tuple(positional[:2]), value=spice_number(positional[2]), params=params)
+        if kind == "X":
+            return Device(kind, name, tuple(positional[:-1]), model=positional[-1], params=params)
+    except (IndexError, ValueError) as exc:
+        raise NetlistError(f"{path}:{no}: cannot read element {' '.join(words)!r}: {exc}") from None
+    raise NetlistError(f"{path}:{no}: element kind {kind!r} is not supported ({words[0]})")
+
+
+def parse(text: str, path: Path | str = "<text>") -> Netlist:
+    """Read every `.subckt … .ends` block of a SPICE or CDL file."""
+    path = Path(path)
+    subckts: dict[str, Subckt] = {}
+    current: Subckt | None = None
+    for no, line in _logical_lines(path, text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path}:{no}: .subckt inside .subckt {current.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{path}:{no}: .subckt without a name")
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}:{no}: .ends without .subckt")
+            subckts[current.name] = current
+            current = None
+        elif head.startswith("."):
+            continue  # .include/.param etc. outside our concern; the kit files carry none inside cells
+        elif current is not None:
+            current.devices.append(_device(path, no, words))
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
+    if not subckts:
+        raise NetlistError(f"{path}: no .subckt found")
+    return Netlist(path, subckts)
+
+
+def read(path: Path | str) -> Netlist:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise NetlistError(f"cannot read netlist {path}: {exc}") from None
+    return parse(text, path)
+
+
+def write_subckt(sub: Subckt, osdi: bool = True) -> str:
+    lines = [f".subckt {sub.name} {' '.join(sub.ports)}"]
+    for d in sub.devices:
+        params = [(k, v) for k, v in d.params if not (osdi and d.kind == "M" and k.lower() == "w")]
+        p = " ".join(f"{k}={v}" for k, v in params)
+        if d.kind == "M":
+            name = "N" + d.name if osdi else d.name
+            lines.append(f"{name} {' '.join(d.nodes)} {d.model} {p}".rstrip())
+        elif d.kind in "RC":
+            lines.append(f"{d.name} {' '.join(d.nodes)} {d.value:.6g} {p}".rstrip())
+        else:
+            lines.append(f"{d.name} {' '.join(d.nodes)} {d.model} {p}".rstrip())
+    lines.append(".ends")
+    return "\n".join(lines)

@@ -1,0 +1,76 @@
+"""A thin process pool over independent tasks, each owning its process's ngspice.
+
+A task is a picklable callable taking a `Simulator`; it may run one deck (a table point) or several
+(a constraint search). Results come back in submission order. Progress goes to stderr.
+"""
+from __future__ import annotations
+
+import multiprocessing
+import sys
+import time
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from typing import Callable, Sequence, TypeVar
+
+from .simulate import Setup, Simulator, Stats, worker_simulator
+
+T = TypeVar("T")
+Task = Callable[[Simulator], T]
+
+
+class Progress:
+    """done/total and an ETA on one stderr line, at most twice a second."""
+
+    def __init__(self, total: int, label: str, stream=sys.stderr):
+        self.total, self.label, self.stream = total, label, stream
+        self.start = self.last = time.monotonic()
+        self.done = 0
+
+    def step(self, n: int = 1) -> None:
+        self.done += n
+        now = time.monotonic()
+        if now - self.last < 0.5 and self.done < self.total:
+            return
+        self.last = now
+        rate = self.done / max(now - self.start, 1e-9)
+        eta = (self.total - self.done) / rate if rate > 0 else 0.0
+        end = "\n" if self.done >= self.total else ""
+        self.stream.write(f"\r{self.label}: {self.done}/{self.total} runs, ETA {eta:5.0f} s{end}")
+        self.stream.flush()
+
+
+def _call(setup: Setup, task: Task) -> tuple[object, Stats]:
+    sim = worker_simulator(setup)
+    before = Stats(sim.stats.simulated, sim.stats.cached, sim.stats.solve_seconds)
+    result = task(sim)
+    delta = Stats(sim.stats.simulated - before.simulated, sim.stats.cached - before.cached,
+                  sim.stats.solve_seconds - before.solve_seconds)
+    return result, delta
+
+
+def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simulating",
+              stats: Stats | None = None) -> list:
+    """Run every task; the first failure is raised once the tasks already started have ended."""
+    stats = stats if stats is not None else Stats()
+    progress = Progress(len(tasks), label)
+    if jobs <= 1 or len(tasks) <= 1:
+        results = []
+        for task in tasks:
+            result, delta = _call(setup, task)
+            stats.add(delta)
+            results.append(result)
+            progress.step()
+        return results
+    ctx = multiprocessing.get_context("spawn")   # libngspice must not be inherited across fork
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as pool:
+        futures = [pool.submit(_call, setup, t) for t in tasks]
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for f in done:
+                if f.exception() is not None:
+                    for p in pending:
+                        p.cancel()
+                    raise f.exception()
+                stats.add(f.result()[1])
+                progress.step()
+        return [f.result()[0] for f in futures]

@@ -1,0 +1,87 @@
+"""Run a deck once: look it up in the cache, else simulate it with this process's ngspice.
+
+A failing deck is saved under the work folder and named in the exception, with what it measured.
+"""
+from __future__ import annotations
+
+import hashlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cache import Cache, deck_key
+from .spice import NgSpice, SpiceError
+
+
+@dataclass
+class Stats:
+    simulated: int = 0
+    cached: int = 0
+    solve_seconds: float = 0.0
+
+    def add(self, other: "Stats") -> None:
+        self.simulated += other.simulated
+        self.cached += other.cached
+        self.solve_seconds += other.solve_seconds
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What a process needs to simulate: the simulator's files and where to keep results."""
+
+    model_card: Path
+    osdi: Path
+    cache: Path
+    failed_decks: Path
+
+
+@dataclass
+class Simulator:
+    setup: Setup
+    stats: Stats = field(default_factory=Stats)
+    _cache: Cache | None = None
+
+    @property
+    def engine(self) -> NgSpice:
+        return NgSpice.get([self.setup.osdi])
+
+    @property
+    def cache(self) -> Cache:
+        if self._cache is None:
+            self._cache = Cache(self.setup.cache)
+        return self._cache
+
+    def key(self, deck: str) -> str:
+        return deck_key(deck, [self.setup.model_card, self.setup.osdi], self.engine.version)
+
+    def run(self, deck: str, measures: list[str], context: str) -> dict[str, float]:
+        key = self.key(deck)
+        found = self.cache.get(key)
+        if found is not None and all(m in found for m in measures):
+            self.stats.cached += 1
+            return found
+        try:
+            result = self.engine.run(deck, measures)
+        except SpiceError as exc:
+            raise SpiceError(str(exc).split(" [")[0], deck=self.save_failed(deck), context=context,
+                             log=exc.log) from None
+        self.stats.simulated += 1
+        self.stats.solve_seconds += result.seconds
+        self.cache.put(key, result.measures)
+        return result.measures
+
+    def save_failed(self, deck: str) -> Path:
+        self.setup.failed_decks.mkdir(parents=True, exist_ok=True)
+        path = self.setup.failed_decks / f"{hashlib.sha256(deck.encode()).hexdigest()[:16]}.sp"
+        path.write_text(deck)
+        return path
+
+
+_WORKER: Simulator | None = None
+
+
+def worker_simulator(setup: Setup) -> Simulator:
+    """This process's simulator (one libngspice per process)."""
+    global _WORKER
+    if _WORKER is None or _WORKER.setup != setup:
+        _WORKER = Simulator(setup)
+    return _WORKER

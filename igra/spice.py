@@ -1,0 +1,150 @@
+"""ngspice through libngspice by ctypes: one simulator per process.
+
+libngspice keeps global state, so a process holds exactly one `NgSpice`; parallel runs use a pool of
+processes (see `igra.pool`). The OSDI model library is loaded once per process. Each deck is loaded
+with `ngSpice_Circ`, run in the foreground, its `.meas` results read from the simulator's output, and
+the circuit removed again. Any sign of failure raises `SpiceError`: a failed run never yields a number.
+"""
+from __future__ import annotations
+
+import ctypes as C
+import math
+import os
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+LIBNGSPICE = Path(os.environ.get("IGRA_LIBNGSPICE", "/usr/local/lib/libngspice.so"))
+
+# Output that means the run cannot be trusted, whatever the return codes say.
+_FATAL = re.compile(r"error|warning|timestep too small|aborted|singular matrix|no convergence|not found|"
+                    r"too (many|few) parameters|not a valid|unknown (model|subckt|device)|failed!?$", re.I)
+# The model cards carry HSPICE-only parameters that the OSDI model ignores, one warning each.
+_BENIGN = re.compile(r"unrecognized parameter \(\w+\) - ignored|^warning: model issue", re.I)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run failed. Names what was being measured and where the deck was saved."""
+
+    def __init__(self, message: str, deck: Path | None = None, context: str = "", log: list[str] = ()):
+        self.deck, self.context, self.log = deck, context, list(log)
+        where = f" [{context}]" if context else ""
+        saved = f"; deck saved at {deck}" if deck else ""
+        super().__init__(f"{message}{where}{saved}")
+
+
+@dataclass(frozen=True)
+class RunResult:
+    measures: dict[str, float]
+    seconds: float   # wall time ngspice spent in `run` (the solve), for the overhead ratio
+
+
+_PRINT = C.CFUNCTYPE(C.c_int, C.c_char_p, C.c_int, C.c_void_p)
+_STAT = C.CFUNCTYPE(C.c_int, C.c_char_p, C.c_int, C.c_void_p)
+_EXIT = C.CFUNCTYPE(C.c_int, C.c_int, C.c_bool, C.c_bool, C.c_int, C.c_void_p)
+
+
+def _meas_line(name: str) -> re.Pattern:
+    return re.compile(rf"^{re.escape(name.lower())}\s*=\s*(\S+)", re.I)
+
+
+class NgSpice:
+    """The process's libngspice instance, with output captured line by line."""
+
+    _instance: "NgSpice | None" = None
+
+    def __init__(self, osdi: list[Path], library: Path = LIBNGSPICE):
+        if NgSpice._instance is not None:
+            raise RuntimeError("libngspice is already initialised in this process; use NgSpice.get()")
+        os.environ.setdefault("OMP_NUM_THREADS", "1")  # one core per worker; the pool gives parallelism
+        try:
+            self._lib = C.CDLL(str(library))
+        except OSError as exc:
+            raise SpiceError(f"cannot load libngspice from {library}: {exc}") from None
+        self._log: list[str] = []
+        self._exited = False
+        self._callbacks = (_PRINT(self._on_print), _STAT(lambda *a: 0), _EXIT(self._on_exit))
+        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        self._lib.ngSpice_Command.argtypes = [C.c_char_p]
+        self.version = self._version()
+        self.osdi = tuple(osdi)
+        for path in self.osdi:
+            self._command(f"osdi {path}")
+            if any("error" in line.lower() for line in self._log):
+                raise SpiceError(f"cannot load OSDI model {path}", log=self._log)
+        NgSpice._instance = self
+
+    @classmethod
+    def get(cls, osdi: list[Path]) -> "NgSpice":
+        """This process's instance, created on first use."""
+        if cls._instance is None:
+            return cls(osdi)
+        if tuple(osdi) != cls._instance.osdi:
+            raise RuntimeError("this process's ngspice was loaded with other OSDI files")
+        return cls._instance
+
+    def _on_print(self, text: bytes, _id: int, _user) -> int:
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self._log.append(line)
+        return 0
+
+    def _on_exit(self, status: int, unload: bool, quit_: bool, _id: int, _user) -> int:
+        self._exited = True
+        self._log.append(f"ngspice asked to exit with status {status}")
+        return 0
+
+    def _command(self, cmd: str) -> int:
+        return self._lib.ngSpice_Command(cmd.encode())
+
+    def _version(self) -> str:
+        self._log.clear()
+        self._command("version -s")
+        text = " ".join(self._log)
+        m = re.search(r"ngspice-(\S+)", text)
+        return m.group(1) if m else text.strip()
+
+    def run(self, deck: str, measures: list[str]) -> RunResult:
+        """Load `deck`, run it, and return the named `.meas` results; raise on any failure."""
+        self._log.clear()
+        lines = [line.encode() for line in deck.splitlines()]
+        array = (C.c_char_p * (len(lines) + 1))(*lines, None)
+        try:
+            if self._lib.ngSpice_Circ(array) != 0 or self._exited:
+                raise SpiceError("ngspice could not load the deck", log=self._log)
+            self._check("ngspice rejected the deck")
+            start = time.perf_counter()
+            status = self._command("run")
+            seconds = time.perf_counter() - start
+            if status != 0 or self._exited:
+                raise SpiceError("ngspice run failed", log=self._log)
+            self._check("ngspice reported a failure")
+            return RunResult(self._measures(measures), seconds)
+        finally:
+            self._command("destroy all")
+            self._command("remcirc")
+            self._exited = False
+
+    def _check(self, what: str) -> None:
+        bad = [line for line in self._log if _FATAL.search(line) and not _BENIGN.search(line)]
+        if bad:
+            raise SpiceError(f"{what}: {bad[0].strip()}", log=self._log)
+
+    def _measures(self, names: list[str]) -> dict[str, float]:
+        values: dict[str, float] = {}
+        for name in names:
+            pattern = _meas_line(name)
+            found = [m.group(1) for line in self._log if (m := pattern.match(line.strip()))]
+            if not found:
+                raise SpiceError(f"measurement {name} produced no value", log=self._log)
+            try:
+                value = float(found[-1])
+            except ValueError:
+                raise SpiceError(f"measurement {name} gave {found[-1]!r}", log=self._log) from None
+            if not math.isfinite(value):
+                raise SpiceError(f"measurement {name} is {value}", log=self._log)
+            values[name] = value
+        return values

@@ -1,0 +1,77 @@
+"""Input waveforms: the library's normalized_driver_waveform (default) or a linear ramp.
+
+An edge is placed by the instant it crosses the library's input delay threshold, so that a delay
+measured from that instant is the delay the table means.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .liberty.conventions import Conventions
+
+SHAPES = ("driver", "ramp")
+
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    time: float       # s: when the input crosses its delay threshold
+    rising: bool
+    slew: float       # input_net_transition in library time units
+
+
+@dataclass(frozen=True)
+class InputShape:
+    conventions: Conventions
+    kind: str = "driver"
+
+    def describe(self) -> str:
+        if self.kind == "ramp":
+            return "linear ramp"
+        c = self.conventions
+        names = {c.driver_waveform(r).name or "library default" for r in (True, False)}
+        return "normalized_driver_waveform " + " / ".join(sorted(names))
+
+    def edge(self, edge: Edge) -> list[tuple[float, float]]:
+        """(time s, volts) of one edge, crossing the input threshold at `edge.time`."""
+        c = self.conventions
+        trip, vdd, scale = c.trip, c.vdd, c.time_scale
+        threshold = trip.delay_in_rise if edge.rising else trip.delay_in_fall
+        if self.kind == "ramp":
+            full = edge.slew * trip.slew_derate / trip.slew_span(edge.rising) * scale
+            fraction = np.array([0.0, 1.0])
+            times = fraction * full
+        elif self.kind == "driver":
+            wf = c.driver_waveform(edge.rising)
+            fraction = np.array(wf.voltages)
+            times = wf.times_for(edge.slew) * scale
+        else:
+            raise ValueError(f"unknown input shape {self.kind!r}: choose one of {', '.join(SHAPES)}")
+        # fraction of the swing done; a falling edge crosses its threshold when 1 - threshold is done
+        done = threshold if edge.rising else 1.0 - threshold
+        t_cross = float(np.interp(done, fraction, times))
+        volts = fraction * vdd if edge.rising else (1.0 - fraction) * vdd
+        return [(edge.time + t - t_cross, float(v)) for t, v in zip(times, volts)]
+
+    def duration(self, slew: float, rising: bool = True) -> float:
+        """Seconds from the start of an edge to its end."""
+        points = self.edge(Edge("", 0.0, rising, slew))
+        return points[-1][0] - points[0][0]
+
+    def pwl(self, initial: int, edges: list[Edge]) -> list[tuple[float, float]]:
+        """The whole waveform of one pin: its initial level, then each edge in turn."""
+        vdd = self.conventions.vdd
+        points = [(0.0, initial * vdd)]
+        level = initial
+        for e in sorted(edges, key=lambda e: e.time):
+            if e.rising == bool(level):
+                raise ValueError(f"{e.pin}: {'rising' if e.rising else 'falling'} edge at {e.time:g}s "
+                                 f"but the pin is already {'high' if level else 'low'}")
+            seg = self.edge(e)
+            if seg[0][0] <= points[-1][0]:
+                raise ValueError(f"{e.pin}: edge at {e.time:g}s overlaps the previous one")
+            points.extend(seg)
+            level = int(e.rising)
+        return points
