@@ -242,14 +242,15 @@ class ArcFinder:
             arcs.append(Arc(out, rel, tt, sense, "", self._probes(evs)))
         return arcs
 
-    @staticmethod
-    def _probes(events) -> tuple:
-        """Table group → one event per class (its first side assignment), for each output direction."""
+    def _probes(self, events) -> tuple:
+        """Table group → one event per class of identical internal state, for each output direction;
+        a table over several classes holds the worst of them."""
         out = []
         for r in (True, False):
             evs = [e for e in events if e.output_rising == r]
             if evs:
-                out += [(t, tuple(evs)) for t in DELAY_TABLES[r]]
+                reps = tuple(next(e for e in evs if e.side == cls[0]) for cls in self._classes([e.side for e in evs]))
+                out += [(t, reps) for t in DELAY_TABLES[r]]
         return tuple(out)
 
     # --- checks -------------------------------------------------------------------------------------

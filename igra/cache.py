@@ -1,8 +1,8 @@
 """Measured values keyed by the sha256 of everything that decides them.
 
-The key covers the full deck text, the bytes of every file the deck includes or the simulator loads
-(model card, OSDI library) and the ngspice version, so a changed netlist, model or simulator can never
-return a stale value. Only values are stored, never waveforms. SQLite in WAL mode lets several Igra
+The key covers the full deck text and the bytes of every file the deck includes or the simulator
+loads (model card, OSDI library, libngspice itself, whose bytes pin its version), so a changed
+netlist, model or simulator can never return a stale value. Only values are stored, never waveforms. SQLite in WAL mode lets several Igra
 processes share one cache file.
 """
 from __future__ import annotations
@@ -23,12 +23,11 @@ def file_digest(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def deck_key(deck: str, files: list[Path], simulator: str) -> str:
+def deck_key(deck: str, files: list[Path]) -> str:
     h = hashlib.sha256()
     h.update(deck.encode())
     for f in sorted(str(p) for p in files):
         h.update(f"\0{f}\0{file_digest(Path(f))}".encode())
-    h.update(f"\0ngspice-{simulator}".encode())
     return h.hexdigest()
 
 

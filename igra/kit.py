@@ -7,7 +7,9 @@ from __future__ import annotations
 
 import difflib
 import os
+import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 FLAVOURS = ("R", "L", "SL")
@@ -97,6 +99,22 @@ class Kit:
             raise KitError(f"no shipped {family} Liberty for {self.flavour}/{self.corner} in {folder}")
         return found[-1]
 
+    @property
+    def lef(self) -> Path:
+        return self._exists(self.platform / "lef" / f"asap7sc7p5t_28_{self.flavour}_1x_220121a.lef")
+
+    def area(self, subckt: str) -> float | None:
+        """Cell area (um2) from the kit's LEF SIZE: a physical fact of the layout, not a Liberty value."""
+        m = re.search(rf"^MACRO {re.escape(subckt)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;",
+                      _read(self.lef), re.M | re.S)
+        return round(float(m.group(1)) * float(m.group(2)), 6) if m else None
+
+    def netlist_for(self, subckt: str) -> Path:
+        """The kit netlist, or the kit-extra one for a cell missing from release 28 (plain only)."""
+        if self.extra_netlist and subckt.startswith("ASYNC_DFFHx1"):
+            return self.extra_netlist
+        return self.netlist
+
     def subckt_name(self, cell: str) -> str:
         return cell if cell.endswith(cell_suffix(self.flavour)) else cell + cell_suffix(self.flavour)
 
@@ -105,6 +123,11 @@ class Kit:
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
         return path
+
+
+@lru_cache(maxsize=4)
+def _read(path: Path) -> str:
+    return path.read_text()
 
 
 def unknown_cell_message(cell: str, known: list[str]) -> str:

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field, replace
+from functools import lru_cache
 from pathlib import Path
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -188,13 +189,54 @@ def parse(text: str, path: Path | str = "<text>") -> Netlist:
     return Netlist(path, subckts)
 
 
-def read(path: Path | str) -> Netlist:
-    path = Path(path)
+def _text(path: Path) -> str:
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as exc:
         raise NetlistError(f"cannot read netlist {path}: {exc}") from None
-    return parse(text, path)
+
+
+def read(path: Path | str) -> Netlist:
+    path = Path(path)
+    return parse(_text(path), path)
+
+
+_START = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.I | re.M)
+_END = re.compile(r"^[ \t]*\.ends\b.*$", re.I | re.M)
+
+
+@lru_cache(maxsize=8)
+def index(path: Path) -> tuple[str, dict[str, tuple[int, int]]]:
+    """A file's text and where each `.subckt` block starts and ends, without parsing the blocks."""
+    text = _text(path)
+    blocks = {}
+    for m in _START.finditer(text):
+        end = _END.search(text, m.end())
+        if end is None:
+            raise NetlistError(f"{path}: .subckt {m.group(1)} has no .ends")
+        blocks[m.group(1)] = (m.start(), end.end())
+    if not blocks:
+        raise NetlistError(f"{path}: no .subckt found")
+    return text, blocks
+
+
+def read_cell(path: Path | str, name: str) -> Netlist:
+    """Only `name` and the subcircuits it instantiates: fast on the large extracted files."""
+    path = Path(path)
+    text, blocks = index(path)
+    subckts: dict[str, Subckt] = {}
+    todo = [name]
+    while todo:
+        n = todo.pop()
+        if n in subckts:
+            continue
+        if n not in blocks:
+            raise NetlistError(f"{path}: no subcircuit {n!r}")
+        start, end = blocks[n]
+        sub = parse(text[start:end], path).subckts[n]
+        subckts[n] = sub
+        todo += [d.model for d in sub.devices if d.kind == "X"]
+    return Netlist(path, subckts)
 
 
 def write_subckt(sub: Subckt, osdi: bool = True) -> str:

@@ -1,7 +1,9 @@
 """A thin process pool over independent tasks, each owning its process's ngspice.
 
 A task is a picklable callable taking a `Simulator`; it may run one deck (a table point) or several
-(a constraint search). Results come back in submission order. Progress goes to stderr.
+(a constraint search). A task with a `from_cache(simulator)` method that answers is answered in
+this process, so a warm rerun starts no worker. Results come back in submission
+order. Progress goes to stderr.
 """
 from __future__ import annotations
 
@@ -52,17 +54,27 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
     """Run every task; the first failure is raised once the tasks already started have ended."""
     stats = stats if stats is not None else Stats()
     progress = Progress(len(tasks), label)
-    if jobs <= 1 or len(tasks) <= 1:
-        results = []
-        for task in tasks:
-            result, delta = _call(setup, task)
+    local = Simulator(setup)
+    results: list = [None] * len(tasks)
+    todo = []
+    for i, task in enumerate(tasks):
+        lookup = getattr(task, "from_cache", None)
+        found = lookup(local) if lookup else None
+        if found is None:
+            todo.append(i)
+        else:
+            results[i] = found
+            progress.step()
+    stats.add(local.stats)
+    if jobs <= 1 or len(todo) <= 1:
+        for i in todo:
+            results[i], delta = _call(setup, tasks[i])
             stats.add(delta)
-            results.append(result)
             progress.step()
         return results
     ctx = multiprocessing.get_context("spawn")   # libngspice must not be inherited across fork
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as pool:
-        futures = [pool.submit(_call, setup, t) for t in tasks]
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo)), mp_context=ctx) as pool:
+        futures = {pool.submit(_call, setup, tasks[i]): i for i in todo}
         pending = set(futures)
         while pending:
             done, pending = wait(pending, return_when=FIRST_EXCEPTION)
@@ -71,6 +83,8 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
                     for p in pending:
                         p.cancel()
                     raise f.exception()
-                stats.add(f.result()[1])
+                results[futures[f]], delta = f.result()
+                stats.add(delta)
                 progress.step()
-        return [f.result()[0] for f in futures]
+        return results
+

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cache import Cache, deck_key
-from .spice import NgSpice, SpiceError
+from .spice import LIBNGSPICE, NgSpice, SpiceError
 
 
 @dataclass
@@ -22,6 +22,16 @@ class Stats:
         self.simulated += other.simulated
         self.cached += other.cached
         self.solve_seconds += other.solve_seconds
+
+
+@dataclass(frozen=True)
+class LevelCheck:
+    """A measured voltage (a `Level` measurement) that must be near an expected value."""
+
+    name: str
+    volts: float
+    tolerance: float
+    what: str
 
 
 @dataclass(frozen=True)
@@ -51,23 +61,39 @@ class Simulator:
         return self._cache
 
     def key(self, deck: str) -> str:
-        return deck_key(deck, [self.setup.model_card, self.setup.osdi], self.engine.version)
+        return deck_key(deck, [self.setup.model_card, self.setup.osdi, LIBNGSPICE])
 
-    def run(self, deck: str, measures: list[str], context: str) -> dict[str, float]:
-        key = self.key(deck)
-        found = self.cache.get(key)
-        if found is not None and all(m in found for m in measures):
+    def cached(self, deck: str, measures: list[str]) -> dict[str, float] | None:
+        found = self.cache.get(self.key(deck))
+        return found if found is not None and all(m in found for m in measures) else None
+
+    def run(self, deck: str, measures: list[str], context: str,
+            levels: tuple[LevelCheck, ...] = (), simulate: bool = True) -> dict[str, float] | None:
+        """Values of the named measurements; `levels` are voltages the plan expects, checked every time.
+        With `simulate` False, only what the cache holds (None if it holds nothing)."""
+        found = self.cached(deck, measures)
+        if found is not None:
             self.stats.cached += 1
-            return found
-        try:
-            result = self.engine.run(deck, measures)
-        except SpiceError as exc:
-            raise SpiceError(str(exc).split(" [")[0], deck=self.save_failed(deck), context=context,
-                             log=exc.log) from None
-        self.stats.simulated += 1
-        self.stats.solve_seconds += result.seconds
-        self.cache.put(key, result.measures)
-        return result.measures
+            values = found
+        elif not simulate:
+            return None
+        else:
+            try:
+                result = self.engine.run(deck, measures)
+            except SpiceError as exc:
+                raise SpiceError(str(exc).split(" [")[0], deck=self.save_failed(deck), context=context,
+                                 log=exc.log) from None
+            self.stats.simulated += 1
+            self.stats.solve_seconds += result.seconds
+            self.cache.put(self.key(deck), result.measures)
+            values = result.measures
+        wrong = [c for c in levels if abs(values[c.name] - c.volts) > c.tolerance]
+        if wrong:
+            c = wrong[0]
+            raise SpiceError(f"the cell did not follow the plan: {c.what} is {values[c.name]:.3f} V, "
+                             f"expected {c.volts:.3f} V ± {c.tolerance:.3f} ({len(wrong)} such)",
+                             deck=self.save_failed(deck), context=context)
+        return values
 
     def save_failed(self, deck: str) -> Path:
         self.setup.failed_decks.mkdir(parents=True, exist_ok=True)

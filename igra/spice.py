@@ -67,6 +67,7 @@ class NgSpice:
         self._callbacks = (_PRINT(self._on_print), _STAT(lambda *a: 0), _EXIT(self._on_exit))
         self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         self._lib.ngSpice_Command.argtypes = [C.c_char_p]
+        self._command("set num_threads=1")   # ngspice sets OpenMP's thread count itself
         self.version = self._version()
         self.osdi = tuple(osdi)
         for path in self.osdi:

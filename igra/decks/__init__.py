@@ -43,7 +43,7 @@ class Transient:
     loads: tuple[tuple[str, float], ...]
     measures: tuple[Measure, ...]
     stop: float
-    tstep: float = 1e-12
+    tstep: float = 10e-12          # print step, which ngspice also takes as the largest step
     saved: tuple[str, ...] = field(default=())  # vectors to keep, e.g. "v(QN)"; default: what is measured
 
     @property

@@ -6,7 +6,7 @@
 * cell {{ cell }}, {{ corner }} corner, {{ temperature }} C, VDD {{ vdd }} V, inputs: {{ input_shape }}
 .include {{ model_card }}
 .temp {{ temperature }}
-.options klu
+.options klu chgtol=1e-17 trtol=1
 {{ subckt }}
 
 X{{ cell }} {{ ports | join(' ') }} {{ cell }}

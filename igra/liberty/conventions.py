@@ -126,14 +126,15 @@ class Conventions:
         for t in self.templates:
             if t.name == name:
                 return t
-        raise KeyError(f"no template {name!r} in {self.source}")
+        raise shipped.LibertyReadError(f"no template {name!r} in {self.source}")
 
     def template_for(self, variables: tuple[str, ...]) -> Template:
         """The (first) table template over these variables, e.g. a delay or a constraint template."""
         for t in self.templates:
             if t.variables == variables:
                 return t
-        raise KeyError(f"{self.source} has no template over {variables}")
+        raise shipped.LibertyReadError(f"cannot read the table grid: {self.source} has no lu_table_template "
+                                       f"over {' × '.join(variables)}")
 
     def driver_waveform(self, rising: bool) -> DriverWaveform:
         """The named rise/fall driver waveform if there is one, else the library default."""
@@ -150,7 +151,7 @@ def _text(value) -> str:
 
 
 def read_conventions(path: Path) -> Conventions:
-    lib = shipped.read(path)
+    lib = shipped.header(path)
     attr = {a.name: a.value for a in lib.attributes}
     missing = [k for k in (*THRESHOLD_ATTRIBUTES, "time_unit", "capacitive_load_unit", "nom_voltage",
                            "slew_derate_from_library") if k not in attr]

@@ -7,6 +7,7 @@ made, and the cell tables are read to report how far Igra's own measurements are
 from __future__ import annotations
 
 import gzip
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -19,14 +20,49 @@ class LibertyReadError(RuntimeError):
     pass
 
 
-@lru_cache(maxsize=8)
-def read(path: Path) -> Group:
+@lru_cache(maxsize=16)
+def text(path: Path) -> str:
     path = Path(path)
     try:
-        raw = gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
-        return parse_liberty(raw)
+        return gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise LibertyReadError(f"cannot read Liberty {path}: {exc}") from None
+
+
+def _parse(source: str, path: Path) -> Group:
+    try:
+        return parse_liberty(source)
     except Exception as exc:  # liberty-parser raises lark errors of several kinds
         raise LibertyReadError(f"cannot read Liberty {path}: {exc}") from None
+
+
+_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\"\s)]+)\"?\s*\)\s*\{", re.M)
+
+
+@lru_cache(maxsize=16)
+def read(path: Path) -> Group:
+    """The whole library (slow on large files: prefer `header` and `find_cell`)."""
+    return _parse(text(path), Path(path))
+
+
+@lru_cache(maxsize=16)
+def header(path: Path) -> Group:
+    """The library group with its header only: everything before the first cell."""
+    raw = text(path)
+    first = _CELL.search(raw)
+    return _parse(raw[:first.start()] + "\n}\n" if first else raw, Path(path))
+
+
+def _group_end(raw: str, start: int) -> int:
+    depth = 0
+    for i in range(raw.index("{", start), len(raw)):
+        if raw[i] == "{":
+            depth += 1
+        elif raw[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1
+    raise LibertyReadError("unbalanced braces")
 
 
 def numbers(value) -> list[float]:
@@ -42,13 +78,17 @@ def table(group: Group) -> np.ndarray:
     return np.array([numbers(r) for r in rows], dtype=float)
 
 
+@lru_cache(maxsize=256)
 def find_cell(path: Path, name: str) -> Group | None:
-    lib = read(path)
-    for cell in lib.get_groups("cell"):
-        if cell.args and str(cell.args[0]).strip('"') == name:
-            return cell
+    """One cell group, parsed on its own."""
+    raw = text(path)
+    for m in _CELL.finditer(raw):
+        if m.group(1) == name:
+            lib = _parse("library (cut) {\n" + raw[m.start():_group_end(raw, m.start())] + "\n}\n", Path(path))
+            return lib.get_groups("cell")[0]
     return None
 
 
-def cell_names(path: Path) -> list[str]:
-    return [str(c.args[0]).strip('"') for c in read(path).get_groups("cell")]
+@lru_cache(maxsize=16)
+def cell_names(path: Path) -> tuple[str, ...]:
+    return tuple(m.group(1) for m in _CELL.finditer(text(path)))

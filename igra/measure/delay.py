@@ -1,0 +1,85 @@
+"""Delay and transition of output events at one (input transition, load) point: one transient.
+
+The transient walks the cell to each event's state with fast edges and applies the event's edge with
+the table's input transition. Per event it measures delay (input to output delay thresholds) and
+transition (output slew thresholds, divided by the library's slew derate); before each event it checks
+the output is at its starting rail, and after every other step that the output is where the
+switch-level plan says.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..arcs import Event
+from ..decks import Bench, Transient, render
+from ..simulate import LevelCheck, Simulator
+from ..stimulus import Pace, Walk, schedule
+from .meas import Delay, Level, Transition
+
+SETTLED = 0.02      # of VDD: an output must be this close to its rail before a measured edge
+FOLLOWED = 0.10     # of VDD: after other steps, this close to the level the plan predicts
+
+
+@dataclass(frozen=True)
+class DeckTask:
+    """A picklable unit of pool work: run one deck and check its levels."""
+
+    deck: str
+    measures: tuple[str, ...]
+    context: str
+    levels: tuple[LevelCheck, ...] = ()
+
+    def __call__(self, sim: Simulator) -> dict[str, float]:
+        return sim.run(self.deck, list(self.measures), self.context, self.levels)
+
+    def from_cache(self, sim: Simulator) -> dict[str, float] | None:
+        return sim.run(self.deck, list(self.measures), self.context, self.levels, simulate=False)
+
+
+def checks_for(w: Walk, timed, vdd: float, prefix: str = "v") -> tuple[list, list[LevelCheck]]:
+    """Level measurements that confirm the run followed the walk: each output at the end of each step."""
+    measures, checks = [], []
+    for k, step in enumerate(w.steps):
+        for out, value in step.expect:
+            if value in (0, 1):
+                name = f"{prefix}{k}_{out}".lower()
+                measures.append(Level(name, out, timed.ends[k]))
+                checks.append(LevelCheck(name, value * vdd, FOLLOWED * vdd,
+                                         f"v({out}) after step {k} ({step.pin} {'rise' if step.rising else 'fall'})"))
+    return measures, checks
+
+
+def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, context: str) -> DeckTask:
+    conv = bench.shape.conventions
+    trip, vdd = conv.trip, conv.vdd
+    farad = load * conv.cap_scale
+    timed = schedule(w, bench.shape, pace, farad, slew)
+    measures, checks = checks_for(w, timed, vdd)
+    loads = {e.output for s in w.steps if (e := s.event)}
+    for k, step in enumerate(w.steps):
+        e = step.event
+        if e is None:
+            continue
+        start = timed.ends[k - 1] if k else pace.start
+        measures += [
+            Delay(f"d{k}", e.related, e.related_rising, trip.delay_in_rise if e.related_rising else trip.delay_in_fall,
+                  e.output, e.output_rising, trip.delay_out_rise if e.output_rising else trip.delay_out_fall, start),
+            Transition(f"t{k}", e.output, e.output_rising,
+                       trip.slew_low_rise if e.output_rising else trip.slew_low_fall,
+                       trip.slew_high_rise if e.output_rising else trip.slew_high_fall, start),
+            Level(f"pre{k}", e.output, start),
+        ]
+        checks.append(LevelCheck(f"pre{k}", 0.0 if e.output_rising else vdd, SETTLED * vdd,
+                                 f"v({e.output}) before the measured {e.related} edge"))
+    run = Transient(purpose=context, initial=w.initial, edges=timed.edges,
+                    loads=tuple((o, farad) for o in sorted(loads)), measures=tuple(measures), stop=timed.stop)
+    return DeckTask(render(bench, run), tuple(m.name for m in measures), context, tuple(checks))
+
+
+def read_events(w: Walk, values: dict[str, float], time_scale: float, slew_derate: float) -> dict[Event, tuple[float, float]]:
+    """(delay, transition) per event, in library time units."""
+    out = {}
+    for k, step in enumerate(w.steps):
+        if step.event is not None:
+            out[step.event] = (values[f"d{k}"] / time_scale, values[f"t{k}"] / time_scale / slew_derate)
+    return out

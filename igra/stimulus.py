@@ -1,0 +1,113 @@
+"""Input sequences for transistor-level runs, planned on the switch-level state machine.
+
+A testbench walks the cell from unknown state through one input change at a time to the state each
+event needs, then applies the event. Every step carries the output level the switch-level model
+predicts, so a run can check that the transistors did what the plan assumed.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .arcs import Event
+from .recognize.fsm import Machine
+from .waveform import Edge, InputShape
+
+
+class PlanError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Step:
+    pin: str
+    rising: bool
+    event: Event | None            # the measured event this edge is, if any
+    expect: tuple[tuple[str, int], ...]   # outputs after the step settles
+
+
+@dataclass(frozen=True)
+class Walk:
+    initial: tuple[tuple[str, int], ...]
+    steps: tuple[Step, ...]
+    start_expect: tuple[tuple[str, int], ...]   # outputs once the initial levels have settled
+
+
+def _pre_state(m: Machine, e: Event):
+    """Goal: a state with the event's side inputs, the related pin before its edge, the output before
+    its edge, from which the edge gives the output after."""
+    ri = m.inputs.index(e.related)
+    side = dict(e.side)
+
+    def goal(sid: int) -> bool:
+        s = m.states[sid]
+        if s.vector[ri] != (0 if e.related_rising else 1):
+            return False
+        if any(s.vector[m.inputs.index(p)] != v for p, v in side.items()):
+            return False
+        nid = s.moves[e.related]
+        return (m.states[nid].binary and m.output(sid, e.output) == (0 if e.output_rising else 1)
+                and m.output(nid, e.output) == (1 if e.output_rising else 0))
+    return goal
+
+
+def walk(m: Machine, events: list[Event]) -> Walk:
+    """One input sequence that sets up and applies each event in turn."""
+    outputs = m.outputs
+    expect = lambda sid: tuple((o, m.output(sid, o)) for o in outputs)
+    steps: list[Step] = []
+    sid = None
+    initial = None
+    for e in events:
+        path = m.path_to(_pre_state(m, e), start=sid)
+        if path is None:
+            raise PlanError(f"no input sequence reaches {e}")
+        if sid is None:
+            initial = path.initial
+            sid = m.roots[initial]
+        for pin in path.toggles:
+            rising = m.states[sid].vector[m.inputs.index(pin)] == 0
+            sid = m.states[sid].moves[pin]
+            steps.append(Step(pin, rising, None, expect(sid)))
+        sid = m.states[sid].moves[e.related]
+        steps.append(Step(e.related, e.related_rising, e, expect(sid)))
+    if initial is None:
+        raise PlanError("nothing to plan")
+    root = m.roots[initial]
+    return Walk(tuple(zip(m.inputs, initial)), tuple(steps), expect(root))
+
+
+@dataclass(frozen=True)
+class Pace:
+    """How long each step is given: its input edge, then long enough for the output to settle."""
+
+    fast_slew: float                 # library time units, for edges that are not measured
+    start: float = 100e-12           # s before the first edge, for the cell to settle from uic
+    settle: float = 150e-12          # s after an edge ends, unloaded
+    per_farad: float = 25e-12 / 1e-15   # s more per farad of load
+    tail: float = 10e-12             # s simulated past the last slot, so it can be measured
+
+    def after(self, load: float) -> float:
+        return self.settle + self.per_farad * load
+
+
+@dataclass(frozen=True)
+class Timed:
+    edges: tuple[Edge, ...]
+    crossings: tuple[float, ...]     # per step: when its input crosses the delay threshold
+    ends: tuple[float, ...]          # per step: when its slot ends (the outputs have settled)
+    stop: float
+
+
+def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float) -> Timed:
+    """Times for a walk: measured edges get `slew`, the others the fast slew."""
+    t = pace.start
+    edges, crossings, ends = [], [], []
+    for step in w.steps:
+        s = slew if step.event is not None else pace.fast_slew
+        lead = -shape.edge(Edge(step.pin, 0.0, step.rising, s))[0][0]
+        crossing = t + lead
+        edges.append(Edge(step.pin, crossing, step.rising, s))
+        crossings.append(crossing)
+        t += shape.duration(s, step.rising) + pace.after(load)
+        ends.append(t)
+    return Timed(tuple(edges), tuple(crossings), tuple(ends), t + pace.tail)

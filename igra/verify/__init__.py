@@ -1,0 +1,37 @@
+"""Proof that a written library is used as meant: OpenSTA and Yosys read it without complaint."""
+from __future__ import annotations
+
+import os
+import subprocess
+from importlib import resources
+from pathlib import Path
+
+STA_DIR = resources.files("igra") / "sta"
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def run_sta(script: str, env: dict[str, str], timeout: int = 600) -> str:
+    """Run one of Igra's Tcl scripts in OpenSTA; return everything it printed."""
+    path = Path(str(STA_DIR / script))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True,
+                              text=True, timeout=timeout, env={**os.environ, **env})
+    except FileNotFoundError:
+        raise ToolError("OpenSTA (sta) is not on PATH") from None
+    return done.stdout + done.stderr
+
+
+def complaints(output: str) -> list[str]:
+    return [line for line in output.splitlines() if line.startswith(("Warning", "Error"))]
+
+
+def sta_read_liberty(*paths: Path) -> list[str]:
+    """OpenSTA's warnings and errors on reading these Liberty files (empty: read cleanly)."""
+    out = run_sta("read_liberty.tcl", {"IGRA_LIBERTY": "\n".join(str(p) for p in paths)})
+    cells = [l for l in out.splitlines() if l.startswith("igra-cell:")]
+    if not cells:
+        return complaints(out) or [f"OpenSTA read no cell: {out.strip()[-300:]}"]
+    return complaints(out)

@@ -1,0 +1,70 @@
+"""Bad input gets a clear message and a non-zero exit, before any simulation."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+
+def igra(*args, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "igra.cli", *args], capture_output=True, text=True,
+                          env={**os.environ, **(env or {})}, cwd=cwd, timeout=300)
+
+
+def test_unknown_cell_suggests_near_names(tmp_path):
+    r = igra("characterize", "--cells", "DFFHQNx7", "--out", str(tmp_path), "--work", str(tmp_path / "w"))
+    assert r.returncode == 2
+    assert "no cell 'DFFHQNx7'" in r.stderr and "did you mean" in r.stderr and "DFFHQNx1" in r.stderr
+
+
+def test_missing_kit_names_the_variable(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = subprocess.run([sys.executable, "-m", "igra.cli", "characterize", "--cells", "DFFHQNx1", "--out",
+                        str(tmp_path), "--work", str(tmp_path / "w")], capture_output=True, text=True, env=env)
+    assert r.returncode == 2 and "$PDK_ROOT is not set" in r.stderr
+
+
+def _fake_kit(tmp_path: Path, kit) -> tuple[Path, Path]:
+    """A copy of the kit's layout with links to the real files, to break one piece at a time."""
+    pdk, flow = tmp_path / "pdk", tmp_path / "flow"
+    shutil.copytree(kit.pdk / "models", pdk / "asap7" / "models", symlinks=True)
+    (pdk / "asap7" / "netlist").mkdir(parents=True)
+    for f in kit.netlist.parent.glob("asap7sc7p5t_28_R.*"):
+        (pdk / "asap7" / "netlist" / f.name).symlink_to(f)
+    nldm = flow / "platforms" / "asap7" / "lib" / "NLDM"
+    nldm.mkdir(parents=True)
+    (flow / "platforms" / "asap7" / "lef").mkdir()
+    (flow / "platforms" / "asap7" / "lef" / kit.lef.name).symlink_to(kit.lef)
+    (nldm / kit.shipped_liberty("SEQ").name).symlink_to(kit.shipped_liberty("SEQ"))
+    return pdk, flow
+
+
+def test_unreadable_netlist(tmp_path, kit):
+    pdk, flow = _fake_kit(tmp_path, kit)
+    sp = pdk / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    sp.unlink()
+    sp.write_bytes(b"\xff\xfe not a netlist")
+    r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
+             env={"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
+    assert r.returncode == 2 and "cannot read netlist" in r.stderr and "asap7sc7p5t_28_R.sp" in r.stderr
+
+
+def test_grid_that_cannot_be_read(tmp_path, kit):
+    pdk, flow = _fake_kit(tmp_path, kit)
+    lib = flow / "platforms" / "asap7" / "lib" / "NLDM" / kit.shipped_liberty("SEQ").name
+    text = lib.read_text().replace("lu_table_template (delay_template_7x7)", "lu_table_template (other_7x7)")
+    text = text.replace("variable_2 : total_output_net_capacitance;", "variable_2 : related_pin_transition;")
+    lib.unlink()
+    lib.write_text(text)
+    r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
+             env={"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
+    assert r.returncode == 2 and "cannot read the table grid" in r.stderr
+
+
+def test_corrupt_cache_is_a_clear_error(tmp_path):
+    (tmp_path / "w").mkdir()
+    (tmp_path / "w" / "cache.sqlite").write_bytes(b"garbage" * 1000)
+    r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"))
+    assert r.returncode == 2 and "--rebuild-cache" in r.stderr
