@@ -2,17 +2,22 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 import time
 from pathlib import Path
 
-from . import report
+from . import netlist, report
 from .cache import Cache, CacheError
-from .characterize import Characterizer, Options
-from .discover import RecognitionError
+from .characterize import Characterizer, Options, shipped_liberty
+from .confirm import confirm
+from .discover import RecognitionError, discovery_json, recognise
 from .kit import CORNERS, FLAVOURS, KitError
+from .liberty import compare, shipped
+from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
+from .liberty.writer import write_library
 from .netlist import NetlistError
 from .spice import SpiceError
 from .waveform import SHAPES
@@ -54,6 +59,65 @@ def _characterize(args) -> int:
     return 0
 
 
+def _recognised(args, ch: Characterizer):
+    """(recognised cell, netlist path) for --cell/--netlist-file or a kit cell name."""
+    if getattr(args, "netlist_file", None):
+        path = Path(args.netlist_file)
+        return recognise(netlist.read_cell(path, args.cell), args.cell, ch.kit.model_card), path
+    return ch.recognise(args.cell)
+
+
+def _discover(args) -> int:
+    ch = Characterizer(Options(cells=[], flavour=args.flavour, corner="TT", work=Path(args.work)))
+    rec, path = _recognised(args, ch)
+    evidence = [] if args.no_confirm else confirm(rec, ch.bench(rec, path), ch.setup, ch.pace,
+                                                  ch.pace.fast_slew, min(ch.template.indices[1]), ch.stats)
+    cell = build_cell(rec, ch.conventions, area=None)
+    data = discovery_json(rec, cell)
+    data["confirmed"] = [e.sentence() for e in evidence] if evidence else "not confirmed (--no-confirm)"
+    if args.json:
+        Path(args.json).write_text(json.dumps(data, indent=1) + "\n")
+    if args.liberty:
+        write_library(Path(args.liberty), f"igra_discovered_{rec.cell}", ch.conventions, [cell],
+                      ["Skeleton written by `igra discover`: pins, state group, functions and arcs; no tables."])
+    print(json.dumps({k: data[k] for k in ("cell", "power", "ground", "pins", "functions")}))
+    print(f"{len(rec.arcs)} arcs; behaviour: {rec.behaviour.kind}; "
+          f"{'confirmed by ' + str(len(evidence)) + ' measured events' if evidence else 'not confirmed'}",
+          file=sys.stderr)
+    return 0
+
+
+def _compare_arcs(args) -> int:
+    ch = Characterizer(Options(cells=[], flavour=args.flavour, corner="TT", work=Path(args.work)))
+    cells = args.cells.split(",") if args.cells else [
+        c.replace(f"_ASAP7_75t_{ch.kit.flavour}", "") for c in shipped.cell_names(ch.kit.shipped_liberty("SEQ"))]
+    lines, mismatched = [], 0
+    for name in cells:
+        try:
+            rec, _ = ch.recognise(name)
+        except RecognitionError as exc:
+            lines.append(f"## {name}\n\nnot recognised: {exc}\n")
+            mismatched += 1
+            continue
+        lib = shipped_liberty(ch.kit, rec.cell)
+        group = shipped.find_cell(lib, rec.cell) if lib else None
+        if group is None:
+            lines.append(f"## {name}\n\nno shipped Liberty holds {rec.cell}\n")
+            continue
+        diffs = compare.differences(compare.igra_view(rec, build_cell(rec, ch.conventions)),
+                                    compare.shipped_view(group))
+        mismatched += bool(diffs)
+        status = "arc set, groups and functions equal the shipped ones" if not diffs else f"{len(diffs)} differences"
+        lines.append(f"## {name}\n\n{len(rec.arcs)} arcs discovered, compared with {lib.name}: {status}\n")
+        lines += [f"- {d}" for d in diffs]
+        lines.append("")
+    text = "\n".join(lines)
+    if args.markdown:
+        Path(args.markdown).write_text(text + "\n")
+    print(text)
+    return 1 if mismatched and args.strict else 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -71,6 +135,24 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--work", default="work", help="folder for the cache and failed decks (git-ignored)")
     c.add_argument("--rebuild-cache", action="store_true", help="delete the cache and start it afresh")
     c.set_defaults(func=_characterize)
+
+    d = sub.add_parser("discover", help="recognise a cell from its transistors and list its arcs")
+    d.add_argument("netlist_file", metavar="NETLIST", nargs="?", help="SPICE/CDL file (default: the kit's)")
+    d.add_argument("--cell", required=True, help="subcircuit name (or kit cell name without NETLIST)")
+    d.add_argument("--json", help="write the discovery as JSON here")
+    d.add_argument("--liberty", help="write a Liberty cell skeleton here")
+    d.add_argument("--flavour", default="R", choices=FLAVOURS, help="kit flavour for models and conventions")
+    d.add_argument("--no-confirm", action="store_true", help="skip the transistor-level confirmation run")
+    d.add_argument("--work", default="work")
+    d.set_defaults(func=_discover)
+
+    a = sub.add_parser("compare-arcs", help="discovered arcs beside the kit's shipped Liberty")
+    a.add_argument("--cells", help="comma-separated kit cells (default: every cell of the shipped SEQ library)")
+    a.add_argument("--flavour", default="R", choices=FLAVOURS)
+    a.add_argument("--markdown", help="also write the comparison here")
+    a.add_argument("--strict", action="store_true", help="exit 1 when any cell differs")
+    a.add_argument("--work", default="work")
+    a.set_defaults(func=_compare_arcs)
     return p
 
 

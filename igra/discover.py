@@ -73,7 +73,7 @@ def recognise(netlist: Netlist, cell: str, model_card: Path) -> Recognised:
     model = SwitchModel(network, pins.power, pins.ground, pins.inputs)
     machine = Machine(model, pins.outputs)
     try:
-        behaviour = classify(machine)
+        behaviour = classify(machine, graph.storage_nets())
     except RecognitionError as exc:
         loops = len(graph.loops())
         raise RecognitionError(f"{cell}: found power {pins.power}, ground {pins.ground}, inputs "
@@ -81,3 +81,15 @@ def recognise(netlist: Netlist, cell: str, model_card: Path) -> Recognised:
                                f"{len(graph.components)} channel-connected components, {loops} storage loops; "
                                f"not classified: {exc}") from None
     return Recognised(cell, network, pins, graph, machine, behaviour, find_arcs(machine, behaviour))
+
+
+def discovery_json(rec: Recognised, cell) -> dict:
+    """The discovery as plain data: pins, state groups, functions and arcs (Liberty attribute names)."""
+    pins = {p.name: p.direction for p in cell.pins}
+    groups = {g.head: {k: v.strip('"') for k, v in g.attributes} for g in cell.groups}
+    groups.update({k: v for k, v in cell.attributes})
+    functions = {p.name: v.strip('"') for p in cell.pins for k, v in p.attributes if k in ("function", "state_function")}
+    arcs = [{"pin": a.pin, "related_pin": a.related_pin, "timing_type": a.timing_type.value,
+             "timing_sense": a.timing_sense, "when": a.when, "tables": list(a.tables)} for a in rec.arcs]
+    return {"cell": rec.cell, "power": rec.pins.power, "ground": rec.pins.ground, "pins": pins,
+            "groups": groups, "functions": functions, "structure": rec.structure(), "arcs": arcs}

@@ -85,3 +85,131 @@ def relative_errors(ours: np.ndarray, theirs: np.ndarray, floor: float = 0.0) ->
     if ours.shape != theirs.shape:
         raise ValueError(f"table shapes differ: {ours.shape} vs {theirs.shape}")
     return (ours - theirs) / np.maximum(np.abs(theirs), floor if floor > 0 else 1e-30)
+
+
+# --- arc sets -----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class ArcView:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    tables: frozenset
+
+    def label(self) -> str:
+        when = f" when {self.when}" if self.when else ""
+        sense = f" {self.timing_sense}" if self.timing_sense else ""
+        return f"{self.related_pin}->{self.pin} {self.timing_type}{sense}{when} [{', '.join(sorted(self.tables))}]"
+
+
+@dataclass(frozen=True)
+class CellView:
+    """What a cell says about itself, from either side: arcs, state group, functions, pins."""
+
+    arcs: tuple[ArcView, ...]
+    groups: dict            # group head kind (ff/latch/statetable) → {attribute: value}
+    functions: dict         # pin → function or state_function
+    directions: dict        # pin → direction
+    cell_attributes: dict
+
+
+def shipped_view(cell_group) -> CellView:
+    arcs = tuple(ArcView(a.pin, a.related_pin, a.timing_type, a.timing_sense, a.when,
+                         frozenset(t for t in a.tables if t.startswith(("cell_", "rise_", "fall_"))))
+                 for a in shipped_arcs(cell_group))
+    groups = {g.group_name: {x.name: _text(x.value) for x in g.attributes if x.name != "power_down_function"}
+              for g in cell_group.groups if g.group_name in ("ff", "latch", "statetable")}
+    functions, directions = {}, {}
+    for pin in cell_group.get_groups("pin"):
+        a = {x.name: x.value for x in pin.attributes}
+        name = _text(pin.args[0])
+        directions[name] = _text(a.get("direction"))
+        f = a.get("function", a.get("state_function"))
+        if f is not None:
+            functions[name] = _text(f)
+    attrs = {x.name: _text(x.value) for x in cell_group.attributes if x.name == "clock_gating_integrated_cell"}
+    return CellView(arcs, groups, functions, directions, attrs)
+
+
+def igra_view(rec, cell) -> CellView:
+    """From a recognised cell and its Liberty cell model (skeleton)."""
+    arcs = tuple(ArcView(a.pin, a.related_pin, a.timing_type.value, a.timing_sense, a.when, frozenset(a.tables))
+                 for a in rec.arcs)
+    groups = {g.head.split()[0]: {k: v.strip('"') for k, v in g.attributes} for g in cell.groups}
+    functions = {p.name: v.strip('"') for p in cell.pins for k, v in p.attributes if k in ("function", "state_function")}
+    directions = {p.name: p.direction for p in cell.pins}
+    return CellView(arcs, groups, functions, directions, {k: v for k, v in cell.attributes})
+
+
+_EXPRESSIONS = {"clocked_on", "next_state", "clear", "preset", "enable", "data_in"}
+
+
+def _same_value(key: str, a: str, b: str) -> bool:
+    if key in _EXPRESSIONS:
+        try:
+            return same_when(a, b)
+        except boolean.ExpressionError:
+            return a == b
+    if key == "table":
+        norm = lambda t: " ".join(t.replace("\\", " ").replace(",", " , ").split())
+        return norm(a) == norm(b)
+    return a == b
+
+
+def differences(ours: CellView, theirs: CellView) -> list[str]:
+    """Every way Igra's cell differs from the shipped one, one line each (empty: identical)."""
+    out = []
+    upper = lambda d: {k.upper(): (k, v) for k, v in d.items()}
+    for pin, (name, d) in upper(theirs.directions).items():
+        mine = upper(ours.directions).get(pin)
+        if mine is None:
+            out.append(f"pin {name}: shipped has it ({d}), Igra has no such pin")
+        elif mine[1] != d:
+            out.append(f"pin {name}: direction {mine[1]} in Igra, {d} shipped")
+        elif mine[0] != name:
+            out.append(f"pin {name}: spelt {mine[0]} in the netlist (Igra uses the netlist's name)")
+    for pin, (name, _) in upper(ours.directions).items():
+        if pin not in upper(theirs.directions):
+            out.append(f"pin {name}: Igra has it, the shipped cell does not")
+    for pin, (name, f) in upper(theirs.functions).items():
+        mine = upper(ours.functions).get(pin)
+        if mine is None or not _same_function(mine[1], f):
+            out.append(f"pin {name}: function {mine[1] if mine else '(none)'} in Igra, {f} shipped")
+    for kind in sorted(set(ours.groups) | set(theirs.groups)):
+        a, b = ours.groups.get(kind), theirs.groups.get(kind)
+        if a is None or b is None:
+            out.append(f"{kind} group: {'Igra' if b is None else 'shipped'} only")
+            continue
+        for key in sorted(set(a) | set(b)):
+            if key not in a or key not in b or not _same_value(key, a[key], b[key]):
+                out.append(f"{kind} {key}: {a.get(key, '(none)')} in Igra, {b.get(key, '(none)')} shipped")
+    for key in sorted(set(ours.cell_attributes) | set(theirs.cell_attributes)):
+        if ours.cell_attributes.get(key) != theirs.cell_attributes.get(key):
+            out.append(f"{key}: {ours.cell_attributes.get(key)} in Igra, {theirs.cell_attributes.get(key)} shipped")
+    unmatched = list(theirs.arcs)
+    for arc in ours.arcs:
+        twin = next((s for s in unmatched if _same_arc(arc, s)), None)
+        if twin is None:
+            out.append(f"arc only in Igra: {arc.label()}")
+            continue
+        unmatched.remove(twin)
+        if arc.timing_sense != twin.timing_sense:
+            out.append(f"arc {arc.label()}: timing_sense {arc.timing_sense or '(none)'} in Igra, "
+                       f"{twin.timing_sense or '(none)'} shipped")
+        if arc.tables != twin.tables:
+            out.append(f"arc {arc.label()}: shipped tables {', '.join(sorted(twin.tables))}")
+    out += [f"arc only shipped: {s.label()}" for s in unmatched]
+    return out
+
+
+def _same_arc(a: ArcView, b: ArcView) -> bool:
+    return (a.pin.upper() == b.pin.upper() and a.related_pin.upper() == b.related_pin.upper()
+            and a.timing_type == b.timing_type and same_when(a.when, b.when))
+
+
+def _same_function(a: str, b: str) -> bool:
+    try:
+        return same_when(a.replace("&", "*"), b.replace("&", "*"))
+    except boolean.ExpressionError:
+        return a == b

@@ -76,7 +76,8 @@ def _forced(m: Machine, out: str) -> tuple[dict, set]:
     return forced, held
 
 
-def classify(m: Machine) -> Behaviour:
+def classify(m: Machine, storage: set[str] = frozenset()) -> Behaviour:
+    """`storage`: the nets on storage loops, where the second state variable is read."""
     inputs = m.inputs
     n = len(inputs)
     all_vectors = [tuple((k >> i) & 1 for i in range(n)) for k in range(1 << n)]
@@ -112,7 +113,7 @@ def classify(m: Machine) -> Behaviour:
         elif len(values) > 1 and release == "hold":
             enables.append((p, lv))
     normal = [v for v in all_vectors if all(v[idx[a.pin]] != a.active for a in asyncs)]
-    both = _both_asserted(m, out, asyncs, forced, all_vectors, idx)
+    both = _both_asserted(m, out, asyncs, forced, all_vectors, idx, storage)
 
     if enables and not gates:
         if len(enables) != 1:
@@ -214,9 +215,12 @@ def _holds_otherwise(m: Machine, out: str, clock: str, level: int, held, asyncs)
     return True
 
 
-def _both_asserted(m: Machine, out: str, asyncs, forced, vectors, idx) -> tuple[int, int] | None:
-    """(var1, var2) while a clear and a preset are both asserted; var2 is the net that is the
-    complement of the output in every normal state, read in that same state."""
+def _both_asserted(m: Machine, out: str, asyncs, forced, vectors, idx, storage) -> tuple[int, int] | None:
+    """(var1, var2) while a clear and a preset are both asserted.
+
+    var1 is the output. var2, the complement variable, is read on the other side of the storage loop:
+    the loop net that follows the output in every normal state, inverted; so a loop forced into a
+    non-complementary state (both sides high, say) shows as var1 == var2."""
     clears = [a for a in asyncs if a.value == 0]
     presets = [a for a in asyncs if a.value == 1]
     if not (clears and presets):
@@ -225,22 +229,16 @@ def _both_asserted(m: Machine, out: str, asyncs, forced, vectors, idx) -> tuple[
             and any(v[idx[a.pin]] == a.active for a in presets)]
     values = {forced[v] for v in both}
     if len(values) != 1:
-        raise RecognitionError(f"with clear and preset both asserted the output is not one value")
+        raise RecognitionError("with clear and preset both asserted the output is not one value")
     var1 = values.pop()
-    complement = _complement_net(m, out, asyncs)
-    states = [sid for sid in m.binary_states() if m.states[sid].vector in both]
-    var2_values = {m.model.value(m.states[sid].values, complement) for sid in states} if complement else set()
-    var2 = var2_values.pop() if len(var2_values) == 1 else 1 - var1
-    return var1, var2
-
-
-def _complement_net(m: Machine, out: str, asyncs) -> str | None:
     normal = [sid for sid in m.binary_states()
               if all(m.states[sid].vector[m.inputs.index(a.pin)] != a.active for a in asyncs)]
-    for i in m.observed:
-        name = m.model.names[i]
-        if name == out:
-            continue
-        if normal and all(m.states[sid].values[i] == 1 - m.output(sid, out) for sid in normal):
-            return name
-    return None
+    follower = next((m.model.names[i] for i in m.observed if m.model.names[i] in storage
+                     and m.model.names[i] != out and normal
+                     and all(m.states[sid].values[i] == m.output(sid, out) for sid in normal)), None)
+    if follower is None:
+        return var1, 1 - var1
+    held = {m.model.value(m.states[sid].values, follower) for sid in m.binary_states() if m.states[sid].vector in both}
+    if len(held) != 1:
+        raise RecognitionError(f"with clear and preset both asserted the storage net {follower} is not one value")
+    return var1, 1 - held.pop()

@@ -38,7 +38,7 @@ class Machine:
         self.model = model
         self.inputs = model.inputs
         self.outputs = outputs
-        observed = set(model.gate_nets()) | set(outputs)
+        observed = (set(model.gate_nets()) | set(outputs)) & model.influencing(outputs)
         self.observed = [model.index[n] for n in model.names if n in observed and model.index[n] not in model.fixed]
         self.states: list[State] = []
         self._ids: dict[tuple, int] = {}

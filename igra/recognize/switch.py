@@ -12,6 +12,8 @@ from __future__ import annotations
 
 from collections import deque
 
+import networkx as nx
+
 from .ccc import components
 from .network import Network
 
@@ -32,6 +34,7 @@ class SwitchModel:
                 self.neighbours[d].append((k, s))
                 self.neighbours[s].append((k, d))
         graph = components(net, {power, ground, *inputs})
+        self.graph = graph
         self.order = [sorted(self.index[n] for n in graph.components[i].nets)
                       for i in graph.order()]
 
@@ -114,6 +117,14 @@ class SwitchModel:
 
     def gate_nets(self) -> set[str]:
         return {self.names[g] for _, g, _, _ in self.fets}
+
+    def influencing(self, outputs) -> set[str]:
+        """Nets whose value can reach one of `outputs` (others, such as decoupling structures, cannot
+        matter to the cell's behaviour)."""
+        g = self.graph
+        ends = {g.owner[o] for o in outputs if o in g.owner}
+        comps = ends.union(*(nx.ancestors(g.graph, i) for i in ends))
+        return {n for i in comps for n in g.components[i].nets}
 
     def value(self, values: list[int], net: str) -> int:
         return values[self.index[net]]
