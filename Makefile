@@ -1,14 +1,19 @@
-# Igra: two targets a newcomer needs (see README), plus the ones that regenerate committed samples.
+# Igra: the two targets a newcomer needs (see README), and those that regenerate committed outputs.
+# The venv receives only the packages Igra imports (pyproject's dependencies); Igra itself is put on
+# the venv's path with a .pth file, so nothing is built and no build tool is fetched.
 VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
+SEQ8   := DFFHQNx1,DFFLQx4,DHLx2,DLLx1,ICGx3,SDFHx2,DFFASRHQNx1,ASYNC_DFFHx1
 
-.PHONY: demo test samples bench clean
+.PHONY: demo test samples reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
-	$(BIN)/pip install --quiet --no-build-isolation -e .
-	touch $@
+	$(BIN)/pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	echo "$(CURDIR)" > "$$($(BIN)/python -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/igra.pth"
+	printf '#!/bin/sh\nexec "%s/$(BIN)/python" -m igra.cli "$$@"\n' "$(CURDIR)" > $@
+	chmod +x $@
 
 demo: $(BIN)/igra
 	$(BIN)/igra characterize --cells DFFHQNx1 --flavour R --corner TT --out work/demo --jobs $(JOBS)
@@ -19,8 +24,13 @@ test: $(BIN)/igra
 samples: $(BIN)/igra
 	$(BIN)/igra characterize --cells DFFHQNx1 --out samples/asap7_R_TT --report reports/asap7_R_TT.md --jobs $(JOBS)
 
+reports: $(BIN)/igra
+	$(BIN)/igra compare-arcs --cells $(SEQ8) --markdown reports/arc-differences.md > /dev/null
+	$(BIN)/igra compare-arcs --markdown reports/arc-match-seq-R.md > /dev/null
+
 bench: $(BIN)/igra
 	$(BIN)/python bench/cache_rerun.py
+	$(BIN)/python bench/model_load.py
 
 clean:
 	rm -rf work

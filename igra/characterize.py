@@ -23,8 +23,10 @@ from .liberty.model import Table
 from .liberty.writer import write_library
 from .measure.delay import delay_task, read_events
 from .pool import run_tasks
-from .discover import Recognised, recognise
+from .confirm import confirmation_task, evidence
+from .discover import Recognised, RecognitionError, recognise
 from .simulate import Setup, Stats
+from .spice import SpiceError
 from .stimulus import Pace, walk
 from .waveform import InputShape
 
@@ -50,6 +52,7 @@ class CellResult:
     tables: dict[tuple, list[Table]] = field(default_factory=dict)
     transients: dict[tuple, dict[str, int]] = field(default_factory=dict)   # arc key → table → runs
     shipped: Path | None = None
+    evidence: list = field(default_factory=list)       # confirmation: measured events
 
 
 @lru_cache(maxsize=64)
@@ -116,7 +119,8 @@ class Characterizer:
     def bench(self, rec: Recognised, path: Path) -> Bench:
         nl = read_netlist(path, rec.cell)
         return Bench(rec.cell, rec.ports, rec.pins.power, rec.pins.ground, nl.spice_text(rec.cell),
-                     self.kit.model_card, self.kit.corner, self.conventions.nom_temperature, self.shape)
+                     self.kit.model_card, self.kit.corner, self.conventions.nom_temperature, self.shape,
+                     rec.pins.outputs)
 
     def recognise(self, cell: str) -> tuple[Recognised, Path]:
         path, subckt = locate(self.kit, cell)
@@ -164,6 +168,18 @@ class Characterizer:
                 res.tables[arc.key()] = tables
                 res.transients[arc.key()] = counts
 
+    def confirm(self, results: list[CellResult], benches: dict[str, Bench]) -> None:
+        """Every cell's recognised behaviour, confirmed at transistor level before any table is measured."""
+        load = min(self.template.indices[1])
+        plans = [confirmation_task(r.recognised, benches[r.recognised.cell], self.pace, self.pace.fast_slew, load)
+                 for r in results]
+        try:
+            values = run_tasks(self.setup, [task for task, _ in plans], self.opts.jobs, "confirmation", self.stats)
+        except SpiceError as exc:
+            raise RecognitionError(f"a transistor-level run does not confirm the recognised behaviour: {exc}") from None
+        for res, (_, w), v in zip(results, plans, values):
+            res.evidence = evidence(w, v, self.conventions)
+
     def run(self) -> list[CellResult]:
         start = time.monotonic()
         results, benches = [], {}
@@ -171,6 +187,7 @@ class Characterizer:
             rec, path = self.recognise(cell)
             results.append(CellResult(cell, rec, shipped=shipped_liberty(self.kit, rec.cell)))
             benches[rec.cell] = self.bench(rec, path)
+        self.confirm(results, benches)
         self.delay_tables(results, benches)
         self.seconds = time.monotonic() - start
         return results

@@ -11,8 +11,9 @@ from pathlib import Path
 from . import netlist, report
 from .cache import Cache, CacheError
 from .characterize import Characterizer, Options, shipped_liberty
-from .confirm import confirm
+from .confirm import both_asserted_levels, confirm
 from .discover import RecognitionError, discovery_json, recognise
+from .explain import explain
 from .kit import CORNERS, FLAVOURS, KitError
 from .liberty import compare, shipped
 from .liberty.cell import build_cell
@@ -49,7 +50,8 @@ def _characterize(args) -> int:
                "ngspice solve time (s)": round(stats.solve_seconds, 1),
                "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs}
     md = Path(args.report) if args.report else out / "report.md"
-    report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows)
+    report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,
+                 {r.name: [e.sentence() for e in r.evidence] for r in results})
     for p in paths:
         print(p)
     print(md)
@@ -87,6 +89,17 @@ def _discover(args) -> int:
     return 0
 
 
+def _both_asserted_evidence(ch, rec, path, name: str) -> list[str]:
+    inputs, levels, deck = both_asserted_levels(rec, ch.bench(rec, path), ch.setup, ch.pace,
+                                                min(ch.template.indices[1]), Path(ch.opts.work) / "evidence")
+    shown = ", ".join(f"{p}={v}" for p, v in inputs.items())
+    volts = ", ".join(f"{n} {v:.2f} V" for n, v in levels.items())
+    loop = [n for n in levels if n not in rec.pins.outputs]
+    return [f"  - evidence (ngspice, {deck.name}): with {shown}: {volts}. Igra writes var1 as the output and var2 "
+            f"as the inverse of the storage-loop net that follows the output in normal operation; "
+            f"`igra explain --cell {name} --nets {','.join(loop)}` draws the run."]
+
+
 def _compare_arcs(args) -> int:
     ch = Characterizer(Options(cells=[], flavour=args.flavour, corner="TT", work=Path(args.work)))
     cells = args.cells.split(",") if args.cells else [
@@ -94,7 +107,7 @@ def _compare_arcs(args) -> int:
     lines, mismatched = [], 0
     for name in cells:
         try:
-            rec, _ = ch.recognise(name)
+            rec, path = ch.recognise(name)
         except RecognitionError as exc:
             lines.append(f"## {name}\n\nnot recognised: {exc}\n")
             mismatched += 1
@@ -110,12 +123,30 @@ def _compare_arcs(args) -> int:
         status = "arc set, groups and functions equal the shipped ones" if not diffs else f"{len(diffs)} differences"
         lines.append(f"## {name}\n\n{len(rec.arcs)} arcs discovered, compared with {lib.name}: {status}\n")
         lines += [f"- {d}" for d in diffs]
+        if any("clear_preset_var" in d for d in diffs):
+            lines += _both_asserted_evidence(ch, rec, path, name)
         lines.append("")
-    text = "\n".join(lines)
+    head = ["# Discovered arcs beside the shipped Liberty", "",
+            f"`igra compare-arcs` on {len(cells)} cells, {ch.kit.flavour} flavour, from the transistor netlists "
+            f"alone. Pins match case-insensitively; `when`, `function` and ff/latch expressions match as "
+            "Boolean functions. Conventions for `when`: see igra/arcs.py.", "",
+            f"Cells whose arc set, groups and functions equal the shipped ones: {len(cells) - mismatched} of "
+            f"{len(cells)}.", ""]
+    text = "\n".join(head + lines)
     if args.markdown:
         Path(args.markdown).write_text(text + "\n")
     print(text)
     return 1 if mismatched and args.strict else 0
+
+
+def _explain(args) -> int:
+    ch = Characterizer(Options(cells=[], flavour=args.flavour, corner="TT", work=Path(args.work)))
+    rec, path = _recognised(args, ch)
+    nets = [n for n in (args.nets or "").split(",") if n]
+    picture, deck = explain(ch, rec, path, nets, Path(args.out))
+    print(picture)
+    print(deck)
+    return 0
 
 
 def parser() -> argparse.ArgumentParser:
@@ -153,6 +184,15 @@ def parser() -> argparse.ArgumentParser:
     a.add_argument("--strict", action="store_true", help="exit 1 when any cell differs")
     a.add_argument("--work", default="work")
     a.set_defaults(func=_compare_arcs)
+
+    e = sub.add_parser("explain", help="draw the waveforms of a cell's confirmation transient (PNG)")
+    e.add_argument("netlist_file", metavar="NETLIST", nargs="?", help="SPICE/CDL file (default: the kit's)")
+    e.add_argument("--cell", required=True)
+    e.add_argument("--nets", help="internal nets to draw too, comma-separated (netlist names)")
+    e.add_argument("--out", default="work/explain/waves.png", help="PNG path; the .svg and .sp go beside it")
+    e.add_argument("--flavour", default="R", choices=FLAVOURS)
+    e.add_argument("--work", default="work")
+    e.set_defaults(func=_explain)
     return p
 
 

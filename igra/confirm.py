@@ -9,15 +9,16 @@ an error naming the step, never a written arc.
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from .arcs import Event, Role
 from .decks import Bench
 from .discover import Recognised, RecognitionError
-from .measure.delay import DeckTask, delay_task, read_events
+from .measure.delay import DeckTask, delay_task, levels_task, read_events
 from .pool import run_tasks
 from .simulate import Setup, Stats
 from .spice import SpiceError
-from .stimulus import Pace, walk
+from .stimulus import Pace, Step, Walk, walk
 
 
 @dataclass(frozen=True)
@@ -51,6 +52,36 @@ def confirm(rec: Recognised, bench: Bench, setup: Setup, pace: Pace, slew: float
     except SpiceError as exc:
         raise RecognitionError(f"{rec.cell}: the transistor-level run does not confirm the recognised "
                                f"behaviour: {exc}") from None
-    conv = bench.shape.conventions
-    measured = read_events(w, values, conv.time_scale, conv.slew_derate)
+    return evidence(w, values, bench.shape.conventions)
+
+
+def evidence(w, values: dict[str, float], conventions) -> list[Evidence]:
+    measured = read_events(w, values, conventions.time_scale, conventions.slew_derate)
     return [Evidence(e, d, t) for e, (d, t) in measured.items()]
+
+
+def both_asserted_levels(rec: Recognised, bench: Bench, setup: Setup, pace: Pace, load: float,
+                         evidence_dir: Path) -> tuple[dict, dict[str, float], Path]:
+    """With every clear and preset asserted: the inputs, and the measured voltages of the output and of
+    the storage-loop nets (where Liberty's clear_preset_var1/var2 are read). The deck is kept."""
+    b = rec.behaviour
+    m = rec.machine
+    asserted = {a.pin: a.active for a in b.asyncs}
+    path = m.path_to(lambda sid: all(m.states[sid].vector[m.inputs.index(p)] == v for p, v in asserted.items()))
+    if path is None:
+        raise RecognitionError(f"{rec.cell}: no input sequence asserts {', '.join(asserted)} together")
+    steps, sid = [], m.roots[path.initial]
+    for pin in path.toggles:
+        rising = m.states[sid].vector[m.inputs.index(pin)] == 0
+        sid = m.states[sid].moves[pin]
+        steps.append(Step(pin, rising, None, tuple((o, m.output(sid, o)) for o in m.outputs)))
+    w = Walk(tuple(zip(m.inputs, path.initial)), tuple(steps), ())
+    loop = sorted(rec.graph.storage_nets() & m.model.influencing(m.outputs))
+    nets = tuple(rec.pins.outputs) + tuple(f"X{rec.cell}.{n}" for n in loop)
+    task = levels_task(bench, w, nets, pace, load, f"{rec.cell} with clear and preset asserted")
+    values = run_tasks(setup, [task], 1, "evidence")[0]
+    evidence_dir.mkdir(parents=True, exist_ok=True)
+    deck = evidence_dir / f"{rec.cell}-both-asserted.sp"
+    deck.write_text(task.deck)
+    levels = {n.split(".")[-1]: values[f"at_{k}"] for k, n in enumerate(nets)}
+    return dict(zip(m.inputs, m.states[sid].vector)), levels, deck

@@ -43,12 +43,18 @@ def summary(rows: list[dict]) -> dict[str, dict]:
     return out
 
 
-def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[dict]) -> None:
-    data = {**context, "tables": rows, "summary": summary(rows)}
+def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[dict],
+          evidence: dict[str, list[str]] | None = None) -> None:
+    """`evidence`: per cell, the confirmation run's measured events (in the JSON; counted in the text)."""
+    evidence = evidence or {}
+    data = {**context, "confirmation": evidence, "tables": rows, "summary": summary(rows)}
     path_json.parent.mkdir(parents=True, exist_ok=True)
     path_json.write_text(json.dumps(data, indent=1) + "\n")
     lines = [f"# {title}", ""]
     lines += [f"- {k}: {v}" for k, v in context.items()]
+    if evidence:
+        lines.append("- recognised behaviour confirmed at transistor level: " + ", ".join(
+            f"{cell} ({len(ev)} events)" for cell, ev in evidence.items()) + " (measured events in the .json)")
     lines += ["", "Error = |Igra − shipped| / shipped, per grid point; per table its median and maximum.", "",
               "| cell | arc | table | grid | transients | median error | max error |",
               "|---|---|---|---|---|---|---|"]

@@ -12,8 +12,10 @@ import math
 import os
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 LIBNGSPICE = Path(os.environ.get("IGRA_LIBNGSPICE", "/usr/local/lib/libngspice.so"))
 
@@ -38,6 +40,12 @@ class SpiceError(RuntimeError):
 class RunResult:
     measures: dict[str, float]
     seconds: float   # wall time ngspice spent in `run` (the solve), for the overhead ratio
+    waves: dict[str, np.ndarray] = field(default_factory=dict)   # only when asked for (explain)
+
+
+class _VectorInfo(C.Structure):
+    _fields_ = [("v_name", C.c_char_p), ("v_type", C.c_int), ("v_flags", C.c_short),
+                ("v_realdata", C.POINTER(C.c_double)), ("v_compdata", C.c_void_p), ("v_length", C.c_int)]
 
 
 _PRINT = C.CFUNCTYPE(C.c_int, C.c_char_p, C.c_int, C.c_void_p)
@@ -67,6 +75,8 @@ class NgSpice:
         self._callbacks = (_PRINT(self._on_print), _STAT(lambda *a: 0), _EXIT(self._on_exit))
         self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         self._lib.ngSpice_Command.argtypes = [C.c_char_p]
+        self._lib.ngGet_Vec_Info.argtypes = [C.c_char_p]
+        self._lib.ngGet_Vec_Info.restype = C.POINTER(_VectorInfo)
         self._command("set num_threads=1")   # ngspice sets OpenMP's thread count itself
         self.version = self._version()
         self.osdi = tuple(osdi)
@@ -108,8 +118,9 @@ class NgSpice:
         m = re.search(r"ngspice-(\S+)", text)
         return m.group(1) if m else text.strip()
 
-    def run(self, deck: str, measures: list[str]) -> RunResult:
-        """Load `deck`, run it, and return the named `.meas` results; raise on any failure."""
+    def run(self, deck: str, measures: list[str], waves: tuple[str, ...] = ()) -> RunResult:
+        """Load `deck`, run it, and return the named `.meas` results (and the named vectors, with
+        `time`, if asked); raise on any failure."""
         self._log.clear()
         lines = [line.encode() for line in deck.splitlines()]
         array = (C.c_char_p * (len(lines) + 1))(*lines, None)
@@ -123,11 +134,19 @@ class NgSpice:
             if status != 0 or self._exited:
                 raise SpiceError("ngspice run failed", log=self._log)
             self._check("ngspice reported a failure")
-            return RunResult(self._measures(measures), seconds)
+            vectors = {name: self._vector(name) for name in (("time",) + tuple(waves) if waves else ())}
+            return RunResult(self._measures(measures), seconds, vectors)
         finally:
             self._command("destroy all")
             self._command("remcirc")
             self._exited = False
+
+    def _vector(self, name: str) -> np.ndarray:
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata:
+            raise SpiceError(f"no vector {name} in the run", log=self._log)
+        v = info.contents
+        return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
 
     def _check(self, what: str) -> None:
         bad = [line for line in self._log if _FATAL.search(line) and not _BENIGN.search(line)]

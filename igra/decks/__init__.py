@@ -27,6 +27,7 @@ class Bench:
     corner: str
     temperature: float
     shape: InputShape
+    outputs: tuple[str, ...] = ()
 
     @property
     def vdd(self) -> float:

@@ -49,7 +49,9 @@ def checks_for(w: Walk, timed, vdd: float, prefix: str = "v") -> tuple[list, lis
     return measures, checks
 
 
-def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, context: str) -> DeckTask:
+def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, context: str,
+               saved: tuple[str, ...] = ()) -> DeckTask:
+    """`saved`: extra vectors to keep (for plots); by default only what is measured."""
     conv = bench.shape.conventions
     trip, vdd = conv.trip, conv.vdd
     farad = load * conv.cap_scale
@@ -72,7 +74,8 @@ def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, cont
         checks.append(LevelCheck(f"pre{k}", 0.0 if e.output_rising else vdd, SETTLED * vdd,
                                  f"v({e.output}) before the measured {e.related} edge"))
     run = Transient(purpose=context, initial=w.initial, edges=timed.edges,
-                    loads=tuple((o, farad) for o in sorted(loads)), measures=tuple(measures), stop=timed.stop)
+                    loads=tuple((o, farad) for o in sorted(loads)), measures=tuple(measures), stop=timed.stop,
+                    saved=saved)
     return DeckTask(render(bench, run), tuple(m.name for m in measures), context, tuple(checks))
 
 
@@ -83,3 +86,17 @@ def read_events(w: Walk, values: dict[str, float], time_scale: float, slew_derat
         if step.event is not None:
             out[step.event] = (values[f"d{k}"] / time_scale, values[f"t{k}"] / time_scale / slew_derate)
     return out
+
+
+def levels_task(bench: Bench, w: Walk, nets: tuple[str, ...], pace: Pace, load: float, context: str) -> DeckTask:
+    """Voltages of `nets` (ngspice names, e.g. an internal `Xcell.net`) once the walk's last step settles."""
+    conv = bench.shape.conventions
+    farad = load * conv.cap_scale
+    timed = schedule(w, bench.shape, pace, farad, pace.fast_slew)
+    measures, checks = checks_for(w, timed, conv.vdd)
+    at = timed.ends[-1] if timed.ends else pace.start + pace.after(farad)   # no step: the initial levels
+    measures += [Level(f"at_{k}", net, at) for k, net in enumerate(nets)]
+    run = Transient(purpose=context, initial=w.initial, edges=timed.edges,
+                    loads=tuple((o, farad) for o in bench.outputs), measures=tuple(measures),
+                    stop=at + pace.tail)
+    return DeckTask(render(bench, run), tuple(m.name for m in measures), context, tuple(checks))

@@ -82,7 +82,13 @@ def classify(m: Machine, storage: set[str] = frozenset()) -> Behaviour:
     n = len(inputs)
     all_vectors = [tuple((k >> i) & 1 for i in range(n)) for k in range(1 << n)]
     per_output = {o: _forced(m, o) for o in m.outputs}
-    if all(not held and len(forced) == len(all_vectors) for forced, held in per_output.values()):
+    for o, (forced, held) in per_output.items():
+        missing = [v for v in all_vectors if v not in forced and v not in held]
+        if missing:
+            shown = "; ".join(" ".join(f"{p}={b}" for p, b in zip(inputs, v)) for v in missing[:3])
+            raise RecognitionError(f"{o} never settles to a known value for some inputs ({shown}): "
+                                   "an oscillation or a fight between drivers")
+    if all(not held for _, held in per_output.values()):
         return Combinational({o: Function(inputs, frozenset(
             sum(b << i for i, b in enumerate(v)) for v, val in per_output[o][0].items() if val))
             for o in m.outputs})
@@ -92,9 +98,6 @@ def classify(m: Machine, storage: set[str] = frozenset()) -> Behaviour:
                                "Igra classifies sequential cells with one output")
     out = sequential[0]
     forced, held = per_output[out]
-    missing = [v for v in all_vectors if v not in forced and v not in held]
-    if missing:
-        raise RecognitionError(f"input vectors never settle to known values: {missing[:3]}")
     idx = {p: i for i, p in enumerate(inputs)}
 
     # pins one of whose levels always forces the output
