@@ -37,6 +37,17 @@ def _env_dir(var: str, sub: str) -> Path:
     return path
 
 
+def _kit_extra() -> Path | None:
+    """$IGRA_KIT_EXTRA, else the team's shared kit-extra beside the repository, else the repository's
+    own copy of it (tests/fixtures/kit-extra, same files, so a fresh clone is complete)."""
+    if os.environ.get("IGRA_KIT_EXTRA"):
+        return Path(os.environ["IGRA_KIT_EXTRA"])
+    for folder in (REPO.parent / "shared" / "kit-extra", REPO / "tests" / "fixtures" / "kit-extra"):
+        if folder.is_dir():
+            return folder
+    return None
+
+
 def cell_suffix(flavour: str) -> str:
     return f"_ASAP7_75t_{flavour}"
 
@@ -60,10 +71,8 @@ class Kit:
             raise KitError(f"unknown corner {corner!r}: choose one of {', '.join(CORNERS)}")
         if netlist_kind not in NETLIST_KINDS:
             raise KitError(f"unknown netlist kind {netlist_kind!r}: choose one of {', '.join(NETLIST_KINDS)}")
-        extra = Path(os.environ.get("IGRA_KIT_EXTRA", REPO.parent / "shared" / "kit-extra"))
         return cls(pdk=_env_dir("PDK_ROOT", "asap7"), platform=_env_dir("FLOW_HOME", "platforms/asap7"),
-                   flavour=flavour, corner=corner, netlist_kind=netlist_kind,
-                   extra=extra if extra.is_dir() else None)
+                   flavour=flavour, corner=corner, netlist_kind=netlist_kind, extra=_kit_extra())
 
     @property
     def tag(self) -> str:

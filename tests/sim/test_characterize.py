@@ -34,7 +34,7 @@ def test_tables_on_the_shipped_grid_and_close_to_it(dff):
     for r in clk:
         assert r["grid"] == [7, 7] and r["transients"] == 49
         assert r["median_error"] <= 0.10, r
-    assert ch.stats.simulated == 49
+    assert ch.stats.simulated == 49 + 1   # the table, and the confirmation run
 
 
 def test_opensta_reads_it_without_warning(dff):
