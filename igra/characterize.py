@@ -5,8 +5,9 @@ A table over several `when` classes (a default arc) holds the worst of the class
 """
 from __future__ import annotations
 
+import itertools
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -16,21 +17,25 @@ from . import netlist
 from .arcs import Event, Role
 from .decks import Bench
 from .kit import LIBERTY_FAMILIES, Kit, KitError, unknown_cell_message
-from .liberty import shipped
+from .liberty import compare, shipped
 from .liberty.cell import arc_label, build_cell
 from .liberty.conventions import Conventions, read_conventions
 from .liberty.model import Table
 from .liberty.writer import write_library
+from .measure.capacitance import capacitance_task, read_capacitance
 from .measure.delay import delay_task, read_events
 from .pool import run_tasks
 from .confirm import confirmation_task, evidence
 from .discover import Recognised, RecognitionError, recognise
 from .simulate import Setup, Stats
 from .spice import SpiceError
-from .stimulus import Pace, walk
+from .stimulus import Pace, toggle_walk, walk
 from .waveform import InputShape
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONFIRMATION_SETTLE = 200e-12 / 1e-15   # s per farad: generous, before a cell's own pace is known
+SETTLE_TRANSITIONS = 2.5                # output transitions (10-90 %) to wait for an output to settle
+MIN_SETTLE = 10e-12 / 1e-15             # s per farad at least
 
 
 @dataclass
@@ -53,6 +58,10 @@ class CellResult:
     transients: dict[tuple, dict[str, int]] = field(default_factory=dict)   # arc key → table → runs
     shipped: Path | None = None
     evidence: list = field(default_factory=list)       # confirmation: measured events
+    capacitance: dict = field(default_factory=dict)    # input pin → PinCapacitance
+    pace: Pace | None = None                           # settling times, from the confirmation run
+    bench: Bench | None = None                         # what every deck of the cell shares
+    netlist_kind: str = "extracted"
 
 
 @lru_cache(maxsize=64)
@@ -114,7 +123,7 @@ class Characterizer:
                            opts.work / "failed-decks")
         self.stats = Stats()
         self.template = self.conventions.template_for(DELAY_VARIABLES)
-        self.pace = Pace(fast_slew=min(self.template.indices[0]))
+        self.pace = Pace(fast_slew=min(self.template.indices[0]), per_farad=CONFIRMATION_SETTLE)
 
     def bench(self, rec: Recognised, path: Path) -> Bench:
         nl = read_netlist(path, rec.cell)
@@ -126,69 +135,115 @@ class Characterizer:
         path, subckt = locate(self.kit, cell)
         return recognise(read_netlist(path, subckt), subckt, self.kit.model_card), path
 
-    def delay_tables(self, results: list[CellResult], benches: dict[str, Bench]) -> None:
-        """Measure every delay arc of every cell on the delay template's grid, in one pool."""
-        slews, loads = self.template.indices
+    def grid(self, res: CellResult, arc) -> tuple[tuple[float, ...], ...]:
+        """The index grid of the shipped table of this arc if the kit ships one (cells with larger
+        drive carry larger loads), else the library's delay template."""
+        if res.shipped is not None:
+            for name in arc.tables:
+                found = compare.shipped_indices(res.shipped, res.recognised.cell, arc.key(), name)
+                if found is not None and len(found) == 2:
+                    return found
+        return self.template.indices
+
+    def delay_tables(self, results: list[CellResult]) -> None:
+        """Measure every delay arc of every cell on its grid, in one pool: one transient per grid point
+        per pair of events (a rising and a falling output)."""
         tasks, where = [], []
+        grids = {}
         for res in results:
             rec = res.recognised
-            arcs = [a for a in rec.arcs if a.timing_type.role is Role.DELAY]
-            events = sorted({e for a in arcs for _, evs in a.probes for e in evs},
-                            key=lambda e: (e.related, not e.output_rising, e.side))
+            points: dict[Event, set] = {}
+            for arc in rec.arcs:
+                if arc.timing_type.role is Role.DELAY:
+                    grids[(res.name, arc.key())] = grid = self.grid(res, arc)
+                    for _, evs in arc.probes:
+                        for e in evs:
+                            points.setdefault(e, set()).update(itertools.product(*grid))
+            events = sorted(points, key=lambda e: (e.related, not e.output_rising, e.side))
             for group in pair_events(events):
                 w = walk(rec.machine, group)
-                for i, s in enumerate(slews):
-                    for j, c in enumerate(loads):
-                        label = f"{rec.cell} {', '.join(_event_label(e) for e in group)} slew={s:g} load={c:g}"
-                        tasks.append(delay_task(benches[rec.cell], w, s, c, self.pace, label))
-                        where.append((res, w, i, j))
+                for s, c in sorted(set().union(*(points[e] for e in group))):
+                    label = f"{rec.cell} {', '.join(_event_label(e) for e in group)} slew={s:g} load={c:g}"
+                    tasks.append(delay_task(res.bench, w, s, c, res.pace, label))
+                    where.append((res, w, s, c))
         values = run_tasks(self.setup, tasks, self.opts.jobs, "delay tables", self.stats)
-        measured: dict[tuple, dict[Event, tuple]] = {}
-        runs: dict[tuple, int] = {}
-        for (res, w, i, j), v in zip(where, values):
+        measured: dict[tuple, dict[tuple, tuple]] = {}
+        for (res, w, s, c), v in zip(where, values):
             for e, dt in read_events(w, v, self.conventions.time_scale, self.conventions.slew_derate).items():
-                measured.setdefault((res.name, e), {})[(i, j)] = dt
-                runs[(res.name, e)] = runs.get((res.name, e), 0) + 1
-        shape = (len(slews), len(loads))
+                measured.setdefault((res.name, e), {})[(s, c)] = dt
         for res in results:
             for arc in res.recognised.arcs:
                 if arc.timing_type.role is not Role.DELAY:
                     continue
+                slews, loads = grids[(res.name, arc.key())]
                 tables, counts = [], {}
                 for name, events in arc.probes:
                     which = 0 if name.startswith("cell_") else 1
-                    grid = np.full(shape, -np.inf)
-                    for e in events:
-                        for (i, j), dt in measured[(res.name, e)].items():
-                            grid[i, j] = max(grid[i, j], dt[which])
-                    if not np.all(np.isfinite(grid)):
-                        raise RuntimeError(f"{res.name} {arc_label(arc)} {name}: grid points missing")
-                    tables.append(Table(name, self.template.name, self.template.indices, grid))
-                    counts[name] = sum(runs[(res.name, e)] for e in events)
+                    values = np.array([[max(measured[(res.name, e)][(s, c)][which] for e in events)
+                                        for c in loads] for s in slews])
+                    tables.append(Table(name, self.template.name, (slews, loads), values))
+                    counts[name] = len(events) * len(slews) * len(loads)
                 res.tables[arc.key()] = tables
                 res.transients[arc.key()] = counts
 
-    def confirm(self, results: list[CellResult], benches: dict[str, Bench]) -> None:
-        """Every cell's recognised behaviour, confirmed at transistor level before any table is measured."""
+    def capacitances(self, results: list[CellResult]) -> None:
+        """Every input pin's capacitance, one transient per pin (see measure.capacitance)."""
+        slew = self.capacitance_slew
         load = min(self.template.indices[1])
-        plans = [confirmation_task(r.recognised, benches[r.recognised.cell], self.pace, self.pace.fast_slew, load)
-                 for r in results]
+        tasks, where = [], []
+        for res in results:
+            rec = res.recognised
+            for pin in rec.pins.inputs:
+                w = toggle_walk(rec.machine, pin)
+                tasks.append(capacitance_task(res.bench, w, pin, slew, load, res.pace,
+                                              f"{rec.cell} {pin} capacitance, slew={slew:g}"))
+                where.append((res, pin))
+        values = run_tasks(self.setup, tasks, self.opts.jobs, "pin capacitance", self.stats)
+        for (res, pin), v in zip(where, values):
+            res.capacitance[pin] = read_capacitance(pin, v, self.conventions.vdd, self.conventions.cap_scale)
+
+    @property
+    def capacitance_slew(self) -> float:
+        """The input transition for capacitance runs: the middle of the delay template's slews."""
+        slews = self.template.indices[0]
+        return slews[len(slews) // 2]
+
+    def confirm(self, results: list[CellResult]) -> None:
+        """Every cell's recognised behaviour, confirmed at transistor level before any table is measured.
+
+        The run uses fast edges and the cell's largest table load, with a generous settling time; the
+        slowest output transition it measures then sets how long later runs of the cell wait for the
+        output to settle (`Pace.per_farad`), so weak and strong cells each get the time they need."""
+        plans = []
+        for r in results:
+            load = self.largest_load(r)
+            plans.append((load, *confirmation_task(r.recognised, r.bench, self.pace,
+                                                   self.pace.fast_slew, load)))
         try:
-            values = run_tasks(self.setup, [task for task, _ in plans], self.opts.jobs, "confirmation", self.stats)
+            values = run_tasks(self.setup, [task for _, task, _ in plans], self.opts.jobs, "confirmation", self.stats)
         except SpiceError as exc:
             raise RecognitionError(f"a transistor-level run does not confirm the recognised behaviour: {exc}") from None
-        for res, (_, w), v in zip(results, plans, values):
+        for res, (load, _, w), v in zip(results, plans, values):
             res.evidence = evidence(w, v, self.conventions)
+            slowest = max((e.transition_ps for e in res.evidence), default=0.0) * self.conventions.time_scale
+            per_farad = SETTLE_TRANSITIONS * slowest / (load * self.conventions.cap_scale)
+            res.pace = replace(self.pace, per_farad=max(per_farad, MIN_SETTLE))
+
+    def largest_load(self, res: CellResult) -> float:
+        arcs = [a for a in res.recognised.arcs if a.timing_type.role is Role.DELAY]
+        return max((max(self.grid(res, a)[1]) for a in arcs), default=max(self.template.indices[1]))
 
     def run(self) -> list[CellResult]:
         start = time.monotonic()
-        results, benches = [], {}
+        results = []
         for cell in self.opts.cells:
             rec, path = self.recognise(cell)
-            results.append(CellResult(cell, rec, shipped=shipped_liberty(self.kit, rec.cell)))
-            benches[rec.cell] = self.bench(rec, path)
-        self.confirm(results, benches)
-        self.delay_tables(results, benches)
+            results.append(CellResult(cell, rec, shipped=shipped_liberty(self.kit, rec.cell),
+                                      bench=self.bench(rec, path),
+                                      netlist_kind="plain" if path.suffix.lower() == ".cdl" else "extracted"))
+        self.confirm(results)
+        self.capacitances(results)
+        self.delay_tables(results)
         self.seconds = time.monotonic() - start
         return results
 
@@ -196,10 +251,22 @@ class Characterizer:
         paths = []
         for res in results:
             rec = res.recognised
-            cell = build_cell(rec, self.conventions, res.tables, area=self.kit.area(rec.cell))
-            paths.append(write_library(self.opts.out / f"{res.name}.lib", self.library_name, self.conventions,
-                                       [cell], self.header_comment()))
+            cell = build_cell(rec, self.conventions, res.tables, pin_attributes=self.pin_attributes(res),
+                              area=self.kit.area(rec.cell))
+            paths.append(write_library(self.opts.out / f"{res.name}.lib", f"{self.library_name}_{res.name}",
+                                       self.conventions, [cell], self.header_comment()))
         return paths
+
+    def pin_attributes(self, res: CellResult) -> dict[str, list]:
+        """Measured capacitances of inputs; the characterised range of slews and loads as limits."""
+        rec = res.recognised
+        out = {p: res.capacitance[p].attributes() + [("max_transition", f"{max(self.template.indices[0]):g}")]
+               for p in rec.pins.inputs}
+        for o in rec.pins.outputs:
+            loads = [max(t.index[1]) for k, tables in res.tables.items() if k[0] == o for t in tables]
+            if loads:
+                out[o] = [("max_capacitance", f"{max(loads):g}")]
+        return out
 
     @property
     def library_name(self) -> str:

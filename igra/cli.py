@@ -13,12 +13,13 @@ from .cache import Cache, CacheError
 from .characterize import Characterizer, Options, shipped_liberty
 from .confirm import both_asserted_levels, confirm
 from .discover import RecognitionError, discovery_json, recognise
-from .explain import explain
+from .explain import explain, histogram_png
 from .kit import CORNERS, FLAVOURS, KitError
 from .liberty import compare, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
 from .liberty.writer import write_library
+from .verify import offgrid
 from .netlist import NetlistError
 from .spice import SpiceError
 from .waveform import SHAPES
@@ -40,6 +41,8 @@ def _characterize(args) -> int:
     start = time.monotonic()
     results = ch.run()
     paths = ch.write(results)
+    points = offgrid.check(ch, results, dict(zip([r.name for r in results], paths)), args.offgrid) \
+        if args.offgrid else []
     rows = report.table_rows(results)
     stats = ch.stats
     context = {"kit": f"ASAP7 {ch.kit.flavour} flavour, {ch.kit.corner} corner, {ch.kit.netlist_kind} netlist "
@@ -51,7 +54,7 @@ def _characterize(args) -> int:
                "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs}
     md = Path(args.report) if args.report else out / "report.md"
     report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,
-                 {r.name: [e.sentence() for e in r.evidence] for r in results})
+                 {r.name: [e.sentence() for e in r.evidence] for r in results}, report.offgrid_rows(points))
     for p in paths:
         print(p)
     print(md)
@@ -149,6 +152,22 @@ def _explain(args) -> int:
     return 0
 
 
+def _report(args) -> int:
+    data = json.loads(Path(args.report).read_text())
+    rows = data["tables"]
+    for kind in sorted({r["netlist"] for r in rows}):
+        print(f"# {kind} netlists")
+        print("\n".join(report.text_histograms(rows, kind)))
+        if args.plots:
+            for table in report.summary(rows, kind):
+                labels = [report.bin_label(k) for k in range(len(report.BINS) - 1)]
+                png = histogram_png(report.histogram(rows, table, kind), labels,
+                                    f"{table}: |Igra - shipped| / shipped per grid point ({kind} netlists)",
+                                    Path(args.plots) / f"{kind}-{table}.png")
+                print(png)
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -165,6 +184,8 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     c.add_argument("--work", default="work", help="folder for the cache and failed decks (git-ignored)")
     c.add_argument("--rebuild-cache", action="store_true", help="delete the cache and start it afresh")
+    c.add_argument("--offgrid", type=int, default=0, metavar="N",
+                   help="check N random off-grid points: direct ngspice against OpenSTA's interpolation")
     c.set_defaults(func=_characterize)
 
     d = sub.add_parser("discover", help="recognise a cell from its transistors and list its arcs")
@@ -193,6 +214,11 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--flavour", default="R", choices=FLAVOURS)
     e.add_argument("--work", default="work")
     e.set_defaults(func=_explain)
+
+    r = sub.add_parser("report", help="error histograms of a characterisation report (text, or PNG with --plots)")
+    r.add_argument("report", help="a report.json written by igra characterize")
+    r.add_argument("--plots", metavar="DIR", help="write one PNG histogram per table kind here")
+    r.set_defaults(func=_report)
     return p
 
 

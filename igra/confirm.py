@@ -39,9 +39,19 @@ def events_to_confirm(rec: Recognised) -> list[Event]:
     return sorted(events, key=lambda e: (e.related, e.side, e.output_rising))
 
 
-def confirmation_task(rec: Recognised, bench: Bench, pace: Pace, slew: float, load: float) -> tuple[DeckTask, object]:
-    w = walk(rec.machine, events_to_confirm(rec))
-    return delay_task(bench, w, slew, load, pace, f"{rec.cell} confirmation of the recognised behaviour"), w
+def confirmation_task(rec: Recognised, bench: Bench, pace: Pace, slew: float, load: float) -> tuple[DeckTask, Walk]:
+    """The walk through every event; for a cell without inputs (a tie cell), its settled output levels."""
+    context = f"{rec.cell} confirmation of the recognised behaviour"
+    events = events_to_confirm(rec)
+    if events:
+        w = walk(rec.machine, events)
+        return delay_task(bench, w, slew, load, pace, context), w
+    m = rec.machine
+    settled = [sid for sid in m.binary_states()]
+    levels = {o: {m.output(sid, o) for sid in settled} for o in m.outputs}
+    expect = tuple((o, v.pop()) for o, v in levels.items() if len(v) == 1)
+    w = Walk((), (), expect)
+    return levels_task(bench, w, rec.pins.outputs, pace, load, context, expect), w
 
 
 def confirm(rec: Recognised, bench: Bench, setup: Setup, pace: Pace, slew: float, load: float,

@@ -70,6 +70,20 @@ def mvg(waves: dict[str, np.ndarray], title: str, vdd: float, marks: list[tuple[
         ticks=ticks, marks=[{"x": x(tm), "label": lab} for tm, lab in marks])
 
 
+def histogram_png(counts: list[int], labels: list[str], title: str, out: Path) -> Path:
+    """Bars of an error histogram, drawn like the waveforms (MVG through ImageMagick)."""
+    width, height, base, left = 640, 320, 270, 40
+    step = (width - 2 * left) / len(counts)
+    top = max(counts) or 1
+    bars = [{"x0": left + k * step + 4, "x1": left + (k + 1) * step - 4, "y": base - 200 * c / top, "count": c,
+             "label": lab} for k, (c, lab) in enumerate(zip(counts, labels))]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing = out.with_suffix(".mvg")
+    drawing.write_text(_ENV.get_template("histogram.mvg.j2").render(width=width, height=height, base=base,
+                                                                     bars=bars, title=title.replace("'", "")))
+    return to_png(drawing, out)
+
+
 def to_png(drawing: Path, png: Path) -> Path:
     tool = shutil.which("magick") or shutil.which("convert")
     if tool is None:

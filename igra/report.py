@@ -1,4 +1,10 @@
-"""Reports of a characterisation run: per table, runs, grid and error against the shipped table."""
+"""Reports of a characterisation run: per table, runs, grid and error against the shipped table;
+per table kind a summary and a text histogram; the off-grid check.
+
+Error = |Igra − shipped| / |shipped| per grid point. Summaries are kept apart per netlist kind: the
+bounds the project holds itself to apply to extracted netlists, and a cell characterised from a plain
+netlist (no parasitics; ASYNC_DFFHx1, whose extracted netlist does not exist) is shown on its own.
+"""
 from __future__ import annotations
 
 import json
@@ -10,64 +16,129 @@ from .liberty import compare
 from .liberty.cell import arc_label
 
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+BINS = (0.0, 0.02, 0.05, 0.10, 0.20, 0.50, np.inf)
+
+
+def _pin_attributes(group, pin: str) -> dict:
+    for p in group.get_groups("pin"):
+        if str(p.args[0]).strip('"').upper() == pin.upper():
+            return {a.name: a.value for a in p.attributes}
+    return {}
 
 
 def table_rows(results) -> list[dict]:
-    """One row per measured table: its arc, size, runs and error against the shipped table."""
+    """One row per measured table (and per input capacitance): arc, size, runs, errors."""
     rows = []
     for res in results:
-        for arc in res.recognised.arcs:
+        rec = res.recognised
+        for arc in rec.arcs:
             for table in res.tables.get(arc.key(), []):
-                theirs = (compare.shipped_table(res.shipped, res.recognised.cell, arc.key(), table.name)
-                          if res.shipped else None)
-                row = {"cell": res.name, "arc": arc_label(arc), "timing_type": arc.timing_type.value,
-                       "table": table.name, "grid": list(np.atleast_2d(table.values).shape),
+                ours = np.atleast_2d(table.values)
+                theirs = compare.shipped_table(res.shipped, rec.cell, arc.key(), table.name) if res.shipped else None
+                row = {"cell": res.name, "netlist": res.netlist_kind, "arc": arc_label(arc),
+                       "timing_type": arc.timing_type.value, "table": table.name, "grid": list(ours.shape),
                        "transients": res.transients[arc.key()][table.name],
-                       "shipped": str(res.shipped.name) if theirs is not None else None}
-                if theirs is not None and theirs.shape == np.atleast_2d(table.values).shape:
-                    err = np.abs(compare.relative_errors(np.atleast_2d(table.values), theirs))
-                    row.update(median_error=float(np.median(err)), max_error=float(np.max(err)))
+                       "shipped": res.shipped.name if theirs is not None else None}
+                if theirs is not None and theirs.shape == ours.shape:
+                    err = np.abs(compare.relative_errors(ours, theirs))
+                    row.update(median_error=float(np.median(err)), max_error=float(np.max(err)),
+                               errors=[round(float(e), 5) for e in err.ravel()])
+                rows.append(row)
+        group = compare.shipped.find_cell(res.shipped, rec.cell) if res.shipped else None
+        for pin, cap in res.capacitance.items():
+            theirs = _pin_attributes(group, pin) if group is not None else {}
+            for kind, value in (("rise_capacitance", max(cap.rise)), ("fall_capacitance", max(cap.fall))):
+                row = {"cell": res.name, "netlist": res.netlist_kind, "arc": f"pin {pin}", "timing_type": "",
+                       "table": kind, "grid": [1], "transients": 1, "value": value,
+                       "shipped": res.shipped.name if kind in theirs else None}
+                if kind in theirs:
+                    err = abs(value - float(theirs[kind])) / float(theirs[kind])
+                    row.update(median_error=err, max_error=err, errors=[round(err, 5)])
                 rows.append(row)
     return rows
 
 
-def summary(rows: list[dict]) -> dict[str, dict]:
-    """Per table kind: median and max of the per-table median errors, over tables with a shipped twin."""
+def summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
+    """Per table kind over one netlist kind: median of the tables' median errors, worst point."""
     out = {}
     for kind in sorted({r["table"] for r in rows}):
-        errs = [r for r in rows if r["table"] == kind and "median_error" in r]
+        errs = [r for r in rows if r["table"] == kind and r["netlist"] == netlist and "median_error" in r]
         if errs:
-            all_points = [r["median_error"] for r in errs]
-            out[kind] = {"tables": len(errs), "median_error": float(np.median(all_points)),
+            out[kind] = {"tables": len(errs), "median_error": float(np.median([r["median_error"] for r in errs])),
                          "max_error": float(max(r["max_error"] for r in errs))}
     return out
 
 
+def histogram(rows: list[dict], kind: str, netlist: str = "extracted") -> list[int]:
+    """Grid points of all tables of one kind per error bin (BINS)."""
+    errs = [e for r in rows if r["table"] == kind and r["netlist"] == netlist for e in r.get("errors", [])]
+    counts, _ = np.histogram(errs, bins=BINS)
+    return [int(c) for c in counts]
+
+
+def bin_label(k: int) -> str:
+    lo, hi = BINS[k], BINS[k + 1]
+    return f"≥ {100 * lo:.0f} %" if np.isinf(hi) else f"{100 * lo:.0f}–{100 * hi:.0f} %"
+
+
+def text_histograms(rows: list[dict], netlist: str = "extracted", width: int = 40) -> list[str]:
+    lines = []
+    kinds = [k for k in summary(rows, netlist)]
+    for kind in kinds:
+        counts = histogram(rows, kind, netlist)
+        total = sum(counts) or 1
+        lines.append(f"{kind} ({total} points)")
+        for k, c in enumerate(counts):
+            lines.append(f"  {bin_label(k):>9} | {'#' * round(width * c / total):<{width}} {c}")
+    return lines
+
+
+def _summary_table(s: dict) -> list[str]:
+    return (["| table kind | tables | median error | max error |", "|---|---|---|---|"] +
+            [f"| {k} | {v['tables']} | {100 * v['median_error']:.1f} % | {100 * v['max_error']:.1f} % |"
+             for k, v in s.items()])
+
+
+def offgrid_rows(points) -> list[dict]:
+    return [{"cell": p.cell, "arc": f"{p.related}->{p.pin}", "slew": p.slew, "load": p.load,
+             "direct": p.direct, "opensta": p.sta, "errors": p.errors()} for p in points]
+
+
 def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[dict],
-          evidence: dict[str, list[str]] | None = None) -> None:
+          evidence: dict[str, list[str]] | None = None, offgrid: list[dict] | None = None) -> None:
     """`evidence`: per cell, the confirmation run's measured events (in the JSON; counted in the text)."""
     evidence = evidence or {}
-    data = {**context, "confirmation": evidence, "tables": rows, "summary": summary(rows)}
+    kinds = sorted({r["netlist"] for r in rows})
+    data = {**context, "confirmation": evidence, "tables": rows,
+            "summary": {k: summary(rows, k) for k in kinds}, "offgrid": offgrid or []}
     path_json.parent.mkdir(parents=True, exist_ok=True)
     path_json.write_text(json.dumps(data, indent=1) + "\n")
-    lines = [f"# {title}", ""]
-    lines += [f"- {k}: {v}" for k, v in context.items()]
+    lines = [f"# {title}", ""] + [f"- {k}: {v}" for k, v in context.items()]
     if evidence:
         lines.append("- recognised behaviour confirmed at transistor level: " + ", ".join(
             f"{cell} ({len(ev)} events)" for cell, ev in evidence.items()) + " (measured events in the .json)")
-    lines += ["", "Error = |Igra − shipped| / shipped, per grid point; per table its median and maximum.", "",
-              "| cell | arc | table | grid | transients | median error | max error |",
+    for kind in kinds:
+        cells = sorted({r["cell"] for r in rows if r["netlist"] == kind})
+        lines += ["", f"## Against the shipped tables, {kind} netlists ({', '.join(cells)})", "",
+                  "Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the median of the "
+                  "tables' median errors, and the worst point of any table.", ""]
+        lines += _summary_table(data["summary"][kind])
+        lines += ["", "Error per grid point, all tables of each kind:", "", "```"] + text_histograms(rows, kind) + ["```"]
+    if offgrid:
+        worst = {k: max(p["errors"][k] for p in offgrid if k in p["errors"])
+                 for k in sorted({k for p in offgrid for k in p["errors"]})}
+        lines += ["", f"## Off-grid check: {len(offgrid)} points no table saw", "",
+                  "Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). "
+                  "Worst error: " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in worst.items()), "",
+                  "| cell | arc | slew | load | worst error |", "|---|---|---|---|---|"]
+        lines += [f"| {p['cell']} | {p['arc']} | {p['slew']:g} | {p['load']:g} | {100 * max(p['errors'].values()):.2f} % |"
+                  for p in offgrid]
+    lines += ["", "## Tables", "", "| cell | arc | table | grid | transients | median error | max error |",
               "|---|---|---|---|---|---|---|"]
     for r in rows:
         med = f"{100 * r['median_error']:.1f} %" if "median_error" in r else "no shipped table"
         mx = f"{100 * r['max_error']:.1f} %" if "max_error" in r else ""
         lines.append(f"| {r['cell']} | {r['arc']} | {r['table']} | {'×'.join(map(str, r['grid']))} | "
                      f"{r['transients']} | {med} | {mx} |")
-    s = data["summary"]
-    if s:
-        lines += ["", "Per table kind (median of the tables' median errors; worst point of any table):", "",
-                  "| table kind | tables | median error | max error |", "|---|---|---|---|"]
-        lines += [f"| {k} | {v['tables']} | {100 * v['median_error']:.1f} % | {100 * v['max_error']:.1f} % |"
-                  for k, v in s.items()]
     path_md.parent.mkdir(parents=True, exist_ok=True)
     path_md.write_text("\n".join(lines) + "\n")

@@ -6,6 +6,7 @@ predicts, so a run can check that the transistors did what the plan assumed.
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 from .arcs import Event
@@ -93,21 +94,51 @@ class Pace:
 @dataclass(frozen=True)
 class Timed:
     edges: tuple[Edge, ...]
+    starts: tuple[float, ...]        # per step: when its slot begins (the previous one has settled)
     crossings: tuple[float, ...]     # per step: when its input crosses the delay threshold
     ends: tuple[float, ...]          # per step: when its slot ends (the outputs have settled)
     stop: float
 
 
-def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float) -> Timed:
-    """Times for a walk: measured edges get `slew`, the others the fast slew."""
-    t = pace.start
-    edges, crossings, ends = [], [], []
+def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float,
+             measured=lambda step: step.event is not None) -> Timed:
+    """Times for a walk: measured edges get `slew`, the others the fast slew. The first edge waits for
+    the outputs to settle from the all-zero start under their load."""
+    t = pace.start + pace.after(load)
+    edges, starts, crossings, ends = [], [], [], []
     for step in w.steps:
-        s = slew if step.event is not None else pace.fast_slew
+        starts.append(t)
+        s = slew if measured(step) else pace.fast_slew
         lead = -shape.edge(Edge(step.pin, 0.0, step.rising, s))[0][0]
         crossing = t + lead
         edges.append(Edge(step.pin, crossing, step.rising, s))
         crossings.append(crossing)
         t += shape.duration(s, step.rising) + pace.after(load)
         ends.append(t)
-    return Timed(tuple(edges), tuple(crossings), tuple(ends), t + pace.tail)
+    return Timed(tuple(edges), tuple(starts), tuple(crossings), tuple(ends), t + pace.tail)
+
+
+def toggle_walk(m: Machine, pin: str) -> Walk:
+    """A walk that raises and lowers `pin` once under every assignment of the other inputs (the first
+    raise measured as an event-less step; every toggle of `pin` is a step to measure)."""
+    others = [p for p in m.inputs if p != pin]
+    steps: list[Step] = []
+    sid = None
+    initial = None
+    expect = lambda s: tuple((o, m.output(s, o)) for o in m.outputs)
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        goal = lambda s: (m.states[s].vector[m.inputs.index(pin)] == 0 and
+                          all(m.states[s].vector[m.inputs.index(p)] == v for p, v in side.items()))
+        path = m.path_to(goal, start=sid)
+        if path is None:
+            continue
+        if sid is None:
+            initial, sid = path.initial, m.roots[path.initial]
+        for p in path.toggles + (pin, pin):
+            rising = m.states[sid].vector[m.inputs.index(p)] == 0
+            sid = m.states[sid].moves[p]
+            steps.append(Step(p, rising, None, expect(sid)))
+    if initial is None:
+        raise PlanError(f"no state lets {pin} toggle")
+    return Walk(tuple(zip(m.inputs, initial)), tuple(steps), ())

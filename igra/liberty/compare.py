@@ -79,6 +79,18 @@ def shipped_table(path, cell: str, arc_key: tuple, table: str) -> np.ndarray | N
     return shipped.table(s.tables[table])
 
 
+def shipped_indices(path, cell: str, arc_key: tuple, table: str) -> tuple[tuple[float, ...], ...] | None:
+    """The index grid written in the shipped table itself (a cell may override its template's)."""
+    group = shipped.find_cell(path, cell)
+    s = find(shipped_arcs(group), arc_key) if group is not None else None
+    if s is None or table not in s.tables:
+        return None
+    t = s.tables[table]
+    found = [t.get_attributes(f"index_{i}") for i in (1, 2, 3)]
+    indices = tuple(tuple(shipped.numbers(a[0] if isinstance(a[0], str) else a[0][0])) for a in found if a)
+    return indices or None
+
+
 def relative_errors(ours: np.ndarray, theirs: np.ndarray, floor: float = 0.0) -> np.ndarray:
     """(ours − theirs) / max(|theirs|, floor), element by element."""
     ours, theirs = np.asarray(ours, float), np.asarray(theirs, float)

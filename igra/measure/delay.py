@@ -62,7 +62,7 @@ def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, cont
         e = step.event
         if e is None:
             continue
-        start = timed.ends[k - 1] if k else pace.start
+        start = timed.starts[k]
         measures += [
             Delay(f"d{k}", e.related, e.related_rising, trip.delay_in_rise if e.related_rising else trip.delay_in_fall,
                   e.output, e.output_rising, trip.delay_out_rise if e.output_rising else trip.delay_out_fall, start),
@@ -88,14 +88,19 @@ def read_events(w: Walk, values: dict[str, float], time_scale: float, slew_derat
     return out
 
 
-def levels_task(bench: Bench, w: Walk, nets: tuple[str, ...], pace: Pace, load: float, context: str) -> DeckTask:
-    """Voltages of `nets` (ngspice names, e.g. an internal `Xcell.net`) once the walk's last step settles."""
+def levels_task(bench: Bench, w: Walk, nets: tuple[str, ...], pace: Pace, load: float, context: str,
+                expect: tuple[tuple[str, int], ...] = ()) -> DeckTask:
+    """Voltages of `nets` (ngspice names, e.g. an internal `Xcell.net`) once the walk's last step settles;
+    `expect` (net, 0/1) pairs among them are checked."""
     conv = bench.shape.conventions
     farad = load * conv.cap_scale
     timed = schedule(w, bench.shape, pace, farad, pace.fast_slew)
     measures, checks = checks_for(w, timed, conv.vdd)
-    at = timed.ends[-1] if timed.ends else pace.start + pace.after(farad)   # no step: the initial levels
+    at = timed.ends[-1] if timed.ends else timed.stop - pace.tail   # no step: the initial levels
     measures += [Level(f"at_{k}", net, at) for k, net in enumerate(nets)]
+    wanted = dict(expect)
+    checks += [LevelCheck(f"at_{k}", wanted[net] * conv.vdd, FOLLOWED * conv.vdd, f"v({net}) settled")
+               for k, net in enumerate(nets) if net in wanted]
     run = Transient(purpose=context, initial=w.initial, edges=timed.edges,
                     loads=tuple((o, farad) for o in bench.outputs), measures=tuple(measures),
                     stop=at + pace.tail)

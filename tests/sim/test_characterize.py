@@ -1,57 +1,64 @@
-"""DFFHQNx1 characterised afresh: tables on the shipped grid, close to the shipped tables, read by
-OpenSTA without a warning, and a table value equal to a direct ngspice batch run of the same deck."""
+"""The CI sample characterised afresh: tables on the shipped grids and close to the shipped tables,
+read by OpenSTA without a warning, equal to direct ngspice runs off the grid and at a grid point."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from igra import report
-from igra.characterize import Characterizer, Options
 from igra.measure.delay import delay_task
 from igra.stimulus import walk
 from igra.verify import sta_read_liberty
 
 
-@pytest.fixture(scope="module")
-def dff(tmp_path_factory):
-    root = tmp_path_factory.mktemp("dff")
-    ch = Characterizer(Options(cells=["DFFHQNx1"], out=root / "out", work=root / "work",
-                               jobs=os.cpu_count() or 1))
-    results = ch.run()
-    return ch, results, ch.write(results)
-
-
-def test_tables_on_the_shipped_grid_and_close_to_it(dff):
-    ch, results, _ = dff
+def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
+    ch, results, _, _ = library
     rows = report.table_rows(results)
-    clk = [r for r in rows if r["arc"] == "CLK->QN rising_edge"]
-    assert sorted(r["table"] for r in clk) == sorted(report.DELAY_KINDS)
-    for r in clk:
-        assert r["grid"] == [7, 7] and r["transients"] == 49
-        assert r["median_error"] <= 0.10, r
-    assert ch.stats.simulated == 49 + 1   # the table, and the confirmation run
+    delay = [r for r in rows if r["table"] in report.DELAY_KINDS]
+    for r in delay:
+        assert r["transients"] % 49 == 0 and r["grid"] == [7, 7], r
+        if "when" in r["arc"] or r["timing_type"] in ("rising_edge", "falling_edge"):
+            assert r["transients"] == 49, r      # one transient per grid point of a single-condition arc
+    summary = report.summary(rows, "extracted")
+    for kind in report.DELAY_KINDS:
+        assert summary[kind]["median_error"] <= 0.10, (kind, summary[kind])
+    for kind in ("rise_capacitance", "fall_capacitance"):
+        assert summary[kind]["median_error"] <= 0.10, (kind, summary[kind])
 
 
-def test_opensta_reads_it_without_warning(dff):
-    _, _, paths = dff
-    for path in paths:
-        assert sta_read_liberty(path) == []
+def test_clock_to_q_uses_the_x2_grid_where_the_kit_does(library):
+    _, results, _, _ = library
+    dhl = next(r for r in results if r.name == "DHLx2")
+    clk = next(t for k, t in dhl.tables.items() if k[1] == "CLK" and k[2] == "rising_edge")
+    assert clk[0].index[1][-1] > 46.08     # the shipped DHLx2 table has larger loads than the template
 
 
-def test_a_table_value_equals_a_batch_ngspice_run(dff, tmp_path, kit):
-    ch, results, _ = dff
-    rec = results[0].recognised
+def test_opensta_reads_every_library_without_warning(library):
+    _, _, paths, _ = library
+    assert sta_read_liberty(*paths) == []
+
+
+def test_off_grid_points_agree_with_opensta_interpolation(library):
+    _, _, _, points = library
+    assert len(points) == 20
+    worst = max(max(p.errors().values()) for p in points)
+    assert worst <= 0.05, [(p.cell, p.related, p.pin, p.slew, p.load, p.errors()) for p in points]
+
+
+def test_a_table_value_equals_a_batch_ngspice_run(library, tmp_path, kit):
+    ch, results, _, _ = library
+    res = next(r for r in results if r.name == "DFFHQNx1")
+    rec = res.recognised
     arc = next(a for a in rec.arcs if a.timing_type.value == "rising_edge")
     events = [evs[0] for name, evs in arc.probes if name.startswith("cell_")]
     w = walk(rec.machine, events)
+    table = res.tables[arc.key()][0]
+    assert table.name == "cell_rise"
     i, j = 3, 4
-    slew, load = ch.template.indices[0][i], ch.template.indices[1][j]
-    task = delay_task(ch.bench(rec, ch.kit.netlist), w, slew, load, ch.pace, "batch check")
+    task = delay_task(res.bench, w, table.index[0][i], table.index[1][j], res.pace, "batch check")
     deck = tmp_path / "point.sp"
     deck.write_text(task.deck)
     (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
@@ -59,6 +66,14 @@ def test_a_table_value_equals_a_batch_ngspice_run(dff, tmp_path, kit):
                          timeout=300).stdout
     k = next(n for n, s in enumerate(w.steps) if s.event is not None and s.event.output_rising)
     batch = float(re.search(rf"^d{k}\s*=\s*(\S+)", out, re.M).group(1)) / ch.conventions.time_scale
-    table = results[0].tables[arc.key()][0]
-    assert table.name == "cell_rise"
     assert table.values[i, j] == pytest.approx(batch, rel=1e-6)
+
+
+def test_confirmation_evidence_for_the_asynchronous_flop(library):
+    _, results, _, _ = library
+    dff = next(r for r in results if r.name == "DFFASRHQNx1")
+    sentences = [e.sentence() for e in dff.evidence]
+    # QN rises when RESETN falls and falls when SETN falls: preset and clear confirmed at transistor level
+    assert any(s.startswith("QN rises") and "after RESETN falls" in s for s in sentences)
+    assert any(s.startswith("QN falls") and "after SETN falls" in s for s in sentences)
+    assert all(0 < e.delay_ps < 2000 for e in dff.evidence)   # measured at the largest table load

@@ -108,7 +108,11 @@ library ({{ name }}) {
       related_ground_pin : {{ cell.ground }};
 {% endif %}
 {% for k, v in pin.attributes %}
+{% if v.startswith('(') %}
+      {{ k }} {{ v }};
+{% else %}
       {{ k }} : {{ v }};
+{% endif %}
 {% endfor %}
 {% for t in pin.timings %}
       timing () {
