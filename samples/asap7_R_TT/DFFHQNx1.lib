@@ -5,7 +5,7 @@
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
 */
-library (igra_asap7_R_TT) {
+library (igra_asap7_R_TT_DFFHQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
@@ -143,6 +143,7 @@ library (igra_asap7_R_TT) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 46.08;
       function : "IQN";
       timing () {
         related_pin : "CLK";
@@ -152,13 +153,13 @@ library (igra_asap7_R_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.3148, 54.3719, 62.5963, 76.2895, 100.625, 147.532, 240.817", \
-            "51.1142, 56.1712, 64.395, 78.0889, 102.429, 149.331, 242.619", \
-            "54.6754, 59.7335, 67.9601, 81.6512, 105.994, 152.888, 246.167", \
-            "60.6655, 65.723, 73.9485, 87.6469, 111.945, 158.838, 252.173", \
-            "69.2618, 74.3259, 82.5532, 96.2563, 120.574, 167.488, 260.769", \
-            "81.3036, 86.3674, 94.5829, 108.307, 132.565, 179.53, 272.84", \
-            "97.7987, 102.872, 111.102, 124.793, 149.091, 196.049, 289.361" \
+            "49.3149, 54.372, 62.5968, 76.2899, 100.623, 147.533, 240.818", \
+            "51.1143, 56.1713, 64.3955, 78.0894, 102.428, 149.332, 242.62", \
+            "54.6754, 59.7336, 67.9606, 81.6515, 105.995, 152.889, 246.169", \
+            "60.6655, 65.7232, 73.949, 87.6476, 111.946, 158.84, 252.174", \
+            "69.2619, 74.3287, 82.5544, 96.2563, 120.576, 167.489, 260.764", \
+            "81.3034, 86.3702, 94.5996, 108.308, 132.566, 179.531, 272.841", \
+            "97.7988, 102.872, 111.102, 124.793, 149.092, 196.049, 289.362" \
           );
         }
 
@@ -166,13 +167,13 @@ library (igra_asap7_R_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.5549, 25.7714, 38.9652, 62.7732, 111.077, 210.799, 413.087", \
-            "18.5552, 25.7718, 38.9766, 62.7758, 111.045, 210.799, 413.09", \
-            "18.5508, 25.7693, 38.5312, 62.2607, 111.3, 210.78, 413.085", \
-            "18.5288, 25.7194, 38.4367, 62.8261, 111.312, 210.674, 413.107", \
-            "18.4873, 25.6658, 38.2042, 62.5323, 111.328, 210.805, 413.098", \
-            "18.5202, 25.5905, 38.7227, 62.4184, 111.311, 210.798, 413.115", \
-            "18.5462, 25.6767, 39.0515, 62.5591, 111.143, 210.824, 413.124" \
+            "18.555, 25.7716, 38.9639, 62.7714, 111.094, 210.799, 413.087", \
+            "18.5553, 25.7719, 38.9753, 62.774, 111.061, 210.799, 413.09", \
+            "18.5508, 25.7696, 38.5341, 62.2699, 111.302, 210.781, 413.086", \
+            "18.5288, 25.72, 38.4372, 62.8258, 111.312, 210.671, 413.101", \
+            "18.4873, 25.6632, 38.2012, 62.5001, 111.328, 210.804, 413.092", \
+            "18.5203, 25.5909, 38.7375, 62.4186, 111.311, 210.797, 413.115", \
+            "18.5461, 25.6748, 39.0506, 62.5594, 111.144, 210.823, 413.124" \
           );
         }
 
@@ -180,13 +181,13 @@ library (igra_asap7_R_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.5668, 54.0909, 62.7936, 75.8086, 97.4608, 137.488, 216.187", \
-            "50.3824, 55.9155, 64.6329, 77.618, 99.2773, 139.306, 218.011", \
-            "54.0077, 59.5321, 68.2423, 81.248, 102.893, 142.926, 221.639", \
-            "60.1415, 65.6641, 74.3754, 87.3859, 109.036, 149.088, 227.792", \
-            "68.9871, 74.5253, 83.235, 96.2462, 117.889, 157.949, 236.67", \
-            "81.4045, 86.9132, 95.629, 108.626, 130.284, 170.364, 249.132", \
-            "98.6614, 104.155, 112.859, 125.87, 147.526, 187.632, 266.401" \
+            "48.567, 54.0913, 62.7943, 75.81, 97.4638, 137.492, 216.192", \
+            "50.3825, 55.9158, 64.6335, 77.6196, 99.2802, 139.311, 218.016", \
+            "54.0079, 59.5325, 68.243, 81.2494, 102.896, 142.929, 221.639", \
+            "60.1416, 65.6644, 74.376, 87.387, 109.038, 149.091, 227.803", \
+            "68.9883, 74.5219, 83.2415, 96.2434, 117.89, 157.95, 236.674", \
+            "81.4045, 86.9132, 95.6152, 108.626, 130.285, 170.376, 249.115", \
+            "98.6614, 104.155, 112.859, 125.869, 147.526, 187.631, 266.4" \
           );
         }
 
@@ -194,13 +195,13 @@ library (igra_asap7_R_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.9315, 26.2393, 36.5779, 55.9142, 92.7677, 169.132, 326.417", \
-            "19.7852, 26.4152, 36.8596, 55.8111, 92.6343, 169.088, 326.443", \
-            "19.9818, 26.2829, 36.7344, 55.966, 92.5491, 169.067, 326.357", \
-            "19.9981, 26.2985, 36.7557, 55.9794, 92.5575, 169.146, 326.399", \
-            "19.9308, 26.2684, 36.8043, 55.8058, 92.6957, 168.953, 326.408", \
-            "19.9531, 26.3787, 36.8376, 55.5265, 92.7777, 169.136, 326.376", \
-            "20.1696, 26.4923, 36.9473, 55.8142, 92.5099, 169.181, 326.39" \
+            "19.9318, 26.2403, 36.5699, 55.9061, 92.7786, 169.135, 326.407", \
+            "19.7859, 26.4157, 36.8603, 55.8191, 92.6437, 169.099, 326.442", \
+            "19.9824, 26.2846, 36.7343, 55.9679, 92.5535, 169.07, 326.45", \
+            "19.9987, 26.3002, 36.7557, 55.9811, 92.5606, 169.148, 326.402", \
+            "19.9313, 26.2685, 36.9485, 55.8052, 92.6921, 168.947, 326.412", \
+            "19.9533, 26.3796, 36.8382, 55.5267, 92.7769, 169.136, 326.377", \
+            "20.1696, 26.493, 36.9479, 55.8144, 92.5097, 169.181, 326.388" \
           );
         }
 
@@ -210,12 +211,24 @@ library (igra_asap7_R_TT) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      capacitance : 0.469909;
+      rise_capacitance : 0.469909;
+      rise_capacitance_range (0.469514, 0.469909);
+      fall_capacitance : 0.468664;
+      fall_capacitance_range (0.467341, 0.468664);
+      max_transition : 320;
       clock : true;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      capacitance : 0.543343;
+      rise_capacitance : 0.543343;
+      rise_capacitance_range (0.498016, 0.543343);
+      fall_capacitance : 0.539156;
+      fall_capacitance_range (0.440364, 0.539156);
+      max_transition : 320;
     }
   }
 }

@@ -1,0 +1,43 @@
+"""Benchmark: the full R_TT library of the eight sequential cells, cold cache, in one run.
+
+Prints the wall time, the transients simulated, ngspice's own solve time and the overhead ratio
+(wall × workers / solve), from `igra characterize` on a fresh work folder.
+Usage: python bench/full_library.py [--jobs N] [--cells A,B,...]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+EIGHT = "DFFHQNx1,DFFLQx4,DHLx2,DLLx1,ICGx3,SDFHx2,DFFASRHQNx1,ASYNC_DFFHx1"
+
+
+def main() -> None:
+    p = argparse.ArgumentParser(description=__doc__)
+    p.add_argument("--jobs", type=int, default=os.cpu_count())
+    p.add_argument("--cells", default=EIGHT)
+    args = p.parse_args()
+    with tempfile.TemporaryDirectory() as tmp:
+        start = time.perf_counter()
+        subprocess.run([sys.executable, "-m", "igra.cli", "characterize", "--cells", args.cells, "--out",
+                        f"{tmp}/out", "--work", f"{tmp}/work", "--jobs", str(args.jobs)],
+                       check=True, capture_output=True, text=True)
+        wall = time.perf_counter() - start
+        data = json.loads(Path(f"{tmp}/out/report.json").read_text())
+    solve = data["ngspice solve time (s)"]
+    print(f"cells: {args.cells}")
+    print(f"jobs: {args.jobs}; cold cache")
+    print(f"transients simulated: {data['transients simulated']}; tables: {len(data['tables'])}")
+    print(f"wall time: {wall:.1f} s ({wall / 60:.2f} min)")
+    print(f"ngspice solve time, summed over workers: {solve:.1f} s; "
+          f"overhead ratio wall x jobs / solve: {wall * args.jobs / solve:.2f}")
+
+
+if __name__ == "__main__":
+    main()
