@@ -23,6 +23,7 @@ from .liberty.conventions import Conventions, read_conventions
 from .liberty.model import Table
 from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
+from .measure.constraint import BOUND, TableTask, scenario
 from .measure.delay import delay_task, read_events
 from .pool import run_tasks
 from .confirm import confirmation_task, evidence
@@ -33,6 +34,8 @@ from .stimulus import Pace, toggle_walk, walk
 from .waveform import InputShape
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CHECK_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+PULSE_VARIABLES = ("constrained_pin_transition",)
 CONFIRMATION_SETTLE = 200e-12 / 1e-15   # s per farad: generous, before a cell's own pace is known
 SETTLE_TRANSITIONS = 2.5                # output transitions (10-90 %) to wait for an output to settle
 MIN_SETTLE = 10e-12 / 1e-15             # s per farad at least
@@ -44,10 +47,12 @@ class Options:
     flavour: str = "R"
     corner: str = "TT"
     netlist_kind: str = "extracted"
+    search_runs: dict = field(default_factory=dict)    # check arc key → table → runs per grid point
     out: Path = Path("work/out")
     jobs: int = 1
     shape: str = "driver"
     work: Path = Path("work")
+    checks: bool = True          # measure constraint tables too (setup, hold, pulse width, ...)
 
 
 @dataclass
@@ -62,6 +67,7 @@ class CellResult:
     pace: Pace | None = None                           # settling times, from the confirmation run
     bench: Bench | None = None                         # what every deck of the cell shares
     netlist_kind: str = "extracted"
+    search_runs: dict = field(default_factory=dict)    # check arc key → table → runs per grid point
 
 
 @lru_cache(maxsize=64)
@@ -144,6 +150,57 @@ class Characterizer:
                 if found is not None and len(found) == 2:
                     return found
         return self.template.indices
+
+    def check_grid(self, res: CellResult, arc, table: str) -> tuple[tuple[float, ...], ...]:
+        """The shipped constraint table's grid if the kit ships one, else the library's template
+        (constrained × related transition; constrained only for a pulse width)."""
+        if res.shipped is not None:
+            found = compare.shipped_indices(res.shipped, res.recognised.cell, arc.key(), table)
+            if found is not None:
+                return found
+        return self.check_template(arc).indices
+
+    def check_template(self, arc):
+        pulse = arc.timing_type.value == "min_pulse_width"
+        return self.conventions.template_for(PULSE_VARIABLES if pulse else CHECK_VARIABLES)
+
+    def check_tables(self, results: list[CellResult]) -> None:
+        """Every check arc's tables by search (measure.constraint): one task per check and grid, the
+        worst over a default arc's conditions."""
+        load = min(self.template.indices[1])
+        tasks, where, plans = [], [], {}
+        for res in results:
+            rec = res.recognised
+            for arc in rec.arcs:
+                if arc.timing_type.role is not Role.CHECK:
+                    continue
+                for name, checks in arc.probes:
+                    grid = self.check_grid(res, arc, name)
+                    for chk in checks:
+                        key = (res.name, chk, grid)
+                        if key in plans:
+                            continue
+                        plans[key] = len(tasks)
+                        r_slews = grid[1] if len(grid) > 1 else (0.0,)
+                        tasks.append(TableTask(res.bench, scenario(rec.machine, chk), grid[0], r_slews, res.pace,
+                                               load, f"{rec.cell} {_check_label(chk)}", self.conventions.time_scale))
+        answers = run_tasks(self.setup, tasks, self.opts.jobs, "constraint tables", self.stats)
+        for res in results:
+            for arc in res.recognised.arcs:
+                if arc.timing_type.role is not Role.CHECK:
+                    continue
+                tables, counts = [], {}
+                for name, checks in arc.probes:
+                    grid = self.check_grid(res, arc, name)
+                    found = [answers[plans[(res.name, chk, grid)]] for chk in checks]
+                    values = np.max([np.array(a) for a, _ in found], axis=0)
+                    if len(grid) == 1:
+                        values = values[:, 0]
+                    tables.append(Table(name, self.check_template(arc).name, grid, values))
+                    counts[name] = [c for _, cs in found for row in cs for c in row]
+                res.tables[arc.key()] = tables
+                res.search_runs[arc.key()] = counts
+                res.transients[arc.key()] = {n: sum(c) for n, c in counts.items()}
 
     def delay_tables(self, results: list[CellResult]) -> None:
         """Measure every delay arc of every cell on its grid, in one pool: one transient per grid point
@@ -244,6 +301,8 @@ class Characterizer:
         self.confirm(results)
         self.capacitances(results)
         self.delay_tables(results)
+        if self.opts.checks:
+            self.check_tables(results)
         self.seconds = time.monotonic() - start
         return results
 
@@ -280,7 +339,18 @@ class Characterizer:
                 "none is copied from a shipped library.",
                 f"Inputs driven with the {self.shape.describe()}.",
                 f"Units, trip points, table templates, PVT and driver waveform follow {self.conventions.source.name}.",
-                "A timing group without `when` over several conditions holds the worst of the conditional tables."]
+                "A timing group without `when` over several conditions holds the worst of the conditional tables.",
+                "Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between "
+                "the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, "
+                f"where it switches, its delay is at most {100 * BOUND:g} % above the delay with that time relaxed "
+                "(where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. "
+                "A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed."]
+
+
+def _check_label(c) -> str:
+    side = " ".join(f"{p}={v}" for p, v in c.side)
+    return (f"{c.kind} {c.constrained}{'↑' if c.constrained_rising else '↓'} vs "
+            f"{c.related}{'↑' if c.related_rising else '↓'}" + (f" [{side}]" if side else ""))
 
 
 def _event_label(e: Event) -> str:

@@ -36,7 +36,8 @@ def _characterize(args) -> int:
         Cache(cache).close()   # a corrupt cache is reported before any simulation
     out = Path(args.out)
     opts = Options(cells=args.cells.split(","), flavour=args.flavour, corner=args.corner,
-                   netlist_kind=args.netlist, out=out, jobs=args.jobs, shape=args.input_shape, work=work)
+                   netlist_kind=args.netlist, out=out, jobs=args.jobs, shape=args.input_shape, work=work,
+                   checks=not args.no_checks)
     ch = Characterizer(opts)
     start = time.monotonic()
     results = ch.run()
@@ -184,6 +185,8 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     c.add_argument("--work", default="work", help="folder for the cache and failed decks (git-ignored)")
     c.add_argument("--rebuild-cache", action="store_true", help="delete the cache and start it afresh")
+    c.add_argument("--no-checks", action="store_true",
+                   help="delay tables and capacitances only (no setup, hold, pulse-width ... tables)")
     c.add_argument("--offgrid", type=int, default=0, metavar="N",
                    help="check N random off-grid points: direct ngspice against OpenSTA's interpolation")
     c.set_defaults(func=_characterize)

@@ -16,6 +16,7 @@ from .liberty import compare
 from .liberty.cell import arc_label
 
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CHECK_FLOOR = 5.0    # library time units (ps): constraint errors are relative to max(|shipped|, 5 ps)
 BINS = (0.0, 0.02, 0.05, 0.10, 0.20, 0.50, np.inf)
 
 
@@ -34,13 +35,21 @@ def table_rows(results) -> list[dict]:
         for arc in rec.arcs:
             for table in res.tables.get(arc.key(), []):
                 ours = np.atleast_2d(table.values)
+                check = arc.timing_type.role.value == "check"
+                if check and ours.shape[0] == 1:
+                    ours = ours.T
                 theirs = compare.shipped_table(res.shipped, rec.cell, arc.key(), table.name) if res.shipped else None
+                if theirs is not None and check and theirs.shape != ours.shape:
+                    theirs = theirs.reshape(ours.shape) if theirs.size == ours.size else theirs
                 row = {"cell": res.name, "netlist": res.netlist_kind, "arc": arc_label(arc),
                        "timing_type": arc.timing_type.value, "table": table.name, "grid": list(ours.shape),
                        "transients": res.transients[arc.key()][table.name],
                        "shipped": res.shipped.name if theirs is not None else None}
+                if check:
+                    runs = res.search_runs[arc.key()][table.name]
+                    row.update(runs_per_point={"mean": float(np.mean(runs)), "max": int(max(runs))})
                 if theirs is not None and theirs.shape == ours.shape:
-                    err = np.abs(compare.relative_errors(ours, theirs))
+                    err = np.abs(compare.relative_errors(ours, theirs, CHECK_FLOOR if check else 0.0))
                     row.update(median_error=float(np.median(err)), max_error=float(np.max(err)),
                                errors=[round(float(e), 5) for e in err.ravel()])
                 rows.append(row)
@@ -61,17 +70,35 @@ def table_rows(results) -> list[dict]:
 def summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
     """Per table kind over one netlist kind: median of the tables' median errors, worst point."""
     out = {}
-    for kind in sorted({r["table"] for r in rows}):
-        errs = [r for r in rows if r["table"] == kind and r["netlist"] == netlist and "median_error" in r]
+    for kind in sorted({r["table"] for r in rows if "runs_per_point" not in r}):
+        errs = [r for r in rows if r["table"] == kind and r["netlist"] == netlist and "median_error" in r
+                and "runs_per_point" not in r]
         if errs:
             out[kind] = {"tables": len(errs), "median_error": float(np.median([r["median_error"] for r in errs])),
                          "max_error": float(max(r["max_error"] for r in errs))}
     return out
 
 
+def check_summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
+    """Per timing_type of the checks: median of the tables' median errors, and search runs per point."""
+    out = {}
+    for tt in sorted({r["timing_type"] for r in rows if "runs_per_point" in r}):
+        mine = [r for r in rows if r["timing_type"] == tt and r["netlist"] == netlist and "runs_per_point" in r]
+        if not mine:
+            continue
+        errs = [r["median_error"] for r in mine if "median_error" in r]
+        points = sum(r["grid"][0] * r["grid"][1] for r in mine)
+        out[tt] = {"tables": len(mine), "median_error": float(np.median(errs)) if errs else None,
+                   "runs_per_point_mean": sum(r["runs_per_point"]["mean"] * r["grid"][0] * r["grid"][1]
+                                              for r in mine) / points,
+                   "runs_per_point_max": max(r["runs_per_point"]["max"] for r in mine)}
+    return out
+
+
 def histogram(rows: list[dict], kind: str, netlist: str = "extracted") -> list[int]:
     """Grid points of all tables of one kind per error bin (BINS)."""
-    errs = [e for r in rows if r["table"] == kind and r["netlist"] == netlist for e in r.get("errors", [])]
+    errs = [e for r in rows if r["table"] == kind and r["netlist"] == netlist and "runs_per_point" not in r
+            for e in r.get("errors", [])]
     counts, _ = np.histogram(errs, bins=BINS)
     return [int(c) for c in counts]
 
@@ -111,8 +138,6 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
     kinds = sorted({r["netlist"] for r in rows})
     data = {**context, "confirmation": evidence, "tables": rows,
             "summary": {k: summary(rows, k) for k in kinds}, "offgrid": offgrid or []}
-    path_json.parent.mkdir(parents=True, exist_ok=True)
-    path_json.write_text(json.dumps(data, indent=1) + "\n")
     lines = [f"# {title}", ""] + [f"- {k}: {v}" for k, v in context.items()]
     if evidence:
         lines.append("- recognised behaviour confirmed at transistor level: " + ", ".join(
@@ -123,6 +148,15 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
                   "Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the median of the "
                   "tables' median errors, and the worst point of any table.", ""]
         lines += _summary_table(data["summary"][kind])
+        checks = check_summary(rows, kind)
+        if checks:
+            lines += ["", "Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per "
+                      "grid point, including the relaxed runs):", "",
+                      "| timing_type | tables | median error | runs per point, mean | max |", "|---|---|---|---|---|"]
+            lines += [f"| {tt} | {v['tables']} | "
+                      + (f"{100 * v['median_error']:.1f} %" if v["median_error"] is not None else "no shipped table")
+                      + f" | {v['runs_per_point_mean']:.2f} | {v['runs_per_point_max']} |" for tt, v in checks.items()]
+            data["summary"][kind + " checks"] = checks
         lines += ["", "Error per grid point, all tables of each kind:", "", "```"] + text_histograms(rows, kind) + ["```"]
     if offgrid:
         worst = {k: max(p["errors"][k] for p in offgrid if k in p["errors"])
@@ -142,3 +176,5 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
                      f"{r['transients']} | {med} | {mx} |")
     path_md.parent.mkdir(parents=True, exist_ok=True)
     path_md.write_text("\n".join(lines) + "\n")
+    path_json.parent.mkdir(parents=True, exist_ok=True)
+    path_json.write_text(json.dumps(data, indent=1) + "\n")

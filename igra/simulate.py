@@ -68,9 +68,11 @@ class Simulator:
         return found if found is not None and all(m in found for m in measures) else None
 
     def run(self, deck: str, measures: list[str], context: str,
-            levels: tuple[LevelCheck, ...] = (), simulate: bool = True) -> dict[str, float] | None:
+            levels: tuple[LevelCheck, ...] = (), simulate: bool = True,
+            optional: tuple[str, ...] = ()) -> dict[str, float] | None:
         """Values of the named measurements; `levels` are voltages the plan expects, checked every time.
-        With `simulate` False, only what the cache holds (None if it holds nothing)."""
+        With `simulate` False, only what the cache holds (None if it holds nothing). `optional`
+        measurements may come back None (see NgSpice.run)."""
         found = self.cached(deck, measures)
         if found is not None:
             self.stats.cached += 1
@@ -79,7 +81,7 @@ class Simulator:
             return None
         else:
             try:
-                result = self.engine.run(deck, measures)
+                result = self.engine.run(deck, measures, optional=optional)
             except SpiceError as exc:
                 raise SpiceError(str(exc).split(" [")[0], deck=self.save_failed(deck), context=context,
                                  log=exc.log) from None

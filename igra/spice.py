@@ -118,9 +118,11 @@ class NgSpice:
         m = re.search(r"ngspice-(\S+)", text)
         return m.group(1) if m else text.strip()
 
-    def run(self, deck: str, measures: list[str], waves: tuple[str, ...] = ()) -> RunResult:
+    def run(self, deck: str, measures: list[str], waves: tuple[str, ...] = (),
+            optional: tuple[str, ...] = ()) -> RunResult:
         """Load `deck`, run it, and return the named `.meas` results (and the named vectors, with
-        `time`, if asked); raise on any failure."""
+        `time`, if asked); raise on any failure. A measurement named in `optional` may find nothing
+        (a search trial whose output never switched): its value is then None, never a number."""
         self._log.clear()
         lines = [line.encode() for line in deck.splitlines()]
         array = (C.c_char_p * (len(lines) + 1))(*lines, None)
@@ -133,9 +135,9 @@ class NgSpice:
             seconds = time.perf_counter() - start
             if status != 0 or self._exited:
                 raise SpiceError("ngspice run failed", log=self._log)
-            self._check("ngspice reported a failure")
+            self._check("ngspice reported a failure", optional)
             vectors = {name: self._vector(name) for name in (("time",) + tuple(waves) if waves else ())}
-            return RunResult(self._measures(measures), seconds, vectors)
+            return RunResult(self._measures(measures, optional), seconds, vectors)
         finally:
             self._command("destroy all")
             self._command("remcirc")
@@ -148,16 +150,22 @@ class NgSpice:
         v = info.contents
         return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
 
-    def _check(self, what: str) -> None:
-        bad = [line for line in self._log if _FATAL.search(line) and not _BENIGN.search(line)]
+    def _check(self, what: str, optional: tuple[str, ...] = ()) -> None:
+        allowed = re.compile(rf"^\.meas\w* \w+ ({'|'.join(map(re.escape, optional))}) .*failed!?$", re.I) \
+            if optional else None
+        bad = [line for line in self._log if _FATAL.search(line) and not _BENIGN.search(line)
+               and not (allowed and allowed.match(line.strip()))]
         if bad:
             raise SpiceError(f"{what}: {bad[0].strip()}", log=self._log)
 
-    def _measures(self, names: list[str]) -> dict[str, float]:
-        values: dict[str, float] = {}
+    def _measures(self, names: list[str], optional: tuple[str, ...] = ()) -> dict[str, float | None]:
+        values: dict[str, float | None] = {}
         for name in names:
             pattern = _meas_line(name)
             found = [m.group(1) for line in self._log if (m := pattern.match(line.strip()))]
+            if not found and name in optional:
+                values[name] = None
+                continue
             if not found:
                 raise SpiceError(f"measurement {name} produced no value", log=self._log)
             try:

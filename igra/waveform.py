@@ -61,7 +61,11 @@ class InputShape:
         return points[-1][0] - points[0][0]
 
     def pwl(self, initial: int, edges: list[Edge]) -> list[tuple[float, float]]:
-        """The whole waveform of one pin: its initial level, then each edge in turn."""
+        """The whole waveform of one pin: its initial level, then each edge in turn.
+
+        An edge that starts before the previous one has ended (a pulse narrower than its edges) joins
+        it as the lower of the two for a high pulse, the higher for a low pulse: the pin turns back
+        before it reaches the rail, as a real driver's output would."""
         vdd = self.conventions.vdd
         points = [(0.0, initial * vdd)]
         level = initial
@@ -71,7 +75,28 @@ class InputShape:
                                  f"but the pin is already {'high' if level else 'low'}")
             seg = self.edge(e)
             if seg[0][0] <= points[-1][0]:
-                raise ValueError(f"{e.pin}: edge at {e.time:g}s overlaps the previous one")
-            points.extend(seg)
+                if len(points) < 2 or seg[0][0] <= points[0][0]:
+                    raise ValueError(f"{e.pin}: edge at {e.time:g}s starts before the waveform does")
+                points = _join(points, seg, higher=e.rising)
+            else:
+                points.extend(seg)
             level = int(e.rising)
-        return points
+        # the deck prints times to 1e-17 s or better; keep them strictly increasing at 1 fs
+        out = [points[0]]
+        for t, v in points[1:]:
+            if t - out[-1][0] >= 1e-15:
+                out.append((t, v))
+        return out
+
+
+def _join(points: list[tuple[float, float]], seg: list[tuple[float, float]], higher: bool) -> list[tuple[float, float]]:
+    """Points so far and an overlapping new edge, merged pointwise (max for a rising edge, else min)."""
+    start = seg[0][0]
+    keep = [p for p in points if p[0] < start]
+    t_old, v_old = np.array([p[0] for p in points]), np.array([p[1] for p in points])
+    t_new, v_new = np.array([p[0] for p in seg]), np.array([p[1] for p in seg])
+    times = np.unique(np.concatenate([t_old[t_old >= start], t_new]))
+    a = np.interp(times, t_old, v_old)
+    b = np.interp(times, t_new, v_new)
+    merged = np.maximum(a, b) if higher else np.minimum(a, b)
+    return keep + [(float(t), float(v)) for t, v in zip(times, merged)]

@@ -57,11 +57,30 @@ def template(name: str) -> jinja2.Template:
     return _ENV.get_template(name)
 
 
+BREAKPOINT_SNAP = 1e-15   # s: breakpoints of different sources closer than this are made one
+
+
+def _snap(sources: list[dict]) -> None:
+    """Make breakpoints of different sources that nearly coincide coincide exactly: ngspice cannot
+    step between two breakpoints a few attoseconds apart ("timestep too small")."""
+    times = sorted({t for s in sources for t, _ in s["points"]})
+    canon, last = {}, None
+    for t in times:
+        if last is not None and t - last < BREAKPOINT_SNAP:
+            canon[t] = canon[last]
+        else:
+            canon[t] = t
+            last = t
+    for s in sources:
+        s["points"] = [(canon[t], v) for t, v in s["points"]]
+
+
 def render(bench: Bench, run: Transient) -> str:
     sources = []
     for pin, level in run.initial:
         edges = [e for e in run.edges if e.pin == pin]
         sources.append({"pin": pin, "points": bench.shape.pwl(level, edges)})
+    _snap(sources)
     unknown = {e.pin for e in run.edges} - {p for p, _ in run.initial}
     if unknown:
         raise ValueError(f"edges on pins without an initial level: {sorted(unknown)}")

@@ -18,3 +18,7 @@
 {% macro charge(m, vdd) -%}
 .meas tran {{ m.name }} INTEG i(V{{ m.pin }}) FROM={{ at(m.start) }} TO={{ at(m.stop) }}
 {%- endmacro %}
+
+{% macro extreme(m, vdd) -%}
+.meas tran {{ m.name }} {{ m.which }} v({{ m.pin }}) FROM={{ at(m.start) }} TO={{ at(m.stop) }}
+{%- endmacro %}

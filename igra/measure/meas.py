@@ -57,4 +57,16 @@ class Charge:
     kind: str = "charge"
 
 
-Measure = Delay | Transition | Level | Charge
+@dataclass(frozen=True)
+class Extreme:
+    """The pin's largest (`which` "MAX") or smallest ("MIN") voltage over an interval."""
+
+    name: str
+    pin: str
+    which: str
+    start: float
+    stop: float
+    kind: str = "extreme"
+
+
+Measure = Delay | Transition | Level | Charge | Extreme

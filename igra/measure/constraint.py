@@ -1,0 +1,301 @@
+"""Constraint tables by search: setup, hold, recovery, removal, non-sequential checks, pulse widths.
+
+Every check is one experiment with a variable time τ between two edges:
+- setup kinds (setup, recovery, non_seq_setup): the constrained edge comes τ *before* the related one;
+- hold kinds (hold, removal, non_seq_hold): the constrained edge comes τ *after* the related one;
+- pulse (min_pulse_width): the pin's two edges are τ apart (50 % to 50 %).
+The other side is always relaxed: in a setup run the constrained pin keeps its new value for the rest
+of the run (hold is infinite); in a hold run the data was set before the walk to the check ended,
+at least one settling slot before the related edge (setup is ample).
+
+Pass/fail of one run (the criterion written into the Liberty header and the report):
+  the output reaches, and ends within 10 % of VDD of, the rail the switch-level plan predicts for the
+  check passing; where the output switches, its delay from the edge that makes it switch is at most
+  (1 + BOUND) times the same delay with τ relaxed; where it must not switch, it never crosses 50 %.
+A run that ends metastable (off both rails) fails. The table value is the smallest passing τ, found
+by bracketing from the neighbouring grid point's answer, then bisection and regula falsi on the
+push-out curve to 0.1 ps. A search that cannot bracket the boundary raises with the deck.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from ..arcs import Check
+from ..decks import Bench, Transient, render
+from ..recognize.fsm import Machine
+from ..simulate import Simulator
+from ..spice import SpiceError
+from ..stimulus import Pace, PlanError, Step, Walk, schedule
+from ..waveform import Edge
+from .delay import checks_for
+from .meas import Delay, Extreme, Level
+
+BOUND = 0.10            # push-out allowed over the relaxed delay (chosen on DFFHQNx1: see the report)
+FINAL = 0.10            # of VDD: how close to the expected rail a passing run ends
+RESOLUTION = 0.1e-12    # s: the search stops when the boundary is bracketed this tightly
+SPAN = 600e-12          # s: |τ| searched up to this; τ = SPAN is the relaxed run
+FIRST_STEP = 10e-12     # s: first step outward while bracketing, with no neighbour to start from
+NEAR_STEP = 1e-12       # s: the same, starting from a neighbouring grid point's answer
+
+
+@dataclass(frozen=True)
+class Scenario:
+    """A check made concrete on the state machine: where to start and which edges, in passing order."""
+
+    walk: Walk
+    edges: tuple[tuple[str, bool, str], ...]   # (pin, rising, "C" constrained | "R" related), passing order
+    trigger: int | None                         # the edge after which the output switches, if it does
+    output: str
+    before: int
+    after: int
+    kind: str                                   # setup, hold, pulse
+
+
+def scenario(m: Machine, chk: Check) -> Scenario:
+    """The shortest walk to a state where the check's two orders (or pulse and no pulse) leave the output
+    different, preferring one where the output also switches (so there is a delay to push out)."""
+    C = (chk.constrained, chk.constrained_rising, "C")
+    R = (chk.related, chk.related_rising, "R")
+    if chk.kind == "pulse":
+        order, failing = (C, (chk.constrained, not chk.constrained_rising, "R")), ()
+    elif chk.kind == "setup":
+        order, failing = (C, R), (R, C)
+    else:
+        order, failing = (R, C), (C, R)
+    side = dict(chk.side)
+    output = m.outputs[0]
+
+    def run(sid, edges):
+        for pin, _, _ in edges:
+            sid = m.states[sid].moves[pin]
+        return sid
+
+    pre = {chk.constrained: 0 if chk.constrained_rising else 1}
+    if chk.kind != "pulse":
+        pre[chk.related] = 0 if chk.related_rising else 1
+
+    def fits(sid, switching: bool) -> bool:
+        vec = dict(zip(m.inputs, m.states[sid].vector))
+        if any(vec[p] != v for p, v in side.items() if p not in pre) or any(vec[p] != v for p, v in pre.items()):
+            return False
+        end, other = run(sid, order), run(sid, failing)
+        if not (m.states[end].binary and m.states[other].binary):
+            return False
+        after, fail = m.output(end, output), m.output(other, output)
+        return after != fail and (not switching or m.output(sid, output) != after)
+
+    for switching in (True, False):
+        path = m.path_to(lambda sid: fits(sid, switching))
+        if path is not None:
+            break
+    else:
+        raise PlanError(f"no state makes {chk} observable at {output}")
+    sid = m.roots[path.initial]
+    steps = []
+    for pin in path.toggles:
+        rising = m.states[sid].vector[m.inputs.index(pin)] == 0
+        sid = m.states[sid].moves[pin]
+        steps.append(Step(pin, rising, None, ((output, m.output(sid, output)),)))
+    before = m.output(sid, output)
+    first = m.states[sid].moves[order[0][0]]
+    after = m.output(run(sid, order), output)
+    trigger = None if before == after else (0 if m.output(first, output) == after else 1)
+    w = Walk(tuple(zip(m.inputs, path.initial)), tuple(steps), ())
+    return Scenario(w, order, trigger, output, before, after, chk.kind)
+
+
+@dataclass
+class Trial:
+    tau: float
+    passed: bool
+    delay: float | None      # s, output delay from the triggering edge (None: did not switch)
+    glitch: float | None = None   # fraction of VDD the output strayed, where it must not switch
+
+
+@dataclass
+class CheckRun:
+    """One grid point's runs of one check: builds the deck for a τ and judges it."""
+
+    bench: Bench
+    scen: Scenario
+    c_slew: float
+    r_slew: float
+    pace: Pace
+    load: float              # library units
+    context: str
+    bound: float = BOUND
+    trials: list[Trial] = field(default_factory=list)
+
+    def deck(self, tau: float):
+        conv = self.bench.shape.conventions
+        shape, vdd, trip = self.bench.shape, conv.vdd, conv.trip
+        farad = self.load * conv.cap_scale
+        timed = schedule(self.scen.walk, shape, self.pace, farad, self.pace.fast_slew)
+        measures, checks = checks_for(self.scen.walk, timed, vdd)
+        t0 = timed.ends[-1] if timed.ends else timed.stop - self.pace.tail
+        slews = [self.slew(role) for _, _, role in self.scen.edges]
+        leads = [-shape.edge(Edge(p, 0.0, r, s))[0][0] for (p, r, _), s in zip(self.scen.edges, slews)]
+        durations = [shape.duration(s, r) for (_, r, _), s in zip(self.scen.edges, slews)]
+        # the first edge of the passing order crosses at `anchor`, the second τ later (or earlier):
+        # both start after the walk has settled, and no time is spent waiting for nothing
+        anchor = t0 + max(leads[0], leads[1] - tau)
+        times = [anchor, anchor + tau]
+        edges = [Edge(p, t, r, s) for (p, r, _), t, s in zip(self.scen.edges, times, slews)]
+        end = max(t - lead + d for t, lead, d in zip(times, leads, durations)) + self.pace.after(farad)
+        window = min(t - lead for t, lead in zip(times, leads))
+        out = self.scen.output
+        measures.append(Level("fin", out, end))
+        optional = ()
+        if self.scen.trigger is not None:
+            pin, rising, _ = self.scen.edges[self.scen.trigger]
+            measures.append(Delay("d", pin, rising, trip.delay_in_rise if rising else trip.delay_in_fall, out,
+                                  bool(self.scen.after), trip.delay_out_rise if self.scen.after else trip.delay_out_fall,
+                                  times[self.scen.trigger] - leads[self.scen.trigger]))
+            optional = ("d",)
+        else:
+            measures.append(Extreme("peak", out, "MAX" if self.scen.after == 0 else "MIN", window, end))
+        run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.initial,
+                        edges=timed.edges + tuple(edges), loads=((out, farad),), measures=tuple(measures),
+                        stop=end + self.pace.tail)
+        return render(self.bench, run), tuple(m.name for m in measures), tuple(checks), optional
+
+    def slew(self, role: str) -> float:
+        """A pulse's two edges both have the constrained pin's transition."""
+        return self.c_slew if role == "C" or self.scen.kind == "pulse" else self.r_slew
+
+    @property
+    def trigger_slew(self) -> float | None:
+        return None if self.scen.trigger is None else self.slew(self.scen.edges[self.scen.trigger][2])
+
+    def judge(self, values: dict, relaxed: float | None) -> tuple[bool, float | None, float | None]:
+        vdd = self.bench.vdd
+        final_ok = abs(values["fin"] - self.scen.after * vdd) <= FINAL * vdd
+        if self.scen.trigger is None:
+            stray = abs(values["peak"] - self.scen.after * vdd) / vdd
+            return final_ok and stray <= FINAL, None, stray
+        d = values["d"]
+        if d is None or not final_ok:
+            return False, d, None
+        return (relaxed is None or d <= (1 + self.bound) * relaxed), d, None
+
+    def trial(self, sim: Simulator, tau: float, relaxed: float | None) -> Trial:
+        deck, names, checks, optional = self.deck(tau)
+        values = sim.run(deck, list(names), f"{self.context} tau={tau * 1e12:.2f}ps", checks, optional=optional)
+        passed, d, stray = self.judge(values, relaxed)
+        t = Trial(tau, passed, d, stray)
+        self.trials.append(t)
+        return t
+
+    def fail_loudly(self, sim: Simulator, message: str, tau: float):
+        deck = self.deck(tau)[0]
+        raise SpiceError(message, deck=sim.save_failed(deck), context=self.context)
+
+
+def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, step: float) -> float:
+    """The smallest passing τ (s), starting from `guess` (a neighbouring point's answer).
+
+    The push-out over the relaxed delay grows about exponentially as τ shrinks, so its logarithm is
+    near linear: where runs have a push-out (passing runs, and failing ones that switched late),
+    g = ln(push-out) − ln(BOUND·relaxed) (for a check whose output must not switch, the same with the
+    glitch against its 10 % limit), and the next τ is the secant root of g through the two runs
+    nearest the bound, nudged half the resolution past the last run so the bracket closes. Otherwise
+    the search steps outward by `step` (doubling) until the boundary is bracketed, and bisects. A step
+    that does not at least halve the bracket is followed by a bisection, so the search always ends."""
+    target = (1 + run.bound) * relaxed if relaxed is not None else None
+    trials: list[Trial] = [run.trial(sim, guess, relaxed)]
+
+    def g(t: Trial) -> float | None:
+        if t.glitch is not None:
+            return math.log(max(t.glitch, 1e-6)) - math.log(FINAL) if t.glitch < 0.5 else None
+        if target is None or t.delay is None or t.delay <= relaxed or (not t.passed and t.delay <= target):
+            return None
+        return math.log(t.delay - relaxed) - math.log(run.bound * relaxed)
+
+    def estimate() -> float | None:
+        usable = sorted((t for t in trials if g(t) is not None), key=lambda t: abs(g(t)))[:2]
+        if len(usable) < 2 or g(usable[0]) == g(usable[1]):
+            return None
+        a, b = usable
+        return a.tau - g(a) * (a.tau - b.tau) / (g(a) - g(b))
+
+    width_before = None
+    while True:
+        fails = [t for t in trials if not t.passed]
+        passes = [t for t in trials if t.passed]
+        lo = max(fails, key=lambda t: t.tau) if fails else None
+        hi = min(passes, key=lambda t: t.tau) if passes else None
+        if lo is not None and hi is not None and hi.tau - lo.tau <= RESOLUTION:
+            return hi.tau
+        est, last = estimate(), trials[-1]
+        if lo is not None and hi is not None:
+            width = hi.tau - lo.tau
+            if est is not None and lo.tau < est < hi.tau and (width_before is None or width <= width_before / 2):
+                nudge = -RESOLUTION / 2 if last.passed else RESOLUTION / 2
+                tau = est + nudge if abs(est - last.tau) < RESOLUTION / 2 else est
+                tau = min(max(tau, lo.tau + RESOLUTION / 4), hi.tau - RESOLUTION / 4)
+            else:
+                tau = 0.5 * (lo.tau + hi.tau)
+            width_before = width
+        elif hi is not None:
+            tau = est if est is not None and hi.tau - 8 * step < est < hi.tau - RESOLUTION / 2 else hi.tau - step
+            step *= 2
+            if tau < -SPAN:
+                run.fail_loudly(sim, f"every run passes down to tau = -{SPAN * 1e12:.0f} ps: the check cannot "
+                                     "be bracketed", -SPAN)
+        else:
+            tau = est if est is not None and lo.tau + RESOLUTION / 2 < est < lo.tau + 8 * step else lo.tau + step
+            step *= 2
+            if tau > SPAN:
+                run.fail_loudly(sim, f"no passing run up to tau = {SPAN * 1e12:.0f} ps: the check cannot be "
+                                     "bracketed", SPAN)
+        trials.append(run.trial(sim, tau, relaxed))
+
+
+@dataclass(frozen=True)
+class TableTask:
+    """One check's whole table: grid points in turn, each search starting from a neighbour's answer
+    (the same constrained slew at the previous related slew, else the previous constrained slew).
+    The relaxed delay depends only on the slew of the edge that makes the output switch, so it is
+    measured once per such slew."""
+
+    bench: Bench
+    scen: Scenario
+    c_slews: tuple[float, ...]
+    r_slews: tuple[float, ...]      # one dummy entry for a pulse width (its table has no related slew)
+    pace: Pace
+    load: float
+    context: str
+    time_scale: float
+    bound: float = BOUND
+
+    def __call__(self, sim: Simulator) -> tuple[list[list[float]], list[list[int]]]:
+        relaxed: dict[float, float] = {}
+        answers = [[0.0] * len(self.r_slews) for _ in self.c_slews]
+        counts = [[0] * len(self.r_slews) for _ in self.c_slews]
+        for j, r_slew in enumerate(self.r_slews):
+            for i, c_slew in enumerate(self.c_slews):
+                run = CheckRun(self.bench, self.scen, c_slew, r_slew, self.pace, self.load,
+                               f"{self.context} constrained={c_slew:g}" + ("" if self.scen.kind == "pulse"
+                                                                          else f" related={r_slew:g}"),
+                               self.bound)
+                key = run.trigger_slew
+                if key is not None and key not in relaxed:
+                    t = run.trial(sim, SPAN, None)
+                    if not t.passed:
+                        run.fail_loudly(sim, "the relaxed run does not pass: the check is not what the plan says",
+                                        SPAN)
+                    relaxed[key] = t.delay
+                # the neighbours' trend carried over: a(i, j-1) + a(i-1, j) - a(i-1, j-1) inside the
+                # table, 2·a(k-1) - a(k-2) along its first row or column
+                a = answers
+                if i and j:
+                    guess = a[i][j - 1] + a[i - 1][j] - a[i - 1][j - 1]
+                elif i:
+                    guess = 2 * a[i - 1][0] - a[i - 2][0] if i >= 2 else a[0][0]
+                elif j:
+                    guess = 2 * a[0][j - 1] - a[0][j - 2] if j >= 2 else a[0][0]
+                guess, step = (guess * self.time_scale, NEAR_STEP) if (i or j) else (0.0, FIRST_STEP)
+                answers[i][j] = search(sim, run, relaxed.get(key), guess, step) / self.time_scale
+                counts[i][j] = len(run.trials)
+        return answers, counts
