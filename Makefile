@@ -5,8 +5,10 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 SEQ8   := DFFHQNx1,DFFLQx4,DHLx2,DLLx1,ICGx3,SDFHx2,DFFASRHQNx1,ASYNC_DFFHx1
+SAMPLE := samples/asap7_R_TT
+MERGED := $(SAMPLE)/igra_asap7_R_TT.lib
 
-.PHONY: demo test samples reports bench clean
+.PHONY: demo test samples sample-library flow reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
@@ -22,7 +24,16 @@ test: $(BIN)/igra
 	$(BIN)/python -m pytest -q
 
 samples: $(BIN)/igra
-	$(BIN)/igra characterize --cells DFFHQNx1 --out samples/asap7_R_TT --report reports/asap7_R_TT.md --jobs $(JOBS)
+	$(BIN)/igra characterize --cells DFFHQNx1 --out $(SAMPLE) --report reports/asap7_R_TT.md --jobs $(JOBS)
+	$(MAKE) sample-library
+
+# the per-cell sample files joined into one library
+sample-library: $(BIN)/igra
+	$(BIN)/igra merge $(filter-out $(MERGED),$(wildcard $(SAMPLE)/*.lib)) --out $(MERGED)
+
+# the OpenSTA pipeline and the Yosys mapping on the merged sample library
+flow: $(BIN)/igra
+	$(BIN)/igra flow --lib $(MERGED) --out work/flow
 
 reports: $(BIN)/igra
 	$(BIN)/igra compare-arcs --cells $(SEQ8) --markdown reports/arc-differences.md > /dev/null

@@ -15,7 +15,7 @@ from .confirm import both_asserted_levels, confirm
 from .discover import RecognitionError, discovery_json, recognise
 from .explain import explain, histogram_png
 from .kit import CORNERS, FLAVOURS, KitError
-from .liberty import compare, shipped
+from .liberty import compare, merge, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
 from .liberty.writer import write_library
@@ -169,6 +169,11 @@ def _report(args) -> int:
     return 0
 
 
+def _merge(args) -> int:
+    print(merge.write(args.libs, Path(args.out), args.name))
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -222,6 +227,12 @@ def parser() -> argparse.ArgumentParser:
     r.add_argument("report", help="a report.json written by igra characterize")
     r.add_argument("--plots", metavar="DIR", help="write one PNG histogram per table kind here")
     r.set_defaults(func=_report)
+
+    m = sub.add_parser("merge", help="join per-cell Liberty files written by Igra into one library")
+    m.add_argument("libs", metavar="LIB", nargs="+", help="per-cell Liberty files")
+    m.add_argument("--out", required=True, help="the merged Liberty file")
+    m.add_argument("--name", help="library name (default: the --out file name without .lib)")
+    m.set_defaults(func=_merge)
     return p
 
 

@@ -6,8 +6,6 @@ made, and the cell tables are read to report how far Igra's own measurements are
 """
 from __future__ import annotations
 
-import gzip
-import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -15,18 +13,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Group
 
-
-class LibertyReadError(RuntimeError):
-    pass
-
-
-@lru_cache(maxsize=16)
-def text(path: Path) -> str:
-    path = Path(path)
-    try:
-        return gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise LibertyReadError(f"cannot read Liberty {path}: {exc}") from None
+from .text import CELL, LibertyReadError, group_end
+from .text import read as text
 
 
 def _parse(source: str, path: Path) -> Group:
@@ -34,9 +22,6 @@ def _parse(source: str, path: Path) -> Group:
         return parse_liberty(source)
     except Exception as exc:  # liberty-parser raises lark errors of several kinds
         raise LibertyReadError(f"cannot read Liberty {path}: {exc}") from None
-
-
-_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\"\s)]+)\"?\s*\)\s*\{", re.M)
 
 
 @lru_cache(maxsize=16)
@@ -49,20 +34,8 @@ def read(path: Path) -> Group:
 def header(path: Path) -> Group:
     """The library group with its header only: everything before the first cell."""
     raw = text(path)
-    first = _CELL.search(raw)
+    first = CELL.search(raw)
     return _parse(raw[:first.start()] + "\n}\n" if first else raw, Path(path))
-
-
-def _group_end(raw: str, start: int) -> int:
-    depth = 0
-    for i in range(raw.index("{", start), len(raw)):
-        if raw[i] == "{":
-            depth += 1
-        elif raw[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return i + 1
-    raise LibertyReadError("unbalanced braces")
 
 
 def numbers(value) -> list[float]:
@@ -82,13 +55,13 @@ def table(group: Group) -> np.ndarray:
 def find_cell(path: Path, name: str) -> Group | None:
     """One cell group, parsed on its own."""
     raw = text(path)
-    for m in _CELL.finditer(raw):
+    for m in CELL.finditer(raw):
         if m.group(1) == name:
-            lib = _parse("library (cut) {\n" + raw[m.start():_group_end(raw, m.start())] + "\n}\n", Path(path))
+            lib = _parse("library (cut) {\n" + raw[m.start():group_end(raw, m.start())] + "\n}\n", Path(path))
             return lib.get_groups("cell")[0]
     return None
 
 
 @lru_cache(maxsize=16)
 def cell_names(path: Path) -> tuple[str, ...]:
-    return tuple(m.group(1) for m in _CELL.finditer(text(path)))
+    return tuple(m.group(1) for m in CELL.finditer(text(path)))
