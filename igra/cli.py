@@ -19,7 +19,7 @@ from .liberty import compare, merge, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
 from .liberty.writer import write_library
-from .verify import offgrid
+from .verify import ToolError, flow, offgrid
 from .netlist import NetlistError
 from .spice import SpiceError
 from .waveform import SHAPES
@@ -174,6 +174,18 @@ def _merge(args) -> int:
     return 0
 
 
+def _flow(args) -> int:
+    lib, out = Path(args.lib), Path(args.out)
+    try:
+        passed, lines = flow.verdict(flow.sta_pipeline(lib, out), flow.yosys_map(lib, out))
+    except ToolError as exc:
+        print(f"igra: error: {exc}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    print(f"{lib}: {'PASS' if passed else 'FAIL'} (logs, SDF and Yosys script in {out})")
+    return 0 if passed else 1
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -233,6 +245,11 @@ def parser() -> argparse.ArgumentParser:
     m.add_argument("--out", required=True, help="the merged Liberty file")
     m.add_argument("--name", help="library name (default: the --out file name without .lib)")
     m.set_defaults(func=_merge)
+
+    f = sub.add_parser("flow", help="time a small pipeline in OpenSTA and map a counter with Yosys on a library")
+    f.add_argument("--lib", required=True, help="a merged Liberty file (igra merge)")
+    f.add_argument("--out", default="work/flow", help="folder for the SDF, the logs and the Yosys script")
+    f.set_defaults(func=_flow)
     return p
 
 

@@ -1,0 +1,128 @@
+"""A merged library in a small flow: OpenSTA times flows/pipeline.v on it (setup, hold, SDF written and read
+back) and Yosys maps flows/counter.v onto it alone."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+import jinja2
+
+from . import ToolError, complaints, run_sta
+
+FLOWS = Path(__file__).resolve().parents[2] / "flows"
+YOSYS_DIR = resources.files("igra") / "yosys"
+_ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "yosys"), undefined=jinja2.StrictUndefined)
+_NUMBER = r"(-?[\d.]+(?:e[+-]?\d+)?|-?INF)"
+
+
+@dataclass(frozen=True)
+class Timing:
+    """One round of report_checks: worst slacks and the data arrival times of the reported paths (ps)."""
+    setup: float
+    hold: float
+    arrivals: list[float]
+
+
+@dataclass(frozen=True)
+class StaRun:
+    liberty: Timing
+    sdf: Timing              # the same checks after read_sdf
+    sdf_path: Path
+    annotated: tuple[int, int]   # (annotated, total) delay arcs after read_sdf
+    complaints: list[str]
+    output: str
+
+
+@dataclass(frozen=True)
+class YosysRun:
+    cells: dict[str, int]    # cell type → count after mapping
+    area: float
+    returncode: int
+    complaints: list[str]
+    log: str
+
+    @property
+    def generic(self) -> list[str]:
+        return [c for c in self.cells if c.startswith("$")]
+
+
+def _timing(text: str) -> Timing:
+    value = {k: float(re.search(rf"^igra-worst-{k}: {_NUMBER}", text, re.M).group(1)) for k in ("setup", "hold")}
+    arrivals = [float(a) for a in re.findall(r"^\s*([\d.]+)\s+data arrival time", text, re.M)]
+    return Timing(value["setup"], value["hold"], arrivals)
+
+
+def sta_pipeline(lib: Path, out: Path) -> StaRun:
+    """Run igra/sta/pipeline.tcl on the library; the SDF goes to OUT/pipeline.sdf."""
+    out.mkdir(parents=True, exist_ok=True)
+    sdf = out / "pipeline.sdf"
+    sdf.unlink(missing_ok=True)
+    text = run_sta("pipeline.tcl", {"IGRA_LIBERTY": str(lib), "IGRA_VERILOG": str(FLOWS / "pipeline.v"),
+                                    "IGRA_SDC": str(FLOWS / "pipeline.sdc"), "IGRA_SDF": str(sdf)})
+    (out / "pipeline.log").write_text(text)
+    stages = re.split(r"^igra-stage: (\w+)$", text, flags=re.M)
+    if len(stages) != 5 or "igra-sdf-written" not in text:
+        raise ToolError(f"OpenSTA did not finish the pipeline script: {text.strip()[-500:]}")
+    total = re.search(r"^-+\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$", stages[2], re.M)
+    return StaRun(_timing(stages[2]), _timing(stages[4]), sdf,
+                  (int(total.group(2)), int(total.group(1))) if total else (0, 0), complaints(text), text)
+
+
+def yosys_map(lib: Path, out: Path) -> YosysRun:
+    """Map flows/counter.v onto the library alone with igra/yosys/map.ys.j2; the log goes to OUT/counter.log."""
+    out.mkdir(parents=True, exist_ok=True)
+    script = out / "counter.ys"
+    script.write_text(_ENV.get_template("map.ys.j2").render(
+        verilog=FLOWS / "counter.v", top="counter", liberty=Path(lib).resolve(),
+        abc_script=Path(str(YOSYS_DIR / "comb.abc"))))
+    log = out / "counter.log"
+    log.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=600,
+                              env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
+    except FileNotFoundError:
+        raise ToolError("Yosys (yosys) is not on PATH") from None
+    text = log.read_text() if log.exists() else done.stdout + done.stderr
+    stat = text[text.rfind("Printing statistics"):]
+    listed = re.search(r"^\s+\d+\s+[\d.]*\s*cells\n((?:\s+\d+\s+.*\n)*)", stat, re.M)
+    cells = {line.split()[-1]: int(line.split()[0]) for line in (listed.group(1) if listed else "").splitlines()}
+    area = re.search(r"Chip area for module .*: ([\d.]+)", stat)
+    found = [l for l in text.splitlines() if re.match(r"(Warning|ERROR)|ABC: (Warning|Error)", l)]
+    return YosysRun(cells, float(area.group(1)) if area else 0.0, done.returncode, found, text)
+
+
+def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:
+    """(passed, lines): no complaint, finite non-negative slacks, SDF fully annotated with unchanged slacks,
+    counter mapped to library cells only with a positive area."""
+    lines, ok = [], True
+
+    def check(good, line: str) -> None:
+        nonlocal ok
+        ok = ok and bool(good)
+        lines.append(("ok    " if good else "FAIL  ") + line)
+
+    t, s = sta.liberty, sta.sdf
+    check(not sta.complaints, f"OpenSTA: {len(sta.complaints)} warnings/errors" +
+          "".join(f"\n        {c}" for c in sta.complaints))
+    for kind in ("setup", "hold"):
+        v = getattr(t, kind)
+        check(math.isfinite(v) and v >= 0, f"worst {kind} slack {v:.3f} ps")
+    done, total = sta.annotated
+    same = all(abs(getattr(t, k) - getattr(s, k)) <= 0.01 for k in ("setup", "hold"))
+    check(sta.sdf_path.exists() and total > 0 and done == total and same,
+          f"SDF {sta.sdf_path} written and read back: {done} of {total} delay arcs annotated, worst slacks "
+          f"{s.setup:.3f} / {s.hold:.3f} ps after read_sdf")
+    check(yosys.returncode == 0 and not yosys.complaints,
+          f"Yosys: exit {yosys.returncode}, {len(yosys.complaints)} warnings/errors" +
+          "".join(f"\n        {c}" for c in yosys.complaints))
+    flops = ", ".join(f"{n} {c}" for c, n in sorted(yosys.cells.items()) if "DFF" in c) or "no flop"
+    check(yosys.returncode == 0 and yosys.cells and not yosys.generic and yosys.area > 0,
+          f"counter: {sum(yosys.cells.values())} cells ({flops}), area {yosys.area:.4f}, "
+          + (f"generic cells left: {', '.join(yosys.generic)}" if yosys.generic else "no generic cell left"))
+    return ok, lines
