@@ -1,0 +1,91 @@
+"""The CI sample merged into one library and used in a flow: OpenSTA reads it cleanly, times flows/pipeline.v
+(setup, hold, SDF written and read back) and Yosys maps flows/counter.v onto it alone."""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+import sys
+
+import pytest
+
+from igra.liberty import merge, text
+from igra.verify import sta_read_liberty
+from igra.verify.flow import sta_pipeline, yosys_map
+
+
+@pytest.fixture(scope="module")
+def merged(library, tmp_path_factory):
+    _, _, paths, _ = library
+    return merge.write(paths, tmp_path_factory.mktemp("merged") / "igra_ci.lib")
+
+
+def _slower(lib, out):
+    """A copy of the library with every table value doubled: a library that changed."""
+    def double(m):
+        return re.sub(r"-?[\d.]+(?:e[+-]?\d+)?", lambda n: repr(2 * float(n.group())), m.group())
+    out.write_text(re.sub(r"values \((.*?)\);", double, lib.read_text(), flags=re.S))
+    return out
+
+
+def test_merged_library_reads_cleanly_in_opensta(library, merged):
+    _, results, paths, _ = library
+    raw = merged.read_text()
+    names = [m.group(1) for m in text.CELL.finditer(raw)]
+    assert names == sorted(f"{r.name}_ASAP7_75t_R" for r in results) and len(names) == len(paths)
+    assert len(re.findall(r"^library \(", raw, re.M)) == 1 and "library (igra_ci)" in raw
+    assert sta_read_liberty(merged) == []
+
+
+def test_duplicate_cell_or_other_header_fails_with_a_clear_message(library, tmp_path):
+    _, _, paths, _ = library
+    run = [sys.executable, "-m", "igra.cli", "merge", "--out", str(tmp_path / "dup.lib")]
+    r = subprocess.run(run + [str(paths[0]), str(paths[1]), str(paths[0])], capture_output=True, text=True)
+    assert r.returncode != 0 and not (tmp_path / "dup.lib").exists()
+    cell = re.search(r"cell \((\S+)\)", paths[0].read_text()).group(1)
+    assert f"duplicate cell {cell}" in r.stderr and str(paths[0]) in r.stderr
+    other = tmp_path / "other.lib"
+    other.write_text(paths[1].read_text().replace("nom_temperature : 25;", "nom_temperature : 125;"))
+    r = subprocess.run(run + [str(paths[0]), str(other)], capture_output=True, text=True)
+    assert r.returncode != 0 and f"{other}: header differs" in r.stderr
+
+
+def test_pipeline_times_writes_and_reads_back_sdf(merged, tmp_path):
+    sta = sta_pipeline(merged, tmp_path / "a")
+    assert sta.complaints == []
+    t = sta.liberty
+    assert math.isfinite(t.setup) and math.isfinite(t.hold) and abs(t.setup) < 500 and abs(t.hold) < 500
+    assert "Path Type: max" in sta.output and "Path Type: min" in sta.output
+    assert len(t.arrivals) == 2 and all(a > 0 for a in t.arrivals)
+    if "timing_type : setup_rising" in merged.read_text():
+        assert "library setup time" in sta.output and "library hold time" in sta.output
+    sdf = sta.sdf_path.read_text()
+    assert "(DELAYFILE" in sdf and "(INSTANCE r3)" in sdf and "(INSTANCE cg)" in sdf
+    done, total = sta.annotated
+    assert total > 50 and done == total
+    assert sta.sdf.setup == pytest.approx(t.setup, abs=0.01) and sta.sdf.hold == pytest.approx(t.hold, abs=0.01)
+    assert sta.sdf.arrivals == pytest.approx(t.arrivals, abs=0.01)
+    slow = sta_pipeline(_slower(merged, tmp_path / "slow.lib"), tmp_path / "b")
+    assert slow.complaints == []
+    assert all(s > a for s, a in zip(slow.liberty.arrivals, t.arrivals)) and slow.liberty.setup < t.setup
+
+
+def test_yosys_maps_the_counter_onto_the_library_alone(merged, tmp_path):
+    yosys = yosys_map(merged, tmp_path)
+    assert yosys.returncode == 0 and yosys.complaints == [] and yosys.generic == []
+    assert yosys.cells["DFFHQNx1_ASAP7_75t_R"] == 8
+    raw = merged.read_text()
+    area = {m.group(1): float(re.search(r"area : ([\d.]+);", raw[m.start():]).group(1))
+            for m in text.CELL.finditer(raw)}
+    assert set(yosys.cells) <= set(area)
+    assert yosys.area > 0 and yosys.area == pytest.approx(sum(n * area[c] for c, n in yosys.cells.items()), rel=1e-3)
+
+
+def test_igra_flow_passes_on_the_merged_library(merged, tmp_path):
+    r = subprocess.run([sys.executable, "-m", "igra.cli", "flow", "--lib", str(merged), "--out", str(tmp_path)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert not re.search(r"^FAIL", r.stdout, re.M) and r.stdout.rstrip().endswith(f"PASS (logs, SDF and Yosys script in {tmp_path})")
+    slacks = [float(s) for s in re.findall(r"^ok\s+worst (?:setup|hold) slack (-?[\d.]+) ps$", r.stdout, re.M)]
+    assert len(slacks) == 2 and all(0 <= s < 500 for s in slacks)
+    assert (tmp_path / "pipeline.sdf").stat().st_size > 0 and "no generic cell left" in r.stdout
