@@ -8,10 +8,14 @@ read_verilog $::env(IGRA_VERILOG)
 link_design pipeline
 read_sdc $::env(IGRA_SDC)
 
+# The worst path of the design, then the worst one into a flop or latch data pin (setup/hold checks of
+# the library; "No paths found." while the library has none).
 proc igra_checks {stage} {
   puts "igra-stage: $stage"
-  report_checks -path_delay max -fields {slew cap} -digits 3
-  report_checks -path_delay min -fields {slew cap} -digits 3
+  foreach delay {max min} {
+    report_checks -path_delay $delay -fields {slew cap} -digits 3
+    report_checks -path_delay $delay -to [get_pins {r*/D l*/D}] -fields {slew cap} -digits 3
+  }
   puts "igra-worst-setup: [sta::format_time [sta::worst_slack_cmd max] 3]"
   puts "igra-worst-hold: [sta::format_time [sta::worst_slack_cmd min] 3]"
 }

@@ -56,7 +56,7 @@ def test_pipeline_times_writes_and_reads_back_sdf(merged, tmp_path):
     t = sta.liberty
     assert math.isfinite(t.setup) and math.isfinite(t.hold) and abs(t.setup) < 500 and abs(t.hold) < 500
     assert "Path Type: max" in sta.output and "Path Type: min" in sta.output
-    assert len(t.arrivals) == 2 and all(a > 0 for a in t.arrivals)
+    assert len(t.arrivals) >= 2 and all(a > 0 for a in t.arrivals)
     if "timing_type : setup_rising" in merged.read_text():
         assert "library setup time" in sta.output and "library hold time" in sta.output
     sdf = sta.sdf_path.read_text()
