@@ -50,6 +50,7 @@ class Scenario:
     before: int
     after: int
     kind: str                                   # setup, hold, pulse
+    through: bool = False                       # a pulse the output passes on (and ends where it began)
 
 
 def scenario(m: Machine, chk: Check) -> Scenario:
@@ -85,8 +86,20 @@ def scenario(m: Machine, chk: Check) -> Scenario:
         after, fail = m.output(end, output), m.output(other, output)
         return after != fail and (not switching or m.output(sid, output) != after)
 
-    for switching in (True, False):
-        path = m.path_to(lambda sid: fits(sid, switching))
+    def passes_through(sid) -> bool:
+        """A pulse that leaves the output where it was, after copying it (a clock gate's enabled clock)."""
+        vec = dict(zip(m.inputs, m.states[sid].vector))
+        if any(vec[p] != v for p, v in side.items() if p not in pre) or any(vec[p] != v for p, v in pre.items()):
+            return False
+        first, end = run(sid, order[:1]), run(sid, order)
+        return (m.states[first].binary and m.states[end].binary and
+                m.output(first, output) != m.output(sid, output) == m.output(end, output))
+
+    goals = [lambda sid: fits(sid, True), lambda sid: fits(sid, False)]
+    if chk.kind == "pulse":
+        goals.append(passes_through)
+    for goal in goals:
+        path = m.path_to(goal)
         if path is not None:
             break
     else:
@@ -100,8 +113,10 @@ def scenario(m: Machine, chk: Check) -> Scenario:
     before = m.output(sid, output)
     first = m.states[sid].moves[order[0][0]]
     after = m.output(run(sid, order), output)
-    trigger = None if before == after else (0 if m.output(first, output) == after else 1)
     w = Walk(tuple(zip(m.inputs, path.initial)), tuple(steps), ())
+    if goal is passes_through:
+        return Scenario(w, order, 0, output, before, after, chk.kind, through=True)
+    trigger = None if before == after else (0 if m.output(first, output) == after else 1)
     return Scenario(w, order, trigger, output, before, after, chk.kind)
 
 
@@ -149,10 +164,13 @@ class CheckRun:
         optional = ()
         if self.scen.trigger is not None:
             pin, rising, _ = self.scen.edges[self.scen.trigger]
+            goes_to = 1 - self.scen.before if self.scen.through else self.scen.after
             measures.append(Delay("d", pin, rising, trip.delay_in_rise if rising else trip.delay_in_fall, out,
-                                  bool(self.scen.after), trip.delay_out_rise if self.scen.after else trip.delay_out_fall,
+                                  bool(goes_to), trip.delay_out_rise if goes_to else trip.delay_out_fall,
                                   times[self.scen.trigger] - leads[self.scen.trigger]))
             optional = ("d",)
+            if self.scen.through:
+                measures.append(Extreme("peak", out, "MAX" if goes_to else "MIN", window, end))
         else:
             measures.append(Extreme("peak", out, "MAX" if self.scen.after == 0 else "MIN", window, end))
         run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.initial,
@@ -177,6 +195,8 @@ class CheckRun:
         d = values["d"]
         if d is None or not final_ok:
             return False, d, None
+        if self.scen.through and abs(values["peak"] - (1 - self.scen.before) * vdd) > FINAL * vdd:
+            return False, d, None      # the output's pulse did not reach its rail
         return (relaxed is None or d <= (1 + self.bound) * relaxed), d, None
 
     def trial(self, sim: Simulator, tau: float, relaxed: float | None) -> Trial:

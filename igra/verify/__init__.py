@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 from importlib import resources
 from pathlib import Path
@@ -35,3 +36,25 @@ def sta_read_liberty(*paths: Path) -> list[str]:
     if not cells:
         return complaints(out) or [f"OpenSTA read no cell: {out.strip()[-300:]}"]
     return complaints(out)
+
+
+FLOWS = Path(__file__).resolve().parents[2] / "flows"
+
+
+def two_flop_checks(*paths: Path) -> dict[str, float]:
+    """OpenSTA's setup and hold check between two DFFHQNx1 (flows/two_flops.v): the library setup and
+    hold times it used and the slacks. Raises if OpenSTA complains or reports no such check."""
+    out = run_sta("two_flops.tcl", {"IGRA_LIBERTY": "\n".join(str(p) for p in paths), "IGRA_FLOWS": str(FLOWS)})
+    bad = complaints(out)
+    if bad:
+        raise ToolError("OpenSTA: " + "; ".join(bad))
+    found = {}
+    for key, pattern in (("setup_time", r"library setup time"), ("hold_time", r"library hold time")):
+        m = re.search(rf"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+{pattern}", out, re.M)
+        if m:
+            found[key] = float(m.group(1))
+    slacks = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", out, re.M)]
+    if len(slacks) != 2 or len(found) != 2:
+        raise ToolError(f"OpenSTA reported no setup and hold check between the flops:\n{out[-1500:]}")
+    found["setup_slack"], found["hold_slack"] = slacks
+    return found

@@ -12,9 +12,8 @@ from pathlib import Path
 
 import jinja2
 
-from . import ToolError, complaints, run_sta
+from . import FLOWS, ToolError, complaints, run_sta
 
-FLOWS = Path(__file__).resolve().parents[2] / "flows"
 YOSYS_DIR = resources.files("igra") / "yosys"
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "yosys"), undefined=jinja2.StrictUndefined)
 _NUMBER = r"(-?[\d.]+(?:e[+-]?\d+)?|-?INF)"
