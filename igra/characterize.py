@@ -53,6 +53,7 @@ class Options:
     shape: str = "driver"
     work: Path = Path("work")
     checks: bool = True          # measure constraint tables too (setup, hold, pulse width, ...)
+    netlist_file: Path | None = None   # read the cells from this file instead of the kit's netlist
 
 
 @dataclass
@@ -138,7 +139,10 @@ class Characterizer:
                      rec.pins.outputs)
 
     def recognise(self, cell: str) -> tuple[Recognised, Path]:
-        path, subckt = locate(self.kit, cell)
+        if self.opts.netlist_file is not None:
+            path, subckt = Path(self.opts.netlist_file), self.kit.subckt_name(cell)
+        else:
+            path, subckt = locate(self.kit, cell)
         return recognise(read_netlist(path, subckt), subckt, self.kit.model_card), path
 
     def grid(self, res: CellResult, arc) -> tuple[tuple[float, ...], ...]:

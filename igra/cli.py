@@ -20,6 +20,7 @@ from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
 from .liberty.writer import write_library
 from .verify import ToolError, flow, offgrid
+from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
 from .spice import SpiceError
 from .waveform import SHAPES
@@ -186,6 +187,15 @@ def _flow(args) -> int:
     return 0 if passed else 1
 
 
+def _check_lib(args) -> int:
+    found = check_library(Path(args.library), Path(args.against), args.tolerance)
+    for f in found:
+        print(f)
+    print(f"{len(found)} findings: {args.library} against {args.against} "
+          f"(tolerance {100 * args.tolerance:g} % per grid point)", file=sys.stderr)
+    return 1 if found else 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -239,6 +249,12 @@ def parser() -> argparse.ArgumentParser:
     r.add_argument("report", help="a report.json written by igra characterize")
     r.add_argument("--plots", metavar="DIR", help="write one PNG histogram per table kind here")
     r.set_defaults(func=_report)
+
+    k = sub.add_parser("check-lib", help="compare a Liberty file with a reference model of the same cells")
+    k.add_argument("library")
+    k.add_argument("--against", required=True, help="the reference (Igra's model of the unaltered netlist)")
+    k.add_argument("--tolerance", type=float, default=TOLERANCE, help="relative, per grid point")
+    k.set_defaults(func=_check_lib)
 
     m = sub.add_parser("merge", help="join per-cell Liberty files written by Igra into one library")
     m.add_argument("libs", metavar="LIB", nargs="+", help="per-cell Liberty files")

@@ -1,0 +1,109 @@
+"""Check a Liberty library against a reference model of the same cells: the check that catches a wrong
+model (a faulty netlist, a writer bug, a wrong unit) by the arc it breaks.
+
+Every table is compared in SI units (each file's own time and capacitance units), point by point,
+relative to the reference; a table off by more than the tolerance anywhere is a finding on its arc.
+Arcs pair up by pin, related pin, `when` and kind of check (setup with setup, delay with delay), so a
+changed `timing_type` or `timing_sense` is named as such.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..arcs import TimingType
+from ..liberty import compare, shipped
+from ..liberty.conventions import _scale
+
+TOLERANCE = 0.10    # relative, per grid point, against Igra's own model of the unaltered netlist
+
+
+@dataclass(frozen=True)
+class Finding:
+    cell: str
+    arc: str
+    reason: str
+    value: str
+    bound: str
+
+    def __str__(self) -> str:
+        return f"{self.cell} {self.arc}: {self.reason}: {self.value} against {self.bound}"
+
+
+def _units(lib) -> tuple[float, float]:
+    attr = {a.name: a.value for a in lib.attributes}
+    number, unit = attr["capacitive_load_unit"]
+    return _scale(str(attr["time_unit"]), "s"), float(number) * _scale(str(unit), "f")
+
+
+def _family(timing_type: str) -> str:
+    t = TimingType(timing_type)
+    return "delay" if t.role.value == "delay" else t.generic if "pulse" not in t.value else "pulse"
+
+
+def _label(a: compare.ShippedArc) -> str:
+    return f"{a.related_pin}->{a.pin} {a.timing_type}" + (f" when {a.when}" if a.when else "")
+
+
+def check_library(test: Path, reference: Path, tolerance: float = TOLERANCE) -> list[Finding]:
+    lib_t = shipped._parse(Path(test).read_text(), Path(test))
+    lib_r = shipped._parse(Path(reference).read_text(), Path(reference))
+    (time_t, cap_t), (time_r, cap_r) = _units(lib_t), _units(lib_r)
+    cells_t = {str(c.args[0]).strip('"'): c for c in lib_t.get_groups("cell")}
+    findings = []
+    for cell_r in lib_r.get_groups("cell"):
+        name = str(cell_r.args[0]).strip('"')
+        cell_t = cells_t.get(name)
+        if cell_t is None:
+            findings.append(Finding(name, "", "cell missing", "absent", "present"))
+            continue
+        arcs_t = compare.shipped_arcs(cell_t)
+        for a in compare.shipped_arcs(cell_r):
+            peers = [b for b in arcs_t if b.pin == a.pin and b.related_pin == a.related_pin
+                     and compare.same_when(a.when, b.when) and _family(b.timing_type) == _family(a.timing_type)]
+            same = [b for b in peers if b.timing_type == a.timing_type]
+            if not same:
+                got = ", ".join(sorted({b.timing_type for b in peers})) or "no such arc"
+                findings.append(Finding(name, _label(a), "timing_type mismatch", got, a.timing_type))
+                continue
+            b = same[0]
+            arcs_t.remove(b)
+            if b.timing_sense != a.timing_sense:
+                findings.append(Finding(name, _label(a), "timing_sense mismatch", b.timing_sense or "(none)",
+                                        a.timing_sense or "(none)"))
+            scale = time_t / time_r
+            for table, group in a.tables.items():
+                if table not in b.tables:
+                    findings.append(Finding(name, _label(a), f"{table} missing", "absent", "present"))
+                    continue
+                ref, got = shipped.table(group), shipped.table(b.tables[table]) * scale
+                if ref.shape != got.shape:
+                    findings.append(Finding(name, _label(a), f"{table} grid differs", str(got.shape), str(ref.shape)))
+                    continue
+                err = np.abs(got - ref) / np.maximum(np.abs(ref), 1e-30)
+                worst = np.unravel_index(np.argmax(err), err.shape)
+                if err[worst] > tolerance:
+                    findings.append(Finding(name, _label(a), f"{table} value outside tolerance",
+                                            f"{got[worst]:.4g} vs {ref[worst]:.4g} (error {100 * err[worst]:.1f} % "
+                                            f"at index {tuple(int(i) for i in worst)})", f"{100 * tolerance:g} %"))
+        findings += [Finding(name, _label(b), "arc not in the reference", b.timing_type, "absent")
+                     for b in arcs_t if not any(f.arc == _label(b) for f in findings)]
+        findings += _capacitance(name, cell_t, cell_r, cap_t / cap_r, tolerance)
+    return findings
+
+
+def _capacitance(name, cell_t, cell_r, scale, tolerance) -> list[Finding]:
+    out = []
+    pins_t = {str(p.args[0]).strip('"'): {a.name: a.value for a in p.attributes} for p in cell_t.get_groups("pin")}
+    for p in cell_r.get_groups("pin"):
+        pin = str(p.args[0]).strip('"')
+        attrs = {a.name: a.value for a in p.attributes}
+        for key in ("rise_capacitance", "fall_capacitance"):
+            if key in attrs and key in pins_t.get(pin, {}):
+                ref, got = float(attrs[key]), float(pins_t[pin][key]) * scale
+                if abs(got - ref) > tolerance * abs(ref):
+                    out.append(Finding(name, f"pin {pin}", f"{key} value outside tolerance",
+                                       f"{got:.4g} vs {ref:.4g}", f"{100 * tolerance:g} %"))
+    return out

@@ -1,0 +1,83 @@
+"""Write the altered netlists and the faulty Liberty file of tests/cases/ from the kit and the samples.
+
+    python tests/cases/make_faults.py
+
+1. DFFLQx4 with the FinFETs of its output stage (those on the Q net) twice as long;
+2. DHLx2 with its first clock inverter removed and that inverter's output net joined to CLK, so the
+   latch is transparent while CLK is low instead of high;
+3. a writer fault: NOR2xp33's Liberty (Igra's sample) with cell_rise and cell_fall swapped on its
+   A->Y arc, whose rise and fall differ by far more than 25 %.
+The faults are found by recognition (which FETs drive the output, which stage the clock drives first),
+never by net names, so the script holds for any copy of the kit.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import replace
+from pathlib import Path
+
+from igra import netlist
+from igra.discover import recognise
+from igra.kit import Kit
+from igra.netlist import Device, spice_number
+
+HERE = Path(__file__).parent
+REPO = HERE.parents[1]
+HEADER = "* Written by tests/cases/make_faults.py from {source} (ASAP7, BSD 3-Clause licence): {what}\n"
+
+
+def write(nl: netlist.Netlist, cell: str, path: Path, source: Path, what: str) -> None:
+    text = "\n".join(netlist.write_subckt(nl[n], osdi=False) for n in nl.dependencies(cell))
+    path.write_text(HEADER.format(source=source.name, what=what) + text + "\n")
+
+
+def longer_output_stage(kit: Kit) -> Path:
+    cell = "DFFLQx4_ASAP7_75t_R"
+    nl = netlist.read_cell(kit.netlist, cell)
+    rec = recognise(nl, cell, kit.model_card)
+    out = rec.pins.outputs[0]
+    names = {f.name for f in rec.network.fets if out in f.channel()}
+    sub = nl[cell]
+    sub.devices = [d.with_param("L", f"{2 * spice_number(d.param('L')):.4g}") if d.name in names else d
+                   for d in sub.devices]
+    path = HERE / "DFFLQx4_long_output.sp"
+    write(nl, cell, path, kit.netlist, f"the {len(names)} FinFETs on {out} twice as long")
+    return path
+
+
+def clock_inverter_removed(kit: Kit) -> Path:
+    cell = "DHLx2_ASAP7_75t_R"
+    nl = netlist.read_cell(kit.netlist, cell)
+    rec = recognise(nl, cell, kit.model_card)
+    clock = rec.behaviour.clock
+    first = next(c for c in rec.graph.components if c.gates == {clock})
+    (inverted,) = first.outputs
+    names = {f.name for f in first.fets}
+    sub = nl[cell]
+    removed = [d for d in sub.devices if d.name in names]
+    # a node of the inverter's output net: a channel terminal of a removed FET off the supplies
+    node = next(n for d in removed for n in (d.nodes[0], d.nodes[2]) if n not in (rec.pins.power, rec.pins.ground))
+    sub.devices = [d for d in sub.devices if d.name not in names] + [Device("R", "Rjoin", (node, clock), value=1.0)]
+    path = HERE / "DHLx2_clock_inverter_removed.sp"
+    write(nl, cell, path, kit.netlist, f"the inverter {clock}->{inverted} removed and its output joined to {clock}")
+    return path
+
+
+def swapped_rise_fall() -> Path:
+    source = REPO / "samples" / "asap7_R_TT" / "NOR2xp33.lib"
+    text = source.read_text()
+    timing = re.search(r'timing \(\) \{\s*related_pin : "A";.*?\n      \}\n', text, re.S)
+    block = timing.group(0)
+    swapped = (block.replace("cell_rise (", "cell_TMP (").replace("cell_fall (", "cell_rise (")
+               .replace("cell_TMP (", "cell_fall ("))
+    path = HERE / "NOR2xp33_rise_fall_swapped.lib"
+    path.write_text(text.replace(block, swapped).replace(
+        "/*\n", f"/*\n  FAULT written by tests/cases/make_faults.py from {source.name}: cell_rise and cell_fall "
+                "swapped on A->Y.\n", 1))
+    return path
+
+
+if __name__ == "__main__":
+    kit = Kit.from_env()
+    for p in (longer_output_stage(kit), clock_inverter_removed(kit), swapped_rise_fall()):
+        print(p)
