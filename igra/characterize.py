@@ -53,6 +53,7 @@ class Options:
     shape: str = "driver"
     work: Path = Path("work")
     checks: bool = True          # measure constraint tables too (setup, hold, pulse width, ...)
+    check_cells: tuple[str, ...] | None = None   # only for these cells (None: every cell)
     netlist_file: Path | None = None   # read the cells from this file instead of the kit's netlist
 
 
@@ -172,7 +173,8 @@ class Characterizer:
         """Every check arc's tables by search (measure.constraint): one task per check and grid, the
         worst over a default arc's conditions."""
         load = min(self.template.indices[1])
-        tasks, where, plans = [], [], {}
+        tasks, plans = [], {}
+        results = [r for r in results if self.opts.check_cells is None or r.name in self.opts.check_cells]
         for res in results:
             rec = res.recognised
             for arc in rec.arcs:

@@ -1,4 +1,4 @@
-* Written by tests/cases/make_faults.py from asap7sc7p5t_28_R.sp (ASAP7, BSD 3-Clause licence): the 8 FinFETs on Q twice as long
+* Written by tests/cases/make_faults.py from asap7sc7p5t_28_R.sp (ASAP7, BSD 3-Clause licence): M13, M14, M15, M16, M30, M31, M32, M33 on Q twice as long
 .subckt PM_DFFLQx4_ASAP7_75t_R%CLK vss 18 9 15 3 5 7 1 8 6 4
 c1 1 vss 3.64604e-18
 c2 3 vss 6.95598e-17

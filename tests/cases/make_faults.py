@@ -31,21 +31,21 @@ def write(nl: netlist.Netlist, cell: str, path: Path, source: Path, what: str) -
     path.write_text(HEADER.format(source=source.name, what=what) + text + "\n")
 
 
-def longer_output_stage(kit: Kit) -> Path:
-    cell = "DFFLQx4_ASAP7_75t_R"
+def longer_output_stage(kit: Kit, cell: str, path: Path, polarity: str | None = None, count: int | None = None) -> Path:
+    """The FinFETs on the output net (of one polarity, the first `count` of them, if given) twice as long."""
     nl = netlist.read_cell(kit.netlist, cell)
     rec = recognise(nl, cell, kit.model_card)
     out = rec.pins.outputs[0]
-    names = {f.name for f in rec.network.fets if out in f.channel()}
+    fets = [f for f in rec.network.fets if out in f.channel() and (polarity is None or f.polarity == polarity)]
+    names = {f.name for f in fets[:count]}
     sub = nl[cell]
     sub.devices = [d.with_param("L", f"{2 * spice_number(d.param('L')):.4g}") if d.name in names else d
                    for d in sub.devices]
-    path = HERE / "DFFLQx4_long_output.sp"
-    write(nl, cell, path, kit.netlist, f"the {len(names)} FinFETs on {out} twice as long")
+    write(nl, cell, path, kit.netlist, f"{', '.join(sorted(names))} on {out} twice as long")
     return path
 
 
-def clock_inverter_removed(kit: Kit) -> Path:
+def clock_inverter_removed(kit: Kit, path: Path) -> Path:
     cell = "DHLx2_ASAP7_75t_R"
     nl = netlist.read_cell(kit.netlist, cell)
     rec = recognise(nl, cell, kit.model_card)
@@ -58,26 +58,31 @@ def clock_inverter_removed(kit: Kit) -> Path:
     # a node of the inverter's output net: a channel terminal of a removed FET off the supplies
     node = next(n for d in removed for n in (d.nodes[0], d.nodes[2]) if n not in (rec.pins.power, rec.pins.ground))
     sub.devices = [d for d in sub.devices if d.name not in names] + [Device("R", "Rjoin", (node, clock), value=1.0)]
-    path = HERE / "DHLx2_clock_inverter_removed.sp"
     write(nl, cell, path, kit.netlist, f"the inverter {clock}->{inverted} removed and its output joined to {clock}")
     return path
 
 
-def swapped_rise_fall() -> Path:
+def swapped_rise_fall(path: Path) -> Path:
     source = REPO / "samples" / "asap7_R_TT" / "NOR2xp33.lib"
     text = source.read_text()
     timing = re.search(r'timing \(\) \{\s*related_pin : "A";.*?\n      \}\n', text, re.S)
     block = timing.group(0)
     swapped = (block.replace("cell_rise (", "cell_TMP (").replace("cell_fall (", "cell_rise (")
                .replace("cell_TMP (", "cell_fall ("))
-    path = HERE / "NOR2xp33_rise_fall_swapped.lib"
     path.write_text(text.replace(block, swapped).replace(
         "/*\n", f"/*\n  FAULT written by tests/cases/make_faults.py from {source.name}: cell_rise and cell_fall "
                 "swapped on A->Y.\n", 1))
     return path
 
 
+CASES = {
+    "DFFLQx4_long_output.sp": lambda kit, p: longer_output_stage(kit, "DFFLQx4_ASAP7_75t_R", p),
+    "DHLx2_clock_inverter_removed.sp": clock_inverter_removed,
+    "NOR2xp33_rise_fall_swapped.lib": lambda kit, p: swapped_rise_fall(p),
+}
+
+
 if __name__ == "__main__":
     kit = Kit.from_env()
-    for p in (longer_output_stage(kit), clock_inverter_removed(kit), swapped_rise_fall()):
-        print(p)
+    for name, make in CASES.items():
+        print(make(kit, HERE / name))
