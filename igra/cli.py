@@ -29,14 +29,32 @@ EXPECTED = (KitError, NetlistError, LibertyReadError, RecognitionError, SpiceErr
 
 
 def _characterize(args) -> int:
+    """One characterisation per flavour and corner asked for, all sharing one cache."""
     work = Path(args.work)
     cache = work / "cache.sqlite"
     if args.rebuild_cache:
         Cache.rebuild(cache).close()
     else:
         Cache(cache).close()   # a corrupt cache is reported before any simulation
+    combos = [(f, c) for f in args.flavour.split(",") for c in args.corner.split(",")]
+    for f, c in combos:
+        if f not in FLAVOURS or c not in CORNERS:
+            raise KitError(f"unknown flavour/corner {f}/{c}: flavours {', '.join(FLAVOURS)}, corners {', '.join(CORNERS)}")
     out = Path(args.out)
-    opts = Options(cells=args.cells.split(","), flavour=args.flavour, corner=args.corner,
+    runs = {}
+    for flavour, corner in combos:
+        where = out if len(combos) == 1 else out / f"asap7_{flavour}_{corner}"
+        md = Path(args.report) if args.report and len(combos) == 1 else where / "report.md"
+        runs[(flavour, corner)] = _characterize_one(args, flavour, corner, where, md, work)
+    if len(combos) > 1:
+        path = out / "corners.md"
+        report.write_corners(path, {k: v for k, v in runs.items()})
+        print(path)
+    return 0
+
+
+def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work: Path) -> list:
+    opts = Options(cells=args.cells.split(","), flavour=flavour, corner=corner,
                    netlist_kind=args.netlist, out=out, jobs=args.jobs, shape=args.input_shape, work=work,
                    checks=not args.no_checks)
     ch = Characterizer(opts)
@@ -49,21 +67,22 @@ def _characterize(args) -> int:
     stats = ch.stats
     context = {"kit": f"ASAP7 {ch.kit.flavour} flavour, {ch.kit.corner} corner, {ch.kit.netlist_kind} netlist "
                       f"({ch.kit.netlist.name})",
+               "conditions": f"{ch.conventions.nom_temperature:g} C, {ch.conventions.nom_voltage:g} V "
+                             f"(nominal and operating conditions of {ch.conventions.source.name})",
                "inputs": ch.shape.describe(),
                "delay grid": " × ".join(str(len(ix)) for ix in ch.template.indices) + f" ({ch.template.name})",
                "transients simulated": stats.simulated, "answered from cache": stats.cached,
                "ngspice solve time (s)": round(stats.solve_seconds, 1),
                "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs}
-    md = Path(args.report) if args.report else out / "report.md"
     report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,
                  {r.name: [e.sentence() for e in r.evidence] for r in results}, report.offgrid_rows(points))
     for p in paths:
         print(p)
     print(md)
     total = stats.simulated + stats.cached
-    print(f"{stats.simulated} transients simulated, {stats.cached} of {total} from cache "
+    print(f"{ch.kit.tag}: {stats.simulated} transients simulated, {stats.cached} of {total} from cache "
           f"({100 * stats.cached / max(total, 1):.0f} % hits)", file=sys.stderr)
-    return 0
+    return results
 
 
 def _recognised(args, ch: Characterizer):
@@ -201,8 +220,8 @@ def parser() -> argparse.ArgumentParser:
     sub = p.add_subparsers(dest="command", required=True)
     c = sub.add_parser("characterize", help="measure a cell's tables with ngspice and write Liberty")
     c.add_argument("--cells", required=True, help="comma-separated cell names, e.g. DFFHQNx1,DHLx2")
-    c.add_argument("--flavour", default="R", choices=FLAVOURS)
-    c.add_argument("--corner", default="TT", choices=CORNERS)
+    c.add_argument("--flavour", default="R", help=f"one or more of {','.join(FLAVOURS)}, comma-separated")
+    c.add_argument("--corner", default="TT", help=f"one or more of {','.join(CORNERS)}, comma-separated")
     c.add_argument("--netlist", default="extracted", choices=("extracted", "plain"),
                    help="extracted .sp with parasitics (default) or plain .cdl")
     c.add_argument("--input-shape", default="driver", choices=SHAPES,

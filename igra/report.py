@@ -178,3 +178,41 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
     path_md.write_text("\n".join(lines) + "\n")
     path_json.parent.mkdir(parents=True, exist_ok=True)
     path_json.write_text(json.dumps(data, indent=1) + "\n")
+
+
+SKY130_RATIOS = {"SS": 1.9, "FF": 0.66}   # reference document 000: sky130 and2_0 delay vs typical
+
+
+def corner_ratios(runs: dict) -> dict[tuple, dict]:
+    """Per flavour and corner other than TT: the median over the delay tables (cell_rise, cell_fall)
+    of each table's median ratio to the same table at TT."""
+    out = {}
+    for (flavour, corner), results in runs.items():
+        base = runs.get((flavour, "TT"))
+        if corner == "TT" or base is None:
+            continue
+        typical = {(r.name, k, t.name): t.values for r in base for k, ts in r.tables.items() for t in ts}
+        ratios = []
+        for r in results:
+            for k, ts in r.tables.items():
+                for t in ts:
+                    twin = typical.get((r.name, k, t.name))
+                    if t.name in ("cell_rise", "cell_fall") and twin is not None and twin.shape == t.values.shape:
+                        ratios.append(float(np.median(t.values / twin)))
+        if ratios:
+            out[(flavour, corner)] = {"tables": len(ratios), "median": float(np.median(ratios)),
+                                      "min": float(min(ratios)), "max": float(max(ratios))}
+    return out
+
+
+def write_corners(path: Path, runs: dict) -> None:
+    lines = ["# Corners and flavours", "",
+             "Delay of each characterised delay table (cell_rise, cell_fall) against the same table at TT: "
+             "per table the median ratio over its grid, then the median over tables. For information, "
+             "the sky130 ratios of the reference document (and2_0, slow and fast corner) beside them.", "",
+             "| flavour | corner | tables | median ratio to TT | range | sky130 (reference) |", "|---|---|---|---|---|---|"]
+    for (flavour, corner), v in corner_ratios(runs).items():
+        lines.append(f"| {flavour} | {corner} | {v['tables']} | {v['median']:.2f} | {v['min']:.2f}–{v['max']:.2f} | "
+                     f"{SKY130_RATIOS.get(corner, '')} |")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
