@@ -55,6 +55,8 @@ class Options:
     checks: bool = True          # measure constraint tables too (setup, hold, pulse width, ...)
     check_cells: tuple[str, ...] | None = None   # only for these cells (None: every cell)
     netlist_file: Path | None = None   # read the cells from this file instead of the kit's netlist
+    executor: str = "process"    # or "dask" (see igra.pool)
+    scheduler: str | None = None  # a Dask scheduler's address; None: a LocalCluster of `jobs` workers
 
 
 @dataclass
@@ -133,6 +135,10 @@ class Characterizer:
         self.template = self.conventions.template_for(DELAY_VARIABLES)
         self.pace = Pace(fast_slew=min(self.template.indices[0]), per_farad=CONFIRMATION_SETTLE)
 
+    def run_tasks(self, tasks: list, label: str) -> list:
+        """The pool of this run: its jobs, its executor (process pool or Dask), its statistics."""
+        return run_tasks(self.setup, tasks, self.opts.jobs, label, self.stats, self.opts.executor, self.opts.scheduler)
+
     def bench(self, rec: Recognised, path: Path) -> Bench:
         nl = read_netlist(path, rec.cell)
         return Bench(rec.cell, rec.ports, rec.pins.power, rec.pins.ground, nl.spice_text(rec.cell),
@@ -190,7 +196,7 @@ class Characterizer:
                         r_slews = grid[1] if len(grid) > 1 else (0.0,)
                         tasks.append(TableTask(res.bench, scenario(rec.machine, chk), grid[0], r_slews, res.pace,
                                                load, f"{rec.cell} {_check_label(chk)}", self.conventions.time_scale))
-        answers = run_tasks(self.setup, tasks, self.opts.jobs, "constraint tables", self.stats)
+        answers = self.run_tasks(tasks, "constraint tables")
         for res in results:
             for arc in res.recognised.arcs:
                 if arc.timing_type.role is not Role.CHECK:
@@ -229,7 +235,7 @@ class Characterizer:
                     label = f"{rec.cell} {', '.join(_event_label(e) for e in group)} slew={s:g} load={c:g}"
                     tasks.append(delay_task(res.bench, w, s, c, res.pace, label))
                     where.append((res, w, s, c))
-        values = run_tasks(self.setup, tasks, self.opts.jobs, "delay tables", self.stats)
+        values = self.run_tasks(tasks, "delay tables")
         measured: dict[tuple, dict[tuple, tuple]] = {}
         for (res, w, s, c), v in zip(where, values):
             for e, dt in read_events(w, v, self.conventions.time_scale, self.conventions.slew_derate).items():
@@ -261,7 +267,7 @@ class Characterizer:
                 tasks.append(capacitance_task(res.bench, w, pin, slew, load, res.pace,
                                               f"{rec.cell} {pin} capacitance, slew={slew:g}"))
                 where.append((res, pin))
-        values = run_tasks(self.setup, tasks, self.opts.jobs, "pin capacitance", self.stats)
+        values = self.run_tasks(tasks, "pin capacitance")
         for (res, pin), v in zip(where, values):
             res.capacitance[pin] = read_capacitance(pin, v, self.conventions.vdd, self.conventions.cap_scale)
 
@@ -283,7 +289,7 @@ class Characterizer:
             plans.append((load, *confirmation_task(r.recognised, r.bench, self.pace,
                                                    self.pace.fast_slew, load)))
         try:
-            values = run_tasks(self.setup, [task for _, task, _ in plans], self.opts.jobs, "confirmation", self.stats)
+            values = self.run_tasks([task for _, task, _ in plans], "confirmation")
         except SpiceError as exc:
             raise RecognitionError(f"a transistor-level run does not confirm the recognised behaviour: {exc}") from None
         for res, (load, _, w), v in zip(results, plans, values):

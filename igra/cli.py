@@ -22,6 +22,7 @@ from .liberty.writer import write_library
 from .verify import ToolError, flow, offgrid
 from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
+from .pool import EXECUTORS
 from .spice import SpiceError
 from .waveform import SHAPES
 
@@ -56,7 +57,7 @@ def _characterize(args) -> int:
 def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work: Path) -> list:
     opts = Options(cells=args.cells.split(","), flavour=flavour, corner=corner,
                    netlist_kind=args.netlist, out=out, jobs=args.jobs, shape=args.input_shape, work=work,
-                   checks=not args.no_checks)
+                   checks=not args.no_checks, executor=args.executor, scheduler=args.scheduler)
     ch = Characterizer(opts)
     start = time.monotonic()
     results = ch.run()
@@ -231,6 +232,9 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     c.add_argument("--work", default="work", help="folder for the cache and failed decks (git-ignored)")
     c.add_argument("--rebuild-cache", action="store_true", help="delete the cache and start it afresh")
+    c.add_argument("--executor", default="process", choices=EXECUTORS,
+                   help="local process pool (default) or a Dask cluster")
+    c.add_argument("--scheduler", help="with --executor dask: the scheduler's address (default: a LocalCluster)")
     c.add_argument("--no-checks", action="store_true",
                    help="delay tables and capacitances only (no setup, hold, pulse-width ... tables)")
     c.add_argument("--offgrid", type=int, default=0, metavar="N",

@@ -49,9 +49,14 @@ def _call(setup: Setup, task: Task) -> tuple[object, Stats]:
     return result, delta
 
 
+EXECUTORS = ("process", "dask")
+
+
 def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simulating",
-              stats: Stats | None = None) -> list:
-    """Run every task; the first failure is raised once the tasks already started have ended."""
+              stats: Stats | None = None, executor: str = "process", scheduler: str | None = None) -> list:
+    """Run every task; the first failure is raised once the tasks already started have ended.
+    `executor` "dask" runs them on a Dask cluster: the scheduler at `scheduler`, else a LocalCluster
+    of `jobs` single-threaded worker processes."""
     stats = stats if stats is not None else Stats()
     progress = Progress(len(tasks), label)
     local = Simulator(setup)
@@ -66,6 +71,10 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
             results[i] = found
             progress.step()
     stats.add(local.stats)
+    if executor == "dask" and todo:
+        return _run_dask(setup, tasks, todo, jobs, scheduler, results, stats, progress)
+    if executor != "process":
+        raise ValueError(f"unknown executor {executor!r}: choose one of {', '.join(EXECUTORS)}")
     if jobs <= 1 or len(todo) <= 1:
         for i in todo:
             results[i], delta = _call(setup, tasks[i])
@@ -88,3 +97,21 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
                 progress.step()
         return results
 
+
+
+def _run_dask(setup, tasks, todo, jobs, scheduler, results, stats, progress) -> list:
+    from dask.distributed import Client, LocalCluster, as_completed
+
+    cluster = None if scheduler else LocalCluster(n_workers=max(jobs, 1), threads_per_worker=1, processes=True,
+                                                  dashboard_address=None)
+    try:
+        with Client(scheduler or cluster) as client:
+            futures = {client.submit(_call, setup, tasks[i], pure=False): i for i in todo}
+            for f in as_completed(futures):
+                results[futures[f]], delta = f.result()
+                stats.add(delta)
+                progress.step()
+    finally:
+        if cluster is not None:
+            cluster.close()
+    return results

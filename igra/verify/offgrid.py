@@ -13,7 +13,6 @@ import numpy as np
 
 from ..arcs import Role
 from ..measure.delay import delay_task, read_events
-from ..pool import run_tasks
 from ..stimulus import walk
 from . import run_sta
 
@@ -100,7 +99,7 @@ def check(ch, results, libs: dict[str, Path], n: int = 20) -> list[Point]:
         walks.append(w)
         tasks.append(delay_task(res.bench, w, slew, load, res.pace,
                                 f"{res.recognised.cell} {arc.related_pin}->{arc.pin} off-grid slew={slew:g} load={load:g}"))
-    values = run_tasks(ch.setup, tasks, ch.opts.jobs, "off-grid check", ch.stats)
+    values = ch.run_tasks(tasks, "off-grid check")
     points = []
     for (res, arc, slew, load), w, v in zip(picks, walks, values):
         measured = read_events(w, v, ch.conventions.time_scale, ch.conventions.slew_derate)
