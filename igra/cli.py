@@ -19,7 +19,7 @@ from .liberty import compare, merge, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
 from .liberty.writer import write_library
-from .verify import ToolError, flow, offgrid
+from .verify import ToolError, flow, offgrid, pathcheck
 from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
 from .pool import EXECUTORS
@@ -202,6 +202,16 @@ def _flow(args) -> int:
     except ToolError as exc:
         print(f"igra: error: {exc}", file=sys.stderr)
         return 2
+    if args.path_check:
+        ch = Characterizer(Options(cells=[], flavour=args.flavour, work=Path(args.work)))
+        rows = pathcheck.check(ch, [lib])
+        worst = pathcheck.worst_error(rows)
+        passed = passed and worst <= pathcheck.BOUND
+        lines.append(("ok    " if worst <= pathcheck.BOUND else "FAIL  ") +
+                     f"path check, transistor level against OpenSTA, worst stage {100 * worst:.1f} % "
+                     f"(bound {100 * pathcheck.BOUND:g} %):" + "".join(
+                         f"\n        {r['pin']:>8} {r['edge']}: OpenSTA {r['opensta']:7.2f} ps, ngspice "
+                         f"{r['ngspice']:7.2f} ps" for r in rows))
     print("\n".join(lines))
     print(f"{lib}: {'PASS' if passed else 'FAIL'} (logs, SDF and Yosys script in {out})")
     return 0 if passed else 1
@@ -288,6 +298,10 @@ def parser() -> argparse.ArgumentParser:
     f = sub.add_parser("flow", help="time a small pipeline in OpenSTA and map a counter with Yosys on a library")
     f.add_argument("--lib", required=True, help="a merged Liberty file (igra merge)")
     f.add_argument("--out", default="work/flow", help="folder for the SDF, the logs and the Yosys script")
+    f.add_argument("--path-check", action="store_true",
+                   help="also simulate the worst setup path at transistor level and compare with OpenSTA")
+    f.add_argument("--flavour", default="R", choices=FLAVOURS, help="with --path-check: the netlists' flavour")
+    f.add_argument("--work", default="work")
     f.set_defaults(func=_flow)
     return p
 

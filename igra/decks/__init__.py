@@ -16,7 +16,8 @@ _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "decks"), undefine
 
 @dataclass(frozen=True)
 class Bench:
-    """What every deck of one cell shares: the cell, its supplies, the models and the input shape."""
+    """What every deck of one cell (or of a small circuit of cells) shares: the cells, the supplies,
+    the models and the input shape."""
 
     cell: str
     ports: tuple[str, ...]
@@ -28,10 +29,16 @@ class Bench:
     temperature: float
     shape: InputShape
     outputs: tuple[str, ...] = ()
+    # a circuit of several cells: (instance, subcircuit, nodes); none: the one cell on its own ports
+    instances: tuple[tuple[str, str, tuple[str, ...]], ...] = ()
 
     @property
     def vdd(self) -> float:
         return self.shape.conventions.vdd
+
+    @property
+    def placed(self) -> tuple[tuple[str, str, tuple[str, ...]], ...]:
+        return self.instances or ((self.cell, self.cell, self.ports),)
 
 
 @dataclass(frozen=True)
@@ -90,5 +97,5 @@ def render(bench: Bench, run: Transient) -> str:
     return template("transient.sp.j2").render(
         purpose=run.purpose, cell=bench.cell, corner=bench.corner, temperature=bench.temperature,
         vdd=bench.vdd, input_shape=bench.shape.describe(), model_card=bench.model_card, subckt=bench.subckt,
-        ports=bench.ports, power=bench.power, ground=bench.ground, sources=sources, loads=run.loads,
+        instances=bench.placed, power=bench.power, ground=bench.ground, sources=sources, loads=run.loads,
         saved=saved, tstep=run.tstep, tstop=run.stop, measures=run.measures)

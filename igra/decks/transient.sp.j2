@@ -1,4 +1,5 @@
-{# One transient on one cell: supplies, piecewise-linear inputs, output loads and measurements.
+{# One transient on one cell (or a small circuit of cells): supplies, piecewise-linear inputs, output
+   loads and measurements.
    Every transient Igra runs is this deck with other stimuli. Initialisation is explicit: `uic` from
    all nodes at 0 V, then the plan's own initialising input sequence, never a hidden retry. #}
 {% import "measures.j2" as meas %}
@@ -9,8 +10,9 @@
 .options klu chgtol=1e-17 trtol=1
 {{ subckt }}
 
-X{{ cell }} {{ ports | join(' ') }} {{ cell }}
-V{{ power }} {{ power }} 0 {{ vdd }}
+{% for name, sub, nodes in instances %}
+X{{ name }} {{ nodes | join(' ') }} {{ sub }}
+{% endfor %}V{{ power }} {{ power }} 0 {{ vdd }}
 V{{ ground }} {{ ground }} 0 0
 {% for s in sources %}
 V{{ s.pin }} {{ s.pin }} 0 PWL({% for t, v in s.points %}{{ '%.9g' % t }} {{ '%.6g' % v }}{{ ' ' if not loop.last }}{% endfor %})

@@ -89,3 +89,13 @@ def test_igra_flow_passes_on_the_merged_library(merged, tmp_path):
     slacks = [float(s) for s in re.findall(r"^ok\s+worst (?:setup|hold) slack (-?[\d.]+) ps$", r.stdout, re.M)]
     assert len(slacks) == 2 and all(0 <= s < 500 for s in slacks)
     assert (tmp_path / "pipeline.sdf").stat().st_size > 0 and "no generic cell left" in r.stdout
+
+
+def test_worst_setup_path_at_transistor_level_agrees_with_opensta(library, merged):
+    from igra.verify import pathcheck
+    ch, _, _, _ = library
+    rows = pathcheck.check(ch, [merged])
+    assert rows[-1]["pin"].endswith("/D") and len(rows) >= 3
+    assert all(r["ngspice"] > 0 for r in rows[1:])
+    worst = pathcheck.worst_error(rows)
+    assert worst <= pathcheck.BOUND, rows

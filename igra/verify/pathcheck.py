@@ -1,0 +1,162 @@
+"""Path check: the worst setup path of a design, simulated at transistor level and set beside OpenSTA.
+
+The whole design is instantiated from the cells' extracted netlists as its structural Verilog says,
+the clock and inputs are driven as its SDC says (period, transitions, input delays), the outputs
+loaded as it says, and the inputs stepped through a pseudo-random sequence. The inputs change half a
+period after the SDC's input delay (after the falling clock edge), so that they stand still while a
+register-to-register path switches and only set which paths are sensitised. The first clock cycle in
+which every pin of OpenSTA's path switches in the path's direction, in the path's order, gives the
+transistor-level arrival of each pin after the launching clock edge, compared with OpenSTA's arrival.
+"""
+from __future__ import annotations
+
+import random
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..decks import Bench, Transient
+from ..decks import render
+from ..spice import NgSpice
+from ..waveform import Edge
+from . import FLOWS, run_sta
+
+
+SEED = 7      # the inputs' pseudo-random sequence is fixed, so the check is repeatable
+CAUSAL = 3    # a path pin must switch within this many times OpenSTA's delay of its stage ...
+SLACK = 20.0  # ... plus this (library time units) after the pin before it
+
+
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    name: str
+    pins: dict
+
+
+@dataclass(frozen=True)
+class PathPoint:
+    pin: str       # instance/PIN as OpenSTA names it
+    rising: bool
+    arrival: float  # library time units after the launching clock edge
+
+
+def read_verilog(path: Path) -> tuple[str, list[str], list[str], list[Instance]]:
+    """A flat structural Verilog module: name, inputs, outputs, cell instances with named connections."""
+    text = re.sub(r"//.*", "", Path(path).read_text())
+    module = re.search(r"\bmodule\s+(\w+)", text).group(1)
+    inputs = [n for decl in re.findall(r"\binput\s+([^;]+);", text) for n in re.split(r"[\s,]+", decl) if n]
+    outputs = [n for decl in re.findall(r"\boutput\s+([^;]+);", text) for n in re.split(r"[\s,]+", decl) if n]
+    instances = [Instance(cell, name, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body)))
+                 for cell, name, body in re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+(\w+)\s*\((.*?)\);", text, re.S | re.M)]
+    return module, inputs, outputs, instances
+
+
+def read_sdc(path: Path) -> dict[str, float]:
+    text = Path(path).read_text()
+    number = lambda pattern: float(re.search(pattern, text).group(1))
+    return {"period": number(r"create_clock.*-period\s+(\S+)"),
+            "clock_transition": number(r"set_clock_transition\s+(\S+)"),
+            "input_delay": number(r"set_input_delay\s+(\S+)"),
+            "input_transition": number(r"set_input_transition\s+(\S+)"),
+            "load": number(r"set_load\s+(\S+)")}
+
+
+def sta_path(libs: list[Path], verilog: Path, top: str, sdc: Path) -> list[PathPoint]:
+    out = run_sta("path.tcl", {"IGRA_LIBERTY": "\n".join(map(str, libs)), "IGRA_VERILOG": str(verilog),
+                               "IGRA_TOP": top, "IGRA_SDC": str(sdc)})
+    arrival = out.split("data arrival time")[0]
+    points = [PathPoint(pin, edge == "^", float(time))
+              for time, edge, pin in re.findall(r"^\s+(?:-?[\d.]+\s+)+?(-?[\d.]+)\s+([\^v])\s+(\S+)\s+\(", arrival, re.M)]
+    if not points:
+        raise RuntimeError(f"OpenSTA reported no path into a flip-flop:\n{out[-1500:]}")
+    return points
+
+
+def circuit(ch, verilog: Path) -> tuple[Bench, list[str], list[str], str]:
+    """The design as one bench: every cell's extracted netlist once, an instance per Verilog cell."""
+    top, inputs, outputs, instances = read_verilog(verilog)
+    subckts, placed, power, ground = {}, [], "VDD", "VSS"
+    for inst in instances:
+        rec, path = ch.recognise(inst.cell.replace(f"_ASAP7_75t_{ch.kit.flavour}", ""))
+        if inst.cell not in subckts:
+            subckts[inst.cell] = ch.bench(rec, path).subckt
+        rails = {rec.pins.power: power, rec.pins.ground: ground}
+        placed.append((inst.name, inst.cell, tuple(rails.get(p) or inst.pins[p] for p in rec.ports)))
+    bench = Bench(top, tuple(inputs + outputs), power, ground, "\n".join(subckts.values()), ch.kit.model_card,
+                  ch.kit.corner, ch.conventions.nom_temperature, ch.shape, tuple(outputs), tuple(placed))
+    return bench, inputs, outputs, top
+
+
+def simulate(ch, bench: Bench, inputs: list[str], outputs: list[str], sdc: dict, nets: list[str],
+             clock: str = "clk", reset: str = "rst_n", cycles: int = 40) -> dict[str, np.ndarray]:
+    scale = ch.conventions.time_scale
+    period = sdc["period"] * scale
+    edges, initial = [], {p: 0 for p in inputs}
+    for k in range(cycles):
+        edges += [Edge(clock, (k + 0.5) * period, True, sdc["clock_transition"]),
+                  Edge(clock, (k + 1) * period, False, sdc["clock_transition"])]
+    data = [p for p in inputs if p not in (clock, reset)]
+    level = {p: 0 for p in data}
+    rng = random.Random(SEED)
+    for k in range(1, cycles):
+        t = (k + 1) * period + sdc["input_delay"] * scale
+        for p in data:
+            b = rng.randint(0, 1)
+            if b != level[p]:
+                edges.append(Edge(p, t, bool(b), sdc["input_transition"]))
+                level[p] = b
+    if reset in inputs:        # held asserted for the first cycle, then released
+        edges.append(Edge(reset, 1.5 * period + sdc["input_delay"] * scale, True, sdc["input_transition"]))
+    load = sdc["load"] * ch.conventions.cap_scale
+    run = Transient("path check", tuple(initial.items()), tuple(edges), tuple((o, load) for o in outputs), (),
+                    (cycles + 1) * period, saved=tuple(f"v({n})" for n in [clock] + nets))
+    return NgSpice.get([ch.kit.osdi]).run(render(bench, run), [], waves=tuple([clock] + nets)).waves
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    idx = idx[above[idx + 1] == rising]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def check(ch, libs: list[Path], verilog: Path = FLOWS / "pipeline.v", sdc_path: Path = FLOWS / "pipeline.sdc",
+          clock: str = "clk") -> list[dict]:
+    """Per pin of the worst setup path: OpenSTA's arrival and the transistor-level one (library units)."""
+    bench, inputs, outputs, top = circuit(ch, verilog)
+    path = sta_path(libs, verilog, top, sdc_path)
+    _, _, _, instances = read_verilog(verilog)
+    net_of = {f"{i.name}/{p}": n for i in instances for p, n in i.pins.items()}
+    nets = [net_of[p.pin] for p in path]
+    sdc = read_sdc(sdc_path)
+    waves = simulate(ch, bench, inputs, outputs, sdc, sorted(set(nets)), clock)
+    half = ch.conventions.vdd / 2
+    t = waves["time"]
+    clock_edges = crossings(t, waves[clock], half, True)
+    period = sdc["period"] * ch.conventions.time_scale
+    scale = ch.conventions.time_scale
+    for t0 in clock_edges:
+        times, last, previous = [], t0 - period / 2, None
+        for p, n in zip(path, nets):
+            # the pin's switching caused by the previous one: no later than a few times OpenSTA's stage delay
+            limit = t0 + period if previous is None else last + (CAUSAL * (p.arrival - previous) + SLACK) * scale
+            found = [x for x in crossings(t, waves[n], half, p.rising) if last <= x <= limit]
+            if not found:
+                break
+            times.append(found[0])
+            last, previous = found[0], p.arrival
+        else:
+            return [{"pin": p.pin, "edge": "rise" if p.rising else "fall", "opensta": p.arrival,
+                     "ngspice": float((x - t0) / scale)} for p, x in zip(path, times)]
+    raise RuntimeError(f"no clock cycle switched the whole path {[p.pin for p in path]}")
+
+
+BOUND = 0.10   # the path check passes when every stage's arrival agrees within this
+
+
+def worst_error(rows: list[dict]) -> float:
+    """The largest |ngspice − OpenSTA| / OpenSTA over the path's pins after the launching clock pin."""
+    return max(abs(r["ngspice"] - r["opensta"]) / abs(r["opensta"]) for r in rows[1:])
