@@ -7,7 +7,7 @@
 * cell {{ cell }}, {{ corner }} corner, {{ temperature }} C, VDD {{ vdd }} V, inputs: {{ input_shape }}
 .include {{ model_card }}
 .temp {{ temperature }}
-.options klu method=gear chgtol=1e-17 trtol=1
+.options klu method=gear chgtol=1e-17 trtol=1 rshunt=1e10
 {{ subckt }}
 
 {% for name, sub, nodes in instances %}

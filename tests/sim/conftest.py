@@ -18,6 +18,7 @@ SEQUENTIAL = ["DFFHQNx1", "DHLx2", "ICGx3", "DFFASRHQNx1"]
 WITH_CHECKS = ("DFFHQNx1", "DHLx2")
 COMBINATIONAL = ["INVx1", "BUFx2", "NAND2xp5", "NOR2xp33", "XOR2xp5", "TIEHIx1", "TIELOx1"]
 
+JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))   # workers (CI sets its core count)
 FAULTS: list[str] = []                    # one line per caught fault, printed at the end
 STAGES: dict[str, float] = defaultdict(float)
 
@@ -27,12 +28,17 @@ def library(tmp_path_factory):
     start = time.monotonic()
     root = tmp_path_factory.mktemp("library")
     ch = Characterizer(Options(cells=SEQUENTIAL + COMBINATIONAL, out=root / "out", work=root / "work",
-                               jobs=os.cpu_count() or 1, check_cells=WITH_CHECKS))
+                               jobs=JOBS, check_cells=WITH_CHECKS))
     results = ch.run()
     paths = ch.write(results)
     points = offgrid.check(ch, results, dict(zip([r.name for r in results], paths)), 20)
     STAGES["characterise the CI sample (ngspice)"] += time.monotonic() - start
     return ch, results, paths, points
+
+
+@pytest.fixture(scope="session")
+def jobs() -> int:
+    return JOBS
 
 
 @pytest.fixture

@@ -7,7 +7,6 @@ faults are edits of a freshly written Liberty file.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -27,8 +26,8 @@ def test_the_committed_cases_are_what_the_script_writes(kit, tmp_path):
         assert make(kit, tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
-def characterize(cell: str, netlist: Path | None, tmp: Path) -> Path:
-    ch = Characterizer(Options(cells=[cell], out=tmp / "out", work=tmp / "work", jobs=os.cpu_count() or 1,
+def characterize(cell: str, netlist: Path | None, tmp: Path, jobs: int) -> Path:
+    ch = Characterizer(Options(cells=[cell], out=tmp / "out", work=tmp / "work", jobs=jobs,
                                checks=False, netlist_file=netlist))
     return ch.write(ch.run())[0]
 
@@ -45,15 +44,15 @@ def caught(findings, arc_prefix: str, reason: str, report: list, fault: str):
     return hits
 
 
-def test_1_longer_output_finfets_of_dfflqx4(tmp_path, fault_report):
-    faulty = characterize("DFFLQx4", CASES / "DFFLQx4_long_output.sp", tmp_path / "faulty")
-    reference = characterize("DFFLQx4", None, tmp_path / "reference")
+def test_1_longer_output_finfets_of_dfflqx4(tmp_path, fault_report, jobs):
+    faulty = characterize("DFFLQx4", CASES / "DFFLQx4_long_output.sp", tmp_path / "faulty", jobs)
+    reference = characterize("DFFLQx4", None, tmp_path / "reference", jobs)
     caught(check_library(faulty, reference), "CLK->Q falling_edge", "transition value outside tolerance",
            fault_report, "1 DFFLQx4 output-stage FinFETs twice as long")
 
 
-def test_2_dhlx2_clock_inverter_removed(library, tmp_path, fault_report):
-    faulty = characterize("DHLx2", CASES / "DHLx2_clock_inverter_removed.sp", tmp_path)
+def test_2_dhlx2_clock_inverter_removed(library, tmp_path, fault_report, jobs):
+    faulty = characterize("DHLx2", CASES / "DHLx2_clock_inverter_removed.sp", tmp_path, jobs)
     findings = check_library(faulty, lib_of(library, "DHLx2"))
     caught(findings, "CLK->Q rising_edge", "timing_type mismatch", fault_report,
            "2 DHLx2 first clock inverter removed, CLK joined to its output")
@@ -106,8 +105,8 @@ def test_6_wrong_timing_sense(library, tmp_path, fault_report):
            "6 timing_sense positive_unate on an inverter")
 
 
-def test_7_one_transistor_twice_as_long(library, kit, tmp_path, fault_report):
+def test_7_one_transistor_twice_as_long(library, kit, tmp_path, fault_report, jobs):
     netlist = make_faults.longer_output_stage(kit, "DFFHQNx1_ASAP7_75t_R", tmp_path / "long.sp", "p", 1)
-    faulty = characterize("DFFHQNx1", netlist, tmp_path)
+    faulty = characterize("DFFHQNx1", netlist, tmp_path, jobs)
     caught(check_library(faulty, lib_of(library, "DFFHQNx1")), "CLK->QN rising_edge",
            "value outside tolerance", fault_report, "7 one output FinFET of DFFHQNx1 twice as long")

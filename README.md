@@ -2,49 +2,66 @@
 
 Igra builds Liberty timing models of standard cells from the transistor netlist alone: it finds the
 supplies, pins, storage loops and clock of a cell, works out what the cell does and which timing arcs
-it has, measures every table with ngspice, and checks that OpenSTA reads the result cleanly. No value is
-taken from a shipped Liberty file; the shipped files only supply the conventions (units, trip points,
-grids, driver waveform) and the figures to compare against.
+it has (with their `when` conditions), confirms that at transistor level, measures every table with
+ngspice, and checks that OpenSTA and Yosys use the result cleanly. No value is taken from a shipped
+Liberty file; the shipped files only supply the conventions (units, trip points, grids, driver
+waveform) and the figures to compare against.
 
 ## Set-up on a fresh machine
 
 ```sh
 make demo    # creates .venv, installs Igra, characterises DFFHQNx1 (ASAP7, R flavour, TT) into work/demo
-make test    # runs the tests (they simulate with ngspice; nothing is skipped)
+make test    # runs the tests (they simulate with ngspice, OpenSTA and Yosys; nothing is skipped)
 ```
 
 Needs: Python 3.11, ngspice 45 as `/usr/local/lib/libngspice.so` (or `$IGRA_LIBNGSPICE`), OpenSTA
-(`sta`) on PATH, and the kit: `$PDK_ROOT/asap7` (netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7`
-(shipped Liberty, LEF). The venv gets numpy, scipy, networkx, jinja2, pytest and liberty-parser from
-PyPI, all served as named.
+(`sta`) and Yosys on PATH, ImageMagick for `igra explain`'s pictures, and the kit: `$PDK_ROOT/asap7`
+(netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF). The venv receives
+exactly the packages Igra imports — numpy, scipy, networkx, jinja2, pytest, liberty-parser, dask,
+distributed — all served by PyPI under these names; Igra itself is put on the venv's path (no build
+step, no build tool fetched). `IGRA_JOBS` sets the number of workers the tests use.
 
 ## Use
 
 ```sh
-igra characterize --cells DFFHQNx1 --flavour R --corner TT --out DIR [--jobs N] [--netlist plain] \
-                  [--input-shape driver|ramp] [--report PATH] [--rebuild-cache]
+igra discover [NETLIST] --cell CELL [--json OUT] [--liberty OUT]   # what the cell is, its arcs (confirmed in ngspice)
+igra compare-arcs [--cells A,B]                                     # discovered arcs beside the shipped Liberty
+igra explain --cell CELL [--nets n1,n2] --out waves.png            # the confirmation run as a picture
+igra characterize --cells A,B --flavour R[,L,SL] --corner TT[,FF,SS] --out DIR \
+                  [--jobs N] [--netlist plain] [--input-shape driver|ramp] [--no-checks] [--offgrid 20] \
+                  [--executor dask [--scheduler ADDRESS]] [--rebuild-cache]
+igra report DIR/report.json [--plots DIR]                           # error histograms (text, PNG)
+igra merge A.lib B.lib ... --out LIB                                # one library from per-cell files
+igra flow --lib LIB [--path-check]                                  # OpenSTA pipeline, SDF, Yosys, path check
+igra check-lib LIB --against REF                                    # a library against a reference model
 ```
-writes `DIR/<CELL>.lib`, `DIR/report.md` and `DIR/report.json` (per table: transients, grid, median and
-max error against the shipped table). Measured values are cached in `work/cache.sqlite` under the sha256
-of the deck, the model files and libngspice; a failing deck is saved under `work/failed-decks/` and named
-in the error. `work/` is git-ignored: waveforms, caches and bulk results never enter git.
+`characterize` writes `DIR/<CELL>.lib`, `DIR/report.md` and `DIR/report.json` (per table: transients,
+grid, median and max error against the shipped table; constraint search runs per point). Measured
+values are cached in `work/cache.sqlite` under the sha256 of the deck, the model files and libngspice;
+a failing deck is saved under `work/failed-decks/` and named in the error. `work/` is git-ignored:
+waveforms, caches and bulk results never enter git.
 
 ## Layout
 
 ```
-igra/kit.py              ASAP7 paths: netlists, model cards, shipped Liberty, LEF
+igra/kit.py              ASAP7 paths: netlists, model cards, shipped Liberty, LEF (area)
 igra/netlist.py          .subckt reader (continuations, $ comments, PM_ parasitic nets), OSDI adaptation
 igra/recognize/          FET network, supplies and pins, channel-connected components, switch-level model,
                          state machine, behaviour (ff / latch / clock gate / combinational)
 igra/discover.py         the recognised cell in one object
 igra/arcs.py             timing types and roles; arcs and their `when` conditions
+igra/confirm.py          the transistor-level confirmation of a recognised cell
 igra/stimulus.py         input sequences planned on the state machine, and their timing
-igra/decks/*.sp.j2       SPICE deck templates
+igra/decks/*.j2          SPICE deck templates
 igra/spice.py            libngspice by ctypes, one per process
-igra/simulate.py, pool.py, cache.py   one run (cache, engine, failed decks); the process pool; SQLite
-igra/measure/            .meas kinds and the delay measurement
-igra/liberty/            conventions, object model, writer template, shipped-file reading and comparison
-igra/verify/, igra/sta/  OpenSTA checks and their Tcl
+igra/simulate.py, pool.py, cache.py   one run (cache, engine, failed decks); process pool or Dask; SQLite
+igra/measure/            .meas kinds; delay, capacitance and constraint measurement (search)
+igra/characterize.py     cells → tables
+igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison
+igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
+flows/                   Verilog and SDC of the designs the checks time
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
+tests/cases/             test inputs Igra's project wrote (altered netlists: tests/cases/make_faults.py)
+tests/fixtures/          files from elsewhere, with origin and licence
 ```
