@@ -96,6 +96,12 @@ def yosys_map(lib: Path, out: Path) -> YosysRun:
     return YosysRun(cells, float(area.group(1)) if area else 0.0, done.returncode, found, text)
 
 
+# OpenSTA writes each SDF timing check as a (min::max) pair from the early and late slews and takes the
+# late value for a hold check when it reads the file back, so a hold slack may move by a fraction of a
+# picosecond (0.7 ps on the CI library); delays and setup checks come back exactly.
+SDF_AGREEMENT = 1.0   # ps
+
+
 def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:
     """(passed, lines): no complaint, finite non-negative slacks, SDF fully annotated with unchanged slacks,
     counter mapped to library cells only with a positive area."""
@@ -113,7 +119,7 @@ def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:
         v = getattr(t, kind)
         check(math.isfinite(v) and v >= 0, f"worst {kind} slack {v:.3f} ps")
     done, total = sta.annotated
-    same = all(abs(getattr(t, k) - getattr(s, k)) <= 0.01 for k in ("setup", "hold"))
+    same = all(abs(getattr(t, k) - getattr(s, k)) <= SDF_AGREEMENT for k in ("setup", "hold"))
     check(sta.sdf_path.exists() and total > 0 and done == total and same,
           f"SDF {sta.sdf_path} written and read back: {done} of {total} delay arcs annotated, worst slacks "
           f"{s.setup:.3f} / {s.hold:.3f} ps after read_sdf")

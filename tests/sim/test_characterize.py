@@ -77,3 +77,29 @@ def test_confirmation_evidence_for_the_asynchronous_flop(library):
     assert any(s.startswith("QN rises") and "after RESETN falls" in s for s in sentences)
     assert any(s.startswith("QN falls") and "after SETN falls" in s for s in sentences)
     assert all(0 < e.delay_ps < 2000 for e in dff.evidence)   # measured at the largest table load
+
+
+def test_opensta_checks_setup_and_hold_between_two_flops(library):
+    from igra.verify import two_flop_checks
+    _, results, paths, _ = library
+    libs = [p for r, p in zip(results, paths) if r.name in ("DFFHQNx1", "INVx1")]
+    found = two_flop_checks(*libs)
+    dff = next(r for r in results if r.name == "DFFHQNx1")
+    setup = next(t for k, ts in dff.tables.items() if k[2] == "setup_rising" for t in ts)
+    hold = next(t for k, ts in dff.tables.items() if k[2] == "hold_rising" for t in ts)
+    # the check values OpenSTA used lie within Igra's own tables (it interpolates them)
+    assert setup.values.min() - 0.01 <= -found["setup_time"] <= setup.values.max() + 0.01
+    assert hold.values.min() - 0.01 <= found["hold_time"] <= hold.values.max() + 0.01
+    assert found["setup_slack"] > 0 and found["hold_slack"] > 0
+
+
+def test_constraint_tables_near_the_shipped_ones_with_few_runs(library):
+    _, results, _, _ = library
+    rows = [r for r in report.table_rows(results) if "runs_per_point" in r]
+    checks = report.check_summary(rows)
+    assert {"setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width"} <= set(checks)
+    for tt, v in checks.items():
+        assert v["median_error"] <= 0.25, (tt, v)
+    points = sum(r["grid"][0] * r["grid"][1] for r in rows)
+    mean = sum(r["runs_per_point"]["mean"] * r["grid"][0] * r["grid"][1] for r in rows) / points
+    assert mean <= 8, mean
