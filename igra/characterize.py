@@ -25,7 +25,7 @@ from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
 from .measure.constraint import BOUND, TableTask, scenario
 from .measure.delay import delay_task, read_events
-from .pool import run_tasks
+from .pool import Workers, run_tasks
 from .confirm import confirmation_task, evidence
 from .discover import Recognised, RecognitionError, recognise
 from .simulate import Setup, Stats
@@ -134,10 +134,13 @@ class Characterizer:
         self.stats = Stats()
         self.template = self.conventions.template_for(DELAY_VARIABLES)
         self.pace = Pace(fast_slew=min(self.template.indices[0]), per_farad=CONFIRMATION_SETTLE)
+        self.workers: Workers | None = None
 
     def run_tasks(self, tasks: list, label: str) -> list:
-        """The pool of this run: its jobs, its executor (process pool or Dask), its statistics."""
-        return run_tasks(self.setup, tasks, self.opts.jobs, label, self.stats, self.opts.executor, self.opts.scheduler)
+        """The pool of this run: its jobs, its executor (process pool or Dask), its statistics; within
+        `run` the local workers are the ones spawned for the whole run."""
+        return run_tasks(self.setup, tasks, self.opts.jobs, label, self.stats, self.opts.executor,
+                         self.opts.scheduler, self.workers)
 
     def bench(self, rec: Recognised, path: Path) -> Bench:
         nl = read_netlist(path, rec.cell)
@@ -310,11 +313,18 @@ class Characterizer:
             results.append(CellResult(cell, rec, shipped=shipped_liberty(self.kit, rec.cell),
                                       bench=self.bench(rec, path),
                                       netlist_kind="plain" if path.suffix.lower() == ".cdl" else "extracted"))
-        self.confirm(results)
-        self.capacitances(results)
-        self.delay_tables(results)
-        if self.opts.checks:
-            self.check_tables(results)
+        if self.opts.executor == "process" and self.opts.jobs > 1:
+            self.workers = Workers(self.setup, self.opts.jobs)
+        try:
+            self.confirm(results)
+            self.capacitances(results)
+            self.delay_tables(results)
+            if self.opts.checks:
+                self.check_tables(results)
+        finally:
+            if self.workers is not None:
+                self.workers.close()
+                self.workers = None
         self.seconds = time.monotonic() - start
         return results
 

@@ -40,6 +40,23 @@ class Progress:
         self.stream.flush()
 
 
+class Workers:
+    """A process pool kept for a whole run: spawned once, each worker's ngspice loaded at start, so the
+    stages of a run (confirmation, capacitance, delay, constraints) do not pay for start-up again."""
+
+    def __init__(self, setup: Setup, jobs: int):
+        ctx = multiprocessing.get_context("spawn")   # libngspice must not be inherited across fork
+        self.jobs = jobs
+        self.pool = ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_warm, initargs=(setup,))
+
+    def close(self) -> None:
+        self.pool.shutdown()
+
+
+def _warm(setup: Setup) -> None:
+    worker_simulator(setup).engine
+
+
 def _call(setup: Setup, task: Task) -> tuple[object, Stats]:
     sim = worker_simulator(setup)
     before = Stats(sim.stats.simulated, sim.stats.cached, sim.stats.solve_seconds)
@@ -53,10 +70,12 @@ EXECUTORS = ("process", "dask")
 
 
 def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simulating",
-              stats: Stats | None = None, executor: str = "process", scheduler: str | None = None) -> list:
+              stats: Stats | None = None, executor: str = "process", scheduler: str | None = None,
+              workers: Workers | None = None) -> list:
     """Run every task; the first failure is raised once the tasks already started have ended.
-    `executor` "dask" runs them on a Dask cluster: the scheduler at `scheduler`, else a LocalCluster
-    of `jobs` single-threaded worker processes."""
+    `workers` is a pool kept by the caller (else one is made for these tasks). `executor` "dask" runs
+    them on a Dask cluster: the scheduler at `scheduler`, else a LocalCluster of `jobs` single-threaded
+    worker processes."""
     stats = stats if stats is not None else Stats()
     progress = Progress(len(tasks), label)
     local = Simulator(setup)
@@ -81,9 +100,10 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
             stats.add(delta)
             progress.step()
         return results
-    ctx = multiprocessing.get_context("spawn")   # libngspice must not be inherited across fork
-    with ProcessPoolExecutor(max_workers=min(jobs, len(todo)), mp_context=ctx) as pool:
-        futures = {pool.submit(_call, setup, tasks[i]): i for i in todo}
+    own = workers is None
+    workers = workers or Workers(setup, min(jobs, len(todo)))
+    try:
+        futures = {workers.pool.submit(_call, setup, tasks[i]): i for i in todo}
         pending = set(futures)
         while pending:
             done, pending = wait(pending, return_when=FIRST_EXCEPTION)
@@ -96,7 +116,9 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
                 stats.add(delta)
                 progress.step()
         return results
-
+    finally:
+        if own:
+            workers.close()
 
 
 def _run_dask(setup, tasks, todo, jobs, scheduler, results, stats, progress) -> list:

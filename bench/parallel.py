@@ -1,0 +1,60 @@
+"""Benchmark: throughput and parallel efficiency on the 49-point DFFHQNx1 CLK->QN table.
+
+For each worker count the same 49 transients run cold (fresh cache) in one process pool, spawned and
+with ngspice loaded before the clock starts (as within a characterisation run). Prints per
+count: wall time, transients per second, per second per core, parallel efficiency (T1 / (n · Tn)),
+and the overhead ratio (wall · n / ngspice's own solve time summed over the workers).
+Usage: python bench/parallel.py [--workers 1,2,4,8]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import tempfile
+import time
+from pathlib import Path
+
+from igra.arcs import Role
+from igra.characterize import Characterizer, Options
+from igra.measure.delay import delay_task
+from igra.pool import Workers, run_tasks
+from igra.simulate import Stats
+from igra.stimulus import walk
+
+
+def tasks(work: Path):
+    ch = Characterizer(Options(cells=["DFFHQNx1"], work=work))
+    rec, path = ch.recognise("DFFHQNx1")
+    bench = ch.bench(rec, path)
+    arc = next(a for a in rec.arcs if a.timing_type.role is Role.DELAY)
+    w = walk(rec.machine, [evs[0] for name, evs in arc.probes if name.startswith("cell_")])
+    slews, loads = ch.template.indices
+    return ch, [delay_task(bench, w, s, c, ch.pace, f"bench {s:g}/{c:g}") for s in slews for c in loads]
+
+
+def main() -> None:
+    p = argparse.ArgumentParser(description=__doc__)
+    p.add_argument("--workers", default=",".join(str(n) for n in (1, 2, 4, os.cpu_count()) if n <= os.cpu_count()))
+    args = p.parse_args()
+    counts = [int(n) for n in args.workers.split(",")]
+    base = None
+    print(f"{'workers':>7} {'wall s':>8} {'runs/s':>8} {'runs/s/core':>11} {'efficiency':>10} {'overhead':>8}")
+    for n in counts:
+        with tempfile.TemporaryDirectory() as tmp:
+            ch, jobs = tasks(Path(tmp))
+            stats = Stats()
+            workers = Workers(ch.setup, n) if n > 1 else None   # spawned and warm before the clock starts
+            if workers:
+                list(workers.pool.map(abs, range(n)))
+            start = time.perf_counter()
+            run_tasks(ch.setup, jobs, n, f"{n} workers", stats, workers=workers)
+            wall = time.perf_counter() - start
+            if workers:
+                workers.close()
+        base = base or wall * n
+        print(f"{n:>7} {wall:8.2f} {len(jobs) / wall:8.2f} {len(jobs) / wall / n:11.2f} "
+              f"{base / (n * wall):10.2f} {wall * n / stats.solve_seconds:8.2f}")
+
+
+if __name__ == "__main__":
+    main()
