@@ -260,21 +260,20 @@ class ArcFinder:
             return []
         arcs = []
         # the edge that ends a write: a flip-flop's capturing edge, a latch's or gate's closing edge
-        closing_rising = bool(b.active) if b.kind == "ff" else (not b.active if b.kind == "latch" else bool(b.active))
-        asyncs = {a.pin: a for a in b.asyncs}
+        closing_rising = not b.active if b.kind == "latch" else bool(b.active)
         for d in b.data_pins:
             side_pins = [p for p in self.inputs if p not in (d, b.clock)]
             classes = [[s] for s in self._assignments(side_pins) if self._sensitive(d, dict(s))]
             for kind, prefix in (("setup", "setup"), ("hold", "hold")):
                 arcs += self._check_group(d, b.clock, edge_type(prefix, closing_rising), kind, closing_rising,
-                                          classes, side_pins, default=True)
+                                          classes, side_pins)
         for a in b.asyncs:
             release_rising = a.active == 0
             side_pins = [p for p in self.inputs if p not in (a.pin, b.clock)]
             classes = [[s] for s in self._assignments(side_pins) if self._recovers(a, dict(s))]
             for kind, prefix in (("setup", "recovery"), ("hold", "removal")):
                 arcs += self._check_group(a.pin, b.clock, edge_type(prefix, closing_rising), kind, closing_rising,
-                                          classes, side_pins, default=True, directions=(release_rising,))
+                                          classes, side_pins, directions=(release_rising,))
             for other in b.asyncs:
                 if other.pin == a.pin or other.value == a.value:
                     continue
@@ -282,9 +281,9 @@ class ArcFinder:
                 cls = [[s] for s in self._assignments(side)]
                 for kind, prefix in (("setup", "non_seq_setup"), ("hold", "non_seq_hold")):
                     arcs += self._check_group(a.pin, other.pin, edge_type(prefix, other.active == 0), kind,
-                                              other.active == 0, cls, side, default=True,
+                                              other.active == 0, cls, side,
                                               directions=(release_rising,), fixed=self._neutral_data())
-        arcs += self._pulse_widths(asyncs)
+        arcs += self._pulse_widths()
         return arcs
 
     def _assignments(self, pins: list[str]) -> list[tuple]:
@@ -308,8 +307,10 @@ class ArcFinder:
     def _neutral_data(self) -> tuple:
         return tuple((p, 0) for p in self.b.data_pins)
 
-    def _check_group(self, pin, related, tt, kind, related_rising, classes, side_pins, default,
+    def _check_group(self, pin, related, tt, kind, related_rising, classes, side_pins,
                      directions=(True, False), fixed=()) -> list[Arc]:
+        """Conditional arcs (one per class) where the classes are not one always-true assignment, and
+        the arc without `when` (over every class) in any case."""
         if not classes:
             return []
         arcs = []
@@ -317,9 +318,8 @@ class ArcFinder:
         for cls in classes if conditional else []:
             arcs.append(self._check_arc(pin, related, tt, kind, related_rising, cls, side_pins, directions, fixed,
                                         self._when(cls, side_pins)))
-        if default or not conditional:
-            arcs.append(self._check_arc(pin, related, tt, kind, related_rising, [s for c in classes for s in c],
-                                        side_pins, directions, fixed, ""))
+        arcs.append(self._check_arc(pin, related, tt, kind, related_rising, [s for c in classes for s in c],
+                                    side_pins, directions, fixed, ""))
         return arcs
 
     def _check_arc(self, pin, related, tt, kind, related_rising, sides, side_pins, directions, fixed, when) -> Arc:
@@ -334,7 +334,7 @@ class ArcFinder:
         """One side assignment per class of identical internal state."""
         return [c[0] for c in self._classes(sides)]
 
-    def _pulse_widths(self, asyncs) -> list[Arc]:
+    def _pulse_widths(self) -> list[Arc]:
         b = self.b
         arcs = []
         side_pins = [p for p in self.inputs if p != b.clock]
