@@ -103,9 +103,12 @@ class Timed:
 def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float,
              measured=lambda step: step.event is not None) -> Timed:
     """Times for a walk: measured edges get `slew`, the others the fast slew. The first edge waits for
-    the outputs to settle from the all-zero start under their load."""
+    the outputs to settle from the all-zero start under their load; after that only a step that
+    switches an output (or is measured) waits for the load, the others for the cell's inside alone:
+    no simulated time is spent waiting for nothing."""
     t = pace.start + pace.after(load)
     edges, starts, crossings, ends = [], [], [], []
+    before = dict(w.start_expect)
     for step in w.steps:
         starts.append(t)
         s = slew if measured(step) else pace.fast_slew
@@ -113,8 +116,10 @@ def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float,
         crossing = t + lead
         edges.append(Edge(step.pin, crossing, step.rising, s))
         crossings.append(crossing)
-        t += shape.duration(s, step.rising) + pace.after(load)
+        switches = measured(step) or any(before.get(o) != v for o, v in step.expect)
+        t += shape.duration(s, step.rising) + (pace.after(load) if switches else pace.settle)
         ends.append(t)
+        before = dict(step.expect)
     return Timed(tuple(edges), tuple(starts), tuple(crossings), tuple(ends), t + pace.tail)
 
 
