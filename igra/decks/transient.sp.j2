@@ -2,12 +2,16 @@
    loads and measurements.
    Every transient Igra runs is this deck with other stimuli. Initialisation is explicit: `uic` from
    all nodes at 0 V, then the plan's own initialising input sequence, never a hidden retry. #}
+{#- Solver: gear with tight charge and truncation tolerances, tstep 10 ps (bench/solver_accuracy.py
+   compares them with a 0.25 ps reference); minbreak 1 fs so that a step that ends a hair short of a
+   breakpoint (float rounding) is taken as on it instead of forcing an attosecond step ("timestep too
+   small"); rshunt keeps isolated nodes of the extracted networks well conditioned. #}
 {% import "measures.j2" as meas %}
 * igra: {{ purpose }}
 * cell {{ cell }}, {{ corner }} corner, {{ temperature }} C, VDD {{ vdd }} V, inputs: {{ input_shape }}
 .include {{ model_card }}
 .temp {{ temperature }}
-.options klu method=gear chgtol=1e-17 trtol=1 rshunt=1e10
+.options klu method=gear chgtol=1e-17 trtol=1 rshunt=1e10 minbreak=1e-15
 {{ subckt }}
 
 {% for name, sub, nodes in instances %}
