@@ -24,5 +24,5 @@ igra_checks liberty
 write_sdf -digits 3 $::env(IGRA_SDF)
 puts "igra-sdf-written: $::env(IGRA_SDF)"
 read_sdf $::env(IGRA_SDF)
-report_annotated_delay
+report_annotated_delay -report_unannotated
 igra_checks sdf

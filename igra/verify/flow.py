@@ -33,8 +33,20 @@ class StaRun:
     sdf: Timing              # the same checks after read_sdf
     sdf_path: Path
     annotated: tuple[int, int]   # (annotated, total) delay arcs after read_sdf
+    unannotated: list[str]       # those arcs not annotated, as OpenSTA lists them
     complaints: list[str]
     output: str
+
+    @property
+    def unwritable(self) -> list[str]:
+        """Unannotated non-sequential checks: OpenSTA's write_sdf leaves them out of the SDF."""
+        return [a for a in self.unannotated if a.startswith("non-sequential")]
+
+    @property
+    def sdf_complete(self) -> bool:
+        """Every arc annotated from the SDF but those write_sdf cannot write."""
+        done, total = self.annotated
+        return total > 0 and done + len(self.unwritable) == total == done + len(self.unannotated)
 
 
 @dataclass(frozen=True)
@@ -68,8 +80,10 @@ def sta_pipeline(lib: Path, out: Path) -> StaRun:
     if len(stages) != 5 or "igra-sdf-written" not in text:
         raise ToolError(f"OpenSTA did not finish the pipeline script: {text.strip()[-500:]}")
     total = re.search(r"^-+\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$", stages[2], re.M)
+    listed = stages[2].split("Unannotated Arcs", 1)[1:]
+    missing = [l.strip() for l in listed[0].splitlines() if l.strip()] if listed else []
     return StaRun(_timing(stages[2]), _timing(stages[4]), sdf,
-                  (int(total.group(2)), int(total.group(1))) if total else (0, 0), complaints(text), text)
+                  (int(total.group(2)), int(total.group(1))) if total else (0, 0), missing, complaints(text), text)
 
 
 def yosys_map(lib: Path, out: Path) -> YosysRun:
@@ -103,7 +117,8 @@ SDF_AGREEMENT = 1.0   # ps
 
 
 def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:
-    """(passed, lines): no complaint, finite non-negative slacks, SDF fully annotated with unchanged slacks,
+    """(passed, lines): no complaint, finite non-negative slacks, SDF fully annotated (but for the
+    non-sequential checks write_sdf leaves out) with unchanged slacks,
     counter mapped to library cells only with a positive area."""
     lines, ok = [], True
 
@@ -120,9 +135,10 @@ def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:
         check(math.isfinite(v) and v >= 0, f"worst {kind} slack {v:.3f} ps")
     done, total = sta.annotated
     same = all(abs(getattr(t, k) - getattr(s, k)) <= SDF_AGREEMENT for k in ("setup", "hold"))
-    check(sta.sdf_path.exists() and total > 0 and done == total and same,
-          f"SDF {sta.sdf_path} written and read back: {done} of {total} delay arcs annotated, worst slacks "
-          f"{s.setup:.3f} / {s.hold:.3f} ps after read_sdf")
+    check(sta.sdf_path.exists() and sta.sdf_complete and same,
+          f"SDF {sta.sdf_path} written and read back: {done} of {total} delay arcs annotated"
+          + (f" ({len(sta.unwritable)} non-sequential checks, which write_sdf does not write)" if sta.unwritable else "")
+          + f", worst slacks {s.setup:.3f} / {s.hold:.3f} ps after read_sdf")
     check(yosys.returncode == 0 and not yosys.complaints,
           f"Yosys: exit {yosys.returncode}, {len(yosys.complaints)} warnings/errors" +
           "".join(f"\n        {c}" for c in yosys.complaints))

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_AND2x2) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.6048, 24.3461, 30.8011, 42.9258, 66.5181, 113.415, 207.131", \
-            "22.2904, 25.9863, 32.4887, 44.5438, 68.2077, 115.062, 208.804", \
-            "25.6413, 29.3495, 35.8491, 47.952, 71.5518, 118.459, 212.193", \
-            "31.3091, 35.0917, 41.6451, 53.7749, 77.4037, 124.333, 218.041", \
-            "39.1896, 43.0437, 49.6624, 61.8854, 85.6883, 132.593, 226.329", \
-            "49.8453, 53.9202, 60.6769, 72.8187, 96.5865, 143.69, 237.432", \
-            "63.4282, 68.1754, 75.3323, 87.5371, 111.127, 158.049, 252.001" \
+            "20.6374, 24.3655, 30.8564, 42.9108, 66.5013, 113.457, 207.149", \
+            "22.2942, 26.0157, 32.4955, 44.5544, 68.2446, 115.104, 208.833", \
+            "25.6625, 29.3761, 35.8606, 47.9637, 71.6305, 118.519, 212.22", \
+            "31.3065, 35.0833, 41.6388, 53.7697, 77.4508, 124.341, 218.08", \
+            "39.1706, 43.0644, 49.693, 61.9139, 85.6221, 132.617, 226.333", \
+            "49.7854, 53.9044, 60.673, 72.8359, 96.5718, 143.704, 237.437", \
+            "63.3274, 68.0509, 75.2529, 87.5354, 111.147, 158.071, 252.005" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.3745, 18.7, 31.4408, 56.2202, 107.481, 210.364, 416.754", \
-            "12.2358, 18.546, 31.2024, 56.6047, 107.312, 210.35, 416.803", \
-            "12.471, 18.662, 31.2221, 56.5728, 107.298, 210.237, 416.81", \
-            "13.0506, 19.1981, 31.2404, 56.4564, 107.559, 210.352, 416.755", \
-            "14.5459, 20.2868, 32.1395, 57.3537, 107.965, 210.629, 416.801", \
-            "16.9573, 22.6234, 33.6512, 57.965, 108.451, 210.894, 417.218", \
-            "21.2418, 26.6195, 36.9563, 60.2975, 109.378, 211.466, 417.565" \
+            "12.3094, 18.5986, 31.1816, 56.2534, 107.502, 210.344, 416.768", \
+            "12.3783, 18.5961, 30.8776, 56.2998, 107.43, 210.373, 416.803", \
+            "12.4016, 18.7034, 30.9286, 56.6747, 107.418, 210.335, 416.753", \
+            "13.0288, 19.2488, 31.6004, 56.8517, 107.567, 210.387, 416.818", \
+            "14.4561, 20.2525, 32.2187, 57.0667, 107.975, 210.52, 416.845", \
+            "17.0112, 22.49, 33.9327, 58.1669, 108.453, 210.894, 417.223", \
+            "21.2332, 26.6478, 37.1126, 60.0391, 109.438, 211.547, 417.563" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.1678, 23.4623, 28.9968, 39.2418, 59.0274, 98.4469, 177.119", \
-            "21.9858, 25.2774, 30.8257, 41.0588, 60.9116, 100.272, 178.941", \
-            "25.6834, 28.9652, 34.5457, 44.7762, 64.6246, 104.027, 182.683", \
-            "32.45, 35.786, 41.4221, 51.6771, 71.5302, 110.987, 189.643", \
-            "42.2485, 45.8599, 51.7353, 62.1402, 82.0624, 121.481, 200.178", \
-            "55.7896, 59.7723, 66.0962, 76.7267, 96.7255, 136.178, 214.844", \
-            "74.3597, 78.9442, 85.8794, 97.0658, 117.112, 156.504, 235.226" \
+            "20.185, 23.4794, 29.0615, 39.2587, 59.1545, 98.5404, 177.2", \
+            "21.9836, 25.2881, 30.869, 41.0791, 60.9718, 100.361, 179.022", \
+            "25.7032, 28.9997, 34.5834, 44.8037, 64.703, 104.1, 182.774", \
+            "32.4472, 35.7749, 41.419, 51.6689, 71.5561, 110.979, 189.689", \
+            "42.2293, 45.8691, 51.7606, 62.1512, 82.1001, 121.525, 200.205", \
+            "55.7656, 59.7932, 66.117, 76.7609, 96.7583, 136.221, 214.884", \
+            "74.2888, 78.8995, 85.8942, 97.1244, 117.17, 156.52, 235.255" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.366, 15.2607, 24.8211, 45.142, 84.3393, 164.745, 326.337", \
-            "10.2929, 15.2713, 24.9468, 44.7485, 84.5557, 164.845, 326.342", \
-            "10.3602, 15.2506, 25.028, 45.1472, 84.5009, 164.798, 326.282", \
-            "11.1536, 15.8372, 25.1716, 45.3157, 84.3648, 164.95, 326.26", \
-            "13.0786, 17.6523, 26.8005, 46.4023, 85.0962, 165.101, 326.388", \
-            "15.9862, 20.4367, 29.2672, 47.6752, 86.4082, 165.6, 326.689", \
-            "20.5164, 25.2632, 33.5306, 50.9622, 88.3675, 166.862, 327.182" \
+            "10.3342, 15.3338, 25.1744, 44.9109, 84.9496, 165.065, 326.403", \
+            "10.3691, 15.3388, 25.0762, 44.9314, 84.947, 165.066, 326.396", \
+            "10.3859, 15.3615, 25.0776, 44.8363, 84.9176, 164.955, 326.371", \
+            "11.1338, 15.9102, 25.4148, 44.9614, 84.7006, 164.915, 326.42", \
+            "13.1711, 17.7817, 26.8637, 46.0607, 85.5155, 165.285, 326.384", \
+            "16.1945, 20.694, 29.5306, 47.9651, 86.6157, 165.696, 326.733", \
+            "20.6283, 25.1629, 33.6239, 51.5124, 88.6022, 167.068, 327.249" \
           );
         }
 
@@ -210,13 +211,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.8163, 24.5351, 30.9955, 43.1208, 66.7457, 113.638, 207.367", \
-            "22.1265, 25.857, 32.3202, 44.4334, 68.0571, 114.936, 208.709", \
-            "24.6802, 28.3741, 34.8853, 46.9965, 70.592, 117.52, 211.267", \
-            "29.034, 32.8082, 39.374, 51.5041, 75.1718, 122.102, 215.843", \
-            "35.6216, 39.5326, 46.2069, 58.4085, 82.1268, 129.108, 222.843", \
-            "44.8371, 48.9585, 55.8395, 68.1188, 91.8106, 138.861, 232.636", \
-            "56.5669, 61.209, 68.4958, 80.9215, 104.637, 151.618, 245.456" \
+            "20.8276, 24.5572, 31.0382, 43.1285, 66.7878, 113.657, 207.4", \
+            "22.1523, 25.8665, 32.3581, 44.4347, 68.0429, 115.013, 208.719", \
+            "24.6975, 28.4206, 34.9131, 46.9924, 70.6073, 117.58, 211.289", \
+            "29.0399, 32.8281, 39.3851, 51.5366, 75.2117, 122.097, 215.862", \
+            "35.6437, 39.5278, 46.2322, 58.44, 82.1872, 129.111, 222.885", \
+            "44.8199, 48.973, 55.8363, 68.1104, 91.9048, 138.886, 232.657", \
+            "56.4609, 61.1597, 68.4842, 80.9786, 104.684, 151.647, 245.482" \
           );
         }
 
@@ -224,13 +225,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.2452, 18.6935, 31.0881, 56.2949, 107.309, 210.364, 416.755", \
-            "12.3882, 18.6997, 31.0897, 56.5791, 107.207, 210.292, 416.815", \
-            "12.2662, 18.432, 31.0021, 56.5379, 107.322, 210.225, 416.808", \
-            "12.8751, 19.09, 31.795, 56.3928, 107.556, 210.372, 416.731", \
-            "13.835, 19.7928, 32.0235, 56.8238, 107.876, 210.517, 416.798", \
-            "15.9572, 21.9073, 33.3723, 57.64, 108.419, 210.828, 416.996", \
-            "19.6353, 25.119, 36.3705, 60.0661, 109.396, 211.369, 417.336" \
+            "12.3321, 18.6174, 30.8689, 56.6633, 107.4, 210.372, 416.793", \
+            "12.3521, 18.5017, 31.1601, 56.2416, 107.505, 210.334, 416.786", \
+            "12.4178, 18.717, 31.2183, 56.2893, 107.507, 210.305, 416.797", \
+            "12.8493, 18.9678, 31.4409, 56.7684, 107.603, 210.32, 416.757", \
+            "13.8947, 19.9429, 32.1254, 57.2282, 107.737, 210.538, 416.845", \
+            "15.943, 21.9006, 33.4829, 57.7467, 108.454, 210.824, 417", \
+            "19.5732, 25.262, 36.4602, 59.7731, 109.547, 211.444, 417.334" \
           );
         }
 
@@ -238,13 +239,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "21.2068, 24.5172, 30.0869, 40.3235, 60.2356, 99.6449, 178.314", \
-            "23.0773, 26.3813, 31.9545, 42.2157, 62.123, 101.54, 180.229", \
-            "26.8756, 30.1689, 35.7672, 46.043, 65.917, 105.348, 184.053", \
-            "33.9839, 37.3118, 42.9365, 53.2331, 73.1598, 112.589, 191.297", \
-            "44.5169, 48.1159, 53.9546, 64.3335, 84.3248, 123.743, 202.467", \
-            "59.1777, 63.1102, 69.3928, 80.0112, 99.958, 139.445, 218.176", \
-            "79.332, 83.8379, 90.7334, 101.808, 121.938, 161.297, 240.033" \
+            "21.2235, 24.5404, 30.143, 40.3645, 60.2653, 99.7073, 178.383", \
+            "23.0906, 26.4019, 32.0024, 42.2277, 62.1525, 101.589, 180.265", \
+            "26.8984, 30.2032, 35.819, 46.0481, 65.98, 105.431, 184.115", \
+            "33.9708, 37.2948, 42.9482, 53.2141, 73.1452, 112.581, 191.305", \
+            "44.5011, 48.1001, 53.9589, 64.3501, 84.2888, 123.773, 202.496", \
+            "59.1225, 63.1097, 69.4164, 79.9979, 99.9916, 139.463, 218.204", \
+            "79.1989, 83.7525, 90.7062, 101.786, 121.901, 161.274, 240.006" \
           );
         }
 
@@ -252,13 +253,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.4912, 15.4179, 25.0547, 44.4966, 84.6317, 164.983, 326.411", \
-            "10.4858, 15.4548, 24.9325, 44.7231, 84.683, 165.019, 326.384", \
-            "10.5167, 15.4656, 25.129, 45.0472, 84.4981, 164.944, 326.43", \
-            "11.0512, 15.889, 25.3667, 45.3446, 84.8106, 165.036, 326.393", \
-            "12.9203, 17.5764, 26.5714, 46.1599, 85.2747, 165.204, 326.378", \
-            "15.8261, 20.244, 29.2659, 47.4557, 86.3513, 165.723, 326.659", \
-            "20.338, 24.8139, 33.1326, 50.8846, 88.3507, 166.711, 327.226" \
+            "10.5143, 15.4238, 25.2612, 44.8494, 84.9206, 165.083, 326.392", \
+            "10.5321, 15.4448, 25.1946, 44.7613, 84.7972, 165.13, 326.473", \
+            "10.5145, 15.4818, 25.3289, 44.8738, 84.8078, 165.114, 326.451", \
+            "11.1448, 15.8691, 25.4284, 45.0081, 84.8258, 164.936, 326.47", \
+            "13.0088, 17.6423, 26.7039, 45.9788, 85.2162, 165.337, 326.496", \
+            "15.9154, 20.3414, 29.3141, 47.9451, 86.4669, 165.81, 326.713", \
+            "20.4794, 24.911, 33.1013, 51.1272, 88.5456, 166.91, 327.18" \
           );
         }
 
@@ -268,22 +269,22 @@ library (igra_asap7_R_TT_AND2x2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515506;
-      rise_capacitance : 0.515506;
-      rise_capacitance_range (0.292681, 0.515506);
-      fall_capacitance : 0.514843;
-      fall_capacitance_range (0.302416, 0.514843);
+      capacitance : 0.515173;
+      rise_capacitance : 0.515173;
+      rise_capacitance_range (0.292583, 0.515173);
+      fall_capacitance : 0.51434;
+      fall_capacitance_range (0.301836, 0.51434);
       max_transition : 320;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.495883;
-      rise_capacitance : 0.495883;
-      rise_capacitance_range (0.388371, 0.495883);
-      fall_capacitance : 0.49013;
-      fall_capacitance_range (0.378607, 0.49013);
+      capacitance : 0.495116;
+      rise_capacitance : 0.495116;
+      rise_capacitance_range (0.388219, 0.495116);
+      fall_capacitance : 0.489867;
+      fall_capacitance_range (0.37844, 0.489867);
       max_transition : 320;
     }
   }

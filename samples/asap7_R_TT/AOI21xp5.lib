@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_AOI21xp5) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3119, 13.23, 19.0159, 30.5527, 53.5398, 99.3556, 191.021", \
-            "11.7429, 14.6742, 20.4862, 32.0185, 54.9938, 100.838, 192.513", \
-            "14.3125, 17.4362, 23.2774, 34.8503, 57.8311, 103.732, 195.406", \
-            "18.0811, 21.8545, 28.5368, 40.3951, 63.5145, 109.352, 201.078", \
-            "23.3317, 28.2009, 36.5128, 50.5116, 74.5897, 120.629, 212.39", \
-            "30.3853, 36.9066, 47.834, 65.505, 94.3726, 142.948, 234.93", \
-            "40.2213, 48.8717, 63.3449, 86.7334, 123.382, 181.988, 279.691" \
+            "10.3124, 13.2312, 19.0244, 30.5469, 53.5305, 99.3736, 191.046", \
+            "11.7394, 14.6761, 20.4852, 32.0172, 55.0179, 100.911, 192.546", \
+            "14.3159, 17.4402, 23.27, 34.8498, 57.8725, 103.776, 195.441", \
+            "18.0824, 21.8546, 28.5438, 40.3809, 63.4775, 109.418, 201.113", \
+            "23.332, 28.1906, 36.4989, 50.5159, 74.5757, 120.66, 212.397", \
+            "30.3552, 36.8845, 47.8065, 65.4972, 94.4035, 142.976, 234.965", \
+            "40.172, 48.8017, 63.2977, 86.6899, 123.362, 182.009, 279.706" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.7311, 19.8367, 32.0969, 57.0823, 105.984, 204.082, 400.766", \
-            "14.0886, 20.1879, 32.3125, 56.9505, 105.892, 204.243, 400.718", \
-            "15.5335, 21.3607, 32.9346, 57.3443, 105.818, 204.208, 400.762", \
-            "19.1135, 24.846, 36.1587, 59.154, 107.138, 204.264, 400.73", \
-            "25.4735, 31.8307, 43.6983, 65.6795, 111.813, 206.564, 400.912", \
-            "36.1111, 43.5888, 57.0261, 81.1952, 125.694, 216.704, 405.947", \
-            "51.6511, 61.1931, 78.105, 106.793, 156.113, 244.947, 426.58" \
+            "13.6111, 19.8292, 32.1939, 56.9136, 105.969, 204.257, 400.795", \
+            "13.9917, 20.0028, 32.2331, 56.8777, 105.85, 204.201, 400.721", \
+            "15.4754, 21.2809, 33.0511, 57.1302, 106.025, 204.148, 400.802", \
+            "19.2421, 24.8423, 35.862, 59.2241, 106.905, 204.223, 400.787", \
+            "25.5142, 32.0953, 43.6955, 66.0224, 111.733, 206.602, 400.956", \
+            "35.9306, 43.646, 57.1387, 81.3758, 125.818, 216.605, 406.034", \
+            "51.3693, 61.5203, 78.3856, 107.483, 156.368, 245.087, 426.659" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.11301, 10.3392, 14.7269, 23.4487, 40.8008, 75.4142, 144.514", \
-            "9.41953, 11.6582, 16.0636, 24.7855, 42.1765, 76.771, 145.886", \
-            "11.6377, 14.1384, 18.6926, 27.4372, 44.8546, 79.4553, 148.582", \
-            "15.0206, 18.0639, 23.3633, 32.7118, 50.1713, 84.8386, 153.974", \
-            "19.8204, 23.8222, 30.5042, 41.6298, 60.6589, 95.5497, 164.733", \
-            "26.1408, 31.614, 40.7093, 55.0797, 78.0422, 116.497, 186.218", \
-            "34.2761, 41.8456, 54.3586, 73.996, 104.002, 150.749, 228.098" \
+            "8.1138, 10.3384, 14.7275, 23.4421, 40.8134, 75.4283, 144.53", \
+            "9.42137, 11.6614, 16.0633, 24.7832, 42.1653, 76.7929, 145.897", \
+            "11.6381, 14.1412, 18.6941, 27.4452, 44.8432, 79.5076, 148.609", \
+            "15.018, 18.0617, 23.3594, 32.7134, 50.1491, 84.8564, 153.982", \
+            "19.8076, 23.8087, 30.4902, 41.6318, 60.6663, 95.5657, 164.754", \
+            "26.0936, 31.5877, 40.6807, 55.0442, 78.0169, 116.508, 186.246", \
+            "34.1029, 41.6979, 54.2322, 73.8736, 103.935, 150.731, 228.097" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3572, 14.7006, 23.7051, 41.7168, 77.9476, 149.528, 293.021", \
-            "10.8426, 15.1911, 24.0348, 41.8539, 77.9587, 149.48, 293.031", \
-            "12.2645, 16.4457, 24.9953, 42.2406, 78.0692, 149.427, 293.022", \
-            "15.3965, 19.7271, 27.9903, 44.684, 79.3813, 149.88, 293.031", \
-            "21.0358, 25.6578, 34.6339, 51.09, 84.183, 152.71, 293.642", \
-            "30.4237, 36.1923, 46.2972, 64.7707, 97.6336, 162.87, 299.685", \
-            "46.5924, 53.6128, 66.0222, 87.7501, 124.087, 190.303, 320.558" \
+            "10.318, 14.7325, 23.6762, 41.6291, 77.8338, 149.642, 293.036", \
+            "10.7692, 15.1336, 23.8547, 41.7223, 77.827, 149.64, 293.028", \
+            "12.2408, 16.3281, 24.8651, 42.2865, 77.8682, 149.418, 293.041", \
+            "15.4049, 19.6968, 27.9855, 44.5423, 79.1897, 149.931, 293.01", \
+            "20.9187, 25.7324, 34.5325, 51.0809, 83.9863, 152.693, 293.749", \
+            "30.4955, 36.2576, 46.3042, 64.5607, 97.8573, 162.871, 299.884", \
+            "46.0522, 53.6566, 66.1085, 87.4725, 124.242, 190.606, 320.619" \
           );
         }
 
@@ -210,13 +211,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.79715, 12.8376, 18.7907, 30.3253, 53.2629, 99.1202, 190.78", \
-            "11.08, 14.1792, 20.1126, 31.8369, 54.7416, 100.621, 192.307", \
-            "13.3408, 16.7194, 22.7063, 34.5732, 57.5275, 103.467, 195.171", \
-            "16.5979, 20.6759, 27.6992, 39.8179, 63.0887, 109.044, 200.817", \
-            "21.1473, 26.4275, 35.1771, 49.6152, 73.9889, 120.21, 212.052", \
-            "27.1734, 34.2746, 45.8146, 64.086, 93.4196, 142.379, 234.49", \
-            "35.3869, 44.8979, 60.2799, 84.4677, 121.851, 180.996, 279.102" \
+            "9.79752, 12.8271, 18.7451, 30.3757, 53.3465, 99.157, 190.808", \
+            "11.0663, 14.1509, 20.1115, 31.7934, 54.8502, 100.629, 192.326", \
+            "13.3451, 16.7239, 22.7276, 34.491, 57.634, 103.477, 195.192", \
+            "16.6059, 20.6825, 27.7078, 39.8201, 63.0437, 109.085, 200.845", \
+            "21.1446, 26.4204, 35.1759, 49.6213, 73.9967, 120.213, 212.07", \
+            "27.147, 34.2421, 45.8058, 64.0817, 93.4599, 142.383, 234.527", \
+            "35.3365, 44.8175, 60.2236, 84.4577, 121.844, 181.019, 279.123" \
           );
         }
 
@@ -224,13 +225,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.1941, 18.3442, 30.5732, 55.6696, 104.546, 202.532, 399.175", \
-            "12.6075, 18.6534, 30.6746, 55.3832, 104.547, 202.549, 399.176", \
-            "14.2875, 19.9767, 31.7517, 55.6115, 104.564, 202.625, 399.183", \
-            "18.0178, 23.7448, 34.7446, 58.0187, 105.363, 202.655, 399.162", \
-            "24.4163, 30.9505, 42.671, 64.6173, 110.241, 204.999, 399.246", \
-            "34.5433, 42.3935, 55.7379, 80.1222, 124.503, 215.124, 404.337", \
-            "50.1002, 59.9663, 76.8875, 105.851, 154.853, 243.562, 424.955" \
+            "12.2177, 18.3917, 30.9275, 55.5989, 104.651, 202.738, 399.202", \
+            "12.5325, 18.5416, 30.8964, 55.7927, 104.478, 202.729, 399.142", \
+            "14.2744, 19.8785, 31.5155, 55.6586, 104.524, 202.741, 399.136", \
+            "18.0718, 23.7559, 34.6334, 57.8541, 105.677, 202.763, 399.214", \
+            "24.2425, 30.9789, 42.6174, 64.4436, 110.029, 205.046, 399.341", \
+            "34.6514, 42.2764, 55.9153, 80.2415, 124.476, 215.149, 404.387", \
+            "49.9374, 60.0681, 77.1731, 106.425, 155.116, 243.824, 424.97" \
           );
         }
 
@@ -238,13 +239,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.39252, 10.643, 15.0505, 23.779, 41.1638, 75.7188, 144.835", \
-            "10.0496, 12.3248, 16.7609, 25.5067, 42.9037, 77.4922, 146.599", \
-            "13.0469, 15.6958, 20.2278, 29.0091, 46.4223, 81.0381, 150.155", \
-            "17.1324, 20.6946, 26.5981, 36.0392, 53.4712, 88.1476, 157.281", \
-            "22.6302, 27.4656, 35.4869, 48.104, 67.652, 102.4, 171.556", \
-            "29.9439, 36.5197, 47.4097, 64.5882, 90.868, 130.839, 200.167", \
-            "39.7484, 48.5425, 63.2197, 86.7194, 122.579, 176.387, 257.173" \
+            "8.39011, 10.6411, 15.0475, 23.782, 41.1472, 75.7585, 144.853", \
+            "10.0436, 12.3182, 16.7568, 25.5023, 42.8837, 77.502, 146.609", \
+            "13.0404, 15.6883, 20.2192, 28.9877, 46.4058, 81.05, 150.173", \
+            "17.1281, 20.6963, 26.5849, 36.0201, 53.4512, 88.1612, 157.282", \
+            "22.6301, 27.4664, 35.4599, 48.0838, 67.6196, 102.378, 171.531", \
+            "29.8932, 36.4738, 47.3362, 64.5418, 90.8364, 130.789, 200.119", \
+            "39.5949, 48.4044, 63.1429, 86.6169, 122.503, 176.321, 257.119" \
           );
         }
 
@@ -252,13 +253,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2846, 14.6981, 23.6978, 41.9258, 77.8274, 149.37, 292.993", \
-            "10.912, 15.1913, 23.8848, 41.95, 77.6014, 149.518, 292.912", \
-            "13.1654, 17.1345, 25.3743, 42.4939, 77.7434, 149.54, 292.925", \
-            "17.4672, 22.0005, 29.9741, 46.118, 79.8407, 149.772, 292.952", \
-            "24.0296, 29.5406, 39.0707, 55.7792, 87.1562, 154.097, 293.599", \
-            "34.3549, 41.4428, 53.4233, 73.4201, 106.716, 169.785, 302.753", \
-            "50.6963, 59.6982, 75.5199, 100.659, 141.392, 208.615, 334.782" \
+            "10.2747, 14.7292, 23.6848, 41.7141, 77.8105, 149.643, 293.021", \
+            "10.9274, 15.1748, 23.8432, 41.7114, 77.7675, 149.632, 292.994", \
+            "13.2051, 17.117, 25.3293, 42.4151, 77.4967, 149.641, 293.055", \
+            "17.5149, 22.0229, 29.8642, 45.8235, 79.7174, 149.825, 293", \
+            "24.057, 29.5847, 39.1585, 55.6488, 87.2442, 153.956, 293.625", \
+            "34.3109, 41.4198, 53.3295, 73.3375, 106.896, 169.77, 302.794", \
+            "50.7637, 60.1141, 75.6812, 100.748, 141.584, 208.872, 334.828" \
           );
         }
 
@@ -271,13 +272,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.36542, 9.66529, 14.0427, 22.7605, 39.5755, 73.4998, 141.333", \
-            "9.0914, 11.3653, 15.7804, 24.4612, 41.4212, 75.351, 143.194", \
-            "11.8542, 14.7314, 19.3401, 27.9806, 45.0823, 79.0947, 146.926", \
-            "15.4798, 19.456, 25.7221, 35.308, 52.5693, 86.5521, 154.418", \
-            "20.1418, 25.7255, 34.3726, 47.581, 67.2684, 101.475, 169.417", \
-            "26.0838, 33.6056, 45.7558, 64.0362, 91.1955, 131.175, 199.415", \
-            "33.2963, 43.4526, 60.0687, 85.5998, 123.398, 178.457, 258.949" \
+            "7.38975, 9.62605, 14.0138, 22.5564, 39.7077, 73.5113, 141.356", \
+            "9.08561, 11.3619, 15.7725, 24.3383, 41.5327, 75.4126, 143.226", \
+            "11.8484, 14.7295, 19.33, 28.037, 45.1728, 79.1065, 146.957", \
+            "15.4722, 19.4492, 25.7237, 35.2972, 52.562, 86.568, 154.433", \
+            "20.1915, 25.6956, 34.3691, 47.5521, 67.2392, 101.436, 169.395", \
+            "26.0652, 33.6051, 45.7817, 64.0889, 91.1892, 131.156, 199.394", \
+            "33.2495, 43.4454, 60.004, 85.5553, 123.357, 178.431, 258.931" \
           );
         }
 
@@ -285,13 +286,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.03166, 13.7572, 23.1729, 41.2346, 78.1372, 152.098, 299.715", \
-            "9.85285, 14.2642, 23.2954, 41.7742, 78.4242, 152.1, 299.739", \
-            "12.6059, 16.4756, 24.7577, 42.698, 78.1974, 151.949, 299.728", \
-            "17.4951, 22.038, 29.9221, 46.1312, 80.6677, 152.208, 299.738", \
-            "24.3177, 30.4315, 40.3877, 56.5668, 88.6736, 157.047, 300.405", \
-            "34.775, 42.9166, 56.0326, 76.6745, 109.996, 173.911, 310.258", \
-            "50.3048, 61.6111, 79.6397, 106.982, 149.598, 216.75, 344.591" \
+            "8.96143, 13.6435, 22.9775, 41.6289, 78.717, 152.212, 299.762", \
+            "9.81007, 14.1604, 23.0017, 41.4785, 78.602, 152.111, 299.693", \
+            "12.6067, 16.4305, 24.6102, 42.1837, 78.6711, 152.181, 299.762", \
+            "17.479, 22.0762, 29.8631, 46.1639, 80.6235, 152.376, 299.767", \
+            "24.4346, 30.4777, 40.4338, 56.8298, 88.7631, 157.131, 300.448", \
+            "34.7026, 42.9531, 56.2538, 77.1041, 110.09, 173.9, 310.281", \
+            "50.1349, 61.3793, 79.646, 107.52, 149.99, 217.002, 344.538" \
           );
         }
 
@@ -299,13 +300,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.81175, 8.77077, 12.5643, 20.0162, 34.8472, 64.2311, 123.047", \
-            "8.56814, 10.5634, 14.4483, 22.0509, 36.6673, 66.0941, 124.946", \
-            "11.2746, 13.9113, 18.0602, 25.6538, 40.5086, 69.9336, 128.772", \
-            "15.0438, 18.6647, 24.358, 33.0829, 48.0847, 77.5341, 136.429", \
-            "20.1676, 25.2678, 33.108, 45.1217, 63.049, 92.8532, 151.755", \
-            "27.4196, 34.3251, 45.393, 62.0122, 86.6595, 122.95, 182.456", \
-            "37.3673, 46.9668, 62.1161, 85.4009, 119.688, 169.662, 242.755" \
+            "6.82419, 8.80785, 12.6049, 20.0753, 34.9089, 64.2716, 123.042", \
+            "8.56328, 10.5438, 14.392, 21.9195, 36.7888, 66.1748, 124.963", \
+            "11.2783, 13.902, 18.0516, 25.653, 40.4371, 69.9695, 128.784", \
+            "15.0122, 18.6582, 24.3617, 33.0694, 48.0551, 77.5751, 136.43", \
+            "20.1805, 25.2361, 33.139, 45.0929, 63.0119, 92.8201, 151.73", \
+            "27.379, 34.2433, 45.1821, 61.9404, 86.6056, 122.908, 182.414", \
+            "37.2432, 46.781, 61.9781, 85.2994, 119.599, 169.593, 242.701" \
           );
         }
 
@@ -313,13 +314,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.03235, 10.7667, 18.4187, 33.7731, 63.434, 122.532, 241.686", \
-            "7.88548, 11.3668, 18.6428, 33.381, 63.1608, 122.756, 241.836", \
-            "10.3858, 13.3417, 20.1605, 34.4852, 63.0123, 122.753, 241.817", \
-            "14.5345, 18.3543, 24.8672, 38.096, 65.2945, 123.141, 241.816", \
-            "20.9704, 25.9259, 34.2256, 47.9552, 73.2106, 127.918, 242.774", \
-            "30.7949, 37.8661, 48.6787, 66.2335, 94.0009, 144.618, 253.171", \
-            "46.7214, 55.4264, 70.8315, 93.8661, 129.229, 185.571, 287.016" \
+            "7.03695, 10.8151, 18.423, 33.5687, 63.7841, 122.88, 241.833", \
+            "7.8197, 11.3084, 18.4893, 33.3792, 63.6568, 122.895, 241.851", \
+            "10.3978, 13.4138, 20.0826, 34.1805, 63.7263, 122.679, 241.772", \
+            "14.6092, 18.4352, 24.8627, 37.9194, 66.1171, 123.201, 241.781", \
+            "21.0148, 26.0197, 34.4065, 47.8993, 73.8071, 128.2, 242.827", \
+            "30.9452, 37.7145, 48.8054, 66.3478, 94.138, 144.725, 253.265", \
+            "46.5573, 55.7835, 70.9087, 93.9016, 129.648, 185.895, 287.068" \
           );
         }
 
@@ -329,33 +330,33 @@ library (igra_asap7_R_TT_AOI21xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.487211;
-      rise_capacitance : 0.487211;
-      rise_capacitance_range (0.433731, 0.487211);
-      fall_capacitance : 0.48672;
-      fall_capacitance_range (0.432796, 0.48672);
+      capacitance : 0.486836;
+      rise_capacitance : 0.486836;
+      rise_capacitance_range (0.43291, 0.486836);
+      fall_capacitance : 0.486333;
+      fall_capacitance_range (0.432749, 0.486333);
       max_transition : 320;
     }
     pin (A1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.531086;
-      rise_capacitance : 0.527557;
-      rise_capacitance_range (0.345643, 0.527557);
-      fall_capacitance : 0.531086;
-      fall_capacitance_range (0.353706, 0.531086);
+      capacitance : 0.529939;
+      rise_capacitance : 0.527787;
+      rise_capacitance_range (0.34703, 0.527787);
+      fall_capacitance : 0.529939;
+      fall_capacitance_range (0.35355, 0.529939);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.54299;
-      rise_capacitance : 0.54166;
-      rise_capacitance_range (0.328713, 0.54166);
-      fall_capacitance : 0.54299;
-      fall_capacitance_range (0.327881, 0.54299);
+      capacitance : 0.542313;
+      rise_capacitance : 0.542313;
+      rise_capacitance_range (0.328177, 0.542313);
+      fall_capacitance : 0.540914;
+      fall_capacitance_range (0.326999, 0.540914);
       max_transition : 320;
     }
   }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_BUFx2) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_BUFx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.119, 21.5703, 27.7531, 39.7502, 63.2239, 110.059, 203.691", \
-            "19.9371, 23.3786, 29.6006, 41.5486, 64.9824, 111.882, 205.505", \
-            "23.5506, 26.9823, 33.2103, 45.1936, 68.6719, 115.527, 209.166", \
-            "29.5582, 33.0427, 39.3111, 51.2623, 74.815, 121.661, 215.319", \
-            "38.0228, 41.675, 48.0164, 59.9593, 83.6002, 130.407, 224.097", \
-            "49.6554, 53.6083, 60.1237, 72.0602, 95.6798, 142.562, 236.17", \
-            "65.091, 69.7193, 76.7214, 88.7186, 112.202, 158.966, 252.679" \
+            "18.1331, 21.5786, 27.7961, 39.6959, 63.2857, 110.06, 203.73", \
+            "19.9486, 23.3887, 29.59, 41.5317, 65.0934, 111.883, 205.553", \
+            "23.5598, 26.996, 33.2194, 45.1137, 68.7503, 115.557, 209.212", \
+            "29.5634, 33.049, 39.2997, 51.2702, 74.8642, 121.684, 215.345", \
+            "38.0043, 41.672, 48.0139, 59.973, 83.5762, 130.465, 224.108", \
+            "49.6105, 53.5794, 60.1352, 72.0683, 95.6162, 142.565, 236.203", \
+            "64.9619, 69.6322, 76.6644, 88.7824, 112.24, 159.04, 252.698" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_BUFx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.0581, 17.23, 29.9438, 55.192, 106.546, 209.433, 415.524", \
-            "11.1306, 17.2336, 30.0516, 55.201, 106.524, 209.356, 415.534", \
-            "11.2591, 17.2721, 30.1636, 55.03, 106.421, 209.335, 415.544", \
-            "11.8672, 18.0189, 30.5581, 55.4538, 106.418, 209.293, 415.558", \
-            "13.7494, 19.1062, 30.9009, 56.2113, 106.633, 209.51, 415.589", \
-            "16.2561, 21.6968, 32.8639, 56.7965, 107.42, 209.758, 415.789", \
-            "20.7057, 26.147, 36.0476, 59.4836, 108.264, 210.282, 416.093" \
+            "11.033, 17.2786, 29.8394, 55.629, 106.398, 209.395, 415.59", \
+            "11.1727, 17.3316, 29.7217, 55.6021, 106.362, 209.358, 415.587", \
+            "11.144, 17.1978, 29.9112, 55.5356, 106.519, 209.437, 415.577", \
+            "11.9065, 17.8576, 30.246, 55.7729, 106.389, 209.436, 415.555", \
+            "13.5971, 19.2268, 31.0083, 56.0182, 106.908, 209.598, 415.563", \
+            "16.2717, 21.6282, 32.9229, 56.9878, 107.309, 209.713, 415.815", \
+            "20.6626, 26.0011, 36.1773, 59.1434, 108.435, 210.364, 416.091" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_BUFx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "19.4873, 22.7271, 28.2349, 38.435, 58.2335, 97.6157, 176.232", \
-            "21.3272, 24.5737, 30.0857, 40.2678, 60.1065, 99.4721, 178.097", \
-            "25.0772, 28.3041, 33.8508, 44.0137, 63.9148, 103.279, 181.906", \
-            "31.7794, 35.0757, 40.6849, 50.8743, 70.773, 110.15, 188.795", \
-            "41.3299, 44.9221, 50.7429, 61.0892, 80.9987, 120.402, 199.046", \
-            "54.2953, 58.3154, 64.5453, 75.1026, 95.0415, 134.495, 213.151", \
-            "71.5375, 76.0815, 83.0057, 94.1285, 114.158, 153.46, 232.171" \
+            "19.5028, 22.7536, 28.2823, 38.45, 58.3232, 97.6887, 176.318", \
+            "21.3387, 24.5933, 30.1171, 40.2923, 60.1746, 99.5401, 178.178", \
+            "25.0942, 28.3482, 33.8693, 44.0519, 63.9407, 103.33, 181.984", \
+            "31.7641, 35.0638, 40.6561, 50.869, 70.7225, 110.185, 188.846", \
+            "41.3058, 44.8962, 50.7845, 61.1193, 81.0332, 120.426, 199.094", \
+            "54.2622, 58.2608, 64.5334, 75.1465, 95.0879, 134.521, 213.182", \
+            "71.4946, 76.0384, 83.005, 94.1712, 114.201, 153.513, 232.192" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_BUFx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.0701, 15.0344, 24.7661, 44.7928, 84.2737, 164.48, 325.724", \
-            "10.1087, 15.063, 24.8048, 44.9046, 84.3363, 164.5, 325.723", \
-            "10.1428, 14.9644, 24.9681, 44.5713, 84.4465, 164.601, 325.735", \
-            "11.041, 15.7336, 25.3497, 44.7698, 84.4734, 164.605, 325.673", \
-            "13.0388, 17.4866, 26.6981, 45.9901, 84.8452, 164.874, 325.723", \
-            "16.0618, 20.4474, 29.0708, 47.434, 85.9893, 165.312, 326.161", \
-            "20.6793, 25.0424, 33.1582, 51.1258, 88.3938, 166.399, 326.633" \
+            "10.17, 15.1477, 24.9258, 44.8791, 84.6914, 164.743, 325.868", \
+            "10.1779, 15.1569, 24.861, 44.8373, 84.6974, 164.724, 325.869", \
+            "10.2148, 15.1676, 24.8247, 44.7325, 84.5322, 164.687, 325.87", \
+            "11.0845, 15.7533, 25.2443, 44.8062, 84.5765, 164.727, 325.77", \
+            "13.0076, 17.5054, 26.697, 45.8392, 85.2162, 164.931, 325.849", \
+            "15.9949, 20.5419, 29.3214, 47.6773, 86.1787, 165.354, 326.216", \
+            "20.6223, 25.1099, 33.4837, 50.8023, 88.6696, 166.562, 326.687" \
           );
         }
 
@@ -207,11 +208,11 @@ library (igra_asap7_R_TT_BUFx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.530749;
-      rise_capacitance : 0.530749;
-      rise_capacitance_range (0.530749, 0.530749);
-      fall_capacitance : 0.53023;
-      fall_capacitance_range (0.53023, 0.53023);
+      capacitance : 0.529687;
+      rise_capacitance : 0.529687;
+      rise_capacitance_range (0.529687, 0.529687);
+      fall_capacitance : 0.52875;
+      fall_capacitance_range (0.52875, 0.52875);
       max_transition : 320;
     }
   }

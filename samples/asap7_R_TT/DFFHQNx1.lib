@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DFFHQNx1) {
   delay_model : table_lookup;
@@ -153,13 +154,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.3149, 54.372, 62.5968, 76.2899, 100.623, 147.533, 240.818", \
-            "51.1143, 56.1713, 64.3955, 78.0894, 102.428, 149.332, 242.62", \
-            "54.6754, 59.7336, 67.9606, 81.6515, 105.995, 152.889, 246.169", \
-            "60.6655, 65.7232, 73.949, 87.6476, 111.946, 158.84, 252.174", \
-            "69.2619, 74.3287, 82.5544, 96.2563, 120.576, 167.489, 260.764", \
-            "81.3034, 86.3702, 94.5996, 108.308, 132.566, 179.531, 272.841", \
-            "97.7988, 102.872, 111.102, 124.793, 149.092, 196.049, 289.362" \
+            "49.3707, 54.4114, 62.627, 76.3394, 100.701, 147.587, 240.903", \
+            "51.1649, 56.2085, 64.4205, 78.1346, 102.504, 149.407, 242.7", \
+            "54.7321, 59.7635, 67.9833, 81.6816, 106.054, 152.961, 246.267", \
+            "60.712, 65.7427, 73.9613, 87.6665, 112.035, 158.943, 252.229", \
+            "69.2675, 74.3279, 82.5562, 96.2656, 120.59, 167.53, 260.835", \
+            "81.2916, 86.3424, 94.5624, 108.249, 132.525, 179.52, 272.82", \
+            "97.7027, 102.769, 110.995, 124.726, 149.024, 195.963, 289.291" \
           );
         }
 
@@ -167,13 +168,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.555, 25.7716, 38.9639, 62.7714, 111.094, 210.799, 413.087", \
-            "18.5553, 25.7719, 38.9753, 62.774, 111.061, 210.799, 413.09", \
-            "18.5508, 25.7696, 38.5341, 62.2699, 111.302, 210.781, 413.086", \
-            "18.5288, 25.72, 38.4372, 62.8258, 111.312, 210.671, 413.101", \
-            "18.4873, 25.6632, 38.2012, 62.5001, 111.328, 210.804, 413.092", \
-            "18.5203, 25.5909, 38.7375, 62.4186, 111.311, 210.797, 413.115", \
-            "18.5461, 25.6748, 39.0506, 62.5594, 111.144, 210.823, 413.124" \
+            "18.5591, 25.6586, 38.5902, 62.942, 111.435, 210.726, 413.014", \
+            "18.5571, 25.6895, 38.3415, 62.5125, 111.19, 210.843, 413.023", \
+            "18.5216, 25.6953, 38.2982, 62.7888, 111.132, 210.84, 413.087", \
+            "18.5601, 25.6139, 38.586, 62.8934, 111.438, 210.846, 413.028", \
+            "18.5272, 25.6093, 38.5584, 62.6945, 111.394, 210.836, 413.035", \
+            "18.5484, 25.6418, 38.4132, 62.622, 111.32, 210.815, 413.087", \
+            "18.5924, 25.7464, 38.5204, 62.9371, 111.306, 210.828, 413.089" \
           );
         }
 
@@ -181,13 +182,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.567, 54.0913, 62.7943, 75.81, 97.4638, 137.492, 216.192", \
-            "50.3825, 55.9158, 64.6335, 77.6196, 99.2802, 139.311, 218.016", \
-            "54.0079, 59.5325, 68.243, 81.2494, 102.896, 142.929, 221.639", \
-            "60.1416, 65.6644, 74.376, 87.387, 109.038, 149.091, 227.803", \
-            "68.9883, 74.5219, 83.2415, 96.2434, 117.89, 157.95, 236.674", \
-            "81.4045, 86.9132, 95.6152, 108.626, 130.285, 170.376, 249.115", \
-            "98.6614, 104.155, 112.859, 125.869, 147.526, 187.631, 266.4" \
+            "48.5794, 54.1035, 62.8237, 75.8546, 97.5904, 137.633, 216.357", \
+            "50.3958, 55.9196, 64.6406, 77.6713, 99.4022, 139.467, 218.17", \
+            "54.0145, 59.5383, 68.2611, 81.2887, 103.028, 143.072, 221.799", \
+            "60.1424, 65.6647, 74.3877, 87.4229, 109.161, 149.207, 227.937", \
+            "68.9843, 74.5149, 83.2397, 96.27, 118.02, 158.096, 236.809", \
+            "81.3266, 86.8355, 95.5528, 108.571, 130.255, 170.37, 249.127", \
+            "98.5341, 104.029, 112.737, 125.782, 147.475, 187.577, 266.334" \
           );
         }
 
@@ -195,13 +196,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.9318, 26.2403, 36.5699, 55.9061, 92.7786, 169.135, 326.407", \
-            "19.7859, 26.4157, 36.8603, 55.8191, 92.6437, 169.099, 326.442", \
-            "19.9824, 26.2846, 36.7343, 55.9679, 92.5535, 169.07, 326.45", \
-            "19.9987, 26.3002, 36.7557, 55.9811, 92.5606, 169.148, 326.402", \
-            "19.9313, 26.2685, 36.9485, 55.8052, 92.6921, 168.947, 326.412", \
-            "19.9533, 26.3796, 36.8382, 55.5267, 92.7769, 169.136, 326.377", \
-            "20.1696, 26.493, 36.9479, 55.8144, 92.5097, 169.181, 326.388" \
+            "19.9252, 26.4044, 36.7908, 55.7088, 92.9905, 169.241, 326.568", \
+            "19.9582, 26.4336, 36.8475, 55.7415, 93.2451, 169.267, 326.569", \
+            "19.9675, 26.4245, 36.8315, 56.0745, 92.9495, 169.239, 326.567", \
+            "19.9657, 26.3816, 36.8322, 56.017, 92.9545, 169.24, 326.568", \
+            "19.8726, 26.4333, 36.8149, 56.0223, 93.2784, 169.359, 326.484", \
+            "19.974, 26.4361, 36.8375, 55.5934, 92.8747, 169.307, 326.481", \
+            "20.0689, 26.6088, 36.9522, 55.7928, 92.786, 169.335, 326.479" \
           );
         }
 
@@ -211,24 +212,126 @@ library (igra_asap7_R_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.469909;
-      rise_capacitance : 0.469909;
-      rise_capacitance_range (0.469514, 0.469909);
-      fall_capacitance : 0.468664;
-      fall_capacitance_range (0.467341, 0.468664);
+      capacitance : 0.469674;
+      rise_capacitance : 0.469674;
+      rise_capacitance_range (0.468923, 0.469674);
+      fall_capacitance : 0.468494;
+      fall_capacitance_range (0.46752, 0.468494);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "27.1968, 27.5718, 28.9468, 34.5733, 46.8539, 64.393, 87.9327" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "25.987, 26.3382, 28.6894, 36.2302, 48.271, 64.3118, 86.1651" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "36.1719, 36.4219, 37.7344, 42.2338, 52.6019, 72.5144, 99.4516" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.3022, 20.5565, 25.1497, 33.7679, 46.1987, 62.6919, 84.6227" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.543343;
-      rise_capacitance : 0.543343;
-      rise_capacitance_range (0.498016, 0.543343);
-      fall_capacitance : 0.539156;
-      fall_capacitance_range (0.440364, 0.539156);
+      capacitance : 0.541777;
+      rise_capacitance : 0.541777;
+      rise_capacitance_range (0.499807, 0.541777);
+      fall_capacitance : 0.539724;
+      fall_capacitance_range (0.439596, 0.539724);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "10.1022, 8.25357, 5.84661, 2.77529, -1.04199, -6.04144, -12.6303", \
+            "11.3848, 9.56117, 7.12921, 4.08289, 0.240616, -4.84608, -11.5404", \
+            "13.7744, 11.9103, 9.37116, 6.2479, 2.36909, -2.74619, -9.64492", \
+            "17.658, 15.7434, 12.8967, 9.51662, 5.47275, 0.287776, -6.67611", \
+            "23.142, 21.1846, 18.0441, 14.1305, 9.73046, 4.38628, -2.63681", \
+            "30.9356, 28.9158, 25.487, 20.9673, 15.7954, 9.85074, 2.50616", \
+            "41.424, 39.4042, 35.6857, 30.6994, 24.8234, 17.9584, 9.68063" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.3199, 0.482478, -3.33246, -9.98768, -19.1946, -31.4854, -47.287", \
+            "3.57472, 1.7123, -1.98968, -8.54256, -17.7495, -30.0665, -45.9264", \
+            "6.06777, 4.16296, 0.506133, -5.95626, -15.2343, -27.6937, -43.7335", \
+            "10.8965, 8.92695, 5.15571, -1.27823, -10.7784, -23.7733, -40.4887", \
+            "18.0275, 16.0579, 12.0617, 5.6278, -3.95921, -17.6797, -35.5978", \
+            "28.1566, 26.1056, 22.1094, 15.4282, 5.89411, -8.18017, -27.4872", \
+            "42.1055, 40.0545, 35.9635, 29.1059, 19.389, 5.3147, -14.8743" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-3.94427, -2.81808, -1.02348, 1.36867, 4.64114, 9.08915, 14.9579", \
+            "-5.22239, -4.12636, -2.33175, 0.0853945, 3.43562, 7.9595, 13.8533", \
+            "-7.25357, -6.13255, -4.4031, -1.98595, 1.39619, 6.01242, 12.0279", \
+            "-10.2188, -8.93664, -7.12977, -4.68762, -1.34384, 3.1413, 9.21552", \
+            "-14.3542, -12.9734, -10.9212, -8.34134, -4.89949, -0.355042, 5.56928", \
+            "-19.9704, -18.4575, -16.2183, -13.3525, -9.66232, -4.92583, 0.960387", \
+            "-27.1934, -25.6555, -23.354, -20.5356, -16.6357, -11.5853, -5.19912" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "11.7718, 13.4739, 16.9763, 22.647, 30.5798, 41.2822, 55.4003", \
+            "10.1413, 11.9077, 15.41, 21.1919, 29.1779, 40.0546, 54.2445", \
+            "8.08322, 9.78838, 13.3823, 19.2087, 27.2937, 38.2368, 52.5303", \
+            "5.76595, 7.43938, 11.0333, 16.997, 25.1573, 36.1483, 50.4918", \
+            "2.73344, 4.34838, 7.96732, 14.3027, 22.8635, 34.2186, 48.5871", \
+            "-1.80126, -0.330381, 3.28856, 10.052, 19.6129, 31.9679, 47.0889", \
+            "-7.73918, -6.53697, -3.50149, 3.05498, 13.4528, 27.4997, 44.2864" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DFFLQx4) {
   delay_model : table_lookup;
@@ -153,13 +154,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "78.6891, 82.3937, 88.7224, 100.701, 124.37, 171.414, 265.497", \
-            "80.55, 84.2536, 90.5831, 102.556, 126.23, 173.274, 267.357", \
-            "84.3388, 88.0457, 94.356, 106.353, 130.022, 177.062, 271.146", \
-            "91.4786, 95.1841, 101.513, 113.482, 137.158, 184.205, 278.288", \
-            "102.556, 106.248, 112.577, 124.56, 148.155, 195.264, 289.343", \
-            "117.82, 121.485, 127.819, 139.786, 163.442, 210.527, 304.592", \
-            "138.352, 142.065, 148.371, 160.3, 184.007, 231.055, 325.137" \
+            "78.677, 82.4246, 88.7544, 100.753, 124.409, 171.51, 265.577", \
+            "80.5293, 84.2711, 90.6131, 102.578, 126.237, 173.345, 267.454", \
+            "84.3166, 88.0621, 94.402, 106.369, 130.022, 177.134, 271.243", \
+            "91.4565, 95.2015, 101.535, 113.512, 137.17, 184.278, 278.388", \
+            "102.549, 106.275, 112.606, 124.588, 148.302, 195.326, 289.417", \
+            "117.794, 121.481, 127.819, 139.787, 163.491, 210.537, 304.657", \
+            "138.276, 142.012, 148.318, 160.297, 183.98, 231.066, 325.152" \
           );
         }
 
@@ -167,13 +168,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "13.9512, 19.385, 31.1027, 56.6642, 107.993, 212.01, 420.802", \
-            "13.9452, 19.3785, 31.0834, 56.6935, 107.994, 212.01, 420.803", \
-            "13.8572, 19.4399, 31.5319, 56.1731, 107.977, 211.942, 420.802", \
-            "13.9704, 19.3901, 31.0675, 56.7119, 107.995, 212.01, 420.802", \
-            "14.0431, 19.4152, 31.146, 56.2002, 107.941, 211.981, 420.804", \
-            "13.9347, 19.311, 31.124, 56.225, 107.995, 211.944, 420.803", \
-            "13.8691, 19.4767, 31.4409, 56.6483, 107.853, 212.014, 420.748" \
+            "14.0572, 19.6936, 31.4134, 56.5684, 107.887, 211.911, 420.815", \
+            "14.0448, 19.6893, 31.4912, 56.703, 107.994, 212.004, 420.778", \
+            "14.032, 19.6903, 31.4085, 56.7031, 107.985, 212.005, 420.78", \
+            "14.0679, 19.6895, 31.5156, 56.7234, 107.948, 211.998, 420.756", \
+            "14.0504, 19.5778, 31.5027, 56.8164, 107.922, 212.009, 420.812", \
+            "13.9545, 19.5575, 31.2931, 56.668, 108.065, 212.033, 420.806", \
+            "13.9914, 19.5329, 31.2094, 56.4387, 107.951, 211.989, 420.8" \
           );
         }
 
@@ -181,13 +182,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "70.5751, 73.8955, 79.4867, 89.7148, 109.563, 149.03, 227.916", \
-            "72.4385, 75.7619, 81.3561, 91.5827, 111.442, 150.902, 229.78", \
-            "76.2324, 79.5563, 85.1497, 95.3768, 115.239, 154.697, 233.575", \
-            "83.4479, 86.7723, 92.3707, 102.586, 122.457, 161.916, 240.795", \
-            "94.872, 98.1955, 103.79, 114.02, 133.871, 173.34, 252.224", \
-            "110.928, 114.267, 119.848, 130.111, 150.001, 189.462, 268.338", \
-            "132.994, 136.32, 141.943, 152.168, 172.015, 211.522, 290.428" \
+            "70.5688, 73.8891, 79.5103, 89.7306, 109.627, 149.085, 227.978", \
+            "72.4336, 75.7563, 81.3694, 91.5921, 111.492, 150.949, 229.831", \
+            "76.2275, 79.552, 85.1704, 95.3758, 115.294, 154.773, 233.65", \
+            "83.4302, 86.753, 92.3582, 102.584, 122.466, 161.97, 240.826", \
+            "94.8432, 98.1699, 103.787, 113.994, 133.909, 173.388, 252.265", \
+            "110.905, 114.227, 119.822, 130.059, 149.927, 189.432, 268.325", \
+            "132.902, 136.228, 141.841, 152.071, 171.976, 211.431, 290.329" \
           );
         }
 
@@ -195,13 +196,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "11.5745, 16.2043, 25.5454, 45.5359, 85.0473, 166.207, 329.3", \
-            "11.5585, 16.1923, 25.5563, 45.5273, 84.9592, 166.185, 329.307", \
-            "11.5581, 16.1952, 25.5553, 45.5256, 84.9484, 166.183, 329.308", \
-            "11.5258, 16.1727, 25.5368, 45.5813, 84.939, 166.177, 329.314", \
-            "11.6161, 16.2171, 25.5507, 45.5345, 85.0548, 166.212, 329.292", \
-            "11.5803, 16.1695, 25.4477, 45.2807, 85.3162, 166.289, 329.401", \
-            "11.707, 16.1331, 25.568, 45.5266, 85.2354, 166.205, 329.343" \
+            "11.6358, 16.2591, 25.8264, 45.5435, 85.2791, 166.298, 329.381", \
+            "11.6328, 16.2457, 25.7435, 45.5494, 85.2784, 166.335, 329.346", \
+            "11.6227, 16.2519, 25.7586, 45.3965, 85.2902, 166.349, 329.438", \
+            "11.6068, 16.2533, 25.6616, 45.1621, 85.5264, 166.441, 329.388", \
+            "11.6198, 16.2432, 25.7605, 45.406, 85.2817, 166.348, 329.439", \
+            "11.6241, 16.2157, 25.5478, 44.9734, 85.3712, 166.259, 329.442", \
+            "11.6438, 16.2168, 25.5793, 45.5995, 85.3617, 166.368, 329.448" \
           );
         }
 
@@ -211,24 +212,126 @@ library (igra_asap7_R_TT_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.473606;
-      rise_capacitance : 0.473606;
-      rise_capacitance_range (0.471637, 0.473606);
-      fall_capacitance : 0.472104;
-      fall_capacitance_range (0.471887, 0.472104);
+      capacitance : 0.473571;
+      rise_capacitance : 0.473571;
+      rise_capacitance_range (0.471439, 0.473571);
+      fall_capacitance : 0.472076;
+      fall_capacitance_range (0.471967, 0.472076);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.448, 21.6283, 25.5585, 33.6138, 45.419, 61.4743, 82.592" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "48.0607, 47.9977, 47.9919, 50.5217, 60.2547, 77.8522, 103.384" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.5732, 22.0732, 26.1777, 34.4809, 46.6591, 63.0247, 84.4529" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "46.3545, 46.5301, 47.8284, 53.1264, 66.4428, 89.0049, 122.627" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.53847;
-      rise_capacitance : 0.53847;
-      rise_capacitance_range (0.494509, 0.53847);
-      fall_capacitance : 0.536669;
-      fall_capacitance_range (0.433506, 0.536669);
+      capacitance : 0.53642;
+      rise_capacitance : 0.536049;
+      rise_capacitance_range (0.494996, 0.536049);
+      fall_capacitance : 0.53642;
+      fall_capacitance_range (0.433141, 0.53642);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-3.71742, -5.68492, -9.7537, -17.1318, -27.9343, -42.1784, -60.7052", \
+            "-2.366, -4.30603, -8.28383, -15.637, -26.5111, -40.8147, -59.3721", \
+            "-0.0145905, -1.92962, -5.85256, -13.2307, -24.1586, -38.7714, -57.4538", \
+            "4.09293, 2.1779, -1.77004, -9.25709, -20.6132, -35.6251, -54.8047", \
+            "10.462, 8.47936, 4.55641, -3.05176, -14.9749, -30.8633, -50.973", \
+            "19.5152, 17.5076, 13.4985, 5.99478, -6.05843, -23.1413, -44.9873", \
+            "31.5685, 29.5609, 25.5017, 18.0255, 6.33276, -10.8636, -34.5191" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "8.97924, 7.66726, 5.64995, 2.28953, -2.55442, -9.29993, -18.3884", \
+            "10.2679, 8.92554, 6.88323, 3.59426, -1.31218, -8.14101, -17.2294", \
+            "12.6827, 11.3034, 9.11073, 5.84676, 0.96531, -5.96724, -15.3717", \
+            "16.6232, 15.1061, 12.5854, 9.19229, 4.27141, -2.62197, -12.0874", \
+            "22.3339, 20.5997, 17.7068, 13.6756, 8.40535, 1.51198, -7.8486", \
+            "30.5187, 28.5722, 25.2517, 20.5195, 14.4007, 6.88644, -2.50691", \
+            "42.1063, 40.0529, 36.2543, 30.864, 24.0182, 15.5996, 5.28381" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "11.519, 13.3483, 17.0591, 23.8429, 33.5642, 46.798, 64.4374", \
+            "10.0089, 11.7902, 15.526, 22.4087, 32.2082, 45.5103, 63.1923", \
+            "7.82167, 9.62793, 13.3887, 20.383, 30.2727, 43.7016, 61.4674", \
+            "5.28825, 7.06017, 10.7777, 17.8083, 27.8684, 41.4659, 59.3456", \
+            "1.20397, 2.97589, 6.81242, 14.315, 24.7021, 38.6056, 56.7462", \
+            "-5.34146, -3.54454, 0.361472, 8.46979, 20.0147, 34.9432, 53.9062", \
+            "-13.2308, -11.5341, -7.92751, -0.520855, 11.5837, 28.4301, 49.4665" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.46719, -3.17204, -0.819006, 2.34847, 6.60904, 12.5489, 21.0782", \
+            "-5.71328, -4.5173, -2.19243, 1.07519, 5.41763, 11.3886, 20.0008", \
+            "-7.87443, -6.65322, -4.43926, -1.17164, 3.1708, 9.40431, 18.137", \
+            "-10.8848, -9.53989, -7.20816, -4.07047, 0.0802867, 6.22087, 15.0634", \
+            "-15.0868, -13.5463, -10.9561, -7.57214, -3.38084, 2.52125, 11.0709", \
+            "-20.7999, -19.2035, -16.3679, -12.6324, -8.10278, -2.10013, 6.19951", \
+            "-29.2774, -27.5536, -24.5362, -20.7662, -16.0153, -9.65298, -0.933395" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DHLx2) {
   delay_model : table_lookup;
@@ -153,13 +154,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "41.0445, 45.1589, 52.1836, 64.6496, 88.3583, 135.322, 229.127", \
-            "42.8447, 46.9653, 53.9863, 66.4465, 90.1726, 137.126, 230.931", \
-            "46.421, 50.5381, 57.5556, 70.033, 93.7388, 140.733, 234.508", \
-            "52.255, 56.3699, 63.3922, 75.8629, 99.5872, 146.571, 240.343", \
-            "60.5146, 64.6415, 71.667, 84.1377, 107.832, 154.859, 248.639", \
-            "71.8733, 76.0112, 83.0698, 95.5006, 119.229, 166.254, 260.076", \
-            "87.0831, 91.2031, 98.239, 110.725, 134.469, 181.471, 275.277" \
+            "41.0889, 45.189, 52.2065, 64.6698, 88.5045, 135.436, 229.224", \
+            "42.8967, 46.99, 54.008, 66.4842, 90.2885, 137.236, 231.036", \
+            "46.4732, 50.571, 57.5833, 70.0388, 93.8648, 140.836, 234.61", \
+            "52.2705, 56.3798, 63.403, 75.8549, 99.635, 146.627, 240.411", \
+            "60.5381, 64.6561, 71.6639, 84.1421, 107.864, 154.901, 248.66", \
+            "71.885, 75.9999, 83.0152, 95.4839, 119.196, 166.242, 260.041", \
+            "86.9398, 91.0716, 98.0899, 110.58, 134.325, 181.318, 275.094" \
           );
         }
 
@@ -167,13 +168,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.6665, 20.2886, 32.5559, 57.7998, 108.208, 210.671, 417.055", \
-            "13.7008, 20.2891, 32.691, 57.4479, 108.188, 210.676, 417.055", \
-            "13.6833, 20.303, 32.8824, 57.6348, 108.212, 210.573, 417.049", \
-            "13.693, 20.3343, 32.9001, 57.6344, 108.176, 210.58, 417.003", \
-            "13.6666, 20.2203, 32.921, 57.4559, 108.255, 210.597, 417.048", \
-            "13.6409, 20.2787, 32.5234, 57.4825, 108.119, 210.707, 417.04", \
-            "13.6683, 20.2506, 33.0289, 57.3459, 108.024, 210.695, 417.047" \
+            "13.7163, 20.2524, 32.6484, 57.9173, 108.342, 210.65, 417.054", \
+            "13.7006, 20.2085, 32.6519, 57.8545, 108.075, 210.647, 417.054", \
+            "13.6898, 20.2312, 32.7929, 57.9559, 108.077, 210.74, 417.034", \
+            "13.6905, 20.1333, 32.6717, 57.9603, 108.228, 210.587, 417.031", \
+            "13.6698, 20.2117, 32.6924, 57.5565, 108.335, 210.643, 417.027", \
+            "13.689, 20.2195, 32.5671, 57.7454, 108.172, 210.727, 417.024", \
+            "13.6915, 20.1404, 32.7135, 57.4337, 108.038, 210.704, 417.048" \
           );
         }
 
@@ -181,13 +182,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "40.0682, 44.1986, 50.8202, 61.9637, 82.2476, 121.776, 200.513", \
-            "41.8798, 46.0158, 52.6375, 63.781, 84.0651, 123.593, 202.33", \
-            "45.4314, 49.5621, 56.1883, 67.328, 87.6344, 127.145, 205.889", \
-            "51.3591, 55.4863, 62.1064, 73.2519, 93.5378, 133.063, 211.803", \
-            "60.0686, 64.2001, 70.8321, 81.992, 102.308, 141.805, 220.538", \
-            "72.5037, 76.6489, 83.2912, 94.4623, 114.766, 154.288, 233.034", \
-            "90.0038, 94.1837, 100.857, 112.065, 132.416, 171.934, 250.669" \
+            "40.0779, 44.2101, 50.8348, 61.9889, 82.3541, 121.896, 200.658", \
+            "41.896, 46.0263, 52.6516, 63.805, 84.1691, 123.71, 202.474", \
+            "45.4419, 49.5739, 56.1975, 67.3512, 87.7187, 127.259, 206.024", \
+            "51.3622, 55.4889, 62.1139, 73.2598, 93.6243, 133.173, 211.941", \
+            "60.0665, 64.1953, 70.8261, 81.9841, 102.322, 141.898, 220.68", \
+            "72.4752, 76.6175, 83.2383, 94.4298, 114.771, 154.306, 233.155", \
+            "89.8471, 94.0342, 100.717, 111.931, 132.307, 171.895, 250.686" \
           );
         }
 
@@ -195,13 +196,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.5376, 18.8037, 28.7057, 47.8022, 86.5507, 165.481, 325.764", \
-            "13.5876, 18.8045, 28.7052, 47.8033, 86.5517, 165.482, 325.764", \
-            "13.5718, 18.7837, 28.7452, 48.2126, 86.5578, 165.619, 325.793", \
-            "13.5822, 18.7877, 28.6965, 47.7948, 86.5577, 165.484, 325.765", \
-            "13.6097, 18.9322, 28.8387, 47.9913, 86.7057, 165.468, 325.761", \
-            "13.8961, 19.0785, 28.7009, 47.6486, 86.355, 165.61, 325.799", \
-            "14.3701, 19.5807, 29.3284, 48.3834, 86.8878, 165.603, 325.828" \
+            "13.5919, 18.7516, 28.7088, 48.1228, 87.049, 165.823, 325.803", \
+            "13.5968, 18.7487, 28.7568, 48.1348, 87.0393, 165.822, 325.819", \
+            "13.6018, 18.7645, 28.7254, 48.1384, 87.0472, 165.823, 325.814", \
+            "13.5945, 18.7739, 28.6989, 48.1357, 86.9862, 165.723, 325.816", \
+            "13.6737, 18.843, 28.7824, 48.1251, 86.873, 165.648, 325.828", \
+            "13.8806, 19.0972, 28.9231, 47.7974, 86.5009, 165.679, 325.882", \
+            "14.4559, 19.4599, 29.2306, 48.4136, 87.006, 165.747, 325.867" \
           );
         }
 
@@ -214,13 +215,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "25.9346, 30.0825, 37.1304, 49.594, 73.4125, 120.39, 214.199", \
-            "27.2693, 31.4183, 38.4662, 50.9405, 74.7429, 121.742, 215.531", \
-            "29.767, 33.9102, 40.9704, 53.4301, 77.2439, 124.253, 218.053", \
-            "34.4489, 38.636, 45.7132, 58.2404, 82.0306, 129.012, 222.87", \
-            "41.9862, 46.3229, 53.542, 66.1372, 89.9995, 137.061, 230.879", \
-            "53.0658, 57.6881, 65.1753, 77.9034, 101.805, 148.964, 242.811", \
-            "68.2617, 73.4571, 81.4497, 94.4902, 118.501, 165.578, 259.479" \
+            "25.9503, 30.1041, 37.1494, 49.6322, 73.4304, 120.376, 214.218", \
+            "27.2915, 31.4318, 38.4839, 50.9587, 74.7836, 121.771, 215.558", \
+            "29.7858, 33.9285, 40.9727, 53.4645, 77.2986, 124.273, 218.083", \
+            "34.4536, 38.6396, 45.7172, 58.2112, 82.0341, 129.067, 222.868", \
+            "41.9813, 46.3176, 53.5361, 66.1351, 90.0497, 137.057, 230.905", \
+            "53.0532, 57.6732, 65.1459, 77.9088, 101.798, 148.953, 242.776", \
+            "68.1968, 73.3896, 81.3868, 94.4639, 118.473, 165.542, 259.432" \
           );
         }
 
@@ -228,13 +229,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.7359, 20.3131, 33.0985, 57.7604, 108.281, 210.716, 417.008", \
-            "13.7731, 20.3589, 33.0986, 57.7912, 108.302, 210.686, 417.01", \
-            "13.7532, 20.217, 32.979, 57.7423, 108.304, 210.684, 417.018", \
-            "14.1435, 20.4155, 33.1982, 57.8621, 108.073, 210.715, 417.009", \
-            "15.0707, 21.4587, 33.6698, 58.0451, 108.65, 210.792, 417.075", \
-            "16.9033, 23.3348, 35.0789, 59.3809, 109.279, 211.189, 417.192", \
-            "20.5118, 26.6991, 37.9903, 61.6105, 110.47, 211.805, 417.477" \
+            "13.7277, 20.2198, 32.6548, 57.6232, 108.37, 210.683, 417.032", \
+            "13.7837, 20.1819, 32.7186, 57.8436, 108.355, 210.695, 417.009", \
+            "13.7461, 20.2131, 32.8618, 57.8284, 108.314, 210.738, 416.979", \
+            "14.0687, 20.4749, 33.0432, 58.0332, 108.41, 210.684, 417.053", \
+            "15.0842, 21.3304, 33.5837, 58.4995, 108.595, 210.887, 417.06", \
+            "16.9611, 23.2559, 35.1841, 59.2704, 109.235, 211.119, 417.253", \
+            "20.6645, 26.6924, 38.1547, 61.6185, 110.268, 211.862, 417.486" \
           );
         }
 
@@ -242,13 +243,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "30.8389, 34.9884, 41.6773, 52.7897, 73.1285, 112.665, 191.353", \
-            "32.2056, 36.3512, 43.0465, 54.1532, 74.5042, 114.048, 192.732", \
-            "34.8167, 38.9654, 45.6593, 56.771, 77.1335, 116.675, 195.381", \
-            "39.9487, 44.0984, 50.7973, 61.9254, 82.286, 121.842, 200.566", \
-            "48.4184, 52.7534, 59.6599, 70.9201, 91.3571, 130.933, 209.687", \
-            "60.7581, 65.4564, 72.7352, 84.3272, 104.873, 144.563, 223.384", \
-            "78.1787, 83.4468, 91.4039, 103.497, 124.384, 164.075, 242.91" \
+            "30.8433, 34.9932, 41.6853, 52.812, 73.1692, 112.718, 191.429", \
+            "32.2073, 36.3539, 43.0478, 54.1782, 74.5334, 114.094, 192.8", \
+            "34.8265, 38.9692, 45.662, 56.7968, 77.1558, 116.721, 195.448", \
+            "39.9676, 44.1086, 50.8067, 61.9412, 82.3232, 121.897, 200.639", \
+            "48.4278, 52.7597, 59.6671, 70.9214, 91.3815, 130.978, 209.743", \
+            "60.7529, 65.4303, 72.7225, 84.3341, 104.898, 144.592, 223.416", \
+            "78.0934, 83.3726, 91.3202, 103.425, 124.362, 164.033, 242.884" \
           );
         }
 
@@ -256,13 +257,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.723, 18.8839, 28.8011, 47.6749, 86.7076, 165.596, 325.672", \
-            "13.6945, 18.8174, 28.7473, 47.7096, 86.7125, 165.647, 325.678", \
-            "13.688, 18.8583, 28.7448, 47.7182, 86.7344, 165.622, 325.685", \
-            "13.6849, 18.9673, 28.8957, 47.6983, 86.7335, 165.607, 325.704", \
-            "15.0101, 20.2139, 30.0633, 48.7299, 87.1809, 165.809, 325.772", \
-            "17.1077, 22.37, 31.9324, 50.2578, 87.9133, 166.371, 326.142", \
-            "20.6323, 26.1284, 35.2495, 53.3331, 90.1752, 167.356, 326.589" \
+            "13.6502, 18.9951, 28.8229, 48.2241, 87.0159, 165.792, 325.8", \
+            "13.6542, 18.9466, 28.7452, 48.0517, 87.0396, 165.796, 325.856", \
+            "13.6469, 19.0016, 28.8788, 48.0595, 86.9325, 165.795, 325.831", \
+            "13.7625, 19.0937, 28.7584, 48.1642, 87.0571, 165.8, 325.782", \
+            "14.9945, 20.1972, 29.7991, 48.9301, 87.4963, 165.988, 325.838", \
+            "17.1971, 22.4115, 31.9152, 50.3903, 88.0177, 166.472, 326.206", \
+            "20.734, 26.223, 35.3242, 53.4554, 90.3587, 167.52, 326.697" \
           );
         }
 
@@ -272,24 +273,112 @@ library (igra_asap7_R_TT_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.469089;
-      rise_capacitance : 0.469089;
-      rise_capacitance_range (0.468783, 0.469089);
-      fall_capacitance : 0.467069;
-      fall_capacitance_range (0.466701, 0.467069);
+      capacitance : 0.468341;
+      rise_capacitance : 0.468341;
+      rise_capacitance_range (0.468244, 0.468341);
+      fall_capacitance : 0.467589;
+      fall_capacitance_range (0.46693, 0.467589);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.3125, 20.875, 23.625, 30.8241, 42.5701, 59.5066, 81.549" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.1406, 29.6406, 31.8281, 38.2127, 50.6789, 71.1655, 97.4345" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.53019;
-      rise_capacitance : 0.53019;
-      rise_capacitance_range (0.490749, 0.53019);
-      fall_capacitance : 0.52399;
-      fall_capacitance_range (0.429371, 0.52399);
+      capacitance : 0.529583;
+      rise_capacitance : 0.529583;
+      rise_capacitance_range (0.490677, 0.529583);
+      fall_capacitance : 0.524441;
+      fall_capacitance_range (0.428667, 0.524441);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.57812, 0.818276, -2.67485, -9.16968, -18.4151, -30.3006, -45.0452", \
+            "3.95312, 2.08149, -1.41163, -7.78146, -17.0269, -28.9656, -43.8485", \
+            "6.70312, 4.70649, 1.04499, -5.26234, -14.5077, -26.8995, -42.2302", \
+            "12.0648, 10.0057, 6.15671, -0.588119, -9.93298, -22.8072, -39.2963", \
+            "20.3687, 18.372, 14.398, 7.52819, -2.44167, -15.8159, -33.2425", \
+            "32.4225, 30.4883, 26.5143, 19.6445, 9.61214, -4.38713, -22.9174", \
+            "48.7263, 46.7921, 42.8806, 36.1358, 26.3534, 12.4792, -6.42609" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.0625, 17.5625, 15.4375, 13.5, 13.2874, 17.1089, 26.1403", \
+            "20.4375, 18.9375, 16.8125, 14.875, 14.2917, 17.8012, 26.3656", \
+            "23, 21.5625, 19.4375, 17.3125, 15.9406, 18.7016, 25.86", \
+            "28.1875, 26.6875, 24.5, 22, 19.3545, 20.2076, 24.7703", \
+            "36.5, 34.9375, 32.5625, 29.6875, 26.3545, 23.0091, 24.6145", \
+            "48.6875, 47, 44.3125, 40.875, 36.8545, 32.0181, 27.0014", \
+            "65.875, 64.125, 61.125, 57.125, 52.292, 46.6431, 39.7084" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.41869, 3.20085, 6.82259, 13.1437, 22.1059, 34.1286, 49.763", \
+            "0.173637, 1.90474, 5.43805, 11.7592, 20.7213, 32.7441, 48.4309", \
+            "-2.38036, -0.578379, 2.95493, 9.27605, 18.3358, 30.5158, 46.4209", \
+            "-7.26841, -5.34066, -1.54597, 4.98658, 14.2774, 26.8387, 43.1972", \
+            "-14.6973, -12.7446, -8.87094, -2.03663, 7.74466, 20.9608, 38.0352", \
+            "-25.2492, -23.2715, -19.3271, -12.4928, -2.5165, 11.4112, 29.624", \
+            "-39.0306, -37.119, -33.1746, -26.3403, -16.4269, -2.57036, 16.4367" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-10.6389, -9.44059, -8.05695, -6.44125, -3.82555, -0.0257464, 5.6711", \
+            "-12.0278, -10.8045, -9.38831, -7.74415, -5.23425, -1.38539, 4.33645", \
+            "-14.6374, -13.3891, -11.805, -9.99184, -7.48194, -3.63308, 2.00015", \
+            "-19.2751, -17.9558, -16.1558, -14.0278, -11.2855, -7.48211, -1.92807", \
+            "-25.9568, -24.5343, -22.4778, -19.9412, -16.6902, -12.6357, -7.22235", \
+            "-35.3993, -33.8301, -31.4663, -28.5488, -24.7944, -20.0582, -14.0222", \
+            "-48.283, -46.6166, -44.0217, -40.8105, -36.6709, -31.296, -24.6167" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DLLx1) {
   delay_model : table_lookup;
@@ -153,13 +154,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "29.8789, 33.6871, 40.3926, 52.5671, 76.0806, 122.788, 216.154", \
-            "31.7226, 35.5343, 42.2406, 54.4083, 77.9251, 124.613, 218.007", \
-            "35.4165, 39.2271, 45.9303, 58.092, 81.6156, 128.313, 221.699", \
-            "41.7534, 45.5619, 52.2752, 64.4283, 87.9232, 134.706, 228.058", \
-            "50.7891, 54.6403, 61.3801, 73.6116, 97.0943, 143.876, 237.226", \
-            "63.2826, 67.178, 73.9793, 86.2429, 109.786, 156.514, 249.919", \
-            "80.0593, 84.0541, 90.9666, 103.302, 126.867, 173.648, 266.999" \
+            "29.8989, 33.7086, 40.4149, 52.5769, 76.1555, 122.853, 216.279", \
+            "31.746, 35.5518, 42.2609, 54.4427, 78.0282, 124.738, 218.124", \
+            "35.4352, 39.246, 45.9517, 58.129, 81.7059, 128.436, 221.813", \
+            "41.7622, 45.5703, 52.2851, 64.4761, 88.0187, 134.79, 228.175", \
+            "50.7857, 54.6305, 61.3772, 73.5996, 97.2036, 143.933, 237.335", \
+            "63.2509, 67.1525, 73.9445, 86.2036, 109.789, 156.561, 250.007", \
+            "79.9888, 83.9893, 90.8986, 103.229, 126.86, 173.664, 267.042" \
           );
         }
 
@@ -167,13 +168,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6743, 19.0159, 31.9268, 56.6326, 106.912, 208.489, 412.943", \
-            "12.6733, 19.0186, 31.8635, 56.5062, 106.773, 208.395, 412.974", \
-            "12.6686, 19.1703, 31.7811, 56.1713, 106.796, 208.404, 412.945", \
-            "12.749, 19.1204, 31.9514, 56.5393, 106.898, 208.535, 412.955", \
-            "12.9828, 19.4341, 31.8211, 56.4676, 106.961, 208.535, 412.941", \
-            "13.4787, 19.9758, 32.4161, 56.5868, 106.846, 208.53, 412.997", \
-            "14.401, 20.5573, 33.1036, 57.0693, 107.297, 208.664, 413.013" \
+            "12.6569, 19.0748, 31.7191, 56.7893, 106.816, 208.421, 412.974", \
+            "12.6972, 19.0301, 31.6897, 56.362, 106.806, 208.526, 412.972", \
+            "12.6709, 19.1376, 31.7222, 56.7118, 106.96, 208.558, 412.988", \
+            "12.7609, 19.1313, 31.4689, 56.7197, 106.997, 208.551, 412.994", \
+            "13.0123, 19.2985, 31.5752, 56.8457, 106.905, 208.465, 412.95", \
+            "13.5345, 19.7673, 32.0936, 56.5936, 106.798, 208.538, 413.001", \
+            "14.4359, 20.5642, 32.4407, 57.4168, 107.299, 208.721, 412.983" \
           );
         }
 
@@ -181,13 +182,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "44.2951, 47.958, 54.0282, 64.6574, 84.6341, 123.947, 202.468", \
-            "46.108, 49.7676, 55.8376, 66.4642, 86.4486, 125.778, 204.301", \
-            "49.7669, 53.4267, 59.4987, 70.1436, 90.0713, 129.413, 207.964", \
-            "55.8722, 59.5368, 65.6102, 76.2314, 96.2268, 135.559, 214.07", \
-            "64.4764, 68.1489, 74.2229, 84.8512, 104.863, 144.191, 222.72", \
-            "76.164, 79.8381, 85.9224, 96.5568, 116.545, 155.865, 234.434", \
-            "91.6675, 95.3408, 101.43, 112.088, 132.107, 171.428, 249.996" \
+            "44.3447, 47.9988, 54.0674, 64.7118, 84.7345, 124.07, 202.619", \
+            "46.1558, 49.8091, 55.8788, 66.5272, 86.54, 125.901, 204.425", \
+            "49.8107, 53.475, 59.5467, 70.1878, 90.1682, 129.548, 208.081", \
+            "55.8888, 59.5448, 65.6165, 76.2593, 96.2819, 135.612, 214.165", \
+            "64.4904, 68.1541, 74.2365, 84.8736, 104.849, 144.217, 222.774", \
+            "76.1474, 79.812, 85.8957, 96.5578, 116.524, 155.863, 234.437", \
+            "91.607, 95.2761, 101.362, 112.026, 132.013, 171.363, 249.901" \
           );
         }
 
@@ -195,13 +196,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.8828, 16.9707, 26.6231, 46.175, 84.4252, 162.857, 321.312", \
-            "11.8956, 16.9666, 26.6133, 46.1748, 84.4595, 162.889, 321.286", \
-            "11.8745, 16.9572, 26.666, 45.6515, 84.0731, 162.832, 321.286", \
-            "11.941, 16.9958, 26.5742, 46.1416, 84.4761, 162.889, 321.286", \
-            "11.9055, 16.9341, 26.7027, 45.946, 84.5259, 162.856, 321.335", \
-            "11.9098, 16.9581, 26.44, 45.5318, 84.1658, 162.796, 321.329", \
-            "11.8911, 16.9484, 26.7369, 45.6141, 84.3715, 162.692, 321.305" \
+            "11.9643, 16.9783, 26.6061, 45.7205, 84.7994, 163.035, 321.432", \
+            "11.9649, 16.9788, 26.5903, 45.7861, 84.7565, 162.954, 321.353", \
+            "11.9437, 16.9798, 26.6088, 45.7717, 84.5249, 162.883, 321.432", \
+            "11.9605, 16.975, 26.5988, 45.7567, 84.8046, 163.028, 321.325", \
+            "11.8946, 16.9448, 26.711, 45.6614, 84.5962, 163.019, 321.369", \
+            "11.9527, 16.9354, 26.5436, 45.6159, 84.2014, 162.918, 321.405", \
+            "11.9481, 16.9121, 26.6935, 45.7531, 84.496, 162.824, 321.4" \
           );
         }
 
@@ -214,13 +215,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "22.2944, 26.0821, 32.7685, 44.9379, 68.4283, 115.265, 208.696", \
-            "23.6309, 27.414, 34.1056, 46.2405, 69.8154, 116.619, 210.055", \
-            "26.0603, 29.8451, 36.5336, 48.682, 72.2604, 119.078, 212.502", \
-            "30.3519, 34.2058, 40.9478, 53.1583, 76.7776, 123.532, 217.011", \
-            "37.0385, 41.0096, 47.8835, 60.1575, 83.8956, 130.664, 224.179", \
-            "46.6445, 50.8628, 57.949, 70.3454, 94.0374, 140.987, 234.501", \
-            "59.4673, 64.2357, 71.7801, 84.4382, 108.161, 155.09, 248.685" \
+            "22.3154, 26.099, 32.775, 44.9347, 68.5288, 115.303, 208.712", \
+            "23.6506, 27.4267, 34.1048, 46.2667, 69.8674, 116.648, 210.057", \
+            "26.0844, 29.8623, 36.5435, 48.7175, 72.3393, 119.109, 212.529", \
+            "30.3542, 34.2052, 40.9489, 53.1378, 76.7656, 123.543, 217.024", \
+            "37.0407, 41.01, 47.8694, 60.1622, 83.8128, 130.715, 224.169", \
+            "46.6313, 50.8524, 57.925, 70.3512, 94.0731, 140.973, 234.479", \
+            "59.3807, 64.1616, 71.7097, 84.3835, 108.096, 155.061, 248.644" \
           );
         }
 
@@ -228,13 +229,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.7258, 19.0443, 31.3123, 56.4506, 106.812, 208.468, 412.905", \
-            "12.7057, 19.1395, 31.3, 56.277, 106.842, 208.507, 412.951", \
-            "12.7474, 19.0402, 31.2619, 56.3365, 106.841, 208.506, 412.931", \
-            "13.2645, 19.5412, 32.0108, 56.8309, 106.678, 208.472, 412.973", \
-            "14.1204, 20.1987, 32.189, 57.2383, 107.059, 208.529, 413.027", \
-            "15.7786, 21.768, 33.5128, 57.651, 107.675, 208.918, 413.177", \
-            "19.0302, 24.686, 36.3802, 59.1789, 108.588, 209.407, 413.439" \
+            "12.7282, 19.0564, 31.5149, 56.164, 106.89, 208.53, 412.955", \
+            "12.785, 19.0603, 31.529, 56.2685, 106.709, 208.536, 412.93", \
+            "12.7526, 19.0408, 31.3389, 56.223, 106.618, 208.531, 412.91", \
+            "13.1595, 19.4723, 31.6133, 56.7442, 106.827, 208.392, 412.975", \
+            "14.0586, 20.2603, 32.2142, 56.7532, 107.217, 208.661, 412.975", \
+            "15.8265, 21.8803, 33.6207, 57.7813, 107.652, 208.887, 413.155", \
+            "19.0604, 24.9264, 36.0206, 59.5323, 108.65, 209.48, 413.44" \
           );
         }
 
@@ -242,13 +243,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.0711, 29.7751, 35.9402, 46.5446, 66.5517, 105.888, 184.352", \
-            "27.3911, 31.0924, 37.262, 47.8561, 67.8771, 107.22, 185.688", \
-            "29.9607, 33.655, 39.8267, 50.4549, 70.4312, 109.792, 188.278", \
-            "34.7862, 38.523, 44.7251, 55.37, 75.3329, 114.749, 193.254", \
-            "42.2349, 46.1782, 52.6042, 63.4084, 83.5079, 122.927, 201.471", \
-            "52.9678, 57.2334, 64.0096, 75.055, 95.3007, 134.767, 213.39", \
-            "67.9861, 72.8256, 80.2027, 91.7008, 112.096, 151.558, 230.276" \
+            "26.0828, 29.7787, 35.9453, 46.5561, 66.5697, 105.926, 184.399", \
+            "27.4058, 31.0957, 37.2622, 47.8719, 67.8523, 107.234, 185.743", \
+            "29.9834, 33.6652, 39.8391, 50.4667, 70.485, 109.855, 188.347", \
+            "34.7877, 38.521, 44.7285, 55.384, 75.4113, 114.796, 193.309", \
+            "42.2325, 46.1685, 52.6068, 63.4098, 83.4978, 122.952, 201.498", \
+            "52.9274, 57.2, 63.9819, 75.0378, 95.2971, 134.76, 213.397", \
+            "67.9181, 72.7495, 80.1389, 91.6584, 112.064, 151.546, 230.26" \
           );
         }
 
@@ -256,13 +257,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.992, 17.0482, 26.5319, 46.0835, 84.4926, 162.832, 321.291", \
-            "12.0187, 17.1449, 26.5185, 45.9435, 84.4835, 162.83, 321.307", \
-            "11.9436, 17.0996, 26.5297, 46.1693, 84.3736, 162.857, 321.312", \
-            "12.3758, 17.3916, 26.8556, 46.2456, 84.1029, 162.879, 321.285", \
-            "13.4251, 18.4208, 27.6748, 46.9564, 84.8482, 163.102, 321.371", \
-            "15.3562, 20.311, 29.3112, 47.6594, 85.4375, 163.524, 321.651", \
-            "18.4859, 23.4307, 32.2805, 50.0877, 87.1745, 164.243, 322.072" \
+            "12.0158, 17.0966, 26.7726, 46.0473, 84.7899, 162.998, 321.385", \
+            "12.0527, 17.0781, 26.7395, 45.9804, 84.5194, 162.896, 321.372", \
+            "12.0416, 17.0824, 26.7502, 46.0939, 84.7935, 162.946, 321.423", \
+            "12.3972, 17.3509, 26.9751, 46.2082, 84.8353, 163.019, 321.401", \
+            "13.5218, 18.5037, 27.7585, 46.5704, 85.0312, 163.068, 321.527", \
+            "15.3497, 20.3966, 29.5615, 47.8808, 85.5574, 163.628, 321.721", \
+            "18.3707, 23.447, 32.3783, 50.1802, 87.5105, 164.402, 322.115" \
           );
         }
 
@@ -272,24 +273,112 @@ library (igra_asap7_R_TT_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47011;
-      rise_capacitance : 0.469649;
-      rise_capacitance_range (0.469624, 0.469649);
-      fall_capacitance : 0.47011;
-      fall_capacitance_range (0.469994, 0.47011);
+      capacitance : 0.470916;
+      rise_capacitance : 0.470916;
+      rise_capacitance_range (0.469597, 0.470916);
+      fall_capacitance : 0.468931;
+      fall_capacitance_range (0.468796, 0.468931);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.4531, 21.0156, 25.4938, 34.6963, 48.3912, 67.235, 92.457" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "23.75, 24.125, 26.0895, 32.782, 43.8759, 60.672, 83.1628" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.538631;
-      rise_capacitance : 0.538631;
-      rise_capacitance_range (0.493181, 0.538631);
-      fall_capacitance : 0.535716;
-      fall_capacitance_range (0.433556, 0.535716);
+      capacitance : 0.537811;
+      rise_capacitance : 0.537811;
+      rise_capacitance_range (0.49442, 0.537811);
+      fall_capacitance : 0.534326;
+      fall_capacitance_range (0.432896, 0.534326);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "10, 8.875, 8.02009, 7.70489, 8.3175, 11.611, 20.5414", \
+            "11.34, 10.215, 9.27364, 8.89429, 9.34536, 12.2417, 20.4729", \
+            "13.805, 12.6175, 11.4881, 10.9007, 10.9778, 13.0376, 19.5666", \
+            "18.0502, 16.7377, 15.1618, 14.0594, 13.3786, 14.0532, 17.887", \
+            "24.4204, 23.0454, 21.157, 19.0546, 17.3116, 16.2223, 17.1596", \
+            "33.5406, 31.9781, 29.7772, 27.1122, 23.8502, 21.0348, 19.25", \
+            "45.7233, 44.0358, 41.6474, 38.5449, 34.7829, 30.2347, 25.7149" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "3.15, 1.55868, -1.61657, -6.97535, -14.5546, -24.3837, -36.7724", \
+            "4.49262, 2.77631, -0.39895, -5.62462, -13.1684, -23.0475, -35.5016", \
+            "7.02957, 5.24862, 2.02732, -3.17335, -10.77, -20.8476, -33.5535", \
+            "12.0689, 10.2223, 6.76734, 1.44867, -6.28736, -16.8978, -30.3012", \
+            "19.6692, 17.7601, 14.0973, 8.5149, 0.599507, -10.511, -24.9665", \
+            "30.5105, 28.664, 24.9386, 19.1062, 10.9204, -0.50253, -15.8956", \
+            "45.5393, 43.6303, 39.9049, 33.9475, 25.6993, 14.0263, -1.92924" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-6.67437, -5.71201, -4.57433, -2.92857, -0.536779, 2.69124, 6.91926", \
+            "-8.00251, -7.04014, -5.90246, -4.23171, -1.83991, 1.4131, 5.64112", \
+            "-10.397, -9.32117, -8.09748, -6.37673, -3.98493, -0.706913, 3.67254", \
+            "-14.0706, -12.873, -11.3816, -9.55317, -7.13637, -3.85836, 0.402318", \
+            "-19.4719, -18.1599, -16.3606, -14.1439, -11.3842, -7.96867, -3.63595", \
+            "-26.8274, -25.4325, -23.4011, -20.8498, -17.5242, -13.5166, -8.91516", \
+            "-36.2723, -34.7934, -32.6836, -29.9465, -26.4289, -21.8667, -16.3842" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.362578, 1.95457, 5.34572, 10.6719, 18.0912, 27.8997, 40.7082", \
+            "-0.94023, 0.651767, 3.96519, 9.24898, 16.6683, 26.5296, 39.3381", \
+            "-3.4605, -1.78479, 1.52863, 6.81242, 14.3415, 24.336, 37.2778", \
+            "-7.93351, -6.21942, -2.88099, 2.46761, 10.2288, 20.7502, 34.074", \
+            "-14.6706, -12.8147, -9.30956, -3.92679, 4.00667, 15.0704, 29.3342", \
+            "-24.0121, -22.1563, -18.5336, -12.9853, -4.97788, 6.3809, 21.6954", \
+            "-36.5886, -34.7328, -31.1101, -25.4182, -17.4109, -6.01045, 10.0462" \
+          );
+        }
+
+      }
     }
   }
 }

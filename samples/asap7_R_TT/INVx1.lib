@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_INVx1) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_INVx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.15843, 10.2287, 16.3153, 27.9374, 51.242, 97.8495, 191.162", \
-            "9.01531, 12.0906, 18.1164, 29.8946, 53.19, 99.7917, 193.132", \
-            "12.1169, 15.8146, 21.8855, 33.7587, 57.1231, 103.758, 197.087", \
-            "16.3734, 21.5411, 29.2821, 41.4423, 64.9102, 111.626, 204.982", \
-            "22.1568, 29.4584, 40.3009, 56.1758, 80.6047, 127.41, 220.787", \
-            "29.7817, 40.0023, 55.4603, 77.7577, 109.945, 158.869, 252.389", \
-            "39.8713, 54.0889, 75.7255, 107.367, 152.646, 217.476, 315.409" \
+            "7.19089, 10.2395, 16.208, 28.0033, 51.2775, 97.8854, 191.152", \
+            "9.01134, 12.0841, 18.0155, 29.9348, 53.2398, 99.8458, 193.148", \
+            "12.1169, 15.8094, 21.836, 33.691, 57.1303, 103.757, 197.089", \
+            "16.379, 21.5295, 29.2721, 41.4389, 64.9224, 111.66, 204.98", \
+            "22.1447, 29.4359, 40.268, 56.1509, 80.5923, 127.383, 220.766", \
+            "29.7363, 40.0611, 55.4307, 77.7437, 109.934, 158.842, 252.352", \
+            "39.833, 54.047, 75.6732, 107.318, 152.613, 217.459, 315.37" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_INVx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.97121, 15.5313, 28.1171, 54.187, 104.829, 206.988, 411.394", \
-            "9.98396, 16.055, 28.6686, 53.7274, 104.838, 206.918, 411.346", \
-            "12.5165, 18.0313, 29.6834, 54.5893, 104.697, 207.016, 411.38", \
-            "17.7169, 23.5937, 34.6707, 57.4994, 106.072, 206.959, 411.337", \
-            "25.2968, 33.3025, 45.5217, 67.0146, 112.61, 209.588, 411.409", \
-            "36.695, 47.875, 64.3549, 89.1267, 131.944, 223.041, 416.819", \
-            "53.4989, 68.9844, 91.9776, 125.576, 176.26, 261.945, 443.88" \
+            "9.08976, 15.4986, 28.4788, 54.4045, 104.899, 207.073, 411.376", \
+            "9.88704, 15.9932, 28.4167, 54.3793, 104.956, 207.025, 411.406", \
+            "12.5592, 17.8655, 29.8855, 54.7176, 104.961, 206.978, 411.349", \
+            "17.7682, 23.6852, 34.1353, 57.3848, 106.152, 207.087, 411.406", \
+            "25.5043, 33.3895, 45.6014, 66.6369, 112.525, 209.654, 411.419", \
+            "36.8014, 47.8539, 64.1941, 89.3779, 132.061, 223.142, 416.838", \
+            "53.3169, 69.0077, 91.9308, 125.949, 176.565, 262.123, 443.936" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_INVx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.39484, 8.98227, 14.0346, 23.9029, 43.449, 82.6319, 161.007", \
-            "8.20729, 10.7711, 15.776, 25.778, 45.3389, 84.5211, 162.905", \
-            "10.9187, 14.2816, 19.5238, 29.5883, 49.1648, 88.3648, 166.754", \
-            "14.6417, 19.3267, 26.3662, 37.0212, 56.7941, 96.023, 174.437", \
-            "19.6212, 26.2459, 36.0874, 50.5097, 71.9932, 111.377, 189.82", \
-            "26.3029, 35.5391, 49.3762, 69.435, 98.7458, 141.999, 220.586", \
-            "34.9005, 47.7718, 67.1551, 95.5438, 136.334, 195.209, 281.964" \
+            "6.41688, 8.94318, 13.9519, 23.8743, 43.4717, 82.6472, 161.016", \
+            "8.20252, 10.7793, 15.8009, 25.8498, 45.4023, 84.5716, 162.929", \
+            "10.9094, 14.2753, 19.5145, 29.4697, 49.1334, 88.3631, 166.759", \
+            "14.6225, 19.3175, 26.3537, 36.9957, 56.7452, 96.0532, 174.439", \
+            "19.667, 26.2162, 36.0521, 50.4771, 71.9564, 111.356, 189.778", \
+            "26.2923, 35.3876, 49.3154, 69.3882, 98.7066, 141.944, 220.52", \
+            "34.7476, 47.6001, 67.0126, 95.4503, 136.264, 195.161, 281.926" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_INVx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.13014, 12.0755, 21.9611, 42.4694, 82.0059, 161.265, 320.347", \
-            "8.02572, 12.6908, 22.3777, 42.3663, 81.7361, 161.221, 320.328", \
-            "10.548, 14.7728, 23.717, 42.9121, 81.8503, 161.156, 320.347", \
-            "14.7512, 19.7757, 28.4303, 46.0857, 83.3738, 161.258, 320.342", \
-            "21.3371, 27.7321, 38.2477, 55.7926, 90.6471, 164.748, 320.531", \
-            "31.517, 40.4345, 53.7776, 75.1362, 110.376, 179.47, 327.774", \
-            "47.9368, 59.3555, 78.0773, 105.851, 148.695, 218.596, 357.214" \
+            "7.08175, 12.0463, 22.221, 42.5574, 82.2372, 161.458, 320.351", \
+            "7.9777, 12.6076, 22.3006, 42.3321, 82.3471, 161.367, 320.399", \
+            "10.5722, 14.6313, 23.8527, 42.9547, 82.0398, 161.45, 320.347", \
+            "14.7894, 19.8382, 28.2007, 46.097, 83.6823, 161.495, 320.331", \
+            "21.3621, 27.8732, 38.3611, 55.5708, 90.8263, 165.061, 320.573", \
+            "31.4788, 40.3179, 53.9797, 75.5405, 110.503, 179.608, 327.838", \
+            "47.8145, 59.756, 78.3783, 106.552, 149.243, 218.774, 357.326" \
           );
         }
 
@@ -207,11 +208,11 @@ library (igra_asap7_R_TT_INVx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.615143;
-      rise_capacitance : 0.615143;
-      rise_capacitance_range (0.615143, 0.615143);
-      fall_capacitance : 0.615;
-      fall_capacitance_range (0.615, 0.615);
+      capacitance : 0.61524;
+      rise_capacitance : 0.615036;
+      rise_capacitance_range (0.615036, 0.615036);
+      fall_capacitance : 0.61524;
+      fall_capacitance_range (0.61524, 0.61524);
       max_transition : 320;
     }
   }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_NAND2xp5) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.15844, 10.425, 14.8704, 23.6764, 41.2356, 76.2622, 146.214", \
-            "10.0243, 12.3074, 16.7875, 25.6149, 43.2212, 78.2108, 148.18", \
-            "13.465, 16.0996, 20.6423, 29.4965, 47.1407, 82.1436, 152.128", \
-            "18.357, 21.9877, 27.9054, 37.2927, 54.9535, 90.0356, 160.015", \
-            "25.1477, 30.2432, 38.4663, 51.2122, 70.579, 105.742, 175.822", \
-            "34.4645, 41.5915, 53.1368, 71.004, 97.6436, 137.167, 207.414", \
-            "47.5863, 57.2615, 73.3534, 98.4058, 135.747, 190.335, 270.305" \
+            "8.15586, 10.4203, 14.8736, 23.685, 41.2597, 76.3023, 146.238", \
+            "10.0187, 12.3034, 16.7784, 25.6068, 43.1895, 78.2573, 148.199", \
+            "13.4559, 16.0955, 20.6256, 29.4954, 47.103, 82.1863, 152.14", \
+            "18.3472, 21.9785, 27.888, 37.2797, 54.9111, 90.0311, 160.018", \
+            "25.134, 30.2211, 38.4479, 51.187, 70.5444, 105.746, 175.783", \
+            "34.4612, 41.5767, 53.1194, 70.9835, 97.6062, 137.144, 207.393", \
+            "47.5466, 57.229, 73.286, 98.3687, 135.739, 190.327, 270.289" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.9744, 14.7223, 24.4961, 43.7106, 81.7562, 158.507, 311.642", \
-            "10.7046, 15.3167, 24.6353, 43.6475, 82.0963, 158.553, 311.669", \
-            "13.1457, 17.2928, 26.1051, 44.4213, 82.0566, 158.554, 311.606", \
-            "18.242, 22.775, 30.7278, 47.8248, 83.9997, 158.688, 311.695", \
-            "25.9279, 32.0971, 41.8245, 58.4041, 91.2866, 162.821, 312.161", \
-            "37.26, 45.5882, 58.615, 79.2871, 112.541, 178.706, 321", \
-            "53.6015, 65.5093, 83.7852, 111.42, 154.018, 220.77, 353.275" \
+            "9.91999, 14.7035, 24.4143, 43.7163, 81.901, 158.547, 311.628", \
+            "10.6218, 15.1842, 24.5647, 43.732, 82.0295, 158.512, 311.659", \
+            "13.0782, 17.227, 25.9986, 44.3961, 81.9528, 158.548, 311.636", \
+            "18.3045, 22.7958, 30.7951, 47.6072, 83.9703, 158.761, 311.702", \
+            "25.9957, 31.95, 41.6093, 58.1013, 91.6305, 162.832, 312.217", \
+            "37.2298, 45.7084, 58.5694, 79.4025, 112.37, 178.815, 321.004", \
+            "53.778, 65.3639, 83.7298, 111.747, 154.36, 220.775, 353.312" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.31483, 9.54626, 13.9319, 22.667, 39.9402, 74.5386, 143.652", \
-            "8.60388, 10.848, 15.2501, 24.0416, 41.3294, 75.9407, 145.061", \
-            "10.5777, 13.2013, 17.8682, 26.6528, 43.9899, 78.6456, 147.769", \
-            "13.5079, 16.7834, 22.323, 31.8329, 49.341, 83.9944, 153.154", \
-            "17.4184, 21.8903, 29.0034, 40.4648, 59.7291, 94.6888, 163.908", \
-            "22.0832, 28.3841, 38.2593, 53.3098, 76.7574, 115.506, 185.325", \
-            "27.1503, 36.0032, 49.9301, 70.8227, 101.895, 149.288, 227.016" \
+            "7.31202, 9.51868, 13.9103, 22.6206, 40.0413, 74.5553, 143.667", \
+            "8.60466, 10.8483, 15.2623, 23.9964, 41.4238, 75.9365, 145.066", \
+            "10.5693, 13.204, 17.8665, 26.6398, 44.0581, 78.682, 147.799", \
+            "13.501, 16.7826, 22.3174, 31.8414, 49.3627, 84.0311, 153.18", \
+            "17.4004, 21.8712, 28.9894, 40.4773, 59.7451, 94.6711, 163.897", \
+            "22.0438, 28.3408, 38.2248, 53.2774, 76.7762, 115.534, 185.356", \
+            "27.053, 35.9175, 49.8158, 70.7723, 101.838, 149.28, 227.02" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.49397, 12.9415, 21.9055, 39.8009, 75.9556, 147.449, 290.567", \
-            "9.0097, 13.3575, 22.116, 39.8648, 75.9644, 147.45, 290.57", \
-            "10.6304, 14.6387, 23.128, 40.3994, 76.1203, 147.453, 290.599", \
-            "13.578, 17.9412, 26.1701, 42.7694, 77.464, 147.72, 290.513", \
-            "18.9611, 23.9477, 32.9384, 49.4275, 82.2825, 150.638, 291.282", \
-            "28.0908, 34.2071, 44.8762, 62.7153, 95.8528, 160.856, 297.364", \
-            "43.9528, 51.7374, 64.2901, 85.7556, 122.195, 188.463, 318.247" \
+            "8.47047, 12.9645, 21.9532, 40.0158, 76.3355, 147.42, 290.632", \
+            "8.97739, 13.2908, 22.1357, 39.975, 76.2437, 147.323, 290.611", \
+            "10.6412, 14.621, 23.004, 40.5398, 76.2869, 147.541, 290.611", \
+            "13.6047, 17.9838, 26.2771, 42.6882, 77.5716, 147.799, 290.634", \
+            "18.907, 23.8943, 32.8841, 49.5104, 82.2165, 150.622, 291.304", \
+            "28.1234, 34.2037, 44.5644, 62.9012, 96.1046, 161.005, 297.472", \
+            "43.8031, 51.4821, 64.3313, 85.9947, 122.732, 188.76, 318.323" \
           );
         }
 
@@ -210,13 +211,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.45738, 9.83952, 14.5557, 23.2624, 40.7656, 75.7785, 145.73", \
-            "9.22507, 11.5918, 16.2559, 25.0866, 42.7353, 77.7496, 147.715", \
-            "12.2684, 15.2079, 19.9285, 28.9906, 46.5892, 81.6698, 151.657", \
-            "16.4378, 20.5145, 26.8788, 36.5689, 54.3729, 89.4891, 159.534", \
-            "22.2337, 27.9004, 36.7981, 50.1152, 69.8597, 105.173, 175.284", \
-            "30.1222, 38.0091, 50.5226, 69.1279, 96.4544, 136.437, 206.795", \
-            "41.1192, 52.016, 69.2361, 95.4925, 133.817, 189.117, 269.573" \
+            "7.45675, 9.79144, 14.3345, 23.3147, 40.8908, 75.8135, 145.736", \
+            "9.22276, 11.6018, 16.2642, 25.2672, 42.8249, 77.7618, 147.717", \
+            "12.2676, 15.2051, 19.9277, 28.99, 46.694, 81.6526, 151.644", \
+            "16.4447, 20.507, 26.8777, 36.5668, 54.4264, 89.4656, 159.506", \
+            "22.2435, 27.8866, 36.795, 50.1169, 69.834, 105.101, 175.253", \
+            "30.0656, 37.9967, 50.5202, 69.1281, 96.4578, 136.413, 206.779", \
+            "41.0768, 51.9777, 69.1891, 95.4668, 133.798, 189.111, 269.558" \
           );
         }
 
@@ -224,13 +225,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.58732, 13.2355, 23.2404, 42.5773, 80.4584, 157.085, 310.149", \
-            "9.38187, 13.9243, 23.4471, 42.6499, 80.4824, 156.991, 310.144", \
-            "11.9541, 15.8424, 24.4458, 43.116, 80.3921, 157.033, 310.126", \
-            "17.0424, 21.6068, 29.4831, 46.6072, 82.2757, 157.058, 310.102", \
-            "24.5096, 30.6382, 40.5684, 56.9854, 90.0007, 161.168, 310.562", \
-            "35.4321, 44.0506, 57.3593, 78.007, 111.314, 177.06, 319.368", \
-            "51.3621, 63.5162, 81.9796, 109.953, 152.686, 219.355, 351.609" \
+            "8.61351, 13.4048, 23.0174, 42.6598, 80.8525, 157.028, 310.185", \
+            "9.32425, 13.6968, 23.3412, 42.8121, 80.8404, 157.124, 310.172", \
+            "11.9519, 15.8765, 24.658, 43.2352, 80.8384, 156.986, 310.194", \
+            "17.1086, 21.6801, 29.6003, 46.6227, 82.6118, 157.194, 310.199", \
+            "24.5333, 30.5673, 40.6825, 56.5841, 89.8818, 161.201, 310.618", \
+            "35.504, 43.9252, 57.3709, 78.3214, 111.199, 177.074, 319.384", \
+            "51.1868, 63.4287, 82.2427, 110.563, 153.13, 219.52, 351.697" \
           );
         }
 
@@ -238,13 +239,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.29598, 9.57392, 13.9915, 22.7376, 40.1125, 74.6043, 143.729", \
-            "8.92066, 11.2436, 15.6721, 24.497, 41.7816, 76.4084, 145.519", \
-            "11.4372, 14.389, 19.1079, 27.958, 45.3495, 79.9383, 149.071", \
-            "14.7423, 18.7773, 25.1162, 34.8872, 52.4263, 87.006, 156.175", \
-            "19.0283, 24.5894, 33.2005, 46.4432, 66.461, 101.199, 170.407", \
-            "24.4128, 31.9313, 43.8229, 62.0389, 89.1047, 129.583, 198.987", \
-            "30.8207, 41.0528, 57.4185, 82.3854, 119.627, 174.406, 255.825" \
+            "7.29301, 9.5625, 13.9934, 22.7077, 40.1778, 74.6457, 143.756", \
+            "8.91496, 11.2228, 15.6673, 24.4465, 41.9076, 76.4446, 145.535", \
+            "11.434, 14.3811, 19.0985, 27.912, 45.3311, 79.9567, 149.076", \
+            "14.7436, 18.763, 25.1068, 34.8697, 52.3665, 87.0213, 156.164", \
+            "18.9738, 24.5562, 33.1743, 46.4188, 66.4407, 101.202, 170.385", \
+            "24.3295, 31.875, 43.7419, 61.9604, 89.0436, 129.53, 198.939", \
+            "30.6133, 40.8525, 57.2645, 82.2772, 119.536, 174.338, 255.772" \
           );
         }
 
@@ -252,13 +253,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.45844, 12.9689, 22.0063, 40.0092, 75.886, 147.25, 290.578", \
-            "9.26313, 13.4936, 22.1355, 39.765, 76.0213, 147.449, 290.537", \
-            "11.8426, 15.6133, 23.7089, 40.6977, 75.8851, 147.422, 290.594", \
-            "15.7568, 20.4933, 28.4271, 44.2638, 77.5922, 147.538, 290.603", \
-            "21.8813, 27.626, 37.4094, 54.1175, 85.4075, 151.838, 291.19", \
-            "31.9357, 39.1228, 51.612, 71.5758, 105.131, 167.93, 300.352", \
-            "46.9947, 57.53, 73.5233, 99.275, 139.883, 207.052, 332.639" \
+            "8.46479, 12.9597, 21.9553, 39.9758, 76.3555, 147.336, 290.622", \
+            "9.27562, 13.4445, 22.1164, 39.889, 76.2597, 147.547, 290.548", \
+            "11.8705, 15.5203, 23.6327, 40.7198, 76.2009, 147.463, 290.521", \
+            "15.7566, 20.5415, 28.3588, 44.2294, 77.8196, 147.636, 290.587", \
+            "21.9606, 27.7497, 37.5162, 54.0853, 85.3132, 152.003, 291.245", \
+            "31.7143, 39.2431, 51.7071, 71.8372, 105.409, 167.951, 300.394", \
+            "47.2606, 57.8963, 73.6606, 99.3984, 140.307, 207.337, 332.725" \
           );
         }
 
@@ -268,22 +269,22 @@ library (igra_asap7_R_TT_NAND2xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.478711;
-      rise_capacitance : 0.478711;
-      rise_capacitance_range (0.389863, 0.478711);
-      fall_capacitance : 0.474383;
-      fall_capacitance_range (0.379771, 0.474383);
+      capacitance : 0.478319;
+      rise_capacitance : 0.478319;
+      rise_capacitance_range (0.388706, 0.478319);
+      fall_capacitance : 0.473756;
+      fall_capacitance_range (0.3789, 0.473756);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515786;
-      rise_capacitance : 0.515233;
-      rise_capacitance_range (0.287667, 0.515233);
-      fall_capacitance : 0.515786;
-      fall_capacitance_range (0.297104, 0.515786);
+      capacitance : 0.514814;
+      rise_capacitance : 0.514747;
+      rise_capacitance_range (0.286941, 0.514747);
+      fall_capacitance : 0.514814;
+      fall_capacitance_range (0.296153, 0.514814);
       max_transition : 320;
     }
   }

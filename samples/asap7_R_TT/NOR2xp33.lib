@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_NOR2xp33) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7575, 15.0591, 23.7564, 41.0311, 75.3064, 144.037, 281.495", \
-            "12.1632, 16.6098, 25.2725, 42.5534, 76.8283, 145.589, 283.044", \
-            "14.7606, 19.3093, 28.125, 45.4113, 79.7262, 148.478, 285.952", \
-            "18.5066, 24.0278, 33.5184, 50.9593, 85.3898, 154.159, 291.64", \
-            "23.5975, 30.715, 42.3731, 61.7769, 96.5772, 165.425, 302.951", \
-            "29.7676, 39.5368, 54.8369, 78.9488, 118.267, 187.856, 325.526", \
-            "36.7731, 50.2134, 71.1464, 103.032, 152.065, 231.209, 370.411" \
+            "10.7098, 15.0954, 23.7633, 41.1008, 75.3588, 144.075, 281.519", \
+            "12.1664, 16.5551, 25.2775, 42.5882, 76.9031, 145.598, 283.066", \
+            "14.7691, 19.3182, 28.0937, 45.4152, 79.8042, 148.521, 285.97", \
+            "18.51, 24.0399, 33.5249, 51.0124, 85.4028, 154.18, 291.664", \
+            "23.5948, 30.7015, 42.3656, 61.7972, 96.6077, 165.465, 302.965", \
+            "29.7418, 39.5133, 54.8318, 78.9682, 118.294, 187.88, 325.551", \
+            "36.7136, 50.1554, 71.0996, 103.011, 152.077, 231.237, 370.431" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.1595, 24.156, 42.9144, 79.7754, 153.173, 300.256, 594.588", \
-            "15.4384, 24.3941, 42.6315, 79.7935, 153.183, 300.222, 594.578", \
-            "16.8827, 25.6348, 43.1676, 79.8592, 153.175, 300.256, 594.586", \
-            "20.6048, 28.8098, 46.2585, 81.2653, 153.475, 300.242, 594.581", \
-            "27.2069, 36.4177, 53.3784, 87.0165, 156.929, 301.056, 594.538", \
-            "38.4001, 49.7593, 68.6142, 102.279, 168.849, 308.417, 596.426", \
-            "57.0828, 70.2917, 93.2923, 131.759, 200.25, 332.832, 611.481" \
+            "15.0427, 24.4731, 42.7474, 80.0192, 153.252, 300.292, 594.633", \
+            "15.4691, 24.5452, 43.093, 79.926, 153.217, 300.272, 594.61", \
+            "16.752, 25.5175, 43.6945, 79.8807, 153.154, 300.249, 594.61", \
+            "20.6282, 28.9997, 45.9967, 81.5697, 153.599, 300.302, 594.63", \
+            "27.2887, 36.4795, 53.4196, 86.7912, 156.923, 301.09, 594.622", \
+            "38.6113, 49.6771, 68.9089, 102.519, 168.906, 308.565, 596.514", \
+            "56.6196, 70.4324, 93.6249, 132.105, 200.518, 332.849, 611.585" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3072, 14.0717, 21.5054, 36.3167, 65.7292, 124.48, 241.925", \
-            "12.119, 15.9081, 23.3797, 38.1863, 67.6197, 126.384, 243.839", \
-            "15.7625, 19.6441, 27.1303, 41.9437, 71.4171, 130.208, 247.681", \
-            "21.3629, 26.4872, 34.687, 49.5617, 79.0569, 137.876, 255.374", \
-            "29.2767, 36.3224, 47.4833, 64.7329, 94.3675, 153.218, 270.764", \
-            "40.4385, 50.1515, 65.5307, 89.1321, 124.699, 183.979, 301.584", \
-            "56.4122, 69.6709, 90.9633, 123.62, 172.318, 244.57, 363.226" \
+            "10.3018, 14.0668, 21.5027, 36.2935, 65.7659, 124.498, 241.925", \
+            "12.1121, 15.9006, 23.3595, 38.1665, 67.6556, 126.396, 243.827", \
+            "15.7534, 19.6285, 27.1165, 41.9458, 71.4596, 130.214, 247.652", \
+            "21.3569, 26.4681, 34.6716, 49.5205, 79.0803, 137.863, 255.334", \
+            "29.2611, 36.2967, 47.435, 64.6994, 94.3651, 153.199, 270.7", \
+            "40.4071, 50.0823, 65.506, 89.088, 124.642, 183.924, 301.51", \
+            "56.2768, 69.5809, 90.9103, 123.542, 172.246, 244.509, 363.151" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.1717, 20.7606, 35.805, 65.8015, 124.855, 243.699, 481.514", \
-            "13.6713, 20.7468, 35.7137, 65.5968, 124.775, 243.703, 481.546", \
-            "15.5305, 22.3015, 36.6637, 65.5642, 124.934, 243.776, 481.601", \
-            "20.5547, 26.9712, 40.3803, 67.5911, 125.349, 243.79, 481.607", \
-            "28.5751, 36.4815, 49.9792, 75.4222, 130.241, 244.86, 481.611", \
-            "40.935, 51.3273, 68.0614, 95.7107, 146.734, 255.084, 483.951", \
-            "59.439, 73.6159, 96.2268, 131.019, 187.354, 288.558, 504.932" \
+            "13.2332, 20.6765, 35.5526, 65.6258, 125.178, 243.776, 481.599", \
+            "13.6596, 20.8948, 35.5276, 65.5585, 125.177, 243.735, 481.575", \
+            "15.5863, 22.3738, 36.5394, 65.6433, 125.171, 243.764, 481.576", \
+            "20.6031, 26.8719, 40.0245, 67.6626, 125.43, 243.842, 481.604", \
+            "28.6578, 36.5696, 50.0031, 75.7757, 130.376, 244.863, 481.593", \
+            "41.0135, 51.4014, 68.4097, 95.8889, 146.627, 255.184, 483.986", \
+            "59.6828, 73.9119, 96.2344, 131.729, 187.66, 288.674, 505.023" \
           );
         }
 
@@ -210,13 +211,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.6862, 15.0747, 23.8172, 41.0926, 75.4091, 144.11, 281.554", \
-            "12.2397, 16.7162, 25.4601, 42.7952, 77.1091, 145.832, 283.298", \
-            "15.4035, 20.0285, 28.9351, 46.1953, 80.6043, 149.341, 286.798", \
-            "19.8042, 25.974, 35.6344, 53.1318, 87.5472, 156.321, 293.792", \
-            "25.544, 33.9466, 46.9487, 66.8776, 101.494, 170.311, 307.809", \
-            "32.5374, 43.9557, 61.863, 88.8512, 129.299, 198.378, 335.889", \
-            "40.7987, 56.3501, 80.7849, 117.755, 172.583, 254.128, 392.182" \
+            "10.6559, 15.0825, 23.784, 41.0944, 75.4768, 144.158, 281.581", \
+            "12.24, 16.711, 25.4565, 42.8811, 77.1811, 145.87, 283.322", \
+            "15.401, 20.0084, 28.8255, 46.2859, 80.6212, 149.354, 286.81", \
+            "19.7934, 25.9654, 35.6257, 53.135, 87.5277, 156.318, 293.799", \
+            "25.5212, 33.9332, 46.9379, 66.853, 101.47, 170.293, 307.788", \
+            "32.5105, 44.0903, 61.8771, 88.8352, 129.282, 198.364, 335.867", \
+            "40.7386, 56.2937, 80.7348, 117.703, 172.55, 254.109, 392.16" \
           );
         }
 
@@ -224,13 +225,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0415, 24.1767, 42.8674, 79.7494, 153.111, 300.208, 594.543", \
-            "15.5248, 24.338, 42.9171, 79.7661, 153.159, 300.245, 594.568", \
-            "17.7292, 26.0494, 43.434, 79.5863, 153.077, 300.217, 594.588", \
-            "23.2822, 30.9736, 47.3123, 81.8396, 153.348, 300.231, 594.577", \
-            "31.2022, 41.0977, 57.7326, 89.7774, 158.035, 300.974, 594.586", \
-            "43.1097, 56.1663, 76.7163, 110.613, 174.569, 310.707, 596.269", \
-            "61.6902, 78.834, 105.686, 147.851, 216.466, 344.657, 616.449" \
+            "15.1377, 24.454, 43.0577, 79.6995, 153.12, 300.252, 594.618", \
+            "15.5377, 24.516, 42.9218, 80.0165, 153.192, 300.258, 594.631", \
+            "17.647, 25.8408, 43.4511, 80.0211, 153.231, 300.296, 594.63", \
+            "23.3249, 31.2089, 47.0654, 82.0274, 153.494, 300.298, 594.631", \
+            "31.2676, 41.2013, 57.7822, 89.8331, 158.107, 301.031, 594.63", \
+            "43.276, 56.2096, 76.8052, 110.753, 174.561, 310.744, 596.316", \
+            "61.35, 78.698, 105.632, 148.18, 216.712, 344.71, 616.521" \
           );
         }
 
@@ -238,13 +239,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.72892, 13.5905, 21.079, 35.9109, 65.2782, 124.001, 241.432", \
-            "11.4578, 15.3327, 22.9991, 37.779, 67.1846, 125.928, 243.373", \
-            "14.8537, 18.9463, 26.6455, 41.4806, 70.9645, 129.773, 247.258", \
-            "19.7936, 25.3728, 33.9762, 48.984, 78.5523, 137.393, 254.915", \
-            "26.7519, 34.3743, 46.2182, 63.97, 93.7438, 152.691, 270.278", \
-            "36.5604, 47.1788, 63.4363, 87.7899, 123.9, 183.365, 301.043", \
-            "50.5896, 65.0423, 87.6754, 121.358, 170.89, 243.739, 362.585" \
+            "9.73397, 13.5929, 21.1188, 35.942, 65.3068, 124.016, 241.438", \
+            "11.4428, 15.3505, 22.936, 37.8285, 67.2173, 125.935, 243.364", \
+            "14.8454, 18.94, 26.5334, 41.5596, 71.0065, 129.755, 247.202", \
+            "19.7793, 25.364, 33.9583, 49.0369, 78.5683, 137.373, 254.87", \
+            "26.7174, 34.3856, 46.1416, 63.946, 93.7617, 152.658, 270.209", \
+            "36.3761, 47.114, 63.3744, 87.7302, 123.844, 183.308, 300.961", \
+            "50.4424, 64.9075, 87.584, 121.269, 170.818, 243.681, 362.507" \
           );
         }
 
@@ -252,13 +253,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6183, 19.2662, 34.5538, 64.0315, 123.167, 241.948, 479.628", \
-            "12.0113, 19.3269, 34.6107, 64.1382, 123.029, 241.875, 479.608", \
-            "14.0469, 20.6914, 34.9647, 64.1162, 123.143, 241.977, 479.766", \
-            "19.0637, 25.195, 38.5137, 66.1472, 123.5, 241.968, 479.759", \
-            "26.6777, 34.7044, 48.2582, 73.7815, 128.325, 242.991, 479.778", \
-            "38.5904, 49.2969, 66.495, 94.193, 144.742, 253.097, 482.023", \
-            "56.6308, 71.3622, 93.9819, 129.183, 185.557, 286.627, 502.911" \
+            "11.5945, 19.1139, 34.122, 64.5926, 123.283, 242.001, 479.754", \
+            "11.8917, 19.2176, 34.2557, 64.5905, 123.272, 241.976, 479.731", \
+            "13.8571, 20.5546, 34.6552, 64.6079, 123.309, 241.996, 479.743", \
+            "19.0853, 25.2733, 38.2444, 66.309, 123.789, 242.077, 479.781", \
+            "26.7864, 34.8701, 48.3203, 73.9742, 128.484, 243.035, 479.777", \
+            "38.7377, 49.3107, 66.6465, 94.2619, 144.871, 253.196, 482.052", \
+            "56.7829, 71.6928, 94.2852, 129.594, 185.873, 286.705, 502.958" \
           );
         }
 
@@ -268,22 +269,22 @@ library (igra_asap7_R_TT_NOR2xp33) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.32671;
-      rise_capacitance : 0.324553;
-      rise_capacitance_range (0.265057, 0.324553);
-      fall_capacitance : 0.32671;
-      fall_capacitance_range (0.265677, 0.32671);
+      capacitance : 0.325624;
+      rise_capacitance : 0.32392;
+      rise_capacitance_range (0.265111, 0.32392);
+      fall_capacitance : 0.325624;
+      fall_capacitance_range (0.26599, 0.325624);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.355864;
-      rise_capacitance : 0.355864;
-      rise_capacitance_range (0.204669, 0.355864);
-      fall_capacitance : 0.35284;
-      fall_capacitance_range (0.20434, 0.35284);
+      capacitance : 0.354954;
+      rise_capacitance : 0.354954;
+      rise_capacitance_range (0.204783, 0.354954);
+      fall_capacitance : 0.351506;
+      fall_capacitance_range (0.204984, 0.351506);
       max_transition : 320;
     }
   }

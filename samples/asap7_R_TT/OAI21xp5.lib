@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_OAI21xp5) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.0137, 13.0123, 18.8893, 30.4785, 53.4112, 99.2682, 190.933", \
-            "11.2723, 14.3416, 20.3192, 31.9307, 54.9184, 100.751, 192.434", \
-            "13.5677, 16.8949, 22.9094, 34.5966, 57.6749, 103.564, 195.271", \
-            "16.9058, 20.926, 27.8787, 39.9688, 63.1277, 109.169, 200.922", \
-            "21.6339, 26.7887, 35.44, 49.8002, 74.1434, 120.297, 212.169", \
-            "27.9731, 34.8886, 46.2457, 64.3826, 93.6138, 142.511, 234.605", \
-            "36.5939, 45.8484, 60.977, 84.9582, 122.162, 181.198, 279.231" \
+            "10.015, 13.0343, 18.9168, 30.5387, 53.5273, 99.2844, 190.97", \
+            "11.2658, 14.3014, 20.2768, 31.9294, 54.9834, 100.763, 192.457", \
+            "13.5704, 16.8986, 22.859, 34.562, 57.6876, 103.627, 195.316", \
+            "16.9061, 20.9203, 27.8921, 39.9695, 63.2258, 109.176, 200.948", \
+            "21.6193, 26.7806, 35.4363, 49.8326, 74.1512, 120.315, 212.154", \
+            "27.9421, 34.8571, 46.2395, 64.3834, 93.6554, 142.514, 234.645", \
+            "36.5461, 45.7905, 60.9151, 84.9503, 122.158, 181.226, 279.264" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.0796, 19.2102, 31.421, 56.5172, 105.392, 203.598, 400.138", \
-            "13.4107, 19.3627, 31.6573, 56.4626, 105.152, 203.586, 400.168", \
-            "15.024, 20.7867, 32.6012, 56.8435, 105.328, 203.603, 400.124", \
-            "18.9307, 24.5701, 35.8836, 58.6696, 106.448, 203.61, 400.162", \
-            "25.4373, 31.9446, 43.52, 65.7957, 110.964, 206.024, 400.319", \
-            "35.4727, 43.4524, 56.7495, 81.0192, 125.204, 216.094, 405.336", \
-            "51.34, 61.2075, 77.8788, 106.862, 155.814, 244.623, 425.938" \
+            "12.9884, 19.2295, 31.6799, 56.393, 105.323, 203.623, 400.171", \
+            "13.3715, 19.4542, 31.6807, 56.6199, 105.293, 203.627, 400.155", \
+            "15.0106, 20.7406, 32.484, 56.9066, 105.558, 203.608, 400.202", \
+            "19.0198, 24.6126, 35.3549, 59.0073, 106.472, 203.661, 400.161", \
+            "25.408, 31.9686, 43.5211, 65.7359, 111.137, 206.007, 400.294", \
+            "35.7058, 43.4574, 56.9222, 81.1353, 125.341, 215.974, 405.443", \
+            "51.0333, 60.9519, 78.1707, 107.361, 156.081, 244.744, 426.065" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.51978, 10.7497, 15.1456, 23.8599, 41.2371, 75.7924, 144.911", \
-            "10.1872, 12.4428, 16.8632, 25.5997, 42.9788, 77.5806, 146.684", \
-            "13.2233, 15.8285, 20.3412, 29.0957, 46.4732, 81.1267, 150.244", \
-            "17.3866, 20.8908, 26.7343, 36.135, 53.5571, 88.2332, 157.37", \
-            "22.9587, 27.7403, 35.6918, 48.2428, 67.7401, 102.483, 171.638", \
-            "30.3982, 36.9007, 47.7071, 64.7949, 91.0116, 130.931, 200.257", \
-            "40.3469, 49.043, 63.6189, 87.0243, 122.779, 176.525, 257.268" \
+            "8.51392, 10.7472, 15.1427, 23.8543, 41.2319, 75.8631, 144.939", \
+            "10.1795, 12.4344, 16.855, 25.5857, 42.9728, 77.5841, 146.683", \
+            "13.2169, 15.8224, 20.3263, 29.079, 46.4835, 81.1149, 150.239", \
+            "17.3744, 20.8889, 26.7223, 36.117, 53.5382, 88.2166, 157.349", \
+            "22.9733, 27.7353, 35.668, 48.222, 67.7087, 102.425, 171.603", \
+            "30.318, 36.8299, 47.6508, 64.7566, 90.9772, 130.883, 200.195", \
+            "40.1938, 48.9103, 63.535, 86.9074, 122.703, 176.457, 257.211" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.6936, 15.2603, 24.2849, 42.4212, 78.2156, 149.943, 293.659", \
-            "11.3909, 15.6765, 24.4265, 42.3851, 78.3046, 150.118, 293.661", \
-            "13.5998, 17.5777, 25.9325, 43.0897, 78.4771, 150.102, 293.696", \
-            "17.9606, 22.4568, 30.3037, 46.4059, 80.3952, 150.309, 293.701", \
-            "24.6495, 30.0107, 39.5608, 56.1477, 87.855, 154.637, 294.284", \
-            "35.1403, 42.0934, 53.9105, 73.881, 107.159, 170.3, 303.425", \
-            "51.8181, 60.5681, 76.1427, 101.163, 141.873, 209.133, 335.438" \
+            "10.7093, 15.1676, 24.1907, 42.1978, 78.2847, 150.034, 293.713", \
+            "11.3745, 15.5771, 24.279, 42.2212, 78.0253, 150.136, 293.634", \
+            "13.6171, 17.5579, 25.7268, 42.8977, 78.0217, 150.172, 293.666", \
+            "18.006, 22.5143, 30.2631, 46.3521, 80.2603, 150.332, 293.653", \
+            "24.6647, 30.0444, 39.615, 56.1679, 87.4472, 154.665, 294.282", \
+            "35.168, 42.0103, 53.969, 73.8604, 107.173, 170.327, 303.414", \
+            "51.8227, 60.9924, 76.3581, 101.333, 142.095, 209.386, 335.487" \
           );
         }
 
@@ -210,13 +211,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.95201, 13.051, 19.0077, 30.6669, 53.5283, 99.3995, 191.066", \
-            "11.4184, 14.5539, 20.5418, 32.2872, 55.2338, 101.123, 192.791", \
-            "14.3601, 17.7206, 23.7862, 35.5666, 58.6281, 104.562, 196.272", \
-            "18.4169, 22.9224, 30.2464, 42.2864, 65.482, 111.482, 203.241", \
-            "23.9127, 29.9247, 39.7291, 55.0781, 79.302, 125.395, 217.207", \
-            "31.1819, 39.2228, 52.4971, 73.1955, 104.677, 153.372, 245.231", \
-            "41.0662, 51.8052, 69.4095, 97.3973, 139.948, 203.827, 301.528" \
+            "9.92746, 13.0024, 18.941, 30.5595, 53.6233, 99.4358, 191.092", \
+            "11.3828, 14.5177, 20.5518, 32.2266, 55.3304, 101.155, 192.831", \
+            "14.3556, 17.7098, 23.7608, 35.5505, 58.6861, 104.578, 196.306", \
+            "18.4106, 22.9076, 30.2402, 42.2458, 65.5289, 111.493, 203.248", \
+            "23.9056, 29.9037, 39.7102, 55.0548, 79.3049, 125.387, 217.184", \
+            "31.1745, 39.2825, 52.4758, 73.1831, 104.671, 153.34, 245.22", \
+            "41.0227, 51.7652, 69.3648, 97.364, 139.922, 203.815, 301.527" \
           );
         }
 
@@ -224,13 +225,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.0686, 19.0749, 31.7671, 56.2906, 105.428, 203.501, 400.179", \
-            "13.5079, 19.3829, 31.4801, 56.3532, 105.366, 203.567, 400.13", \
-            "15.891, 21.2152, 32.6174, 56.7351, 105.372, 203.599, 400.139", \
-            "21.1866, 26.5823, 36.8527, 59.5103, 106.45, 203.585, 400.158", \
-            "28.1631, 35.446, 47.654, 68.9734, 113.114, 206.325, 400.185", \
-            "38.7633, 48.4582, 63.777, 89.1026, 132.256, 220.329, 406.286", \
-            "54.855, 67.0397, 87.6756, 119.795, 172.09, 259.033, 434.831" \
+            "13.0709, 19.3153, 31.7278, 56.614, 105.524, 203.499, 400.205", \
+            "13.456, 19.3505, 31.7764, 56.6302, 105.421, 203.52, 400.211", \
+            "15.7039, 21.0559, 32.7632, 56.8347, 105.541, 203.599, 400.212", \
+            "21.1571, 26.5985, 37.06, 59.7154, 106.368, 203.52, 400.207", \
+            "28.2653, 35.3817, 47.7358, 68.9556, 112.837, 206.465, 400.187", \
+            "38.9348, 48.2341, 63.8849, 89.4347, 132.279, 220.358, 406.303", \
+            "54.92, 67.2189, 87.5563, 120.292, 172.451, 259.067, 434.944" \
           );
         }
 
@@ -238,13 +239,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.07676, 10.3847, 14.8253, 23.587, 41.0022, 75.5129, 144.629", \
-            "9.65772, 12.0095, 16.5091, 25.3051, 42.717, 77.297, 146.408", \
-            "12.3806, 15.2209, 19.8743, 28.7504, 46.1984, 80.8353, 149.965", \
-            "15.9588, 19.822, 26.0122, 35.6699, 53.2241, 87.907, 157.073", \
-            "20.7021, 25.9975, 34.369, 47.3865, 67.2718, 102.102, 171.314", \
-            "27.0913, 34.1638, 45.66, 63.4012, 90.1382, 130.44, 199.87", \
-            "35.3169, 44.7946, 60.4001, 84.6394, 121.282, 175.609, 256.763" \
+            "8.07124, 10.3784, 14.8355, 23.5974, 41.0329, 75.5562, 144.649", \
+            "9.64809, 11.9863, 16.4856, 25.3058, 42.8055, 77.3068, 146.42", \
+            "12.3748, 15.2136, 19.876, 28.719, 46.257, 80.8227, 149.968", \
+            "15.9703, 19.8059, 25.9992, 35.6514, 53.2335, 87.9248, 157.079", \
+            "20.7256, 25.9767, 34.3764, 47.4058, 67.2393, 102.08, 171.293", \
+            "27.0793, 34.0624, 45.5903, 63.3485, 90.0885, 130.39, 199.816", \
+            "35.1694, 44.6474, 60.2585, 84.5349, 121.193, 175.541, 256.707" \
           );
         }
 
@@ -252,13 +253,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.54944, 14.0749, 23.15, 41.3253, 76.9712, 148.654, 292.41", \
-            "10.1451, 14.2889, 23.2122, 41.3232, 77.2511, 148.845, 292.34", \
-            "12.5005, 16.3748, 24.4162, 41.546, 77.252, 148.862, 292.365", \
-            "16.6387, 21.2212, 28.9027, 45.1447, 79.0867, 149.033, 292.36", \
-            "23.0565, 28.6278, 38.1865, 54.6937, 86.2501, 153.247, 292.952", \
-            "33.0919, 40.3755, 52.3436, 72.331, 105.78, 168.888, 302", \
-            "49.5346, 58.803, 74.3586, 99.7116, 140.453, 207.756, 333.962" \
+            "9.47275, 13.9844, 23.0215, 41.0978, 77.524, 148.776, 292.44", \
+            "10.1023, 14.3442, 23.1085, 41.089, 77.5444, 148.773, 292.416", \
+            "12.4857, 16.2322, 24.4566, 41.6533, 77.4384, 148.825, 292.41", \
+            "16.7129, 21.2395, 28.9556, 44.9905, 79.2808, 149.074, 292.453", \
+            "23.0926, 28.6601, 38.2881, 54.7435, 86.1869, 153.263, 293.011", \
+            "33.1471, 40.3516, 52.4443, 72.5748, 105.917, 168.905, 302.049", \
+            "49.4347, 58.8961, 74.66, 99.8512, 140.806, 208.019, 334.008" \
           );
         }
 
@@ -271,13 +272,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.53406, 8.05236, 11.0251, 16.9077, 28.6324, 52.0576, 98.683", \
-            "8.43014, 9.96122, 12.9579, 18.8517, 30.5857, 53.9621, 100.654", \
-            "11.392, 13.4447, 16.817, 22.7622, 34.5238, 57.8861, 104.613", \
-            "15.479, 18.3587, 23.0412, 30.3682, 42.3622, 65.7927, 112.512", \
-            "20.9583, 25.0276, 31.6443, 41.9109, 57.309, 81.536, 128.263", \
-            "28.113, 33.8175, 43.2319, 57.7587, 79.4144, 111.096, 159.804", \
-            "37.5096, 45.3426, 58.3685, 78.9467, 109.681, 154.273, 218.623" \
+            "6.53062, 8.04825, 11.0222, 16.9039, 28.6322, 52.0446, 98.6952", \
+            "8.4267, 9.95537, 12.9469, 18.8538, 30.5879, 53.9822, 100.689", \
+            "11.3904, 13.4397, 16.811, 22.744, 34.5091, 57.9253, 104.635", \
+            "15.4669, 18.3518, 23.0338, 30.357, 42.3102, 65.7929, 112.528", \
+            "20.9362, 25.0131, 31.6335, 41.8842, 57.2884, 81.4548, 128.282", \
+            "28.0786, 33.7907, 43.1982, 57.735, 79.372, 111.091, 159.776", \
+            "37.5038, 45.3138, 58.3139, 78.9161, 109.648, 154.24, 218.607" \
           );
         }
 
@@ -285,13 +286,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.5335, 10.6616, 17.131, 30.0065, 55.8714, 106.813, 208.99", \
-            "8.52428, 11.4677, 17.5427, 30.0913, 55.6882, 106.661, 208.955", \
-            "11.2092, 13.8199, 19.371, 31.3881, 56.2586, 106.523, 208.997", \
-            "15.8976, 19.1958, 24.8208, 35.6577, 59.2387, 107.797, 208.998", \
-            "22.9848, 27.3237, 34.8942, 46.7946, 68.6464, 114.393, 211.367", \
-            "33.2835, 39.5949, 50.0258, 66.4264, 90.5425, 133.728, 224.942", \
-            "48.8345, 58.1148, 72.1967, 94.4802, 127.589, 177.939, 263.799" \
+            "7.56892, 10.6779, 17.0876, 29.7778, 55.7188, 106.765, 208.906", \
+            "8.48623, 11.4234, 17.4493, 30.0544, 55.6272, 106.787, 209.045", \
+            "11.2294, 13.7938, 19.4403, 31.3586, 56.0889, 106.75, 209.052", \
+            "15.9089, 19.2037, 24.8385, 35.7478, 58.9282, 107.687, 209.045", \
+            "23.0254, 27.4063, 34.7806, 46.9589, 68.4417, 114.22, 211.576", \
+            "33.4517, 39.7311, 50.1356, 66.0948, 90.6601, 133.654, 224.963", \
+            "49.0448, 58.1926, 72.3977, 94.743, 127.608, 178.189, 263.831" \
           );
         }
 
@@ -299,13 +300,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.94768, 10.2013, 14.6103, 23.3651, 40.7604, 75.32, 144.52", \
-            "9.1758, 11.4555, 15.9332, 24.688, 42.1294, 76.6781, 145.91", \
-            "11.1813, 13.7923, 18.4556, 27.3294, 44.7803, 79.3503, 148.596", \
-            "14.2494, 17.4403, 22.9195, 32.4452, 50.0241, 84.7108, 153.969", \
-            "18.5735, 22.827, 29.7575, 41.1135, 60.3621, 95.343, 164.675", \
-            "24.2587, 30.1054, 39.5321, 54.2489, 77.4992, 116.195, 186.077", \
-            "31.7056, 39.7296, 52.7328, 72.7773, 103.199, 150.228, 227.828" \
+            "7.93477, 10.1988, 14.617, 23.3438, 40.7613, 75.3675, 144.54", \
+            "9.178, 11.4542, 15.9074, 24.6882, 42.1596, 76.7307, 145.913", \
+            "11.1759, 13.7962, 18.4617, 27.2788, 44.7298, 79.429, 148.63", \
+            "14.2413, 17.4392, 22.9167, 32.4454, 50.0287, 84.7334, 153.984", \
+            "18.5509, 22.8087, 29.7429, 41.1213, 60.3751, 95.3884, 164.697", \
+            "24.2228, 30.056, 39.5002, 54.2199, 77.5155, 116.215, 186.102", \
+            "31.6188, 39.6148, 52.6181, 72.7029, 103.139, 150.217, 227.83" \
           );
         }
 
@@ -313,13 +314,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.50852, 14.0314, 23.1514, 41.2356, 76.8465, 148.779, 292.425", \
-            "9.98393, 14.361, 23.2224, 41.3123, 77.0077, 148.634, 292.426", \
-            "11.6207, 15.5748, 24.2091, 41.7248, 77.1916, 148.694, 292.384", \
-            "14.8416, 19.1191, 27.2367, 43.8542, 78.32, 149.081, 292.43", \
-            "20.2487, 24.9526, 34.0804, 50.4506, 83.3561, 151.801, 293.107", \
-            "29.638, 35.4393, 45.8708, 63.6064, 97.0414, 162.169, 299.06", \
-            "45.165, 52.4762, 64.9166, 86.1765, 123.147, 189.596, 319.9" \
+            "9.50815, 13.9932, 23.0377, 41.0933, 77.1912, 148.96, 292.409", \
+            "9.98612, 14.3368, 23.1239, 41.0579, 77.5196, 148.798, 292.379", \
+            "11.6179, 15.6216, 24.1232, 41.6271, 77.4548, 148.935, 292.45", \
+            "14.743, 19.1044, 27.2424, 43.7175, 78.7819, 149.078, 292.441", \
+            "20.2617, 25.1441, 33.9949, 50.5889, 83.3549, 152.132, 293.153", \
+            "29.6148, 35.4789, 45.7086, 63.8795, 97.3238, 162.236, 299.251", \
+            "44.6761, 52.2631, 65.0944, 86.8626, 123.644, 189.891, 319.931" \
           );
         }
 
@@ -329,33 +330,33 @@ library (igra_asap7_R_TT_OAI21xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.537653;
-      rise_capacitance : 0.53639;
-      rise_capacitance_range (0.360774, 0.53639);
-      fall_capacitance : 0.537653;
-      fall_capacitance_range (0.36751, 0.537653);
+      capacitance : 0.538193;
+      rise_capacitance : 0.536339;
+      rise_capacitance_range (0.361559, 0.536339);
+      fall_capacitance : 0.538193;
+      fall_capacitance_range (0.366326, 0.538193);
       max_transition : 320;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.574863;
-      rise_capacitance : 0.574863;
-      rise_capacitance_range (0.348364, 0.574863);
-      fall_capacitance : 0.572674;
-      fall_capacitance_range (0.348494, 0.572674);
+      capacitance : 0.574356;
+      rise_capacitance : 0.574356;
+      rise_capacitance_range (0.348329, 0.574356);
+      fall_capacitance : 0.572453;
+      fall_capacitance_range (0.348856, 0.572453);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.553373;
-      rise_capacitance : 0.553373;
-      rise_capacitance_range (0.44283, 0.553373);
-      fall_capacitance : 0.542046;
-      fall_capacitance_range (0.437223, 0.542046);
+      capacitance : 0.553124;
+      rise_capacitance : 0.553124;
+      rise_capacitance_range (0.442249, 0.553124);
+      fall_capacitance : 0.540961;
+      fall_capacitance_range (0.437667, 0.540961);
       max_transition : 320;
     }
   }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_OR2x2) {
   delay_model : table_lookup;
@@ -149,13 +150,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.9073, 22.3921, 28.6499, 40.6397, 64.1817, 111.023, 204.738", \
-            "20.7039, 24.1959, 30.4654, 42.4587, 65.929, 112.842, 206.524", \
-            "24.3203, 27.7957, 34.0732, 46.0665, 69.5526, 116.473, 210.175", \
-            "30.4751, 34.008, 40.3116, 52.2803, 75.8843, 122.765, 216.47", \
-            "39.2554, 42.9521, 49.32, 61.3171, 84.9722, 131.852, 225.556", \
-            "51.5007, 55.529, 62.1199, 74.0897, 97.6486, 144.628, 238.334", \
-            "68.2874, 72.9621, 80.0619, 92.1432, 115.597, 162.497, 256.245" \
+            "18.9267, 22.429, 28.6764, 40.6147, 64.2192, 111.067, 204.767", \
+            "20.7218, 24.219, 30.4769, 42.4456, 65.9552, 112.883, 206.566", \
+            "24.335, 27.8057, 34.0764, 46.0424, 69.6619, 116.496, 210.224", \
+            "30.4739, 34.009, 40.3112, 52.2852, 75.9121, 122.767, 216.501", \
+            "39.2413, 42.9755, 49.3517, 61.3329, 84.9427, 131.864, 225.581", \
+            "51.4595, 55.5109, 62.1297, 74.1095, 97.7124, 144.634, 238.349", \
+            "68.1772, 72.8742, 80.0314, 92.1704, 115.735, 162.535, 256.267" \
           );
         }
 
@@ -163,13 +164,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.2978, 17.5949, 30.1126, 55.5075, 106.786, 209.867, 416.339", \
-            "11.2401, 17.6417, 30.345, 55.3199, 106.823, 209.813, 416.308", \
-            "11.4089, 17.457, 30.3997, 55.478, 106.759, 209.748, 416.336", \
-            "12.2027, 18.1975, 30.2762, 55.8182, 106.85, 209.874, 416.289", \
-            "13.7158, 19.4142, 31.1275, 56.2591, 107.16, 210.008, 416.365", \
-            "16.6726, 21.9702, 33.2772, 57.3472, 107.493, 210.193, 416.579", \
-            "20.9823, 26.3066, 36.337, 59.714, 108.923, 210.832, 416.863" \
+            "11.3048, 17.5307, 30.1408, 55.8378, 106.861, 209.889, 416.329", \
+            "11.3154, 17.4161, 30.1221, 55.396, 106.876, 209.827, 416.298", \
+            "11.452, 17.6214, 30.0146, 55.8527, 106.714, 209.865, 416.36", \
+            "12.1467, 18.1526, 30.1879, 55.8479, 106.667, 209.868, 416.368", \
+            "13.8531, 19.3613, 31.1936, 56.2223, 107.082, 209.866, 416.377", \
+            "16.5507, 21.8413, 33.2858, 57.551, 107.558, 210.246, 416.58", \
+            "20.9512, 26.2123, 36.5923, 59.7271, 109.003, 210.907, 416.865" \
           );
         }
 
@@ -177,13 +178,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "23.9869, 27.6397, 33.6316, 44.1632, 64.1788, 103.638, 182.336", \
-            "25.5668, 29.1864, 35.1699, 45.7471, 65.7208, 105.189, 183.871", \
-            "28.8615, 32.4792, 38.4687, 49.0207, 69.097, 108.55, 187.217", \
-            "35.1296, 38.7488, 44.777, 55.3625, 75.4383, 114.909, 193.621", \
-            "44.0332, 47.8581, 54.0515, 64.8404, 85.0402, 124.511, 203.25", \
-            "55.9348, 60.1109, 66.6259, 77.499, 97.7857, 137.486, 216.242", \
-            "71.3749, 76.0763, 83.1454, 94.458, 114.707, 154.26, 233.224" \
+            "24.0079, 27.6601, 33.6562, 44.1967, 64.1978, 103.668, 182.393", \
+            "25.5802, 29.2236, 35.2348, 45.7559, 65.8114, 105.281, 183.975", \
+            "28.8796, 32.5135, 38.5266, 49.0845, 69.1516, 108.606, 187.311", \
+            "35.1055, 38.7449, 44.8087, 55.4044, 75.4872, 114.953, 193.675", \
+            "44.0001, 47.8399, 54.0463, 64.8476, 85.0326, 124.525, 203.275", \
+            "55.9528, 60.0834, 66.6176, 77.5455, 97.8138, 137.517, 216.272", \
+            "71.3295, 76.0152, 83.0983, 94.4929, 114.781, 154.311, 233.264" \
           );
         }
 
@@ -191,13 +192,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.7572, 16.8529, 26.7775, 46.5188, 85.7767, 165.72, 326.92", \
-            "11.7863, 16.7238, 26.4354, 46.601, 85.4682, 165.577, 326.954", \
-            "11.735, 16.9209, 26.7714, 46.2358, 85.8305, 165.765, 326.889", \
-            "12.3676, 17.194, 26.9005, 46.4598, 85.7728, 165.743, 326.994", \
-            "13.9949, 18.8851, 28.1078, 47.3628, 86.4632, 165.987, 327.034", \
-            "17.0378, 21.5354, 30.396, 48.9319, 87.7764, 166.787, 327.517", \
-            "21.5094, 25.8318, 34.1549, 51.6135, 89.455, 167.787, 328.07" \
+            "11.7691, 16.8884, 26.7591, 46.3278, 85.7559, 165.674, 327.067", \
+            "11.7764, 16.8355, 26.7729, 46.2692, 86.0739, 165.858, 326.989", \
+            "11.8037, 16.8941, 26.9312, 46.4814, 86.1285, 165.875, 327.054", \
+            "12.3921, 17.3799, 27.1061, 46.6937, 86.1884, 165.884, 327.064", \
+            "14.0928, 18.9563, 28.2696, 47.4276, 86.4721, 166.079, 327.12", \
+            "17.0339, 21.5703, 30.4536, 49.1409, 87.8528, 166.881, 327.562", \
+            "21.4665, 25.9282, 34.3822, 52.1591, 89.6979, 167.929, 328.128" \
           );
         }
 
@@ -210,13 +211,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "19.8247, 23.3421, 29.5936, 41.6074, 65.1899, 112.06, 205.792", \
-            "21.6733, 25.1677, 31.438, 43.4472, 67.026, 113.894, 207.639", \
-            "25.3473, 28.835, 35.1267, 47.1371, 70.6843, 117.601, 211.345", \
-            "31.8808, 35.4122, 41.7017, 53.7301, 77.3337, 124.2, 217.981", \
-            "41.3383, 45.0266, 51.3858, 63.3915, 87.0546, 133.963, 227.704", \
-            "54.5654, 58.5497, 65.126, 77.1128, 100.684, 147.698, 241.413", \
-            "72.8141, 77.4133, 84.4404, 96.4781, 120.045, 166.893, 260.655" \
+            "19.8582, 23.3593, 29.6269, 41.6274, 65.1895, 112.087, 205.817", \
+            "21.6889, 25.1924, 31.4548, 43.4082, 67.0699, 113.942, 207.663", \
+            "25.3768, 28.8659, 35.1361, 47.0932, 70.7629, 117.663, 211.375", \
+            "31.8736, 35.4126, 41.7254, 53.6805, 77.3278, 124.267, 217.983", \
+            "41.3311, 45.0391, 51.3955, 63.4134, 87.0602, 134, 227.737", \
+            "54.5159, 58.5423, 65.147, 77.1314, 100.721, 147.721, 241.441", \
+            "72.7091, 77.3122, 84.4067, 96.5221, 120.093, 166.911, 260.685" \
           );
         }
 
@@ -224,13 +225,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.4247, 17.4497, 30.4346, 55.7037, 106.856, 209.936, 416.381", \
-            "11.5725, 17.5524, 30.4955, 55.6486, 106.591, 209.926, 416.4", \
-            "11.471, 17.8263, 30.4713, 55.6878, 106.788, 209.783, 416.414", \
-            "12.016, 17.9953, 30.8878, 55.918, 106.693, 209.876, 416.372", \
-            "13.8007, 19.3812, 31.1739, 56.0681, 107.207, 210.057, 416.367", \
-            "16.5317, 21.6913, 33.1647, 57.415, 107.694, 210.31, 416.592", \
-            "20.6317, 25.82, 36.2079, 59.3153, 108.744, 210.785, 416.857" \
+            "11.5754, 17.7038, 30.2466, 55.8759, 106.831, 209.812, 416.426", \
+            "11.5824, 17.5472, 30.2032, 55.821, 106.926, 209.954, 416.386", \
+            "11.6186, 17.7438, 30.2022, 55.7541, 106.968, 209.949, 416.35", \
+            "12.1658, 18.0635, 30.3439, 55.8632, 107.028, 209.898, 416.417", \
+            "13.7474, 19.4515, 31.2061, 55.9217, 107.244, 210.078, 416.427", \
+            "16.4496, 21.6504, 32.966, 57.59, 107.665, 210.307, 416.599", \
+            "20.6091, 26.0103, 36.3946, 59.6125, 108.806, 210.841, 416.862" \
           );
         }
 
@@ -238,13 +239,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "24.4724, 28.121, 34.1127, 44.6637, 64.6831, 104.139, 182.878", \
-            "25.8837, 29.5332, 35.5339, 46.0832, 66.1381, 105.557, 184.313", \
-            "28.5881, 32.2201, 38.206, 48.7551, 68.8599, 108.331, 187.068", \
-            "33.5399, 37.1964, 43.2694, 53.8488, 73.896, 113.4, 192.159", \
-            "40.8685, 44.7071, 50.9836, 61.7784, 81.9917, 121.48, 200.248", \
-            "51.0047, 55.1299, 61.7459, 72.8229, 93.1147, 132.75, 211.546", \
-            "64.3493, 69.008, 76.1443, 87.7145, 108.163, 147.735, 226.62" \
+            "24.4934, 28.1415, 34.1488, 44.6892, 64.7267, 104.223, 182.939", \
+            "25.9056, 29.5547, 35.5734, 46.1153, 66.1797, 105.659, 184.374", \
+            "28.6247, 32.2655, 38.2828, 48.8223, 68.9036, 108.405, 187.131", \
+            "33.5416, 37.193, 43.2545, 53.8836, 73.927, 113.424, 192.188", \
+            "40.8533, 44.7386, 51.0417, 61.8154, 82.0564, 121.554, 200.305", \
+            "50.9652, 55.1357, 61.762, 72.9076, 93.2129, 132.784, 211.587", \
+            "64.3066, 68.9354, 76.1289, 87.7685, 108.237, 147.853, 226.683" \
           );
         }
 
@@ -252,13 +253,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.7593, 16.7945, 26.4769, 46.5884, 85.6209, 165.646, 327.017", \
-            "11.7597, 16.9092, 26.7911, 46.5763, 85.8093, 165.575, 327.013", \
-            "11.7446, 16.9163, 26.6946, 45.9103, 85.7832, 165.753, 327.008", \
-            "12.351, 17.3218, 27.0437, 46.359, 85.6199, 165.712, 327.018", \
-            "13.6223, 18.4779, 27.9424, 47.2106, 86.4073, 165.937, 326.96", \
-            "15.8124, 20.5753, 29.8804, 48.5297, 87.2767, 166.63, 327.401", \
-            "19.3656, 24.2502, 33.2165, 51.8296, 89.076, 167.664, 327.891" \
+            "11.7986, 16.8532, 26.7687, 46.2055, 86.0037, 165.814, 327.067", \
+            "11.7784, 16.8722, 26.9002, 46.4011, 86.1003, 165.869, 327.001", \
+            "11.7924, 16.8861, 26.7727, 46.2671, 86.0775, 165.881, 327.048", \
+            "12.3168, 17.3077, 26.9351, 46.6287, 85.8304, 165.698, 327.046", \
+            "13.5648, 18.5182, 28.005, 47.2365, 86.7338, 166.175, 327.031", \
+            "15.8348, 20.6568, 30.035, 48.7245, 87.4753, 166.686, 327.463", \
+            "19.4746, 24.3658, 33.3612, 51.4788, 89.4394, 167.874, 327.893" \
           );
         }
 
@@ -268,22 +269,22 @@ library (igra_asap7_R_TT_OR2x2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.513261;
-      rise_capacitance : 0.513261;
-      rise_capacitance_range (0.296586, 0.513261);
-      fall_capacitance : 0.504196;
-      fall_capacitance_range (0.294903, 0.504196);
+      capacitance : 0.512447;
+      rise_capacitance : 0.512447;
+      rise_capacitance_range (0.296124, 0.512447);
+      fall_capacitance : 0.503489;
+      fall_capacitance_range (0.295937, 0.503489);
       max_transition : 320;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501859;
-      rise_capacitance : 0.501859;
-      rise_capacitance_range (0.386087, 0.501859);
-      fall_capacitance : 0.501233;
-      fall_capacitance_range (0.386686, 0.501233);
+      capacitance : 0.501666;
+      rise_capacitance : 0.501666;
+      rise_capacitance_range (0.38552, 0.501666);
+      fall_capacitance : 0.500901;
+      fall_capacitance_range (0.387519, 0.500901);
       max_transition : 320;
     }
   }

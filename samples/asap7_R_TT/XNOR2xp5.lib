@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_XNOR2xp5) {
   delay_model : table_lookup;
@@ -150,13 +151,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.1395, 14.113, 19.9577, 31.5187, 54.5335, 100.39, 192.091", \
-            "12.5276, 15.5185, 21.3828, 32.9659, 56.0185, 101.845, 193.565", \
-            "15.1949, 18.2692, 24.1559, 35.7748, 58.8299, 104.715, 196.433", \
-            "19.1839, 22.8854, 29.4859, 41.2952, 64.4335, 110.355, 202.111", \
-            "24.8798, 29.5519, 37.6864, 51.544, 75.5158, 121.607, 213.408", \
-            "32.6433, 38.8831, 49.4348, 66.8189, 95.4647, 143.931, 235.956", \
-            "43.433, 51.6639, 65.6518, 88.5284, 124.771, 183.127, 280.709" \
+            "11.1354, 14.1066, 19.9535, 31.5145, 54.5494, 100.435, 192.122", \
+            "12.5282, 15.516, 21.3775, 32.9561, 56.0021, 101.914, 193.612", \
+            "15.1997, 18.2733, 24.1485, 35.768, 58.8308, 104.755, 196.473", \
+            "19.1872, 22.8873, 29.4953, 41.2992, 64.4345, 110.395, 202.137", \
+            "24.8729, 29.5471, 37.6848, 51.5623, 75.5414, 121.63, 213.421", \
+            "32.6212, 38.8406, 49.4103, 66.8133, 95.4808, 143.954, 235.965", \
+            "43.365, 51.6034, 65.5782, 88.492, 124.758, 183.148, 280.707" \
           );
         }
 
@@ -164,13 +165,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.1019, 22.2924, 34.704, 59.4882, 108.512, 206.894, 403.71", \
-            "16.3035, 22.5084, 34.6973, 59.3083, 108.54, 206.856, 403.753", \
-            "17.8472, 23.6877, 35.4587, 59.7805, 108.494, 206.893, 403.769", \
-            "21.5942, 27.1898, 38.4499, 61.9072, 109.509, 206.791, 403.795", \
-            "28.1926, 34.6271, 45.9607, 68.4774, 114.237, 209.218, 403.917", \
-            "38.858, 46.5927, 59.5534, 83.7873, 128.005, 219.205, 408.997", \
-            "55.0466, 64.9218, 81.1141, 109.684, 158.545, 247.53, 429.527" \
+            "16.031, 22.211, 34.5512, 59.2755, 108.357, 206.941, 403.749", \
+            "16.37, 22.429, 34.6066, 59.3354, 108.394, 206.901, 403.822", \
+            "17.825, 23.4801, 35.4559, 59.5862, 108.34, 206.817, 403.824", \
+            "21.5905, 27.1428, 38.2313, 61.5816, 109.445, 206.808, 403.776", \
+            "28.2616, 34.5985, 46.0356, 68.3561, 114.185, 209.34, 403.958", \
+            "38.9401, 46.5124, 59.7491, 83.8371, 128.128, 219.353, 408.969", \
+            "55.135, 64.7354, 81.2138, 109.662, 158.818, 247.738, 429.553" \
           );
         }
 
@@ -178,13 +179,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.07896, 11.3741, 15.8444, 24.632, 42.0465, 76.6404, 145.781", \
-            "10.3831, 12.6896, 17.1755, 25.9706, 43.4217, 78.0467, 147.188", \
-            "12.6423, 15.1521, 19.724, 28.5675, 46.0555, 80.7041, 149.863", \
-            "16.0808, 19.0847, 24.391, 33.7443, 51.2684, 86.0373, 155.222", \
-            "21.0853, 24.9744, 31.5679, 42.6647, 61.6954, 96.6658, 165.947", \
-            "27.7428, 33.0772, 41.9586, 56.1629, 79.082, 117.538, 187.352", \
-            "36.3395, 43.7096, 55.9098, 75.314, 105.109, 151.795, 229.148" \
+            "9.07973, 11.3687, 15.84, 24.6184, 42.0265, 76.7128, 145.822", \
+            "10.3846, 12.6882, 17.1729, 25.9803, 43.4081, 78.0919, 147.204", \
+            "12.6462, 15.1559, 19.7256, 28.5667, 46.0388, 80.7334, 149.884", \
+            "16.0817, 19.0863, 24.3882, 33.7493, 51.2836, 86.0501, 155.228", \
+            "21.0718, 24.9628, 31.5595, 42.6679, 61.7114, 96.6949, 165.968", \
+            "27.7024, 33.027, 41.9225, 56.1307, 79.077, 117.553, 187.375", \
+            "36.2509, 43.5926, 55.7949, 75.2098, 105.055, 151.783, 229.154" \
           );
         }
 
@@ -192,13 +193,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.2133, 16.7057, 25.8803, 44.0313, 79.6703, 151.561, 294.946", \
-            "12.6023, 16.9568, 25.8549, 43.8469, 80.0111, 151.418, 295.035", \
-            "13.8029, 18.0404, 26.7455, 44.2629, 80.0717, 151.378, 295.027", \
-            "16.8454, 21.1745, 29.4634, 46.2196, 81.2761, 151.807, 295.044", \
-            "22.268, 27.1487, 35.9732, 52.5508, 85.6604, 154.401, 295.673", \
-            "32.0955, 37.6226, 47.7269, 65.9844, 99.0868, 164.628, 301.604", \
-            "48.5967, 55.4735, 67.5268, 89.0786, 125.359, 191.666, 322.131" \
+            "12.1657, 16.7147, 25.7229, 43.828, 79.8997, 151.651, 295.077", \
+            "12.5634, 16.9875, 25.8457, 43.7633, 79.865, 151.472, 295.025", \
+            "13.777, 18.0515, 26.6924, 44.2176, 79.909, 151.677, 295.051", \
+            "16.8157, 21.1977, 29.4475, 46.3408, 80.9625, 151.797, 294.989", \
+            "22.405, 27.1743, 35.9416, 52.6402, 85.8362, 154.575, 295.721", \
+            "32.0681, 37.6229, 47.8139, 66.0504, 99.1272, 164.659, 301.704", \
+            "48.1709, 55.4631, 67.6816, 88.7345, 125.289, 191.937, 322.153" \
           );
         }
 
@@ -212,13 +213,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.1844, 18.0201, 21.2742, 27.3671, 39.2091, 62.5265, 109.183", \
-            "17.4549, 19.2927, 22.5671, 28.6788, 40.5467, 63.8395, 110.523", \
-            "19.8451, 21.6997, 24.9964, 31.115, 42.9224, 66.3889, 113.013", \
-            "23.5432, 25.4443, 28.8383, 35.0617, 46.9658, 70.4049, 117.066", \
-            "28.9132, 30.8841, 34.3668, 40.6348, 52.6077, 76.1788, 122.841", \
-            "36.0093, 38.1611, 41.8409, 48.1991, 60.1889, 83.7778, 130.579", \
-            "44.6172, 47.1428, 51.1886, 57.8734, 69.9584, 93.5232, 140.326" \
+            "16.1952, 18.0301, 21.3077, 27.3716, 39.1893, 62.6095, 109.191", \
+            "17.4749, 19.3055, 22.5879, 28.6945, 40.469, 63.9537, 110.543", \
+            "19.847, 21.7129, 25.0249, 31.1443, 42.9282, 66.4349, 113.055", \
+            "23.553, 25.4581, 28.87, 35.0711, 46.991, 70.4425, 117.063", \
+            "28.9039, 30.9012, 34.3998, 40.6822, 52.6227, 76.1646, 122.885", \
+            "35.9896, 38.1649, 41.849, 48.2557, 60.2898, 83.8218, 130.618", \
+            "44.576, 47.0912, 51.1541, 57.8634, 69.975, 93.5793, 140.339" \
           );
         }
 
@@ -226,13 +227,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.41118, 12.4849, 18.5329, 31.3405, 56.4001, 107.194, 208.95", \
-            "9.35589, 12.319, 18.6577, 31.3681, 56.1287, 107.18, 208.95", \
-            "9.50309, 12.6674, 18.7291, 31.0092, 56.714, 107.187, 208.914", \
-            "10.0088, 13.0145, 19.1284, 31.5547, 56.5399, 107.327, 209.008", \
-            "10.9658, 13.8588, 19.7917, 31.8345, 57.2711, 107.345, 209.12", \
-            "12.7151, 15.5361, 21.1149, 33.0375, 57.5961, 107.966, 209.413", \
-            "15.9182, 18.8085, 23.9102, 35.1661, 59.0865, 108.469, 209.728" \
+            "9.39887, 12.5217, 18.7151, 31.085, 56.7773, 107.037, 208.854", \
+            "9.42241, 12.4208, 18.5698, 31.2595, 56.7209, 107.111, 208.968", \
+            "9.51802, 12.6595, 18.7951, 31.3217, 56.7644, 107.23, 209.023", \
+            "10.0156, 12.9859, 19.1945, 31.6337, 56.9779, 107.144, 208.893", \
+            "11.0274, 13.8897, 19.7319, 31.9229, 57.1384, 107.45, 209.127", \
+            "12.7935, 15.5681, 21.413, 33.1003, 57.6701, 108.001, 209.391", \
+            "15.9996, 18.6622, 23.9564, 35.4225, 59.279, 108.616, 209.795" \
           );
         }
 
@@ -240,13 +241,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.0737, 21.5814, 26.2329, 35.1692, 52.6467, 87.3148, 156.544", \
-            "20.8999, 23.4085, 28.061, 36.9815, 54.4982, 89.174, 158.406", \
-            "24.5698, 27.0599, 31.7004, 40.6472, 58.1603, 92.9049, 162.144", \
-            "30.6374, 33.1641, 37.865, 46.8503, 64.3712, 99.1295, 168.39", \
-            "39.2953, 41.9213, 46.6958, 55.6513, 73.2224, 108.031, 177.309", \
-            "51.3149, 54.0972, 59.0121, 68.0496, 85.6455, 120.377, 189.72", \
-            "67.9211, 71.0539, 76.2954, 85.4833, 102.942, 137.704, 207.024" \
+            "19.0839, 21.594, 26.2586, 35.1649, 52.717, 87.348, 156.582", \
+            "20.9124, 23.409, 28.0691, 37.0062, 54.5481, 89.2326, 158.444", \
+            "24.5752, 27.0728, 31.735, 40.6789, 58.2454, 92.9545, 162.179", \
+            "30.6458, 33.1634, 37.8673, 46.8252, 64.4189, 99.1349, 168.41", \
+            "39.275, 41.8983, 46.6803, 55.6672, 73.2109, 108.023, 177.323", \
+            "51.2665, 54.0587, 58.9983, 68.0405, 85.5833, 120.359, 189.695", \
+            "67.8925, 71.018, 76.253, 85.483, 102.965, 137.759, 207.048" \
           );
         }
 
@@ -254,13 +255,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.9947, 16.4297, 25.0845, 42.8312, 78.6126, 150.276, 293.841", \
-            "12.0281, 16.3275, 25.0823, 43.0507, 78.595, 150.306, 293.847", \
-            "12.0354, 16.4427, 25.1355, 43.1893, 78.8238, 150.405, 293.854", \
-            "12.7143, 16.9094, 25.4224, 42.9734, 78.9442, 150.46, 293.84", \
-            "13.9485, 18.0247, 26.2812, 43.8163, 79.0071, 150.493, 293.929", \
-            "16.0721, 20.0043, 27.8977, 44.7576, 79.5642, 150.764, 294.134", \
-            "19.1322, 22.8278, 30.7473, 46.864, 80.611, 151.443, 294.402" \
+            "12.0143, 16.3855, 25.1872, 42.998, 79.1838, 150.393, 293.873", \
+            "12.0094, 16.3901, 25.1958, 42.8703, 78.8075, 150.525, 293.888", \
+            "12.1407, 16.4391, 25.2379, 42.9112, 78.7576, 150.538, 293.85", \
+            "12.7233, 16.9188, 25.5349, 43.2234, 79.2439, 150.41, 293.867", \
+            "13.9597, 18.1022, 26.3743, 43.6204, 79.3677, 150.6, 293.961", \
+            "16.045, 19.9687, 28.0187, 44.7186, 79.6432, 150.828, 294.109", \
+            "19.067, 23.0359, 30.6806, 46.7543, 80.9928, 151.552, 294.405" \
           );
         }
 
@@ -274,13 +275,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.205, 14.2332, 20.1135, 31.7207, 54.7229, 100.622, 192.321", \
-            "12.7942, 15.8376, 21.7744, 33.3802, 56.4889, 102.323, 194.058", \
-            "16.176, 19.2158, 25.1451, 36.7995, 59.9421, 105.827, 197.56", \
-            "21.1404, 25.1861, 31.9901, 43.7179, 66.8159, 112.792, 204.556", \
-            "27.8827, 33.2905, 42.364, 57.0118, 80.8242, 126.779, 218.57", \
-            "36.9311, 44.201, 56.375, 76.0819, 106.735, 154.949, 246.728", \
-            "49.2465, 58.7918, 75.1564, 101.677, 143.067, 205.972, 303.165" \
+            "11.2013, 14.2298, 20.1183, 31.7112, 54.7618, 100.66, 192.353", \
+            "12.7918, 15.8327, 21.764, 33.4002, 56.4618, 102.367, 194.07", \
+            "16.1717, 19.211, 25.14, 36.8124, 59.9211, 105.86, 197.577", \
+            "21.129, 25.1769, 31.9803, 43.6935, 66.8361, 112.832, 204.562", \
+            "27.8889, 33.287, 42.352, 56.9909, 80.7759, 126.781, 218.56", \
+            "36.9237, 44.1594, 56.3515, 76.0628, 106.726, 154.911, 246.69", \
+            "49.2468, 58.7614, 75.0763, 101.63, 143.034, 205.954, 303.123" \
           );
         }
 
@@ -288,13 +289,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.0082, 22.2681, 34.6309, 59.4477, 108.429, 206.892, 403.745", \
-            "16.3519, 22.3857, 34.6135, 58.9261, 108.521, 206.774, 403.788", \
-            "18.5986, 24.117, 35.725, 59.5369, 108.497, 206.809, 403.792", \
-            "23.9614, 29.2258, 39.6293, 62.2535, 109.453, 206.724, 403.795", \
-            "31.5527, 38.3552, 50.2534, 71.8305, 115.943, 209.64, 403.79", \
-            "43.246, 52.1032, 67.0616, 91.7521, 135.32, 223.47, 409.994", \
-            "60.1973, 71.729, 91.61, 123.172, 174.673, 261.88, 438.479" \
+            "15.9858, 22.0426, 34.5789, 59.3456, 108.381, 206.845, 403.823", \
+            "16.3151, 22.3448, 34.4773, 59.3027, 108.378, 206.904, 403.768", \
+            "18.5554, 23.9842, 35.6312, 59.5454, 108.324, 206.86, 403.824", \
+            "23.9624, 29.1062, 39.8125, 62.4659, 109.538, 206.902, 403.797", \
+            "31.6624, 38.4416, 50.3004, 71.6425, 116.13, 209.694, 403.801", \
+            "43.0695, 52.0679, 66.817, 91.7599, 135.19, 223.59, 409.969", \
+            "60.1686, 71.8172, 91.3591, 123.403, 174.945, 262.101, 438.471" \
           );
         }
 
@@ -302,13 +303,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.69984, 11.0277, 15.5554, 24.2995, 41.775, 76.3259, 145.477", \
-            "9.95419, 12.3227, 16.8648, 25.7691, 43.1808, 77.7929, 146.934", \
-            "12.043, 14.6903, 19.346, 28.287, 45.7983, 80.4637, 149.624", \
-            "15.1281, 18.3382, 23.8522, 33.3751, 50.9525, 85.7782, 154.992", \
-            "19.5527, 23.7604, 30.6771, 42.0648, 61.3027, 96.3304, 165.674", \
-            "25.3311, 31.0944, 40.4816, 55.1719, 78.4378, 117.129, 187.04", \
-            "32.4697, 40.4827, 53.4918, 73.568, 104.022, 151.117, 228.723" \
+            "8.67168, 11.0205, 15.5136, 24.3507, 41.8341, 76.387, 145.514", \
+            "9.95425, 12.3112, 16.8695, 25.7154, 43.1664, 77.8385, 146.957", \
+            "12.0488, 14.6939, 19.3507, 28.261, 45.8199, 80.5065, 149.658", \
+            "15.125, 18.3428, 23.8607, 33.3828, 51.0057, 85.8078, 155.016", \
+            "19.546, 23.7526, 30.6698, 42.0775, 61.3199, 96.3867, 165.711", \
+            "25.3, 31.0528, 40.4401, 55.1386, 78.4504, 117.156, 187.047", \
+            "32.4053, 40.3804, 53.3825, 73.4947, 103.966, 151.107, 228.732" \
           );
         }
 
@@ -316,13 +317,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9162, 15.556, 24.6888, 42.8356, 78.8201, 150.304, 293.734", \
-            "11.2557, 15.6476, 24.7493, 42.616, 78.3926, 150.277, 293.8", \
-            "12.5395, 16.7186, 25.4651, 43.1379, 78.8038, 150.363, 293.724", \
-            "15.7327, 20.1228, 28.1244, 45.1275, 79.8126, 150.533, 293.795", \
-            "21.3052, 25.9383, 34.7728, 51.3185, 84.1057, 153.156, 294.29", \
-            "30.6153, 36.3582, 46.3302, 64.6525, 97.8737, 163.179, 300.253", \
-            "47.2319, 54.1974, 66.5175, 87.5134, 124.203, 190.45, 320.768" \
+            "10.8468, 15.48, 24.5758, 42.7582, 79.0855, 150.258, 293.824", \
+            "11.1965, 15.6455, 24.6599, 42.7162, 78.9501, 150.449, 293.823", \
+            "12.5515, 16.7013, 25.4114, 42.9982, 79.0192, 150.354, 293.837", \
+            "15.6754, 20.1171, 28.1953, 44.9534, 80.0814, 150.546, 293.831", \
+            "21.1244, 26.0081, 34.7928, 51.3979, 84.1699, 153.341, 294.422", \
+            "30.8149, 36.4449, 46.52, 64.7405, 98.1753, 163.182, 300.282", \
+            "46.6918, 54.1607, 66.609, 88.1053, 124.646, 190.735, 320.776" \
           );
         }
 
@@ -336,13 +337,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.9743, 17.7782, 20.9829, 26.9668, 38.7125, 61.9475, 108.513", \
-            "17.5557, 19.3564, 22.5946, 28.6037, 40.2789, 63.6304, 110.189", \
-            "20.6126, 22.4428, 25.72, 31.7887, 43.5533, 66.8617, 113.425", \
-            "25.0189, 26.894, 30.2533, 36.461, 48.2705, 71.6911, 118.258", \
-            "31.1637, 33.098, 36.4809, 42.7531, 54.5984, 78.0896, 124.742", \
-            "39.2487, 41.3348, 44.899, 51.0923, 63.046, 86.4758, 133.271", \
-            "49.3182, 51.7674, 55.6245, 62.1154, 74.0155, 97.4414, 144.161" \
+            "15.9972, 17.789, 20.9921, 26.9659, 38.6948, 62.0252, 108.588", \
+            "17.5724, 19.3737, 22.5959, 28.6085, 40.3087, 63.6134, 110.198", \
+            "20.6261, 22.458, 25.7296, 31.7695, 43.5673, 66.8293, 113.469", \
+            "25.0341, 26.8994, 30.2592, 36.4687, 48.2851, 71.6779, 118.282", \
+            "31.1549, 33.1149, 36.5078, 42.7151, 54.6233, 78.112, 124.786", \
+            "39.1775, 41.2929, 44.8848, 51.1455, 63.062, 86.5079, 133.287", \
+            "49.1484, 51.6343, 55.5475, 62.0905, 73.9891, 97.4231, 144.162" \
           );
         }
 
@@ -350,13 +351,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.25797, 12.3922, 18.826, 31.5381, 56.192, 107.096, 208.875", \
-            "9.30354, 12.4614, 18.8742, 31.513, 56.7277, 107.229, 208.896", \
-            "9.59436, 12.7235, 19.0752, 31.6682, 56.6314, 107.012, 208.893", \
-            "10.0849, 13.0984, 19.4225, 31.4404, 56.8343, 107.335, 209.024", \
-            "11.1939, 14.1659, 20.0492, 31.91, 57.3264, 107.449, 209.156", \
-            "13.4036, 15.9637, 21.6094, 33.0385, 57.3278, 107.834, 209.425", \
-            "16.8938, 19.3601, 24.2656, 35.0597, 58.8032, 108.506, 209.72" \
+            "9.4284, 12.4482, 18.5758, 31.3281, 56.4235, 107.026, 209.014", \
+            "9.43047, 12.4641, 18.6313, 31.3445, 56.8685, 107.288, 208.93", \
+            "9.71346, 12.7584, 18.9058, 31.3175, 56.4962, 107.277, 208.991", \
+            "10.1254, 13.1447, 19.313, 31.7513, 56.517, 107.47, 209.043", \
+            "11.2947, 14.1135, 19.9456, 31.9752, 57.0117, 107.674, 209.305", \
+            "13.4389, 16.0206, 21.4668, 33.1584, 57.3061, 107.948, 209.526", \
+            "16.8819, 19.2982, 24.5152, 35.2454, 59.1743, 108.635, 209.783" \
           );
         }
 
@@ -364,13 +365,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.8544, 21.106, 25.3981, 33.8761, 50.9767, 85.3402, 154.381", \
-            "20.5462, 22.8301, 27.168, 35.6858, 52.8099, 87.1552, 156.193", \
-            "23.8803, 26.2143, 30.6445, 39.2469, 56.4201, 90.7961, 159.832", \
-            "29.2946, 31.6934, 36.2249, 44.9497, 62.1817, 96.6215, 165.622", \
-            "37.0852, 39.6336, 44.2977, 53.0892, 70.306, 104.803, 173.797", \
-            "47.7835, 50.5327, 55.3929, 64.3494, 81.7242, 116.165, 185.119", \
-            "62.4758, 65.5739, 70.7993, 79.9714, 97.4149, 132.025, 200.959" \
+            "18.8819, 21.1384, 25.4236, 33.8914, 50.9698, 85.4147, 154.424", \
+            "20.569, 22.8533, 27.1913, 35.6978, 52.8005, 87.2427, 156.243", \
+            "23.895, 26.2335, 30.6514, 39.2586, 56.397, 90.8553, 159.853", \
+            "29.3037, 31.6998, 36.2328, 44.9635, 62.1791, 96.6557, 165.651", \
+            "37.0875, 39.6404, 44.3209, 53.1266, 70.3291, 104.832, 173.822", \
+            "47.7466, 50.4923, 55.3609, 64.3401, 81.6958, 116.158, 185.117", \
+            "62.4274, 65.4973, 70.751, 79.9528, 97.4666, 132.094, 201.011" \
           );
         }
 
@@ -378,13 +379,13 @@ library (igra_asap7_R_TT_XNOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.0564, 17.4107, 26.3095, 44.2834, 80.0557, 151.438, 295.002", \
-            "13.1087, 17.5564, 26.2313, 43.9874, 79.6606, 151.53, 294.948", \
-            "13.3688, 17.7123, 26.3893, 44.0491, 79.9706, 151.485, 295.048", \
-            "13.7791, 18.0789, 26.7449, 44.2769, 80.1466, 151.55, 295.047", \
-            "14.5682, 18.6699, 26.9236, 44.6037, 79.8836, 151.295, 294.996", \
-            "16.3349, 20.4378, 28.425, 45.3985, 80.1632, 151.498, 294.839", \
-            "19.3535, 23.1724, 31.1399, 47.4089, 81.1938, 151.641, 294.854" \
+            "13.0447, 17.4421, 26.2316, 43.9739, 79.9228, 151.597, 295.063", \
+            "13.0898, 17.4709, 26.2344, 44.074, 79.9217, 151.611, 295.076", \
+            "13.2924, 17.6591, 26.3566, 44.0032, 79.8877, 151.666, 295.039", \
+            "13.7272, 17.9585, 26.5202, 44.2247, 79.9778, 151.675, 295.078", \
+            "14.5856, 18.6568, 26.9401, 44.4176, 80.0263, 151.458, 294.926", \
+            "16.4568, 20.4441, 28.4834, 45.2529, 80.2417, 151.417, 294.806", \
+            "19.3792, 23.4217, 31.2302, 47.3999, 81.3477, 151.789, 294.831" \
           );
         }
 
@@ -394,22 +395,22 @@ library (igra_asap7_R_TT_XNOR2xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.943974;
-      rise_capacitance : 0.943974;
-      rise_capacitance_range (0.891789, 0.943974);
-      fall_capacitance : 0.939151;
-      fall_capacitance_range (0.88292, 0.939151);
+      capacitance : 0.944657;
+      rise_capacitance : 0.944657;
+      rise_capacitance_range (0.891254, 0.944657);
+      fall_capacitance : 0.938531;
+      fall_capacitance_range (0.882296, 0.938531);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.824717;
-      rise_capacitance : 0.8195;
-      rise_capacitance_range (0.79654, 0.8195);
-      fall_capacitance : 0.824717;
-      fall_capacitance_range (0.799724, 0.824717);
+      capacitance : 0.823406;
+      rise_capacitance : 0.819151;
+      rise_capacitance_range (0.796219, 0.819151);
+      fall_capacitance : 0.823406;
+      fall_capacitance_range (0.799829, 0.823406);
       max_transition : 320;
     }
   }

@@ -4,6 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_XOR2xp5) {
   delay_model : table_lookup;
@@ -150,13 +151,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.0966, 22.2908, 28.368, 40.2407, 63.2589, 109.157, 200.862", \
-            "20.8851, 24.0386, 30.0902, 42.0256, 65.0069, 110.973, 202.685", \
-            "24.2898, 27.4224, 33.4939, 45.3355, 68.4787, 114.423, 206.17", \
-            "29.6018, 32.7113, 38.7521, 50.5875, 73.7507, 119.804, 211.57", \
-            "37.2069, 40.3311, 46.3198, 58.0564, 81.3618, 127.352, 219.177", \
-            "47.9323, 51.0913, 57.0425, 68.7844, 91.9693, 137.98, 229.847", \
-            "62.8036, 66.2082, 72.2227, 83.802, 106.872, 152.883, 244.742" \
+            "19.1096, 22.2691, 28.3827, 40.1802, 63.2928, 109.175, 200.892", \
+            "20.8942, 24.0401, 30.156, 41.9394, 65.0828, 111.019, 202.712", \
+            "24.2961, 27.4437, 33.5163, 45.3109, 68.5269, 114.449, 206.185", \
+            "29.612, 32.7262, 38.7803, 50.5697, 73.8657, 119.826, 211.598", \
+            "37.2243, 40.3558, 46.3288, 58.0686, 81.3005, 127.418, 219.205", \
+            "47.9128, 51.0754, 57.0342, 68.727, 91.8989, 137.978, 229.835", \
+            "62.6593, 66.071, 72.1261, 83.7598, 106.874, 152.873, 244.722" \
           );
         }
 
@@ -164,13 +165,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.3013, 21.3187, 33.357, 57.8904, 107.188, 205.294, 401.855", \
-            "15.2661, 21.415, 33.5451, 57.9794, 107.234, 205.323, 401.857", \
-            "15.435, 21.4553, 33.3996, 58.3911, 107.228, 205.201, 401.857", \
-            "15.9132, 21.6663, 33.95, 58.4906, 107.232, 205.37, 401.845", \
-            "16.5767, 22.2935, 34.0023, 58.5063, 107.123, 205.416, 401.86", \
-            "18.251, 23.604, 35.0592, 58.687, 107.582, 205.456, 402.009", \
-            "21.0259, 25.9252, 36.805, 59.8769, 108.054, 205.672, 402.164" \
+            "15.2452, 21.2271, 33.6659, 58.0802, 107.367, 205.329, 401.874", \
+            "15.3297, 21.3284, 33.6731, 57.9782, 107.368, 205.382, 401.868", \
+            "15.3002, 21.4574, 33.6896, 58.4964, 107.16, 205.38, 401.85", \
+            "15.7957, 21.7144, 33.8772, 58.4445, 107.23, 205.294, 401.88", \
+            "16.5741, 22.3417, 34.0217, 58.4704, 107.313, 205.5, 401.861", \
+            "18.1886, 23.6847, 35.0872, 58.7434, 107.557, 205.573, 401.982", \
+            "21.0812, 26.1586, 37.0564, 59.9513, 108.179, 205.857, 402.176" \
           );
         }
 
@@ -178,13 +179,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.4122, 20.1498, 23.1956, 28.5411, 38.6044, 58.3682, 97.5529", \
-            "19.775, 21.552, 24.5721, 29.9403, 40.0531, 59.7503, 98.9762", \
-            "22.4232, 24.1737, 27.2248, 32.6131, 42.7387, 62.5016, 101.717", \
-            "26.5804, 28.4241, 31.5779, 37.1028, 47.2778, 67.0886, 106.32", \
-            "32.4392, 34.3867, 37.7076, 43.4142, 53.7076, 73.6243, 112.933", \
-            "40.1678, 42.3443, 45.9337, 51.8633, 62.3657, 82.2928, 121.719", \
-            "50.1627, 52.649, 56.5885, 62.9905, 73.8848, 93.8635, 133.242" \
+            "18.4178, 20.1863, 23.2222, 28.5762, 38.6141, 58.3904, 97.6303", \
+            "19.7972, 21.5685, 24.6129, 29.9799, 40.0579, 59.8159, 99.055", \
+            "22.4409, 24.21, 27.2665, 32.6623, 42.7292, 62.5223, 101.767", \
+            "26.5823, 28.4297, 31.5868, 37.108, 47.3053, 67.074, 106.354", \
+            "32.4337, 34.4133, 37.7285, 43.432, 53.7471, 73.647, 112.976", \
+            "40.1791, 42.3303, 45.9382, 51.8798, 62.4135, 82.3145, 121.753", \
+            "50.0781, 52.5746, 56.5243, 62.968, 73.8802, 93.8851, 133.246" \
           );
         }
 
@@ -192,13 +193,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.55944, 10.9525, 15.9778, 25.7742, 44.7986, 84.5376, 163.568", \
-            "8.45957, 11.07, 15.9673, 25.7758, 45.4841, 84.3205, 163.55", \
-            "8.6389, 11.0855, 15.9333, 25.6037, 45.0907, 84.5203, 163.577", \
-            "9.25309, 11.642, 16.5113, 26.1597, 45.4545, 84.6713, 163.493", \
-            "10.3501, 12.8099, 17.5699, 26.7762, 46.3696, 84.7908, 163.87", \
-            "12.3093, 14.6308, 19.2312, 28.4857, 47.3734, 85.4484, 164.29", \
-            "15.2987, 17.751, 22.0878, 30.8935, 48.9713, 86.5929, 164.957" \
+            "8.56076, 11.0663, 16.0248, 25.7226, 45.2928, 84.7146, 163.593", \
+            "8.55324, 11.1111, 16.0194, 25.799, 45.2336, 84.7468, 163.561", \
+            "8.66282, 11.1557, 15.9848, 25.7302, 45.1885, 84.5953, 163.692", \
+            "9.29152, 11.6886, 16.5658, 26.1185, 45.7818, 84.6675, 163.596", \
+            "10.3892, 12.8423, 17.4822, 27.0007, 45.8265, 85.1933, 163.851", \
+            "12.2808, 14.6733, 19.2876, 28.5447, 47.1202, 85.6032, 164.243", \
+            "15.289, 17.6462, 22.1723, 31.0761, 49.2539, 86.873, 165.061" \
           );
         }
 
@@ -212,13 +213,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5466, 14.523, 20.3596, 31.932, 54.9244, 100.774, 192.464", \
-            "12.9249, 15.9242, 21.7887, 33.3864, 56.4293, 102.257, 193.953", \
-            "15.5174, 18.5939, 24.5118, 36.1461, 59.1714, 105.097, 196.787", \
-            "19.4277, 23.1404, 29.7572, 41.6069, 64.7793, 110.709, 202.439", \
-            "24.9886, 29.6941, 37.8675, 51.7671, 75.8004, 121.918, 213.704", \
-            "32.5342, 38.8156, 49.4618, 66.9291, 95.6478, 144.152, 236.212", \
-            "43.0495, 51.37, 65.4637, 88.4701, 124.834, 183.277, 280.898" \
+            "11.5479, 14.5218, 20.3668, 31.9307, 54.9412, 100.842, 192.496", \
+            "12.9253, 15.9175, 21.7887, 33.3683, 56.4124, 102.286, 193.98", \
+            "15.5225, 18.5991, 24.5009, 36.1403, 59.2103, 105.109, 196.803", \
+            "19.43, 23.1474, 29.7607, 41.6085, 64.7732, 110.753, 202.465", \
+            "24.9836, 29.6973, 37.8615, 51.7808, 75.7961, 121.936, 213.725", \
+            "32.5094, 38.7943, 49.4395, 66.919, 95.6637, 144.191, 236.241", \
+            "42.9863, 51.2958, 65.3875, 88.4312, 124.824, 183.298, 280.897" \
           );
         }
 
@@ -226,13 +227,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.3929, 22.5599, 34.6619, 59.6803, 108.601, 206.822, 403.316", \
-            "16.6792, 22.7266, 34.9595, 59.6705, 108.691, 206.691, 403.372", \
-            "17.7751, 23.7768, 35.6855, 59.8861, 108.541, 206.852, 403.334", \
-            "21.4038, 27.0229, 38.4536, 61.7801, 109.481, 206.793, 403.383", \
-            "27.8257, 34.359, 45.8058, 68.3889, 113.93, 209.137, 403.438", \
-            "38.475, 46.2696, 59.4115, 83.5705, 128.045, 219.02, 408.483", \
-            "54.9212, 64.5935, 80.8953, 109.43, 158.273, 247.189, 428.942" \
+            "16.3359, 22.5288, 34.833, 59.4608, 108.439, 206.893, 403.364", \
+            "16.5169, 22.6702, 34.8661, 59.4509, 108.552, 206.803, 403.404", \
+            "17.7874, 23.6741, 35.404, 59.6619, 108.573, 206.809, 403.354", \
+            "21.4187, 26.9859, 38.3117, 61.6649, 109.538, 206.924, 403.388", \
+            "27.8827, 34.2842, 45.8632, 67.9725, 114.139, 209.149, 403.546", \
+            "38.5357, 46.1515, 59.5074, 83.6282, 127.937, 219.122, 408.5", \
+            "54.8611, 64.5713, 80.9943, 109.46, 158.548, 247.407, 428.968" \
           );
         }
 
@@ -240,13 +241,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.751, 11.0038, 15.422, 24.1745, 41.5739, 76.164, 145.298", \
-            "10.0587, 12.322, 16.7558, 25.5183, 42.9205, 77.5359, 146.672", \
-            "12.3787, 14.8558, 19.3828, 28.1565, 45.5971, 80.203, 149.363", \
-            "15.938, 18.9014, 24.1464, 33.4419, 50.8841, 85.6045, 154.772", \
-            "21.062, 24.9096, 31.446, 42.4594, 61.4159, 96.3016, 165.527", \
-            "27.8777, 33.1538, 41.9723, 56.0905, 78.9061, 117.277, 187.006", \
-            "36.6906, 43.9683, 56.0726, 75.3732, 105.063, 151.638, 228.902" \
+            "8.74707, 11.004, 15.4244, 24.1585, 41.5589, 76.1932, 145.312", \
+            "10.0582, 12.3189, 16.7584, 25.5081, 42.9089, 77.549, 146.683", \
+            "12.3825, 14.8608, 19.3851, 28.1661, 45.5781, 80.2768, 149.405", \
+            "15.9321, 18.8953, 24.1406, 33.4437, 50.8984, 85.6366, 154.795", \
+            "21.0496, 24.9, 31.434, 42.4613, 61.4249, 96.3276, 165.549", \
+            "27.8297, 33.1023, 41.9304, 56.0572, 78.8862, 117.304, 187.034", \
+            "36.5472, 43.8122, 55.932, 75.2432, 104.995, 151.62, 228.902" \
           );
         }
 
@@ -254,13 +255,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8767, 16.2909, 25.2001, 43.473, 79.2972, 151.346, 295.052", \
-            "12.3409, 16.6944, 25.3621, 43.4548, 79.3949, 151.352, 295.108", \
-            "13.7402, 17.855, 26.4772, 43.894, 79.3875, 151.315, 295.036", \
-            "16.9628, 21.1395, 29.2314, 46.0944, 80.9599, 151.614, 295.147", \
-            "22.6324, 27.3276, 36.0217, 52.5107, 85.5898, 154.273, 295.784", \
-            "32.5147, 37.969, 47.7886, 66.4162, 99.0984, 164.598, 301.84", \
-            "49.0035, 55.8098, 67.7805, 89.3348, 125.528, 191.863, 322.5" \
+            "11.8043, 16.2801, 25.2676, 43.3302, 79.2255, 151.304, 295.059", \
+            "12.305, 16.6361, 25.3601, 43.2364, 79.3443, 151.335, 295.05", \
+            "13.677, 17.8572, 26.3408, 43.8544, 79.4991, 151.359, 295.17", \
+            "16.9352, 21.1604, 29.3716, 45.9608, 80.7946, 151.653, 295.17", \
+            "22.7409, 27.3252, 35.9589, 52.5051, 85.5854, 154.54, 295.864", \
+            "32.5097, 38.0885, 48.0577, 66.1811, 99.1966, 164.627, 301.928", \
+            "48.6323, 55.8778, 68.1685, 89.339, 125.511, 192.159, 322.544" \
           );
         }
 
@@ -274,13 +275,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.6092, 22.5649, 28.2662, 39.5253, 62.1918, 107.702, 199.158", \
-            "21.1578, 24.1344, 29.8938, 41.2608, 63.9274, 109.463, 200.948", \
-            "24.0256, 27.0309, 32.8994, 44.3952, 67.1928, 112.814, 204.266", \
-            "28.6058, 31.5846, 37.4916, 49.1024, 72.0255, 117.74, 209.22", \
-            "35.3213, 38.3934, 44.3168, 55.8747, 78.799, 124.591, 216.119", \
-            "44.7691, 47.901, 53.8755, 65.4842, 88.5369, 134.141, 225.772", \
-            "57.8322, 61.2309, 67.2631, 78.8204, 101.83, 147.697, 239.178" \
+            "19.6205, 22.5774, 28.2735, 39.5359, 62.1906, 107.752, 199.184", \
+            "21.1669, 24.1366, 29.8997, 41.2584, 63.9647, 109.538, 200.975", \
+            "24.0279, 27.0418, 32.8973, 44.3877, 67.1993, 112.831, 204.289", \
+            "28.62, 31.6091, 37.506, 49.1115, 72.0326, 117.769, 209.254", \
+            "35.3276, 38.4073, 44.3273, 55.9024, 78.8102, 124.653, 216.168", \
+            "44.7351, 47.8972, 53.861, 65.4891, 88.5105, 134.148, 225.776", \
+            "57.7275, 61.1114, 67.2251, 78.8365, 101.822, 147.724, 239.192" \
           );
         }
 
@@ -288,13 +289,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.6515, 22.7129, 35.0531, 59.5777, 108.683, 206.796, 403.383", \
-            "16.6603, 22.7673, 34.9712, 59.7248, 108.606, 206.794, 403.372", \
-            "16.8953, 22.802, 35.1041, 59.6585, 108.434, 206.835, 403.383", \
-            "16.8511, 22.7568, 34.9362, 59.3169, 108.331, 206.828, 403.37", \
-            "17.1042, 22.7189, 34.5819, 59.2717, 107.944, 206.436, 403.29", \
-            "18.4849, 23.9051, 35.4216, 58.9442, 107.88, 206.101, 402.901", \
-            "21.4912, 26.3469, 37.1986, 60.6409, 108.181, 205.951, 402.65" \
+            "16.5882, 22.7024, 34.9492, 59.461, 108.611, 206.9, 403.38", \
+            "16.5774, 22.5956, 34.982, 59.4617, 108.559, 206.744, 403.339", \
+            "16.7917, 22.8679, 35.0291, 59.4423, 108.4, 206.768, 403.405", \
+            "16.7875, 22.6502, 34.7671, 59.2727, 108.255, 206.739, 403.412", \
+            "17.0274, 22.7587, 34.6252, 59.04, 108.118, 206.571, 403.312", \
+            "18.5387, 23.9175, 35.4253, 58.9859, 108.062, 206.221, 402.867", \
+            "21.4257, 26.4647, 37.424, 60.7236, 108.295, 206.024, 402.659" \
           );
         }
 
@@ -302,13 +303,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.022, 19.7348, 22.7001, 27.9576, 37.9698, 57.5948, 96.7843", \
-            "19.5128, 21.2348, 24.2128, 29.4841, 39.5061, 59.1731, 98.3658", \
-            "22.6978, 24.4475, 27.448, 32.7723, 42.7649, 62.5042, 101.675", \
-            "27.674, 29.498, 32.63, 38.1322, 48.24, 67.9832, 107.157", \
-            "34.5011, 36.408, 39.6334, 45.2644, 55.5336, 75.4249, 114.651", \
-            "43.4263, 45.5424, 49.0146, 54.7775, 65.1402, 85.0042, 124.443", \
-            "54.8546, 57.2757, 61.1312, 67.3213, 77.8788, 97.6526, 137.028" \
+            "18.0242, 19.7597, 22.7244, 28.0021, 37.9726, 57.6372, 96.843", \
+            "19.5188, 21.2583, 24.2405, 29.5358, 39.5333, 59.2006, 98.4062", \
+            "22.7112, 24.4521, 27.4786, 32.7992, 42.8237, 62.5282, 101.721", \
+            "27.6594, 29.4926, 32.6243, 38.1322, 48.2414, 67.9291, 107.174", \
+            "34.4852, 36.4004, 39.6405, 45.2873, 55.5281, 75.4375, 114.668", \
+            "43.4106, 45.5084, 48.9737, 54.7497, 65.1223, 85.0033, 124.422", \
+            "54.77, 57.1625, 61.0455, 67.2689, 77.8505, 97.6555, 136.986" \
           );
         }
 
@@ -316,13 +317,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.56454, 11.1006, 16.0667, 25.5614, 45.6505, 84.287, 163.484", \
-            "8.62186, 11.0589, 16.0306, 25.6749, 45.0576, 84.3963, 163.607", \
-            "8.77901, 11.2197, 15.9998, 25.9027, 45.2692, 84.5801, 163.555", \
-            "9.469, 11.9005, 16.7172, 26.0601, 45.651, 84.7515, 163.523", \
-            "10.7482, 13.1158, 17.6847, 26.8466, 46.5064, 84.9331, 164.007", \
-            "13.0739, 15.1967, 19.5817, 28.4149, 47.4454, 85.4998, 164.309", \
-            "16.3369, 18.6378, 22.7718, 31.15, 49.0374, 86.5622, 164.747" \
+            "8.59383, 11.1302, 16.0967, 25.8637, 45.2008, 84.663, 163.534", \
+            "8.62172, 11.1406, 16.0788, 25.8273, 45.5403, 84.6977, 163.589", \
+            "8.79849, 11.2838, 16.1889, 25.8223, 45.5433, 84.8055, 163.643", \
+            "9.54717, 11.9316, 16.7514, 26.3152, 45.5168, 84.7659, 163.773", \
+            "10.8064, 13.08, 17.7775, 26.9684, 46.0916, 85.1723, 164.065", \
+            "13.0819, 15.265, 19.6319, 28.4995, 47.2872, 85.6733, 164.554", \
+            "16.3764, 18.6062, 22.8058, 31.3755, 49.2075, 86.9102, 164.862" \
           );
         }
 
@@ -336,13 +337,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.0694, 14.1485, 20.1752, 31.8286, 54.7571, 100.618, 192.315", \
-            "12.2991, 15.4172, 21.4925, 33.1558, 56.18, 102.075, 193.809", \
-            "14.6671, 17.9275, 24.0105, 35.8682, 58.9371, 104.912, 196.651", \
-            "18.1317, 22.1082, 29.0049, 41.0791, 64.436, 110.423, 202.251", \
-            "23.0623, 28.1083, 36.6656, 50.9439, 75.2576, 121.557, 213.465", \
-            "29.6649, 36.4325, 47.6464, 65.627, 94.7755, 143.626, 235.857", \
-            "38.682, 47.6868, 62.5806, 86.3883, 123.421, 182.369, 280.36" \
+            "11.0341, 14.1464, 20.1073, 31.7871, 54.7466, 100.639, 192.342", \
+            "12.2767, 15.4151, 21.4702, 33.1944, 56.2639, 102.143, 193.846", \
+            "14.6758, 17.9314, 23.9985, 35.8143, 59.0192, 104.935, 196.675", \
+            "18.1409, 22.0998, 29.0107, 41.0779, 64.3981, 110.501, 202.28", \
+            "23.0705, 28.1099, 36.6692, 50.9625, 75.258, 121.561, 213.478", \
+            "29.6379, 36.404, 47.6305, 65.6333, 94.8172, 143.644, 235.861", \
+            "38.629, 47.6472, 62.5465, 86.3694, 123.418, 182.391, 280.377" \
           );
         }
 
@@ -350,13 +351,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9534, 21.2145, 33.565, 57.8967, 107.206, 205.357, 401.856", \
-            "15.051, 21.2121, 33.3197, 58.3552, 107.146, 205.33, 401.825", \
-            "16.429, 22.3458, 34.156, 58.331, 107.248, 205.319, 401.858", \
-            "20.2886, 25.7358, 37.0133, 60.1255, 107.903, 205.334, 401.839", \
-            "26.5454, 32.9347, 44.6567, 66.8227, 112.741, 207.564, 401.977", \
-            "37.0815, 45.0037, 58.1441, 82.2879, 126.501, 217.402, 406.918", \
-            "53.5329, 62.7003, 79.5107, 108.211, 157.011, 245.837, 427.325" \
+            "14.897, 21.1775, 33.6206, 58.4605, 107.343, 205.296, 401.885", \
+            "15.0581, 21.2287, 33.5792, 58.1675, 107.346, 205.282, 401.886", \
+            "16.291, 22.2686, 34.1922, 58.2675, 107.299, 205.279, 401.884", \
+            "20.3142, 25.7785, 36.7461, 60.2589, 108.208, 205.412, 401.879", \
+            "26.6395, 33.2301, 44.7442, 66.8578, 112.639, 207.573, 402.019", \
+            "37.1958, 45.0528, 58.2882, 82.5503, 126.619, 217.545, 406.891", \
+            "53.4207, 62.9585, 79.9502, 108.478, 157.297, 245.915, 427.417" \
           );
         }
 
@@ -364,13 +365,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.02601, 11.3082, 15.7516, 24.5148, 41.9327, 76.5172, 145.64", \
-            "10.6997, 13.002, 17.4697, 26.2342, 43.6671, 78.2596, 147.415", \
-            "13.8951, 16.4618, 20.9409, 29.7515, 47.1755, 81.8384, 150.982", \
-            "18.3242, 21.7388, 27.4716, 36.7901, 54.2721, 88.9323, 158.11", \
-            "24.2939, 28.8737, 36.6766, 49.0713, 68.4383, 103.19, 172.383", \
-            "32.166, 38.4822, 49.0479, 65.8699, 91.8905, 131.658, 200.995", \
-            "42.7547, 51.1722, 65.3972, 88.4645, 123.918, 177.451, 258.022" \
+            "9.01977, 11.3032, 15.7498, 24.5064, 41.8974, 76.5607, 145.672", \
+            "10.6938, 12.9893, 17.463, 26.2414, 43.6427, 78.3058, 147.438", \
+            "13.892, 16.4576, 20.9375, 29.7424, 47.1695, 81.8357, 150.988", \
+            "18.313, 21.734, 27.4604, 36.7832, 54.2399, 88.954, 158.113", \
+            "24.2638, 28.8782, 36.6527, 49.0521, 68.4053, 103.183, 172.36", \
+            "32.1194, 38.4106, 48.9802, 65.8433, 91.8683, 131.63, 200.943", \
+            "42.583, 51.0521, 65.3199, 88.3669, 123.849, 177.386, 257.969" \
           );
         }
 
@@ -378,13 +379,13 @@ library (igra_asap7_R_TT_XOR2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8113, 16.2855, 25.2096, 43.5269, 79.1573, 151.351, 295.092", \
-            "12.3725, 16.6948, 25.3595, 43.366, 79.1863, 151.234, 295.08", \
-            "14.5874, 18.5113, 26.91, 44.0806, 79.5106, 151.34, 295.131", \
-            "19.2312, 23.5468, 31.1597, 47.6315, 81.264, 151.318, 295.113", \
-            "26.084, 31.3488, 40.6177, 57.05, 88.7515, 155.617, 295.702", \
-            "36.9061, 43.6031, 55.0216, 74.7767, 108.192, 171.24, 304.758", \
-            "53.9765, 62.5773, 77.6371, 102.479, 142.899, 210.21, 336.714" \
+            "11.7716, 16.28, 25.2188, 43.2591, 79.387, 151.406, 295.167", \
+            "12.3703, 16.6296, 25.384, 43.1399, 79.4997, 151.422, 295.139", \
+            "14.6193, 18.5491, 26.6908, 43.8864, 79.1606, 151.397, 295.094", \
+            "19.2366, 23.5939, 31.1626, 47.3461, 81.2784, 151.596, 295.15", \
+            "26.0627, 31.3593, 40.7093, 57.0423, 88.6558, 155.72, 295.735", \
+            "36.9626, 43.5365, 55.199, 74.886, 108.182, 171.249, 304.827", \
+            "54.2778, 62.8723, 77.9279, 102.735, 143.273, 210.411, 336.719" \
           );
         }
 
@@ -394,22 +395,22 @@ library (igra_asap7_R_TT_XOR2xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.961171;
-      rise_capacitance : 0.961171;
-      rise_capacitance_range (0.896546, 0.961171);
-      fall_capacitance : 0.956873;
-      fall_capacitance_range (0.896873, 0.956873);
+      capacitance : 0.959117;
+      rise_capacitance : 0.959117;
+      rise_capacitance_range (0.896719, 0.959117);
+      fall_capacitance : 0.957787;
+      fall_capacitance_range (0.89824, 0.957787);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.83234;
-      rise_capacitance : 0.82987;
-      rise_capacitance_range (0.813779, 0.82987);
-      fall_capacitance : 0.83234;
-      fall_capacitance_range (0.81543, 0.83234);
+      capacitance : 0.831364;
+      rise_capacitance : 0.828783;
+      rise_capacitance_range (0.811513, 0.828783);
+      fall_capacitance : 0.831364;
+      fall_capacitance_range (0.816423, 0.831364);
       max_transition : 320;
     }
   }

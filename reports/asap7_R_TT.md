@@ -1,12 +1,13 @@
 # Igra characterisation, asap7_R_TT
 
 - kit: ASAP7 R flavour, TT corner, extracted netlist (asap7sc7p5t_28_R.sp)
+- conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 2386
+- transients simulated: 25510
 - answered from cache: 0
-- ngspice solve time (s): 1109.1
-- wall time (s): 185.5
+- ngspice solve time (s): 13382.5
+- wall time (s): 1797.6
 - jobs: 8
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
@@ -16,28 +17,42 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 42 | 5.5 % | 28.6 % |
-| cell_rise | 41 | 4.4 % | 27.5 % |
-| fall_capacitance | 39 | 2.2 % | 14.7 % |
-| fall_transition | 42 | 4.1 % | 13.7 % |
-| rise_capacitance | 39 | 1.6 % | 15.4 % |
-| rise_transition | 41 | 2.5 % | 32.4 % |
+| cell_fall | 42 | 5.5 % | 28.2 % |
+| cell_rise | 41 | 4.6 % | 27.3 % |
+| fall_capacitance | 39 | 2.3 % | 14.9 % |
+| fall_transition | 42 | 4.2 % | 13.8 % |
+| rise_capacitance | 39 | 1.7 % | 15.5 % |
+| rise_transition | 41 | 2.6 % | 32.9 % |
+
+Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
+
+| timing_type | tables | median error | runs per point, mean | max |
+|---|---|---|---|---|
+| hold_falling | 4 | 14.3 % | 4.89 | 13 |
+| hold_rising | 34 | 22.1 % | 5.09 | 12 |
+| min_pulse_width | 27 | 8.6 % | 9.52 | 16 |
+| non_seq_hold_rising | 6 | 23.9 % | 5.45 | 10 |
+| non_seq_setup_rising | 6 | 32.1 % | 5.45 | 10 |
+| recovery_rising | 4 | 13.7 % | 4.36 | 9 |
+| removal_rising | 4 | 7.4 % | 6.35 | 11 |
+| setup_falling | 4 | 13.9 % | 6.16 | 12 |
+| setup_rising | 34 | 10.2 % | 5.26 | 13 |
 
 Error per grid point, all tables of each kind:
 
 ```
 cell_fall (2058 points)
       0–2 % |                                          9
-      2–5 % | ########                                 417
-     5–10 % | #############################            1489
-    10–20 % | ###                                      133
-    20–50 % |                                          10
+      2–5 % | ########                                 415
+     5–10 % | #############################            1492
+    10–20 % | ###                                      134
+    20–50 % |                                          8
      ≥ 50 % |                                          0
 cell_rise (2009 points)
-      0–2 % |                                          16
-      2–5 % | ##########################               1300
-     5–10 % | ###########                              541
-    10–20 % | ###                                      133
+      0–2 % |                                          20
+      2–5 % | ##########################               1290
+     5–10 % | ###########                              545
+    10–20 % | ###                                      135
     20–50 % |                                          19
      ≥ 50 % |                                          0
 fall_capacitance (39 points)
@@ -48,9 +63,9 @@ fall_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_transition (2058 points)
-      0–2 % | #                                        77
-      2–5 % | ##################################       1769
-     5–10 % | ####                                     209
+      0–2 % | #                                        65
+      2–5 % | #################################        1698
+     5–10 % | ######                                   292
     10–20 % |                                          3
     20–50 % |                                          0
      ≥ 50 % |                                          0
@@ -62,9 +77,9 @@ rise_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_transition (2009 points)
-      0–2 % | #####                                    258
-      2–5 % | #################################        1676
-     5–10 % | #                                        27
+      0–2 % | #####                                    256
+      2–5 % | #################################        1679
+     5–10 % | #                                        26
     10–20 % |                                          19
     20–50 % | #                                        29
      ≥ 50 % |                                          0
@@ -76,12 +91,24 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 9 | 33.5 % | 50.1 % |
+| cell_fall | 9 | 33.4 % | 50.1 % |
 | cell_rise | 8 | 24.4 % | 52.0 % |
 | fall_capacitance | 4 | 56.9 % | 62.3 % |
-| fall_transition | 9 | 13.1 % | 39.6 % |
-| rise_capacitance | 4 | 56.9 % | 62.5 % |
-| rise_transition | 8 | 6.7 % | 37.8 % |
+| fall_transition | 9 | 13.2 % | 39.6 % |
+| rise_capacitance | 4 | 56.9 % | 62.6 % |
+| rise_transition | 8 | 6.4 % | 37.6 % |
+
+Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
+
+| timing_type | tables | median error | runs per point, mean | max |
+|---|---|---|---|---|
+| hold_rising | 4 | 63.4 % | 5.48 | 10 |
+| min_pulse_width | 8 | 56.2 % | 8.25 | 12 |
+| non_seq_hold_falling | 6 | 61.0 % | 5.65 | 10 |
+| non_seq_setup_falling | 6 | 45.3 % | 5.65 | 10 |
+| recovery_rising | 4 | 36.3 % | 5.16 | 12 |
+| removal_rising | 4 | 52.7 % | 6.09 | 11 |
+| setup_rising | 4 | 41.1 % | 5.58 | 14 |
 
 Error per grid point, all tables of each kind:
 
@@ -97,8 +124,8 @@ cell_rise (392 points)
       0–2 % |                                          0
       2–5 % | ##                                       21
      5–10 % | #####                                    51
-    10–20 % | #######                                  67
-    20–50 % | ##########################               251
+    10–20 % | #######                                  68
+    20–50 % | ##########################               250
      ≥ 50 % |                                          2
 fall_capacitance (4 points)
       0–2 % |                                          0
@@ -108,11 +135,11 @@ fall_capacitance (4 points)
     20–50 % | ##########                               1
      ≥ 50 % | ##############################           3
 fall_transition (441 points)
-      0–2 % | #########                                101
-      2–5 % | #####                                    53
-     5–10 % | #####                                    51
-    10–20 % | #######                                  75
-    20–50 % | ###############                          161
+      0–2 % | #########                                100
+      2–5 % | #####                                    54
+     5–10 % | #####                                    58
+    10–20 % | ######                                   70
+    20–50 % | ##############                           159
      ≥ 50 % |                                          0
 rise_capacitance (4 points)
       0–2 % |                                          0
@@ -122,328 +149,487 @@ rise_capacitance (4 points)
     20–50 % | ##########                               1
      ≥ 50 % | ##############################           3
 rise_transition (392 points)
-      0–2 % | #############                            128
-      2–5 % | ####                                     41
-     5–10 % | ####                                     43
+      0–2 % | #############                            131
+      2–5 % | ####                                     38
+     5–10 % | ####                                     40
     10–20 % | #######                                  67
-    20–50 % | ############                             113
+    20–50 % | ############                             116
      ≥ 50 % |                                          0
 ```
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.08 %, fall transition 1.09 %, rise delay 1.85 %, rise transition 1.22 %
+Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.07 %, fall transition 0.88 %, rise delay 1.89 %, rise transition 0.79 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.23 % |
-| AND2x2 | A->Y | 68.2 | 64.8 | 0.24 % |
-| AND2x2 | B->Y | 172 | 2.78 | 0.86 % |
-| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.05 % |
-| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.08 % |
-| OAI21xp5 | B->Y | 318 | 1.99 | 1.08 % |
+| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.22 % |
+| AND2x2 | A->Y | 68.2 | 64.8 | 0.25 % |
+| AND2x2 | B->Y | 172 | 2.78 | 0.53 % |
+| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.12 % |
+| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.07 % |
+| OAI21xp5 | B->Y | 318 | 1.99 | 1.07 % |
 | BUFx2 | A->Y | 5.73 | 22.2 | 0.14 % |
 | NOR2xp33 | A->Y | 55.1 | 21.8 | 0.01 % |
-| AOI21xp5 | A2->Y | 21 | 0.665 | 0.70 % |
+| AOI21xp5 | A2->Y | 21 | 0.665 | 0.64 % |
 | AND2x2 | B->Y | 11.2 | 25.9 | 0.08 % |
-| OAI21xp5 | B->Y | 98.2 | 8.31 | 1.85 % |
-| DFFLQx4 | CLK->Q | 7.88 | 20 | 1.09 % |
-| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.66 % |
-| NAND2xp5 | B->Y | 7.63 | 11 | 0.08 % |
-| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.28 % |
-| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.08 % |
-| NAND2xp5 | A->Y | 8.91 | 0.386 | 1.01 % |
-| DLLx1 | D->Q | 9.29 | 4.29 | 1.22 % |
-| DLLx1 | D->Q | 31.8 | 22.6 | 0.15 % |
-| AND2x2 | B->Y | 32 | 13.3 | 0.47 % |
+| OAI21xp5 | B->Y | 98.2 | 8.31 | 1.89 % |
+| DFFLQx4 | CLK->Q | 7.88 | 20 | 0.88 % |
+| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.45 % |
+| NAND2xp5 | B->Y | 7.63 | 11 | 0.03 % |
+| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.27 % |
+| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.06 % |
+| NAND2xp5 | A->Y | 8.91 | 0.386 | 0.37 % |
+| DLLx1 | D->Q | 9.29 | 4.29 | 0.38 % |
+| DLLx1 | D->Q | 31.8 | 22.6 | 0.08 % |
+| AND2x2 | B->Y | 32 | 13.3 | 0.73 % |
 
 ## Tables
 
 | cell | arc | table | grid | transients | median error | max error |
 |---|---|---|---|---|---|---|
-| DFFHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 5.1 % | 11.1 % |
-| DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 2.8 % | 5.0 % |
-| DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 6.8 % | 11.8 % |
-| DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.7 % | 6.6 % |
+| DFFHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 5.3 % | 11.0 % |
+| DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.2 % | 3.9 % |
+| DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 6.9 % | 11.7 % |
+| DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 6.4 % |
+| DFFHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 260 | 14.8 % | 185.0 % |
+| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 254 | 20.5 % | 52.6 % |
+| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 231 | 30.7 % | 81.0 % |
+| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 237 | 11.0 % | 43.3 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 62 | 14.2 % | 72.6 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 70 | 10.1 % | 73.2 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 72 | 6.6 % | 69.0 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 72 | 16.2 % | 73.6 % |
 | DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.3 % | 1.3 % |
-| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.8 % | 2.8 % |
-| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
-| DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 5.6 % | 6.5 % |
-| DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.4 % | 5.0 % |
-| DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.5 % | 5.7 % |
-| DFFLQx4 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 4.3 % | 5.6 % |
+| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.1 % | 3.1 % |
+| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
+| DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 5.6 % | 6.4 % |
+| DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.9 % | 5.2 % |
+| DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.4 % | 5.6 % |
+| DFFLQx4 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 4.6 % | 5.6 % |
+| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 273 | 13.7 % | 100.6 % |
+| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 273 | 15.6 % | 72.0 % |
+| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 247 | 8.3 % | 108.7 % |
+| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 267 | 14.2 % | 72.0 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 72 | 16.6 % | 74.3 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 67 | 3.0 % | 67.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 73 | 14.4 % | 73.7 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 70 | 2.1 % | 61.8 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 3.6 % | 3.6 % |
+| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.0 % | 4.0 % |
 | DFFLQx4 | pin D | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
-| DHLx2 | CLK->Q rising_edge | cell_rise | 7×7 | 49 | 5.5 % | 11.8 % |
-| DHLx2 | CLK->Q rising_edge | rise_transition | 7×7 | 49 | 2.4 % | 4.1 % |
-| DHLx2 | CLK->Q rising_edge | cell_fall | 7×7 | 49 | 7.1 % | 13.3 % |
-| DHLx2 | CLK->Q rising_edge | fall_transition | 7×7 | 49 | 4.1 % | 5.4 % |
-| DHLx2 | D->Q combinational | cell_rise | 7×7 | 49 | 4.3 % | 13.3 % |
-| DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.4 % |
-| DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 4.8 % | 5.3 % |
-| DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.3 % |
-| DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
-| DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.8 % | 4.8 % |
-| DHLx2 | pin D | fall_capacitance | 1 | 1 | 4.9 % | 4.9 % |
+| DHLx2 | CLK->Q rising_edge | cell_rise | 7×7 | 49 | 5.6 % | 11.6 % |
+| DHLx2 | CLK->Q rising_edge | rise_transition | 7×7 | 49 | 2.7 % | 3.4 % |
+| DHLx2 | CLK->Q rising_edge | cell_fall | 7×7 | 49 | 7.2 % | 13.1 % |
+| DHLx2 | CLK->Q rising_edge | fall_transition | 7×7 | 49 | 4.2 % | 5.3 % |
+| DHLx2 | D->Q combinational | cell_rise | 7×7 | 49 | 4.3 % | 13.2 % |
+| DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 2.6 % | 4.6 % |
+| DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 4.9 % | 5.3 % |
+| DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.4 % |
+| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 341 | 14.1 % | 66.3 % |
+| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 321 | 5.7 % | 22.2 % |
+| DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 232 | 25.9 % | 101.2 % |
+| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 213 | 14.5 % | 63.5 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 61 | 23.5 % | 74.6 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 69 | 5.6 % | 69.7 % |
+| DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
+| DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.9 % | 4.9 % |
+| DHLx2 | pin D | fall_capacitance | 1 | 1 | 4.8 % | 4.8 % |
 | DLLx1 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 4.7 % | 6.0 % |
-| DLLx1 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.5 % | 4.4 % |
-| DLLx1 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.6 % | 6.3 % |
-| DLLx1 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 4.2 % | 5.7 % |
-| DLLx1 | D->Q combinational | cell_rise | 7×7 | 49 | 4.2 % | 14.1 % |
-| DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.3 % |
-| DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 4.7 % | 5.2 % |
-| DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.6 % |
-| DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
-| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| DLLx1 | pin D | rise_capacitance | 1 | 1 | 4.5 % | 4.5 % |
-| DLLx1 | pin D | fall_capacitance | 1 | 1 | 4.0 % | 4.0 % |
+| DLLx1 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.6 % | 3.9 % |
+| DLLx1 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.6 % | 6.4 % |
+| DLLx1 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 4.2 % | 5.0 % |
+| DLLx1 | D->Q combinational | cell_rise | 7×7 | 49 | 4.3 % | 14.0 % |
+| DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.4 % |
+| DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 4.8 % | 5.1 % |
+| DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.4 % |
+| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 285 | 12.7 % | 32.4 % |
+| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 296 | 22.1 % | 137.4 % |
+| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 218 | 23.7 % | 105.9 % |
+| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 225 | 18.9 % | 77.4 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 63 | 13.9 % | 71.2 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 72 | 18.6 % | 74.1 % |
+| DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.3 % | 2.3 % |
+| DLLx1 | pin D | rise_capacitance | 1 | 1 | 4.6 % | 4.6 % |
+| DLLx1 | pin D | fall_capacitance | 1 | 1 | 4.2 % | 4.2 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 5.1 % | 5.4 % |
-| ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 4.2 % | 5.3 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 5.0 % | 5.4 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 4.2 % | 5.9 % |
-| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 5.6 % | 15.2 % |
-| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 2.8 % | 5.1 % |
-| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 5.2 % | 6.9 % |
-| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 4.2 % | 7.6 % |
-| ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 4.2 % | 5.8 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 5.1 % | 5.3 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 4.6 % | 6.0 % |
+| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 5.6 % | 15.1 % |
+| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 2.9 % | 4.7 % |
+| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 5.2 % | 6.8 % |
+| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 4.7 % | 7.6 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 235 | 2.8 % | 9.8 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 319 | 3.1 % | 27.7 % |
+| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 235 | 2.8 % | 9.8 % |
+| ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 319 | 3.1 % | 27.7 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 332 | 63.7 % | 194.7 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 212 | 13.2 % | 52.4 % |
+| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 332 | 63.7 % | 194.7 % |
+| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 212 | 13.2 % | 52.4 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 225 | 3.1 % | 11.3 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 317 | 3.1 % | 22.0 % |
+| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 225 | 3.1 % | 11.3 % |
+| ICGx3 | CLK->SE setup_rising | fall_constraint | 7×7 | 317 | 3.1 % | 22.0 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 334 | 62.5 % | 199.4 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 216 | 13.8 % | 48.1 % |
+| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 334 | 62.5 % | 199.4 % |
+| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 216 | 13.8 % | 48.1 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 84 | 30.2 % | 79.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 52 | 5.4 % | 70.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 55 | 24.9 % | 77.3 % |
+| ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
-| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.3 % | 2.3 % |
-| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
-| ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
-| ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
-| SDFHx2 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 5.3 % | 10.6 % |
-| SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.0 % | 4.7 % |
-| SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.0 % | 11.3 % |
-| SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.5 % | 6.1 % |
+| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
+| SDFHx2 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 5.3 % | 10.5 % |
+| SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.3 % | 4.3 % |
+| SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.1 % | 11.3 % |
+| SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 5.9 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 262 | 12.0 % | 153.8 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 235 | 16.3 % | 110.5 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 235 | 8.3 % | 134.5 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 249 | 3.3 % | 24.0 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 262 | 41.0 % | 153.8 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 235 | 74.6 % | 333.6 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 240 | 22.9 % | 88.2 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 240 | 26.1 % | 94.4 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 251 | 14.0 % | 119.6 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 239 | 7.3 % | 16.6 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 240 | 48.7 % | 132.5 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 240 | 26.1 % | 94.4 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 250 | 6.4 % | 93.5 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 237 | 17.3 % | 135.2 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 258 | 5.6 % | 114.1 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 243 | 9.0 % | 181.3 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 250 | 6.0 % | 110.6 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 237 | 41.6 % | 209.8 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 256 | 17.7 % | 65.6 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 266 | 31.6 % | 121.6 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 249 | 16.6 % | 87.9 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 254 | 30.1 % | 92.9 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 256 | 23.4 % | 65.6 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 266 | 24.5 % | 93.4 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 260 | 10.6 % | 129.0 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 245 | 16.6 % | 113.4 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 263 | 9.1 % | 132.8 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 253 | 10.4 % | 155.7 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 260 | 16.7 % | 168.4 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 245 | 44.8 % | 284.8 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 240 | 20.8 % | 98.1 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 241 | 21.4 % | 68.5 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 240 | 12.5 % | 75.7 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 232 | 30.9 % | 114.9 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 240 | 20.8 % | 98.1 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 241 | 21.4 % | 68.5 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 64 | 4.7 % | 71.7 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 69 | 14.3 % | 72.7 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 72 | 11.7 % | 67.8 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 62 | 7.0 % | 72.5 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
-| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
-| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
-| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
-| DFFASRHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 6.2 % | 11.7 % |
-| DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.2 % | 4.6 % |
-| DFFASRHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.5 % | 11.5 % |
-| DFFASRHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 7.1 % |
-| DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | cell_rise | 7×7 | 49 | 4.0 % | 4.7 % |
-| DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | rise_transition | 7×7 | 49 | 2.5 % | 4.5 % |
-| DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 4.0 % | 4.7 % |
-| DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 2.6 % | 4.4 % |
+| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
+| SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| DFFASRHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 6.2 % | 11.6 % |
+| DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.1 % | 4.2 % |
+| DFFASRHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.5 % | 11.4 % |
+| DFFASRHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 5.5 % | 7.1 % |
+| DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | cell_rise | 7×7 | 49 | 4.0 % | 4.8 % |
+| DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | rise_transition | 7×7 | 49 | 2.8 % | 4.3 % |
+| DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 4.0 % | 4.8 % |
+| DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 2.8 % | 4.5 % |
 | DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 49 | 4.4 % | 5.1 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 2.9 % | 5.0 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 3.1 % | 4.6 % |
 | DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 147 | 4.4 % | 5.1 % |
-| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 2.9 % | 5.0 % |
-| DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 4.4 % | 12.6 % |
-| DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | rise_transition | 7×7 | 49 | 2.7 % | 4.6 % |
-| DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | cell_rise | 7×7 | 49 | 4.4 % | 12.5 % |
-| DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | rise_transition | 7×7 | 49 | 2.4 % | 4.5 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 49 | 5.6 % | 12.1 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 49 | 2.7 % | 4.6 % |
-| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 147 | 5.6 % | 12.1 % |
-| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 147 | 2.7 % | 4.6 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | cell_fall | 7×7 | 49 | 4.1 % | 4.9 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | fall_transition | 7×7 | 49 | 4.0 % | 5.7 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | cell_fall | 7×7 | 49 | 4.4 % | 5.0 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.2 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 4.2 % | 4.9 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 4.0 % | 5.7 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 4.3 % | 5.1 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.2 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 5.4 % | 6.1 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 4.2 % | 5.7 % |
+| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 3.1 % | 4.6 % |
+| DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 4.6 % | 12.6 % |
+| DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | rise_transition | 7×7 | 49 | 2.8 % | 4.9 % |
+| DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | cell_rise | 7×7 | 49 | 4.6 % | 12.4 % |
+| DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | rise_transition | 7×7 | 49 | 2.4 % | 4.3 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 49 | 5.8 % | 12.1 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 49 | 2.8 % | 4.9 % |
+| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 147 | 5.8 % | 12.1 % |
+| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 147 | 2.8 % | 4.9 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | cell_fall | 7×7 | 49 | 4.2 % | 4.9 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | fall_transition | 7×7 | 49 | 4.2 % | 5.8 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | cell_fall | 7×7 | 49 | 4.3 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 4.1 % | 4.8 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.8 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 4.2 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 4.2 % | 5.3 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 5.5 % | 6.0 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 4.3 % | 6.2 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 49 | 5.5 % | 6.3 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 4.0 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.0 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 5.5 % | 6.3 % |
-| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 4.0 % | 5.0 % |
-| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 4.1 % | 5.0 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 244 | 10.0 % | 181.2 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 253 | 26.0 % | 122.2 % |
+| DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 244 | 10.0 % | 181.2 % |
+| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 253 | 26.0 % | 122.2 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 246 | 29.4 % | 87.6 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 229 | 12.3 % | 59.8 % |
+| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 246 | 29.4 % | 87.6 % |
+| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 229 | 12.3 % | 59.8 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 216 | 8.6 % | 20.2 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 216 | 8.6 % | 20.2 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 291 | 7.8 % | 19.5 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 291 | 7.8 % | 19.5 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 273 | 68.2 % | 152.6 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 311 | 34.3 % | 216.6 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 584 | 34.3 % | 216.6 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 254 | 21.5 % | 35.9 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 231 | 88.7 % | 328.9 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 485 | 21.5 % | 35.9 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 211 | 18.9 % | 75.3 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 211 | 18.9 % | 75.3 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 331 | 7.0 % | 98.9 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 331 | 7.0 % | 98.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 254 | 9.7 % | 23.7 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 231 | 29.9 % | 105.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 485 | 9.7 % | 23.7 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 273 | 24.3 % | 89.0 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 311 | 23.9 % | 185.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 584 | 23.9 % | 185.9 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 65 | 5.4 % | 70.5 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 68 | 8.6 % | 71.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 65 | 6.3 % | 66.5 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 64 | 5.7 % | 70.5 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 62 | 3.7 % | 66.8 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 58 | 6.8 % | 74.0 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 62 | 6.2 % | 66.9 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 74 | 8.7 % | 62.5 % |
+| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.6 % | 0.6 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |
-| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.9 % | 2.9 % |
-| DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
-| DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
-| DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.4 % | 0.4 % |
+| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 0.9 % | 0.9 % |
+| DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.1 % | 0.1 % |
 | DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
 | DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 38.6 % | 52.0 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 13.0 % | 37.8 % |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 38.7 % | 52.0 % |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 13.1 % | 37.6 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 35.5 % | 46.1 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 18.0 % | 38.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 32.3 % | 44.8 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 9.9 % | 37.3 % |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 17.6 % | 38.3 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 32.4 % | 44.8 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 9.7 % | 37.1 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 32.3 % | 44.8 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 10.1 % | 37.1 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 9.7 % | 37.1 % |
 | ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 49 | 38.8 % | 50.1 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 49 | 13.5 % | 39.6 % |
-| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 147 | 33.5 % | 50.1 % |
-| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 147 | 13.5 % | 39.6 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 22.2 % | 38.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 6.6 % | 31.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 21.7 % | 40.3 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | rise_transition | 7×7 | 49 | 4.4 % | 30.7 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 49 | 13.2 % | 39.6 % |
+| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 147 | 33.4 % | 50.1 % |
+| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 147 | 13.2 % | 39.6 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 22.3 % | 38.9 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 6.0 % | 31.0 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 21.6 % | 40.3 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | rise_transition | 7×7 | 49 | 4.5 % | 30.3 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | cell_rise | 7×7 | 49 | 22.0 % | 38.3 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 6.8 % | 32.1 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 21.3 % | 39.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 4.4 % | 30.2 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 49 | 27.4 % | 43.6 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 49 | 10.4 % | 33.4 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 6.0 % | 31.6 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 21.2 % | 39.7 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 4.5 % | 30.0 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 49 | 27.4 % | 43.7 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 49 | 10.1 % | 33.2 % |
 | ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 49 | 26.5 % | 45.1 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 49 | 6.6 % | 34.4 % |
-| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 294 | 27.4 % | 43.6 % |
-| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 294 | 10.4 % | 33.4 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 29.8 % | 44.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 9.6 % | 37.3 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 49 | 6.8 % | 35.0 % |
+| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 294 | 27.4 % | 43.7 % |
+| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 294 | 10.1 % | 33.2 % |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 29.8 % | 44.7 % |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 9.7 % | 36.6 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 29.1 % | 44.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 9.6 % | 37.4 % |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 9.8 % | 36.8 % |
 | ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 49 | 33.7 % | 48.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 13.1 % | 39.6 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 13.2 % | 39.2 % |
 | ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 33.7 % | 48.8 % |
-| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 13.1 % | 39.6 % |
+| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 13.2 % | 39.2 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 290 | 41.2 % | 66.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 257 | 41.1 % | 128.4 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 290 | 41.2 % | 66.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 257 | 41.1 % | 128.4 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 268 | 79.3 % | 174.6 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 269 | 47.5 % | 133.0 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 268 | 79.3 % | 174.6 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 269 | 47.5 % | 133.0 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 232 | 45.7 % | 59.6 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 232 | 45.7 % | 59.6 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 279 | 53.0 % | 71.9 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 279 | 53.0 % | 71.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 292 | 18.9 % | 86.3 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 309 | 68.3 % | 117.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 601 | 68.3 % | 117.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 275 | 50.5 % | 65.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 232 | 101.5 % | 123.5 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 507 | 55.3 % | 65.9 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 274 | 26.8 % | 102.6 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 274 | 26.8 % | 102.6 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 318 | 52.5 % | 146.5 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 318 | 52.5 % | 146.5 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 275 | 41.4 % | 64.9 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 232 | 49.2 % | 127.7 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 507 | 41.4 % | 64.9 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 292 | 29.4 % | 67.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 309 | 66.6 % | 117.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 601 | 66.6 % | 117.6 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 52 | 55.9 % | 85.5 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 61 | 64.7 % | 84.8 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 62 | 56.0 % | 80.7 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 64 | 65.2 % | 84.6 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 59 | 53.0 % | 79.0 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 46 | 57.0 % | 87.4 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 48 | 40.6 % | 80.5 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 70 | 56.3 % | 76.4 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 54.3 % | 54.3 % |
-| ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 54.4 % | 54.4 % |
+| ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 54.5 % | 54.5 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 44.5 % | 44.5 % |
-| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 44.9 % | 44.9 % |
-| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 59.4 % | 59.4 % |
+| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 45.0 % | 45.0 % |
+| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 59.5 % | 59.5 % |
 | ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 59.4 % | 59.4 % |
-| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 62.5 % | 62.5 % |
+| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 62.6 % | 62.6 % |
 | ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 62.3 % | 62.3 % |
-| INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 3.6 % | 5.1 % |
-| INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 2.2 % | 5.3 % |
-| INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 6.6 % | 22.0 % |
-| INVx1 | A->Y combinational | fall_transition | 7×7 | 49 | 4.0 % | 6.0 % |
+| INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 3.7 % | 5.0 % |
+| INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 2.2 % | 5.0 % |
+| INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 6.5 % | 21.5 % |
+| INVx1 | A->Y combinational | fall_transition | 7×7 | 49 | 4.0 % | 6.2 % |
 | INVx1 | pin A | rise_capacitance | 1 | 1 | 0.8 % | 0.8 % |
 | INVx1 | pin A | fall_capacitance | 1 | 1 | 0.7 % | 0.7 % |
-| BUFx2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.3 % | 14.4 % |
-| BUFx2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 5.5 % |
-| BUFx2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 5.8 % |
-| BUFx2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.8 % |
-| BUFx2 | pin A | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
-| BUFx2 | pin A | fall_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| BUFx2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.3 % | 14.2 % |
+| BUFx2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 5.2 % |
+| BUFx2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 5.9 % |
+| BUFx2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.3 % | 5.8 % |
+| BUFx2 | pin A | rise_capacitance | 1 | 1 | 0.9 % | 0.9 % |
+| BUFx2 | pin A | fall_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | NAND2xp5 | A->Y combinational | cell_rise | 7×7 | 49 | 3.4 % | 4.4 % |
 | NAND2xp5 | A->Y combinational | rise_transition | 7×7 | 49 | 2.1 % | 3.9 % |
-| NAND2xp5 | A->Y combinational | cell_fall | 7×7 | 49 | 6.6 % | 28.6 % |
+| NAND2xp5 | A->Y combinational | cell_fall | 7×7 | 49 | 6.7 % | 28.2 % |
 | NAND2xp5 | A->Y combinational | fall_transition | 7×7 | 49 | 4.4 % | 5.4 % |
-| NAND2xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 3.5 % | 5.2 % |
-| NAND2xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 2.2 % | 4.7 % |
-| NAND2xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 6.9 % | 22.3 % |
-| NAND2xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 3.6 % | 5.0 % |
-| NAND2xp5 | pin A | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
-| NAND2xp5 | pin A | fall_capacitance | 1 | 1 | 1.9 % | 1.9 % |
-| NAND2xp5 | pin B | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| NAND2xp5 | pin B | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| NOR2xp33 | A->Y combinational | cell_rise | 7×7 | 49 | 3.3 % | 5.4 % |
-| NOR2xp33 | A->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 5.1 % |
-| NOR2xp33 | A->Y combinational | cell_fall | 7×7 | 49 | 5.9 % | 14.1 % |
-| NOR2xp33 | A->Y combinational | fall_transition | 7×7 | 49 | 4.0 % | 5.5 % |
+| NAND2xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 3.5 % | 4.6 % |
+| NAND2xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 2.2 % | 4.6 % |
+| NAND2xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 6.9 % | 21.5 % |
+| NAND2xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 3.7 % | 5.4 % |
+| NAND2xp5 | pin A | rise_capacitance | 1 | 1 | 3.5 % | 3.5 % |
+| NAND2xp5 | pin A | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
+| NAND2xp5 | pin B | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| NAND2xp5 | pin B | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| NOR2xp33 | A->Y combinational | cell_rise | 7×7 | 49 | 3.3 % | 5.3 % |
+| NOR2xp33 | A->Y combinational | rise_transition | 7×7 | 49 | 2.6 % | 4.5 % |
+| NOR2xp33 | A->Y combinational | cell_fall | 7×7 | 49 | 5.9 % | 13.8 % |
+| NOR2xp33 | A->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.5 % |
 | NOR2xp33 | B->Y combinational | cell_rise | 7×7 | 49 | 4.0 % | 5.9 % |
-| NOR2xp33 | B->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 4.6 % |
-| NOR2xp33 | B->Y combinational | cell_fall | 7×7 | 49 | 6.6 % | 16.2 % |
-| NOR2xp33 | B->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 6.9 % |
-| NOR2xp33 | pin A | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
-| NOR2xp33 | pin A | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
-| NOR2xp33 | pin B | rise_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| NOR2xp33 | pin B | fall_capacitance | 1 | 1 | 1.3 % | 1.3 % |
-| AND2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 5.6 % | 14.2 % |
-| AND2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 4.9 % |
-| AND2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 6.2 % |
-| AND2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.9 % |
-| AND2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.7 % | 16.6 % |
-| AND2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 5.3 % |
-| AND2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.6 % | 6.2 % |
-| AND2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.5 % |
-| AND2x2 | pin B | rise_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| AND2x2 | pin B | fall_capacitance | 1 | 1 | 2.2 % | 2.2 % |
-| AND2x2 | pin A | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
-| AND2x2 | pin A | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
-| OR2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 5.5 % | 13.6 % |
-| OR2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 5.5 % |
-| OR2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 6.1 % |
-| OR2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 5.7 % |
-| OR2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.6 % | 12.8 % |
-| OR2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 5.2 % |
-| OR2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.3 % | 6.2 % |
-| OR2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.3 % | 5.6 % |
-| OR2x2 | pin B | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
-| OR2x2 | pin B | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| NOR2xp33 | B->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 4.1 % |
+| NOR2xp33 | B->Y combinational | cell_fall | 7×7 | 49 | 6.7 % | 15.9 % |
+| NOR2xp33 | B->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 6.0 % |
+| NOR2xp33 | pin A | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| NOR2xp33 | pin A | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
+| NOR2xp33 | pin B | rise_capacitance | 1 | 1 | 1.8 % | 1.8 % |
+| NOR2xp33 | pin B | fall_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| AND2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 5.6 % | 14.0 % |
+| AND2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 2.6 % | 5.0 % |
+| AND2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 5.5 % | 6.2 % |
+| AND2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 4.4 % | 5.9 % |
+| AND2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.8 % | 16.3 % |
+| AND2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.7 % | 4.9 % |
+| AND2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.6 % | 6.3 % |
+| AND2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.4 % | 5.8 % |
+| AND2x2 | pin B | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
+| AND2x2 | pin B | fall_capacitance | 1 | 1 | 2.3 % | 2.3 % |
+| AND2x2 | pin A | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| AND2x2 | pin A | fall_capacitance | 1 | 1 | 4.2 % | 4.2 % |
+| OR2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 5.5 % | 13.4 % |
+| OR2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 5.4 % |
+| OR2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 6.2 % |
+| OR2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 4.3 % | 6.1 % |
+| OR2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.6 % | 12.6 % |
+| OR2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 5.6 % |
+| OR2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 6.1 % |
+| OR2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.5 % | 6.0 % |
+| OR2x2 | pin B | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| OR2x2 | pin B | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | OR2x2 | pin A | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | OR2x2 | pin A | fall_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| XOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 5.0 % | 13.5 % |
-| XOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 2.5 % | 3.4 % |
-| XOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 5.0 % | 5.8 % |
-| XOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 4.5 % | 5.9 % |
-| XOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 3.1 % | 4.3 % |
-| XOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 2.3 % | 3.8 % |
-| XOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 6.7 % | 20.8 % |
-| XOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 4.2 % | 5.0 % |
-| XOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 5.0 % | 14.5 % |
-| XOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 2.3 % | 3.6 % |
-| XOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 5.3 % | 6.0 % |
-| XOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 4.2 % | 6.0 % |
+| XOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 5.1 % | 13.3 % |
+| XOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 2.5 % | 3.7 % |
+| XOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 5.1 % | 5.8 % |
+| XOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 4.7 % | 6.0 % |
+| XOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 3.1 % | 4.2 % |
+| XOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 2.3 % | 3.7 % |
+| XOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 6.7 % | 20.3 % |
+| XOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 4.0 % | 4.6 % |
+| XOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 5.0 % | 14.3 % |
+| XOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 2.3 % | 3.3 % |
+| XOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 5.4 % | 6.0 % |
+| XOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 4.5 % | 5.8 % |
 | XOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 3.2 % | 4.5 % |
-| XOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 2.5 % | 4.0 % |
-| XOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 6.6 % | 16.4 % |
-| XOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 3.6 % | 5.1 % |
-| XOR2xp5 | pin A | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| XOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 2.6 % | 4.1 % |
+| XOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 6.6 % | 16.0 % |
+| XOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 3.6 % | 4.8 % |
+| XOR2xp5 | pin A | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | XOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
-| XOR2xp5 | pin B | rise_capacitance | 1 | 1 | 15.4 % | 15.4 % |
-| XOR2xp5 | pin B | fall_capacitance | 1 | 1 | 6.1 % | 6.1 % |
-| XNOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 3.2 % | 4.5 % |
-| XNOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 2.3 % | 3.9 % |
-| XNOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 6.7 % | 21.0 % |
-| XNOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 4.2 % | 5.1 % |
-| XNOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 5.5 % | 18.9 % |
-| XNOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 2.7 % | 4.5 % |
-| XNOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 5.4 % | 5.9 % |
-| XNOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 4.3 % | 5.2 % |
-| XNOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 3.5 % | 4.3 % |
-| XNOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 2.2 % | 3.3 % |
-| XNOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 6.6 % | 24.0 % |
-| XNOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 4.3 % | 5.8 % |
-| XNOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 5.8 % | 16.1 % |
-| XNOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 2.5 % | 4.5 % |
+| XOR2xp5 | pin B | rise_capacitance | 1 | 1 | 15.5 % | 15.5 % |
+| XOR2xp5 | pin B | fall_capacitance | 1 | 1 | 6.2 % | 6.2 % |
+| XNOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 3.2 % | 4.4 % |
+| XNOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 2.3 % | 3.6 % |
+| XNOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 6.7 % | 20.7 % |
+| XNOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 4.1 % | 4.8 % |
+| XNOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 5.6 % | 18.8 % |
+| XNOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 2.9 % | 4.6 % |
+| XNOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 5.3 % | 5.9 % |
+| XNOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 4.4 % | 5.3 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 3.4 % | 4.3 % |
+| XNOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 2.2 % | 3.5 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 6.7 % | 23.7 % |
+| XNOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 4.3 % | 5.2 % |
+| XNOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 5.9 % | 15.7 % |
+| XNOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 2.8 % | 4.5 % |
 | XNOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 5.4 % | 5.9 % |
-| XNOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 4.3 % | 5.0 % |
+| XNOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 4.2 % | 4.7 % |
 | XNOR2xp5 | pin A | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
-| XNOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.8 % | 2.8 % |
+| XNOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
 | XNOR2xp5 | pin B | rise_capacitance | 1 | 1 | 6.8 % | 6.8 % |
-| XNOR2xp5 | pin B | fall_capacitance | 1 | 1 | 14.7 % | 14.7 % |
-| AOI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 3.1 % | 4.4 % |
-| AOI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 3.8 % |
-| AOI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 6.8 % | 22.6 % |
-| AOI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 4.2 % | 4.9 % |
-| AOI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 3.2 % | 4.4 % |
-| AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 4.1 % |
-| AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 6.8 % | 17.2 % |
-| AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 3.7 % | 5.1 % |
-| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 18.3 % | 27.5 % |
-| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.6 % | 32.4 % |
-| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 13.4 % |
-| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.8 % | 13.7 % |
-| AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 2.9 % | 2.9 % |
-| AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
+| XNOR2xp5 | pin B | fall_capacitance | 1 | 1 | 14.9 % | 14.9 % |
+| AOI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 3.1 % | 4.3 % |
+| AOI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 3.7 % |
+| AOI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 6.8 % | 22.0 % |
+| AOI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 4.8 % |
+| AOI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 3.3 % | 4.4 % |
+| AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.0 % |
+| AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 6.8 % | 16.8 % |
+| AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 3.8 % | 4.7 % |
+| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 18.4 % | 27.3 % |
+| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.6 % | 32.9 % |
+| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 13.0 % |
+| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 3.1 % | 13.8 % |
+| AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | AOI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 0.5 % | 0.5 % |
-| AOI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 0.4 % | 0.4 % |
-| AOI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| AOI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 0.6 % | 0.6 % |
+| AOI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | OAI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 3.3 % | 4.5 % |
-| OAI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 3.9 % |
-| OAI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 6.6 % | 16.8 % |
-| OAI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 3.6 % | 5.1 % |
-| OAI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 3.6 % | 4.6 % |
-| OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 3.5 % |
-| OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 7.0 % | 20.2 % |
-| OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 3.8 % | 5.5 % |
-| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 2.7 % | 3.8 % |
-| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 1.6 % | 14.9 % |
-| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 4.7 % | 9.8 % |
-| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.6 % | 7.4 % |
+| OAI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 3.8 % |
+| OAI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 6.5 % | 16.4 % |
+| OAI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 3.7 % | 4.7 % |
+| OAI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 3.6 % | 4.5 % |
+| OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 3.6 % |
+| OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 6.9 % | 19.7 % |
+| OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 3.9 % | 5.3 % |
+| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 2.6 % | 3.8 % |
+| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 1.8 % | 14.5 % |
+| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 4.9 % | 9.6 % |
+| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.9 % | 7.4 % |
 | OAI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
-| OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
-| OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 1.5 % | 1.5 % |
+| OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | OAI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 1.9 % | 1.9 % |
 | OAI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| OAI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| OAI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.9 % | 1.9 % |
