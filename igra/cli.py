@@ -49,7 +49,7 @@ def _characterize(args) -> int:
         runs[(flavour, corner)] = _characterize_one(args, flavour, corner, where, md, work)
     if len(combos) > 1:
         path = out / "corners.md"
-        report.write_corners(path, {k: v for k, v in runs.items()})
+        report.write_corners(path, runs)
         print(path)
     return 0
 

@@ -183,36 +183,52 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
 SKY130_RATIOS = {"SS": 1.9, "FF": 0.66}   # reference document 000: sky130 and2_0 delay vs typical
 
 
+def _delay_ratio(results, base) -> dict | None:
+    """Median over the delay tables (cell_rise, cell_fall) of each table's median ratio to its twin in BASE."""
+    twin = {(r.name, k, t.name): t.values for r in base for k, ts in r.tables.items() for t in ts}
+    ratios = [float(np.median(t.values / twin[(r.name, k, t.name)]))
+              for r in results for k, ts in r.tables.items() for t in ts
+              if t.name in ("cell_rise", "cell_fall") and (r.name, k, t.name) in twin
+              and twin[(r.name, k, t.name)].shape == t.values.shape]
+    if not ratios:
+        return None
+    return {"tables": len(ratios), "median": float(np.median(ratios)), "min": min(ratios), "max": max(ratios)}
+
+
 def corner_ratios(runs: dict) -> dict[tuple, dict]:
-    """Per flavour and corner other than TT: the median over the delay tables (cell_rise, cell_fall)
-    of each table's median ratio to the same table at TT."""
+    """Per run (flavour, corner) → {reference run: delay ratio}: a corner against TT of its flavour, a
+    flavour against R at its corner."""
     out = {}
     for (flavour, corner), results in runs.items():
-        base = runs.get((flavour, "TT"))
-        if corner == "TT" or base is None:
-            continue
-        typical = {(r.name, k, t.name): t.values for r in base for k, ts in r.tables.items() for t in ts}
-        ratios = []
-        for r in results:
-            for k, ts in r.tables.items():
-                for t in ts:
-                    twin = typical.get((r.name, k, t.name))
-                    if t.name in ("cell_rise", "cell_fall") and twin is not None and twin.shape == t.values.shape:
-                        ratios.append(float(np.median(t.values / twin)))
-        if ratios:
-            out[(flavour, corner)] = {"tables": len(ratios), "median": float(np.median(ratios)),
-                                      "min": float(min(ratios)), "max": float(max(ratios))}
+        refs = [(flavour, "TT")] * (corner != "TT") + [("R", corner)] * (flavour != "R")
+        found = {ref: v for ref in refs if ref in runs and (v := _delay_ratio(results, runs[ref]))}
+        if found:
+            out[(flavour, corner)] = found
     return out
 
 
 def write_corners(path: Path, runs: dict) -> None:
+    """corners.md: the delay-table errors of each run against its shipped library, and the delay ratios
+    between runs (corner to TT, flavour to R)."""
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     lines = ["# Corners and flavours", "",
-             "Delay of each characterised delay table (cell_rise, cell_fall) against the same table at TT: "
-             "per table the median ratio over its grid, then the median over tables. For information, "
-             "the sky130 ratios of the reference document (and2_0, slow and fast corner) beside them.", "",
-             "| flavour | corner | tables | median ratio to TT | range | sky130 (reference) |", "|---|---|---|---|---|---|"]
-    for (flavour, corner), v in corner_ratios(runs).items():
-        lines.append(f"| {flavour} | {corner} | {v['tables']} | {v['median']:.2f} | {v['min']:.2f}–{v['max']:.2f} | "
-                     f"{SKY130_RATIOS.get(corner, '')} |")
+             "Error against the shipped library of the same flavour and corner, extracted netlists: per table "
+             "kind the median of the tables' median errors (worst point in brackets).", "",
+             "| flavour | corner | " + " | ".join(kinds) + " |", "|---|---|" + "---|" * len(kinds)]
+    for (flavour, corner), results in runs.items():
+        s = summary(table_rows(results))
+        lines.append(f"| {flavour} | {corner} | " + " | ".join(
+            f"{100 * s[k]['median_error']:.1f} % ({100 * s[k]['max_error']:.1f} %)" if k in s else "–"
+            for k in kinds) + " |")
+    lines += ["", "Delay of each characterised delay table (cell_rise, cell_fall) against the same table of "
+              "the reference run: per table the median ratio over its grid, then the median over tables. For "
+              "information, the sky130 corner ratios of the reference document (and2_0) beside them.", "",
+              "| flavour | corner | against | tables | median ratio | range | sky130 (reference) |",
+              "|---|---|---|---|---|---|---|"]
+    for (flavour, corner), found in corner_ratios(runs).items():
+        for (rf, rc), v in found.items():
+            sky = SKY130_RATIOS.get(corner, "") if rc == "TT" else ""
+            lines.append(f"| {flavour} | {corner} | {rf} {rc} | {v['tables']} | {v['median']:.2f} | "
+                         f"{v['min']:.2f}–{v['max']:.2f} | {sky} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
