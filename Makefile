@@ -5,10 +5,11 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 SEQ8   := DFFHQNx1,DFFLQx4,DHLx2,DLLx1,ICGx3,SDFHx2,DFFASRHQNx1,ASYNC_DFFHx1
+COMB   := INVx1,BUFx2,NAND2xp5,NOR2xp33,AND2x2,OR2x2,XOR2xp5,XNOR2xp5,AOI21xp5,OAI21xp5,TIEHIx1,TIELOx1
 SAMPLE := samples/asap7_R_TT
 MERGED := $(SAMPLE)/igra_asap7_R_TT.lib
 
-.PHONY: demo test samples sample-library flow reports bench clean
+.PHONY: demo test samples sample-library corners flow reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
@@ -23,9 +24,22 @@ demo: $(BIN)/igra
 test: $(BIN)/igra
 	$(BIN)/python -m pytest -q
 
+# the committed R_TT sample: the eight flops, latches and clock gate, and the combinational cells
+# Yosys needs, with every constraint table (about 30 minutes on 8 cores)
 samples: $(BIN)/igra
-	$(BIN)/igra characterize --cells DFFHQNx1 --out $(SAMPLE) --report reports/asap7_R_TT.md --jobs $(JOBS)
+	$(BIN)/igra characterize --cells $(SEQ8),$(COMB) --out $(SAMPLE) --report reports/asap7_R_TT.md \
+	  --offgrid 20 --jobs $(JOBS)
 	$(MAKE) sample-library
+
+# delay tables of the eight cells at every corner and flavour (one run, cache shared); the samples
+# and reports the repository keeps are copied out of work/corners
+corners: $(BIN)/igra
+	$(BIN)/igra characterize --cells $(SEQ8) --flavour R,L,SL --corner TT,FF,SS --no-checks \
+	  --out work/corners --jobs $(JOBS)
+	for run in R_FF R_SS L_TT SL_TT; do mkdir -p samples/asap7_$$run && \
+	  cp work/corners/asap7_$$run/*.lib samples/asap7_$$run/ && \
+	  cp work/corners/asap7_$$run/report.md reports/asap7_$$run.md; done
+	cp work/corners/corners.md reports/corners.md
 
 # the per-cell sample files joined into one library
 sample-library: $(BIN)/igra
@@ -42,6 +56,8 @@ reports: $(BIN)/igra
 bench: $(BIN)/igra
 	$(BIN)/python bench/cache_rerun.py
 	$(BIN)/python bench/model_load.py
+	$(BIN)/python bench/parallel.py
+	$(BIN)/python bench/full_library.py
 
 clean:
 	rm -rf work

@@ -1,0 +1,235 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_L.sp (extracted) of ASAP7 L, corner TT.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_L_TT_DFFHQNx1) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.7;
+    vimin : 0;
+    vimax : 0.7;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.7;
+    vomin : 0;
+    vomax : 0.7;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (DFFHQNx1_ASAP7_75t_L) {
+    area : 0.2916;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    ff (IQN, IQNN) {
+      clocked_on : "CLK";
+      next_state : "!D";
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "38.4539, 42.4321, 49.1123, 60.4581, 80.644, 119.404, 196.511", \
+            "39.8973, 43.8707, 50.5499, 61.8945, 82.0836, 120.872, 197.949", \
+            "42.4762, 46.4516, 53.1282, 64.4725, 84.6486, 123.448, 200.522", \
+            "46.1446, 50.1251, 56.8027, 68.1515, 88.2923, 127.127, 204.205", \
+            "50.8924, 54.8731, 61.5497, 72.882, 93.0554, 131.869, 208.935", \
+            "56.9856, 60.9633, 67.656, 78.9764, 99.1316, 137.894, 215.024", \
+            "64.2341, 68.199, 74.871, 86.2244, 106.367, 145.126, 222.261" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "15.4637, 21.4996, 32.4106, 53.0716, 94.2186, 178.381, 349.606", \
+            "15.4587, 21.5004, 32.3831, 53.0502, 94.1866, 178.343, 349.594", \
+            "15.4578, 21.5009, 32.313, 52.9271, 94.0877, 178.299, 349.538", \
+            "15.4699, 21.5272, 32.4246, 53.0698, 93.8664, 178.326, 349.582", \
+            "15.4626, 21.4259, 32.1436, 53.0487, 94.1385, 178.381, 349.598", \
+            "15.4494, 21.4182, 32.3244, 52.767, 94.1575, 178.354, 349.576", \
+            "15.4862, 21.4829, 32.316, 52.9713, 94.3496, 178.476, 349.56" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "36.8716, 41.1676, 48.2099, 59.0735, 77.2988, 110.759, 176.337", \
+            "38.319, 42.6111, 49.6543, 60.5222, 78.7408, 112.175, 177.798", \
+            "40.9649, 45.2546, 52.2976, 63.1667, 81.3841, 114.828, 180.456", \
+            "44.7983, 49.0733, 56.1046, 66.9722, 85.1676, 118.633, 184.267", \
+            "49.7075, 53.9703, 61.0081, 71.8656, 90.1005, 123.551, 189.181", \
+            "56.093, 60.3411, 67.3607, 78.211, 96.4325, 129.831, 195.495", \
+            "63.8116, 68.0526, 75.0666, 85.9414, 104.095, 137.634, 203.251" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "16.2075, 21.6123, 30.6806, 47.2173, 79.5233, 144.988, 280", \
+            "16.1922, 21.6695, 30.7338, 47.1079, 79.5096, 145.127, 280.083", \
+            "16.2037, 21.6755, 30.7525, 47.112, 79.5512, 145.137, 280.106", \
+            "16.1578, 21.6756, 30.7618, 47.0913, 79.7065, 145.127, 280.107", \
+            "16.281, 21.6591, 30.587, 47.143, 79.3254, 145.127, 280.125", \
+            "16.3519, 21.6975, 30.749, 47.2164, 79.3401, 144.958, 280.1", \
+            "16.6747, 22.0216, 31.0156, 47.3319, 79.5263, 145.061, 280.097" \
+          );
+        }
+
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.485044;
+      rise_capacitance : 0.485044;
+      rise_capacitance_range (0.484089, 0.485044);
+      fall_capacitance : 0.484247;
+      fall_capacitance_range (0.484143, 0.484247);
+      max_transition : 320;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.576586;
+      rise_capacitance : 0.576586;
+      rise_capacitance_range (0.530953, 0.576586);
+      fall_capacitance : 0.57262;
+      fall_capacitance_range (0.467113, 0.57262);
+      max_transition : 320;
+    }
+  }
+}

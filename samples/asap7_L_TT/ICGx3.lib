@@ -1,0 +1,322 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_L.sp (extracted) of ASAP7 L, corner TT.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_L_TT_ICGx3) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.7;
+    vimin : 0;
+    vimax : 0.7;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.7;
+    vomin : 0;
+    vomax : 0.7;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (ICGx3_ASAP7_75t_L) {
+    area : 0.2916;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    statetable ("CLK ENA SE", "IQ") {
+      table : "L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N";
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 92.16;
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : combinational_fall;
+        timing_sense : positive_unate;
+        when : "!ENA * !SE";
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "13.2194, 15.1268, 18.3056, 24, 35.0367, 57.0449, 100.953", \
+            "14.7197, 16.6164, 19.7989, 25.4973, 36.5412, 58.5571, 102.484", \
+            "17.5881, 19.472, 22.6305, 28.314, 39.3665, 61.3839, 105.302", \
+            "21.7248, 23.676, 26.8627, 32.5609, 43.6137, 65.62, 109.561", \
+            "27.6777, 29.6479, 32.832, 38.4877, 49.5487, 71.5559, 115.507", \
+            "36.1397, 38.0502, 41.1992, 46.8266, 57.8677, 79.8645, 123.813", \
+            "47.7549, 49.6214, 52.7094, 58.3047, 69.3051, 91.3358, 135.274" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "6.82622, 9.55039, 14.8847, 25.9998, 48.8309, 95.5989, 188.994", \
+            "6.8454, 9.58487, 14.8912, 25.981, 48.976, 95.6789, 188.874", \
+            "7.22745, 9.84687, 15.035, 26.0666, 48.9774, 95.6954, 188.839", \
+            "8.16304, 10.574, 15.6034, 26.3968, 49.0762, 95.546, 188.924", \
+            "9.1986, 11.4701, 16.2003, 26.7598, 49.1883, 95.7771, 189.071", \
+            "10.0155, 12.0624, 16.5976, 26.9003, 49.3881, 95.7529, 189.01", \
+            "9.95787, 12.0162, 16.6343, 27.0159, 49.4216, 95.7085, 189.119" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : combinational_fall;
+        timing_sense : positive_unate;
+        when : "(ENA) + (SE)";
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "13.0292, 14.9279, 18.1675, 23.942, 35.1011, 57.1319, 100.995", \
+            "14.532, 16.4235, 19.6589, 25.4501, 36.5661, 58.6661, 102.514", \
+            "17.3543, 19.2519, 22.5057, 28.3078, 39.4515, 61.5423, 105.364", \
+            "21.4021, 23.4162, 26.7732, 32.6841, 43.8676, 65.9546, 109.797", \
+            "27.2699, 29.4391, 32.9886, 39.0266, 50.2427, 72.2938, 116.25", \
+            "36.0695, 38.4223, 42.261, 48.5904, 59.9372, 81.9459, 125.915", \
+            "49.4405, 52.0911, 56.3266, 63.203, 75.0606, 97.2804, 141.297" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "6.74086, 9.55149, 15.1908, 26.5124, 49.6698, 96.0543, 189.371", \
+            "6.74776, 9.588, 15.1814, 26.5553, 49.7525, 96.2382, 189.225", \
+            "7.21443, 9.95611, 15.4324, 26.644, 49.8489, 96.245, 189.312", \
+            "8.23715, 10.8756, 16.2014, 27.0872, 50.0445, 96.3332, 189.382", \
+            "9.66174, 12.3255, 17.4301, 28.2969, 50.5004, 96.2681, 189.516", \
+            "11.8968, 14.5994, 19.6511, 30.0466, 51.6654, 97.2111, 189.812", \
+            "15.3739, 18.0348, 23.1577, 33.4379, 54.7367, 99.1405, 191.007" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "13.0578, 15.1847, 18.8857, 25.6471, 38.7521, 64.6986, 116.48", \
+            "14.4574, 16.5816, 20.277, 27.0683, 40.2136, 66.1952, 117.918", \
+            "16.6779, 18.8358, 22.5637, 29.3704, 42.4902, 68.5136, 120.205", \
+            "19.4486, 21.6367, 25.4018, 32.2985, 45.494, 71.495, 123.26", \
+            "23.0096, 25.2243, 29.0314, 35.8874, 49.0851, 75.1967, 127.005", \
+            "27.1247, 29.5178, 33.5082, 40.432, 53.5817, 79.659, 131.617", \
+            "31.1734, 33.8448, 38.1766, 45.4176, 58.7421, 85.0648, 136.998" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "7.95814, 11.5675, 18.6125, 32.9256, 61.7978, 120.066, 236.946", \
+            "8.04739, 11.5264, 18.4843, 32.6831, 61.9505, 119.889, 236.958", \
+            "8.39979, 11.9829, 18.8115, 32.746, 61.575, 120.074, 236.894", \
+            "9.1678, 12.6026, 19.4069, 33.4479, 62.3146, 120.184, 236.986", \
+            "10.2947, 13.6148, 20.2779, 34.0957, 62.5535, 120.468, 237.224", \
+            "12.3171, 15.613, 21.9034, 35.3705, 63.5366, 121.006, 237.524", \
+            "15.5798, 18.8539, 25.0432, 37.9464, 65.1043, 122.379, 238.498" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "13.2194, 15.1268, 18.3056, 24, 35.1011, 57.1319, 100.995", \
+            "14.7197, 16.6164, 19.7989, 25.4973, 36.5661, 58.6661, 102.514", \
+            "17.5881, 19.472, 22.6305, 28.314, 39.4515, 61.5423, 105.364", \
+            "21.7248, 23.676, 26.8627, 32.6841, 43.8676, 65.9546, 109.797", \
+            "27.6777, 29.6479, 32.9886, 39.0266, 50.2427, 72.2938, 116.25", \
+            "36.1397, 38.4223, 42.261, 48.5904, 59.9372, 81.9459, 125.915", \
+            "49.4405, 52.0911, 56.3266, 63.203, 75.0606, 97.2804, 141.297" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "6.82622, 9.55149, 15.1908, 26.5124, 49.6698, 96.0543, 189.371", \
+            "6.8454, 9.588, 15.1814, 26.5553, 49.7525, 96.2382, 189.225", \
+            "7.22745, 9.95611, 15.4324, 26.644, 49.8489, 96.245, 189.312", \
+            "8.23715, 10.8756, 16.2014, 27.0872, 50.0445, 96.3332, 189.382", \
+            "9.66174, 12.3255, 17.4301, 28.2969, 50.5004, 96.2681, 189.516", \
+            "11.8968, 14.5994, 19.6511, 30.0466, 51.6654, 97.2111, 189.812", \
+            "15.3739, 18.0348, 23.1577, 33.4379, 54.7367, 99.1405, 191.007" \
+          );
+        }
+
+      }
+    }
+    pin (ENA) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.436624;
+      rise_capacitance : 0.436624;
+      rise_capacitance_range (0.264577, 0.436624);
+      fall_capacitance : 0.43504;
+      fall_capacitance_range (0.263796, 0.43504);
+      max_transition : 320;
+      clock_gate_enable_pin : true;
+    }
+    pin (SE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.429976;
+      rise_capacitance : 0.429826;
+      rise_capacitance_range (0.345607, 0.429826);
+      fall_capacitance : 0.429976;
+      fall_capacitance_range (0.345293, 0.429976);
+      max_transition : 320;
+      clock_gate_test_pin : true;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.18626;
+      rise_capacitance : 2.18626;
+      rise_capacitance_range (1.65909, 2.18626);
+      fall_capacitance : 2.18219;
+      fall_capacitance_range (1.66894, 2.18219);
+      max_transition : 320;
+      clock : true;
+      clock_gate_clock_pin : true;
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+  }
+}

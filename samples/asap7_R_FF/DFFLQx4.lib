@@ -1,0 +1,235 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_R.sp (extracted) of ASAP7 R, corner FF.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_R_FF_DFFLQx4) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.77);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 0;
+  nom_voltage : 0.77;
+  operating_conditions (PVT_0P77V_0C) {
+    process : 1;
+    temperature : 0;
+    voltage : 0.77;
+  }
+  default_operating_conditions : PVT_0P77V_0C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.77;
+    vimin : 0;
+    vimax : 0.77;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.77;
+    vomin : 0;
+    vomax : 0.77;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (DFFLQx4_ASAP7_75t_R) {
+    area : 0.3645;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 184.32;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "53.7942, 56.2999, 60.5698, 68.5325, 84.3271, 115.495, 177.74", \
+            "55.5284, 58.0261, 62.3025, 70.2618, 86.0493, 117.191, 179.484", \
+            "58.9284, 61.4303, 65.7021, 73.6402, 89.4539, 120.621, 182.885", \
+            "64.5161, 67.0276, 71.2841, 79.2478, 95.0472, 126.2, 188.45", \
+            "72.5305, 75.0308, 79.2933, 87.2481, 102.928, 134.208, 196.472", \
+            "83.548, 86.0532, 90.3156, 98.2532, 113.961, 145.134, 207.486", \
+            "98.8073, 101.315, 105.575, 113.533, 129.288, 160.427, 222.746" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "9.55198, 13.4309, 21.5207, 38.6578, 73.7709, 144.642, 287.002", \
+            "9.53687, 13.3912, 21.4626, 38.4552, 73.7142, 144.696, 286.973", \
+            "9.46904, 13.4343, 21.453, 38.6281, 73.729, 144.58, 286.962", \
+            "9.55695, 13.4492, 21.4029, 38.4939, 73.7579, 144.702, 287.016", \
+            "9.50482, 13.4316, 21.5436, 38.3538, 73.6417, 144.694, 286.92", \
+            "9.52607, 13.4454, 21.4843, 38.4889, 73.7783, 144.606, 287.002", \
+            "9.49155, 13.3446, 21.4726, 38.7504, 73.7684, 144.615, 286.92" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "50.3054, 52.6702, 56.6467, 63.869, 77.8567, 105.629, 161.007", \
+            "52.0398, 54.4058, 58.3883, 65.5978, 79.5915, 107.369, 162.753", \
+            "55.4791, 57.8424, 61.8276, 69.0371, 83.0316, 110.808, 166.193", \
+            "61.2391, 63.6047, 67.5873, 74.7962, 88.7916, 116.567, 171.953", \
+            "69.6224, 71.9907, 75.9811, 83.1941, 97.1502, 124.928, 180.343", \
+            "81.2928, 83.6571, 87.6484, 94.8573, 108.862, 136.547, 192.009", \
+            "97.7573, 100.124, 104.109, 111.321, 125.338, 153.044, 208.455" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "8.29506, 11.6959, 18.5831, 32.7098, 62.1133, 121.157, 240.136", \
+            "8.29988, 11.6573, 18.5667, 32.8075, 62.1149, 121.153, 240.145", \
+            "8.30013, 11.7018, 18.5675, 32.8089, 62.1159, 121.158, 240.147", \
+            "8.29956, 11.6574, 18.5651, 32.809, 62.1169, 121.165, 240.149", \
+            "8.27807, 11.6483, 18.5993, 32.6951, 61.9048, 121.28, 240.189", \
+            "8.28313, 11.7013, 18.5762, 32.6359, 62.0708, 121.15, 240.11", \
+            "8.34003, 11.7459, 18.6049, 32.8491, 61.9492, 121.353, 240.04" \
+          );
+        }
+
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.515419;
+      rise_capacitance : 0.515419;
+      rise_capacitance_range (0.514686, 0.515419);
+      fall_capacitance : 0.514699;
+      fall_capacitance_range (0.513818, 0.514699);
+      max_transition : 320;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.600794;
+      rise_capacitance : 0.600794;
+      rise_capacitance_range (0.555168, 0.600794);
+      fall_capacitance : 0.600164;
+      fall_capacitance_range (0.491965, 0.600164);
+      max_transition : 320;
+    }
+  }
+}

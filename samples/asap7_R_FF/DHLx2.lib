@@ -1,0 +1,296 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_R.sp (extracted) of ASAP7 R, corner FF.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_R_FF_DHLx2) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.77);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 0;
+  nom_voltage : 0.77;
+  operating_conditions (PVT_0P77V_0C) {
+    process : 1;
+    temperature : 0;
+    voltage : 0.77;
+  }
+  default_operating_conditions : PVT_0P77V_0C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.77;
+    vimin : 0;
+    vimax : 0.77;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.77;
+    vomin : 0;
+    vomax : 0.77;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (DHLx2_ASAP7_75t_R) {
+    area : 0.23328;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 92.16;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "29.4241, 32.2348, 36.9949, 45.3884, 61.1531, 92.2403, 154.107", \
+            "31.0401, 33.8486, 38.612, 47.0014, 62.7399, 93.8456, 155.707", \
+            "33.8686, 36.6785, 41.4439, 49.8215, 65.6222, 96.6728, 158.554", \
+            "37.8003, 40.6102, 45.3801, 53.7573, 69.5053, 100.597, 162.475", \
+            "43.1465, 45.9641, 50.7291, 59.1022, 74.8512, 105.894, 167.806", \
+            "49.964, 52.8056, 57.564, 65.9731, 81.7428, 112.76, 174.649", \
+            "58.338, 61.1442, 65.9145, 74.294, 90.0624, 121.151, 183.013" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "9.6149, 14.1196, 22.6228, 39.6044, 73.6181, 142.96, 282.656", \
+            "9.624, 14.1118, 22.6593, 39.6199, 73.4116, 142.934, 282.614", \
+            "9.62155, 14.0289, 22.5066, 39.3156, 73.8505, 142.985, 282.66", \
+            "9.60511, 14.0292, 22.4237, 39.6114, 73.4548, 142.989, 282.659", \
+            "9.62118, 14.0618, 22.4591, 39.5551, 73.8117, 142.817, 282.6", \
+            "9.58266, 14.029, 22.4944, 39.4154, 73.7713, 142.717, 282.598", \
+            "9.57029, 14.0712, 22.5331, 39.2972, 73.4431, 142.992, 282.608" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "28.3884, 31.2655, 35.911, 43.7751, 58.0881, 85.7981, 140.976", \
+            "30.0005, 32.8777, 37.5227, 45.3886, 59.6902, 87.4463, 142.574", \
+            "32.8594, 35.7369, 40.3796, 48.2445, 62.5583, 90.2773, 145.448", \
+            "37.087, 39.9683, 44.6153, 52.4873, 66.8018, 94.5449, 149.673", \
+            "42.9239, 45.797, 50.4473, 58.3194, 72.5842, 100.408, 155.519", \
+            "50.8422, 53.7251, 58.3891, 66.2971, 80.6138, 108.326, 163.481", \
+            "61.1544, 64.0881, 68.79, 76.7223, 91.0548, 118.847, 173.97" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "9.57262, 13.2981, 20.4735, 34.2743, 62.5588, 119.831, 235.493", \
+            "9.57001, 13.2999, 20.4364, 34.2185, 62.6465, 119.899, 235.569", \
+            "9.5772, 13.3024, 20.384, 34.2824, 62.5669, 119.905, 235.458", \
+            "9.61191, 13.339, 20.4783, 34.2528, 62.5734, 119.91, 235.581", \
+            "9.69291, 13.4068, 20.4572, 34.2252, 62.7771, 119.849, 235.603", \
+            "9.91639, 13.6138, 20.6117, 34.4522, 62.5798, 119.669, 235.583", \
+            "10.4133, 14.02, 21.0487, 34.6317, 62.7737, 119.85, 235.575" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "18.9636, 21.7989, 26.5862, 34.9742, 50.7715, 81.796, 143.718", \
+            "20.009, 22.8398, 27.6281, 36.0182, 51.8177, 82.8865, 144.742", \
+            "22.0149, 24.8459, 29.6312, 38.0289, 53.8328, 84.8631, 146.785", \
+            "25.4071, 28.2985, 33.1509, 41.5982, 57.413, 88.4755, 150.383", \
+            "30.4796, 33.4788, 38.4278, 46.9651, 62.7954, 93.959, 155.861", \
+            "37.3843, 40.6093, 45.777, 54.4203, 70.3481, 101.434, 163.433", \
+            "46.0334, 49.7554, 55.3918, 64.372, 80.3596, 111.501, 173.472" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "9.64753, 14.041, 22.6522, 39.5679, 73.8368, 142.779, 282.639", \
+            "9.66792, 14.078, 22.5053, 39.5876, 73.8358, 142.93, 282.539", \
+            "9.70449, 14.1304, 22.6182, 39.5992, 73.8349, 142.897, 282.615", \
+            "10.1537, 14.5441, 22.7965, 39.9111, 73.9469, 142.872, 282.611", \
+            "10.945, 15.3449, 23.5563, 40.1266, 74.0731, 143.143, 282.687", \
+            "12.6045, 16.858, 24.9977, 41.1116, 74.6135, 143.253, 282.849", \
+            "15.3276, 19.798, 27.4771, 43.2896, 76.002, 143.967, 283.209" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "21.6697, 24.5518, 29.2405, 37.0833, 51.3944, 79.1541, 134.295", \
+            "22.8455, 25.7285, 30.4163, 38.2573, 52.5796, 80.3034, 135.488", \
+            "25.1755, 28.052, 32.7412, 40.5919, 54.9196, 82.6166, 137.829", \
+            "29.3415, 32.2811, 37.0251, 44.9114, 59.2166, 87.0232, 142.178", \
+            "35.7189, 38.8036, 43.7282, 51.7635, 66.1547, 93.9797, 149.19", \
+            "45.138, 48.4941, 53.7099, 61.993, 76.5207, 104.346, 159.606", \
+            "58.9147, 62.7015, 68.4344, 77.1384, 91.9615, 119.846, 175.048" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "9.58298, 13.3459, 20.4674, 34.4108, 62.6763, 119.876, 235.545", \
+            "9.57133, 13.3805, 20.4266, 34.4439, 62.5741, 119.878, 235.471", \
+            "9.58182, 13.3773, 20.4792, 34.3645, 62.3783, 119.851, 235.447", \
+            "10.035, 13.8319, 20.9267, 34.6384, 62.9116, 119.916, 235.454", \
+            "11.0263, 14.7789, 21.7042, 35.2648, 62.8646, 120.142, 235.593", \
+            "12.6635, 16.5751, 23.407, 36.5897, 63.9632, 120.462, 235.834", \
+            "15.4313, 19.3503, 26.1713, 38.9845, 65.8484, 121.526, 236.402" \
+          );
+        }
+
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.510227;
+      rise_capacitance : 0.510227;
+      rise_capacitance_range (0.509864, 0.510227);
+      fall_capacitance : 0.509613;
+      fall_capacitance_range (0.508474, 0.509613);
+      max_transition : 320;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.593684;
+      rise_capacitance : 0.593684;
+      rise_capacitance_range (0.551248, 0.593684);
+      fall_capacitance : 0.592866;
+      fall_capacitance_range (0.487282, 0.592866);
+      max_transition : 320;
+    }
+  }
+}

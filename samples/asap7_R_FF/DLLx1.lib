@@ -1,0 +1,296 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_R.sp (extracted) of ASAP7 R, corner FF.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_R_FF_DLLx1) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.77);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 0;
+  nom_voltage : 0.77;
+  operating_conditions (PVT_0P77V_0C) {
+    process : 1;
+    temperature : 0;
+    voltage : 0.77;
+  }
+  default_operating_conditions : PVT_0P77V_0C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.77;
+    vimin : 0;
+    vimax : 0.77;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.77;
+    vomin : 0;
+    vomax : 0.77;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (DLLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    latch (IQ, IQN) {
+      enable : "!CLK";
+      data_in : "D";
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 46.08;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "21.2688, 23.852, 28.3655, 36.5004, 52.0302, 82.861, 144.329", \
+            "22.9868, 25.5696, 30.0853, 38.2182, 53.7866, 84.5713, 146.038", \
+            "26.1088, 28.6915, 33.2112, 41.333, 56.9137, 87.6867, 149.193", \
+            "30.7802, 33.3755, 37.9186, 46.0521, 61.621, 92.4426, 153.919", \
+            "37.3559, 39.9714, 44.5419, 52.6984, 68.2316, 99.0839, 160.567", \
+            "46.5511, 49.1932, 53.7993, 62.0338, 77.6014, 108.43, 169.945", \
+            "59.4746, 62.1754, 66.8326, 75.1173, 90.7634, 121.629, 183.098" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.79271, 13.1844, 21.4624, 38.4158, 72.4087, 140.616, 278.358", \
+            "8.79316, 13.1777, 21.5705, 38.1359, 72.169, 140.708, 278.392", \
+            "8.83432, 13.1394, 21.5113, 38.2859, 72.4796, 140.663, 278.398", \
+            "8.94075, 13.2282, 21.7555, 38.3305, 72.4724, 140.618, 278.327", \
+            "9.15421, 13.4732, 21.8232, 38.5853, 72.4665, 140.695, 278.427", \
+            "9.53246, 13.7756, 22.118, 38.7917, 72.418, 140.704, 278.397", \
+            "10.1587, 14.387, 22.6195, 38.8963, 72.5101, 140.927, 278.453" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "30.7621, 33.3122, 37.5642, 45.0432, 59.0846, 86.6227, 141.519", \
+            "32.4544, 35.0027, 39.2531, 46.7398, 60.7747, 88.3128, 143.208", \
+            "35.4875, 38.0384, 42.291, 49.7759, 63.8073, 91.3471, 146.241", \
+            "39.8814, 42.4337, 46.6901, 54.1736, 68.2037, 95.7472, 150.642", \
+            "46.0848, 48.6419, 52.8879, 60.3756, 74.3755, 101.97, 156.827", \
+            "54.6524, 57.2015, 61.4755, 68.9468, 82.9826, 110.505, 165.383", \
+            "66.6526, 69.204, 73.4654, 80.9628, 94.9716, 122.512, 177.387" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.4723, 12.0529, 18.9569, 32.7393, 60.6021, 117.167, 231.18", \
+            "8.47224, 12.0519, 19.0574, 32.8532, 60.618, 117.158, 231.205", \
+            "8.45597, 12.0541, 19.0456, 32.89, 60.5522, 117.158, 231.206", \
+            "8.4444, 12.0386, 19.0136, 32.8507, 60.5548, 117.173, 231.168", \
+            "8.44813, 12.0305, 18.9328, 32.7394, 60.5914, 117.368, 231.2", \
+            "8.43731, 12.0197, 18.933, 32.8098, 60.4737, 117.096, 231.144", \
+            "8.40602, 12.0079, 18.946, 32.7232, 60.5576, 117.138, 231.087" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "16.1931, 18.7643, 23.2647, 31.3643, 46.958, 77.7449, 139.26", \
+            "17.2271, 19.7939, 24.2937, 32.404, 47.9956, 78.7869, 140.285", \
+            "19.0972, 21.6797, 26.1906, 34.305, 49.9004, 80.7086, 142.237", \
+            "22.0702, 24.711, 29.2913, 37.4767, 53.0608, 83.979, 145.466", \
+            "26.3911, 29.1341, 33.8027, 42.046, 57.6816, 88.5805, 150.152", \
+            "32.1102, 35.0676, 39.9261, 48.283, 63.9948, 94.8551, 156.494", \
+            "39.065, 42.4905, 47.8149, 56.4937, 72.2884, 103.203, 164.836" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.87162, 13.1869, 21.56, 38.332, 72.3979, 140.638, 278.38", \
+            "8.90385, 13.1914, 21.5818, 38.4018, 72.397, 140.641, 278.432", \
+            "9.03075, 13.2462, 21.5362, 38.3707, 72.4433, 140.534, 278.349", \
+            "9.41643, 13.6481, 21.9293, 38.7003, 72.329, 140.809, 278.43", \
+            "10.1501, 14.3385, 22.5359, 38.8853, 72.7078, 140.782, 278.499", \
+            "11.6363, 15.7817, 23.7272, 39.516, 73.1682, 140.911, 278.594", \
+            "14.1089, 18.3276, 25.913, 41.6333, 74.3195, 141.668, 278.913" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "18.3536, 20.9302, 25.2496, 32.7182, 46.7215, 74.2821, 129.137", \
+            "19.4911, 22.064, 26.3851, 33.859, 47.8478, 75.4195, 130.289", \
+            "21.7336, 24.3054, 28.6297, 36.1069, 50.136, 77.6477, 132.55", \
+            "25.4338, 28.0913, 32.5104, 40.062, 54.1009, 81.7009, 136.559", \
+            "31.0176, 33.8189, 38.3905, 46.0645, 60.1572, 87.8392, 142.742", \
+            "39.2894, 42.3535, 47.2033, 55.0727, 69.289, 96.9066, 151.915", \
+            "51.5041, 54.9816, 60.3168, 68.5697, 83.0019, 110.669, 165.648" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.50298, 12.1302, 19.0178, 32.8081, 60.7778, 117.328, 231.132", \
+            "8.49319, 12.164, 19.0404, 32.6567, 61.0071, 117.305, 231.143", \
+            "8.56527, 12.206, 19.0959, 32.6812, 60.5324, 117.181, 231.101", \
+            "9.06135, 12.6451, 19.4694, 33.1728, 61.0109, 117.335, 231.203", \
+            "9.95294, 13.5394, 20.3321, 33.7075, 61.3327, 117.649, 231.255", \
+            "11.4295, 15.0567, 21.7226, 34.7712, 61.8361, 117.8, 231.451", \
+            "13.7846, 17.5153, 24.0099, 36.5991, 63.2008, 118.507, 231.746" \
+          );
+        }
+
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.512209;
+      rise_capacitance : 0.512209;
+      rise_capacitance_range (0.511349, 0.512209);
+      fall_capacitance : 0.510639;
+      fall_capacitance_range (0.51024, 0.510639);
+      max_transition : 320;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.602913;
+      rise_capacitance : 0.602913;
+      rise_capacitance_range (0.55467, 0.602913);
+      fall_capacitance : 0.599136;
+      fall_capacitance_range (0.49157, 0.599136);
+      max_transition : 320;
+    }
+  }
+}

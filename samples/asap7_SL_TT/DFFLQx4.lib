@@ -1,0 +1,235 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_SL.sp (extracted) of ASAP7 SL, corner TT.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_SL_TT_DFFLQx4) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.7;
+    vimin : 0;
+    vimax : 0.7;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.7;
+    vomin : 0;
+    vomax : 0.7;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (DFFLQx4_ASAP7_75t_SL) {
+    area : 0.3645;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 184.32;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "47.7035, 50.24, 54.8362, 63.5712, 80.7865, 115.095, 183.572", \
+            "49.0123, 51.5555, 56.1331, 64.8476, 82.0858, 116.402, 184.858", \
+            "51.5076, 54.0508, 58.6435, 67.3743, 84.5902, 118.865, 187.377", \
+            "55.4895, 58.0296, 62.6048, 71.3188, 88.5665, 122.884, 191.341", \
+            "61.558, 64.107, 68.68, 77.4093, 94.6019, 128.933, 197.43", \
+            "71.0444, 73.5652, 78.1563, 86.8951, 104.062, 138.34, 206.873", \
+            "85.7222, 88.2675, 92.8573, 101.587, 118.768, 153.074, 221.588" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "10.678, 15.153, 24.3128, 43.4131, 82.1547, 161.427, 320.687", \
+            "10.7129, 15.0331, 24.169, 42.8943, 82.0527, 161.517, 320.688", \
+            "10.667, 15.126, 24.2945, 43.4045, 82.1724, 161.565, 320.728", \
+            "10.7051, 15.0212, 24.1447, 42.8558, 82.0775, 161.386, 320.677", \
+            "10.6371, 14.9652, 24.2694, 42.8891, 82.3362, 161.514, 320.746", \
+            "10.625, 15.0056, 24.2546, 43.2765, 82.2888, 161.483, 320.671", \
+            "10.7147, 15.0459, 24.0727, 43.4257, 82.3052, 161.691, 320.684" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "45.6824, 48.0938, 52.2636, 59.8873, 74.707, 104.034, 162.757", \
+            "46.9759, 49.3861, 53.5599, 61.1834, 75.9574, 105.385, 164.08", \
+            "49.492, 51.9038, 56.0808, 63.6931, 78.4825, 107.89, 166.595", \
+            "53.5623, 55.9738, 60.1386, 67.7527, 82.5693, 111.941, 170.661", \
+            "59.7462, 62.1457, 66.32, 73.9436, 88.7087, 118.14, 176.84", \
+            "69.3737, 71.7841, 75.9508, 83.5722, 98.3692, 127.735, 186.457", \
+            "84.3274, 86.751, 90.9317, 98.5385, 113.373, 142.738, 201.415" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
+          values ( \
+            "9.51849, 13.1509, 20.3486, 35.5674, 66.8538, 130.982, 259.675", \
+            "9.55198, 13.1102, 20.3406, 35.5793, 67.0826, 131.039, 259.681", \
+            "9.53526, 13.135, 20.2941, 35.5795, 67.0637, 131.038, 259.682", \
+            "9.51801, 13.1289, 20.3496, 35.5752, 66.7418, 130.879, 259.599", \
+            "9.52775, 13.0271, 20.2735, 35.5241, 67.0505, 131.029, 259.68", \
+            "9.53013, 13.0948, 20.3591, 35.5964, 67.0302, 130.918, 259.67", \
+            "9.67685, 13.2515, 20.3777, 35.5977, 67.1769, 130.903, 259.642" \
+          );
+        }
+
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.504513;
+      rise_capacitance : 0.504513;
+      rise_capacitance_range (0.504463, 0.504513);
+      fall_capacitance : 0.50378;
+      fall_capacitance_range (0.503287, 0.50378);
+      max_transition : 320;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.603757;
+      rise_capacitance : 0.603757;
+      rise_capacitance_range (0.558454, 0.603757);
+      fall_capacitance : 0.603227;
+      fall_capacitance_range (0.490314, 0.603227);
+      max_transition : 320;
+    }
+  }
+}

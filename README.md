@@ -41,6 +41,16 @@ values are cached in `work/cache.sqlite` under the sha256 of the deck, the model
 a failing deck is saved under `work/failed-decks/` and named in the error. `work/` is git-ignored:
 waveforms, caches and bulk results never enter git.
 
+## Committed outputs and how they are made
+
+```sh
+make samples          # samples/asap7_R_TT: 8 sequential + 12 combinational cells, all tables; reports/asap7_R_TT.md
+make corners          # samples/asap7_{R_FF,R_SS,L_TT,SL_TT} (delay tables), reports/corners.md
+make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
+make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
+make bench            # cache rerun, model loading, parallel efficiency, full-library time (figures printed)
+```
+
 ## Layout
 
 ```
