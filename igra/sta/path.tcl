@@ -7,4 +7,5 @@ foreach lib [split [string trim $::env(IGRA_LIBERTY)] "\n"] {
 read_verilog $::env(IGRA_VERILOG)
 link_design $::env(IGRA_TOP)
 read_sdc $::env(IGRA_SDC)
-report_checks -path_delay max -from [all_registers -edge_triggered -clock_pins] -to [all_registers -edge_triggered -data_pins] -fields {slew} -digits 3
+report_checks -path_delay max -from [all_registers -edge_triggered -clock_pins] \
+  -to [all_registers -edge_triggered -data_pins] -fields {slew} -digits 3

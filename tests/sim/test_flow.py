@@ -62,8 +62,7 @@ def test_pipeline_times_writes_and_reads_back_sdf(merged, tmp_path):
         assert "library setup time" in sta.output and "library hold time" in sta.output
     sdf = sta.sdf_path.read_text()
     assert "(DELAYFILE" in sdf and "(INSTANCE r3)" in sdf and "(INSTANCE cg)" in sdf
-    done, total = sta.annotated
-    assert total > 50 and sta.sdf_complete
+    assert sta.annotated[1] > 50 and sta.sdf_complete
     assert sta.sdf.setup == pytest.approx(t.setup, abs=0.01)
     assert sta.sdf.hold == pytest.approx(t.hold, abs=flow.SDF_AGREEMENT)
     assert sta.sdf.arrivals == pytest.approx(t.arrivals, abs=0.01)
