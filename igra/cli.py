@@ -118,7 +118,7 @@ def _both_asserted_evidence(ch, rec, path, name: str) -> list[str]:
     inputs, levels, deck = both_asserted_levels(rec, ch.bench(rec, path), ch.setup, ch.pace,
                                                 min(ch.template.indices[1]), Path(ch.opts.work) / "evidence")
     shown = ", ".join(f"{p}={v}" for p, v in inputs.items())
-    volts = ", ".join(f"{n} {v:.2f} V" for n, v in levels.items())
+    volts = ", ".join(f"{n} {round(v, 2) + 0.0:.2f} V" for n, v in levels.items())   # + 0.0: no "-0.00"
     loop = [n for n in levels if n not in rec.pins.outputs]
     return [f"  - evidence (ngspice, {deck.name}): with {shown}: {volts}. Igra writes var1 as the output and var2 "
             f"as the inverse of the storage-loop net that follows the output in normal operation; "
