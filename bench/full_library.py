@@ -37,14 +37,17 @@ def main() -> None:
     print(f"wall time: {wall:.1f} s ({wall / 60:.2f} min)")
     print(f"ngspice solve time, summed over workers: {solve:.1f} s; "
           f"overhead ratio wall x jobs / solve: {wall * args.jobs / solve:.2f}")
-    checks = {tt: v for kind, s in data["summary"].items() if kind.endswith("checks") for tt, v in s.items()}
-    if checks:
-        points = [v for v in checks.values()]
-        mean = sum(v["runs_per_point_mean"] * v["tables"] for v in points) / sum(v["tables"] for v in points)
+    groups = {kind: s for kind, s in data["summary"].items() if kind.endswith("checks")}
+    points = [v for s in groups.values() for v in s.values()]
+    if points:
+        mean = sum(v["runs_per_point_mean"] * v["points"] for v in points) / sum(v["points"] for v in points)
         print(f"constraint search: {mean:.2f} transients per grid point on average over "
-              f"{sum(v['tables'] for v in points)} tables (max {max(v['runs_per_point_max'] for v in points)})")
-        for tt, v in checks.items():
-            print(f"  {tt:24s} mean {v['runs_per_point_mean']:.2f}, max {v['runs_per_point_max']}")
+              f"{sum(v['points'] for v in points)} points of {sum(v['tables'] for v in points)} tables "
+              f"(max {max(v['runs_per_point_max'] for v in points)})")
+    for kind, s in groups.items():
+        print(f"  {kind}:")
+        for tt, v in s.items():
+            print(f"    {tt:24s} mean {v['runs_per_point_mean']:.2f}, max {v['runs_per_point_max']}")
 
 
 if __name__ == "__main__":

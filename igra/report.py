@@ -88,7 +88,7 @@ def check_summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dic
             continue
         errs = [r["median_error"] for r in mine if "median_error" in r]
         points = sum(r["grid"][0] * r["grid"][1] for r in mine)
-        out[tt] = {"tables": len(mine), "median_error": float(np.median(errs)) if errs else None,
+        out[tt] = {"tables": len(mine), "points": points, "median_error": float(np.median(errs)) if errs else None,
                    "runs_per_point_mean": sum(r["runs_per_point"]["mean"] * r["grid"][0] * r["grid"][1]
                                               for r in mine) / points,
                    "runs_per_point_max": max(r["runs_per_point"]["max"] for r in mine)}
