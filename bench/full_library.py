@@ -15,6 +15,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from igra import report
+
 EIGHT = "DFFHQNx1,DFFLQx4,DHLx2,DLLx1,ICGx3,SDFHx2,DFFASRHQNx1,ASYNC_DFFHx1"
 
 
@@ -40,7 +42,7 @@ def main() -> None:
     groups = {kind: s for kind, s in data["summary"].items() if kind.endswith("checks")}
     points = [v for s in groups.values() for v in s.values()]
     if points:
-        mean = sum(v["runs_per_point_mean"] * v["points"] for v in points) / sum(v["points"] for v in points)
+        mean = report.mean_runs_per_point(points)
         print(f"constraint search: {mean:.2f} transients per grid point on average over "
               f"{sum(v['points'] for v in points)} points of {sum(v['tables'] for v in points)} tables "
               f"(max {max(v['runs_per_point_max'] for v in points)})")

@@ -27,7 +27,7 @@ def tasks(work: Path):
     rec, path = ch.recognise("DFFHQNx1")
     bench = ch.bench(rec, path)
     arc = next(a for a in rec.arcs if a.timing_type.role is Role.DELAY)
-    w = walk(rec.machine, [evs[0] for name, evs in arc.probes if name.startswith("cell_")])
+    w = walk(rec.machine, arc.delay_events)
     slews, loads = ch.template.indices
     return ch, [delay_task(bench, w, s, c, ch.pace, f"bench {s:g}/{c:g}") for s in slews for c in loads]
 

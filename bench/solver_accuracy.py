@@ -27,7 +27,7 @@ def main() -> None:
         rec, path = ch.recognise("DFFHQNx1")
         bench = ch.bench(rec, path)
         arc = next(a for a in rec.arcs if a.timing_type.value == "rising_edge")
-        w = walk(rec.machine, [evs[0] for name, evs in arc.probes if name.startswith("cell_")])
+        w = walk(rec.machine, arc.delay_events)
         ng = NgSpice.get([ch.kit.osdi])
         pace = Pace(5, per_farad=25e-12 / 1e-15)
         print(f"{'slew/load':>12} {'settings':28} {'rise d':>8} {'fall d':>8} {'rise t':>8} {'fall t':>8} {'solve s':>8}")

@@ -114,6 +114,11 @@ class Arc:
     def tables(self) -> tuple[str, ...]:
         return tuple(t for t, _ in self.probes)
 
+    @property
+    def delay_events(self) -> list:
+        """The first event of each cell_rise / cell_fall probe: one walk through them measures a delay arc."""
+        return [evs[0] for name, evs in self.probes if name.startswith("cell_")]
+
     def key(self) -> tuple:
         return (self.pin, self.related_pin, self.timing_type.value, self.timing_sense, self.when)
 

@@ -79,6 +79,11 @@ def summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
     return out
 
 
+def mean_runs_per_point(checks) -> float:
+    """Search runs per constraint grid point over several check_summary entries, weighted by their points."""
+    return sum(v["runs_per_point_mean"] * v["points"] for v in checks) / sum(v["points"] for v in checks)
+
+
 def check_summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
     """Per timing_type of the checks: median of the tables' median errors, and search runs per point."""
     out = {}

@@ -94,8 +94,7 @@ def check(ch, results, libs: dict[str, Path], n: int = 20) -> list[Point]:
     picks = choose(ch, results, n)
     tasks, walks = [], []
     for res, arc, slew, load in picks:
-        events = [evs[0] for name, evs in arc.probes if name.startswith("cell_")]
-        w = walk(res.recognised.machine, events)
+        w = walk(res.recognised.machine, arc.delay_events)
         walks.append(w)
         tasks.append(delay_task(res.bench, w, slew, load, res.pace,
                                 f"{res.recognised.cell} {arc.related_pin}->{arc.pin} off-grid slew={slew:g} load={load:g}"))

@@ -53,8 +53,7 @@ def test_a_table_value_equals_a_batch_ngspice_run(library, tmp_path, kit):
     res = next(r for r in results if r.name == "DFFHQNx1")
     rec = res.recognised
     arc = next(a for a in rec.arcs if a.timing_type.value == "rising_edge")
-    events = [evs[0] for name, evs in arc.probes if name.startswith("cell_")]
-    w = walk(rec.machine, events)
+    w = walk(rec.machine, arc.delay_events)
     table = res.tables[arc.key()][0]
     assert table.name == "cell_rise"
     i, j = 3, 4
@@ -100,6 +99,5 @@ def test_constraint_tables_near_the_shipped_ones_with_few_runs(library):
     assert {"setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width"} <= set(checks)
     for tt, v in checks.items():
         assert v["median_error"] <= 0.25, (tt, v)
-    points = sum(r["grid"][0] * r["grid"][1] for r in rows)
-    mean = sum(r["runs_per_point"]["mean"] * r["grid"][0] * r["grid"][1] for r in rows) / points
+    mean = report.mean_runs_per_point(checks.values())
     assert mean <= 8, mean
