@@ -2,7 +2,10 @@
 
 Prints the wall time, the transients simulated, ngspice's own solve time and the overhead ratio
 (wall × workers / solve), from `igra characterize` on a fresh work folder.
-Usage: python bench/full_library.py [--jobs N] [--cells A,B,...]
+With --against DIR (per-cell Liberty files of an earlier run, e.g. the committed sample), also the
+largest difference of every table kind from that run: an optimisation must leave the values where they
+were, within the constraint search's resolution.
+Usage: python bench/full_library.py [--jobs N] [--cells A,B,...] [--against DIR]
 """
 from __future__ import annotations
 
@@ -16,6 +19,8 @@ import time
 from pathlib import Path
 
 from igra import report
+from igra.measure.constraint import RESOLUTION
+from igra.verify import faults
 
 EIGHT = "DFFHQNx1,DFFLQx4,DHLx2,DLLx1,ICGx3,SDFHx2,DFFASRHQNx1,ASYNC_DFFHx1"
 
@@ -24,6 +29,7 @@ def main() -> None:
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--jobs", type=int, default=os.cpu_count())
     p.add_argument("--cells", default=EIGHT)
+    p.add_argument("--against", type=Path)
     args = p.parse_args()
     with tempfile.TemporaryDirectory() as tmp:
         start = time.perf_counter()
@@ -32,6 +38,8 @@ def main() -> None:
                        check=True, capture_output=True, text=True)
         wall = time.perf_counter() - start
         data = json.loads(Path(f"{tmp}/out/report.json").read_text())
+        if args.against:
+            compare(Path(f"{tmp}/out"), args.against, args.cells.split(","))
     solve = data["ngspice solve time (s)"]
     print(f"cells: {args.cells}")
     print(f"jobs: {args.jobs}; cold cache")
@@ -50,6 +58,24 @@ def main() -> None:
         print(f"  {kind}:")
         for tt, v in s.items():
             print(f"    {tt:24s} mean {v['runs_per_point_mean']:.2f}, max {v['runs_per_point_max']}")
+
+
+def compare(out: Path, against: Path, cells: list[str]) -> None:
+    """Largest |this run − earlier run| per timing_type and table over the cells, in the library unit."""
+    worst: dict = {}
+    for cell in cells:
+        ref = against / f"{cell}.lib"
+        if not ref.exists():
+            print(f"against {against}: no file for {cell}")
+            continue
+        shifts, unpaired = faults.shifts(out / f"{cell}.lib", ref)
+        for f in unpaired:
+            print(f"against {against}: {f}")
+        for key, v in shifts.items():
+            worst[key] = max(worst.get(key, 0.0), v)
+    print(f"largest difference from {against} (search resolution {RESOLUTION * 1e12:g} ps):")
+    for (tt, table), v in sorted(worst.items()):
+        print(f"  {tt:24s} {table:18s} {v:.4f}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,14 @@ class Stats:
         self.solve_seconds += other.solve_seconds
 
 
+NODE = "node:"   # prefix of a node voltage among a run's values (measurement names never hold ':')
+
+
+def final_state(values: dict[str, float]) -> tuple[tuple[str, float], ...]:
+    """The node voltages a `final` run returned, sorted by node, as a deck's `.ic` takes them."""
+    return tuple(sorted((k[len(NODE):], v) for k, v in values.items() if k.startswith(NODE)))
+
+
 @dataclass(frozen=True)
 class LevelCheck:
     """A measured voltage (a `Level` measurement) that must be near an expected value."""
@@ -63,17 +71,20 @@ class Simulator:
     def key(self, deck: str) -> str:
         return deck_key(deck, [self.setup.model_card, self.setup.osdi, LIBNGSPICE])
 
-    def cached(self, deck: str, measures: list[str]) -> dict[str, float] | None:
+    def cached(self, deck: str, measures: list[str], final: bool = False) -> dict[str, float] | None:
         found = self.cache.get(self.key(deck))
-        return found if found is not None and all(m in found for m in measures) else None
+        if found is None or not all(m in found for m in measures):
+            return None
+        return found if not final or any(k.startswith(NODE) for k in found) else None
 
     def run(self, deck: str, measures: list[str], context: str,
             levels: tuple[LevelCheck, ...] = (), simulate: bool = True,
-            optional: tuple[str, ...] = ()) -> dict[str, float] | None:
+            optional: tuple[str, ...] = (), final: bool = False) -> dict[str, float] | None:
         """Values of the named measurements; `levels` are voltages the plan expects, checked every time.
         With `simulate` False, only what the cache holds (None if it holds nothing). `optional`
-        measurements may come back None (see NgSpice.run)."""
-        found = self.cached(deck, measures)
+        measurements may come back None (see NgSpice.run). With `final`, the values also hold every
+        node's voltage at the end of the run, keyed `NODE + name` (see `final_state`)."""
+        found = self.cached(deck, measures, final)
         if found is not None:
             self.stats.cached += 1
             values = found
@@ -81,14 +92,14 @@ class Simulator:
             return None
         else:
             try:
-                result = self.engine.run(deck, measures, optional=optional)
+                result = self.engine.run(deck, measures, optional=optional, final=final)
             except SpiceError as exc:
                 raise SpiceError(str(exc).split(" [")[0], deck=self.save_failed(deck), context=context,
                                  log=exc.log) from None
             self.stats.simulated += 1
             self.stats.solve_seconds += result.seconds
-            self.cache.put(self.key(deck), result.measures)
-            values = result.measures
+            values = dict(result.measures) | {NODE + n: v for n, v in result.final.items()}
+            self.cache.put(self.key(deck), values)
         wrong = [c for c in levels if abs(values[c.name] - c.volts) > c.tolerance]
         if wrong:
             c = wrong[0]

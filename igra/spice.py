@@ -41,6 +41,7 @@ class RunResult:
     measures: dict[str, float]
     seconds: float   # wall time ngspice spent in `run` (the solve), for the overhead ratio
     waves: dict[str, np.ndarray] = field(default_factory=dict)   # only when asked for (explain)
+    final: dict[str, float] = field(default_factory=dict)   # node voltages at the last time point, if asked
 
 
 class _VectorInfo(C.Structure):
@@ -77,6 +78,9 @@ class NgSpice:
         self._lib.ngSpice_Command.argtypes = [C.c_char_p]
         self._lib.ngGet_Vec_Info.argtypes = [C.c_char_p]
         self._lib.ngGet_Vec_Info.restype = C.POINTER(_VectorInfo)
+        self._lib.ngSpice_CurPlot.restype = C.c_char_p
+        self._lib.ngSpice_AllVecs.argtypes = [C.c_char_p]
+        self._lib.ngSpice_AllVecs.restype = C.POINTER(C.c_char_p)
         self._command("set num_threads=1")   # ngspice sets OpenMP's thread count itself
         self.version = self._version()
         self.osdi = tuple(osdi)
@@ -119,10 +123,11 @@ class NgSpice:
         return m.group(1) if m else text.strip()
 
     def run(self, deck: str, measures: list[str], waves: tuple[str, ...] = (),
-            optional: tuple[str, ...] = ()) -> RunResult:
+            optional: tuple[str, ...] = (), final: bool = False) -> RunResult:
         """Load `deck`, run it, and return the named `.meas` results (and the named vectors, with
-        `time`, if asked); raise on any failure. A measurement named in `optional` may find nothing
-        (a search trial whose output never switched): its value is then None, never a number."""
+        `time`, if asked; with `final`, every circuit node's voltage at the last time point, for a
+        later deck to start from); raise on any failure. A measurement named in `optional` may find
+        nothing (a search trial whose output never switched): its value is then None, never a number."""
         self._log.clear()
         lines = [line.encode() for line in deck.splitlines()]
         array = (C.c_char_p * (len(lines) + 1))(*lines, None)
@@ -137,7 +142,8 @@ class NgSpice:
                 raise SpiceError("ngspice run failed", log=self._log)
             self._check("ngspice reported a failure", optional)
             vectors = {name: self._vector(name) for name in (("time",) + tuple(waves) if waves else ())}
-            return RunResult(self._measures(measures, optional), seconds, vectors)
+            return RunResult(self._measures(measures, optional), seconds, vectors,
+                             self._final_nodes() if final else {})
         finally:
             self._command("destroy all")
             self._command("remcirc")
@@ -149,6 +155,20 @@ class NgSpice:
             raise SpiceError(f"no vector {name} in the run", log=self._log)
         v = info.contents
         return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
+
+    def _final_nodes(self) -> dict[str, float]:
+        """Circuit nodes of the current plot at its last point: not time, branch currents or the model's
+        internal nodes (their names hold '#'; the operating point of the next deck solves them)."""
+        names = self._lib.ngSpice_AllVecs(self._lib.ngSpice_CurPlot())
+        nodes, k = {}, 0
+        while names[k]:
+            name = names[k].decode()
+            k += 1
+            if name != "time" and "#" not in name:
+                nodes[name] = float(self._vector(name)[-1])
+        if not nodes:
+            raise SpiceError("the run saved no node voltages", log=self._log)
+        return nodes
 
     def _check(self, what: str, optional: tuple[str, ...] = ()) -> None:
         allowed = re.compile(rf"^\.meas\w* \w+ ({'|'.join(map(re.escape, optional))}) .*failed!?$", re.I) \

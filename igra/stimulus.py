@@ -32,6 +32,14 @@ class Walk:
     steps: tuple[Step, ...]
     start_expect: tuple[tuple[str, int], ...]   # outputs once the initial levels have settled
 
+    @property
+    def final(self) -> tuple[tuple[str, int], ...]:
+        """The input levels once every step has been taken."""
+        levels = dict(self.initial)
+        for step in self.steps:
+            levels[step.pin] = int(step.rising)
+        return tuple(levels.items())
+
 
 def _pre_state(m: Machine, e: Event):
     """Goal: a state with the event's side inputs, the related pin before its edge, the output before

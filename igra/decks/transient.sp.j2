@@ -1,7 +1,9 @@
 {# One transient on one cell (or a small circuit of cells): supplies, piecewise-linear inputs, output
    loads and measurements.
-   Every transient Igra runs is this deck with other stimuli. Initialisation is explicit: `uic` from
-   all nodes at 0 V, then the plan's own initialising input sequence, never a hidden retry. #}
+   Every transient Igra runs is this deck with other stimuli. Initialisation is explicit: either `uic`
+   from all nodes at 0 V, then the plan's own initialising input sequence; or `.ic` of every circuit
+   node at the voltage an earlier run of that same sequence ended with (its operating point solves
+   the models' internal nodes). Never a hidden retry. #}
 {#- Solver: gear with tight charge and truncation tolerances, tstep 10 ps (bench/solver_accuracy.py
    compares them with a 0.25 ps reference); minbreak 1 fs so that a step that ends a hair short of a
    breakpoint (float rounding) is taken as on it instead of forcing an attosecond step ("timestep too
@@ -26,7 +28,11 @@ C{{ pin }} {{ pin }} 0 {{ '%.6g' % farad }}
 {% endfor %}
 
 .save {{ saved | join(' ') }}
-.tran {{ '%.4g' % tstep }} {{ '%.6g' % tstop }} uic
+{% for row in ic | batch(6) %}
+{{ '.ic' if loop.first else '+' }}{% for node, volts in row %} v({{ node }})={{ '%.9g' % volts }}{% endfor %}
+
+{% endfor %}
+.tran {{ '%.4g' % tstep }} {{ '%.6g' % tstop }}{{ '' if ic else ' uic' }}
 {% for m in measures %}
 {{ meas[m.kind](m, vdd) }}
 {% endfor %}

@@ -7,6 +7,8 @@ Every check is one experiment with a variable time τ between two edges:
 The other side is always relaxed: in a setup run the constrained pin keeps its new value for the rest
 of the run (hold is infinite); in a hold run the data was set before the walk to the check ended,
 at least one settling slot before the related edge (setup is ample).
+The walk to the check's state is run once per table (`TableTask.start`); every trial starts from the
+node voltages it settled at (`.ic`), so a trial simulates only the two edges and the output's answer.
 
 Pass/fail of one run (the criterion written into the Liberty header and the report):
   the output reaches, and ends within 10 % of VDD of, the rail the switch-level plan predicts for the
@@ -24,11 +26,11 @@ from dataclasses import dataclass, field
 from ..arcs import Check
 from ..decks import Bench, Transient, render
 from ..recognize.fsm import Machine
-from ..simulate import Simulator
+from ..simulate import LevelCheck, Simulator, final_state
 from ..spice import SpiceError
 from ..stimulus import Pace, PlanError, Step, Walk, schedule
 from ..waveform import Edge
-from .delay import checks_for
+from .delay import FOLLOWED, checks_for
 from .meas import Delay, Extreme, Level
 
 BOUND = 0.10            # push-out allowed over the relaxed delay (chosen on DFFHQNx1: see the report)
@@ -37,6 +39,7 @@ RESOLUTION = 0.1e-12    # s: the search stops when the boundary is bracketed thi
 SPAN = 600e-12          # s: |τ| searched up to this; τ = SPAN is the relaxed run
 FIRST_STEP = 10e-12     # s: first step outward while bracketing, with no neighbour to start from
 NEAR_STEP = 1e-12       # s: the same, starting from a neighbouring grid point's answer
+REST = 10e-12           # s: a trial's inputs rest this long in the settled start before the first edge
 
 
 @dataclass(frozen=True)
@@ -139,28 +142,29 @@ class CheckRun:
     pace: Pace
     load: float              # library units
     context: str
+    start: tuple[tuple[str, float], ...]   # node voltages the walk settles at (TableTask.start)
     bound: float = BOUND
     trials: list[Trial] = field(default_factory=list)
 
     def deck(self, tau: float):
+        """The deck of one trial: from the walk's settled state (`start`), the two edges of the check
+        after a short rest, then long enough for the output to settle under its load."""
         conv = self.bench.shape.conventions
         shape, vdd, trip = self.bench.shape, conv.vdd, conv.trip
         farad = self.load * conv.cap_scale
-        timed = schedule(self.scen.walk, shape, self.pace, farad, self.pace.fast_slew)
-        measures, checks = checks_for(self.scen.walk, timed, vdd)
-        t0 = timed.ends[-1] if timed.ends else timed.stop - self.pace.tail
         slews = [self.slew(role) for _, _, role in self.scen.edges]
         leads = [-shape.edge(Edge(p, 0.0, r, s))[0][0] for (p, r, _), s in zip(self.scen.edges, slews)]
         durations = [shape.duration(s, r) for (_, r, _), s in zip(self.scen.edges, slews)]
         # the first edge of the passing order crosses at `anchor`, the second τ later (or earlier):
-        # both start after the walk has settled, and no time is spent waiting for nothing
-        anchor = t0 + max(leads[0], leads[1] - tau)
+        # both start after the rest, and no time is spent waiting for nothing
+        anchor = REST + max(leads[0], leads[1] - tau)
         times = [anchor, anchor + tau]
         edges = [Edge(p, t, r, s) for (p, r, _), t, s in zip(self.scen.edges, times, slews)]
         end = max(t - lead + d for t, lead, d in zip(times, leads, durations)) + self.pace.after(farad)
         window = min(t - lead for t, lead in zip(times, leads))
         out = self.scen.output
-        measures.append(Level("fin", out, end))
+        measures = [Level("start", out, 0.0), Level("fin", out, end)]
+        checks = (LevelCheck("start", self.scen.before * vdd, FOLLOWED * vdd, f"v({out}) in the settled start"),)
         optional = ()
         if self.scen.trigger is not None:
             pin, rising, _ = self.scen.edges[self.scen.trigger]
@@ -173,10 +177,10 @@ class CheckRun:
                 measures.append(Extreme("peak", out, "MAX" if goes_to else "MIN", window, end))
         else:
             measures.append(Extreme("peak", out, "MAX" if self.scen.after == 0 else "MIN", window, end))
-        run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.initial,
-                        edges=timed.edges + tuple(edges), loads=((out, farad),), measures=tuple(measures),
-                        stop=end + self.pace.tail)
-        return render(self.bench, run), tuple(m.name for m in measures), tuple(checks), optional
+        run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.final,
+                        edges=tuple(edges), loads=((out, farad),), measures=tuple(measures),
+                        stop=end + self.pace.tail, ic=self.start)
+        return render(self.bench, run), tuple(m.name for m in measures), checks, optional
 
     def slew(self, role: str) -> float:
         """A pulse's two edges both have the constrained pin's transition."""
@@ -212,64 +216,103 @@ class CheckRun:
         raise SpiceError(message, deck=sim.save_failed(deck), context=self.context)
 
 
-def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, step: float) -> float:
+def distance(t: Trial, relaxed: float | None, bound: float) -> float | None:
+    """How far a run is from the boundary, on a scale near linear in τ (None: the run tells nothing).
+
+    The push-out over the relaxed delay grows about exponentially as τ shrinks, so for runs that
+    switched late (passing ones, and failing ones past the bound) this is ln(push-out) − ln(bound ·
+    relaxed); for a check whose output must not switch, ln(glitch) − ln(FINAL). Zero on the boundary."""
+    if t.glitch is not None:
+        return math.log(max(t.glitch, 1e-6)) - math.log(FINAL) if t.glitch < 0.5 else None
+    if relaxed is None or t.delay is None or t.delay <= relaxed or (not t.passed and t.delay <= (1 + bound) * relaxed):
+        return None
+    return math.log(t.delay - relaxed) - math.log(bound * relaxed)
+
+
+def slope(trials: list[Trial], relaxed: float | None, bound: float) -> float | None:
+    """d(distance)/dτ through the two runs nearest the boundary (per s), for the next grid point."""
+    usable = sorted(((t.tau, g) for t in trials if (g := distance(t, relaxed, bound)) is not None),
+                    key=lambda p: abs(p[1]))[:2]
+    if len(usable) < 2 or usable[0][0] == usable[1][0]:
+        return None
+    (ta, ga), (tb, gb) = usable
+    k = (ga - gb) / (ta - tb)
+    return k if k < 0 else None
+
+
+def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, step: float,
+           borrowed: float | None = None) -> float:
     """The smallest passing τ (s), starting from `guess` (a neighbouring point's answer).
 
-    The push-out over the relaxed delay grows about exponentially as τ shrinks, so its logarithm is
-    near linear: where runs have a push-out (passing runs, and failing ones that switched late),
-    g = ln(push-out) − ln(BOUND·relaxed) (for a check whose output must not switch, the same with the
-    glitch against its 10 % limit), and the next τ is the secant root of g through the two runs
-    nearest the bound, nudged half the resolution past the last run so the bracket closes. Otherwise
-    the search steps outward by `step` (doubling) until the boundary is bracketed, and bisects. A step
-    that does not at least halve the bracket is followed by a bisection, so the search always ends."""
-    target = (1 + run.bound) * relaxed if relaxed is not None else None
+    Where runs have a `distance`, the boundary is estimated as its root: the secant through the two
+    runs nearest the boundary, or, while only one run has a distance, a Newton step with the slope
+    `borrowed` from the neighbouring point (the curves of neighbours are near parallel). An estimate is tested as a
+    pair straddling it by half the resolution: when it is right, the pair closes the search. An
+    estimate that misses twice in a row, one that falls outside the bracket, or one after two runs that
+    did not halve the bracket gives way to bisection; with no bracket yet the search steps outward by
+    `step`, doubling. So the bracket keeps shrinking and the search always ends."""
     trials: list[Trial] = [run.trial(sim, guess, relaxed)]
-
-    def g(t: Trial) -> float | None:
-        if t.glitch is not None:
-            return math.log(max(t.glitch, 1e-6)) - math.log(FINAL) if t.glitch < 0.5 else None
-        if target is None or t.delay is None or t.delay <= relaxed or (not t.passed and t.delay <= target):
-            return None
-        return math.log(t.delay - relaxed) - math.log(run.bound * relaxed)
+    dist = lambda t: distance(t, relaxed, run.bound)
 
     def estimate() -> float | None:
-        usable = sorted((t for t in trials if g(t) is not None), key=lambda t: abs(g(t)))[:2]
-        if len(usable) < 2 or g(usable[0]) == g(usable[1]):
+        usable = sorted((t for t in trials if dist(t) is not None), key=lambda t: abs(dist(t)))[:2]
+        if len(usable) == 1 and borrowed is not None:
+            return usable[0].tau - dist(usable[0]) / borrowed
+        if len(usable) < 2 or dist(usable[0]) == dist(usable[1]):
             return None
         a, b = usable
-        return a.tau - g(a) * (a.tau - b.tau) / (g(a) - g(b))
+        return a.tau - dist(a) * (a.tau - b.tau) / (dist(a) - dist(b))
 
-    width_before = None
+    misses, expected, widths = 0, None, []
     while True:
+        last = trials[-1]
+        if expected is not None:
+            misses = 0 if last.passed == expected else misses + 1
         fails = [t for t in trials if not t.passed]
         passes = [t for t in trials if t.passed]
         lo = max(fails, key=lambda t: t.tau) if fails else None
         hi = min(passes, key=lambda t: t.tau) if passes else None
-        if lo is not None and hi is not None and hi.tau - lo.tau <= RESOLUTION:
-            return hi.tau
-        est, last = estimate(), trials[-1]
         if lo is not None and hi is not None:
-            width = hi.tau - lo.tau
-            if est is not None and lo.tau < est < hi.tau and (width_before is None or width <= width_before / 2):
-                nudge = -RESOLUTION / 2 if last.passed else RESOLUTION / 2
-                tau = est + nudge if abs(est - last.tau) < RESOLUTION / 2 else est
-                tau = min(max(tau, lo.tau + RESOLUTION / 4), hi.tau - RESOLUTION / 4)
+            if hi.tau - lo.tau <= RESOLUTION:
+                return hi.tau
+            widths.append(hi.tau - lo.tau)
+        stalled = len(widths) >= 3 and widths[-1] > widths[-3] / 2
+        est = estimate() if misses < 2 and not stalled else None
+        low, high = (lo.tau if lo else hi.tau - 8 * step), (hi.tau if hi else lo.tau + 8 * step)
+        expected = None
+        if est is not None and low < est < high:
+            below, above = est - RESOLUTION / 2, est + RESOLUTION / 2    # expected to fail, to pass
+            if hi is not None and (hi.tau - below <= RESOLUTION or lo is None):
+                tau, expected = below, False
+            elif lo is not None and (above - lo.tau <= RESOLUTION or hi is None):
+                tau, expected = above, True
             else:
-                tau = 0.5 * (lo.tau + hi.tau)
-            width_before = width
+                tau, expected = (below, False) if last.passed else (above, True)
+            tau = min(max(tau, low + RESOLUTION / 4), high - RESOLUTION / 4)
+        elif lo is not None and hi is not None:
+            tau = 0.5 * (lo.tau + hi.tau)
         elif hi is not None:
-            tau = est if est is not None and hi.tau - 8 * step < est < hi.tau - RESOLUTION / 2 else hi.tau - step
+            tau = hi.tau - step
             step *= 2
             if tau < -SPAN:
                 run.fail_loudly(sim, f"every run passes down to tau = -{SPAN * 1e12:.0f} ps: the check cannot "
                                      "be bracketed", -SPAN)
         else:
-            tau = est if est is not None and lo.tau + RESOLUTION / 2 < est < lo.tau + 8 * step else lo.tau + step
+            tau = lo.tau + step
             step *= 2
             if tau > SPAN:
                 run.fail_loudly(sim, f"no passing run up to tau = {SPAN * 1e12:.0f} ps: the check cannot be "
                                      "bracketed", SPAN)
         trials.append(run.trial(sim, tau, relaxed))
+
+
+def extrapolate(line: list[float]) -> float:
+    """The next value along a row or column of a table from up to three before it (constant, linear,
+    quadratic in the index). Constraints along a slew axis bend upward; on the kit's doubling grids
+    the quadratic guess is several times closer than the linear one."""
+    if len(line) >= 3:
+        return 3 * line[-1] - 3 * line[-2] + line[-3]
+    return 2 * line[-1] - line[-2] if len(line) == 2 else line[-1]
 
 
 @dataclass(frozen=True)
@@ -289,16 +332,36 @@ class TableTask:
     time_scale: float
     bound: float = BOUND
 
+    def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
+        """The state every trial of the table starts from: the scenario's walk, run once under the
+        check's load (its steps checked against the plan), every node's voltage once it has settled.
+        Nodes a source drives (supplies, inputs) are left to their sources."""
+        conv = self.bench.shape.conventions
+        farad = self.load * conv.cap_scale
+        walk = self.scen.walk
+        timed = schedule(walk, self.bench.shape, self.pace, farad, self.pace.fast_slew)
+        measures, checks = checks_for(walk, timed, conv.vdd)
+        settled = timed.ends[-1] if timed.ends else timed.stop - self.pace.tail
+        context = f"{self.context} settled start"
+        run = Transient(purpose=context, initial=walk.initial, edges=timed.edges,
+                        loads=((self.scen.output, farad),), measures=tuple(measures),
+                        stop=settled + self.pace.tail, saved=("all",))
+        values = sim.run(render(self.bench, run), [m.name for m in measures], context, tuple(checks), final=True)
+        driven = {p.lower() for p, _ in walk.initial} | {self.bench.power.lower(), self.bench.ground.lower()}
+        return tuple((n, v) for n, v in final_state(values) if n not in driven)
+
     def __call__(self, sim: Simulator) -> tuple[list[list[float]], list[list[int]]]:
+        start = self.start(sim)
         relaxed: dict[float, float] = {}
         answers = [[0.0] * len(self.r_slews) for _ in self.c_slews]
+        slopes: dict[tuple[int, int], float | None] = {}
         counts = [[0] * len(self.r_slews) for _ in self.c_slews]
         for j, r_slew in enumerate(self.r_slews):
             for i, c_slew in enumerate(self.c_slews):
                 run = CheckRun(self.bench, self.scen, c_slew, r_slew, self.pace, self.load,
                                f"{self.context} constrained={c_slew:g}" + ("" if self.scen.kind == "pulse"
                                                                           else f" related={r_slew:g}"),
-                               self.bound)
+                               start, self.bound)
                 key = run.trigger_slew
                 if key is not None and key not in relaxed:
                     t = run.trial(sim, SPAN, None)
@@ -307,15 +370,15 @@ class TableTask:
                                         SPAN)
                     relaxed[key] = t.delay
                 # the neighbours' trend carried over: a(i, j-1) + a(i-1, j) - a(i-1, j-1) inside the
-                # table, 2·a(k-1) - a(k-2) along its first row or column
+                # table, the answers before it extrapolated along its first row or column
                 a = answers
                 if i and j:
                     guess = a[i][j - 1] + a[i - 1][j] - a[i - 1][j - 1]
-                elif i:
-                    guess = 2 * a[i - 1][0] - a[i - 2][0] if i >= 2 else a[0][0]
-                elif j:
-                    guess = 2 * a[0][j - 1] - a[0][j - 2] if j >= 2 else a[0][0]
+                elif i or j:
+                    guess = extrapolate([a[k][0] for k in range(i)] if i else a[0][:j])
                 guess, step = (guess * self.time_scale, NEAR_STEP) if (i or j) else (0.0, FIRST_STEP)
-                answers[i][j] = search(sim, run, relaxed.get(key), guess, step) / self.time_scale
+                borrowed = slopes.get((i, j - 1)) or slopes.get((i - 1, j))
+                answers[i][j] = search(sim, run, relaxed.get(key), guess, step, borrowed) / self.time_scale
+                slopes[(i, j)] = slope(run.trials, relaxed.get(key), self.bound)
                 counts[i][j] = len(run.trials)
         return answers, counts

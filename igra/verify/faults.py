@@ -47,50 +47,85 @@ def _label(a: compare.ShippedArc) -> str:
     return f"{a.related_pin}->{a.pin} {a.timing_type}" + (f" when {a.when}" if a.when else "")
 
 
-def check_library(test: Path, reference: Path, tolerance: float = TOLERANCE) -> list[Finding]:
-    lib_t = shipped._parse(Path(test).read_text(), Path(test))
-    lib_r = shipped._parse(Path(reference).read_text(), Path(reference))
-    (time_t, cap_t), (time_r, cap_r) = _units(lib_t), _units(lib_r)
+@dataclass(frozen=True)
+class Pair:
+    """One table of the reference beside the same table of the tested library, in the reference's units."""
+
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    got: np.ndarray
+    ref: np.ndarray
+
+
+def read(path: Path):
+    return shipped._parse(Path(path).read_text(), Path(path))
+
+
+def pairs(lib_t, lib_r):
+    """Every table of the reference library with its peer in the tested one (both parsed), as `Pair`s;
+    what cannot be paired (a missing cell, arc or table, another timing_type or timing_sense, another
+    grid) as `Finding`s."""
+    (time_t, _), (time_r, _) = _units(lib_t), _units(lib_r)
     cells_t = {str(c.args[0]).strip('"'): c for c in lib_t.get_groups("cell")}
-    findings = []
     for cell_r in lib_r.get_groups("cell"):
         name = str(cell_r.args[0]).strip('"')
         cell_t = cells_t.get(name)
         if cell_t is None:
-            findings.append(Finding(name, "", "cell missing", "absent", "present"))
+            yield Finding(name, "", "cell missing", "absent", "present")
             continue
         arcs_t = compare.shipped_arcs(cell_t)
+        flagged = set()      # arcs already named in a finding
         for a in compare.shipped_arcs(cell_r):
             peers = [b for b in arcs_t if b.pin == a.pin and b.related_pin == a.related_pin
                      and compare.same_when(a.when, b.when) and _family(b.timing_type) == _family(a.timing_type)]
             same = [b for b in peers if b.timing_type == a.timing_type]
             if not same:
                 got = ", ".join(sorted({b.timing_type for b in peers})) or "no such arc"
-                findings.append(Finding(name, _label(a), "timing_type mismatch", got, a.timing_type))
+                flagged.add(_label(a))
+                yield Finding(name, _label(a), "timing_type mismatch", got, a.timing_type)
                 continue
             b = same[0]
             arcs_t.remove(b)
             if b.timing_sense != a.timing_sense:
-                findings.append(Finding(name, _label(a), "timing_sense mismatch", b.timing_sense or "(none)",
-                                        a.timing_sense or "(none)"))
-            scale = time_t / time_r
+                flagged.add(_label(a))
+                yield Finding(name, _label(a), "timing_sense mismatch", b.timing_sense or "(none)",
+                              a.timing_sense or "(none)")
             for table, group in a.tables.items():
                 if table not in b.tables:
-                    findings.append(Finding(name, _label(a), f"{table} missing", "absent", "present"))
+                    flagged.add(_label(a))
+                    yield Finding(name, _label(a), f"{table} missing", "absent", "present")
                     continue
-                ref, got = shipped.table(group), shipped.table(b.tables[table]) * scale
+                ref, got = shipped.table(group), shipped.table(b.tables[table]) * (time_t / time_r)
                 if ref.shape != got.shape:
-                    findings.append(Finding(name, _label(a), f"{table} grid differs", str(got.shape), str(ref.shape)))
+                    flagged.add(_label(a))
+                    yield Finding(name, _label(a), f"{table} grid differs", str(got.shape), str(ref.shape))
                     continue
-                err = np.abs(got - ref) / np.maximum(np.abs(ref), 1e-30)
-                worst = np.unravel_index(np.argmax(err), err.shape)
-                if err[worst] > tolerance:
-                    findings.append(Finding(name, _label(a), f"{table} value outside tolerance",
-                                            f"{got[worst]:.4g} vs {ref[worst]:.4g} (error {100 * err[worst]:.1f} % "
-                                            f"at index {tuple(int(i) for i in worst)})", f"{100 * tolerance:g} %"))
-        findings += [Finding(name, _label(b), "arc not in the reference", b.timing_type, "absent")
-                     for b in arcs_t if not any(f.arc == _label(b) for f in findings)]
-        findings += _capacitance(name, cell_t, cell_r, cap_t / cap_r, tolerance)
+                yield Pair(name, _label(a), a.timing_type, table, got, ref)
+        yield from (Finding(name, _label(b), "arc not in the reference", b.timing_type, "absent")
+                    for b in arcs_t if _label(b) not in flagged)
+
+
+def check_library(test: Path, reference: Path, tolerance: float = TOLERANCE) -> list[Finding]:
+    lib_t, lib_r = read(test), read(reference)
+    findings = []
+    for p in pairs(lib_t, lib_r):
+        if isinstance(p, Finding):
+            findings.append(p)
+            continue
+        err = np.abs(p.got - p.ref) / np.maximum(np.abs(p.ref), 1e-30)
+        worst = np.unravel_index(np.argmax(err), err.shape)
+        if err[worst] > tolerance:
+            findings.append(Finding(p.cell, p.arc, f"{p.table} value outside tolerance",
+                                    f"{p.got[worst]:.4g} vs {p.ref[worst]:.4g} (error {100 * err[worst]:.1f} % "
+                                    f"at index {tuple(int(i) for i in worst)})", f"{100 * tolerance:g} %"))
+    (_, cap_t), (_, cap_r) = _units(lib_t), _units(lib_r)
+    cells_t = {str(c.args[0]).strip('"'): c for c in lib_t.get_groups("cell")}
+    for cell_r in lib_r.get_groups("cell"):
+        name = str(cell_r.args[0]).strip('"')
+        if name in cells_t:
+            findings += _capacitance(name, cells_t[name], cell_r, cap_t / cap_r, tolerance)
     return findings
 
 
@@ -107,3 +142,18 @@ def _capacitance(name, cell_t, cell_r, scale, tolerance) -> list[Finding]:
                     out.append(Finding(name, f"pin {pin}", f"{key} value outside tolerance",
                                        f"{got:.4g} vs {ref:.4g}", f"{100 * tolerance:g} %"))
     return out
+
+
+def shifts(test: Path, reference: Path) -> tuple[dict[tuple[str, str], float], list[Finding]]:
+    """The largest absolute difference per (timing_type, table) over all paired tables, in the
+    reference's time unit, and what could not be paired: whether a change to how Igra measures left
+    the values where they were."""
+    worst: dict[tuple[str, str], float] = {}
+    unpaired = []
+    for p in pairs(read(test), read(reference)):
+        if isinstance(p, Finding):
+            unpaired.append(p)
+        else:
+            key = (p.timing_type, p.table)
+            worst[key] = max(worst.get(key, 0.0), float(np.abs(p.got - p.ref).max()))
+    return worst, unpaired
