@@ -45,6 +45,7 @@ def main() -> None:
     print(f"jobs: {args.jobs}; cold cache")
     print(f"transients simulated: {data['transients simulated']}; tables: {len(data['tables'])}")
     print(f"wall time: {wall:.1f} s ({wall / 60:.2f} min)")
+    print(f"stages: {data['stage wall times (s)']}")
     print(f"ngspice solve time, summed over workers: {solve:.1f} s; "
           f"overhead ratio wall x jobs / solve: {wall * args.jobs / solve:.2f}")
     groups = {kind: s for kind, s in data["summary"].items() if kind.endswith("checks")}

@@ -3,12 +3,15 @@
 For each worker count the same 49 transients run cold (fresh cache) in one process pool, spawned and
 with ngspice loaded before the clock starts (as within a characterisation run). Prints per
 count: wall time, transients per second, per second per core, parallel efficiency (T1 / (n · Tn)),
-and the overhead ratio (wall · n / ngspice's own solve time summed over the workers).
+and the overhead ratio (wall · n / ngspice's own solve time summed over the workers). Beside it, the
+machine's own ceiling: the efficiency of n processes each running the same fixed CPU-bound loop
+(no ngspice, no Igra), which no scheduling of ours can exceed.
 Usage: python bench/parallel.py [--workers 1,2,4,8]
 """
 from __future__ import annotations
 
 import argparse
+import multiprocessing
 import os
 import tempfile
 import time
@@ -32,13 +35,33 @@ def tasks(work: Path):
     return ch, [delay_task(bench, w, s, c, ch.pace, f"bench {s:g}/{c:g}") for s in slews for c in loads]
 
 
+def spin(_) -> float:
+    """A fixed amount of pure CPU work; returns its own duration."""
+    start = time.perf_counter()
+    total = 0
+    for k in range(20_000_000):
+        total += k * k % 7
+    return time.perf_counter() - start
+
+
+def spin_wall(n: int) -> float:
+    """Wall time of n processes each spinning once at the same time (T1 / Tn is the machine's
+    own parallel efficiency)."""
+    with multiprocessing.get_context("spawn").Pool(n) as pool:
+        pool.map(abs, range(n))
+        start = time.perf_counter()
+        pool.map(spin, range(n), chunksize=1)
+        return time.perf_counter() - start
+
+
 def main() -> None:
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--workers", default=",".join(str(n) for n in (1, 2, 4, os.cpu_count()) if n <= os.cpu_count()))
     args = p.parse_args()
     counts = [int(n) for n in args.workers.split(",")]
-    base = None
-    print(f"{'workers':>7} {'wall s':>8} {'runs/s':>8} {'runs/s/core':>11} {'efficiency':>10} {'overhead':>8}")
+    base = spun = None
+    print(f"{'workers':>7} {'wall s':>8} {'runs/s':>8} {'runs/s/core':>11} {'efficiency':>10} {'overhead':>8} "
+          f"{'machine':>8}")
     for n in counts:
         with tempfile.TemporaryDirectory() as tmp:
             ch, jobs = tasks(Path(tmp))
@@ -52,8 +75,10 @@ def main() -> None:
             if workers:
                 workers.close()
         base = base or wall * n
+        machine = spin_wall(n)
+        spun = spun or machine
         print(f"{n:>7} {wall:8.2f} {len(jobs) / wall:8.2f} {len(jobs) / wall / n:11.2f} "
-              f"{base / (n * wall):10.2f} {wall * n / stats.solve_seconds:8.2f}")
+              f"{base / (n * wall):10.2f} {wall * n / stats.solve_seconds:8.2f} {spun / machine:8.2f}")
 
 
 if __name__ == "__main__":

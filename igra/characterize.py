@@ -132,6 +132,7 @@ class Characterizer:
         self.setup = Setup(self.kit.model_card, self.kit.osdi, opts.work / "cache.sqlite",
                            opts.work / "failed-decks")
         self.stats = Stats()
+        self.stages: dict[str, float] = {}    # wall seconds of each stage of `run`
         self.template = self.conventions.template_for(DELAY_VARIABLES)
         self.pace = Pace(fast_slew=min(self.template.indices[0]), per_farad=CONFIRMATION_SETTLE)
         self.workers: Workers | None = None
@@ -199,7 +200,11 @@ class Characterizer:
                         r_slews = grid[1] if len(grid) > 1 else (0.0,)
                         tasks.append(TableTask(res.bench, scenario(rec.machine, chk), grid[0], r_slews, res.pace,
                                                load, f"{rec.cell} {_check_label(chk)}", self.conventions.time_scale))
-        answers = self.run_tasks(tasks, "constraint tables")
+        # the largest tables first, so that the small ones fill the pool's tail
+        order = sorted(range(len(tasks)), key=lambda k: -tasks[k].points)
+        answers = [None] * len(tasks)
+        for k, found in zip(order, self.run_tasks([tasks[k] for k in order], "constraint tables")):
+            answers[k] = found
         for res in results:
             for arc in res.recognised.arcs:
                 if arc.timing_type.role is not Role.CHECK:
@@ -308,19 +313,23 @@ class Characterizer:
     def run(self) -> list[CellResult]:
         start = time.monotonic()
         results = []
+        stage = start
         for cell in self.opts.cells:
             rec, path = self.recognise(cell)
             results.append(CellResult(cell, rec, shipped=shipped_liberty(self.kit, rec.cell),
                                       bench=self.bench(rec, path),
                                       netlist_kind="plain" if path.suffix.lower() == ".cdl" else "extracted"))
+        self.stages["recognise"] = time.monotonic() - stage
         if self.opts.executor == "process" and self.opts.jobs > 1:
             self.workers = Workers(self.setup, self.opts.jobs)
         try:
-            self.confirm(results)
-            self.capacitances(results)
-            self.delay_tables(results)
-            if self.opts.checks:
-                self.check_tables(results)
+            for name, step in (("confirm", self.confirm), ("capacitance", self.capacitances),
+                               ("delay tables", self.delay_tables),
+                               ("constraint tables", self.check_tables if self.opts.checks else None)):
+                stage = time.monotonic()
+                if step is not None:
+                    step(results)
+                    self.stages[name] = time.monotonic() - stage
         finally:
             if self.workers is not None:
                 self.workers.close()

@@ -74,7 +74,8 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
                "delay grid": " × ".join(str(len(ix)) for ix in ch.template.indices) + f" ({ch.template.name})",
                "transients simulated": stats.simulated, "answered from cache": stats.cached,
                "ngspice solve time (s)": round(stats.solve_seconds, 1),
-               "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs}
+               "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs,
+               "stage wall times (s)": ", ".join(f"{k} {v:.1f}" for k, v in ch.stages.items())}
     report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,
                  {r.name: [e.sentence() for e in r.evidence] for r in results}, report.offgrid_rows(points))
     for p in paths:

@@ -147,8 +147,13 @@ class CheckRun:
     trials: list[Trial] = field(default_factory=list)
 
     def deck(self, tau: float):
-        """The deck of one trial: from the walk's settled state (`start`), the two edges of the check
-        after a short rest, then long enough for the output to settle under its load."""
+        run, checks, optional = self.transient(tau)
+        return render(self.bench, run), tuple(run.measure_names), checks, optional
+
+    def transient(self, tau: float) -> tuple[Transient, tuple[LevelCheck, ...], tuple[str, ...]]:
+        """One trial: from the walk's settled state (`start`), the two edges of the check after a short
+        rest, then long enough for the output to settle under its load; with the levels to check and
+        the measurements that may find nothing."""
         conv = self.bench.shape.conventions
         shape, vdd, trip = self.bench.shape, conv.vdd, conv.trip
         farad = self.load * conv.cap_scale
@@ -180,7 +185,7 @@ class CheckRun:
         run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.final,
                         edges=tuple(edges), loads=((out, farad),), measures=tuple(measures),
                         stop=end + self.pace.tail, ic=self.start)
-        return render(self.bench, run), tuple(m.name for m in measures), checks, optional
+        return run, checks, optional
 
     def slew(self, role: str) -> float:
         """A pulse's two edges both have the constrained pin's transition."""
@@ -332,22 +337,30 @@ class TableTask:
     time_scale: float
     bound: float = BOUND
 
-    def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
-        """The state every trial of the table starts from: the scenario's walk, run once under the
-        check's load (its steps checked against the plan), every node's voltage once it has settled.
-        Nodes a source drives (supplies, inputs) are left to their sources."""
+    @property
+    def points(self) -> int:
+        return len(self.c_slews) * len(self.r_slews)
+
+    def settling(self) -> tuple[Transient, tuple[LevelCheck, ...]]:
+        """The scenario's walk under the check's load, its steps checked against the plan, ending once
+        it has settled."""
         conv = self.bench.shape.conventions
         farad = self.load * conv.cap_scale
         walk = self.scen.walk
         timed = schedule(walk, self.bench.shape, self.pace, farad, self.pace.fast_slew)
         measures, checks = checks_for(walk, timed, conv.vdd)
         settled = timed.ends[-1] if timed.ends else timed.stop - self.pace.tail
-        context = f"{self.context} settled start"
-        run = Transient(purpose=context, initial=walk.initial, edges=timed.edges,
+        run = Transient(purpose=f"{self.context} settled start", initial=walk.initial, edges=timed.edges,
                         loads=((self.scen.output, farad),), measures=tuple(measures),
                         stop=settled + self.pace.tail, saved=("all",))
-        values = sim.run(render(self.bench, run), [m.name for m in measures], context, tuple(checks), final=True)
-        driven = {p.lower() for p, _ in walk.initial} | {self.bench.power.lower(), self.bench.ground.lower()}
+        return run, tuple(checks)
+
+    def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
+        """The state every trial of the table starts from: every node's voltage at the end of
+        `settling`, run once per table. Nodes a source drives (supplies, inputs) are left to it."""
+        run, checks = self.settling()
+        values = sim.run(render(self.bench, run), run.measure_names, run.purpose, checks, final=True)
+        driven = {p.lower() for p, _ in run.initial} | {self.bench.power.lower(), self.bench.ground.lower()}
         return tuple((n, v) for n, v in final_state(values) if n not in driven)
 
     def __call__(self, sim: Simulator) -> tuple[list[list[float]], list[list[int]]]:

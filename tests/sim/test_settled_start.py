@@ -1,0 +1,56 @@
+"""A constraint trial started from the walk's settled state (`.ic` of every node) against the same
+edges simulated after the whole walk from uic: the optimisation must not move the measured delay."""
+from __future__ import annotations
+
+from dataclasses import replace
+
+import pytest
+
+from igra.arcs import Role
+from igra.characterize import Characterizer, Options
+from igra.decks import Transient, render
+from igra.measure.constraint import CheckRun, TableTask, scenario
+from igra.simulate import Simulator
+from igra.spice import SpiceError
+
+
+@pytest.fixture
+def setup_table(work):
+    """The DFFHQNx1 setup check of D rising to CLK rising, at one grid point."""
+    ch = Characterizer(Options(cells=["DFFHQNx1"], work=work))
+    rec, path = ch.recognise("DFFHQNx1")
+    chk = next(c for a in rec.arcs if a.timing_type.role is Role.CHECK for _, cs in a.probes for c in cs
+               if c.kind == "setup" and c.constrained_rising)
+    task = TableTask(ch.bench(rec, path), scenario(rec.machine, chk), (20.0,), (20.0,), ch.pace,
+                     min(ch.template.indices[1]), "DFFHQNx1 setup test", ch.conventions.time_scale)
+    return task, Simulator(ch.setup)
+
+
+def whole_walk(task: TableTask, trial: Transient) -> Transient:
+    """The trial's edges and its delay measurement appended to the walk itself, from uic."""
+    walk, _ = task.settling()
+    t0 = walk.stop
+    d = next(m for m in trial.measures if m.name == "d")
+    return Transient("whole walk", walk.initial, walk.edges + tuple(replace(e, time=e.time + t0) for e in trial.edges),
+                     trial.loads, (replace(d, after=d.after + t0),), trial.stop + t0)
+
+
+@pytest.mark.parametrize("tau_ps", [40.0, 12.0])   # relaxed, and pushed out near the boundary
+def test_a_trial_from_the_settled_start_equals_the_whole_walk(setup_table, tau_ps):
+    task, sim = setup_table
+    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
+    trial, checks, optional = check.transient(tau_ps * 1e-12)
+    short = sim.run(render(task.bench, trial), trial.measure_names, "from the settled start", checks, optional=optional)
+    long = sim.run(render(task.bench, whole_walk(task, trial)), ["d"], "after the whole walk")
+    assert short["d"] is not None and 20e-12 < short["d"] < 200e-12
+    assert abs(short["d"] - long["d"]) < 0.01e-12, (short["d"], long["d"])
+
+
+def test_the_settled_start_decides_the_stored_value(setup_table):
+    """Started from a state with the other value stored, the trial is refused: the `.ic` takes hold."""
+    task, sim = setup_table
+    state = task.start(sim)
+    flipped = tuple((n, task.bench.vdd - v) for n, v in state)
+    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, flipped)
+    with pytest.raises(SpiceError, match="did not follow the plan"):
+        check.trial(sim, 40e-12, None)
