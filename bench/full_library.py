@@ -5,13 +5,14 @@ Prints the wall time, the transients simulated, ngspice's own solve time and the
 With --against DIR (per-cell Liberty files of an earlier run, e.g. the committed sample), also the
 largest difference of every table kind from that run: an optimisation must leave the values where they
 were, within the constraint search's resolution.
-Usage: python bench/full_library.py [--jobs N] [--cells A,B,...] [--against DIR]
+Usage: python bench/full_library.py [--jobs N] [--cells A,B,...] [--against DIR] [--keep DIR]
 """
 from __future__ import annotations
 
 import argparse
 import json
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -30,8 +31,12 @@ def main() -> None:
     p.add_argument("--jobs", type=int, default=os.cpu_count())
     p.add_argument("--cells", default=EIGHT)
     p.add_argument("--against", type=Path)
+    p.add_argument("--keep", type=Path, help="characterise into this folder (kept) instead of a temporary one")
     args = p.parse_args()
     with tempfile.TemporaryDirectory() as tmp:
+        if args.keep:
+            tmp = str(args.keep)
+            shutil.rmtree(tmp, ignore_errors=True)
         start = time.perf_counter()
         subprocess.run([sys.executable, "-m", "igra.cli", "characterize", "--cells", args.cells, "--out",
                         f"{tmp}/out", "--work", f"{tmp}/work", "--jobs", str(args.jobs)],
@@ -72,11 +77,11 @@ def compare(out: Path, against: Path, cells: list[str]) -> None:
         shifts, unpaired = faults.shifts(out / f"{cell}.lib", ref)
         for f in unpaired:
             print(f"against {against}: {f}")
-        for key, v in shifts.items():
-            worst[key] = max(worst.get(key, 0.0), v)
+        for key, found in shifts.items():
+            worst[key] = max(worst.get(key, found), found)
     print(f"largest difference from {against} (search resolution {RESOLUTION * 1e12:g} ps):")
-    for (tt, table), v in sorted(worst.items()):
-        print(f"  {tt:24s} {table:18s} {v:.4f}")
+    for (tt, table), (v, where) in sorted(worst.items()):
+        print(f"  {tt:24s} {table:18s} {v:.4f}  {where if v else ''}")
 
 
 if __name__ == "__main__":

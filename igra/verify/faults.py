@@ -144,16 +144,20 @@ def _capacitance(name, cell_t, cell_r, scale, tolerance) -> list[Finding]:
     return out
 
 
-def shifts(test: Path, reference: Path) -> tuple[dict[tuple[str, str], float], list[Finding]]:
+def shifts(test: Path, reference: Path) -> tuple[dict[tuple[str, str], tuple[float, str]], list[Finding]]:
     """The largest absolute difference per (timing_type, table) over all paired tables, in the
-    reference's time unit, and what could not be paired: whether a change to how Igra measures left
-    the values where they were."""
-    worst: dict[tuple[str, str], float] = {}
+    reference's time unit, with where it is; and what could not be paired: whether a change to how
+    Igra measures left the values where they were."""
+    worst: dict[tuple[str, str], tuple[float, str]] = {}
     unpaired = []
     for p in pairs(read(test), read(reference)):
         if isinstance(p, Finding):
             unpaired.append(p)
-        else:
-            key = (p.timing_type, p.table)
-            worst[key] = max(worst.get(key, 0.0), float(np.abs(p.got - p.ref).max()))
+            continue
+        diff = np.abs(p.got - p.ref)
+        at = np.unravel_index(np.argmax(diff), diff.shape)
+        key = (p.timing_type, p.table)
+        if diff[at] >= worst.get(key, (0.0, ""))[0]:
+            worst[key] = (float(diff[at]), f"{p.cell} {p.arc} at {tuple(int(i) for i in at)}: "
+                                           f"{p.got[at]:.4f} vs {p.ref[at]:.4f}")
     return worst, unpaired
