@@ -23,7 +23,7 @@ from .liberty.conventions import Conventions, read_conventions
 from .liberty.model import Table
 from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
-from .measure.constraint import BOUND, TableTask, scenario
+from .measure.constraint import BOUND, RESOLUTION, TableTask, scenario
 from .measure.delay import delay_task, read_events
 from .pool import Workers, run_tasks
 from .confirm import confirmation_task, evidence
@@ -374,7 +374,8 @@ class Characterizer:
                 "Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between "
                 "the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, "
                 f"where it switches, its delay is at most {100 * BOUND:g} % above the delay with that time relaxed "
-                "(where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. "
+                "(where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. "
+                f"Found by search to {RESOLUTION * 1e12:g} ps. "
                 "A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed."]
 
 

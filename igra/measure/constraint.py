@@ -13,10 +13,12 @@ node voltages it settled at (`.ic`), so a trial simulates only the two edges and
 Pass/fail of one run (the criterion written into the Liberty header and the report):
   the output reaches, and ends within 10 % of VDD of, the rail the switch-level plan predicts for the
   check passing; where the output switches, its delay from the edge that makes it switch is at most
-  (1 + BOUND) times the same delay with τ relaxed; where it must not switch, it never crosses 50 %.
+  (1 + BOUND) times the same delay with τ relaxed; where it must not switch, it never strays more than
+  10 % of VDD from its rail.
 A run that ends metastable (off both rails) fails. The table value is the smallest passing τ, found
-by bracketing from the neighbouring grid point's answer, then bisection and regula falsi on the
-push-out curve to 0.1 ps. A search that cannot bracket the boundary raises with the deck.
+from the neighbouring grid points' answers by secant steps on the push-out curve, tested in pairs
+that straddle the estimate, with bisection as the fallback, to 0.1 ps (see `search`). A search that
+cannot bracket the boundary raises with the deck.
 """
 from __future__ import annotations
 
@@ -39,7 +41,9 @@ RESOLUTION = 0.1e-12    # s: the search stops when the boundary is bracketed thi
 SPAN = 600e-12          # s: |τ| searched up to this; τ = SPAN is the relaxed run
 FIRST_STEP = 10e-12     # s: first step outward while bracketing, with no neighbour to start from
 NEAR_STEP = 1e-12       # s: the same, starting from a neighbouring grid point's answer
-REST = 10e-12           # s: a trial's inputs rest this long in the settled start before the first edge
+REST = 1e-12            # s: the settling run ends this long after the walk's last slot, and a trial's
+                        # first edge starts this long after its start (a waveform cannot start with an
+                        # edge): 2 ps later than after the whole walk in one deck, a negligible drift
 
 
 @dataclass(frozen=True)
@@ -252,7 +256,7 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
     Where runs have a `distance`, the boundary is estimated as its root: the secant through the two
     runs nearest the boundary, or, while only one run has a distance, a Newton step with the slope
     `borrowed` from the neighbouring point (the curves of neighbours are near parallel). An estimate is tested as a
-    pair straddling it by half the resolution: when it is right, the pair closes the search. An
+    pair straddling it by just under half the resolution: when it is right, the pair closes the search. An
     estimate that misses twice in a row, one that falls outside the bracket, or one after two runs that
     did not halve the bracket gives way to bisection; with no bracket yet the search steps outward by
     `step`, doubling. So the bracket keeps shrinking and the search always ends."""
@@ -286,7 +290,8 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
         low, high = (lo.tau if lo else hi.tau - 8 * step), (hi.tau if hi else lo.tau + 8 * step)
         expected = None
         if est is not None and low < est < high:
-            below, above = est - RESOLUTION / 2, est + RESOLUTION / 2    # expected to fail, to pass
+            # expected to fail, to pass: a pair just inside the resolution, so that it closes the search
+            below, above = est - 0.45 * RESOLUTION, est + 0.45 * RESOLUTION
             if hi is not None and (hi.tau - below <= RESOLUTION or lo is None):
                 tau, expected = below, False
             elif lo is not None and (above - lo.tau <= RESOLUTION or hi is None):
@@ -342,8 +347,8 @@ class TableTask:
         return len(self.c_slews) * len(self.r_slews)
 
     def settling(self) -> tuple[Transient, tuple[LevelCheck, ...]]:
-        """The scenario's walk under the check's load, its steps checked against the plan, ending once
-        it has settled."""
+        """The scenario's walk under the check's load, its steps checked against the plan, ending just
+        after its last slot (where a trial's edges would start in one deck with the whole walk)."""
         conv = self.bench.shape.conventions
         farad = self.load * conv.cap_scale
         walk = self.scen.walk
@@ -352,7 +357,7 @@ class TableTask:
         settled = timed.ends[-1] if timed.ends else timed.stop - self.pace.tail
         run = Transient(purpose=f"{self.context} settled start", initial=walk.initial, edges=timed.edges,
                         loads=((self.scen.output, farad),), measures=tuple(measures),
-                        stop=settled + self.pace.tail, saved=("all",))
+                        stop=settled + REST, saved=("all",))
         return run, tuple(checks)
 
     def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
