@@ -57,7 +57,8 @@ bench: $(BIN)/igra
 	$(BIN)/python bench/cache_rerun.py
 	$(BIN)/python bench/model_load.py
 	$(BIN)/python bench/parallel.py
-	$(BIN)/python bench/full_library.py
+	$(BIN)/python bench/window.py
+	$(BIN)/python bench/full_library.py --against $(SAMPLE)
 
 clean:
 	rm -rf work

@@ -23,7 +23,7 @@ cannot bracket the boundary raises with the deck.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..arcs import Check
 from ..decks import Bench, Transient, render
@@ -359,6 +359,18 @@ class TableTask:
                         loads=((self.scen.output, farad),), measures=tuple(measures),
                         stop=settled + REST, saved=("all",))
         return run, tuple(checks)
+
+    def whole(self, trial: Transient) -> Transient:
+        """The same trial in one deck after the whole walk from uic, its edges as long after the walk's
+        last slot: the reference a trial from the settled start is checked against (tests,
+        bench/window.py)."""
+        walk, _ = self.settling()
+        t0 = walk.stop
+        shift = lambda m: replace(m, **{k: getattr(m, k) + t0 for k in ("after", "at", "start", "stop")
+                                        if hasattr(m, k)})
+        return Transient(f"{trial.purpose}, after the whole walk", walk.initial,
+                         walk.edges + tuple(replace(e, time=e.time + t0) for e in trial.edges), trial.loads,
+                         tuple(shift(m) for m in trial.measures if m.name != "start"), trial.stop + t0)
 
     def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
         """The state every trial of the table starts from: every node's voltage at the end of

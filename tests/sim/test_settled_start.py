@@ -2,13 +2,11 @@
 edges simulated after the whole walk from uic: the optimisation must not move the measured delay."""
 from __future__ import annotations
 
-from dataclasses import replace
-
 import pytest
 
 from igra.arcs import Role
 from igra.characterize import Characterizer, Options
-from igra.decks import Transient, render
+from igra.decks import render
 from igra.measure.constraint import CheckRun, TableTask, scenario
 from igra.simulate import Simulator
 from igra.spice import SpiceError
@@ -26,22 +24,13 @@ def setup_table(work):
     return task, Simulator(ch.setup)
 
 
-def whole_walk(task: TableTask, trial: Transient) -> Transient:
-    """The trial's edges and its delay measurement appended to the walk itself, from uic."""
-    walk, _ = task.settling()
-    t0 = walk.stop
-    d = next(m for m in trial.measures if m.name == "d")
-    return Transient("whole walk", walk.initial, walk.edges + tuple(replace(e, time=e.time + t0) for e in trial.edges),
-                     trial.loads, (replace(d, after=d.after + t0),), trial.stop + t0)
-
-
 @pytest.mark.parametrize("tau_ps", [40.0, 12.0])   # relaxed, and pushed out near the boundary
 def test_a_trial_from_the_settled_start_equals_the_whole_walk(setup_table, tau_ps):
     task, sim = setup_table
     check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
     trial, checks, optional = check.transient(tau_ps * 1e-12)
     short = sim.run(render(task.bench, trial), trial.measure_names, "from the settled start", checks, optional=optional)
-    long = sim.run(render(task.bench, whole_walk(task, trial)), ["d"], "after the whole walk")
+    long = sim.run(render(task.bench, task.whole(trial)), ["d"], "after the whole walk", optional=optional)
     assert short["d"] is not None and 20e-12 < short["d"] < 200e-12
     assert abs(short["d"] - long["d"]) < 0.01e-12, (short["d"], long["d"])
 

@@ -48,7 +48,7 @@ make samples          # samples/asap7_R_TT: 8 sequential + 12 combinational cell
 make corners          # samples/asap7_{R_FF,R_SS,L_TT,SL_TT} (delay tables), reports/corners.md
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
-make bench            # cache rerun, model loading, parallel efficiency, full-library time (figures printed)
+make bench            # cache rerun, model loading, parallel efficiency, a trial's solve time, full-library time (printed)
 ```
 
 ## Layout
