@@ -3,8 +3,8 @@
 On the DFFHQNx1 setup check (D rising to CLK rising, 20 ps edges, a τ near the boundary), ngspice's
 own solve time of the same trial as
   whole walk   the walk and the check's edges in one deck from uic (every trial before the settled start)
-  settled      from the walk's settled state (.ic), as Igra runs it now
-  cut          the same, stopped 20 ps after the output crossed: the most ngspice `stop when` could save
+  settled      from the walk's settled state (.ic), run to the end of its window
+  stop when    the same, stopped once the output is within 10 % of VDD of its rail, as Igra runs it
   op           the operating point from the settled state alone (a 1 ps transient)
 each the median of --repeat runs in this one process, interleaved, so the ratios share the machine's
 state. Also prints the delay each gives (whole walk and settled must agree).
@@ -42,18 +42,15 @@ def main() -> None:
         sim = Simulator(ch.setup)
         run = CheckRun(task.bench, task.scen, SLEW, SLEW, task.pace, task.load, task.context, task.start(sim))
         trial, _, optional = run.transient(TAU)
-        settled = sim.engine.run(render(task.bench, trial), ["d"], optional=optional)
-        crossed = next(m for m in trial.measures if m.name == "d").after + settled.measures["d"]
         decks = {"whole walk": render(task.bench, task.whole(trial)),
-                 "settled": render(task.bench, trial),
-                 "cut": render(task.bench, replace(trial, stop=crossed + 20e-12,
-                                                   measures=tuple(m for m in trial.measures if m.name == "d"))),
-                 "op": render(task.bench, replace(trial, stop=1e-12, measures=()))}
+                 "settled": render(task.bench, replace(trial, stop_when=None)),
+                 "stop when": render(task.bench, trial),
+                 "op": render(task.bench, replace(trial, stop=1e-12, measures=(), stop_when=None))}
         times = {k: [] for k in decks}
         delays = {}
         for _ in range(args.repeat):
             for name, deck in decks.items():
-                result = sim.engine.run(deck, ["d"] if name != "op" else [], optional=("d",))
+                result = sim.engine.run(deck, ["d"] if name != "op" else [], optional=optional)
                 times[name].append(result.seconds)
                 delays[name] = result.measures.get("d")
     base = statistics.median(times["whole walk"])

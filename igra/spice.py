@@ -147,6 +147,7 @@ class NgSpice:
         finally:
             self._command("destroy all")
             self._command("remcirc")
+            self._command("delete all")     # a deck's `stop when` must not outlive it
             self._exited = False
 
     def _vector(self, name: str) -> np.ndarray:

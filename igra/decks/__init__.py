@@ -54,6 +54,7 @@ class Transient:
     tstep: float = 10e-12          # print step, which ngspice also takes as the largest step
     saved: tuple[str, ...] = field(default=())  # vectors to keep, e.g. "v(QN)" or "all"; default: what is measured
     ic: tuple[tuple[str, float], ...] = ()      # start from these node voltages (not from uic at 0 V)
+    stop_when: tuple[str, bool, float] | None = None   # (pin, rising, volts): end once v(pin) crosses volts
 
     @property
     def measure_names(self) -> list[str]:
@@ -99,4 +100,5 @@ def render(bench: Bench, run: Transient) -> str:
         purpose=run.purpose, cell=bench.cell, corner=bench.corner, temperature=bench.temperature,
         vdd=bench.vdd, input_shape=bench.shape.describe(), model_card=bench.model_card, subckt=bench.subckt,
         instances=bench.placed, power=bench.power, ground=bench.ground, sources=sources, loads=run.loads,
-        saved=saved, ic=run.ic, tstep=run.tstep, tstop=run.stop, measures=run.measures)
+        saved=saved, ic=run.ic, tstep=run.tstep, tstop=run.stop, measures=run.measures,
+        stop_when=run.stop_when)

@@ -11,8 +11,9 @@ The walk to the check's state is run once per table (`TableTask.start`); every t
 node voltages it settled at (`.ic`), so a trial simulates only the two edges and the output's answer.
 
 Pass/fail of one run (the criterion written into the Liberty header and the report):
-  the output reaches, and ends within 10 % of VDD of, the rail the switch-level plan predicts for the
-  check passing; where the output switches, its delay from the edge that makes it switch is at most
+  the output comes within 10 % of VDD of the rail the switch-level plan predicts for the check
+  passing (where it switches for good the run stops there, ngspice `stop when`: nothing after can
+  change the answer; otherwise it must still be there when the window ends); where the output switches, its delay from the edge that makes it switch is at most
   (1 + BOUND) times the same delay with τ relaxed; where it must not switch, it never strays more than
   10 % of VDD from its rail.
 A run that ends metastable (off both rails) fails. The table value is the smallest passing τ, found
@@ -156,8 +157,9 @@ class CheckRun:
 
     def transient(self, tau: float) -> tuple[Transient, tuple[LevelCheck, ...], tuple[str, ...]]:
         """One trial: from the walk's settled state (`start`), the two edges of the check after a short
-        rest, then long enough for the output to settle under its load; with the levels to check and
-        the measurements that may find nothing."""
+        rest, then long enough for the output to settle under its load, or, where it switches for good,
+        until it is within FINAL of its rail; with the levels to check and the measurements that may
+        find nothing."""
         conv = self.bench.shape.conventions
         shape, vdd, trip = self.bench.shape, conv.vdd, conv.trip
         farad = self.load * conv.cap_scale
@@ -174,7 +176,7 @@ class CheckRun:
         out = self.scen.output
         measures = [Level("start", out, 0.0), Level("fin", out, end)]
         checks = (LevelCheck("start", self.scen.before * vdd, FOLLOWED * vdd, f"v({out}) in the settled start"),)
-        optional = ()
+        optional, stop_when = (), None
         if self.scen.trigger is not None:
             pin, rising, _ = self.scen.edges[self.scen.trigger]
             goes_to = 1 - self.scen.before if self.scen.through else self.scen.after
@@ -184,11 +186,16 @@ class CheckRun:
             optional = ("d",)
             if self.scen.through:
                 measures.append(Extreme("peak", out, "MAX" if goes_to else "MIN", window, end))
+            else:
+                # once the output is within FINAL of the rail it must reach, the run has its answer:
+                # it stops there, and `fin` (past the stop) finds nothing
+                stop_when = (out, bool(goes_to), (1 - FINAL) * vdd if goes_to else FINAL * vdd)
+                optional = ("d", "fin")
         else:
             measures.append(Extreme("peak", out, "MAX" if self.scen.after == 0 else "MIN", window, end))
         run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.final,
                         edges=tuple(edges), loads=((out, farad),), measures=tuple(measures),
-                        stop=end + self.pace.tail, ic=self.start)
+                        stop=end + self.pace.tail, ic=self.start, stop_when=stop_when)
         return run, checks, optional
 
     def slew(self, role: str) -> float:
@@ -200,8 +207,10 @@ class CheckRun:
         return None if self.scen.trigger is None else self.slew(self.scen.edges[self.scen.trigger][2])
 
     def judge(self, values: dict, relaxed: float | None) -> tuple[bool, float | None, float | None]:
+        """Passed, the delay (None: no switch) and the stray (checks whose output must not switch).
+        No `fin`: the run stopped when the output came within FINAL of its rail (see `transient`)."""
         vdd = self.bench.vdd
-        final_ok = abs(values["fin"] - self.scen.after * vdd) <= FINAL * vdd
+        final_ok = values["fin"] is None or abs(values["fin"] - self.scen.after * vdd) <= FINAL * vdd
         if self.scen.trigger is None:
             stray = abs(values["peak"] - self.scen.after * vdd) / vdd
             return final_ok and stray <= FINAL, None, stray

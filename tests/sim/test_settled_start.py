@@ -1,6 +1,9 @@
 """A constraint trial started from the walk's settled state (`.ic` of every node) against the same
-edges simulated after the whole walk from uic: the optimisation must not move the measured delay."""
+edges simulated after the whole walk from uic, and a trial stopped once its output is at its rail
+against the same run to the end: neither optimisation may move the measured delay."""
 from __future__ import annotations
+
+from dataclasses import replace
 
 import pytest
 
@@ -41,5 +44,20 @@ def test_the_settled_start_decides_the_stored_value(setup_table):
     state = task.start(sim)
     flipped = tuple((n, task.bench.vdd - v) for n, v in state)
     check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, flipped)
-    with pytest.raises(SpiceError, match="did not follow the plan"):
-        check.trial(sim, 40e-12, None)
+    trial, checks, optional = check.transient(40e-12)
+    deck = render(task.bench, replace(trial, stop_when=None))   # not stopped at once: the output is where it would stop
+    with pytest.raises(SpiceError, match=r"did not follow the plan: v\(QN\) in the settled start"):
+        sim.run(deck, trial.measure_names, "flipped start", checks, optional=optional)
+
+
+def test_a_trial_stops_once_the_output_is_at_its_rail(setup_table):
+    """`stop when` ends the run early without moving the delay."""
+    task, sim = setup_table
+    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
+    trial, checks, optional = check.transient(12e-12)
+    assert trial.stop_when is not None
+    stopped = sim.run(render(task.bench, trial), trial.measure_names, "stopped", checks, optional=optional)
+    full = sim.run(render(task.bench, replace(trial, stop_when=None)), trial.measure_names, "to the end", checks,
+                   optional=optional)
+    assert stopped["fin"] is None and full["fin"] is not None
+    assert stopped["d"] == full["d"]
