@@ -372,8 +372,7 @@ class Characterizer:
                 f"Units, trip points, table templates, PVT and driver waveform follow {self.conventions.source.name}.",
                 "A timing group without `when` over several conditions holds the worst of the conditional tables.",
                 "Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between "
-                "the two edges for which the output comes within 10 % of VDD of the rail the cell must reach (and "
-                "is there when the window ends, unless it switched for good) and, "
+                "the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, "
                 f"where it switches, its delay is at most {100 * BOUND:g} % above the delay with that time relaxed "
                 "(where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. "
                 f"Found by search to {RESOLUTION * 1e12:g} ps. "

@@ -12,10 +12,11 @@ node voltages it settled at (`.ic`), so a trial simulates only the two edges and
 
 Pass/fail of one run (the criterion written into the Liberty header and the report):
   the output comes within 10 % of VDD of the rail the switch-level plan predicts for the check
-  passing (where it switches for good the run stops there, ngspice `stop when`: nothing after can
-  change the answer; otherwise it must still be there when the window ends); where the output switches, its delay from the edge that makes it switch is at most
-  (1 + BOUND) times the same delay with τ relaxed; where it must not switch, it never strays more than
-  10 % of VDD from its rail.
+  passing, and is still there when the window ends (where it switches after the last input edge
+  is over, the run stops once it is there, ngspice `stop when`: no input moves after that); where
+  the output switches, its delay from the edge that makes it switch is at most (1 + BOUND) times
+  the same delay with τ relaxed; where it must not switch, it never strays more than 10 % of VDD
+  from its rail.
 A run that ends metastable (off both rails) fails. The table value is the smallest passing τ, found
 from the neighbouring grid points' answers by secant steps on the push-out curve, tested in pairs
 that straddle the estimate, with bisection as the fallback, to 0.1 ps (see `search`). A search that
@@ -157,8 +158,8 @@ class CheckRun:
 
     def transient(self, tau: float) -> tuple[Transient, tuple[LevelCheck, ...], tuple[str, ...]]:
         """One trial: from the walk's settled state (`start`), the two edges of the check after a short
-        rest, then long enough for the output to settle under its load, or, where it switches for good,
-        until it is within FINAL of its rail; with the levels to check and the measurements that may
+        rest, then long enough for the output to settle under its load, or, where it switches after
+        both edges are over, until it is within FINAL of its rail; with the levels to check and the measurements that may
         find nothing."""
         conv = self.bench.shape.conventions
         shape, vdd, trip = self.bench.shape, conv.vdd, conv.trip
@@ -184,11 +185,14 @@ class CheckRun:
                                   bool(goes_to), trip.delay_out_rise if goes_to else trip.delay_out_fall,
                                   times[self.scen.trigger] - leads[self.scen.trigger]))
             optional = ("d",)
+            k, other = self.scen.trigger, 1 - self.scen.trigger
             if self.scen.through:
                 measures.append(Extreme("peak", out, "MAX" if goes_to else "MIN", window, end))
-            else:
-                # once the output is within FINAL of the rail it must reach, the run has its answer:
-                # it stops there, and `fin` (past the stop) finds nothing
+            elif times[other] - leads[other] + durations[other] <= times[k] - leads[k]:
+                # the other edge is over before the triggering one starts, so no input moves once the
+                # output is within FINAL of the rail it must reach: the run has its answer there and
+                # stops (`fin`, past the stop, finds nothing). Otherwise a later edge may still undo
+                # the switch (a latch closing too early, a pulse too narrow): the run goes to the end.
                 stop_when = (out, bool(goes_to), (1 - FINAL) * vdd if goes_to else FINAL * vdd)
                 optional = ("d", "fin")
         else:
