@@ -1,6 +1,7 @@
 """Benchmark: where a constraint trial's solve time goes, and what the settled start saved.
 
-On the DFFHQNx1 setup check (D rising to CLK rising, 20 ps edges, a τ near the boundary), ngspice's
+On the DFFHQNx1 setup check (D rising to CLK rising, 20 ps edges, τ = 30 ps: D's edge is over before
+CLK's starts, so the trial may stop early), ngspice's
 own solve time of the same trial as
   whole walk   the walk and the check's edges in one deck from uic (every trial before the settled start)
   settled      from the walk's settled state (.ic), run to the end of its window
@@ -25,7 +26,7 @@ from igra.measure.constraint import CheckRun, TableTask, scenario
 from igra.simulate import Simulator
 
 SLEW = 20.0       # library units (ps)
-TAU = 12e-12      # s: pushed out, near the boundary of this point
+TAU = 30e-12      # s: D's 20 ps edge is over before CLK's starts (from 27 ps)
 
 
 def main() -> None:

@@ -51,10 +51,12 @@ def test_the_settled_start_decides_the_stored_value(setup_table):
 
 
 def test_a_trial_stops_once_the_output_is_at_its_rail(setup_table):
-    """`stop when` ends the run early without moving the delay."""
+    """`stop when` ends the run early without moving the delay, where D's edge is over before CLK's
+    starts (30 ps apart); where it is not (12 ps), the run goes to the end of its window."""
     task, sim = setup_table
     check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
-    trial, checks, optional = check.transient(12e-12)
+    assert check.transient(12e-12)[0].stop_when is None
+    trial, checks, optional = check.transient(30e-12)
     assert trial.stop_when is not None
     stopped = sim.run(render(task.bench, trial), trial.measure_names, "stopped", checks, optional=optional)
     full = sim.run(render(task.bench, replace(trial, stop_when=None)), trial.measure_names, "to the end", checks,
