@@ -37,8 +37,8 @@ C{{ pin }} {{ pin }} 0 {{ '%.6g' % farad }}
 {{ meas[m.kind](m, vdd) }}
 {% endfor %}
 {% if stop_when %}
-{# the run ends (and its measurements are taken) once the pin crosses the level: what comes after
-   cannot change the answer; a measurement past that point finds nothing #}
+{# the run ends (and its measurements are taken) once the pin crosses the level, for a plan in which
+   nothing after that can change the answer; a measurement past that point finds nothing #}
 {% set pin, rising, volts = stop_when %}
 .control
 stop when v({{ pin }}) {{ '>' if rising else '<' }} {{ '%.6g' % volts }}

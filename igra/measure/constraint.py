@@ -158,9 +158,9 @@ class CheckRun:
 
     def transient(self, tau: float) -> tuple[Transient, tuple[LevelCheck, ...], tuple[str, ...]]:
         """One trial: from the walk's settled state (`start`), the two edges of the check after a short
-        rest, then long enough for the output to settle under its load, or, where it switches after
-        both edges are over, until it is within FINAL of its rail; with the levels to check and the measurements that may
-        find nothing."""
+        rest, then long enough for the output to settle under its load (or, where it switches after
+        both edges are over, until it is within FINAL of its rail); with the levels to check and the
+        measurements that may find nothing."""
         conv = self.bench.shape.conventions
         shape, vdd, trip = self.bench.shape, conv.vdd, conv.trip
         farad = self.load * conv.cap_scale
@@ -246,7 +246,9 @@ def distance(t: Trial, relaxed: float | None, bound: float) -> float | None:
     relaxed); for a check whose output must not switch, ln(glitch) − ln(FINAL). Zero on the boundary."""
     if t.glitch is not None:
         return math.log(max(t.glitch, 1e-6)) - math.log(FINAL) if t.glitch < 0.5 else None
-    if relaxed is None or t.delay is None or t.delay <= relaxed or (not t.passed and t.delay <= (1 + bound) * relaxed):
+    if relaxed is None or t.delay is None or t.delay <= relaxed:
+        return None
+    if not t.passed and t.delay <= (1 + bound) * relaxed:
         return None
     return math.log(t.delay - relaxed) - math.log(bound * relaxed)
 

@@ -32,7 +32,8 @@ def test_a_trial_from_the_settled_start_equals_the_whole_walk(setup_table, tau_p
     task, sim = setup_table
     check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
     trial, checks, optional = check.transient(tau_ps * 1e-12)
-    short = sim.run(render(task.bench, trial), trial.measure_names, "from the settled start", checks, optional=optional)
+    short = sim.run(render(task.bench, trial), trial.measure_names, "from the settled start", checks,
+                    optional=optional)
     long = sim.run(render(task.bench, task.whole(trial)), ["d"], "after the whole walk", optional=optional)
     assert short["d"] is not None and 20e-12 < short["d"] < 200e-12
     assert abs(short["d"] - long["d"]) < 0.01e-12, (short["d"], long["d"])
@@ -45,7 +46,8 @@ def test_the_settled_start_decides_the_stored_value(setup_table):
     flipped = tuple((n, task.bench.vdd - v) for n, v in state)
     check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, flipped)
     trial, checks, optional = check.transient(40e-12)
-    deck = render(task.bench, replace(trial, stop_when=None))   # not stopped at once: the output is where it would stop
+    # without `stop when`, which would end the run at once: the output starts where it would stop
+    deck = render(task.bench, replace(trial, stop_when=None))
     with pytest.raises(SpiceError, match=r"did not follow the plan: v\(QN\) in the settled start"):
         sim.run(deck, trial.measure_names, "flipped start", checks, optional=optional)
 
