@@ -4,7 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DFFHQNx1) {
   delay_model : table_lookup;
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.1968, 27.5718, 28.9468, 34.5733, 46.8539, 64.393, 87.9327" \
+            "27.2131, 27.5256, 28.9335, 34.6253, 46.7752, 64.4437, 87.9775" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "25.987, 26.3382, 28.6894, 36.2302, 48.271, 64.3118, 86.1651" \
+            "26.0359, 26.3812, 28.6961, 36.2305, 48.2345, 64.333, 86.1511" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "36.1719, 36.4219, 37.7344, 42.2338, 52.6019, 72.5144, 99.4516" \
+            "36.1719, 36.4219, 37.7344, 42.2403, 52.6191, 72.5039, 99.3999" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.3022, 20.5565, 25.1497, 33.7679, 46.1987, 62.6919, 84.6227" \
+            "19.3242, 20.5856, 25.1869, 33.8032, 46.1843, 62.7054, 84.6162" \
           );
         }
 
@@ -275,13 +275,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.1022, 8.25357, 5.84661, 2.77529, -1.04199, -6.04144, -12.6303", \
-            "11.3848, 9.56117, 7.12921, 4.08289, 0.240616, -4.84608, -11.5404", \
-            "13.7744, 11.9103, 9.37116, 6.2479, 2.36909, -2.74619, -9.64492", \
-            "17.658, 15.7434, 12.8967, 9.51662, 5.47275, 0.287776, -6.67611", \
-            "23.142, 21.1846, 18.0441, 14.1305, 9.73046, 4.38628, -2.63681", \
-            "30.9356, 28.9158, 25.487, 20.9673, 15.7954, 9.85074, 2.50616", \
-            "41.424, 39.4042, 35.6857, 30.6994, 24.8234, 17.9584, 9.68063" \
+            "10.1306, 8.29625, 5.87855, 2.80768, -1.00304, -6.0046, -12.64", \
+            "11.4247, 9.59034, 7.17264, 4.10178, 0.266056, -4.81171, -11.53", \
+            "13.7991, 11.9397, 9.40601, 6.27887, 2.39885, -2.74931, -9.58997", \
+            "17.6809, 15.7915, 12.9328, 9.54883, 5.51924, 0.322764, -6.64067", \
+            "23.1591, 21.2271, 18.0821, 14.1744, 9.75563, 4.37086, -2.61757", \
+            "30.9557, 28.951, 25.5206, 21.0024, 15.8235, 9.88224, 2.54367", \
+            "41.4275, 39.3915, 35.718, 30.737, 24.8638, 18.0042, 9.71735" \
           );
         }
 
@@ -289,13 +289,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.3199, 0.482478, -3.33246, -9.98768, -19.1946, -31.4854, -47.287", \
-            "3.57472, 1.7123, -1.98968, -8.54256, -17.7495, -30.0665, -45.9264", \
-            "6.06777, 4.16296, 0.506133, -5.95626, -15.2343, -27.6937, -43.7335", \
-            "10.8965, 8.92695, 5.15571, -1.27823, -10.7784, -23.7733, -40.4887", \
-            "18.0275, 16.0579, 12.0617, 5.6278, -3.95921, -17.6797, -35.5978", \
-            "28.1566, 26.1056, 22.1094, 15.4282, 5.89411, -8.18017, -27.4872", \
-            "42.1055, 40.0545, 35.9635, 29.1059, 19.389, 5.3147, -14.8743" \
+            "2.3333, 0.514957, -3.30624, -9.95585, -19.1732, -31.4538, -47.2534", \
+            "3.60406, 1.75563, -1.95279, -8.50668, -17.724, -30.0296, -45.9071", \
+            "6.11342, 4.20355, 0.548083, -5.91858, -15.2041, -27.6694, -43.7415", \
+            "10.9268, 8.97174, 5.19151, -1.27515, -10.7357, -23.7642, -40.4479", \
+            "18.0443, 16.0559, 12.1021, 5.63546, -3.9255, -17.6605, -35.5497", \
+            "28.1909, 26.1492, 22.1045, 15.4623, 5.90133, -8.16074, -27.4643", \
+            "42.1383, 40.0596, 35.9468, 29.0983, 19.4251, 5.25621, -14.8515" \
           );
         }
 
@@ -307,13 +307,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.94427, -2.81808, -1.02348, 1.36867, 4.64114, 9.08915, 14.9579", \
-            "-5.22239, -4.12636, -2.33175, 0.0853945, 3.43562, 7.9595, 13.8533", \
-            "-7.25357, -6.13255, -4.4031, -1.98595, 1.39619, 6.01242, 12.0279", \
-            "-10.2188, -8.93664, -7.12977, -4.68762, -1.34384, 3.1413, 9.21552", \
-            "-14.3542, -12.9734, -10.9212, -8.34134, -4.89949, -0.355042, 5.56928", \
-            "-19.9704, -18.4575, -16.2183, -13.3525, -9.66232, -4.92583, 0.960387", \
-            "-27.1934, -25.6555, -23.354, -20.5356, -16.6357, -11.5853, -5.19912" \
+            "-3.91488, -2.79873, -0.984068, 1.40522, 4.68341, 9.1115, 14.9868", \
+            "-5.17964, -4.0899, -2.30081, 0.0884783, 3.48853, 7.98279, 13.8581", \
+            "-7.2486, -6.10555, -4.36977, -1.98049, 1.41957, 6.02941, 12.0553", \
+            "-10.1882, -8.91705, -7.09159, -4.65419, -1.31632, 3.18397, 9.20988", \
+            "-14.3627, -12.9432, -10.9087, -8.32117, -4.8717, -0.371404, 5.60769", \
+            "-19.9536, -18.4283, -16.2045, -13.3419, -9.64309, -4.90603, 1.00056", \
+            "-27.1742, -25.6489, -23.3134, -20.4982, -16.6105, -11.5463, -5.19531" \
           );
         }
 
@@ -321,13 +321,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.7718, 13.4739, 16.9763, 22.647, 30.5798, 41.2822, 55.4003", \
-            "10.1413, 11.9077, 15.41, 21.1919, 29.1779, 40.0546, 54.2445", \
-            "8.08322, 9.78838, 13.3823, 19.2087, 27.2937, 38.2368, 52.5303", \
-            "5.76595, 7.43938, 11.0333, 16.997, 25.1573, 36.1483, 50.4918", \
-            "2.73344, 4.34838, 7.96732, 14.3027, 22.8635, 34.2186, 48.5871", \
-            "-1.80126, -0.330381, 3.28856, 10.052, 19.6129, 31.9679, 47.0889", \
-            "-7.73918, -6.53697, -3.50149, 3.05498, 13.4528, 27.4997, 44.2864" \
+            "11.7606, 13.5238, 17.0204, 22.6656, 30.6175, 41.3137, 55.3948", \
+            "10.1844, 11.9226, 15.4192, 21.2182, 29.2184, 40.0889, 54.2818", \
+            "8.06408, 9.8023, 13.4079, 19.207, 27.3331, 38.2852, 52.5663", \
+            "5.76105, 7.47428, 11.0549, 17.0208, 25.2017, 36.1537, 50.5083", \
+            "2.76285, 4.38267, 7.9633, 14.3185, 22.9035, 34.2366, 48.5911", \
+            "-1.76019, -0.309372, 3.2341, 10.0721, 19.5919, 31.9038, 47.1198", \
+            "-7.75442, -6.50904, -3.48308, 3.09628, 13.4689, 27.4972, 44.2854" \
           );
         }
 

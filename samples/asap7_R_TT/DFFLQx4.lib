@@ -4,7 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DFFLQx4) {
   delay_model : table_lookup;
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.448, 21.6283, 25.5585, 33.6138, 45.419, 61.4743, 82.592" \
+            "20.4761, 21.6725, 25.5801, 33.6344, 45.3979, 61.4956, 82.615" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "48.0607, 47.9977, 47.9919, 50.5217, 60.2547, 77.8522, 103.384" \
+            "48.0888, 48.0354, 48.0321, 50.5726, 60.2704, 77.8496, 103.374" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.5732, 22.0732, 26.1777, 34.4809, 46.6591, 63.0247, 84.4529" \
+            "20.6, 22.0603, 26.2184, 34.5255, 46.6693, 63.0245, 84.4664" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "46.3545, 46.5301, 47.8284, 53.1264, 66.4428, 89.0049, 122.627" \
+            "46.3718, 46.5565, 47.8446, 53.1528, 66.4623, 88.9898, 122.642" \
           );
         }
 
@@ -275,13 +275,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.71742, -5.68492, -9.7537, -17.1318, -27.9343, -42.1784, -60.7052", \
-            "-2.366, -4.30603, -8.28383, -15.637, -26.5111, -40.8147, -59.3721", \
-            "-0.0145905, -1.92962, -5.85256, -13.2307, -24.1586, -38.7714, -57.4538", \
-            "4.09293, 2.1779, -1.77004, -9.25709, -20.6132, -35.6251, -54.8047", \
-            "10.462, 8.47936, 4.55641, -3.05176, -14.9749, -30.8633, -50.973", \
-            "19.5152, 17.5076, 13.4985, 5.99478, -6.05843, -23.1413, -44.9873", \
-            "31.5685, 29.5609, 25.5017, 18.0255, 6.33276, -10.8636, -34.5191" \
+            "-3.68576, -5.69774, -9.71944, -17.0953, -27.9062, -42.1519, -60.6538", \
+            "-2.3219, -4.25976, -8.28146, -15.6574, -26.4682, -40.7959, -59.352", \
+            "-0.0320637, -1.89544, -5.81083, -13.1867, -24.16, -38.7168, -57.4475", \
+            "4.07703, 2.21366, -1.72793, -9.24983, -20.5743, -35.591, -54.7758", \
+            "10.4809, 8.51116, 4.56957, -3.03206, -14.9386, -30.842, -50.9613", \
+            "19.5579, 17.5502, 13.5266, 6.0249, -6.08341, -23.0993, -44.954", \
+            "31.5965, 29.5887, 25.5383, 18.0365, 6.33623, -10.8667, -34.5212" \
           );
         }
 
@@ -289,13 +289,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "8.97924, 7.66726, 5.64995, 2.28953, -2.55442, -9.29993, -18.3884", \
-            "10.2679, 8.92554, 6.88323, 3.59426, -1.31218, -8.14101, -17.2294", \
-            "12.6827, 11.3034, 9.11073, 5.84676, 0.96531, -5.96724, -15.3717", \
-            "16.6232, 15.1061, 12.5854, 9.19229, 4.27141, -2.62197, -12.0874", \
-            "22.3339, 20.5997, 17.7068, 13.6756, 8.40535, 1.51198, -7.8486", \
-            "30.5187, 28.5722, 25.2517, 20.5195, 14.4007, 6.88644, -2.50691", \
-            "42.1063, 40.0529, 36.2543, 30.864, 24.0182, 15.5996, 5.28381" \
+            "9.01949, 7.70932, 5.67427, 2.33061, -2.5788, -9.31536, -18.4124", \
+            "10.2967, 8.96148, 6.92643, 3.63247, -1.30194, -8.1134, -17.2355", \
+            "12.7157, 11.3226, 9.15823, 5.86427, 1.01147, -5.94255, -15.3497", \
+            "16.6524, 15.116, 12.6372, 9.15426, 4.30146, -2.57069, -12.0895", \
+            "22.3288, 20.6433, 17.7594, 13.6952, 8.4502, 1.55021, -7.84969", \
+            "30.503, 28.5995, 25.261, 20.5335, 14.4307, 6.92581, -2.47409", \
+            "42.1544, 40.0946, 36.3061, 30.9012, 24.027, 15.5849, 5.29416" \
           );
         }
 
@@ -307,13 +307,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.519, 13.3483, 17.0591, 23.8429, 33.5642, 46.798, 64.4374", \
-            "10.0089, 11.7902, 15.526, 22.4087, 32.2082, 45.5103, 63.1923", \
-            "7.82167, 9.62793, 13.3887, 20.383, 30.2727, 43.7016, 61.4674", \
-            "5.28825, 7.06017, 10.7777, 17.8083, 27.8684, 41.4659, 59.3456", \
-            "1.20397, 2.97589, 6.81242, 14.315, 24.7021, 38.6056, 56.7462", \
-            "-5.34146, -3.54454, 0.361472, 8.46979, 20.0147, 34.9432, 53.9062", \
-            "-13.2308, -11.5341, -7.92751, -0.520855, 11.5837, 28.4301, 49.4665" \
+            "11.5702, 13.3756, 17.0844, 23.8827, 33.6044, 46.836, 64.4614", \
+            "10.0027, 11.8081, 15.5168, 22.4478, 32.2433, 45.5484, 63.2274", \
+            "7.83955, 9.64493, 13.4259, 20.4227, 30.3045, 43.732, 61.4953", \
+            "5.31416, 7.09454, 10.8163, 17.8131, 27.8867, 41.4757, 59.3537", \
+            "1.19739, 2.97776, 6.85171, 14.342, 24.7185, 38.6237, 56.7898", \
+            "-5.3177, -3.53733, 0.39514, 8.51009, 20.0422, 34.9721, 53.9402", \
+            "-13.24, -11.4967, -7.90737, -0.481831, 11.6059, 28.4837, 49.4633" \
           );
         }
 
@@ -321,13 +321,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.46719, -3.17204, -0.819006, 2.34847, 6.60904, 12.5489, 21.0782", \
-            "-5.71328, -4.5173, -2.19243, 1.07519, 5.41763, 11.3886, 20.0008", \
-            "-7.87443, -6.65322, -4.43926, -1.17164, 3.1708, 9.40431, 18.137", \
-            "-10.8848, -9.53989, -7.20816, -4.07047, 0.0802867, 6.22087, 15.0634", \
-            "-15.0868, -13.5463, -10.9561, -7.57214, -3.38084, 2.52125, 11.0709", \
-            "-20.7999, -19.2035, -16.3679, -12.6324, -8.10278, -2.10013, 6.19951", \
-            "-29.2774, -27.5536, -24.5362, -20.7662, -16.0153, -9.65298, -0.933395" \
+            "-4.41947, -3.17244, -0.800517, 2.3918, 6.59777, 12.5987, 21.0941", \
+            "-5.66027, -4.4713, -2.16391, 1.07923, 5.4252, 11.4261, 20.0078", \
+            "-7.87995, -6.61655, -4.39097, -1.18329, 3.16268, 9.41846, 18.1535", \
+            "-10.9126, -9.49505, -7.20574, -4.06545, 0.113467, 6.23725, 15.0592", \
+            "-15.0521, -13.5034, -10.9233, -7.54077, -3.36185, 2.51233, 11.135", \
+            "-20.7405, -19.1192, -16.3252, -12.5983, -8.11931, -2.11241, 6.22219", \
+            "-29.2338, -27.5313, -24.5255, -20.7208, -15.9773, -9.65402, -0.936323" \
           );
         }
 

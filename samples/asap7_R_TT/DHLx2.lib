@@ -4,7 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DHLx2) {
   delay_model : table_lookup;
@@ -287,7 +287,7 @@ library (igra_asap7_R_TT_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.3125, 20.875, 23.625, 30.8241, 42.5701, 59.5066, 81.549" \
+            "20.3125, 20.875, 23.6586, 30.8685, 42.5778, 59.5253, 81.5847" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_TT_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.1406, 29.6406, 31.8281, 38.2127, 50.6789, 71.1655, 97.4345" \
+            "29.1406, 29.6406, 31.8281, 38.2359, 50.7339, 71.1766, 97.4725" \
           );
         }
 
@@ -322,13 +322,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.57812, 0.818276, -2.67485, -9.16968, -18.4151, -30.3006, -45.0452", \
-            "3.95312, 2.08149, -1.41163, -7.78146, -17.0269, -28.9656, -43.8485", \
-            "6.70312, 4.70649, 1.04499, -5.26234, -14.5077, -26.8995, -42.2302", \
-            "12.0648, 10.0057, 6.15671, -0.588119, -9.93298, -22.8072, -39.2963", \
-            "20.3687, 18.372, 14.398, 7.52819, -2.44167, -15.8159, -33.2425", \
-            "32.4225, 30.4883, 26.5143, 19.6445, 9.61214, -4.38713, -22.9174", \
-            "48.7263, 46.7921, 42.8806, 36.1358, 26.3534, 12.4792, -6.42609" \
+            "2.57812, 0.777055, -2.69037, -9.17553, -18.4435, -30.2716, -45.015", \
+            "3.93311, 2.08202, -1.3854, -7.74557, -17.0135, -28.9069, -43.8342", \
+            "6.73407, 4.70743, 1.02969, -5.26797, -14.536, -26.8461, -42.1812", \
+            "12.0382, 10.0116, 6.10092, -0.531235, -9.98048, -22.82, -39.3031", \
+            "20.3455, 18.3814, 14.4029, 7.48737, -2.45846, -15.8494, -33.2052", \
+            "32.4685, 30.5044, 26.4648, 19.6118, 9.61451, -4.38283, -22.8934", \
+            "48.7197, 46.7556, 42.841, 36.1755, 26.3657, 12.4933, -6.39226" \
           );
         }
 
@@ -336,13 +336,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.0625, 17.5625, 15.4375, 13.5, 13.2874, 17.1089, 26.1403", \
-            "20.4375, 18.9375, 16.8125, 14.875, 14.2917, 17.8012, 26.3656", \
-            "23, 21.5625, 19.4375, 17.3125, 15.9406, 18.7016, 25.86", \
-            "28.1875, 26.6875, 24.5, 22, 19.3545, 20.2076, 24.7703", \
-            "36.5, 34.9375, 32.5625, 29.6875, 26.3545, 23.0091, 24.6145", \
-            "48.6875, 47, 44.3125, 40.875, 36.8545, 32.0181, 27.0014", \
-            "65.875, 64.125, 61.125, 57.125, 52.292, 46.6431, 39.7084" \
+            "19.0625, 17.5625, 15.5, 13.5, 13.308, 17.1396, 26.1929", \
+            "20.4375, 18.9375, 16.8125, 14.875, 14.3286, 17.8317, 26.4221", \
+            "23, 21.5625, 19.4375, 17.2975, 15.9576, 18.7366, 25.8578", \
+            "28.1875, 26.6875, 24.5, 22.0773, 19.3378, 20.2295, 24.7809", \
+            "36.5, 34.9375, 32.5625, 29.6382, 26.2949, 23.0658, 24.624", \
+            "48.6875, 47, 44.3125, 40.8882, 36.8574, 32.027, 27.0182", \
+            "65.875, 64.0625, 61.125, 57.1382, 52.2949, 46.652, 39.6972" \
           );
         }
 
@@ -354,13 +354,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.41869, 3.20085, 6.82259, 13.1437, 22.1059, 34.1286, 49.763", \
-            "0.173637, 1.90474, 5.43805, 11.7592, 20.7213, 32.7441, 48.4309", \
-            "-2.38036, -0.578379, 2.95493, 9.27605, 18.3358, 30.5158, 46.4209", \
-            "-7.26841, -5.34066, -1.54597, 4.98658, 14.2774, 26.8387, 43.1972", \
-            "-14.6973, -12.7446, -8.87094, -2.03663, 7.74466, 20.9608, 38.0352", \
-            "-25.2492, -23.2715, -19.3271, -12.4928, -2.5165, 11.4112, 29.624", \
-            "-39.0306, -37.119, -33.1746, -26.3403, -16.4269, -2.57036, 16.4367" \
+            "1.44612, 3.197, 6.81986, 13.1677, 22.1462, 34.1254, 49.7458", \
+            "0.209224, 1.89916, 5.43331, 11.7464, 20.725, 32.7695, 48.451", \
+            "-2.3552, -0.553525, 2.98062, 9.26875, 18.3586, 30.5531, 46.4349", \
+            "-7.22263, -5.29214, -1.51304, 5.01501, 14.302, 26.8565, 43.2335", \
+            "-14.6921, -12.7154, -8.82864, -2.0047, 7.77683, 20.9132, 38.0275", \
+            "-25.2077, -23.256, -19.3086, -12.4847, -2.48016, 11.4518, 29.6591", \
+            "-39.004, -37.0816, -33.1592, -26.3352, -16.4338, -2.58042, 16.4233" \
           );
         }
 
@@ -368,13 +368,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-10.6389, -9.44059, -8.05695, -6.44125, -3.82555, -0.0257464, 5.6711", \
-            "-12.0278, -10.8045, -9.38831, -7.74415, -5.23425, -1.38539, 4.33645", \
-            "-14.6374, -13.3891, -11.805, -9.99184, -7.48194, -3.63308, 2.00015", \
-            "-19.2751, -17.9558, -16.1558, -14.0278, -11.2855, -7.48211, -1.92807", \
-            "-25.9568, -24.5343, -22.4778, -19.9412, -16.6902, -12.6357, -7.22235", \
-            "-35.3993, -33.8301, -31.4663, -28.5488, -24.7944, -20.0582, -14.0222", \
-            "-48.283, -46.6166, -44.0217, -40.8105, -36.6709, -31.296, -24.6167" \
+            "-10.6183, -9.40942, -8.03368, -6.39411, -3.85415, -0.0383006, 5.65546", \
+            "-11.9888, -10.78, -9.3428, -7.70323, -5.18826, -1.37242, 4.32135", \
+            "-14.5994, -13.3906, -11.7521, -9.97724, -7.46227, -3.67239, 2.02137", \
+            "-19.2692, -17.934, -16.1128, -13.9863, -11.2445, -7.49797, -1.93414", \
+            "-25.9981, -24.519, -22.4272, -19.8909, -16.6812, -12.589, -7.22776", \
+            "-35.3778, -33.8078, -31.4455, -28.52, -24.7565, -20.0334, -14.0543", \
+            "-48.2439, -46.587, -43.9927, -40.7776, -36.65, -31.3006, -24.6237" \
           );
         }
 

@@ -4,7 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_DLLx1) {
   delay_model : table_lookup;
@@ -287,7 +287,7 @@ library (igra_asap7_R_TT_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.4531, 21.0156, 25.4938, 34.6963, 48.3912, 67.235, 92.457" \
+            "19.4531, 20.9926, 25.532, 34.6627, 48.3846, 67.2662, 92.5026" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_TT_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.75, 24.125, 26.0895, 32.782, 43.8759, 60.672, 83.1628" \
+            "23.75, 24.125, 26.1209, 32.7377, 43.8704, 60.734, 83.1642" \
           );
         }
 
@@ -322,13 +322,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10, 8.875, 8.02009, 7.70489, 8.3175, 11.611, 20.5414", \
-            "11.34, 10.215, 9.27364, 8.89429, 9.34536, 12.2417, 20.4729", \
-            "13.805, 12.6175, 11.4881, 10.9007, 10.9778, 13.0376, 19.5666", \
-            "18.0502, 16.7377, 15.1618, 14.0594, 13.3786, 14.0532, 17.887", \
-            "24.4204, 23.0454, 21.157, 19.0546, 17.3116, 16.2223, 17.1596", \
-            "33.5406, 31.9781, 29.7772, 27.1122, 23.8502, 21.0348, 19.25", \
-            "45.7233, 44.0358, 41.6474, 38.5449, 34.7829, 30.2347, 25.7149" \
+            "10, 8.87732, 8.0588, 7.75026, 8.3527, 11.6189, 20.5529", \
+            "11.385, 10.1726, 9.3541, 8.92827, 9.37689, 12.2741, 20.517", \
+            "13.8325, 12.6201, 11.5152, 10.9274, 11.0022, 13.0858, 19.5657", \
+            "18.0366, 16.716, 15.2024, 14.0806, 13.4105, 14.0526, 17.9335", \
+            "24.424, 23.016, 21.1235, 19.026, 17.3188, 16.2114, 17.199", \
+            "33.5571, 32.0138, 29.8059, 27.1469, 23.8061, 21.0277, 19.2352", \
+            "45.7485, 44.0801, 41.6222, 38.5431, 34.7476, 30.225, 25.7355" \
           );
         }
 
@@ -336,13 +336,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.15, 1.55868, -1.61657, -6.97535, -14.5546, -24.3837, -36.7724", \
-            "4.49262, 2.77631, -0.39895, -5.62462, -13.1684, -23.0475, -35.5016", \
-            "7.02957, 5.24862, 2.02732, -3.17335, -10.77, -20.8476, -33.5535", \
-            "12.0689, 10.2223, 6.76734, 1.44867, -6.28736, -16.8978, -30.3012", \
-            "19.6692, 17.7601, 14.0973, 8.5149, 0.599507, -10.511, -24.9665", \
-            "30.5105, 28.664, 24.9386, 19.1062, 10.9204, -0.50253, -15.8956", \
-            "45.5393, 43.6303, 39.9049, 33.9475, 25.6993, 14.0263, -1.92924" \
+            "3.1802, 1.56668, -1.61511, -6.98102, -14.531, -24.3766, -36.7618", \
+            "4.48674, 2.79276, -0.389028, -5.58537, -13.1354, -23.0317, -35.4583", \
+            "7.04487, 5.28034, 2.06739, -3.12896, -10.7307, -20.8215, -33.5574", \
+            "12.0869, 10.2542, 6.78622, 1.48075, -6.25659, -16.8601, -30.2659", \
+            "19.6605, 17.7853, 14.1164, 8.5135, 0.622554, -10.4714, -24.9198", \
+            "30.5102, 28.635, 24.9661, 19.1702, 10.9141, -0.548537, -15.9059", \
+            "45.5125, 43.6372, 39.9035, 33.962, 25.7059, 14.0015, -1.92094" \
           );
         }
 
@@ -354,13 +354,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-6.67437, -5.71201, -4.57433, -2.92857, -0.536779, 2.69124, 6.91926", \
-            "-8.00251, -7.04014, -5.90246, -4.23171, -1.83991, 1.4131, 5.64112", \
-            "-10.397, -9.32117, -8.09748, -6.37673, -3.98493, -0.706913, 3.67254", \
-            "-14.0706, -12.873, -11.3816, -9.55317, -7.13637, -3.85836, 0.402318", \
-            "-19.4719, -18.1599, -16.3606, -14.1439, -11.3842, -7.96867, -3.63595", \
-            "-26.8274, -25.4325, -23.4011, -20.8498, -17.5242, -13.5166, -8.91516", \
-            "-36.2723, -34.7934, -32.6836, -29.9465, -26.4289, -21.8667, -16.3842" \
+            "-6.63869, -5.71273, -4.5689, -2.91599, -0.571026, 2.67616, 6.8957", \
+            "-7.96901, -7.04305, -5.89922, -4.20086, -1.8559, 1.39129, 5.68025", \
+            "-10.3623, -9.29547, -8.05065, -6.35229, -4.00732, -0.67026, 3.68926", \
+            "-14.0354, -12.8475, -11.3621, -9.54069, -7.09934, -3.84788, 0.442301", \
+            "-19.4882, -18.1489, -16.3274, -14.115, -11.3555, -7.91989, -3.62971", \
+            "-26.8712, -25.3876, -23.3758, -20.8, -17.526, -13.5432, -8.90253", \
+            "-36.2453, -34.7866, -32.662, -29.9214, -26.4185, -21.8976, -16.4196" \
           );
         }
 
@@ -368,13 +368,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.362578, 1.95457, 5.34572, 10.6719, 18.0912, 27.8997, 40.7082", \
-            "-0.94023, 0.651767, 3.96519, 9.24898, 16.6683, 26.5296, 39.3381", \
-            "-3.4605, -1.78479, 1.52863, 6.81242, 14.3415, 24.336, 37.2778", \
-            "-7.93351, -6.21942, -2.88099, 2.46761, 10.2288, 20.7502, 34.074", \
-            "-14.6706, -12.8147, -9.30956, -3.92679, 4.00667, 15.0704, 29.3342", \
-            "-24.0121, -22.1563, -18.5336, -12.9853, -4.97788, 6.3809, 21.6954", \
-            "-36.5886, -34.7328, -31.1101, -25.4182, -17.4109, -6.01045, 10.0462" \
+            "0.336864, 1.94785, 5.33932, 10.6723, 18.0908, 27.9167, 40.7062", \
+            "-0.907258, 0.674773, 3.96081, 9.23781, 16.6564, 26.5705, 39.36", \
+            "-3.43351, -1.75739, 1.50164, 6.77864, 14.3313, 24.3781, 37.3037", \
+            "-7.9262, -6.17367, -2.84177, 2.4913, 10.2523, 20.7394, 34.0895", \
+            "-14.6497, -12.7921, -9.28816, -3.874, 4.01319, 15.0584, 29.3453", \
+            "-23.9688, -22.1394, -18.5109, -12.9672, -4.96199, 6.40289, 21.6895", \
+            "-36.585, -34.7556, -31.1272, -25.3934, -17.4132, -5.966, 10.0413" \
           );
         }
 

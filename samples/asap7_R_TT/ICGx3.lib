@@ -4,7 +4,7 @@
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
   A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never crosses 50 %); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
 */
 library (igra_asap7_R_TT_ICGx3) {
   delay_model : table_lookup;
@@ -296,13 +296,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "38.6831, 38.8147, 39.264, 42.124, 50.0988, 66.1114, 89.176", \
-            "40.4931, 40.6247, 41.074, 43.9091, 51.9088, 67.8834, 90.948", \
-            "43.7493, 43.9059, 44.3302, 47.1902, 55.1899, 71.1646, 94.1534", \
-            "48.5293, 48.6859, 49.0844, 51.9445, 59.8928, 75.7795, 98.6927", \
-            "55.1068, 55.2383, 55.6619, 58.5219, 66.4703, 82.1233, 104.987", \
-            "64.0507, 64.1823, 64.6059, 67.4659, 75.2781, 90.7665, 113.475", \
-            "75.7467, 75.8782, 76.2491, 79.1091, 86.8073, 101.873, 124.521" \
+            "38.7414, 38.8579, 39.294, 42.1182, 50.1347, 66.1255, 89.1959", \
+            "40.5152, 40.6316, 41.0678, 43.9566, 51.9383, 67.9291, 90.9995", \
+            "43.7931, 43.9095, 44.3457, 47.2344, 55.2162, 71.1472, 94.149", \
+            "48.5495, 48.6659, 49.1021, 51.9909, 59.9401, 75.7748, 98.648", \
+            "55.1463, 55.2628, 55.6989, 58.5607, 66.4771, 82.1254, 104.999", \
+            "64.0708, 64.1872, 64.6234, 67.4852, 75.2674, 90.7653, 113.467", \
+            "75.7843, 75.9008, 76.2883, 79.1501, 86.8038, 101.87, 124.572" \
           );
         }
 
@@ -310,13 +310,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.1094, 30.9219, 29.7344, 28.7344, 27.5469, 27.2344, 27.7344", \
-            "33.5469, 32.4219, 31.2344, 30.2344, 29.0469, 28.7344, 29.2344", \
-            "36.7969, 35.6719, 34.4844, 33.4844, 32.2969, 31.9844, 32.5469", \
-            "42.8594, 41.7344, 40.5469, 39.5469, 38.1719, 37.7969, 38.3594", \
-            "51.6094, 50.4844, 49.2344, 48.0469, 46.5469, 46.0469, 46.6094", \
-            "63.6094, 62.4219, 61.1719, 59.8594, 58.2344, 57.2969, 57.7969", \
-            "80.2969, 79.0469, 77.6719, 76.1719, 74.2344, 72.7969, 73.1719" \
+            "32.1094, 30.9219, 29.7344, 28.7344, 27.5684, 27.2365, 27.7387", \
+            "33.5469, 32.4219, 31.2344, 30.2344, 29.0059, 28.7731, 29.2127", \
+            "36.7969, 35.6719, 34.4844, 33.4844, 32.2559, 31.9606, 32.5252", \
+            "42.8594, 41.7344, 40.5469, 39.5469, 38.1934, 37.8356, 38.4002", \
+            "51.6094, 50.4844, 49.2344, 48.0469, 46.5831, 46.0377, 46.6024", \
+            "63.6094, 62.4219, 61.1719, 59.8655, 58.199, 57.3412, 57.7808", \
+            "80.2969, 79.0469, 77.6719, 76.178, 74.2101, 72.8172, 73.1318" \
           );
         }
 
@@ -328,13 +328,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "38.6831, 38.8147, 39.264, 42.124, 50.0988, 66.1114, 89.176", \
-            "40.4931, 40.6247, 41.074, 43.9091, 51.9088, 67.8834, 90.948", \
-            "43.7493, 43.9059, 44.3302, 47.1902, 55.1899, 71.1646, 94.1534", \
-            "48.5293, 48.6859, 49.0844, 51.9445, 59.8928, 75.7795, 98.6927", \
-            "55.1068, 55.2383, 55.6619, 58.5219, 66.4703, 82.1233, 104.987", \
-            "64.0507, 64.1823, 64.6059, 67.4659, 75.2781, 90.7665, 113.475", \
-            "75.7467, 75.8782, 76.2491, 79.1091, 86.8073, 101.873, 124.521" \
+            "38.7414, 38.8579, 39.294, 42.1182, 50.1347, 66.1255, 89.1959", \
+            "40.5152, 40.6316, 41.0678, 43.9566, 51.9383, 67.9291, 90.9995", \
+            "43.7931, 43.9095, 44.3457, 47.2344, 55.2162, 71.1472, 94.149", \
+            "48.5495, 48.6659, 49.1021, 51.9909, 59.9401, 75.7748, 98.648", \
+            "55.1463, 55.2628, 55.6989, 58.5607, 66.4771, 82.1254, 104.999", \
+            "64.0708, 64.1872, 64.6234, 67.4852, 75.2674, 90.7653, 113.467", \
+            "75.7843, 75.9008, 76.2883, 79.1501, 86.8038, 101.87, 124.572" \
           );
         }
 
@@ -342,13 +342,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.1094, 30.9219, 29.7344, 28.7344, 27.5469, 27.2344, 27.7344", \
-            "33.5469, 32.4219, 31.2344, 30.2344, 29.0469, 28.7344, 29.2344", \
-            "36.7969, 35.6719, 34.4844, 33.4844, 32.2969, 31.9844, 32.5469", \
-            "42.8594, 41.7344, 40.5469, 39.5469, 38.1719, 37.7969, 38.3594", \
-            "51.6094, 50.4844, 49.2344, 48.0469, 46.5469, 46.0469, 46.6094", \
-            "63.6094, 62.4219, 61.1719, 59.8594, 58.2344, 57.2969, 57.7969", \
-            "80.2969, 79.0469, 77.6719, 76.1719, 74.2344, 72.7969, 73.1719" \
+            "32.1094, 30.9219, 29.7344, 28.7344, 27.5684, 27.2365, 27.7387", \
+            "33.5469, 32.4219, 31.2344, 30.2344, 29.0059, 28.7731, 29.2127", \
+            "36.7969, 35.6719, 34.4844, 33.4844, 32.2559, 31.9606, 32.5252", \
+            "42.8594, 41.7344, 40.5469, 39.5469, 38.1934, 37.8356, 38.4002", \
+            "51.6094, 50.4844, 49.2344, 48.0469, 46.5831, 46.0377, 46.6024", \
+            "63.6094, 62.4219, 61.1719, 59.8655, 58.199, 57.3412, 57.7808", \
+            "80.2969, 79.0469, 77.6719, 76.178, 74.2101, 72.8172, 73.1318" \
           );
         }
 
@@ -361,13 +361,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.2188, -29.7813, -31.4138, -35.6088, -44.3559, -59.0499, -78.4939", \
-            "-31.0312, -31.5312, -33.2263, -37.4213, -46.1684, -60.8624, -80.2439", \
-            "-34.2812, -34.8438, -36.5388, -40.6713, -49.4184, -64.0499, -83.3689", \
-            "-39.0313, -39.5938, -41.2888, -45.4213, -54.1059, -68.6749, -87.8689", \
-            "-45.5938, -46.1563, -47.7888, -51.9213, -60.5434, -74.9874, -94.1189", \
-            "-54.5313, -55.0313, -56.7263, -60.7963, -69.2309, -83.4874, -102.494", \
-            "-66.0938, -66.5938, -68.2888, -72.2963, -80.4809, -94.3624, -113.431" \
+            "-29.2188, -29.7813, -31.4763, -35.5957, -44.3605, -59.0109, -78.4642", \
+            "-31.0312, -31.5312, -33.2263, -37.4027, -46.2205, -60.8709, -80.2617", \
+            "-34.2812, -34.8438, -36.5388, -40.6527, -49.4705, -64.0584, -83.3867", \
+            "-39.0312, -39.5938, -41.2888, -45.4027, -54.158, -68.6704, -87.9243", \
+            "-45.5938, -46.1562, -47.8513, -51.9652, -60.5654, -74.9527, -94.1442", \
+            "-54.5313, -55.0313, -56.7263, -60.7777, -69.1904, -83.4527, -102.519", \
+            "-66.0938, -66.5938, -68.2888, -72.2777, -80.5029, -94.3759, -113.442" \
           );
         }
 
@@ -375,13 +375,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.0888, -20.8218, -20.8384, -20.4291, -19.9949, -19.4733, -18.8782", \
-            "-22.5512, -22.2841, -22.3007, -21.8915, -21.4572, -20.9357, -20.374", \
-            "-25.8297, -25.5627, -25.5543, -25.1817, -24.717, -24.2499, -23.6882", \
-            "-31.8084, -31.5163, -31.4652, -31.0145, -30.477, -30.0099, -29.5516", \
-            "-40.1494, -39.8324, -39.7312, -39.2429, -38.5338, -38.2154, -37.8403", \
-            "-51.6039, -51.2513, -51.0837, -50.4882, -49.6326, -49.2, -48.9413", \
-            "-67.1693, -66.7917, -66.5992, -65.8998, -64.8404, -64.1198, -63.9727" \
+            "-21.0701, -20.8171, -20.8012, -20.4077, -19.9949, -19.448, -18.859", \
+            "-22.5404, -22.2875, -22.2716, -21.878, -21.4653, -20.9183, -20.3294", \
+            "-25.8007, -25.5478, -25.5319, -25.1383, -24.6732, -24.2093, -23.6703", \
+            "-31.7683, -31.5154, -31.4228, -31.0292, -30.4421, -30.029, -29.5633", \
+            "-40.1365, -39.7946, -39.7019, -39.2038, -38.5147, -38.1842, -37.8054", \
+            "-51.5734, -51.2315, -51.0561, -50.4456, -49.5952, -49.1835, -48.9458", \
+            "-67.1228, -66.7809, -66.6055, -65.8723, -64.8091, -64.0966, -63.9822" \
           );
         }
 
@@ -393,13 +393,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.2188, -29.7813, -31.4138, -35.6088, -44.3559, -59.0499, -78.4939", \
-            "-31.0312, -31.5312, -33.2263, -37.4213, -46.1684, -60.8624, -80.2439", \
-            "-34.2812, -34.8438, -36.5388, -40.6713, -49.4184, -64.0499, -83.3689", \
-            "-39.0313, -39.5938, -41.2888, -45.4213, -54.1059, -68.6749, -87.8689", \
-            "-45.5938, -46.1563, -47.7888, -51.9213, -60.5434, -74.9874, -94.1189", \
-            "-54.5313, -55.0313, -56.7263, -60.7963, -69.2309, -83.4874, -102.494", \
-            "-66.0938, -66.5938, -68.2888, -72.2963, -80.4809, -94.3624, -113.431" \
+            "-29.2188, -29.7813, -31.4763, -35.5957, -44.3605, -59.0109, -78.4642", \
+            "-31.0312, -31.5312, -33.2263, -37.4027, -46.2205, -60.8709, -80.2617", \
+            "-34.2812, -34.8438, -36.5388, -40.6527, -49.4705, -64.0584, -83.3867", \
+            "-39.0312, -39.5938, -41.2888, -45.4027, -54.158, -68.6704, -87.9243", \
+            "-45.5938, -46.1562, -47.8513, -51.9652, -60.5654, -74.9527, -94.1442", \
+            "-54.5313, -55.0313, -56.7263, -60.7777, -69.1904, -83.4527, -102.519", \
+            "-66.0938, -66.5938, -68.2888, -72.2777, -80.5029, -94.3759, -113.442" \
           );
         }
 
@@ -407,13 +407,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.0888, -20.8218, -20.8384, -20.4291, -19.9949, -19.4733, -18.8782", \
-            "-22.5512, -22.2841, -22.3007, -21.8915, -21.4572, -20.9357, -20.374", \
-            "-25.8297, -25.5627, -25.5543, -25.1817, -24.717, -24.2499, -23.6882", \
-            "-31.8084, -31.5163, -31.4652, -31.0145, -30.477, -30.0099, -29.5516", \
-            "-40.1494, -39.8324, -39.7312, -39.2429, -38.5338, -38.2154, -37.8403", \
-            "-51.6039, -51.2513, -51.0837, -50.4882, -49.6326, -49.2, -48.9413", \
-            "-67.1693, -66.7917, -66.5992, -65.8998, -64.8404, -64.1198, -63.9727" \
+            "-21.0701, -20.8171, -20.8012, -20.4077, -19.9949, -19.448, -18.859", \
+            "-22.5404, -22.2875, -22.2716, -21.878, -21.4653, -20.9183, -20.3294", \
+            "-25.8007, -25.5478, -25.5319, -25.1383, -24.6732, -24.2093, -23.6703", \
+            "-31.7683, -31.5154, -31.4228, -31.0292, -30.4421, -30.029, -29.5633", \
+            "-40.1365, -39.7946, -39.7019, -39.2038, -38.5147, -38.1842, -37.8054", \
+            "-51.5734, -51.2315, -51.0561, -50.4456, -49.5952, -49.1835, -48.9458", \
+            "-67.1228, -66.7809, -66.6055, -65.8723, -64.8091, -64.0966, -63.9822" \
           );
         }
 
@@ -438,13 +438,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "39.2028, 39.2976, 39.7488, 42.6064, 50.5793, 66.5605, 89.6226", \
-            "41.0266, 41.1465, 41.5977, 44.4303, 52.4282, 68.4094, 91.4715", \
-            "44.4623, 44.5822, 45.0076, 47.8652, 55.8381, 71.8193, 94.7949", \
-            "49.6026, 49.7225, 50.1479, 53.0055, 60.9783, 76.8393, 99.7514", \
-            "56.7831, 56.903, 57.3284, 60.186, 68.1588, 83.8252, 106.649", \
-            "66.5863, 66.7062, 67.1565, 69.9796, 77.8165, 93.2971, 115.979", \
-            "79.5695, 79.626, 80.1195, 82.9425, 90.631, 105.756, 128.412" \
+            "39.1652, 39.3437, 39.7719, 42.5945, 50.6103, 66.5725, 89.6157", \
+            "41.0489, 41.179, 41.6071, 44.475, 52.451, 68.4132, 91.4564", \
+            "44.4863, 44.6163, 45.0445, 47.9124, 55.8884, 71.8008, 94.7905", \
+            "49.6263, 49.7563, 50.1845, 53.0524, 61.0026, 76.8347, 99.7069", \
+            "56.8161, 56.9461, 57.3743, 60.2172, 68.1318, 83.777, 106.649", \
+            "66.584, 66.714, 67.1422, 69.9851, 77.7991, 93.2655, 116.002", \
+            "79.6133, 79.6712, 80.161, 82.9691, 90.6176, 105.731, 128.467" \
           );
         }
 
@@ -455,10 +455,10 @@ library (igra_asap7_R_TT_ICGx3) {
             "32.4219, 31.2969, 30.1094, 29.1094, 27.9219, 27.6094, 28.1094", \
             "33.7344, 32.6094, 31.4219, 30.4219, 29.2344, 28.9219, 29.4219", \
             "36.4219, 35.2969, 34.1094, 33.0469, 31.8594, 31.5469, 32.1719", \
-            "41.1719, 40.0469, 38.8594, 37.8594, 36.4844, 36.1719, 36.7344", \
-            "48.4219, 47.2344, 46.0469, 44.9219, 43.4219, 42.9844, 43.5469", \
-            "58.6719, 57.4844, 56.2344, 55.0469, 53.3594, 52.6094, 53.0469", \
-            "73.2969, 72.1094, 70.7969, 69.3594, 67.4844, 66.1719, 66.4844" \
+            "41.1719, 40.0469, 38.8594, 37.8506, 36.4756, 36.1631, 36.7256", \
+            "48.4219, 47.2344, 46.0469, 44.9131, 43.4756, 42.9756, 43.5381", \
+            "58.6719, 57.4844, 56.2344, 55.0381, 53.4131, 52.6006, 53.0381", \
+            "73.2969, 72.1094, 70.7969, 69.3506, 67.4865, 66.174, 66.4865" \
           );
         }
 
@@ -470,13 +470,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "39.2028, 39.2976, 39.7488, 42.6064, 50.5793, 66.5605, 89.6226", \
-            "41.0266, 41.1465, 41.5977, 44.4303, 52.4282, 68.4094, 91.4715", \
-            "44.4623, 44.5822, 45.0076, 47.8652, 55.8381, 71.8193, 94.7949", \
-            "49.6026, 49.7225, 50.1479, 53.0055, 60.9783, 76.8393, 99.7514", \
-            "56.7831, 56.903, 57.3284, 60.186, 68.1588, 83.8252, 106.649", \
-            "66.5863, 66.7062, 67.1565, 69.9796, 77.8165, 93.2971, 115.979", \
-            "79.5695, 79.626, 80.1195, 82.9425, 90.631, 105.756, 128.412" \
+            "39.1652, 39.3437, 39.7719, 42.5945, 50.6103, 66.5725, 89.6157", \
+            "41.0489, 41.179, 41.6071, 44.475, 52.451, 68.4132, 91.4564", \
+            "44.4863, 44.6163, 45.0445, 47.9124, 55.8884, 71.8008, 94.7905", \
+            "49.6263, 49.7563, 50.1845, 53.0524, 61.0026, 76.8347, 99.7069", \
+            "56.8161, 56.9461, 57.3743, 60.2172, 68.1318, 83.777, 106.649", \
+            "66.584, 66.714, 67.1422, 69.9851, 77.7991, 93.2655, 116.002", \
+            "79.6133, 79.6712, 80.161, 82.9691, 90.6176, 105.731, 128.467" \
           );
         }
 
@@ -487,10 +487,10 @@ library (igra_asap7_R_TT_ICGx3) {
             "32.4219, 31.2969, 30.1094, 29.1094, 27.9219, 27.6094, 28.1094", \
             "33.7344, 32.6094, 31.4219, 30.4219, 29.2344, 28.9219, 29.4219", \
             "36.4219, 35.2969, 34.1094, 33.0469, 31.8594, 31.5469, 32.1719", \
-            "41.1719, 40.0469, 38.8594, 37.8594, 36.4844, 36.1719, 36.7344", \
-            "48.4219, 47.2344, 46.0469, 44.9219, 43.4219, 42.9844, 43.5469", \
-            "58.6719, 57.4844, 56.2344, 55.0469, 53.3594, 52.6094, 53.0469", \
-            "73.2969, 72.1094, 70.7969, 69.3594, 67.4844, 66.1719, 66.4844" \
+            "41.1719, 40.0469, 38.8594, 37.8506, 36.4756, 36.1631, 36.7256", \
+            "48.4219, 47.2344, 46.0469, 44.9131, 43.4756, 42.9756, 43.5381", \
+            "58.6719, 57.4844, 56.2344, 55.0381, 53.4131, 52.6006, 53.0381", \
+            "73.2969, 72.1094, 70.7969, 69.3506, 67.4865, 66.174, 66.4865" \
           );
         }
 
@@ -503,13 +503,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.6875, -30.25, -31.9561, -36.0997, -44.7919, -59.5307, -78.8946", \
-            "-31.5625, -32.0625, -33.7686, -37.9122, -46.6669, -61.3432, -80.7071", \
-            "-35, -35.5, -37.2061, -41.3497, -50.1044, -64.7182, -84.0196", \
-            "-40.125, -40.625, -42.3311, -46.4747, -55.1669, -69.7182, -88.9571", \
-            "-47.25, -47.8125, -49.5186, -53.5997, -62.2294, -76.6557, -95.7696", \
-            "-57.0625, -57.5625, -59.2686, -63.3497, -71.7919, -85.9682, -105.082", \
-            "-69.9375, -70.4375, -72.0811, -76.0997, -84.3544, -98.2807, -117.395" \
+            "-29.6875, -30.25, -31.9344, -36.094, -44.8738, -59.5391, -78.8801", \
+            "-31.5625, -32.0625, -33.7469, -37.9065, -46.6863, -61.3516, -80.6926", \
+            "-34.9696, -35.5321, -37.2165, -41.3761, -50.0934, -64.6961, -84.0372", \
+            "-40.0962, -40.6587, -42.3432, -46.5028, -55.2201, -69.6978, -88.9763", \
+            "-47.255, -47.8175, -49.5019, -53.599, -62.1913, -76.6066, -95.8226", \
+            "-57.0083, -57.5708, -59.2552, -63.2898, -71.7572, -85.9845, -105.038", \
+            "-69.9187, -70.4812, -72.1032, -76.0753, -84.3551, -98.2608, -117.388" \
           );
         }
 
@@ -517,13 +517,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.4214, -21.1516, -21.1684, -20.7612, -20.329, -19.7824, -19.2358", \
-            "-22.7439, -22.4742, -22.491, -22.0838, -21.6516, -21.1401, -20.5685", \
-            "-25.4055, -25.1358, -25.1525, -24.7454, -24.2882, -23.8292, -23.2992", \
-            "-30.12, -29.8503, -29.773, -29.3658, -28.8146, -28.3965, -27.9264", \
-            "-37.0049, -36.7102, -36.6079, -36.1611, -35.504, -35.1243, -34.7348", \
-            "-46.8215, -46.4677, -46.3091, -45.7791, -44.9505, -44.5385, -44.149", \
-            "-60.536, -60.1822, -59.9986, -59.3515, -58.3097, -57.6766, -57.4782" \
+            "-21.4039, -21.1467, -21.1304, -20.7339, -20.3126, -19.7757, -19.2025", \
+            "-22.7203, -22.4631, -22.4469, -22.0503, -21.629, -21.0922, -20.519", \
+            "-25.3833, -25.1261, -25.1098, -24.7132, -24.292, -23.7904, -23.2592", \
+            "-30.083, -29.8258, -29.7552, -29.3586, -28.7871, -28.3615, -27.8853", \
+            "-37.0114, -36.6919, -36.6213, -36.1305, -35.4648, -35.0893, -34.6986", \
+            "-46.78, -46.4606, -46.2945, -45.8037, -44.9438, -44.5013, -44.1106", \
+            "-60.4905, -60.1711, -60.005, -59.307, -58.2858, -57.648, -57.4756" \
           );
         }
 
@@ -535,13 +535,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.6875, -30.25, -31.9561, -36.0997, -44.7919, -59.5307, -78.8946", \
-            "-31.5625, -32.0625, -33.7686, -37.9122, -46.6669, -61.3432, -80.7071", \
-            "-35, -35.5, -37.2061, -41.3497, -50.1044, -64.7182, -84.0196", \
-            "-40.125, -40.625, -42.3311, -46.4747, -55.1669, -69.7182, -88.9571", \
-            "-47.25, -47.8125, -49.5186, -53.5997, -62.2294, -76.6557, -95.7696", \
-            "-57.0625, -57.5625, -59.2686, -63.3497, -71.7919, -85.9682, -105.082", \
-            "-69.9375, -70.4375, -72.0811, -76.0997, -84.3544, -98.2807, -117.395" \
+            "-29.6875, -30.25, -31.9344, -36.094, -44.8738, -59.5391, -78.8801", \
+            "-31.5625, -32.0625, -33.7469, -37.9065, -46.6863, -61.3516, -80.6926", \
+            "-34.9696, -35.5321, -37.2165, -41.3761, -50.0934, -64.6961, -84.0372", \
+            "-40.0962, -40.6587, -42.3432, -46.5028, -55.2201, -69.6978, -88.9763", \
+            "-47.255, -47.8175, -49.5019, -53.599, -62.1913, -76.6066, -95.8226", \
+            "-57.0083, -57.5708, -59.2552, -63.2898, -71.7572, -85.9845, -105.038", \
+            "-69.9187, -70.4812, -72.1032, -76.0753, -84.3551, -98.2608, -117.388" \
           );
         }
 
@@ -549,13 +549,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.4214, -21.1516, -21.1684, -20.7612, -20.329, -19.7824, -19.2358", \
-            "-22.7439, -22.4742, -22.491, -22.0838, -21.6516, -21.1401, -20.5685", \
-            "-25.4055, -25.1358, -25.1525, -24.7454, -24.2882, -23.8292, -23.2992", \
-            "-30.12, -29.8503, -29.773, -29.3658, -28.8146, -28.3965, -27.9264", \
-            "-37.0049, -36.7102, -36.6079, -36.1611, -35.504, -35.1243, -34.7348", \
-            "-46.8215, -46.4677, -46.3091, -45.7791, -44.9505, -44.5385, -44.149", \
-            "-60.536, -60.1822, -59.9986, -59.3515, -58.3097, -57.6766, -57.4782" \
+            "-21.4039, -21.1467, -21.1304, -20.7339, -20.3126, -19.7757, -19.2025", \
+            "-22.7203, -22.4631, -22.4469, -22.0503, -21.629, -21.0922, -20.519", \
+            "-25.3833, -25.1261, -25.1098, -24.7132, -24.292, -23.7904, -23.2592", \
+            "-30.083, -29.8258, -29.7552, -29.3586, -28.7871, -28.3615, -27.8853", \
+            "-37.0114, -36.6919, -36.6213, -36.1305, -35.4648, -35.0893, -34.6986", \
+            "-46.78, -46.4606, -46.2945, -45.8037, -44.9438, -44.5013, -44.1106", \
+            "-60.4905, -60.1711, -60.005, -59.307, -58.2858, -57.648, -57.4756" \
           );
         }
 
@@ -580,14 +580,14 @@ library (igra_asap7_R_TT_ICGx3) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "13.5156, 15.7656, 20.744, 28.1216, 38.1406, 50.8495, 67.4278" \
+            "13.5156, 15.7656, 20.7573, 28.14, 38.1638, 50.8287, 67.4471" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.9468, 31.7281, 35.5235, 44.7575, 58.7708, 76.5852, 96.3182" \
+            "30, 31.7499, 35.5477, 44.7817, 58.7997, 76.5658, 96.3751" \
           );
         }
 
@@ -599,7 +599,7 @@ library (igra_asap7_R_TT_ICGx3) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.6094, 20.2344, 21.9844, 30.2611, 42.2889, 55.9406, 72.9982" \
+            "19.6094, 20.2344, 21.9844, 30.3078, 42.3052, 55.9688, 73.0027" \
           );
         }
 

@@ -4,11 +4,12 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 25510
+- transients simulated: 20653
 - answered from cache: 0
-- ngspice solve time (s): 13382.5
-- wall time (s): 1797.6
+- ngspice solve time (s): 7265.4
+- wall time (s): 1011.8
 - jobs: 8
+- stage wall times (s): recognise 1.1, confirm 22.9, capacitance 7.9, delay tables 132.7, constraint tables 842.8
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
@@ -28,15 +29,15 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
-| hold_falling | 4 | 14.3 % | 4.89 | 13 |
-| hold_rising | 34 | 22.1 % | 5.09 | 12 |
-| min_pulse_width | 27 | 8.6 % | 9.52 | 16 |
-| non_seq_hold_rising | 6 | 23.9 % | 5.45 | 10 |
-| non_seq_setup_rising | 6 | 32.1 % | 5.45 | 10 |
-| recovery_rising | 4 | 13.7 % | 4.36 | 9 |
-| removal_rising | 4 | 7.4 % | 6.35 | 11 |
-| setup_falling | 4 | 13.9 % | 6.16 | 12 |
-| setup_rising | 34 | 10.2 % | 5.26 | 13 |
+| hold_falling | 4 | 14.1 % | 3.49 | 11 |
+| hold_rising | 34 | 22.2 % | 3.79 | 13 |
+| min_pulse_width | 27 | 8.5 % | 7.87 | 14 |
+| non_seq_hold_rising | 6 | 23.4 % | 4.52 | 11 |
+| non_seq_setup_rising | 6 | 32.1 % | 4.37 | 11 |
+| recovery_rising | 4 | 13.5 % | 3.10 | 8 |
+| removal_rising | 4 | 7.4 % | 5.12 | 12 |
+| setup_falling | 4 | 14.0 % | 5.28 | 12 |
+| setup_rising | 34 | 10.0 % | 4.04 | 15 |
 
 Error per grid point, all tables of each kind:
 
@@ -102,13 +103,13 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
-| hold_rising | 4 | 63.4 % | 5.48 | 10 |
-| min_pulse_width | 8 | 56.2 % | 8.25 | 12 |
-| non_seq_hold_falling | 6 | 61.0 % | 5.65 | 10 |
-| non_seq_setup_falling | 6 | 45.3 % | 5.65 | 10 |
-| recovery_rising | 4 | 36.3 % | 5.16 | 12 |
-| removal_rising | 4 | 52.7 % | 6.09 | 11 |
-| setup_rising | 4 | 41.1 % | 5.58 | 14 |
+| hold_rising | 4 | 63.3 % | 4.09 | 12 |
+| min_pulse_width | 8 | 56.2 % | 7.04 | 12 |
+| non_seq_hold_falling | 6 | 60.8 % | 4.92 | 11 |
+| non_seq_setup_falling | 6 | 45.3 % | 4.94 | 11 |
+| recovery_rising | 4 | 36.4 % | 4.20 | 12 |
+| removal_rising | 4 | 52.7 % | 5.33 | 12 |
+| setup_rising | 4 | 40.8 % | 4.43 | 16 |
 
 Error per grid point, all tables of each kind:
 
@@ -192,14 +193,14 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.2 % | 3.9 % |
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 6.9 % | 11.7 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 6.4 % |
-| DFFHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 260 | 14.8 % | 185.0 % |
-| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 254 | 20.5 % | 52.6 % |
-| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 231 | 30.7 % | 81.0 % |
-| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 237 | 11.0 % | 43.3 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 62 | 14.2 % | 72.6 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 70 | 10.1 % | 73.2 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 72 | 6.6 % | 69.0 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 72 | 16.2 % | 73.6 % |
+| DFFHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 196 | 14.8 % | 185.2 % |
+| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 173 | 20.2 % | 51.8 % |
+| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 178 | 29.9 % | 81.8 % |
+| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 160 | 11.0 % | 43.4 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 53 | 14.0 % | 72.6 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 56 | 10.1 % | 73.2 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 61 | 6.6 % | 69.0 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 58 | 16.1 % | 73.6 % |
 | DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.1 % | 3.1 % |
@@ -208,14 +209,14 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.9 % | 5.2 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.4 % | 5.6 % |
 | DFFLQx4 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 4.6 % | 5.6 % |
-| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 273 | 13.7 % | 100.6 % |
-| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 273 | 15.6 % | 72.0 % |
-| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 247 | 8.3 % | 108.7 % |
-| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 267 | 14.2 % | 72.0 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 72 | 16.6 % | 74.3 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 67 | 3.0 % | 67.8 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 73 | 14.4 % | 73.7 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 70 | 2.1 % | 61.8 % |
+| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 188 | 13.7 % | 100.7 % |
+| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 211 | 15.4 % | 71.3 % |
+| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 174 | 8.5 % | 108.0 % |
+| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 203 | 14.2 % | 71.9 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 59 | 16.5 % | 74.3 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 48 | 3.1 % | 67.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 14.3 % | 73.7 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 48 | 2.1 % | 61.8 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
 | DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.0 % | 4.0 % |
@@ -228,12 +229,12 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 2.6 % | 4.6 % |
 | DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 4.9 % | 5.3 % |
 | DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.4 % |
-| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 341 | 14.1 % | 66.3 % |
-| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 321 | 5.7 % | 22.2 % |
-| DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 232 | 25.9 % | 101.2 % |
-| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 213 | 14.5 % | 63.5 % |
-| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 61 | 23.5 % | 74.6 % |
-| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 69 | 5.6 % | 69.7 % |
+| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 320 | 14.3 % | 66.5 % |
+| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 316 | 5.7 % | 22.0 % |
+| DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 161 | 25.9 % | 101.2 % |
+| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 146 | 14.0 % | 63.8 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 49 | 23.4 % | 74.6 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 5.6 % | 69.6 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.9 % | 4.9 % |
@@ -246,12 +247,12 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.4 % |
 | DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 4.8 % | 5.1 % |
 | DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.4 % |
-| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 285 | 12.7 % | 32.4 % |
-| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 296 | 22.1 % | 137.4 % |
-| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 218 | 23.7 % | 105.9 % |
-| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 225 | 18.9 % | 77.4 % |
-| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 63 | 13.9 % | 71.2 % |
-| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 72 | 18.6 % | 74.1 % |
+| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 259 | 12.8 % | 32.1 % |
+| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 203 | 22.1 % | 137.2 % |
+| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 141 | 23.7 % | 106.1 % |
+| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 150 | 19.0 % | 76.5 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 43 | 14.0 % | 71.2 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 54 | 18.7 % | 74.1 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.3 % | 2.3 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 4.6 % | 4.6 % |
@@ -264,25 +265,25 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 2.9 % | 4.7 % |
 | ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 5.2 % | 6.8 % |
 | ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 4.7 % | 7.6 % |
-| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 235 | 2.8 % | 9.8 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 162 | 2.7 % | 9.9 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 319 | 3.1 % | 27.7 % |
-| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 235 | 2.8 % | 9.8 % |
+| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 162 | 2.7 % | 9.9 % |
 | ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 319 | 3.1 % | 27.7 % |
-| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 332 | 63.7 % | 194.7 % |
-| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 212 | 13.2 % | 52.4 % |
-| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 332 | 63.7 % | 194.7 % |
-| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 212 | 13.2 % | 52.4 % |
-| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 225 | 3.1 % | 11.3 % |
-| ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 317 | 3.1 % | 22.0 % |
-| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 225 | 3.1 % | 11.3 % |
-| ICGx3 | CLK->SE setup_rising | fall_constraint | 7×7 | 317 | 3.1 % | 22.0 % |
-| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 334 | 62.5 % | 199.4 % |
-| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 216 | 13.8 % | 48.1 % |
-| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 334 | 62.5 % | 199.4 % |
-| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 216 | 13.8 % | 48.1 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 84 | 30.2 % | 79.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 52 | 5.4 % | 70.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 55 | 24.9 % | 77.3 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 316 | 63.7 % | 194.7 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 143 | 13.2 % | 52.2 % |
+| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 316 | 63.7 % | 194.7 % |
+| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 143 | 13.2 % | 52.2 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 162 | 3.0 % | 11.4 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 315 | 3.1 % | 22.0 % |
+| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 162 | 3.0 % | 11.4 % |
+| ICGx3 | CLK->SE setup_rising | fall_constraint | 7×7 | 315 | 3.1 % | 22.0 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 312 | 62.8 % | 199.4 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 137 | 13.7 % | 48.0 % |
+| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 312 | 62.8 % | 199.4 % |
+| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 137 | 13.7 % | 48.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 62 | 30.1 % | 79.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 38 | 5.6 % | 70.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 55 | 24.8 % | 77.3 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
@@ -293,46 +294,46 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.3 % | 4.3 % |
 | SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.1 % | 11.3 % |
 | SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 5.9 % |
-| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 262 | 12.0 % | 153.8 % |
-| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 235 | 16.3 % | 110.5 % |
-| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 235 | 8.3 % | 134.5 % |
-| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 249 | 3.3 % | 24.0 % |
-| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 262 | 41.0 % | 153.8 % |
-| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 235 | 74.6 % | 333.6 % |
-| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 240 | 22.9 % | 88.2 % |
-| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 240 | 26.1 % | 94.4 % |
-| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 251 | 14.0 % | 119.6 % |
-| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 239 | 7.3 % | 16.6 % |
-| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 240 | 48.7 % | 132.5 % |
-| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 240 | 26.1 % | 94.4 % |
-| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 250 | 6.4 % | 93.5 % |
-| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 237 | 17.3 % | 135.2 % |
-| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 258 | 5.6 % | 114.1 % |
-| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 243 | 9.0 % | 181.3 % |
-| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 250 | 6.0 % | 110.6 % |
-| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 237 | 41.6 % | 209.8 % |
-| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 256 | 17.7 % | 65.6 % |
-| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 266 | 31.6 % | 121.6 % |
-| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 249 | 16.6 % | 87.9 % |
-| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 254 | 30.1 % | 92.9 % |
-| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 256 | 23.4 % | 65.6 % |
-| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 266 | 24.5 % | 93.4 % |
-| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 260 | 10.6 % | 129.0 % |
-| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 245 | 16.6 % | 113.4 % |
-| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 263 | 9.1 % | 132.8 % |
-| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 253 | 10.4 % | 155.7 % |
-| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 260 | 16.7 % | 168.4 % |
-| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 245 | 44.8 % | 284.8 % |
-| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 240 | 20.8 % | 98.1 % |
-| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 241 | 21.4 % | 68.5 % |
-| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 240 | 12.5 % | 75.7 % |
-| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 232 | 30.9 % | 114.9 % |
-| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 240 | 20.8 % | 98.1 % |
-| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 241 | 21.4 % | 68.5 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 202 | 11.8 % | 153.9 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 157 | 16.8 % | 109.9 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 157 | 8.2 % | 133.8 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 168 | 3.4 % | 24.0 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 202 | 41.0 % | 153.9 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 157 | 74.6 % | 333.4 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 176 | 22.8 % | 88.0 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 163 | 26.3 % | 94.4 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 159 | 14.0 % | 120.0 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 166 | 7.3 % | 16.6 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 176 | 48.8 % | 132.3 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 163 | 26.3 % | 94.4 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 198 | 6.4 % | 93.1 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 160 | 17.4 % | 134.9 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 199 | 5.5 % | 114.2 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 154 | 8.8 % | 180.7 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 198 | 5.9 % | 110.7 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 160 | 41.5 % | 209.4 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 202 | 17.4 % | 65.3 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 173 | 32.1 % | 122.1 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 197 | 16.6 % | 88.0 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 168 | 30.3 % | 93.5 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 202 | 23.3 % | 65.3 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 173 | 24.4 % | 94.0 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 211 | 10.7 % | 128.1 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 173 | 16.5 % | 113.2 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 198 | 9.2 % | 132.3 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 169 | 10.3 % | 155.9 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 211 | 16.7 % | 167.5 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 173 | 44.7 % | 284.9 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 191 | 20.7 % | 98.5 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 167 | 21.5 % | 68.5 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 185 | 12.5 % | 75.5 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 171 | 31.1 % | 115.6 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 191 | 20.7 % | 98.5 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 167 | 21.5 % | 68.5 % |
 | SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 64 | 4.7 % | 71.7 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 69 | 14.3 % | 72.7 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 72 | 11.7 % | 67.8 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 62 | 7.0 % | 72.5 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 54 | 14.2 % | 72.7 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 66 | 11.7 % | 67.8 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 65 | 7.1 % | 72.5 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
@@ -375,42 +376,42 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.0 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 5.5 % | 6.3 % |
 | DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 4.1 % | 5.0 % |
-| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 244 | 10.0 % | 181.2 % |
-| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 253 | 26.0 % | 122.2 % |
-| DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 244 | 10.0 % | 181.2 % |
-| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 253 | 26.0 % | 122.2 % |
-| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 246 | 29.4 % | 87.6 % |
-| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 229 | 12.3 % | 59.8 % |
-| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 246 | 29.4 % | 87.6 % |
-| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 229 | 12.3 % | 59.8 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 216 | 8.6 % | 20.2 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 216 | 8.6 % | 20.2 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 291 | 7.8 % | 19.5 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 291 | 7.8 % | 19.5 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 273 | 68.2 % | 152.6 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 311 | 34.3 % | 216.6 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 584 | 34.3 % | 216.6 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 254 | 21.5 % | 35.9 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 231 | 88.7 % | 328.9 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 485 | 21.5 % | 35.9 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 211 | 18.9 % | 75.3 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 211 | 18.9 % | 75.3 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 331 | 7.0 % | 98.9 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 331 | 7.0 % | 98.9 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 254 | 9.7 % | 23.7 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 231 | 29.9 % | 105.9 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 485 | 9.7 % | 23.7 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 273 | 24.3 % | 89.0 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 311 | 23.9 % | 185.9 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 584 | 23.9 % | 185.9 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 65 | 5.4 % | 70.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 68 | 8.6 % | 71.1 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 65 | 6.3 % | 66.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 64 | 5.7 % | 70.5 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 62 | 3.7 % | 66.8 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 58 | 6.8 % | 74.0 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 62 | 6.2 % | 66.9 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 74 | 8.7 % | 62.5 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 193 | 9.7 % | 181.4 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 177 | 25.9 % | 121.2 % |
+| DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 193 | 9.7 % | 181.4 % |
+| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 177 | 25.9 % | 121.2 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 178 | 29.0 % | 88.1 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 163 | 12.4 % | 59.1 % |
+| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 178 | 29.0 % | 88.1 % |
+| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 163 | 12.4 % | 59.1 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 146 | 8.5 % | 20.1 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 146 | 8.5 % | 20.1 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 196 | 7.8 % | 19.5 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 196 | 7.8 % | 19.5 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 222 | 68.3 % | 152.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 285 | 34.3 % | 216.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 507 | 34.3 % | 216.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 186 | 21.2 % | 35.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 174 | 88.1 % | 327.9 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 360 | 21.2 % | 35.7 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 158 | 18.5 % | 75.8 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 158 | 18.5 % | 75.8 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 306 | 7.0 % | 98.4 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 306 | 7.0 % | 98.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 183 | 9.9 % | 23.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 167 | 30.0 % | 106.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 350 | 9.9 % | 23.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 227 | 24.5 % | 88.2 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 298 | 23.4 % | 185.7 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 525 | 23.4 % | 185.7 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 59 | 5.4 % | 70.5 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 50 | 8.5 % | 71.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 57 | 6.3 % | 66.5 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 59 | 5.6 % | 70.5 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 51 | 3.8 % | 66.8 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 42 | 6.6 % | 74.0 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 46 | 6.1 % | 66.9 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 70 | 8.7 % | 62.5 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.6 % | 0.6 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |
 | DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
@@ -453,42 +454,42 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 13.2 % | 39.2 % |
 | ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 33.7 % | 48.8 % |
 | ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 13.2 % | 39.2 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 290 | 41.2 % | 66.3 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 257 | 41.1 % | 128.4 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 290 | 41.2 % | 66.3 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 257 | 41.1 % | 128.4 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 268 | 79.3 % | 174.6 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 269 | 47.5 % | 133.0 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 268 | 79.3 % | 174.6 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 269 | 47.5 % | 133.0 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 232 | 45.7 % | 59.6 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 232 | 45.7 % | 59.6 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 279 | 53.0 % | 71.9 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 279 | 53.0 % | 71.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 292 | 18.9 % | 86.3 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 309 | 68.3 % | 117.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 601 | 68.3 % | 117.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 275 | 50.5 % | 65.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 232 | 101.5 % | 123.5 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 507 | 55.3 % | 65.9 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 274 | 26.8 % | 102.6 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 274 | 26.8 % | 102.6 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 318 | 52.5 % | 146.5 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 318 | 52.5 % | 146.5 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 275 | 41.4 % | 64.9 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 232 | 49.2 % | 127.7 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 507 | 41.4 % | 64.9 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 292 | 29.4 % | 67.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 309 | 66.6 % | 117.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 601 | 66.6 % | 117.6 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 239 | 40.9 % | 66.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 195 | 40.6 % | 128.4 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 239 | 40.9 % | 66.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 195 | 40.6 % | 128.4 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 197 | 79.2 % | 173.9 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 204 | 47.4 % | 133.1 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 197 | 79.2 % | 173.9 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 204 | 47.4 % | 133.1 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 196 | 45.8 % | 59.8 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 196 | 45.8 % | 59.8 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 214 | 53.0 % | 71.9 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 214 | 53.0 % | 71.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 299 | 19.3 % | 86.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 287 | 68.4 % | 117.2 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 586 | 68.4 % | 117.2 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 200 | 50.4 % | 65.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 198 | 101.4 % | 123.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 398 | 55.2 % | 65.8 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 216 | 27.0 % | 101.7 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 216 | 27.0 % | 101.7 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 308 | 52.4 % | 146.6 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 308 | 52.4 % | 146.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 198 | 41.3 % | 64.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 185 | 49.2 % | 127.7 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 383 | 41.3 % | 64.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 281 | 29.4 % | 68.1 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 286 | 66.3 % | 117.5 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 567 | 66.3 % | 117.5 % |
 | ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 52 | 55.9 % | 85.5 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 61 | 64.7 % | 84.8 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 62 | 56.0 % | 80.7 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 64 | 65.2 % | 84.6 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 59 | 53.0 % | 79.0 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 46 | 57.0 % | 87.4 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 48 | 40.6 % | 80.5 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 70 | 56.3 % | 76.4 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 51 | 64.6 % | 84.8 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 48 | 56.0 % | 80.7 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 53 | 65.1 % | 84.6 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 50 | 52.9 % | 79.0 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 40 | 56.8 % | 87.4 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 43 | 40.5 % | 80.5 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 57 | 56.3 % | 76.4 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 54.3 % | 54.3 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 54.5 % | 54.5 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 44.5 % | 44.5 % |
