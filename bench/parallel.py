@@ -35,23 +35,27 @@ def tasks(work: Path):
     return ch, [delay_task(bench, w, s, c, ch.pace, f"bench {s:g}/{c:g}") for s in slews for c in loads]
 
 
-def spin(_) -> float:
-    """A fixed amount of pure CPU work; returns its own duration."""
-    start = time.perf_counter()
+def spin(barrier) -> None:
+    """A fixed amount of pure CPU work, started when every process is ready."""
+    barrier.wait()
     total = 0
-    for k in range(20_000_000):
+    for k in range(50_000_000):
         total += k * k % 7
-    return time.perf_counter() - start
 
 
 def spin_wall(n: int) -> float:
-    """Wall time of n processes each spinning once at the same time (T1 / Tn is the machine's
-    own parallel efficiency)."""
-    with multiprocessing.get_context("spawn").Pool(n) as pool:
-        pool.map(abs, range(n))
-        start = time.perf_counter()
-        pool.map(spin, range(n), chunksize=1)
-        return time.perf_counter() - start
+    """Wall time of n processes spinning at the same time (T1 / Tn is the machine's own parallel
+    efficiency); they start together once all have been spawned."""
+    ctx = multiprocessing.get_context("spawn")
+    barrier = ctx.Barrier(n + 1)
+    procs = [ctx.Process(target=spin, args=(barrier,)) for _ in range(n)]
+    for p in procs:
+        p.start()
+    barrier.wait()
+    start = time.perf_counter()
+    for p in procs:
+        p.join()
+    return time.perf_counter() - start
 
 
 def main() -> None:
