@@ -253,10 +253,15 @@ def distance(t: Trial, relaxed: float | None, bound: float) -> float | None:
     return math.log(t.delay - relaxed) - math.log(bound * relaxed)
 
 
+def nearest(trials: list[Trial], relaxed: float | None, bound: float) -> list[tuple[float, float]]:
+    """(τ, distance) of the (up to) two runs nearest the boundary that have a distance."""
+    return sorted(((t.tau, g) for t in trials if (g := distance(t, relaxed, bound)) is not None),
+                  key=lambda p: abs(p[1]))[:2]
+
+
 def slope(trials: list[Trial], relaxed: float | None, bound: float) -> float | None:
     """d(distance)/dτ through the two runs nearest the boundary (per s), for the next grid point."""
-    usable = sorted(((t.tau, g) for t in trials if (g := distance(t, relaxed, bound)) is not None),
-                    key=lambda p: abs(p[1]))[:2]
+    usable = nearest(trials, relaxed, bound)
     if len(usable) < 2 or usable[0][0] == usable[1][0]:
         return None
     (ta, ga), (tb, gb) = usable
@@ -276,16 +281,16 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
     did not halve the bracket gives way to bisection; with no bracket yet the search steps outward by
     `step`, doubling. So the bracket keeps shrinking and the search always ends."""
     trials: list[Trial] = [run.trial(sim, guess, relaxed)]
-    dist = lambda t: distance(t, relaxed, run.bound)
 
     def estimate() -> float | None:
-        usable = sorted((t for t in trials if dist(t) is not None), key=lambda t: abs(dist(t)))[:2]
+        usable = nearest(trials, relaxed, run.bound)
         if len(usable) == 1 and borrowed is not None:
-            return usable[0].tau - dist(usable[0]) / borrowed
-        if len(usable) < 2 or dist(usable[0]) == dist(usable[1]):
+            (ta, ga), = usable
+            return ta - ga / borrowed
+        if len(usable) < 2 or usable[0][1] == usable[1][1]:
             return None
-        a, b = usable
-        return a.tau - dist(a) * (a.tau - b.tau) / (dist(a) - dist(b))
+        (ta, ga), (tb, gb) = usable
+        return ta - ga * (ta - tb) / (ga - gb)
 
     misses, expected, widths = 0, None, []
     while True:
