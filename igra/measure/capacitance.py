@@ -11,7 +11,8 @@ from dataclasses import dataclass
 
 from ..decks import Bench, Transient, render
 from ..stimulus import Pace, Walk, schedule
-from .delay import DeckTask, checks_for
+from .delay import DeckTask
+from .followed import checks_for
 from .meas import Charge
 
 SETTLE = 20e-12   # s after an edge ends during which its charge is still counted

@@ -30,12 +30,14 @@ from dataclasses import dataclass, field, replace
 from ..arcs import Check
 from ..decks import Bench, Transient, render
 from ..recognize.fsm import Machine
-from ..simulate import LevelCheck, Simulator, final_state
+from ..simulate import LevelCheck, Simulator
 from ..spice import SpiceError
-from ..stimulus import Pace, PlanError, Step, Walk, schedule
+from ..stimulus import Pace, PlanError, Step, Walk
 from ..waveform import Edge
-from .delay import FOLLOWED, checks_for
+from . import settled
+from .followed import FOLLOWED
 from .meas import Delay, Extreme, Level
+from .settled import REST
 
 BOUND = 0.10            # push-out allowed over the relaxed delay (chosen on DFFHQNx1: see the report)
 FINAL = 0.10            # of VDD: how close to the expected rail a passing run ends
@@ -43,9 +45,6 @@ RESOLUTION = 0.1e-12    # s: the search stops when the boundary is bracketed thi
 SPAN = 600e-12          # s: |τ| searched up to this; τ = SPAN is the relaxed run
 FIRST_STEP = 10e-12     # s: first step outward while bracketing, with no neighbour to start from
 NEAR_STEP = 1e-12       # s: the same, starting from a neighbouring grid point's answer
-REST = 1e-12            # s: the settling run ends this long after the walk's last slot, and a trial's
-                        # first edge starts this long after its start (a waveform cannot start with an
-                        # edge): 2 ps later than after the whole walk in one deck, a negligible drift
 
 
 @dataclass(frozen=True)
@@ -367,18 +366,9 @@ class TableTask:
         return len(self.c_slews) * len(self.r_slews)
 
     def settling(self) -> tuple[Transient, tuple[LevelCheck, ...]]:
-        """The scenario's walk under the check's load, its steps checked against the plan, ending just
-        after its last slot (where a trial's edges would start in one deck with the whole walk)."""
-        conv = self.bench.shape.conventions
-        farad = self.load * conv.cap_scale
-        walk = self.scen.walk
-        timed = schedule(walk, self.bench.shape, self.pace, farad, self.pace.fast_slew)
-        measures, checks = checks_for(walk, timed, conv.vdd)
-        settled = timed.ends[-1] if timed.ends else timed.stop - self.pace.tail
-        run = Transient(purpose=f"{self.context} settled start", initial=walk.initial, edges=timed.edges,
-                        loads=((self.scen.output, farad),), measures=tuple(measures),
-                        stop=settled + REST, saved=("all",))
-        return run, tuple(checks)
+        """The scenario's walk under the check's load (see measure.settled)."""
+        farad = self.load * self.bench.shape.conventions.cap_scale
+        return settled.settling(self.bench, self.scen.walk, self.pace, farad, (self.scen.output,), self.context)
 
     def whole(self, trial: Transient) -> Transient:
         """The same trial in one deck after the whole walk from uic, its edges as long after the walk's
@@ -393,12 +383,8 @@ class TableTask:
                          tuple(shift(m) for m in trial.measures if m.name != "start"), trial.stop + t0)
 
     def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
-        """The state every trial of the table starts from: every node's voltage at the end of
-        `settling`, run once per table. Nodes a source drives (supplies, inputs) are left to it."""
-        run, checks = self.settling()
-        values = sim.run(render(self.bench, run), run.measure_names, run.purpose, checks, final=True)
-        driven = {p.lower() for p, _ in run.initial} | {self.bench.power.lower(), self.bench.ground.lower()}
-        return tuple((n, v) for n, v in final_state(values) if n not in driven)
+        """The state every trial of the table starts from, run once per table."""
+        return settled.start(sim, self.bench, *self.settling())
 
     def __call__(self, sim: Simulator) -> tuple[list[list[float]], list[list[int]]]:
         start = self.start(sim)
