@@ -18,6 +18,7 @@ from .kit import CORNERS, FLAVOURS, KitError
 from .liberty import compare, merge, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
+from .simulate import HEAVY
 from .liberty.writer import write_library
 from .verify import ToolError, flow, offgrid, pathcheck
 from .verify.faults import TOLERANCE, check_library
@@ -74,6 +75,8 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
                "delay grid": " × ".join(str(len(ix)) for ix in ch.template.indices) + f" ({ch.template.name})",
                "transients simulated": stats.simulated, "answered from cache": stats.cached,
                "ngspice solve time (s)": round(stats.solve_seconds, 1),
+               "Newton iterations per time point": round(stats.iterations / max(stats.timepoints, 1), 2),
+               f"heavy runs (over {HEAVY} iterations per time point)": stats.heavy,
                "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs,
                "stage wall times (s)": ", ".join(f"{k} {v:.1f}" for k, v in ch.stages.items())}
     report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,

@@ -11,6 +11,7 @@ import multiprocessing
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import replace
 from typing import Callable, Sequence, TypeVar
 
 from .simulate import Setup, Simulator, Stats, worker_simulator
@@ -59,11 +60,9 @@ def _warm(setup: Setup) -> None:
 
 def _call(setup: Setup, task: Task) -> tuple[object, Stats]:
     sim = worker_simulator(setup)
-    before = Stats(sim.stats.simulated, sim.stats.cached, sim.stats.solve_seconds)
+    before = replace(sim.stats)
     result = task(sim)
-    delta = Stats(sim.stats.simulated - before.simulated, sim.stats.cached - before.cached,
-                  sim.stats.solve_seconds - before.solve_seconds)
-    return result, delta
+    return result, sim.stats.since(before)
 
 
 EXECUTORS = ("process", "dask")

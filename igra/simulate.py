@@ -5,11 +5,14 @@ A failing deck is saved under the work folder and named in the exception, with w
 from __future__ import annotations
 
 import hashlib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from .cache import Cache, deck_key
 from .spice import LIBNGSPICE, NgSpice, SpiceError
+
+
+HEAVY = 8   # Newton iterations per time point above which a run counts as heavy (a healthy one takes ~3)
 
 
 @dataclass
@@ -17,11 +20,16 @@ class Stats:
     simulated: int = 0
     cached: int = 0
     solve_seconds: float = 0.0
+    iterations: int = 0      # Newton iterations of the simulated runs
+    timepoints: int = 0
+    heavy: int = 0           # runs above HEAVY iterations per time point
 
     def add(self, other: "Stats") -> None:
-        self.simulated += other.simulated
-        self.cached += other.cached
-        self.solve_seconds += other.solve_seconds
+        for f in fields(self):
+            setattr(self, f.name, getattr(self, f.name) + getattr(other, f.name))
+
+    def since(self, before: "Stats") -> "Stats":
+        return Stats(**{f.name: getattr(self, f.name) - getattr(before, f.name) for f in fields(self)})
 
 
 NODE = "node:"   # prefix of a node voltage among a run's values (measurement names never hold ':')
@@ -96,8 +104,8 @@ class Simulator:
             except SpiceError as exc:
                 raise SpiceError(str(exc).split(" [")[0], deck=self.save_failed(deck), context=context,
                                  log=exc.log) from None
-            self.stats.simulated += 1
-            self.stats.solve_seconds += result.seconds
+            self.stats.add(Stats(1, 0, result.seconds, result.iterations, result.timepoints,
+                                 int(result.iterations > HEAVY * result.timepoints)))
             values = dict(result.measures) | {NODE + n: v for n, v in result.final.items()}
             self.cache.put(self.key(deck), values)
         wrong = [c for c in levels if abs(values[c.name] - c.volts) > c.tolerance]

@@ -42,6 +42,8 @@ class RunResult:
     seconds: float   # wall time ngspice spent in `run` (the solve), for the overhead ratio
     waves: dict[str, np.ndarray] = field(default_factory=dict)   # only when asked for (explain)
     final: dict[str, float] = field(default_factory=dict)   # node voltages at the last time point, if asked
+    iterations: int = 0   # Newton iterations of the transient, and its time points (ngspice `rusage`):
+    timepoints: int = 0   # about 3 per point in a healthy run
 
 
 class _VectorInfo(C.Structure):
@@ -142,13 +144,23 @@ class NgSpice:
                 raise SpiceError("ngspice run failed", log=self._log)
             self._check("ngspice reported a failure", optional)
             vectors = {name: self._vector(name) for name in (("time",) + tuple(waves) if waves else ())}
-            return RunResult(self._measures(measures, optional), seconds, vectors,
-                             self._final_nodes() if final else {})
+            values = self._measures(measures, optional)
+            return RunResult(values, seconds, vectors, self._final_nodes() if final else {}, *self._effort())
         finally:
             self._command("destroy all")
             self._command("remcirc")
             self._command("delete all")     # a deck's `stop when` must not outlive it
             self._exited = False
+
+    def _effort(self) -> tuple[int, int]:
+        """Newton iterations and time points of the transient just run."""
+        self._log.clear()
+        self._command("rusage traniter tranpoints")
+        text = " ".join(self._log)
+        found = [re.search(rf"{what}\s*=\s*(\d+)", text) for what in ("iterations", "timepoints")]
+        if not all(found):
+            raise SpiceError("ngspice gave no iteration count", log=self._log)
+        return int(found[0].group(1)), int(found[1].group(1))
 
     def _vector(self, name: str) -> np.ndarray:
         info = self._lib.ngGet_Vec_Info(name.encode())
