@@ -14,8 +14,10 @@ from ..simulate import LevelCheck, Simulator, final_state
 from ..stimulus import Pace, Walk, schedule
 from .followed import checks_for
 
-REST = 1e-12    # s: the settling run ends this long after the walk's last slot, and a measuring run's
-                # first edge starts this long after t = 0 (a waveform cannot start with an edge)
+REST = 10e-12   # s: the settling run ends this long after the walk's last slot, and a measuring run's
+                # first edge starts this long after t = 0. At 1 or 2 ps, some runs (DLLx1, DFFLQx4)
+                # stayed in a regime of over 8 Newton iterations per time point to their end, 20 times
+                # their usual cost: 100 such runs of 2029 on those two cells, none at 5 or 10 ps
 
 
 def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, outputs: tuple[str, ...],
