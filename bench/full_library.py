@@ -1,7 +1,8 @@
 """Benchmark: the full R_TT library of the eight sequential cells, cold cache, in one run.
 
-Prints the wall time, the transients simulated, ngspice's own solve time and the overhead ratio
-(wall × workers / solve), from `igra characterize` on a fresh work folder.
+Prints the wall time, the transients simulated, ngspice's own solve time, the overhead ratio
+(wall × workers / solve) and the Newton iterations per time point (with the count of heavy runs), from
+`igra characterize` on a fresh work folder.
 With --against DIR (per-cell Liberty files of an earlier run, e.g. the committed sample), also the
 largest difference of every table kind from that run: an optimisation must leave the values where they
 were, within the constraint search's resolution.
@@ -53,6 +54,8 @@ def main() -> None:
     print(f"stages: {data['stage wall times (s)']}")
     print(f"ngspice solve time, summed over workers: {solve:.1f} s; "
           f"overhead ratio wall x jobs / solve: {wall * args.jobs / solve:.2f}")
+    heavy = next(k for k in data if k.startswith("heavy runs"))
+    print(f"Newton iterations per time point: {data['Newton iterations per time point']}; {heavy}: {data[heavy]}")
     groups = {kind: s for kind, s in data["summary"].items() if kind.endswith("checks")}
     points = [v for s in groups.values() for v in s.values()]
     if points:
