@@ -14,10 +14,13 @@ from ..simulate import LevelCheck, Simulator, final_state
 from ..stimulus import Pace, Walk, schedule
 from .followed import checks_for
 
-REST = 10e-12   # s: the settling run ends this long after the walk's last slot, and a measuring run's
-                # first edge starts this long after t = 0. At 1 or 2 ps, some runs (DLLx1, DFFLQx4)
-                # stayed in a regime of over 8 Newton iterations per time point to their end, 20 times
-                # their usual cost: 100 such runs of 2029 on those two cells, none at 5 or 10 ps
+REST = 5e-12    # s: the settling run ends this long after the walk's last slot, and a measuring run's
+                # first edge starts this long after t = 0. It also sets ngspice's first step after the
+                # release of the `.ic` state (a hundredth of the time to the first
+                # breakpoint): from 1 ps (first step 0.01 ps), some runs of DLLx1 and DFFLQx4 stayed at
+                # over 8 Newton iterations per time point to their end, 20 times their usual cost; from
+                # 10 ps (0.1 ps), an SDFHx2 setup trial failed with "timestep too small" at 0.07 ps.
+                # 5 ps passed the eight cells' full library (bench/full_library.py prints heavy runs)
 
 
 def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, outputs: tuple[str, ...],
