@@ -39,9 +39,11 @@ def main() -> None:
             tmp = str(args.keep)
             shutil.rmtree(tmp, ignore_errors=True)
         start = time.perf_counter()
-        subprocess.run([sys.executable, "-m", "igra.cli", "characterize", "--cells", args.cells, "--out",
-                        f"{tmp}/out", "--work", f"{tmp}/work", "--jobs", str(args.jobs)],
-                       check=True, capture_output=True, text=True)
+        run = subprocess.run([sys.executable, "-m", "igra.cli", "characterize", "--cells", args.cells, "--out",
+                              f"{tmp}/out", "--work", f"{tmp}/work", "--jobs", str(args.jobs)],
+                             capture_output=True, text=True)
+        if run.returncode != 0:
+            sys.exit(f"characterisation failed: {run.stderr.strip().splitlines()[-1]}")
         wall = time.perf_counter() - start
         data = json.loads(Path(f"{tmp}/out/report.json").read_text())
         if args.against:
