@@ -24,7 +24,7 @@ from .liberty.model import Table
 from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
 from .measure.constraint import BOUND, RESOLUTION, TableTask, scenario
-from .measure.delay import DelayRow, read_events
+from .measure.delay import delay_task, read_events
 from .pool import Workers, run_tasks
 from .confirm import confirmation_task, evidence
 from .discover import Recognised, RecognitionError, recognise
@@ -224,7 +224,7 @@ class Characterizer:
 
     def delay_tables(self, results: list[CellResult]) -> None:
         """Measure every delay arc of every cell on its grid, in one pool: one transient per grid point
-        per pair of events (a rising and a falling output), a task per load (measure.delay.DelayRow)."""
+        per pair of events (a rising and a falling output)."""
         tasks, where = [], []
         grids = {}
         for res in results:
@@ -239,19 +239,15 @@ class Characterizer:
             events = sorted(points, key=lambda e: (e.related, not e.output_rising, e.side))
             for group in pair_events(events):
                 w = walk(rec.machine, group)
-                rows: dict[float, list[float]] = {}
                 for s, c in sorted(set().union(*(points[e] for e in group))):
-                    rows.setdefault(c, []).append(s)
-                for c, slews in rows.items():
-                    label = f"{rec.cell} {', '.join(_event_label(e) for e in group)} load={c:g}"
-                    tasks.append(DelayRow(res.bench, w, c, tuple(slews), res.pace, label))
-                    where.append((res, w, c, slews))
+                    label = f"{rec.cell} {', '.join(_event_label(e) for e in group)} slew={s:g} load={c:g}"
+                    tasks.append(delay_task(res.bench, w, s, c, res.pace, label))
+                    where.append((res, w, s, c))
         values = self.run_tasks(tasks, "delay tables")
         measured: dict[tuple, dict[tuple, tuple]] = {}
-        for (res, w, c, slews), row in zip(where, values):
-            for s, v in zip(slews, row):
-                for e, dt in read_events(w, v, self.conventions.time_scale, self.conventions.slew_derate).items():
-                    measured.setdefault((res.name, e), {})[(s, c)] = dt
+        for (res, w, s, c), v in zip(where, values):
+            for e, dt in read_events(w, v, self.conventions.time_scale, self.conventions.slew_derate).items():
+                measured.setdefault((res.name, e), {})[(s, c)] = dt
         for res in results:
             for arc in res.recognised.arcs:
                 if arc.timing_type.role is not Role.DELAY:

@@ -40,12 +40,6 @@ class Walk:
             levels[step.pin] = int(step.rising)
         return tuple(levels.items())
 
-    def split(self, k: int) -> tuple["Walk", "Walk"]:
-        """The first k steps, and the rest as a walk of its own that starts where they end."""
-        head = Walk(self.initial, self.steps[:k], self.start_expect)
-        after = self.steps[k - 1].expect if k else self.start_expect
-        return head, Walk(head.final, self.steps[k:], after)
-
 
 def _pre_state(m: Machine, e: Event):
     """Goal: a state with the event's side inputs, the related pin before its edge, the output before
@@ -115,12 +109,12 @@ class Timed:
 
 
 def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float,
-             measured=lambda step: step.event is not None, begin: float | None = None) -> Timed:
-    """Times for a walk: measured edges get `slew`, the others the fast slew. The first slot begins at
-    `begin`, by default once the outputs have settled from the all-zero start under their load; after
-    that only a step that switches an output (or is measured) waits for the load, the others for the
-    cell's inside alone: no simulated time is spent waiting for nothing."""
-    t = pace.start + pace.after(load) if begin is None else begin
+             measured=lambda step: step.event is not None) -> Timed:
+    """Times for a walk: measured edges get `slew`, the others the fast slew. The first edge waits for
+    the outputs to settle from the all-zero start under their load; after that only a step that
+    switches an output (or is measured) waits for the load, the others for the cell's inside alone:
+    no simulated time is spent waiting for nothing."""
+    t = pace.start + pace.after(load)
     edges, starts, crossings, ends = [], [], [], []
     before = dict(w.start_expect)
     for step in w.steps:

@@ -9,15 +9,14 @@ from .meas import Level
 FOLLOWED = 0.10     # of VDD: after a step, this close to the level the plan predicts
 
 
-def checks_for(w: Walk, timed: Timed, vdd: float, prefix: str = "v", first: int = 0) -> tuple[list, list[LevelCheck]]:
-    """Measurements and checks of each output after each step; `first` numbers the steps of a walk
-    that continues another (the tail of a `Walk.split`) as in the whole walk."""
+def checks_for(w: Walk, timed: Timed, vdd: float, prefix: str = "v") -> tuple[list, list[LevelCheck]]:
+    """Measurements and checks of each output after each step."""
     measures, checks = [], []
-    for k, step in enumerate(w.steps, first):
+    for k, step in enumerate(w.steps):
         for out, value in step.expect:
             if value in (0, 1):
                 name = f"{prefix}{k}_{out}".lower()
-                measures.append(Level(name, out, timed.ends[k - first]))
+                measures.append(Level(name, out, timed.ends[k]))
                 checks.append(LevelCheck(name, value * vdd, FOLLOWED * vdd,
                                          f"v({out}) after step {k} ({step.pin} {'rise' if step.rising else 'fall'})"))
     return measures, checks

@@ -1,11 +1,12 @@
-"""The settled start: a walk's initialising steps simulated once, every later run started from there.
+"""The settled start of a constraint table: the walk to the check's state simulated once, every trial
+started from there.
 
 Getting a sequential cell from uic (every node at 0 V) into a known state takes most of a short run's
-solve time: the whole cell charges up, then the walk's steps store the wanted value. Every grid point
-of a table needs the same state, so the steps are run once per (walk, load); the voltage of every
-circuit node at their end is read back and each measuring run starts from it with `.ic` (its operating
-point solves the models' internal nodes, which `.ic` cannot name). A measuring run's first edge
-starts REST after t = 0. The state is cached under the settling deck's hash like any result.
+solve time: the whole cell charges up, then the walk's steps store the wanted value. Every trial of a
+table needs the same state, so the walk is run once per table; the voltage of every circuit node at
+its end is read back and each trial starts from it with `.ic` (its operating point solves the models'
+internal nodes, which `.ic` cannot name). A trial's first edge starts REST after t = 0. The state is
+cached under the settling deck's hash like any result.
 """
 from __future__ import annotations
 
@@ -14,13 +15,14 @@ from ..simulate import LevelCheck, Simulator, final_state
 from ..stimulus import Pace, Walk, schedule
 from .followed import checks_for
 
-REST = 5e-12    # s: the settling run ends this long after the walk's last slot, and a measuring run's
-                # first edge starts this long after t = 0. It also sets ngspice's first step after the
-                # release of the `.ic` state (a hundredth of the time to the first
-                # breakpoint): from 1 ps (first step 0.01 ps), some runs of DLLx1 and DFFLQx4 stayed at
-                # over 8 Newton iterations per time point to their end, 20 times their usual cost; from
-                # 10 ps (0.1 ps), an SDFHx2 setup trial failed with "timestep too small" at 0.07 ps.
-                # 5 ps passed the eight cells' full library (bench/full_library.py prints heavy runs)
+REST = 1e-12    # s: the settling run ends this long after the walk's last slot, and a trial's first
+                # edge starts this long after t = 0. It also sets ngspice's first step after the
+                # release of the `.ic` state (a hundredth of the time to the first breakpoint), and
+                # runs are sensitive to it: from 1 ps, some runs (delay runs of DLLx1 and DFFLQx4
+                # tried from a settled start) stay at over 8 Newton iterations per time point to their
+                # end, 20 times their usual cost (heavy runs, counted in the report); from 5 ps an
+                # ASYNC_DFFHx1 trial and from 10 ps an SDFHx2 trial failed with "timestep too small".
+                # 1 ps is the value the samples were made with.
 
 
 def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, outputs: tuple[str, ...],

@@ -9,9 +9,7 @@ import numpy as np
 import pytest
 
 from igra import report
-from igra.measure import settled
-from igra.measure.delay import DelayRow
-from igra.simulate import Simulator
+from igra.measure.delay import delay_task
 from igra.stimulus import walk
 from igra.verify import sta_read_liberty
 
@@ -59,10 +57,7 @@ def test_a_table_value_equals_a_batch_ngspice_run(library, tmp_path, kit):
     table = res.tables[arc.key()][0]
     assert table.name == "cell_rise"
     i, j = 3, 4
-    # the table's own deck: from the settled start of the walk's first steps (from the cache, or run)
-    row = DelayRow(res.bench, w, table.index[1][j], (table.index[0][i],), res.pace, "batch check")
-    start = settled.start(Simulator(ch.setup), res.bench, *row.settling())
-    task, = row.tasks(start)
+    task = delay_task(res.bench, w, table.index[0][i], table.index[1][j], res.pace, "batch check")
     deck = tmp_path / "point.sp"
     deck.write_text(task.deck)
     (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")

@@ -1,7 +1,6 @@
-"""A constraint trial and a delay table's run started from the walk's settled state (`.ic` of every
-node) against the same edges simulated after the whole walk from uic, and a trial stopped once its
-output is at its rail against the same run to the end: neither optimisation may move the measured
-delay."""
+"""A constraint trial started from the walk's settled state (`.ic` of every node) against the same
+edges simulated after the whole walk from uic, and a trial stopped once its output is at its rail
+against the same run to the end: neither optimisation may move the measured delay."""
 from __future__ import annotations
 
 from dataclasses import replace
@@ -12,10 +11,8 @@ from igra.arcs import Role
 from igra.characterize import Characterizer, Options
 from igra.decks import render
 from igra.measure.constraint import CheckRun, TableTask, scenario
-from igra.measure.delay import DelayRow, delay_task, read_events
 from igra.simulate import Simulator
 from igra.spice import SpiceError
-from igra.stimulus import walk
 
 
 @pytest.fixture
@@ -68,24 +65,3 @@ def test_a_trial_stops_once_the_output_is_at_its_rail(setup_table):
                    optional=optional)
     assert stopped["fin"] is None and full["fin"] is not None
     assert stopped["d"] == full["d"]
-
-
-def test_a_delay_row_from_the_settled_start_equals_the_whole_walk(work):
-    """DFFHQNx1 CLK->QN, both output edges, at the smallest and largest input transition: delay and
-    transition from the settled start agree with the whole walk from uic to 0.01 ps."""
-    ch = Characterizer(Options(cells=["DFFHQNx1"], work=work))
-    rec, path = ch.recognise("DFFHQNx1")
-    bench, sim = ch.bench(rec, path), Simulator(ch.setup)
-    arc = next(a for a in rec.arcs if a.timing_type.role is Role.DELAY)
-    w = walk(rec.machine, arc.delay_events)
-    slews, loads = ch.template.indices
-    row = DelayRow(bench, w, loads[2], (slews[0], slews[-1]), ch.pace, "DFFHQNx1 settled delay test")
-    assert row.first > 0          # steps before the first event: the start is more than the uic settling
-    scale, derate = ch.conventions.time_scale, ch.conventions.slew_derate
-    for slew, values in zip(row.slews, row(sim)):
-        whole = delay_task(bench, w, slew, loads[2], ch.pace, "DFFHQNx1 whole walk")(sim)
-        short, long = read_events(w, values, scale, derate), read_events(w, whole, scale, derate)
-        assert short.keys() == long.keys() and len(short) == 2
-        for event, (d, t) in short.items():
-            assert 5 < d < 500 and 1 < t < 500, (event, d, t)
-            assert abs(d - long[event][0]) < 0.01 and abs(t - long[event][1]) < 0.01, (event, short, long)

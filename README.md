@@ -66,7 +66,7 @@ igra/decks/*.j2          SPICE deck templates
 igra/spice.py            libngspice by ctypes, one per process
 igra/simulate.py, pool.py, cache.py   one run (cache, engine, failed decks); process pool or Dask; SQLite
 igra/measure/            .meas kinds; delay, capacitance and constraint measurement (search); the settled
-                         start (a walk's initialising steps run once per table, runs start from its state)
+                         start (a constraint table's walk run once, its trials start from its state)
 igra/characterize.py     cells → tables
 igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison
 igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
