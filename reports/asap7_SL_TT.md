@@ -4,11 +4,14 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 0
-- answered from cache: 1158
-- ngspice solve time (s): 0.0
-- wall time (s): 2.9
-- jobs: 8
+- transients simulated: 1158
+- answered from cache: 0
+- ngspice solve time (s): 805.6
+- Newton iterations per time point: 2.77
+- heavy runs (over 8 iterations per time point): 0
+- wall time (s): 154.7
+- jobs: 6
+- stage wall times (s): recognise 1.7, confirm 23.0, capacitance 11.1, delay tables 118.4
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)
