@@ -18,10 +18,10 @@ from .followed import checks_for
 REST = 1e-12    # s: the settling run ends this long after the walk's last slot, and a trial's first
                 # edge starts this long after t = 0. It also sets ngspice's first step after the
                 # release of the `.ic` state (a hundredth of the time to the first breakpoint), and
-                # runs are sensitive to it: from 1 ps, some runs (delay runs of DLLx1 and DFFLQx4
-                # tried from a settled start) stay at over 8 Newton iterations per time point to their
-                # end, 20 times their usual cost (heavy runs, counted in the report); from 5 ps an
-                # ASYNC_DFFHx1 trial and from 10 ps an SDFHx2 trial failed with "timestep too small".
+                # runs are sensitive to it: from 1 ps, some runs stay at over 8 Newton iterations per
+                # time point to their end, 20 times their usual cost (heavy runs, counted in the
+                # report: 105 of the 19 425 of the eight cells' full library); from 5 ps an ASYNC_DFFHx1
+                # trial and from 10 ps an SDFHx2 trial failed with "timestep too small" instead.
                 # 1 ps is the value the samples were made with.
 
 
@@ -39,12 +39,9 @@ def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, outputs: tuple[
     return run, tuple(checks)
 
 
-def start(sim: Simulator, bench: Bench, run: Transient, checks: tuple[LevelCheck, ...],
-          simulate: bool = True) -> tuple[tuple[str, float], ...] | None:
+def start(sim: Simulator, bench: Bench, run: Transient, checks: tuple[LevelCheck, ...]) -> tuple[tuple[str, float], ...]:
     """Every node's voltage at the end of the `settling` run, but those a source drives (supplies,
-    inputs); with `simulate` False only from the cache (None if it is not there)."""
-    values = sim.run(render(bench, run), run.measure_names, run.purpose, checks, simulate=simulate, final=True)
-    if values is None:
-        return None
+    inputs)."""
+    values = sim.run(render(bench, run), run.measure_names, run.purpose, checks, final=True)
     driven = {p.lower() for p, _ in run.initial} | {bench.power.lower(), bench.ground.lower()}
     return tuple((n, v) for n, v in final_state(values) if n not in driven)
