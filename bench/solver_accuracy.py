@@ -1,7 +1,7 @@
 """Benchmark: the transient solver settings against a fine-step reference, on DFFHQNx1 CLK->QN.
 
 Prints, at three (slew, load) points, delay and transition with Igra's settings (`.tran 10p`,
-gear, chgtol 1e-17, trtol 1, rshunt 1e10, as in decks/transient.sp.j2), with trapezoidal integration, and with a
+gear, chgtol 1e-17, trtol 1, rshunt 1e10, abstol 1e-11, as in decks/transient.sp.j2), with trapezoidal integration, and with a
 0.25 ps step, and the solve time of each: the evidence for the settings Igra uses.
 """
 from __future__ import annotations

@@ -17,12 +17,11 @@ from .followed import checks_for
 
 REST = 1e-12    # s: the settling run ends this long after the walk's last slot, and a trial's first
                 # edge starts this long after t = 0. It also sets ngspice's first step after the
-                # release of the `.ic` state (a hundredth of the time to the first breakpoint), and
-                # runs are sensitive to it: from 1 ps, some runs stay at over 8 Newton iterations per
-                # time point to their end, 20 times their usual cost (heavy runs, counted in the
-                # report: 105 of the 19 425 of the eight cells' full library); from 5 ps an ASYNC_DFFHx1
-                # trial and from 10 ps an SDFHx2 trial failed with "timestep too small" instead.
-                # 1 ps is the value the samples were made with.
+                # release of the `.ic` state (a hundredth of the time to the first breakpoint). With
+                # ngspice's default abstol (1 pA), runs were sensitive to it: from 1 ps some stayed at
+                # over 8 Newton iterations per time point to their end (heavy runs, counted in the
+                # report), from 5 ps an ASYNC_DFFHx1 trial and from 10 ps an SDFHx2 trial failed with
+                # "timestep too small"; abstol 10 pA (decks/transient.sp.j2) took most of that away.
 
 
 def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, outputs: tuple[str, ...],
