@@ -150,13 +150,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.6374, 24.3655, 30.8564, 42.9108, 66.5013, 113.457, 207.149", \
-            "22.2942, 26.0157, 32.4955, 44.5544, 68.2446, 115.104, 208.833", \
-            "25.6625, 29.3761, 35.8606, 47.9637, 71.6305, 118.519, 212.22", \
+            "20.6376, 24.3655, 30.8564, 42.9108, 66.5013, 113.456, 207.149", \
+            "22.2942, 26.0142, 32.5043, 44.5544, 68.2446, 115.104, 208.833", \
+            "25.6623, 29.3761, 35.8606, 47.9637, 71.6305, 118.518, 212.219", \
             "31.3065, 35.0833, 41.6388, 53.7697, 77.4508, 124.341, 218.08", \
-            "39.1706, 43.0644, 49.693, 61.9139, 85.6221, 132.617, 226.333", \
-            "49.7854, 53.9044, 60.673, 72.8359, 96.5718, 143.704, 237.437", \
-            "63.3274, 68.0509, 75.2529, 87.5354, 111.147, 158.071, 252.005" \
+            "39.1706, 43.0641, 49.693, 61.9139, 85.6191, 132.617, 226.333", \
+            "49.7855, 53.9043, 60.673, 72.8361, 96.5718, 143.704, 237.438", \
+            "63.3274, 68.0509, 75.2529, 87.5354, 111.147, 158.07, 252.005" \
           );
         }
 
@@ -164,13 +164,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.3094, 18.5986, 31.1816, 56.2534, 107.502, 210.344, 416.768", \
-            "12.3783, 18.5961, 30.8776, 56.2998, 107.43, 210.373, 416.803", \
-            "12.4016, 18.7034, 30.9286, 56.6747, 107.418, 210.335, 416.753", \
-            "13.0288, 19.2488, 31.6004, 56.8517, 107.567, 210.387, 416.818", \
-            "14.4561, 20.2525, 32.2187, 57.0667, 107.975, 210.52, 416.845", \
-            "17.0112, 22.49, 33.9327, 58.1669, 108.453, 210.894, 417.223", \
-            "21.2332, 26.6478, 37.1126, 60.0391, 109.438, 211.547, 417.563" \
+            "12.3097, 18.5986, 31.1817, 56.2532, 107.502, 210.343, 416.768", \
+            "12.3783, 18.5792, 31.199, 56.2999, 107.43, 210.373, 416.803", \
+            "12.4017, 18.7034, 30.9286, 56.6747, 107.418, 210.333, 416.76", \
+            "13.0288, 19.2488, 31.6004, 56.8518, 107.567, 210.387, 416.818", \
+            "14.456, 20.2526, 32.2186, 57.0667, 107.976, 210.519, 416.845", \
+            "17.0115, 22.4899, 33.9345, 58.1677, 108.453, 210.894, 417.223", \
+            "21.2332, 26.6478, 37.1127, 60.0391, 109.438, 211.547, 417.563" \
           );
         }
 
@@ -180,10 +180,10 @@ library (igra_asap7_R_TT_AND2x2) {
           values ( \
             "20.185, 23.4794, 29.0615, 39.2587, 59.1545, 98.5404, 177.2", \
             "21.9836, 25.2881, 30.869, 41.0791, 60.9718, 100.361, 179.022", \
-            "25.7032, 28.9997, 34.5834, 44.8037, 64.703, 104.1, 182.774", \
-            "32.4472, 35.7749, 41.419, 51.6689, 71.5561, 110.979, 189.689", \
-            "42.2293, 45.8691, 51.7606, 62.1512, 82.1001, 121.525, 200.205", \
-            "55.7656, 59.7932, 66.117, 76.7609, 96.7583, 136.221, 214.884", \
+            "25.7032, 28.9997, 34.5834, 44.8037, 64.703, 104.1, 182.775", \
+            "32.4472, 35.7748, 41.419, 51.6689, 71.5561, 110.979, 189.689", \
+            "42.226, 45.8691, 51.7606, 62.1498, 82.1001, 121.529, 200.205", \
+            "55.7656, 59.7913, 66.117, 76.7609, 96.7582, 136.221, 214.891", \
             "74.2888, 78.8995, 85.8942, 97.1244, 117.17, 156.52, 235.255" \
           );
         }
@@ -196,8 +196,8 @@ library (igra_asap7_R_TT_AND2x2) {
             "10.3691, 15.3388, 25.0762, 44.9314, 84.947, 165.066, 326.396", \
             "10.3859, 15.3615, 25.0776, 44.8363, 84.9176, 164.955, 326.371", \
             "11.1338, 15.9102, 25.4148, 44.9614, 84.7006, 164.915, 326.42", \
-            "13.1711, 17.7817, 26.8637, 46.0607, 85.5155, 165.285, 326.384", \
-            "16.1945, 20.694, 29.5306, 47.9651, 86.6157, 165.696, 326.733", \
+            "13.156, 17.7817, 26.8637, 46.0657, 85.5155, 165.304, 326.384", \
+            "16.1945, 20.6946, 29.5306, 47.9651, 86.6154, 165.696, 326.732", \
             "20.6283, 25.1629, 33.6239, 51.5124, 88.6022, 167.068, 327.249" \
           );
         }
@@ -212,12 +212,12 @@ library (igra_asap7_R_TT_AND2x2) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "20.8276, 24.5572, 31.0382, 43.1285, 66.7878, 113.657, 207.4", \
-            "22.1523, 25.8665, 32.3581, 44.4347, 68.0429, 115.013, 208.719", \
-            "24.6975, 28.4206, 34.9131, 46.9924, 70.6073, 117.58, 211.289", \
-            "29.0399, 32.8281, 39.3851, 51.5366, 75.2117, 122.097, 215.862", \
-            "35.6437, 39.5278, 46.2322, 58.44, 82.1872, 129.111, 222.885", \
-            "44.8199, 48.973, 55.8363, 68.1104, 91.9048, 138.886, 232.657", \
-            "56.4609, 61.1597, 68.4842, 80.9786, 104.684, 151.647, 245.482" \
+            "22.1523, 25.8665, 32.358, 44.4347, 68.0429, 115.012, 208.719", \
+            "24.6975, 28.4205, 34.9131, 46.9914, 70.6074, 117.58, 211.289", \
+            "29.0399, 32.8281, 39.3866, 51.5346, 75.2117, 122.098, 215.862", \
+            "35.6437, 39.5277, 46.233, 58.44, 82.1872, 129.111, 222.885", \
+            "44.8199, 48.973, 55.8363, 68.1103, 91.9049, 138.886, 232.653", \
+            "56.4609, 61.1596, 68.4842, 81.0234, 104.684, 151.647, 245.482" \
           );
         }
 
@@ -225,13 +225,13 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.3321, 18.6174, 30.8689, 56.6633, 107.4, 210.372, 416.793", \
-            "12.3521, 18.5017, 31.1601, 56.2416, 107.505, 210.334, 416.786", \
-            "12.4178, 18.717, 31.2183, 56.2893, 107.507, 210.305, 416.797", \
-            "12.8493, 18.9678, 31.4409, 56.7684, 107.603, 210.32, 416.757", \
-            "13.8947, 19.9429, 32.1254, 57.2282, 107.737, 210.538, 416.845", \
-            "15.943, 21.9006, 33.4829, 57.7467, 108.454, 210.824, 417", \
-            "19.5732, 25.262, 36.4602, 59.7731, 109.547, 211.444, 417.334" \
+            "12.332, 18.6175, 30.8689, 56.6633, 107.4, 210.372, 416.793", \
+            "12.3522, 18.5021, 31.16, 56.2415, 107.505, 210.333, 416.786", \
+            "12.4178, 18.717, 31.2182, 56.2865, 107.507, 210.305, 416.797", \
+            "12.8492, 18.9677, 31.4372, 56.762, 107.603, 210.317, 416.757", \
+            "13.8947, 19.9429, 32.1263, 57.2282, 107.737, 210.538, 416.845", \
+            "15.9427, 21.9007, 33.4833, 57.7465, 108.454, 210.824, 417", \
+            "19.5731, 25.2619, 36.4602, 59.7696, 109.547, 211.444, 417.334" \
           );
         }
 
@@ -239,11 +239,11 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "21.2235, 24.5404, 30.143, 40.3645, 60.2653, 99.7073, 178.383", \
-            "23.0906, 26.4019, 32.0024, 42.2277, 62.1525, 101.589, 180.265", \
+            "21.2235, 24.5404, 30.143, 40.3645, 60.2653, 99.7073, 178.37", \
+            "23.0906, 26.4019, 32.0024, 42.2324, 62.1728, 101.589, 180.265", \
             "26.8984, 30.2032, 35.819, 46.0481, 65.98, 105.431, 184.115", \
-            "33.9708, 37.2948, 42.9482, 53.2141, 73.1452, 112.581, 191.305", \
-            "44.5011, 48.1001, 53.9589, 64.3501, 84.2888, 123.773, 202.496", \
+            "33.9708, 37.2948, 42.9482, 53.2141, 73.1452, 112.581, 191.292", \
+            "44.5011, 48.1001, 53.9589, 64.3501, 84.2888, 123.773, 202.49", \
             "59.1225, 63.1097, 69.4164, 79.9979, 99.9916, 139.463, 218.204", \
             "79.1989, 83.7525, 90.7062, 101.786, 121.901, 161.274, 240.006" \
           );
@@ -253,11 +253,11 @@ library (igra_asap7_R_TT_AND2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.5143, 15.4238, 25.2612, 44.8494, 84.9206, 165.083, 326.392", \
-            "10.5321, 15.4448, 25.1946, 44.7613, 84.7972, 165.13, 326.473", \
+            "10.5143, 15.4238, 25.2612, 44.8494, 84.9206, 165.083, 326.379", \
+            "10.5321, 15.4448, 25.1946, 44.8906, 84.9603, 165.13, 326.473", \
             "10.5145, 15.4818, 25.3289, 44.8738, 84.8078, 165.114, 326.451", \
-            "11.1448, 15.8691, 25.4284, 45.0081, 84.8258, 164.936, 326.47", \
-            "13.0088, 17.6423, 26.7039, 45.9788, 85.2162, 165.337, 326.496", \
+            "11.1448, 15.8691, 25.4284, 45.0081, 84.8258, 164.935, 326.457", \
+            "13.0088, 17.6423, 26.7039, 45.9788, 85.2163, 165.337, 326.488", \
             "15.9154, 20.3414, 29.3141, 47.9451, 86.4669, 165.81, 326.713", \
             "20.4794, 24.911, 33.1013, 51.1272, 88.5456, 166.91, 327.18" \
           );
@@ -271,7 +271,7 @@ library (igra_asap7_R_TT_AND2x2) {
       related_ground_pin : VSS;
       capacitance : 0.515173;
       rise_capacitance : 0.515173;
-      rise_capacitance_range (0.292583, 0.515173);
+      rise_capacitance_range (0.292581, 0.515173);
       fall_capacitance : 0.51434;
       fall_capacitance_range (0.301836, 0.51434);
       max_transition : 320;

@@ -150,13 +150,13 @@ library (igra_asap7_R_TT_BUFx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.1331, 21.5786, 27.7961, 39.6959, 63.2857, 110.06, 203.73", \
-            "19.9486, 23.3887, 29.59, 41.5317, 65.0934, 111.883, 205.553", \
-            "23.5598, 26.996, 33.2194, 45.1137, 68.7503, 115.557, 209.212", \
-            "29.5634, 33.049, 39.2997, 51.2702, 74.8642, 121.684, 215.345", \
-            "38.0043, 41.672, 48.0139, 59.973, 83.5762, 130.465, 224.108", \
-            "49.6105, 53.5794, 60.1352, 72.0683, 95.6162, 142.565, 236.203", \
-            "64.9619, 69.6322, 76.6644, 88.7824, 112.24, 159.04, 252.698" \
+            "18.1323, 21.5786, 27.7961, 39.6959, 63.2779, 110.06, 203.73", \
+            "19.9486, 23.3887, 29.599, 41.5238, 65.093, 111.883, 205.553", \
+            "23.5598, 26.996, 33.2194, 45.1136, 68.7507, 115.557, 209.212", \
+            "29.563, 33.049, 39.2997, 51.27, 74.8628, 121.676, 215.345", \
+            "38.0037, 41.6721, 48.0139, 59.973, 83.5762, 130.465, 224.108", \
+            "49.6095, 53.5792, 60.1352, 72.0663, 95.614, 142.562, 236.203", \
+            "64.9621, 69.6304, 76.6643, 88.7824, 112.24, 159.03, 252.71" \
           );
         }
 
@@ -164,13 +164,13 @@ library (igra_asap7_R_TT_BUFx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.033, 17.2786, 29.8394, 55.629, 106.398, 209.395, 415.59", \
-            "11.1727, 17.3316, 29.7217, 55.6021, 106.362, 209.358, 415.587", \
-            "11.144, 17.1978, 29.9112, 55.5356, 106.519, 209.437, 415.577", \
-            "11.9065, 17.8576, 30.246, 55.7729, 106.389, 209.436, 415.555", \
-            "13.5971, 19.2268, 31.0083, 56.0182, 106.908, 209.598, 415.563", \
-            "16.2717, 21.6282, 32.9229, 56.9878, 107.309, 209.713, 415.815", \
-            "20.6626, 26.0011, 36.1773, 59.1434, 108.435, 210.364, 416.091" \
+            "11.0473, 17.2786, 29.8394, 55.629, 106.315, 209.395, 415.59", \
+            "11.1727, 17.3316, 29.7994, 55.623, 106.363, 209.358, 415.587", \
+            "11.144, 17.1978, 29.9111, 55.5357, 106.519, 209.437, 415.577", \
+            "11.9048, 17.8576, 30.246, 55.7729, 106.388, 209.419, 415.555", \
+            "13.6017, 19.2256, 31.0083, 56.0182, 106.908, 209.598, 415.563", \
+            "16.2721, 21.6282, 32.9229, 56.9871, 107.309, 209.712, 415.815", \
+            "20.6626, 25.8876, 36.1772, 59.1434, 108.436, 210.369, 416.092" \
           );
         }
 
@@ -179,12 +179,12 @@ library (igra_asap7_R_TT_BUFx2) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "19.5028, 22.7536, 28.2823, 38.45, 58.3232, 97.6887, 176.318", \
-            "21.3387, 24.5933, 30.1171, 40.2923, 60.1746, 99.5401, 178.178", \
+            "21.3387, 24.5933, 30.1171, 40.2923, 60.1746, 99.5401, 178.177", \
             "25.0942, 28.3482, 33.8693, 44.0519, 63.9407, 103.33, 181.984", \
-            "31.7641, 35.0638, 40.6561, 50.869, 70.7225, 110.185, 188.846", \
-            "41.3058, 44.8962, 50.7845, 61.1193, 81.0332, 120.426, 199.094", \
-            "54.2622, 58.2608, 64.5334, 75.1465, 95.0879, 134.521, 213.182", \
-            "71.4946, 76.0384, 83.005, 94.1712, 114.201, 153.513, 232.192" \
+            "31.7668, 35.0638, 40.6561, 50.869, 70.7225, 110.185, 188.846", \
+            "41.3058, 44.8962, 50.7845, 61.1193, 81.0332, 120.426, 199.093", \
+            "54.2623, 58.2608, 64.5334, 75.1465, 95.0879, 134.521, 213.182", \
+            "71.4946, 76.0384, 83.005, 94.1712, 114.201, 153.513, 232.189" \
           );
         }
 
@@ -195,10 +195,10 @@ library (igra_asap7_R_TT_BUFx2) {
             "10.17, 15.1477, 24.9258, 44.8791, 84.6914, 164.743, 325.868", \
             "10.1779, 15.1569, 24.861, 44.8373, 84.6974, 164.724, 325.869", \
             "10.2148, 15.1676, 24.8247, 44.7325, 84.5322, 164.687, 325.87", \
-            "11.0845, 15.7533, 25.2443, 44.8062, 84.5765, 164.727, 325.77", \
-            "13.0076, 17.5054, 26.697, 45.8392, 85.2162, 164.931, 325.849", \
-            "15.9949, 20.5419, 29.3214, 47.6773, 86.1787, 165.354, 326.216", \
-            "20.6223, 25.1099, 33.4837, 50.8023, 88.6696, 166.562, 326.687" \
+            "11.0823, 15.7533, 25.2443, 44.8062, 84.5766, 164.727, 325.77", \
+            "13.0076, 17.5054, 26.6971, 45.8392, 85.2161, 164.931, 325.849", \
+            "15.9952, 20.542, 29.3214, 47.6773, 86.1787, 165.354, 326.216", \
+            "20.6223, 25.1099, 33.4838, 50.8024, 88.6696, 166.562, 326.683" \
           );
         }
 

@@ -154,13 +154,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.3707, 54.4114, 62.627, 76.3394, 100.701, 147.587, 240.903", \
-            "51.1649, 56.2085, 64.4205, 78.1346, 102.504, 149.407, 242.7", \
-            "54.7321, 59.7635, 67.9833, 81.6816, 106.054, 152.961, 246.267", \
-            "60.712, 65.7427, 73.9613, 87.6665, 112.035, 158.943, 252.229", \
-            "69.2675, 74.3279, 82.5562, 96.2656, 120.59, 167.53, 260.835", \
-            "81.2916, 86.3424, 94.5624, 108.249, 132.525, 179.52, 272.82", \
-            "97.7027, 102.769, 110.995, 124.726, 149.024, 195.963, 289.291" \
+            "49.3707, 54.4114, 62.6253, 76.3395, 100.701, 147.568, 240.869", \
+            "51.1649, 56.2085, 64.4205, 78.1344, 102.504, 149.401, 242.667", \
+            "54.7321, 59.7636, 67.9856, 81.6817, 106.054, 152.949, 246.234", \
+            "60.712, 65.7427, 73.9613, 87.6665, 112.035, 158.931, 252.199", \
+            "69.2674, 74.3292, 82.5562, 96.2657, 120.59, 167.517, 260.802", \
+            "81.2678, 86.3314, 94.5626, 108.247, 132.524, 179.515, 272.799", \
+            "97.7028, 102.769, 110.995, 124.726, 149.024, 195.961, 289.285" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.5591, 25.6586, 38.5902, 62.942, 111.435, 210.726, 413.014", \
-            "18.5571, 25.6895, 38.3415, 62.5125, 111.19, 210.843, 413.023", \
-            "18.5216, 25.6953, 38.2982, 62.7888, 111.132, 210.84, 413.087", \
-            "18.5601, 25.6139, 38.586, 62.8934, 111.438, 210.846, 413.028", \
-            "18.5272, 25.6093, 38.5584, 62.6945, 111.394, 210.836, 413.035", \
-            "18.5484, 25.6418, 38.4132, 62.622, 111.32, 210.815, 413.087", \
-            "18.5924, 25.7464, 38.5204, 62.9371, 111.306, 210.828, 413.089" \
+            "18.5591, 25.6586, 38.3921, 62.9421, 111.435, 210.708, 412.982", \
+            "18.5571, 25.6895, 38.3414, 62.5171, 111.189, 210.838, 412.991", \
+            "18.5215, 25.6951, 38.5487, 62.7898, 111.133, 210.828, 413.048", \
+            "18.5601, 25.6139, 38.586, 62.8939, 111.438, 210.834, 413", \
+            "18.5272, 25.6081, 38.5618, 62.6945, 111.394, 210.823, 412.997", \
+            "18.5626, 25.6456, 38.4145, 62.6197, 111.233, 210.799, 413.057", \
+            "18.5924, 25.7464, 38.5203, 62.9371, 111.305, 210.823, 413.076" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.5794, 54.1035, 62.8237, 75.8546, 97.5904, 137.633, 216.357", \
-            "50.3958, 55.9196, 64.6406, 77.6713, 99.4022, 139.467, 218.17", \
-            "54.0145, 59.5383, 68.2611, 81.2887, 103.028, 143.072, 221.799", \
-            "60.1424, 65.6647, 74.3877, 87.4229, 109.161, 149.207, 227.937", \
-            "68.9843, 74.5149, 83.2397, 96.27, 118.02, 158.096, 236.809", \
-            "81.3266, 86.8355, 95.5528, 108.571, 130.255, 170.37, 249.127", \
-            "98.5341, 104.029, 112.737, 125.782, 147.475, 187.577, 266.334" \
+            "48.5794, 54.1035, 62.8237, 75.8546, 97.5904, 137.633, 216.349", \
+            "50.3958, 55.9196, 64.6406, 77.6713, 99.4022, 139.467, 218.162", \
+            "54.0145, 59.5383, 68.2611, 81.2887, 103.028, 143.072, 221.791", \
+            "60.1424, 65.6647, 74.3877, 87.4229, 109.161, 149.207, 227.929", \
+            "68.9852, 74.5139, 83.2397, 96.27, 118.022, 158.096, 236.794", \
+            "81.3266, 86.8355, 95.5528, 108.571, 130.255, 170.367, 249.112", \
+            "98.5341, 104.029, 112.737, 125.782, 147.473, 187.577, 266.334" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.9252, 26.4044, 36.7908, 55.7088, 92.9905, 169.241, 326.568", \
-            "19.9582, 26.4336, 36.8475, 55.7415, 93.2451, 169.267, 326.569", \
-            "19.9675, 26.4245, 36.8315, 56.0745, 92.9495, 169.239, 326.567", \
-            "19.9657, 26.3816, 36.8322, 56.017, 92.9545, 169.24, 326.568", \
-            "19.8726, 26.4333, 36.8149, 56.0223, 93.2784, 169.359, 326.484", \
-            "19.974, 26.4361, 36.8375, 55.5934, 92.8747, 169.307, 326.481", \
-            "20.0689, 26.6088, 36.9522, 55.7928, 92.786, 169.335, 326.479" \
+            "19.9251, 26.4044, 36.7908, 55.7093, 92.9906, 169.241, 326.559", \
+            "19.9582, 26.4336, 36.8474, 55.7407, 93.2451, 169.267, 326.561", \
+            "19.9675, 26.4245, 36.8315, 56.0745, 92.9495, 169.239, 326.558", \
+            "19.9656, 26.3816, 36.8322, 56.0171, 92.9543, 169.24, 326.559", \
+            "19.873, 26.4336, 36.8148, 56.0222, 93.3078, 169.359, 326.466", \
+            "19.974, 26.4362, 36.8375, 55.5933, 92.6407, 169.304, 326.462", \
+            "20.0689, 26.6087, 36.9522, 55.7927, 92.7842, 169.333, 326.477" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_R_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.469674;
-      rise_capacitance : 0.469674;
-      rise_capacitance_range (0.468923, 0.469674);
-      fall_capacitance : 0.468494;
-      fall_capacitance_range (0.46752, 0.468494);
+      capacitance : 0.468923;
+      rise_capacitance : 0.468923;
+      rise_capacitance_range (0.468427, 0.468923);
+      fall_capacitance : 0.46763;
+      fall_capacitance_range (0.467513, 0.46763);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.2131, 27.5256, 28.9335, 34.6253, 46.7752, 64.4437, 87.9775" \
+            "27.2131, 27.5256, 28.9341, 34.6258, 46.8333, 64.4269, 87.9788" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.0359, 26.3812, 28.6961, 36.2305, 48.2345, 64.333, 86.1511" \
+            "26.0359, 26.3807, 28.696, 36.2319, 48.2383, 64.3402, 86.1627" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "36.1719, 36.4219, 37.7344, 42.2403, 52.6191, 72.5039, 99.3999" \
+            "36.1719, 36.4219, 37.7344, 42.2398, 52.6181, 72.5015, 99.4006" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.3242, 20.5856, 25.1869, 33.8032, 46.1843, 62.7054, 84.6162" \
+            "19.3242, 20.5854, 25.1865, 33.8023, 46.1829, 62.7031, 84.613" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.541777;
-      rise_capacitance : 0.541777;
-      rise_capacitance_range (0.499807, 0.541777);
+      capacitance : 0.542777;
+      rise_capacitance : 0.542777;
+      rise_capacitance_range (0.4997, 0.542777);
       fall_capacitance : 0.539724;
-      fall_capacitance_range (0.439596, 0.539724);
+      fall_capacitance_range (0.438624, 0.539724);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -275,13 +275,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.1306, 8.29625, 5.87855, 2.80768, -1.00304, -6.0046, -12.64", \
-            "11.4247, 9.59034, 7.17264, 4.10178, 0.266056, -4.81171, -11.53", \
-            "13.7991, 11.9397, 9.40601, 6.27887, 2.39885, -2.74931, -9.58997", \
-            "17.6809, 15.7915, 12.9328, 9.54883, 5.51924, 0.322764, -6.64067", \
-            "23.1591, 21.2271, 18.0821, 14.1744, 9.75563, 4.37086, -2.61757", \
-            "30.9557, 28.951, 25.5206, 21.0024, 15.8235, 9.88224, 2.54367", \
-            "41.4275, 39.3915, 35.718, 30.737, 24.8638, 18.0042, 9.71735" \
+            "10.1306, 8.29618, 5.87879, 2.80723, -1.00313, -6.00507, -12.6401", \
+            "11.4247, 9.59023, 7.17284, 4.10128, 0.265924, -4.81478, -11.53", \
+            "13.7994, 11.9399, 9.40605, 6.27882, 2.39815, -2.75029, -9.58972", \
+            "17.6789, 15.7912, 12.9326, 9.54726, 5.5166, 0.321335, -6.6406", \
+            "23.159, 21.2245, 18.0816, 14.1738, 9.7574, 4.36976, -2.61718", \
+            "30.9636, 28.9601, 25.5298, 21.012, 15.8236, 9.8791, 2.54449", \
+            "41.4288, 39.3918, 35.7184, 30.738, 24.8727, 18.0053, 9.71726" \
           );
         }
 
@@ -289,13 +289,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.3333, 0.514957, -3.30624, -9.95585, -19.1732, -31.4538, -47.2534", \
-            "3.60406, 1.75563, -1.95279, -8.50668, -17.724, -30.0296, -45.9071", \
-            "6.11342, 4.20355, 0.548083, -5.91858, -15.2041, -27.6694, -43.7415", \
-            "10.9268, 8.97174, 5.19151, -1.27515, -10.7357, -23.7642, -40.4479", \
-            "18.0443, 16.0559, 12.1021, 5.63546, -3.9255, -17.6605, -35.5497", \
-            "28.1909, 26.1492, 22.1045, 15.4623, 5.90133, -8.16074, -27.4643", \
-            "42.1383, 40.0596, 35.9468, 29.0983, 19.4251, 5.25621, -14.8515" \
+            "2.33333, 0.513637, -3.30645, -9.95616, -19.1751, -31.4546, -47.255", \
+            "3.60402, 1.75563, -1.95306, -8.50728, -17.7262, -30.0307, -45.9076", \
+            "6.11343, 4.20352, 0.547616, -5.91894, -15.2062, -27.67, -43.7424", \
+            "10.9265, 8.97167, 5.19147, -1.27509, -10.7382, -23.765, -40.4488", \
+            "18.0434, 16.0559, 12.1021, 5.63555, -3.92797, -17.6829, -35.5551", \
+            "28.1905, 26.1491, 22.1022, 15.4632, 5.89964, -8.15137, -27.4645", \
+            "42.1383, 40.0596, 35.9497, 29.0991, 19.4222, 5.19535, -14.8525" \
           );
         }
 
@@ -307,13 +307,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.91488, -2.79873, -0.984068, 1.40522, 4.68341, 9.1115, 14.9868", \
-            "-5.17964, -4.0899, -2.30081, 0.0884783, 3.48853, 7.98279, 13.8581", \
-            "-7.2486, -6.10555, -4.36977, -1.98049, 1.41957, 6.02941, 12.0553", \
-            "-10.1882, -8.91705, -7.09159, -4.65419, -1.31632, 3.18397, 9.20988", \
-            "-14.3627, -12.9432, -10.9087, -8.32117, -4.8717, -0.371404, 5.60769", \
-            "-19.9536, -18.4283, -16.2045, -13.3419, -9.64309, -4.90603, 1.00056", \
-            "-27.1742, -25.6489, -23.3134, -20.4982, -16.6105, -11.5463, -5.19531" \
+            "-3.91488, -2.79873, -0.984328, 1.4053, 4.69351, 9.15605, 14.9908", \
+            "-5.17958, -4.08994, -2.30107, 0.0885537, 3.4598, 7.98064, 13.8828", \
+            "-7.24859, -6.10576, -4.3705, -1.98087, 1.43628, 6.04354, 12.0517", \
+            "-10.1882, -8.91584, -7.0921, -4.65345, -1.31498, 3.18491, 9.25515", \
+            "-14.3627, -12.9426, -10.9103, -8.32118, -4.87273, -0.372847, 5.61065", \
+            "-19.9533, -18.4285, -16.2032, -13.3416, -9.64278, -4.90602, 1.00088", \
+            "-27.1742, -25.6494, -23.3057, -20.4994, -16.6099, -11.5463, -5.19532" \
           );
         }
 
@@ -321,13 +321,13 @@ library (igra_asap7_R_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.7606, 13.5238, 17.0204, 22.6656, 30.6175, 41.3137, 55.3948", \
-            "10.1844, 11.9226, 15.4192, 21.2182, 29.2184, 40.0889, 54.2818", \
-            "8.06408, 9.8023, 13.4079, 19.207, 27.3331, 38.2852, 52.5663", \
-            "5.76105, 7.47428, 11.0549, 17.0208, 25.2017, 36.1537, 50.5083", \
-            "2.76285, 4.38267, 7.9633, 14.3185, 22.9035, 34.2366, 48.5911", \
-            "-1.76019, -0.309372, 3.2341, 10.0721, 19.5919, 31.9038, 47.1198", \
-            "-7.75442, -6.50904, -3.48308, 3.09628, 13.4689, 27.4972, 44.2854" \
+            "11.7606, 13.5238, 17.021, 22.6667, 30.6164, 41.3152, 55.3928", \
+            "10.1843, 11.9225, 15.4196, 21.2186, 29.2205, 40.0878, 54.2822", \
+            "8.06426, 9.80247, 13.4078, 19.2068, 27.3322, 38.2821, 52.5677", \
+            "5.76114, 7.47435, 11.0546, 17.0208, 25.2019, 36.1519, 50.5087", \
+            "2.76286, 4.38295, 7.96324, 14.3186, 22.9039, 34.2367, 48.5935", \
+            "-1.75974, -0.309089, 3.23311, 10.0754, 19.5938, 31.9038, 47.1207", \
+            "-7.75448, -6.50605, -3.48287, 3.09776, 13.4722, 27.4612, 44.2857" \
           );
         }
 

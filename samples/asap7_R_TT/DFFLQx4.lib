@@ -154,12 +154,12 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "78.677, 82.4246, 88.7544, 100.753, 124.409, 171.51, 265.577", \
-            "80.5293, 84.2711, 90.6131, 102.578, 126.237, 173.345, 267.454", \
-            "84.3166, 88.0621, 94.402, 106.369, 130.022, 177.134, 271.243", \
-            "91.4565, 95.2015, 101.535, 113.512, 137.17, 184.278, 278.388", \
-            "102.549, 106.275, 112.606, 124.588, 148.302, 195.326, 289.417", \
-            "117.794, 121.481, 127.819, 139.787, 163.491, 210.537, 304.657", \
+            "78.677, 82.4246, 88.7541, 100.752, 124.413, 171.51, 265.575", \
+            "80.5297, 84.2711, 90.6125, 102.578, 126.236, 173.345, 267.451", \
+            "84.3166, 88.0621, 94.4017, 106.369, 130.02, 177.135, 271.24", \
+            "91.457, 95.2015, 101.535, 113.502, 137.169, 184.279, 278.388", \
+            "102.549, 106.275, 112.605, 124.587, 148.302, 195.326, 289.413", \
+            "117.788, 121.474, 127.813, 139.791, 163.49, 210.572, 304.654", \
             "138.276, 142.012, 148.318, 160.297, 183.98, 231.066, 325.152" \
           );
         }
@@ -168,13 +168,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "14.0572, 19.6936, 31.4134, 56.5684, 107.887, 211.911, 420.815", \
-            "14.0448, 19.6893, 31.4912, 56.703, 107.994, 212.004, 420.778", \
-            "14.032, 19.6903, 31.4085, 56.7031, 107.985, 212.005, 420.78", \
-            "14.0679, 19.6895, 31.5156, 56.7234, 107.948, 211.998, 420.756", \
-            "14.0504, 19.5778, 31.5027, 56.8164, 107.922, 212.009, 420.812", \
-            "13.9545, 19.5575, 31.2931, 56.668, 108.065, 212.033, 420.806", \
-            "13.9914, 19.5329, 31.2094, 56.4387, 107.951, 211.989, 420.8" \
+            "14.0563, 19.6936, 31.4119, 56.5633, 107.878, 211.911, 420.812", \
+            "14.0449, 19.6853, 31.4916, 56.7031, 107.991, 212.003, 420.776", \
+            "14.0321, 19.6865, 31.4069, 56.7032, 107.982, 212.004, 420.779", \
+            "14.068, 19.6856, 31.5155, 56.6441, 107.949, 211.997, 420.756", \
+            "14.0504, 19.5773, 31.503, 56.818, 107.921, 212.008, 420.809", \
+            "13.9545, 19.4579, 31.2003, 56.6631, 108.065, 212.03, 420.802", \
+            "13.9914, 19.5315, 31.2077, 56.4368, 107.95, 211.989, 420.8" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "70.5688, 73.8891, 79.5103, 89.7306, 109.627, 149.085, 227.978", \
-            "72.4336, 75.7563, 81.3694, 91.5921, 111.492, 150.949, 229.831", \
-            "76.2275, 79.552, 85.1704, 95.3758, 115.294, 154.773, 233.65", \
-            "83.4302, 86.753, 92.3582, 102.584, 122.466, 161.97, 240.826", \
-            "94.8432, 98.1699, 103.787, 113.994, 133.909, 173.388, 252.265", \
-            "110.905, 114.227, 119.822, 130.059, 149.927, 189.432, 268.325", \
-            "132.902, 136.228, 141.841, 152.071, 171.976, 211.431, 290.329" \
+            "70.5688, 73.8891, 79.5103, 89.7306, 109.627, 149.085, 227.964", \
+            "72.4336, 75.7563, 81.3693, 91.592, 111.492, 150.949, 229.816", \
+            "76.2275, 79.552, 85.1704, 95.3757, 115.294, 154.773, 233.633", \
+            "83.4302, 86.7531, 92.3583, 102.584, 122.466, 161.984, 240.837", \
+            "94.8432, 98.1699, 103.787, 113.994, 133.909, 173.388, 252.248", \
+            "110.905, 114.218, 119.821, 130.059, 149.928, 189.427, 268.306", \
+            "132.902, 136.228, 141.841, 152.071, 171.976, 211.428, 290.314" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "11.6358, 16.2591, 25.8264, 45.5435, 85.2791, 166.298, 329.381", \
-            "11.6328, 16.2457, 25.7435, 45.5494, 85.2784, 166.335, 329.346", \
-            "11.6227, 16.2519, 25.7586, 45.3965, 85.2902, 166.349, 329.438", \
-            "11.6068, 16.2533, 25.6616, 45.1621, 85.5264, 166.441, 329.388", \
-            "11.6198, 16.2432, 25.7605, 45.406, 85.2817, 166.348, 329.439", \
-            "11.6241, 16.2157, 25.5478, 44.9734, 85.3712, 166.259, 329.442", \
-            "11.6438, 16.2168, 25.5793, 45.5995, 85.3617, 166.368, 329.448" \
+            "11.6359, 16.2591, 25.8267, 45.5439, 85.2787, 166.298, 329.367", \
+            "11.6329, 16.2456, 25.7433, 45.5495, 85.2781, 166.335, 329.331", \
+            "11.6226, 16.2519, 25.7585, 45.3965, 85.2905, 166.349, 329.421", \
+            "11.6068, 16.2533, 25.6614, 45.1628, 85.5263, 166.46, 329.411", \
+            "11.6198, 16.2432, 25.7604, 45.4058, 85.2819, 166.348, 329.422", \
+            "11.624, 16.2149, 25.5478, 44.9716, 85.3695, 166.252, 329.408", \
+            "11.6437, 16.2167, 25.5794, 45.5995, 85.3605, 166.363, 329.433" \
           );
         }
 
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.4761, 21.6725, 25.5801, 33.6344, 45.3979, 61.4956, 82.615" \
+            "20.4761, 21.6724, 25.5808, 33.6315, 45.3869, 61.4719, 82.6367" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "48.0888, 48.0354, 48.0321, 50.5726, 60.2704, 77.8496, 103.374" \
+            "48.0888, 48.0354, 48.0318, 50.5724, 60.2706, 77.8497, 103.374" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.6, 22.0603, 26.2184, 34.5255, 46.6693, 63.0245, 84.4664" \
+            "20.6, 22.0603, 26.2184, 34.526, 46.6706, 63.0273, 84.4709" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "46.3718, 46.5565, 47.8446, 53.1528, 66.4623, 88.9898, 122.642" \
+            "46.3718, 46.5565, 47.8446, 53.1544, 66.4564, 88.9874, 122.644" \
           );
         }
 
@@ -263,10 +263,10 @@ library (igra_asap7_R_TT_DFFLQx4) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.53642;
-      rise_capacitance : 0.536049;
-      rise_capacitance_range (0.494996, 0.536049);
+      rise_capacitance : 0.53605;
+      rise_capacitance_range (0.494994, 0.53605);
       fall_capacitance : 0.53642;
-      fall_capacitance_range (0.433141, 0.53642);
+      fall_capacitance_range (0.433143, 0.53642);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -275,13 +275,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.68576, -5.69774, -9.71944, -17.0953, -27.9062, -42.1519, -60.6538", \
-            "-2.3219, -4.25976, -8.28146, -15.6574, -26.4682, -40.7959, -59.352", \
-            "-0.0320637, -1.89544, -5.81083, -13.1867, -24.16, -38.7168, -57.4475", \
-            "4.07703, 2.21366, -1.72793, -9.24983, -20.5743, -35.591, -54.7758", \
-            "10.4809, 8.51116, 4.56957, -3.03206, -14.9386, -30.842, -50.9613", \
-            "19.5579, 17.5502, 13.5266, 6.0249, -6.08341, -23.0993, -44.954", \
-            "31.5965, 29.5887, 25.5383, 18.0365, 6.33623, -10.8667, -34.5212" \
+            "-3.68584, -5.69815, -9.71941, -17.0955, -27.9064, -42.1521, -60.6539", \
+            "-2.32199, -4.25949, -8.28076, -15.6569, -26.4678, -40.7948, -59.352", \
+            "-0.0320122, -1.89618, -5.81104, -13.1871, -24.1607, -38.7167, -57.4476", \
+            "4.07569, 2.21152, -1.72834, -9.24989, -20.5746, -35.5909, -54.78", \
+            "10.4807, 8.51192, 4.57206, -3.03237, -14.9386, -30.8423, -50.9615", \
+            "19.5578, 17.5497, 13.5267, 6.02508, -6.08632, -23.0994, -44.9541", \
+            "31.5965, 29.5884, 25.5383, 18.0367, 6.3352, -10.8685, -34.5215" \
           );
         }
 
@@ -289,13 +289,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.01949, 7.70932, 5.67427, 2.33061, -2.5788, -9.31536, -18.4124", \
-            "10.2967, 8.96148, 6.92643, 3.63247, -1.30194, -8.1134, -17.2355", \
-            "12.7157, 11.3226, 9.15823, 5.86427, 1.01147, -5.94255, -15.3497", \
-            "16.6524, 15.116, 12.6372, 9.15426, 4.30146, -2.57069, -12.0895", \
-            "22.3288, 20.6433, 17.7594, 13.6952, 8.4502, 1.55021, -7.84969", \
-            "30.503, 28.5995, 25.261, 20.5335, 14.4307, 6.92581, -2.47409", \
-            "42.1544, 40.0946, 36.3061, 30.9012, 24.027, 15.5849, 5.29416" \
+            "9.01948, 7.71002, 5.67449, 2.332, -2.57969, -9.31613, -18.3502", \
+            "10.2967, 8.96223, 6.92669, 3.6324, -1.30429, -8.13462, -17.2159", \
+            "12.7156, 11.3227, 9.15814, 5.86384, 1.01282, -5.94572, -15.3102", \
+            "16.6523, 15.1165, 12.6357, 9.15448, 4.30347, -2.56835, -12.0905", \
+            "22.3297, 20.6433, 17.7591, 13.672, 8.44949, 1.54989, -7.84397", \
+            "30.5031, 28.5995, 25.2609, 20.5331, 14.4307, 6.92577, -2.46808", \
+            "42.1542, 40.0945, 36.306, 30.877, 24.0269, 15.5845, 5.29499" \
           );
         }
 
@@ -307,13 +307,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.5702, 13.3756, 17.0844, 23.8827, 33.6044, 46.836, 64.4614", \
-            "10.0027, 11.8081, 15.5168, 22.4478, 32.2433, 45.5484, 63.2274", \
-            "7.83955, 9.64493, 13.4259, 20.4227, 30.3045, 43.732, 61.4953", \
-            "5.31416, 7.09454, 10.8163, 17.8131, 27.8867, 41.4757, 59.3537", \
-            "1.19739, 2.97776, 6.85171, 14.342, 24.7185, 38.6237, 56.7898", \
-            "-5.3177, -3.53733, 0.39514, 8.51009, 20.0422, 34.9721, 53.9402", \
-            "-13.24, -11.4967, -7.90737, -0.481831, 11.6059, 28.4837, 49.4633" \
+            "11.5703, 13.3766, 17.0844, 23.8848, 33.6045, 46.836, 64.4614", \
+            "10.0026, 11.8089, 15.5167, 22.4463, 32.2434, 45.5492, 63.2273", \
+            "7.83926, 9.64557, 13.4229, 20.4232, 30.3054, 43.7297, 61.4956", \
+            "5.26947, 7.07577, 10.8165, 17.8168, 27.8843, 41.476, 59.3505", \
+            "1.19766, 3.00397, 6.85577, 14.3421, 24.7185, 38.6237, 56.7899", \
+            "-5.31699, -3.51069, 0.390611, 8.50016, 20.0421, 34.9721, 53.9403", \
+            "-13.2402, -11.4972, -7.90072, -0.511097, 11.6018, 28.4767, 49.4619" \
           );
         }
 
@@ -321,13 +321,13 @@ library (igra_asap7_R_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.41947, -3.17244, -0.800517, 2.3918, 6.59777, 12.5987, 21.0941", \
-            "-5.66027, -4.4713, -2.16391, 1.07923, 5.4252, 11.4261, 20.0078", \
-            "-7.87995, -6.61655, -4.39097, -1.18329, 3.16268, 9.41846, 18.1535", \
-            "-10.9126, -9.49505, -7.20574, -4.06545, 0.113467, 6.23725, 15.0592", \
-            "-15.0521, -13.5034, -10.9233, -7.54077, -3.36185, 2.51233, 11.135", \
-            "-20.7405, -19.1192, -16.3252, -12.5983, -8.11931, -2.11241, 6.22219", \
-            "-29.2338, -27.5313, -24.5255, -20.7208, -15.9773, -9.65402, -0.936323" \
+            "-4.41951, -3.1728, -0.801093, 2.39353, 6.63566, 12.5767, 21.0922", \
+            "-5.66043, -4.46911, -2.16474, 1.0769, 5.42604, 11.4378, 19.9533", \
+            "-7.87981, -6.61439, -4.39391, -1.183, 3.16614, 9.39542, 18.1413", \
+            "-10.9126, -9.49773, -7.2053, -4.06523, 0.113537, 6.23326, 15.077", \
+            "-15.0522, -13.503, -10.9238, -7.54079, -3.36202, 2.51236, 11.1044", \
+            "-20.7406, -19.1194, -16.3254, -12.6027, -8.10679, -2.11236, 6.21673", \
+            "-29.2339, -27.5318, -24.5261, -20.7201, -15.9805, -9.65314, -0.940267" \
           );
         }
 

@@ -155,12 +155,12 @@ library (igra_asap7_R_TT_DHLx2) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "41.0889, 45.189, 52.2065, 64.6698, 88.5045, 135.436, 229.224", \
-            "42.8967, 46.99, 54.008, 66.4842, 90.2885, 137.236, 231.036", \
-            "46.4732, 50.571, 57.5833, 70.0388, 93.8648, 140.836, 234.61", \
-            "52.2705, 56.3798, 63.403, 75.8549, 99.635, 146.627, 240.411", \
-            "60.5381, 64.6561, 71.6639, 84.1421, 107.864, 154.901, 248.66", \
-            "71.885, 75.9999, 83.0152, 95.4839, 119.196, 166.242, 260.041", \
-            "86.9398, 91.0716, 98.0899, 110.58, 134.325, 181.318, 275.094" \
+            "42.8955, 46.99, 54.008, 66.4842, 90.2886, 137.236, 231.036", \
+            "46.4732, 50.571, 57.5832, 70.0387, 93.8648, 140.836, 234.61", \
+            "52.2709, 56.3828, 63.403, 75.8549, 99.6349, 146.628, 240.411", \
+            "60.5386, 64.6561, 71.6639, 84.1437, 107.864, 154.901, 248.66", \
+            "71.8821, 75.9999, 83.0152, 95.4839, 119.196, 166.24, 260.041", \
+            "86.9398, 91.0716, 98.0898, 110.58, 134.325, 181.318, 275.093" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.7163, 20.2524, 32.6484, 57.9173, 108.342, 210.65, 417.054", \
-            "13.7006, 20.2085, 32.6519, 57.8545, 108.075, 210.647, 417.054", \
-            "13.6898, 20.2312, 32.7929, 57.9559, 108.077, 210.74, 417.034", \
-            "13.6905, 20.1333, 32.6717, 57.9603, 108.228, 210.587, 417.031", \
-            "13.6698, 20.2117, 32.6924, 57.5565, 108.335, 210.643, 417.027", \
-            "13.689, 20.2195, 32.5671, 57.7454, 108.172, 210.727, 417.024", \
-            "13.6915, 20.1404, 32.7135, 57.4337, 108.038, 210.704, 417.048" \
+            "13.7163, 20.2526, 32.6479, 57.9173, 108.342, 210.649, 417.054", \
+            "13.7005, 20.2086, 32.6515, 57.8548, 108.075, 210.646, 417.054", \
+            "13.6898, 20.2314, 32.7937, 57.9561, 108.077, 210.74, 417.034", \
+            "13.6905, 20.1335, 32.6703, 57.9602, 108.228, 210.588, 417.032", \
+            "13.6699, 20.2118, 32.6925, 57.5576, 108.335, 210.644, 417.027", \
+            "13.6927, 20.2196, 32.5671, 57.7454, 108.172, 210.726, 417.024", \
+            "13.6914, 20.1404, 32.7136, 57.4337, 108.038, 210.704, 417.048" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "40.0779, 44.2101, 50.8348, 61.9889, 82.3541, 121.896, 200.658", \
-            "41.896, 46.0263, 52.6516, 63.805, 84.1691, 123.71, 202.474", \
-            "45.4419, 49.5739, 56.1975, 67.3512, 87.7187, 127.259, 206.024", \
-            "51.3622, 55.4889, 62.1139, 73.2598, 93.6243, 133.173, 211.941", \
-            "60.0665, 64.1953, 70.8261, 81.9841, 102.322, 141.898, 220.68", \
-            "72.4752, 76.6175, 83.2383, 94.4298, 114.771, 154.306, 233.155", \
-            "89.8471, 94.0342, 100.717, 111.931, 132.307, 171.895, 250.686" \
+            "40.0779, 44.2101, 50.8347, 61.9888, 82.3541, 121.896, 200.644", \
+            "41.896, 46.0263, 52.6516, 63.805, 84.1691, 123.71, 202.46", \
+            "45.4419, 49.5739, 56.1975, 67.3511, 87.7188, 127.259, 206.009", \
+            "51.3622, 55.4889, 62.1139, 73.2598, 93.6243, 133.172, 211.919", \
+            "60.0667, 64.1944, 70.8261, 81.9843, 102.32, 141.894, 220.659", \
+            "72.4606, 76.618, 83.2386, 94.4317, 114.785, 154.302, 233.11", \
+            "89.8471, 94.0342, 100.717, 111.931, 132.307, 171.893, 250.685" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.5919, 18.7516, 28.7088, 48.1228, 87.049, 165.823, 325.803", \
-            "13.5968, 18.7487, 28.7568, 48.1348, 87.0393, 165.822, 325.819", \
-            "13.6018, 18.7645, 28.7254, 48.1384, 87.0472, 165.823, 325.814", \
-            "13.5945, 18.7739, 28.6989, 48.1357, 86.9862, 165.723, 325.816", \
-            "13.6737, 18.843, 28.7824, 48.1251, 86.873, 165.648, 325.828", \
-            "13.8806, 19.0972, 28.9231, 47.7974, 86.5009, 165.679, 325.882", \
-            "14.4559, 19.4599, 29.2306, 48.4136, 87.006, 165.747, 325.867" \
+            "13.5919, 18.7515, 28.7084, 48.1229, 87.0491, 165.823, 325.788", \
+            "13.5968, 18.7486, 28.7568, 48.1349, 87.0393, 165.822, 325.803", \
+            "13.6018, 18.7645, 28.7255, 48.1385, 87.0473, 165.823, 325.798", \
+            "13.5945, 18.7739, 28.6983, 48.1355, 86.9861, 165.721, 325.794", \
+            "13.6737, 18.8428, 28.7818, 48.1206, 86.8718, 165.62, 325.805", \
+            "13.8844, 19.0972, 28.9231, 47.7973, 86.5029, 165.677, 325.858", \
+            "14.4559, 19.4599, 29.2305, 48.4136, 87.006, 165.745, 325.866" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "25.9503, 30.1041, 37.1494, 49.6322, 73.4304, 120.376, 214.218", \
-            "27.2915, 31.4318, 38.4839, 50.9587, 74.7836, 121.771, 215.558", \
+            "25.9502, 30.1041, 37.1494, 49.6322, 73.4303, 120.376, 214.218", \
+            "27.2914, 31.4318, 38.4839, 50.9587, 74.7836, 121.771, 215.558", \
             "29.7858, 33.9285, 40.9727, 53.4645, 77.2986, 124.273, 218.083", \
-            "34.4536, 38.6396, 45.7172, 58.2112, 82.0341, 129.067, 222.868", \
-            "41.9813, 46.3176, 53.5361, 66.1351, 90.0497, 137.057, 230.905", \
-            "53.0532, 57.6732, 65.1459, 77.9088, 101.798, 148.953, 242.776", \
-            "68.1968, 73.3896, 81.3868, 94.4639, 118.473, 165.542, 259.432" \
+            "34.4536, 38.6395, 45.7172, 58.2115, 82.034, 129.067, 222.868", \
+            "41.9795, 46.3129, 53.5361, 66.1351, 90.0496, 137.057, 230.905", \
+            "53.0532, 57.6731, 65.1458, 77.9068, 101.798, 148.953, 242.777", \
+            "68.1968, 73.3896, 81.3883, 94.4645, 118.473, 165.542, 259.432" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.7277, 20.2198, 32.6548, 57.6232, 108.37, 210.683, 417.032", \
-            "13.7837, 20.1819, 32.7186, 57.8436, 108.355, 210.695, 417.009", \
-            "13.7461, 20.2131, 32.8618, 57.8284, 108.314, 210.738, 416.979", \
-            "14.0687, 20.4749, 33.0432, 58.0332, 108.41, 210.684, 417.053", \
-            "15.0842, 21.3304, 33.5837, 58.4995, 108.595, 210.887, 417.06", \
-            "16.9611, 23.2559, 35.1841, 59.2704, 109.235, 211.119, 417.253", \
-            "20.6645, 26.6924, 38.1547, 61.6185, 110.268, 211.862, 417.486" \
+            "13.7279, 20.2197, 32.6548, 57.6232, 108.37, 210.683, 417.032", \
+            "13.7838, 20.1819, 32.7186, 57.8436, 108.355, 210.695, 417.009", \
+            "13.7466, 20.213, 32.8618, 57.8284, 108.314, 210.738, 416.979", \
+            "14.0687, 20.4749, 33.0432, 58.0325, 108.41, 210.684, 417.053", \
+            "15.0852, 21.3289, 33.5837, 58.4995, 108.594, 210.887, 417.06", \
+            "16.9615, 23.256, 35.1841, 59.2708, 109.238, 211.119, 417.253", \
+            "20.6645, 26.6915, 38.1678, 61.6084, 110.266, 211.862, 417.486" \
           );
         }
 
@@ -243,13 +243,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "30.8433, 34.9932, 41.6853, 52.812, 73.1692, 112.718, 191.429", \
-            "32.2073, 36.3539, 43.0478, 54.1782, 74.5334, 114.094, 192.8", \
-            "34.8265, 38.9692, 45.662, 56.7968, 77.1558, 116.721, 195.448", \
-            "39.9676, 44.1086, 50.8067, 61.9412, 82.3232, 121.897, 200.639", \
-            "48.4278, 52.7597, 59.6671, 70.9214, 91.3815, 130.978, 209.743", \
-            "60.7529, 65.4303, 72.7225, 84.3341, 104.898, 144.592, 223.416", \
-            "78.0934, 83.3726, 91.3202, 103.425, 124.362, 164.033, 242.884" \
+            "30.8433, 34.9932, 41.6853, 52.812, 73.1692, 112.718, 191.415", \
+            "32.2073, 36.3539, 43.0478, 54.1782, 74.5334, 114.094, 192.778", \
+            "34.8265, 38.9692, 45.662, 56.7967, 77.1558, 116.721, 195.433", \
+            "39.9676, 44.1086, 50.8067, 61.9412, 82.3232, 121.897, 200.624", \
+            "48.4278, 52.7597, 59.667, 70.9338, 91.3815, 130.978, 209.728", \
+            "60.7529, 65.4304, 72.7225, 84.3341, 104.898, 144.592, 223.416", \
+            "78.0934, 83.3726, 91.3202, 103.425, 124.363, 164.033, 242.872" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.6502, 18.9951, 28.8229, 48.2241, 87.0159, 165.792, 325.8", \
-            "13.6542, 18.9466, 28.7452, 48.0517, 87.0396, 165.796, 325.856", \
-            "13.6469, 19.0016, 28.8788, 48.0595, 86.9325, 165.795, 325.831", \
-            "13.7625, 19.0937, 28.7584, 48.1642, 87.0571, 165.8, 325.782", \
-            "14.9945, 20.1972, 29.7991, 48.9301, 87.4963, 165.988, 325.838", \
-            "17.1971, 22.4115, 31.9152, 50.3903, 88.0177, 166.472, 326.206", \
-            "20.734, 26.223, 35.3242, 53.4554, 90.3587, 167.52, 326.697" \
+            "13.6502, 18.9949, 28.8224, 48.2216, 87.0159, 165.792, 325.784", \
+            "13.6542, 18.9466, 28.7394, 48.0456, 87.0396, 165.796, 325.832", \
+            "13.6469, 19.0016, 28.8788, 48.0534, 86.9325, 165.795, 325.815", \
+            "13.7624, 19.0937, 28.7584, 48.1642, 87.0571, 165.8, 325.766", \
+            "14.9945, 20.1972, 29.7991, 48.7784, 87.4963, 165.988, 325.821", \
+            "17.1974, 22.4114, 31.9103, 50.3903, 88.0177, 166.472, 326.206", \
+            "20.734, 26.223, 35.3242, 53.4555, 90.3587, 167.52, 326.686" \
           );
         }
 
@@ -273,11 +273,11 @@ library (igra_asap7_R_TT_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.468341;
-      rise_capacitance : 0.468341;
-      rise_capacitance_range (0.468244, 0.468341);
-      fall_capacitance : 0.467589;
-      fall_capacitance_range (0.46693, 0.467589);
+      capacitance : 0.468343;
+      rise_capacitance : 0.468343;
+      rise_capacitance_range (0.468244, 0.468343);
+      fall_capacitance : 0.46759;
+      fall_capacitance_range (0.46693, 0.46759);
       max_transition : 320;
       clock : true;
       timing () {
@@ -287,7 +287,7 @@ library (igra_asap7_R_TT_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.3125, 20.875, 23.6586, 30.8685, 42.5778, 59.5253, 81.5847" \
+            "20.3125, 20.875, 23.6586, 30.871, 42.5805, 59.5261, 81.5848" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_TT_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.1406, 29.6406, 31.8281, 38.2359, 50.7339, 71.1766, 97.4725" \
+            "29.1406, 29.6406, 31.8281, 38.236, 50.7341, 71.1765, 97.4725" \
           );
         }
 
@@ -311,9 +311,9 @@ library (igra_asap7_R_TT_DHLx2) {
       related_ground_pin : VSS;
       capacitance : 0.529583;
       rise_capacitance : 0.529583;
-      rise_capacitance_range (0.490677, 0.529583);
+      rise_capacitance_range (0.490671, 0.529583);
       fall_capacitance : 0.524441;
-      fall_capacitance_range (0.428667, 0.524441);
+      fall_capacitance_range (0.428664, 0.524441);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -322,13 +322,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.57812, 0.777055, -2.69037, -9.17553, -18.4435, -30.2716, -45.015", \
-            "3.93311, 2.08202, -1.3854, -7.74557, -17.0135, -28.9069, -43.8342", \
-            "6.73407, 4.70743, 1.02969, -5.26797, -14.536, -26.8461, -42.1812", \
-            "12.0382, 10.0116, 6.10092, -0.531235, -9.98048, -22.82, -39.3031", \
-            "20.3455, 18.3814, 14.4029, 7.48737, -2.45846, -15.8494, -33.2052", \
-            "32.4685, 30.5044, 26.4648, 19.6118, 9.61451, -4.38283, -22.8934", \
-            "48.7197, 46.7556, 42.841, 36.1755, 26.3657, 12.4933, -6.39226" \
+            "2.57812, 0.776729, -2.69356, -9.17854, -18.4433, -30.2705, -45.0149", \
+            "3.93321, 2.0815, -1.38879, -7.74877, -17.0136, -28.9071, -43.8345", \
+            "6.73396, 4.70677, 1.07957, -5.28041, -14.5452, -26.8521, -42.1851", \
+            "12.0379, 10.0107, 6.14176, -0.545164, -9.98803, -22.8236, -39.3034", \
+            "20.345, 18.3803, 14.3702, 7.54757, -2.43367, -15.8548, -33.205", \
+            "32.4677, 30.5031, 26.493, 19.6151, 9.63386, -4.40123, -22.9423", \
+            "48.7187, 46.754, 42.8689, 36.116, 26.3223, 12.4747, -6.37883" \
           );
         }
 
@@ -336,13 +336,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.0625, 17.5625, 15.5, 13.5, 13.308, 17.1396, 26.1929", \
-            "20.4375, 18.9375, 16.8125, 14.875, 14.3286, 17.8317, 26.4221", \
-            "23, 21.5625, 19.4375, 17.2975, 15.9576, 18.7366, 25.8578", \
-            "28.1875, 26.6875, 24.5, 22.0773, 19.3378, 20.2295, 24.7809", \
-            "36.5, 34.9375, 32.5625, 29.6382, 26.2949, 23.0658, 24.624", \
-            "48.6875, 47, 44.3125, 40.8882, 36.8574, 32.027, 27.0182", \
-            "65.875, 64.0625, 61.125, 57.1382, 52.2949, 46.652, 39.6972" \
+            "19.0625, 17.5625, 15.5, 13.5, 13.308, 17.1392, 26.2288", \
+            "20.4375, 18.9375, 16.8125, 14.875, 14.3285, 17.8338, 26.3562", \
+            "23, 21.5625, 19.4375, 17.2975, 15.9576, 18.7366, 25.8579", \
+            "28.1875, 26.6875, 24.5, 22.0774, 19.3414, 20.2289, 24.781", \
+            "36.5, 34.9375, 32.5625, 29.6365, 26.2968, 23.0558, 24.6192", \
+            "48.6875, 47, 44.3125, 40.8865, 36.8593, 32.0327, 27.0165", \
+            "65.875, 64.0625, 61.125, 57.1365, 52.2968, 46.6577, 39.7152" \
           );
         }
 
@@ -354,13 +354,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.44612, 3.197, 6.81986, 13.1677, 22.1462, 34.1254, 49.7458", \
-            "0.209224, 1.89916, 5.43331, 11.7464, 20.725, 32.7695, 48.451", \
-            "-2.3552, -0.553525, 2.98062, 9.26875, 18.3586, 30.5531, 46.4349", \
-            "-7.22263, -5.29214, -1.51304, 5.01501, 14.302, 26.8565, 43.2335", \
-            "-14.6921, -12.7154, -8.82864, -2.0047, 7.77683, 20.9132, 38.0275", \
-            "-25.2077, -23.256, -19.3086, -12.4847, -2.48016, 11.4518, 29.6591", \
-            "-39.004, -37.0816, -33.1592, -26.3352, -16.4338, -2.58042, 16.4233" \
+            "1.44614, 3.19684, 6.82007, 13.1713, 22.1466, 34.1252, 49.7457", \
+            "0.209225, 1.89916, 5.43336, 11.7459, 20.7212, 32.7702, 48.4509", \
+            "-2.35478, -0.553575, 2.98063, 9.26819, 18.353, 30.5394, 46.451", \
+            "-7.22264, -5.29226, -1.51301, 5.01415, 14.3016, 26.8597, 43.2411", \
+            "-14.6922, -12.7152, -8.82755, -2.00511, 7.77689, 20.9127, 38.0275", \
+            "-25.2077, -23.2556, -19.3074, -12.485, -2.48047, 11.4518, 29.6591", \
+            "-39.0039, -37.0811, -33.1579, -26.3355, -16.4338, -2.58043, 16.4234" \
           );
         }
 
@@ -368,13 +368,13 @@ library (igra_asap7_R_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-10.6183, -9.40942, -8.03368, -6.39411, -3.85415, -0.0383006, 5.65546", \
-            "-11.9888, -10.78, -9.3428, -7.70323, -5.18826, -1.37242, 4.32135", \
-            "-14.5994, -13.3906, -11.7521, -9.97724, -7.46227, -3.67239, 2.02137", \
-            "-19.2692, -17.934, -16.1128, -13.9863, -11.2445, -7.49797, -1.93414", \
-            "-25.9981, -24.519, -22.4272, -19.8909, -16.6812, -12.589, -7.22776", \
-            "-35.3778, -33.8078, -31.4455, -28.52, -24.7565, -20.0334, -14.0543", \
-            "-48.2439, -46.587, -43.9927, -40.7776, -36.65, -31.3006, -24.6237" \
+            "-10.6183, -9.40674, -8.03675, -6.40046, -3.85439, 0.0171334, 5.62544", \
+            "-11.9888, -10.7773, -9.34368, -7.70739, -5.1884, -1.34188, 4.36088", \
+            "-14.5992, -13.3877, -11.7521, -9.97995, -7.46096, -3.67371, 2.02906", \
+            "-19.2693, -17.9339, -16.1138, -13.9833, -11.2448, -7.49771, -1.9342", \
+            "-25.9991, -24.5135, -22.4291, -19.909, -16.7012, -12.5932, -7.22766", \
+            "-35.3777, -33.8082, -31.4464, -28.5204, -24.7565, -20.0354, -14.029", \
+            "-48.2443, -46.5869, -43.9927, -40.7774, -36.6502, -31.3006, -24.6236" \
           );
         }
 

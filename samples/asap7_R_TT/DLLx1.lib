@@ -154,13 +154,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "29.8989, 33.7086, 40.4149, 52.5769, 76.1555, 122.853, 216.279", \
-            "31.746, 35.5518, 42.2609, 54.4427, 78.0282, 124.738, 218.124", \
-            "35.4352, 39.246, 45.9517, 58.129, 81.7059, 128.436, 221.813", \
-            "41.7622, 45.5703, 52.2851, 64.4761, 88.0187, 134.79, 228.175", \
-            "50.7857, 54.6305, 61.3772, 73.5996, 97.2036, 143.933, 237.335", \
-            "63.2509, 67.1525, 73.9445, 86.2036, 109.789, 156.561, 250.007", \
-            "79.9888, 83.9893, 90.8986, 103.229, 126.86, 173.664, 267.042" \
+            "29.8989, 33.7086, 40.4149, 52.577, 76.1554, 122.853, 216.279", \
+            "31.746, 35.5518, 42.2609, 54.4428, 78.0282, 124.738, 218.124", \
+            "35.4352, 39.2463, 45.9517, 58.1289, 81.7062, 128.436, 221.813", \
+            "41.7622, 45.5702, 52.2851, 64.4761, 88.0191, 134.79, 228.175", \
+            "50.7857, 54.6282, 61.3772, 73.5996, 97.2039, 143.933, 237.335", \
+            "63.2509, 67.1501, 73.9524, 86.2199, 109.787, 156.564, 249.986", \
+            "79.989, 83.9895, 90.8987, 103.234, 126.86, 173.664, 267.042" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6569, 19.0748, 31.7191, 56.7893, 106.816, 208.421, 412.974", \
-            "12.6972, 19.0301, 31.6897, 56.362, 106.806, 208.526, 412.972", \
-            "12.6709, 19.1376, 31.7222, 56.7118, 106.96, 208.558, 412.988", \
-            "12.7609, 19.1313, 31.4689, 56.7197, 106.997, 208.551, 412.994", \
-            "13.0123, 19.2985, 31.5752, 56.8457, 106.905, 208.465, 412.95", \
-            "13.5345, 19.7673, 32.0936, 56.5936, 106.798, 208.538, 413.001", \
-            "14.4359, 20.5642, 32.4407, 57.4168, 107.299, 208.721, 412.983" \
+            "12.6568, 19.0747, 31.719, 56.7891, 106.816, 208.421, 412.962", \
+            "12.6972, 19.0299, 31.6896, 56.3577, 106.805, 208.526, 412.96", \
+            "12.6708, 19.0531, 31.7222, 56.7124, 106.96, 208.556, 412.975", \
+            "12.7609, 19.1359, 31.4695, 56.7199, 106.998, 208.551, 412.981", \
+            "13.0123, 19.2967, 31.5752, 56.8457, 106.903, 208.465, 412.939", \
+            "13.5343, 19.7231, 32.025, 56.5948, 106.798, 208.537, 412.99", \
+            "14.4359, 20.5641, 32.4407, 57.5452, 107.299, 208.721, 412.968" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "44.3447, 47.9988, 54.0674, 64.7118, 84.7345, 124.07, 202.619", \
-            "46.1558, 49.8091, 55.8788, 66.5272, 86.54, 125.901, 204.425", \
-            "49.8107, 53.475, 59.5467, 70.1878, 90.1682, 129.548, 208.081", \
-            "55.8888, 59.5448, 65.6165, 76.2593, 96.2819, 135.612, 214.165", \
-            "64.4904, 68.1541, 74.2365, 84.8736, 104.849, 144.217, 222.774", \
-            "76.1474, 79.812, 85.8957, 96.5578, 116.524, 155.863, 234.437", \
-            "91.607, 95.2761, 101.362, 112.026, 132.013, 171.363, 249.901" \
+            "44.3447, 47.9988, 54.0674, 64.7118, 84.7345, 124.07, 202.605", \
+            "46.1559, 49.8093, 55.8788, 66.5272, 86.54, 125.901, 204.418", \
+            "49.8107, 53.475, 59.5467, 70.1878, 90.168, 129.548, 208.067", \
+            "55.8891, 59.5448, 65.6162, 76.2593, 96.2819, 135.613, 214.158", \
+            "64.4893, 68.1541, 74.236, 84.8736, 104.849, 144.217, 222.767", \
+            "76.1517, 79.821, 85.9053, 96.5587, 116.522, 155.863, 234.43", \
+            "91.607, 95.2761, 101.362, 112.026, 132.013, 171.363, 249.894" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.9643, 16.9783, 26.6061, 45.7205, 84.7994, 163.035, 321.432", \
-            "11.9649, 16.9788, 26.5903, 45.7861, 84.7565, 162.954, 321.353", \
-            "11.9437, 16.9798, 26.6088, 45.7717, 84.5249, 162.883, 321.432", \
-            "11.9605, 16.975, 26.5988, 45.7567, 84.8046, 163.028, 321.325", \
-            "11.8946, 16.9448, 26.711, 45.6614, 84.5962, 163.019, 321.369", \
-            "11.9527, 16.9354, 26.5436, 45.6159, 84.2014, 162.918, 321.405", \
-            "11.9481, 16.9121, 26.6935, 45.7531, 84.496, 162.824, 321.4" \
+            "11.9643, 16.9783, 26.6062, 45.7206, 84.7994, 163.035, 321.417", \
+            "11.9649, 16.9789, 26.5904, 45.7861, 84.7565, 162.954, 321.345", \
+            "11.9437, 16.9798, 26.6105, 45.7716, 84.5247, 162.883, 321.416", \
+            "11.9605, 16.9751, 26.5986, 45.7566, 84.8046, 163.028, 321.317", \
+            "11.8935, 16.9448, 26.7157, 45.6613, 84.5962, 163.019, 321.361", \
+            "11.9508, 16.9479, 26.5442, 45.6151, 84.201, 162.917, 321.398", \
+            "11.9481, 16.9121, 26.6935, 45.7531, 84.496, 162.824, 321.393" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "22.3154, 26.099, 32.775, 44.9347, 68.5288, 115.303, 208.712", \
+            "22.3154, 26.099, 32.775, 44.9346, 68.528, 115.303, 208.712", \
             "23.6506, 27.4267, 34.1048, 46.2667, 69.8674, 116.648, 210.057", \
-            "26.0844, 29.8623, 36.5435, 48.7175, 72.3393, 119.109, 212.529", \
-            "30.3542, 34.2052, 40.9489, 53.1378, 76.7656, 123.543, 217.024", \
-            "37.0407, 41.01, 47.8694, 60.1622, 83.8128, 130.715, 224.169", \
-            "46.6313, 50.8524, 57.925, 70.3512, 94.0731, 140.973, 234.479", \
-            "59.3807, 64.1616, 71.7097, 84.3835, 108.096, 155.061, 248.644" \
+            "26.0835, 29.8622, 36.5435, 48.7175, 72.3393, 119.109, 212.529", \
+            "30.3542, 34.2052, 40.9476, 53.1378, 76.7655, 123.543, 217.024", \
+            "37.0407, 41.0098, 47.8694, 60.1622, 83.8127, 130.715, 224.169", \
+            "46.6312, 50.8524, 57.925, 70.3511, 94.0697, 140.973, 234.479", \
+            "59.3887, 64.1615, 71.7097, 84.3835, 108.105, 155.061, 248.644" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.7282, 19.0564, 31.5149, 56.164, 106.89, 208.53, 412.955", \
-            "12.785, 19.0603, 31.529, 56.2685, 106.709, 208.536, 412.93", \
-            "12.7526, 19.0408, 31.3389, 56.223, 106.618, 208.531, 412.91", \
-            "13.1595, 19.4723, 31.6133, 56.7442, 106.827, 208.392, 412.975", \
-            "14.0586, 20.2603, 32.2142, 56.7532, 107.217, 208.661, 412.975", \
-            "15.8265, 21.8803, 33.6207, 57.7813, 107.652, 208.887, 413.155", \
-            "19.0604, 24.9264, 36.0206, 59.5323, 108.65, 209.48, 413.44" \
+            "12.7282, 19.0564, 31.5149, 56.1644, 106.891, 208.53, 412.946", \
+            "12.785, 19.0603, 31.529, 56.2685, 106.709, 208.536, 412.922", \
+            "12.7527, 19.0408, 31.3389, 56.2231, 106.618, 208.531, 412.899", \
+            "13.1595, 19.4723, 31.6124, 56.7442, 106.827, 208.392, 412.963", \
+            "14.0586, 20.2594, 32.2142, 56.7526, 107.217, 208.661, 412.966", \
+            "15.8265, 21.8803, 33.6207, 57.7813, 107.652, 208.887, 413.146", \
+            "19.0542, 24.9268, 36.0206, 59.5323, 108.654, 209.479, 413.426" \
           );
         }
 
@@ -243,13 +243,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.0828, 29.7787, 35.9453, 46.5561, 66.5697, 105.926, 184.399", \
-            "27.4058, 31.0957, 37.2622, 47.8719, 67.8523, 107.234, 185.743", \
-            "29.9834, 33.6652, 39.8391, 50.4667, 70.485, 109.855, 188.347", \
-            "34.7877, 38.521, 44.7285, 55.384, 75.4113, 114.796, 193.309", \
-            "42.2325, 46.1685, 52.6068, 63.4098, 83.4978, 122.952, 201.498", \
-            "52.9274, 57.2, 63.9819, 75.0378, 95.2971, 134.76, 213.397", \
-            "67.9181, 72.7495, 80.1389, 91.6584, 112.064, 151.546, 230.26" \
+            "26.0828, 29.7788, 35.9452, 46.5576, 66.5698, 105.926, 184.392", \
+            "27.4058, 31.0957, 37.2622, 47.8719, 67.8522, 107.234, 185.729", \
+            "29.9834, 33.6652, 39.8391, 50.4669, 70.485, 109.855, 188.333", \
+            "34.7877, 38.521, 44.7284, 55.3839, 75.4113, 114.796, 193.302", \
+            "42.2325, 46.1685, 52.601, 63.4138, 83.4979, 122.952, 201.49", \
+            "52.9273, 57.1999, 63.982, 75.0391, 95.2972, 134.76, 213.396", \
+            "67.9181, 72.7495, 80.1389, 91.6584, 112.064, 151.546, 230.256" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.0158, 17.0966, 26.7726, 46.0473, 84.7899, 162.998, 321.385", \
-            "12.0527, 17.0781, 26.7395, 45.9804, 84.5194, 162.896, 321.372", \
-            "12.0416, 17.0824, 26.7502, 46.0939, 84.7935, 162.946, 321.423", \
-            "12.3972, 17.3509, 26.9751, 46.2082, 84.8353, 163.019, 321.401", \
-            "13.5218, 18.5037, 27.7585, 46.5704, 85.0312, 163.068, 321.527", \
-            "15.3497, 20.3966, 29.5615, 47.8808, 85.5574, 163.628, 321.721", \
-            "18.3707, 23.447, 32.3783, 50.1802, 87.5105, 164.402, 322.115" \
+            "12.0158, 17.0965, 26.7717, 46.1234, 84.79, 162.998, 321.379", \
+            "12.0527, 17.0781, 26.7395, 45.9804, 84.5194, 162.896, 321.358", \
+            "12.0416, 17.0824, 26.7502, 46.0939, 84.7935, 162.946, 321.408", \
+            "12.3972, 17.3509, 26.975, 46.2083, 84.8353, 163.019, 321.393", \
+            "13.5217, 18.5037, 27.7533, 46.8463, 85.0308, 163.068, 321.518", \
+            "15.3497, 20.3966, 29.561, 47.8809, 85.5574, 163.628, 321.72", \
+            "18.3707, 23.447, 32.3783, 50.1802, 87.5105, 164.401, 322.109" \
           );
         }
 
@@ -273,11 +273,11 @@ library (igra_asap7_R_TT_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.470916;
-      rise_capacitance : 0.470916;
-      rise_capacitance_range (0.469597, 0.470916);
-      fall_capacitance : 0.468931;
-      fall_capacitance_range (0.468796, 0.468931);
+      capacitance : 0.470364;
+      rise_capacitance : 0.470364;
+      rise_capacitance_range (0.469599, 0.470364);
+      fall_capacitance : 0.46978;
+      fall_capacitance_range (0.469639, 0.46978);
       max_transition : 320;
       clock : true;
       timing () {
@@ -287,7 +287,7 @@ library (igra_asap7_R_TT_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.4531, 20.9926, 25.532, 34.6627, 48.3846, 67.2662, 92.5026" \
+            "19.4531, 21.0499, 25.5023, 34.6854, 48.4273, 67.2639, 92.4572" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_TT_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.75, 24.125, 26.1209, 32.7377, 43.8704, 60.734, 83.1642" \
+            "23.75, 24.125, 26.112, 32.7713, 43.8747, 60.7278, 83.1588" \
           );
         }
 
@@ -309,11 +309,11 @@ library (igra_asap7_R_TT_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.537811;
-      rise_capacitance : 0.537811;
-      rise_capacitance_range (0.49442, 0.537811);
-      fall_capacitance : 0.534326;
-      fall_capacitance_range (0.432896, 0.534326);
+      capacitance : 0.537814;
+      rise_capacitance : 0.537814;
+      rise_capacitance_range (0.493913, 0.537814);
+      fall_capacitance : 0.535337;
+      fall_capacitance_range (0.43289, 0.535337);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -322,13 +322,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10, 8.87732, 8.0588, 7.75026, 8.3527, 11.6189, 20.5529", \
-            "11.385, 10.1726, 9.3541, 8.92827, 9.37689, 12.2741, 20.517", \
-            "13.8325, 12.6201, 11.5152, 10.9274, 11.0022, 13.0858, 19.5657", \
-            "18.0366, 16.716, 15.2024, 14.0806, 13.4105, 14.0526, 17.9335", \
-            "24.424, 23.016, 21.1235, 19.026, 17.3188, 16.2114, 17.199", \
-            "33.5571, 32.0138, 29.8059, 27.1469, 23.8061, 21.0277, 19.2352", \
-            "45.7485, 44.0801, 41.6222, 38.5431, 34.7476, 30.225, 25.7355" \
+            "10, 8.87426, 8.05954, 7.75024, 8.34827, 11.6682, 20.5915", \
+            "11.385, 10.1726, 9.35787, 8.92945, 9.37477, 12.2756, 20.5145", \
+            "13.8325, 12.6201, 11.5152, 10.9261, 11.0047, 13.0851, 19.5662", \
+            "18.0366, 16.716, 15.2024, 14.0806, 13.4116, 14.0525, 17.9331", \
+            "24.424, 23.0159, 21.1251, 19.026, 17.3188, 16.2113, 17.199", \
+            "33.5571, 32.0134, 29.8095, 27.0981, 23.8088, 21.0279, 19.2352", \
+            "45.7484, 44.0797, 41.6258, 38.5833, 34.8022, 30.2159, 25.7357" \
           );
         }
 
@@ -336,13 +336,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.1802, 1.56668, -1.61511, -6.98102, -14.531, -24.3766, -36.7618", \
-            "4.48674, 2.79276, -0.389028, -5.58537, -13.1354, -23.0317, -35.4583", \
-            "7.04487, 5.28034, 2.06739, -3.12896, -10.7307, -20.8215, -33.5574", \
-            "12.0869, 10.2542, 6.78622, 1.48075, -6.25659, -16.8601, -30.2659", \
-            "19.6605, 17.7853, 14.1164, 8.5135, 0.622554, -10.4714, -24.9198", \
-            "30.5102, 28.635, 24.9661, 19.1702, 10.9141, -0.548537, -15.9059", \
-            "45.5125, 43.6372, 39.9035, 33.962, 25.7059, 14.0015, -1.92094" \
+            "3.18021, 1.56405, -1.62641, -6.9803, -14.5381, -24.3776, -36.7571", \
+            "4.48489, 2.7937, -0.396754, -5.59655, -13.1544, -23.0319, -35.4583", \
+            "7.05412, 5.28095, 2.0655, -3.13431, -10.7293, -20.8223, -33.5568", \
+            "12.0899, 10.2557, 6.78876, 1.48071, -6.25629, -16.8599, -30.2663", \
+            "19.6569, 17.7856, 14.1164, 8.55798, 0.627534, -10.4723, -24.9197", \
+            "30.5043, 28.633, 24.9638, 19.1338, 10.8999, -0.553641, -15.9073", \
+            "45.5096, 43.6383, 39.9048, 34.0072, 25.7074, 14.0713, -1.89983" \
           );
         }
 
@@ -354,13 +354,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-6.63869, -5.71273, -4.5689, -2.91599, -0.571026, 2.67616, 6.8957", \
-            "-7.96901, -7.04305, -5.89922, -4.20086, -1.8559, 1.39129, 5.68025", \
-            "-10.3623, -9.29547, -8.05065, -6.35229, -4.00732, -0.67026, 3.68926", \
-            "-14.0354, -12.8475, -11.3621, -9.54069, -7.09934, -3.84788, 0.442301", \
-            "-19.4882, -18.1489, -16.3274, -14.115, -11.3555, -7.91989, -3.62971", \
-            "-26.8712, -25.3876, -23.3758, -20.8, -17.526, -13.5432, -8.90253", \
-            "-36.2453, -34.7866, -32.662, -29.9214, -26.4185, -21.8976, -16.4196" \
+            "-6.63868, -5.71235, -4.56975, -2.91878, -0.558463, 2.68372, 6.8934", \
+            "-7.96782, -7.04149, -5.89889, -4.20101, -1.8407, 1.40149, 5.68138", \
+            "-10.3597, -9.29584, -8.05078, -6.3529, -3.99258, -0.670033, 3.68754", \
+            "-14.0349, -12.846, -11.3609, -9.54032, -7.09807, -3.84776, 0.443016", \
+            "-19.4884, -18.1485, -16.3231, -14.1142, -11.3559, -7.92039, -3.62962", \
+            "-26.871, -25.3937, -23.3766, -20.7947, -17.5204, -13.5432, -8.90256", \
+            "-36.2454, -34.7681, -32.6634, -29.9226, -26.4118, -21.8925, -16.4252" \
           );
         }
 
@@ -368,13 +368,13 @@ library (igra_asap7_R_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.336864, 1.94785, 5.33932, 10.6723, 18.0908, 27.9167, 40.7062", \
-            "-0.907258, 0.674773, 3.96081, 9.23781, 16.6564, 26.5705, 39.36", \
-            "-3.43351, -1.75739, 1.50164, 6.77864, 14.3313, 24.3781, 37.3037", \
-            "-7.9262, -6.17367, -2.84177, 2.4913, 10.2523, 20.7394, 34.0895", \
-            "-14.6497, -12.7921, -9.28816, -3.874, 4.01319, 15.0584, 29.3453", \
-            "-23.9688, -22.1394, -18.5109, -12.9672, -4.96199, 6.40289, 21.6895", \
-            "-36.585, -34.7556, -31.1272, -25.3934, -17.4132, -5.966, 10.0413" \
+            "0.336871, 1.94771, 5.33809, 10.6778, 18.0915, 27.9167, 40.707", \
+            "-0.90734, 0.67695, 3.96072, 9.23954, 16.6532, 26.5751, 39.3654", \
+            "-3.43318, -1.75745, 1.50132, 6.78014, 14.331, 24.3781, 37.3036", \
+            "-7.92503, -6.16939, -2.84308, 2.49134, 10.2526, 20.7386, 34.0898", \
+            "-14.6495, -12.791, -9.2893, -3.87002, 4.0111, 15.0589, 29.3452", \
+            "-23.9695, -22.1394, -18.5111, -12.9557, -4.96159, 6.40307, 21.7344", \
+            "-36.5853, -34.7552, -31.1269, -25.3934, -17.4242, -5.96673, 10.0436" \
           );
         }
 

@@ -156,13 +156,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.537, 18.8316, 22.648, 29.4758, 42.682, 68.9879, 121.583", \
+            "16.537, 18.8316, 22.648, 29.4758, 42.682, 68.9882, 121.583", \
             "18.3136, 20.5932, 24.4193, 31.2595, 44.474, 70.7908, 123.381", \
-            "21.9797, 24.2486, 28.0606, 34.9081, 48.1375, 74.484, 127.059", \
-            "28.0786, 30.4337, 34.264, 41.0792, 54.3118, 80.6704, 133.254", \
-            "36.6489, 39.0155, 42.8307, 49.6226, 62.898, 89.2872, 141.888", \
-            "47.8085, 50.0988, 53.8431, 60.6315, 73.9184, 100.322, 152.986", \
-            "61.5252, 63.7963, 67.5296, 74.3282, 87.6186, 114.047, 166.71" \
+            "21.978, 24.2486, 28.0606, 34.9081, 48.1375, 74.484, 127.059", \
+            "28.0786, 30.434, 34.264, 41.0794, 54.3118, 80.6705, 133.26", \
+            "36.6489, 39.0155, 42.8307, 49.6291, 62.9046, 89.2871, 141.888", \
+            "47.8088, 50.1009, 53.8405, 60.6283, 73.9064, 100.321, 152.992", \
+            "61.5256, 63.7968, 67.53, 74.3286, 87.619, 114.047, 166.709" \
           );
         }
 
@@ -170,13 +170,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.95271, 11.2213, 17.4572, 30.3775, 57.1193, 111.088, 218.99", \
-            "7.94949, 11.1632, 17.4786, 30.3682, 57.1213, 111.141, 219.074", \
-            "8.07987, 11.2616, 17.4533, 30.3827, 57.1003, 110.937, 219.031", \
-            "9.00536, 11.9429, 17.8584, 30.5571, 57.1691, 110.881, 218.996", \
-            "10.2847, 12.91, 18.4737, 30.8206, 56.9995, 111.09, 219.186", \
-            "10.9307, 13.3205, 18.6856, 31.0035, 57.5774, 110.986, 219.27", \
-            "10.5289, 12.9721, 18.6471, 31.1232, 57.2701, 111.25, 219.46" \
+            "7.95271, 11.2213, 17.4572, 30.3775, 57.1178, 111.089, 218.991", \
+            "7.94962, 11.1636, 17.4785, 30.3783, 57.1202, 111.141, 219.074", \
+            "8.07876, 11.2616, 17.4533, 30.3827, 57.1004, 110.937, 219.031", \
+            "9.00532, 11.9428, 17.8584, 30.5584, 57.169, 110.881, 219.024", \
+            "10.2847, 12.91, 18.4737, 30.8209, 56.9891, 111.09, 219.186", \
+            "10.9298, 13.3211, 18.6847, 31.0184, 57.5766, 110.984, 219.268", \
+            "10.5291, 12.9722, 18.6471, 31.1232, 57.27, 111.247, 219.457" \
           );
         }
 
@@ -193,10 +193,10 @@ library (igra_asap7_R_TT_ICGx3) {
             "16.2932, 18.569, 22.4046, 29.3004, 42.5935, 68.98, 121.557", \
             "18.0695, 20.339, 24.1701, 31.0695, 44.3753, 70.7505, 123.349", \
             "21.7192, 23.9829, 27.8078, 34.7377, 48.1175, 74.4912, 127.031", \
-            "27.6809, 30.0476, 33.9861, 40.9905, 54.3448, 80.7509, 133.293", \
-            "36.086, 38.6276, 42.8095, 50.0032, 63.4208, 89.8468, 142.419", \
-            "47.6534, 50.5317, 55.0343, 62.5553, 76.0145, 102.436, 155.081", \
-            "63.553, 66.8753, 71.9917, 80.0105, 93.8025, 120.152, 172.695" \
+            "27.6803, 30.0475, 33.9861, 40.9905, 54.3448, 80.7509, 133.293", \
+            "36.0861, 38.6292, 42.8092, 50.0031, 63.4205, 89.8466, 142.415", \
+            "47.6534, 50.5316, 55.0344, 62.5551, 76.0141, 102.435, 155.079", \
+            "63.5538, 66.8762, 71.9921, 80.0087, 93.8031, 120.152, 172.694" \
           );
         }
 
@@ -206,11 +206,11 @@ library (igra_asap7_R_TT_ICGx3) {
           values ( \
             "7.78636, 11.1449, 17.7954, 30.9444, 58.2784, 111.735, 219.707", \
             "7.80437, 11.1578, 17.7103, 30.9278, 58.2679, 111.69, 219.711", \
-            "7.87846, 11.2536, 17.6818, 31.0457, 57.9826, 111.608, 219.652", \
-            "8.93901, 12.0128, 18.3517, 31.4076, 58.4086, 111.795, 219.718", \
-            "10.625, 13.7136, 19.8955, 32.3265, 58.2848, 111.87, 219.727", \
-            "13.3394, 16.2712, 22.2801, 34.3386, 60.0737, 112.355, 220.136", \
-            "17.1002, 20.3123, 25.9508, 37.5436, 62.3474, 114, 220.785" \
+            "7.87823, 11.2536, 17.6818, 31.0457, 57.9826, 111.608, 219.652", \
+            "8.93848, 12.0125, 18.3517, 31.4076, 58.4086, 111.795, 219.718", \
+            "10.625, 13.7131, 19.8954, 32.3259, 58.2847, 111.87, 219.74", \
+            "13.3394, 16.269, 22.2801, 34.3382, 60.0739, 112.353, 220.133", \
+            "17.0997, 20.3121, 25.9506, 37.5275, 62.3575, 113.971, 220.781" \
           );
         }
 
@@ -223,13 +223,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.3683, 18.9505, 23.402, 31.5682, 47.4403, 78.6933, 141.216", \
-            "18.1195, 20.6893, 25.1323, 33.3039, 49.1336, 80.483, 143", \
-            "21.4849, 24.0518, 28.5141, 36.7041, 52.5946, 83.9554, 146.427", \
-            "26.4099, 29.0706, 33.6301, 41.9249, 57.8342, 89.2133, 151.683", \
-            "33.1673, 35.9151, 40.5145, 48.8517, 64.8519, 96.3077, 158.851", \
-            "42.0774, 45.0813, 49.8074, 58.1436, 74.0427, 105.585, 168.249", \
-            "53.2485, 56.6753, 61.8855, 70.3875, 86.2351, 117.587, 180.233" \
+            "16.3683, 18.9505, 23.402, 31.5682, 47.4403, 78.6932, 141.216", \
+            "18.1195, 20.6893, 25.1323, 33.3038, 49.1336, 80.483, 143", \
+            "21.4849, 24.0518, 28.5141, 36.7041, 52.5947, 83.9554, 146.427", \
+            "26.4099, 29.069, 33.6289, 41.9256, 57.8256, 89.2168, 151.689", \
+            "33.1671, 35.915, 40.514, 48.8517, 64.8508, 96.3058, 158.852", \
+            "42.0776, 45.0738, 49.8065, 58.1438, 74.043, 105.584, 168.249", \
+            "53.2484, 56.6673, 61.8854, 70.3886, 86.2362, 117.587, 180.234" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.37754, 13.6223, 21.9674, 38.9974, 72.9724, 141.355, 278.934", \
+            "9.37754, 13.6223, 21.9674, 38.9973, 72.9724, 141.355, 278.934", \
             "9.43564, 13.5512, 22.0225, 38.9221, 73.1328, 141.272, 278.89", \
-            "9.61125, 13.6315, 22.074, 38.8331, 73.0829, 141.435, 278.968", \
-            "10.2946, 14.5032, 22.7013, 39.4054, 72.9757, 141.541, 278.998", \
-            "11.6731, 15.4579, 23.5277, 39.9001, 73.6657, 141.675, 279.137", \
-            "14.1281, 17.6812, 25.0778, 41.1624, 74.0394, 142.208, 279.531", \
-            "17.8754, 21.4712, 28.3469, 42.7571, 75.3816, 142.633, 279.89" \
+            "9.61123, 13.6316, 22.0739, 38.8332, 73.0825, 141.435, 278.968", \
+            "10.2939, 14.4859, 22.6999, 39.376, 72.9747, 141.536, 278.995", \
+            "11.6731, 15.458, 23.5244, 39.9001, 73.6645, 141.676, 279.137", \
+            "14.1278, 17.6565, 25.0704, 41.1636, 74.0388, 142.208, 279.531", \
+            "17.8797, 21.4968, 28.3467, 42.7571, 75.3815, 142.632, 279.89" \
           );
         }
 
@@ -251,13 +251,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.537, 18.8316, 22.648, 29.4758, 42.682, 68.9879, 121.583", \
+            "16.537, 18.8316, 22.648, 29.4758, 42.682, 68.9882, 121.583", \
             "18.3136, 20.5932, 24.4193, 31.2595, 44.474, 70.7908, 123.381", \
-            "21.9797, 24.2486, 28.0606, 34.9081, 48.1375, 74.4912, 127.059", \
-            "28.0786, 30.4337, 34.264, 41.0792, 54.3448, 80.7509, 133.293", \
-            "36.6489, 39.0155, 42.8307, 50.0032, 63.4208, 89.8468, 142.419", \
-            "47.8085, 50.5317, 55.0343, 62.5553, 76.0145, 102.436, 155.081", \
-            "63.553, 66.8753, 71.9917, 80.0105, 93.8025, 120.152, 172.695" \
+            "21.978, 24.2486, 28.0606, 34.9081, 48.1375, 74.4912, 127.059", \
+            "28.0786, 30.434, 34.264, 41.0794, 54.3448, 80.7509, 133.293", \
+            "36.6489, 39.0155, 42.8307, 50.0031, 63.4205, 89.8466, 142.415", \
+            "47.8088, 50.5316, 55.0344, 62.5551, 76.0141, 102.435, 155.079", \
+            "63.5538, 66.8762, 71.9921, 80.0087, 93.8031, 120.152, 172.694" \
           );
         }
 
@@ -266,12 +266,12 @@ library (igra_asap7_R_TT_ICGx3) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "7.95271, 11.2213, 17.7954, 30.9444, 58.2784, 111.735, 219.707", \
-            "7.94949, 11.1632, 17.7103, 30.9278, 58.2679, 111.69, 219.711", \
-            "8.07987, 11.2616, 17.6818, 31.0457, 57.9826, 111.608, 219.652", \
-            "9.00536, 12.0128, 18.3517, 31.4076, 58.4086, 111.795, 219.718", \
-            "10.625, 13.7136, 19.8955, 32.3265, 58.2848, 111.87, 219.727", \
-            "13.3394, 16.2712, 22.2801, 34.3386, 60.0737, 112.355, 220.136", \
-            "17.1002, 20.3123, 25.9508, 37.5436, 62.3474, 114, 220.785" \
+            "7.94962, 11.1636, 17.7103, 30.9278, 58.2679, 111.69, 219.711", \
+            "8.07876, 11.2616, 17.6818, 31.0457, 57.9826, 111.608, 219.652", \
+            "9.00532, 12.0125, 18.3517, 31.4076, 58.4086, 111.795, 219.718", \
+            "10.625, 13.7131, 19.8954, 32.3259, 58.2847, 111.87, 219.74", \
+            "13.3394, 16.269, 22.2801, 34.3382, 60.0739, 112.353, 220.133", \
+            "17.0997, 20.3121, 25.9506, 37.5275, 62.3575, 113.971, 220.781" \
           );
         }
 
@@ -281,11 +281,11 @@ library (igra_asap7_R_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.421813;
-      rise_capacitance : 0.421813;
-      rise_capacitance_range (0.256237, 0.421813);
+      capacitance : 0.421524;
+      rise_capacitance : 0.421524;
+      rise_capacitance_range (0.256243, 0.421524);
       fall_capacitance : 0.418869;
-      fall_capacitance_range (0.255613, 0.418869);
+      fall_capacitance_range (0.255614, 0.418869);
       max_transition : 320;
       clock_gate_enable_pin : true;
       timing () {
@@ -296,13 +296,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "38.7414, 38.8579, 39.294, 42.1182, 50.1347, 66.1255, 89.1959", \
-            "40.5152, 40.6316, 41.0678, 43.9566, 51.9383, 67.9291, 90.9995", \
-            "43.7931, 43.9095, 44.3457, 47.2344, 55.2162, 71.1472, 94.149", \
-            "48.5495, 48.6659, 49.1021, 51.9909, 59.9401, 75.7748, 98.648", \
-            "55.1463, 55.2628, 55.6989, 58.5607, 66.4771, 82.1254, 104.999", \
-            "64.0708, 64.1872, 64.6234, 67.4852, 75.2674, 90.7653, 113.467", \
-            "75.7843, 75.9008, 76.2883, 79.1501, 86.8038, 101.87, 124.572" \
+            "38.7416, 38.8578, 39.294, 42.1182, 50.1328, 66.1289, 89.195", \
+            "40.5152, 40.6314, 41.0676, 43.9563, 51.936, 67.9322, 90.9982", \
+            "43.7931, 43.9093, 44.3455, 47.2342, 55.2139, 71.1475, 94.1481", \
+            "48.5495, 48.6658, 49.1019, 51.9906, 59.9382, 75.775, 98.6474", \
+            "55.1394, 55.2556, 55.6917, 58.5537, 66.4694, 82.1264, 104.999", \
+            "64.0878, 64.204, 64.6401, 67.5021, 75.2646, 90.7645, 113.466", \
+            "75.7824, 75.8986, 76.2899, 79.1519, 86.8024, 101.87, 124.571" \
           );
         }
 
@@ -310,13 +310,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.1094, 30.9219, 29.7344, 28.7344, 27.5684, 27.2365, 27.7387", \
-            "33.5469, 32.4219, 31.2344, 30.2344, 29.0059, 28.7731, 29.2127", \
-            "36.7969, 35.6719, 34.4844, 33.4844, 32.2559, 31.9606, 32.5252", \
-            "42.8594, 41.7344, 40.5469, 39.5469, 38.1934, 37.8356, 38.4002", \
-            "51.6094, 50.4844, 49.2344, 48.0469, 46.5831, 46.0377, 46.6024", \
-            "63.6094, 62.4219, 61.1719, 59.8655, 58.199, 57.3412, 57.7808", \
-            "80.2969, 79.0469, 77.6719, 76.178, 74.2101, 72.8172, 73.1318" \
+            "32.1094, 30.9219, 29.7344, 28.7344, 27.5658, 27.2286, 27.7852", \
+            "33.5469, 32.4219, 31.2344, 30.2344, 29.0033, 28.7654, 29.2596", \
+            "36.7969, 35.6719, 34.4844, 33.4844, 32.2533, 32.0154, 32.5721", \
+            "42.8594, 41.7344, 40.5469, 39.5469, 38.1908, 37.8279, 38.3846", \
+            "51.6094, 50.4844, 49.2344, 48.0469, 46.5797, 46.0293, 46.586", \
+            "63.6094, 62.4219, 61.1719, 59.8647, 58.1997, 57.3369, 57.7685", \
+            "80.2969, 79.0469, 77.6719, 76.1772, 74.2711, 72.8457, 73.1524" \
           );
         }
 
@@ -328,13 +328,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "38.7414, 38.8579, 39.294, 42.1182, 50.1347, 66.1255, 89.1959", \
-            "40.5152, 40.6316, 41.0678, 43.9566, 51.9383, 67.9291, 90.9995", \
-            "43.7931, 43.9095, 44.3457, 47.2344, 55.2162, 71.1472, 94.149", \
-            "48.5495, 48.6659, 49.1021, 51.9909, 59.9401, 75.7748, 98.648", \
-            "55.1463, 55.2628, 55.6989, 58.5607, 66.4771, 82.1254, 104.999", \
-            "64.0708, 64.1872, 64.6234, 67.4852, 75.2674, 90.7653, 113.467", \
-            "75.7843, 75.9008, 76.2883, 79.1501, 86.8038, 101.87, 124.572" \
+            "38.7416, 38.8578, 39.294, 42.1182, 50.1328, 66.1289, 89.195", \
+            "40.5152, 40.6314, 41.0676, 43.9563, 51.936, 67.9322, 90.9982", \
+            "43.7931, 43.9093, 44.3455, 47.2342, 55.2139, 71.1475, 94.1481", \
+            "48.5495, 48.6658, 49.1019, 51.9906, 59.9382, 75.775, 98.6474", \
+            "55.1394, 55.2556, 55.6917, 58.5537, 66.4694, 82.1264, 104.999", \
+            "64.0878, 64.204, 64.6401, 67.5021, 75.2646, 90.7645, 113.466", \
+            "75.7824, 75.8986, 76.2899, 79.1519, 86.8024, 101.87, 124.571" \
           );
         }
 
@@ -342,13 +342,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.1094, 30.9219, 29.7344, 28.7344, 27.5684, 27.2365, 27.7387", \
-            "33.5469, 32.4219, 31.2344, 30.2344, 29.0059, 28.7731, 29.2127", \
-            "36.7969, 35.6719, 34.4844, 33.4844, 32.2559, 31.9606, 32.5252", \
-            "42.8594, 41.7344, 40.5469, 39.5469, 38.1934, 37.8356, 38.4002", \
-            "51.6094, 50.4844, 49.2344, 48.0469, 46.5831, 46.0377, 46.6024", \
-            "63.6094, 62.4219, 61.1719, 59.8655, 58.199, 57.3412, 57.7808", \
-            "80.2969, 79.0469, 77.6719, 76.178, 74.2101, 72.8172, 73.1318" \
+            "32.1094, 30.9219, 29.7344, 28.7344, 27.5658, 27.2286, 27.7852", \
+            "33.5469, 32.4219, 31.2344, 30.2344, 29.0033, 28.7654, 29.2596", \
+            "36.7969, 35.6719, 34.4844, 33.4844, 32.2533, 32.0154, 32.5721", \
+            "42.8594, 41.7344, 40.5469, 39.5469, 38.1908, 37.8279, 38.3846", \
+            "51.6094, 50.4844, 49.2344, 48.0469, 46.5797, 46.0293, 46.586", \
+            "63.6094, 62.4219, 61.1719, 59.8647, 58.1997, 57.3369, 57.7685", \
+            "80.2969, 79.0469, 77.6719, 76.1772, 74.2711, 72.8457, 73.1524" \
           );
         }
 
@@ -361,13 +361,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.2188, -29.7813, -31.4763, -35.5957, -44.3605, -59.0109, -78.4642", \
-            "-31.0312, -31.5312, -33.2263, -37.4027, -46.2205, -60.8709, -80.2617", \
-            "-34.2812, -34.8438, -36.5388, -40.6527, -49.4705, -64.0584, -83.3867", \
-            "-39.0312, -39.5938, -41.2888, -45.4027, -54.158, -68.6704, -87.9243", \
-            "-45.5938, -46.1562, -47.8513, -51.9652, -60.5654, -74.9527, -94.1442", \
-            "-54.5313, -55.0313, -56.7263, -60.7777, -69.1904, -83.4527, -102.519", \
-            "-66.0938, -66.5938, -68.2888, -72.2777, -80.5029, -94.3759, -113.442" \
+            "-29.2188, -29.7813, -31.4753, -35.6231, -44.3802, -59.0715, -78.4278", \
+            "-31.0312, -31.5312, -33.2253, -37.4289, -46.186, -60.8773, -80.2337", \
+            "-34.2812, -34.8438, -36.5378, -40.6882, -49.4453, -64.0742, -83.3559", \
+            "-39.0018, -39.5938, -41.2879, -45.4383, -54.1329, -68.6168, -87.8985", \
+            "-45.6079, -46.1374, -47.8315, -51.9194, -60.5515, -74.958, -94.1148", \
+            "-54.5369, -55.0664, -56.7605, -60.7859, -69.2305, -83.4671, -102.511", \
+            "-66.1014, -66.631, -68.2625, -72.2879, -80.492, -94.4161, -113.46" \
           );
         }
 
@@ -375,13 +375,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.0701, -20.8171, -20.8012, -20.4077, -19.9949, -19.448, -18.859", \
-            "-22.5404, -22.2875, -22.2716, -21.878, -21.4653, -20.9183, -20.3294", \
-            "-25.8007, -25.5478, -25.5319, -25.1383, -24.6732, -24.2093, -23.6703", \
-            "-31.7683, -31.5154, -31.4228, -31.0292, -30.4421, -30.029, -29.5633", \
-            "-40.1365, -39.7946, -39.7019, -39.2038, -38.5147, -38.1842, -37.8054", \
-            "-51.5734, -51.2315, -51.0561, -50.4456, -49.5952, -49.1835, -48.9458", \
-            "-67.1228, -66.7809, -66.6055, -65.8723, -64.8091, -64.0966, -63.9822" \
+            "-21.0684, -20.817, -20.801, -20.4073, -19.995, -19.4481, -18.8604", \
+            "-22.5388, -22.2874, -22.2715, -21.8777, -21.4654, -20.9185, -20.3308", \
+            "-25.7991, -25.5476, -25.5317, -25.138, -24.6732, -24.2098, -23.6711", \
+            "-31.7665, -31.515, -31.4228, -31.0291, -30.4421, -30.0293, -29.5668", \
+            "-40.1354, -39.7945, -39.7023, -39.2032, -38.5146, -38.1842, -37.8065", \
+            "-51.5716, -51.2306, -51.0508, -50.4505, -49.5962, -49.1837, -48.9463", \
+            "-67.1204, -66.7794, -66.5996, -65.8714, -64.8086, -64.0954, -63.9822" \
           );
         }
 
@@ -393,13 +393,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.2188, -29.7813, -31.4763, -35.5957, -44.3605, -59.0109, -78.4642", \
-            "-31.0312, -31.5312, -33.2263, -37.4027, -46.2205, -60.8709, -80.2617", \
-            "-34.2812, -34.8438, -36.5388, -40.6527, -49.4705, -64.0584, -83.3867", \
-            "-39.0312, -39.5938, -41.2888, -45.4027, -54.158, -68.6704, -87.9243", \
-            "-45.5938, -46.1562, -47.8513, -51.9652, -60.5654, -74.9527, -94.1442", \
-            "-54.5313, -55.0313, -56.7263, -60.7777, -69.1904, -83.4527, -102.519", \
-            "-66.0938, -66.5938, -68.2888, -72.2777, -80.5029, -94.3759, -113.442" \
+            "-29.2188, -29.7813, -31.4753, -35.6231, -44.3802, -59.0715, -78.4278", \
+            "-31.0312, -31.5312, -33.2253, -37.4289, -46.186, -60.8773, -80.2337", \
+            "-34.2812, -34.8438, -36.5378, -40.6882, -49.4453, -64.0742, -83.3559", \
+            "-39.0018, -39.5938, -41.2879, -45.4383, -54.1329, -68.6168, -87.8985", \
+            "-45.6079, -46.1374, -47.8315, -51.9194, -60.5515, -74.958, -94.1148", \
+            "-54.5369, -55.0664, -56.7605, -60.7859, -69.2305, -83.4671, -102.511", \
+            "-66.1014, -66.631, -68.2625, -72.2879, -80.492, -94.4161, -113.46" \
           );
         }
 
@@ -407,13 +407,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.0701, -20.8171, -20.8012, -20.4077, -19.9949, -19.448, -18.859", \
-            "-22.5404, -22.2875, -22.2716, -21.878, -21.4653, -20.9183, -20.3294", \
-            "-25.8007, -25.5478, -25.5319, -25.1383, -24.6732, -24.2093, -23.6703", \
-            "-31.7683, -31.5154, -31.4228, -31.0292, -30.4421, -30.029, -29.5633", \
-            "-40.1365, -39.7946, -39.7019, -39.2038, -38.5147, -38.1842, -37.8054", \
-            "-51.5734, -51.2315, -51.0561, -50.4456, -49.5952, -49.1835, -48.9458", \
-            "-67.1228, -66.7809, -66.6055, -65.8723, -64.8091, -64.0966, -63.9822" \
+            "-21.0684, -20.817, -20.801, -20.4073, -19.995, -19.4481, -18.8604", \
+            "-22.5388, -22.2874, -22.2715, -21.8777, -21.4654, -20.9185, -20.3308", \
+            "-25.7991, -25.5476, -25.5317, -25.138, -24.6732, -24.2098, -23.6711", \
+            "-31.7665, -31.515, -31.4228, -31.0291, -30.4421, -30.0293, -29.5668", \
+            "-40.1354, -39.7945, -39.7023, -39.2032, -38.5146, -38.1842, -37.8065", \
+            "-51.5716, -51.2306, -51.0508, -50.4505, -49.5962, -49.1837, -48.9463", \
+            "-67.1204, -66.7794, -66.5996, -65.8714, -64.8086, -64.0954, -63.9822" \
           );
         }
 
@@ -423,11 +423,11 @@ library (igra_asap7_R_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.412316;
-      rise_capacitance : 0.412316;
-      rise_capacitance_range (0.328879, 0.412316);
-      fall_capacitance : 0.411611;
-      fall_capacitance_range (0.328407, 0.411611);
+      capacitance : 0.412323;
+      rise_capacitance : 0.412323;
+      rise_capacitance_range (0.328879, 0.412323);
+      fall_capacitance : 0.411614;
+      fall_capacitance_range (0.328373, 0.411614);
       max_transition : 320;
       clock_gate_test_pin : true;
       timing () {
@@ -438,13 +438,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "39.1652, 39.3437, 39.7719, 42.5945, 50.6103, 66.5725, 89.6157", \
-            "41.0489, 41.179, 41.6071, 44.475, 52.451, 68.4132, 91.4564", \
-            "44.4863, 44.6163, 45.0445, 47.9124, 55.8884, 71.8008, 94.7905", \
-            "49.6263, 49.7563, 50.1845, 53.0524, 61.0026, 76.8347, 99.7069", \
-            "56.8161, 56.9461, 57.3743, 60.2172, 68.1318, 83.777, 106.649", \
-            "66.584, 66.714, 67.1422, 69.9851, 77.7991, 93.2655, 116.002", \
-            "79.6133, 79.6712, 80.161, 82.9691, 90.6176, 105.731, 128.467" \
+            "39.1654, 39.3436, 39.7719, 42.5944, 50.6115, 66.5756, 89.6154", \
+            "41.051, 41.181, 41.6092, 44.4771, 52.4496, 68.4137, 91.4535", \
+            "44.4863, 44.6163, 45.0445, 47.9124, 55.885, 71.8009, 94.7883", \
+            "49.6264, 49.7564, 50.1846, 53.0525, 61, 76.8343, 99.7057", \
+            "56.7924, 56.9223, 57.3506, 60.2184, 68.1331, 83.7824, 106.654", \
+            "66.5796, 66.7096, 67.1378, 70.0057, 77.7999, 93.2661, 116.002", \
+            "79.6095, 79.6712, 80.161, 82.9701, 90.619, 105.729, 128.465" \
           );
         }
 
@@ -455,10 +455,10 @@ library (igra_asap7_R_TT_ICGx3) {
             "32.4219, 31.2969, 30.1094, 29.1094, 27.9219, 27.6094, 28.1094", \
             "33.7344, 32.6094, 31.4219, 30.4219, 29.2344, 28.9219, 29.4219", \
             "36.4219, 35.2969, 34.1094, 33.0469, 31.8594, 31.5469, 32.1719", \
-            "41.1719, 40.0469, 38.8594, 37.8506, 36.4756, 36.1631, 36.7256", \
-            "48.4219, 47.2344, 46.0469, 44.9131, 43.4756, 42.9756, 43.5381", \
-            "58.6719, 57.4844, 56.2344, 55.0381, 53.4131, 52.6006, 53.0381", \
-            "73.2969, 72.1094, 70.7969, 69.3506, 67.4865, 66.174, 66.4865" \
+            "41.1719, 40.0469, 38.8594, 37.8503, 36.4753, 36.1628, 36.7253", \
+            "48.4219, 47.2344, 46.0469, 44.9128, 43.4753, 42.9753, 43.5378", \
+            "58.6719, 57.4844, 56.2344, 55.0378, 53.4128, 52.6003, 53.0378", \
+            "73.2969, 72.1094, 70.7969, 69.3503, 67.4877, 66.1752, 66.4877" \
           );
         }
 
@@ -470,13 +470,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "39.1652, 39.3437, 39.7719, 42.5945, 50.6103, 66.5725, 89.6157", \
-            "41.0489, 41.179, 41.6071, 44.475, 52.451, 68.4132, 91.4564", \
-            "44.4863, 44.6163, 45.0445, 47.9124, 55.8884, 71.8008, 94.7905", \
-            "49.6263, 49.7563, 50.1845, 53.0524, 61.0026, 76.8347, 99.7069", \
-            "56.8161, 56.9461, 57.3743, 60.2172, 68.1318, 83.777, 106.649", \
-            "66.584, 66.714, 67.1422, 69.9851, 77.7991, 93.2655, 116.002", \
-            "79.6133, 79.6712, 80.161, 82.9691, 90.6176, 105.731, 128.467" \
+            "39.1654, 39.3436, 39.7719, 42.5944, 50.6115, 66.5756, 89.6154", \
+            "41.051, 41.181, 41.6092, 44.4771, 52.4496, 68.4137, 91.4535", \
+            "44.4863, 44.6163, 45.0445, 47.9124, 55.885, 71.8009, 94.7883", \
+            "49.6264, 49.7564, 50.1846, 53.0525, 61, 76.8343, 99.7057", \
+            "56.7924, 56.9223, 57.3506, 60.2184, 68.1331, 83.7824, 106.654", \
+            "66.5796, 66.7096, 67.1378, 70.0057, 77.7999, 93.2661, 116.002", \
+            "79.6095, 79.6712, 80.161, 82.9701, 90.619, 105.729, 128.465" \
           );
         }
 
@@ -487,10 +487,10 @@ library (igra_asap7_R_TT_ICGx3) {
             "32.4219, 31.2969, 30.1094, 29.1094, 27.9219, 27.6094, 28.1094", \
             "33.7344, 32.6094, 31.4219, 30.4219, 29.2344, 28.9219, 29.4219", \
             "36.4219, 35.2969, 34.1094, 33.0469, 31.8594, 31.5469, 32.1719", \
-            "41.1719, 40.0469, 38.8594, 37.8506, 36.4756, 36.1631, 36.7256", \
-            "48.4219, 47.2344, 46.0469, 44.9131, 43.4756, 42.9756, 43.5381", \
-            "58.6719, 57.4844, 56.2344, 55.0381, 53.4131, 52.6006, 53.0381", \
-            "73.2969, 72.1094, 70.7969, 69.3506, 67.4865, 66.174, 66.4865" \
+            "41.1719, 40.0469, 38.8594, 37.8503, 36.4753, 36.1628, 36.7253", \
+            "48.4219, 47.2344, 46.0469, 44.9128, 43.4753, 42.9753, 43.5378", \
+            "58.6719, 57.4844, 56.2344, 55.0378, 53.4128, 52.6003, 53.0378", \
+            "73.2969, 72.1094, 70.7969, 69.3503, 67.4877, 66.1752, 66.4877" \
           );
         }
 
@@ -503,13 +503,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.6875, -30.25, -31.9344, -36.094, -44.8738, -59.5391, -78.8801", \
-            "-31.5625, -32.0625, -33.7469, -37.9065, -46.6863, -61.3516, -80.6926", \
-            "-34.9696, -35.5321, -37.2165, -41.3761, -50.0934, -64.6961, -84.0372", \
-            "-40.0962, -40.6587, -42.3432, -46.5028, -55.2201, -69.6978, -88.9763", \
-            "-47.255, -47.8175, -49.5019, -53.599, -62.1913, -76.6066, -95.8226", \
-            "-57.0083, -57.5708, -59.2552, -63.2898, -71.7572, -85.9845, -105.038", \
-            "-69.9187, -70.4812, -72.1032, -76.0753, -84.3551, -98.2608, -117.388" \
+            "-29.6875, -30.25, -31.9293, -36.0751, -44.8506, -59.4967, -78.8485", \
+            "-31.5625, -32.0625, -33.7418, -37.8876, -46.6631, -61.3092, -80.661", \
+            "-34.9829, -35.4829, -37.2247, -41.3705, -50.146, -64.7296, -83.9901", \
+            "-40.1362, -40.6362, -42.2991, -46.4951, -55.2153, -69.7269, -88.934", \
+            "-47.2125, -47.775, -49.5004, -53.5556, -62.2133, -76.6595, -95.804", \
+            "-57.0244, -57.5244, -59.2498, -63.305, -71.7641, -85.9602, -105.105", \
+            "-69.9467, -70.4467, -72.1096, -76.1023, -84.3739, -98.272, -117.354" \
           );
         }
 
@@ -517,13 +517,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.4039, -21.1467, -21.1304, -20.7339, -20.3126, -19.7757, -19.2025", \
-            "-22.7203, -22.4631, -22.4469, -22.0503, -21.629, -21.0922, -20.519", \
-            "-25.3833, -25.1261, -25.1098, -24.7132, -24.292, -23.7904, -23.2592", \
-            "-30.083, -29.8258, -29.7552, -29.3586, -28.7871, -28.3615, -27.8853", \
-            "-37.0114, -36.6919, -36.6213, -36.1305, -35.4648, -35.0893, -34.6986", \
-            "-46.78, -46.4606, -46.2945, -45.8037, -44.9438, -44.5013, -44.1106", \
-            "-60.4905, -60.1711, -60.005, -59.307, -58.2858, -57.648, -57.4756" \
+            "-21.4032, -21.1466, -21.1304, -20.7339, -20.3126, -19.7756, -19.2033", \
+            "-22.7197, -22.4631, -22.4469, -22.0504, -21.6291, -21.0922, -20.5198", \
+            "-25.3826, -25.126, -25.1098, -24.7133, -24.292, -23.7902, -23.259", \
+            "-30.0861, -29.8295, -29.7548, -29.3583, -28.787, -28.3614, -27.886", \
+            "-37.0105, -36.6921, -36.6174, -36.1296, -35.4683, -35.0892, -34.6997", \
+            "-46.777, -46.4586, -46.2926, -45.7589, -44.9472, -44.5012, -44.1117", \
+            "-60.4897, -60.1713, -60.0053, -59.3229, -58.2986, -57.6622, -57.4362" \
           );
         }
 
@@ -535,13 +535,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-29.6875, -30.25, -31.9344, -36.094, -44.8738, -59.5391, -78.8801", \
-            "-31.5625, -32.0625, -33.7469, -37.9065, -46.6863, -61.3516, -80.6926", \
-            "-34.9696, -35.5321, -37.2165, -41.3761, -50.0934, -64.6961, -84.0372", \
-            "-40.0962, -40.6587, -42.3432, -46.5028, -55.2201, -69.6978, -88.9763", \
-            "-47.255, -47.8175, -49.5019, -53.599, -62.1913, -76.6066, -95.8226", \
-            "-57.0083, -57.5708, -59.2552, -63.2898, -71.7572, -85.9845, -105.038", \
-            "-69.9187, -70.4812, -72.1032, -76.0753, -84.3551, -98.2608, -117.388" \
+            "-29.6875, -30.25, -31.9293, -36.0751, -44.8506, -59.4967, -78.8485", \
+            "-31.5625, -32.0625, -33.7418, -37.8876, -46.6631, -61.3092, -80.661", \
+            "-34.9829, -35.4829, -37.2247, -41.3705, -50.146, -64.7296, -83.9901", \
+            "-40.1362, -40.6362, -42.2991, -46.4951, -55.2153, -69.7269, -88.934", \
+            "-47.2125, -47.775, -49.5004, -53.5556, -62.2133, -76.6595, -95.804", \
+            "-57.0244, -57.5244, -59.2498, -63.305, -71.7641, -85.9602, -105.105", \
+            "-69.9467, -70.4467, -72.1096, -76.1023, -84.3739, -98.272, -117.354" \
           );
         }
 
@@ -549,13 +549,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.4039, -21.1467, -21.1304, -20.7339, -20.3126, -19.7757, -19.2025", \
-            "-22.7203, -22.4631, -22.4469, -22.0503, -21.629, -21.0922, -20.519", \
-            "-25.3833, -25.1261, -25.1098, -24.7132, -24.292, -23.7904, -23.2592", \
-            "-30.083, -29.8258, -29.7552, -29.3586, -28.7871, -28.3615, -27.8853", \
-            "-37.0114, -36.6919, -36.6213, -36.1305, -35.4648, -35.0893, -34.6986", \
-            "-46.78, -46.4606, -46.2945, -45.8037, -44.9438, -44.5013, -44.1106", \
-            "-60.4905, -60.1711, -60.005, -59.307, -58.2858, -57.648, -57.4756" \
+            "-21.4032, -21.1466, -21.1304, -20.7339, -20.3126, -19.7756, -19.2033", \
+            "-22.7197, -22.4631, -22.4469, -22.0504, -21.6291, -21.0922, -20.5198", \
+            "-25.3826, -25.126, -25.1098, -24.7133, -24.292, -23.7902, -23.259", \
+            "-30.0861, -29.8295, -29.7548, -29.3583, -28.787, -28.3614, -27.886", \
+            "-37.0105, -36.6921, -36.6174, -36.1296, -35.4683, -35.0892, -34.6997", \
+            "-46.777, -46.4586, -46.2926, -45.7589, -44.9472, -44.5012, -44.1117", \
+            "-60.4897, -60.1713, -60.0053, -59.3229, -58.2986, -57.6622, -57.4362" \
           );
         }
 
@@ -565,11 +565,11 @@ library (igra_asap7_R_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 2.11291;
-      rise_capacitance : 2.11291;
-      rise_capacitance_range (1.61889, 2.11291);
-      fall_capacitance : 2.1099;
-      fall_capacitance_range (1.62864, 2.1099);
+      capacitance : 2.1129;
+      rise_capacitance : 2.1129;
+      rise_capacitance_range (1.61889, 2.1129);
+      fall_capacitance : 2.10986;
+      fall_capacitance_range (1.6287, 2.10986);
       max_transition : 320;
       clock : true;
       clock_gate_clock_pin : true;
@@ -580,14 +580,14 @@ library (igra_asap7_R_TT_ICGx3) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "13.5156, 15.7656, 20.7573, 28.14, 38.1638, 50.8287, 67.4471" \
+            "13.5156, 15.7656, 20.7574, 28.1393, 38.1612, 50.8856, 67.4329" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30, 31.7499, 35.5477, 44.7817, 58.7997, 76.5658, 96.3751" \
+            "30, 31.7499, 35.5207, 44.7814, 58.7997, 76.5655, 96.384" \
           );
         }
 
@@ -599,7 +599,7 @@ library (igra_asap7_R_TT_ICGx3) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.6094, 20.2344, 21.9844, 30.3078, 42.3052, 55.9688, 73.0027" \
+            "19.6094, 20.2344, 21.9844, 30.3078, 42.3051, 55.9742, 73.0489" \
           );
         }
 

@@ -152,11 +152,11 @@ library (igra_asap7_R_TT_INVx1) {
           values ( \
             "7.19089, 10.2395, 16.208, 28.0033, 51.2775, 97.8854, 191.152", \
             "9.01134, 12.0841, 18.0155, 29.9348, 53.2398, 99.8458, 193.148", \
-            "12.1169, 15.8094, 21.836, 33.691, 57.1303, 103.757, 197.089", \
-            "16.379, 21.5295, 29.2721, 41.4389, 64.9224, 111.66, 204.98", \
-            "22.1447, 29.4359, 40.268, 56.1509, 80.5923, 127.383, 220.766", \
+            "12.1169, 15.8094, 21.8362, 33.691, 57.1303, 103.757, 197.089", \
+            "16.3799, 21.5295, 29.2721, 41.4389, 64.9224, 111.66, 204.98", \
+            "22.1447, 29.4359, 40.268, 56.1509, 80.5924, 127.383, 220.765", \
             "29.7363, 40.0611, 55.4307, 77.7437, 109.934, 158.842, 252.352", \
-            "39.833, 54.047, 75.6732, 107.318, 152.613, 217.459, 315.37" \
+            "39.833, 54.047, 75.6732, 107.318, 152.613, 217.459, 315.369" \
           );
         }
 
@@ -166,11 +166,11 @@ library (igra_asap7_R_TT_INVx1) {
           values ( \
             "9.08976, 15.4986, 28.4788, 54.4045, 104.899, 207.073, 411.376", \
             "9.88704, 15.9932, 28.4167, 54.3793, 104.956, 207.025, 411.406", \
-            "12.5592, 17.8655, 29.8855, 54.7176, 104.961, 206.978, 411.349", \
-            "17.7682, 23.6852, 34.1353, 57.3848, 106.152, 207.087, 411.406", \
-            "25.5043, 33.3895, 45.6014, 66.6369, 112.525, 209.654, 411.419", \
+            "12.5592, 17.8655, 29.8858, 54.7176, 104.961, 206.978, 411.349", \
+            "17.7679, 23.6852, 34.1353, 57.3848, 106.152, 207.087, 411.406", \
+            "25.5044, 33.3895, 45.6014, 66.6369, 112.524, 209.654, 411.418", \
             "36.8014, 47.8539, 64.1941, 89.3779, 132.061, 223.142, 416.838", \
-            "53.3169, 69.0077, 91.9308, 125.949, 176.565, 262.123, 443.936" \
+            "53.3169, 69.0077, 91.9308, 125.949, 176.565, 262.122, 443.936" \
           );
         }
 
@@ -178,11 +178,11 @@ library (igra_asap7_R_TT_INVx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.41688, 8.94318, 13.9519, 23.8743, 43.4717, 82.6472, 161.016", \
-            "8.20252, 10.7793, 15.8009, 25.8498, 45.4023, 84.5716, 162.929", \
-            "10.9094, 14.2753, 19.5145, 29.4697, 49.1334, 88.3631, 166.759", \
-            "14.6225, 19.3175, 26.3537, 36.9957, 56.7452, 96.0532, 174.439", \
-            "19.667, 26.2162, 36.0521, 50.4771, 71.9564, 111.356, 189.778", \
+            "6.41653, 8.94318, 13.9533, 23.8739, 43.4671, 82.6413, 161.014", \
+            "8.2026, 10.7793, 15.8005, 25.8492, 45.4023, 84.5705, 162.927", \
+            "10.9094, 14.2753, 19.5143, 29.4681, 49.1334, 88.3631, 166.759", \
+            "14.6225, 19.3175, 26.3537, 36.9957, 56.7452, 96.0525, 174.439", \
+            "19.6824, 26.2162, 36.0521, 50.4771, 71.9564, 111.356, 189.778", \
             "26.2923, 35.3876, 49.3154, 69.3882, 98.7066, 141.944, 220.52", \
             "34.7476, 47.6001, 67.0126, 95.4503, 136.264, 195.161, 281.926" \
           );
@@ -192,11 +192,11 @@ library (igra_asap7_R_TT_INVx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.08175, 12.0463, 22.221, 42.5574, 82.2372, 161.458, 320.351", \
-            "7.9777, 12.6076, 22.3006, 42.3321, 82.3471, 161.367, 320.399", \
-            "10.5722, 14.6313, 23.8527, 42.9547, 82.0398, 161.45, 320.347", \
+            "7.08183, 12.0463, 22.2229, 42.5572, 82.2332, 161.453, 320.35", \
+            "7.97762, 12.6076, 22.2999, 42.3313, 82.3471, 161.366, 320.399", \
+            "10.5722, 14.6313, 23.8526, 42.9536, 82.0398, 161.45, 320.347", \
             "14.7894, 19.8382, 28.2007, 46.097, 83.6823, 161.495, 320.331", \
-            "21.3621, 27.8732, 38.3611, 55.5708, 90.8263, 165.061, 320.573", \
+            "21.3678, 27.8732, 38.3611, 55.5708, 90.8263, 165.061, 320.573", \
             "31.4788, 40.3179, 53.9797, 75.5405, 110.503, 179.608, 327.838", \
             "47.8145, 59.756, 78.3783, 106.552, 149.243, 218.774, 357.326" \
           );

@@ -152,10 +152,10 @@ library (igra_asap7_R_TT_NAND2xp5) {
           values ( \
             "8.15586, 10.4203, 14.8736, 23.685, 41.2597, 76.3023, 146.238", \
             "10.0187, 12.3034, 16.7784, 25.6068, 43.1895, 78.2573, 148.199", \
-            "13.4559, 16.0955, 20.6256, 29.4954, 47.103, 82.1863, 152.14", \
-            "18.3472, 21.9785, 27.888, 37.2797, 54.9111, 90.0311, 160.018", \
-            "25.134, 30.2211, 38.4479, 51.187, 70.5444, 105.746, 175.783", \
-            "34.4612, 41.5767, 53.1194, 70.9835, 97.6062, 137.144, 207.393", \
+            "13.4559, 16.0953, 20.6256, 29.4956, 47.1031, 82.1863, 152.14", \
+            "18.3472, 21.9784, 27.888, 37.2852, 54.9158, 90.0311, 160.018", \
+            "25.134, 30.2193, 38.4476, 51.1838, 70.5444, 105.746, 175.783", \
+            "34.4612, 41.5791, 53.1197, 70.9836, 97.6061, 137.144, 207.393", \
             "47.5466, 57.229, 73.286, 98.3687, 135.739, 190.327, 270.289" \
           );
         }
@@ -165,11 +165,11 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "9.91999, 14.7035, 24.4143, 43.7163, 81.901, 158.547, 311.628", \
-            "10.6218, 15.1842, 24.5647, 43.732, 82.0295, 158.512, 311.659", \
-            "13.0782, 17.227, 25.9986, 44.3961, 81.9528, 158.548, 311.636", \
-            "18.3045, 22.7958, 30.7951, 47.6072, 83.9703, 158.761, 311.702", \
-            "25.9957, 31.95, 41.6093, 58.1013, 91.6305, 162.832, 312.217", \
-            "37.2298, 45.7084, 58.5694, 79.4025, 112.37, 178.815, 321.004", \
+            "10.6218, 15.1842, 24.5647, 43.732, 82.0296, 158.512, 311.659", \
+            "13.0782, 17.2302, 25.9986, 44.3953, 81.9528, 158.548, 311.636", \
+            "18.3045, 22.7906, 30.7951, 47.8493, 83.985, 158.761, 311.702", \
+            "25.9957, 31.9327, 41.6091, 58.1127, 91.6304, 162.832, 312.217", \
+            "37.2298, 45.7592, 58.5708, 79.4025, 112.369, 178.815, 321.004", \
             "53.778, 65.3639, 83.7298, 111.747, 154.36, 220.775, 353.312" \
           );
         }
@@ -178,13 +178,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.31202, 9.51868, 13.9103, 22.6206, 40.0413, 74.5553, 143.667", \
-            "8.60466, 10.8483, 15.2623, 23.9964, 41.4238, 75.9365, 145.066", \
-            "10.5693, 13.204, 17.8665, 26.6398, 44.0581, 78.682, 147.799", \
-            "13.501, 16.7826, 22.3174, 31.8414, 49.3627, 84.0311, 153.18", \
-            "17.4004, 21.8712, 28.9894, 40.4773, 59.7451, 94.6711, 163.897", \
-            "22.0438, 28.3408, 38.2248, 53.2774, 76.7762, 115.534, 185.356", \
-            "27.053, 35.9175, 49.8158, 70.7723, 101.838, 149.28, 227.02" \
+            "7.31202, 9.51868, 13.9103, 22.6205, 40.0412, 74.5553, 143.667", \
+            "8.60466, 10.8483, 15.2623, 23.9963, 41.4237, 75.9365, 145.066", \
+            "10.5693, 13.204, 17.8665, 26.6398, 44.0584, 78.682, 147.799", \
+            "13.501, 16.7822, 22.3174, 31.8419, 49.3627, 84.0311, 153.18", \
+            "17.4004, 21.8712, 28.9894, 40.4644, 59.7381, 94.6711, 163.897", \
+            "22.0437, 28.3408, 38.2248, 53.2773, 76.7762, 115.534, 185.356", \
+            "27.053, 35.9175, 49.8157, 70.7723, 101.838, 149.28, 227.02" \
           );
         }
 
@@ -192,13 +192,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.47047, 12.9645, 21.9532, 40.0158, 76.3355, 147.42, 290.632", \
-            "8.97739, 13.2908, 22.1357, 39.975, 76.2437, 147.323, 290.611", \
-            "10.6412, 14.621, 23.004, 40.5398, 76.2869, 147.541, 290.611", \
-            "13.6047, 17.9838, 26.2771, 42.6882, 77.5716, 147.799, 290.634", \
-            "18.907, 23.8943, 32.8841, 49.5104, 82.2165, 150.622, 291.304", \
-            "28.1234, 34.2037, 44.5644, 62.9012, 96.1046, 161.005, 297.472", \
-            "43.8031, 51.4821, 64.3313, 85.9947, 122.732, 188.76, 318.323" \
+            "8.46836, 12.9645, 21.9532, 40.016, 76.3353, 147.42, 290.632", \
+            "8.97739, 13.2908, 22.1357, 39.975, 76.2435, 147.323, 290.611", \
+            "10.6412, 14.621, 23.004, 40.5398, 76.2871, 147.541, 290.611", \
+            "13.6047, 17.9843, 26.2771, 42.688, 77.5716, 147.799, 290.634", \
+            "18.907, 23.8944, 32.8841, 49.5163, 82.1242, 150.622, 291.304", \
+            "28.1235, 34.2039, 44.5645, 62.9012, 96.1046, 161.005, 297.472", \
+            "43.8033, 51.4821, 64.3313, 85.9947, 122.732, 188.76, 318.322" \
           );
         }
 
@@ -212,12 +212,12 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.45675, 9.79144, 14.3345, 23.3147, 40.8908, 75.8135, 145.736", \
-            "9.22276, 11.6018, 16.2642, 25.2672, 42.8249, 77.7618, 147.717", \
-            "12.2676, 15.2051, 19.9277, 28.99, 46.694, 81.6526, 151.644", \
-            "16.4447, 20.507, 26.8777, 36.5668, 54.4264, 89.4656, 159.506", \
-            "22.2435, 27.8866, 36.795, 50.1169, 69.834, 105.101, 175.253", \
-            "30.0656, 37.9967, 50.5202, 69.1281, 96.4578, 136.413, 206.779", \
-            "41.0768, 51.9777, 69.1891, 95.4668, 133.798, 189.111, 269.558" \
+            "9.22276, 11.6016, 16.2642, 25.2672, 42.8249, 77.7618, 147.717", \
+            "12.2676, 15.205, 19.9276, 28.9892, 46.6936, 81.6526, 151.64", \
+            "16.4447, 20.5063, 26.8777, 36.567, 54.4265, 89.4654, 159.506", \
+            "22.2438, 27.8954, 36.7959, 50.115, 69.834, 105.1, 175.253", \
+            "30.0656, 37.9994, 50.5201, 69.1282, 96.4575, 136.413, 206.779", \
+            "41.0728, 51.9776, 69.1891, 95.4668, 133.798, 189.111, 269.558" \
           );
         }
 
@@ -227,11 +227,11 @@ library (igra_asap7_R_TT_NAND2xp5) {
           values ( \
             "8.61351, 13.4048, 23.0174, 42.6598, 80.8525, 157.028, 310.185", \
             "9.32425, 13.6968, 23.3412, 42.8121, 80.8404, 157.124, 310.172", \
-            "11.9519, 15.8765, 24.658, 43.2352, 80.8384, 156.986, 310.194", \
-            "17.1086, 21.6801, 29.6003, 46.6227, 82.6118, 157.194, 310.199", \
-            "24.5333, 30.5673, 40.6825, 56.5841, 89.8818, 161.201, 310.618", \
-            "35.504, 43.9252, 57.3709, 78.3214, 111.199, 177.074, 319.384", \
-            "51.1868, 63.4287, 82.2427, 110.563, 153.13, 219.52, 351.697" \
+            "11.9519, 15.8788, 24.658, 43.2355, 80.8401, 156.986, 310.191", \
+            "17.1086, 21.6813, 29.6003, 46.6234, 82.6116, 157.194, 310.199", \
+            "24.5356, 30.5801, 40.6834, 56.7579, 89.8813, 161.201, 310.618", \
+            "35.504, 43.9279, 57.372, 78.3213, 111.207, 177.074, 319.384", \
+            "51.1587, 63.4289, 82.2427, 110.563, 153.13, 219.52, 351.697" \
           );
         }
 
@@ -239,13 +239,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.29301, 9.5625, 13.9934, 22.7077, 40.1778, 74.6457, 143.756", \
-            "8.91496, 11.2228, 15.6673, 24.4465, 41.9076, 76.4446, 145.535", \
-            "11.434, 14.3811, 19.0985, 27.912, 45.3311, 79.9567, 149.076", \
-            "14.7436, 18.763, 25.1068, 34.8697, 52.3665, 87.0213, 156.164", \
-            "18.9738, 24.5562, 33.1743, 46.4188, 66.4407, 101.202, 170.385", \
-            "24.3295, 31.875, 43.7419, 61.9604, 89.0436, 129.53, 198.939", \
-            "30.6133, 40.8525, 57.2645, 82.2772, 119.536, 174.338, 255.772" \
+            "7.29301, 9.5625, 13.9933, 22.7077, 40.1778, 74.6456, 143.756", \
+            "8.91496, 11.2228, 15.6673, 24.4464, 41.9075, 76.4446, 145.535", \
+            "11.434, 14.3811, 19.0986, 27.912, 45.331, 79.9567, 149.076", \
+            "14.7436, 18.763, 25.1068, 34.8697, 52.3664, 87.0213, 156.164", \
+            "18.9827, 24.5561, 33.1916, 46.4188, 66.4407, 101.202, 170.385", \
+            "24.3311, 31.875, 43.7419, 61.9604, 89.0436, 129.53, 198.939", \
+            "30.6139, 40.8525, 57.2645, 82.2773, 119.536, 174.338, 255.772" \
           );
         }
 
@@ -253,13 +253,13 @@ library (igra_asap7_R_TT_NAND2xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.46479, 12.9597, 21.9553, 39.9758, 76.3555, 147.336, 290.622", \
-            "9.27562, 13.4445, 22.1164, 39.889, 76.2597, 147.547, 290.548", \
-            "11.8705, 15.5203, 23.6327, 40.7198, 76.2009, 147.463, 290.521", \
-            "15.7566, 20.5415, 28.3588, 44.2294, 77.8196, 147.636, 290.587", \
-            "21.9606, 27.7497, 37.5162, 54.0853, 85.3132, 152.003, 291.245", \
-            "31.7143, 39.2431, 51.7071, 71.8372, 105.409, 167.951, 300.394", \
-            "47.2606, 57.8963, 73.6606, 99.3984, 140.307, 207.337, 332.725" \
+            "8.46477, 12.9597, 21.955, 39.9765, 76.3555, 147.336, 290.622", \
+            "9.27562, 13.4445, 22.1164, 39.888, 76.2596, 147.547, 290.548", \
+            "11.8705, 15.5203, 23.6291, 40.712, 76.2008, 147.463, 290.521", \
+            "15.7566, 20.5415, 28.3588, 44.2294, 77.8195, 147.636, 290.587", \
+            "21.9741, 27.7498, 37.5228, 54.0853, 85.3132, 152.003, 291.245", \
+            "31.7348, 39.2431, 51.7071, 71.8372, 105.409, 167.951, 300.394", \
+            "47.2613, 57.8963, 73.6606, 99.3959, 140.307, 207.337, 332.725" \
           );
         }
 
@@ -280,11 +280,11 @@ library (igra_asap7_R_TT_NAND2xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.514814;
+      capacitance : 0.514854;
       rise_capacitance : 0.514747;
       rise_capacitance_range (0.286941, 0.514747);
-      fall_capacitance : 0.514814;
-      fall_capacitance_range (0.296153, 0.514814);
+      fall_capacitance : 0.514854;
+      fall_capacitance_range (0.296153, 0.514854);
       max_transition : 320;
     }
   }

@@ -150,13 +150,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.015, 13.0343, 18.9168, 30.5387, 53.5273, 99.2844, 190.97", \
-            "11.2658, 14.3014, 20.2768, 31.9294, 54.9834, 100.763, 192.457", \
-            "13.5704, 16.8986, 22.859, 34.562, 57.6876, 103.627, 195.316", \
-            "16.9061, 20.9203, 27.8921, 39.9695, 63.2258, 109.176, 200.948", \
-            "21.6193, 26.7806, 35.4363, 49.8326, 74.1512, 120.315, 212.154", \
-            "27.9421, 34.8571, 46.2395, 64.3834, 93.6554, 142.514, 234.645", \
-            "36.5461, 45.7905, 60.9151, 84.9503, 122.158, 181.226, 279.264" \
+            "10.015, 13.0343, 18.9168, 30.539, 53.5273, 99.2844, 190.97", \
+            "11.2659, 14.3012, 20.2768, 31.9294, 54.9834, 100.763, 192.457", \
+            "13.5704, 16.8987, 22.859, 34.562, 57.6876, 103.627, 195.316", \
+            "16.9061, 20.9203, 27.8921, 39.9694, 63.2243, 109.176, 200.948", \
+            "21.6193, 26.7805, 35.4363, 49.8326, 74.1512, 120.345, 212.156", \
+            "27.9424, 34.865, 46.2395, 64.3981, 93.6557, 142.514, 234.645", \
+            "36.5462, 45.7905, 60.9151, 84.9503, 122.158, 181.226, 279.264" \
           );
         }
 
@@ -164,13 +164,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.9884, 19.2295, 31.6799, 56.393, 105.323, 203.623, 400.171", \
-            "13.3715, 19.4542, 31.6807, 56.6199, 105.293, 203.627, 400.155", \
+            "12.9883, 19.2294, 31.6798, 56.402, 105.323, 203.623, 400.171", \
+            "13.3717, 19.4547, 31.6807, 56.6198, 105.293, 203.627, 400.155", \
             "15.0106, 20.7406, 32.484, 56.9066, 105.558, 203.608, 400.202", \
-            "19.0198, 24.6126, 35.3549, 59.0073, 106.472, 203.661, 400.161", \
-            "25.408, 31.9686, 43.5211, 65.7359, 111.137, 206.007, 400.294", \
-            "35.7058, 43.4574, 56.9222, 81.1353, 125.341, 215.974, 405.443", \
-            "51.0333, 60.9519, 78.1707, 107.361, 156.081, 244.744, 426.065" \
+            "19.0199, 24.6126, 35.3549, 59.0073, 106.476, 203.661, 400.161", \
+            "25.408, 31.9686, 43.5212, 65.7303, 111.138, 205.984, 400.293", \
+            "35.7047, 43.5659, 56.9221, 81.1776, 125.338, 215.974, 405.443", \
+            "51.0323, 60.9521, 78.1707, 107.362, 156.081, 244.744, 426.065" \
           );
         }
 
@@ -178,12 +178,12 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.51392, 10.7472, 15.1427, 23.8543, 41.2319, 75.8631, 144.939", \
-            "10.1795, 12.4344, 16.855, 25.5857, 42.9728, 77.5841, 146.683", \
-            "13.2169, 15.8224, 20.3263, 29.079, 46.4835, 81.1149, 150.239", \
-            "17.3744, 20.8889, 26.7223, 36.117, 53.5382, 88.2166, 157.349", \
-            "22.9733, 27.7353, 35.668, 48.222, 67.7087, 102.425, 171.603", \
-            "30.318, 36.8299, 47.6508, 64.7566, 90.9772, 130.883, 200.195", \
+            "8.51389, 10.7471, 15.1426, 23.8543, 41.2321, 75.8632, 144.939", \
+            "10.1795, 12.4344, 16.855, 25.5857, 42.9729, 77.5834, 146.683", \
+            "13.2169, 15.8224, 20.3264, 29.079, 46.4837, 81.115, 150.239", \
+            "17.3744, 20.8889, 26.7223, 36.117, 53.5539, 88.2166, 157.349", \
+            "22.9767, 27.7353, 35.668, 48.2218, 67.7087, 102.425, 171.603", \
+            "30.3181, 36.8299, 47.6512, 64.7566, 90.9772, 130.883, 200.197", \
             "40.1938, 48.9103, 63.535, 86.9074, 122.703, 176.457, 257.211" \
           );
         }
@@ -192,12 +192,12 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7093, 15.1676, 24.1907, 42.1978, 78.2847, 150.034, 293.713", \
-            "11.3745, 15.5771, 24.279, 42.2212, 78.0253, 150.136, 293.634", \
-            "13.6171, 17.5579, 25.7268, 42.8977, 78.0217, 150.172, 293.666", \
-            "18.006, 22.5143, 30.2631, 46.3521, 80.2603, 150.332, 293.653", \
-            "24.6647, 30.0444, 39.615, 56.1679, 87.4472, 154.665, 294.282", \
-            "35.168, 42.0103, 53.969, 73.8604, 107.173, 170.327, 303.414", \
+            "10.7098, 15.1687, 24.1831, 42.1978, 78.2835, 150.037, 293.713", \
+            "11.3746, 15.5767, 24.2756, 42.2209, 78.0231, 150.138, 293.635", \
+            "13.6171, 17.5576, 25.7296, 42.8971, 78.0053, 150.173, 293.666", \
+            "18.006, 22.5143, 30.2631, 46.3521, 80.2295, 150.332, 293.653", \
+            "24.659, 30.0444, 39.615, 56.1682, 87.4472, 154.666, 294.282", \
+            "35.1679, 42.0103, 53.973, 73.8604, 107.173, 170.327, 303.413", \
             "51.8227, 60.9924, 76.3581, 101.333, 142.095, 209.386, 335.487" \
           );
         }
@@ -213,11 +213,11 @@ library (igra_asap7_R_TT_OAI21xp5) {
           values ( \
             "9.92746, 13.0024, 18.941, 30.5595, 53.6233, 99.4358, 191.092", \
             "11.3828, 14.5177, 20.5518, 32.2266, 55.3304, 101.155, 192.831", \
-            "14.3556, 17.7098, 23.7608, 35.5505, 58.6861, 104.578, 196.306", \
-            "18.4106, 22.9076, 30.2402, 42.2458, 65.5289, 111.493, 203.248", \
-            "23.9056, 29.9037, 39.7102, 55.0548, 79.3049, 125.387, 217.184", \
-            "31.1745, 39.2825, 52.4758, 73.1831, 104.671, 153.34, 245.22", \
-            "41.0227, 51.7652, 69.3648, 97.364, 139.922, 203.815, 301.527" \
+            "14.3556, 17.7098, 23.7608, 35.5505, 58.6861, 104.578, 196.305", \
+            "18.4113, 22.9076, 30.2398, 42.2456, 65.5289, 111.493, 203.248", \
+            "23.9052, 29.9037, 39.7088, 55.0548, 79.3029, 125.387, 217.187", \
+            "31.1819, 39.2825, 52.4756, 73.1831, 104.671, 153.34, 245.22", \
+            "41.0227, 51.7598, 69.3648, 97.364, 139.922, 203.815, 301.527" \
           );
         }
 
@@ -225,13 +225,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.0709, 19.3153, 31.7278, 56.614, 105.524, 203.499, 400.205", \
+            "13.0709, 19.3134, 31.7278, 56.614, 105.524, 203.499, 400.205", \
             "13.456, 19.3505, 31.7764, 56.6302, 105.421, 203.52, 400.211", \
-            "15.7039, 21.0559, 32.7632, 56.8347, 105.541, 203.599, 400.212", \
-            "21.1571, 26.5985, 37.06, 59.7154, 106.368, 203.52, 400.207", \
-            "28.2653, 35.3817, 47.7358, 68.9556, 112.837, 206.465, 400.187", \
-            "38.9348, 48.2341, 63.8849, 89.4347, 132.279, 220.358, 406.303", \
-            "54.92, 67.2189, 87.5563, 120.292, 172.451, 259.067, 434.944" \
+            "15.7039, 21.0558, 32.7632, 56.8347, 105.541, 203.599, 400.212", \
+            "21.1558, 26.5985, 37.0597, 59.715, 106.368, 203.52, 400.207", \
+            "28.2659, 35.3817, 47.7375, 68.9556, 112.772, 206.467, 400.187", \
+            "38.9424, 48.2343, 63.8851, 89.4349, 132.279, 220.358, 406.303", \
+            "54.92, 67.2314, 87.5563, 120.292, 172.451, 259.067, 434.944" \
           );
         }
 
@@ -239,13 +239,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.07124, 10.3784, 14.8355, 23.5974, 41.0329, 75.5562, 144.649", \
-            "9.64809, 11.9863, 16.4856, 25.3058, 42.8055, 77.3068, 146.42", \
-            "12.3748, 15.2136, 19.876, 28.719, 46.257, 80.8227, 149.968", \
-            "15.9703, 19.8059, 25.9992, 35.6514, 53.2335, 87.9248, 157.079", \
-            "20.7256, 25.9767, 34.3764, 47.4058, 67.2393, 102.08, 171.293", \
-            "27.0793, 34.0624, 45.5903, 63.3485, 90.0885, 130.39, 199.816", \
-            "35.1694, 44.6474, 60.2585, 84.5349, 121.193, 175.541, 256.707" \
+            "8.07123, 10.3783, 14.8354, 23.5973, 41.0329, 75.5562, 144.649", \
+            "9.64809, 11.9863, 16.4856, 25.3056, 42.8055, 77.3068, 146.42", \
+            "12.3748, 15.2136, 19.876, 28.7192, 46.257, 80.8227, 149.968", \
+            "15.9708, 19.8059, 25.9992, 35.6514, 53.2335, 87.9248, 157.079", \
+            "20.7256, 25.9767, 34.3764, 47.408, 67.2385, 102.08, 171.293", \
+            "27.0797, 34.0624, 45.5903, 63.3483, 90.0881, 130.391, 199.816", \
+            "35.1694, 44.6487, 60.2585, 84.5349, 121.193, 175.541, 256.707" \
           );
         }
 
@@ -253,13 +253,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.47275, 13.9844, 23.0215, 41.0978, 77.524, 148.776, 292.44", \
-            "10.1023, 14.3442, 23.1085, 41.089, 77.5444, 148.773, 292.416", \
-            "12.4857, 16.2322, 24.4566, 41.6533, 77.4384, 148.825, 292.41", \
-            "16.7129, 21.2395, 28.9556, 44.9905, 79.2808, 149.074, 292.453", \
-            "23.0926, 28.6601, 38.2881, 54.7435, 86.1869, 153.263, 293.011", \
-            "33.1471, 40.3516, 52.4443, 72.5748, 105.917, 168.905, 302.049", \
-            "49.4347, 58.8961, 74.66, 99.8512, 140.806, 208.019, 334.008" \
+            "9.4724, 13.9839, 23.0166, 41.0891, 77.524, 148.776, 292.44", \
+            "10.1023, 14.3442, 23.108, 41.0878, 77.5444, 148.772, 292.416", \
+            "12.4857, 16.2322, 24.4555, 41.6515, 77.4384, 148.825, 292.41", \
+            "16.7111, 21.2395, 28.9553, 44.9876, 79.2808, 149.074, 292.453", \
+            "23.0926, 28.6601, 38.2881, 54.7524, 86.187, 153.263, 293.011", \
+            "33.1462, 40.3516, 52.4443, 72.5751, 105.895, 168.904, 302.049", \
+            "49.4347, 58.8927, 74.66, 99.8512, 140.806, 208.019, 334.008" \
           );
         }
 
@@ -274,10 +274,10 @@ library (igra_asap7_R_TT_OAI21xp5) {
           values ( \
             "6.53062, 8.04825, 11.0222, 16.9039, 28.6322, 52.0446, 98.6952", \
             "8.4267, 9.95537, 12.9469, 18.8538, 30.5879, 53.9822, 100.689", \
-            "11.3904, 13.4397, 16.811, 22.744, 34.5091, 57.9253, 104.635", \
-            "15.4669, 18.3518, 23.0338, 30.357, 42.3102, 65.7929, 112.528", \
-            "20.9362, 25.0131, 31.6335, 41.8842, 57.2884, 81.4548, 128.282", \
-            "28.0786, 33.7907, 43.1982, 57.735, 79.372, 111.091, 159.776", \
+            "11.3904, 13.4397, 16.811, 22.744, 34.5091, 57.9253, 104.616", \
+            "15.4669, 18.3518, 23.0338, 30.3562, 42.3103, 65.7923, 112.528", \
+            "20.9369, 25.0131, 31.6335, 41.8847, 57.2884, 81.4637, 128.282", \
+            "28.0785, 33.7907, 43.1982, 57.735, 79.372, 111.091, 159.781", \
             "37.5038, 45.3138, 58.3139, 78.9161, 109.648, 154.24, 218.607" \
           );
         }
@@ -288,11 +288,11 @@ library (igra_asap7_R_TT_OAI21xp5) {
           values ( \
             "7.56892, 10.6779, 17.0876, 29.7778, 55.7188, 106.765, 208.906", \
             "8.48623, 11.4234, 17.4493, 30.0544, 55.6272, 106.787, 209.045", \
-            "11.2294, 13.7938, 19.4403, 31.3586, 56.0889, 106.75, 209.052", \
-            "15.9089, 19.2037, 24.8385, 35.7478, 58.9282, 107.687, 209.045", \
-            "23.0254, 27.4063, 34.7806, 46.9589, 68.4417, 114.22, 211.576", \
-            "33.4517, 39.7311, 50.1356, 66.0948, 90.6601, 133.654, 224.963", \
-            "49.0448, 58.1926, 72.3977, 94.743, 127.608, 178.189, 263.831" \
+            "11.2294, 13.7938, 19.4403, 31.3586, 56.0889, 106.75, 208.957", \
+            "15.9089, 19.2037, 24.8385, 35.7515, 58.928, 107.671, 209.045", \
+            "23.0218, 27.4063, 34.7805, 46.9608, 68.4417, 114.003, 211.576", \
+            "33.4501, 39.7311, 50.1331, 66.0949, 90.6601, 133.657, 224.959", \
+            "49.0448, 58.1926, 72.3977, 94.7429, 127.608, 178.189, 263.831" \
           );
         }
 
@@ -300,12 +300,12 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.93477, 10.1988, 14.617, 23.3438, 40.7613, 75.3675, 144.54", \
-            "9.178, 11.4542, 15.9074, 24.6882, 42.1596, 76.7307, 145.913", \
-            "11.1759, 13.7962, 18.4617, 27.2788, 44.7298, 79.429, 148.63", \
-            "14.2413, 17.4392, 22.9167, 32.4454, 50.0287, 84.7334, 153.984", \
-            "18.5509, 22.8087, 29.7429, 41.1213, 60.3751, 95.3884, 164.697", \
-            "24.2228, 30.056, 39.5002, 54.2199, 77.5155, 116.215, 186.102", \
+            "7.93473, 10.1988, 14.6168, 23.3431, 40.7613, 75.3675, 144.54", \
+            "9.178, 11.4541, 15.9074, 24.6883, 42.1595, 76.7307, 145.913", \
+            "11.176, 13.7962, 18.4622, 27.2785, 44.73, 79.4289, 148.63", \
+            "14.2413, 17.4392, 22.9167, 32.4457, 50.0287, 84.7331, 153.984", \
+            "18.5579, 22.8087, 29.7429, 41.1212, 60.3746, 95.3889, 164.697", \
+            "24.2224, 30.056, 39.5002, 54.228, 77.5154, 116.215, 186.102", \
             "31.6188, 39.6148, 52.6181, 72.7029, 103.139, 150.217, 227.83" \
           );
         }
@@ -314,13 +314,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.50815, 13.9932, 23.0377, 41.0933, 77.1912, 148.96, 292.409", \
-            "9.98612, 14.3368, 23.1239, 41.0579, 77.5196, 148.798, 292.379", \
-            "11.6179, 15.6216, 24.1232, 41.6271, 77.4548, 148.935, 292.45", \
-            "14.743, 19.1044, 27.2424, 43.7175, 78.7819, 149.078, 292.441", \
-            "20.2617, 25.1441, 33.9949, 50.5889, 83.3549, 152.132, 293.153", \
-            "29.6148, 35.4789, 45.7086, 63.8795, 97.3238, 162.236, 299.251", \
-            "44.6761, 52.2631, 65.0944, 86.8626, 123.644, 189.891, 319.931" \
+            "9.50814, 13.9925, 23.0315, 41.0943, 77.1912, 148.96, 292.409", \
+            "9.98613, 14.3354, 23.1228, 41.0632, 77.5195, 148.798, 292.379", \
+            "11.6178, 15.619, 24.1027, 41.6262, 77.4553, 148.935, 292.45", \
+            "14.743, 19.1044, 27.2421, 43.7517, 78.7819, 149.078, 292.441", \
+            "20.276, 25.1441, 33.9954, 50.5905, 83.3565, 152.132, 293.153", \
+            "29.6167, 35.4789, 45.7097, 63.8888, 97.3238, 162.234, 299.251", \
+            "44.676, 52.263, 65.0944, 86.8626, 123.644, 189.891, 319.931" \
           );
         }
 
@@ -330,11 +330,11 @@ library (igra_asap7_R_TT_OAI21xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.538193;
-      rise_capacitance : 0.536339;
-      rise_capacitance_range (0.361559, 0.536339);
-      fall_capacitance : 0.538193;
-      fall_capacitance_range (0.366326, 0.538193);
+      capacitance : 0.538196;
+      rise_capacitance : 0.536337;
+      rise_capacitance_range (0.361559, 0.536337);
+      fall_capacitance : 0.538196;
+      fall_capacitance_range (0.366326, 0.538196);
       max_transition : 320;
     }
     pin (A2) {
@@ -343,9 +343,9 @@ library (igra_asap7_R_TT_OAI21xp5) {
       related_ground_pin : VSS;
       capacitance : 0.574356;
       rise_capacitance : 0.574356;
-      rise_capacitance_range (0.348329, 0.574356);
+      rise_capacitance_range (0.34826, 0.574356);
       fall_capacitance : 0.572453;
-      fall_capacitance_range (0.348856, 0.572453);
+      fall_capacitance_range (0.348797, 0.572453);
       max_transition : 320;
     }
     pin (B) {

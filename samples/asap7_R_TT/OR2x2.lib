@@ -150,13 +150,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.9267, 22.429, 28.6764, 40.6147, 64.2192, 111.067, 204.767", \
+            "18.9267, 22.4289, 28.6764, 40.6147, 64.2192, 111.067, 204.767", \
             "20.7218, 24.219, 30.4769, 42.4456, 65.9552, 112.883, 206.566", \
-            "24.335, 27.8057, 34.0764, 46.0424, 69.6619, 116.496, 210.224", \
-            "30.4739, 34.009, 40.3112, 52.2852, 75.9121, 122.767, 216.501", \
-            "39.2413, 42.9755, 49.3517, 61.3329, 84.9427, 131.864, 225.581", \
-            "51.4595, 55.5109, 62.1297, 74.1095, 97.7124, 144.634, 238.349", \
-            "68.1772, 72.8742, 80.0314, 92.1704, 115.735, 162.535, 256.267" \
+            "24.335, 27.8057, 34.0764, 46.0424, 69.6599, 116.496, 210.223", \
+            "30.4739, 34.0089, 40.3114, 52.2852, 75.9121, 122.767, 216.501", \
+            "39.2413, 42.9755, 49.3517, 61.3329, 84.9449, 131.864, 225.581", \
+            "51.4595, 55.5108, 62.1297, 74.1053, 97.7124, 144.633, 238.349", \
+            "68.1773, 72.8742, 80.0314, 92.1704, 115.735, 162.534, 256.267" \
           );
         }
 
@@ -164,13 +164,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.3048, 17.5307, 30.1408, 55.8378, 106.861, 209.889, 416.329", \
-            "11.3154, 17.4161, 30.1221, 55.396, 106.876, 209.827, 416.298", \
-            "11.452, 17.6214, 30.0146, 55.8527, 106.714, 209.865, 416.36", \
-            "12.1467, 18.1526, 30.1879, 55.8479, 106.667, 209.868, 416.368", \
-            "13.8531, 19.3613, 31.1936, 56.2223, 107.082, 209.866, 416.377", \
-            "16.5507, 21.8413, 33.2858, 57.551, 107.558, 210.246, 416.58", \
-            "20.9512, 26.2123, 36.5923, 59.7271, 109.003, 210.907, 416.865" \
+            "11.3048, 17.5324, 30.1408, 55.8378, 106.861, 209.889, 416.329", \
+            "11.3153, 17.4161, 30.1221, 55.396, 106.876, 209.827, 416.298", \
+            "11.452, 17.6214, 30.0146, 55.8527, 106.687, 209.865, 416.359", \
+            "12.1467, 18.1524, 30.1776, 55.8479, 106.667, 209.868, 416.368", \
+            "13.8531, 19.3612, 31.1934, 56.2223, 107.081, 209.866, 416.377", \
+            "16.5508, 21.8414, 33.286, 57.5503, 107.558, 210.246, 416.58", \
+            "20.9512, 26.2144, 36.5923, 59.727, 109.003, 210.907, 416.864" \
           );
         }
 
@@ -181,9 +181,9 @@ library (igra_asap7_R_TT_OR2x2) {
             "24.0079, 27.6601, 33.6562, 44.1967, 64.1978, 103.668, 182.393", \
             "25.5802, 29.2236, 35.2348, 45.7559, 65.8114, 105.281, 183.975", \
             "28.8796, 32.5135, 38.5266, 49.0845, 69.1516, 108.606, 187.311", \
-            "35.1055, 38.7449, 44.8087, 55.4044, 75.4872, 114.953, 193.675", \
+            "35.1055, 38.7449, 44.8087, 55.4044, 75.4872, 114.953, 193.676", \
             "44.0001, 47.8399, 54.0463, 64.8476, 85.0326, 124.525, 203.275", \
-            "55.9528, 60.0834, 66.6176, 77.5455, 97.8138, 137.517, 216.272", \
+            "55.9529, 60.0837, 66.6176, 77.5455, 97.8138, 137.507, 216.284", \
             "71.3295, 76.0152, 83.0983, 94.4929, 114.781, 154.311, 233.264" \
           );
         }
@@ -194,10 +194,10 @@ library (igra_asap7_R_TT_OR2x2) {
           values ( \
             "11.7691, 16.8884, 26.7591, 46.3278, 85.7559, 165.674, 327.067", \
             "11.7764, 16.8355, 26.7729, 46.2692, 86.0739, 165.858, 326.989", \
-            "11.8037, 16.8941, 26.9312, 46.4814, 86.1285, 165.875, 327.054", \
+            "11.8037, 16.8941, 26.9312, 46.4814, 86.1284, 165.875, 327.054", \
             "12.3921, 17.3799, 27.1061, 46.6937, 86.1884, 165.884, 327.064", \
             "14.0928, 18.9563, 28.2696, 47.4276, 86.4721, 166.079, 327.12", \
-            "17.0339, 21.5703, 30.4536, 49.1409, 87.8528, 166.881, 327.562", \
+            "17.0339, 21.5699, 30.4536, 49.1409, 87.8528, 166.876, 327.562", \
             "21.4665, 25.9282, 34.3822, 52.1591, 89.6979, 167.929, 328.128" \
           );
         }
@@ -214,10 +214,10 @@ library (igra_asap7_R_TT_OR2x2) {
             "19.8582, 23.3593, 29.6269, 41.6274, 65.1895, 112.087, 205.817", \
             "21.6889, 25.1924, 31.4548, 43.4082, 67.0699, 113.942, 207.663", \
             "25.3768, 28.8659, 35.1361, 47.0932, 70.7629, 117.663, 211.375", \
-            "31.8736, 35.4126, 41.7254, 53.6805, 77.3278, 124.267, 217.983", \
-            "41.3311, 45.0391, 51.3955, 63.4134, 87.0602, 134, 227.737", \
-            "54.5159, 58.5423, 65.147, 77.1314, 100.721, 147.721, 241.441", \
-            "72.7091, 77.3122, 84.4067, 96.5221, 120.093, 166.911, 260.685" \
+            "31.8736, 35.4127, 41.7254, 53.6805, 77.3208, 124.267, 217.983", \
+            "41.3311, 45.0391, 51.3955, 63.4134, 87.0611, 134, 227.737", \
+            "54.5172, 58.541, 65.147, 77.1314, 100.721, 147.721, 241.441", \
+            "72.7092, 77.3122, 84.4067, 96.5221, 120.093, 166.916, 260.685" \
           );
         }
 
@@ -228,10 +228,10 @@ library (igra_asap7_R_TT_OR2x2) {
             "11.5754, 17.7038, 30.2466, 55.8759, 106.831, 209.812, 416.426", \
             "11.5824, 17.5472, 30.2032, 55.821, 106.926, 209.954, 416.386", \
             "11.6186, 17.7438, 30.2022, 55.7541, 106.968, 209.949, 416.35", \
-            "12.1658, 18.0635, 30.3439, 55.8632, 107.028, 209.898, 416.417", \
-            "13.7474, 19.4515, 31.2061, 55.9217, 107.244, 210.078, 416.427", \
-            "16.4496, 21.6504, 32.966, 57.59, 107.665, 210.307, 416.599", \
-            "20.6091, 26.0103, 36.3946, 59.6125, 108.806, 210.841, 416.862" \
+            "12.1658, 18.0634, 30.3439, 55.8632, 107.025, 209.898, 416.417", \
+            "13.7474, 19.4515, 31.2061, 55.9217, 107.242, 210.078, 416.427", \
+            "16.4217, 21.6504, 32.966, 57.59, 107.665, 210.307, 416.599", \
+            "20.6092, 26.0103, 36.3946, 59.6126, 108.806, 210.844, 416.862" \
           );
         }
 
@@ -240,12 +240,12 @@ library (igra_asap7_R_TT_OR2x2) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "24.4934, 28.1415, 34.1488, 44.6892, 64.7267, 104.223, 182.939", \
-            "25.9056, 29.5547, 35.5734, 46.1153, 66.1797, 105.659, 184.374", \
-            "28.6247, 32.2655, 38.2828, 48.8223, 68.9036, 108.405, 187.131", \
+            "25.9056, 29.5547, 35.5733, 46.1153, 66.1797, 105.659, 184.374", \
+            "28.6247, 32.2655, 38.2827, 48.8223, 68.9036, 108.405, 187.131", \
             "33.5416, 37.193, 43.2545, 53.8836, 73.927, 113.424, 192.188", \
-            "40.8533, 44.7386, 51.0417, 61.8154, 82.0564, 121.554, 200.305", \
-            "50.9652, 55.1357, 61.762, 72.9076, 93.2129, 132.784, 211.587", \
-            "64.3066, 68.9354, 76.1289, 87.7685, 108.237, 147.853, 226.683" \
+            "40.8535, 44.7385, 51.0417, 61.8154, 82.0563, 121.554, 200.305", \
+            "50.9652, 55.1357, 61.762, 72.9076, 93.2128, 132.784, 211.587", \
+            "64.3066, 68.9354, 76.1289, 87.7685, 108.236, 147.853, 226.683" \
           );
         }
 
@@ -253,13 +253,13 @@ library (igra_asap7_R_TT_OR2x2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.7986, 16.8532, 26.7687, 46.2055, 86.0037, 165.814, 327.067", \
-            "11.7784, 16.8722, 26.9002, 46.4011, 86.1003, 165.869, 327.001", \
-            "11.7924, 16.8861, 26.7727, 46.2671, 86.0775, 165.881, 327.048", \
-            "12.3168, 17.3077, 26.9351, 46.6287, 85.8304, 165.698, 327.046", \
-            "13.5648, 18.5182, 28.005, 47.2365, 86.7338, 166.175, 327.031", \
-            "15.8348, 20.6568, 30.035, 48.7245, 87.4753, 166.686, 327.463", \
-            "19.4746, 24.3658, 33.3612, 51.4788, 89.4394, 167.874, 327.893" \
+            "11.7986, 16.8532, 26.7687, 46.2056, 86.0037, 165.814, 327.067", \
+            "11.7784, 16.8722, 26.9292, 46.4011, 86.1003, 165.869, 327.001", \
+            "11.7924, 16.8861, 26.7723, 46.2671, 86.0775, 165.881, 327.048", \
+            "12.3168, 17.3077, 26.9351, 46.6287, 85.8303, 165.698, 327.046", \
+            "13.5658, 18.5178, 28.005, 47.2364, 86.7336, 166.175, 327.031", \
+            "15.8348, 20.6569, 30.0351, 48.7245, 87.4753, 166.686, 327.463", \
+            "19.4746, 24.3658, 33.3612, 51.4788, 89.4396, 167.875, 327.893" \
           );
         }
 
@@ -271,9 +271,9 @@ library (igra_asap7_R_TT_OR2x2) {
       related_ground_pin : VSS;
       capacitance : 0.512447;
       rise_capacitance : 0.512447;
-      rise_capacitance_range (0.296124, 0.512447);
+      rise_capacitance_range (0.296121, 0.512447);
       fall_capacitance : 0.503489;
-      fall_capacitance_range (0.295937, 0.503489);
+      fall_capacitance_range (0.295936, 0.503489);
       max_transition : 320;
     }
     pin (A) {
@@ -284,7 +284,7 @@ library (igra_asap7_R_TT_OR2x2) {
       rise_capacitance : 0.501666;
       rise_capacitance_range (0.38552, 0.501666);
       fall_capacitance : 0.500901;
-      fall_capacitance_range (0.387519, 0.500901);
+      fall_capacitance_range (0.38758, 0.500901);
       max_transition : 320;
     }
   }

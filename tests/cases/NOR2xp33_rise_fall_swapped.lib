@@ -151,13 +151,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7098, 15.0954, 23.7633, 41.1008, 75.3588, 144.075, 281.519", \
-            "12.1664, 16.5551, 25.2775, 42.5882, 76.9031, 145.598, 283.066", \
-            "14.7691, 19.3182, 28.0937, 45.4152, 79.8042, 148.521, 285.97", \
-            "18.51, 24.0399, 33.5249, 51.0124, 85.4028, 154.18, 291.664", \
-            "23.5948, 30.7015, 42.3656, 61.7972, 96.6077, 165.465, 302.965", \
+            "10.7098, 15.0954, 23.766, 41.1008, 75.3588, 144.075, 281.519", \
+            "12.1663, 16.5551, 25.2771, 42.5882, 76.903, 145.598, 283.066", \
+            "14.7691, 19.3182, 28.0937, 45.4152, 79.8041, 148.521, 285.97", \
+            "18.51, 24.0399, 33.5247, 51.0123, 85.4027, 154.18, 291.664", \
+            "23.5948, 30.7015, 42.3656, 61.7975, 96.6077, 165.465, 302.965", \
             "29.7418, 39.5133, 54.8318, 78.9682, 118.294, 187.88, 325.551", \
-            "36.7136, 50.1554, 71.0996, 103.011, 152.077, 231.237, 370.431" \
+            "36.7135, 50.1554, 71.0996, 103.012, 152.077, 231.237, 370.431" \
           );
         }
 
@@ -165,13 +165,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0427, 24.4731, 42.7474, 80.0192, 153.252, 300.292, 594.633", \
-            "15.4691, 24.5452, 43.093, 79.926, 153.217, 300.272, 594.61", \
-            "16.752, 25.5175, 43.6945, 79.8807, 153.154, 300.249, 594.61", \
-            "20.6282, 28.9997, 45.9967, 81.5697, 153.599, 300.302, 594.63", \
-            "27.2887, 36.4795, 53.4196, 86.7912, 156.923, 301.09, 594.622", \
-            "38.6113, 49.6771, 68.9089, 102.519, 168.906, 308.565, 596.514", \
-            "56.6196, 70.4324, 93.6249, 132.105, 200.518, 332.849, 611.585" \
+            "15.0428, 24.4731, 42.8176, 80.0192, 153.252, 300.292, 594.633", \
+            "15.4691, 24.5452, 43.0904, 79.926, 153.217, 300.272, 594.61", \
+            "16.7521, 25.5175, 43.6945, 79.8808, 153.154, 300.249, 594.61", \
+            "20.6282, 28.9997, 45.9966, 81.5697, 153.599, 300.302, 594.63", \
+            "27.2887, 36.4796, 53.4197, 86.7912, 156.923, 301.09, 594.622", \
+            "38.6114, 49.6771, 68.9098, 102.519, 168.905, 308.565, 596.514", \
+            "56.6195, 70.4324, 93.6249, 132.105, 200.518, 332.849, 611.585" \
           );
         }
 
@@ -180,11 +180,11 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "10.3018, 14.0668, 21.5027, 36.2935, 65.7659, 124.498, 241.925", \
-            "12.1121, 15.9006, 23.3595, 38.1665, 67.6556, 126.396, 243.827", \
+            "12.1121, 15.9004, 23.3595, 38.1666, 67.6557, 126.396, 243.827", \
             "15.7534, 19.6285, 27.1165, 41.9458, 71.4596, 130.214, 247.652", \
-            "21.3569, 26.4681, 34.6716, 49.5205, 79.0803, 137.863, 255.334", \
-            "29.2611, 36.2967, 47.435, 64.6994, 94.3651, 153.199, 270.7", \
-            "40.4071, 50.0823, 65.506, 89.088, 124.642, 183.924, 301.51", \
+            "21.3569, 26.4681, 34.6716, 49.5205, 79.0803, 137.864, 255.334", \
+            "29.2611, 36.2967, 47.4363, 64.6994, 94.3651, 153.199, 270.7", \
+            "40.4073, 50.0823, 65.5059, 89.088, 124.642, 183.924, 301.51", \
             "56.2768, 69.5809, 90.9103, 123.542, 172.246, 244.509, 363.151" \
           );
         }
@@ -193,13 +193,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.2332, 20.6765, 35.5526, 65.6258, 125.178, 243.776, 481.599", \
-            "13.6596, 20.8948, 35.5276, 65.5585, 125.177, 243.735, 481.575", \
+            "13.2331, 20.6765, 35.5517, 65.6261, 125.178, 243.776, 481.599", \
+            "13.6596, 20.8942, 35.5301, 65.5615, 125.176, 243.736, 481.575", \
             "15.5863, 22.3738, 36.5394, 65.6433, 125.171, 243.764, 481.576", \
             "20.6031, 26.8719, 40.0245, 67.6626, 125.43, 243.842, 481.604", \
-            "28.6578, 36.5696, 50.0031, 75.7757, 130.376, 244.863, 481.593", \
-            "41.0135, 51.4014, 68.4097, 95.8889, 146.627, 255.184, 483.986", \
-            "59.6828, 73.9119, 96.2344, 131.729, 187.66, 288.674, 505.023" \
+            "28.6578, 36.5696, 49.9677, 75.7756, 130.376, 244.863, 481.593", \
+            "41.0135, 51.4013, 68.4098, 95.8889, 146.627, 255.184, 483.986", \
+            "59.6828, 73.9119, 96.2343, 131.729, 187.66, 288.674, 505.023" \
           );
         }
 
@@ -213,12 +213,12 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "10.6559, 15.0825, 23.784, 41.0944, 75.4768, 144.158, 281.581", \
-            "12.24, 16.711, 25.4565, 42.8811, 77.1811, 145.87, 283.322", \
-            "15.401, 20.0084, 28.8255, 46.2859, 80.6212, 149.354, 286.81", \
+            "12.24, 16.711, 25.4565, 42.8811, 77.181, 145.87, 283.322", \
+            "15.401, 20.0084, 28.8256, 46.2858, 80.6212, 149.354, 286.81", \
             "19.7934, 25.9654, 35.6257, 53.135, 87.5277, 156.318, 293.799", \
-            "25.5212, 33.9332, 46.9379, 66.853, 101.47, 170.293, 307.788", \
+            "25.5212, 33.9317, 46.9379, 66.853, 101.47, 170.293, 307.787", \
             "32.5105, 44.0903, 61.8771, 88.8352, 129.282, 198.364, 335.867", \
-            "40.7386, 56.2937, 80.7348, 117.703, 172.55, 254.109, 392.16" \
+            "40.7386, 56.2938, 80.7348, 117.703, 172.55, 254.109, 392.158" \
           );
         }
 
@@ -228,11 +228,11 @@ library (igra_asap7_R_TT_NOR2xp33) {
           values ( \
             "15.1377, 24.454, 43.0577, 79.6995, 153.12, 300.252, 594.618", \
             "15.5377, 24.516, 42.9218, 80.0165, 153.192, 300.258, 594.631", \
-            "17.647, 25.8408, 43.4511, 80.0211, 153.231, 300.296, 594.63", \
+            "17.6469, 25.8408, 43.4501, 80.021, 153.231, 300.296, 594.63", \
             "23.3249, 31.2089, 47.0654, 82.0274, 153.494, 300.298, 594.631", \
-            "31.2676, 41.2013, 57.7822, 89.8331, 158.107, 301.031, 594.63", \
+            "31.2676, 41.2024, 57.7822, 89.8331, 158.107, 301.031, 594.63", \
             "43.276, 56.2096, 76.8052, 110.753, 174.561, 310.744, 596.316", \
-            "61.35, 78.698, 105.632, 148.18, 216.712, 344.71, 616.521" \
+            "61.3498, 78.6979, 105.632, 148.18, 216.712, 344.71, 616.519" \
           );
         }
 
@@ -240,13 +240,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.73397, 13.5929, 21.1188, 35.942, 65.3068, 124.016, 241.438", \
-            "11.4428, 15.3505, 22.936, 37.8285, 67.2173, 125.935, 243.364", \
-            "14.8454, 18.94, 26.5334, 41.5596, 71.0065, 129.755, 247.202", \
-            "19.7793, 25.364, 33.9583, 49.0369, 78.5683, 137.373, 254.87", \
-            "26.7174, 34.3856, 46.1416, 63.946, 93.7617, 152.658, 270.209", \
-            "36.3761, 47.114, 63.3744, 87.7302, 123.844, 183.308, 300.961", \
-            "50.4424, 64.9075, 87.584, 121.269, 170.818, 243.681, 362.507" \
+            "9.73394, 13.5929, 21.1188, 35.942, 65.3068, 124.007, 241.436", \
+            "11.4428, 15.3505, 22.936, 37.8285, 67.2173, 125.926, 243.364", \
+            "14.8454, 18.94, 26.5334, 41.5596, 71.0065, 129.745, 247.202", \
+            "19.7793, 25.364, 33.9583, 49.0369, 78.5682, 137.381, 254.87", \
+            "26.7174, 34.385, 46.1416, 63.946, 93.7617, 152.662, 270.209", \
+            "36.3762, 47.114, 63.3744, 87.7302, 123.844, 183.308, 300.959", \
+            "50.4424, 64.9075, 87.584, 121.269, 170.817, 243.68, 362.502" \
           );
         }
 
@@ -254,13 +254,13 @@ library (igra_asap7_R_TT_NOR2xp33) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5945, 19.1139, 34.122, 64.5926, 123.283, 242.001, 479.754", \
-            "11.8917, 19.2176, 34.2557, 64.5905, 123.272, 241.976, 479.731", \
-            "13.8571, 20.5546, 34.6552, 64.6079, 123.309, 241.996, 479.743", \
-            "19.0853, 25.2733, 38.2444, 66.309, 123.789, 242.077, 479.781", \
-            "26.7864, 34.8701, 48.3203, 73.9742, 128.484, 243.035, 479.777", \
-            "38.7377, 49.3107, 66.6465, 94.2619, 144.871, 253.196, 482.052", \
-            "56.7829, 71.6928, 94.2852, 129.594, 185.873, 286.705, 502.958" \
+            "11.5945, 19.1139, 34.122, 64.5926, 123.283, 241.991, 479.749", \
+            "11.8917, 19.2176, 34.2557, 64.5905, 123.272, 241.967, 479.731", \
+            "13.8571, 20.5545, 34.6552, 64.6079, 123.309, 241.986, 479.743", \
+            "19.0853, 25.2733, 38.2444, 66.309, 123.789, 242.056, 479.781", \
+            "26.7864, 34.8709, 48.3203, 73.9742, 128.484, 243.025, 479.777", \
+            "38.7377, 49.3108, 66.6465, 94.2619, 144.871, 253.196, 482.047", \
+            "56.7829, 71.6928, 94.2851, 129.594, 185.872, 286.705, 502.954" \
           );
         }
 
@@ -274,7 +274,7 @@ library (igra_asap7_R_TT_NOR2xp33) {
       rise_capacitance : 0.32392;
       rise_capacitance_range (0.265111, 0.32392);
       fall_capacitance : 0.325624;
-      fall_capacitance_range (0.26599, 0.325624);
+      fall_capacitance_range (0.265989, 0.325624);
       max_transition : 320;
     }
     pin (B) {

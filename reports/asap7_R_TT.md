@@ -4,12 +4,14 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 20653
+- transients simulated: 20599
 - answered from cache: 0
-- ngspice solve time (s): 7265.4
-- wall time (s): 1011.8
+- ngspice solve time (s): 5554.5
+- Newton iterations per time point: 2.79
+- heavy runs (over 8 iterations per time point): 22
+- wall time (s): 791.9
 - jobs: 8
-- stage wall times (s): recognise 1.1, confirm 22.9, capacitance 7.9, delay tables 132.7, constraint tables 842.8
+- stage wall times (s): recognise 1.1, confirm 23.5, capacitance 8.5, delay tables 136.3, constraint tables 617.4
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
@@ -29,15 +31,15 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
-| hold_falling | 4 | 14.1 % | 3.49 | 11 |
-| hold_rising | 34 | 22.2 % | 3.79 | 13 |
-| min_pulse_width | 27 | 8.5 % | 7.87 | 14 |
-| non_seq_hold_rising | 6 | 23.4 % | 4.52 | 11 |
-| non_seq_setup_rising | 6 | 32.1 % | 4.37 | 11 |
-| recovery_rising | 4 | 13.5 % | 3.10 | 8 |
-| removal_rising | 4 | 7.4 % | 5.12 | 12 |
-| setup_falling | 4 | 14.0 % | 5.28 | 12 |
-| setup_rising | 34 | 10.0 % | 4.04 | 15 |
+| hold_falling | 4 | 14.1 % | 3.50 | 11 |
+| hold_rising | 34 | 22.2 % | 3.76 | 13 |
+| min_pulse_width | 27 | 8.5 % | 7.95 | 14 |
+| non_seq_hold_rising | 6 | 23.4 % | 4.55 | 11 |
+| non_seq_setup_rising | 6 | 32.2 % | 4.39 | 11 |
+| recovery_rising | 4 | 13.5 % | 3.11 | 8 |
+| removal_rising | 4 | 7.4 % | 5.11 | 12 |
+| setup_falling | 4 | 14.0 % | 5.29 | 12 |
+| setup_rising | 34 | 10.0 % | 4.00 | 15 |
 
 Error per grid point, all tables of each kind:
 
@@ -65,8 +67,8 @@ fall_capacitance (39 points)
      ≥ 50 % |                                          0
 fall_transition (2058 points)
       0–2 % | #                                        65
-      2–5 % | #################################        1698
-     5–10 % | ######                                   292
+      2–5 % | #################################        1695
+     5–10 % | ######                                   295
     10–20 % |                                          3
     20–50 % |                                          0
      ≥ 50 % |                                          0
@@ -78,8 +80,8 @@ rise_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_transition (2009 points)
-      0–2 % | #####                                    256
-      2–5 % | #################################        1679
+      0–2 % | #####                                    257
+      2–5 % | #################################        1678
      5–10 % | #                                        26
     10–20 % |                                          19
     20–50 % | #                                        29
@@ -103,13 +105,13 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
-| hold_rising | 4 | 63.3 % | 4.09 | 12 |
+| hold_rising | 4 | 63.2 % | 4.09 | 12 |
 | min_pulse_width | 8 | 56.2 % | 7.04 | 12 |
-| non_seq_hold_falling | 6 | 60.8 % | 4.92 | 11 |
-| non_seq_setup_falling | 6 | 45.3 % | 4.94 | 11 |
-| recovery_rising | 4 | 36.4 % | 4.20 | 12 |
-| removal_rising | 4 | 52.7 % | 5.33 | 12 |
-| setup_rising | 4 | 40.8 % | 4.43 | 16 |
+| non_seq_hold_falling | 6 | 60.8 % | 5.00 | 10 |
+| non_seq_setup_falling | 6 | 45.3 % | 4.91 | 10 |
+| recovery_rising | 4 | 36.4 % | 4.14 | 12 |
+| removal_rising | 4 | 52.7 % | 5.32 | 12 |
+| setup_rising | 4 | 40.8 % | 4.41 | 16 |
 
 Error per grid point, all tables of each kind:
 
@@ -160,17 +162,17 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.07 %, fall transition 0.88 %, rise delay 1.89 %, rise transition 0.79 %
+Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.07 %, fall transition 0.88 %, rise delay 1.89 %, rise transition 1.06 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
 | DHLx2 | CLK->Q | 31.1 | 32.7 | 0.22 % |
 | AND2x2 | A->Y | 68.2 | 64.8 | 0.25 % |
 | AND2x2 | B->Y | 172 | 2.78 | 0.53 % |
-| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.12 % |
-| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.07 % |
+| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.11 % |
+| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.06 % |
 | OAI21xp5 | B->Y | 318 | 1.99 | 1.07 % |
-| BUFx2 | A->Y | 5.73 | 22.2 | 0.14 % |
+| BUFx2 | A->Y | 5.73 | 22.2 | 0.21 % |
 | NOR2xp33 | A->Y | 55.1 | 21.8 | 0.01 % |
 | AOI21xp5 | A2->Y | 21 | 0.665 | 0.64 % |
 | AND2x2 | B->Y | 11.2 | 25.9 | 0.08 % |
@@ -181,7 +183,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.27 % |
 | AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.06 % |
 | NAND2xp5 | A->Y | 8.91 | 0.386 | 0.37 % |
-| DLLx1 | D->Q | 9.29 | 4.29 | 0.38 % |
+| DLLx1 | D->Q | 9.29 | 4.29 | 0.41 % |
 | DLLx1 | D->Q | 31.8 | 22.6 | 0.08 % |
 | AND2x2 | B->Y | 32 | 13.3 | 0.73 % |
 
@@ -194,29 +196,29 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 6.9 % | 11.7 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 6.4 % |
 | DFFHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 196 | 14.8 % | 185.2 % |
-| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 173 | 20.2 % | 51.8 % |
-| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 178 | 29.9 % | 81.8 % |
-| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 160 | 11.0 % | 43.4 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 53 | 14.0 % | 72.6 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 56 | 10.1 % | 73.2 % |
+| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 175 | 20.2 % | 51.8 % |
+| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 173 | 29.9 % | 81.8 % |
+| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 160 | 11.0 % | 43.5 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 54 | 14.0 % | 72.6 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 57 | 10.1 % | 73.2 % |
 | DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 61 | 6.6 % | 69.0 % |
 | DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 58 | 16.1 % | 73.6 % |
-| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
-| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.3 % | 1.3 % |
-| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.1 % | 3.1 % |
+| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
+| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.9 % | 2.9 % |
 | DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 5.6 % | 6.4 % |
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.9 % | 5.2 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.4 % | 5.6 % |
 | DFFLQx4 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 4.6 % | 5.6 % |
-| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 188 | 13.7 % | 100.7 % |
-| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 211 | 15.4 % | 71.3 % |
-| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 174 | 8.5 % | 108.0 % |
-| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 203 | 14.2 % | 71.9 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 59 | 16.5 % | 74.3 % |
+| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 189 | 13.7 % | 100.7 % |
+| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 213 | 15.4 % | 71.3 % |
+| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 172 | 8.5 % | 108.5 % |
+| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 206 | 14.2 % | 71.9 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 60 | 16.5 % | 74.3 % |
 | DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 48 | 3.1 % | 67.8 % |
 | DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 14.3 % | 73.7 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 48 | 2.1 % | 61.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 49 | 2.1 % | 61.8 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
 | DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.0 % | 4.0 % |
@@ -229,10 +231,10 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 2.6 % | 4.6 % |
 | DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 4.9 % | 5.3 % |
 | DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.4 % |
-| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 320 | 14.3 % | 66.5 % |
-| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 316 | 5.7 % | 22.0 % |
+| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 319 | 14.3 % | 66.3 % |
+| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 315 | 5.8 % | 22.0 % |
 | DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 161 | 25.9 % | 101.2 % |
-| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 146 | 14.0 % | 63.8 % |
+| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 147 | 14.0 % | 63.8 % |
 | DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 49 | 23.4 % | 74.6 % |
 | DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 5.6 % | 69.6 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
@@ -246,44 +248,44 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DLLx1 | D->Q combinational | cell_rise | 7×7 | 49 | 4.3 % | 14.0 % |
 | DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.4 % |
 | DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 4.8 % | 5.1 % |
-| DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.4 % |
-| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 259 | 12.8 % | 32.1 % |
-| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 203 | 22.1 % | 137.2 % |
-| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 141 | 23.7 % | 106.1 % |
-| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 150 | 19.0 % | 76.5 % |
-| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 43 | 14.0 % | 71.2 % |
-| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 54 | 18.7 % | 74.1 % |
-| DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.3 % | 2.3 % |
+| DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 4.2 % | 5.5 % |
+| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 258 | 12.8 % | 32.1 % |
+| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 204 | 21.7 % | 136.8 % |
+| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 140 | 23.6 % | 106.1 % |
+| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 151 | 19.0 % | 76.4 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 54 | 13.9 % | 71.2 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 18.6 % | 74.1 % |
+| DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 4.6 % | 4.6 % |
-| DLLx1 | pin D | fall_capacitance | 1 | 1 | 4.2 % | 4.2 % |
+| DLLx1 | pin D | fall_capacitance | 1 | 1 | 4.0 % | 4.0 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 5.1 % | 5.4 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 4.2 % | 5.8 % |
 | ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 5.1 % | 5.3 % |
 | ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 4.6 % | 6.0 % |
 | ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 5.6 % | 15.1 % |
-| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 2.9 % | 4.7 % |
+| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 2.9 % | 4.9 % |
 | ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 5.2 % | 6.8 % |
 | ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 4.7 % | 7.6 % |
-| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 162 | 2.7 % | 9.9 % |
-| ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 319 | 3.1 % | 27.7 % |
-| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 162 | 2.7 % | 9.9 % |
-| ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 319 | 3.1 % | 27.7 % |
-| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 316 | 63.7 % | 194.7 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 160 | 2.7 % | 9.9 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 318 | 3.1 % | 27.5 % |
+| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 160 | 2.7 % | 9.9 % |
+| ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 318 | 3.1 % | 27.5 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 306 | 63.8 % | 194.7 % |
 | ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 143 | 13.2 % | 52.2 % |
-| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 316 | 63.7 % | 194.7 % |
+| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 306 | 63.8 % | 194.7 % |
 | ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 143 | 13.2 % | 52.2 % |
-| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 162 | 3.0 % | 11.4 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 160 | 3.0 % | 11.4 % |
 | ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 315 | 3.1 % | 22.0 % |
-| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 162 | 3.0 % | 11.4 % |
+| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 160 | 3.0 % | 11.4 % |
 | ICGx3 | CLK->SE setup_rising | fall_constraint | 7×7 | 315 | 3.1 % | 22.0 % |
-| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 312 | 62.8 % | 199.4 % |
-| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 137 | 13.7 % | 48.0 % |
-| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 312 | 62.8 % | 199.4 % |
-| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 137 | 13.7 % | 48.0 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 307 | 62.7 % | 199.4 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 137 | 13.8 % | 48.0 % |
+| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 307 | 62.7 % | 199.4 % |
+| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 137 | 13.8 % | 48.0 % |
 | ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 62 | 30.1 % | 79.0 % |
 | ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 38 | 5.6 % | 70.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 55 | 24.8 % | 77.3 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 55 | 24.8 % | 77.2 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
@@ -294,50 +296,50 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.3 % | 4.3 % |
 | SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.1 % | 11.3 % |
 | SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 4.9 % | 5.9 % |
-| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 202 | 11.8 % | 153.9 % |
-| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 157 | 16.8 % | 109.9 % |
-| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 157 | 8.2 % | 133.8 % |
-| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 168 | 3.4 % | 24.0 % |
-| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 202 | 41.0 % | 153.9 % |
-| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 157 | 74.6 % | 333.4 % |
-| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 176 | 22.8 % | 88.0 % |
-| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 163 | 26.3 % | 94.4 % |
-| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 159 | 14.0 % | 120.0 % |
-| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 166 | 7.3 % | 16.6 % |
-| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 176 | 48.8 % | 132.3 % |
-| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 163 | 26.3 % | 94.4 % |
-| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 198 | 6.4 % | 93.1 % |
-| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 160 | 17.4 % | 134.9 % |
-| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 199 | 5.5 % | 114.2 % |
-| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 154 | 8.8 % | 180.7 % |
-| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 198 | 5.9 % | 110.7 % |
-| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 160 | 41.5 % | 209.4 % |
-| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 202 | 17.4 % | 65.3 % |
-| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 173 | 32.1 % | 122.1 % |
-| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 197 | 16.6 % | 88.0 % |
-| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 168 | 30.3 % | 93.5 % |
-| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 202 | 23.3 % | 65.3 % |
-| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 173 | 24.4 % | 94.0 % |
-| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 211 | 10.7 % | 128.1 % |
-| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 173 | 16.5 % | 113.2 % |
-| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 198 | 9.2 % | 132.3 % |
-| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 169 | 10.3 % | 155.9 % |
-| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 211 | 16.7 % | 167.5 % |
-| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 173 | 44.7 % | 284.9 % |
-| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 191 | 20.7 % | 98.5 % |
-| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 167 | 21.5 % | 68.5 % |
-| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 185 | 12.5 % | 75.5 % |
-| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 171 | 31.1 % | 115.6 % |
-| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 191 | 20.7 % | 98.5 % |
-| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 167 | 21.5 % | 68.5 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 201 | 11.8 % | 153.9 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 156 | 16.8 % | 109.9 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 142 | 8.3 % | 133.8 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 167 | 3.4 % | 24.0 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 201 | 41.0 % | 153.9 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 156 | 74.5 % | 333.4 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 175 | 22.8 % | 88.0 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 168 | 26.2 % | 94.1 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 153 | 13.9 % | 120.0 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 164 | 7.3 % | 16.6 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 175 | 48.8 % | 132.0 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 168 | 26.2 % | 94.1 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 198 | 6.2 % | 93.1 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 154 | 17.4 % | 135.0 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 196 | 5.5 % | 114.0 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 157 | 8.8 % | 180.7 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 198 | 5.8 % | 110.7 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 154 | 41.5 % | 209.5 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 203 | 17.4 % | 65.3 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 177 | 32.1 % | 122.1 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 195 | 16.6 % | 87.9 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 166 | 30.3 % | 93.5 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 203 | 23.3 % | 65.3 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 177 | 24.2 % | 94.0 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 209 | 10.7 % | 128.3 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 163 | 17.0 % | 113.1 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 202 | 9.2 % | 132.3 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 159 | 10.3 % | 156.0 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 209 | 16.7 % | 167.7 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 163 | 44.7 % | 284.9 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 192 | 20.7 % | 97.7 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 166 | 21.5 % | 69.0 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 183 | 12.5 % | 75.9 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 165 | 31.1 % | 115.6 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 192 | 20.7 % | 97.7 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 166 | 21.5 % | 69.0 % |
 | SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 64 | 4.7 % | 71.7 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 54 | 14.2 % | 72.7 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 57 | 14.2 % | 72.7 % |
 | SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 66 | 11.7 % | 67.8 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 65 | 7.1 % | 72.5 % |
-| SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
-| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 62 | 7.1 % | 72.5 % |
+| SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
+| SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.8 % | 1.8 % |
+| SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
+| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 3.4 % | 3.4 % |
 | SDFHx2 | pin D | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
 | SDFHx2 | pin D | fall_capacitance | 1 | 1 | 2.4 % | 2.4 % |
 | SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
@@ -351,9 +353,9 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 4.0 % | 4.8 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 2.8 % | 4.5 % |
 | DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 49 | 4.4 % | 5.1 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 3.1 % | 4.6 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 3.2 % | 4.6 % |
 | DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 147 | 4.4 % | 5.1 % |
-| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 3.1 % | 4.6 % |
+| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 3.2 % | 4.6 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 4.6 % | 12.6 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | rise_transition | 7×7 | 49 | 2.8 % | 4.9 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | cell_rise | 7×7 | 49 | 4.6 % | 12.4 % |
@@ -377,48 +379,48 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 5.5 % | 6.3 % |
 | DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 4.1 % | 5.0 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 193 | 9.7 % | 181.4 % |
-| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 177 | 25.9 % | 121.2 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 175 | 25.9 % | 121.6 % |
 | DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 193 | 9.7 % | 181.4 % |
-| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 177 | 25.9 % | 121.2 % |
-| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 178 | 29.0 % | 88.1 % |
-| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 163 | 12.4 % | 59.1 % |
-| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 178 | 29.0 % | 88.1 % |
-| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 163 | 12.4 % | 59.1 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 146 | 8.5 % | 20.1 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 146 | 8.5 % | 20.1 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 196 | 7.8 % | 19.5 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 196 | 7.8 % | 19.5 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 222 | 68.3 % | 152.7 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 285 | 34.3 % | 216.1 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 507 | 34.3 % | 216.1 % |
+| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 175 | 25.9 % | 121.6 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 174 | 29.0 % | 87.8 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 162 | 12.4 % | 59.2 % |
+| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 174 | 29.0 % | 87.8 % |
+| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 162 | 12.4 % | 59.2 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 148 | 8.6 % | 20.1 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 148 | 8.6 % | 20.1 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 199 | 7.8 % | 19.5 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 199 | 7.8 % | 19.5 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 221 | 68.0 % | 152.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 288 | 34.3 % | 216.8 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 509 | 34.3 % | 216.8 % |
 | DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 186 | 21.2 % | 35.7 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 174 | 88.1 % | 327.9 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 360 | 21.2 % | 35.7 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 158 | 18.5 % | 75.8 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 158 | 18.5 % | 75.8 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 306 | 7.0 % | 98.4 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 306 | 7.0 % | 98.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 183 | 9.9 % | 23.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 167 | 30.0 % | 106.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 350 | 9.9 % | 23.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 227 | 24.5 % | 88.2 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 298 | 23.4 % | 185.7 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 525 | 23.4 % | 185.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 176 | 88.1 % | 328.0 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 362 | 21.2 % | 35.7 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 157 | 18.5 % | 75.8 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 157 | 18.5 % | 75.8 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 302 | 7.0 % | 98.4 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 302 | 7.0 % | 98.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 182 | 9.9 % | 23.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 170 | 30.0 % | 106.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 352 | 9.9 % | 23.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 233 | 24.3 % | 88.2 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 297 | 23.4 % | 185.5 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 530 | 23.4 % | 185.5 % |
 | DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 59 | 5.4 % | 70.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 50 | 8.5 % | 71.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 51 | 8.5 % | 71.1 % |
 | DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 57 | 6.3 % | 66.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 59 | 5.6 % | 70.5 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 57 | 5.6 % | 70.5 % |
 | DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 51 | 3.8 % | 66.8 % |
 | DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 42 | 6.6 % | 74.0 % |
 | DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 46 | 6.1 % | 66.9 % |
 | DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 70 | 8.7 % | 62.5 % |
-| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.6 % | 0.6 % |
-| DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |
-| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.8 % | 0.8 % |
+| DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.0 % | 0.0 % |
+| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
 | DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
 | DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 0.9 % | 0.9 % |
-| DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.1 % | 0.1 % |
-| DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |
+| DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 0.8 % | 0.8 % |
 | DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 38.7 % | 52.0 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 13.1 % | 37.6 % |
@@ -427,7 +429,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 32.4 % | 44.8 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 9.7 % | 37.1 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 32.3 % | 44.8 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 9.7 % | 37.1 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 9.6 % | 37.2 % |
 | ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 49 | 38.8 % | 50.1 % |
 | ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 49 | 13.2 % | 39.6 % |
 | ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 147 | 33.4 % | 50.1 % |
@@ -439,7 +441,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | cell_rise | 7×7 | 49 | 22.0 % | 38.3 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 6.0 % | 31.6 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 21.2 % | 39.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 4.5 % | 30.0 % |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 4.5 % | 29.9 % |
 | ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 49 | 27.4 % | 43.7 % |
 | ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 49 | 10.1 % | 33.2 % |
 | ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 49 | 26.5 % | 45.1 % |
@@ -454,34 +456,34 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 13.2 % | 39.2 % |
 | ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 33.7 % | 48.8 % |
 | ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 13.2 % | 39.2 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 239 | 40.9 % | 66.3 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 195 | 40.6 % | 128.4 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 239 | 40.9 % | 66.3 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 195 | 40.6 % | 128.4 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 197 | 79.2 % | 173.9 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 204 | 47.4 % | 133.1 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 197 | 79.2 % | 173.9 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 204 | 47.4 % | 133.1 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 196 | 45.8 % | 59.8 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 196 | 45.8 % | 59.8 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 214 | 53.0 % | 71.9 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 214 | 53.0 % | 71.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 299 | 19.3 % | 86.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 287 | 68.4 % | 117.2 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 586 | 68.4 % | 117.2 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 200 | 50.4 % | 65.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 198 | 101.4 % | 123.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 398 | 55.2 % | 65.8 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 216 | 27.0 % | 101.7 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 216 | 27.0 % | 101.7 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 308 | 52.4 % | 146.6 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 308 | 52.4 % | 146.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 198 | 41.3 % | 64.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 185 | 49.2 % | 127.7 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 383 | 41.3 % | 64.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 281 | 29.4 % | 68.1 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 286 | 66.3 % | 117.5 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 567 | 66.3 % | 117.5 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 238 | 40.9 % | 66.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 194 | 40.7 % | 128.7 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 238 | 40.9 % | 66.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 194 | 40.7 % | 128.7 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 196 | 79.1 % | 173.8 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 205 | 47.4 % | 133.1 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 196 | 79.1 % | 173.8 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 205 | 47.4 % | 133.1 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 194 | 45.8 % | 59.8 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 194 | 45.8 % | 59.8 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 213 | 53.0 % | 71.9 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 213 | 53.0 % | 71.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 290 | 19.3 % | 86.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 289 | 68.4 % | 116.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 579 | 68.4 % | 116.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 199 | 50.4 % | 65.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 202 | 101.4 % | 123.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 401 | 55.3 % | 65.8 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 212 | 27.0 % | 101.7 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 212 | 27.0 % | 101.7 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 308 | 52.5 % | 146.6 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 308 | 52.5 % | 146.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 197 | 41.3 % | 64.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 187 | 49.2 % | 127.7 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 384 | 41.3 % | 64.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 291 | 29.4 % | 68.3 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 288 | 66.3 % | 117.3 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 579 | 66.3 % | 117.3 % |
 | ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 52 | 55.9 % | 85.5 % |
 | ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 51 | 64.6 % | 84.8 % |
 | ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 48 | 56.0 % | 80.7 % |
@@ -492,7 +494,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 57 | 56.3 % | 76.4 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 54.3 % | 54.3 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 54.5 % | 54.5 % |
-| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 44.5 % | 44.5 % |
+| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 44.6 % | 44.6 % |
 | ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 45.0 % | 45.0 % |
 | ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 59.5 % | 59.5 % |
 | ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 59.4 % | 59.4 % |
@@ -514,7 +516,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | NAND2xp5 | A->Y combinational | rise_transition | 7×7 | 49 | 2.1 % | 3.9 % |
 | NAND2xp5 | A->Y combinational | cell_fall | 7×7 | 49 | 6.7 % | 28.2 % |
 | NAND2xp5 | A->Y combinational | fall_transition | 7×7 | 49 | 4.4 % | 5.4 % |
-| NAND2xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 3.5 % | 4.6 % |
+| NAND2xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 3.5 % | 4.7 % |
 | NAND2xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 2.2 % | 4.6 % |
 | NAND2xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 6.9 % | 21.5 % |
 | NAND2xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 3.7 % | 5.4 % |
@@ -553,7 +555,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | OR2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 5.6 % | 12.6 % |
 | OR2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 5.6 % |
 | OR2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 6.1 % |
-| OR2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.5 % | 6.0 % |
+| OR2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 4.5 % | 6.1 % |
 | OR2x2 | pin B | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | OR2x2 | pin B | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | OR2x2 | pin A | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
@@ -565,7 +567,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | XOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 3.1 % | 4.2 % |
 | XOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 2.3 % | 3.7 % |
 | XOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 6.7 % | 20.3 % |
-| XOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 4.0 % | 4.6 % |
+| XOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 3.9 % | 4.6 % |
 | XOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 5.0 % | 14.3 % |
 | XOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 2.3 % | 3.3 % |
 | XOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 5.4 % | 6.0 % |
@@ -581,12 +583,12 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | XNOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 3.2 % | 4.4 % |
 | XNOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 2.3 % | 3.6 % |
 | XNOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 6.7 % | 20.7 % |
-| XNOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 4.1 % | 4.8 % |
+| XNOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 4.2 % | 4.8 % |
 | XNOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 5.6 % | 18.8 % |
 | XNOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 2.9 % | 4.6 % |
 | XNOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 5.3 % | 5.9 % |
 | XNOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 4.4 % | 5.3 % |
-| XNOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 3.4 % | 4.3 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 3.5 % | 4.3 % |
 | XNOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 2.2 % | 3.5 % |
 | XNOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 6.7 % | 23.7 % |
 | XNOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 4.3 % | 5.2 % |
@@ -598,7 +600,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | XNOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
 | XNOR2xp5 | pin B | rise_capacitance | 1 | 1 | 6.8 % | 6.8 % |
 | XNOR2xp5 | pin B | fall_capacitance | 1 | 1 | 14.9 % | 14.9 % |
-| AOI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 3.1 % | 4.3 % |
+| AOI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 3.2 % | 4.3 % |
 | AOI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 3.7 % |
 | AOI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 6.8 % | 22.0 % |
 | AOI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 4.1 % | 4.8 % |
@@ -616,7 +618,7 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | AOI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 0.6 % | 0.6 % |
 | AOI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| OAI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 3.3 % | 4.5 % |
+| OAI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 3.3 % | 4.6 % |
 | OAI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 2.4 % | 3.8 % |
 | OAI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 6.5 % | 16.4 % |
 | OAI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 3.7 % | 4.7 % |
