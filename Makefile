@@ -25,7 +25,7 @@ test: $(BIN)/igra
 	$(BIN)/python -m pytest -q
 
 # the committed R_TT sample: the eight flops, latches and clock gate, and the combinational cells
-# Yosys needs, with every constraint table (about 30 minutes on 8 cores)
+# Yosys needs, with every constraint table (about 15 minutes on 8 cores)
 samples: $(BIN)/igra
 	$(BIN)/igra characterize --cells $(SEQ8),$(COMB) --out $(SAMPLE) --report reports/asap7_R_TT.md \
 	  --offgrid 20 --jobs $(JOBS)

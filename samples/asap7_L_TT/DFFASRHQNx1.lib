@@ -158,13 +158,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "42.452, 46.6837, 53.8297, 65.8449, 86.6119, 125.662, 202.925", \
-            "43.9087, 48.135, 55.2833, 67.3049, 88.0233, 127.086, 204.362", \
-            "46.5897, 50.8175, 57.9654, 69.9804, 90.7195, 129.812, 207.056", \
-            "50.514, 54.7454, 61.895, 73.9121, 94.6346, 133.695, 210.969", \
-            "55.6024, 59.8471, 66.9963, 79.0036, 99.7294, 138.82, 216.055", \
-            "62.1708, 66.402, 73.5309, 85.5625, 106.26, 145.3, 222.614", \
-            "70.0565, 74.2736, 81.4012, 93.4129, 114.126, 153.17, 230.457" \
+            "42.452, 46.6837, 53.8297, 65.8449, 86.6119, 125.662, 202.914", \
+            "43.9087, 48.135, 55.2833, 67.3049, 88.0232, 127.086, 204.35", \
+            "46.5897, 50.8175, 57.9654, 69.9804, 90.7196, 129.811, 207.045", \
+            "50.514, 54.7454, 61.895, 73.9121, 94.6346, 133.695, 210.958", \
+            "55.6018, 59.8471, 66.9934, 79.0036, 99.7293, 138.82, 216.043", \
+            "62.1709, 66.4022, 73.5304, 85.5623, 106.26, 145.3, 222.611", \
+            "70.0565, 74.2736, 81.4013, 93.4129, 114.126, 153.17, 230.457" \
           );
         }
 
@@ -172,13 +172,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "16.3542, 22.674, 33.9664, 55.2291, 96.2952, 180.273, 351.536", \
-            "16.3674, 22.7229, 34.181, 55.1732, 96.1122, 180.231, 351.614", \
-            "16.3574, 22.831, 34.1192, 55.1259, 95.9385, 180.124, 351.523", \
-            "16.3498, 22.7375, 34.0546, 55.1027, 96.1007, 180.238, 351.582", \
-            "16.3661, 22.6688, 34.1734, 55.2758, 95.9971, 180.268, 351.595", \
-            "16.3307, 22.7907, 34.0889, 54.9371, 95.9249, 180.204, 351.523", \
-            "16.287, 22.6759, 34.0007, 54.7217, 96.2136, 180.16, 351.56" \
+            "16.3542, 22.674, 33.9658, 55.2293, 96.2952, 180.273, 351.52", \
+            "16.3674, 22.7228, 34.1812, 55.1684, 96.1119, 180.232, 351.596", \
+            "16.3574, 22.8307, 34.1191, 55.1264, 95.9378, 180.123, 351.507", \
+            "16.3498, 22.7374, 34.0544, 55.1024, 96.1006, 180.238, 351.565", \
+            "16.3667, 22.6709, 34.1721, 55.2758, 95.9969, 180.268, 351.578", \
+            "16.3307, 22.7906, 34.1112, 54.9373, 95.9249, 180.204, 351.515", \
+            "16.287, 22.6766, 33.9263, 54.7183, 96.2135, 180.16, 351.554" \
           );
         }
 
@@ -190,9 +190,9 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
             "43.1962, 47.9841, 55.7492, 67.5746, 86.7384, 120.778, 186.492", \
             "45.9019, 50.6831, 58.4489, 70.273, 89.4338, 123.494, 189.192", \
             "49.9549, 54.7267, 62.4921, 74.3042, 93.4762, 127.511, 193.238", \
-            "55.2334, 60.0188, 67.7576, 79.5781, 98.7346, 132.817, 198.505", \
-            "62.1848, 66.9181, 74.6092, 86.3864, 105.459, 139.484, 205.293", \
-            "70.7224, 75.4305, 83.1086, 94.8861, 113.985, 148.036, 213.795" \
+            "55.2351, 60.0188, 67.7685, 79.5779, 98.7346, 132.817, 198.505", \
+            "62.1929, 66.92, 74.6216, 86.4141, 105.459, 139.484, 205.293", \
+            "70.7224, 75.4305, 83.1086, 94.8861, 113.985, 148.035, 213.794" \
           );
         }
 
@@ -200,13 +200,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.2889, 24.1242, 33.5972, 50.2963, 82.5266, 146.678, 280.071", \
-            "18.3235, 24.1354, 33.6007, 50.3017, 82.2922, 146.755, 280.1", \
-            "18.29, 24.1237, 33.6033, 50.3657, 82.487, 146.703, 280.083", \
-            "18.2556, 24.0128, 33.5045, 50.3296, 82.4128, 146.796, 280.099", \
-            "18.2025, 23.9275, 33.4392, 50.1996, 82.5911, 146.568, 280.075", \
-            "18.2293, 23.8113, 33.4506, 50.2448, 82.0917, 146.478, 279.934", \
-            "18.3522, 24.0557, 33.4795, 50.1107, 82.0866, 146.58, 280.015" \
+            "18.2888, 24.1242, 33.5972, 50.2963, 82.5269, 146.678, 280.071", \
+            "18.3234, 24.1354, 33.6007, 50.3017, 82.2926, 146.755, 280.1", \
+            "18.2899, 24.1237, 33.6033, 50.3658, 82.4872, 146.703, 280.083", \
+            "18.2556, 24.0129, 33.5044, 50.3296, 82.4128, 146.796, 280.099", \
+            "18.2023, 23.9275, 33.4685, 50.1996, 82.5911, 146.568, 280.075", \
+            "18.229, 23.8106, 33.4544, 50.2456, 82.0909, 146.477, 279.934", \
+            "18.3522, 24.0557, 33.4795, 50.111, 82.0866, 146.579, 280.015" \
           );
         }
 
@@ -221,12 +221,12 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "39.4238, 43.1071, 49.3235, 60.0612, 79.9558, 118.783, 196.031", \
-            "40.9449, 44.6284, 50.8366, 61.5637, 81.4773, 120.302, 197.576", \
-            "43.8703, 47.5536, 53.7669, 64.4904, 84.4043, 123.227, 200.477", \
-            "48.5261, 52.2082, 58.4196, 69.1374, 89.0614, 127.89, 205.139", \
-            "55.7551, 59.4126, 65.5444, 76.2663, 96.1553, 135.013, 212.297", \
-            "67.3483, 71.0308, 77.1651, 87.896, 107.751, 146.533, 223.845", \
-            "86.5305, 90.2217, 96.4254, 107.163, 127.113, 165.912, 243.123" \
+            "40.9449, 44.6284, 50.8364, 61.5637, 81.4772, 120.302, 197.576", \
+            "43.8702, 47.5536, 53.7669, 64.4905, 84.4043, 123.227, 200.477", \
+            "48.5253, 52.2083, 58.4198, 69.1384, 89.0631, 127.889, 205.144", \
+            "55.755, 59.4127, 65.5445, 76.2663, 96.1553, 135.013, 212.297", \
+            "67.3483, 71.0308, 77.165, 87.8963, 107.751, 146.533, 223.845", \
+            "86.5306, 90.2217, 96.4254, 107.164, 127.108, 165.912, 243.123" \
           );
         }
 
@@ -234,13 +234,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.3611, 19.9616, 30.3551, 50.9392, 92.7337, 178.137, 350.707", \
-            "14.3168, 19.9527, 30.3541, 51.1266, 92.7444, 178.141, 350.694", \
-            "14.3125, 19.9618, 30.3643, 51.1209, 92.7642, 178.142, 350.679", \
-            "14.3825, 19.9503, 30.3601, 51.0796, 92.7438, 178.142, 350.706", \
-            "14.2368, 19.6862, 30.0306, 50.9608, 92.4865, 178.157, 350.684", \
-            "14.397, 19.8101, 30.3155, 50.6467, 92.3079, 178.04, 350.584", \
-            "14.6202, 19.9381, 30.4853, 50.9394, 92.8376, 178.038, 350.582" \
+            "14.361, 19.9616, 30.3552, 50.934, 92.7333, 178.137, 350.701", \
+            "14.3154, 19.9527, 30.3546, 51.1268, 92.7442, 178.142, 350.686", \
+            "14.3125, 19.9618, 30.3643, 51.1214, 92.7643, 178.142, 350.674", \
+            "14.3825, 19.9503, 30.3601, 51.0797, 92.7434, 178.142, 350.7", \
+            "14.2368, 19.6861, 30.0306, 50.9608, 92.4865, 178.157, 350.679", \
+            "14.3971, 19.8099, 30.3155, 50.6466, 92.3079, 178.04, 350.572", \
+            "14.6199, 19.9379, 30.4853, 50.9338, 92.8305, 178.037, 350.572" \
           );
         }
 
@@ -254,13 +254,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "39.3989, 43.0808, 49.2941, 60.0293, 79.9286, 118.757, 196.003", \
-            "40.9182, 44.6031, 50.8148, 61.531, 81.4413, 120.27, 197.524", \
-            "43.8531, 47.5363, 53.7491, 64.4726, 84.3866, 123.21, 200.461", \
-            "48.5167, 52.1986, 58.4095, 69.1522, 89.053, 127.881, 205.134", \
-            "55.7564, 59.421, 65.5514, 76.2881, 96.1538, 134.996, 212.306", \
-            "67.3494, 71.0367, 77.1701, 87.9044, 107.761, 146.542, 223.85", \
-            "86.529, 90.2198, 96.4224, 107.151, 127.104, 165.911, 243.122" \
+            "39.3989, 43.0809, 49.294, 60.029, 79.9286, 118.757, 196.003", \
+            "40.9182, 44.6031, 50.8148, 61.5309, 81.4414, 120.27, 197.524", \
+            "43.8531, 47.5362, 53.7491, 64.4722, 84.3866, 123.21, 200.461", \
+            "48.5166, 52.1986, 58.4095, 69.1522, 89.053, 127.881, 205.134", \
+            "55.7566, 59.421, 65.5453, 76.2856, 96.1537, 134.995, 212.306", \
+            "67.3494, 71.0368, 77.1679, 87.9045, 107.761, 146.542, 223.85", \
+            "86.5291, 90.2198, 96.4224, 107.151, 127.103, 165.91, 243.121" \
           );
         }
 
@@ -268,13 +268,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.3317, 19.9416, 30.3301, 50.5814, 92.7403, 178.139, 350.707", \
-            "14.3547, 19.9753, 30.358, 51.0629, 92.8268, 178.148, 350.69", \
-            "14.3167, 19.9596, 30.3635, 51.1217, 92.7654, 178.144, 350.681", \
-            "14.3818, 19.9494, 30.3587, 50.9007, 92.7456, 178.144, 350.709", \
-            "14.2362, 19.6829, 30.0356, 50.8316, 92.6082, 178.133, 350.68", \
-            "14.3383, 19.8063, 30.3184, 50.6444, 92.3074, 178.042, 350.587", \
-            "14.6196, 19.9366, 30.4844, 50.9946, 92.8375, 178.04, 350.584" \
+            "14.3305, 19.9393, 30.3302, 50.5866, 92.7405, 178.139, 350.701", \
+            "14.3547, 19.9753, 30.3579, 51.063, 92.8272, 178.148, 350.677", \
+            "14.3167, 19.9596, 30.3635, 51.1219, 92.7655, 178.144, 350.668", \
+            "14.3818, 19.9494, 30.3588, 50.8976, 92.7458, 178.144, 350.702", \
+            "14.2366, 19.683, 30.0161, 50.8311, 92.6082, 178.133, 350.668", \
+            "14.3382, 19.8062, 30.3181, 50.6444, 92.3062, 178.042, 350.581", \
+            "14.6196, 19.9366, 30.4845, 50.993, 92.8367, 178.039, 350.574" \
           );
         }
 
@@ -288,13 +288,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.7478, 53.6986, 60.3415, 71.5867, 91.8686, 130.849, 208.073", \
-            "50.9409, 54.8887, 61.5298, 72.7693, 93.0693, 132.045, 209.28", \
-            "52.9386, 56.8902, 63.5298, 74.7685, 95.0767, 134.055, 211.294", \
-            "56.0577, 60.0038, 66.6271, 77.8905, 98.2015, 137.183, 214.429", \
-            "60.2808, 64.1884, 70.7159, 82.0072, 102.344, 141.295, 218.577", \
-            "65.6737, 69.6077, 76.1497, 87.3998, 107.623, 146.476, 223.772", \
-            "71.3072, 75.3921, 82.1282, 93.5015, 113.786, 152.719, 229.89" \
+            "49.7477, 53.6986, 60.3415, 71.5856, 91.8673, 130.849, 208.067", \
+            "50.9399, 54.8887, 61.5297, 72.769, 93.0691, 132.045, 209.274", \
+            "52.9386, 56.8909, 63.5298, 74.7684, 95.0767, 134.055, 211.288", \
+            "56.0577, 60.0037, 66.6271, 77.8905, 98.1929, 137.183, 214.423", \
+            "60.2793, 64.1884, 70.7159, 82.007, 102.343, 141.295, 218.572", \
+            "65.6739, 69.6079, 76.1497, 87.3981, 107.623, 146.475, 223.771", \
+            "71.3071, 75.392, 82.128, 93.5017, 113.785, 152.719, 229.889" \
           );
         }
 
@@ -302,13 +302,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.7351, 21.6639, 32.317, 53.2368, 94.3972, 179.303, 351.302", \
-            "15.7232, 21.5736, 32.3971, 53.2209, 94.4466, 179.306, 351.301", \
-            "15.7302, 21.6042, 32.4163, 53.2022, 94.4549, 179.305, 351.3", \
-            "15.7304, 21.6542, 32.3591, 53.2375, 94.2853, 179.307, 351.299", \
-            "15.5692, 21.3057, 32.1234, 52.618, 94.4263, 179.327, 351.315", \
-            "15.8387, 21.603, 32.3053, 52.6389, 93.9064, 179.116, 351.12", \
-            "16.9055, 22.8096, 33.1718, 53.7753, 94.8242, 179.178, 351.12" \
+            "15.7344, 21.6626, 32.3168, 53.2393, 94.3897, 179.303, 351.295", \
+            "15.7246, 21.5736, 32.397, 53.2179, 94.4461, 179.306, 351.294", \
+            "15.7289, 21.6881, 32.4162, 53.2006, 94.4556, 179.305, 351.293", \
+            "15.7304, 21.6542, 32.3595, 53.2376, 94.2321, 179.307, 351.292", \
+            "15.5676, 21.3057, 32.1247, 52.6194, 94.4175, 179.327, 351.309", \
+            "15.8387, 21.603, 32.3053, 52.6377, 93.9063, 179.115, 351.111", \
+            "16.9056, 22.8097, 33.1718, 53.7753, 94.8208, 179.172, 351.117" \
           );
         }
 
@@ -321,13 +321,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.7478, 53.6986, 60.3415, 71.5867, 91.8686, 130.849, 208.073", \
-            "50.9409, 54.8887, 61.5298, 72.7693, 93.0693, 132.045, 209.28", \
-            "52.9386, 56.8902, 63.5298, 74.7685, 95.0767, 134.055, 211.294", \
-            "56.0577, 60.0038, 66.6271, 77.8905, 98.2015, 137.183, 214.429", \
-            "60.2808, 64.1884, 70.7159, 82.0072, 102.344, 141.295, 218.577", \
-            "67.3494, 71.0367, 77.1701, 87.9044, 107.761, 146.542, 223.85", \
-            "86.5305, 90.2217, 96.4254, 107.163, 127.113, 165.912, 243.123" \
+            "49.7477, 53.6986, 60.3415, 71.5856, 91.8673, 130.849, 208.067", \
+            "50.9399, 54.8887, 61.5297, 72.769, 93.0691, 132.045, 209.274", \
+            "52.9386, 56.8909, 63.5298, 74.7684, 95.0767, 134.055, 211.288", \
+            "56.0577, 60.0037, 66.6271, 77.8905, 98.1929, 137.183, 214.423", \
+            "60.2793, 64.1884, 70.7159, 82.007, 102.343, 141.295, 218.572", \
+            "67.3494, 71.0368, 77.1679, 87.9045, 107.761, 146.542, 223.85", \
+            "86.5306, 90.2217, 96.4254, 107.164, 127.108, 165.912, 243.123" \
           );
         }
 
@@ -335,13 +335,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.7351, 21.6639, 32.317, 53.2368, 94.3972, 179.303, 351.302", \
-            "15.7232, 21.5736, 32.3971, 53.2209, 94.4466, 179.306, 351.301", \
-            "15.7302, 21.6042, 32.4163, 53.2022, 94.4549, 179.305, 351.3", \
-            "15.7304, 21.6542, 32.3591, 53.2375, 94.2853, 179.307, 351.299", \
-            "15.5692, 21.3057, 32.1234, 52.618, 94.4263, 179.327, 351.315", \
-            "15.8387, 21.603, 32.3053, 52.6389, 93.9064, 179.116, 351.12", \
-            "16.9055, 22.8096, 33.1718, 53.7753, 94.8242, 179.178, 351.12" \
+            "15.7344, 21.6626, 32.3168, 53.2393, 94.3897, 179.303, 351.295", \
+            "15.7246, 21.5736, 32.397, 53.2179, 94.4461, 179.306, 351.294", \
+            "15.7289, 21.6881, 32.4162, 53.2006, 94.4556, 179.305, 351.293", \
+            "15.7304, 21.6542, 32.3595, 53.2376, 94.2321, 179.307, 351.292", \
+            "15.5676, 21.3057, 32.1247, 52.6194, 94.4175, 179.327, 351.309", \
+            "15.8387, 21.603, 32.3053, 52.6377, 93.9063, 179.115, 351.111", \
+            "16.9056, 22.8097, 33.1718, 53.7753, 94.8208, 179.172, 351.117" \
           );
         }
 
@@ -355,13 +355,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.0847, 31.77, 37.9856, 48.7168, 68.6419, 107.435, 184.754", \
-            "28.5898, 32.2814, 38.4924, 49.2143, 69.1364, 107.956, 185.282", \
-            "29.5269, 33.2071, 39.4187, 50.1483, 70.0807, 108.921, 186.206", \
-            "31.186, 34.8843, 41.1283, 51.9412, 71.8415, 110.713, 188.024", \
-            "33.9912, 37.7547, 44.0973, 54.9726, 75.0177, 113.97, 191.313", \
+            "28.0847, 31.7699, 37.9856, 48.7168, 68.6419, 107.434, 184.754", \
+            "28.5898, 32.2813, 38.4923, 49.2143, 69.1363, 107.956, 185.282", \
+            "29.5268, 33.207, 39.4186, 50.1482, 70.0806, 108.921, 186.206", \
+            "31.1859, 34.8842, 41.1282, 51.9412, 71.8415, 110.713, 188.024", \
+            "33.991, 37.7546, 44.0973, 54.9725, 75.0177, 113.97, 191.313", \
             "38.3217, 42.2739, 48.801, 59.8741, 80.0503, 119.066, 196.534", \
-            "43.9917, 48.2516, 55.163, 66.7956, 87.4839, 126.849, 204.418" \
+            "43.9917, 48.2516, 55.1634, 66.7958, 87.4837, 126.849, 204.418" \
           );
         }
 
@@ -369,13 +369,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.2937, 19.9835, 30.3019, 51.162, 92.7814, 178.125, 350.711", \
-            "14.3747, 19.9273, 30.3656, 51.1075, 92.659, 178.136, 350.623", \
-            "14.3865, 19.9885, 30.3913, 51.1574, 92.8509, 178.15, 350.709", \
-            "14.6307, 20.1476, 30.5767, 51.1936, 92.6661, 178.224, 350.687", \
-            "15.2887, 20.7799, 31.0327, 51.5329, 93.4505, 178.44, 350.916", \
-            "16.7543, 22.2048, 32.6003, 52.7615, 94.2371, 179.103, 351.302", \
-            "19.1893, 24.7713, 35.5542, 55.5216, 96.3609, 180.806, 352.401" \
+            "14.2932, 19.9835, 30.3023, 51.1621, 92.7812, 178.124, 350.705", \
+            "14.3742, 19.9272, 30.3658, 51.1075, 92.6585, 178.136, 350.613", \
+            "14.3853, 19.9884, 30.3913, 51.1575, 92.8508, 178.15, 350.703", \
+            "14.6307, 20.148, 30.5767, 51.1933, 92.6662, 178.224, 350.675", \
+            "15.2887, 20.7799, 31.0327, 51.5329, 93.4504, 178.44, 350.907", \
+            "16.7541, 22.2048, 32.6003, 52.7615, 94.237, 179.103, 351.294", \
+            "19.1893, 24.7713, 35.5542, 55.5212, 96.3608, 180.806, 352.393" \
           );
         }
 
@@ -389,13 +389,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.1676, 31.8576, 38.0732, 48.7933, 68.7193, 107.567, 184.839", \
-            "28.6931, 32.3845, 38.5923, 49.3227, 69.1822, 108.091, 185.365", \
-            "29.677, 33.3565, 39.5678, 50.2915, 70.1913, 109.075, 186.35", \
-            "31.4258, 35.1225, 41.362, 52.1703, 72.0707, 110.94, 188.247", \
-            "34.3159, 38.0669, 44.4081, 55.301, 75.3385, 114.303, 191.622", \
-            "38.7158, 42.6904, 49.2066, 60.3037, 80.4413, 119.455, 196.926", \
-            "44.3979, 48.6495, 55.5846, 67.2321, 87.9276, 127.279, 204.828" \
+            "28.1676, 31.8576, 38.0731, 48.7934, 68.7192, 107.567, 184.839", \
+            "28.693, 32.3845, 38.5922, 49.3222, 69.1821, 108.091, 185.365", \
+            "29.677, 33.3564, 39.5678, 50.2915, 70.2061, 109.075, 186.35", \
+            "31.4257, 35.1225, 41.3619, 52.1702, 72.0706, 110.94, 188.247", \
+            "34.3158, 38.0709, 44.4081, 55.2812, 75.3385, 114.302, 191.621", \
+            "38.7154, 42.6903, 49.2066, 60.3035, 80.4414, 119.455, 196.925", \
+            "44.4004, 48.6523, 55.5857, 67.2326, 87.9416, 127.279, 204.828" \
           );
         }
 
@@ -403,13 +403,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.2939, 19.9454, 30.3624, 51.0874, 92.7311, 178.14, 350.716", \
-            "14.3679, 19.8162, 30.3644, 51.1532, 92.6084, 178.141, 350.714", \
-            "14.31, 19.9611, 30.344, 51.129, 92.7521, 178.087, 350.716", \
-            "14.5936, 20.1835, 30.3715, 51.3217, 92.6558, 178.222, 350.691", \
-            "15.219, 20.7338, 31.023, 51.4009, 93.4512, 178.389, 350.92", \
-            "16.7242, 22.2553, 32.5683, 52.6279, 94.1775, 179.079, 351.297", \
-            "19.2045, 24.8313, 35.4354, 55.4659, 96.365, 180.823, 352.391" \
+            "14.2941, 19.9454, 30.3624, 51.0881, 92.7308, 178.14, 350.71", \
+            "14.3678, 19.8161, 30.3643, 51.1532, 92.6085, 178.141, 350.707", \
+            "14.31, 19.9611, 30.3441, 51.1292, 92.8144, 178.088, 350.709", \
+            "14.5936, 20.1835, 30.3715, 51.3217, 92.6558, 178.222, 350.679", \
+            "15.2189, 20.7355, 31.023, 51.2112, 93.4515, 178.381, 350.911", \
+            "16.7218, 22.2553, 32.5683, 52.6279, 94.1776, 179.079, 351.289", \
+            "19.1762, 24.8314, 35.4348, 55.4658, 96.3628, 180.822, 352.383" \
           );
         }
 
@@ -423,13 +423,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.5256, 36.4685, 43.0784, 54.321, 74.6478, 113.575, 190.803", \
-            "33.1913, 37.1387, 43.759, 54.9779, 75.235, 114.229, 191.449", \
-            "34.6219, 38.5687, 45.1748, 56.4035, 76.6627, 115.615, 192.86", \
-            "37.3685, 41.3394, 47.9745, 59.2325, 79.529, 118.474, 195.704", \
-            "41.4558, 45.5219, 52.2211, 63.6025, 84.0802, 123.098, 200.355", \
-            "47.5313, 51.6677, 58.5904, 70.2827, 90.8416, 130.004, 207.373", \
-            "55.4021, 59.8476, 67.1961, 79.3459, 100.334, 139.72, 217.241" \
+            "32.5256, 36.4685, 43.0784, 54.321, 74.6476, 113.575, 190.8", \
+            "33.1913, 37.1387, 43.759, 54.9779, 75.2624, 114.229, 191.443", \
+            "34.6219, 38.5687, 45.1748, 56.4036, 76.6628, 115.615, 192.854", \
+            "37.3685, 41.3394, 47.9743, 59.2325, 79.529, 118.474, 195.702", \
+            "41.4558, 45.5219, 52.2212, 63.6024, 84.0802, 123.098, 200.355", \
+            "47.5314, 51.6677, 58.5912, 70.2827, 90.839, 130.004, 207.37", \
+            "55.4021, 59.8472, 67.196, 79.3459, 100.334, 139.72, 217.239" \
           );
         }
 
@@ -437,13 +437,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6971, 21.6242, 32.2697, 53.2408, 94.609, 179.337, 351.327", \
-            "15.7023, 21.5506, 32.4239, 53.1977, 94.2764, 179.298, 351.341", \
-            "15.7654, 21.5362, 32.4297, 53.2375, 94.3161, 179.304, 351.32", \
-            "16.0196, 21.8867, 32.6085, 53.3889, 94.642, 179.264, 351.293", \
-            "16.6142, 22.4077, 32.9647, 53.3182, 95.1092, 179.553, 351.436", \
-            "17.7031, 23.8399, 34.4995, 54.623, 96.2831, 180.227, 351.892", \
-            "20.2118, 26.3449, 37.0978, 57.7921, 98.027, 181.783, 352.7" \
+            "15.6971, 21.6242, 32.2701, 53.241, 94.6089, 179.337, 351.323", \
+            "15.7022, 21.5505, 32.4239, 53.1977, 94.2901, 179.298, 351.334", \
+            "15.7654, 21.5361, 32.4297, 53.2379, 94.3164, 179.304, 351.313", \
+            "16.0196, 21.8868, 32.6055, 53.3889, 94.642, 179.264, 351.291", \
+            "16.6142, 22.4077, 32.9647, 53.3181, 95.1092, 179.553, 351.437", \
+            "17.7065, 23.8387, 34.5025, 54.623, 96.2811, 180.226, 351.889", \
+            "20.2118, 26.3447, 37.0977, 57.7921, 98.027, 181.779, 352.696" \
           );
         }
 
@@ -456,13 +456,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.5256, 36.4685, 43.0784, 54.321, 74.6478, 113.575, 190.803", \
-            "33.1913, 37.1387, 43.759, 54.9779, 75.235, 114.229, 191.449", \
-            "34.6219, 38.5687, 45.1748, 56.4035, 76.6627, 115.615, 192.86", \
-            "37.3685, 41.3394, 47.9745, 59.2325, 79.529, 118.474, 195.704", \
-            "41.4558, 45.5219, 52.2211, 63.6025, 84.0802, 123.098, 200.355", \
-            "47.5313, 51.6677, 58.5904, 70.2827, 90.8416, 130.004, 207.373", \
-            "55.4021, 59.8476, 67.1961, 79.3459, 100.334, 139.72, 217.241" \
+            "32.5256, 36.4685, 43.0784, 54.321, 74.6476, 113.575, 190.8", \
+            "33.1913, 37.1387, 43.759, 54.9779, 75.2624, 114.229, 191.443", \
+            "34.6219, 38.5687, 45.1748, 56.4036, 76.6628, 115.615, 192.854", \
+            "37.3685, 41.3394, 47.9743, 59.2325, 79.529, 118.474, 195.702", \
+            "41.4558, 45.5219, 52.2212, 63.6024, 84.0802, 123.098, 200.355", \
+            "47.5314, 51.6677, 58.5912, 70.2827, 90.839, 130.004, 207.37", \
+            "55.4021, 59.8472, 67.196, 79.3459, 100.334, 139.72, 217.239" \
           );
         }
 
@@ -470,13 +470,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6971, 21.6242, 32.2697, 53.2408, 94.609, 179.337, 351.327", \
-            "15.7023, 21.5506, 32.4239, 53.1977, 94.2764, 179.298, 351.341", \
-            "15.7654, 21.5362, 32.4297, 53.2375, 94.3161, 179.304, 351.32", \
-            "16.0196, 21.8867, 32.6085, 53.3889, 94.642, 179.264, 351.293", \
-            "16.6142, 22.4077, 32.9647, 53.3182, 95.1092, 179.553, 351.436", \
-            "17.7031, 23.8399, 34.4995, 54.623, 96.2831, 180.227, 351.892", \
-            "20.2118, 26.3449, 37.0978, 57.7921, 98.027, 181.783, 352.7" \
+            "15.6971, 21.6242, 32.2701, 53.241, 94.6089, 179.337, 351.323", \
+            "15.7022, 21.5505, 32.4239, 53.1977, 94.2901, 179.298, 351.334", \
+            "15.7654, 21.5361, 32.4297, 53.2379, 94.3164, 179.304, 351.313", \
+            "16.0196, 21.8868, 32.6055, 53.3889, 94.642, 179.264, 351.291", \
+            "16.6142, 22.4077, 32.9647, 53.3181, 95.1092, 179.553, 351.437", \
+            "17.7065, 23.8387, 34.5025, 54.623, 96.2811, 180.226, 351.889", \
+            "20.2118, 26.3447, 37.0977, 57.7921, 98.027, 181.779, 352.696" \
           );
         }
 
@@ -490,13 +490,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "25.2972, 28.5136, 33.8481, 43.0414, 59.9172, 92.7795, 158.219", \
+            "25.2972, 28.5136, 33.8479, 43.0414, 59.9172, 92.7795, 158.219", \
             "26.5001, 29.725, 35.0719, 44.2475, 61.1322, 93.9918, 159.46", \
             "28.6133, 31.8331, 37.1829, 46.3724, 63.2619, 96.129, 161.615", \
-            "32.3109, 35.5692, 40.9485, 50.1475, 67.0573, 99.9703, 165.41", \
-            "37.6897, 41.1016, 46.6885, 56.0213, 73.0241, 106.048, 171.491", \
-            "45.81, 49.4427, 55.2791, 65.0195, 82.1701, 115.16, 180.742", \
-            "58.5042, 62.5195, 68.8893, 79.139, 96.8552, 130.072, 195.726" \
+            "32.3109, 35.5692, 40.9485, 50.1479, 67.0573, 99.9703, 165.41", \
+            "37.6897, 41.1016, 46.6884, 56.0212, 73.0241, 106.048, 171.491", \
+            "45.81, 49.4426, 55.2793, 65.0195, 82.1697, 115.158, 180.739", \
+            "58.5043, 62.5195, 68.8893, 79.139, 96.8559, 130.072, 195.726" \
           );
         }
 
@@ -504,13 +504,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.6772, 15.952, 24.1797, 40.5369, 73.4108, 140.695, 276.616", \
-            "11.6487, 16.0071, 24.225, 40.5031, 73.555, 140.711, 276.621", \
-            "11.6883, 15.9841, 24.2563, 40.5377, 73.4485, 140.712, 276.623", \
+            "11.6775, 15.952, 24.1747, 40.5369, 73.4109, 140.695, 276.616", \
+            "11.6487, 16.0071, 24.2249, 40.5031, 73.5551, 140.711, 276.621", \
+            "11.6883, 15.984, 24.2563, 40.5377, 73.4485, 140.712, 276.623", \
             "12.1486, 16.3531, 24.5062, 40.6384, 73.5002, 140.614, 276.584", \
             "13.2193, 17.5598, 25.4074, 41.221, 74.3195, 140.861, 276.675", \
-            "15.0227, 19.3541, 27.4353, 42.9185, 75.1064, 141.505, 277.023", \
-            "18.1648, 22.5322, 30.5972, 46.0312, 77.5981, 143.103, 277.888" \
+            "15.0227, 19.3541, 27.4353, 42.9185, 75.1056, 141.504, 277.021", \
+            "18.1639, 22.5322, 30.5972, 46.0312, 77.5801, 143.102, 277.887" \
           );
         }
 
@@ -524,13 +524,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.2704, 29.927, 35.8393, 45.3124, 62.2122, 95.0761, 160.535", \
-            "27.4829, 31.1437, 37.0553, 46.5332, 63.4296, 96.3051, 161.768", \
-            "29.6232, 33.2774, 39.1882, 48.6681, 65.5723, 98.4746, 163.925", \
-            "33.4907, 37.1687, 43.07, 52.5355, 69.4443, 102.324, 167.781", \
-            "39.1474, 43.0283, 49.0954, 58.6422, 75.5402, 108.435, 173.921", \
-            "47.8085, 51.9194, 58.1386, 67.7516, 84.7204, 117.561, 183.052", \
-            "61.4003, 65.7778, 72.0992, 81.7239, 98.6266, 131.463, 196.92" \
+            "26.2704, 29.927, 35.8391, 45.3124, 62.2122, 95.076, 160.535", \
+            "27.4829, 31.1437, 37.0549, 46.533, 63.4295, 96.305, 161.768", \
+            "29.6232, 33.2774, 39.1882, 48.6679, 65.5721, 98.4745, 163.925", \
+            "33.4907, 37.1704, 43.0696, 52.5354, 69.4443, 102.324, 167.781", \
+            "39.1474, 43.0283, 49.0954, 58.6422, 75.5399, 108.435, 173.921", \
+            "47.8085, 51.9203, 58.1386, 67.7518, 84.7201, 117.558, 183.048", \
+            "61.4003, 65.778, 72.0994, 81.7241, 98.6265, 131.463, 196.92" \
           );
         }
 
@@ -538,13 +538,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.0158, 17.668, 25.9505, 41.7709, 74.3122, 140.701, 276.399", \
-            "13.0364, 17.6797, 25.921, 41.6619, 74.2868, 140.697, 276.396", \
-            "13.0596, 17.6738, 25.9244, 41.6579, 74.2864, 140.574, 276.408", \
-            "13.5654, 18.0975, 26.1986, 41.9105, 74.3542, 140.645, 276.373", \
-            "14.8926, 19.3251, 27.146, 42.2838, 74.4546, 140.864, 276.449", \
-            "17.0448, 21.3318, 28.7671, 43.5082, 75.0619, 140.848, 276.476", \
-            "20.3448, 24.2166, 31.1438, 45.1307, 75.7017, 141.384, 276.666" \
+            "13.0157, 17.668, 25.9501, 41.771, 74.312, 140.701, 276.399", \
+            "13.0364, 17.6797, 25.921, 41.6596, 74.2869, 140.696, 276.396", \
+            "13.0596, 17.6738, 25.9244, 41.6577, 74.2865, 140.574, 276.408", \
+            "13.5654, 18.1062, 26.1987, 41.9114, 74.3542, 140.645, 276.372", \
+            "14.8929, 19.3251, 27.146, 42.2838, 74.4544, 140.864, 276.449", \
+            "17.044, 21.3082, 28.767, 43.5076, 75.0619, 140.845, 276.474", \
+            "20.3448, 24.2166, 31.1439, 45.1301, 75.704, 141.384, 276.665" \
           );
         }
 
@@ -560,11 +560,11 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           values ( \
             "25.5529, 28.7751, 34.102, 43.2586, 60.1084, 92.9493, 158.424", \
             "26.7851, 30, 35.3329, 44.4695, 61.2999, 94.2252, 159.645", \
-            "28.963, 32.1664, 37.4931, 46.6684, 63.5181, 96.3594, 161.843", \
-            "32.7208, 35.9593, 41.3164, 50.5103, 67.3633, 100.239, 165.66", \
-            "38.1793, 41.5769, 47.1382, 56.4434, 73.4079, 106.387, 171.809", \
-            "46.3484, 49.9471, 55.7729, 65.4674, 82.6152, 115.565, 181.133", \
-            "59.1777, 63.1527, 69.5074, 79.7351, 97.4178, 130.638, 196.244" \
+            "28.9629, 32.1664, 37.4931, 46.6684, 63.5181, 96.3594, 161.843", \
+            "32.7208, 35.9593, 41.3164, 50.5103, 67.3634, 100.239, 165.66", \
+            "38.1796, 41.5769, 47.1382, 56.4433, 73.4078, 106.387, 171.809", \
+            "46.3485, 49.9472, 55.7731, 65.4681, 82.6153, 115.564, 181.132", \
+            "59.1787, 63.153, 69.5077, 79.7353, 97.4181, 130.638, 196.243" \
           );
         }
 
@@ -572,13 +572,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.6793, 16.005, 24.2272, 40.5469, 73.5022, 140.735, 276.601", \
+            "11.6794, 16.005, 24.2272, 40.5469, 73.5022, 140.735, 276.601", \
             "11.6763, 15.9749, 24.2378, 40.4742, 73.7772, 140.534, 276.587", \
-            "11.6667, 15.9318, 24.2681, 40.5484, 73.4167, 140.715, 276.633", \
+            "11.6669, 15.9318, 24.2681, 40.5463, 73.4168, 140.715, 276.633", \
             "12.0757, 16.3695, 24.3823, 40.7181, 73.6796, 140.599, 276.56", \
-            "13.1729, 17.4439, 25.3857, 41.2617, 74.3235, 140.854, 276.657", \
-            "15.0452, 19.3508, 27.299, 42.9418, 75.1261, 141.456, 277.006", \
-            "18.2098, 22.6532, 30.5988, 46.0048, 77.611, 143.178, 277.858" \
+            "13.1734, 17.4437, 25.3858, 41.2617, 74.3234, 140.855, 276.657", \
+            "15.0435, 19.3504, 27.2988, 42.9405, 75.126, 141.455, 277.006", \
+            "18.2072, 22.6532, 30.5989, 46.0049, 77.6111, 143.178, 277.856" \
           );
         }
 
@@ -593,12 +593,12 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "26.5211, 30.1698, 36.0678, 45.5279, 62.4426, 95.3113, 160.717", \
-            "27.7584, 31.4066, 37.3029, 46.7598, 63.6802, 96.555, 161.993", \
-            "29.9492, 33.591, 39.4859, 48.9547, 65.872, 98.7289, 164.201", \
-            "33.8841, 37.5459, 43.4241, 52.8742, 69.7517, 102.618, 168.114", \
-            "39.6482, 43.4975, 49.5375, 59.0562, 75.9685, 108.865, 174.321", \
-            "48.4159, 52.4697, 58.6461, 68.2429, 85.1868, 118.025, 183.518", \
-            "62.112, 66.3971, 72.669, 82.2592, 99.1459, 131.97, 197.42" \
+            "27.7584, 31.4066, 37.3028, 46.7598, 63.6801, 96.5549, 161.993", \
+            "29.9492, 33.591, 39.4856, 48.9547, 65.872, 98.7288, 164.201", \
+            "33.8841, 37.5458, 43.4241, 52.8742, 69.7516, 102.625, 168.088", \
+            "39.6482, 43.4975, 49.5375, 59.0564, 75.9674, 108.865, 174.299", \
+            "48.416, 52.4698, 58.6463, 68.232, 85.1868, 118.022, 183.51", \
+            "62.1119, 66.3972, 72.6692, 82.2593, 99.1456, 131.969, 197.407" \
           );
         }
 
@@ -606,13 +606,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.0324, 17.6443, 25.8213, 41.6741, 74.0647, 140.486, 276.325", \
-            "12.9951, 17.6438, 25.8397, 41.8501, 74.3044, 140.563, 276.365", \
-            "12.9873, 17.6263, 25.8548, 41.5911, 74.267, 140.691, 276.399", \
-            "13.536, 18.0428, 26.0751, 41.638, 74.1907, 140.708, 276.412", \
-            "14.8676, 19.2194, 27.0378, 42.2553, 74.5819, 140.82, 276.415", \
-            "16.9928, 21.1748, 28.6355, 43.4832, 75.0159, 140.88, 276.496", \
-            "20.3288, 24.1422, 31.0193, 44.9825, 75.6684, 141.395, 276.649" \
+            "13.0324, 17.6443, 25.8219, 41.6741, 74.0651, 140.486, 276.325", \
+            "12.9951, 17.6438, 25.8401, 41.8491, 74.3044, 140.563, 276.365", \
+            "12.9873, 17.6262, 25.8547, 41.5908, 74.2669, 140.691, 276.399", \
+            "13.536, 18.0428, 26.0748, 41.6383, 74.1908, 140.708, 276.384", \
+            "14.8675, 19.2193, 27.0378, 42.2552, 74.5814, 140.82, 276.392", \
+            "16.9928, 21.1748, 28.6351, 43.2931, 75.0158, 140.876, 276.487", \
+            "20.3287, 24.1421, 31.0196, 44.9825, 75.6682, 141.395, 276.635" \
           );
         }
 
@@ -626,13 +626,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.9086, 30.4348, 36.1791, 45.8767, 63.1419, 96.1767, 161.618", \
-            "28.389, 31.9088, 37.655, 47.374, 64.6442, 97.6177, 163.108", \
-            "31.2913, 34.7992, 40.5684, 50.2522, 67.5622, 100.583, 166.002", \
-            "36.328, 39.8735, 45.6629, 55.4162, 72.7285, 105.736, 171.192", \
-            "43.43, 47.1181, 53.0585, 62.9307, 80.3904, 113.55, 178.986", \
-            "53.4932, 57.4097, 63.6179, 73.794, 91.5297, 124.72, 190.309", \
-            "68.0723, 72.3309, 79.047, 89.7529, 107.841, 141.338, 206.946" \
+            "26.9086, 30.4348, 36.1794, 45.8792, 63.1363, 96.1769, 161.618", \
+            "28.389, 31.9088, 37.655, 47.374, 64.6444, 97.6177, 163.108", \
+            "31.2913, 34.7992, 40.5684, 50.2522, 67.5622, 100.583, 166.001", \
+            "36.328, 39.8736, 45.663, 55.4163, 72.7286, 105.736, 171.192", \
+            "43.4301, 47.1181, 53.0585, 62.9307, 80.3901, 113.55, 178.986", \
+            "53.4934, 57.4086, 63.6215, 73.7874, 91.5302, 124.72, 190.307", \
+            "68.0725, 72.3311, 79.0451, 89.7528, 107.841, 141.338, 206.923" \
           );
         }
 
@@ -640,13 +640,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.0569, 17.5318, 26.1334, 42.6237, 75.6154, 141.986, 277.421", \
-            "13.0764, 17.6588, 26.1636, 42.8259, 75.3327, 142.045, 277.438", \
-            "13.1013, 17.6835, 26.2201, 42.5356, 75.4697, 141.916, 277.34", \
+            "13.056, 17.5318, 26.1336, 42.6355, 75.6137, 141.987, 277.421", \
+            "13.0764, 17.6588, 26.1636, 42.8259, 75.3326, 142.045, 277.438", \
+            "13.1013, 17.6835, 26.2201, 42.5356, 75.4698, 141.915, 277.34", \
             "13.5452, 18.0834, 26.5199, 42.9501, 75.3599, 142.069, 277.415", \
-            "14.7342, 19.2512, 27.3936, 43.4856, 76.3027, 142.244, 277.481", \
-            "16.6244, 21.1717, 29.2741, 45.2712, 77.0568, 143.01, 277.994", \
-            "19.553, 24.1232, 32.4274, 48.0034, 79.5742, 144.577, 278.696" \
+            "14.7343, 19.2512, 27.3936, 43.4856, 76.3025, 142.244, 277.481", \
+            "16.6241, 21.1726, 29.2697, 45.2737, 77.0568, 143.01, 277.991", \
+            "19.5529, 24.1237, 32.4343, 48.0027, 79.5742, 144.577, 278.674" \
           );
         }
 
@@ -660,13 +660,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.8005, 33.0383, 40.0732, 50.848, 68.7446, 102.001, 167.465", \
-            "30.2596, 34.489, 41.5157, 52.2894, 70.1636, 103.441, 168.915", \
-            "33.1425, 37.3679, 44.3905, 55.1667, 73.0484, 106.304, 171.802", \
-            "38.3444, 42.5852, 49.6076, 60.3767, 78.2723, 111.527, 177.02", \
-            "45.7376, 50.0367, 57.042, 67.7918, 85.6756, 118.94, 184.427", \
-            "56.2925, 60.8327, 68.1676, 79.1431, 97.1917, 130.47, 196.031", \
-            "71.7329, 76.7752, 84.7254, 96.1795, 114.395, 147.673, 213.227" \
+            "28.8004, 33.0382, 40.0732, 50.848, 68.7357, 102.001, 167.465", \
+            "30.2596, 34.489, 41.5157, 52.2894, 70.1638, 103.441, 168.915", \
+            "33.1425, 37.3679, 44.3905, 55.1667, 73.0484, 106.304, 171.801", \
+            "38.3449, 42.5852, 49.6076, 60.3766, 78.272, 111.527, 177.02", \
+            "45.738, 50.0343, 57.0423, 67.7959, 85.6758, 118.94, 184.427", \
+            "56.287, 60.8441, 68.1549, 79.1584, 97.2047, 130.468, 196.031", \
+            "71.7329, 76.7751, 84.7253, 96.1795, 114.395, 147.673, 213.226" \
           );
         }
 
@@ -674,13 +674,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.2945, 20.7347, 29.7346, 46.2937, 77.8886, 143.106, 277.707", \
-            "15.2532, 20.7415, 29.7913, 45.9436, 78.1096, 143.207, 277.733", \
-            "15.3401, 20.786, 29.7471, 46.2833, 78.1578, 143.33, 277.689", \
-            "15.7908, 21.1939, 30.0798, 46.2839, 78.0538, 143.295, 277.745", \
-            "16.9674, 22.0988, 30.6907, 46.5727, 78.38, 143.263, 277.778", \
-            "19.1943, 24.2886, 32.7727, 48.1695, 79.1114, 143.834, 278.027", \
-            "23.0237, 28.2057, 36.3875, 51.387, 81.0749, 144.703, 278.37" \
+            "15.2946, 20.7352, 29.7327, 46.2937, 78.1049, 143.107, 277.706", \
+            "15.2532, 20.7414, 29.7898, 45.9438, 78.1091, 143.207, 277.733", \
+            "15.3401, 20.786, 29.7462, 46.2833, 78.1578, 143.33, 277.689", \
+            "15.7916, 21.1938, 30.0796, 46.284, 78.0568, 143.295, 277.745", \
+            "16.9674, 22.099, 30.6907, 46.5772, 78.3797, 143.262, 277.778", \
+            "19.1835, 24.3376, 32.7678, 48.1688, 79.113, 143.833, 278.026", \
+            "23.0236, 28.2058, 36.3877, 51.387, 81.0748, 144.702, 278.367" \
           );
         }
 
@@ -693,13 +693,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.8005, 33.0383, 40.0732, 50.848, 68.7446, 102.001, 167.465", \
-            "30.2596, 34.489, 41.5157, 52.2894, 70.1636, 103.441, 168.915", \
-            "33.1425, 37.3679, 44.3905, 55.1667, 73.0484, 106.304, 171.802", \
-            "38.3444, 42.5852, 49.6076, 60.3767, 78.2723, 111.527, 177.02", \
-            "45.7376, 50.0367, 57.042, 67.7918, 85.6756, 118.94, 184.427", \
-            "56.2925, 60.8327, 68.1676, 79.1431, 97.1917, 130.47, 196.031", \
-            "71.7329, 76.7752, 84.7254, 96.1795, 114.395, 147.673, 213.227" \
+            "28.8004, 33.0382, 40.0732, 50.848, 68.7357, 102.001, 167.465", \
+            "30.2596, 34.489, 41.5157, 52.2894, 70.1638, 103.441, 168.915", \
+            "33.1425, 37.3679, 44.3905, 55.1667, 73.0484, 106.304, 171.801", \
+            "38.3449, 42.5852, 49.6076, 60.3766, 78.272, 111.527, 177.02", \
+            "45.738, 50.0343, 57.0423, 67.7959, 85.6758, 118.94, 184.427", \
+            "56.287, 60.8441, 68.1549, 79.1584, 97.2047, 130.468, 196.031", \
+            "71.7329, 76.7751, 84.7253, 96.1795, 114.395, 147.673, 213.226" \
           );
         }
 
@@ -707,13 +707,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.2945, 20.7347, 29.7346, 46.2937, 77.8886, 143.106, 277.707", \
-            "15.2532, 20.7415, 29.7913, 45.9436, 78.1096, 143.207, 277.733", \
-            "15.3401, 20.786, 29.7471, 46.2833, 78.1578, 143.33, 277.689", \
-            "15.7908, 21.1939, 30.0798, 46.2839, 78.0538, 143.295, 277.745", \
-            "16.9674, 22.0988, 30.6907, 46.5727, 78.38, 143.263, 277.778", \
-            "19.1943, 24.2886, 32.7727, 48.1695, 79.1114, 143.834, 278.027", \
-            "23.0237, 28.2057, 36.3875, 51.387, 81.0749, 144.703, 278.696" \
+            "15.2946, 20.7352, 29.7327, 46.2937, 78.1049, 143.107, 277.706", \
+            "15.2532, 20.7414, 29.7898, 45.9438, 78.1091, 143.207, 277.733", \
+            "15.3401, 20.786, 29.7462, 46.2833, 78.1578, 143.33, 277.689", \
+            "15.7916, 21.1938, 30.0796, 46.284, 78.0568, 143.295, 277.745", \
+            "16.9674, 22.099, 30.6907, 46.5772, 78.3797, 143.262, 277.778", \
+            "19.1835, 24.3376, 32.7678, 48.1688, 79.113, 143.833, 278.026", \
+            "23.0236, 28.2058, 36.3877, 51.387, 81.0748, 144.702, 278.674" \
           );
         }
 
@@ -723,11 +723,11 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.475593;
-      rise_capacitance : 0.475593;
-      rise_capacitance_range (0.472294, 0.475593);
-      fall_capacitance : 0.472959;
-      fall_capacitance_range (0.470981, 0.472959);
+      capacitance : 0.476016;
+      rise_capacitance : 0.476016;
+      rise_capacitance_range (0.47173, 0.476016);
+      fall_capacitance : 0.472246;
+      fall_capacitance_range (0.471149, 0.472246);
       max_transition : 320;
       clock : true;
     }
@@ -735,33 +735,33 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.579501;
-      rise_capacitance : 0.579501;
-      rise_capacitance_range (0.468693, 0.579501);
-      fall_capacitance : 0.575106;
-      fall_capacitance_range (0.468767, 0.575106);
+      capacitance : 0.579754;
+      rise_capacitance : 0.579754;
+      rise_capacitance_range (0.468657, 0.579754);
+      fall_capacitance : 0.575101;
+      fall_capacitance_range (0.468763, 0.575101);
       max_transition : 320;
     }
     pin (RESETN) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.770829;
-      rise_capacitance : 0.76845;
-      rise_capacitance_range (0.645963, 0.76845);
-      fall_capacitance : 0.770829;
-      fall_capacitance_range (0.630586, 0.770829);
+      capacitance : 0.77083;
+      rise_capacitance : 0.768469;
+      rise_capacitance_range (0.647351, 0.768469);
+      fall_capacitance : 0.77083;
+      fall_capacitance_range (0.63059, 0.77083);
       max_transition : 320;
     }
     pin (SETN) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 1.11583;
-      rise_capacitance : 1.11583;
-      rise_capacitance_range (0.881543, 1.11583);
+      capacitance : 1.1143;
+      rise_capacitance : 1.1143;
+      rise_capacitance_range (0.882141, 1.1143);
       fall_capacitance : 1.11428;
-      fall_capacitance_range (0.865664, 1.11428);
+      fall_capacitance_range (0.865674, 1.11428);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_L_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "38.4539, 42.4321, 49.1123, 60.4581, 80.644, 119.404, 196.511", \
-            "39.8973, 43.8707, 50.5499, 61.8945, 82.0836, 120.872, 197.949", \
-            "42.4762, 46.4516, 53.1282, 64.4725, 84.6486, 123.448, 200.522", \
-            "46.1446, 50.1251, 56.8027, 68.1515, 88.2923, 127.127, 204.205", \
-            "50.8924, 54.8731, 61.5497, 72.882, 93.0554, 131.869, 208.935", \
-            "56.9856, 60.9633, 67.656, 78.9764, 99.1316, 137.894, 215.024", \
-            "64.2341, 68.199, 74.871, 86.2244, 106.367, 145.126, 222.261" \
+            "38.4539, 42.4321, 49.1124, 60.4582, 80.644, 119.404, 196.494", \
+            "39.8973, 43.8707, 50.5499, 61.8945, 82.0832, 120.867, 197.932", \
+            "42.4762, 46.4516, 53.1283, 64.4725, 84.6487, 123.443, 200.508", \
+            "46.1446, 50.1251, 56.8027, 68.1515, 88.2923, 127.122, 204.191", \
+            "50.8924, 54.8731, 61.5497, 72.882, 93.0557, 131.863, 208.922", \
+            "56.9856, 60.9633, 67.656, 78.9768, 99.1322, 137.892, 215.022", \
+            "64.2341, 68.199, 74.871, 86.2243, 106.367, 145.126, 222.26" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_L_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.4637, 21.4996, 32.4106, 53.0716, 94.2186, 178.381, 349.606", \
-            "15.4587, 21.5004, 32.3831, 53.0502, 94.1866, 178.343, 349.594", \
-            "15.4578, 21.5009, 32.313, 52.9271, 94.0877, 178.299, 349.538", \
-            "15.4699, 21.5272, 32.4246, 53.0698, 93.8664, 178.326, 349.582", \
-            "15.4626, 21.4259, 32.1436, 53.0487, 94.1385, 178.381, 349.598", \
-            "15.4494, 21.4182, 32.3244, 52.767, 94.1575, 178.354, 349.576", \
-            "15.4862, 21.4829, 32.316, 52.9713, 94.3496, 178.476, 349.56" \
+            "15.4635, 21.4996, 32.4107, 53.0731, 94.2186, 178.38, 349.58", \
+            "15.4588, 21.5004, 32.383, 53.0516, 94.1825, 178.34, 349.567", \
+            "15.4578, 21.5009, 32.314, 52.9271, 94.0879, 178.297, 349.525", \
+            "15.4699, 21.5272, 32.4247, 53.0694, 93.8665, 178.323, 349.558", \
+            "15.4627, 21.4259, 32.1436, 53.0487, 94.1413, 178.373, 349.585", \
+            "15.4494, 21.4182, 32.3244, 52.7678, 94.1575, 178.353, 349.574", \
+            "15.4862, 21.4829, 32.3161, 52.9716, 94.3512, 178.469, 349.556" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_L_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "36.8716, 41.1676, 48.2099, 59.0735, 77.2988, 110.759, 176.337", \
-            "38.319, 42.6111, 49.6543, 60.5222, 78.7408, 112.175, 177.798", \
-            "40.9649, 45.2546, 52.2976, 63.1667, 81.3841, 114.828, 180.456", \
-            "44.7983, 49.0733, 56.1046, 66.9722, 85.1676, 118.633, 184.267", \
-            "49.7075, 53.9703, 61.0081, 71.8656, 90.1005, 123.551, 189.181", \
-            "56.093, 60.3411, 67.3607, 78.211, 96.4325, 129.831, 195.495", \
-            "63.8116, 68.0526, 75.0666, 85.9414, 104.095, 137.634, 203.251" \
+            "36.8716, 41.1676, 48.2099, 59.0735, 77.2989, 110.759, 176.337", \
+            "38.319, 42.6111, 49.654, 60.5223, 78.7407, 112.175, 177.798", \
+            "40.9649, 45.2546, 52.2972, 63.1667, 81.3839, 114.819, 180.456", \
+            "44.7983, 49.0733, 56.1037, 66.9714, 85.1676, 118.633, 184.267", \
+            "49.7023, 53.9777, 61.0082, 71.8662, 90.0999, 123.552, 189.181", \
+            "56.0824, 60.3412, 67.3533, 78.2061, 96.4405, 129.817, 195.492", \
+            "63.8129, 68.054, 75.068, 85.9428, 104.096, 137.635, 203.252" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_L_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "16.2075, 21.6123, 30.6806, 47.2173, 79.5233, 144.988, 280", \
-            "16.1922, 21.6695, 30.7338, 47.1079, 79.5096, 145.127, 280.083", \
-            "16.2037, 21.6755, 30.7525, 47.112, 79.5512, 145.137, 280.106", \
-            "16.1578, 21.6756, 30.7618, 47.0913, 79.7065, 145.127, 280.107", \
-            "16.281, 21.6591, 30.587, 47.143, 79.3254, 145.127, 280.125", \
-            "16.3519, 21.6975, 30.749, 47.2164, 79.3401, 144.958, 280.1", \
-            "16.6747, 22.0216, 31.0156, 47.3319, 79.5263, 145.061, 280.097" \
+            "16.2075, 21.6123, 30.6806, 47.2173, 79.5231, 144.988, 280", \
+            "16.1921, 21.6694, 30.7338, 47.0961, 79.5107, 145.127, 280.083", \
+            "16.2037, 21.6755, 30.752, 47.0993, 79.5542, 145.125, 280.107", \
+            "16.1578, 21.6756, 30.7622, 47.0913, 79.7066, 145.127, 280.107", \
+            "16.2778, 21.644, 30.5872, 47.1439, 79.3222, 145.127, 280.125", \
+            "16.3468, 21.6975, 30.7448, 47.2159, 79.3463, 144.947, 280.098", \
+            "16.6762, 22.0221, 31.0155, 47.3312, 79.5256, 145.059, 280.092" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_L_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.485044;
-      rise_capacitance : 0.485044;
-      rise_capacitance_range (0.484089, 0.485044);
-      fall_capacitance : 0.484247;
-      fall_capacitance_range (0.484143, 0.484247);
+      capacitance : 0.485046;
+      rise_capacitance : 0.485046;
+      rise_capacitance_range (0.484969, 0.485046);
+      fall_capacitance : 0.483376;
+      fall_capacitance_range (0.483316, 0.483376);
       max_transition : 320;
       clock : true;
     }
@@ -224,11 +224,11 @@ library (igra_asap7_L_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.576586;
-      rise_capacitance : 0.576586;
-      rise_capacitance_range (0.530953, 0.576586);
-      fall_capacitance : 0.57262;
-      fall_capacitance_range (0.467113, 0.57262);
+      capacitance : 0.57724;
+      rise_capacitance : 0.57724;
+      rise_capacitance_range (0.530944, 0.57724);
+      fall_capacitance : 0.573503;
+      fall_capacitance_range (0.467121, 0.573503);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_L_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "58.5464, 61.5966, 66.8739, 76.7698, 96.4512, 135.526, 213.522", \
-            "60.1071, 63.1573, 68.4345, 78.3305, 98.011, 137.085, 215.082", \
-            "63.2262, 66.2738, 71.5424, 81.4684, 101.111, 140.188, 218.189", \
-            "68.4464, 71.4934, 76.7653, 86.6755, 106.406, 145.385, 223.429", \
-            "75.9838, 79.0256, 84.3113, 94.2238, 113.949, 152.913, 230.961", \
-            "86.5998, 89.6547, 94.9134, 104.829, 124.419, 163.553, 241.563", \
-            "102.187, 105.235, 110.514, 120.422, 140.105, 179.105, 257.171" \
+            "58.5464, 61.5853, 66.8738, 76.7697, 96.4509, 135.526, 213.522", \
+            "60.1071, 63.1576, 68.4344, 78.3304, 98.0107, 137.085, 215.082", \
+            "63.2262, 66.2729, 71.542, 81.4684, 101.11, 140.188, 218.189", \
+            "68.4464, 71.4934, 76.7653, 86.6754, 106.406, 145.384, 223.429", \
+            "75.9837, 79.0222, 84.3114, 94.2238, 113.948, 152.913, 230.96", \
+            "86.5975, 89.6492, 94.9209, 104.826, 124.415, 163.538, 241.562", \
+            "102.187, 105.235, 110.513, 120.421, 140.105, 179.105, 257.17" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_L_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "11.7902, 16.7003, 26.7606, 48.1884, 91.6871, 180.433, 358.553", \
-            "11.7903, 16.7003, 26.7595, 48.1891, 91.6899, 180.491, 358.551", \
-            "11.7849, 16.7001, 26.6864, 48.2581, 91.746, 180.552, 358.52", \
-            "11.7779, 16.6294, 26.856, 48.2208, 91.8787, 180.599, 358.54", \
-            "11.7852, 16.686, 26.7593, 48.2183, 91.9109, 180.605, 358.532", \
-            "11.723, 16.6075, 26.7316, 47.9637, 91.8745, 180.416, 358.505", \
-            "11.7898, 16.6236, 26.8607, 48.0291, 91.7091, 180.674, 358.485" \
+            "11.7901, 16.7069, 26.7607, 48.1882, 91.6882, 180.426, 358.553", \
+            "11.7903, 16.7003, 26.7595, 48.1887, 91.6909, 180.496, 358.551", \
+            "11.7848, 16.6998, 26.6875, 48.2581, 91.7471, 180.552, 358.521", \
+            "11.7779, 16.6286, 26.8563, 48.2208, 91.8785, 180.599, 358.539", \
+            "11.7852, 16.6846, 26.7594, 48.2183, 91.9078, 180.605, 358.532", \
+            "11.7174, 16.6019, 26.7325, 47.9647, 91.8735, 180.497, 358.504", \
+            "11.7898, 16.6257, 26.8625, 48.0278, 91.7084, 180.674, 358.485" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_L_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "54.4977, 57.2747, 61.9999, 70.549, 87.1641, 120.197, 186.064", \
-            "56.0571, 58.8358, 63.5595, 72.1041, 88.7228, 121.756, 187.62", \
-            "59.1824, 61.9568, 66.6759, 75.2303, 91.8472, 124.88, 190.748", \
-            "64.5112, 67.2843, 72.0051, 80.5553, 97.1709, 130.204, 196.071", \
-            "72.2661, 75.0446, 79.7549, 88.3182, 104.952, 137.952, 203.85", \
-            "83.277, 86.0626, 90.7863, 99.3201, 115.916, 148.925, 214.869", \
-            "99.5439, 102.324, 107.05, 115.599, 132.242, 165.194, 231.135" \
+            "54.4977, 57.2747, 61.9999, 70.549, 87.1641, 120.197, 186.036", \
+            "56.0571, 58.8358, 63.5595, 72.1041, 88.7228, 121.756, 187.592", \
+            "59.1824, 61.9568, 66.6759, 75.2303, 91.8472, 124.88, 190.72", \
+            "64.5112, 67.2844, 72.0062, 80.5554, 97.1709, 130.204, 196.043", \
+            "72.2661, 75.0446, 79.7549, 88.3182, 104.952, 137.945, 203.819", \
+            "83.277, 86.0626, 90.7863, 99.3201, 115.915, 148.923, 214.84", \
+            "99.5439, 102.325, 107.05, 115.599, 132.242, 165.194, 231.132" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_L_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "10.0111, 14.074, 22.1969, 38.86, 73.6346, 143.586, 284.409", \
-            "10.0317, 14.0639, 22.1993, 38.7895, 73.6344, 143.584, 284.415", \
-            "10.0215, 14.0503, 22.0081, 38.9618, 73.637, 143.561, 284.408", \
-            "10.018, 14.0436, 22.0097, 38.8554, 73.6347, 143.586, 284.409", \
-            "10.0445, 14.0458, 22.1138, 38.9689, 73.2863, 143.453, 284.437", \
-            "10.0595, 14.0121, 22.1528, 38.8187, 73.3831, 143.514, 284.326", \
-            "10.0915, 14.0975, 22.1821, 38.9883, 73.2286, 143.494, 284.284" \
+            "10.011, 14.0741, 22.1967, 38.8601, 73.6346, 143.586, 284.383", \
+            "10.0317, 14.064, 22.1996, 38.7895, 73.6343, 143.584, 284.389", \
+            "10.0217, 14.0496, 22.0084, 38.9619, 73.637, 143.561, 284.382", \
+            "10.0182, 14.043, 22.0047, 38.8555, 73.6347, 143.586, 284.383", \
+            "10.0445, 14.0457, 22.1138, 38.9688, 73.2861, 143.421, 284.405", \
+            "10.0595, 14.0122, 22.1528, 38.8181, 73.3819, 143.512, 284.297", \
+            "10.0917, 14.0974, 22.1821, 38.9883, 73.2286, 143.491, 284.281" \
           );
         }
 
@@ -212,9 +212,9 @@ library (igra_asap7_L_TT_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.489057;
-      rise_capacitance : 0.489057;
-      rise_capacitance_range (0.487953, 0.489057);
+      capacitance : 0.489059;
+      rise_capacitance : 0.489059;
+      rise_capacitance_range (0.487953, 0.489059);
       fall_capacitance : 0.488313;
       fall_capacitance_range (0.487679, 0.488313);
       max_transition : 320;
@@ -225,10 +225,10 @@ library (igra_asap7_L_TT_DFFLQx4) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.570606;
-      rise_capacitance : 0.570377;
-      rise_capacitance_range (0.526796, 0.570377);
+      rise_capacitance : 0.570379;
+      rise_capacitance_range (0.526794, 0.570379);
       fall_capacitance : 0.570606;
-      fall_capacitance_range (0.461414, 0.570606);
+      fall_capacitance_range (0.461407, 0.570606);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "32.2548, 35.622, 41.4329, 51.7728, 71.4908, 110.36, 188.011", \
-            "33.7074, 37.0733, 42.8856, 53.223, 72.9203, 111.809, 189.462", \
-            "36.281, 39.6482, 45.4566, 55.812, 75.498, 114.418, 192.023", \
-            "39.7053, 43.0696, 48.8782, 59.2338, 78.9153, 117.805, 195.441", \
-            "44.1801, 47.5435, 53.3476, 63.673, 83.3503, 122.283, 199.921", \
-            "49.6259, 52.9958, 58.8072, 69.1599, 88.8446, 127.713, 205.367", \
-            "55.8176, 59.1782, 64.9811, 75.3263, 94.9954, 133.941, 211.552" \
+            "32.2548, 35.622, 41.4329, 51.7728, 71.491, 110.36, 188.011", \
+            "33.7074, 37.0733, 42.8857, 53.223, 72.9203, 111.809, 189.462", \
+            "36.281, 39.6482, 45.4566, 55.812, 75.4979, 114.418, 192.023", \
+            "39.7053, 43.0696, 48.8782, 59.2338, 78.9151, 117.805, 195.441", \
+            "44.18, 47.5435, 53.3478, 63.673, 83.3505, 122.292, 199.923", \
+            "49.6259, 52.9958, 58.8131, 69.1599, 88.8444, 127.713, 205.385", \
+            "55.8174, 59.1782, 64.9811, 75.3262, 94.9954, 133.941, 211.552" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.7019, 17.1906, 27.7333, 49.0573, 91.9743, 178.933, 354.209", \
-            "11.7069, 17.2009, 27.762, 49.0485, 91.6235, 178.932, 354.249", \
-            "11.6722, 17.1967, 27.727, 49.0704, 91.666, 178.794, 354.263", \
-            "11.6935, 17.1632, 27.6352, 49.1443, 91.6447, 178.933, 354.264", \
-            "11.6729, 17.2006, 27.6272, 48.6258, 91.9234, 178.827, 354.218", \
-            "11.679, 17.1542, 27.6358, 48.6282, 91.9101, 178.84, 354.241", \
-            "11.6144, 17.1184, 27.7895, 48.9618, 91.8349, 178.926, 354.246" \
+            "11.702, 17.1908, 27.7338, 49.058, 91.9742, 178.932, 354.209", \
+            "11.707, 17.2013, 27.7596, 49.0492, 91.6233, 178.932, 354.249", \
+            "11.6724, 17.1969, 27.7255, 49.0676, 91.6655, 178.794, 354.263", \
+            "11.6935, 17.1633, 27.6352, 49.1437, 91.6437, 178.933, 354.264", \
+            "11.6729, 17.2006, 27.6272, 48.6258, 91.9234, 178.824, 354.218", \
+            "11.6731, 17.1543, 27.6375, 48.6282, 91.9101, 178.84, 354.24", \
+            "11.6167, 17.1184, 27.7895, 48.9618, 91.8345, 178.926, 354.245" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "31.0887, 34.5014, 40.0304, 49.3801, 66.3853, 99.4123, 165.055", \
-            "32.5311, 35.9402, 41.4702, 50.8194, 67.8039, 100.844, 166.504", \
-            "35.0798, 38.4869, 44.0163, 53.3663, 70.3555, 103.395, 169.051", \
+            "31.0888, 34.5014, 40.0304, 49.3801, 66.3854, 99.4124, 165.055", \
+            "32.5311, 35.9403, 41.4702, 50.8194, 67.804, 100.844, 166.504", \
+            "35.0799, 38.4869, 44.0163, 53.3664, 70.3555, 103.395, 169.051", \
             "38.7473, 42.1574, 47.6844, 57.0367, 74.066, 107.058, 172.719", \
-            "43.5814, 46.9932, 52.5282, 61.8751, 78.8749, 111.916, 177.603", \
+            "43.5814, 46.9932, 52.5283, 61.8747, 78.8749, 111.916, 177.603", \
             "49.8593, 53.2922, 58.8548, 68.2373, 85.2233, 118.217, 183.934", \
-            "57.5008, 60.9881, 66.6063, 76.0345, 93.0864, 126.078, 191.798" \
+            "57.5008, 60.9882, 66.6063, 76.0345, 93.0864, 126.078, 191.798" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.7898, 16.1593, 24.6984, 41.0423, 74.6989, 142.308, 280.029", \
-            "11.8039, 16.203, 24.6523, 40.8842, 74.6711, 142.388, 280.044", \
-            "11.8113, 16.2114, 24.6499, 40.9192, 74.6817, 142.376, 280.043", \
-            "11.8641, 16.2321, 24.5461, 41.0344, 74.4257, 142.24, 279.955", \
-            "12.0082, 16.4249, 24.7372, 40.9961, 74.3102, 142.444, 280.061", \
+            "11.7898, 16.1592, 24.6983, 41.0431, 74.6989, 142.307, 280.029", \
+            "11.8039, 16.2029, 24.6523, 40.8843, 74.6712, 142.388, 280.044", \
+            "11.8113, 16.2113, 24.6499, 40.9194, 74.6817, 142.376, 280.043", \
+            "11.8641, 16.2321, 24.5463, 41.0343, 74.4253, 142.24, 279.955", \
+            "12.0082, 16.4249, 24.7372, 40.9369, 74.3098, 142.444, 280.061", \
             "12.3598, 16.729, 24.9224, 41.1572, 74.6003, 142.134, 280.004", \
-            "13.1811, 17.4412, 25.5128, 41.6858, 74.4666, 142.499, 280.039" \
+            "13.1811, 17.4412, 25.5129, 41.6858, 74.4666, 142.499, 280.039" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.5759, 23.9762, 29.8054, 40.1562, 59.877, 98.7996, 176.438", \
+            "20.5758, 23.9761, 29.8054, 40.1562, 59.877, 98.7996, 176.438", \
             "21.4421, 24.8403, 30.6694, 41.0115, 60.7594, 99.6764, 177.317", \
-            "23.0839, 26.4713, 32.293, 42.6377, 62.3752, 101.31, 178.953", \
-            "25.7848, 29.2391, 35.1157, 45.5161, 65.2268, 104.154, 181.831", \
-            "29.6637, 33.2241, 39.2129, 49.6884, 69.4178, 108.424, 186.062", \
+            "23.0841, 26.4712, 32.2924, 42.6377, 62.3752, 101.31, 178.953", \
+            "25.7848, 29.2391, 35.1157, 45.5161, 65.2266, 104.152, 181.831", \
+            "29.6637, 33.2241, 39.2129, 49.6883, 69.4178, 108.424, 186.062", \
             "34.7333, 38.524, 44.7443, 55.3687, 75.1822, 114.169, 191.868", \
-            "40.5925, 44.8135, 51.5374, 62.6319, 82.7731, 121.887, 199.628" \
+            "40.5926, 44.8135, 51.5383, 62.6319, 82.7734, 121.887, 199.628" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.748, 17.2496, 27.7163, 49.1444, 91.9587, 178.743, 354.181", \
-            "11.7194, 17.1901, 27.7531, 49.0074, 91.9374, 178.754, 354.175", \
-            "11.8177, 17.3071, 27.7377, 49.0265, 91.9652, 178.757, 354.188", \
-            "12.3292, 17.7542, 28.3295, 48.8657, 92.0081, 178.936, 354.216", \
-            "13.3113, 18.7082, 28.9404, 50.0326, 92.114, 179.164, 354.359", \
+            "11.747, 17.2496, 27.7163, 49.1447, 91.9587, 178.743, 354.181", \
+            "11.7192, 17.19, 27.753, 49.0076, 91.9374, 178.754, 354.175", \
+            "11.8176, 17.3071, 27.7572, 49.0267, 91.9652, 178.757, 354.188", \
+            "12.3292, 17.7542, 28.3283, 48.8664, 92.0074, 178.939, 354.216", \
+            "13.3113, 18.7082, 28.9405, 50.0325, 92.1141, 179.164, 354.359", \
             "15.1377, 20.5517, 30.7611, 51.4383, 93.0833, 179.549, 354.559", \
-            "18.4836, 23.9948, 33.9263, 54.0686, 94.995, 180.808, 355.292" \
+            "18.4834, 23.9946, 33.9252, 54.0687, 94.994, 180.809, 355.292" \
           );
         }
 
@@ -243,13 +243,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "23.8958, 27.323, 32.9044, 42.2335, 59.2038, 92.2352, 157.893", \
+            "23.8958, 27.323, 32.9043, 42.2335, 59.2037, 92.2351, 157.893", \
             "24.8785, 28.3066, 33.8858, 43.212, 60.2339, 93.2367, 158.867", \
-            "26.8327, 30.2565, 35.8341, 45.1651, 62.164, 95.1907, 160.837", \
-            "30.4404, 33.9089, 39.5356, 48.8946, 65.9187, 98.9443, 164.568", \
-            "36.0369, 39.6579, 45.4873, 55.0174, 72.0756, 105.176, 170.863", \
-            "44.8299, 48.7032, 54.8493, 64.6728, 81.9307, 115.002, 180.764", \
-            "58.6022, 62.8621, 69.5545, 79.9236, 97.6163, 130.959, 196.712" \
+            "26.8327, 30.2565, 35.834, 45.1651, 62.1641, 95.1907, 160.837", \
+            "30.4403, 33.9089, 39.5351, 48.8946, 65.9187, 98.9443, 164.568", \
+            "36.0369, 39.6534, 45.4873, 55.0174, 72.0726, 105.176, 170.863", \
+            "44.8298, 48.7032, 54.8493, 64.6729, 81.9307, 115.002, 180.763", \
+            "58.6022, 62.8621, 69.5544, 79.9236, 97.6163, 130.959, 196.712" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_L_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.8152, 16.3167, 24.5509, 41.0521, 74.6162, 142.39, 280.015", \
-            "11.8179, 16.3474, 24.7423, 41.0547, 74.4028, 142.241, 280.024", \
-            "11.8809, 16.3304, 24.6429, 41.0386, 74.4616, 142.391, 280.029", \
-            "12.4207, 16.8724, 25.1373, 41.4985, 74.7387, 142.202, 280.02", \
-            "13.6014, 18.1337, 26.1854, 42.082, 75.0263, 142.753, 280.162", \
-            "15.5823, 20.1126, 28.135, 43.7833, 76.188, 143.249, 280.432", \
-            "19.0003, 23.6502, 31.6178, 46.9541, 78.5995, 144.903, 281.207" \
+            "11.8153, 16.3167, 24.5509, 41.0474, 74.6161, 142.39, 280.015", \
+            "11.8178, 16.3475, 24.7423, 41.0547, 74.4028, 142.241, 280.024", \
+            "11.8809, 16.3304, 24.6434, 41.0386, 74.4611, 142.391, 280.029", \
+            "12.4207, 16.8724, 25.1376, 41.4985, 74.7388, 142.202, 280.02", \
+            "13.6014, 18.1496, 26.1857, 42.082, 75.043, 142.753, 280.162", \
+            "15.5823, 20.1126, 28.1349, 43.7837, 76.188, 143.249, 280.431", \
+            "19.0003, 23.6502, 31.6176, 46.9538, 78.5995, 144.903, 281.207" \
           );
         }
 
@@ -287,9 +287,9 @@ library (igra_asap7_L_TT_DHLx2) {
       related_ground_pin : VSS;
       capacitance : 0.563957;
       rise_capacitance : 0.563957;
-      rise_capacitance_range (0.522964, 0.563957);
-      fall_capacitance : 0.56199;
-      fall_capacitance_range (0.457381, 0.56199);
+      rise_capacitance_range (0.522961, 0.563957);
+      fall_capacitance : 0.561991;
+      fall_capacitance_range (0.457377, 0.561991);
       max_transition : 320;
     }
   }

@@ -155,12 +155,12 @@ library (igra_asap7_L_TT_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "23.431, 26.5519, 32.0995, 42.1859, 61.7186, 100.376, 177.574", \
-            "24.9772, 28.0982, 33.6458, 43.7221, 63.1784, 101.92, 179.121", \
-            "27.8477, 30.9651, 36.5141, 46.6172, 66.1204, 104.8, 181.998", \
-            "32.1297, 35.2568, 40.8238, 50.9475, 70.4189, 109.091, 186.347", \
-            "38.1448, 41.2932, 46.8815, 57.008, 76.4841, 115.201, 192.438", \
-            "46.8578, 50.0245, 55.6654, 65.8548, 85.3835, 124.038, 201.302", \
-            "59.6644, 62.8943, 68.5933, 78.8711, 98.3919, 137.114, 214.355" \
+            "24.9772, 28.0982, 33.6458, 43.722, 63.1781, 101.92, 179.121", \
+            "27.8477, 30.9651, 36.5141, 46.6171, 66.1216, 104.8, 181.998", \
+            "32.1297, 35.2565, 40.8247, 50.9482, 70.4188, 109.093, 186.347", \
+            "38.1448, 41.2932, 46.8815, 57.008, 76.4843, 115.2, 192.438", \
+            "46.8578, 50.0247, 55.6654, 65.8547, 85.3909, 124.044, 201.302", \
+            "59.6648, 62.8947, 68.5936, 78.8715, 98.3922, 137.114, 214.356" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_L_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.723, 16.1446, 26.7246, 47.9976, 90.609, 176.742, 350.141", \
-            "10.6991, 16.1381, 26.7708, 47.8896, 90.6009, 176.71, 350.141", \
-            "10.7492, 16.1625, 26.7715, 47.8433, 90.425, 176.748, 350.141", \
-            "10.8905, 16.2771, 26.7172, 47.7048, 90.5592, 176.702, 350.117", \
-            "11.1207, 16.4305, 26.8472, 47.9075, 90.4347, 176.785, 350.078", \
-            "11.5069, 16.8386, 27.0872, 47.866, 90.8165, 176.701, 350.104", \
-            "12.215, 17.474, 27.7461, 48.8224, 91.1203, 177.008, 350.11" \
+            "10.723, 16.1445, 26.7237, 47.9978, 90.6087, 176.742, 350.126", \
+            "10.699, 16.1381, 26.7706, 47.8899, 90.6012, 176.71, 350.126", \
+            "10.7491, 16.1626, 26.7714, 47.844, 90.4204, 176.749, 350.126", \
+            "10.8905, 16.2766, 26.717, 47.706, 90.5593, 176.699, 350.101", \
+            "11.1207, 16.4305, 26.8466, 47.9075, 90.4333, 176.785, 350.058", \
+            "11.5069, 16.8386, 27.0872, 47.8665, 90.8164, 176.701, 350.086", \
+            "12.215, 17.4741, 27.746, 48.8222, 91.1198, 177.007, 350.093" \
           );
         }
 
@@ -182,12 +182,12 @@ library (igra_asap7_L_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "34.2907, 37.3427, 42.4177, 51.3263, 67.9807, 100.846, 166.255", \
-            "35.8158, 38.8639, 43.9423, 52.8544, 69.5472, 102.332, 167.781", \
-            "38.6377, 41.6878, 46.7663, 55.6757, 72.3348, 105.194, 170.603", \
-            "42.7021, 45.7527, 50.8346, 59.7416, 76.4504, 109.238, 174.675", \
-            "48.4751, 51.5225, 56.6057, 65.5116, 82.1848, 115.022, 180.438", \
-            "56.8612, 59.9079, 64.9882, 73.8855, 90.5727, 123.341, 188.817", \
+            "34.2907, 37.3395, 42.4177, 51.3263, 67.9888, 100.846, 166.255", \
+            "35.8159, 38.8639, 43.9423, 52.8544, 69.5473, 102.332, 167.781", \
+            "38.6377, 41.6878, 46.7663, 55.6757, 72.3347, 105.194, 170.603", \
+            "42.7021, 45.7527, 50.8346, 59.7386, 76.4504, 109.238, 174.675", \
+            "48.4751, 51.5225, 56.6057, 65.5118, 82.1848, 115.022, 180.436", \
+            "56.8612, 59.9079, 64.9882, 73.8855, 90.5727, 123.341, 188.816", \
             "69.3127, 72.3466, 77.4181, 86.3378, 102.971, 135.855, 201.232" \
           );
         }
@@ -196,13 +196,13 @@ library (igra_asap7_L_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.4439, 14.6441, 22.7772, 39.3363, 72.7025, 139.697, 275.567", \
-            "10.4339, 14.6566, 22.8785, 39.2224, 72.631, 139.79, 275.643", \
-            "10.4431, 14.6702, 22.7847, 39.2977, 72.6929, 139.696, 275.568", \
-            "10.3897, 14.6385, 22.8422, 39.2343, 72.2594, 139.777, 275.643", \
-            "10.3629, 14.638, 22.7775, 39.3228, 72.5331, 139.736, 275.643", \
-            "10.3576, 14.5986, 22.7696, 39.1418, 72.1393, 139.629, 275.593", \
-            "10.3086, 14.5077, 22.7525, 38.9232, 72.3007, 139.81, 275.546" \
+            "10.4439, 14.6672, 22.7771, 39.3363, 72.6903, 139.697, 275.567", \
+            "10.4339, 14.6567, 22.8786, 39.2226, 72.6307, 139.79, 275.643", \
+            "10.4431, 14.6702, 22.7846, 39.2977, 72.693, 139.696, 275.568", \
+            "10.3892, 14.6386, 22.8472, 39.259, 72.2593, 139.777, 275.643", \
+            "10.3629, 14.638, 22.7966, 39.321, 72.5336, 139.736, 275.642", \
+            "10.3576, 14.5986, 22.7696, 39.1419, 72.1392, 139.629, 275.593", \
+            "10.3086, 14.5077, 22.7526, 38.9231, 72.3004, 139.81, 275.546" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_L_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "17.6877, 20.812, 26.3313, 36.404, 55.9612, 94.6376, 171.878", \
-            "18.5478, 21.6684, 27.1834, 37.2632, 56.821, 95.5117, 172.755", \
-            "20.0574, 23.1872, 28.7086, 38.7957, 58.3245, 97.0349, 174.296", \
-            "22.3514, 25.5433, 31.1425, 41.2841, 60.8822, 99.5756, 176.815", \
+            "17.6877, 20.812, 26.3313, 36.404, 55.951, 94.6376, 171.878", \
+            "18.5478, 21.6684, 27.1833, 37.2632, 56.821, 95.5117, 172.755", \
+            "20.0573, 23.1872, 28.7086, 38.7957, 58.3245, 97.0349, 174.296", \
+            "22.3513, 25.5432, 31.1425, 41.2841, 60.8821, 99.5755, 176.814", \
             "25.5626, 28.8638, 34.5703, 44.7876, 64.3249, 103.147, 180.392", \
-            "29.5647, 33.1063, 39.0528, 49.4278, 69.1235, 107.874, 185.216", \
-            "34.0539, 38.0193, 44.4437, 55.2917, 75.3377, 114.408, 191.812" \
+            "29.5647, 33.1063, 39.0521, 49.4279, 69.1233, 107.874, 185.215", \
+            "34.0539, 38.0193, 44.4437, 55.2917, 75.3375, 114.408, 191.812" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_L_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.9142, 16.222, 26.7629, 47.8261, 90.5008, 176.699, 350.121", \
-            "10.9339, 16.2327, 26.7999, 47.9473, 90.5674, 176.725, 350.12", \
-            "11.0572, 16.3495, 26.8843, 47.87, 90.628, 176.608, 350.105", \
-            "11.5746, 16.7827, 27.28, 48.1872, 90.653, 176.811, 350.149", \
-            "12.5, 17.7079, 27.6962, 48.5958, 90.8549, 176.993, 350.24", \
-            "14.2764, 19.403, 29.5234, 49.7615, 91.6049, 177.34, 350.444", \
-            "17.2948, 22.5622, 32.4153, 52.698, 93.5558, 178.693, 351.24" \
+            "10.9142, 16.2221, 26.7627, 47.826, 90.5735, 176.699, 350.106", \
+            "10.9339, 16.2307, 26.7999, 47.9473, 90.5675, 176.725, 350.104", \
+            "11.0572, 16.3495, 26.8843, 47.87, 90.628, 176.608, 350.088", \
+            "11.5746, 16.7827, 27.28, 48.1872, 90.6529, 176.811, 350.135", \
+            "12.5, 17.708, 27.6962, 48.5958, 90.8549, 176.993, 350.218", \
+            "14.2764, 19.403, 29.5218, 49.7461, 91.6049, 177.34, 350.422", \
+            "17.2948, 22.5622, 32.4153, 52.698, 93.5558, 178.693, 351.226" \
           );
         }
 
@@ -243,12 +243,12 @@ library (igra_asap7_L_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.2904, 23.378, 28.5295, 37.416, 54.1081, 86.9235, 152.281", \
+            "20.2904, 23.378, 28.5294, 37.416, 54.1081, 86.9235, 152.281", \
             "21.2391, 24.326, 29.4776, 38.3608, 55.0357, 87.8937, 153.248", \
-            "23.1345, 26.2092, 31.3596, 40.2568, 56.9103, 89.773, 155.151", \
-            "26.3026, 29.4771, 34.7264, 43.6892, 60.3734, 93.2393, 158.595", \
-            "31.269, 34.6013, 40.0332, 49.1344, 65.8867, 98.8215, 164.222", \
-            "39.195, 42.785, 48.5321, 57.9064, 74.7851, 107.71, 173.231", \
+            "23.1345, 26.2092, 31.3596, 40.2568, 56.9101, 89.773, 155.151", \
+            "26.3026, 29.477, 34.7264, 43.6892, 60.3734, 93.2393, 158.595", \
+            "31.2689, 34.6013, 40.0331, 49.1344, 65.8865, 98.8214, 164.222", \
+            "39.1953, 42.785, 48.5321, 57.9066, 74.7851, 107.71, 173.23", \
             "51.6059, 55.616, 61.9349, 71.8505, 89.2216, 122.371, 187.951" \
           );
         }
@@ -258,12 +258,12 @@ library (igra_asap7_L_TT_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "10.5166, 14.7927, 22.8404, 39.2037, 72.4243, 139.679, 275.591", \
-            "10.5111, 14.7711, 22.8497, 39.2778, 72.6312, 139.575, 275.587", \
-            "10.5598, 14.8247, 22.8446, 39.1114, 72.6841, 139.708, 275.631", \
-            "11.1921, 15.4814, 23.6116, 39.5256, 72.8925, 139.604, 275.625", \
-            "12.2664, 16.579, 24.4745, 40.1869, 73.2094, 140.009, 275.779", \
-            "14.0169, 18.2758, 26.039, 41.6133, 73.8346, 140.413, 276.018", \
-            "16.9795, 21.3863, 29.2165, 44.4661, 76.1799, 141.721, 276.627" \
+            "10.5111, 14.7711, 22.85, 39.2778, 72.6311, 139.575, 275.588", \
+            "10.5598, 14.8245, 22.8446, 39.1114, 72.6845, 139.708, 275.631", \
+            "11.1921, 15.4814, 23.6116, 39.5261, 72.8925, 139.604, 275.625", \
+            "12.2659, 16.579, 24.4743, 40.1869, 73.2093, 140.009, 275.779", \
+            "14.017, 18.2758, 26.0389, 41.6132, 73.8346, 140.412, 276.017", \
+            "16.9791, 21.3863, 29.2163, 44.4659, 76.1799, 141.72, 276.627" \
           );
         }
 
@@ -275,9 +275,9 @@ library (igra_asap7_L_TT_DLLx1) {
       related_ground_pin : VSS;
       capacitance : 0.485746;
       rise_capacitance : 0.485746;
-      rise_capacitance_range (0.484914, 0.485746);
-      fall_capacitance : 0.484957;
-      fall_capacitance_range (0.484803, 0.484957);
+      rise_capacitance_range (0.485723, 0.485746);
+      fall_capacitance : 0.484106;
+      fall_capacitance_range (0.483954, 0.484106);
       max_transition : 320;
       clock : true;
     }
@@ -285,11 +285,11 @@ library (igra_asap7_L_TT_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.57338;
-      rise_capacitance : 0.57338;
-      rise_capacitance_range (0.52527, 0.57338);
-      fall_capacitance : 0.570276;
-      fall_capacitance_range (0.461637, 0.570276);
+      capacitance : 0.573381;
+      rise_capacitance : 0.573381;
+      rise_capacitance_range (0.526176, 0.573381);
+      fall_capacitance : 0.569256;
+      fall_capacitance_range (0.461623, 0.569256);
       max_transition : 320;
     }
   }

@@ -158,11 +158,11 @@ library (igra_asap7_L_TT_ICGx3) {
           values ( \
             "13.2194, 15.1268, 18.3056, 24, 35.0367, 57.0449, 100.953", \
             "14.7197, 16.6164, 19.7989, 25.4973, 36.5412, 58.5571, 102.484", \
-            "17.5881, 19.472, 22.6305, 28.314, 39.3665, 61.3839, 105.302", \
-            "21.7248, 23.676, 26.8627, 32.5609, 43.6137, 65.62, 109.561", \
-            "27.6777, 29.6479, 32.832, 38.4877, 49.5487, 71.5559, 115.507", \
-            "36.1397, 38.0502, 41.1992, 46.8266, 57.8677, 79.8645, 123.813", \
-            "47.7549, 49.6214, 52.7094, 58.3047, 69.3051, 91.3358, 135.274" \
+            "17.5881, 19.472, 22.6305, 28.314, 39.3665, 61.3838, 105.302", \
+            "21.7248, 23.6761, 26.8627, 32.5618, 43.6137, 65.62, 109.561", \
+            "27.6777, 29.648, 32.832, 38.4878, 49.5488, 71.5559, 115.507", \
+            "36.1396, 38.0502, 41.1992, 46.8269, 57.8629, 79.8652, 123.816", \
+            "47.7555, 49.6222, 52.7101, 58.3052, 69.3059, 91.3363, 135.275" \
           );
         }
 
@@ -170,13 +170,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.82622, 9.55039, 14.8847, 25.9998, 48.8309, 95.5989, 188.994", \
-            "6.8454, 9.58487, 14.8912, 25.981, 48.976, 95.6789, 188.874", \
-            "7.22745, 9.84687, 15.035, 26.0666, 48.9774, 95.6954, 188.839", \
-            "8.16304, 10.574, 15.6034, 26.3968, 49.0762, 95.546, 188.924", \
-            "9.1986, 11.4701, 16.2003, 26.7598, 49.1883, 95.7771, 189.071", \
-            "10.0155, 12.0624, 16.5976, 26.9003, 49.3881, 95.7529, 189.01", \
-            "9.95787, 12.0162, 16.6343, 27.0159, 49.4216, 95.7085, 189.119" \
+            "6.82623, 9.55039, 14.8847, 25.9999, 48.8307, 95.599, 188.994", \
+            "6.8454, 9.58488, 14.8912, 25.981, 48.976, 95.6786, 188.877", \
+            "7.22745, 9.84688, 15.035, 26.0665, 48.9773, 95.6951, 188.839", \
+            "8.16304, 10.574, 15.6034, 26.3999, 49.0743, 95.5462, 188.924", \
+            "9.1986, 11.4701, 16.2004, 26.7598, 49.1883, 95.7771, 189.071", \
+            "10.0154, 12.0624, 16.5976, 26.9005, 49.3874, 95.7496, 189.008", \
+            "9.95836, 12.0166, 16.6345, 27.0162, 49.4213, 95.6951, 189.119" \
           );
         }
 
@@ -190,13 +190,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.0292, 14.9279, 18.1675, 23.942, 35.1011, 57.1319, 100.995", \
-            "14.532, 16.4235, 19.6589, 25.4501, 36.5661, 58.6661, 102.514", \
-            "17.3543, 19.2519, 22.5057, 28.3078, 39.4515, 61.5423, 105.364", \
-            "21.4021, 23.4162, 26.7732, 32.6841, 43.8676, 65.9546, 109.797", \
-            "27.2699, 29.4391, 32.9886, 39.0266, 50.2427, 72.2938, 116.25", \
-            "36.0695, 38.4223, 42.261, 48.5904, 59.9372, 81.9459, 125.915", \
-            "49.4405, 52.0911, 56.3266, 63.203, 75.0606, 97.2804, 141.297" \
+            "13.0292, 14.9279, 18.1675, 23.942, 35.1011, 57.1297, 100.994", \
+            "14.532, 16.4235, 19.6589, 25.4501, 36.5661, 58.6652, 102.513", \
+            "17.3543, 19.2513, 22.5057, 28.3078, 39.4515, 61.5419, 105.364", \
+            "21.4021, 23.4162, 26.7732, 32.6841, 43.8676, 65.9546, 109.796", \
+            "27.2699, 29.4385, 32.9886, 39.0264, 50.2423, 72.2875, 116.25", \
+            "36.0587, 38.4221, 42.2611, 48.5903, 59.9369, 81.9485, 125.912", \
+            "49.4406, 52.0912, 56.3267, 63.203, 75.0584, 97.2821, 141.297" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.74086, 9.55149, 15.1908, 26.5124, 49.6698, 96.0543, 189.371", \
-            "6.74776, 9.588, 15.1814, 26.5553, 49.7525, 96.2382, 189.225", \
-            "7.21443, 9.95611, 15.4324, 26.644, 49.8489, 96.245, 189.312", \
-            "8.23715, 10.8756, 16.2014, 27.0872, 50.0445, 96.3332, 189.382", \
-            "9.66174, 12.3255, 17.4301, 28.2969, 50.5004, 96.2681, 189.516", \
-            "11.8968, 14.5994, 19.6511, 30.0466, 51.6654, 97.2111, 189.812", \
-            "15.3739, 18.0348, 23.1577, 33.4379, 54.7367, 99.1405, 191.007" \
+            "6.74086, 9.55146, 15.19, 26.5124, 49.6697, 96.0504, 189.37", \
+            "6.74775, 9.588, 15.1814, 26.5553, 49.7519, 96.2376, 189.22", \
+            "7.21443, 9.95556, 15.4324, 26.644, 49.8489, 96.2441, 189.313", \
+            "8.23702, 10.8756, 16.2014, 27.0872, 50.0445, 96.3331, 189.381", \
+            "9.66171, 12.3304, 17.4302, 28.2951, 50.4988, 96.2661, 189.515", \
+            "11.9164, 14.6009, 19.6511, 30.0447, 51.6708, 97.2061, 189.803", \
+            "15.3738, 18.0348, 23.1585, 33.4368, 54.7343, 99.1377, 191" \
           );
         }
 
@@ -225,11 +225,11 @@ library (igra_asap7_L_TT_ICGx3) {
           values ( \
             "13.0578, 15.1847, 18.8857, 25.6471, 38.7521, 64.6986, 116.48", \
             "14.4574, 16.5816, 20.277, 27.0683, 40.2136, 66.1952, 117.918", \
-            "16.6779, 18.8358, 22.5637, 29.3704, 42.4902, 68.5136, 120.205", \
-            "19.4486, 21.6367, 25.4018, 32.2985, 45.494, 71.495, 123.26", \
-            "23.0096, 25.2243, 29.0314, 35.8874, 49.0851, 75.1967, 127.005", \
-            "27.1247, 29.5178, 33.5082, 40.432, 53.5817, 79.659, 131.617", \
-            "31.1734, 33.8448, 38.1766, 45.4176, 58.7421, 85.0648, 136.998" \
+            "16.6779, 18.8358, 22.5637, 29.3704, 42.4903, 68.5136, 120.205", \
+            "19.4486, 21.6367, 25.4017, 32.2983, 45.4925, 71.4973, 123.26", \
+            "23.0086, 25.2243, 29.0314, 35.8874, 49.087, 75.1965, 127.004", \
+            "27.1247, 29.5179, 33.5081, 40.434, 53.5808, 79.6588, 131.616", \
+            "31.1752, 33.8491, 38.174, 45.4175, 58.7548, 85.0657, 136.997" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.95814, 11.5675, 18.6125, 32.9256, 61.7978, 120.066, 236.946", \
-            "8.04739, 11.5264, 18.4843, 32.6831, 61.9505, 119.889, 236.958", \
-            "8.39979, 11.9829, 18.8115, 32.746, 61.575, 120.074, 236.894", \
-            "9.1678, 12.6026, 19.4069, 33.4479, 62.3146, 120.184, 236.986", \
-            "10.2947, 13.6148, 20.2779, 34.0957, 62.5535, 120.468, 237.224", \
-            "12.3171, 15.613, 21.9034, 35.3705, 63.5366, 121.006, 237.524", \
-            "15.5798, 18.8539, 25.0432, 37.9464, 65.1043, 122.379, 238.498" \
+            "7.95819, 11.5675, 18.6125, 32.9256, 61.7972, 120.066, 236.946", \
+            "8.04737, 11.5262, 18.4844, 32.6831, 61.9505, 119.889, 236.958", \
+            "8.39977, 11.9829, 18.8115, 32.7457, 61.5746, 120.074, 236.894", \
+            "9.1678, 12.6026, 19.4062, 33.4455, 62.3136, 120.176, 236.986", \
+            "10.2948, 13.6148, 20.2779, 34.0957, 62.5524, 120.468, 237.224", \
+            "12.3171, 15.6118, 21.9028, 35.329, 63.5355, 121.006, 237.524", \
+            "15.5809, 18.849, 24.9712, 37.9481, 65.0915, 122.379, 238.498" \
           );
         }
 
@@ -251,13 +251,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.2194, 15.1268, 18.3056, 24, 35.1011, 57.1319, 100.995", \
-            "14.7197, 16.6164, 19.7989, 25.4973, 36.5661, 58.6661, 102.514", \
-            "17.5881, 19.472, 22.6305, 28.314, 39.4515, 61.5423, 105.364", \
-            "21.7248, 23.676, 26.8627, 32.6841, 43.8676, 65.9546, 109.797", \
-            "27.6777, 29.6479, 32.9886, 39.0266, 50.2427, 72.2938, 116.25", \
-            "36.1397, 38.4223, 42.261, 48.5904, 59.9372, 81.9459, 125.915", \
-            "49.4405, 52.0911, 56.3266, 63.203, 75.0606, 97.2804, 141.297" \
+            "13.2194, 15.1268, 18.3056, 24, 35.1011, 57.1297, 100.994", \
+            "14.7197, 16.6164, 19.7989, 25.4973, 36.5661, 58.6652, 102.513", \
+            "17.5881, 19.472, 22.6305, 28.314, 39.4515, 61.5419, 105.364", \
+            "21.7248, 23.6761, 26.8627, 32.6841, 43.8676, 65.9546, 109.796", \
+            "27.6777, 29.648, 32.9886, 39.0264, 50.2423, 72.2875, 116.25", \
+            "36.1396, 38.4221, 42.2611, 48.5903, 59.9369, 81.9485, 125.912", \
+            "49.4406, 52.0912, 56.3267, 63.203, 75.0584, 97.2821, 141.297" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.82622, 9.55149, 15.1908, 26.5124, 49.6698, 96.0543, 189.371", \
-            "6.8454, 9.588, 15.1814, 26.5553, 49.7525, 96.2382, 189.225", \
-            "7.22745, 9.95611, 15.4324, 26.644, 49.8489, 96.245, 189.312", \
-            "8.23715, 10.8756, 16.2014, 27.0872, 50.0445, 96.3332, 189.382", \
-            "9.66174, 12.3255, 17.4301, 28.2969, 50.5004, 96.2681, 189.516", \
-            "11.8968, 14.5994, 19.6511, 30.0466, 51.6654, 97.2111, 189.812", \
-            "15.3739, 18.0348, 23.1577, 33.4379, 54.7367, 99.1405, 191.007" \
+            "6.82623, 9.55146, 15.19, 26.5124, 49.6697, 96.0504, 189.37", \
+            "6.8454, 9.588, 15.1814, 26.5553, 49.7519, 96.2376, 189.22", \
+            "7.22745, 9.95556, 15.4324, 26.644, 49.8489, 96.2441, 189.313", \
+            "8.23702, 10.8756, 16.2014, 27.0872, 50.0445, 96.3331, 189.381", \
+            "9.66171, 12.3304, 17.4302, 28.2951, 50.4988, 96.2661, 189.515", \
+            "11.9164, 14.6009, 19.6511, 30.0447, 51.6708, 97.2061, 189.803", \
+            "15.3738, 18.0348, 23.1585, 33.4368, 54.7343, 99.1377, 191" \
           );
         }
 
@@ -285,7 +285,7 @@ library (igra_asap7_L_TT_ICGx3) {
       rise_capacitance : 0.436624;
       rise_capacitance_range (0.264577, 0.436624);
       fall_capacitance : 0.43504;
-      fall_capacitance_range (0.263796, 0.43504);
+      fall_capacitance_range (0.263799, 0.43504);
       max_transition : 320;
       clock_gate_enable_pin : true;
     }
@@ -293,11 +293,11 @@ library (igra_asap7_L_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.429976;
-      rise_capacitance : 0.429826;
-      rise_capacitance_range (0.345607, 0.429826);
-      fall_capacitance : 0.429976;
-      fall_capacitance_range (0.345293, 0.429976);
+      capacitance : 0.429981;
+      rise_capacitance : 0.429669;
+      rise_capacitance_range (0.345607, 0.429669);
+      fall_capacitance : 0.429981;
+      fall_capacitance_range (0.345297, 0.429981);
       max_transition : 320;
       clock_gate_test_pin : true;
     }
@@ -307,9 +307,9 @@ library (igra_asap7_L_TT_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 2.18626;
       rise_capacitance : 2.18626;
-      rise_capacitance_range (1.65909, 2.18626);
-      fall_capacitance : 2.18219;
-      fall_capacitance_range (1.66894, 2.18219);
+      rise_capacitance_range (1.65907, 2.18626);
+      fall_capacitance : 2.1822;
+      fall_capacitance_range (1.66894, 2.1822);
       max_transition : 320;
       clock : true;
       clock_gate_clock_pin : true;

@@ -154,13 +154,13 @@ library (igra_asap7_L_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "45.0172, 49.4571, 56.8206, 68.9726, 89.9161, 129.231, 206.696", \
-            "46.462, 50.9044, 58.2677, 70.4172, 91.3106, 130.678, 208.166", \
-            "49.0769, 53.5194, 60.8843, 73.0347, 94.0193, 133.32, 210.751", \
-            "52.8453, 57.288, 64.6494, 76.7869, 97.7727, 137.052, 214.543", \
-            "57.7166, 62.1579, 69.5258, 81.6699, 102.649, 141.933, 219.407", \
-            "63.9768, 68.4323, 75.7866, 87.9323, 108.846, 148.169, 225.658", \
-            "71.5214, 75.959, 83.3106, 95.4471, 116.352, 155.663, 233.184" \
+            "45.0172, 49.4571, 56.8211, 68.9726, 89.9164, 129.232, 206.696", \
+            "46.462, 50.9044, 58.2687, 70.4171, 91.3595, 130.679, 208.166", \
+            "49.0769, 53.5195, 60.8836, 73.0348, 94.0175, 133.319, 210.756", \
+            "52.8453, 57.288, 64.6519, 76.7945, 97.7724, 137.052, 214.54", \
+            "57.7062, 62.1559, 69.5167, 81.6698, 102.648, 141.933, 219.416", \
+            "63.9822, 68.4277, 75.7811, 87.9322, 108.861, 148.172, 225.66", \
+            "71.5214, 75.959, 83.3106, 95.448, 116.402, 155.703, 233.187" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_L_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.3525, 24.7091, 35.9255, 56.9069, 97.9014, 182.474, 354.526", \
-            "18.3804, 24.6876, 35.9194, 56.6469, 97.9542, 182.424, 354.458", \
-            "18.3524, 24.7848, 36.0678, 56.9505, 98.1769, 182.318, 354.536", \
-            "18.33, 24.6604, 35.8769, 56.989, 98.1265, 182.473, 354.526", \
-            "18.3509, 24.7374, 35.9692, 57.0067, 98.1874, 182.418, 354.449", \
-            "18.4, 24.756, 36.1308, 56.5565, 97.9277, 182.38, 354.52", \
-            "18.4149, 24.7564, 35.9901, 56.9979, 98.153, 182.332, 354.514" \
+            "18.3525, 24.7091, 35.9251, 56.913, 97.8979, 182.474, 354.519", \
+            "18.3804, 24.6876, 35.922, 56.6513, 97.9338, 182.423, 354.455", \
+            "18.3524, 24.7807, 36.082, 56.9534, 98.1686, 182.332, 354.531", \
+            "18.33, 24.6603, 35.9005, 57.102, 98.1252, 182.473, 354.498", \
+            "18.3508, 24.7389, 35.9546, 57.007, 98.1865, 182.418, 354.445", \
+            "18.3999, 24.7559, 36.1316, 56.5235, 98.0756, 182.384, 354.514", \
+            "18.4149, 24.7564, 35.9901, 57.0019, 98.223, 182.382, 354.509" \
           );
         }
 
@@ -183,12 +183,12 @@ library (igra_asap7_L_TT_SDFHx2) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "45.7475, 50.5437, 58.3483, 70.2577, 89.7722, 124.271, 190.537", \
-            "47.2101, 52.0041, 59.8105, 71.7239, 91.237, 125.762, 191.983", \
-            "49.9031, 54.6901, 62.5003, 74.4043, 93.9104, 128.429, 194.688", \
-            "53.7849, 58.5674, 66.3741, 78.2883, 97.7999, 132.322, 198.545", \
-            "58.8083, 63.5972, 71.3987, 83.314, 102.83, 137.306, 203.587", \
-            "65.2939, 70.0619, 77.8383, 89.7729, 109.131, 143.634, 210.015", \
-            "73.136, 77.9012, 85.6964, 97.6047, 117.039, 151.602, 217.891" \
+            "47.2101, 52.0041, 59.8106, 71.7238, 91.2367, 125.762, 191.973", \
+            "49.9032, 54.6901, 62.5003, 74.4043, 93.9102, 128.429, 194.688", \
+            "53.7849, 58.5674, 66.3741, 78.2883, 97.7999, 132.32, 198.545", \
+            "58.8081, 63.5971, 71.3986, 83.3138, 102.83, 137.305, 203.587", \
+            "65.3019, 70.0535, 77.8177, 89.7729, 109.134, 143.634, 210.008", \
+            "73.136, 77.9012, 85.6961, 97.6046, 117.039, 151.572, 217.889" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_L_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "20.4448, 26.0509, 35.5675, 52.8158, 85.5562, 151.706, 288.315", \
-            "20.4725, 26.1171, 35.5088, 52.5963, 85.6016, 151.809, 288.387", \
-            "20.4928, 26.1897, 35.5652, 52.8583, 85.5274, 151.741, 288.335", \
-            "20.4664, 26.1023, 35.5153, 52.5898, 85.828, 151.754, 288.375", \
-            "20.529, 26.0203, 35.5655, 52.6446, 85.6908, 151.584, 288.384", \
-            "20.492, 26.0736, 35.5209, 52.6057, 85.2146, 151.517, 288.308", \
-            "20.5655, 26.2288, 35.6502, 52.7958, 85.8051, 151.613, 288.343" \
+            "20.4448, 26.0489, 35.5675, 52.8155, 85.5548, 151.706, 288.315", \
+            "20.4728, 26.1171, 35.5044, 52.5949, 85.6019, 151.809, 288.377", \
+            "20.493, 26.1897, 35.5653, 52.8581, 85.5302, 151.741, 288.335", \
+            "20.4664, 26.1023, 35.5156, 52.589, 85.8282, 151.751, 288.375", \
+            "20.5289, 26.0202, 35.5655, 52.6455, 85.6916, 151.584, 288.383", \
+            "20.4956, 26.0434, 35.5048, 52.6059, 85.2128, 151.518, 288.272", \
+            "20.5658, 26.2288, 35.6488, 52.7948, 85.8051, 151.586, 288.342" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_L_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.475461;
-      rise_capacitance : 0.475461;
-      rise_capacitance_range (0.4737, 0.475461);
+      capacitance : 0.475489;
+      rise_capacitance : 0.475489;
+      rise_capacitance_range (0.4737, 0.475489);
       fall_capacitance : 0.474056;
-      fall_capacitance_range (0.47317, 0.474056);
+      fall_capacitance_range (0.473171, 0.474056);
       max_transition : 320;
       clock : true;
     }
@@ -228,18 +228,18 @@ library (igra_asap7_L_TT_SDFHx2) {
       rise_capacitance : 1.07954;
       rise_capacitance_range (0.793803, 1.07954);
       fall_capacitance : 1.07833;
-      fall_capacitance_range (0.840579, 1.07833);
+      fall_capacitance_range (0.840583, 1.07833);
       max_transition : 320;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.532539;
+      capacitance : 0.532537;
       rise_capacitance : 0.529813;
       rise_capacitance_range (0.352171, 0.529813);
-      fall_capacitance : 0.532539;
-      fall_capacitance_range (0.364049, 0.532539);
+      fall_capacitance : 0.532537;
+      fall_capacitance_range (0.364049, 0.532537);
       max_transition : 320;
     }
     pin (SI) {
@@ -248,9 +248,9 @@ library (igra_asap7_L_TT_SDFHx2) {
       related_ground_pin : VSS;
       capacitance : 0.5743;
       rise_capacitance : 0.5743;
-      rise_capacitance_range (0.38054, 0.5743);
+      rise_capacitance_range (0.380541, 0.5743);
       fall_capacitance : 0.568881;
-      fall_capacitance_range (0.370711, 0.568881);
+      fall_capacitance_range (0.370713, 0.568881);
       max_transition : 320;
     }
   }

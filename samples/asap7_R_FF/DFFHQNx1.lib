@@ -154,13 +154,13 @@ library (igra_asap7_R_FF_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "35.0646, 38.4838, 44.062, 53.3601, 69.616, 100.624, 161.951", \
-            "36.6697, 40.0868, 45.6624, 54.963, 71.2473, 102.215, 163.551", \
-            "39.5392, 42.9562, 48.5333, 57.8248, 74.0973, 105.037, 166.403", \
-            "43.7105, 47.1314, 52.7121, 62.0142, 78.2638, 109.279, 170.616", \
-            "49.3513, 52.7723, 58.3519, 67.6304, 83.9022, 114.915, 176.235", \
-            "56.836, 60.2611, 65.8354, 75.1309, 91.4273, 122.317, 183.72", \
-            "66.3844, 69.8079, 75.3863, 84.6895, 100.932, 131.922, 193.302" \
+            "35.0646, 38.4838, 44.0621, 53.3601, 69.6161, 100.624, 161.933", \
+            "36.6697, 40.0868, 45.6624, 54.963, 71.2474, 102.215, 163.533", \
+            "39.5391, 42.956, 48.5333, 57.8249, 74.0973, 105.037, 166.389", \
+            "43.7105, 47.1321, 52.7092, 62.0142, 78.2638, 109.279, 170.598", \
+            "49.3514, 52.7674, 58.3519, 67.6304, 83.9013, 114.906, 176.221", \
+            "56.834, 60.2633, 65.8449, 75.13, 91.4274, 122.317, 183.719", \
+            "66.3844, 69.8079, 75.3864, 84.6895, 100.932, 131.922, 193.302" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_FF_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.8819, 17.7387, 26.5662, 42.909, 75.6023, 142.304, 277.91", \
-            "12.8884, 17.7601, 26.4334, 42.9114, 75.4896, 142.281, 277.912", \
-            "12.8932, 17.7802, 26.5052, 42.6962, 75.755, 142.15, 277.909", \
-            "12.8888, 17.7989, 26.5938, 43.0314, 75.6377, 142.31, 277.882", \
-            "12.8979, 17.7484, 26.6049, 42.8813, 75.4184, 142.305, 277.91", \
-            "12.9021, 17.7877, 26.5095, 42.7405, 75.4766, 142.149, 277.913", \
-            "12.8869, 17.7847, 26.4642, 42.9744, 75.4422, 142.38, 277.875" \
+            "12.8819, 17.7387, 26.5669, 42.9093, 75.6021, 142.304, 277.893", \
+            "12.8884, 17.7602, 26.4348, 42.9117, 75.4907, 142.282, 277.896", \
+            "12.8932, 17.7803, 26.5058, 42.6971, 75.7549, 142.15, 277.896", \
+            "12.8888, 17.799, 26.548, 43.0313, 75.6375, 142.31, 277.865", \
+            "12.8979, 17.7453, 26.6049, 42.8814, 75.4199, 142.295, 277.896", \
+            "12.9021, 17.7896, 26.4669, 42.7406, 75.4766, 142.149, 277.912", \
+            "12.8869, 17.7847, 26.4649, 42.9742, 75.442, 142.38, 277.874" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_FF_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.9648, 37.6819, 43.6569, 52.7951, 68.0754, 96.2607, 151.308", \
+            "33.9648, 37.6819, 43.6568, 52.7951, 68.0755, 96.2607, 151.308", \
             "35.5872, 39.3029, 45.277, 54.4221, 69.7009, 97.8619, 152.957", \
-            "38.5633, 42.2811, 48.2539, 57.4009, 72.6741, 100.866, 155.917", \
-            "42.9829, 46.691, 52.6595, 61.8033, 77.1215, 105.247, 160.334", \
-            "48.9049, 52.6167, 58.586, 67.7316, 83.0157, 111.217, 166.274", \
-            "56.8714, 60.5624, 66.5366, 75.6517, 90.9671, 119.047, 174.192", \
-            "67.1773, 70.866, 76.8247, 85.9764, 101.234, 129.439, 184.546" \
+            "38.5633, 42.2811, 48.2537, 57.4009, 72.6741, 100.866, 155.917", \
+            "42.9839, 46.691, 52.6595, 61.8033, 77.1215, 105.247, 160.334", \
+            "48.9052, 52.6206, 58.586, 67.7315, 83.0154, 111.216, 166.274", \
+            "56.8706, 60.5631, 66.5369, 75.6516, 90.9627, 119.047, 174.188", \
+            "67.1773, 70.866, 76.8247, 85.9764, 101.234, 129.439, 184.544" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_FF_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.4415, 18.0343, 25.6581, 39.7075, 67.0088, 121.945, 235.333", \
-            "13.4295, 18.0127, 25.6722, 39.4101, 67.0085, 121.792, 235.172", \
-            "13.4625, 18.0248, 25.6876, 39.4647, 67.0312, 121.918, 235.338", \
-            "13.4383, 17.9827, 25.674, 39.5787, 66.5508, 122.008, 235.275", \
-            "13.4877, 18.0207, 25.6044, 39.5931, 66.9982, 121.907, 235.349", \
-            "13.5137, 18.1091, 25.6723, 39.4389, 66.7081, 121.656, 235.322", \
-            "13.6682, 18.2343, 25.8451, 39.5934, 66.4292, 121.659, 235.262" \
+            "13.4415, 18.0343, 25.6582, 39.7076, 67.0049, 121.945, 235.333", \
+            "13.4295, 18.0126, 25.6722, 39.4097, 67.0042, 121.792, 235.172", \
+            "13.4625, 18.0247, 25.6862, 39.4648, 67.0312, 121.918, 235.338", \
+            "13.4387, 17.9825, 25.674, 39.5778, 66.5527, 122.008, 235.275", \
+            "13.4877, 18.0244, 25.6044, 39.5932, 66.993, 121.907, 235.349", \
+            "13.5137, 18.1092, 25.6724, 39.4285, 66.7077, 121.654, 235.317", \
+            "13.6682, 18.2337, 25.8452, 39.5934, 66.4289, 121.659, 235.26" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_R_FF_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.510784;
-      rise_capacitance : 0.510431;
-      rise_capacitance_range (0.510021, 0.510431);
-      fall_capacitance : 0.510784;
-      fall_capacitance_range (0.509561, 0.510784);
+      capacitance : 0.511374;
+      rise_capacitance : 0.511374;
+      rise_capacitance_range (0.510431, 0.511374);
+      fall_capacitance : 0.510501;
+      fall_capacitance_range (0.509558, 0.510501);
       max_transition : 320;
       clock : true;
     }
@@ -224,11 +224,11 @@ library (igra_asap7_R_FF_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.606157;
-      rise_capacitance : 0.606157;
-      rise_capacitance_range (0.559455, 0.606157);
-      fall_capacitance : 0.604112;
-      fall_capacitance_range (0.497097, 0.604112);
+      capacitance : 0.60506;
+      rise_capacitance : 0.60506;
+      rise_capacitance_range (0.558386, 0.60506);
+      fall_capacitance : 0.604038;
+      fall_capacitance_range (0.498153, 0.604038);
       max_transition : 320;
     }
   }

@@ -154,12 +154,12 @@ library (igra_asap7_R_FF_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "53.7942, 56.2999, 60.5698, 68.5325, 84.3271, 115.495, 177.74", \
-            "55.5284, 58.0261, 62.3025, 70.2618, 86.0493, 117.191, 179.484", \
-            "58.9284, 61.4303, 65.7021, 73.6402, 89.4539, 120.621, 182.885", \
-            "64.5161, 67.0276, 71.2841, 79.2478, 95.0472, 126.2, 188.45", \
-            "72.5305, 75.0308, 79.2933, 87.2481, 102.928, 134.208, 196.472", \
-            "83.548, 86.0532, 90.3156, 98.2532, 113.961, 145.134, 207.486", \
+            "53.7942, 56.2999, 60.5698, 68.5325, 84.3265, 115.495, 177.74", \
+            "55.5287, 58.0261, 62.3026, 70.2618, 86.0492, 117.191, 179.484", \
+            "58.9282, 61.4304, 65.702, 73.64, 89.4539, 120.621, 182.885", \
+            "64.5161, 67.0276, 71.2845, 79.2478, 95.0466, 126.2, 188.45", \
+            "72.5305, 75.0308, 79.2928, 87.2482, 102.929, 134.201, 196.477", \
+            "83.548, 86.0532, 90.3158, 98.2532, 113.959, 145.133, 207.468", \
             "98.8073, 101.315, 105.575, 113.533, 129.288, 160.427, 222.746" \
           );
         }
@@ -168,13 +168,13 @@ library (igra_asap7_R_FF_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "9.55198, 13.4309, 21.5207, 38.6578, 73.7709, 144.642, 287.002", \
-            "9.53687, 13.3912, 21.4626, 38.4552, 73.7142, 144.696, 286.973", \
-            "9.46904, 13.4343, 21.453, 38.6281, 73.729, 144.58, 286.962", \
-            "9.55695, 13.4492, 21.4029, 38.4939, 73.7579, 144.702, 287.016", \
-            "9.50482, 13.4316, 21.5436, 38.3538, 73.6417, 144.694, 286.92", \
-            "9.52607, 13.4454, 21.4843, 38.4889, 73.7783, 144.606, 287.002", \
-            "9.49155, 13.3446, 21.4726, 38.7504, 73.7684, 144.615, 286.92" \
+            "9.551, 13.4299, 21.5209, 38.6579, 73.7687, 144.642, 287.002", \
+            "9.53724, 13.3912, 21.4621, 38.4553, 73.7131, 144.696, 286.973", \
+            "9.53405, 13.4337, 21.4529, 38.6276, 73.7292, 144.58, 286.962", \
+            "9.55695, 13.4492, 21.4065, 38.4941, 73.7555, 144.702, 287.016", \
+            "9.50486, 13.4316, 21.5436, 38.3535, 73.6391, 144.701, 286.957", \
+            "9.52585, 13.4454, 21.4843, 38.4885, 73.7773, 144.605, 287.002", \
+            "9.49158, 13.3448, 21.473, 38.7497, 73.7679, 144.615, 286.92" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_FF_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "50.3054, 52.6702, 56.6467, 63.869, 77.8567, 105.629, 161.007", \
+            "50.3054, 52.6702, 56.6467, 63.869, 77.8565, 105.629, 161.007", \
             "52.0398, 54.4058, 58.3883, 65.5978, 79.5915, 107.369, 162.753", \
-            "55.4791, 57.8424, 61.8276, 69.0371, 83.0316, 110.808, 166.193", \
-            "61.2391, 63.6047, 67.5873, 74.7962, 88.7916, 116.567, 171.953", \
-            "69.6224, 71.9907, 75.9811, 83.1941, 97.1502, 124.928, 180.343", \
-            "81.2928, 83.6571, 87.6484, 94.8573, 108.862, 136.547, 192.009", \
-            "97.7573, 100.124, 104.109, 111.321, 125.338, 153.044, 208.455" \
+            "55.4791, 57.8424, 61.8276, 69.0371, 83.0314, 110.808, 166.193", \
+            "61.2391, 63.6047, 67.5873, 74.7962, 88.7914, 116.567, 171.953", \
+            "69.6224, 71.9909, 75.977, 83.194, 97.1503, 124.928, 180.343", \
+            "81.3092, 83.6721, 87.647, 94.8572, 108.859, 136.547, 192.01", \
+            "97.7573, 100.124, 104.109, 111.321, 125.338, 153.044, 208.454" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_FF_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "8.29506, 11.6959, 18.5831, 32.7098, 62.1133, 121.157, 240.136", \
-            "8.29988, 11.6573, 18.5667, 32.8075, 62.1149, 121.153, 240.145", \
-            "8.30013, 11.7018, 18.5675, 32.8089, 62.1159, 121.158, 240.147", \
-            "8.29956, 11.6574, 18.5651, 32.809, 62.1169, 121.165, 240.149", \
-            "8.27807, 11.6483, 18.5993, 32.6951, 61.9048, 121.28, 240.189", \
-            "8.28313, 11.7013, 18.5762, 32.6359, 62.0708, 121.15, 240.11", \
-            "8.34003, 11.7459, 18.6049, 32.8491, 61.9492, 121.353, 240.04" \
+            "8.29507, 11.6959, 18.5831, 32.7096, 62.1129, 121.158, 240.136", \
+            "8.29989, 11.6569, 18.5666, 32.8073, 62.1149, 121.152, 240.144", \
+            "8.30014, 11.7017, 18.5675, 32.8088, 62.1157, 121.157, 240.146", \
+            "8.29958, 11.657, 18.5651, 32.8089, 62.1166, 121.164, 240.149", \
+            "8.27806, 11.6485, 18.6018, 32.6955, 61.9044, 121.28, 240.189", \
+            "8.28351, 11.7, 18.5764, 32.6359, 62.0642, 121.154, 240.111", \
+            "8.34004, 11.7456, 18.6049, 32.8492, 61.9445, 121.352, 240.038" \
           );
         }
 
@@ -224,11 +224,11 @@ library (igra_asap7_R_FF_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.600794;
-      rise_capacitance : 0.600794;
-      rise_capacitance_range (0.555168, 0.600794);
+      capacitance : 0.600795;
+      rise_capacitance : 0.600795;
+      rise_capacitance_range (0.555166, 0.600795);
       fall_capacitance : 0.600164;
-      fall_capacitance_range (0.491965, 0.600164);
+      fall_capacitance_range (0.491966, 0.600164);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "29.4241, 32.2348, 36.9949, 45.3884, 61.1531, 92.2403, 154.107", \
-            "31.0401, 33.8486, 38.612, 47.0014, 62.7399, 93.8456, 155.707", \
-            "33.8686, 36.6785, 41.4439, 49.8215, 65.6222, 96.6728, 158.554", \
-            "37.8003, 40.6102, 45.3801, 53.7573, 69.5053, 100.597, 162.475", \
-            "43.1465, 45.9641, 50.7291, 59.1022, 74.8512, 105.894, 167.806", \
-            "49.964, 52.8056, 57.564, 65.9731, 81.7428, 112.76, 174.649", \
-            "58.338, 61.1442, 65.9145, 74.294, 90.0624, 121.151, 183.013" \
+            "29.4241, 32.2349, 36.9949, 45.3884, 61.1543, 92.2404, 154.108", \
+            "31.0401, 33.8486, 38.612, 47.0014, 62.7398, 93.8457, 155.707", \
+            "33.8686, 36.6785, 41.4439, 49.8214, 65.6222, 96.6728, 158.554", \
+            "37.8003, 40.6096, 45.3802, 53.7573, 69.5053, 100.597, 162.475", \
+            "43.1464, 45.9641, 50.7292, 59.0996, 74.8511, 105.893, 167.806", \
+            "49.9645, 52.8056, 57.564, 65.9731, 81.7428, 112.76, 174.645", \
+            "58.3379, 61.1441, 65.9144, 74.3095, 90.0625, 121.15, 183.013" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.6149, 14.1196, 22.6228, 39.6044, 73.6181, 142.96, 282.656", \
-            "9.624, 14.1118, 22.6593, 39.6199, 73.4116, 142.934, 282.614", \
-            "9.62155, 14.0289, 22.5066, 39.3156, 73.8505, 142.985, 282.66", \
-            "9.60511, 14.0292, 22.4237, 39.6114, 73.4548, 142.989, 282.659", \
-            "9.62118, 14.0618, 22.4591, 39.5551, 73.8117, 142.817, 282.6", \
-            "9.58266, 14.029, 22.4944, 39.4154, 73.7713, 142.717, 282.598", \
-            "9.57029, 14.0712, 22.5331, 39.2972, 73.4431, 142.992, 282.608" \
+            "9.61463, 14.1195, 22.6239, 39.6044, 73.6288, 142.96, 282.657", \
+            "9.62392, 14.1118, 22.6594, 39.6198, 73.4104, 142.934, 282.613", \
+            "9.62154, 14.0295, 22.5067, 39.3164, 73.8504, 142.985, 282.66", \
+            "9.60507, 14.0288, 22.4232, 39.6116, 73.4552, 142.989, 282.659", \
+            "9.62121, 14.0621, 22.4591, 39.5614, 73.8116, 142.815, 282.6", \
+            "9.58273, 14.0291, 22.4951, 39.4155, 73.7713, 142.717, 282.598", \
+            "9.56997, 14.0713, 22.5337, 39.2978, 73.4432, 142.992, 282.608" \
           );
         }
 
@@ -184,11 +184,11 @@ library (igra_asap7_R_FF_DHLx2) {
           values ( \
             "28.3884, 31.2655, 35.911, 43.7751, 58.0881, 85.7981, 140.976", \
             "30.0005, 32.8777, 37.5227, 45.3886, 59.6902, 87.4463, 142.574", \
-            "32.8594, 35.7369, 40.3796, 48.2445, 62.5583, 90.2773, 145.448", \
-            "37.087, 39.9683, 44.6153, 52.4873, 66.8018, 94.5449, 149.673", \
-            "42.9239, 45.797, 50.4473, 58.3194, 72.5842, 100.408, 155.519", \
-            "50.8422, 53.7251, 58.3891, 66.2971, 80.6138, 108.326, 163.481", \
-            "61.1544, 64.0881, 68.79, 76.7223, 91.0548, 118.847, 173.97" \
+            "32.8594, 35.7369, 40.3796, 48.2445, 62.5582, 90.2773, 145.448", \
+            "37.0869, 39.9667, 44.6154, 52.4873, 66.8018, 94.5449, 149.673", \
+            "42.9239, 45.7948, 50.4473, 58.3194, 72.5842, 100.409, 155.519", \
+            "50.8325, 53.7258, 58.3892, 66.2971, 80.6138, 108.33, 163.481", \
+            "61.1544, 64.0881, 68.79, 76.7223, 91.0548, 118.847, 173.969" \
           );
         }
 
@@ -196,12 +196,12 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.57262, 13.2981, 20.4735, 34.2743, 62.5588, 119.831, 235.493", \
-            "9.57001, 13.2999, 20.4364, 34.2185, 62.6465, 119.899, 235.569", \
-            "9.5772, 13.3024, 20.384, 34.2824, 62.5669, 119.905, 235.458", \
-            "9.61191, 13.339, 20.4783, 34.2528, 62.5734, 119.91, 235.581", \
-            "9.69291, 13.4068, 20.4572, 34.2252, 62.7771, 119.849, 235.603", \
-            "9.91639, 13.6138, 20.6117, 34.4522, 62.5798, 119.669, 235.583", \
+            "9.57262, 13.2981, 20.4735, 34.2745, 62.5585, 119.831, 235.493", \
+            "9.57001, 13.2999, 20.4364, 34.2183, 62.6463, 119.899, 235.569", \
+            "9.5772, 13.3024, 20.384, 34.2826, 62.5657, 119.905, 235.458", \
+            "9.61367, 13.3389, 20.4775, 34.2526, 62.5733, 119.91, 235.581", \
+            "9.69291, 13.4045, 20.4572, 34.2252, 62.7768, 119.849, 235.603", \
+            "9.91642, 13.6138, 20.6115, 34.4522, 62.5798, 119.668, 235.583", \
             "10.4133, 14.02, 21.0487, 34.6317, 62.7737, 119.85, 235.575" \
           );
         }
@@ -215,13 +215,13 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.9636, 21.7989, 26.5862, 34.9742, 50.7715, 81.796, 143.718", \
-            "20.009, 22.8398, 27.6281, 36.0182, 51.8177, 82.8865, 144.742", \
-            "22.0149, 24.8459, 29.6312, 38.0289, 53.8328, 84.8631, 146.785", \
-            "25.4071, 28.2985, 33.1509, 41.5982, 57.413, 88.4755, 150.383", \
-            "30.4796, 33.4788, 38.4278, 46.9651, 62.7954, 93.959, 155.861", \
-            "37.3843, 40.6093, 45.777, 54.4203, 70.3481, 101.434, 163.433", \
-            "46.0334, 49.7554, 55.3918, 64.372, 80.3596, 111.501, 173.472" \
+            "18.9635, 21.7976, 26.5862, 34.9742, 50.7714, 81.796, 143.718", \
+            "20.0089, 22.8398, 27.628, 36.0182, 51.8177, 82.8853, 144.742", \
+            "22.0149, 24.8459, 29.6312, 38.0288, 53.8328, 84.8631, 146.785", \
+            "25.4071, 28.2984, 33.1509, 41.5982, 57.413, 88.4755, 150.383", \
+            "30.4796, 33.4788, 38.4278, 46.965, 62.7954, 93.959, 155.861", \
+            "37.3843, 40.6092, 45.7829, 54.4205, 70.3481, 101.434, 163.433", \
+            "46.0333, 49.7553, 55.3918, 64.372, 80.3596, 111.501, 173.472" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.64753, 14.041, 22.6522, 39.5679, 73.8368, 142.779, 282.639", \
-            "9.66792, 14.078, 22.5053, 39.5876, 73.8358, 142.93, 282.539", \
-            "9.70449, 14.1304, 22.6182, 39.5992, 73.8349, 142.897, 282.615", \
-            "10.1537, 14.5441, 22.7965, 39.9111, 73.9469, 142.872, 282.611", \
+            "9.64751, 14.0723, 22.6523, 39.5679, 73.8368, 142.779, 282.639", \
+            "9.66801, 14.078, 22.5077, 39.5876, 73.8358, 142.926, 282.539", \
+            "9.70451, 14.1304, 22.6183, 39.5992, 73.8349, 142.897, 282.615", \
+            "10.1537, 14.5441, 22.7969, 39.9111, 73.9469, 142.872, 282.611", \
             "10.945, 15.3449, 23.5563, 40.1266, 74.0731, 143.143, 282.687", \
-            "12.6045, 16.858, 24.9977, 41.1116, 74.6135, 143.253, 282.849", \
-            "15.3276, 19.798, 27.4771, 43.2896, 76.002, 143.967, 283.209" \
+            "12.6045, 16.858, 24.9968, 41.1126, 74.6135, 143.253, 282.849", \
+            "15.3277, 19.798, 27.4771, 43.2907, 76.002, 143.966, 283.209" \
           );
         }
 
@@ -243,13 +243,13 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "21.6697, 24.5518, 29.2405, 37.0833, 51.3944, 79.1541, 134.295", \
-            "22.8455, 25.7285, 30.4163, 38.2573, 52.5796, 80.3034, 135.488", \
-            "25.1755, 28.052, 32.7412, 40.5919, 54.9196, 82.6166, 137.829", \
-            "29.3415, 32.2811, 37.0251, 44.9114, 59.2166, 87.0232, 142.178", \
-            "35.7189, 38.8036, 43.7282, 51.7635, 66.1547, 93.9797, 149.19", \
-            "45.138, 48.4941, 53.7099, 61.993, 76.5207, 104.346, 159.606", \
-            "58.9147, 62.7015, 68.4344, 77.1384, 91.9615, 119.846, 175.048" \
+            "21.6697, 24.5518, 29.2405, 37.0833, 51.3942, 79.1541, 134.295", \
+            "22.8455, 25.7284, 30.4163, 38.2574, 52.5857, 80.3034, 135.488", \
+            "25.1755, 28.052, 32.7412, 40.5919, 54.9196, 82.6167, 137.824", \
+            "29.3415, 32.2811, 37.0251, 44.9114, 59.217, 87.0233, 142.178", \
+            "35.7189, 38.8036, 43.7304, 51.7635, 66.1547, 93.9797, 149.19", \
+            "45.138, 48.4941, 53.71, 61.9931, 76.5206, 104.345, 159.606", \
+            "58.9153, 62.7017, 68.4347, 77.1384, 91.9614, 119.845, 175.049" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_R_FF_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.58298, 13.3459, 20.4674, 34.4108, 62.6763, 119.876, 235.545", \
-            "9.57133, 13.3805, 20.4266, 34.4439, 62.5741, 119.878, 235.471", \
-            "9.58182, 13.3773, 20.4792, 34.3645, 62.3783, 119.851, 235.447", \
-            "10.035, 13.8319, 20.9267, 34.6384, 62.9116, 119.916, 235.454", \
-            "11.0263, 14.7789, 21.7042, 35.2648, 62.8646, 120.142, 235.593", \
-            "12.6635, 16.5751, 23.407, 36.5897, 63.9632, 120.462, 235.834", \
-            "15.4313, 19.3503, 26.1713, 38.9845, 65.8484, 121.526, 236.402" \
+            "9.58298, 13.3457, 20.4671, 34.4108, 62.6757, 119.876, 235.545", \
+            "9.57134, 13.3805, 20.427, 34.4434, 62.4156, 119.878, 235.471", \
+            "9.58179, 13.3773, 20.4789, 34.3645, 62.3783, 119.851, 235.52", \
+            "10.035, 13.8319, 20.9267, 34.6386, 62.9119, 119.916, 235.454", \
+            "11.0263, 14.7789, 21.7009, 35.2647, 62.8645, 120.142, 235.593", \
+            "12.6635, 16.5751, 23.407, 36.5897, 63.9632, 120.461, 235.834", \
+            "15.4317, 19.3505, 26.1715, 38.9845, 65.8484, 121.524, 236.402" \
           );
         }
 
@@ -273,11 +273,11 @@ library (igra_asap7_R_FF_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.510227;
-      rise_capacitance : 0.510227;
-      rise_capacitance_range (0.509864, 0.510227);
-      fall_capacitance : 0.509613;
-      fall_capacitance_range (0.508474, 0.509613);
+      capacitance : 0.510225;
+      rise_capacitance : 0.510225;
+      rise_capacitance_range (0.509864, 0.510225);
+      fall_capacitance : 0.509725;
+      fall_capacitance_range (0.508474, 0.509725);
       max_transition : 320;
       clock : true;
     }
@@ -285,11 +285,11 @@ library (igra_asap7_R_FF_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.593684;
-      rise_capacitance : 0.593684;
-      rise_capacitance_range (0.551248, 0.593684);
-      fall_capacitance : 0.592866;
-      fall_capacitance_range (0.487282, 0.592866);
+      capacitance : 0.59369;
+      rise_capacitance : 0.59369;
+      rise_capacitance_range (0.551252, 0.59369);
+      fall_capacitance : 0.592865;
+      fall_capacitance_range (0.487718, 0.592865);
       max_transition : 320;
     }
   }

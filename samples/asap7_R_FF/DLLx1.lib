@@ -154,13 +154,13 @@ library (igra_asap7_R_FF_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.2688, 23.852, 28.3655, 36.5004, 52.0302, 82.861, 144.329", \
-            "22.9868, 25.5696, 30.0853, 38.2182, 53.7866, 84.5713, 146.038", \
-            "26.1088, 28.6915, 33.2112, 41.333, 56.9137, 87.6867, 149.193", \
-            "30.7802, 33.3755, 37.9186, 46.0521, 61.621, 92.4426, 153.919", \
-            "37.3559, 39.9714, 44.5419, 52.6984, 68.2316, 99.0839, 160.567", \
-            "46.5511, 49.1932, 53.7993, 62.0338, 77.6014, 108.43, 169.945", \
-            "59.4746, 62.1754, 66.8326, 75.1173, 90.7634, 121.629, 183.098" \
+            "21.2688, 23.852, 28.3655, 36.5004, 52.0302, 82.8611, 144.329", \
+            "22.9868, 25.5697, 30.0853, 38.2182, 53.7862, 84.5713, 146.04", \
+            "26.1088, 28.6915, 33.2112, 41.3331, 56.9137, 87.6868, 149.193", \
+            "30.7802, 33.3755, 37.9186, 46.0521, 61.6212, 92.4426, 153.919", \
+            "37.3559, 39.9714, 44.5419, 52.6984, 68.2316, 99.0823, 160.567", \
+            "46.5511, 49.1932, 53.7993, 62.0337, 77.6016, 108.43, 169.945", \
+            "59.4746, 62.1756, 66.8326, 75.1172, 90.7635, 121.629, 183.098" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_FF_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.79271, 13.1844, 21.4624, 38.4158, 72.4087, 140.616, 278.358", \
-            "8.79316, 13.1777, 21.5705, 38.1359, 72.169, 140.708, 278.392", \
-            "8.83432, 13.1394, 21.5113, 38.2859, 72.4796, 140.663, 278.398", \
-            "8.94075, 13.2282, 21.7555, 38.3305, 72.4724, 140.618, 278.327", \
-            "9.15421, 13.4732, 21.8232, 38.5853, 72.4665, 140.695, 278.427", \
-            "9.53246, 13.7756, 22.118, 38.7917, 72.418, 140.704, 278.397", \
-            "10.1587, 14.387, 22.6195, 38.8963, 72.5101, 140.927, 278.453" \
+            "8.79266, 13.1844, 21.4626, 38.4151, 72.4085, 140.616, 278.358", \
+            "8.79307, 13.1777, 21.5702, 38.1332, 72.1582, 140.708, 278.385", \
+            "8.83445, 13.1394, 21.5111, 38.2864, 72.4795, 140.663, 278.397", \
+            "8.94078, 13.2282, 21.7555, 38.3305, 72.4728, 140.618, 278.327", \
+            "9.15422, 13.4732, 21.8232, 38.5854, 72.4664, 140.691, 278.428", \
+            "9.53248, 13.7755, 22.1181, 38.7902, 72.418, 140.704, 278.396", \
+            "10.1587, 14.389, 22.6195, 38.8963, 72.5103, 140.926, 278.453" \
           );
         }
 
@@ -183,11 +183,11 @@ library (igra_asap7_R_FF_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "30.7621, 33.3122, 37.5642, 45.0432, 59.0846, 86.6227, 141.519", \
-            "32.4544, 35.0027, 39.2531, 46.7398, 60.7747, 88.3128, 143.208", \
+            "32.4545, 35.0029, 39.2531, 46.7398, 60.7747, 88.3129, 143.208", \
             "35.4875, 38.0384, 42.291, 49.7759, 63.8073, 91.3471, 146.241", \
-            "39.8814, 42.4337, 46.6901, 54.1736, 68.2037, 95.7472, 150.642", \
-            "46.0848, 48.6419, 52.8879, 60.3756, 74.3755, 101.97, 156.827", \
-            "54.6524, 57.2015, 61.4755, 68.9468, 82.9826, 110.505, 165.383", \
+            "39.8812, 42.4337, 46.6903, 54.1739, 68.204, 95.7473, 150.642", \
+            "46.0848, 48.6419, 52.8878, 60.3756, 74.3784, 101.97, 156.832", \
+            "54.6524, 57.2007, 61.4755, 68.9481, 82.9868, 110.502, 165.383", \
             "66.6526, 69.204, 73.4654, 80.9628, 94.9716, 122.512, 177.387" \
           );
         }
@@ -196,13 +196,13 @@ library (igra_asap7_R_FF_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.4723, 12.0529, 18.9569, 32.7393, 60.6021, 117.167, 231.18", \
-            "8.47224, 12.0519, 19.0574, 32.8532, 60.618, 117.158, 231.205", \
-            "8.45597, 12.0541, 19.0456, 32.89, 60.5522, 117.158, 231.206", \
-            "8.4444, 12.0386, 19.0136, 32.8507, 60.5548, 117.173, 231.168", \
-            "8.44813, 12.0305, 18.9328, 32.7394, 60.5914, 117.368, 231.2", \
-            "8.43731, 12.0197, 18.933, 32.8098, 60.4737, 117.096, 231.144", \
-            "8.40602, 12.0079, 18.946, 32.7232, 60.5576, 117.138, 231.087" \
+            "8.4723, 12.0529, 18.9569, 32.7393, 60.5994, 117.167, 231.18", \
+            "8.47225, 12.05, 19.0574, 32.8527, 60.6149, 117.158, 231.205", \
+            "8.45597, 12.0541, 19.0456, 32.89, 60.5521, 117.158, 231.206", \
+            "8.44433, 12.0386, 19.0136, 32.8509, 60.5544, 117.173, 231.168", \
+            "8.44813, 12.0305, 18.9328, 32.739, 60.6968, 117.368, 231.199", \
+            "8.43731, 12.0202, 18.933, 32.8089, 60.4735, 117.092, 231.144", \
+            "8.40602, 12.0079, 18.9461, 32.7232, 60.5575, 117.076, 231.087" \
           );
         }
 
@@ -216,12 +216,12 @@ library (igra_asap7_R_FF_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "16.1931, 18.7643, 23.2647, 31.3643, 46.958, 77.7449, 139.26", \
-            "17.2271, 19.7939, 24.2937, 32.404, 47.9956, 78.7869, 140.285", \
-            "19.0972, 21.6797, 26.1906, 34.305, 49.9004, 80.7086, 142.237", \
-            "22.0702, 24.711, 29.2913, 37.4767, 53.0608, 83.979, 145.466", \
-            "26.3911, 29.1341, 33.8027, 42.046, 57.6816, 88.5805, 150.152", \
-            "32.1102, 35.0676, 39.9261, 48.283, 63.9948, 94.8551, 156.494", \
-            "39.065, 42.4905, 47.8149, 56.4937, 72.2884, 103.203, 164.836" \
+            "17.227, 19.7939, 24.2937, 32.404, 47.9956, 78.787, 140.285", \
+            "19.0972, 21.6796, 26.1906, 34.305, 49.9024, 80.7086, 142.237", \
+            "22.0702, 24.711, 29.2913, 37.4767, 53.0607, 83.9789, 145.466", \
+            "26.3911, 29.134, 33.8036, 42.046, 57.6816, 88.5805, 150.152", \
+            "32.1102, 35.0677, 39.9261, 48.277, 63.9953, 94.855, 156.494", \
+            "39.0648, 42.4822, 47.8148, 56.4936, 72.2884, 103.203, 164.836" \
           );
         }
 
@@ -230,12 +230,12 @@ library (igra_asap7_R_FF_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "8.87162, 13.1869, 21.56, 38.332, 72.3979, 140.638, 278.38", \
-            "8.90385, 13.1914, 21.5818, 38.4018, 72.397, 140.641, 278.432", \
-            "9.03075, 13.2462, 21.5362, 38.3707, 72.4433, 140.534, 278.349", \
-            "9.41643, 13.6481, 21.9293, 38.7003, 72.329, 140.809, 278.43", \
-            "10.1501, 14.3385, 22.5359, 38.8853, 72.7078, 140.782, 278.499", \
-            "11.6363, 15.7817, 23.7272, 39.516, 73.1682, 140.911, 278.594", \
-            "14.1089, 18.3276, 25.913, 41.6333, 74.3195, 141.668, 278.913" \
+            "8.90385, 13.1914, 21.5817, 38.4018, 72.3968, 140.641, 278.432", \
+            "9.0306, 13.2458, 21.5364, 38.3707, 72.4435, 140.534, 278.349", \
+            "9.41643, 13.6481, 21.9298, 38.7003, 72.3297, 140.809, 278.43", \
+            "10.1501, 14.3385, 22.5357, 38.8853, 72.7078, 140.782, 278.499", \
+            "11.6363, 15.7808, 23.7272, 39.5162, 73.1682, 140.911, 278.594", \
+            "14.1089, 18.3647, 25.913, 41.6333, 74.3195, 141.668, 278.913" \
           );
         }
 
@@ -244,12 +244,12 @@ library (igra_asap7_R_FF_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "18.3536, 20.9302, 25.2496, 32.7182, 46.7215, 74.2821, 129.137", \
-            "19.4911, 22.064, 26.3851, 33.859, 47.8478, 75.4195, 130.289", \
-            "21.7336, 24.3054, 28.6297, 36.1069, 50.136, 77.6477, 132.55", \
-            "25.4338, 28.0913, 32.5104, 40.062, 54.1009, 81.7009, 136.559", \
-            "31.0176, 33.8189, 38.3905, 46.0645, 60.1572, 87.8392, 142.742", \
-            "39.2894, 42.3535, 47.2033, 55.0727, 69.289, 96.9066, 151.915", \
-            "51.5041, 54.9816, 60.3168, 68.5697, 83.0019, 110.669, 165.648" \
+            "19.4911, 22.0639, 26.3851, 33.859, 47.8478, 75.4195, 130.289", \
+            "21.7336, 24.3053, 28.6297, 36.1069, 50.1361, 77.6505, 132.55", \
+            "25.4338, 28.0913, 32.5103, 40.062, 54.1009, 81.7014, 136.559", \
+            "31.0175, 33.8189, 38.3905, 46.0645, 60.1572, 87.8392, 142.742", \
+            "39.2893, 42.3535, 47.203, 55.0727, 69.289, 96.9056, 151.913", \
+            "51.5041, 54.9816, 60.3168, 68.5697, 83.0018, 110.668, 165.646" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_R_FF_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.50298, 12.1302, 19.0178, 32.8081, 60.7778, 117.328, 231.132", \
-            "8.49319, 12.164, 19.0404, 32.6567, 61.0071, 117.305, 231.143", \
-            "8.56527, 12.206, 19.0959, 32.6812, 60.5324, 117.181, 231.101", \
-            "9.06135, 12.6451, 19.4694, 33.1728, 61.0109, 117.335, 231.203", \
-            "9.95294, 13.5394, 20.3321, 33.7075, 61.3327, 117.649, 231.255", \
-            "11.4295, 15.0567, 21.7226, 34.7712, 61.8361, 117.8, 231.451", \
-            "13.7846, 17.5153, 24.0099, 36.5991, 63.2008, 118.507, 231.746" \
+            "8.50298, 12.1302, 19.0176, 32.8076, 60.7777, 117.328, 231.132", \
+            "8.49319, 12.164, 19.0406, 32.6566, 61.0071, 117.305, 231.143", \
+            "8.56526, 12.206, 19.0959, 32.6812, 60.5364, 117.174, 231.101", \
+            "9.06135, 12.6451, 19.4694, 33.1728, 61.0109, 117.334, 231.203", \
+            "9.95293, 13.5394, 20.3322, 33.7075, 61.3327, 117.649, 231.255", \
+            "11.4294, 15.0567, 21.7224, 34.7712, 61.836, 117.799, 231.449", \
+            "13.7846, 17.515, 24.0099, 36.5991, 63.2004, 118.507, 231.744" \
           );
         }
 
@@ -276,8 +276,8 @@ library (igra_asap7_R_FF_DLLx1) {
       capacitance : 0.512209;
       rise_capacitance : 0.512209;
       rise_capacitance_range (0.511349, 0.512209);
-      fall_capacitance : 0.510639;
-      fall_capacitance_range (0.51024, 0.510639);
+      fall_capacitance : 0.51064;
+      fall_capacitance_range (0.510239, 0.51064);
       max_transition : 320;
       clock : true;
     }
@@ -287,9 +287,9 @@ library (igra_asap7_R_FF_DLLx1) {
       related_ground_pin : VSS;
       capacitance : 0.602913;
       rise_capacitance : 0.602913;
-      rise_capacitance_range (0.55467, 0.602913);
+      rise_capacitance_range (0.554673, 0.602913);
       fall_capacitance : 0.599136;
-      fall_capacitance_range (0.49157, 0.599136);
+      fall_capacitance_range (0.491569, 0.599136);
       max_transition : 320;
     }
   }

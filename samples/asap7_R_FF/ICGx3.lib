@@ -159,10 +159,10 @@ library (igra_asap7_R_FF_ICGx3) {
             "11.983, 13.6085, 16.3266, 21.1516, 30.4368, 48.9241, 85.838", \
             "13.6534, 15.2711, 17.9892, 22.8216, 32.1204, 50.6073, 87.5322", \
             "16.7459, 18.3817, 21.0942, 25.9146, 35.2207, 53.72, 90.621", \
-            "21.2458, 22.9427, 25.6725, 30.5012, 39.8226, 58.3082, 95.2311", \
-            "27.5512, 29.2339, 31.932, 36.7213, 46.0503, 64.5776, 101.515", \
-            "35.9107, 37.5334, 40.188, 44.9568, 54.281, 72.8041, 109.764", \
-            "46.8271, 48.4114, 51.0426, 55.8244, 65.1561, 83.6603, 120.625" \
+            "21.2458, 22.9426, 25.6725, 30.5012, 39.8226, 58.3082, 95.2313", \
+            "27.5513, 29.2339, 31.932, 36.7213, 46.0502, 64.5761, 101.515", \
+            "35.9113, 37.5337, 40.179, 44.9569, 54.2779, 72.8048, 109.762", \
+            "46.8279, 48.4118, 51.0472, 55.8251, 65.1501, 83.6609, 120.623" \
           );
         }
 
@@ -170,13 +170,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "5.67538, 8.01394, 12.5891, 22.0181, 41.3467, 80.4313, 159.42", \
+            "5.67537, 8.01394, 12.5891, 22.0181, 41.3467, 80.4313, 159.42", \
             "5.69784, 8.05918, 12.5941, 22.0305, 41.335, 80.4455, 159.438", \
-            "6.09759, 8.34056, 12.7454, 22.0148, 41.3571, 80.461, 159.368", \
-            "6.89886, 8.93293, 13.2012, 22.2976, 41.4026, 80.8792, 159.27", \
-            "7.70092, 9.53635, 13.5553, 22.4575, 41.5912, 80.5839, 159.459", \
-            "7.97225, 9.71417, 13.6297, 22.5283, 41.7056, 80.6835, 159.37", \
-            "7.46851, 9.32849, 13.4109, 22.4904, 41.7778, 80.7814, 159.649" \
+            "6.09759, 8.34059, 12.7454, 22.0147, 41.3573, 80.461, 159.368", \
+            "6.899, 8.93293, 13.201, 22.3156, 41.4027, 80.8788, 159.269", \
+            "7.70061, 9.53632, 13.5553, 22.4575, 41.5879, 80.5814, 159.46", \
+            "7.972, 9.71415, 13.6319, 22.5283, 41.7051, 80.736, 159.31", \
+            "7.46863, 9.32856, 13.4299, 22.4903, 41.4923, 80.7816, 159.645" \
           );
         }
 
@@ -190,13 +190,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.8334, 13.4528, 16.1749, 21.0447, 30.3768, 49.0082, 85.838", \
-            "13.5021, 15.1169, 17.8421, 22.7287, 32.1167, 50.6468, 87.4848", \
-            "16.5366, 18.1638, 20.9175, 25.8315, 35.2065, 53.7777, 90.6342", \
+            "11.8334, 13.4528, 16.1749, 21.0447, 30.3768, 49.0108, 85.8363", \
+            "13.5021, 15.1169, 17.8421, 22.7287, 32.1167, 50.6468, 87.4839", \
+            "16.5366, 18.1633, 20.9175, 25.8313, 35.2066, 53.7778, 90.6224", \
             "20.9279, 22.6681, 25.5336, 30.5283, 39.9515, 58.4735, 95.4209", \
-            "27.1317, 29.0214, 32.0777, 37.2129, 46.6887, 65.221, 102.183", \
-            "35.9318, 38.0667, 41.3935, 46.8048, 56.3412, 74.8196, 111.788", \
-            "48.7462, 51.1744, 54.8974, 60.7479, 70.6245, 89.1316, 126.007" \
+            "27.1317, 29.0214, 32.0777, 37.2127, 46.6886, 65.2205, 102.183", \
+            "35.9319, 38.0667, 41.3935, 46.8048, 56.3399, 74.8194, 111.784", \
+            "48.7465, 51.1747, 54.8975, 60.7485, 70.6255, 89.1312, 126.006" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "5.58101, 8.0183, 12.7333, 22.3058, 41.796, 81.3408, 159.685", \
-            "5.58906, 7.99296, 12.7683, 22.3786, 41.8679, 81.1597, 159.644", \
-            "5.97647, 8.34388, 12.9809, 22.4812, 41.7182, 81.1913, 159.561", \
-            "6.82923, 9.15938, 13.6495, 22.884, 42.1887, 81.0853, 159.78", \
-            "8.16353, 10.4398, 14.8296, 23.7916, 42.6401, 81.5257, 159.965", \
-            "10.0897, 12.3697, 16.6747, 25.2356, 43.7268, 82.015, 159.992", \
-            "12.8533, 15.2822, 19.5852, 27.9016, 45.5232, 83.0449, 160.587" \
+            "5.58101, 8.0183, 12.7333, 22.3058, 41.796, 81.3456, 159.678", \
+            "5.58906, 7.99296, 12.7683, 22.3786, 41.8678, 81.1592, 159.643", \
+            "5.97647, 8.3183, 12.9809, 22.4807, 41.7178, 81.1911, 159.588", \
+            "6.82923, 9.15939, 13.6495, 22.884, 42.1888, 81.0849, 159.78", \
+            "8.16326, 10.4401, 14.8289, 23.7911, 42.6398, 81.5268, 159.964", \
+            "10.0897, 12.3697, 16.6744, 25.2344, 43.7279, 82.0119, 159.985", \
+            "12.8535, 15.2817, 19.5846, 27.9053, 45.5232, 83.0422, 160.585" \
           );
         }
 
@@ -226,10 +226,10 @@ library (igra_asap7_R_FF_ICGx3) {
             "12.1561, 13.9324, 16.9608, 22.4299, 32.9316, 53.7064, 94.8934", \
             "13.7331, 15.5025, 18.5358, 24.0152, 34.5054, 55.2387, 96.4798", \
             "16.3146, 18.1191, 21.1931, 26.7, 37.1998, 57.981, 99.248", \
-            "19.7069, 21.5401, 24.6559, 30.2303, 40.8424, 61.6475, 102.867", \
-            "24.1799, 26.0559, 29.2112, 34.7909, 45.4014, 66.2482, 107.626", \
-            "29.6084, 31.7308, 35.0412, 40.6724, 51.1835, 71.9718, 113.424", \
-            "35.7471, 38.198, 41.9432, 47.8557, 58.4112, 79.1473, 120.488" \
+            "19.7069, 21.5401, 24.6559, 30.2291, 40.8527, 61.6522, 102.871", \
+            "24.1799, 26.0556, 29.2104, 34.7882, 45.399, 66.2472, 107.625", \
+            "29.6074, 31.73, 35.0414, 40.6716, 51.1835, 71.9702, 113.424", \
+            "35.7476, 38.1973, 41.9434, 47.8551, 58.4111, 79.1646, 120.488" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.62592, 9.48602, 15.0145, 26.3722, 49.7209, 96.0632, 189.031", \
-            "6.64384, 9.52322, 15.1002, 26.4245, 49.3683, 95.7402, 188.958", \
-            "7.01382, 9.76675, 15.435, 26.6867, 49.5045, 96.0167, 189.135", \
-            "7.57471, 10.3089, 15.7722, 27.1598, 49.8086, 96.1053, 189.022", \
-            "8.68438, 11.3025, 16.523, 27.3721, 50.2781, 96.4229, 189.429", \
-            "10.5948, 13.1351, 18.0597, 28.4103, 50.9767, 96.6348, 189.581", \
-            "13.3591, 16.0768, 20.7154, 30.4775, 52.2003, 97.1671, 189.871" \
+            "6.62592, 9.48601, 15.0145, 26.3722, 49.7209, 96.0632, 189.031", \
+            "6.64383, 9.52321, 15.1002, 26.4248, 49.3685, 95.7402, 188.958", \
+            "7.01383, 9.76684, 15.435, 26.6867, 49.5045, 96.0167, 189.135", \
+            "7.57467, 10.3083, 15.772, 27.1442, 49.7336, 96.1245, 189.007", \
+            "8.68711, 11.3027, 16.522, 27.3618, 50.2757, 96.4212, 189.428", \
+            "10.5921, 13.1379, 18.0597, 28.3954, 50.9768, 96.6346, 189.581", \
+            "13.3585, 16.0787, 20.7151, 30.4845, 52.1929, 97.1641, 189.871" \
           );
         }
 
@@ -251,13 +251,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.983, 13.6085, 16.3266, 21.1516, 30.4368, 49.0082, 85.838", \
+            "11.983, 13.6085, 16.3266, 21.1516, 30.4368, 49.0108, 85.838", \
             "13.6534, 15.2711, 17.9892, 22.8216, 32.1204, 50.6468, 87.5322", \
-            "16.7459, 18.3817, 21.0942, 25.9146, 35.2207, 53.7777, 90.6342", \
-            "21.2458, 22.9427, 25.6725, 30.5283, 39.9515, 58.4735, 95.4209", \
-            "27.5512, 29.2339, 32.0777, 37.2129, 46.6887, 65.221, 102.183", \
-            "35.9318, 38.0667, 41.3935, 46.8048, 56.3412, 74.8196, 111.788", \
-            "48.7462, 51.1744, 54.8974, 60.7479, 70.6245, 89.1316, 126.007" \
+            "16.7459, 18.3817, 21.0942, 25.9146, 35.2207, 53.7778, 90.6224", \
+            "21.2458, 22.9426, 25.6725, 30.5283, 39.9515, 58.4735, 95.4209", \
+            "27.5513, 29.2339, 32.0777, 37.2127, 46.6886, 65.2205, 102.183", \
+            "35.9319, 38.0667, 41.3935, 46.8048, 56.3399, 74.8194, 111.784", \
+            "48.7465, 51.1747, 54.8975, 60.7485, 70.6255, 89.1312, 126.006" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "5.67538, 8.0183, 12.7333, 22.3058, 41.796, 81.3408, 159.685", \
-            "5.69784, 8.05918, 12.7683, 22.3786, 41.8679, 81.1597, 159.644", \
-            "6.09759, 8.34388, 12.9809, 22.4812, 41.7182, 81.1913, 159.561", \
-            "6.89886, 9.15938, 13.6495, 22.884, 42.1887, 81.0853, 159.78", \
-            "8.16353, 10.4398, 14.8296, 23.7916, 42.6401, 81.5257, 159.965", \
-            "10.0897, 12.3697, 16.6747, 25.2356, 43.7268, 82.015, 159.992", \
-            "12.8533, 15.2822, 19.5852, 27.9016, 45.5232, 83.0449, 160.587" \
+            "5.67537, 8.0183, 12.7333, 22.3058, 41.796, 81.3456, 159.678", \
+            "5.69784, 8.05918, 12.7683, 22.3786, 41.8678, 81.1592, 159.643", \
+            "6.09759, 8.34059, 12.9809, 22.4807, 41.7178, 81.1911, 159.588", \
+            "6.899, 9.15939, 13.6495, 22.884, 42.1888, 81.0849, 159.78", \
+            "8.16326, 10.4401, 14.8289, 23.7911, 42.6398, 81.5268, 159.964", \
+            "10.0897, 12.3697, 16.6744, 25.2344, 43.7279, 82.0119, 159.985", \
+            "12.8535, 15.2817, 19.5846, 27.9053, 45.5232, 83.0422, 160.585" \
           );
         }
 
@@ -284,8 +284,8 @@ library (igra_asap7_R_FF_ICGx3) {
       capacitance : 0.463173;
       rise_capacitance : 0.463173;
       rise_capacitance_range (0.278797, 0.463173);
-      fall_capacitance : 0.461684;
-      fall_capacitance_range (0.277784, 0.461684);
+      fall_capacitance : 0.46167;
+      fall_capacitance_range (0.277743, 0.46167);
       max_transition : 320;
       clock_gate_enable_pin : true;
     }
@@ -295,7 +295,7 @@ library (igra_asap7_R_FF_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 0.454156;
       rise_capacitance : 0.453332;
-      rise_capacitance_range (0.367875, 0.453332);
+      rise_capacitance_range (0.367878, 0.453332);
       fall_capacitance : 0.454156;
       fall_capacitance_range (0.367062, 0.454156);
       max_transition : 320;
@@ -307,9 +307,9 @@ library (igra_asap7_R_FF_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 2.31061;
       rise_capacitance : 2.31061;
-      rise_capacitance_range (1.73475, 2.31061);
-      fall_capacitance : 2.30901;
-      fall_capacitance_range (1.74964, 2.30901);
+      rise_capacitance_range (1.73473, 2.31061);
+      fall_capacitance : 2.30904;
+      fall_capacitance_range (1.74838, 2.30904);
       max_transition : 320;
       clock : true;
       clock_gate_clock_pin : true;

@@ -154,13 +154,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "41.2477, 45.2009, 51.4599, 61.5115, 78.5534, 110.12, 171.827", \
-            "42.858, 46.8078, 53.0721, 63.1225, 80.1588, 111.734, 173.471", \
-            "45.7642, 49.7198, 55.9788, 66.0297, 83.0727, 114.599, 176.382", \
-            "50.0452, 53.9926, 60.2606, 70.3132, 87.303, 118.868, 180.664", \
-            "55.8064, 59.7678, 66.0311, 76.0766, 93.1445, 124.628, 186.419", \
-            "63.4938, 67.4551, 73.7379, 83.7736, 100.799, 132.28, 194.098", \
-            "73.3563, 77.3112, 83.5724, 93.6287, 110.627, 142.211, 203.938" \
+            "41.2477, 45.2009, 51.4599, 61.5115, 78.5528, 110.081, 171.851", \
+            "42.858, 46.8131, 53.0721, 63.1225, 80.1588, 111.734, 173.471", \
+            "45.7642, 49.7203, 55.9784, 66.0307, 83.0715, 114.64, 176.382", \
+            "50.0452, 54.0022, 60.2591, 70.3131, 87.3499, 118.856, 180.632", \
+            "55.8024, 59.7649, 66.0289, 76.0755, 93.1368, 124.628, 186.42", \
+            "63.4938, 67.4527, 73.7344, 83.7729, 100.803, 132.271, 194.093", \
+            "73.3634, 77.3184, 83.5795, 93.636, 110.634, 142.218, 203.949" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "15.4684, 20.764, 29.8435, 46.4625, 79.5791, 146.319, 282.757", \
-            "15.4828, 20.6964, 29.8225, 46.7624, 79.2818, 146.301, 282.838", \
-            "15.4882, 20.8059, 29.7956, 46.5423, 79.5528, 146.25, 282.83", \
-            "15.5037, 20.7702, 29.9409, 46.7388, 79.387, 146.224, 282.831", \
-            "15.4853, 20.7978, 30.0035, 46.578, 79.4146, 146.169, 282.782", \
-            "15.4975, 20.8066, 29.9979, 46.4704, 79.4224, 146.247, 282.721", \
-            "15.4817, 20.8019, 29.8012, 46.6218, 79.4734, 146.285, 282.712" \
+            "15.4684, 20.7641, 29.8433, 46.735, 79.5781, 146.139, 282.834", \
+            "15.4828, 20.7039, 29.822, 46.7626, 79.2817, 146.301, 282.838", \
+            "15.4882, 20.806, 29.8572, 46.7353, 79.546, 146.301, 282.831", \
+            "15.5037, 20.7223, 29.8688, 46.7384, 79.2568, 146.165, 282.777", \
+            "15.4855, 20.7981, 30.0033, 46.537, 79.5969, 146.169, 282.763", \
+            "15.4975, 20.7902, 29.9974, 46.4688, 79.4646, 146.216, 282.74", \
+            "15.4819, 20.8012, 29.8023, 46.6215, 79.4718, 146.284, 282.767" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "42.4472, 46.6967, 53.386, 63.4305, 79.8302, 108.935, 164.598", \
-            "44.0851, 48.3343, 55.0222, 65.0662, 81.4728, 110.573, 166.248", \
-            "47.1114, 51.3603, 58.047, 68.0889, 84.5021, 113.594, 169.251", \
-            "51.6083, 55.8517, 62.5411, 72.5826, 88.9849, 118.093, 173.764", \
-            "57.6723, 61.9163, 68.6057, 78.6555, 95.0421, 124.119, 179.844", \
-            "65.7476, 69.9764, 76.669, 86.7215, 103.049, 132.066, 187.88", \
-            "76.1832, 80.4095, 87.0848, 97.1229, 113.516, 142.604, 198.282" \
+            "42.4472, 46.6967, 53.386, 63.4306, 79.829, 108.935, 164.599", \
+            "44.0851, 48.3343, 55.0222, 65.0663, 81.4729, 110.573, 166.248", \
+            "47.1114, 51.3603, 58.0473, 68.0907, 84.5023, 113.594, 169.252", \
+            "51.6083, 55.8517, 62.5396, 72.5826, 88.9849, 118.093, 173.764", \
+            "57.6706, 61.9048, 68.6015, 78.6558, 95.0459, 124.125, 179.844", \
+            "65.748, 69.9764, 76.657, 86.7115, 103.049, 132.065, 187.88", \
+            "76.1832, 80.4096, 87.0829, 97.123, 113.516, 142.604, 198.282" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.8483, 21.7135, 29.5924, 44.0743, 71.874, 127.763, 242.96", \
-            "16.8536, 21.7155, 29.6199, 44.1566, 72.1732, 127.826, 243.029", \
-            "16.8671, 21.7255, 29.6451, 44.1629, 71.8136, 127.855, 243.042", \
-            "16.7814, 21.6913, 29.5995, 44.1199, 72.2053, 127.774, 242.997", \
-            "16.8394, 21.6253, 29.6719, 44.2326, 72.0499, 128.013, 243.143", \
-            "16.8444, 21.7101, 29.685, 43.9385, 71.7302, 127.815, 243.041", \
-            "16.8676, 21.795, 29.6755, 44.1318, 72.2693, 127.997, 243.097" \
+            "16.8483, 21.7132, 29.5925, 44.0721, 71.8705, 127.763, 242.96", \
+            "16.8536, 21.7153, 29.6194, 44.1503, 72.1734, 127.825, 243.029", \
+            "16.8671, 21.7254, 29.6444, 44.1526, 71.8162, 127.856, 243.044", \
+            "16.7814, 21.6774, 29.5984, 44.1168, 72.2047, 127.774, 242.997", \
+            "16.8441, 21.6345, 29.6737, 44.2334, 72.0581, 128.012, 243.143", \
+            "16.8444, 21.7102, 29.685, 43.9382, 71.7324, 127.814, 243.04", \
+            "16.8676, 21.7951, 29.6674, 44.1328, 72.2693, 127.996, 243.097" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_R_FF_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501634;
-      rise_capacitance : 0.501634;
-      rise_capacitance_range (0.50011, 0.501634);
-      fall_capacitance : 0.500474;
-      fall_capacitance_range (0.499566, 0.500474);
+      capacitance : 0.501635;
+      rise_capacitance : 0.501635;
+      rise_capacitance_range (0.50011, 0.501635);
+      fall_capacitance : 0.500464;
+      fall_capacitance_range (0.49954, 0.500464);
       max_transition : 320;
       clock : true;
     }
@@ -224,9 +224,9 @@ library (igra_asap7_R_FF_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 1.12624;
-      rise_capacitance : 1.12624;
-      rise_capacitance_range (0.827786, 1.12624);
+      capacitance : 1.1262;
+      rise_capacitance : 1.1262;
+      rise_capacitance_range (0.827786, 1.1262);
       fall_capacitance : 1.12332;
       fall_capacitance_range (0.874908, 1.12332);
       max_transition : 320;
@@ -237,9 +237,9 @@ library (igra_asap7_R_FF_SDFHx2) {
       related_ground_pin : VSS;
       capacitance : 0.564235;
       rise_capacitance : 0.564235;
-      rise_capacitance_range (0.371687, 0.564235);
-      fall_capacitance : 0.563931;
-      fall_capacitance_range (0.38499, 0.563931);
+      rise_capacitance_range (0.371688, 0.564235);
+      fall_capacitance : 0.563929;
+      fall_capacitance_range (0.384994, 0.563929);
       max_transition : 320;
     }
     pin (SI) {
@@ -248,7 +248,7 @@ library (igra_asap7_R_FF_SDFHx2) {
       related_ground_pin : VSS;
       capacitance : 0.606686;
       rise_capacitance : 0.606686;
-      rise_capacitance_range (0.40087, 0.606686);
+      rise_capacitance_range (0.400877, 0.606686);
       fall_capacitance : 0.599556;
       fall_capacitance_range (0.389332, 0.599556);
       max_transition : 320;

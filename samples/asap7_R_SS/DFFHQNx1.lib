@@ -154,13 +154,13 @@ library (igra_asap7_R_SS_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "73.9121, 81.9514, 95.1214, 117.236, 156.898, 233.954, 387.456", \
-            "75.8294, 83.8689, 97.0334, 119.139, 158.817, 235.858, 389.368", \
-            "79.7082, 87.7476, 100.913, 123.04, 162.688, 239.754, 393.257", \
-            "87.1039, 95.1432, 108.311, 130.431, 170.094, 247.148, 400.65", \
-            "99.0409, 107.086, 120.253, 142.345, 182.023, 259.097, 412.601", \
-            "116.242, 124.297, 137.467, 159.571, 199.207, 276.302, 429.814", \
-            "140.979, 149.033, 162.214, 184.338, 223.941, 301.033, 454.582" \
+            "73.9122, 81.9514, 95.1214, 117.236, 156.898, 233.917, 387.44", \
+            "75.8294, 83.8689, 97.0334, 119.139, 158.817, 235.819, 389.352", \
+            "79.7086, 87.7476, 100.913, 123.04, 162.688, 239.717, 393.24", \
+            "87.1037, 95.1426, 108.311, 130.431, 170.094, 247.111, 400.634", \
+            "99.0375, 107.088, 120.253, 142.345, 182.024, 259.061, 412.584", \
+            "116.234, 124.297, 137.468, 159.564, 199.199, 276.271, 429.798", \
+            "140.979, 149.033, 162.214, 184.338, 223.941, 301.018, 454.56" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_SS_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "29.6517, 41.1785, 62.2127, 101.54, 181.795, 346.174, 679.971", \
-            "29.7337, 41.0634, 62.0641, 101.221, 181.797, 346.218, 679.979", \
-            "29.7277, 41.1672, 62.0003, 101.45, 181.77, 346.167, 679.963", \
-            "29.6897, 41.1807, 62.1154, 101.54, 181.81, 346.175, 679.968", \
-            "29.7401, 41.1397, 61.9863, 101.292, 181.748, 346.144, 679.964", \
-            "29.6982, 41.2435, 62.2178, 101.357, 181.636, 346.212, 679.979", \
-            "29.7772, 41.3012, 62.1591, 101.237, 181.741, 346.232, 679.948" \
+            "29.652, 41.1785, 62.2125, 101.54, 181.795, 346.138, 679.938", \
+            "29.7338, 41.0632, 62.0647, 101.218, 181.797, 346.181, 679.943", \
+            "29.7277, 41.1673, 62.001, 101.448, 181.771, 346.132, 679.925", \
+            "29.6833, 41.1632, 62.1147, 101.54, 181.81, 346.14, 679.94", \
+            "29.7387, 41.1412, 61.9872, 101.29, 181.749, 346.106, 679.925", \
+            "29.6978, 41.2435, 62.2151, 101.365, 181.631, 346.187, 679.945", \
+            "29.7772, 41.3012, 62.1588, 101.237, 181.74, 346.217, 679.911" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_SS_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "75.2246, 84.2015, 98.2332, 118.685, 152.281, 213.988, 335.057", \
-            "77.162, 86.1427, 100.172, 120.637, 154.241, 215.925, 336.991", \
-            "81.0944, 90.0687, 104.093, 124.554, 158.159, 219.861, 340.931", \
-            "88.5631, 97.5413, 111.575, 132.044, 165.651, 227.34, 348.411", \
-            "100.546, 109.513, 123.546, 144.022, 177.634, 239.325, 360.409", \
-            "117.971, 126.925, 140.965, 161.45, 195.087, 256.778, 377.877", \
-            "143.101, 152.024, 166.053, 186.534, 220.12, 281.827, 403.016" \
+            "75.2246, 84.2015, 98.2331, 118.685, 152.281, 213.957, 335.045", \
+            "77.162, 86.1427, 100.172, 120.637, 154.241, 215.897, 336.98", \
+            "81.0944, 90.0687, 104.093, 124.554, 158.159, 219.83, 340.918", \
+            "88.5624, 97.5413, 111.576, 132.044, 165.651, 227.311, 348.4", \
+            "100.548, 109.513, 123.546, 144.022, 177.634, 239.298, 360.399", \
+            "117.973, 126.923, 140.965, 161.452, 195.085, 256.749, 377.866", \
+            "143.101, 152.024, 166.053, 186.534, 220.116, 281.825, 403.004" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_SS_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.2426, 43.4023, 59.2126, 87.8856, 143.289, 258.778, 497.35", \
-            "33.2379, 43.5099, 59.1034, 88.1126, 143.465, 258.741, 497.413", \
-            "33.2735, 43.4723, 59.1776, 87.75, 143.401, 258.789, 497.356", \
-            "33.3253, 43.5391, 59.1459, 88.1294, 143.477, 258.757, 497.413", \
-            "33.2073, 43.3944, 59.143, 88.2139, 143.462, 258.751, 497.409", \
-            "33.1509, 43.3728, 59.3104, 88.0775, 143.521, 258.77, 497.418", \
-            "33.5381, 43.7358, 59.3054, 87.9375, 143.27, 258.709, 497.391" \
+            "33.2428, 43.4021, 59.2122, 87.8874, 143.289, 258.745, 497.277", \
+            "33.2376, 43.5099, 59.1033, 88.1125, 143.465, 258.712, 497.335", \
+            "33.2733, 43.4721, 59.1789, 87.7497, 143.401, 258.757, 497.278", \
+            "33.3255, 43.5388, 59.1457, 88.1294, 143.477, 258.728, 497.334", \
+            "33.2076, 43.3944, 59.1429, 88.2137, 143.462, 258.723, 497.333", \
+            "33.1525, 43.3733, 59.3079, 88.0762, 143.521, 258.741, 497.34", \
+            "33.538, 43.7335, 59.3047, 87.9375, 143.264, 258.707, 497.317" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_R_SS_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.437783;
-      rise_capacitance : 0.437783;
-      rise_capacitance_range (0.437146, 0.437783);
-      fall_capacitance : 0.430275;
-      fall_capacitance_range (0.428492, 0.430275);
+      capacitance : 0.437865;
+      rise_capacitance : 0.437865;
+      rise_capacitance_range (0.436333, 0.437865);
+      fall_capacitance : 0.429475;
+      fall_capacitance_range (0.429298, 0.429475);
       max_transition : 320;
       clock : true;
     }
@@ -224,11 +224,11 @@ library (igra_asap7_R_SS_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.507138;
-      rise_capacitance : 0.507138;
-      rise_capacitance_range (0.465143, 0.507138);
-      fall_capacitance : 0.50076;
-      fall_capacitance_range (0.405681, 0.50076);
+      capacitance : 0.506951;
+      rise_capacitance : 0.506951;
+      rise_capacitance_range (0.464906, 0.506951);
+      fall_capacitance : 0.500759;
+      fall_capacitance_range (0.405659, 0.500759);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_R_SS_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "124.61, 130.823, 141.267, 160.863, 199.494, 276.574, 430.748", \
-            "126.416, 132.626, 143.08, 162.682, 201.304, 278.4, 432.543", \
-            "130.138, 136.349, 146.808, 166.403, 205.019, 282.12, 436.272", \
-            "137.655, 143.874, 154.339, 173.895, 212.548, 289.643, 443.796", \
-            "150.899, 157.109, 167.578, 187.155, 225.785, 302.88, 457.027", \
-            "169.724, 175.929, 186.324, 205.931, 244.53, 321.622, 475.786", \
-            "193.721, 199.899, 210.267, 229.845, 268.454, 345.569, 499.726" \
+            "124.61, 130.823, 141.267, 160.863, 199.494, 276.574, 430.745", \
+            "126.416, 132.626, 143.079, 162.681, 201.304, 278.4, 432.54", \
+            "130.138, 136.349, 146.808, 166.396, 205.018, 282.12, 436.269", \
+            "137.655, 143.874, 154.339, 173.893, 212.548, 289.643, 443.793", \
+            "150.898, 157.109, 167.581, 187.155, 225.784, 302.881, 457.024", \
+            "169.725, 175.929, 186.35, 205.933, 244.531, 321.625, 475.783", \
+            "193.721, 199.899, 210.267, 229.846, 268.453, 345.569, 499.724" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_SS_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "23.7326, 32.6144, 51.771, 91.9195, 175.64, 345.414, 685.958", \
-            "23.5753, 32.596, 51.7346, 92.0551, 175.645, 345.437, 685.987", \
-            "23.5744, 32.6104, 51.5885, 92.0634, 175.632, 345.463, 685.942", \
-            "23.6258, 32.6537, 51.6653, 92.2273, 175.646, 345.397, 685.99", \
-            "23.6451, 32.5895, 51.6579, 92.1431, 175.644, 345.444, 685.988", \
-            "23.6404, 32.7506, 51.7939, 92.0422, 175.606, 345.415, 685.993", \
-            "23.3382, 32.4893, 51.2994, 92.0259, 175.519, 345.464, 685.991" \
+            "23.7323, 32.6147, 51.7705, 91.9197, 175.64, 345.414, 685.954", \
+            "23.5757, 32.588, 51.7312, 92.0743, 175.644, 345.436, 685.981", \
+            "23.5748, 32.6103, 51.589, 91.946, 175.631, 345.462, 685.939", \
+            "23.6373, 32.653, 51.664, 92.2295, 175.645, 345.397, 685.985", \
+            "23.5773, 32.582, 51.6453, 92.1517, 175.642, 345.443, 685.983", \
+            "23.6398, 32.7505, 51.4587, 92.0421, 175.607, 345.411, 685.988", \
+            "23.3384, 32.4895, 51.2987, 92.0224, 175.518, 345.463, 685.986" \
           );
         }
 
@@ -184,11 +184,11 @@ library (igra_asap7_R_SS_DFFLQx4) {
           values ( \
             "106.617, 111.762, 120.413, 136.126, 166.596, 227.053, 347.966", \
             "108.441, 113.579, 122.23, 137.919, 168.427, 228.884, 349.792", \
-            "112.181, 117.325, 125.976, 141.69, 172.157, 232.616, 353.533", \
-            "119.724, 124.858, 133.518, 149.216, 179.697, 240.155, 361.07", \
-            "133.087, 138.227, 146.873, 162.578, 193.046, 253.504, 374.44", \
-            "152.62, 157.764, 166.417, 182.134, 212.594, 273.064, 393.994", \
-            "178.177, 183.324, 191.964, 207.654, 238.114, 298.612, 419.562" \
+            "112.181, 117.325, 125.975, 141.69, 172.157, 232.616, 353.533", \
+            "119.724, 124.858, 133.518, 149.216, 179.696, 240.155, 361.07", \
+            "133.087, 138.222, 146.863, 162.575, 193.046, 253.504, 374.45", \
+            "152.62, 157.764, 166.416, 182.139, 212.594, 273.059, 393.997", \
+            "178.177, 183.324, 191.963, 207.653, 238.115, 298.608, 419.562" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_SS_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "18.2685, 25.3094, 39.5444, 69.1564, 128.927, 250.772, 496.469", \
-            "18.2713, 25.2735, 39.6433, 69.1019, 128.766, 250.89, 496.517", \
-            "18.2826, 25.3056, 39.631, 69.15, 128.93, 250.762, 496.465", \
-            "18.3518, 25.3069, 39.5761, 69.1655, 128.904, 250.824, 496.49", \
-            "18.3368, 25.2883, 39.5237, 69.1546, 128.919, 250.803, 496.484", \
-            "18.2452, 25.3012, 39.5389, 69.0238, 128.935, 250.761, 496.452", \
-            "18.386, 25.3178, 39.2832, 69.0002, 128.725, 250.792, 496.521" \
+            "18.2685, 25.3095, 39.5426, 69.1565, 128.927, 250.772, 496.463", \
+            "18.2713, 25.2735, 39.6434, 69.1016, 128.765, 250.89, 496.517", \
+            "18.2826, 25.3051, 39.5325, 69.1501, 128.93, 250.762, 496.46", \
+            "18.3518, 25.3069, 39.5759, 69.1654, 128.904, 250.824, 496.49", \
+            "18.3368, 25.2881, 39.5427, 69.1547, 128.919, 250.802, 496.479", \
+            "18.2453, 25.3013, 39.5368, 69.026, 128.935, 250.761, 496.447", \
+            "18.386, 25.3176, 39.2835, 68.998, 128.724, 250.788, 496.522" \
           );
         }
 
@@ -226,9 +226,9 @@ library (igra_asap7_R_SS_DFFLQx4) {
       related_ground_pin : VSS;
       capacitance : 0.498876;
       rise_capacitance : 0.498876;
-      rise_capacitance_range (0.460263, 0.498876);
-      fall_capacitance : 0.497968;
-      fall_capacitance_range (0.399714, 0.497968);
+      rise_capacitance_range (0.46026, 0.498876);
+      fall_capacitance : 0.49797;
+      fall_capacitance_range (0.399714, 0.49797);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "61.6089, 68.1956, 79.4782, 99.7669, 138.64, 215.751, 369.711", \
-            "63.5294, 70.1049, 81.4065, 101.673, 140.568, 217.648, 371.628", \
-            "67.4275, 74.0126, 85.2954, 105.587, 144.464, 221.57, 375.533", \
-            "74.8642, 81.4422, 92.7304, 112.99, 151.864, 228.983, 382.945", \
-            "86.419, 93.0018, 104.297, 124.565, 163.448, 240.535, 394.505", \
-            "102.868, 109.485, 120.773, 140.998, 179.856, 257.008, 410.962", \
-            "126.149, 132.759, 144.061, 164.353, 203.161, 280.29, 434.268" \
+            "61.6089, 68.1956, 79.4782, 99.7669, 138.64, 215.751, 369.708", \
+            "63.5293, 70.1049, 81.4066, 101.672, 140.569, 217.648, 371.623", \
+            "67.4275, 74.0121, 85.2954, 105.586, 144.464, 221.57, 375.529", \
+            "74.8642, 81.4414, 92.7304, 112.988, 151.862, 228.982, 382.942", \
+            "86.419, 93.0018, 104.298, 124.565, 163.448, 240.535, 394.5", \
+            "102.868, 109.485, 120.776, 140.999, 179.862, 257.008, 410.944", \
+            "126.149, 132.759, 144.061, 164.353, 203.161, 280.289, 434.26" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "21.925, 32.5879, 53.1033, 93.641, 176.556, 344.694, 682.881", \
-            "21.9774, 32.5994, 52.8367, 93.3673, 176.619, 344.721, 682.91", \
-            "21.9238, 32.5875, 53.0959, 93.5675, 176.591, 344.69, 682.907", \
-            "21.9933, 32.5971, 53.1098, 93.4494, 176.523, 344.687, 682.884", \
-            "22.0017, 32.5491, 52.7358, 93.6261, 176.63, 344.694, 682.918", \
-            "21.9262, 32.5258, 52.6486, 93.5892, 176.467, 344.721, 682.884", \
-            "22.0117, 32.5527, 53.021, 93.7377, 176.521, 344.732, 682.907" \
+            "21.925, 32.5877, 53.1035, 93.6409, 176.555, 344.683, 682.856", \
+            "21.9774, 32.5994, 52.8341, 93.3629, 176.619, 344.711, 682.887", \
+            "21.9238, 32.5879, 53.0949, 93.5689, 176.591, 344.678, 682.881", \
+            "21.9932, 32.5971, 53.109, 93.4484, 176.519, 344.675, 682.859", \
+            "22.0018, 32.549, 52.7351, 93.6261, 176.63, 344.682, 682.895", \
+            "21.9263, 32.5257, 52.7479, 93.5888, 176.464, 344.714, 682.858", \
+            "22.0117, 32.5528, 53.0211, 93.7101, 176.521, 344.723, 682.877" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "61.2475, 67.8329, 78.2558, 95.5695, 126.889, 187.69, 308.69", \
-            "63.1852, 69.7713, 80.195, 97.5118, 128.814, 189.608, 310.62", \
-            "67.0866, 73.6717, 84.0961, 101.412, 132.701, 193.511, 314.533", \
-            "74.351, 80.9303, 91.3546, 108.664, 139.979, 200.79, 321.805", \
-            "86.099, 92.6593, 103.082, 120.396, 151.733, 212.536, 333.558", \
-            "103.357, 109.957, 120.405, 137.719, 169.087, 229.903, 350.951", \
-            "128.838, 135.456, 145.944, 163.332, 194.704, 255.531, 376.622" \
+            "61.2475, 67.8329, 78.2559, 95.5695, 126.889, 187.69, 308.664", \
+            "63.1852, 69.7713, 80.195, 97.5119, 128.814, 189.608, 310.597", \
+            "67.0867, 73.6717, 84.0961, 101.412, 132.701, 193.501, 314.509", \
+            "74.351, 80.931, 91.3547, 108.664, 139.979, 200.781, 321.781", \
+            "86.0993, 92.6596, 103.082, 120.395, 151.733, 212.536, 333.532", \
+            "103.357, 109.957, 120.4, 137.723, 169.086, 229.916, 350.929", \
+            "128.839, 135.456, 145.944, 163.332, 194.705, 255.531, 376.596" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.023, 30.1411, 45.1688, 74.4929, 132.522, 252.058, 494.6", \
-            "22.0987, 30.0772, 45.0824, 74.3472, 132.604, 251.965, 494.598", \
-            "22.1033, 30.0928, 45.0591, 74.2195, 132.587, 251.94, 494.569", \
-            "22.1291, 30.0809, 44.919, 74.1823, 132.445, 252.038, 494.558", \
-            "22.1592, 30.1228, 45.1898, 74.496, 132.477, 252.063, 494.6", \
-            "22.4219, 30.3415, 45.1479, 74.1972, 132.601, 252.091, 494.638", \
-            "23.0215, 30.9656, 45.6699, 74.5411, 132.533, 252.137, 494.613" \
+            "22.023, 30.1412, 45.169, 74.493, 132.521, 252.058, 494.529", \
+            "22.0972, 30.0772, 45.0827, 74.3475, 132.604, 251.966, 494.538", \
+            "22.1034, 30.0932, 45.0594, 74.2206, 132.587, 251.929, 494.507", \
+            "22.1291, 30.1038, 44.9185, 74.1817, 132.445, 252.028, 494.492", \
+            "22.1592, 30.1228, 45.1897, 74.4955, 132.477, 252.063, 494.528", \
+            "22.4219, 30.3413, 45.1387, 74.1712, 132.6, 252.092, 494.579", \
+            "23.0234, 30.966, 45.6702, 74.5412, 132.533, 252.137, 494.546" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "38.4374, 45.1052, 56.4529, 76.7008, 115.662, 192.802, 346.815", \
-            "40.0626, 46.7292, 58.0874, 78.3825, 117.3, 194.445, 348.476", \
-            "42.9165, 49.5914, 60.944, 81.2495, 120.17, 197.341, 351.375", \
-            "48.3837, 55.0447, 66.4011, 86.718, 125.662, 202.843, 356.875", \
-            "58.143, 64.9516, 76.4365, 96.8173, 135.781, 212.959, 367.038", \
-            "73.3575, 80.5492, 92.4025, 112.947, 152, 229.277, 383.338", \
-            "95.6135, 103.555, 116.074, 137.051, 176.182, 253.453, 407.549" \
+            "38.4374, 45.1052, 56.4529, 76.7008, 115.662, 192.802, 346.81", \
+            "40.0625, 46.7291, 58.0873, 78.3824, 117.3, 194.445, 348.471", \
+            "42.9165, 49.5911, 60.9439, 81.2495, 120.17, 197.341, 351.37", \
+            "48.3856, 55.0446, 66.4006, 86.7165, 125.661, 202.842, 356.872", \
+            "58.1429, 64.9515, 76.4366, 96.8143, 135.781, 212.959, 367.034", \
+            "73.3574, 80.5492, 92.4025, 112.948, 152, 229.279, 383.336", \
+            "95.6135, 103.556, 116.074, 137.053, 176.182, 253.454, 407.548" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.1294, 32.5059, 53.0625, 93.5862, 176.576, 344.712, 682.922", \
-            "22.1122, 32.4383, 52.5878, 93.4008, 176.575, 344.687, 682.914", \
-            "22.1233, 32.5535, 52.793, 93.6379, 176.554, 344.707, 682.918", \
-            "22.2325, 32.6738, 53.0628, 93.6783, 176.582, 344.667, 682.888", \
-            "23.2115, 33.3712, 53.7518, 93.9784, 176.754, 344.735, 682.93", \
-            "25.6678, 35.8637, 55.3036, 95.2048, 177.323, 344.983, 682.998", \
-            "30.5786, 40.5847, 59.3122, 98.0442, 179.217, 345.775, 683.403" \
+            "22.1295, 32.5059, 53.0624, 93.5865, 176.576, 344.704, 682.899", \
+            "22.1123, 32.4381, 52.5884, 93.4007, 176.575, 344.676, 682.891", \
+            "22.1232, 32.5558, 52.7937, 93.6377, 176.555, 344.699, 682.895", \
+            "22.1626, 32.6739, 53.063, 93.6781, 176.582, 344.661, 682.864", \
+            "23.2117, 33.3726, 53.757, 93.9797, 176.754, 344.73, 682.908", \
+            "25.6679, 35.8637, 55.3034, 95.204, 177.323, 345.051, 682.978", \
+            "30.5786, 40.5806, 59.3122, 98.0469, 179.217, 345.767, 683.389" \
           );
         }
 
@@ -243,13 +243,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "47.9767, 54.6023, 65.1433, 82.4081, 113.732, 174.519, 295.429", \
-            "49.3946, 56.0227, 66.5639, 83.8444, 115.157, 175.951, 296.877", \
-            "51.9361, 58.5591, 69.1071, 86.3922, 117.698, 178.5, 299.445", \
-            "56.9242, 63.5425, 74.0891, 91.3837, 122.697, 183.536, 304.488", \
-            "66.2098, 72.911, 83.5307, 100.864, 132.223, 193.091, 314.066", \
-            "79.8934, 87.0994, 98.2871, 116.041, 147.574, 208.514, 329.54", \
-            "98.3987, 106.299, 118.335, 136.819, 168.776, 229.907, 351.008" \
+            "47.9767, 54.6023, 65.1433, 82.4081, 113.732, 174.519, 295.405", \
+            "49.3946, 56.0227, 66.5639, 83.8445, 115.167, 175.95, 296.854", \
+            "51.936, 58.559, 69.1067, 86.3922, 117.698, 178.49, 299.423", \
+            "56.9234, 63.5425, 74.0891, 91.3837, 122.697, 183.527, 304.464", \
+            "66.2103, 72.9113, 83.5311, 100.863, 132.222, 193.091, 314.041", \
+            "79.8935, 87.0994, 98.2871, 116.042, 147.575, 208.532, 329.518", \
+            "98.3973, 106.286, 118.335, 136.819, 168.776, 229.906, 350.992" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_R_SS_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.1914, 30.317, 45.3239, 74.2211, 132.325, 252.023, 494.578", \
-            "22.3421, 30.349, 45.3136, 74.4225, 132.408, 251.979, 494.553", \
-            "22.1754, 30.4295, 45.277, 74.4534, 132.561, 251.876, 494.589", \
-            "22.1139, 30.375, 45.1913, 74.5087, 132.539, 251.989, 494.54", \
-            "23.1005, 31.1329, 45.7769, 74.5263, 132.642, 252.07, 494.616", \
-            "26.018, 34.2212, 48.35, 76.5021, 133.821, 252.739, 494.823", \
-            "30.8228, 39.1807, 53.0282, 80.1228, 136.604, 254.297, 495.596" \
+            "22.1914, 30.3171, 45.324, 74.2207, 132.325, 252.023, 494.512", \
+            "22.3421, 30.349, 45.3136, 74.4256, 132.521, 251.978, 494.487", \
+            "22.1756, 30.428, 45.247, 74.4536, 132.561, 251.866, 494.529", \
+            "22.1141, 30.3751, 45.1913, 74.5093, 132.538, 251.979, 494.474", \
+            "23.1006, 31.1316, 45.7624, 74.5274, 132.643, 252.07, 494.554", \
+            "26.0179, 34.2213, 48.35, 76.5022, 133.823, 252.743, 494.758", \
+            "30.8228, 39.1834, 53.0278, 80.1227, 136.604, 254.296, 495.545" \
           );
         }
 
@@ -273,11 +273,11 @@ library (igra_asap7_R_SS_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.443567;
-      rise_capacitance : 0.443567;
-      rise_capacitance_range (0.438835, 0.443567);
-      fall_capacitance : 0.431795;
-      fall_capacitance_range (0.430814, 0.431795);
+      capacitance : 0.443575;
+      rise_capacitance : 0.443575;
+      rise_capacitance_range (0.438025, 0.443575);
+      fall_capacitance : 0.431616;
+      fall_capacitance_range (0.430994, 0.431616);
       max_transition : 320;
       clock : true;
     }
@@ -285,11 +285,11 @@ library (igra_asap7_R_SS_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.483476;
-      rise_capacitance : 0.483476;
-      rise_capacitance_range (0.45641, 0.483476);
-      fall_capacitance : 0.478802;
-      fall_capacitance_range (0.394763, 0.478802);
+      capacitance : 0.484465;
+      rise_capacitance : 0.484465;
+      rise_capacitance_range (0.456405, 0.484465);
+      fall_capacitance : 0.4788;
+      fall_capacitance_range (0.394762, 0.4788);
       max_transition : 320;
     }
   }

@@ -154,13 +154,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "45.5222, 51.6535, 62.513, 82.4032, 121.014, 197.828, 351.422", \
-            "47.3189, 53.4478, 64.2998, 84.1798, 122.789, 199.625, 353.218", \
-            "51.0244, 57.1589, 68.0109, 87.9, 126.51, 203.324, 356.905", \
-            "58.0922, 64.217, 75.0777, 94.9678, 133.599, 210.409, 363.991", \
-            "69.0922, 75.2563, 86.1612, 106.056, 144.722, 221.566, 375.131", \
-            "83.7614, 89.9858, 100.953, 120.883, 159.549, 236.454, 390.017", \
-            "102.433, 108.802, 119.902, 139.967, 178.648, 255.512, 409.103" \
+            "45.5222, 51.6535, 62.513, 82.4031, 121.014, 197.828, 351.402", \
+            "47.3189, 53.4478, 64.2998, 84.1797, 122.789, 199.625, 353.2", \
+            "51.0244, 57.1589, 68.0109, 87.9, 126.51, 203.324, 356.886", \
+            "58.0928, 64.217, 75.0777, 94.9677, 133.599, 210.409, 363.973", \
+            "69.0927, 75.2564, 86.163, 106.054, 144.722, 221.567, 375.112", \
+            "83.7599, 89.9752, 100.953, 120.883, 159.546, 236.454, 389.998", \
+            "102.433, 108.802, 119.902, 139.968, 178.649, 255.512, 409.087" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.4143, 30.9026, 51.5937, 92.1434, 175.124, 342.545, 678.847", \
-            "20.4148, 30.8952, 51.5621, 92.0164, 175.003, 342.545, 678.84", \
-            "20.4179, 30.8992, 51.5791, 92.1222, 175.13, 342.544, 678.867", \
-            "20.418, 30.9099, 51.5929, 92.0861, 175.151, 342.543, 678.864", \
-            "20.6918, 31.1411, 51.6758, 92.3561, 175.187, 342.517, 678.882", \
-            "21.355, 31.7612, 51.6521, 92.5284, 175.228, 342.522, 678.905", \
-            "22.4941, 32.5968, 52.459, 92.7316, 175.469, 342.618, 678.91" \
+            "20.4143, 30.9026, 51.5936, 92.1425, 175.124, 342.526, 678.78", \
+            "20.4148, 30.8952, 51.5622, 92.0168, 175.003, 342.526, 678.775", \
+            "20.4179, 30.8991, 51.5791, 92.1221, 175.13, 342.524, 678.806", \
+            "20.4181, 30.9099, 51.593, 92.086, 175.151, 342.525, 678.801", \
+            "20.6793, 31.1412, 51.7037, 92.3559, 175.187, 342.496, 678.82", \
+            "21.3542, 31.628, 51.6522, 92.528, 175.227, 342.496, 678.843", \
+            "22.494, 32.5902, 52.459, 92.7315, 175.467, 342.601, 678.849" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "69.205, 75.0214, 84.5505, 101.032, 131.817, 192.369, 313.123", \
-            "70.9675, 76.7729, 86.3029, 102.785, 133.57, 194.121, 314.877", \
-            "74.6297, 80.4348, 89.965, 106.446, 137.232, 197.784, 318.542", \
-            "81.6434, 87.4602, 96.9889, 113.469, 144.254, 204.807, 325.569", \
-            "92.1993, 98.013, 107.546, 124.041, 154.791, 215.362, 336.139", \
-            "105.973, 111.805, 121.342, 137.797, 168.582, 229.131, 349.927", \
-            "123.401, 129.228, 138.772, 155.295, 186.059, 246.572, 367.375" \
+            "69.205, 75.0214, 84.5504, 101.032, 131.817, 192.37, 313.102", \
+            "70.9676, 76.7729, 86.3029, 102.785, 133.57, 194.122, 314.855", \
+            "74.6297, 80.4348, 89.9651, 106.446, 137.232, 197.784, 318.52", \
+            "81.6434, 87.4602, 96.989, 113.469, 144.254, 204.807, 325.547", \
+            "92.1993, 98.0131, 107.546, 124.036, 154.791, 215.362, 336.115", \
+            "105.973, 111.805, 121.342, 137.805, 168.582, 229.13, 349.904", \
+            "123.401, 129.228, 138.772, 155.295, 186.059, 246.572, 367.359" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.2571, 26.9257, 41.4328, 70.8281, 129.086, 248.29, 489.53", \
-            "19.219, 26.8698, 41.6361, 70.806, 129.083, 248.284, 489.531", \
-            "19.2206, 26.8702, 41.6411, 70.8245, 129.077, 248.287, 489.53", \
-            "19.265, 26.9226, 41.443, 70.8365, 129.082, 248.292, 489.53", \
-            "19.1857, 26.9036, 41.7186, 70.4485, 129.176, 248.267, 489.539", \
-            "19.1931, 26.8628, 41.6992, 70.9366, 129.164, 248.306, 489.552", \
-            "19.2067, 26.8988, 41.7017, 70.9418, 129.02, 248.331, 489.472" \
+            "19.2571, 26.9257, 41.4328, 70.828, 129.086, 248.29, 489.479", \
+            "19.2186, 26.8699, 41.6357, 70.8057, 129.083, 248.284, 489.478", \
+            "19.2206, 26.8702, 41.6407, 70.8241, 129.078, 248.287, 489.478", \
+            "19.265, 26.9226, 41.443, 70.8363, 129.082, 248.292, 489.477", \
+            "19.1857, 26.9036, 41.7185, 70.4464, 129.176, 248.268, 489.485", \
+            "19.1932, 26.8628, 41.6994, 70.9364, 129.164, 248.303, 489.5", \
+            "19.2067, 26.8988, 41.7016, 70.9419, 129.02, 248.331, 489.429" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.2981, 39.3878, 50.2011, 70.0733, 108.74, 185.651, 339.307", \
-            "34.922, 41.0104, 51.8239, 71.7098, 110.393, 187.315, 340.977", \
-            "37.7509, 43.8435, 54.6486, 74.5269, 113.232, 190.174, 343.864", \
-            "42.974, 49.0797, 59.9069, 79.8332, 118.547, 195.496, 349.186", \
-            "51.8659, 58.151, 69.1207, 89.1399, 127.861, 204.856, 358.556", \
-            "65.3995, 72.0058, 83.2717, 103.407, 142.281, 219.361, 373.077", \
-            "84.8265, 92.1346, 103.993, 124.479, 163.42, 240.541, 394.337" \
+            "33.2981, 39.3878, 50.201, 70.0733, 108.74, 185.651, 339.288", \
+            "34.922, 41.0104, 51.8238, 71.7097, 110.393, 187.316, 340.958", \
+            "37.7508, 43.8435, 54.6485, 74.5268, 113.232, 190.174, 343.844", \
+            "42.974, 49.0796, 59.9068, 79.832, 118.548, 195.496, 349.167", \
+            "51.8662, 58.1497, 69.1212, 89.1388, 127.862, 204.856, 358.539", \
+            "65.3993, 72.0058, 83.2715, 103.407, 142.282, 219.36, 373.065", \
+            "84.8264, 92.1346, 103.992, 124.479, 163.42, 240.54, 394.336" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.5246, 30.8582, 51.3264, 92.0574, 174.979, 342.509, 678.859", \
-            "20.5447, 30.8644, 51.0508, 91.9536, 175.038, 342.481, 678.853", \
-            "20.5405, 30.7851, 51.4332, 91.9857, 175.004, 342.511, 678.851", \
-            "20.6614, 30.9976, 51.5225, 92.0413, 175.041, 342.493, 678.864", \
-            "21.9677, 32.007, 52.246, 92.5079, 175.111, 342.555, 678.887", \
-            "24.2597, 33.9778, 53.7968, 93.6643, 175.79, 342.785, 679.03", \
-            "28.5911, 38.0718, 56.6909, 95.7335, 177.039, 343.492, 679.348" \
+            "20.5246, 30.8582, 51.3273, 92.0573, 174.979, 342.489, 678.795", \
+            "20.5447, 30.8644, 51.0494, 91.9535, 175.038, 342.462, 678.789", \
+            "20.5399, 30.7843, 51.4333, 91.9857, 175.004, 342.493, 678.784", \
+            "20.6614, 30.9976, 51.5225, 92.0416, 175.041, 342.473, 678.797", \
+            "21.9676, 32.0067, 52.2458, 92.51, 175.111, 342.538, 678.823", \
+            "24.2592, 33.9781, 53.8003, 93.6642, 175.79, 342.759, 678.973", \
+            "28.5911, 38.0721, 56.6911, 95.7335, 177.038, 343.474, 679.302" \
           );
         }
 
@@ -243,13 +243,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "40.4315, 46.32, 56.0012, 72.4358, 103.216, 163.727, 284.38", \
-            "41.7863, 47.6751, 57.3631, 73.7976, 104.597, 165.118, 285.781", \
-            "44.2685, 50.1526, 59.846, 76.3073, 107.089, 167.627, 288.298", \
-            "49.1591, 55.0368, 64.7373, 81.2044, 111.967, 172.568, 293.26", \
-            "57.5353, 63.6197, 73.5014, 90.0652, 120.893, 181.503, 302.232", \
-            "69.288, 75.8065, 86.197, 103.133, 134.186, 194.917, 315.71", \
-            "84.8465, 92.0638, 103.218, 120.812, 152.123, 212.991, 333.965" \
+            "40.4315, 46.32, 56.0011, 72.4358, 103.216, 163.727, 284.361", \
+            "41.7863, 47.6751, 57.363, 73.7962, 104.597, 165.119, 285.761", \
+            "44.2685, 50.1526, 59.846, 76.2882, 107.094, 167.635, 288.279", \
+            "49.1606, 55.0356, 64.7337, 81.2043, 111.967, 172.568, 293.238", \
+            "57.5353, 63.6196, 73.5012, 90.0649, 120.89, 181.503, 302.214", \
+            "69.2885, 75.8129, 86.2032, 103.133, 134.186, 194.917, 315.694", \
+            "84.8465, 92.0637, 103.218, 120.812, 152.123, 212.991, 333.956" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_R_SS_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.361, 27.1173, 41.706, 70.5526, 128.984, 248.25, 489.5", \
-            "19.3303, 27.2327, 41.8613, 70.8648, 128.917, 248.334, 489.457", \
-            "19.3748, 27.2573, 41.7738, 71.0593, 129.028, 248.333, 489.491", \
-            "19.3326, 27.1291, 41.678, 70.6917, 129.129, 248.322, 489.534", \
-            "20.5526, 28.2745, 42.534, 71.1873, 129.38, 248.353, 489.558", \
-            "23.0064, 30.9404, 44.8061, 72.8966, 130.582, 249.058, 489.849", \
-            "27.0234, 35.017, 48.849, 76.1926, 132.58, 250.236, 490.447" \
+            "19.361, 27.1174, 41.7059, 70.5525, 128.983, 248.25, 489.446", \
+            "19.3303, 27.2327, 41.8621, 70.895, 128.917, 248.334, 489.41", \
+            "19.3748, 27.2531, 41.7738, 70.7685, 128.973, 248.318, 489.441", \
+            "19.3326, 27.1299, 41.8307, 70.6888, 129.129, 248.322, 489.483", \
+            "20.5526, 28.2746, 42.5356, 71.1854, 129.385, 248.354, 489.514", \
+            "23.0035, 30.946, 44.9113, 72.8966, 130.582, 249.058, 489.808", \
+            "27.0233, 35.017, 48.8504, 76.1911, 132.58, 250.236, 490.407" \
           );
         }
 
@@ -273,11 +273,11 @@ library (igra_asap7_R_SS_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.441956;
-      rise_capacitance : 0.441956;
-      rise_capacitance_range (0.441127, 0.441956);
-      fall_capacitance : 0.436514;
-      fall_capacitance_range (0.436194, 0.436514);
+      capacitance : 0.441984;
+      rise_capacitance : 0.441984;
+      rise_capacitance_range (0.441127, 0.441984);
+      fall_capacitance : 0.437308;
+      fall_capacitance_range (0.4362, 0.437308);
       max_transition : 320;
       clock : true;
     }
@@ -287,9 +287,9 @@ library (igra_asap7_R_SS_DLLx1) {
       related_ground_pin : VSS;
       capacitance : 0.499122;
       rise_capacitance : 0.499122;
-      rise_capacitance_range (0.458768, 0.499122);
-      fall_capacitance : 0.490022;
-      fall_capacitance_range (0.399856, 0.490022);
+      rise_capacitance_range (0.459659, 0.499122);
+      fall_capacitance : 0.490952;
+      fall_capacitance_range (0.399852, 0.490952);
       max_transition : 320;
     }
   }

@@ -158,11 +158,11 @@ library (igra_asap7_R_SS_ICGx3) {
           values ( \
             "24.9008, 28.4289, 34.2676, 44.7336, 64.9779, 105.339, 185.906", \
             "26.618, 30.1488, 35.9991, 46.4784, 66.7299, 107.055, 187.647", \
-            "30.2259, 33.7424, 39.6029, 50.099, 70.3615, 110.731, 191.305", \
-            "37.3064, 40.8037, 46.6322, 57.1088, 77.396, 117.785, 198.372", \
+            "30.2259, 33.7424, 39.6029, 50.0991, 70.3615, 110.731, 191.305", \
+            "37.3064, 40.8036, 46.6322, 57.1088, 77.3962, 117.785, 198.372", \
             "47.7129, 51.3401, 57.2207, 67.6953, 87.9713, 128.373, 208.972", \
-            "61.1014, 64.6933, 70.5459, 80.9795, 101.354, 141.833, 222.481", \
-            "76.7347, 80.2965, 86.0555, 96.5022, 116.903, 157.393, 238.174" \
+            "61.1011, 64.6934, 70.5457, 80.9794, 101.352, 141.828, 222.479", \
+            "76.7346, 80.2543, 86.0554, 96.5026, 116.903, 157.391, 238.173" \
           );
         }
 
@@ -170,13 +170,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.4513, 17.2976, 26.7175, 46.2014, 86.4454, 167.564, 330.757", \
+            "12.4513, 17.2976, 26.7175, 46.2015, 86.4454, 167.564, 330.719", \
             "12.4266, 17.2582, 26.747, 46.1979, 86.1912, 167.441, 330.684", \
-            "12.4396, 17.3674, 26.7569, 46.2194, 86.4329, 167.583, 330.72", \
-            "12.9743, 17.6851, 26.8013, 46.1357, 86.4607, 167.556, 330.728", \
-            "15.0262, 19.0988, 27.798, 46.721, 86.6321, 167.518, 330.689", \
-            "16.6868, 20.4861, 28.5428, 47.204, 86.7956, 167.797, 330.927", \
-            "17.1741, 20.7274, 28.7156, 47.3878, 86.8968, 168.154, 331.067" \
+            "12.4396, 17.3674, 26.7569, 46.2194, 86.4328, 167.583, 330.72", \
+            "12.9743, 17.6835, 26.8013, 46.1357, 86.4607, 167.556, 330.728", \
+            "15.0262, 19.0988, 27.798, 46.721, 86.6322, 167.518, 330.689", \
+            "16.6995, 20.4859, 28.5421, 47.2035, 86.7957, 167.794, 330.9", \
+            "17.1735, 20.6928, 28.7154, 47.3873, 86.8139, 168.143, 331.065" \
           );
         }
 
@@ -191,12 +191,12 @@ library (igra_asap7_R_SS_ICGx3) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "24.4904, 28.0088, 33.9082, 44.4915, 64.9335, 105.296, 185.869", \
-            "26.2105, 29.7186, 35.6316, 46.2284, 66.6354, 107.057, 187.612", \
+            "26.2105, 29.7186, 35.6317, 46.2286, 66.6355, 107.057, 187.612", \
             "29.8131, 33.3146, 39.2337, 49.83, 70.2837, 110.694, 191.266", \
-            "36.8172, 40.3289, 46.2755, 56.9215, 77.425, 117.792, 198.383", \
-            "47.0229, 50.8258, 57.0572, 67.9429, 88.4603, 128.867, 209.465", \
-            "60.5572, 64.7719, 71.5028, 82.7438, 103.457, 143.997, 224.522", \
-            "78.2629, 83.02, 90.4776, 102.306, 123.352, 163.901, 244.577" \
+            "36.816, 40.328, 46.2744, 56.9214, 77.4239, 117.79, 198.383", \
+            "47.0232, 50.8259, 57.0574, 67.943, 88.4605, 128.867, 209.465", \
+            "60.5598, 64.7684, 71.4945, 82.7095, 103.459, 143.99, 224.523", \
+            "78.264, 83.0204, 90.4779, 102.306, 123.353, 163.899, 244.567" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.2259, 17.2588, 27.342, 47.2869, 87.3259, 168.491, 331.81", \
-            "12.2664, 17.3118, 27.3929, 47.2266, 87.5279, 168.665, 331.88", \
+            "12.2259, 17.2588, 27.342, 47.2868, 87.3259, 168.491, 331.81", \
+            "12.2664, 17.3118, 27.3928, 47.2269, 87.5281, 168.665, 331.88", \
             "12.275, 17.2647, 27.3732, 47.1925, 87.4259, 168.64, 331.873", \
-            "12.8962, 17.8548, 27.4665, 47.4024, 87.6742, 168.501, 331.786", \
-            "15.2951, 19.9151, 29.2909, 48.4454, 88.4183, 168.739, 331.884", \
-            "18.766, 23.3541, 32.4169, 50.9964, 89.9946, 169.85, 332.366", \
-            "24.147, 28.5512, 37.2688, 55.1431, 92.9126, 171.505, 333.319" \
+            "12.8958, 17.8534, 27.4622, 47.4027, 87.6672, 168.507, 331.785", \
+            "15.295, 19.9145, 29.2908, 48.4452, 88.4182, 168.739, 331.883", \
+            "18.8202, 23.3579, 32.3829, 50.9565, 89.9834, 169.843, 332.361", \
+            "24.1476, 28.552, 37.2686, 55.1494, 92.9106, 171.498, 333.309" \
           );
         }
 
@@ -223,13 +223,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "23.7473, 27.8561, 35.0251, 48.3251, 74.225, 125.544, 228.106", \
-            "25.5734, 29.6925, 36.8615, 50.1805, 76.0427, 127.425, 229.99", \
-            "29.2837, 33.3791, 40.5445, 53.8569, 79.7644, 131.181, 233.766", \
+            "23.7473, 27.8561, 35.0251, 48.3252, 74.225, 125.544, 228.106", \
+            "25.5734, 29.6925, 36.8615, 50.1805, 76.0426, 127.425, 229.99", \
+            "29.2836, 33.3791, 40.5445, 53.8569, 79.7643, 131.181, 233.766", \
             "35.8407, 39.9971, 47.1985, 60.5707, 86.5106, 137.9, 240.512", \
-            "45.1351, 49.4643, 56.8154, 70.3439, 96.3322, 147.78, 250.385", \
-            "57.9606, 62.5965, 70.1743, 83.6332, 109.794, 161.38, 263.964", \
-            "75.2269, 80.4737, 88.5812, 102.264, 128.232, 179.792, 282.706" \
+            "45.1351, 49.4643, 56.8154, 70.34, 96.3308, 147.78, 250.383", \
+            "57.9608, 62.5967, 70.1745, 83.6312, 109.792, 161.379, 263.966", \
+            "75.2267, 80.4791, 88.5816, 102.265, 128.239, 179.791, 282.704" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.9624, 21.5806, 35.517, 63.1869, 118.589, 231.188, 456.668", \
+            "14.9624, 21.5806, 35.5171, 63.1869, 118.589, 231.188, 456.668", \
             "14.8775, 21.8188, 35.536, 63.2289, 118.872, 231.163, 456.685", \
-            "15.0944, 21.6619, 35.5152, 63.1003, 118.885, 231.208, 456.671", \
-            "15.7179, 22.3795, 35.9883, 63.2064, 118.899, 231.235, 456.689", \
-            "17.5061, 23.9738, 36.9608, 64.285, 119.494, 231.425, 456.69", \
-            "20.7074, 26.7599, 39.4394, 65.452, 120.307, 232.036, 457.114", \
-            "26.1921, 31.8835, 43.0275, 68.2012, 121.723, 232.957, 457.701" \
+            "15.0944, 21.6619, 35.5152, 63.1002, 118.885, 231.208, 456.671", \
+            "15.7179, 22.3794, 35.9884, 63.2069, 118.899, 231.235, 456.689", \
+            "17.5061, 23.9738, 36.9607, 64.2815, 119.493, 231.417, 456.7", \
+            "20.7416, 26.7604, 39.4394, 65.447, 120.304, 232.035, 457.115", \
+            "26.1923, 31.8778, 43.024, 68.1984, 121.716, 232.957, 457.701" \
           );
         }
 
@@ -253,11 +253,11 @@ library (igra_asap7_R_SS_ICGx3) {
           values ( \
             "24.9008, 28.4289, 34.2676, 44.7336, 64.9779, 105.339, 185.906", \
             "26.618, 30.1488, 35.9991, 46.4784, 66.7299, 107.057, 187.647", \
-            "30.2259, 33.7424, 39.6029, 50.099, 70.3615, 110.731, 191.305", \
-            "37.3064, 40.8037, 46.6322, 57.1088, 77.425, 117.792, 198.383", \
-            "47.7129, 51.3401, 57.2207, 67.9429, 88.4603, 128.867, 209.465", \
-            "61.1014, 64.7719, 71.5028, 82.7438, 103.457, 143.997, 224.522", \
-            "78.2629, 83.02, 90.4776, 102.306, 123.352, 163.901, 244.577" \
+            "30.2259, 33.7424, 39.6029, 50.0991, 70.3615, 110.731, 191.305", \
+            "37.3064, 40.8036, 46.6322, 57.1088, 77.4239, 117.79, 198.383", \
+            "47.7129, 51.3401, 57.2207, 67.943, 88.4605, 128.867, 209.465", \
+            "61.1011, 64.7684, 71.4945, 82.7095, 103.459, 143.99, 224.523", \
+            "78.264, 83.0204, 90.4779, 102.306, 123.353, 163.899, 244.567" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.4513, 17.2976, 27.342, 47.2869, 87.3259, 168.491, 331.81", \
-            "12.4266, 17.3118, 27.3929, 47.2266, 87.5279, 168.665, 331.88", \
+            "12.4513, 17.2976, 27.342, 47.2868, 87.3259, 168.491, 331.81", \
+            "12.4266, 17.3118, 27.3928, 47.2269, 87.5281, 168.665, 331.88", \
             "12.4396, 17.3674, 27.3732, 47.1925, 87.4259, 168.64, 331.873", \
-            "12.9743, 17.8548, 27.4665, 47.4024, 87.6742, 168.501, 331.786", \
-            "15.2951, 19.9151, 29.2909, 48.4454, 88.4183, 168.739, 331.884", \
-            "18.766, 23.3541, 32.4169, 50.9964, 89.9946, 169.85, 332.366", \
-            "24.147, 28.5512, 37.2688, 55.1431, 92.9126, 171.505, 333.319" \
+            "12.9743, 17.8534, 27.4622, 47.4027, 87.6672, 168.507, 331.785", \
+            "15.295, 19.9145, 29.2908, 48.4452, 88.4182, 168.739, 331.883", \
+            "18.8202, 23.3579, 32.3829, 50.9565, 89.9834, 169.843, 332.361", \
+            "24.1476, 28.552, 37.2686, 55.1494, 92.9106, 171.498, 333.309" \
           );
         }
 
@@ -281,9 +281,9 @@ library (igra_asap7_R_SS_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.393225;
-      rise_capacitance : 0.393225;
-      rise_capacitance_range (0.240502, 0.393225);
+      capacitance : 0.393879;
+      rise_capacitance : 0.393879;
+      rise_capacitance_range (0.240502, 0.393879);
       fall_capacitance : 0.384419;
       fall_capacitance_range (0.239844, 0.384419);
       max_transition : 320;
@@ -293,11 +293,11 @@ library (igra_asap7_R_SS_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.385051;
-      rise_capacitance : 0.385051;
-      rise_capacitance_range (0.30547, 0.385051);
-      fall_capacitance : 0.383489;
-      fall_capacitance_range (0.3056, 0.383489);
+      capacitance : 0.385722;
+      rise_capacitance : 0.385722;
+      rise_capacitance_range (0.30547, 0.385722);
+      fall_capacitance : 0.383724;
+      fall_capacitance_range (0.305705, 0.383724);
       max_transition : 320;
       clock_gate_test_pin : true;
     }
@@ -307,7 +307,7 @@ library (igra_asap7_R_SS_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 1.98476;
       rise_capacitance : 1.98476;
-      rise_capacitance_range (1.54149, 1.98476);
+      rise_capacitance_range (1.5415, 1.98476);
       fall_capacitance : 1.98019;
       fall_capacitance_range (1.54916, 1.98019);
       max_transition : 320;

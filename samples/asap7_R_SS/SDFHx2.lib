@@ -154,13 +154,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "85.3363, 94.687, 109.365, 132.996, 173.91, 251.653, 405.63", \
-            "87.2631, 96.6091, 111.297, 134.931, 175.841, 253.571, 407.566", \
-            "91.1585, 100.505, 115.195, 138.834, 179.745, 257.472, 411.458", \
-            "98.6292, 107.974, 122.664, 146.298, 187.208, 264.944, 418.93", \
-            "110.722, 120.125, 134.798, 158.467, 199.374, 277.096, 431.092", \
-            "128.305, 137.711, 152.418, 176.072, 217.002, 294.719, 448.711", \
-            "153.55, 162.947, 177.664, 201.297, 242.174, 319.968, 473.951" \
+            "85.3363, 94.687, 109.373, 132.994, 173.95, 251.664, 405.617", \
+            "87.2631, 96.6091, 111.3, 134.931, 175.839, 253.579, 407.542", \
+            "91.1585, 100.505, 115.195, 138.824, 179.746, 257.472, 411.432", \
+            "98.6283, 107.974, 122.664, 146.297, 187.208, 264.944, 418.904", \
+            "110.779, 120.124, 134.81, 158.458, 199.375, 277.096, 431.068", \
+            "128.306, 137.711, 152.418, 176.072, 217.002, 294.719, 448.685", \
+            "153.55, 162.958, 177.669, 201.289, 242.178, 319.967, 473.935" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "35.1963, 47.5976, 68.7335, 108.376, 188.124, 352.285, 686.39", \
-            "35.2222, 47.5755, 68.5492, 108.435, 188.32, 352.264, 686.399", \
-            "35.2209, 47.6102, 68.5834, 108.453, 188.22, 352.216, 686.395", \
-            "35.2231, 47.5725, 68.5569, 108.444, 188.311, 352.283, 686.396", \
-            "35.0953, 47.429, 69.0271, 108.431, 188.198, 352.282, 686.407", \
-            "35.2201, 47.3904, 68.8056, 108.49, 188.34, 352.213, 686.418", \
-            "35.1879, 47.4878, 68.6233, 108.416, 188.264, 352.286, 686.429" \
+            "35.1963, 47.5973, 68.6269, 108.366, 188.285, 352.281, 686.331", \
+            "35.2222, 47.5755, 68.6842, 108.434, 188.305, 352.272, 686.331", \
+            "35.2209, 47.61, 68.584, 108.417, 188.214, 352.203, 686.323", \
+            "35.2231, 47.5725, 68.5579, 108.443, 188.31, 352.271, 686.328", \
+            "35.1417, 47.4284, 69.0465, 108.437, 188.198, 352.271, 686.338", \
+            "35.2192, 47.3903, 68.8056, 108.526, 188.341, 352.199, 686.349", \
+            "35.1877, 47.4569, 68.7855, 108.252, 188.267, 352.273, 686.369" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "96.342, 106.524, 122.155, 144.672, 180.614, 244.19, 366.255", \
-            "98.2908, 108.472, 124.103, 146.62, 182.556, 246.129, 368.211", \
-            "102.234, 112.414, 128.045, 150.581, 186.506, 250.068, 372.158", \
-            "109.798, 119.976, 135.608, 158.124, 194.071, 257.649, 379.724", \
-            "121.962, 132.133, 147.762, 170.28, 206.232, 269.809, 391.897", \
-            "139.684, 149.913, 165.536, 188.078, 224.011, 287.599, 409.714", \
-            "165.137, 175.304, 190.92, 213.415, 249.331, 312.966, 435.127" \
+            "96.3425, 106.524, 122.155, 144.672, 180.614, 244.19, 366.217", \
+            "98.2913, 108.472, 124.103, 146.62, 182.556, 246.129, 368.171", \
+            "102.234, 112.414, 128.045, 150.581, 186.506, 250.066, 372.12", \
+            "109.799, 119.977, 135.608, 158.124, 194.072, 257.65, 379.687", \
+            "121.963, 132.133, 147.762, 170.28, 206.232, 269.811, 391.858", \
+            "139.684, 149.914, 165.536, 188.08, 224.012, 287.601, 409.675", \
+            "165.137, 175.304, 190.92, 213.414, 249.332, 312.966, 435.088" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "41.6661, 52.5252, 69.1275, 98.8186, 154.826, 270.425, 509.649", \
-            "41.6976, 52.5016, 69.1308, 98.8162, 154.62, 270.471, 509.702", \
-            "41.7209, 52.4893, 69.1356, 98.5004, 154.74, 270.471, 509.702", \
-            "41.718, 52.5915, 69.1323, 98.8319, 154.819, 270.43, 509.658", \
-            "41.6898, 52.619, 69.1427, 98.8398, 154.823, 270.433, 509.661", \
-            "41.7383, 52.2846, 68.9433, 98.4813, 154.765, 270.464, 509.7", \
-            "41.8105, 52.3648, 69.0383, 98.2528, 154.603, 270.469, 509.739" \
+            "41.6669, 52.5252, 69.1275, 98.8187, 154.826, 270.425, 509.535", \
+            "41.6983, 52.501, 69.1309, 98.8162, 154.622, 270.471, 509.583", \
+            "41.7212, 52.489, 69.1366, 98.4957, 154.734, 270.471, 509.574", \
+            "41.7138, 52.5904, 69.1316, 98.8321, 154.819, 270.43, 509.536", \
+            "41.6863, 52.617, 69.143, 98.8397, 154.822, 270.433, 509.538", \
+            "41.7221, 52.2848, 68.9427, 98.4981, 154.768, 270.463, 509.576", \
+            "41.8066, 52.3647, 69.0372, 98.2652, 154.603, 270.469, 509.622" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.427637;
-      rise_capacitance : 0.427637;
-      rise_capacitance_range (0.425544, 0.427637);
-      fall_capacitance : 0.419095;
-      fall_capacitance_range (0.417802, 0.419095);
+      capacitance : 0.427551;
+      rise_capacitance : 0.427551;
+      rise_capacitance_range (0.42541, 0.427551);
+      fall_capacitance : 0.419081;
+      fall_capacitance_range (0.418192, 0.419081);
       max_transition : 320;
       clock : true;
     }
@@ -224,11 +224,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.984927;
-      rise_capacitance : 0.984927;
-      rise_capacitance_range (0.762406, 0.984927);
-      fall_capacitance : 0.963313;
-      fall_capacitance_range (0.849806, 0.963313);
+      capacitance : 0.983429;
+      rise_capacitance : 0.983429;
+      rise_capacitance_range (0.763767, 0.983429);
+      fall_capacitance : 0.963316;
+      fall_capacitance_range (0.849811, 0.963316);
       max_transition : 320;
     }
     pin (D) {
@@ -236,8 +236,8 @@ library (igra_asap7_R_SS_SDFHx2) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.457663;
-      rise_capacitance : 0.450973;
-      rise_capacitance_range (0.322676, 0.450973);
+      rise_capacitance : 0.450537;
+      rise_capacitance_range (0.323467, 0.450537);
       fall_capacitance : 0.457663;
       fall_capacitance_range (0.332308, 0.457663);
       max_transition : 320;
@@ -246,11 +246,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.495319;
-      rise_capacitance : 0.495319;
-      rise_capacitance_range (0.352973, 0.495319);
+      capacitance : 0.495321;
+      rise_capacitance : 0.495321;
+      rise_capacitance_range (0.352975, 0.495321);
       fall_capacitance : 0.489581;
-      fall_capacitance_range (0.333767, 0.489581);
+      fall_capacitance_range (0.333773, 0.489581);
       max_transition : 320;
     }
   }

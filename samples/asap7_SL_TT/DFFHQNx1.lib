@@ -154,13 +154,13 @@ library (igra_asap7_SL_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.239, 35.3818, 40.9212, 50.7005, 68.3059, 102.236, 169.641", \
-            "33.3755, 36.5161, 42.0558, 51.8387, 69.4389, 103.35, 170.755", \
-            "35.1983, 38.3463, 43.8848, 53.6708, 71.2793, 105.158, 172.596", \
-            "37.6103, 40.7605, 46.2934, 56.0753, 73.6398, 107.563, 175.004", \
-            "40.6847, 43.8481, 49.3817, 59.1397, 76.7142, 110.633, 178.094", \
-            "44.3449, 47.4783, 53.0024, 62.7769, 80.3368, 114.225, 181.696", \
-            "47.6434, 50.7631, 56.2729, 66.0212, 83.6141, 117.481, 184.959" \
+            "32.239, 35.3818, 40.9212, 50.7005, 68.306, 102.236, 169.632", \
+            "33.3756, 36.5162, 42.0557, 51.8387, 69.4427, 103.35, 170.748", \
+            "35.1983, 38.3463, 43.8848, 53.6708, 71.2793, 105.158, 172.588", \
+            "37.6103, 40.7605, 46.2933, 56.0753, 73.6406, 107.563, 174.996", \
+            "40.6843, 43.8467, 49.3822, 59.1397, 76.7139, 110.632, 178.093", \
+            "44.3451, 47.4805, 53.0029, 62.7767, 80.3366, 114.225, 181.699", \
+            "47.6434, 50.7631, 56.2729, 66.0212, 83.6139, 117.481, 184.959" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_SL_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.1635, 19.2162, 28.6033, 47.1065, 83.4757, 158.716, 310.958", \
-            "14.1642, 19.2085, 28.7426, 46.8563, 83.4716, 158.648, 310.984", \
-            "14.1619, 19.2461, 28.6181, 46.7631, 83.5487, 158.616, 310.999", \
-            "14.1501, 19.2397, 28.5695, 47.0205, 83.5264, 158.632, 311.022", \
-            "14.1987, 19.2261, 28.5489, 46.7556, 83.7616, 158.571, 311.04", \
-            "14.2317, 19.3384, 28.5489, 46.9913, 83.6918, 158.507, 311.026", \
-            "14.2794, 19.3291, 28.8877, 46.7536, 83.6771, 158.732, 310.989" \
+            "14.1635, 19.2156, 28.6032, 47.1066, 83.4768, 158.716, 310.947", \
+            "14.1643, 19.2132, 28.7332, 46.8543, 83.521, 158.648, 310.979", \
+            "14.1619, 19.2462, 28.6182, 46.747, 83.5487, 158.616, 310.991", \
+            "14.1501, 19.2395, 28.5694, 47.0205, 83.5246, 158.631, 311.014", \
+            "14.1987, 19.2166, 28.5492, 46.756, 83.7614, 158.569, 311.038", \
+            "14.2317, 19.3395, 28.5504, 46.9915, 83.6912, 158.507, 311.025", \
+            "14.2794, 19.3291, 28.8877, 46.7535, 83.6774, 158.731, 310.987" \
           );
         }
 
@@ -183,11 +183,11 @@ library (igra_asap7_SL_TT_DFFHQNx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "29.9804, 33.4041, 39.2467, 48.6891, 64.8107, 94.5105, 152.79", \
-            "31.1094, 34.5356, 40.3793, 49.8198, 65.9279, 95.6668, 153.947", \
-            "33.0172, 36.4348, 42.2787, 51.7126, 67.817, 97.5809, 155.85", \
+            "31.1094, 34.5356, 40.3793, 49.8198, 65.9272, 95.6669, 153.947", \
+            "33.0172, 36.4348, 42.2787, 51.7126, 67.8171, 97.5809, 155.85", \
             "35.5301, 38.9402, 44.7694, 54.2036, 70.3165, 100.069, 158.335", \
-            "38.7215, 42.1222, 47.9458, 57.3806, 73.3802, 103.21, 161.508", \
-            "42.5442, 45.9271, 51.7402, 61.1749, 77.2337, 106.946, 165.287", \
+            "38.7215, 42.1222, 47.9458, 57.3806, 73.3804, 103.21, 161.506", \
+            "42.5442, 45.9271, 51.74, 61.1749, 77.2335, 106.946, 165.281", \
             "46.2461, 49.622, 55.4406, 64.8966, 81.0553, 110.778, 169.075" \
           );
         }
@@ -196,13 +196,13 @@ library (igra_asap7_SL_TT_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.5367, 19.0377, 27.1001, 42.1184, 71.6499, 131.477, 254.491", \
-            "14.5228, 18.9466, 27.1224, 42.281, 71.8484, 131.648, 254.43", \
-            "14.4817, 18.9946, 27.113, 42.4161, 72.0374, 131.649, 254.411", \
-            "14.5554, 19.0459, 27.0543, 42.1622, 71.8957, 131.676, 254.416", \
-            "14.6162, 19.006, 26.9866, 42.027, 71.8097, 131.606, 254.487", \
-            "14.8037, 19.2565, 27.294, 42.1732, 71.6311, 131.527, 254.468", \
-            "15.3393, 19.7907, 27.8044, 42.6823, 72.0912, 131.678, 254.645" \
+            "14.5367, 19.0375, 27.1001, 42.1183, 71.6497, 131.477, 254.491", \
+            "14.5228, 18.9466, 27.1224, 42.2811, 71.8557, 131.648, 254.43", \
+            "14.4818, 18.9944, 27.1128, 42.4166, 72.0373, 131.649, 254.411", \
+            "14.5552, 19.0435, 27.0538, 42.1618, 71.8956, 131.676, 254.416", \
+            "14.6162, 19.006, 26.9866, 42.027, 71.8164, 131.609, 254.487", \
+            "14.8037, 19.2551, 27.2939, 42.1732, 71.6309, 131.525, 254.463", \
+            "15.3393, 19.7907, 27.8044, 42.6821, 72.0903, 131.677, 254.642" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_SL_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.500301;
-      rise_capacitance : 0.500301;
-      rise_capacitance_range (0.499683, 0.500301);
-      fall_capacitance : 0.499596;
-      fall_capacitance_range (0.498821, 0.499596);
+      capacitance : 0.500763;
+      rise_capacitance : 0.500763;
+      rise_capacitance_range (0.498801, 0.500763);
+      fall_capacitance : 0.49976;
+      fall_capacitance_range (0.498724, 0.49976);
       max_transition : 320;
       clock : true;
     }
@@ -226,9 +226,9 @@ library (igra_asap7_SL_TT_DFFHQNx1) {
       related_ground_pin : VSS;
       capacitance : 0.609554;
       rise_capacitance : 0.609554;
-      rise_capacitance_range (0.561529, 0.609554);
-      fall_capacitance : 0.604964;
-      fall_capacitance_range (0.49686, 0.604964);
+      rise_capacitance_range (0.562504, 0.609554);
+      fall_capacitance : 0.604986;
+      fall_capacitance_range (0.496854, 0.604986);
       max_transition : 320;
     }
   }

@@ -155,12 +155,12 @@ library (igra_asap7_SL_TT_DFFLQx4) {
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
             "47.7035, 50.24, 54.8362, 63.5712, 80.7865, 115.095, 183.572", \
-            "49.0123, 51.5555, 56.1331, 64.8476, 82.0858, 116.402, 184.858", \
-            "51.5076, 54.0508, 58.6435, 67.3743, 84.5902, 118.865, 187.377", \
-            "55.4895, 58.0296, 62.6048, 71.3188, 88.5665, 122.884, 191.341", \
-            "61.558, 64.107, 68.68, 77.4093, 94.6019, 128.933, 197.43", \
-            "71.0444, 73.5652, 78.1563, 86.8951, 104.062, 138.34, 206.873", \
-            "85.7222, 88.2675, 92.8573, 101.587, 118.768, 153.074, 221.588" \
+            "49.0123, 51.5555, 56.1331, 64.8471, 82.0858, 116.402, 184.858", \
+            "51.5076, 54.0508, 58.6434, 67.3743, 84.5902, 118.865, 187.377", \
+            "55.4896, 58.0296, 62.6048, 71.3181, 88.5665, 122.884, 191.341", \
+            "61.558, 64.107, 68.68, 77.41, 94.6019, 128.933, 197.43", \
+            "71.0445, 73.5655, 78.1562, 86.8953, 104.054, 138.342, 206.872", \
+            "85.7222, 88.2674, 92.8573, 101.587, 118.767, 153.074, 221.588" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_SL_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "10.678, 15.153, 24.3128, 43.4131, 82.1547, 161.427, 320.687", \
-            "10.7129, 15.0331, 24.169, 42.8943, 82.0527, 161.517, 320.688", \
-            "10.667, 15.126, 24.2945, 43.4045, 82.1724, 161.565, 320.728", \
-            "10.7051, 15.0212, 24.1447, 42.8558, 82.0775, 161.386, 320.677", \
-            "10.6371, 14.9652, 24.2694, 42.8891, 82.3362, 161.514, 320.746", \
-            "10.625, 15.0056, 24.2546, 43.2765, 82.2888, 161.483, 320.671", \
-            "10.7147, 15.0459, 24.0727, 43.4257, 82.3052, 161.691, 320.684" \
+            "10.6781, 15.1533, 24.3137, 43.4128, 82.1547, 161.427, 320.687", \
+            "10.7129, 15.0332, 24.1694, 42.8927, 82.0531, 161.517, 320.688", \
+            "10.667, 15.1261, 24.2946, 43.4034, 82.1723, 161.565, 320.728", \
+            "10.7058, 15.0214, 24.1442, 42.8524, 82.0773, 161.386, 320.677", \
+            "10.6368, 14.9653, 24.2715, 42.8893, 82.3361, 161.514, 320.746", \
+            "10.625, 15.0055, 24.2546, 43.2761, 82.2871, 161.483, 320.671", \
+            "10.7147, 15.0459, 24.0727, 43.4266, 82.2249, 161.69, 320.684" \
           );
         }
 
@@ -183,12 +183,12 @@ library (igra_asap7_SL_TT_DFFLQx4) {
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
             "45.6824, 48.0938, 52.2636, 59.8873, 74.707, 104.034, 162.757", \
-            "46.9759, 49.3861, 53.5599, 61.1834, 75.9574, 105.385, 164.08", \
+            "46.9756, 49.3861, 53.5599, 61.1833, 75.9574, 105.385, 164.08", \
             "49.492, 51.9038, 56.0808, 63.6931, 78.4825, 107.89, 166.595", \
-            "53.5623, 55.9738, 60.1386, 67.7527, 82.5693, 111.941, 170.661", \
-            "59.7462, 62.1457, 66.32, 73.9436, 88.7087, 118.14, 176.84", \
-            "69.3737, 71.7841, 75.9508, 83.5722, 98.3692, 127.735, 186.457", \
-            "84.3274, 86.751, 90.9317, 98.5385, 113.373, 142.738, 201.415" \
+            "53.5597, 55.9711, 60.1391, 67.7558, 82.5696, 111.94, 170.66", \
+            "59.7462, 62.1457, 66.32, 73.9457, 88.7087, 118.14, 176.84", \
+            "69.3737, 71.7811, 75.9496, 83.5722, 98.3691, 127.734, 186.458", \
+            "84.3274, 86.751, 90.9318, 98.5385, 113.372, 142.738, 201.415" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_SL_TT_DFFLQx4) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32");
           values ( \
-            "9.51849, 13.1509, 20.3486, 35.5674, 66.8538, 130.982, 259.675", \
-            "9.55198, 13.1102, 20.3406, 35.5793, 67.0826, 131.039, 259.681", \
-            "9.53526, 13.135, 20.2941, 35.5795, 67.0637, 131.038, 259.682", \
-            "9.51801, 13.1289, 20.3496, 35.5752, 66.7418, 130.879, 259.599", \
-            "9.52775, 13.0271, 20.2735, 35.5241, 67.0505, 131.029, 259.68", \
-            "9.53013, 13.0948, 20.3591, 35.5964, 67.0302, 130.918, 259.67", \
-            "9.67685, 13.2515, 20.3777, 35.5977, 67.1769, 130.903, 259.642" \
+            "9.51849, 13.151, 20.3486, 35.5674, 66.8538, 130.982, 259.675", \
+            "9.55211, 13.1102, 20.3406, 35.5793, 67.0826, 131.039, 259.68", \
+            "9.53528, 13.1351, 20.2941, 35.5795, 67.0636, 131.038, 259.682", \
+            "9.52595, 13.1244, 20.3492, 35.5753, 66.7464, 130.886, 259.604", \
+            "9.52774, 13.0269, 20.2735, 35.5235, 67.0505, 131.029, 259.68", \
+            "9.53014, 13.0944, 20.3626, 35.5953, 67.029, 130.917, 259.67", \
+            "9.67687, 13.2516, 20.3777, 35.5968, 67.1759, 130.902, 259.642" \
           );
         }
 
@@ -226,9 +226,9 @@ library (igra_asap7_SL_TT_DFFLQx4) {
       related_ground_pin : VSS;
       capacitance : 0.603757;
       rise_capacitance : 0.603757;
-      rise_capacitance_range (0.558454, 0.603757);
+      rise_capacitance_range (0.558459, 0.603757);
       fall_capacitance : 0.603227;
-      fall_capacitance_range (0.490314, 0.603227);
+      fall_capacitance_range (0.490313, 0.603227);
       max_transition : 320;
     }
   }

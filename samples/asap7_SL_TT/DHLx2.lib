@@ -154,12 +154,12 @@ library (igra_asap7_SL_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "27.1499, 29.9448, 34.9366, 43.9684, 61.2042, 95.3056, 163.332", \
-            "28.3095, 31.1059, 36.0927, 45.1301, 62.3442, 96.4408, 164.511", \
-            "30.0767, 32.8663, 37.8492, 46.8876, 64.1237, 98.2223, 166.273", \
-            "32.3558, 35.1516, 40.1343, 49.1561, 66.3992, 100.469, 168.523", \
-            "35.2132, 37.9989, 42.9845, 51.9943, 69.1849, 103.326, 171.395", \
-            "38.3268, 41.123, 46.1019, 55.1281, 72.3003, 106.391, 174.47", \
+            "27.1499, 29.9449, 34.9366, 43.9684, 61.2043, 95.3056, 163.332", \
+            "28.3095, 31.1051, 36.0928, 45.1301, 62.3443, 96.4407, 164.511", \
+            "30.0767, 32.8663, 37.8488, 46.8876, 64.1237, 98.2223, 166.273", \
+            "32.3558, 35.1516, 40.1346, 49.1562, 66.3993, 100.469, 168.522", \
+            "35.2132, 37.9988, 42.9875, 51.9943, 69.1849, 103.326, 171.395", \
+            "38.3268, 41.1231, 46.1038, 55.1281, 72.3003, 106.391, 174.471", \
             "40.7546, 43.5404, 48.5082, 57.5268, 74.7516, 108.816, 176.88" \
           );
         }
@@ -168,13 +168,13 @@ library (igra_asap7_SL_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.7196, 15.4222, 24.9651, 43.8933, 81.8415, 159.628, 316.128", \
-            "10.7391, 15.4753, 24.9595, 44.0054, 81.983, 159.611, 316.047", \
-            "10.7359, 15.4758, 24.7864, 43.9639, 81.6359, 159.628, 316.097", \
-            "10.7006, 15.4563, 24.6678, 43.339, 81.816, 159.523, 316.125", \
-            "10.6757, 15.3904, 24.6749, 43.6389, 81.8997, 159.435, 316.117", \
-            "10.6395, 15.416, 24.7722, 43.4956, 81.8865, 159.556, 316.115", \
-            "10.601, 15.3395, 24.508, 43.9023, 81.9949, 159.587, 316.046" \
+            "10.7192, 15.4219, 24.9651, 43.8933, 81.8415, 159.628, 316.126", \
+            "10.7391, 15.4799, 24.9595, 44.0054, 81.9828, 159.611, 316.042", \
+            "10.7358, 15.4759, 24.7876, 43.964, 81.6359, 159.628, 316.094", \
+            "10.7008, 15.4562, 24.6677, 43.3402, 81.8154, 159.523, 316.124", \
+            "10.6757, 15.39, 24.674, 43.6388, 81.8989, 159.435, 316.114", \
+            "10.6394, 15.4147, 24.6662, 43.4956, 81.8865, 159.556, 316.113", \
+            "10.601, 15.3395, 24.5079, 43.9023, 81.9949, 159.587, 316.042" \
           );
         }
 
@@ -184,10 +184,10 @@ library (igra_asap7_SL_TT_DHLx2) {
           values ( \
             "25.6992, 28.5704, 33.3778, 41.659, 56.7284, 86.0887, 144.476", \
             "26.7977, 29.6693, 34.4755, 42.7536, 57.8337, 87.2024, 145.581", \
-            "28.5952, 31.4627, 36.2682, 44.546, 59.672, 88.9958, 147.36", \
-            "30.9456, 33.8165, 38.6268, 46.9138, 62.0064, 91.3748, 149.742", \
-            "33.9485, 36.8186, 41.6362, 49.9267, 64.9868, 94.3193, 152.749", \
-            "37.3732, 40.2712, 45.1236, 53.4378, 68.5822, 97.8843, 156.255", \
+            "28.5953, 31.4627, 36.2692, 44.546, 59.672, 88.9958, 147.36", \
+            "30.9456, 33.8145, 38.6268, 46.9139, 62.0064, 91.3748, 149.742", \
+            "33.9485, 36.8184, 41.6367, 49.9267, 64.9868, 94.3202, 152.749", \
+            "37.3742, 40.2712, 45.1241, 53.4402, 68.5822, 97.8843, 156.255", \
             "40.2066, 43.1568, 48.0709, 56.4584, 71.5974, 100.91, 159.298" \
           );
         }
@@ -196,13 +196,13 @@ library (igra_asap7_SL_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.1616, 14.9831, 22.3783, 37.2352, 67.8339, 129.407, 254.813", \
-            "11.1628, 14.9645, 22.3838, 37.3689, 67.8689, 129.462, 254.822", \
-            "11.1907, 15.0046, 22.4969, 37.3824, 67.5443, 129.455, 254.691", \
-            "11.2684, 15.1179, 22.6192, 37.2434, 67.9472, 129.547, 254.811", \
-            "11.5841, 15.3588, 22.7003, 37.441, 67.3458, 129.32, 254.819", \
-            "12.2039, 15.9028, 23.3248, 37.8764, 68.072, 129.529, 254.742", \
-            "13.3242, 17.0165, 24.17, 38.6228, 68.4592, 129.768, 254.975" \
+            "11.1616, 14.983, 22.3784, 37.2351, 67.8339, 129.407, 254.813", \
+            "11.1628, 14.9645, 22.384, 37.3689, 67.869, 129.462, 254.822", \
+            "11.1906, 15.0046, 22.3878, 37.3823, 67.5442, 129.455, 254.692", \
+            "11.2684, 15.1177, 22.6192, 37.2434, 67.9472, 129.547, 254.811", \
+            "11.5841, 15.3586, 22.7001, 37.441, 67.3458, 129.321, 254.819", \
+            "12.2035, 15.9028, 23.3259, 37.8888, 68.072, 129.529, 254.742", \
+            "13.3242, 17.0164, 24.17, 38.6227, 68.4592, 129.768, 254.975" \
           );
         }
 
@@ -215,13 +215,13 @@ library (igra_asap7_SL_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "17.5065, 20.3306, 25.3367, 34.3624, 51.6005, 85.7116, 153.784", \
-            "18.0238, 20.8472, 25.8487, 34.8705, 52.0887, 86.2392, 154.305", \
-            "19.0535, 21.8674, 26.8599, 35.8887, 53.1022, 87.2508, 155.291", \
-            "20.6782, 23.5233, 28.5503, 37.5997, 54.8183, 88.974, 157.002", \
-            "22.9714, 25.8842, 30.9984, 40.1396, 57.3563, 91.5059, 159.516", \
-            "25.4506, 28.5547, 33.9244, 43.37, 60.9114, 95.1041, 163.117", \
-            "26.9656, 30.4356, 36.2484, 46.2515, 64.5027, 99.5668, 168.085" \
+            "17.5065, 20.3306, 25.3367, 34.3631, 51.6005, 85.7115, 153.784", \
+            "18.0238, 20.8472, 25.8486, 34.8705, 52.0887, 86.2392, 154.305", \
+            "19.0535, 21.8673, 26.8599, 35.8887, 53.1022, 87.2508, 155.291", \
+            "20.6782, 23.5233, 28.5503, 37.5997, 54.8333, 88.974, 157.002", \
+            "22.9714, 25.8842, 30.9984, 40.1396, 57.3589, 91.5059, 159.516", \
+            "25.4505, 28.5547, 33.9244, 43.3699, 60.9114, 95.1041, 163.117", \
+            "26.9656, 30.4356, 36.2484, 46.2516, 64.5027, 99.5667, 168.085" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_SL_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "10.8361, 15.5218, 24.9014, 43.738, 81.9633, 159.466, 316.023", \
-            "10.8477, 15.601, 24.9331, 43.6199, 82.0048, 159.422, 316.026", \
-            "11.003, 15.6405, 24.8264, 43.792, 81.9943, 159.592, 316.065", \
-            "11.6655, 16.3019, 25.5533, 43.7572, 82.2385, 159.672, 316.136", \
-            "13.0912, 17.6415, 26.7451, 44.9004, 82.4474, 160.012, 316.274", \
-            "15.9523, 20.517, 29.3979, 47.1803, 84.727, 161.197, 316.843", \
-            "20.9945, 25.478, 34.318, 52.2744, 89.5418, 164.904, 319.471" \
+            "10.8361, 15.522, 24.9062, 43.7517, 81.9633, 159.466, 316.019", \
+            "10.8477, 15.601, 24.9331, 43.6192, 82.0048, 159.422, 316.022", \
+            "11.003, 15.6402, 24.8263, 43.7923, 81.9943, 159.592, 316.061", \
+            "11.6655, 16.3018, 25.5533, 43.7572, 82.2212, 159.672, 316.134", \
+            "13.0912, 17.6415, 26.7451, 44.9003, 82.4485, 160.012, 316.272", \
+            "15.9523, 20.517, 29.3979, 47.1803, 84.727, 161.196, 316.838", \
+            "20.9925, 25.478, 34.3176, 52.2743, 89.5418, 164.904, 319.467" \
           );
         }
 
@@ -243,12 +243,12 @@ library (igra_asap7_SL_TT_DHLx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "19.7461, 22.6338, 27.4793, 35.7389, 50.7995, 80.1823, 138.539", \
-            "20.426, 23.3128, 28.16, 36.422, 51.5044, 80.8527, 139.2", \
-            "21.9475, 24.8127, 29.639, 37.8922, 52.9672, 82.2716, 140.664", \
-            "24.8121, 27.7167, 32.615, 40.9143, 56.006, 85.3109, 143.683", \
-            "29.8681, 32.8866, 37.9197, 46.3639, 61.4904, 90.8782, 149.25", \
-            "38.2975, 41.576, 46.9667, 55.7873, 71.2957, 100.702, 159.119", \
+            "19.7461, 22.6338, 27.4792, 35.7389, 50.7995, 80.1823, 138.539", \
+            "20.426, 23.3128, 28.16, 36.422, 51.5043, 80.8527, 139.2", \
+            "21.9475, 24.8127, 29.6391, 37.8922, 52.9672, 82.2716, 140.664", \
+            "24.809, 27.7167, 32.615, 40.9143, 56.006, 85.3118, 143.683", \
+            "29.8681, 32.8866, 37.9197, 46.3639, 61.4904, 90.8784, 149.25", \
+            "38.2975, 41.576, 46.9667, 55.7873, 71.2957, 100.702, 159.117", \
             "51.7718, 55.4565, 61.4865, 71.1284, 87.6057, 117.853, 176.661" \
           );
         }
@@ -260,10 +260,10 @@ library (igra_asap7_SL_TT_DHLx2) {
             "11.2719, 15.09, 22.5943, 37.2914, 67.849, 129.473, 254.81", \
             "11.2604, 15.0907, 22.5796, 37.3003, 67.715, 129.402, 254.721", \
             "11.4053, 15.1579, 22.691, 37.3588, 67.7849, 129.254, 254.76", \
-            "12.1956, 15.9191, 23.3453, 37.9333, 67.9223, 129.424, 254.784", \
-            "13.9053, 17.5657, 24.6498, 38.9262, 68.6456, 129.965, 255.016", \
-            "17.1518, 20.8292, 27.9507, 41.9937, 70.9536, 131.177, 255.56", \
-            "22.7698, 26.7277, 33.5633, 47.4333, 75.6989, 135.056, 258.077" \
+            "12.1912, 15.9191, 23.3453, 37.9333, 67.9223, 129.427, 254.784", \
+            "13.9053, 17.5657, 24.6498, 38.9262, 68.6456, 129.967, 255.016", \
+            "17.1518, 20.828, 27.9507, 41.9937, 70.9536, 131.177, 255.558", \
+            "22.7698, 26.7276, 33.5633, 47.4333, 75.6989, 135.056, 258.077" \
           );
         }
 
@@ -287,7 +287,7 @@ library (igra_asap7_SL_TT_DHLx2) {
       related_ground_pin : VSS;
       capacitance : 0.597193;
       rise_capacitance : 0.597193;
-      rise_capacitance_range (0.554771, 0.597193);
+      rise_capacitance_range (0.55477, 0.597193);
       fall_capacitance : 0.595476;
       fall_capacitance_range (0.486344, 0.595476);
       max_transition : 320;

@@ -154,12 +154,12 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.5508, 22.1968, 26.9976, 35.8255, 52.918, 86.7555, 154.413", \
-            "20.8026, 23.4455, 28.2471, 37.0833, 54.159, 88.057, 155.679", \
+            "19.5508, 22.1968, 26.9976, 35.8255, 52.918, 86.7554, 154.413", \
+            "20.8026, 23.4457, 28.2471, 37.0834, 54.159, 88.057, 155.679", \
             "23.0037, 25.6415, 30.4447, 39.2817, 56.3653, 90.1993, 157.873", \
-            "26.2414, 28.886, 33.6906, 42.5467, 59.6312, 93.5312, 161.134", \
+            "26.2414, 28.886, 33.6906, 42.5467, 59.6311, 93.5313, 161.134", \
             "31.2405, 33.8734, 38.6973, 47.5694, 64.6023, 98.4885, 166.179", \
-            "38.7573, 41.3991, 46.2405, 55.1492, 72.2091, 106.096, 173.771", \
+            "38.7574, 41.3991, 46.2406, 55.1493, 72.2092, 106.096, 173.771", \
             "50.0955, 52.721, 57.5654, 66.5123, 83.6607, 117.535, 185.186" \
           );
         }
@@ -168,13 +168,13 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.53208, 14.3708, 23.5886, 42.5713, 80.6303, 157.387, 311.905", \
-            "9.55366, 14.3706, 23.6813, 42.7584, 80.7199, 157.482, 311.949", \
-            "9.58815, 14.4178, 23.781, 42.7977, 80.7043, 157.283, 311.929", \
-            "9.72922, 14.5628, 23.9427, 42.7203, 80.3719, 157.503, 311.886", \
-            "9.95324, 14.7398, 23.9855, 42.7979, 80.7555, 157.343, 311.934", \
-            "10.4258, 15.1129, 24.1819, 42.9156, 80.8933, 157.463, 311.915", \
-            "11.2646, 15.8499, 24.9018, 43.5263, 81.2007, 157.827, 312.015" \
+            "9.53292, 14.3708, 23.5888, 42.5718, 80.6303, 157.387, 311.876", \
+            "9.55366, 14.3701, 23.6815, 42.7587, 80.72, 157.482, 311.924", \
+            "9.58815, 14.4178, 23.7811, 42.798, 80.7044, 157.283, 311.902", \
+            "9.72921, 14.5628, 23.9427, 42.7197, 80.3734, 157.503, 311.853", \
+            "9.95324, 14.7398, 23.9855, 42.7979, 80.7556, 157.343, 311.907", \
+            "10.4257, 15.1129, 24.1819, 42.9157, 80.8933, 157.463, 311.887", \
+            "11.2647, 15.8498, 24.902, 43.5266, 81.2006, 157.826, 311.988" \
           );
         }
 
@@ -183,11 +183,11 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "28.2463, 30.8691, 35.3341, 43.2412, 58.0728, 87.2366, 145.332", \
-            "29.5118, 32.1348, 36.6023, 44.5169, 59.311, 88.506, 146.601", \
+            "29.5118, 32.1348, 36.6023, 44.5169, 59.3111, 88.5059, 146.601", \
             "31.6551, 34.2785, 38.7478, 46.6592, 61.4541, 90.6462, 148.743", \
-            "34.8918, 37.5134, 41.9767, 49.8792, 64.7119, 93.8249, 151.956", \
+            "34.8918, 37.5134, 41.9765, 49.8792, 64.7119, 93.8249, 151.956", \
             "39.9049, 42.5263, 46.9857, 54.8781, 69.6445, 98.8561, 156.971", \
-            "47.6109, 50.2069, 54.656, 62.5572, 77.3312, 106.461, 164.588", \
+            "47.6109, 50.2069, 54.656, 62.5572, 77.3312, 106.461, 164.584", \
             "59.3755, 61.9535, 66.3654, 74.2423, 89.0617, 118.203, 176.31" \
           );
         }
@@ -196,12 +196,12 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.66486, 13.4818, 20.8419, 35.6396, 65.6583, 126.966, 250.255", \
-            "9.66649, 13.4839, 20.8576, 35.4618, 66.0042, 126.966, 250.244", \
-            "9.66484, 13.473, 20.8003, 35.4662, 66.001, 126.966, 250.25", \
-            "9.64213, 13.4295, 20.7955, 35.6256, 65.6486, 126.879, 250.368", \
-            "9.64169, 13.41, 20.7327, 35.4691, 65.8046, 126.946, 250.256", \
-            "9.55253, 13.3672, 20.7896, 35.3735, 65.6064, 126.574, 250.358", \
+            "9.66486, 13.4818, 20.8419, 35.6395, 65.6585, 126.966, 250.255", \
+            "9.66652, 13.4839, 20.8578, 35.4618, 66.004, 126.966, 250.244", \
+            "9.66484, 13.473, 20.8005, 35.4662, 66.0011, 126.966, 250.25", \
+            "9.64213, 13.4295, 20.7954, 35.6256, 65.6486, 126.879, 250.368", \
+            "9.64169, 13.41, 20.7327, 35.4691, 65.8045, 126.946, 250.256", \
+            "9.55253, 13.3672, 20.7897, 35.3735, 65.6064, 126.574, 250.353", \
             "9.48453, 13.2367, 20.6141, 35.5029, 65.5581, 126.818, 250.35" \
           );
         }
@@ -215,13 +215,13 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.9166, 17.585, 22.3725, 31.1843, 48.273, 82.1623, 149.805", \
-            "15.4346, 18.0915, 22.8765, 31.6866, 48.7367, 82.6874, 150.328", \
-            "16.3137, 18.994, 23.7902, 32.5995, 49.6859, 83.5181, 151.202", \
-            "17.6568, 20.3545, 25.1869, 34.0251, 51.081, 85.0392, 152.684", \
-            "19.3673, 22.1708, 27.1302, 36.0852, 53.1833, 87.1369, 154.795", \
-            "20.9953, 24.0225, 29.2757, 38.6067, 56.0768, 90.1967, 157.871", \
-            "21.3445, 24.7376, 30.4793, 40.3643, 58.6269, 93.8382, 162.105" \
+            "14.9166, 17.585, 22.3725, 31.1843, 48.273, 82.1622, 149.805", \
+            "15.4346, 18.0914, 22.8765, 31.6866, 48.7367, 82.6874, 150.328", \
+            "16.3137, 18.994, 23.7902, 32.5997, 49.6859, 83.5181, 151.202", \
+            "17.6568, 20.3545, 25.1863, 34.0251, 51.081, 85.0385, 152.684", \
+            "19.3673, 22.1708, 27.1302, 36.0852, 53.1832, 87.1369, 154.795", \
+            "20.9953, 24.0225, 29.2757, 38.6067, 56.0768, 90.1966, 157.871", \
+            "21.3445, 24.7377, 30.4793, 40.3637, 58.6269, 93.8382, 162.105" \
           );
         }
 
@@ -229,13 +229,13 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.88013, 14.543, 23.9343, 42.8144, 80.6154, 157.456, 311.929", \
-            "9.90685, 14.5378, 23.8706, 42.1971, 80.569, 157.454, 311.945", \
-            "10.2145, 14.8556, 24.0139, 42.8695, 80.6624, 157.334, 311.869", \
-            "10.7773, 15.3348, 24.4711, 43.1012, 80.9336, 157.521, 311.972", \
-            "12.204, 16.7382, 25.8222, 43.8959, 81.4566, 157.769, 312.108", \
-            "14.7907, 19.461, 28.233, 46.6995, 83.2669, 159.092, 312.742", \
-            "19.1507, 23.9121, 32.7523, 51.1848, 87.9499, 163.083, 315.598" \
+            "9.88012, 14.5431, 23.9343, 42.8147, 80.6154, 157.456, 311.906", \
+            "9.90686, 14.5379, 23.8707, 42.1975, 80.5689, 157.454, 311.92", \
+            "10.2145, 14.8556, 24.0139, 42.8694, 80.6624, 157.334, 311.84", \
+            "10.7773, 15.3348, 24.4712, 43.1012, 80.9336, 157.518, 311.948", \
+            "12.2037, 16.7382, 25.8225, 43.8959, 81.4566, 157.769, 312.083", \
+            "14.7908, 19.461, 28.2331, 46.6995, 83.2669, 159.091, 312.718", \
+            "19.1507, 23.912, 32.7309, 51.1874, 87.9499, 163.083, 315.597" \
           );
         }
 
@@ -244,12 +244,12 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "16.7078, 19.3745, 23.9, 31.7938, 46.603, 75.714, 133.763", \
-            "17.3786, 20.0345, 24.5653, 32.4568, 47.2732, 76.4081, 134.463", \
+            "17.3783, 20.0345, 24.5653, 32.4569, 47.2732, 76.4081, 134.463", \
             "18.8172, 21.4753, 25.9994, 33.892, 48.6987, 77.8178, 135.893", \
-            "21.4132, 24.1433, 28.7637, 36.7199, 51.553, 80.6883, 138.739", \
-            "26.0682, 28.932, 33.7291, 41.8568, 56.7162, 85.9241, 144.018", \
-            "33.7649, 36.9059, 42.1064, 50.6534, 65.943, 95.264, 153.395", \
-            "45.9907, 49.5969, 55.474, 64.8941, 81.2167, 111.544, 170.196" \
+            "21.4117, 24.1433, 28.7637, 36.7199, 51.553, 80.6883, 138.739", \
+            "26.0683, 28.932, 33.7291, 41.8568, 56.7161, 85.9233, 144.018", \
+            "33.7649, 36.9059, 42.1065, 50.6535, 65.9431, 95.2643, 153.395", \
+            "45.9921, 49.5969, 55.474, 64.894, 81.2166, 111.544, 170.196" \
           );
         }
 
@@ -257,13 +257,13 @@ library (igra_asap7_SL_TT_DLLx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.8039, 13.5617, 20.9673, 35.6286, 65.7469, 126.788, 250.38", \
-            "9.80584, 13.5761, 20.9782, 35.6623, 65.5914, 126.711, 250.361", \
+            "9.8039, 13.5617, 20.9673, 35.6286, 65.747, 126.788, 250.38", \
+            "9.80258, 13.5761, 20.9782, 35.6622, 65.5913, 126.711, 250.361", \
             "10.1393, 13.8495, 21.1646, 35.7364, 65.7765, 126.896, 250.344", \
-            "10.8508, 14.5667, 21.6009, 36.2095, 66.0572, 126.859, 250.413", \
-            "12.3913, 16.0459, 23.1549, 37.2575, 66.6522, 127.187, 250.528", \
-            "15.3922, 19.0037, 25.9652, 39.8188, 68.6324, 128.414, 251.124", \
-            "20.2866, 24.2444, 31.3416, 45.3731, 73.7954, 132.402, 253.78" \
+            "10.8621, 14.5666, 21.6009, 36.2095, 66.0572, 126.859, 250.413", \
+            "12.3912, 16.0459, 23.1549, 37.2575, 66.6521, 127.186, 250.528", \
+            "15.3921, 19.0038, 25.9651, 39.8188, 68.6324, 128.414, 251.123", \
+            "20.2876, 24.2443, 31.3416, 45.3731, 73.7954, 132.402, 253.78" \
           );
         }
 
@@ -273,11 +273,11 @@ library (igra_asap7_SL_TT_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501133;
-      rise_capacitance : 0.501133;
-      rise_capacitance_range (0.501079, 0.501133);
-      fall_capacitance : 0.500181;
-      fall_capacitance_range (0.499406, 0.500181);
+      capacitance : 0.501134;
+      rise_capacitance : 0.501134;
+      rise_capacitance_range (0.500214, 0.501134);
+      fall_capacitance : 0.500263;
+      fall_capacitance_range (0.499323, 0.500263);
       max_transition : 320;
       clock : true;
     }
@@ -285,11 +285,11 @@ library (igra_asap7_SL_TT_DLLx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.60594;
-      rise_capacitance : 0.60594;
-      rise_capacitance_range (0.557016, 0.60594);
-      fall_capacitance : 0.601977;
-      fall_capacitance_range (0.489471, 0.601977);
+      capacitance : 0.604907;
+      rise_capacitance : 0.604907;
+      rise_capacitance_range (0.557011, 0.604907);
+      fall_capacitance : 0.603021;
+      fall_capacitance_range (0.490467, 0.603021);
       max_transition : 320;
     }
   }

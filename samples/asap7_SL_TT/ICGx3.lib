@@ -158,11 +158,11 @@ library (igra_asap7_SL_TT_ICGx3) {
           values ( \
             "11.2421, 12.8644, 15.6385, 20.6682, 30.4908, 50.0672, 89.2179", \
             "12.5075, 14.1012, 16.857, 21.8927, 31.7149, 51.3087, 90.4153", \
-            "14.705, 16.2983, 19.0433, 24.0555, 33.8683, 53.4432, 92.5687", \
-            "18.0372, 19.6415, 22.3998, 27.4036, 37.2099, 56.7776, 95.9111", \
-            "23.109, 24.7219, 27.4671, 32.4357, 42.2006, 61.7439, 100.872", \
-            "30.3834, 31.9921, 34.7019, 39.5992, 49.258, 68.751, 107.817", \
-            "40.5538, 42.1492, 44.8396, 49.6739, 59.2407, 78.6489, 117.681" \
+            "14.705, 16.2983, 19.0433, 24.0555, 33.8644, 53.4432, 92.5687", \
+            "18.0372, 19.6415, 22.4013, 27.4036, 37.2099, 56.7777, 95.9111", \
+            "23.109, 24.722, 27.468, 32.4358, 42.2006, 61.7438, 100.872", \
+            "30.3842, 31.987, 34.7052, 39.5992, 49.2616, 68.7513, 107.817", \
+            "40.5535, 42.149, 44.8394, 49.6736, 59.2403, 78.6486, 117.68" \
           );
         }
 
@@ -170,13 +170,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.28418, 8.65137, 13.4846, 23.568, 44.525, 86.9255, 172.319", \
-            "6.34181, 8.70433, 13.487, 23.5592, 44.4249, 87.1875, 172.23", \
-            "6.90836, 9.12216, 13.795, 23.7802, 44.636, 87.0551, 172.391", \
-            "7.78752, 9.95188, 14.3895, 24.1648, 44.7842, 87.08, 172.516", \
-            "9.14091, 11.0558, 15.2561, 24.7152, 45.0512, 87.084, 172.459", \
-            "10.3667, 12.209, 16.0885, 25.1664, 45.2457, 87.3331, 172.38", \
-            "11.2123, 13.0168, 16.8161, 25.6399, 45.4634, 87.3141, 172.468" \
+            "6.28418, 8.65137, 13.4846, 23.5693, 44.5249, 86.9255, 172.319", \
+            "6.34181, 8.70434, 13.4866, 23.5591, 44.4247, 87.1875, 172.23", \
+            "6.90836, 9.12216, 13.795, 23.78, 44.5091, 87.0549, 172.391", \
+            "7.78753, 9.95188, 14.4149, 24.1648, 44.7842, 87.0801, 172.409", \
+            "9.14093, 11.0558, 15.2566, 24.7152, 45.0494, 87.0829, 172.459", \
+            "10.3671, 12.2096, 16.0951, 25.1664, 45.2455, 87.3319, 172.379", \
+            "11.2124, 13.0169, 16.8161, 25.6399, 45.4634, 87.3141, 172.418" \
           );
         }
 
@@ -190,13 +190,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.1038, 12.7445, 15.5855, 20.7412, 30.5934, 50.2609, 89.3195", \
-            "12.3651, 13.9905, 16.8243, 21.9761, 31.8665, 51.5615, 90.5929", \
-            "14.531, 16.1773, 19.0413, 24.2046, 34.0925, 53.7411, 92.8075", \
-            "17.8085, 19.5039, 22.4521, 27.6784, 37.5939, 57.2804, 96.3043", \
-            "22.9577, 24.7597, 27.8371, 33.2311, 43.191, 62.7648, 101.886", \
-            "30.8708, 32.8504, 36.1967, 41.9189, 52.1788, 71.9544, 111.099", \
-            "43.1893, 45.3742, 49.1108, 55.3491, 66.3167, 86.8509, 126.68" \
+            "11.1038, 12.7445, 15.5855, 20.7412, 30.5934, 50.2608, 89.3192", \
+            "12.3651, 13.9904, 16.8243, 21.9761, 31.8665, 51.5615, 90.5928", \
+            "14.531, 16.1773, 19.0413, 24.2046, 34.0926, 53.7411, 92.8075", \
+            "17.8085, 19.5039, 22.4521, 27.6784, 37.5939, 57.2801, 96.304", \
+            "22.9577, 24.7596, 27.836, 33.2312, 43.1914, 62.7639, 101.886", \
+            "30.8711, 32.8506, 36.1964, 41.9268, 52.1788, 71.9543, 111.098", \
+            "43.1746, 45.3742, 49.1092, 55.3497, 66.3171, 86.8505, 126.673" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.26338, 8.75483, 13.7412, 24.0123, 44.9282, 87.6339, 172.632", \
-            "6.35894, 8.87553, 13.7747, 24.0329, 45.0291, 87.3747, 172.653", \
-            "6.97453, 9.36727, 14.2286, 24.3051, 45.0853, 87.6677, 172.574", \
-            "8.06464, 10.388, 15.0563, 24.9046, 45.5728, 87.632, 172.577", \
-            "9.88583, 12.1287, 16.6961, 26.1823, 46.3691, 87.8457, 172.887", \
-            "13.015, 15.1528, 19.6148, 28.7791, 48.6662, 89.5149, 173.432", \
-            "17.7919, 19.9253, 24.4447, 33.529, 52.8065, 92.9932, 176.365" \
+            "6.26338, 8.75483, 13.7412, 24.0123, 44.9282, 87.6341, 172.631", \
+            "6.35894, 8.87553, 13.7747, 24.0328, 45.0291, 87.3747, 172.653", \
+            "6.97453, 9.36731, 14.2286, 24.3051, 45.0871, 87.6677, 172.574", \
+            "8.06463, 10.387, 15.0561, 24.9042, 45.4733, 87.6366, 172.575", \
+            "9.88471, 12.1253, 16.6946, 26.1822, 46.3666, 87.8388, 172.886", \
+            "13.0156, 15.152, 19.612, 28.7761, 48.6651, 89.5125, 173.43", \
+            "17.8041, 19.9248, 24.4312, 33.5283, 52.8065, 92.993, 176.367" \
           );
         }
 
@@ -225,11 +225,11 @@ library (igra_asap7_SL_TT_ICGx3) {
           values ( \
             "11.1075, 12.9178, 16.1236, 22.0569, 33.5457, 56.2922, 101.7", \
             "12.2296, 14.018, 17.2034, 23.1275, 34.6262, 57.4491, 102.784", \
-            "13.6822, 15.4719, 18.7096, 24.6513, 36.1387, 58.9151, 104.254", \
-            "15.5656, 17.3475, 20.5405, 26.4966, 38.0361, 60.8426, 106.21", \
-            "17.8796, 19.6939, 22.9438, 28.8789, 40.3849, 63.2113, 108.647", \
-            "20.1455, 22.0879, 25.4524, 31.5026, 43.1734, 66.1196, 111.657", \
-            "21.2957, 23.4031, 27.0234, 33.3754, 45.3075, 68.8552, 115.04" \
+            "13.6822, 15.4716, 18.7129, 24.6513, 36.1386, 58.9151, 104.254", \
+            "15.5656, 17.3475, 20.5412, 26.4964, 38.0347, 60.8425, 106.209", \
+            "17.8793, 19.6969, 22.9425, 28.8787, 40.3879, 63.2111, 108.647", \
+            "20.1456, 22.0879, 25.4524, 31.5018, 43.1731, 66.1151, 111.656", \
+            "21.2957, 23.4005, 27.022, 33.3717, 45.3008, 68.8481, 115.039" \
           );
         }
 
@@ -238,12 +238,12 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "7.25978, 10.3328, 16.5472, 29.3642, 55.1318, 106.855, 211.399", \
-            "7.30794, 10.365, 16.618, 29.1012, 55.2342, 107.011, 211.384", \
-            "7.80796, 10.8895, 17.0488, 29.4787, 55.0089, 107.063, 211.43", \
-            "8.56031, 11.46, 17.4379, 29.9249, 55.1128, 107.306, 211.427", \
-            "10.0582, 12.8875, 18.6846, 30.8031, 56.0346, 107.588, 211.657", \
-            "12.6928, 15.3535, 20.8677, 32.7329, 57.5331, 108.798, 212.369", \
-            "17.0096, 19.5224, 24.9285, 36.3827, 60.8708, 111.954, 215.152" \
+            "7.30795, 10.365, 16.618, 29.1009, 55.2342, 107.011, 211.386", \
+            "7.80659, 10.8891, 17.0606, 29.478, 55.0078, 107.063, 211.43", \
+            "8.56031, 11.4601, 17.4381, 29.9246, 55.1212, 107.306, 211.428", \
+            "10.057, 12.8867, 18.6832, 30.8031, 56.0337, 107.588, 211.657", \
+            "12.6918, 15.3502, 20.8678, 32.7313, 57.5313, 108.795, 212.369", \
+            "17.0139, 19.5207, 24.9024, 36.3621, 61.049, 111.951, 215.151" \
           );
         }
 
@@ -251,13 +251,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.2421, 12.8644, 15.6385, 20.7412, 30.5934, 50.2609, 89.3195", \
-            "12.5075, 14.1012, 16.857, 21.9761, 31.8665, 51.5615, 90.5929", \
-            "14.705, 16.2983, 19.0433, 24.2046, 34.0925, 53.7411, 92.8075", \
-            "18.0372, 19.6415, 22.4521, 27.6784, 37.5939, 57.2804, 96.3043", \
-            "23.109, 24.7597, 27.8371, 33.2311, 43.191, 62.7648, 101.886", \
-            "30.8708, 32.8504, 36.1967, 41.9189, 52.1788, 71.9544, 111.099", \
-            "43.1893, 45.3742, 49.1108, 55.3491, 66.3167, 86.8509, 126.68" \
+            "11.2421, 12.8644, 15.6385, 20.7412, 30.5934, 50.2608, 89.3192", \
+            "12.5075, 14.1012, 16.857, 21.9761, 31.8665, 51.5615, 90.5928", \
+            "14.705, 16.2983, 19.0433, 24.2046, 34.0926, 53.7411, 92.8075", \
+            "18.0372, 19.6415, 22.4521, 27.6784, 37.5939, 57.2801, 96.304", \
+            "23.109, 24.7596, 27.836, 33.2312, 43.1914, 62.7639, 101.886", \
+            "30.8711, 32.8506, 36.1964, 41.9268, 52.1788, 71.9543, 111.098", \
+            "43.1746, 45.3742, 49.1092, 55.3497, 66.3171, 86.8505, 126.673" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.28418, 8.75483, 13.7412, 24.0123, 44.9282, 87.6339, 172.632", \
-            "6.35894, 8.87553, 13.7747, 24.0329, 45.0291, 87.3747, 172.653", \
-            "6.97453, 9.36727, 14.2286, 24.3051, 45.0853, 87.6677, 172.574", \
-            "8.06464, 10.388, 15.0563, 24.9046, 45.5728, 87.632, 172.577", \
-            "9.88583, 12.1287, 16.6961, 26.1823, 46.3691, 87.8457, 172.887", \
-            "13.015, 15.1528, 19.6148, 28.7791, 48.6662, 89.5149, 173.432", \
-            "17.7919, 19.9253, 24.4447, 33.529, 52.8065, 92.9932, 176.365" \
+            "6.28418, 8.75483, 13.7412, 24.0123, 44.9282, 87.6341, 172.631", \
+            "6.35894, 8.87553, 13.7747, 24.0328, 45.0291, 87.3747, 172.653", \
+            "6.97453, 9.36731, 14.2286, 24.3051, 45.0871, 87.6677, 172.574", \
+            "8.06463, 10.387, 15.0561, 24.9042, 45.4733, 87.6366, 172.575", \
+            "9.88471, 12.1253, 16.6946, 26.1822, 46.3666, 87.8388, 172.886", \
+            "13.0156, 15.152, 19.612, 28.7761, 48.6651, 89.5125, 173.43", \
+            "17.8041, 19.9248, 24.4312, 33.5283, 52.8065, 92.993, 176.367" \
           );
         }
 
@@ -281,11 +281,11 @@ library (igra_asap7_SL_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.452229;
-      rise_capacitance : 0.452229;
-      rise_capacitance_range (0.272109, 0.452229);
+      capacitance : 0.452329;
+      rise_capacitance : 0.452329;
+      rise_capacitance_range (0.272109, 0.452329);
       fall_capacitance : 0.450584;
-      fall_capacitance_range (0.271557, 0.450584);
+      fall_capacitance_range (0.271559, 0.450584);
       max_transition : 320;
       clock_gate_enable_pin : true;
     }
@@ -306,8 +306,8 @@ library (igra_asap7_SL_TT_ICGx3) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 2.2553;
-      rise_capacitance : 2.25297;
-      rise_capacitance_range (1.70163, 2.25297);
+      rise_capacitance : 2.25296;
+      rise_capacitance_range (1.70163, 2.25296);
       fall_capacitance : 2.2553;
       fall_capacitance_range (1.71119, 2.2553);
       max_transition : 320;

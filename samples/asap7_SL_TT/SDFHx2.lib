@@ -154,13 +154,13 @@ library (igra_asap7_SL_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "38.1656, 41.5847, 47.5243, 57.8403, 76.0752, 110.444, 178.185", \
-            "39.2989, 42.7195, 48.6622, 58.9792, 77.2302, 111.55, 179.329", \
+            "38.1657, 41.5847, 47.5243, 57.8438, 76.0959, 110.444, 178.185", \
+            "39.2989, 42.7196, 48.6628, 58.9792, 77.2302, 111.55, 179.321", \
             "41.1528, 44.5739, 50.517, 60.8309, 79.077, 113.439, 181.186", \
-            "43.6229, 47.0387, 52.9752, 63.2878, 81.535, 115.828, 183.627", \
-            "46.7847, 50.1958, 56.1308, 66.4215, 84.6345, 118.972, 186.756", \
-            "50.5123, 53.9256, 59.8652, 70.1631, 88.37, 122.657, 190.504", \
-            "54.0489, 57.4591, 63.3783, 73.6772, 91.9164, 126.225, 194.01" \
+            "43.6229, 47.0387, 52.9763, 63.2878, 81.535, 115.828, 183.627", \
+            "46.7847, 50.1994, 56.1308, 66.4214, 84.6232, 118.972, 186.77", \
+            "50.5124, 53.9281, 59.8643, 70.1631, 88.3796, 122.663, 190.504", \
+            "54.0489, 57.4591, 63.3783, 73.6772, 91.9164, 126.2, 194.01" \
           );
         }
 
@@ -168,13 +168,13 @@ library (igra_asap7_SL_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "17.6748, 22.6439, 31.9664, 50.4727, 87.2528, 162.453, 315.711", \
-            "17.6674, 22.6407, 32.2042, 50.5826, 87.2417, 162.437, 315.72", \
-            "17.6969, 22.6256, 32.051, 50.4917, 87.4003, 162.452, 315.718", \
-            "17.6129, 22.573, 32.223, 50.4749, 87.2673, 162.373, 315.712", \
-            "17.6647, 22.58, 32.1132, 50.7077, 87.0521, 162.403, 315.644", \
-            "17.7066, 22.6275, 32.0794, 50.2826, 87.3095, 162.223, 315.661", \
-            "17.8581, 22.8264, 32.2686, 50.5898, 87.1698, 162.478, 315.697" \
+            "17.6751, 22.6443, 31.9655, 50.6486, 87.2697, 162.453, 315.697", \
+            "17.6674, 22.6407, 32.2087, 50.5828, 87.2418, 162.437, 315.592", \
+            "17.6969, 22.6257, 32.1317, 50.4919, 87.4003, 162.453, 315.703", \
+            "17.613, 22.573, 32.1487, 50.4753, 87.2673, 162.373, 315.697", \
+            "17.6647, 22.5294, 31.9405, 50.7075, 87.1405, 162.403, 315.59", \
+            "17.7066, 22.6264, 32.0172, 50.2826, 87.3235, 162.223, 315.642", \
+            "17.8581, 22.8265, 32.2686, 50.5898, 86.9906, 162.485, 315.682" \
           );
         }
 
@@ -182,13 +182,13 @@ library (igra_asap7_SL_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "36.9783, 40.7368, 47.0966, 57.2894, 74.4124, 105.093, 163.977", \
-            "38.123, 41.8795, 48.2403, 58.4325, 75.5576, 106.243, 165.12", \
+            "36.9785, 40.7368, 47.0966, 57.2894, 74.4124, 105.094, 163.977", \
+            "38.1232, 41.8795, 48.2403, 58.4325, 75.5576, 106.243, 165.12", \
             "40.0404, 43.7999, 50.1546, 60.3503, 77.4748, 108.162, 167.042", \
-            "42.5937, 46.338, 52.6738, 62.8651, 79.9716, 110.675, 169.559", \
-            "45.8099, 49.5446, 55.8801, 66.0545, 83.1099, 113.892, 172.762", \
-            "49.647, 53.3752, 59.7111, 69.9015, 86.9725, 117.608, 176.565", \
-            "53.4379, 57.1673, 63.5063, 73.7125, 90.875, 121.513, 180.469" \
+            "42.5937, 46.338, 52.6738, 62.8651, 79.9714, 110.696, 169.559", \
+            "45.81, 49.5446, 55.8802, 66.0549, 83.1101, 113.892, 172.762", \
+            "49.6388, 53.3752, 59.7111, 69.9015, 86.9751, 117.606, 176.564", \
+            "53.439, 57.1674, 63.5063, 73.7124, 90.875, 121.513, 180.469" \
           );
         }
 
@@ -196,13 +196,13 @@ library (igra_asap7_SL_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "18.9922, 23.4672, 31.5499, 46.9861, 77.1595, 137.695, 262.38", \
-            "18.9916, 23.4738, 31.5884, 47.0278, 77.0929, 137.662, 262.366", \
-            "18.9774, 23.4319, 31.5604, 47.0577, 77.1059, 137.653, 262.355", \
-            "19.0123, 23.3904, 31.4957, 47.0408, 77.3875, 137.66, 262.383", \
-            "18.8809, 23.3628, 31.3466, 46.7304, 77.4205, 137.663, 262.406", \
-            "18.9561, 23.5036, 31.5573, 46.913, 77.1476, 137.645, 262.385", \
-            "19.3513, 23.8917, 31.9537, 47.2552, 77.4369, 137.742, 262.416" \
+            "18.992, 23.4672, 31.5487, 46.9867, 77.1589, 137.694, 262.38", \
+            "18.9914, 23.4737, 31.5884, 47.0281, 77.0922, 137.662, 262.366", \
+            "18.9771, 23.4317, 31.5605, 47.0581, 77.105, 137.653, 262.355", \
+            "19.0125, 23.39, 31.4958, 47.0411, 77.3885, 137.83, 262.383", \
+            "18.8808, 23.3628, 31.3466, 46.7312, 77.4205, 137.663, 262.406", \
+            "19.0654, 23.504, 31.5573, 46.912, 77.1481, 137.645, 262.385", \
+            "19.3526, 23.8908, 31.9537, 47.2549, 77.4369, 137.741, 262.416" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_SL_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.490829;
-      rise_capacitance : 0.490829;
-      rise_capacitance_range (0.488909, 0.490829);
-      fall_capacitance : 0.489414;
-      fall_capacitance_range (0.48854, 0.489414);
+      capacitance : 0.491286;
+      rise_capacitance : 0.491286;
+      rise_capacitance_range (0.488909, 0.491286);
+      fall_capacitance : 0.489413;
+      fall_capacitance_range (0.488511, 0.489413);
       max_transition : 320;
       clock : true;
     }
@@ -235,22 +235,22 @@ library (igra_asap7_SL_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.56403;
+      capacitance : 0.56404;
       rise_capacitance : 0.560097;
       rise_capacitance_range (0.36405, 0.560097);
-      fall_capacitance : 0.56403;
-      fall_capacitance_range (0.376311, 0.56403);
+      fall_capacitance : 0.56404;
+      fall_capacitance_range (0.376311, 0.56404);
       max_transition : 320;
     }
     pin (SI) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.605249;
-      rise_capacitance : 0.605249;
-      rise_capacitance_range (0.391521, 0.605249);
+      capacitance : 0.605234;
+      rise_capacitance : 0.605234;
+      rise_capacitance_range (0.391527, 0.605234);
       fall_capacitance : 0.60165;
-      fall_capacitance_range (0.383563, 0.60165);
+      fall_capacitance_range (0.383617, 0.60165);
       max_transition : 320;
     }
   }

@@ -6,12 +6,12 @@
 - delay grid: 7 × 7 (delay_template_7x7)
 - transients simulated: 1158
 - answered from cache: 0
-- ngspice solve time (s): 890.4
-- Newton iterations per time point: 2.77
+- ngspice solve time (s): 864.6
+- Newton iterations per time point: 2.71
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 167.5
+- wall time (s): 162.4
 - jobs: 6
-- stage wall times (s): recognise 1.1, confirm 21.7, capacitance 10.3, delay tables 134.0
+- stage wall times (s): recognise 1.1, confirm 20.2, capacitance 9.9, delay tables 130.9
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)
@@ -22,7 +22,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 |---|---|---|---|
 | cell_fall | 18 | 4.1 % | 14.1 % |
 | cell_rise | 17 | 4.4 % | 31.3 % |
-| fall_capacitance | 19 | 2.4 % | 3.8 % |
+| fall_capacitance | 19 | 2.5 % | 3.8 % |
 | fall_transition | 18 | 3.0 % | 6.0 % |
 | rise_capacitance | 19 | 1.4 % | 3.7 % |
 | rise_transition | 17 | 2.0 % | 18.1 % |
@@ -52,8 +52,8 @@ fall_capacitance (19 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_transition (882 points)
-      0–2 % | ###                                      61
-      2–5 % | #####################################    807
+      0–2 % | ###                                      63
+      2–5 % | #####################################    805
      5–10 % | #                                        14
     10–20 % |                                          0
     20–50 % |                                          0
@@ -95,9 +95,9 @@ Error per grid point, all tables of each kind:
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 6.3 % | 12.1 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 3.8 % | 5.1 % |
 | DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
-| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.6 % | 2.6 % |
+| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
+| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 4.4 % | 5.7 % |
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.3 % | 4.8 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 4.2 % | 4.4 % |
@@ -111,7 +111,7 @@ Error per grid point, all tables of each kind:
 | DHLx2 | CLK->Q rising_edge | cell_fall | 7×7 | 49 | 6.4 % | 14.1 % |
 | DHLx2 | CLK->Q rising_edge | fall_transition | 7×7 | 49 | 3.0 % | 3.8 % |
 | DHLx2 | D->Q combinational | cell_rise | 7×7 | 49 | 4.5 % | 16.1 % |
-| DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 2.0 % | 3.0 % |
+| DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 2.0 % | 2.9 % |
 | DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 4.0 % | 4.5 % |
 | DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 2.9 % | 3.8 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
@@ -123,13 +123,13 @@ Error per grid point, all tables of each kind:
 | DLLx1 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 4.3 % | 5.4 % |
 | DLLx1 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 3.1 % | 3.9 % |
 | DLLx1 | D->Q combinational | cell_rise | 7×7 | 49 | 4.1 % | 18.4 % |
-| DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 1.9 % | 2.9 % |
+| DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 2.0 % | 2.9 % |
 | DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 3.9 % | 4.3 % |
 | DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 2.9 % | 3.8 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
-| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.6 % | 2.6 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 3.1 % | 3.1 % |
-| DLLx1 | pin D | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
+| DLLx1 | pin D | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 4.1 % | 4.5 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 2.9 % | 4.4 % |
 | ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 4.0 % | 4.4 % |
@@ -140,7 +140,7 @@ Error per grid point, all tables of each kind:
 | ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 3.0 % | 5.7 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.3 % | 2.3 % |
 | ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
 | ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 0.8 % | 0.8 % |
 | ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
@@ -165,7 +165,7 @@ Error per grid point, all tables of each kind:
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 3.0 % | 4.0 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 2.0 % | 3.6 % |
 | DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 49 | 3.8 % | 4.2 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 2.1 % | 3.8 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 2.1 % | 3.9 % |
 | DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 147 | 11.3 % | 31.3 % |
 | DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 7.2 % | 18.1 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 4.2 % | 14.8 % |
@@ -183,16 +183,16 @@ Error per grid point, all tables of each kind:
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 3.5 % | 3.9 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 2.9 % | 4.3 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 3.6 % | 3.9 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 3.0 % | 4.3 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 2.9 % | 4.3 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 4.7 % | 5.4 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 3.2 % | 5.0 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 49 | 4.7 % | 5.7 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 3.1 % | 4.2 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 4.7 % | 5.7 % |
 | DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 3.1 % | 4.2 % |
-| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.2 % | 0.2 % |
-| DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.7 % | 0.7 % |
-| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.1 % | 0.1 % |
+| DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.9 % | 0.9 % |
+| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.3 % | 2.3 % |
 | DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 0.3 % | 0.3 % |
 | DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |

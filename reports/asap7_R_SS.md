@@ -6,12 +6,12 @@
 - delay grid: 7 × 7 (delay_template_7x7)
 - transients simulated: 1158
 - answered from cache: 0
-- ngspice solve time (s): 871.7
-- Newton iterations per time point: 2.74
+- ngspice solve time (s): 829.9
+- Newton iterations per time point: 2.69
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 167.0
+- wall time (s): 159.2
 - jobs: 6
-- stage wall times (s): recognise 0.9, confirm 26.7, capacitance 10.3, delay tables 128.7
+- stage wall times (s): recognise 1.1, confirm 23.3, capacitance 9.7, delay tables 124.8
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)
@@ -24,7 +24,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 | cell_rise | 17 | 6.9 % | 15.0 % |
 | fall_capacitance | 19 | 3.8 % | 6.4 % |
 | fall_transition | 18 | 7.0 % | 9.6 % |
-| rise_capacitance | 19 | 2.8 % | 6.8 % |
+| rise_capacitance | 19 | 2.7 % | 6.6 % |
 | rise_transition | 17 | 4.1 % | 7.6 % |
 
 Error per grid point, all tables of each kind:
@@ -39,14 +39,14 @@ cell_fall (882 points)
      ≥ 50 % |                                          0
 cell_rise (833 points)
       0–2 % |                                          0
-      2–5 % | ####                                     78
-     5–10 % | ##################################       698
-    10–20 % | ###                                      57
+      2–5 % | ####                                     80
+     5–10 % | #################################        695
+    10–20 % | ###                                      58
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_capacitance (19 points)
-      0–2 % | ####                                     2
-      2–5 % | #########################                12
+      0–2 % | ##                                       1
+      2–5 % | ###########################              13
      5–10 % | ###########                              5
     10–20 % |                                          0
     20–50 % |                                          0
@@ -67,8 +67,8 @@ rise_capacitance (19 points)
      ≥ 50 % |                                          0
 rise_transition (833 points)
       0–2 % |                                          0
-      2–5 % | ##########################               550
-     5–10 % | ##############                           283
+      2–5 % | ##########################               551
+     5–10 % | ##############                           282
     10–20 % |                                          0
     20–50 % |                                          0
      ≥ 50 % |                                          0
@@ -82,7 +82,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 |---|---|---|---|
 | cell_fall | 9 | 13.3 % | 40.1 % |
 | cell_rise | 8 | 15.9 % | 56.6 % |
-| fall_capacitance | 4 | 62.3 % | 67.1 % |
+| fall_capacitance | 4 | 62.3 % | 67.0 % |
 | fall_transition | 9 | 33.0 % | 55.9 % |
 | rise_capacitance | 4 | 62.3 % | 67.2 % |
 | rise_transition | 8 | 52.5 % | 66.5 % |
@@ -142,8 +142,8 @@ rise_transition (392 points)
 | DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 4.3 % | 6.0 % |
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 8.9 % | 12.0 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 7.4 % | 8.7 % |
-| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
 | DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
 | DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 7.3 % | 8.3 % |
@@ -160,11 +160,11 @@ rise_transition (392 points)
 | DHLx2 | CLK->Q rising_edge | fall_transition | 7×7 | 49 | 6.9 % | 8.0 % |
 | DHLx2 | D->Q combinational | cell_rise | 7×7 | 49 | 6.3 % | 13.0 % |
 | DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 4.0 % | 6.0 % |
-| DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 6.7 % | 7.9 % |
+| DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 6.7 % | 7.8 % |
 | DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 6.9 % | 7.9 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
-| DHLx2 | pin D | rise_capacitance | 1 | 1 | 6.8 % | 6.8 % |
+| DHLx2 | pin D | rise_capacitance | 1 | 1 | 6.6 % | 6.6 % |
 | DHLx2 | pin D | fall_capacitance | 1 | 1 | 6.4 % | 6.4 % |
 | DLLx1 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 6.0 % | 7.6 % |
 | DLLx1 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 3.9 % | 5.3 % |
@@ -173,22 +173,22 @@ rise_transition (392 points)
 | DLLx1 | D->Q combinational | cell_rise | 7×7 | 49 | 6.1 % | 13.8 % |
 | DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 3.9 % | 5.7 % |
 | DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 6.5 % | 7.9 % |
-| DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 7.0 % | 8.2 % |
+| DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 7.0 % | 7.9 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
+| DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 5.1 % | 5.1 % |
-| DLLx1 | pin D | fall_capacitance | 1 | 1 | 5.4 % | 5.4 % |
+| DLLx1 | pin D | fall_capacitance | 1 | 1 | 5.3 % | 5.3 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 7.0 % | 8.2 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 7.1 % | 8.3 % |
 | ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 6.9 % | 8.1 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 6.9 % | 8.8 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 7.0 % | 8.8 % |
 | ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 7.0 % | 15.0 % |
 | ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 4.1 % | 6.9 % |
 | ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 7.5 % | 8.6 % |
-| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 6.9 % | 9.6 % |
-| ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 7.0 % | 9.6 % |
+| ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
-| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.8 % | 2.8 % |
+| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | ICGx3 | pin SE | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
 | ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
@@ -198,7 +198,7 @@ rise_transition (392 points)
 | SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 7.1 % | 7.8 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
-| SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 3.1 % | 3.1 % |
+| SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
 | SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 5.8 % | 5.8 % |
 | SDFHx2 | pin D | rise_capacitance | 1 | 1 | 4.1 % | 4.1 % |
 | SDFHx2 | pin D | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
@@ -229,23 +229,23 @@ rise_transition (392 points)
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | cell_fall | 7×7 | 49 | 6.5 % | 7.8 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | fall_transition | 7×7 | 49 | 6.9 % | 7.6 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 6.2 % | 7.7 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 6.9 % | 8.5 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 6.9 % | 8.4 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 6.3 % | 7.9 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 7.0 % | 7.8 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 7.7 % | 8.4 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 7.1 % | 8.7 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 7.0 % | 8.7 % |
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 49 | 7.7 % | 8.5 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 6.9 % | 7.6 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 6.8 % | 7.6 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 7.7 % | 8.5 % |
-| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 6.9 % | 7.6 % |
+| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 6.8 % | 7.6 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.9 % | 3.9 % |
-| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.6 % | 3.6 % |
+| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
 | DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.4 % | 3.4 % |
-| DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 2.9 % | 2.9 % |
-| DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.3 % | 0.3 % |
-| DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
-| DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.4 % | 0.4 % |
+| DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 20.7 % | 41.2 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 41.8 % | 65.8 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 13.1 % | 33.6 % |
@@ -272,7 +272,7 @@ rise_transition (392 points)
 | ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 49 | 52.9 % | 66.3 % |
 | ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 294 | 14.1 % | 51.0 % |
 | ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 294 | 45.8 % | 66.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 13.3 % | 40.1 % |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 13.3 % | 40.0 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 37.7 % | 55.8 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 13.0 % | 40.1 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 38.5 % | 55.8 % |
@@ -283,8 +283,8 @@ rise_transition (392 points)
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 60.1 % | 60.1 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 60.2 % | 60.2 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 51.2 % | 51.2 % |
-| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 51.6 % | 51.6 % |
+| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 51.7 % | 51.7 % |
 | ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 64.5 % | 64.5 % |
 | ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 64.4 % | 64.4 % |
 | ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 67.2 % | 67.2 % |
-| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 67.1 % | 67.1 % |
+| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 67.0 % | 67.0 % |

@@ -6,12 +6,12 @@
 - delay grid: 7 × 7 (delay_template_7x7)
 - transients simulated: 1158
 - answered from cache: 0
-- ngspice solve time (s): 805.6
-- Newton iterations per time point: 2.77
+- ngspice solve time (s): 945.1
+- Newton iterations per time point: 2.72
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 154.7
+- wall time (s): 177.7
 - jobs: 6
-- stage wall times (s): recognise 1.7, confirm 23.0, capacitance 11.1, delay tables 118.4
+- stage wall times (s): recognise 1.1, confirm 21.7, capacitance 9.4, delay tables 145.1
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)
@@ -52,8 +52,8 @@ fall_capacitance (19 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_transition (882 points)
-      0–2 % | #############                            279
-      2–5 % | ###########################              588
+      0–2 % | #############                            280
+      2–5 % | ###########################              587
      5–10 % | #                                        13
     10–20 % |                                          2
     20–50 % |                                          0
@@ -94,7 +94,7 @@ Error per grid point, all tables of each kind:
 | DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 1.3 % | 2.2 % |
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 5.5 % | 12.5 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 3.0 % | 4.0 % |
-| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.8 % | 1.8 % |
 | DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
@@ -128,16 +128,16 @@ Error per grid point, all tables of each kind:
 | DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 2.2 % | 6.5 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
-| DLLx1 | pin D | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
-| DLLx1 | pin D | fall_capacitance | 1 | 1 | 2.8 % | 2.8 % |
+| DLLx1 | pin D | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| DLLx1 | pin D | fall_capacitance | 1 | 1 | 2.6 % | 2.6 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 3.0 % | 4.0 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 2.1 % | 5.2 % |
 | ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 2.8 % | 3.7 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 2.1 % | 5.3 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 2.1 % | 5.2 % |
 | ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 4.4 % | 19.8 % |
 | ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 1.1 % | 3.3 % |
 | ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 3.0 % | 4.8 % |
-| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 2.1 % | 5.3 % |
+| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 2.1 % | 5.2 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
@@ -148,7 +148,7 @@ Error per grid point, all tables of each kind:
 | SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 1.3 % | 2.2 % |
 | SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 5.7 % | 11.6 % |
 | SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 2.4 % | 3.6 % |
-| SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 1.8 % | 1.8 % |
 | SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 2.3 % | 2.3 % |
@@ -157,7 +157,7 @@ Error per grid point, all tables of each kind:
 | SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 0.4 % | 0.4 % |
 | SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 4.3 % | 11.3 % |
-| DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 1.3 % | 2.4 % |
+| DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 1.3 % | 2.5 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 5.7 % | 11.8 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 3.1 % | 4.3 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | cell_rise | 7×7 | 49 | 2.1 % | 3.1 % |
@@ -190,14 +190,14 @@ Error per grid point, all tables of each kind:
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 2.2 % | 4.2 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 3.7 % | 4.8 % |
 | DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 2.3 % | 4.2 % |
-| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.4 % | 0.4 % |
-| DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.1 % | 1.1 % |
-| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
+| DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.6 % | 0.6 % |
+| DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| DFFASRHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.2 % | 2.2 % |
 | DFFASRHQNx1 | pin RESETN | rise_capacitance | 1 | 1 | 0.3 % | 0.3 % |
 | DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.7 % | 0.7 % |
 | DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 0.4 % | 0.4 % |
-| DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 0.3 % | 0.3 % |
+| DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | no shipped table |  |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | no shipped table |  |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | no shipped table |  |

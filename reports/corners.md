@@ -5,14 +5,14 @@ Error against the shipped library of the same flavour and corner, extracted netl
 | flavour | corner | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|
 | R | TT | 4.7 % (15.1 %) | 5.3 % (13.1 %) | 2.8 % (5.2 %) | 4.2 % (7.6 %) |
-| R | FF | 4.0 % (29.7 %) | 3.9 % (12.9 %) | 1.8 % (16.0 %) | 2.5 % (5.5 %) |
+| R | FF | 4.0 % (29.7 %) | 3.9 % (12.9 %) | 1.8 % (15.9 %) | 2.5 % (5.5 %) |
 | R | SS | 6.9 % (15.0 %) | 7.6 % (13.2 %) | 4.1 % (7.6 %) | 7.0 % (9.6 %) |
 | L | TT | 4.4 % (31.3 %) | 4.1 % (14.1 %) | 2.0 % (18.1 %) | 3.0 % (6.0 %) |
 | L | FF | 3.4 % (26.9 %) | 2.8 % (13.8 %) | 1.1 % (18.3 %) | 1.7 % (6.6 %) |
 | L | SS | 5.9 % (35.8 %) | 6.0 % (14.1 %) | 3.2 % (15.5 %) | 5.1 % (7.5 %) |
 | SL | TT | 3.6 % (28.4 %) | 3.2 % (15.3 %) | 1.3 % (17.4 %) | 2.2 % (10.6 %) |
-| SL | FF | 2.7 % (29.1 %) | 2.1 % (14.8 %) | 0.8 % (17.4 %) | 1.3 % (13.2 %) |
-| SL | SS | 5.1 % (32.8 %) | 5.0 % (15.8 %) | 2.3 % (18.1 %) | 3.8 % (8.3 %) |
+| SL | FF | 2.7 % (29.1 %) | 2.1 % (14.8 %) | 0.8 % (17.2 %) | 1.3 % (13.2 %) |
+| SL | SS | 5.1 % (32.8 %) | 5.0 % (15.8 %) | 2.3 % (18.0 %) | 3.8 % (8.3 %) |
 
 Delay of each characterised delay table (cell_rise, cell_fall) against the same table of the reference run: per table the median ratio over its grid, then the median over tables. For information, the sky130 corner ratios of the reference document (and2_0) beside them.
 
