@@ -368,7 +368,7 @@ class TableTask:
     def settling(self) -> tuple[Transient, tuple[LevelCheck, ...]]:
         """The scenario's walk under the check's load (see measure.settled)."""
         farad = self.load * self.bench.shape.conventions.cap_scale
-        return settled.settling(self.bench, self.scen.walk, self.pace, farad, (self.scen.output,), self.context)
+        return settled.settling(self.bench, self.scen.walk, self.pace, farad, self.scen.output, self.context)
 
     def whole(self, trial: Transient) -> Transient:
         """The same trial in one deck after the whole walk from uic, its edges as long after the walk's

@@ -24,16 +24,16 @@ REST = 1e-12    # s: the settling run ends this long after the walk's last slot,
                 # "timestep too small"; abstol 10 pA (decks/transient.sp.j2) took most of that away.
 
 
-def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, outputs: tuple[str, ...],
+def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, output: str,
              context: str) -> tuple[Transient, tuple[LevelCheck, ...]]:
-    """The walk (fast edges) under `farad` on each output, its steps checked against the plan, ending
+    """The walk (fast edges) under `farad` on the observed output, its steps checked against the plan, ending
     REST after its last slot (just the settling from uic where the walk has no step)."""
     conv = bench.shape.conventions
     timed = schedule(walk, bench.shape, pace, farad, pace.fast_slew)
     measures, checks = checks_for(walk, timed, conv.vdd)
     settled = timed.ends[-1] if timed.ends else timed.stop - pace.tail
     run = Transient(purpose=f"{context} settled start", initial=walk.initial, edges=timed.edges,
-                    loads=tuple((o, farad) for o in outputs), measures=tuple(measures),
+                    loads=((output, farad),), measures=tuple(measures),
                     stop=settled + REST, saved=("all",))
     return run, tuple(checks)
 
