@@ -9,7 +9,7 @@ COMB   := INVx1,BUFx2,NAND2xp5,NOR2xp33,AND2x2,OR2x2,XOR2xp5,XNOR2xp5,AOI21xp5,O
 SAMPLE := samples/asap7_R_TT
 MERGED := $(SAMPLE)/igra_asap7_R_TT.lib
 
-.PHONY: demo test samples sample-library corners flow reports bench clean
+.PHONY: demo test samples corners flow signoff reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
@@ -24,30 +24,38 @@ demo: $(BIN)/igra
 test: $(BIN)/igra
 	$(BIN)/python -m pytest -q
 
-# the committed R_TT sample: the eight flops, latches and clock gate, and the combinational cells
-# Yosys needs, with every constraint table (about 15 minutes on 8 cores)
-samples: $(BIN)/igra
-	$(BIN)/igra characterize --cells $(SEQ8),$(COMB) --out $(SAMPLE) --report reports/asap7_R_TT.md \
-	  --offgrid 20 --jobs $(JOBS)
-	$(MAKE) sample-library
+# the committed R samples at TT, FF and SS: the eight flops, latches and clock gate, and the
+# combinational cells Yosys and the flow need, with every constraint table (about 15 minutes per
+# corner on 8 cores); each corner merged into one library. `make samples SAMPLE_CORNERS=FF` redoes one.
+SAMPLE_CORNERS ?= TT FF SS
+samples: $(addprefix sample-,$(SAMPLE_CORNERS))
 
-# delay tables of the eight cells at every corner and flavour (one run, cache shared); the samples
-# and reports the repository keeps are copied out of work/corners
+sample-%: $(BIN)/igra
+	$(BIN)/igra characterize --cells $(SEQ8),$(COMB) --corner $* --out samples/asap7_R_$* \
+	  --report reports/asap7_R_$*.md --offgrid 20 --jobs $(JOBS)
+	$(BIN)/igra merge $$(ls samples/asap7_R_$*/*.lib | grep -v /igra_asap7_R_) \
+	  --out samples/asap7_R_$*/igra_asap7_R_$*.lib
+
+# delay tables of the eight cells in the L and SL flavours at every corner (one run, cache shared);
+# the L_TT and SL_TT samples are copied out of work/corners; reports/corners.md sets every corner and
+# flavour beside the shipped libraries and beside each other, from the libraries written
 corners: $(BIN)/igra
-	$(BIN)/igra characterize --cells $(SEQ8) --flavour R,L,SL --corner TT,FF,SS --no-checks \
+	$(BIN)/igra characterize --cells $(SEQ8) --flavour L,SL --corner TT,FF,SS --no-checks \
 	  --out work/corners --jobs $(JOBS)
-	for run in R_FF R_SS L_TT SL_TT; do mkdir -p samples/asap7_$$run && \
+	for run in L_TT SL_TT; do mkdir -p samples/asap7_$$run && \
 	  cp work/corners/asap7_$$run/*.lib samples/asap7_$$run/ && \
 	  cp work/corners/asap7_$$run/report.md reports/asap7_$$run.md; done
-	cp work/corners/corners.md reports/corners.md
-
-# the per-cell sample files joined into one library
-sample-library: $(BIN)/igra
-	$(BIN)/igra merge $(filter-out $(MERGED),$(wildcard $(SAMPLE)/*.lib)) --out $(MERGED)
+	$(BIN)/igra corners samples/asap7_R_TT samples/asap7_R_FF samples/asap7_R_SS \
+	  $(wildcard work/corners/asap7_*) --out reports/corners.md
 
 # the OpenSTA pipeline and the Yosys mapping on the merged sample library
 flow: $(BIN)/igra
 	$(BIN)/igra flow --lib $(MERGED) --out work/flow
+
+# counter and pipeline through ORFS on the R_TT sample, timed with their routed netlists and SPEFs at
+# the scenes of flows/signoff.toml with the R_TT/FF/SS samples and with the kit's libraries
+signoff: $(BIN)/igra
+	$(BIN)/igra signoff --out work/signoff --report reports/signoff.md --jobs $(JOBS)
 
 reports: $(BIN)/igra
 	$(BIN)/igra compare-arcs --cells $(SEQ8) --markdown reports/arc-differences.md > /dev/null

@@ -8,18 +8,20 @@ import sys
 import time
 from pathlib import Path
 
-from . import netlist, report
+from . import corners, netlist, report
 from .cache import Cache, CacheError
 from .characterize import Characterizer, Options, shipped_liberty
 from .confirm import both_asserted_levels, confirm
 from .discover import RecognitionError, discovery_json, recognise
 from .explain import explain, histogram_png
-from .kit import CORNERS, FLAVOURS, KitError
+from .kit import CORNERS, FLAVOURS, Kit, KitError
 from .liberty import compare, merge, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
 from .simulate import HEAVY
 from .liberty.writer import write_library
+from .signoff import orfs, verdict
+from .signoff import spec as signoff_spec
 from .verify import ToolError, flow, offgrid, pathcheck
 from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
@@ -43,19 +45,18 @@ def _characterize(args) -> int:
         if f not in FLAVOURS or c not in CORNERS:
             raise KitError(f"unknown flavour/corner {f}/{c}: flavours {', '.join(FLAVOURS)}, corners {', '.join(CORNERS)}")
     out = Path(args.out)
-    runs = {}
+    folders = []
     for flavour, corner in combos:
         where = out if len(combos) == 1 else out / f"asap7_{flavour}_{corner}"
         md = Path(args.report) if args.report and len(combos) == 1 else where / "report.md"
-        runs[(flavour, corner)] = _characterize_one(args, flavour, corner, where, md, work)
+        _characterize_one(args, flavour, corner, where, md, work)
+        folders.append(where)
     if len(combos) > 1:
-        path = out / "corners.md"
-        report.write_corners(path, runs)
-        print(path)
+        print(corners.write(out / "corners.md", folders))
     return 0
 
 
-def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work: Path) -> list:
+def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work: Path) -> None:
     opts = Options(cells=args.cells.split(","), flavour=flavour, corner=corner,
                    netlist_kind=args.netlist, out=out, jobs=args.jobs, shape=args.input_shape, work=work,
                    checks=not args.no_checks, executor=args.executor, scheduler=args.scheduler)
@@ -87,7 +88,6 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
     total = stats.simulated + stats.cached
     print(f"{ch.kit.tag}: {stats.simulated} transients simulated, {stats.cached} of {total} from cache "
           f"({100 * stats.cached / max(total, 1):.0f} % hits)", file=sys.stderr)
-    return results
 
 
 def _recognised(args, ch: Characterizer):
@@ -221,6 +221,36 @@ def _flow(args) -> int:
     return 0 if passed else 1
 
 
+def _corners(args) -> int:
+    print(corners.write(Path(args.out), [Path(f) for f in args.runs]))
+    return 0
+
+
+def _signoff(args) -> int:
+    spec = signoff_spec.load(Path(args.spec))
+    designs = args.designs.split(",") if args.designs else list(spec.designs)
+    libraries = {c: Path(args.libraries.replace("{corner}", c)) for c in sorted({s.library for s in spec.scenes})}
+    try:
+        results = verdict.signoff(spec, designs, libraries, Kit.from_env(), Path(args.out), args.jobs)
+    except (ToolError, orfs.FlowError, signoff_spec.SpecError) as exc:
+        print(f"igra: error: {exc}", file=sys.stderr)
+        return 2
+    context = [f"spec: {spec.path.name}; Igra's libraries: " + ", ".join(f"{c} {p}" for c, p in libraries.items())
+               + "; the kit's: its shipped NLDM libraries (R, every family) of each corner",
+               f"flow: OpenROAD-flow-scripts, platform {spec.platform}, LIB_FILES = Igra's TT library without the "
+               "cells the LEF does not lay out; " + "; ".join(
+                   f"{r.design.name} {r.seconds['flow']:.0f} s, {r.flow.drc_errors} DRC violations" for r in results)]
+    text, beyond = verdict.report(spec, results, context)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+    print(text)
+    failed = [g for r in results for g in r.gates if not g.passed]
+    for g in failed:
+        print(f"FAIL  {g.design}: {g.what}: " + "; ".join(g.failures), file=sys.stderr)
+    return 1 if failed else 0
+
+
 def _check_lib(args) -> int:
     found = check_library(Path(args.library), Path(args.against), args.tolerance)
     for f in found:
@@ -307,6 +337,22 @@ def parser() -> argparse.ArgumentParser:
     f.add_argument("--flavour", default="R", choices=FLAVOURS, help="with --path-check: the netlists' flavour")
     f.add_argument("--work", default="work")
     f.set_defaults(func=_flow)
+
+    n = sub.add_parser("corners", help="corners and flavours beside each other and the kit, from written libraries")
+    n.add_argument("runs", metavar="DIR", nargs="+", help="folders asap7_<flavour>_<corner> of per-cell libraries")
+    n.add_argument("--out", required=True, help="the report (e.g. reports/corners.md)")
+    n.set_defaults(func=_corners)
+
+    g = sub.add_parser("signoff", help="the spec's designs through ORFS on Igra's TT library, timed at every scene "
+                                       "with Igra's libraries and the kit's")
+    g.add_argument("--spec", default=str(signoff_spec.SPEC), help="the sign-off spec (default flows/signoff.toml)")
+    g.add_argument("--designs", help="comma-separated designs of the spec (default: all)")
+    g.add_argument("--libraries", default="samples/asap7_R_{corner}/igra_asap7_R_{corner}.lib",
+                   help="Igra's merged library of each corner, {corner} standing for TT, FF, SS")
+    g.add_argument("--out", default="work/signoff", help="run folders (flow, OpenSTA scripts and logs)")
+    g.add_argument("--report", help="write the verdict report here (e.g. reports/signoff.md)")
+    g.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="NUM_CORES of the flow")
+    g.set_defaults(func=_signoff)
     return p
 
 

@@ -53,8 +53,21 @@ def merge(paths: list[Path], name: str) -> str:
             if cell in cells:
                 raise MergeError(f"duplicate cell {cell}: in {origin[cell]} and in {path}")
             cells[cell], origin[cell] = group, path
+    return _join(header, cells, name)
+
+
+def _join(header: str, cells: dict[str, str], name: str) -> str:
     header = LIBRARY.sub(f"library ({name}) {{", header, count=1).rstrip()
     return header + "\n\n" + "\n\n".join("  " + cells[c] for c in sorted(cells)) + "\n}\n"
+
+
+def subset(path: Path, keep: set[str], out: Path, name: str | None = None) -> tuple[Path, list[str]]:
+    """The library at `path` with only the cells in `keep`, written to `out` (named after the file unless
+    `name` is given); returns the file and the cells left out."""
+    header, cells = split(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(_join(header, {c: g for c, g in cells.items() if c in keep}, name or out.stem))
+    return out, sorted(set(cells) - keep)
 
 
 def write(paths: list[Path], out: Path, name: str | None = None) -> Path:

@@ -16,10 +16,14 @@ class ToolError(RuntimeError):
 
 def run_sta(script: str, env: dict[str, str], timeout: int = 600) -> str:
     """Run one of Igra's Tcl scripts in OpenSTA; return everything it printed."""
-    path = Path(str(STA_DIR / script))
+    return run_tcl(Path(str(STA_DIR / script)), env, timeout)
+
+
+def run_tcl(path: Path, env: dict[str, str] | None = None, timeout: int = 600) -> str:
+    """Run a Tcl file in OpenSTA; return everything it printed."""
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True,
-                              text=True, timeout=timeout, env={**os.environ, **env})
+                              text=True, timeout=timeout, env={**os.environ, **(env or {})})
     except FileNotFoundError:
         raise ToolError("OpenSTA (sta) is not on PATH") from None
     return done.stdout + done.stderr

@@ -6,20 +6,26 @@ from __future__ import annotations
 import os
 import time
 from collections import defaultdict
+from pathlib import Path
 
 import pytest
 
 from igra.characterize import Characterizer, Options
+from igra.liberty import merge
+from igra.signoff import spec as signoff_spec
+from igra.signoff import verdict
 from igra.verify import offgrid
 
-# The fixed sample CI characterises: four sequential kinds on the full grid (the constraint tables of
-# the flip-flop and the latch too), and the combinational cells Yosys needs to map a small design.
+# The fixed sample CI characterises: four sequential kinds on the full grid with every constraint
+# table (the sign-off times the pipeline, which uses all four, at TT with them), and the combinational
+# cells Yosys and the flow need to map, buffer and tie off the counter and the pipeline.
 SEQUENTIAL = ["DFFHQNx1", "DHLx2", "ICGx3", "DFFASRHQNx1"]
-WITH_CHECKS = ("DFFHQNx1", "DHLx2")
 COMBINATIONAL = ["INVx1", "BUFx2", "NAND2xp5", "NOR2xp33", "XOR2xp5", "TIEHIx1", "TIELOx1"]
+SAMPLES = Path(__file__).parents[2] / "samples"
 
 JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))   # workers (CI sets its core count)
 FAULTS: list[str] = []                    # one line per caught fault, printed at the end
+NOTES: list[str] = []                     # what the sign-off timed, and its verdict table
 STAGES: dict[str, float] = defaultdict(float)
 
 
@@ -28,12 +34,32 @@ def library(tmp_path_factory):
     start = time.monotonic()
     root = tmp_path_factory.mktemp("library")
     ch = Characterizer(Options(cells=SEQUENTIAL + COMBINATIONAL, out=root / "out", work=root / "work",
-                               jobs=JOBS, check_cells=WITH_CHECKS))
+                               jobs=JOBS))
     results = ch.run()
     paths = ch.write(results)
     points = offgrid.check(ch, results, dict(zip([r.name for r in results], paths)), 20)
     STAGES["characterise the CI sample (ngspice)"] += time.monotonic() - start
     return ch, results, paths, points
+
+
+@pytest.fixture(scope="session")
+def signoff(library, tmp_path_factory):
+    """Counter and pipeline through ORFS on the CI sample's TT library, timed at every scene of the spec:
+    TT with the CI sample, FF and SS with the committed samples (no time on 2 cores for fresh ones)."""
+    _, _, paths, _ = library
+    root = tmp_path_factory.mktemp("signoff")
+    spec = signoff_spec.load()
+    libraries = {"TT": merge.write(paths, root / "igra_ci_TT.lib"),
+                 **{c: SAMPLES / f"asap7_R_{c}" / f"igra_asap7_R_{c}.lib" for c in ("FF", "SS")}}
+    results = verdict.signoff(spec, list(spec.designs), libraries, library[0].kit, root / "run", JOBS)
+    for res in results:
+        for stage, seconds in res.seconds.items():
+            STAGES[f"sign-off: {res.design.name} {stage}"] += seconds
+    text, _ = verdict.report(spec, results, [f"{c}: {p.name}" for c, p in libraries.items()])
+    NOTES.append("Sign-off: the TT library characterised afresh by CI; FF and SS from the committed samples "
+                 "(samples/asap7_R_FF, samples/asap7_R_SS).")
+    NOTES.extend(text.split("## Gates")[0].split("## Verdicts")[1].strip().splitlines())
+    return spec, libraries, results, root
 
 
 @pytest.fixture(scope="session")
@@ -57,6 +83,10 @@ def pytest_terminal_summary(terminalreporter):
     if FAULTS:
         terminalreporter.section("planted faults, each caught on its arc")
         for line in FAULTS:
+            terminalreporter.write_line(line)
+    if NOTES:
+        terminalreporter.section("sign-off")
+        for line in NOTES:
             terminalreporter.write_line(line)
     if STAGES:
         terminalreporter.section("stage times")

@@ -1,29 +1,38 @@
-"""Corner and flavour ratios between runs, on hand-made tables."""
-from types import SimpleNamespace as NS
-
+"""Corner and flavour ratios between libraries, on hand-made tables."""
 import numpy as np
 import pytest
 
-from igra import report
+from igra import corners
+from igra.report import CHECK_FLOOR
+
+ARC = ("QN", "CLK", "rising_edge", "inverting", "")
+HOLD = ("D", "CLK", "hold_rising", "", "")
 
 
-def _run(scale: float, cell: str = "DFFHQNx1") -> list:
+def _tables(scale: float, flavour: str = "R", cell: str = "DFFHQNx1") -> dict:
     base = np.array([[10.0, 20.0], [30.0, 40.0]])
-    tables = {"CLK->QN": [NS(name="cell_rise", values=base * scale), NS(name="cell_fall", values=base * scale),
-                          NS(name="rise_transition", values=base)]}
-    return [NS(name=cell, tables=tables)]
+    name = f"{cell}_ASAP7_75t_{flavour}"
+    return {(name, ARC, "cell_rise"): base * scale, (name, ARC, "cell_fall"): base * scale,
+            (name, ARC, "rise_transition"): base,
+            (name, HOLD, "rise_constraint"): np.array([[-2.0, 10.0], [-20.0, 6.0]]) * scale}
 
 
-def test_corners_against_tt_and_flavours_against_r():
-    runs = {("R", "TT"): _run(1.0), ("R", "SS"): _run(1.5), ("L", "TT"): _run(0.8), ("L", "SS"): _run(1.2)}
-    ratios = report.corner_ratios(runs)
-    assert ("R", "TT") not in ratios
-    assert ratios[("R", "SS")][("R", "TT")]["median"] == pytest.approx(1.5)
-    assert ratios[("L", "TT")][("R", "TT")]["median"] == pytest.approx(0.8)
-    assert ratios[("L", "SS")][("L", "TT")]["median"] == pytest.approx(1.5)
-    assert ratios[("L", "SS")][("R", "SS")]["median"] == pytest.approx(0.8)
-    assert all(v["tables"] == 2 for found in ratios.values() for v in found.values())   # transitions left out
+def test_a_corner_against_tt_and_a_flavour_against_r():
+    ss = corners.ratios(_tables(1.5), _tables(1.0), "R")
+    assert ss["delay"] == pytest.approx([1.5, 1.5])                  # transitions left out
+    assert ss["hold_rising"] == pytest.approx([1.5])
+    lvt = corners.ratios(_tables(0.8, "L"), _tables(1.0, "R"), "R")
+    assert lvt["delay"] == pytest.approx([0.8, 0.8])
 
 
 def test_tables_of_other_cells_are_not_compared():
-    assert report.corner_ratios({("R", "TT"): _run(1.0), ("R", "FF"): _run(0.7, cell="DHLx2")}) == {}
+    assert corners.ratios(_tables(0.7, cell="DHLx2"), _tables(1.0), "R") == {}
+
+
+def test_a_constraint_ratio_leaves_out_points_near_zero_and_of_the_other_sign():
+    base = np.array([-2.0, 10.0, -20.0, 6.0, 4.99])
+    ours = np.array([-3.0, 15.0, 5.0, 9.0, 100.0])
+    # kept: 10 → 15 and 6 → 9 (|base| ≥ 5 ps, same sign); -2 and 4.99 are under the floor, -20 → 5 flips
+    assert corners.ratio(ours, base, CHECK_FLOOR) == pytest.approx(1.5)
+    assert corners.ratio(np.array([1.0]), np.array([2.0]), CHECK_FLOOR) is None
+    assert corners.run_of("work/corners/asap7_SL_FF") == ("SL", "FF")

@@ -1,0 +1,9 @@
+"""Sign-off through layout: a design through OpenROAD-flow-scripts on Igra's typical library, then timed
+with its routed netlist and SPEF at the scenes of flows/signoff.toml, with Igra's libraries and with the
+kit's, side by side; every step a gate that fails on a miss.
+
+spec.py     the sign-off spec (flows/signoff.toml) and the SDC written from it, read back and compared
+orfs.py     the ORFS flow of one design and the gates on what it leaves (synthesis, logs, DRC)
+sta.py      the sign-off timing in OpenSTA (define_scene per scene) and what it reports
+verdict.py  Igra beside the kit per design and scene, the gates, reports/signoff.md
+"""

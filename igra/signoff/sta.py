@@ -1,0 +1,184 @@
+"""Sign-off timing in OpenSTA: a routed netlist and its SPEF at every scene of the spec (define_scene, one
+set of libraries and one RC corner each), rendered from igra/sta/signoff.tcl.j2, and what it reports:
+the worst setup and hold path of each scene pin by pin, the limits, the SPEF annotation, the SDC as
+OpenSTA holds it, and every warning. A path of another run can be timed again edge by edge, so that
+Igra's and the kit's libraries are compared on the same stages."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from ..verify import complaints, run_tcl
+from .spec import HeldSdc, Spec, read_sdc
+
+_ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "sta"), undefined=jinja2.StrictUndefined,
+                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+DELAYS = {"setup": "max", "hold": "min"}     # the check → OpenSTA's path delay
+_NUMBERS = r"((?:-?[\d.]+\s+)+)"
+
+
+@dataclass(frozen=True)
+class Step:
+    """One line of a path report with an incremental delay: a pin (the net to it and the arc of its cell
+    since the previous pin shown) or a named line such as "library setup time"."""
+    what: str       # instance/PIN, a port, or the named line
+    edge: str       # "^", "v", or "" for a named line
+    cell: str       # the cell type, "in"/"out" for a port, "" for a named line
+    delay: float
+    time: float
+
+    @property
+    def is_pin(self) -> bool:
+        return bool(self.edge)
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    scene: str
+    delay: str                 # max / min
+    startpoint: str
+    endpoint: str
+    slack: float
+    arrival: tuple[Step, ...]  # the launching clock path and the data path
+    required: tuple[Step, ...]  # the capturing clock path and the check
+
+    @property
+    def check(self) -> str:
+        """setup, hold, recovery, removal (library checks) or the named line that ends the required time."""
+        for s in self.required:
+            m = re.match(r"library (\w+) time", s.what)
+            if m:
+                return m.group(1)
+        return self.required[-1].what if self.required else ""
+
+    @property
+    def stages(self) -> list[tuple[str, Step]]:
+        """(section, step) of every pin and library check: the stages compared between libraries."""
+        return ([("arrival", s) for s in self.arrival if s.is_pin] +
+                [("required", s) for s in self.required if s.is_pin or s.what.startswith("library ")])
+
+    def options(self) -> list[str]:
+        """report_checks options that select this very path, edge by edge: from the launching pin (the
+        startpoint's clock pin, or the input port), through every later pin, to the endpoint."""
+        pins = [s for s in self.arrival if s.is_pin]
+        first = next((k for k, s in enumerate(pins) if s.what.startswith(self.startpoint + "/")
+                      or s.what == self.startpoint), None)
+        if first is None or first == len(pins) - 1:
+            raise ValueError(f"no launching pin of {self.startpoint} in the path to {self.endpoint}")
+        edge = lambda s: "rise" if s.edge == "^" else "fall"
+        ref = lambda s: f"[get_{'pins' if '/' in s.what else 'ports'} {{{s.what}}}]"
+        return ([f"-{edge(pins[first])}_from {ref(pins[first])}"] +
+                [f"-{edge(s)}_through {ref(s)}" for s in pins[first + 1:-1]] +
+                [f"-{edge(pins[-1])}_to {ref(pins[-1])}"])
+
+
+def parse_path(report: str, scene: str, delay: str) -> TimedPath | None:
+    """The path of least slack in a report_checks text (full_clock_expanded; one path per path group,
+    e.g. the clock's and the asynchronous one); None for "No paths found."."""
+    paths = [_one_path(p, scene, delay) for p in re.split(r"^(?=Startpoint: )", report, flags=re.M)[1:]]
+    return min(paths, key=lambda p: p.slack, default=None)
+
+
+def _one_path(report: str, scene: str, delay: str) -> TimedPath:
+    start = re.search(r"^Startpoint: (\S+)", report, re.M)
+    end = re.search(r"^Endpoint: (\S+)", report, re.M).group(1)
+    slack = float(re.search(r"^\s+(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", report, re.M).group(1))
+    body = report[report.index("Description"):]
+    arrival, required = body.split("data arrival time", 1)
+    required = required.split("data required time", 1)[0]
+    return TimedPath(scene, delay, start.group(1), end, slack, _steps(arrival), _steps(required))
+
+
+def _steps(text: str) -> tuple[Step, ...]:
+    out = []
+    for line in text.splitlines():
+        pin = re.match(rf"^\s*{_NUMBERS}([\^v])\s+(\S+)\s+\((.+?)\)\s*$", line)
+        named = re.match(rf"^\s*{_NUMBERS}([a-z].*?)\s*$", line)
+        if pin:
+            numbers = pin.group(1).split()
+            out.append(Step(pin.group(3), pin.group(2), pin.group(4), float(numbers[-2]), float(numbers[-1])))
+        elif named and len(named.group(1).split()) >= 2:
+            numbers = named.group(1).split()
+            out.append(Step(named.group(2), "", "", float(numbers[-2]), float(numbers[-1])))
+    return tuple(out)
+
+
+@dataclass(frozen=True)
+class SceneLibraries:
+    name: str
+    rc_corner: str
+    libraries: tuple[Path, ...]
+
+
+@dataclass(frozen=True)
+class Timing:
+    """What one sign-off run of OpenSTA reported."""
+    worst: dict[tuple[str, str], TimedPath | None]     # (scene, setup/hold) → worst path
+    again: dict[tuple[str, str], TimedPath | None]     # paths of another run, timed again here
+    ports: dict[str, str]                              # port → direction
+    unannotated: list[str]                             # drivers the SPEF leaves (partly) unannotated
+    limits: dict[str, list[str]]                       # scene → violated max slew/capacitance, min pulse width
+    held: HeldSdc                                      # the SDC as OpenSTA holds it
+    warnings: list[str]
+    script: Path
+    output: str
+
+
+def _section(text: str, marker: str) -> list[tuple[str, str]]:
+    """(marker arguments, text up to the next igra- line) for each `igra-<marker>:` line."""
+    parts = re.split(r"^(igra-\w+:.*)$", text, flags=re.M)
+    return [(parts[k].split(":", 1)[1].strip(), parts[k + 1]) for k in range(1, len(parts) - 1, 2)
+            if parts[k].startswith(f"igra-{marker}:")]
+
+
+def scenes_read(script: str) -> dict[str, tuple[tuple[Path, ...], str]]:
+    """Scene → (Liberty files, RC corner) as a sign-off script's define_scene lines name them."""
+    return {m.group(1): (tuple(Path(p) for p in m.group(2).split()), m.group(3))
+            for m in re.finditer(r"^define_scene (\S+) -mode \S+ -liberty \{([^}]*)\} -spef (\S+)$", script, re.M)}
+
+
+def unannotated_drivers(report: str) -> list[str]:
+    """Drivers listed by report_parasitic_annotation -report_unannotated (wholly or partly unannotated)."""
+    counts = [int(n) for n in re.findall(r"^Found (\d+) (?:partially )?unannotated drivers\.", report, re.M)]
+    listed = [l.strip() for l in report.splitlines() if l.strip() and not l.startswith("Found ")]
+    if len(counts) != 2:
+        raise ValueError(f"no parasitic annotation report: {report[:300]}")
+    return listed if sum(counts) else []
+
+
+def violations(report: str) -> list[str]:
+    """The rows of report_check_types -violators that are violated."""
+    return [l.strip() for l in report.splitlines() if "(VIOLATED)" in l]
+
+
+def run(spec: Spec, top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: Path,
+        folder: Path, again: list[TimedPath] = ()) -> Timing:
+    """Render the sign-off Tcl into `folder`, run it, read what it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script, held = folder / "signoff.tcl", folder / "held.sdc"
+    libraries = list(dict.fromkeys(p for s in scenes for p in s.libraries))
+    paths = [{"scene": p.scene, "delay": p.delay, "label": f"{p.startpoint} -> {p.endpoint} ({p.scene}, {p.delay})",
+              "options": p.options()} for p in again]
+    script.write_text(_ENV.get_template("signoff.tcl.j2").render(
+        libraries=libraries, netlist=netlist, top=top, spefs={s.rc_corner: spef for s in scenes},
+        scenes=scenes, sdc=sdc, held_sdc=held, paths=paths))
+    out = run_tcl(script)
+    (folder / "signoff.log").write_text(out)
+    if "igra-done" not in out:
+        raise RuntimeError(f"OpenSTA did not finish {script}:\n{out[-1500:]}")
+    check = {v: k for k, v in DELAYS.items()}
+    worst = {}
+    for args, text in _section(out, "worst"):
+        scene, delay = args.split()
+        worst[(scene, check[delay])] = parse_path(text, scene, delay)
+    timed = {}
+    for args, text in _section(out, "path"):
+        scene, delay = args.split()
+        timed[(scene, check[delay])] = parse_path(text, scene, delay)
+    return Timing(worst, timed, dict(a.split() for a, _ in _section(out, "port")),
+                  unannotated_drivers(_section(out, "annotation")[0][1]),
+                  {args: violations(text) for args, text in _section(out, "limits")},
+                  read_sdc(held.read_text()), complaints(out), script, out)

@@ -11,11 +11,12 @@ waveform) and the figures to compare against.
 
 ```sh
 make demo    # creates .venv, installs Igra, characterises DFFHQNx1 (ASAP7, R flavour, TT) into work/demo
-make test    # runs the tests (they simulate with ngspice, OpenSTA and Yosys; nothing is skipped)
+make test    # runs the tests (ngspice, OpenSTA, Yosys and the ORFS flow through layout; nothing is skipped)
 ```
 
 Needs: Python 3.11, ngspice 45 as `/usr/local/lib/libngspice.so` (or `$IGRA_LIBNGSPICE`), OpenSTA
-(`sta`) and Yosys on PATH, ImageMagick for `igra explain`'s pictures, and the kit: `$PDK_ROOT/asap7`
+(`sta`) and Yosys on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` (with openroad and klayout on PATH, and
+Debian's `time`, which `.ci/run` installs), ImageMagick for `igra explain`'s pictures, and the kit: `$PDK_ROOT/asap7`
 (netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF). The venv receives
 exactly the packages Igra imports — numpy, scipy, networkx, jinja2, pytest, liberty-parser, dask,
 distributed — all served by PyPI under these names; Igra itself is put on the venv's path (no build
@@ -34,7 +35,17 @@ igra report DIR/report.json [--plots DIR]                           # error hist
 igra merge A.lib B.lib ... --out LIB                                # one library from per-cell files
 igra flow --lib LIB [--path-check]                                  # OpenSTA pipeline, SDF, Yosys, path check
 igra check-lib LIB --against REF                                    # a library against a reference model
+igra corners DIR... --out MD                                        # corners and flavours beside each other and the kit
+igra signoff [--designs counter,pipeline] [--report MD] [--jobs N]  # ORFS through layout, then OpenSTA at every scene
 ```
+`signoff` reads the sign-off spec `flows/signoff.toml` (constraints per design, limits, derates, the
+scenes with their library corner and RC corner), writes each design's SDC and ORFS config from it, runs
+the ORFS asap7 flow on Igra's TT library (`LIB_FILES`; cells without a LEF macro left out), then times the
+routed netlist and SPEF with `define_scene` per scene, once with Igra's TT/FF/SS libraries and once with
+the kit's, and prints the verdicts side by side with the stages of every worst path. It exits 1 when a
+gate fails: a generic cell after synthesis, a Liberty warning in a flow log, a DRC violation, a driver
+left unannotated by the SPEF, an OpenSTA warning, a limit violated, a constraint or scene that differs
+from the spec, a check the spec requires below its bound.
 `characterize` writes `DIR/<CELL>.lib`, `DIR/report.md` and `DIR/report.json` (per table: transients,
 grid, median and max error against the shipped table; constraint search runs per point). Measured
 values are cached in `work/cache.sqlite` under the sha256 of the deck, the model files and libngspice;
@@ -44,8 +55,10 @@ waveforms, caches and bulk results never enter git.
 ## Committed outputs and how they are made
 
 ```sh
-make samples          # samples/asap7_R_TT: 8 sequential + 12 combinational cells, all tables; reports/asap7_R_TT.md
-make corners          # samples/asap7_{R_FF,R_SS,L_TT,SL_TT} (delay tables), reports/corners.md
+make samples          # samples/asap7_R_{TT,FF,SS}: 8 sequential + 12 combinational cells, all tables, each
+                      # merged into igra_asap7_R_<CORNER>.lib; reports/asap7_R_{TT,FF,SS}.md (about 15 min a corner)
+make corners          # samples/asap7_{L_TT,SL_TT} (delay tables), reports/corners.md from every run's libraries
+make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS; reports/signoff.md
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
 make bench            # cache rerun, model loading, parallel efficiency, a trial's solve time, full-library time (printed)
@@ -70,7 +83,10 @@ igra/measure/            .meas kinds; delay, capacitance and constraint measurem
 igra/characterize.py     cells → tables
 igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison
 igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
-flows/                   Verilog and SDC of the designs the checks time
+igra/corners.py          corners and flavours from written libraries: errors against the kit, ratios
+igra/signoff/            the sign-off spec and the SDC written from it, the ORFS flow and its gates, the
+                         OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's
+flows/                   Verilog and SDC of the designs the checks time; signoff.toml, the sign-off spec
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
 tests/cases/             test inputs Igra's project wrote (altered netlists: tests/cases/make_faults.py)
