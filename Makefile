@@ -46,7 +46,7 @@ corners: $(BIN)/igra
 	  cp work/corners/asap7_$$run/*.lib samples/asap7_$$run/ && \
 	  cp work/corners/asap7_$$run/report.md reports/asap7_$$run.md; done
 	$(BIN)/igra corners samples/asap7_R_TT samples/asap7_R_FF samples/asap7_R_SS \
-	  $(wildcard work/corners/asap7_*) --out reports/corners.md
+	  $(foreach f,L SL,$(foreach c,TT FF SS,work/corners/asap7_$(f)_$(c))) --out reports/corners.md
 
 # the OpenSTA pipeline and the Yosys mapping on the merged sample library
 flow: $(BIN)/igra

@@ -8,6 +8,7 @@ netlist (no parasitics; ASYNC_DFFHx1, whose extracted netlist does not exist) is
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -183,3 +184,10 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
     path_md.write_text("\n".join(lines) + "\n")
     path_json.parent.mkdir(parents=True, exist_ok=True)
     path_json.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def unmet(path: Path) -> dict[str, tuple[str, str]]:
+    """reports/unmet.md, the one list of figures not yet met: figure → (measured, bound)."""
+    rows = re.finditer(r"^\| ([^|]+) \| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \|$", Path(path).read_text(), re.M)
+    return {m.group(1).strip(): (m.group(2).strip(), m.group(3).strip()) for m in rows
+            if m.group(1).strip() not in ("figure", "---")}

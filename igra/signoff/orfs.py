@@ -149,6 +149,19 @@ def liberty_warnings(logs: dict[str, str], instantiated: set[str]) -> list[str]:
     return out
 
 
+def warning_codes(logs: dict[str, str]) -> dict[str, int]:
+    """The flow's warnings by code (or first words), for the report; LEF masters without a Liberty
+    cell are counted apart (masters_without_liberty)."""
+    found: dict[str, int] = {}
+    for text in logs.values():
+        for line in text.splitlines():
+            m = re.match(r"\s*\[WARNING (\S+?)\]|\s*Warning: (\S+ \S+ \S+)", line)
+            if m and not NO_LIBERTY.search(line):
+                code = m.group(1) or m.group(2)
+                found[code] = found.get(code, 0) + 1
+    return found
+
+
 def masters_without_liberty(logs: dict[str, str]) -> list[str]:
     """LEF masters the flow found no Liberty cell for (reported; a gate only where instantiated)."""
     return sorted({m.group(1) for text in logs.values() for m in NO_LIBERTY.finditer(text)})

@@ -245,6 +245,11 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> tupl
     lines += ["## Stages beyond 10 % of the kit's", "",
               "Listed for the transistor-level judge (issue 17), which decides which library is right.", ""]
     lines += [f"- {b}" for b in beyond] or ["None."]
+    lines += ["", "## The flow's logs", ""] + [
+        f"- {res.design.name}: warnings by code (the gate above fails on those about the libraries): "
+        + ", ".join(f"{k} × {n}" for k, n in sorted(orfs.warning_codes(res.flow.logs).items()))
+        + f"; LEF masters without a Liberty cell, none instantiated: {len(orfs.masters_without_liberty(res.flow.logs))}"
+        for res in results]
     kit_warnings = Counter(w.split(":")[0] for res in results for w in res.kit.warnings)
     lines += ["", "## The kit's own libraries in OpenSTA", "",
               "Warnings OpenSTA prints reading the kit's shipped libraries of the three corners together (not a "

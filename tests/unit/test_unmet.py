@@ -1,0 +1,42 @@
+"""reports/unmet.md against the committed reports: every constraint timing_type whose median error is
+over its bound (issue 5: 25 %) at a committed corner has its row, and no row outlives its figure."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from igra.report import unmet
+
+REPORTS = Path(__file__).parents[2] / "reports"
+CONSTRAINT_BOUND = 25.0   # % (issue 5: median error per timing_type, relative to max(|shipped|, 5 ps))
+
+
+def constraint_medians(report: Path) -> dict[str, float]:
+    """timing_type → median error (%) of a characterisation report's constraint table (extracted)."""
+    text = report.read_text().split("## Against the shipped tables, plain")[0]
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^\| (\w+) \| \d+ \| ([\d.]+) % \| [\d.]+ \| \d+ \|$", text, re.M)}
+
+
+def over_bound() -> dict[str, str]:
+    """Figure name → measured value of every constraint kind over its bound in the committed reports."""
+    out = {}
+    for corner in ("TT", "FF", "SS"):
+        for tt, median in constraint_medians(REPORTS / f"asap7_R_{corner}.md").items():
+            if median > CONSTRAINT_BOUND:
+                out[f"constraint median error, {tt}, R {corner}"] = f"{median:.1f} %"
+    return out
+
+
+def test_every_constraint_kind_over_its_bound_is_listed_and_no_other():
+    rows = unmet(REPORTS / "unmet.md")
+    assert {f: m for f, (m, _) in rows.items() if f.startswith("constraint median error")} == over_bound()
+    assert all(b == f"≤ {CONSTRAINT_BOUND:g} %" for f, (_, b) in rows.items() if f.startswith("constraint median"))
+
+
+def test_the_report_parser_reads_every_timing_type():
+    medians = constraint_medians(REPORTS / "asap7_R_TT.md")
+    assert {"setup_rising", "hold_rising", "min_pulse_width", "recovery_rising", "removal_rising"} <= set(medians)
+
+
+def test_the_blocked_parallel_efficiency_is_listed():
+    assert unmet(REPORTS / "unmet.md")["parallel efficiency at 8 workers"][1] == "≥ 0.85"
