@@ -219,6 +219,44 @@ library (igra_asap7_R_FF_DFFHQNx1) {
       fall_capacitance_range (0.509558, 0.510501);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.0787, 20.3287, 21.6412, 25.9048, 34.0373, 44.5788, 58.8521" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "17.7038, 18.2975, 21.3565, 27.3809, 36.4332, 48.7008, 67.4337" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "25.5469, 25.7969, 27.2969, 31.0224, 38.8628, 51.4503, 69.307" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "13.2043, 14.9902, 19.3342, 25.8611, 35.1334, 47.7138, 65.8521" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -230,6 +268,70 @@ library (igra_asap7_R_FF_DFFHQNx1) {
       fall_capacitance : 0.604038;
       fall_capacitance_range (0.498153, 0.604038);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "6.38305, 5.09867, 3.58351, 1.7917, -0.351125, -2.92869, -5.62847", \
+            "7.38039, 6.07019, 4.52745, 2.71065, 0.54282, -2.09297, -4.88609", \
+            "9.14723, 7.72332, 6.02111, 4.09994, 1.89632, -0.764464, -3.6553", \
+            "11.5427, 10.0102, 8.0386, 5.88668, 3.57623, 0.886765, -2.00407", \
+            "14.8874, 13.2543, 10.9792, 8.39787, 5.78388, 2.90312, -0.0774366", \
+            "19.3624, 17.607, 15.0738, 12.1097, 8.95981, 5.60525, 2.43133", \
+            "25.1344, 23.3181, 20.5692, 17.2917, 13.7398, 9.99587, 6.25113" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.593, -0.0516292, -3.33679, -8.1001, -14.2707, -21.8485, -30.8335", \
+            "2.72675, 1.08212, -2.13926, -6.90257, -13.1247, -20.8004, -29.825", \
+            "4.90138, 3.21645, 0.098955, -4.66436, -11.0901, -19.0592, -28.3644", \
+            "8.48382, 6.73088, 3.66514, -1.04989, -7.74403, -16.1764, -26.0676", \
+            "13.7434, 11.9492, 8.79483, 4.18835, -2.5058, -11.444, -22.1628", \
+            "21.4917, 19.6725, 16.4084, 11.8019, 5.16022, -4.08717, -15.7107", \
+            "32.8482, 30.9894, 27.625, 22.7483, 16.1066, 6.62301, -5.97654" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-2.87974, -2.06202, -0.958962, 0.429428, 2.26826, 4.39964, 6.48373", \
+            "-3.8295, -3.01178, -1.90872, -0.44238, 1.39645, 3.59246, 5.77453", \
+            "-5.09094, -4.2198, -3.11675, -1.68688, 0.124661, 2.32067, 4.591", \
+            "-6.85747, -5.81953, -4.59657, -3.11191, -1.30037, 0.80338, 3.07371", \
+            "-9.12908, -8.03698, -6.6384, -4.99128, -3.03584, -0.879479, 1.39085", \
+            "-12.1125, -10.8793, -9.43321, -7.62392, -5.46421, -3.10814, -0.837812", \
+            "-15.6664, -14.4332, -12.9305, -11.2104, -9.0757, -6.66682, -4.10794" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "8.01205, 9.58682, 12.4753, 16.3844, 21.603, 28.1313, 36.02", \
+            "6.91689, 8.49166, 11.3801, 15.3873, 20.6762, 27.3217, 35.2104", \
+            "5.70466, 7.27943, 10.2254, 14.2325, 19.5957, 26.2412, 34.2471", \
+            "4.14574, 5.72051, 8.81634, 12.9568, 18.4458, 25.1866, 33.1925", \
+            "1.80456, 3.37933, 6.67653, 11.1663, 17.079, 24.2264, 32.6205", \
+            "-2.10415, -0.655435, 2.82796, 7.90181, 14.6316, 22.5783, 31.7111", \
+            "-7.93962, -6.78529, -3.55875, 1.92601, 9.89854, 19.1204, 29.5629" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -219,6 +219,44 @@ library (igra_asap7_R_FF_DFFLQx4) {
       fall_capacitance_range (0.513818, 0.514699);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.6625, 15.9154, 19.4944, 25.1496, 32.5059, 41.8758, 53.5718" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "32.1914, 32.2653, 32.9954, 36.7655, 45.0371, 58.7484, 79.9695" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.9287, 16.4287, 20.1537, 26.0412, 33.7787, 43.2412, 55.3662" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "32.92, 33.3223, 35.1028, 40.251, 50.9157, 68.352, 94.4631" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -230,6 +268,70 @@ library (igra_asap7_R_FF_DFFLQx4) {
       fall_capacitance : 0.600164;
       fall_capacitance_range (0.491966, 0.600164);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-2.18192, -4.06068, -7.70727, -13.4628, -21.2609, -31.6608, -45.6136", \
+            "-1.15544, -3.0342, -6.6205, -12.4062, -20.2947, -30.7269, -44.7932", \
+            "0.662672, -1.12968, -4.79424, -10.704, -18.8184, -29.4989, -43.7526", \
+            "3.54343, 1.72608, -1.96348, -8.114, -16.667, -27.7881, -42.4496", \
+            "7.59907, 5.74974, 2.1432, -4.05799, -13.1111, -25.098, -40.5814", \
+            "12.8296, 10.9803, 7.37372, 1.372, -7.68114, -20.5252, -37.359", \
+            "19.1838, 17.3345, 13.7961, 7.90017, -1.01556, -14.0328, -32.11" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "6.15071, 5.015, 3.39288, 0.957385, -2.68108, -7.93423, -15.6871", \
+            "7.25528, 6.09457, 4.42091, 1.98542, -1.65305, -6.99427, -14.812", \
+            "9.18307, 7.93255, 6.11311, 3.62781, -0.0106553, -5.35188, -13.2737", \
+            "12.0129, 10.6169, 8.5357, 5.79681, 2.15834, -3.09515, -11.017", \
+            "16.3266, 14.747, 12.3513, 9.17353, 5.17928, -0.180721, -7.90043", \
+            "22.8572, 21.1324, 18.4207, 14.8533, 10.3662, 4.5281, -3.32187", \
+            "33.0268, 31.1173, 28.0672, 24.1151, 19.2423, 13.0849, 4.94675" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "7.38949, 9.10245, 12.4832, 17.5994, 24.7112, 34.4183, 47.9273", \
+            "6.38768, 8.10064, 11.531, 16.7178, 23.8296, 33.6689, 47.1779", \
+            "5.26799, 6.95595, 10.3863, 15.6671, 22.9118, 32.7511, 46.3568", \
+            "3.72889, 5.41685, 8.99065, 14.4225, 21.7843, 31.7941, 45.5343", \
+            "1.06798, 2.88045, 6.7021, 12.7078, 20.5487, 30.9145, 44.8732", \
+            "-2.5406, -0.838985, 2.9416, 9.53683, 18.4531, 29.8377, 44.5862", \
+            "-5.8451, -4.2117, -0.876646, 5.11271, 14.3782, 27.0996, 43.4688" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-3.22312, -2.1343, -0.524677, 1.66395, 4.82782, 9.65109, 17.0197", \
+            "-4.26387, -3.17505, -1.56543, 0.623191, 3.90639, 8.77908, 16.1477", \
+            "-5.80115, -4.71232, -3.1027, -0.960397, 2.19894, 7.17388, 14.6755", \
+            "-7.98547, -6.70799, -4.95424, -2.81193, 0.26427, 5.00969, 12.5113", \
+            "-11.1652, -9.83096, -7.84146, -5.49258, -2.31398, 2.40644, 9.58334", \
+            "-16.3262, -14.8695, -12.8145, -10.2582, -6.81125, -1.96239, 5.21452", \
+            "-24.5668, -23.0481, -20.8852, -18.3734, -14.9264, -10.0099, -2.74724" \
+          );
+        }
+
+      }
     }
   }
 }

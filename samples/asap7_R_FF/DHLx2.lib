@@ -280,6 +280,30 @@ library (igra_asap7_R_FF_DHLx2) {
       fall_capacitance_range (0.508474, 0.509725);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "15, 15.5, 17.9424, 22.8516, 30.5065, 40.4771, 54.1659" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.5469, 21.1719, 23.4219, 28.4538, 37.4752, 49.8097, 66.1818" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -291,6 +315,70 @@ library (igra_asap7_R_FF_DHLx2) {
       fall_capacitance : 0.592865;
       fall_capacitance_range (0.487718, 0.592865);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.73438, 0.978831, -2.26009, -7.13547, -14.0169, -23.3133, -35.095", \
+            "3.82251, 2.0129, -1.22602, -6.1014, -12.9828, -22.2792, -34.3336", \
+            "6.11158, 4.24889, 0.918562, -4.03358, -10.979, -20.458, -33.1578", \
+            "9.98889, 8.1887, 4.73585, -0.445379, -7.66618, -17.405, -30.6221", \
+            "15.7669, 13.9141, 10.4613, 5.28003, -2.2207, -12.4593, -26.284", \
+            "23.4457, 21.5929, 18.194, 13.0753, 5.69956, -4.71504, -19.3523", \
+            "32.8377, 31.0474, 27.711, 22.8423, 15.7791, 5.61448, -8.89776" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "13.2031, 11.9531, 10.5156, 9.20313, 9.22569, 12.0217, 18.9702", \
+            "14.3906, 13.1406, 11.7031, 10.3221, 9.95721, 12.3685, 18.4937", \
+            "16.7031, 15.4531, 13.9531, 12.3811, 11.1459, 12.6833, 17.0618", \
+            "20.8906, 19.6406, 17.9531, 16.1008, 13.8323, 13.4438, 15.5256", \
+            "27.2031, 25.8281, 24.0156, 21.8157, 19.1313, 15.5897, 14.9072", \
+            "36.5781, 35.0781, 33.0156, 30.5032, 27.3341, 23.1831, 17.5054", \
+            "50.3281, 48.7656, 46.5156, 43.6282, 40.0841, 35.4956, 29.3438" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.504614, 2.09263, 5.27029, 10.0376, 16.6415, 25.4919, 37.73", \
+            "-0.581589, 1.05679, 4.18875, 8.95604, 15.6099, 24.5592, 36.8491", \
+            "-2.73734, -1.0125, 2.22969, 7.07115, 13.848, 22.9969, 35.5243", \
+            "-6.26646, -4.45914, -1.07965, 4.00955, 11.0548, 20.5395, 33.4569", \
+            "-11.2555, -9.44817, -6.06868, -0.874694, 6.55713, 16.5836, 30.1256", \
+            "-17.6383, -15.831, -12.4515, -7.31929, 0.0464904, 10.4996, 24.9047", \
+            "-25.1626, -23.3803, -20.0008, -15.0283, -7.81317, 2.42178, 17.0616" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-7.38265, -6.47476, -5.56687, -4.34669, -2.44063, 0.767689, 5.9653", \
+            "-8.55497, -7.64708, -6.65271, -5.38686, -3.4808, -0.300017, 4.89759", \
+            "-10.8567, -9.81257, -8.6795, -7.26245, -5.25281, -2.11388, 3.08373", \
+            "-14.2232, -13.1791, -11.8348, -10.1882, -8.00432, -4.8654, 0.136122", \
+            "-19.2051, -18.013, -16.5319, -14.5723, -12.0038, -8.47331, -3.37913", \
+            "-26.4249, -25.1317, -23.5031, -21.372, -18.4685, -14.5156, -8.88888", \
+            "-37.1687, -35.8011, -34.0897, -31.8201, -28.8652, -24.7436, -18.8986" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -280,6 +280,30 @@ library (igra_asap7_R_FF_DLLx1) {
       fall_capacitance_range (0.510239, 0.51064);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "13.9062, 15.6461, 19.7871, 26.7127, 37.1047, 51.0583, 75.0399" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "16.1719, 16.7344, 19.3729, 24.6937, 33.1196, 45.8179, 64.1948" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -291,6 +315,70 @@ library (igra_asap7_R_FF_DLLx1) {
       fall_capacitance : 0.599136;
       fall_capacitance_range (0.491569, 0.599136);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "7.34375, 6.53559, 6.09955, 6.30201, 7.59709, 11.7391, 21.6584", \
+            "8.34375, 7.63247, 7.03485, 7.11518, 8.1948, 11.8402, 20.8924", \
+            "10.2812, 9.37287, 8.61145, 8.39382, 9.04858, 11.753, 19.0637", \
+            "13.1562, 12.1543, 11.0741, 10.2526, 10.1643, 11.6035, 16.5078", \
+            "17.2188, 16.1341, 14.812, 13.3836, 12.1788, 12.2064, 14.7763", \
+            "22.6563, 21.3841, 19.8745, 18.1709, 16.2292, 14.6568, 15.1557", \
+            "29.3438, 28.0091, 26.3745, 24.4834, 22.3508, 20.2078, 18.543" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.67633, 0.255164, -2.39471, -6.27329, -11.2125, -17.2122, -23.9185", \
+            "2.84561, 1.37376, -1.27612, -5.05153, -10.0953, -16.1731, -23.0247", \
+            "5.18712, 3.64795, 0.939729, -2.91692, -8.09699, -14.4331, -21.6372", \
+            "9.14222, 7.48845, 4.69905, 0.766754, -4.64143, -11.4361, -19.3207", \
+            "14.9801, 13.3263, 10.4536, 6.45183, 0.854998, -6.3127, -14.9473", \
+            "23.4205, 21.7098, 18.7785, 14.7767, 9.17987, 1.6605, -7.66158", \
+            "35.6533, 33.9427, 30.9138, 26.8429, 21.2461, 13.6507, 3.95362" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.88182, -4.33209, -3.65945, -2.8639, -1.78874, -0.579952, 0.224884", \
+            "-5.89809, -5.27957, -4.60693, -3.74811, -2.67296, -1.46417, -0.591091", \
+            "-7.57028, -6.84066, -6.06972, -5.16328, -4.08812, -2.87934, -1.94382", \
+            "-9.95704, -9.09127, -8.11219, -7.00103, -5.78189, -4.5731, -3.73962", \
+            "-13.2618, -12.2237, -11.0451, -9.65203, -8.10935, -6.68908, -5.77946", \
+            "-17.2498, -16.2117, -14.8866, -13.3177, -11.4897, -9.61276, -8.32504", \
+            "-21.8107, -20.6991, -19.4203, -17.9152, -15.9823, -13.8932, -12.1561" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.602922, 2.13616, 4.81484, 8.54887, 13.3382, 19.2885, 26.1767", \
+            "-0.492669, 1.00937, 3.66306, 7.39708, 12.3266, 18.2769, 25.2592", \
+            "-2.62394, -1.1219, 1.58327, 5.434, 10.5047, 16.7122, 23.8702", \
+            "-5.96667, -4.40743, -1.72726, 2.23138, 7.57551, 14.1975, 21.8438", \
+            "-10.9614, -9.34643, -6.60686, -2.67553, 2.89696, 10.004, 18.4473", \
+            "-18.0508, -16.4358, -13.6121, -9.75687, -4.18438, 3.3976, 12.6361", \
+            "-28.3406, -26.6683, -23.8446, -19.9225, -14.3791, -6.82208, 3.01767" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -288,6 +288,136 @@ library (igra_asap7_R_FF_ICGx3) {
       fall_capacitance_range (0.277743, 0.46167);
       max_transition : 320;
       clock_gate_enable_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!SE";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "27.1387, 27.274, 28.359, 31.7908, 39.932, 53.2488, 71.6222", \
+            "28.7276, 28.8281, 29.913, 33.3449, 41.4861, 54.8029, 73.1763", \
+            "31.0874, 31.1879, 32.2729, 35.7047, 43.8049, 57.076, 75.4069", \
+            "34.2182, 34.3187, 35.4037, 38.8355, 46.8975, 60.1163, 78.3826", \
+            "38.3218, 38.4223, 39.5073, 42.9141, 50.8942, 64.0345, 82.152", \
+            "43.3566, 43.4572, 44.5171, 47.8929, 55.7087, 68.7936, 86.7349", \
+            "48.9921, 49.0676, 50.1276, 53.4212, 60.9754, 73.9767, 91.8234" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "22.8906, 22.1406, 21.4531, 20.8281, 20.6406, 21.7031, 24.3906", \
+            "24.3906, 23.6406, 22.9531, 22.2656, 22.0781, 23.1406, 25.8906", \
+            "27.4531, 26.7031, 26.0156, 25.3281, 25.1406, 26.2031, 28.9531", \
+            "32.1406, 31.3906, 30.7031, 29.9531, 29.5781, 30.6406, 33.3906", \
+            "38.8281, 38.0156, 37.2656, 36.5156, 35.9531, 36.9531, 39.6406", \
+            "48.3906, 47.5781, 46.8281, 45.8906, 45.171, 45.9835, 48.546", \
+            "62.7031, 61.8906, 61.0156, 59.9531, 58.9432, 59.4752, 61.8502" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "27.1387, 27.274, 28.359, 31.7908, 39.932, 53.2488, 71.6222", \
+            "28.7276, 28.8281, 29.913, 33.3449, 41.4861, 54.8029, 73.1763", \
+            "31.0874, 31.1879, 32.2729, 35.7047, 43.8049, 57.076, 75.4069", \
+            "34.2182, 34.3187, 35.4037, 38.8355, 46.8975, 60.1163, 78.3826", \
+            "38.3218, 38.4223, 39.5073, 42.9141, 50.8942, 64.0345, 82.152", \
+            "43.3566, 43.4572, 44.5171, 47.8929, 55.7087, 68.7936, 86.7349", \
+            "48.9921, 49.0676, 50.1276, 53.4212, 60.9754, 73.9767, 91.8234" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "22.8906, 22.1406, 21.4531, 20.8281, 20.6406, 21.7031, 24.3906", \
+            "24.3906, 23.6406, 22.9531, 22.2656, 22.0781, 23.1406, 25.8906", \
+            "27.4531, 26.7031, 26.0156, 25.3281, 25.1406, 26.2031, 28.9531", \
+            "32.1406, 31.3906, 30.7031, 29.9531, 29.5781, 30.6406, 33.3906", \
+            "38.8281, 38.0156, 37.2656, 36.5156, 35.9531, 36.9531, 39.6406", \
+            "48.3906, 47.5781, 46.8281, 45.8906, 45.171, 45.9835, 48.546", \
+            "62.7031, 61.8906, 61.0156, 59.9531, 58.9432, 59.4752, 61.8502" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!SE";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-21.1719, -21.8594, -23.7422, -28.0107, -35.9562, -47.4538, -61.5034", \
+            "-22.7344, -23.4219, -25.3047, -29.5732, -37.5187, -48.96, -63.0096", \
+            "-25.1094, -25.7969, -27.6797, -31.8857, -39.8312, -51.1785, -65.2281", \
+            "-28.2441, -28.9316, -30.8144, -35.0204, -42.9034, -54.2507, -68.1753", \
+            "-32.2662, -33.0162, -34.899, -39.0425, -46.8252, -58.0854, -71.9475", \
+            "-37.3007, -37.9649, -39.8477, -43.9379, -51.5095, -62.7697, -76.4443", \
+            "-42.7865, -43.4507, -45.271, -49.2363, -56.6203, -67.8805, -81.3677" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-15.6137, -15.686, -15.7584, -15.7561, -16.0683, -16.8048, -18.4389", \
+            "-17.0884, -17.1607, -17.233, -17.2307, -17.543, -18.2795, -19.9136", \
+            "-20.1454, -20.2177, -20.2901, -20.2314, -20.5436, -21.3197, -22.997", \
+            "-24.7081, -24.7804, -24.7505, -24.6918, -24.913, -25.717, -27.46", \
+            "-31.1562, -31.1795, -31.1496, -30.9665, -31.1017, -31.9056, -33.6814", \
+            "-40.3577, -40.3811, -40.2558, -39.9928, -39.9047, -40.7337, -42.5094", \
+            "-53.9226, -53.971, -53.8457, -53.4456, -53.1075, -53.784, -55.6283" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-21.1719, -21.8594, -23.7422, -28.0107, -35.9562, -47.4538, -61.5034", \
+            "-22.7344, -23.4219, -25.3047, -29.5732, -37.5187, -48.96, -63.0096", \
+            "-25.1094, -25.7969, -27.6797, -31.8857, -39.8312, -51.1785, -65.2281", \
+            "-28.2441, -28.9316, -30.8144, -35.0204, -42.9034, -54.2507, -68.1753", \
+            "-32.2662, -33.0162, -34.899, -39.0425, -46.8252, -58.0854, -71.9475", \
+            "-37.3007, -37.9649, -39.8477, -43.9379, -51.5095, -62.7697, -76.4443", \
+            "-42.7865, -43.4507, -45.271, -49.2363, -56.6203, -67.8805, -81.3677" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-15.6137, -15.686, -15.7584, -15.7561, -16.0683, -16.8048, -18.4389", \
+            "-17.0884, -17.1607, -17.233, -17.2307, -17.543, -18.2795, -19.9136", \
+            "-20.1454, -20.2177, -20.2901, -20.2314, -20.5436, -21.3197, -22.997", \
+            "-24.7081, -24.7804, -24.7505, -24.6918, -24.913, -25.717, -27.46", \
+            "-31.1562, -31.1795, -31.1496, -30.9665, -31.1017, -31.9056, -33.6814", \
+            "-40.3577, -40.3811, -40.2558, -39.9928, -39.9047, -40.7337, -42.5094", \
+            "-53.9226, -53.971, -53.8457, -53.4456, -53.1075, -53.784, -55.6283" \
+          );
+        }
+
+      }
     }
     pin (SE) {
       direction : input;
@@ -300,6 +430,136 @@ library (igra_asap7_R_FF_ICGx3) {
       fall_capacitance_range (0.367062, 0.454156);
       max_transition : 320;
       clock_gate_test_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!ENA";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "27.604, 27.704, 28.7904, 32.2207, 40.3501, 53.6499, 72.0427", \
+            "29.2178, 29.3178, 30.4041, 33.8345, 41.9639, 55.2637, 73.6149", \
+            "31.8012, 31.9012, 32.9876, 36.4179, 44.5147, 57.8145, 76.0999", \
+            "35.3293, 35.4293, 36.5156, 39.921, 47.9815, 61.1968, 79.4823", \
+            "39.9206, 40.0206, 41.107, 44.5123, 52.5092, 65.6747, 83.7754", \
+            "45.8128, 45.9128, 46.9992, 50.3387, 58.1614, 71.2624, 89.2293", \
+            "52.9328, 53.0078, 54.0692, 57.3445, 64.9433, 77.8994, 95.8117" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "23.125, 22.375, 21.6875, 21, 20.8125, 21.875, 24.625", \
+            "24.3125, 23.5, 22.8125, 22.1875, 22, 23.0625, 25.8125", \
+            "26.5625, 25.8125, 25.125, 24.4375, 24.1875, 25.25, 28.0625", \
+            "30.125, 29.375, 28.6875, 27.9375, 27.6875, 28.6875, 31.4375", \
+            "35.5, 34.75, 34, 33.25, 32.8125, 33.75, 36.4375", \
+            "43.5625, 42.8125, 42.0625, 41.1875, 40.5, 41.3125, 43.9375", \
+            "55.75, 54.9375, 54.0625, 53.1098, 52.1723, 52.7348, 55.1723" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "27.604, 27.704, 28.7904, 32.2207, 40.3501, 53.6499, 72.0427", \
+            "29.2178, 29.3178, 30.4041, 33.8345, 41.9639, 55.2637, 73.6149", \
+            "31.8012, 31.9012, 32.9876, 36.4179, 44.5147, 57.8145, 76.0999", \
+            "35.3293, 35.4293, 36.5156, 39.921, 47.9815, 61.1968, 79.4823", \
+            "39.9206, 40.0206, 41.107, 44.5123, 52.5092, 65.6747, 83.7754", \
+            "45.8128, 45.9128, 46.9992, 50.3387, 58.1614, 71.2624, 89.2293", \
+            "52.9328, 53.0078, 54.0692, 57.3445, 64.9433, 77.8994, 95.8117" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "23.125, 22.375, 21.6875, 21, 20.8125, 21.875, 24.625", \
+            "24.3125, 23.5, 22.8125, 22.1875, 22, 23.0625, 25.8125", \
+            "26.5625, 25.8125, 25.125, 24.4375, 24.1875, 25.25, 28.0625", \
+            "30.125, 29.375, 28.6875, 27.9375, 27.6875, 28.6875, 31.4375", \
+            "35.5, 34.75, 34, 33.25, 32.8125, 33.75, 36.4375", \
+            "43.5625, 42.8125, 42.0625, 41.1875, 40.5, 41.3125, 43.9375", \
+            "55.75, 54.9375, 54.0625, 53.1098, 52.1723, 52.7348, 55.1723" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!ENA";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-21.5625, -22.3125, -24.1931, -28.4305, -36.3685, -47.8197, -61.8913", \
+            "-23.1875, -23.9375, -25.8181, -30.0555, -37.9935, -49.3944, -63.466", \
+            "-25.8125, -26.5, -28.3806, -32.618, -40.556, -51.8944, -65.9035", \
+            "-29.3125, -30, -31.8806, -36.118, -43.9935, -55.3319, -69.2785", \
+            "-33.9375, -34.625, -36.5056, -40.6805, -48.4452, -59.6959, -73.58", \
+            "-39.757, -40.4445, -42.3251, -46.383, -54.0112, -65.262, -78.9586", \
+            "-46.7084, -47.3959, -49.2293, -53.231, -60.5649, -71.911, -85.3468" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-15.8136, -15.8914, -15.9692, -15.9538, -16.2716, -17.0136, -18.6423", \
+            "-16.9822, -17.06, -17.1378, -17.1224, -17.4402, -18.1822, -19.8359", \
+            "-19.238, -19.3158, -19.3936, -19.3255, -19.6433, -20.3853, -22.0735", \
+            "-22.7343, -22.8121, -22.8008, -22.7327, -22.9884, -23.7693, -25.4871", \
+            "-27.9282, -28.006, -27.9406, -27.8002, -27.9805, -28.7613, -30.5379", \
+            "-35.6766, -35.7005, -35.6351, -35.371, -35.3713, -36.1773, -37.9538", \
+            "-47.213, -47.2619, -47.134, -46.7653, -46.4818, -47.1952, -48.9718" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-21.5625, -22.3125, -24.1931, -28.4305, -36.3685, -47.8197, -61.8913", \
+            "-23.1875, -23.9375, -25.8181, -30.0555, -37.9935, -49.3944, -63.466", \
+            "-25.8125, -26.5, -28.3806, -32.618, -40.556, -51.8944, -65.9035", \
+            "-29.3125, -30, -31.8806, -36.118, -43.9935, -55.3319, -69.2785", \
+            "-33.9375, -34.625, -36.5056, -40.6805, -48.4452, -59.6959, -73.58", \
+            "-39.757, -40.4445, -42.3251, -46.383, -54.0112, -65.262, -78.9586", \
+            "-46.7084, -47.3959, -49.2293, -53.231, -60.5649, -71.911, -85.3468" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-15.8136, -15.8914, -15.9692, -15.9538, -16.2716, -17.0136, -18.6423", \
+            "-16.9822, -17.06, -17.1378, -17.1224, -17.4402, -18.1822, -19.8359", \
+            "-19.238, -19.3158, -19.3936, -19.3255, -19.6433, -20.3853, -22.0735", \
+            "-22.7343, -22.8121, -22.8008, -22.7327, -22.9884, -23.7693, -25.4871", \
+            "-27.9282, -28.006, -27.9406, -27.8002, -27.9805, -28.7613, -30.5379", \
+            "-35.6766, -35.7005, -35.6351, -35.371, -35.3713, -36.1773, -37.9538", \
+            "-47.213, -47.2619, -47.134, -46.7653, -46.4818, -47.1952, -48.9718" \
+          );
+        }
+
+      }
     }
     pin (CLK) {
       direction : input;
@@ -313,6 +573,37 @@ library (igra_asap7_R_FF_ICGx3) {
       max_transition : 320;
       clock : true;
       clock_gate_clock_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "(ENA) + (SE)";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "10.3125, 12.5625, 16.4375, 21.5636, 28.2866, 37.1232, 44.8687" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.4927, 22.1568, 26.4581, 34.0915, 44.1106, 56.8961, 72.8801" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!ENA * !SE";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.375, 15, 16.8635, 23.7891, 32.3327, 41.9104, 57.7391" \
+          );
+        }
+
+      }
     }
     pin (IQ) {
       direction : internal;

@@ -1,0 +1,363 @@
+/*
+  Written by Igra from the transistor netlist asap7sc7p5t_28_R.sp (extracted) of ASAP7 R, corner FF.
+  Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
+  Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
+  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
+  A timing group without `when` over several conditions holds the worst of the conditional tables.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+*/
+library (igra_asap7_R_FF_OAI21xp5) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.77);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 0;
+  nom_voltage : 0.77;
+  operating_conditions (PVT_0P77V_0C) {
+    process : 1;
+    temperature : 0;
+    voltage : 0.77;
+  }
+  default_operating_conditions : PVT_0P77V_0C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.77;
+    vimin : 0;
+    vimax : 0.77;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.77;
+    vomin : 0;
+    vomax : 0.77;
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:rise";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    driver_waveform_name : "PreDriver20.5:fall";
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+    values ( \
+      "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+      "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+      "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+      "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+      "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+      "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+      "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+    );
+  }
+
+  cell (OAI21xp5_ASAP7_75t_R) {
+    area : 0.0729;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 23.04;
+      function : "(!A1 * !A2) + (!B)";
+      timing () {
+        related_pin : "A1";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.14716, 9.1369, 12.9749, 20.5493, 35.5385, 65.2122, 124.588", \
+            "8.23606, 10.2606, 14.1549, 21.8197, 36.8388, 66.5667, 125.924", \
+            "9.82626, 12.2397, 16.4884, 24.1982, 39.3077, 69.0745, 128.465", \
+            "12.2518, 15.1652, 20.1914, 28.8256, 44.1303, 74.0765, 133.564", \
+            "15.677, 19.4308, 25.7187, 36.12, 53.535, 84.1256, 143.721", \
+            "20.6065, 25.4823, 33.5799, 46.7843, 67.9843, 102.951, 163.997", \
+            "27.5615, 34.0374, 44.7199, 61.7715, 88.8577, 131.58, 201.707" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.0266, 13.0371, 21.4009, 37.7818, 70.5851, 136.043, 266.807", \
+            "9.69518, 13.5491, 21.5211, 37.9158, 70.8226, 135.944, 266.849", \
+            "11.6895, 15.1994, 22.8152, 38.6195, 70.9217, 135.932, 266.749", \
+            "14.7539, 18.7646, 26.3972, 41.0385, 72.7257, 136.705, 266.853", \
+            "19.9568, 24.485, 33.2357, 48.6047, 78.4074, 140.386, 268.295", \
+            "28.3456, 33.8652, 43.806, 61.2838, 92.7726, 152.274, 276.403", \
+            "41.439, 48.5853, 60.7759, 81.6177, 117.526, 180.901, 300.496" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.5899, 8.14102, 11.18, 17.1794, 29.1291, 52.9967, 100.515", \
+            "8.1033, 9.69588, 12.7533, 18.7759, 30.7286, 54.5905, 102.15", \
+            "10.2641, 12.359, 15.8914, 21.985, 33.9795, 57.8619, 105.401", \
+            "13.0889, 15.8556, 20.523, 28.0941, 40.4665, 64.3751, 111.954", \
+            "16.7151, 20.3567, 26.5378, 36.5941, 52.3706, 77.447, 125.081", \
+            "21.3573, 26.1122, 34.2321, 47.5814, 68.5548, 100.858, 151.317", \
+            "27.1243, 33.3709, 44.0362, 61.5148, 89.432, 132.422, 197.795" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.25842, 11.3703, 17.666, 30.5557, 56.2407, 107.65, 210.2", \
+            "9.21817, 12.1535, 18.1772, 30.6761, 56.1176, 107.684, 210.228", \
+            "11.701, 14.4817, 20.1945, 32.077, 56.7601, 107.643, 210.228", \
+            "14.997, 18.6131, 25.0452, 36.3465, 59.9242, 108.964, 210.183", \
+            "20.4531, 24.8186, 32.4011, 45.6443, 68.8683, 115.598, 213.228", \
+            "29.2952, 34.7889, 44.048, 60.0111, 87.0264, 133.9, 227.01", \
+            "43.6853, 50.7946, 62.8525, 82.408, 114.837, 169.417, 263.626" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "A2";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.08849, 9.13019, 13.0243, 20.6336, 35.5877, 65.3429, 124.7", \
+            "8.55409, 10.5917, 14.5451, 22.1514, 37.2564, 66.972, 126.345", \
+            "10.7092, 13.3456, 17.6463, 25.3621, 40.5195, 70.2674, 129.666", \
+            "13.6769, 17.1079, 22.7598, 31.7395, 46.9257, 76.8294, 136.297", \
+            "17.7974, 22.2874, 29.6849, 41.4869, 59.8363, 90.146, 149.675", \
+            "23.7192, 29.4958, 39.1765, 54.738, 78.9315, 116.027, 176.588", \
+            "32.4835, 39.9431, 52.5341, 72.7251, 104.726, 153.765, 228.373" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.01501, 13.0963, 21.3236, 37.8732, 70.6958, 136.04, 266.834", \
+            "9.89973, 13.7479, 21.6168, 37.8127, 70.4716, 135.997, 266.754", \
+            "12.7644, 16.0301, 23.3781, 38.976, 70.9442, 135.96, 266.731", \
+            "16.4906, 20.9812, 28.4763, 42.5909, 73.3018, 136.643, 266.781", \
+            "21.8943, 27.5359, 37.0046, 52.8935, 81.6515, 142.263, 268.399", \
+            "30.4341, 37.5177, 49.3016, 69.1059, 101.773, 159.505, 280.145", \
+            "44.2104, 52.9867, 68.0721, 92.8656, 133.132, 198.639, 315.278" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.08948, 7.70078, 10.8134, 16.8682, 28.8911, 52.7553, 100.204", \
+            "7.45711, 9.18451, 12.3291, 18.4369, 30.5068, 54.3353, 101.84", \
+            "9.24183, 11.5503, 15.328, 21.5841, 33.624, 57.537, 105.092", \
+            "11.5204, 14.5711, 19.586, 27.4737, 40.0347, 64.0568, 111.624", \
+            "14.4027, 18.4334, 25.0863, 35.5628, 51.7107, 76.998, 124.697", \
+            "17.9015, 23.1777, 31.93, 45.8371, 67.3973, 100.183, 150.908", \
+            "21.6103, 28.6166, 40.3197, 58.8107, 87.577, 131.233, 197.076" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.15646, 10.2519, 16.6696, 29.5478, 55.281, 106.706, 209.221", \
+            "8.12585, 11.0204, 17.0967, 29.621, 55.2863, 106.825, 209.211", \
+            "10.6221, 13.4485, 19.0378, 30.9342, 55.7003, 106.806, 209.171", \
+            "13.7211, 17.4142, 24.0153, 35.1246, 58.7111, 108.046, 209.224", \
+            "18.9411, 23.3829, 31.169, 44.6082, 67.7653, 114.336, 212.179", \
+            "27.3235, 33.1734, 42.598, 58.8001, 86.0199, 132.784, 225.806", \
+            "41.3949, 48.7743, 61.116, 81.1373, 114.029, 168.473, 262.409" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "B";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.02514, 6.03556, 8.00426, 11.8897, 19.6124, 35.0255, 65.8173", \
+            "6.58065, 7.76662, 9.79039, 13.6866, 21.4219, 36.8319, 67.6213", \
+            "8.74136, 10.3324, 12.9951, 17.2859, 25.0443, 40.479, 71.3054", \
+            "11.6973, 13.8664, 17.4958, 23.2596, 32.2424, 47.7595, 78.55", \
+            "15.685, 18.6507, 23.6373, 31.5486, 43.6585, 62.0947, 93.1742", \
+            "21.2421, 25.1998, 31.909, 42.7859, 59.4436, 84.3892, 121.771", \
+            "29.1635, 34.4225, 43.3877, 57.9572, 80.8347, 115.144, 165.774" \
+          );
+        }
+
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.63102, 7.65486, 11.7965, 20.3921, 37.7375, 72.3054, 141.14", \
+            "6.77303, 8.67324, 12.6167, 20.8116, 37.6834, 72.3567, 141.183", \
+            "9.21695, 11.3065, 14.9594, 22.6075, 38.7613, 72.5671, 141.196", \
+            "12.8894, 15.4808, 20.0082, 27.7043, 42.8957, 74.9708, 141.788", \
+            "18.415, 21.9198, 27.7052, 37.4068, 53.0463, 83.3372, 147.002", \
+            "26.8799, 31.6699, 39.4204, 52.1442, 72.0626, 103.817, 163.797", \
+            "40.2363, 46.7111, 57.5879, 74.4387, 100.793, 141.082, 205.363" \
+          );
+        }
+
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.88668, 7.4598, 10.536, 16.5702, 28.6096, 52.3939, 99.9483", \
+            "6.75907, 8.47238, 11.5587, 17.6309, 29.7143, 53.566, 101.108", \
+            "8.0687, 10.0263, 13.5163, 19.7591, 31.8088, 55.7996, 103.324", \
+            "9.94521, 12.3921, 16.5448, 23.6376, 36.1564, 60.1451, 107.811", \
+            "12.3262, 15.5389, 20.8799, 29.518, 43.8917, 68.9609, 116.769", \
+            "15.1571, 19.4459, 26.5223, 37.7519, 55.4654, 84.3936, 134.546", \
+            "18.3196, 24.0388, 33.4564, 48.3426, 71.4738, 107.366, 165.364" \
+          );
+        }
+
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.19369, 10.3096, 16.6813, 29.5227, 55.3276, 106.81, 209.117", \
+            "7.8656, 10.8587, 17.0655, 29.6947, 55.2824, 106.816, 209.227", \
+            "9.54141, 12.5595, 18.2301, 30.497, 55.7642, 106.528, 209.17", \
+            "12.2422, 15.4858, 21.5966, 33.3023, 57.375, 107.76, 209.257", \
+            "17.0601, 20.614, 27.431, 39.6802, 63.3426, 111.313, 211.298", \
+            "25.1281, 29.346, 36.9819, 51.0047, 75.8856, 123.354, 219.371", \
+            "37.7246, 43.4375, 53.0352, 69.8204, 97.7477, 148.496, 242.887" \
+          );
+        }
+
+      }
+    }
+    pin (A1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.600851;
+      rise_capacitance : 0.599256;
+      rise_capacitance_range (0.391632, 0.599256);
+      fall_capacitance : 0.600851;
+      fall_capacitance_range (0.397536, 0.600851);
+      max_transition : 320;
+    }
+    pin (A2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.637548;
+      rise_capacitance : 0.637548;
+      rise_capacitance_range (0.379448, 0.637548);
+      fall_capacitance : 0.637318;
+      fall_capacitance_range (0.381373, 0.637318);
+      max_transition : 320;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.61631;
+      rise_capacitance : 0.61631;
+      rise_capacitance_range (0.501244, 0.61631);
+      fall_capacitance : 0.60376;
+      fall_capacitance_range (0.495122, 0.60376);
+      max_transition : 320;
+    }
+  }
+}

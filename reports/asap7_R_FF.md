@@ -4,73 +4,87 @@
 - conditions: 0 C, 0.77 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 1158
+- transients simulated: 20569
 - answered from cache: 0
-- ngspice solve time (s): 904.5
-- Newton iterations per time point: 2.74
-- heavy runs (over 8 iterations per time point): 0
-- wall time (s): 168.9
+- ngspice solve time (s): 6690.4
+- Newton iterations per time point: 2.83
+- heavy runs (over 8 iterations per time point): 30
+- wall time (s): 1255.4
 - jobs: 6
-- stage wall times (s): recognise 0.9, confirm 19.5, capacitance 7.5, delay tables 140.6
-- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
+- stage wall times (s): recognise 1.5, confirm 23.1, capacitance 9.8, delay tables 146.0, constraint tables 1070.3
+- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
-## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)
+## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
 
 Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the median of the tables' median errors, and the worst point of any table.
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 18 | 3.9 % | 12.9 % |
-| cell_rise | 17 | 4.0 % | 29.7 % |
-| fall_capacitance | 19 | 2.5 % | 3.7 % |
-| fall_transition | 18 | 2.5 % | 5.5 % |
-| rise_capacitance | 19 | 1.4 % | 4.1 % |
-| rise_transition | 17 | 1.8 % | 15.9 % |
+| cell_fall | 42 | 4.0 % | 47.2 % |
+| cell_rise | 41 | 3.6 % | 29.7 % |
+| fall_capacitance | 39 | 2.1 % | 14.5 % |
+| fall_transition | 42 | 2.5 % | 18.5 % |
+| rise_capacitance | 39 | 1.4 % | 15.8 % |
+| rise_transition | 41 | 1.6 % | 33.2 % |
+
+Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
+
+| timing_type | tables | median error | runs per point, mean | max |
+|---|---|---|---|---|
+| hold_falling | 4 | 20.2 % | 3.50 | 9 |
+| hold_rising | 34 | 18.6 % | 3.67 | 11 |
+| min_pulse_width | 27 | 29.4 % | 7.99 | 14 |
+| non_seq_hold_rising | 6 | 27.4 % | 4.31 | 10 |
+| non_seq_setup_rising | 6 | 37.3 % | 4.26 | 10 |
+| recovery_rising | 4 | 15.6 % | 3.05 | 8 |
+| removal_rising | 4 | 8.6 % | 5.09 | 12 |
+| setup_falling | 4 | 13.6 % | 5.31 | 12 |
+| setup_rising | 34 | 11.4 % | 4.06 | 12 |
 
 Error per grid point, all tables of each kind:
 
 ```
-cell_fall (882 points)
-      0–2 % | #                                        12
-      2–5 % | ################################         716
-     5–10 % | ######                                   143
-    10–20 % |                                          11
-    20–50 % |                                          0
+cell_fall (2058 points)
+      0–2 % | #                                        33
+      2–5 % | #############################            1491
+     5–10 % | ########                                 403
+    10–20 % | ##                                       115
+    20–50 % |                                          16
      ≥ 50 % |                                          0
-cell_rise (833 points)
-      0–2 % | #                                        31
-      2–5 % | ###########################              564
-     5–10 % | ########                                 175
-    10–20 % | ##                                       52
-    20–50 % | #                                        11
+cell_rise (2009 points)
+      0–2 % | ###                                      152
+      2–5 % | ############################             1384
+     5–10 % | ######                                   305
+    10–20 % | ###                                      131
+    20–50 % | #                                        37
      ≥ 50 % |                                          0
-fall_capacitance (19 points)
-      0–2 % | #################                        8
-      2–5 % | #######################                  11
+fall_capacitance (39 points)
+      0–2 % | ###################                      19
+      2–5 % | ###################                      19
      5–10 % |                                          0
-    10–20 % |                                          0
+    10–20 % | #                                        1
     20–50 % |                                          0
      ≥ 50 % |                                          0
-fall_transition (882 points)
-      0–2 % | ####                                     98
-      2–5 % | ###################################      781
-     5–10 % |                                          3
-    10–20 % |                                          0
+fall_transition (2058 points)
+      0–2 % | #######                                  382
+      2–5 % | ################################         1651
+     5–10 % |                                          15
+    10–20 % |                                          10
     20–50 % |                                          0
      ≥ 50 % |                                          0
-rise_capacitance (19 points)
-      0–2 % | #######################                  11
-      2–5 % | #################                        8
-     5–10 % |                                          0
-    10–20 % |                                          0
+rise_capacitance (39 points)
+      0–2 % | ##########################               25
+      2–5 % | ############                             12
+     5–10 % | #                                        1
+    10–20 % | #                                        1
     20–50 % |                                          0
      ≥ 50 % |                                          0
-rise_transition (833 points)
-      0–2 % | #######################                  486
-      2–5 % | ###############                          319
-     5–10 % | #                                        11
-    10–20 % | #                                        17
-    20–50 % |                                          0
+rise_transition (2009 points)
+      0–2 % | ###########################              1379
+      2–5 % | ###########                              552
+     5–10 % |                                          16
+    10–20 % | #                                        34
+    20–50 % | #                                        28
      ≥ 50 % |                                          0
 ```
 
@@ -86,6 +100,18 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 | fall_transition | 9 | 36.8 % | 56.3 % |
 | rise_capacitance | 4 | 48.4 % | 55.1 % |
 | rise_transition | 8 | 36.9 % | 56.1 % |
+
+Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
+
+| timing_type | tables | median error | runs per point, mean | max |
+|---|---|---|---|---|
+| hold_rising | 4 | 66.9 % | 4.08 | 10 |
+| min_pulse_width | 8 | 65.8 % | 7.05 | 14 |
+| non_seq_hold_falling | 6 | 70.7 % | 4.98 | 10 |
+| non_seq_setup_falling | 6 | 52.7 % | 4.94 | 10 |
+| recovery_rising | 4 | 53.1 % | 4.08 | 9 |
+| removal_rising | 4 | 65.5 % | 5.27 | 13 |
+| setup_rising | 4 | 63.6 % | 4.82 | 13 |
 
 Error per grid point, all tables of each kind:
 
@@ -134,6 +160,33 @@ rise_transition (392 points)
      ≥ 50 % | ###                                      33
 ```
 
+## Off-grid check: 20 points no table saw
+
+Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.37 %, fall transition 0.83 %, rise delay 2.35 %, rise transition 0.87 %
+
+| cell | arc | slew | load | worst error |
+|---|---|---|---|---|
+| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.30 % |
+| AND2x2 | A->Y | 68.2 | 64.8 | 0.23 % |
+| AND2x2 | B->Y | 172 | 2.78 | 0.56 % |
+| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.13 % |
+| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.11 % |
+| OAI21xp5 | B->Y | 318 | 1.99 | 1.10 % |
+| BUFx2 | A->Y | 5.73 | 22.2 | 0.25 % |
+| NOR2xp33 | A->Y | 55.1 | 21.8 | 0.07 % |
+| AOI21xp5 | A2->Y | 21 | 0.665 | 0.32 % |
+| AND2x2 | B->Y | 11.2 | 25.9 | 0.48 % |
+| OAI21xp5 | B->Y | 98.2 | 8.31 | 2.35 % |
+| DFFLQx4 | CLK->Q | 7.88 | 20 | 0.63 % |
+| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.39 % |
+| NAND2xp5 | B->Y | 7.63 | 11 | 0.11 % |
+| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.35 % |
+| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.11 % |
+| NAND2xp5 | A->Y | 8.91 | 0.386 | 0.54 % |
+| DLLx1 | D->Q | 9.29 | 4.29 | 0.68 % |
+| DLLx1 | D->Q | 31.8 | 22.6 | 0.15 % |
+| AND2x2 | B->Y | 32 | 13.3 | 0.83 % |
+
 ## Tables
 
 | cell | arc | table | grid | transients | median error | max error |
@@ -142,6 +195,14 @@ rise_transition (392 points)
 | DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 1.9 % | 2.5 % |
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 5.5 % | 10.8 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 3.4 % | 4.4 % |
+| DFFHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 211 | 22.8 % | 129.3 % |
+| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 170 | 17.7 % | 94.7 % |
+| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 167 | 47.8 % | 102.1 % |
+| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 160 | 11.5 % | 41.1 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 58 | 35.7 % | 81.7 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 60 | 32.0 % | 79.0 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 53 | 23.0 % | 78.4 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 58 | 35.8 % | 79.5 % |
 | DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 2.2 % | 2.2 % |
 | DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
@@ -150,6 +211,14 @@ rise_transition (392 points)
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 1.6 % | 3.9 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 3.9 % | 4.3 % |
 | DFFLQx4 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 2.7 % | 3.5 % |
+| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 182 | 16.3 % | 64.2 % |
+| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 214 | 11.6 % | 84.8 % |
+| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 190 | 12.9 % | 146.0 % |
+| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 203 | 21.6 % | 76.0 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 60 | 37.6 % | 83.3 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 47 | 8.7 % | 75.1 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 59 | 35.4 % | 82.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 56 | 7.0 % | 70.6 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
 | DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
@@ -162,6 +231,12 @@ rise_transition (392 points)
 | DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 1.8 % | 3.4 % |
 | DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 3.4 % | 4.2 % |
 | DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 2.5 % | 3.1 % |
+| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 327 | 15.6 % | 50.1 % |
+| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 318 | 6.1 % | 27.8 % |
+| DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 151 | 20.2 % | 149.1 % |
+| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 142 | 20.3 % | 72.5 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 58 | 43.3 % | 83.1 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 57 | 29.4 % | 79.4 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.1 % | 4.1 % |
@@ -174,6 +249,12 @@ rise_transition (392 points)
 | DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 1.5 % | 2.6 % |
 | DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 3.3 % | 4.2 % |
 | DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 2.5 % | 3.4 % |
+| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 264 | 10.3 % | 31.9 % |
+| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 261 | 23.4 % | 134.4 % |
+| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 137 | 37.8 % | 79.7 % |
+| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 151 | 16.3 % | 64.8 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 52 | 33.7 % | 76.6 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 60 | 38.7 % | 80.0 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 3.7 % | 3.7 % |
@@ -186,6 +267,25 @@ rise_transition (392 points)
 | ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 1.6 % | 3.9 % |
 | ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 3.8 % | 6.0 % |
 | ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 2.8 % | 5.5 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 151 | 3.0 % | 14.8 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 316 | 4.0 % | 26.6 % |
+| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 151 | 3.0 % | 14.8 % |
+| ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 316 | 4.0 % | 26.6 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 298 | 66.8 % | 146.3 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 140 | 16.6 % | 36.3 % |
+| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 298 | 66.8 % | 146.3 % |
+| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 140 | 16.6 % | 36.3 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 151 | 3.7 % | 11.2 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 307 | 4.3 % | 26.0 % |
+| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 151 | 3.7 % | 11.2 % |
+| ICGx3 | CLK->SE setup_rising | fall_constraint | 7×7 | 307 | 4.3 % | 26.0 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 309 | 63.1 % | 96.3 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 133 | 15.0 % | 46.7 % |
+| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 309 | 63.1 % | 96.3 % |
+| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 133 | 15.0 % | 46.7 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 59 | 46.5 % | 86.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 37 | 15.4 % | 77.3 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 54 | 40.9 % | 82.0 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
@@ -196,6 +296,46 @@ rise_transition (392 points)
 | SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 2.3 % | 2.9 % |
 | SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 5.7 % | 10.4 % |
 | SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 3.5 % | 4.4 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 215 | 12.5 % | 100.7 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 159 | 16.1 % | 90.0 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 139 | 5.9 % | 179.7 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 171 | 4.5 % | 27.1 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 215 | 44.8 % | 100.7 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 159 | 77.0 % | 243.5 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 178 | 29.5 % | 88.1 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 163 | 18.6 % | 64.8 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 151 | 17.6 % | 71.8 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 150 | 6.6 % | 22.4 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 178 | 54.9 % | 131.8 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 163 | 18.6 % | 64.8 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 217 | 6.5 % | 55.4 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 151 | 16.2 % | 128.4 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 211 | 6.8 % | 60.9 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 152 | 19.2 % | 119.5 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 217 | 6.6 % | 60.6 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 151 | 46.9 % | 160.2 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 189 | 18.4 % | 49.9 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 159 | 20.9 % | 93.9 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 191 | 16.1 % | 37.8 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 162 | 18.0 % | 78.8 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 189 | 18.9 % | 49.9 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 159 | 16.8 % | 65.8 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 220 | 10.1 % | 113.2 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 150 | 9.7 % | 96.0 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 216 | 8.0 % | 91.7 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 155 | 12.6 % | 116.5 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 220 | 20.8 % | 109.4 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 150 | 55.5 % | 201.8 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 185 | 35.4 % | 83.8 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 163 | 20.3 % | 66.6 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 185 | 30.5 % | 61.2 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 167 | 17.0 % | 64.6 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 185 | 33.0 % | 83.8 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 163 | 18.2 % | 66.6 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 54 | 27.3 % | 81.3 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 58 | 30.5 % | 78.5 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 64 | 5.0 % | 77.3 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 61 | 21.9 % | 78.3 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
@@ -238,6 +378,42 @@ rise_transition (392 points)
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 2.4 % | 3.2 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 4.2 % | 4.8 % |
 | DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 2.4 % | 3.2 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 196 | 17.1 % | 159.9 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 175 | 36.5 % | 97.4 % |
+| DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 196 | 17.1 % | 159.9 % |
+| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 175 | 36.5 % | 97.4 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 170 | 38.1 % | 89.2 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 158 | 12.2 % | 79.8 % |
+| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 170 | 38.1 % | 89.2 % |
+| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 158 | 12.2 % | 79.8 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 143 | 9.1 % | 28.6 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 143 | 9.1 % | 28.6 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 206 | 10.0 % | 22.7 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 206 | 10.0 % | 22.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 207 | 43.5 % | 330.3 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 278 | 37.5 % | 130.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 485 | 37.5 % | 130.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 194 | 21.9 % | 35.4 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 177 | 111.5 % | 298.3 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 371 | 21.9 % | 35.4 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 156 | 22.1 % | 87.4 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 156 | 22.1 % | 87.4 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 293 | 7.3 % | 118.4 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 293 | 7.3 % | 118.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 182 | 5.8 % | 24.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 168 | 37.2 % | 115.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 350 | 5.8 % | 24.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 200 | 31.6 % | 86.7 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 274 | 27.4 % | 121.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 474 | 27.4 % | 121.9 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 61 | 29.4 % | 80.7 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 59 | 28.3 % | 77.2 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 57 | 14.7 % | 76.4 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 61 | 27.4 % | 76.6 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 53 | 24.3 % | 72.9 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 43 | 30.0 % | 81.5 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 49 | 19.4 % | 74.3 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 63 | 5.8 % | 71.2 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.4 % | 0.4 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.8 % | 0.8 % |
 | DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
@@ -280,6 +456,42 @@ rise_transition (392 points)
 | ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 36.8 % | 56.0 % |
 | ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 49.7 % | 62.4 % |
 | ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 36.8 % | 56.0 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 252 | 64.5 % | 100.0 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 220 | 62.8 % | 194.8 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 252 | 64.5 % | 100.0 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 220 | 62.8 % | 194.8 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 202 | 71.7 % | 158.4 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 198 | 62.0 % | 162.4 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 202 | 71.7 % | 158.4 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 198 | 62.0 % | 162.4 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 193 | 61.8 % | 67.3 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 193 | 61.8 % | 67.3 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 210 | 65.2 % | 77.8 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 210 | 65.2 % | 77.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 276 | 17.6 % | 57.1 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 295 | 77.2 % | 167.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 571 | 77.2 % | 167.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 219 | 60.8 % | 73.5 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 203 | 103.8 % | 135.6 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 422 | 64.5 % | 73.5 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 207 | 44.4 % | 129.8 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 207 | 44.4 % | 129.8 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 306 | 65.8 % | 166.5 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 306 | 65.8 % | 166.5 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 209 | 52.7 % | 72.7 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 189 | 43.0 % | 86.9 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 398 | 52.7 % | 72.7 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 266 | 39.2 % | 55.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 288 | 76.9 % | 168.4 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 554 | 76.9 % | 168.4 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 53 | 65.7 % | 89.4 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 56 | 72.7 % | 86.4 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 48 | 67.1 % | 86.6 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 55 | 72.6 % | 86.5 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 46 | 62.8 % | 84.9 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 44 | 65.9 % | 95.4 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 40 | 52.9 % | 86.5 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 53 | 65.3 % | 85.1 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 45.5 % | 45.5 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 45.7 % | 45.7 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 33.5 % | 33.5 % |
@@ -288,3 +500,139 @@ rise_transition (392 points)
 | ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 51.2 % | 51.2 % |
 | ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 55.1 % | 55.1 % |
 | ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 54.7 % | 54.7 % |
+| INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 2.8 % | 4.3 % |
+| INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 1.3 % | 3.4 % |
+| INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 5.2 % | 25.8 % |
+| INVx1 | A->Y combinational | fall_transition | 7×7 | 49 | 2.4 % | 3.7 % |
+| INVx1 | pin A | rise_capacitance | 1 | 1 | 0.9 % | 0.9 % |
+| INVx1 | pin A | fall_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| BUFx2 | A->Y combinational | cell_rise | 7×7 | 49 | 4.6 % | 14.0 % |
+| BUFx2 | A->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 4.0 % |
+| BUFx2 | A->Y combinational | cell_fall | 7×7 | 49 | 4.1 % | 4.9 % |
+| BUFx2 | A->Y combinational | fall_transition | 7×7 | 49 | 2.6 % | 4.0 % |
+| BUFx2 | pin A | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| BUFx2 | pin A | fall_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| NAND2xp5 | A->Y combinational | cell_rise | 7×7 | 49 | 2.2 % | 3.7 % |
+| NAND2xp5 | A->Y combinational | rise_transition | 7×7 | 49 | 1.2 % | 2.2 % |
+| NAND2xp5 | A->Y combinational | cell_fall | 7×7 | 49 | 5.3 % | 47.2 % |
+| NAND2xp5 | A->Y combinational | fall_transition | 7×7 | 49 | 2.6 % | 3.9 % |
+| NAND2xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 2.6 % | 3.9 % |
+| NAND2xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 1.6 % | 2.9 % |
+| NAND2xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 5.2 % | 26.4 % |
+| NAND2xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.3 % | 3.2 % |
+| NAND2xp5 | pin A | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| NAND2xp5 | pin A | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| NAND2xp5 | pin B | rise_capacitance | 1 | 1 | 1.5 % | 1.5 % |
+| NAND2xp5 | pin B | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
+| NOR2xp33 | A->Y combinational | cell_rise | 7×7 | 49 | 2.3 % | 4.6 % |
+| NOR2xp33 | A->Y combinational | rise_transition | 7×7 | 49 | 1.6 % | 3.0 % |
+| NOR2xp33 | A->Y combinational | cell_fall | 7×7 | 49 | 4.0 % | 12.6 % |
+| NOR2xp33 | A->Y combinational | fall_transition | 7×7 | 49 | 2.3 % | 3.3 % |
+| NOR2xp33 | B->Y combinational | cell_rise | 7×7 | 49 | 2.6 % | 4.0 % |
+| NOR2xp33 | B->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 2.4 % |
+| NOR2xp33 | B->Y combinational | cell_fall | 7×7 | 49 | 4.2 % | 15.3 % |
+| NOR2xp33 | B->Y combinational | fall_transition | 7×7 | 49 | 2.5 % | 4.0 % |
+| NOR2xp33 | pin A | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| NOR2xp33 | pin A | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| NOR2xp33 | pin B | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| NOR2xp33 | pin B | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
+| AND2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 4.0 % | 13.1 % |
+| AND2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 1.7 % | 4.1 % |
+| AND2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 3.7 % | 4.6 % |
+| AND2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 2.6 % | 4.4 % |
+| AND2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 3.8 % | 17.6 % |
+| AND2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 1.8 % | 4.2 % |
+| AND2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 3.6 % | 4.3 % |
+| AND2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 2.6 % | 3.9 % |
+| AND2x2 | pin B | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
+| AND2x2 | pin B | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| AND2x2 | pin A | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| AND2x2 | pin A | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| OR2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 3.9 % | 13.3 % |
+| OR2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 1.6 % | 3.6 % |
+| OR2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 3.8 % | 4.4 % |
+| OR2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 2.7 % | 4.1 % |
+| OR2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 3.8 % | 11.9 % |
+| OR2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 1.6 % | 4.0 % |
+| OR2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 3.6 % | 4.7 % |
+| OR2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 2.7 % | 4.0 % |
+| OR2x2 | pin B | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
+| OR2x2 | pin B | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| OR2x2 | pin A | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
+| OR2x2 | pin A | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| XOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 4.1 % | 12.7 % |
+| XOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 1.7 % | 3.1 % |
+| XOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 3.5 % | 4.7 % |
+| XOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 2.9 % | 4.2 % |
+| XOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 2.2 % | 3.5 % |
+| XOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 1.4 % | 2.0 % |
+| XOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 5.3 % | 24.2 % |
+| XOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 2.3 % | 2.8 % |
+| XOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 4.2 % | 14.9 % |
+| XOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 1.5 % | 2.7 % |
+| XOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 3.7 % | 4.5 % |
+| XOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 2.8 % | 4.0 % |
+| XOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 2.3 % | 3.7 % |
+| XOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 1.6 % | 3.1 % |
+| XOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 4.5 % | 15.5 % |
+| XOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 2.1 % | 2.8 % |
+| XOR2xp5 | pin A | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| XOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| XOR2xp5 | pin B | rise_capacitance | 1 | 1 | 15.8 % | 15.8 % |
+| XOR2xp5 | pin B | fall_capacitance | 1 | 1 | 4.9 % | 4.9 % |
+| XNOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 2.3 % | 3.5 % |
+| XNOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 1.4 % | 2.0 % |
+| XNOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 5.3 % | 24.8 % |
+| XNOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 2.4 % | 3.0 % |
+| XNOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 4.9 % | 22.4 % |
+| XNOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 1.8 % | 3.2 % |
+| XNOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 3.8 % | 4.3 % |
+| XNOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 2.6 % | 3.1 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 2.3 % | 3.2 % |
+| XNOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 1.3 % | 2.1 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 5.2 % | 34.0 % |
+| XNOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 2.4 % | 3.6 % |
+| XNOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 4.9 % | 15.7 % |
+| XNOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 1.9 % | 3.3 % |
+| XNOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 3.8 % | 4.3 % |
+| XNOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 2.5 % | 2.8 % |
+| XNOR2xp5 | pin A | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| XNOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
+| XNOR2xp5 | pin B | rise_capacitance | 1 | 1 | 5.4 % | 5.4 % |
+| XNOR2xp5 | pin B | fall_capacitance | 1 | 1 | 14.5 % | 14.5 % |
+| AOI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 2.4 % | 4.1 % |
+| AOI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 2.2 % |
+| AOI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 5.8 % | 26.6 % |
+| AOI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 2.3 % | 2.7 % |
+| AOI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 2.6 % | 4.1 % |
+| AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 1.5 % | 2.7 % |
+| AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 16.2 % |
+| AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 2.0 % | 2.7 % |
+| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 19.8 % | 27.9 % |
+| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.0 % | 33.2 % |
+| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 3.7 % | 14.7 % |
+| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.1 % | 18.5 % |
+| AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
+| AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 2.8 % | 2.8 % |
+| AOI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 0.5 % | 0.5 % |
+| AOI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 0.5 % | 0.5 % |
+| AOI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| OAI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 2.7 % | 4.0 % |
+| OAI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 2.3 % |
+| OAI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 5.2 % | 15.8 % |
+| OAI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 2.0 % | 2.7 % |
+| OAI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 2.9 % | 3.6 % |
+| OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 2.5 % |
+| OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 21.8 % |
+| OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 2.1 % | 2.9 % |
+| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 1.8 % | 7.2 % |
+| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 1.1 % | 5.2 % |
+| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 3.6 % | 10.4 % |
+| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 1.7 % | 10.6 % |
+| OAI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 2.7 % | 2.7 % |
+| OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| OAI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
+| OAI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| OAI21xp5 | pin B | fall_capacitance | 1 | 1 | 2.1 % | 2.1 % |
