@@ -10,12 +10,12 @@ from pathlib import Path
 
 from ..kit import LIBERTY_FAMILIES, Kit
 from ..liberty.conventions import read_conventions
+from ..report import CHECK_FLOOR   # a library check time relative to at least this, as in the reports
 from . import orfs, sta
 from .spec import CHECKS, Design, Spec, sdc_differences, read_sdc
 
 STAGE_BOUND = 0.10   # a stage's delay within 10 % of the kit's on the same stage, or listed
 DELAY_FLOOR = 1.0    # ps: relative to at least this (a wire-only stage is a fraction of a ps)
-CHECK_FLOOR = 5.0    # ps: a library check time relative to at least this (as in the characterisation reports)
 
 
 @dataclass(frozen=True)

@@ -150,3 +150,26 @@ def test_a_library_whose_operating_conditions_differ_from_its_nominal_ones_fails
     good = {s.name: (SAMPLE / f"asap7_R_{s.library}" / "DFFHQNx1.lib", s.rc_corner) for s in SPEC.scenes}
     found = corner_differences(SPEC, _script({**good, "SS": (derated, "RCworst")}), "OpenSTA")
     assert len(found) == 1 and "derate" in found[0], found
+
+
+def test_the_sdc_and_the_flow_config_written_from_the_spec():
+    d = SPEC.designs["counter"]
+    assert signoff_spec.sdc_text(SPEC, d).splitlines()[2:] == [
+        "current_design counter",
+        f"create_clock -name clk -period {d.period} [get_ports clk]",
+        f"set_clock_uncertainty -setup {d.uncertainty_setup} [get_clocks clk]",
+        f"set_clock_uncertainty -hold {d.uncertainty_hold} [get_clocks clk]",
+        f"set_input_delay {d.input_delay} -clock clk [all_inputs -no_clocks]",
+        f"set_output_delay {d.output_delay} -clock clk [all_outputs]",
+        f"set_input_transition {d.input_transition} [all_inputs]",
+        f"set_load {d.output_load} [all_outputs]",
+        f"set_max_transition {SPEC.max_transition} [current_design]",
+        f"set_max_capacitance {SPEC.max_capacitance} [current_design]"]
+    config = signoff_spec.TEMPLATES.get_template("config.mk.j2").render(
+        spec=SPEC, d=d, sdc=Path("/run/constraint.sdc"), liberty=Path("/run/igra_flow_TT.lib"))
+    lines = [l for l in config.splitlines() if not l.startswith("#")]
+    assert lines == ["export PLATFORM = asap7", "export DESIGN_NAME = counter", "export DESIGN_NICKNAME = counter",
+                     f"export VERILOG_FILES = {d.verilog}", "export SDC_FILE = /run/constraint.sdc",
+                     "export DIE_AREA = 0.0 0.0 15.0 15.0", "export CORE_AREA = 1.08 1.08 13.92 13.92",
+                     "override export LIB_FILES = /run/igra_flow_TT.lib", "override export DONT_USE_CELLS = SDF* ICG*",
+                     "override export ADDER_MAP_FILE =", "override export LATCH_MAP_FILE ="]
