@@ -219,6 +219,44 @@ library (igra_asap7_R_SS_DFFHQNx1) {
       fall_capacitance_range (0.429298, 0.429475);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "39.6721, 40.2011, 41.7689, 47.3504, 62.6221, 87.9084, 125.151" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "42.0735, 41.9979, 42.6572, 48.5203, 61.9298, 80.2607, 102.888" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "55.625, 55.875, 56.9375, 61.125, 72.5608, 97.3204, 138.001" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "32.4997, 32.0328, 34.5659, 43.7725, 58.1525, 77.0486, 99.2108" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -230,6 +268,70 @@ library (igra_asap7_R_SS_DFFHQNx1) {
       fall_capacitance : 0.500759;
       fall_capacitance_range (0.405659, 0.500759);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "17.433, 15.3483, 11.6571, 6.99206, 1.12428, -6.60579, -17.6249", \
+            "19.0776, 16.9437, 13.2525, 8.58743, 2.71965, -5.03542, -16.0796", \
+            "21.8715, 19.7125, 16.0214, 11.3563, 5.44593, -2.39057, -13.5769", \
+            "26.968, 24.8091, 21.0228, 16.0731, 9.91219, 1.94797, -9.35855", \
+            "34.7561, 32.5972, 28.7204, 23.1575, 16.4361, 8.21498, -3.2254", \
+            "46.1848, 44.0843, 40.0873, 33.8765, 26.1356, 16.9895, 5.12792", \
+            "62.9982, 60.8411, 56.7094, 50.0598, 41.3579, 30.8102, 17.6578" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "5.19631, 3.06534, -0.850297, -8.97001, -21.8632, -39.6846, -63.9885", \
+            "6.49202, 4.33605, 0.42041, -7.52884, -20.3177, -38.139, -62.443", \
+            "8.88036, 6.72438, 2.78375, -5.0201, -17.7574, -35.6199, -60.0068", \
+            "13.6654, 11.5094, 7.43585, -0.307493, -13.1066, -31.3476, -56.2417", \
+            "21.934, 19.8508, 15.5596, 7.5983, -5.40062, -24.3798, -50.6062", \
+            "33.0583, 30.9138, 26.5153, 18.2414, 5.20376, -14.2641, -42.29", \
+            "47.5313, 45.3498, 40.8711, 32.3236, 19.1092, -0.580387, -29.8507" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-5.6569, -4.31645, -1.88347, 1.5851, 6.32456, 13.2175, 23.3803", \
+            "-7.25461, -5.91416, -3.54341, -0.0220977, 4.77299, 11.6659, 21.8287", \
+            "-9.97508, -8.57749, -6.28103, -2.75972, 2.1563, 9.16966, 19.3324", \
+            "-14.1774, -12.6985, -10.3236, -6.80233, -1.92841, 5.05995, 15.3779", \
+            "-20.2012, -18.5765, -15.9668, -12.2874, -7.32559, -0.392271, 9.67023", \
+            "-28.8597, -27.1614, -24.2827, -20.2163, -14.998, -7.77773, 2.28477", \
+            "-41.1266, -39.4284, -36.4082, -32.18, -26.6566, -19.0563, -8.54498" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "18.0868, 19.9497, 23.7351, 30.9653, 41.7989, 57.1534, 78.5405", \
+            "16.5115, 18.3745, 22.1599, 29.39, 40.3158, 55.7638, 77.286", \
+            "13.9812, 15.8191, 19.5704, 26.9579, 38.0348, 53.6465, 75.369", \
+            "11.216, 13.0289, 16.7803, 24.3094, 35.5229, 51.1347, 72.9862", \
+            "8.9644, 10.7205, 14.4281, 22.0295, 33.5055, 49.3376, 71.1534", \
+            "7.09656, 8.65726, 12.1848, 20.122, 32.5841, 49.1522, 71.512", \
+            "5.04461, 6.37185, 9.51792, 17.4552, 31.1881, 49.6985, 73.832" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -219,6 +219,44 @@ library (igra_asap7_R_SS_DFFLQx4) {
       fall_capacitance_range (0.426611, 0.427817);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "30.6969, 31.819, 35.1718, 44.7267, 61.0514, 84.5209, 118.76" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "78.686, 78.4805, 78.1155, 77.8291, 83.9517, 100.834, 127.125" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "30.2191, 31.5804, 35.3431, 45.1493, 61.8207, 85.6073, 120.072" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "70.5367, 70.4117, 70.8682, 74.44, 87.542, 112.096, 149.506" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -230,6 +268,70 @@ library (igra_asap7_R_SS_DFFLQx4) {
       fall_capacitance : 0.49797;
       fall_capacitance_range (0.399714, 0.49797);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-6.24583, -8.18406, -12.1751, -20.0431, -33.2623, -50.8053, -72.3733", \
+            "-4.44953, -6.38776, -10.3788, -18.1955, -31.4148, -49.0304, -70.6571", \
+            "-1.72916, -3.55282, -7.40777, -15.2245, -28.4438, -46.1675, -67.9757", \
+            "3.32396, 1.4753, -2.37965, -10.1188, -23.4944, -41.6298, -63.9379", \
+            "11.9948, 10.0783, 6.18844, -1.75082, -15.6427, -34.5976, -57.8418", \
+            "25.0504, 23.0681, 19.1142, 11.2665, -2.92246, -23.2359, -48.3047", \
+            "43.814, 41.8316, 37.8777, 29.9904, 16.2237, -4.49087, -31.9181" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.104, 12.7223, 10.473, 6.66772, 1.01744, -6.26989, -15.2989", \
+            "15.4141, 14.0324, 11.7831, 8.03831, 2.38803, -5.02128, -14.0996", \
+            "17.8358, 16.4008, 14.0244, 10.3301, 4.67985, -2.77668, -12.0698", \
+            "22.2823, 20.7182, 18.0488, 14.0674, 8.48935, 0.96458, -8.51915", \
+            "28.5444, 26.8644, 23.8278, 19.1135, 13.0699, 5.52016, -3.86922", \
+            "36.993, 35.1483, 31.7078, 26.1649, 18.9173, 10.6066, 1.12776", \
+            "48.1734, 46.1896, 42.3237, 35.8871, 27.6501, 17.9018, 7.30347" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.2426, 21.0159, 24.6057, 31.9193, 43.8645, 59.7055, 79.7678", \
+            "17.3666, 19.1399, 22.7297, 30.0433, 42.0734, 57.9978, 78.1225", \
+            "14.312, 16.0853, 19.7396, 27.1156, 39.3185, 55.3568, 75.6277", \
+            "10.4725, 12.1933, 15.778, 23.1539, 35.576, 51.7278, 72.192", \
+            "5.5022, 7.223, 10.8077, 18.2464, 30.8351, 47.2274, 67.9145", \
+            "-3.03926, -1.31845, 2.46055, 10.4005, 24.1769, 41.6029, 62.8867", \
+            "-16.3474, -14.6266, -11.0039, -2.93679, 12.3791, 32.3031, 56.0183" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-6.15417, -4.90148, -2.04781, 2.09043, 7.01861, 13.2916, 21.2602", \
+            "-7.41179, -6.18421, -3.57813, 0.72739, 5.75361, 12.0872, 20.0558", \
+            "-9.74015, -8.40776, -5.94874, -1.68251, 3.54104, 10.0551, 18.1672", \
+            "-13.1661, -11.7633, -9.30433, -5.17157, -0.00821316, 6.56937, 14.8646", \
+            "-17.27, -15.6929, -12.9122, -8.61764, -3.61921, 2.54903, 10.6869", \
+            "-22.3362, -20.7087, -17.649, -12.8325, -7.42601, -1.25777, 6.36425", \
+            "-28.898, -27.2706, -23.9879, -18.9549, -13.1344, -6.63949, 1.36503" \
+          );
+        }
+
+      }
     }
   }
 }

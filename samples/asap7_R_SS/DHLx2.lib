@@ -280,6 +280,30 @@ library (igra_asap7_R_SS_DHLx2) {
       fall_capacitance_range (0.430994, 0.431616);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.7656, 30.4531, 32.7031, 40.9289, 57.1897, 81.0679, 116.368" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "44.2969, 44.7344, 46.5469, 52.8594, 67.4529, 94.8811, 135.681" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -291,6 +315,70 @@ library (igra_asap7_R_SS_DHLx2) {
       fall_capacitance : 0.4788;
       fall_capacitance_range (0.394762, 0.4788);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.41399, 0.821179, -2.48361, -9.56383, -20.52, -34.1676, -50.2019", \
+            "3.98418, 2.28176, -1.02302, -7.86688, -18.823, -32.4224, -48.5898", \
+            "7.09283, 5.17023, 1.6913, -5.09006, -16.1226, -29.8535, -46.257", \
+            "13.3154, 11.3169, 7.49027, 0.320885, -10.8457, -25.4504, -42.8149", \
+            "24.2512, 22.2527, 18.3341, 10.6864, -1.17592, -16.6874, -36.0493", \
+            "40.9004, 38.9019, 34.9832, 27.2278, 15.1212, -1.32385, -22.1765", \
+            "64.8254, 62.8893, 58.9707, 51.2778, 39.4212, 23.1011, 1.37783" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.5312, 27.9687, 25.4062, 22.4062, 20.4229, 26.0745, 39.6241", \
+            "30.9688, 29.4062, 26.8437, 23.8437, 21.7502, 27.1264, 40.291", \
+            "33.5313, 31.9688, 29.4063, 26.3438, 24.1003, 28.578, 40.7804", \
+            "38.4688, 36.9063, 34.3438, 31.1882, 28.3505, 30.476, 40.3491", \
+            "47.7188, 46.0938, 43.3438, 39.8021, 36.1554, 33.9278, 40.3001", \
+            "60.9688, 59.2813, 56.2813, 52.1771, 47.5929, 43.0652, 41.8016", \
+            "78.9688, 77.2188, 73.9688, 69.1771, 63.5304, 57.6622, 51.8153" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "3.48852, 5.27979, 8.91822, 16.0495, 26.9664, 41.1854, 58.7065", \
+            "1.91415, 3.64887, 7.20948, 14.2732, 25.19, 39.409, 57.0275", \
+            "-0.70463, 0.995124, 4.42735, 11.3713, 22.2632, 36.6014, 54.3369", \
+            "-6.36451, -4.52685, -0.885838, 6.18591, 17.2212, 31.8225, 50.0142", \
+            "-16.1451, -14.2288, -10.3799, -2.83335, 8.83831, 24.0244, 43.0299", \
+            "-30.6373, -28.7211, -24.8722, -17.2156, -5.08738, 11.2857, 31.5786", \
+            "-51.199, -49.2828, -45.4339, -37.7773, -25.7002, -9.18747, 12.6385" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-16.1707, -14.8863, -12.9608, -11.0683, -8.63162, -5.39032, -1.34442", \
+            "-17.6396, -16.2835, -14.3581, -12.4656, -10.0289, -6.78758, -2.74168", \
+            "-20.1872, -18.8311, -16.8062, -14.7562, -12.3516, -9.1464, -5.01381", \
+            "-25.138, -23.6896, -21.4556, -18.9274, -16.2497, -13.0445, -8.91193", \
+            "-32.5404, -31.0209, -28.561, -25.5503, -22.2682, -18.7172, -14.8623", \
+            "-42.3944, -40.7881, -38.0343, -34.4498, -30.4018, -25.8635, -21.3484", \
+            "-54.9444, -53.2284, -50.194, -46.1419, -41.6208, -36.2711, -30.6274" \
+          );
+        }
+
+      }
     }
   }
 }

@@ -280,6 +280,30 @@ library (igra_asap7_R_SS_DLLx1) {
       fall_capacitance_range (0.4362, 0.437308);
       max_transition : 320;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.8438, 30.8438, 34.4506, 44.2309, 59.9284, 81.4043, 110.207" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "38.211, 38.2735, 38.8993, 43.9773, 55.9717, 74.5671, 97.3868" \
+          );
+        }
+
+      }
     }
     pin (D) {
       direction : input;
@@ -291,6 +315,70 @@ library (igra_asap7_R_SS_DLLx1) {
       fall_capacitance : 0.490952;
       fall_capacitance_range (0.399852, 0.490952);
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "15.2524, 13.7011, 11.8706, 10.8603, 10.8509, 13.4739, 22.7124", \
+            "16.8577, 15.2814, 13.4509, 12.4407, 12.3092, 14.6507, 23.2028", \
+            "19.6334, 18.057, 16.1838, 15.0056, 14.6292, 16.3476, 23.481", \
+            "25.054, 23.3997, 21.2014, 19.454, 18.4021, 18.8101, 23.3928", \
+            "33.667, 31.9384, 29.4395, 26.5339, 24.2222, 22.5552, 23.0987", \
+            "46.5973, 44.8687, 42.0604, 38.257, 33.8709, 29.8351, 26.3897", \
+            "65.345, 63.4914, 60.3641, 56.0727, 50.7105, 43.6969, 36.382" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "6.27031, 4.29085, 0.94627, -5.7514, -16.1481, -30.4916, -49.7707", \
+            "7.59247, 5.61302, 2.17619, -4.3984, -14.6597, -29.0032, -48.2824", \
+            "10.086, 8.10658, 4.5177, -1.98127, -12.1818, -26.6223, -46.1773", \
+            "14.99, 13.0105, 9.23149, 2.5071, -7.78542, -22.5814, -42.7575", \
+            "23.4919, 21.5125, 17.5339, 10.4521, -0.148394, -15.5982, -36.966", \
+            "35.092, 33.1126, 29.0554, 21.6117, 10.6516, -5.4375, -28.0614", \
+            "50.1063, 48.1268, 44.0297, 36.339, 25.1413, 8.69885, -15.0576" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-9.58658, -8.22794, -6.51666, -3.97526, -0.443138, 4.80625, 12.6516", \
+            "-11.2058, -9.84713, -8.13585, -5.63493, -2.10281, 3.19593, 11.0928", \
+            "-14.0309, -12.6723, -10.8591, -8.38317, -4.7759, 0.522843, 8.50186", \
+            "-19.0167, -17.4956, -15.4376, -12.8377, -9.15444, -3.76611, 4.26538", \
+            "-26.4257, -24.7935, -22.3705, -19.3044, -15.3097, -9.78793, -1.83431", \
+            "-37.1235, -35.4327, -32.7393, -29.1107, -24.4569, -18.2617, -9.89015", \
+            "-51.8497, -50.1589, -47.2468, -43.3913, -38.2877, -31.2884, -21.9122" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-0.111451, 1.5124, 5.13788, 12.0371, 22.3539, 36.6932, 56.5334", \
+            "-1.37438, 0.249476, 3.76778, 10.5142, 20.831, 35.1703, 55.0105", \
+            "-3.76096, -1.99395, 1.45533, 8.11185, 18.3933, 32.8605, 52.7008", \
+            "-8.61374, -6.73832, -3.11083, 3.63554, 14.0444, 28.8866, 49.2175", \
+            "-15.9327, -13.953, -10.1368, -3.23088, 7.39823, 22.8366, 44.131", \
+            "-25.6714, -23.7168, -19.7522, -12.6109, -1.843, 14.1716, 36.7297", \
+            "-37.8299, -35.9003, -31.9357, -24.6301, -13.7313, 2.59449, 26.2988" \
+          );
+        }
+
+      }
     }
   }
 }

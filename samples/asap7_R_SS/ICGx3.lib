@@ -288,6 +288,136 @@ library (igra_asap7_R_SS_ICGx3) {
       fall_capacitance_range (0.239844, 0.384419);
       max_transition : 320;
       clock_gate_enable_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!SE";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "61.006, 61.006, 60.7476, 61.7377, 67.4429, 82.8765, 109.353", \
+            "62.958, 62.933, 62.6747, 63.6648, 69.37, 84.8036, 111.28", \
+            "66.8003, 66.7753, 66.5169, 67.507, 73.2122, 88.6458, 115.122", \
+            "73.2601, 73.2351, 72.9767, 73.9668, 79.672, 95.0502, 121.343", \
+            "82.5601, 82.5351, 82.2767, 83.2668, 88.972, 104.226, 130.329", \
+            "95.6771, 95.5715, 95.385, 96.3751, 102.08, 117.105, 142.921", \
+            "114.245, 114.216, 113.952, 114.917, 120.492, 135.055, 160.547" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "49.8438, 48.2187, 46.3437, 44.5312, 42.5073, 40.1469, 37.7", \
+            "51.0938, 49.5462, 47.6712, 45.8587, 43.7723, 41.4119, 39.0275", \
+            "54.0865, 52.507, 50.607, 48.7945, 46.733, 44.3726, 41.9883", \
+            "60.3595, 58.78, 56.88, 55.0675, 53.006, 50.5206, 48.2217", \
+            "70.7253, 69.1457, 67.2457, 65.3707, 63.0674, 60.305, 57.881", \
+            "84.5587, 82.9167, 81.0167, 79.0223, 76.4201, 73.2885, 70.6146", \
+            "102.86, 101.218, 99.1929, 96.9486, 94.1398, 90.4345, 87.3856" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "61.006, 61.006, 60.7476, 61.7377, 67.4429, 82.8765, 109.353", \
+            "62.958, 62.933, 62.6747, 63.6648, 69.37, 84.8036, 111.28", \
+            "66.8003, 66.7753, 66.5169, 67.507, 73.2122, 88.6458, 115.122", \
+            "73.2601, 73.2351, 72.9767, 73.9668, 79.672, 95.0502, 121.343", \
+            "82.5601, 82.5351, 82.2767, 83.2668, 88.972, 104.226, 130.329", \
+            "95.6771, 95.5715, 95.385, 96.3751, 102.08, 117.105, 142.921", \
+            "114.245, 114.216, 113.952, 114.917, 120.492, 135.055, 160.547" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "49.8438, 48.2187, 46.3437, 44.5312, 42.5073, 40.1469, 37.7", \
+            "51.0938, 49.5462, 47.6712, 45.8587, 43.7723, 41.4119, 39.0275", \
+            "54.0865, 52.507, 50.607, 48.7945, 46.733, 44.3726, 41.9883", \
+            "60.3595, 58.78, 56.88, 55.0675, 53.006, 50.5206, 48.2217", \
+            "70.7253, 69.1457, 67.2457, 65.3707, 63.0674, 60.305, 57.881", \
+            "84.5587, 82.9167, 81.0167, 79.0223, 76.4201, 73.2885, 70.6146", \
+            "102.86, 101.218, 99.1929, 96.9486, 94.1398, 90.4345, 87.3856" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!SE";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-44.1263, -44.3862, -45.5213, -48.874, -57.0214, -72.7933, -95.1896", \
+            "-46.115, -46.3042, -47.4393, -50.817, -58.9644, -74.7363, -97.0701", \
+            "-49.9461, -50.1353, -51.2703, -54.7113, -62.7788, -78.5507, -100.822", \
+            "-56.405, -56.5943, -57.7293, -61.1702, -69.2378, -84.8846, -107.073", \
+            "-65.723, -65.9123, -67.002, -70.4429, -78.448, -93.8857, -115.949", \
+            "-78.8212, -79.0105, -80.1002, -83.5411, -91.388, -106.568, -128.442", \
+            "-97.2331, -97.4224, -98.5121, -101.828, -109.454, -124.112, -145.861" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-32.0874, -31.4146, -31.0042, -30.5131, -28.9827, -26.9666, -23.2812", \
+            "-33.3942, -32.7215, -32.311, -31.8199, -30.2896, -28.2735, -24.588", \
+            "-36.3369, -35.6641, -35.2537, -34.7626, -33.173, -31.2063, -27.5208", \
+            "-42.613, -41.9402, -41.5298, -40.9731, -39.4388, -37.4721, -33.839", \
+            "-52.5092, -51.7901, -51.278, -50.6331, -49.0381, -46.9306, -43.4607", \
+            "-65.5258, -64.8068, -64.1759, -63.4096, -61.7043, -59.3484, -56.0049", \
+            "-82.3283, -81.6092, -80.9783, -80.1131, -78.237, -75.5646, -72.2867" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-44.1263, -44.3862, -45.5213, -48.874, -57.0214, -72.7933, -95.1896", \
+            "-46.115, -46.3042, -47.4393, -50.817, -58.9644, -74.7363, -97.0701", \
+            "-49.9461, -50.1353, -51.2703, -54.7113, -62.7788, -78.5507, -100.822", \
+            "-56.405, -56.5943, -57.7293, -61.1702, -69.2378, -84.8846, -107.073", \
+            "-65.723, -65.9123, -67.002, -70.4429, -78.448, -93.8857, -115.949", \
+            "-78.8212, -79.0105, -80.1002, -83.5411, -91.388, -106.568, -128.442", \
+            "-97.2331, -97.4224, -98.5121, -101.828, -109.454, -124.112, -145.861" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-32.0874, -31.4146, -31.0042, -30.5131, -28.9827, -26.9666, -23.2812", \
+            "-33.3942, -32.7215, -32.311, -31.8199, -30.2896, -28.2735, -24.588", \
+            "-36.3369, -35.6641, -35.2537, -34.7626, -33.173, -31.2063, -27.5208", \
+            "-42.613, -41.9402, -41.5298, -40.9731, -39.4388, -37.4721, -33.839", \
+            "-52.5092, -51.7901, -51.278, -50.6331, -49.0381, -46.9306, -43.4607", \
+            "-65.5258, -64.8068, -64.1759, -63.4096, -61.7043, -59.3484, -56.0049", \
+            "-82.3283, -81.6092, -80.9783, -80.1131, -78.237, -75.5646, -72.2867" \
+          );
+        }
+
+      }
     }
     pin (SE) {
       direction : input;
@@ -300,6 +430,136 @@ library (igra_asap7_R_SS_ICGx3) {
       fall_capacitance_range (0.305705, 0.383724);
       max_transition : 320;
       clock_gate_test_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!ENA";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "61.6413, 61.6413, 61.3792, 62.3697, 68.0724, 83.4819, 109.908", \
+            "63.6192, 63.5942, 63.3321, 64.3226, 70.0253, 85.4348, 111.91", \
+            "67.5448, 67.5198, 67.2577, 68.2482, 73.951, 89.3604, 115.79", \
+            "74.3359, 74.3109, 74.0488, 75.0393, 80.7421, 96.1266, 122.433", \
+            "84.3324, 84.3074, 84.0452, 85.0358, 90.7385, 105.99, 132.084", \
+            "98.3358, 98.3973, 98.241, 99.2065, 104.909, 119.893, 145.729", \
+            "118.577, 118.511, 118.189, 119.262, 124.837, 139.446, 164.809" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "50.3125, 48.6875, 46.8125, 45, 42.9539, 40.6743, 38.2235", \
+            "51.625, 50.0956, 48.1581, 46.4274, 44.288, 41.9265, 39.6196", \
+            "54.1636, 52.5831, 50.7081, 48.9149, 46.8331, 44.4716, 42.1022", \
+            "59.2295, 57.649, 55.774, 53.9808, 51.899, 49.4125, 47.1057", \
+            "67.4833, 65.851, 63.976, 62.1203, 59.8512, 57.0894, 54.7154", \
+            "78.8057, 77.2359, 75.2984, 73.3177, 70.828, 67.7427, 65.1186", \
+            "94.1968, 92.5645, 90.5645, 88.3963, 85.6877, 82.0873, 79.1054" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "61.6413, 61.6413, 61.3792, 62.3697, 68.0724, 83.4819, 109.908", \
+            "63.6192, 63.5942, 63.3321, 64.3226, 70.0253, 85.4348, 111.91", \
+            "67.5448, 67.5198, 67.2577, 68.2482, 73.951, 89.3604, 115.79", \
+            "74.3359, 74.3109, 74.0488, 75.0393, 80.7421, 96.1266, 122.433", \
+            "84.3324, 84.3074, 84.0452, 85.0358, 90.7385, 105.99, 132.084", \
+            "98.3358, 98.3973, 98.241, 99.2065, 104.909, 119.893, 145.729", \
+            "118.577, 118.511, 118.189, 119.262, 124.837, 139.446, 164.809" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "50.3125, 48.6875, 46.8125, 45, 42.9539, 40.6743, 38.2235", \
+            "51.625, 50.0956, 48.1581, 46.4274, 44.288, 41.9265, 39.6196", \
+            "54.1636, 52.5831, 50.7081, 48.9149, 46.8331, 44.4716, 42.1022", \
+            "59.2295, 57.649, 55.774, 53.9808, 51.899, 49.4125, 47.1057", \
+            "67.4833, 65.851, 63.976, 62.1203, 59.8512, 57.0894, 54.7154", \
+            "78.8057, 77.2359, 75.2984, 73.3177, 70.828, 67.7427, 65.1186", \
+            "94.1968, 92.5645, 90.5645, 88.3963, 85.6877, 82.0873, 79.1054" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!ENA";
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-44.7615, -45.0228, -46.1056, -49.5615, -57.5827, -73.3687, -95.7039", \
+            "-46.7512, -46.957, -48.1256, -51.5291, -59.5503, -75.3363, -97.6715", \
+            "-50.7128, -50.9186, -52.0338, -55.4373, -63.521, -79.2303, -101.497", \
+            "-57.5096, -57.7154, -58.8306, -62.2341, -70.3178, -85.9353, -108.118", \
+            "-67.4787, -67.6845, -68.7997, -72.2032, -80.1619, -95.6544, -117.712", \
+            "-81.6345, -81.8403, -82.9555, -86.2965, -94.1927, -109.308, -131.241", \
+            "-101.603, -101.756, -102.871, -106.15, -113.859, -128.546, -150.167" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-32.5581, -31.8829, -31.4723, -30.9856, -29.4442, -27.4515, -23.7711", \
+            "-33.9174, -33.2422, -32.8316, -32.3449, -30.8035, -28.8107, -25.1304", \
+            "-36.4542, -35.779, -35.3683, -34.8817, -33.2819, -31.3259, -27.6827", \
+            "-41.4649, -40.7897, -40.379, -39.8296, -38.2579, -36.302, -32.6868", \
+            "-49.3127, -48.6375, -48.1303, -47.5086, -45.9369, -43.8183, -40.2893", \
+            "-59.9266, -59.1944, -58.6872, -57.9857, -56.3276, -53.9801, -50.5356", \
+            "-74.0528, -73.3456, -72.7043, -71.8349, -69.9839, -67.4298, -64.0215" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-44.7615, -45.0228, -46.1056, -49.5615, -57.5827, -73.3687, -95.7039", \
+            "-46.7512, -46.957, -48.1256, -51.5291, -59.5503, -75.3363, -97.6715", \
+            "-50.7128, -50.9186, -52.0338, -55.4373, -63.521, -79.2303, -101.497", \
+            "-57.5096, -57.7154, -58.8306, -62.2341, -70.3178, -85.9353, -108.118", \
+            "-67.4787, -67.6845, -68.7997, -72.2032, -80.1619, -95.6544, -117.712", \
+            "-81.6345, -81.8403, -82.9555, -86.2965, -94.1927, -109.308, -131.241", \
+            "-101.603, -101.756, -102.871, -106.15, -113.859, -128.546, -150.167" \
+          );
+        }
+
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-32.5581, -31.8829, -31.4723, -30.9856, -29.4442, -27.4515, -23.7711", \
+            "-33.9174, -33.2422, -32.8316, -32.3449, -30.8035, -28.8107, -25.1304", \
+            "-36.4542, -35.779, -35.3683, -34.8817, -33.2819, -31.3259, -27.6827", \
+            "-41.4649, -40.7897, -40.379, -39.8296, -38.2579, -36.302, -32.6868", \
+            "-49.3127, -48.6375, -48.1303, -47.5086, -45.9369, -43.8183, -40.2893", \
+            "-59.9266, -59.1944, -58.6872, -57.9857, -56.3276, -53.9801, -50.5356", \
+            "-74.0528, -73.3456, -72.7043, -71.8349, -69.9839, -67.4298, -64.0215" \
+          );
+        }
+
+      }
     }
     pin (CLK) {
       direction : input;
@@ -313,6 +573,37 @@ library (igra_asap7_R_SS_ICGx3) {
       max_transition : 320;
       clock : true;
       clock_gate_clock_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "(ENA) + (SE)";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.4531, 21.4531, 26.7031, 36.5156, 50.4784, 69.904, 95.9799" \
+          );
+        }
+
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "48.3657, 49.895, 52.8313, 60.2092, 75.9222, 96.0077, 117.077" \
+          );
+        }
+
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!ENA * !SE";
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.375, 29.5625, 31.0625, 37.701, 52.438, 69.3472, 83.9521" \
+          );
+        }
+
+      }
     }
     pin (IQ) {
       direction : internal;

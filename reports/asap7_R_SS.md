@@ -4,73 +4,87 @@
 - conditions: 100 C, 0.63 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 1158
+- transients simulated: 20387
 - answered from cache: 0
-- ngspice solve time (s): 829.9
-- Newton iterations per time point: 2.69
-- heavy runs (over 8 iterations per time point): 0
-- wall time (s): 159.2
+- ngspice solve time (s): 5126.1
+- Newton iterations per time point: 2.78
+- heavy runs (over 8 iterations per time point): 28
+- wall time (s): 971.3
 - jobs: 6
-- stage wall times (s): recognise 1.1, confirm 23.3, capacitance 9.7, delay tables 124.8
-- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
+- stage wall times (s): recognise 1.3, confirm 23.0, capacitance 9.1, delay tables 142.3, constraint tables 791.4
+- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
-## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)
+## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
 
 Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the median of the tables' median errors, and the worst point of any table.
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 18 | 7.6 % | 13.2 % |
-| cell_rise | 17 | 6.9 % | 15.0 % |
-| fall_capacitance | 19 | 3.8 % | 6.4 % |
-| fall_transition | 18 | 7.0 % | 9.6 % |
-| rise_capacitance | 19 | 2.7 % | 6.6 % |
-| rise_transition | 17 | 4.1 % | 7.6 % |
+| cell_fall | 42 | 7.7 % | 23.5 % |
+| cell_rise | 41 | 6.5 % | 27.0 % |
+| fall_capacitance | 39 | 3.8 % | 14.7 % |
+| fall_transition | 42 | 7.0 % | 10.1 % |
+| rise_capacitance | 39 | 2.6 % | 14.3 % |
+| rise_transition | 41 | 3.9 % | 30.4 % |
+
+Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
+
+| timing_type | tables | median error | runs per point, mean | max |
+|---|---|---|---|---|
+| hold_falling | 4 | 11.3 % | 3.44 | 12 |
+| hold_rising | 34 | 21.1 % | 3.76 | 13 |
+| min_pulse_width | 27 | 5.6 % | 8.39 | 16 |
+| non_seq_hold_rising | 6 | 21.2 % | 4.36 | 12 |
+| non_seq_setup_rising | 6 | 24.0 % | 4.41 | 12 |
+| recovery_rising | 4 | 13.9 % | 3.27 | 14 |
+| removal_rising | 4 | 5.5 % | 5.08 | 14 |
+| setup_falling | 4 | 9.6 % | 5.27 | 12 |
+| setup_rising | 34 | 7.9 % | 3.83 | 16 |
 
 Error per grid point, all tables of each kind:
 
 ```
-cell_fall (882 points)
-      0–2 % |                                          0
-      2–5 % | #                                        18
-     5–10 % | ######################################   827
-    10–20 % | ##                                       37
+cell_fall (2058 points)
+      0–2 % |                                          5
+      2–5 % | #                                        32
+     5–10 % | ####################################     1835
+    10–20 % | ####                                     182
+    20–50 % |                                          4
+     ≥ 50 % |                                          0
+cell_rise (2009 points)
+      0–2 % |                                          9
+      2–5 % | ###############                          734
+     5–10 % | ######################                   1089
+    10–20 % | ###                                      156
+    20–50 % |                                          21
+     ≥ 50 % |                                          0
+fall_capacitance (39 points)
+      0–2 % | #####                                    5
+      2–5 % | ##########################               25
+     5–10 % | #######                                  7
+    10–20 % | ##                                       2
     20–50 % |                                          0
      ≥ 50 % |                                          0
-cell_rise (833 points)
-      0–2 % |                                          0
-      2–5 % | ####                                     80
-     5–10 % | #################################        695
-    10–20 % | ###                                      58
+fall_transition (2058 points)
+      0–2 % | #                                        27
+      2–5 % | #####                                    251
+     5–10 % | ###################################      1779
+    10–20 % |                                          1
     20–50 % |                                          0
      ≥ 50 % |                                          0
-fall_capacitance (19 points)
-      0–2 % | ##                                       1
-      2–5 % | ###########################              13
-     5–10 % | ###########                              5
-    10–20 % |                                          0
+rise_capacitance (39 points)
+      0–2 % | ##############                           14
+      2–5 % | #####################                    20
+     5–10 % | ####                                     4
+    10–20 % | #                                        1
     20–50 % |                                          0
      ≥ 50 % |                                          0
-fall_transition (882 points)
-      0–2 % |                                          0
-      2–5 % | #                                        17
-     5–10 % | #######################################  865
-    10–20 % |                                          0
-    20–50 % |                                          0
-     ≥ 50 % |                                          0
-rise_capacitance (19 points)
-      0–2 % | #############                            6
-      2–5 % | #######################                  11
-     5–10 % | ####                                     2
-    10–20 % |                                          0
-    20–50 % |                                          0
-     ≥ 50 % |                                          0
-rise_transition (833 points)
-      0–2 % |                                          0
-      2–5 % | ##########################               551
-     5–10 % | ##############                           282
-    10–20 % |                                          0
-    20–50 % |                                          0
+rise_transition (2009 points)
+      0–2 % | #                                        44
+      2–5 % | ###############################          1537
+     5–10 % | ########                                 379
+    10–20 % |                                          15
+    20–50 % | #                                        34
      ≥ 50 % |                                          0
 ```
 
@@ -86,6 +100,18 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 | fall_transition | 9 | 33.0 % | 55.9 % |
 | rise_capacitance | 4 | 62.3 % | 67.2 % |
 | rise_transition | 8 | 52.5 % | 66.5 % |
+
+Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
+
+| timing_type | tables | median error | runs per point, mean | max |
+|---|---|---|---|---|
+| hold_rising | 4 | 60.9 % | 3.97 | 9 |
+| min_pulse_width | 8 | 38.9 % | 7.20 | 15 |
+| non_seq_hold_falling | 6 | 48.1 % | 4.97 | 11 |
+| non_seq_setup_falling | 6 | 47.9 % | 4.90 | 11 |
+| recovery_rising | 4 | 25.5 % | 4.02 | 12 |
+| removal_rising | 4 | 37.8 % | 5.02 | 10 |
+| setup_rising | 4 | 24.4 % | 4.06 | 9 |
 
 Error per grid point, all tables of each kind:
 
@@ -134,6 +160,33 @@ rise_transition (392 points)
      ≥ 50 % | ####################                     199
 ```
 
+## Off-grid check: 20 points no table saw
+
+Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.08 %, fall transition 0.68 %, rise delay 1.22 %, rise transition 1.22 %
+
+| cell | arc | slew | load | worst error |
+|---|---|---|---|---|
+| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.18 % |
+| AND2x2 | A->Y | 68.2 | 64.8 | 0.16 % |
+| AND2x2 | B->Y | 172 | 2.78 | 0.66 % |
+| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.08 % |
+| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.01 % |
+| OAI21xp5 | B->Y | 318 | 1.99 | 1.22 % |
+| BUFx2 | A->Y | 5.73 | 22.2 | 0.09 % |
+| NOR2xp33 | A->Y | 55.1 | 21.8 | 0.00 % |
+| AOI21xp5 | A2->Y | 21 | 0.665 | 0.23 % |
+| AND2x2 | B->Y | 11.2 | 25.9 | 0.05 % |
+| OAI21xp5 | B->Y | 98.2 | 8.31 | 0.72 % |
+| DFFLQx4 | CLK->Q | 7.88 | 20 | 0.44 % |
+| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.07 % |
+| NAND2xp5 | B->Y | 7.63 | 11 | 0.02 % |
+| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.16 % |
+| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.06 % |
+| NAND2xp5 | A->Y | 8.91 | 0.386 | 0.68 % |
+| DLLx1 | D->Q | 9.29 | 4.29 | 0.36 % |
+| DLLx1 | D->Q | 31.8 | 22.6 | 0.03 % |
+| AND2x2 | B->Y | 32 | 13.3 | 0.30 % |
+
 ## Tables
 
 | cell | arc | table | grid | transients | median error | max error |
@@ -142,6 +195,14 @@ rise_transition (392 points)
 | DFFHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 4.3 % | 6.0 % |
 | DFFHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 8.9 % | 12.0 % |
 | DFFHQNx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 7.4 % | 8.7 % |
+| DFFHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 181 | 10.9 % | 181.7 % |
+| DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 170 | 11.1 % | 54.0 % |
+| DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 170 | 24.1 % | 110.8 % |
+| DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 173 | 10.3 % | 25.8 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 59 | 4.8 % | 61.0 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 3.9 % | 68.0 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 69 | 6.9 % | 57.0 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 59 | 2.9 % | 69.1 % |
 | DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
 | DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
 | DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
@@ -150,6 +211,14 @@ rise_transition (392 points)
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 4.1 % | 7.5 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 7.6 % | 8.1 % |
 | DFFLQx4 | CLK->Q falling_edge | fall_transition | 7×7 | 49 | 7.6 % | 8.4 % |
+| DFFLQx4 | CLK->D setup_falling | rise_constraint | 7×7 | 182 | 12.5 % | 78.5 % |
+| DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 200 | 6.6 % | 71.8 % |
+| DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 164 | 6.2 % | 144.4 % |
+| DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 201 | 8.9 % | 66.1 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 60 | 8.1 % | 63.0 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 47 | 4.6 % | 60.4 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 11.2 % | 62.6 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 3.8 % | 53.4 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 5.6 % | 5.6 % |
 | DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.9 % | 4.9 % |
@@ -162,6 +231,12 @@ rise_transition (392 points)
 | DHLx2 | D->Q combinational | rise_transition | 7×7 | 49 | 4.0 % | 6.0 % |
 | DHLx2 | D->Q combinational | cell_fall | 7×7 | 49 | 6.7 % | 7.8 % |
 | DHLx2 | D->Q combinational | fall_transition | 7×7 | 49 | 6.9 % | 7.9 % |
+| DHLx2 | CLK->D setup_falling | rise_constraint | 7×7 | 319 | 14.0 % | 121.6 % |
+| DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 332 | 5.1 % | 10.7 % |
+| DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 160 | 15.3 % | 178.7 % |
+| DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 150 | 13.8 % | 44.8 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 59 | 8.5 % | 63.8 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 68 | 13.9 % | 57.7 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
 | DHLx2 | pin D | rise_capacitance | 1 | 1 | 6.6 % | 6.6 % |
@@ -174,6 +249,12 @@ rise_transition (392 points)
 | DLLx1 | D->Q combinational | rise_transition | 7×7 | 49 | 3.9 % | 5.7 % |
 | DLLx1 | D->Q combinational | cell_fall | 7×7 | 49 | 6.5 % | 7.9 % |
 | DLLx1 | D->Q combinational | fall_transition | 7×7 | 49 | 7.0 % | 7.9 % |
+| DLLx1 | CLK->D setup_rising | rise_constraint | 7×7 | 260 | 7.7 % | 28.7 % |
+| DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 172 | 14.7 % | 227.5 % |
+| DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 144 | 20.4 % | 109.1 % |
+| DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 155 | 11.7 % | 71.1 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 52 | 5.1 % | 65.7 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 56 | 4.3 % | 69.7 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 5.1 % | 5.1 % |
@@ -186,6 +267,25 @@ rise_transition (392 points)
 | ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 4.1 % | 6.9 % |
 | ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 7.5 % | 8.6 % |
 | ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 7.0 % | 9.6 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 152 | 2.7 % | 11.6 % |
+| ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 292 | 2.8 % | 19.8 % |
+| ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 152 | 2.7 % | 11.6 % |
+| ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 292 | 2.8 % | 19.8 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 304 | 72.6 % | 266.3 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 142 | 11.2 % | 36.9 % |
+| ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 304 | 72.6 % | 266.3 % |
+| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 142 | 11.2 % | 36.9 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 157 | 4.2 % | 11.4 % |
+| ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 307 | 1.9 % | 18.9 % |
+| ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 157 | 4.2 % | 11.4 % |
+| ICGx3 | CLK->SE setup_rising | fall_constraint | 7×7 | 307 | 1.9 % | 18.9 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | rise_constraint | 7×7 | 295 | 72.7 % | 176.7 % |
+| ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 141 | 12.4 % | 29.8 % |
+| ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 295 | 72.7 % | 176.7 % |
+| ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 141 | 12.4 % | 29.8 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 67 | 17.2 % | 70.1 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 43 | 5.6 % | 63.5 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 58 | 6.4 % | 73.9 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
@@ -196,6 +296,46 @@ rise_transition (392 points)
 | SDFHx2 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 4.7 % | 6.8 % |
 | SDFHx2 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 9.1 % | 11.8 % |
 | SDFHx2 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 7.1 % | 7.8 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | rise_constraint | 7×7 | 189 | 9.7 % | 152.4 % |
+| SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 158 | 14.8 % | 68.3 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 156 | 10.6 % | 113.9 % |
+| SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 160 | 4.7 % | 15.7 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 189 | 31.4 % | 152.4 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 158 | 72.1 % | 301.5 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 179 | 21.8 % | 86.0 % |
+| SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 162 | 24.4 % | 115.5 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 151 | 18.4 % | 104.5 % |
+| SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 155 | 6.7 % | 14.4 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 179 | 33.9 % | 148.9 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 162 | 24.4 % | 115.5 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 195 | 6.9 % | 99.0 % |
+| SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 162 | 8.1 % | 104.2 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 193 | 7.8 % | 97.9 % |
+| SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 149 | 10.1 % | 123.5 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 195 | 6.8 % | 99.0 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 162 | 29.4 % | 177.6 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 193 | 16.2 % | 89.0 % |
+| SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 173 | 29.9 % | 139.3 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 194 | 16.4 % | 94.1 % |
+| SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 172 | 39.5 % | 124.3 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 193 | 16.2 % | 89.0 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 173 | 29.9 % | 127.9 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 185 | 9.3 % | 108.3 % |
+| SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 157 | 6.9 % | 63.2 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 183 | 7.1 % | 110.8 % |
+| SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 147 | 15.4 % | 91.2 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 185 | 7.9 % | 143.6 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 157 | 37.8 % | 315.1 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 191 | 19.3 % | 98.6 % |
+| SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 166 | 29.7 % | 98.2 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 188 | 17.5 % | 88.6 % |
+| SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 175 | 37.5 % | 145.8 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 191 | 19.8 % | 98.6 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 166 | 29.7 % | 98.2 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 69 | 9.9 % | 60.1 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 58 | 10.1 % | 67.1 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 75 | 15.4 % | 55.1 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 69 | 12.7 % | 67.1 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
@@ -238,6 +378,42 @@ rise_transition (392 points)
 | DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 6.8 % | 7.6 % |
 | DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 7.7 % | 8.5 % |
 | DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 6.8 % | 7.6 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 183 | 7.9 % | 156.8 % |
+| DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 167 | 19.4 % | 81.3 % |
+| DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 183 | 7.9 % | 156.8 % |
+| DFFASRHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 167 | 19.4 % | 81.3 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | rise_constraint | 7×7 | 178 | 24.9 % | 119.8 % |
+| DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 168 | 11.2 % | 75.3 % |
+| DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 178 | 24.9 % | 119.8 % |
+| DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 168 | 11.2 % | 75.3 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 150 | 8.4 % | 19.1 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 150 | 8.4 % | 19.1 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 205 | 4.8 % | 17.3 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 205 | 4.8 % | 17.3 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 213 | 106.0 % | 187.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 302 | 25.5 % | 222.9 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 515 | 25.5 % | 222.9 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 178 | 16.3 % | 33.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 172 | 63.4 % | 391.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 350 | 16.3 % | 33.1 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 170 | 19.4 % | 80.4 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 170 | 19.4 % | 80.4 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 293 | 6.2 % | 77.2 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 293 | 6.2 % | 77.2 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 182 | 7.4 % | 15.6 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 168 | 22.6 % | 88.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 350 | 7.4 % | 15.6 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 214 | 29.6 % | 57.0 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 291 | 21.2 % | 202.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 505 | 21.2 % | 202.4 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 58 | 6.8 % | 58.6 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 58 | 2.6 % | 65.2 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 67 | 9.2 % | 54.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 55 | 5.4 % | 64.7 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 48 | 3.8 % | 61.1 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 44 | 4.5 % | 69.6 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 48 | 3.6 % | 60.7 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 70 | 4.4 % | 54.6 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.9 % | 3.9 % |
 | DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
@@ -280,6 +456,42 @@ rise_transition (392 points)
 | ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 33.0 % | 55.3 % |
 | ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 17.4 % | 36.1 % |
 | ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 33.0 % | 55.3 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 232 | 16.0 % | 48.7 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 166 | 32.9 % | 303.9 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 232 | 16.0 % | 48.7 % |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 166 | 32.9 % | 303.9 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 199 | 89.4 % | 234.0 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 190 | 32.3 % | 141.1 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 199 | 89.4 % | 234.0 % |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 190 | 32.3 % | 141.1 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 176 | 27.6 % | 47.3 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 176 | 27.6 % | 47.3 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 203 | 40.5 % | 61.8 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 203 | 40.5 % | 61.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 288 | 40.7 % | 167.1 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 281 | 55.1 % | 112.6 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 569 | 55.1 % | 112.6 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 201 | 38.7 % | 52.5 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 198 | 101.7 % | 115.6 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 399 | 43.1 % | 58.2 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 218 | 23.4 % | 101.3 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 218 | 23.4 % | 101.3 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 289 | 35.1 % | 149.1 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 289 | 35.1 % | 149.1 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 203 | 29.9 % | 48.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 188 | 79.9 % | 186.5 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 391 | 29.9 % | 48.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 281 | 23.4 % | 159.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 294 | 53.1 % | 112.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 575 | 53.1 % | 112.6 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 44 | 38.2 % | 77.2 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 59 | 47.7 % | 84.4 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 51 | 34.9 % | 73.0 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 59 | 50.4 % | 84.3 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 55 | 32.5 % | 70.7 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 39 | 41.1 % | 81.7 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 37 | 18.6 % | 72.9 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 59 | 39.5 % | 69.5 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 60.1 % | 60.1 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 60.2 % | 60.2 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 51.2 % | 51.2 % |
@@ -288,3 +500,139 @@ rise_transition (392 points)
 | ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 64.4 % | 64.4 % |
 | ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 67.2 % | 67.2 % |
 | ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 67.0 % | 67.0 % |
+| INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 4.5 % | 5.6 % |
+| INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 3.6 % | 5.8 % |
+| INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 8.7 % | 19.7 % |
+| INVx1 | A->Y combinational | fall_transition | 7×7 | 49 | 6.6 % | 8.9 % |
+| INVx1 | pin A | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| INVx1 | pin A | fall_capacitance | 1 | 1 | 0.9 % | 0.9 % |
+| BUFx2 | A->Y combinational | cell_rise | 7×7 | 49 | 6.5 % | 13.9 % |
+| BUFx2 | A->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.4 % |
+| BUFx2 | A->Y combinational | cell_fall | 7×7 | 49 | 7.5 % | 8.3 % |
+| BUFx2 | A->Y combinational | fall_transition | 7×7 | 49 | 7.0 % | 8.5 % |
+| BUFx2 | pin A | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| BUFx2 | pin A | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
+| NAND2xp5 | A->Y combinational | cell_rise | 7×7 | 49 | 4.4 % | 4.9 % |
+| NAND2xp5 | A->Y combinational | rise_transition | 7×7 | 49 | 3.3 % | 4.0 % |
+| NAND2xp5 | A->Y combinational | cell_fall | 7×7 | 49 | 9.1 % | 23.5 % |
+| NAND2xp5 | A->Y combinational | fall_transition | 7×7 | 49 | 7.0 % | 8.1 % |
+| NAND2xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 4.5 % | 5.5 % |
+| NAND2xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 3.6 % | 5.8 % |
+| NAND2xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 9.4 % | 20.6 % |
+| NAND2xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 6.3 % | 8.1 % |
+| NAND2xp5 | pin A | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
+| NAND2xp5 | pin A | fall_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| NAND2xp5 | pin B | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| NAND2xp5 | pin B | fall_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| NOR2xp33 | A->Y combinational | cell_rise | 7×7 | 49 | 4.6 % | 6.2 % |
+| NOR2xp33 | A->Y combinational | rise_transition | 7×7 | 49 | 3.8 % | 5.5 % |
+| NOR2xp33 | A->Y combinational | cell_fall | 7×7 | 49 | 8.4 % | 14.2 % |
+| NOR2xp33 | A->Y combinational | fall_transition | 7×7 | 49 | 7.0 % | 8.8 % |
+| NOR2xp33 | B->Y combinational | cell_rise | 7×7 | 49 | 5.0 % | 7.1 % |
+| NOR2xp33 | B->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.6 % |
+| NOR2xp33 | B->Y combinational | cell_fall | 7×7 | 49 | 8.7 % | 15.0 % |
+| NOR2xp33 | B->Y combinational | fall_transition | 7×7 | 49 | 7.0 % | 9.5 % |
+| NOR2xp33 | pin A | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
+| NOR2xp33 | pin A | fall_capacitance | 1 | 1 | 5.0 % | 5.0 % |
+| NOR2xp33 | pin B | rise_capacitance | 1 | 1 | 0.1 % | 0.1 % |
+| NOR2xp33 | pin B | fall_capacitance | 1 | 1 | 4.4 % | 4.4 % |
+| AND2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 7.2 % | 14.3 % |
+| AND2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 3.9 % | 6.4 % |
+| AND2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 7.7 % | 8.4 % |
+| AND2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 7.0 % | 8.5 % |
+| AND2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 7.4 % | 16.0 % |
+| AND2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 3.9 % | 6.2 % |
+| AND2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 7.9 % | 8.5 % |
+| AND2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 6.9 % | 8.6 % |
+| AND2x2 | pin B | rise_capacitance | 1 | 1 | 5.1 % | 5.1 % |
+| AND2x2 | pin B | fall_capacitance | 1 | 1 | 5.1 % | 5.1 % |
+| AND2x2 | pin A | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| AND2x2 | pin A | fall_capacitance | 1 | 1 | 1.8 % | 1.8 % |
+| OR2x2 | B->Y combinational | cell_rise | 7×7 | 49 | 6.6 % | 13.3 % |
+| OR2x2 | B->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.7 % |
+| OR2x2 | B->Y combinational | cell_fall | 7×7 | 49 | 7.8 % | 8.1 % |
+| OR2x2 | B->Y combinational | fall_transition | 7×7 | 49 | 6.9 % | 8.4 % |
+| OR2x2 | A->Y combinational | cell_rise | 7×7 | 49 | 6.9 % | 12.8 % |
+| OR2x2 | A->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 6.0 % |
+| OR2x2 | A->Y combinational | cell_fall | 7×7 | 49 | 7.6 % | 8.1 % |
+| OR2x2 | A->Y combinational | fall_transition | 7×7 | 49 | 6.9 % | 8.3 % |
+| OR2x2 | pin B | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
+| OR2x2 | pin B | fall_capacitance | 1 | 1 | 10.9 % | 10.9 % |
+| OR2x2 | pin A | rise_capacitance | 1 | 1 | 0.3 % | 0.3 % |
+| OR2x2 | pin A | fall_capacitance | 1 | 1 | 4.6 % | 4.6 % |
+| XOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 6.4 % | 13.2 % |
+| XOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 3.8 % | 5.0 % |
+| XOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 7.1 % | 8.0 % |
+| XOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 7.2 % | 8.5 % |
+| XOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 4.5 % | 5.1 % |
+| XOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 3.6 % | 3.9 % |
+| XOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 9.2 % | 18.9 % |
+| XOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 7.1 % | 7.9 % |
+| XOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 6.5 % | 13.9 % |
+| XOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 3.7 % | 5.0 % |
+| XOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 7.3 % | 8.1 % |
+| XOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 7.2 % | 8.5 % |
+| XOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 4.6 % | 5.3 % |
+| XOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 3.7 % | 4.9 % |
+| XOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 9.3 % | 16.3 % |
+| XOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 6.5 % | 7.9 % |
+| XOR2xp5 | pin A | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
+| XOR2xp5 | pin A | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| XOR2xp5 | pin B | rise_capacitance | 1 | 1 | 14.3 % | 14.3 % |
+| XOR2xp5 | pin B | fall_capacitance | 1 | 1 | 8.3 % | 8.3 % |
+| XNOR2xp5 | A->Y combinational when !B | cell_rise | 7×7 | 49 | 4.5 % | 5.0 % |
+| XNOR2xp5 | A->Y combinational when !B | rise_transition | 7×7 | 49 | 3.6 % | 3.9 % |
+| XNOR2xp5 | A->Y combinational when !B | cell_fall | 7×7 | 49 | 9.1 % | 19.0 % |
+| XNOR2xp5 | A->Y combinational when !B | fall_transition | 7×7 | 49 | 7.1 % | 7.9 % |
+| XNOR2xp5 | A->Y combinational when B | cell_rise | 7×7 | 49 | 7.0 % | 17.2 % |
+| XNOR2xp5 | A->Y combinational when B | rise_transition | 7×7 | 49 | 4.1 % | 6.1 % |
+| XNOR2xp5 | A->Y combinational when B | cell_fall | 7×7 | 49 | 7.4 % | 8.9 % |
+| XNOR2xp5 | A->Y combinational when B | fall_transition | 7×7 | 49 | 7.3 % | 8.2 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_rise | 7×7 | 49 | 4.5 % | 5.0 % |
+| XNOR2xp5 | B->Y combinational when !A | rise_transition | 7×7 | 49 | 3.6 % | 4.0 % |
+| XNOR2xp5 | B->Y combinational when !A | cell_fall | 7×7 | 49 | 9.0 % | 21.1 % |
+| XNOR2xp5 | B->Y combinational when !A | fall_transition | 7×7 | 49 | 6.9 % | 7.9 % |
+| XNOR2xp5 | B->Y combinational when A | cell_rise | 7×7 | 49 | 7.5 % | 15.3 % |
+| XNOR2xp5 | B->Y combinational when A | rise_transition | 7×7 | 49 | 4.1 % | 6.0 % |
+| XNOR2xp5 | B->Y combinational when A | cell_fall | 7×7 | 49 | 7.4 % | 8.8 % |
+| XNOR2xp5 | B->Y combinational when A | fall_transition | 7×7 | 49 | 7.3 % | 7.7 % |
+| XNOR2xp5 | pin A | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
+| XNOR2xp5 | pin A | fall_capacitance | 1 | 1 | 2.6 % | 2.6 % |
+| XNOR2xp5 | pin B | rise_capacitance | 1 | 1 | 6.6 % | 6.6 % |
+| XNOR2xp5 | pin B | fall_capacitance | 1 | 1 | 14.7 % | 14.7 % |
+| AOI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 4.5 % | 5.1 % |
+| AOI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 3.6 % | 4.1 % |
+| AOI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 9.2 % | 19.8 % |
+| AOI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 7.1 % | 7.8 % |
+| AOI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 4.7 % | 5.2 % |
+| AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.1 % |
+| AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 9.3 % | 16.6 % |
+| AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 6.2 % | 7.9 % |
+| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 18.4 % | 27.0 % |
+| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.4 % | 30.4 % |
+| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 7.6 % | 13.2 % |
+| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 4.9 % | 10.1 % |
+| AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
+| AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 3.4 % | 3.4 % |
+| AOI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 0.1 % | 0.1 % |
+| AOI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 0.8 % | 0.8 % |
+| AOI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
+| AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| OAI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 4.6 % | 5.1 % |
+| OAI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 4.9 % |
+| OAI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 9.3 % | 16.1 % |
+| OAI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 6.2 % | 7.7 % |
+| OAI21xp5 | A2->Y combinational | cell_rise | 7×7 | 49 | 4.6 % | 5.6 % |
+| OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.0 % |
+| OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 9.3 % | 18.6 % |
+| OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 6.4 % | 8.1 % |
+| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 3.2 % | 4.2 % |
+| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 2.6 % | 12.4 % |
+| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 7.0 % | 10.8 % |
+| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 4.3 % | 6.9 % |
+| OAI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
+| OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
+| OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| OAI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 4.7 % | 4.7 % |
+| OAI21xp5 | pin B | rise_capacitance | 1 | 1 | 0.6 % | 0.6 % |
+| OAI21xp5 | pin B | fall_capacitance | 1 | 1 | 2.3 % | 2.3 % |
