@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from ..verify import complaints, run_tcl
-from .spec import HeldSdc, Spec, read_sdc
+from .spec import HeldSdc, read_sdc
 
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "sta"), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -154,7 +154,7 @@ def violations(report: str) -> list[str]:
     return [l.strip() for l in report.splitlines() if "(VIOLATED)" in l]
 
 
-def run(spec: Spec, top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: Path,
+def run(top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: Path,
         folder: Path, again: list[TimedPath] = ()) -> Timing:
     """Render the sign-off Tcl into `folder`, run it, read what it printed."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -182,3 +182,16 @@ def run(spec: Spec, top: str, netlist: Path, spef: Path, scenes: list[SceneLibra
                   unannotated_drivers(_section(out, "annotation")[0][1]),
                   {args: violations(text) for args, text in _section(out, "limits")},
                   read_sdc(held.read_text()), complaints(out), script, out)
+
+
+def run_each_scene(top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: Path, folder: Path,
+                   again: list[TimedPath] = ()) -> Timing:
+    """One OpenSTA run per scene, merged. For libraries whose corners disagree on a cell's timing groups
+    (the kit's XOR2, XNOR2 and HAxp5: FF against TT), where OpenSTA would take another corner's table
+    with warning 1111, each scene is timed alone."""
+    runs = [run(top, netlist, spef, [s], sdc, folder / s.name, [p for p in again if p.scene == s.name])
+            for s in scenes]
+    return Timing({k: v for r in runs for k, v in r.worst.items()}, {k: v for r in runs for k, v in r.again.items()},
+                  runs[0].ports, sorted({d for r in runs for d in r.unannotated}),
+                  {k: v for r in runs for k, v in r.limits.items()}, runs[0].held,
+                  [w for r in runs for w in r.warnings], runs[0].script, "\n".join(r.output for r in runs))

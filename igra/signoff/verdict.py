@@ -161,11 +161,11 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
         run = orfs.run(spec, design, flow_lib, folder, jobs)
         seconds = {"flow": time.monotonic() - start}
         start = time.monotonic()
-        igra = sta.run(spec, design.top, run.netlist, run.spef, scene_libraries(spec, ours),
-                       folder / "constraint.sdc", folder / "sta-igra")
-        kit_timing = sta.run(spec, design.top, run.netlist, run.spef, scene_libraries(spec, theirs),
-                             folder / "constraint.sdc", folder / "sta-kit",
-                             again=[p for p in igra.worst.values() if p is not None])
+        igra = sta.run(design.top, run.netlist, run.spef, scene_libraries(spec, ours), folder / "constraint.sdc",
+                       folder / "sta-igra")
+        kit_timing = sta.run_each_scene(design.top, run.netlist, run.spef, scene_libraries(spec, theirs),
+                                        folder / "constraint.sdc", folder / "sta-kit",
+                                        again=[p for p in igra.worst.values() if p is not None])
         seconds["sign-off STA"] = time.monotonic() - start
         res = DesignSignoff(design, run, igra, kit_timing, seconds=seconds)
         res.gates = flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.netlist.read_text())
@@ -227,7 +227,7 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> tupl
         for g in res.gates:
             lines.append(f"| {g.design} | {g.what} | " + ("passed" if g.passed else
                          "FAILED: " + "; ".join(g.failures[:5]) + (" …" if len(g.failures) > 5 else "")) + " |")
-    beyond = []
+    beyond, compared = [], 0
     lines += ["", "## Stages of the worst paths", "",
               "Each worst path of Igra's timing, stage by stage (a pin's delay is the net to it and the arc "
               "of its cell since the pin before), and the same path timed edge by edge with the kit's "
@@ -239,11 +239,15 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> tupl
             for check in CHECKS:
                 table, rows = stage_table(res, s.name, check)
                 lines += table + [""]
-                beyond += [f"{res.design.name} {s.name} {check}: {r.edge} {r.what} ({r.cell}) Igra {r.igra:.1f} ps, "
-                           + (f"kit {r.kit:.1f} ps ({100 * r.error:+.0f} %)" if r.kit is not None else "not in the kit's path")
+                compared += len(rows)
+                beyond += [f"{res.design.name} {s.name} {check}: {r.edge} {r.what}".replace("  ", " ")
+                           + (f" ({r.cell})" if r.cell else "") + f": Igra {r.igra:.1f} ps, "
+                           + (f"kit {r.kit:.1f} ps ({r.igra - r.kit:+.1f} ps, {100 * r.error:.0f} % of "
+                              f"max(|kit|, {r.floor:g} ps))" if r.kit is not None else "not in the kit's path")
                            for r in rows if not r.within]
     lines += ["## Stages beyond 10 % of the kit's", "",
-              "Listed for the transistor-level judge (issue 17), which decides which library is right.", ""]
+              f"{len(beyond)} of {compared} stages, listed for the transistor-level judge (issue 17), which "
+              "decides which library is right.", ""]
     lines += [f"- {b}" for b in beyond] or ["None."]
     lines += ["", "## The flow's logs", ""] + [
         f"- {res.design.name}: warnings by code (the gate above fails on those about the libraries): "
@@ -252,6 +256,9 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> tupl
         for res in results]
     kit_warnings = Counter(w.split(":")[0] for res in results for w in res.kit.warnings)
     lines += ["", "## The kit's own libraries in OpenSTA", "",
-              "Warnings OpenSTA prints reading the kit's shipped libraries of the three corners together (not a "
-              "gate: they are the kit's): " + (", ".join(f"{k} × {n}" for k, n in kit_warnings.items()) or "none") + "."]
+              "The kit's corners disagree on the timing groups of XOR2, XNOR2 and HAxp5 (FF against TT), so read "
+              "together OpenSTA would time those arcs of one scene with another corner's tables (warning 1111); "
+              "each scene of the kit is therefore timed in a run of its own. Warnings OpenSTA prints on the kit's "
+              "libraries (not a gate: they are the kit's): "
+              + (", ".join(f"{k} × {n}" for k, n in kit_warnings.items()) or "none") + "."]
     return "\n".join(lines) + "\n", beyond

@@ -54,7 +54,7 @@ def test_a_fast_library_missing_one_hold_table_fails_naming_the_cell_and_arc(sig
     planted = tmp_path / "igra_FF_no_hold.lib"
     planted.write_text(_without_group(libraries["FF"].read_text(), "DFFHQNx1_ASAP7_75t_R", "hold_rising"))
     libs = {**{c: (p,) for c, p in libraries.items()}, "FF": (planted,)}
-    timing = sta.run(spec, res.design.top, res.flow.netlist, res.flow.spef, verdict.scene_libraries(spec, libs),
+    timing = sta.run(res.design.top, res.flow.netlist, res.flow.spef, verdict.scene_libraries(spec, libs),
                      res.flow.folder / "constraint.sdc", tmp_path / "sta")
     gate = next(g for g in verdict.timing_gates(spec, res.design, timing, res.flow.netlist.read_text())
                 if g.what == "OpenSTA prints no warning")
@@ -69,7 +69,15 @@ def test_an_sdc_value_changed_on_the_way_is_caught(signoff, tmp_path):
     d = res.design
     sdc = tmp_path / "constraint.sdc"
     sdc.write_text(signoff_spec.sdc_text(spec, replace(d, period=d.period + 0.001)))
-    timing = sta.run(spec, d.top, res.flow.netlist, res.flow.spef,
+    timing = sta.run(d.top, res.flow.netlist, res.flow.spef,
                      verdict.scene_libraries(spec, {c: (p,) for c, p in libraries.items()}), sdc, tmp_path / "sta")
     assert sdc_differences(spec, d, timing.held, timing.ports, "OpenSTA") == [
         f"OpenSTA: clock {d.clock_port} period is {d.period + 0.001:g}, the spec says {d.period:g}"]
+
+
+def test_the_periods_leave_the_kits_slow_libraries_five_percent_of_the_period(signoff):
+    # the spec's own premise for its periods (flows/signoff.toml)
+    spec, _, results, _ = signoff
+    for res in results:
+        slack = res.kit.worst[("SS", "setup")].slack
+        assert slack >= 0.05 * res.design.period, (res.design.name, slack)
