@@ -227,12 +227,21 @@ def _corners(args) -> int:
 
 
 def _signoff(args) -> int:
-    spec = signoff_spec.load(Path(args.spec))
+    try:
+        spec = signoff_spec.load(Path(args.spec))
+    except signoff_spec.SpecError as exc:
+        print(f"igra: error: {exc}", file=sys.stderr)
+        return 2
     designs = args.designs.split(",") if args.designs else list(spec.designs)
+    unknown = [d for d in designs if d not in spec.designs]
+    if unknown:
+        print(f"igra: error: no design {', '.join(unknown)} in {spec.path}: it has {', '.join(spec.designs)}",
+              file=sys.stderr)
+        return 2
     libraries = {c: Path(args.libraries.replace("{corner}", c)) for c in sorted({s.library for s in spec.scenes})}
     try:
         results = verdict.signoff(spec, designs, libraries, Kit.from_env(), Path(args.out), args.jobs)
-    except (ToolError, orfs.FlowError, signoff_spec.SpecError) as exc:
+    except (ToolError, orfs.FlowError) as exc:
         print(f"igra: error: {exc}", file=sys.stderr)
         return 2
     context = [f"spec: {spec.path.name}; Igra's libraries: " + ", ".join(f"{c} {p}" for c, p in libraries.items())
