@@ -240,16 +240,16 @@ def _signoff(args) -> int:
         return 2
     libraries = {c: Path(args.libraries.replace("{corner}", c)) for c in sorted({s.library for s in spec.scenes})}
     try:
-        results = verdict.signoff(spec, designs, libraries, Kit.from_env(), Path(args.out), args.jobs)
+        results, left_out = verdict.signoff(spec, designs, libraries, Kit.from_env(), Path(args.out), args.jobs)
     except (ToolError, orfs.FlowError) as exc:
         print(f"igra: error: {exc}", file=sys.stderr)
         return 2
     context = [f"spec: {spec.path.name}; Igra's libraries: " + ", ".join(f"{c} {p}" for c, p in libraries.items())
                + "; the kit's: its shipped NLDM libraries (R, every family) of each corner",
                f"flow: OpenROAD-flow-scripts, platform {spec.platform}, LIB_FILES = Igra's TT library without the "
-               "cells the LEF does not lay out; " + "; ".join(
+               f"cells the LEF does not lay out ({', '.join(left_out) or 'none'}); " + "; ".join(
                    f"{r.design.name} {r.seconds['flow']:.0f} s, {r.flow.drc_errors} DRC violations" for r in results)]
-    text, beyond = verdict.report(spec, results, context)
+    text = verdict.report(spec, results, context)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)

@@ -146,9 +146,9 @@ def timing_gates(spec: Spec, design: Design, igra: sta.Timing, netlist: str) -> 
 
 
 def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit: Kit, out: Path,
-            jobs: int) -> list[DesignSignoff]:
+            jobs: int) -> tuple[list[DesignSignoff], list[str]]:
     """Every design through the flow on Igra's TT library and timed at every scene, Igra's libraries
-    and the kit's side by side."""
+    and the kit's side by side; and the cells of the TT library the flow could not read (no LEF macro)."""
     out = out.resolve()
     flow_lib, left_out = orfs.flow_library(igra_libraries["TT"], kit, out / "igra_flow_TT.lib")
     ours = {c: (p.resolve(),) for c, p in igra_libraries.items()}
@@ -170,7 +170,7 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
         res = DesignSignoff(design, run, igra, kit_timing, seconds=seconds)
         res.gates = flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.netlist.read_text())
         results.append(res)
-    return results
+    return results, left_out
 
 
 # --- the report ------------------------------------------------------------------------------------------
@@ -199,8 +199,8 @@ def stage_table(res: DesignSignoff, scene: str, check: str) -> tuple[list[str], 
     return lines, rows
 
 
-def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> tuple[str, list[str]]:
-    """(reports/signoff.md text, the stages beyond the bound, one line each)."""
+def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> str:
+    """reports/signoff.md: the verdicts, the gates, the stages of every worst path beside the kit's."""
     lines = ["# Sign-off through layout", ""] + [f"- {c}" for c in context] + [
         "", "## Verdicts", "",
         f"Worst slack (ps) per scene, Igra's libraries / the kit's on the same routed netlist and SPEF. "
@@ -261,4 +261,4 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> tupl
               "each scene of the kit is therefore timed in a run of its own. Warnings OpenSTA prints on the kit's "
               "libraries (not a gate: they are the kit's): "
               + (", ".join(f"{k} × {n}" for k, n in kit_warnings.items()) or "none") + "."]
-    return "\n".join(lines) + "\n", beyond
+    return "\n".join(lines) + "\n"

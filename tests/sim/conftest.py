@@ -51,11 +51,11 @@ def signoff(library, tmp_path_factory):
     spec = signoff_spec.load()
     libraries = {"TT": merge.write(paths, root / "igra_ci_TT.lib"),
                  **{c: SAMPLES / f"asap7_R_{c}" / f"igra_asap7_R_{c}.lib" for c in ("FF", "SS")}}
-    results = verdict.signoff(spec, list(spec.designs), libraries, library[0].kit, root / "run", JOBS)
+    results, _ = verdict.signoff(spec, list(spec.designs), libraries, library[0].kit, root / "run", JOBS)
     for res in results:
         for stage, seconds in res.seconds.items():
             STAGES[f"sign-off: {res.design.name} {stage}"] += seconds
-    text, _ = verdict.report(spec, results, [f"{c}: {p.name}" for c, p in libraries.items()])
+    text = verdict.report(spec, results, [f"{c}: {p.name}" for c, p in libraries.items()])
     NOTES.append("Sign-off: the TT library characterised afresh by CI; FF and SS from the committed samples "
                  "(samples/asap7_R_FF, samples/asap7_R_SS).")
     NOTES.extend(text.split("## Gates")[0].split("## Verdicts")[1].strip().splitlines())
