@@ -6,12 +6,12 @@
 - delay grid: 7 × 7 (delay_template_7x7)
 - transients simulated: 1158
 - answered from cache: 0
-- ngspice solve time (s): 864.6
+- ngspice solve time (s): 700.5
 - Newton iterations per time point: 2.71
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 162.4
-- jobs: 6
-- stage wall times (s): recognise 1.1, confirm 20.2, capacitance 9.9, delay tables 130.9
+- wall time (s): 191.4
+- jobs: 4
+- stage wall times (s): recognise 1.3, confirm 24.0, capacitance 11.2, delay tables 154.5
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)

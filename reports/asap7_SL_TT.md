@@ -6,12 +6,12 @@
 - delay grid: 7 × 7 (delay_template_7x7)
 - transients simulated: 1158
 - answered from cache: 0
-- ngspice solve time (s): 945.1
+- ngspice solve time (s): 659.2
 - Newton iterations per time point: 2.72
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 177.7
-- jobs: 6
-- stage wall times (s): recognise 1.1, confirm 21.7, capacitance 9.4, delay tables 145.1
+- wall time (s): 180.8
+- jobs: 4
+- stage wall times (s): recognise 1.3, confirm 23.4, capacitance 9.6, delay tables 146.3
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, SDFHx2)

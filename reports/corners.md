@@ -1,32 +1,56 @@
 # Corners and flavours
 
-Error against the shipped library of the same flavour and corner, extracted netlists: per table kind the median of the tables' median errors (worst point in brackets).
+Written by `igra corners` from the libraries in `samples/asap7_R_TT`, `samples/asap7_R_FF`, `samples/asap7_R_SS`, `work/corners/asap7_L_TT`, `work/corners/asap7_L_FF`, `work/corners/asap7_L_SS`, `work/corners/asap7_SL_TT`, `work/corners/asap7_SL_FF`, `work/corners/asap7_SL_SS`.
 
-| flavour | corner | cell_rise | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|---|
-| R | TT | 4.7 % (15.1 %) | 5.3 % (13.1 %) | 2.8 % (5.2 %) | 4.2 % (7.6 %) |
-| R | FF | 4.0 % (29.7 %) | 3.9 % (12.9 %) | 1.8 % (15.9 %) | 2.5 % (5.5 %) |
-| R | SS | 6.9 % (15.0 %) | 7.6 % (13.2 %) | 4.1 % (7.6 %) | 7.0 % (9.6 %) |
-| L | TT | 4.4 % (31.3 %) | 4.1 % (14.1 %) | 2.0 % (18.1 %) | 3.0 % (6.0 %) |
-| L | FF | 3.4 % (26.9 %) | 2.8 % (13.8 %) | 1.1 % (18.3 %) | 1.7 % (6.6 %) |
-| L | SS | 5.9 % (35.8 %) | 6.0 % (14.1 %) | 3.2 % (15.5 %) | 5.1 % (7.5 %) |
-| SL | TT | 3.6 % (28.4 %) | 3.2 % (15.3 %) | 1.3 % (17.4 %) | 2.2 % (10.6 %) |
-| SL | FF | 2.7 % (29.1 %) | 2.1 % (14.8 %) | 0.8 % (17.2 %) | 1.3 % (13.2 %) |
-| SL | SS | 5.1 % (32.8 %) | 5.0 % (15.8 %) | 2.3 % (18.0 %) | 3.8 % (8.3 %) |
+Error against the kit's shipped library of the same flavour and corner, extracted netlists: per table kind (delays) and timing_type (constraints, relative to max(|shipped|, 5 ps)) the median of the tables' median errors; – where the run has no such table.
 
-Delay of each characterised delay table (cell_rise, cell_fall) against the same table of the reference run: per table the median ratio over its grid, then the median over tables. For information, the sky130 corner ratios of the reference document (and2_0) beside them.
+| flavour | corner | cell_rise | cell_fall | rise_transition | fall_transition | hold_falling | hold_rising | min_pulse_width | non_seq_hold_falling | non_seq_hold_rising | non_seq_setup_falling | non_seq_setup_rising | recovery_rising | removal_rising | setup_falling | setup_rising |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| R | TT | 4.6 % | 5.5 % | 2.6 % | 4.2 % | 14.1 % | 22.2 % | 8.5 % | – | 23.4 % | – | 32.2 % | 13.5 % | 7.4 % | 14.0 % | 10.0 % |
+| R | FF | 3.6 % | 4.0 % | 1.6 % | 2.5 % | 20.2 % | 18.6 % | 29.4 % | – | 27.4 % | – | 37.3 % | 15.6 % | 8.6 % | 13.6 % | 11.4 % |
+| R | SS | 6.5 % | 7.7 % | 3.9 % | 7.0 % | 11.3 % | 21.1 % | 5.6 % | – | 21.2 % | – | 24.0 % | 13.9 % | 5.5 % | 9.6 % | 7.9 % |
+| L | TT | 4.4 % | 4.1 % | 2.0 % | 3.0 % | – | – | – | – | – | – | – | – | – | – | – |
+| L | FF | 3.4 % | 2.8 % | 1.1 % | 1.7 % | – | – | – | – | – | – | – | – | – | – | – |
+| L | SS | 5.9 % | 6.0 % | 3.2 % | 5.1 % | – | – | – | – | – | – | – | – | – | – | – |
+| SL | TT | 3.6 % | 3.2 % | 1.3 % | 2.2 % | – | – | – | – | – | – | – | – | – | – | – |
+| SL | FF | 2.7 % | 2.1 % | 0.8 % | 1.3 % | – | – | – | – | – | – | – | – | – | – | – |
+| SL | SS | 5.1 % | 5.0 % | 2.3 % | 3.8 % | – | – | – | – | – | – | – | – | – | – | – |
 
-| flavour | corner | against | tables | median ratio | range | sky130 (reference) |
-|---|---|---|---|---|---|---|
-| R | FF | R TT | 52 | 0.71 | 0.69–0.74 | 0.66 |
-| R | SS | R TT | 52 | 1.49 | 1.42–1.55 | 1.9 |
-| L | TT | R TT | 52 | 0.79 | 0.75–0.81 |  |
-| L | FF | L TT | 52 | 0.74 | 0.71–0.78 | 0.66 |
-| L | FF | R FF | 52 | 0.82 | 0.79–0.85 |  |
-| L | SS | L TT | 52 | 1.44 | 1.35–1.49 | 1.9 |
-| L | SS | R SS | 52 | 0.75 | 0.71–0.77 |  |
-| SL | TT | R TT | 52 | 0.66 | 0.60–0.71 |  |
-| SL | FF | SL TT | 52 | 0.77 | 0.74–0.81 | 0.66 |
-| SL | FF | R FF | 52 | 0.70 | 0.66–0.78 |  |
-| SL | SS | SL TT | 52 | 1.39 | 1.32–1.45 | 1.9 |
-| SL | SS | R SS | 52 | 0.61 | 0.55–0.65 |  |
+Each run against its reference (a corner against TT of its flavour, a flavour against R at its corner): per table the median ratio over its grid, then the median over the tables of a kind (delay = cell_rise and cell_fall; constraints per timing_type, at grid points where the reference is at least 5 ps in size and of the same sign). The kit's ratio is the same figure on its shipped tables of the same arcs; sky130's (reference document 000, and2_0) for information.
+
+| flavour | corner | against | kind | tables | Igra | range | kit | sky130 |
+|---|---|---|---|---|---|---|---|---|
+| R | FF | R TT | delay | 100 | 0.72 | 0.68–0.75 | 0.73 | 0.66 |
+| R | FF | R TT | hold_falling | 4 | 0.76 | 0.73–0.78 | 0.76 |  |
+| R | FF | R TT | hold_rising | 38 | 0.72 | 0.58–0.80 | 0.74 |  |
+| R | FF | R TT | min_pulse_width | 35 | 0.75 | 0.70–0.80 | 1.00 |  |
+| R | FF | R TT | non_seq_hold_falling | 6 | 0.86 | 0.77–1.21 | 1.00 |  |
+| R | FF | R TT | non_seq_hold_rising | 6 | 0.72 | 0.56–0.77 | 0.75 |  |
+| R | FF | R TT | non_seq_setup_falling | 6 | 0.86 | 0.77–1.21 | 1.00 |  |
+| R | FF | R TT | non_seq_setup_rising | 6 | 0.72 | 0.56–0.77 | 0.76 |  |
+| R | FF | R TT | recovery_rising | 8 | 0.76 | 0.69–0.80 | 0.89 |  |
+| R | FF | R TT | removal_rising | 8 | 0.76 | 0.70–0.78 | 0.89 |  |
+| R | FF | R TT | setup_falling | 4 | 0.74 | 0.72–0.77 | 0.76 |  |
+| R | FF | R TT | setup_rising | 38 | 0.73 | 0.61–0.81 | 0.76 |  |
+| R | SS | R TT | delay | 100 | 1.47 | 1.30–1.55 | 1.43 | 1.9 |
+| R | SS | R TT | hold_falling | 4 | 1.24 | 1.06–1.33 | 1.21 |  |
+| R | SS | R TT | hold_rising | 38 | 1.37 | 1.20–1.51 | 1.36 |  |
+| R | SS | R TT | min_pulse_width | 35 | 1.35 | 1.20–1.54 | 1.19 |  |
+| R | SS | R TT | non_seq_hold_falling | 6 | 1.24 | 0.19–1.34 | 1.00 |  |
+| R | SS | R TT | non_seq_hold_rising | 6 | 1.44 | 1.37–1.53 | 1.34 |  |
+| R | SS | R TT | non_seq_setup_falling | 6 | 1.24 | 0.19–1.35 | 1.00 |  |
+| R | SS | R TT | non_seq_setup_rising | 6 | 1.44 | 1.37–1.53 | 1.34 |  |
+| R | SS | R TT | recovery_rising | 8 | 1.29 | 1.15–1.40 | 1.13 |  |
+| R | SS | R TT | removal_rising | 8 | 1.31 | 1.30–1.51 | 1.12 |  |
+| R | SS | R TT | setup_falling | 4 | 1.25 | 1.12–1.47 | 1.18 |  |
+| R | SS | R TT | setup_rising | 38 | 1.41 | 1.20–1.68 | 1.37 |  |
+| L | TT | R TT | delay | 52 | 0.79 | 0.75–0.81 | 0.79 |  |
+| L | FF | L TT | delay | 52 | 0.74 | 0.71–0.78 | 0.75 | 0.66 |
+| L | FF | R FF | delay | 52 | 0.82 | 0.79–0.85 | 0.82 |  |
+| L | SS | L TT | delay | 52 | 1.44 | 1.35–1.49 | 1.41 | 1.9 |
+| L | SS | R SS | delay | 52 | 0.75 | 0.71–0.77 | 0.75 |  |
+| SL | TT | R TT | delay | 52 | 0.66 | 0.60–0.71 | 0.66 |  |
+| SL | FF | SL TT | delay | 52 | 0.77 | 0.74–0.81 | 0.78 | 0.66 |
+| SL | FF | R FF | delay | 52 | 0.70 | 0.66–0.78 | 0.71 |  |
+| SL | SS | SL TT | delay | 52 | 1.39 | 1.32–1.45 | 1.37 | 1.9 |
+| SL | SS | R SS | delay | 52 | 0.61 | 0.55–0.65 | 0.61 |  |
