@@ -1,5 +1,6 @@
 """reports/unmet.md against the committed reports: every constraint timing_type whose median error is
-over its bound (issue 5: 25 %) at a committed corner has its row, and no row outlives its figure."""
+over its bound (issue 5: 25 %) at a committed corner has its row, and so has the count of sign-off stages
+beyond 10 % of the kit's (issue 15); no row outlives its figure."""
 from __future__ import annotations
 
 import re
@@ -40,3 +41,13 @@ def test_the_report_parser_reads_every_timing_type():
 
 def test_the_blocked_parallel_efficiency_is_listed():
     assert unmet(REPORTS / "unmet.md")["parallel efficiency at 8 workers"][1] == "≥ 0.85"
+
+
+def test_the_sign_off_stages_beyond_the_kits_are_listed_as_the_report_counts_them():
+    counted = re.search(r"^(\d+) of (\d+) stages, listed", (REPORTS / "signoff.md").read_text(), re.M)
+    rows = unmet(REPORTS / "unmet.md")
+    figure = "sign-off stage delays within 10 % of the kit's on the same stage"
+    if counted.group(1) == "0":
+        assert figure not in rows
+    else:
+        assert rows[figure][0].startswith(f"{counted.group(1)} of {counted.group(2)} stages beyond")
