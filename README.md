@@ -15,9 +15,9 @@ make test    # runs the tests (ngspice, OpenSTA, Yosys and the ORFS flow through
 ```
 
 Needs: Python 3.11, ngspice 45 as `/usr/local/lib/libngspice.so` (or `$IGRA_LIBNGSPICE`), OpenSTA
-(`sta`) and Yosys on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` (with openroad and klayout on PATH, and
-Debian's `time`, which `.ci/run` installs), ImageMagick for `igra explain`'s pictures, and the kit: `$PDK_ROOT/asap7`
-(netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF). The venv receives
+(`sta`) and Yosys on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` (with openroad and klayout on PATH,
+and Debian's `time`, which `.ci/run` installs), ImageMagick for `igra explain`'s pictures, and the kit:
+`$PDK_ROOT/asap7` (netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF). The venv receives
 exactly the packages Igra imports — numpy, scipy, networkx, jinja2, pytest, liberty-parser, dask,
 distributed — all served by PyPI under these names; Igra itself is put on the venv's path (no build
 step, no build tool fetched). `IGRA_JOBS` sets the number of workers the tests use.
@@ -56,7 +56,8 @@ waveforms, caches and bulk results never enter git.
 
 ```sh
 make samples          # samples/asap7_R_{TT,FF,SS}: 8 sequential + 12 combinational cells, all tables, each
-                      # merged into igra_asap7_R_<CORNER>.lib; reports/asap7_R_{TT,FF,SS}.md (about 15 min a corner)
+                      # merged into igra_asap7_R_<CORNER>.lib; reports/asap7_R_{TT,FF,SS}.md (13-21 min a
+                      # corner on 6-8 cores); `make samples SAMPLE_CORNERS=FF` redoes one corner
 make corners          # samples/asap7_{L_TT,SL_TT} (delay tables), reports/corners.md from every run's libraries
 make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS; reports/signoff.md
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
