@@ -18,9 +18,11 @@ from igra.verify import offgrid
 
 # The fixed sample CI characterises: four sequential kinds on the full grid with every constraint
 # table (the sign-off times the pipeline, which uses all four, at TT with them), and the combinational
-# cells Yosys and the flow need to map, buffer and tie off the counter and the pipeline.
+# cells of the R_TT sample that Yosys and the flow use for the counter and the pipeline, so that CI
+# signs off the same netlists as `make signoff` (with fewer cells the counter maps deeper and slower).
 SEQUENTIAL = ["DFFHQNx1", "DHLx2", "ICGx3", "DFFASRHQNx1"]
-COMBINATIONAL = ["INVx1", "BUFx2", "NAND2xp5", "NOR2xp33", "XOR2xp5", "TIEHIx1", "TIELOx1"]
+COMBINATIONAL = ["INVx1", "BUFx2", "NAND2xp5", "NOR2xp33", "AND2x2", "OR2x2", "XOR2xp5", "XNOR2xp5", "AOI21xp5",
+                 "OAI21xp5", "TIEHIx1", "TIELOx1"]
 SAMPLES = Path(__file__).parents[2] / "samples"
 
 JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))   # workers (CI sets its core count)
