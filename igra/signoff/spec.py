@@ -65,9 +65,6 @@ class Spec:
     scenes: tuple[Scene, ...]
     designs: dict[str, Design]
 
-    def scene(self, name: str) -> Scene:
-        return next(s for s in self.scenes if s.name == name)
-
 
 def load(path: Path = SPEC) -> Spec:
     path = Path(path)
