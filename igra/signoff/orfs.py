@@ -3,6 +3,7 @@ SPEF, final report) on one library, and the gates on what the flow leaves: no ge
 synthesis, no Liberty warning in any log, no DRC left after detailed routing."""
 from __future__ import annotations
 
+import fnmatch
 import json
 import os
 import re
@@ -13,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import Kit
-from ..liberty import merge
+from ..liberty import merge, shipped
 from . import spec as signoff_spec
 from .spec import TEMPLATES, Design, Spec
 
@@ -70,6 +71,13 @@ def flow_library(liberty: Path, kit: Kit, out: Path) -> tuple[Path, list[str]]:
     return merge.subset(liberty, layout_cells(kit), out)
 
 
+def dont_use(patterns: tuple[str, ...], liberty: Path) -> list[str]:
+    """The spec's dont_use patterns that match a cell of the library: a pattern that matches none makes
+    OpenSTA warn in every step of the flow (STA-0122, cell not found)."""
+    cells = shipped.cell_names(liberty)
+    return [p for p in patterns if fnmatch.filter(cells, p)]
+
+
 def run(spec: Spec, design: Design, liberty: Path, folder: Path, jobs: int) -> FlowRun:
     """The whole ORFS flow of one design, afresh in `folder` (config.mk and constraint.sdc written from
     the spec); raises FlowError with the end of the log if make fails."""
@@ -83,8 +91,8 @@ def run(spec: Spec, design: Design, liberty: Path, folder: Path, jobs: int) -> F
     sdc = folder / "constraint.sdc"
     sdc.write_text(signoff_spec.sdc_text(spec, design))
     config = folder / "config.mk"
-    config.write_text(TEMPLATES.get_template("config.mk.j2").render(spec=spec, d=design, sdc=sdc,
-                                                               liberty=liberty.resolve()))
+    config.write_text(TEMPLATES.get_template("config.mk.j2").render(
+        spec=spec, d=design, sdc=sdc, liberty=liberty.resolve(), dont_use=dont_use(spec.dont_use, liberty)))
     log = folder / "flow.log"
     start = time.monotonic()
     with log.open("w") as out:

@@ -166,10 +166,17 @@ def test_the_sdc_and_the_flow_config_written_from_the_spec():
         f"set_max_transition {SPEC.max_transition} [current_design]",
         f"set_max_capacitance {SPEC.max_capacitance} [current_design]"]
     config = signoff_spec.TEMPLATES.get_template("config.mk.j2").render(
-        spec=SPEC, d=d, sdc=Path("/run/constraint.sdc"), liberty=Path("/run/igra_flow_TT.lib"))
+        spec=SPEC, d=d, sdc=Path("/run/constraint.sdc"), liberty=Path("/run/igra_flow_TT.lib"), dont_use=["ICG*"])
     lines = [l for l in config.splitlines() if not l.startswith("#")]
     assert lines == ["export PLATFORM = asap7", "export DESIGN_NAME = counter", "export DESIGN_NICKNAME = counter",
                      f"export VERILOG_FILES = {d.verilog}", "export SDC_FILE = /run/constraint.sdc",
                      "export DIE_AREA = 0.0 0.0 15.0 15.0", "export CORE_AREA = 1.08 1.08 13.92 13.92",
-                     "override export LIB_FILES = /run/igra_flow_TT.lib", "override export DONT_USE_CELLS = SDF* ICG*",
+                     "override export LIB_FILES = /run/igra_flow_TT.lib", "override export DONT_USE_CELLS = ICG*",
                      "override export ADDER_MAP_FILE =", "override export LATCH_MAP_FILE ="]
+
+
+def test_dont_use_keeps_the_patterns_that_match_a_cell_of_the_library():
+    from igra.signoff.orfs import dont_use
+    lib = SAMPLE / "asap7_R_TT" / "igra_asap7_R_TT.lib"
+    assert dont_use(("SDF*", "ICG*"), lib) == ["SDF*", "ICG*"]
+    assert dont_use(("SDF*", "ICG*"), SAMPLE / "asap7_R_TT" / "ICGx3.lib") == ["ICG*"]

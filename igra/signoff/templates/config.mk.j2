@@ -9,7 +9,7 @@ export SDC_FILE = {{ sdc }}
 export DIE_AREA = {{ spec.die_area | join(' ') }}
 export CORE_AREA = {{ spec.core_area | join(' ') }}
 override export LIB_FILES = {{ liberty }}
-override export DONT_USE_CELLS = {{ spec.dont_use | join(' ') }}
+override export DONT_USE_CELLS = {{ dont_use | join(' ') }}
 # the platform maps adders onto FAx1/HAxp5 and latches onto DHLx1, cells Igra does not write yet
 override export ADDER_MAP_FILE =
 override export LATCH_MAP_FILE =
