@@ -98,8 +98,9 @@ def _steps(text: str) -> tuple[Step, ...]:
         pin = re.match(rf"^\s*{_NUMBERS}([\^v])\s+(\S+)\s+\((.+?)\)\s*$", line)
         named = re.match(rf"^\s*{_NUMBERS}([a-z].*?)\s*$", line)
         if pin:
-            numbers = pin.group(1).split()
-            out.append(Step(pin.group(3), pin.group(2), pin.group(4), float(numbers[-2]), float(numbers[-1])))
+            # a pin shown with its time alone (the capturing clock pin after "clock network delay") adds nothing
+            numbers = [0.0] + [float(x) for x in pin.group(1).split()]
+            out.append(Step(pin.group(3), pin.group(2), pin.group(4), numbers[-2], numbers[-1]))
         elif named and len(named.group(1).split()) >= 2:
             numbers = named.group(1).split()
             out.append(Step(named.group(2), "", "", float(numbers[-2]), float(numbers[-1])))

@@ -20,6 +20,7 @@ import numpy as np
 from ..decks import Bench, Transient
 from ..decks import render
 from ..spice import NgSpice
+from ..signoff.sta import parse_path
 from ..waveform import Edge
 from . import FLOWS, run_sta
 
@@ -67,12 +68,10 @@ def read_sdc(path: Path) -> dict[str, float]:
 def sta_path(libs: list[Path], verilog: Path, top: str, sdc: Path) -> list[PathPoint]:
     out = run_sta("path.tcl", {"IGRA_LIBERTY": "\n".join(map(str, libs)), "IGRA_VERILOG": str(verilog),
                                "IGRA_TOP": top, "IGRA_SDC": str(sdc)})
-    arrival = out.split("data arrival time")[0]
-    points = [PathPoint(pin, edge == "^", float(time))
-              for time, edge, pin in re.findall(r"^\s+(?:-?[\d.]+\s+)+?(-?[\d.]+)\s+([\^v])\s+(\S+)\s+\(", arrival, re.M)]
-    if not points:
+    path = parse_path(out, "", "max")
+    if path is None:
         raise RuntimeError(f"OpenSTA reported no path into a flip-flop:\n{out[-1500:]}")
-    return points
+    return [PathPoint(s.what, s.edge == "^", s.time) for s in path.arrival if s.is_pin]
 
 
 def circuit(ch, verilog: Path) -> tuple[Bench, list[str], list[str], str]:

@@ -147,3 +147,37 @@ def test_a_required_check_just_below_the_spec_bound_fails(slack, met):
     d = replace(SPEC.designs["counter"], must_meet={"SS": ("setup",)})
     assert (slack_failures(SPEC, d, _timing(slack)) == []) is met
     assert slack_failures(SPEC, replace(d, must_meet={"SS": ("hold",)}), _timing(slack)) == ["SS hold: no path timed"]
+
+
+FULL = """Startpoint: r3 (rising edge-triggered flip-flop clocked by clk)
+Endpoint: r4 (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+
+    Slew    Delay     Time   Description
+-------------------------------------------------------------------
+            0.000    0.000   clock clk (rise edge)
+           19.754   19.754   clock network delay (propagated)
+   6.900    0.000   19.754 ^ r3/CLK (DFFHQNx1_ASAP7_75t_R)
+  26.854   55.859   75.613 ^ r3/QN (DFFHQNx1_ASAP7_75t_R)
+   7.453    0.000   75.613 ^ r4/D (DFFASRHQNx1_ASAP7_75t_R)
+                    75.613   data arrival time
+
+          500.000  500.000   clock clk (rise edge)
+            0.000  500.000   clock network delay (propagated)
+                   500.000 ^ r4/CLK (DFFASRHQNx1_ASAP7_75t_R)
+          -11.508  488.492   library setup time
+                   488.492   data required time
+-------------------------------------------------------------------
+                   412.879   slack (MET)
+"""
+
+
+def test_a_report_in_opensta_s_full_format_with_a_pin_shown_by_its_time_alone():
+    p = sta.parse_path(FULL, "", "max")
+    assert [(s.what, s.delay, s.time) for s in p.arrival if s.is_pin] == [
+        ("r3/CLK", 0.0, 19.754), ("r3/QN", 55.859, 75.613), ("r4/D", 0.0, 75.613)]
+    assert [(s.what, s.delay, s.time) for s in p.required] == [
+        ("clock clk (rise edge)", 500.0, 500.0), ("clock network delay (propagated)", 0.0, 500.0),
+        ("r4/CLK", 0.0, 500.0), ("library setup time", -11.508, 488.492)]
+    assert (p.check, p.slack) == ("setup", 412.879)
