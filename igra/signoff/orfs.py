@@ -26,12 +26,17 @@ class FlowError(RuntimeError):
 @dataclass(frozen=True)
 class FlowRun:
     design: str
+    platform: str
     folder: Path
     liberty: Path
     seconds: float
 
+    def _folder(self, kind: str) -> Path:
+        """ORFS's folder of one kind (logs, reports, results) for this design."""
+        return self.folder / kind / self.platform / self.design / "base"
+
     def _file(self, kind: str, name: str) -> Path:
-        return self.folder / kind / "asap7" / self.design / "base" / name
+        return self._folder(kind) / name
 
     @property
     def netlist(self) -> Path:
@@ -56,8 +61,7 @@ class FlowRun:
 
     @property
     def logs(self) -> dict[str, str]:
-        folder = self._file("logs", "x").parent
-        return {p.name: p.read_text(errors="replace") for p in sorted(folder.glob("*.log"))}
+        return {p.name: p.read_text(errors="replace") for p in sorted(self._folder("logs").glob("*.log"))}
 
 
 def layout_cells(kit: Kit) -> set[str]:
@@ -100,7 +104,7 @@ def run(spec: Spec, design: Design, liberty: Path, folder: Path, jobs: int) -> F
                                f"WORK_HOME={folder}", f"NUM_CORES={jobs}"], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                               env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
-    run = FlowRun(design.name, folder, liberty, time.monotonic() - start)
+    run = FlowRun(design.name, spec.platform, folder, liberty, time.monotonic() - start)
     if done.returncode != 0 or not run.spef.exists():
         tail = log.read_text(errors="replace")[-2000:]
         raise FlowError(f"ORFS flow of {design.name} failed (exit {done.returncode}; log {log}):\n{tail}")
