@@ -1,7 +1,7 @@
 # Sign-off through layout
 
 - spec: signoff.toml; Igra's libraries: FF samples/asap7_R_FF/igra_asap7_R_FF.lib, SS samples/asap7_R_SS/igra_asap7_R_SS.lib, TT samples/asap7_R_TT/igra_asap7_R_TT.lib; the kit's: its shipped NLDM libraries (R, every family) of each corner
-- flow: OpenROAD-flow-scripts, platform asap7, LIB_FILES = Igra's TT library without the cells the LEF does not lay out (ASYNC_DFFHx1_ASAP7_75t_R); counter 43 s, 0 DRC violations; pipeline 37 s, 0 DRC violations
+- flow: OpenROAD-flow-scripts, platform asap7, LIB_FILES = Igra's TT library without the cells the LEF does not lay out (ASYNC_DFFHx1_ASAP7_75t_R); counter 28 s, 0 DRC violations; pipeline 26 s, 0 DRC violations
 
 ## Verdicts
 
