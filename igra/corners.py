@@ -63,14 +63,11 @@ def errors(tables: dict[Key, np.ndarray], flavour: str, corner: str) -> dict[str
     netlists only: a cell characterised from a plain netlist is not comparable)."""
     kit = Kit.from_env(flavour, corner)
     plain = {c for c in {k[0] for k in tables} if locate(kit, c)[0].suffix.lower() == ".cdl"}
+    shipped_twins = kit_tables(tables, flavour, corner)
     out: dict[str, list[float]] = {}
     for key, ours in tables.items():
-        cell = key[0]
-        if cell in plain:
-            continue
-        lib = shipped_liberty(kit, cell)
-        theirs = compare.shipped_table(lib, cell, key[1], key[2]) if lib else None
-        if theirs is None or theirs.size != ours.size:
+        theirs = shipped_twins.get(key)
+        if key[0] in plain or theirs is None or theirs.size != ours.size:
             continue
         err = np.abs(compare.relative_errors(ours, theirs.reshape(ours.shape), _floor(key)))
         out.setdefault(kind(key), []).append(float(np.median(err)))

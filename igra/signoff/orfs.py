@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import time
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 from ..kit import Kit
@@ -50,6 +51,11 @@ class FlowRun:
     def sdc(self) -> Path:
         """The SDC as the flow holds it at the end (its own write_sdc)."""
         return self._file("results", "6_final.sdc")
+
+    @cached_property
+    def instances(self) -> dict[str, tuple[str, set[str]]]:
+        """The routed netlist's instances: name → (cell type, connected pins)."""
+        return instances(self.netlist.read_text())
 
     @property
     def synth_stat(self) -> str:
@@ -128,15 +134,14 @@ def instances(netlist: str) -> dict[str, tuple[str, set[str]]]:
     return out
 
 
-def instantiated_masters(netlist: str) -> set[str]:
-    """Cell types instantiated in a structural Verilog netlist."""
-    return {cell for cell, _ in instances(netlist).values()}
+def instantiated_masters(found: dict[str, tuple[str, set[str]]]) -> set[str]:
+    """Cell types of the instances of a netlist (as `instances` reads them)."""
+    return {cell for cell, _ in found.values()}
 
 
-def driving(netlist: str, pins: list[str]) -> list[str]:
-    """Those of `pins` (instance/PIN) that are connected to a net; a pin left open (the output of a
-    dummy load that clock tree synthesis adds) drives nothing a SPEF could annotate."""
-    found = instances(netlist)
+def driving(found: dict[str, tuple[str, set[str]]], pins: list[str]) -> list[str]:
+    """Those of `pins` (instance/PIN) that are connected to a net in the netlist's `instances`; a pin left
+    open (the output of a dummy load that clock tree synthesis adds) drives nothing a SPEF could annotate."""
     return [p for p in pins if p.rpartition("/")[2] in found.get(p.rpartition("/")[0], ("", set()))[1]]
 
 

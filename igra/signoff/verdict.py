@@ -109,7 +109,7 @@ def corner_differences(spec: Spec, script: str, who: str) -> list[str]:
 
 def flow_gates(run: orfs.FlowRun, spec: Spec, design: Design, ports: dict[str, str]) -> list[Gate]:
     logs = run.logs
-    used = orfs.instantiated_masters(run.netlist.read_text())
+    used = orfs.instantiated_masters(run.instances)
     return [Gate(design.name, "no generic cell after synthesis",
                  tuple(f"generic cell {c}" for c in orfs.generic_cells(run.synth_stat))),
             Gate(design.name, "no Liberty warning in the flow's logs", tuple(orfs.liberty_warnings(logs, used))),
@@ -133,10 +133,10 @@ def slack_failures(spec: Spec, design: Design, timing: sta.Timing) -> list[str]:
     return out
 
 
-def timing_gates(spec: Spec, design: Design, igra: sta.Timing, netlist: str) -> list[Gate]:
+def timing_gates(spec: Spec, design: Design, igra: sta.Timing, instances: dict) -> list[Gate]:
     return [Gate(design.name, "OpenSTA prints no warning", tuple(igra.warnings)),
             Gate(design.name, "every driver of a net annotated by the SPEF",
-                 tuple(f"unannotated: {d}" for d in orfs.driving(netlist, igra.unannotated))),
+                 tuple(f"unannotated: {d}" for d in orfs.driving(instances, igra.unannotated))),
             Gate(design.name, "OpenSTA holds the spec's constraints and scenes",
                  tuple(sdc_differences(spec, design, igra.held, igra.ports, "OpenSTA")
                        + corner_differences(spec, igra.script.read_text(), "OpenSTA"))),
@@ -168,7 +168,7 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
                                         again=[p for p in igra.worst.values() if p is not None])
         seconds["sign-off STA"] = time.monotonic() - start
         res = DesignSignoff(design, run, igra, kit_timing, seconds=seconds)
-        res.gates = flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.netlist.read_text())
+        res.gates = flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.instances)
         results.append(res)
     return results, left_out
 

@@ -22,7 +22,7 @@ def test_both_designs_route_without_drc_and_pass_every_gate(signoff):
         assert failed == [], (res.design.name, failed)
         assert len(res.gates) == 9
         # the flow used Igra's cells only, and the routed netlist holds the sequential cells timed
-        used = {c for c, _ in orfs.instances(res.flow.netlist.read_text()).values()}
+        used = orfs.instantiated_masters(res.flow.instances)
         assert {"DFFHQNx1_ASAP7_75t_R"} <= used and all(c.endswith("_ASAP7_75t_R") for c in used)
 
 
@@ -56,7 +56,7 @@ def test_a_fast_library_missing_one_hold_table_fails_naming_the_cell_and_arc(sig
     libs = {**{c: (p,) for c, p in libraries.items()}, "FF": (planted,)}
     timing = sta.run(res.design.top, res.flow.netlist, res.flow.spef, verdict.scene_libraries(spec, libs),
                      res.flow.folder / "constraint.sdc", tmp_path / "sta")
-    gate = next(g for g in verdict.timing_gates(spec, res.design, timing, res.flow.netlist.read_text())
+    gate = next(g for g in verdict.timing_gates(spec, res.design, timing, res.flow.instances)
                 if g.what == "OpenSTA prints no warning")
     assert not gate.passed
     assert any(re.search(r"Warning 1111: .*DFFHQNx1_ASAP7_75t_R CLK -> D timing group hold not found", w)

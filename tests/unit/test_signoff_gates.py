@@ -55,7 +55,7 @@ LOGS = {"3_3_place_gp.log": "[WARNING GRT-0246] No diode with LEF class CORE ANT
 
 
 def test_a_liberty_warning_in_a_flow_log_fails():
-    used = orfs.instantiated_masters(NETLIST)
+    used = orfs.instantiated_masters(orfs.instances(NETLIST))
     assert orfs.liberty_warnings(LOGS, used) == []      # a master the design does not use
     used_master = {**LOGS, "4_1_cts.log": "Warning: master INVx1_ASAP7_75t_R has signal pins but no liberty cell\n"}
     assert orfs.liberty_warnings(used_master, used) == [
@@ -83,8 +83,8 @@ Found 0 partially unannotated drivers.
 
 def test_an_unannotated_driver_of_a_net_fails_an_open_dummy_load_does_not():
     listed = sta.unannotated_drivers(ANNOTATION)
-    assert listed == ["clkload0/Y"] and orfs.driving(NETLIST, listed) == []
-    assert orfs.driving(NETLIST, ["_053_/Y", "clkload0/Y"]) == ["_053_/Y"]
+    assert listed == ["clkload0/Y"] and orfs.driving(orfs.instances(NETLIST), listed) == []
+    assert orfs.driving(orfs.instances(NETLIST), ["_053_/Y", "clkload0/Y"]) == ["_053_/Y"]
     assert sta.unannotated_drivers("Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n") == []
 
 
