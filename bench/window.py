@@ -41,7 +41,7 @@ def main() -> None:
         task = TableTask(ch.bench(rec, path), scenario(rec.machine, chk), (SLEW,), (SLEW,), ch.pace,
                          min(ch.template.indices[1]), "bench window", ch.conventions.time_scale)
         sim = Simulator(ch.setup)
-        run = CheckRun(task.bench, task.scen, SLEW, SLEW, task.pace, task.load, task.context, task.start(sim))
+        run = CheckRun(task.bench, task.scen, SLEW, SLEW, task.pace, task.load, task.context, task.starts(sim)[0])
         trial, _, optional = run.transient(TAU)
         decks = {"whole walk": render(task.bench, task.whole(trial)),
                  "settled": render(task.bench, replace(trial, stop_when=None)),

@@ -11,7 +11,10 @@ under a side-input assignment, output edge); for a check, the constrained and re
 - a delay arc with several classes in one direction gets one conditional arc per class and a default
   arc without `when` (whose table is the worst of the classes); clock-to-output edge arcs carry none;
 - a check is conditioned on each side assignment under which the constrained pin matters (no
-  grouping), with a default arc unless the one assignment is always true;
+  grouping), with a default arc unless the one assignment is always true; every check table is the
+  worst over every side assignment its group covers (a default arc: over all of them), each measured:
+  two assignments with the same internal state can still differ in time (SDFHx2's SE setup with D=1,
+  SI=0 is 26 ps longer than with D=0, SI=1);
 - min_pulse_width is conditioned on the value being written (no default); pulse-width and
   non-sequential checks of asynchronous pins are conditioned on the clock and other asynchronous pins.
 """
@@ -331,13 +334,9 @@ class ArcFinder:
         probes = []
         for r in directions:
             checks = tuple(Check(kind, pin, r, related, related_rising, tuple(side) + tuple(fixed))
-                           for side in self._representatives(sides))
+                           for side in dict.fromkeys(sides))
             probes.append((CHECK_TABLE[r], checks))
         return Arc(pin, related, tt, "", when, tuple(probes))
-
-    def _representatives(self, sides) -> list[tuple]:
-        """One side assignment per class of identical internal state."""
-        return [c[0] for c in self._classes(sides)]
 
     def _pulse_widths(self) -> list[Arc]:
         b = self.b
@@ -356,7 +355,7 @@ class ArcFinder:
             else:   # clock gate: the latch opens on the inactive level; the output pulses only when enabled
                 pulses = (not b.active,) + ((bool(b.active),) if value else ())
             when = "" if self._tautology(cls, side_pins) else self._when(cls, side_pins)
-            probes = tuple((CHECK_TABLE[high], (Check("pulse", b.clock, high, b.clock, not high, cls[0]),))
+            probes = tuple((CHECK_TABLE[high], tuple(Check("pulse", b.clock, high, b.clock, not high, s) for s in cls))
                            for high in sorted(pulses, reverse=True))
             arcs.append(Arc(b.clock, b.clock, TimingType.MIN_PULSE_WIDTH, "", when, probes))
         for a in b.asyncs:
@@ -365,8 +364,8 @@ class ArcFinder:
                      if all(dict(s).get(o.pin) != o.active for o in b.asyncs if o.pin != a.pin)]
             for cls in self._classes(sides):
                 pulse_high = a.active == 1
-                probe = ((CHECK_TABLE[pulse_high], (Check("pulse", a.pin, pulse_high, a.pin, not pulse_high,
-                                                          cls[0] + self._neutral_data()),)),)
+                probe = ((CHECK_TABLE[pulse_high], tuple(Check("pulse", a.pin, pulse_high, a.pin, not pulse_high,
+                                                               s + self._neutral_data()) for s in cls)),)
                 arcs.append(Arc(a.pin, a.pin, TimingType.MIN_PULSE_WIDTH, "", self._when(cls, side_pins), probe))
         return arcs
 

@@ -23,7 +23,7 @@ from .liberty.conventions import Conventions, read_conventions
 from .liberty.model import Table
 from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
-from .measure.constraint import BOUND, RESOLUTION, TableTask, scenario
+from .measure.constraint import BOUND, RESOLUTION, TableTask, histories, scenario
 from .measure.delay import delay_task, read_events
 from .pool import Workers, run_tasks
 from .confirm import confirmation_task, evidence
@@ -198,7 +198,7 @@ class Characterizer:
                             continue
                         plans[key] = len(tasks)
                         r_slews = grid[1] if len(grid) > 1 else (0.0,)
-                        tasks.append(TableTask(res.bench, scenario(rec.machine, chk), grid[0], r_slews, res.pace,
+                        tasks.append(TableTask(res.bench, self.scenario(rec, chk), grid[0], r_slews, res.pace,
                                                load, f"{rec.cell} {_check_label(chk)}", self.conventions.time_scale))
         # the largest tables first, so that the small ones fill the pool's tail
         order = sorted(range(len(tasks)), key=lambda k: -tasks[k].points)
@@ -221,6 +221,17 @@ class Characterizer:
                 res.tables[arc.key()] = tables
                 res.search_runs[arc.key()] = counts
                 res.transients[arc.key()] = {n: sum(c) for n, c in counts.items()}
+
+    @staticmethod
+    def scenario(rec: Recognised, chk):
+        """The check's scenario; one that releases an asynchronous pin with every history before it."""
+        b = rec.behaviour
+        pins = {a.pin: a for a in getattr(b, "asyncs", ())}
+        scen = scenario(rec.machine, chk)
+        if chk.constrained not in pins or chk.kind == "pulse":
+            return scen
+        return histories(rec.machine, scen, chk.constrained, pins[chk.constrained].active,
+                         {p: 1 - a.active for p, a in pins.items()}, b.clock)
 
     def delay_tables(self, results: list[CellResult]) -> None:
         """Measure every delay arc of every cell on its grid, in one pool: one transient per grid point
@@ -370,11 +381,13 @@ class Characterizer:
                 "none is copied from a shipped library.",
                 f"Inputs driven with the {self.shape.describe()}.",
                 f"Units, trip points, table templates, PVT and driver waveform follow {self.conventions.source.name}.",
-                "A timing group without `when` over several conditions holds the worst of the conditional tables.",
+                "A timing group without `when` over several conditions holds the worst of the conditional tables; "
+                "a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.",
                 "Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between "
                 "the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, "
                 f"where it switches, its delay is at most {100 * BOUND:g} % above the delay with that time relaxed "
                 "(where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. "
+                "A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. "
                 f"Found by search to {RESOLUTION * 1e12:g} ps. "
                 "A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed."]
 

@@ -90,7 +90,8 @@ class InputShape:
 
 
 def _join(points: list[tuple[float, float]], seg: list[tuple[float, float]], higher: bool) -> list[tuple[float, float]]:
-    """Points so far and an overlapping new edge, merged pointwise (max for a rising edge, else min)."""
+    """Points so far and an overlapping new edge, merged pointwise (max for a rising edge, else min):
+    the exact envelope of the two piecewise-linear waveforms, with the points where they cross."""
     start = seg[0][0]
     keep = [p for p in points if p[0] < start]
     t_old, v_old = np.array([p[0] for p in points]), np.array([p[1] for p in points])
@@ -98,5 +99,14 @@ def _join(points: list[tuple[float, float]], seg: list[tuple[float, float]], hig
     times = np.unique(np.concatenate([t_old[t_old >= start], t_new]))
     a = np.interp(times, t_old, v_old)
     b = np.interp(times, t_new, v_new)
+    # where the two cross between breakpoints, the crossing is a corner of the envelope too
+    d = a - b
+    cross = np.nonzero(d[:-1] * d[1:] < 0)[0]
+    at = times[cross] + (times[cross + 1] - times[cross]) * d[cross] / (d[cross] - d[cross + 1])
+    times = np.concatenate([times, at])
+    order = np.argsort(times, kind="stable")
+    a = np.concatenate([a, np.interp(at, t_old, v_old)])[order]
+    b = np.concatenate([b, np.interp(at, t_new, v_new)])[order]
+    times = times[order]
     merged = np.maximum(a, b) if higher else np.minimum(a, b)
     return keep + [(float(t), float(v)) for t, v in zip(times, merged)]

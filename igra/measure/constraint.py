@@ -16,7 +16,9 @@ Pass/fail of one run (the criterion written into the Liberty header and the repo
   is over, the run stops once it is there, ngspice `stop when`: no input moves after that); where
   the output switches, its delay from the edge that makes it switch is at most (1 + BOUND) times
   the same delay with τ relaxed; where it must not switch, it never strays more than 10 % of VDD
-  from its rail.
+  from its rail. A pulse must also reach full swing at the pin (within 10 % of VDD of the rail it
+  goes to): a pulse narrower than that is not a pulse the driver delivers, whatever the cell does
+  with it (the kit's own convention: its min_pulse_width equals the slew from 40 ps up).
 A run that ends metastable (off both rails) fails. The table value is the smallest passing τ, found
 from the neighbouring grid points' answers by secant steps on the push-out curve, tested in pairs
 that straddle the estimate, with bisection as the fallback, to 0.1 ps (see `search`). A search that
@@ -24,12 +26,16 @@ cannot bracket the boundary raises with the deck.
 """
 from __future__ import annotations
 
+import itertools
 import math
+
 from dataclasses import dataclass, field, replace
+
+import numpy as np
 
 from ..arcs import Check
 from ..decks import Bench, Transient, render
-from ..recognize.fsm import Machine
+from ..recognize.fsm import Machine, Path
 from ..simulate import LevelCheck, Simulator
 from ..spice import SpiceError
 from ..stimulus import Pace, PlanError, Step, Walk
@@ -59,6 +65,11 @@ class Scenario:
     after: int
     kind: str                                   # setup, hold, pulse
     through: bool = False                       # a pulse the output passes on (and ends where it began)
+    histories: tuple[Walk, ...] = ()            # other walks to the same state (see `histories`)
+
+    @property
+    def walks(self) -> tuple[Walk, ...]:
+        return (self.walk,) + self.histories
 
 
 def scenario(m: Machine, chk: Check) -> Scenario:
@@ -112,20 +123,66 @@ def scenario(m: Machine, chk: Check) -> Scenario:
             break
     else:
         raise PlanError(f"no state makes {chk} observable at {output}")
-    sid = m.roots[path.initial]
-    steps = []
-    for pin in path.toggles:
-        rising = m.states[sid].vector[m.inputs.index(pin)] == 0
-        sid = m.states[sid].moves[pin]
-        steps.append(Step(pin, rising, None, ((output, m.output(sid, output)),)))
+    w = _walk(m, path.initial, path.toggles, output)
+    sid = m.follow(path)
     before = m.output(sid, output)
     first = m.states[sid].moves[order[0][0]]
     after = m.output(run(sid, order), output)
-    w = Walk(tuple(zip(m.inputs, path.initial)), tuple(steps), ())
     if goal is passes_through:
         return Scenario(w, order, 0, output, before, after, chk.kind, through=True)
     trigger = None if before == after else (0 if m.output(first, output) == after else 1)
     return Scenario(w, order, trigger, output, before, after, chk.kind)
+
+
+def _walk(m: Machine, initial: tuple[int, ...], toggles: tuple[str, ...], output: str) -> Walk:
+    """The walk that sets `initial` on an unknown cell and then toggles the pins in turn, each step
+    expecting the output the machine predicts."""
+    sid = m.roots[initial]
+    steps = []
+    for pin in toggles:
+        rising = m.states[sid].vector[m.inputs.index(pin)] == 0
+        sid = m.states[sid].moves[pin]
+        steps.append(Step(pin, rising, None, ((output, m.output(sid, output)),)))
+    return Walk(tuple(zip(m.inputs, initial)), tuple(steps), ())
+
+
+def histories(m: Machine, scen: Scenario, pin: str, active: int, inactive: dict[str, int],
+              clock: str | None) -> Scenario:
+    """The scenario of a check that releases the asynchronous `pin`, with every history that leads to its
+    state: the pin asserted from the start, or asserted after the cell held 0 and after it held 1 (every
+    asynchronous pin inactive, `inactive`); each without and with a clock pulse during the assertion, just
+    before the check. The histories leave the same logic state but not the same charge: a stack node that
+    no switch drives while the pin is asserted keeps what came before (DFFASRHQNx1's master latch, while
+    RESETN and CLK are low), and the release's timing depends on it."""
+    out, held = scen.output, {pin: active}
+    initial = tuple(v for _, v in scen.walk.initial)
+    goal = m.follow(Path(initial, tuple(st.pin for st in scen.walk.steps)))
+    bases = []
+    start = m.path_to(lambda sid: sid == goal, held=held)
+    if start is not None:
+        bases.append((start.initial, start.toggles))
+    target = dict(zip(m.inputs, m.states[goal].vector))
+    sides = {p: v for p, v in target.items() if p not in inactive and p != clock}
+    for value, early in itertools.product((0, 1), (False, True)):
+        want = inactive | (sides if early else {})
+        stored = m.path_to(lambda sid: m.output(sid, out) == value and all(
+            m.states[sid].vector[m.inputs.index(p)] == v for p, v in want.items()))
+        if stored is None:
+            continue
+        asserted = m.states[m.follow(stored)].moves[pin]
+        rest = m.path_to(lambda sid: sid == goal, start=asserted, held=held)
+        if rest is not None:
+            bases.append((stored.initial, stored.toggles + (pin,) + rest.toggles))
+    walks = []
+    for init, toggles in bases:
+        walks.append((init, toggles))
+        if clock is not None and clock != pin:
+            pulsed = m.follow(Path(init, toggles + (clock, clock)))
+            back = m.path_to(lambda sid: sid == goal, start=pulsed, held=held)
+            if back is not None:
+                walks.append((init, toggles + (clock, clock) + back.toggles))
+    found = tuple(_walk(m, i, t, out) for i, t in dict.fromkeys(walks))
+    return replace(scen, histories=tuple(w for w in found if w != scen.walk))
 
 
 @dataclass
@@ -134,6 +191,7 @@ class Trial:
     passed: bool
     delay: float | None      # s, output delay from the triggering edge (None: did not switch)
     glitch: float | None = None   # fraction of VDD the output strayed, where it must not switch
+    simulated: bool = True        # False: judged without a run (a pulse short of full swing)
 
 
 @dataclass
@@ -196,6 +254,10 @@ class CheckRun:
                 optional = ("d", "fin")
         else:
             measures.append(Extreme("peak", out, "MAX" if self.scen.after == 0 else "MIN", window, end))
+        if self.scen.kind == "pulse":
+            # the pin's own extreme, before its second edge crosses the threshold (the run may stop soon after)
+            pin, high, _ = self.scen.edges[0]
+            measures.append(Extreme("swing", pin, "MAX" if high else "MIN", window, times[1]))
         run = Transient(purpose=f"{self.context} tau={tau * 1e12:.2f}ps", initial=self.scen.walk.final,
                         edges=tuple(edges), loads=((out, farad),), measures=tuple(measures),
                         stop=end + self.pace.tail, ic=self.start, stop_when=stop_when)
@@ -213,6 +275,10 @@ class CheckRun:
         """Passed, the delay (None: no switch) and the stray (checks whose output must not switch).
         No `fin`: the run stopped when the output came within FINAL of its rail (see `transient`)."""
         vdd = self.bench.vdd
+        if self.scen.kind == "pulse":
+            high = self.scen.edges[0][1]
+            if abs(values["swing"] - high * vdd) > FINAL * vdd:
+                return False, None, None   # the pulse did not reach full swing at the pin
         final_ok = values["fin"] is None or abs(values["fin"] - self.scen.after * vdd) <= FINAL * vdd
         if self.scen.trigger is None:
             stray = abs(values["peak"] - self.scen.after * vdd) / vdd
@@ -224,7 +290,33 @@ class CheckRun:
             return False, d, None      # the output's pulse did not reach its rail
         return (relaxed is None or d <= (1 + self.bound) * relaxed), d, None
 
+    @property
+    def full_swing(self) -> float:
+        """s: the narrowest pulse that reaches within FINAL of its rail at the pin. Its first edge gets
+        there a time a after crossing the threshold, its second leaves there a time b before crossing it;
+        the pin's waveform is the lower of the two (the higher, for a low pulse), so the width is a + b.
+        0 for a check that is not a pulse."""
+        if self.scen.kind != "pulse":
+            return 0.0
+        vdd = self.bench.vdd
+        (pin, high, _), (_, back, _) = self.scen.edges
+        level = (1 - FINAL) * vdd if high else FINAL * vdd
+        edge = lambda rising: self.bench.shape.edge(Edge(pin, 0.0, rising, self.c_slew))
+        return self._reach(edge(high), level) - self._reach(edge(back), level)
+
+    @staticmethod
+    def _reach(points: list[tuple[float, float]], level: float) -> float:
+        """When a monotonic edge (time, volts) passes `level`."""
+        times, volts = np.array([t for t, _ in points]), np.array([v for _, v in points])
+        order = np.argsort(volts)
+        return float(np.interp(level, volts[order], times[order]))
+
     def trial(self, sim: Simulator, tau: float, relaxed: float | None) -> Trial:
+        """One run at τ; a pulse narrower than full swing fails without one (see `judge`)."""
+        if tau < self.full_swing:
+            t = Trial(tau, False, None, simulated=False)
+            self.trials.append(t)
+            return t
         deck, names, checks, optional = self.deck(tau)
         values = sim.run(deck, list(names), f"{self.context} tau={tau * 1e12:.2f}ps", checks, optional=optional)
         passed, d, stray = self.judge(values, relaxed)
@@ -365,10 +457,11 @@ class TableTask:
     def points(self) -> int:
         return len(self.c_slews) * len(self.r_slews)
 
-    def settling(self) -> tuple[Transient, tuple[LevelCheck, ...]]:
-        """The scenario's walk under the check's load (see measure.settled)."""
+    def settling(self, walk: Walk | None = None) -> tuple[Transient, tuple[LevelCheck, ...]]:
+        """The scenario's walk (or one of its histories) under the check's load (see measure.settled)."""
         farad = self.load * self.bench.shape.conventions.cap_scale
-        return settled.settling(self.bench, self.scen.walk, self.pace, farad, self.scen.output, self.context)
+        return settled.settling(self.bench, walk or self.scen.walk, self.pace, farad, self.scen.output,
+                                self.context)
 
     def whole(self, trial: Transient) -> Transient:
         """The same trial in one deck after the whole walk from uic, its edges as long after the walk's
@@ -382,29 +475,28 @@ class TableTask:
                          walk.edges + tuple(replace(e, time=e.time + t0) for e in trial.edges), trial.loads,
                          tuple(shift(m) for m in trial.measures if m.name != "start"), trial.stop + t0)
 
-    def start(self, sim: Simulator) -> tuple[tuple[str, float], ...]:
-        """The state every trial of the table starts from, run once per table."""
-        return settled.start(sim, self.bench, *self.settling())
+    def starts(self, sim: Simulator) -> list[tuple[tuple[str, float], ...]]:
+        """The states the trials of the table start from, one per history that leaves a state of its own
+        (a node SAME_STATE apart or more), each run once per table."""
+        found = []
+        for walk in self.scen.walks:
+            state = settled.start(sim, self.bench, *self.settling(walk))
+            if not any(_same(state, other) for other in found):
+                found.append(state)
+        return found
 
     def __call__(self, sim: Simulator) -> tuple[list[list[float]], list[list[int]]]:
-        start = self.start(sim)
-        relaxed: dict[float, float] = {}
+        """Every grid point's answer: the largest over the distinct starts. The start that set the last
+        answer is searched first; every other one is tried at that answer, and searched further only
+        where it fails there."""
+        starts = self.starts(sim)
+        relaxed: dict[tuple[int, float], float] = {}
         answers = [[0.0] * len(self.r_slews) for _ in self.c_slews]
         slopes: dict[tuple[int, int], float | None] = {}
         counts = [[0] * len(self.r_slews) for _ in self.c_slews]
+        first = 0
         for j, r_slew in enumerate(self.r_slews):
             for i, c_slew in enumerate(self.c_slews):
-                run = CheckRun(self.bench, self.scen, c_slew, r_slew, self.pace, self.load,
-                               f"{self.context} constrained={c_slew:g}" + ("" if self.scen.kind == "pulse"
-                                                                          else f" related={r_slew:g}"),
-                               start, self.bound)
-                key = run.trigger_slew
-                if key is not None and key not in relaxed:
-                    t = run.trial(sim, SPAN, None)
-                    if not t.passed:
-                        run.fail_loudly(sim, "the relaxed run does not pass: the check is not what the plan says",
-                                        SPAN)
-                    relaxed[key] = t.delay
                 # the neighbours' trend carried over: a(i, j-1) + a(i-1, j) - a(i-1, j-1) inside the
                 # table, the answers before it extrapolated along its first row or column
                 a = answers
@@ -414,7 +506,42 @@ class TableTask:
                     guess = extrapolate([a[k][0] for k in range(i)] if i else a[0][:j])
                 guess, step = (guess * self.time_scale, NEAR_STEP) if (i or j) else (0.0, FIRST_STEP)
                 borrowed = slopes.get((i, j - 1)) or slopes.get((i - 1, j))
-                answers[i][j] = search(sim, run, relaxed.get(key), guess, step, borrowed) / self.time_scale
-                slopes[(i, j)] = slope(run.trials, relaxed.get(key), self.bound)
-                counts[i][j] = len(run.trials)
+                best = None
+                for k in [first] + [k for k in range(len(starts)) if k != first]:
+                    run = CheckRun(self.bench, self.scen, c_slew, r_slew, self.pace, self.load,
+                                   f"{self.context} constrained={c_slew:g}" + ("" if self.scen.kind == "pulse"
+                                                                              else f" related={r_slew:g}")
+                                   + (f" history {k + 1} of {len(starts)}" if len(starts) > 1 else ""),
+                                   starts[k], self.bound)
+                    ref = self._relaxed(sim, run, k, relaxed)
+                    if best is None:
+                        best, first = search(sim, run, ref, guess, step, borrowed), k
+                        slopes[(i, j)] = slope(run.trials, ref, self.bound)
+                    elif not run.trial(sim, best, ref).passed:
+                        best, first = search(sim, run, ref, best, NEAR_STEP), k
+                        slopes[(i, j)] = slope(run.trials, ref, self.bound)
+                    counts[i][j] += len({t.tau for t in run.trials if t.simulated})
+                answers[i][j] = best / self.time_scale
         return answers, counts
+
+    @staticmethod
+    def _relaxed(sim: Simulator, run: CheckRun, start: int, known: dict) -> float | None:
+        """The delay with τ relaxed from this start, measured once per start and slew of the edge that
+        makes the output switch (None where it does not switch)."""
+        key = run.trigger_slew
+        if key is None:
+            return None
+        if (start, key) not in known:
+            t = run.trial(sim, SPAN, None)
+            if not t.passed:
+                run.fail_loudly(sim, "the relaxed run does not pass: the check is not what the plan says", SPAN)
+            known[(start, key)] = t.delay
+        return known[(start, key)]
+
+
+SAME_STATE = 1e-3    # V: two settled starts closer than this on every node are one
+
+
+def _same(a: tuple[tuple[str, float], ...], b: tuple[tuple[str, float], ...]) -> bool:
+    da, db = dict(a), dict(b)
+    return da.keys() == db.keys() and all(abs(da[n] - db[n]) < SAME_STATE for n in da)

@@ -92,13 +92,17 @@ class Machine:
     def binary_states(self) -> list[int]:
         return [i for i, s in enumerate(self.states) if s.binary]
 
-    def path_to(self, goal, start: int | None = None) -> Path | None:
+    def path_to(self, goal, start: int | None = None, held: dict[str, int] | None = None) -> Path | None:
         """Shortest input sequence to a binary state satisfying `goal(state index)`.
 
         From `start` if given (continuing a testbench), else from any initial vector on an unknown cell.
+        The pins in `held` stay at the given levels throughout (so does a started path: they are
+        never toggled).
         """
+        held = held or {}
         if start is None:
-            starts = [(sid, Path(vec, ())) for vec, sid in sorted(self.roots.items())]
+            starts = [(sid, Path(vec, ())) for vec, sid in sorted(self.roots.items())
+                      if all(vec[self.inputs.index(p)] == v for p, v in held.items())]
         else:
             starts = [(start, Path(None, ()))]
         seen = {sid for sid, _ in starts}
@@ -108,7 +112,7 @@ class Machine:
             if self.states[sid].binary and goal(sid):
                 return path
             for pin, nid in self.states[sid].moves.items():
-                if nid not in seen:
+                if pin not in held and nid not in seen:
                     seen.add(nid)
                     queue.append((nid, Path(path.initial, path.toggles + (pin,))))
         return None

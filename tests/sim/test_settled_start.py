@@ -30,7 +30,7 @@ def setup_table(work):
 @pytest.mark.parametrize("tau_ps", [40.0, 12.0])   # relaxed, and pushed out near the boundary
 def test_a_trial_from_the_settled_start_equals_the_whole_walk(setup_table, tau_ps):
     task, sim = setup_table
-    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
+    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.starts(sim)[0])
     trial, checks, optional = check.transient(tau_ps * 1e-12)
     short = sim.run(render(task.bench, trial), trial.measure_names, "from the settled start", checks,
                     optional=optional)
@@ -42,7 +42,7 @@ def test_a_trial_from_the_settled_start_equals_the_whole_walk(setup_table, tau_p
 def test_the_settled_start_decides_the_stored_value(setup_table):
     """Started from a state with the other value stored, the trial is refused: the `.ic` takes hold."""
     task, sim = setup_table
-    state = task.start(sim)
+    state = task.starts(sim)[0]
     flipped = tuple((n, task.bench.vdd - v) for n, v in state)
     check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, flipped)
     trial, checks, optional = check.transient(40e-12)
@@ -56,7 +56,7 @@ def test_a_trial_stops_once_the_output_is_at_its_rail(setup_table):
     """`stop when` ends the run early without moving the delay, where D's edge is over before CLK's
     starts (30 ps apart); where it is not (12 ps), the run goes to the end of its window."""
     task, sim = setup_table
-    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.start(sim))
+    check = CheckRun(task.bench, task.scen, 20.0, 20.0, task.pace, task.load, task.context, task.starts(sim)[0])
     assert check.transient(12e-12)[0].stop_when is None
     trial, checks, optional = check.transient(30e-12)
     assert trial.stop_when is not None
