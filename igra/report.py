@@ -19,6 +19,9 @@ from .liberty.cell import arc_label
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHECK_FLOOR = 5.0    # library time units (ps): constraint errors are relative to max(|shipped|, 5 ps)
 BINS = (0.0, 0.02, 0.05, 0.10, 0.20, 0.50, np.inf)
+MEDIAN_BOUND = 0.10        # median error per delay table kind and per input capacitance (extracted netlists)
+CHECK_MEDIAN_BOUND = 0.25  # median error per constraint timing_type (issue 5), or listed in reports/unmet.md
+OFFGRID_BOUND = 0.05       # every off-grid delay and transition against the direct ngspice run
 
 
 def _pin_attributes(group, pin: str) -> dict:
@@ -26,6 +29,13 @@ def _pin_attributes(group, pin: str) -> dict:
         if str(p.args[0]).strip('"').upper() == pin.upper():
             return {a.name: a.value for a in p.attributes}
     return {}
+
+
+def table_errors(ours, theirs, floor: float = 0.0) -> dict:
+    """A row's error fields: |Igra − shipped| / max(|shipped|, floor) per point, their median and worst."""
+    err = np.abs(compare.relative_errors(ours, theirs, floor))
+    return {"median_error": float(np.median(err)), "max_error": float(np.max(err)),
+            "errors": [round(float(e), 5) for e in err.ravel()]}
 
 
 def table_rows(results) -> list[dict]:
@@ -50,9 +60,7 @@ def table_rows(results) -> list[dict]:
                     runs = res.search_runs[arc.key()][table.name]
                     row.update(runs_per_point={"mean": float(np.mean(runs)), "max": int(max(runs))})
                 if theirs is not None and theirs.shape == ours.shape:
-                    err = np.abs(compare.relative_errors(ours, theirs, CHECK_FLOOR if check else 0.0))
-                    row.update(median_error=float(np.median(err)), max_error=float(np.max(err)),
-                               errors=[round(float(e), 5) for e in err.ravel()])
+                    row.update(table_errors(ours, theirs, CHECK_FLOOR if check else 0.0))
                 rows.append(row)
         group = compare.shipped.find_cell(res.shipped, rec.cell) if res.shipped else None
         for pin, cap in res.capacitance.items():
@@ -62,8 +70,7 @@ def table_rows(results) -> list[dict]:
                        "table": kind, "grid": [1], "transients": 1, "value": value,
                        "shipped": res.shipped.name if kind in theirs else None}
                 if kind in theirs:
-                    err = abs(value - float(theirs[kind])) / float(theirs[kind])
-                    row.update(median_error=err, max_error=err, errors=[round(err, 5)])
+                    row.update(table_errors([value], [float(theirs[kind])]))
                 rows.append(row)
     return rows
 
@@ -78,6 +85,12 @@ def summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
             out[kind] = {"tables": len(errs), "median_error": float(np.median([r["median_error"] for r in errs])),
                          "max_error": float(max(r["max_error"] for r in errs))}
     return out
+
+
+def over_bound(summary: dict[str, dict], bound: float) -> dict[str, float | None]:
+    """The kinds of a `summary` or `check_summary` whose median error is over `bound`: kind → median
+    (None: no shipped table, so nothing shows it within)."""
+    return {k: v["median_error"] for k, v in summary.items() if v["median_error"] is None or v["median_error"] > bound}
 
 
 def mean_runs_per_point(checks) -> float:
@@ -135,6 +148,13 @@ def _summary_table(s: dict) -> list[str]:
 def offgrid_rows(points) -> list[dict]:
     return [{"cell": p.cell, "arc": f"{p.related}->{p.pin}", "slew": p.slew, "load": p.load,
              "direct": p.direct, "opensta": p.sta, "errors": p.errors()} for p in points]
+
+
+def offgrid_beyond(points, bound: float = OFFGRID_BOUND) -> list[str]:
+    """Every off-grid figure (a point's rise or fall delay or transition) further than `bound` from the
+    direct ngspice run, one line each (empty: the check passes)."""
+    return [f"{p.cell} {p.related}->{p.pin} slew={p.slew:g} load={p.load:g} {k}: {100 * e:.2f} %"
+            for p in points for k, e in p.errors().items() if e > bound]
 
 
 def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[dict],

@@ -24,10 +24,8 @@ def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
         if "when" in r["arc"] or r["timing_type"] in ("rising_edge", "falling_edge"):
             assert r["transients"] == 49, r      # one transient per grid point of a single-condition arc
     summary = report.summary(rows, "extracted")
-    for kind in report.DELAY_KINDS:
-        assert summary[kind]["median_error"] <= 0.10, (kind, summary[kind])
-    for kind in ("rise_capacitance", "fall_capacitance"):
-        assert summary[kind]["median_error"] <= 0.10, (kind, summary[kind])
+    kinds = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
+    assert report.over_bound({k: summary[k] for k in kinds}, report.MEDIAN_BOUND) == {}, summary
 
 
 def test_clock_to_q_uses_the_x2_grid_where_the_kit_does(library):
@@ -45,8 +43,7 @@ def test_opensta_reads_every_library_without_warning(library):
 def test_off_grid_points_agree_with_opensta_interpolation(library):
     _, _, _, points = library
     assert len(points) == 20
-    worst = max(max(p.errors().values()) for p in points)
-    assert worst <= 0.05, [(p.cell, p.related, p.pin, p.slew, p.load, p.errors()) for p in points]
+    assert report.offgrid_beyond(points) == []
 
 
 def test_a_table_value_equals_a_batch_ngspice_run(library, tmp_path, kit):
@@ -100,7 +97,7 @@ def test_constraint_tables_near_the_shipped_ones_with_few_runs(library):
     assert {"setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width"} <= set(checks)
     # a kind over the bound must be a figure reports/unmet.md lists for the committed R TT sample
     listed = report.unmet(Path(__file__).parents[2] / "reports" / "unmet.md")
-    for tt, v in checks.items():
-        assert v["median_error"] <= 0.25 or f"constraint median error, {tt}, R TT" in listed, (tt, v)
+    over = report.over_bound(checks, report.CHECK_MEDIAN_BOUND)
+    assert all(f"constraint median error, {tt}, R TT" in listed for tt in over), over
     mean = report.mean_runs_per_point(checks.values())
     assert mean <= 8, mean

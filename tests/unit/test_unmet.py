@@ -6,10 +6,10 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from igra.report import unmet
+from igra.report import CHECK_MEDIAN_BOUND, unmet
 
 REPORTS = Path(__file__).parents[2] / "reports"
-CONSTRAINT_BOUND = 25.0   # % (issue 5: median error per timing_type, relative to max(|shipped|, 5 ps))
+CONSTRAINT_BOUND = 100 * CHECK_MEDIAN_BOUND   # % (issue 5: per timing_type, relative to max(|shipped|, 5 ps))
 
 
 def constraint_medians(report: Path) -> dict[str, float]:
