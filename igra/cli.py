@@ -269,6 +269,28 @@ def _check_lib(args) -> int:
     return 1 if found else 0
 
 
+def _verify(args) -> int:
+    from .verify import independent
+    results = {}
+    for path in args.libraries:
+        try:
+            flavour, corner = independent.corner_of(Path(path), args.flavour, args.corner)
+        except ValueError as exc:
+            print(f"igra: error: {exc}", file=sys.stderr)
+            return 2
+        findings = independent.verify(Path(path), Kit.from_env(flavour, corner), args.points, args.jobs,
+                                      Path(args.work), only=args.only)
+        results[f"{flavour}_{corner} ({Path(path).name})"] = findings
+        for f in findings:
+            print(("ok    " if f.consistent else "FAIL  ") + str(f))
+    if args.report:
+        Path(args.report).write_text(independent.report(results, "igra verify " + " ".join(args.argv)))
+    bad = sum(not f.consistent for fs in results.values() for f in fs)
+    total = sum(len(fs) for fs in results.values())
+    print(f"{total - bad} of {total} entries consistent with their independent experiment", file=sys.stderr)
+    return 1 if bad else 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -362,11 +384,22 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--report", help="write the verdict report here (e.g. reports/signoff.md)")
     g.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="NUM_CORES of the flow")
     g.set_defaults(func=_signoff)
+    v = sub.add_parser("verify", help="check every kind of entry of a library by an independent ngspice experiment")
+    v.add_argument("libraries", nargs="+", metavar="LIB")
+    v.add_argument("--points", type=int, default=2, help="entries checked per kind of entry (fixed seed)")
+    v.add_argument("--only", help="only entries whose kind or group names this (e.g. SDFHx2, setup_rising)")
+    v.add_argument("--flavour", help="default: from the library's name")
+    v.add_argument("--corner", help="default: from the library's name")
+    v.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    v.add_argument("--work", default="work", help="folder for the cache and failed decks")
+    v.add_argument("--report", help="write the Markdown report here (e.g. reports/verification.md)")
+    v.set_defaults(func=_verify)
     return p
 
 
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
+    args.argv = list(sys.argv[2:] if argv is None else argv[1:])
     try:
         return args.func(args)
     except EXPECTED as exc:

@@ -132,17 +132,20 @@ def schedule(w: Walk, shape: InputShape, pace: Pace, load: float, slew: float,
 
 
 def toggle_walk(m: Machine, pin: str) -> Walk:
-    """A walk that raises and lowers `pin` once under every assignment of the other inputs (the first
-    raise measured as an event-less step; every toggle of `pin` is a step to measure)."""
+    """A walk that raises and lowers `pin` once under every assignment of the other inputs and every
+    value the first output can hold with them (a flop's stored bit changes what an input's gates see);
+    every toggle of `pin` is a step to measure."""
     others = [p for p in m.inputs if p != pin]
+    out = m.outputs[0] if m.outputs else None
     steps: list[Step] = []
     sid = None
     initial = None
     expect = lambda s: tuple((o, m.output(s, o)) for o in m.outputs)
-    for bits in itertools.product((0, 1), repeat=len(others)):
+    for bits, value in itertools.product(itertools.product((0, 1), repeat=len(others)), (0, 1)):
         side = dict(zip(others, bits))
         goal = lambda s: (m.states[s].vector[m.inputs.index(pin)] == 0 and
-                          all(m.states[s].vector[m.inputs.index(p)] == v for p, v in side.items()))
+                          all(m.states[s].vector[m.inputs.index(p)] == v for p, v in side.items()) and
+                          (out is None or m.output(s, out) == value))
         path = m.path_to(goal, start=sid)
         if path is None:
             continue

@@ -1,6 +1,7 @@
 """Input pin capacitance by charge integration.
 
-The pin is raised and lowered under every assignment of the other inputs; for each edge the charge its
+The pin is raised and lowered under every assignment of the other inputs and every value the cell
+can hold with them (stimulus.toggle_walk); for each edge the charge its
 source delivers, from the start of the edge until the edge is over and the pin settled, divided by the
 supply voltage, is that edge's capacitance. Liberty's rise_capacitance / fall_capacitance are the
 largest over the assignments, the ranges their spread; `capacitance` is the larger of the two.

@@ -398,7 +398,8 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
             widths.append(hi.tau - lo.tau)
         stalled = len(widths) >= 3 and widths[-1] > widths[-3] / 2
         est = estimate() if misses < 2 and not stalled else None
-        low, high = (lo.tau if lo else hi.tau - 8 * step), (hi.tau if hi else lo.tau + 8 * step)
+        low = max(lo.tau if lo else hi.tau - 8 * step, -SPAN)
+        high = min(hi.tau if hi else lo.tau + 8 * step, SPAN)
         expected = None
         if est is not None and low < est < high:
             # expected to fail, to pass: a pair just inside the resolution, so that it closes the search
@@ -413,17 +414,17 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
         elif lo is not None and hi is not None:
             tau = 0.5 * (lo.tau + hi.tau)
         elif hi is not None:
-            tau = hi.tau - step
-            step *= 2
-            if tau < -SPAN:
+            if hi.tau <= -SPAN:
                 run.fail_loudly(sim, f"every run passes down to tau = -{SPAN * 1e12:.0f} ps: the check cannot "
                                      "be bracketed", -SPAN)
-        else:
-            tau = lo.tau + step
+            tau = max(hi.tau - step, -SPAN)
             step *= 2
-            if tau > SPAN:
+        else:
+            if lo.tau >= SPAN:
                 run.fail_loudly(sim, f"no passing run up to tau = {SPAN * 1e12:.0f} ps: the check cannot be "
                                      "bracketed", SPAN)
+            tau = min(lo.tau + step, SPAN)
+            step *= 2
         trials.append(run.trial(sim, tau, relaxed))
 
 

@@ -58,12 +58,22 @@ def test_the_smallest_passing_tau_to_the_resolution(model, threshold, offset, st
     assert tau in [t.tau for t in run.trials if t.passed]
 
 
+@MODELS
 @pytest.mark.parametrize("threshold, tau, message", (
-    (SPAN + 1 * PS, SPAN, "no passing run up to"), (-SPAN - 1 * PS, -SPAN, "every run passes down to")),
-    ids=("all-fail", "all-pass"))
+    (SPAN + 0.05 * PS, SPAN, "no passing run up to"), (-SPAN - 0.05 * PS, -SPAN, "every run passes down to")),
+    ids=("just-past-span", "just-past-minus-span"))
 @pytest.mark.parametrize("guess", (-50 * PS, 0.0, 50 * PS))
 @pytest.mark.parametrize("step", (NEAR_STEP, FIRST_STEP), ids=("near", "first"))
-def test_no_boundary_within_the_span_raises(threshold, tau, message, guess, step):
+def test_no_boundary_within_the_span_raises(model, threshold, tau, message, guess, step):
     with pytest.raises(Unbracketed, match=message) as raised:
-        search(None, Fake(threshold, "step"), None, guess, step)
+        search(None, Fake(threshold, model), RELAXED if model == "pushout" else None, guess, step)
     assert raised.value.tau == tau
+
+
+@MODELS
+@pytest.mark.parametrize("threshold", (SPAN - 0.05 * PS, -SPAN + 0.05 * PS), ids=("just-inside-span", "just-inside-minus-span"))
+@pytest.mark.parametrize("guess", (-50 * PS, 0.0, 50 * PS))
+@pytest.mark.parametrize("step", (NEAR_STEP, FIRST_STEP), ids=("near", "first"))
+def test_a_boundary_just_inside_the_span_is_found(model, threshold, guess, step):
+    tau = search(None, Fake(threshold, model), RELAXED if model == "pushout" else None, guess, step)
+    assert threshold <= tau < threshold + RESOLUTION

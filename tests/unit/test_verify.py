@@ -1,0 +1,226 @@
+"""The independent check's own parts without a simulator: the cell as its Liberty describes it, the
+plans and conditions it derives, the pin waveforms, and every gate it enforces, each just past its
+bound (must fail) and just inside (must pass), on both sides."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from igra.verify import independent as iv
+from igra.verify.cell import expression, read_cell
+from igra.verify.experiment import Header, Waveform, _envelope
+
+CELLS = """library (t) {
+  cell (FLOP) {
+    ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; clear : "!SETN"; preset : "!RESETN";
+                     clear_preset_var1 : L; clear_preset_var2 : L; }
+    pin (QN) { direction : output; function : "IQN"; }
+    pin (CLK) { direction : input; }
+    pin (D) { direction : input; }
+    pin (RESETN) { direction : input; }
+    pin (SETN) { direction : input; }
+  }
+  cell (LATCH) {
+    latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
+    pin (Q) { direction : output; function : "IQ"; }
+    pin (CLK) { direction : input; }
+    pin (D) { direction : input; }
+  }
+  cell (GATE) {
+    statetable ("CLK ENA SE", "IQ") {
+      table : "L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N";
+    }
+    pin (GCLK) { direction : output; state_function : "CLK & IQ"; }
+    pin (ENA) { direction : input; }
+    pin (SE) { direction : input; }
+    pin (CLK) { direction : input; }
+  }
+  cell (XOR) {
+    pin (Y) { direction : output; function : "(A * !B) + (!A * B)"; }
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+  }
+}
+"""
+VDD = 0.7
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {c.name: c for c in map(read_cell, parse_liberty(CELLS).get_groups("cell"))}
+
+
+@pytest.mark.parametrize("text, env, value", (
+    ("(SE * !SI) + (!SE * !D)", {"SE": 0, "SI": 1, "D": 0}, 1),
+    ("A B' + C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("!(A | B) & C", {"A": 0, "B": 0, "C": 1}, 1),
+    ("A * B", {"A": 0, "B": None}, 0),
+    ("A + B", {"A": 0, "B": None}, None)))
+def test_liberty_expressions_three_valued(text, env, value):
+    assert expression(text)(env) == value
+
+
+def test_a_flop_captures_on_its_clock_and_obeys_its_asynchronous_pins(cells):
+    f = cells["FLOP"]
+    assert f.asynchronous_pins() == {"SETN": 0, "RESETN": 0}
+    levels = {"CLK": 0, "D": 1, "RESETN": 1, "SETN": 1}
+    assert f.settle(levels) == (None, None)                 # power-up: nothing stored yet
+    levels, state = f.step(levels, f.settle(levels), "CLK")
+    assert f.output(levels, state, "QN") == 0               # captured !D
+    levels, state = f.step(levels, state, "RESETN")         # preset of IQN
+    assert state == (1, 0)
+    levels, state = f.step(levels, state, "SETN")           # both asserted: clear_preset_var1 L
+    assert state == (0, 0)
+
+
+def test_a_latch_follows_while_open_and_a_statetable_holds_while_clock_high(cells):
+    latch, gate = cells["LATCH"], cells["GATE"]
+    assert latch.settle({"CLK": 1, "D": 1}) == (1, 0)
+    assert latch.settle({"CLK": 0, "D": 1}) == (None, None)
+    state = gate.settle({"CLK": 0, "ENA": 1, "SE": 0})
+    assert state == (1,)
+    levels, state = gate.step({"CLK": 0, "ENA": 1, "SE": 0}, state, "CLK")
+    levels, state = gate.step(levels, state, "ENA")         # closed: ENA falls, IQ holds
+    assert gate.output(levels, state, "GCLK") == 1
+
+
+def test_the_shortest_plan_from_power_up(cells):
+    f = cells["FLOP"]
+    goal = lambda lv, st: st == (0, 1) and lv["CLK"] == 0 and lv["SETN"] == lv["RESETN"] == 1
+    initial, toggles = f.plan(goal)
+    assert goal(*f.follow(initial, toggles)) and len(toggles) == 1      # power up cleared, release SETN
+    assert f.plan(goal, held={"SETN": 1, "RESETN": 1})[1] == ("CLK", "CLK")   # else capture D=1
+
+
+def _group(cell, pin, related, tt, when="", tables=None):
+    return iv.Group(cell, pin, related, tt, "", when, tables or {})
+
+
+def test_a_setup_check_starts_where_the_output_switches(cells):
+    g = _group("FLOP", "D", "CLK", "setup_rising", "RESETN * SETN")
+    (probe,) = iv.check_probes(cells["FLOP"], g, "rise_constraint")
+    assert probe.edges == (("D", True), ("CLK", True)) and probe.constrained == (True, False)
+    assert (probe.expect.before, probe.expect.after, probe.expect.trigger) == (1, 0, 1)
+
+
+def test_a_hold_check_starts_with_the_related_edge(cells):
+    (probe,) = iv.check_probes(cells["FLOP"], _group("FLOP", "D", "CLK", "hold_rising", "RESETN * SETN"),
+                               "fall_constraint")
+    assert probe.edges == (("CLK", True), ("D", False)) and probe.expect.trigger == 0
+
+
+def test_a_check_on_the_wrong_clock_edge_has_no_observable_condition(cells):
+    assert iv.check_probes(cells["FLOP"], _group("FLOP", "D", "CLK", "setup_falling"), "rise_constraint") == []
+
+
+def test_every_history_before_a_release(cells):
+    probes = iv.check_probes(cells["FLOP"], _group("FLOP", "RESETN", "CLK", "recovery_rising", "D * SETN"),
+                             "rise_constraint")
+    names = [p.condition.split("[")[1] for p in probes]
+    assert len(probes) == 10 and sum("clock pulse" in n for n in names) == 5
+    assert any(n.startswith("asserted from power-up") for n in names)
+    assert {"asserted after holding QN=0", "asserted after holding QN=1"} <= {n.split(",")[0].rstrip("]") for n in names}
+
+
+def test_a_pulse_width_of_a_clock_gate_passes_the_pulse_through(cells):
+    probes = iv.check_probes(cells["GATE"], _group("GATE", "CLK", "CLK", "min_pulse_width", "ENA + SE"),
+                             "rise_constraint")
+    assert len(probes) == 3 and all(p.expect.through and p.expect.pulse_high for p in probes)
+
+
+def test_a_delay_group_covers_every_assignment_of_its_when(cells):
+    events = iv.delay_events(cells["XOR"], iv.Group("XOR", "Y", "A", "combinational", "negative_unate", "B", {}),
+                             output_rising=True)
+    assert [(e.related_rising, e.condition) for e in events] == [(False, "B=1")]
+    preset = iv.Group("FLOP", "QN", "RESETN", "preset", "negative_unate", "", {})
+    assert len(iv.delay_events(cells["FLOP"], preset, True)) == 4     # CLK, D free; SETN=1
+
+
+def test_a_pin_is_the_envelope_of_its_edges():
+    assert _envelope(0, ["a", "b", "c"]) == "max(min(a, b), c)"
+    assert _envelope(1, ["a", "b"]) == "max(a, b)"
+
+
+def test_an_edge_crosses_the_input_threshold_when_asked():
+    w = Waveform((10.0, 20.0), (0.0, 0.5, 1.0), ((0.0, 5.0, 10.0), (0.0, 10.0, 20.0)))
+    h = Header(VDD, 25.0, 1e-12, 1e-15, {"rise": 0.5, "fall": 0.5}, {}, {}, {}, 1.0, {"rise": w, "fall": w})
+    points = h.edge(True, 15.0, 100e-12)
+    assert np.interp(0.5 * VDD, [v for _, v in points], [t for t, _ in points]) == pytest.approx(100e-12)
+    assert points[-1][0] - points[0][0] == pytest.approx(15e-12)
+
+
+# --- gates -----------------------------------------------------------------------------------------
+EPS = 1e-6
+SWITCH = iv.Expect("QN", 0, 1, 1)
+
+
+def _values(**kw):
+    return {"fin": VDD, "d": 50e-12, "hi": VDD, "lo": 0.0, "swing": VDD} | kw
+
+
+@pytest.mark.parametrize("side", (-1, 1), ids=("low", "high"))
+@pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
+def test_the_end_level_gate(side, margin, ok):
+    end = (VDD if side < 0 else VDD + 0.0) + side * (iv.FINAL + margin) * VDD
+    assert iv.judge(SWITCH, _values(fin=end), None, VDD)[0] is ok
+
+
+@pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
+def test_the_push_out_gate(margin, ok):
+    assert iv.judge(SWITCH, _values(d=50e-12 * (1 + iv.BOUND + margin)), 50e-12, VDD)[0] is ok
+
+
+@pytest.mark.parametrize("high", (True, False), ids=("high-pulse", "low-pulse"))
+@pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
+def test_the_full_swing_gate(high, margin, ok):
+    swing = VDD - (iv.FINAL + margin) * VDD if high else (iv.FINAL + margin) * VDD
+    expect = iv.Expect("QN", 0, 1, 1, pulse_high=high)
+    assert iv.judge(expect, _values(swing=swing), None, VDD)[0] is ok
+
+
+@pytest.mark.parametrize("where", ("hi", "lo"))
+@pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
+def test_the_stray_gate_where_the_output_must_not_switch(where, margin, ok):
+    hold = iv.Expect("QN", 1, 1, None)
+    stray = (iv.FINAL + margin) * VDD
+    values = _values(fin=VDD, hi=VDD + (stray if where == "hi" else 0), lo=VDD - (stray if where == "lo" else 0))
+    assert iv.judge(hold, values, None, VDD)[0] is ok
+
+
+@pytest.mark.parametrize("plus, minus, ok", (
+    ([True, True], [False, True], True),       # just inside: one condition fails at −δ
+    ([True, False], [False, False], False),    # past, optimistic: one fails at +δ
+    ([True, True], [True, True], False)),      # past, pessimistic: every condition passes at −δ
+    ids=("consistent", "optimistic", "pessimistic"))
+def test_the_plus_minus_delta_verdict(plus, minus, ok):
+    assert iv.constraint_verdict(plus, minus)[0] is ok
+
+
+@pytest.mark.parametrize("value, d", ((10.0, iv.DELTA_FLOOR), (-10.0, iv.DELTA_FLOOR), (200.0, 10.0), (-200.0, 10.0)))
+def test_delta_is_the_larger_of_its_floor_and_share(value, d):
+    assert iv.delta(value) == pytest.approx(d)
+
+
+@pytest.mark.parametrize("gate, bound", ((iv.delay_consistent, iv.DELAY_TOLERANCE), (iv.cap_consistent, iv.CAP_TOLERANCE)),
+                         ids=("delay", "capacitance"))
+@pytest.mark.parametrize("side", (-1, 1), ids=("below", "above"))
+@pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
+def test_the_relative_gates(gate, bound, side, margin, ok):
+    assert gate(100.0 * (1 + side * (bound + margin)), 100.0) is ok
+
+
+def _table(values):
+    return iv.Table("rise_constraint", "t", ((1.0, 2.0),), np.array(values, dtype=float))
+
+
+@pytest.mark.parametrize("side", (-1, 1), ids=("below", "above"))
+@pytest.mark.parametrize("margin, ok", ((-1e-7, True), (1e-7, False)), ids=("inside", "past"))
+def test_a_group_without_when_holds_the_worst_of_its_conditional_tables(side, margin, ok):
+    worst = 50.0 * (1 + side * (iv.WORST_TOLERANCE + margin))
+    groups = (_group("C", "D", "CLK", "setup_rising", "SE", {"rise_constraint": _table([10.0, 50.0])}),
+              _group("C", "D", "CLK", "setup_rising", "!SE", {"rise_constraint": _table([20.0, 5.0])}),
+              _group("C", "D", "CLK", "setup_rising", "", {"rise_constraint": _table([20.0, worst])}))
+    (finding,) = iv.worst_of_conditionals(iv.Library(None, None, {}, groups))
+    assert finding.consistent is ok and finding.point == (2.0,)
