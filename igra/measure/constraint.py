@@ -295,9 +295,9 @@ class CheckRun:
         """s: the narrowest pulse that reaches within FINAL of its rail at the pin. Its first edge gets
         there a time a after crossing the threshold, its second leaves there a time b before crossing it;
         the pin's waveform is the lower of the two (the higher, for a low pulse), so the width is a + b.
-        0 for a check that is not a pulse."""
+        -inf for a check that is not a pulse (any τ can be run)."""
         if self.scen.kind != "pulse":
-            return 0.0
+            return -math.inf
         vdd = self.bench.vdd
         (pin, high, _), (_, back, _) = self.scen.edges
         level = (1 - FINAL) * vdd if high else FINAL * vdd

@@ -77,3 +77,12 @@ def test_no_boundary_within_the_span_raises(model, threshold, tau, message, gues
 def test_a_boundary_just_inside_the_span_is_found(model, threshold, guess, step):
     tau = search(None, Fake(threshold, model), RELAXED if model == "pushout" else None, guess, step)
     assert threshold <= tau < threshold + RESOLUTION
+
+
+def test_only_a_pulse_has_a_narrowest_width():
+    """A setup or hold may be negative (the check runs at any τ); a pulse narrower than full swing is not
+    run (see CheckRun.full_swing)."""
+    from igra.measure.constraint import CheckRun, Scenario
+    for kind in ("setup", "hold"):
+        run = CheckRun(None, Scenario(None, (), None, "Q", 0, 1, kind), 20.0, 20.0, None, 1.0, "", ())
+        assert run.full_swing == -math.inf
