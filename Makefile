@@ -9,7 +9,7 @@ COMB   := INVx1,BUFx2,NAND2xp5,NOR2xp33,AND2x2,OR2x2,XOR2xp5,XNOR2xp5,AOI21xp5,O
 SAMPLE := samples/asap7_R_TT
 MERGED := $(SAMPLE)/igra_asap7_R_TT.lib
 
-.PHONY: demo test samples corners flow signoff reports bench clean
+.PHONY: demo test samples corners verification flow signoff reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
@@ -47,6 +47,13 @@ corners: $(BIN)/igra
 	  cp work/corners/asap7_$$run/report.md reports/asap7_$$run.md; done
 	$(BIN)/igra corners samples/asap7_R_TT samples/asap7_R_FF samples/asap7_R_SS \
 	  $(foreach f,L SL,$(foreach c,TT FF SS,work/corners/asap7_$(f)_$(c))) --out reports/corners.md
+
+# every kind of entry of the R samples at TT, FF and SS against its independent experiment (igra verify,
+# VERIFY_POINTS entries per kind, fixed seed): reports/verification.md
+VERIFY_POINTS ?= 4
+verification: $(BIN)/igra
+	$(BIN)/igra verify $(foreach c,TT FF SS,samples/asap7_R_$(c)/igra_asap7_R_$(c).lib) \
+	  --points $(VERIFY_POINTS) --jobs $(JOBS) --report reports/verification.md
 
 # the OpenSTA pipeline and the Yosys mapping on the merged sample library
 flow: $(BIN)/igra

@@ -389,7 +389,10 @@ class Characterizer:
                 "(where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. "
                 "A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. "
                 f"Found by search to {RESOLUTION * 1e12:g} ps. "
-                "A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed."]
+                "A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. "
+                "A check that releases an asynchronous pin holds the worst over every history before the release "
+                "(asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse "
+                "during the assertion)."]
 
 
 def _check_label(c) -> str:

@@ -79,7 +79,8 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
                "Newton iterations per time point": round(stats.iterations / max(stats.timepoints, 1), 2),
                f"heavy runs (over {HEAVY} iterations per time point)": stats.heavy,
                "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs,
-               "stage wall times (s)": ", ".join(f"{k} {v:.1f}" for k, v in ch.stages.items())}
+               "stage wall times (s)": ", ".join(f"{k} {v:.1f}" for k, v in ch.stages.items()),
+               "constraint criterion": ch.header_comment()[-1]}
     report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,
                  {r.name: [e.sentence() for e in r.evidence] for r in results}, report.offgrid_rows(points))
     for p in paths:

@@ -188,7 +188,9 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
         worst = {k: max(p["errors"][k] for p in offgrid if k in p["errors"])
                  for k in sorted({k for p in offgrid for k in p["errors"]})}
         lines += ["", f"## Off-grid check: {len(offgrid)} points no table saw", "",
-                  "Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). "
+                  "Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the "
+                  "worst of every condition the group covers) against OpenSTA's interpolation of the written "
+                  "Liberty (report_dcalc, the group alone between its pins). "
                   "Worst error: " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in worst.items()), "",
                   "| cell | arc | slew | load | worst error |", "|---|---|---|---|---|"]
         lines += [f"| {p['cell']} | {p['arc']} | {p['slew']:g} | {p['load']:g} | {100 * max(p['errors'].values()):.2f} % |"

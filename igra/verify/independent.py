@@ -49,6 +49,7 @@ CAP_TOLERANCE = 0.10      # relative: measured capacitance against the library's
 DELTA_FLOOR = 2.0         # library time units (ps): the smallest δ of the ±δ verdict
 DELTA_SHARE = 0.05        # of |value|
 FINAL = 0.10              # of VDD
+SETTLED = 0.02            # of VDD: how close to its rail the output is before the measured edges
 BOUND = 0.10              # push-out over the relaxed delay that still passes
 HALVINGS = 5              # bisection steps for the independent threshold
 OUTWARD = 6               # doubling steps outward when the threshold lies beyond ±δ
@@ -432,14 +433,16 @@ def delay_events(cell: Cell, g: Group, output_rising: bool) -> list[Event]:
 
 
 # --- runs -------------------------------------------------------------------------------------------
-def _planning_edges(plan: Plan) -> tuple[list[Edge], float]:
-    """The plan's toggles as fast edges GAP apart after power-up; and when the last has settled."""
+def _planning_edges(plan: Plan, farad: float) -> tuple[list[Edge], float]:
+    """The plan's toggles as fast edges after power-up, each given time for an output under `farad`
+    to settle; and when the last has settled."""
     levels = dict(plan.initial)
-    edges, t = [], START
+    extra = PER_LOAD * farad
+    edges, t = [], START + extra
     for pin in plan.toggles:
         levels[pin] = 1 - levels[pin]
         edges.append(Edge(pin, bool(levels[pin]), FAST, t))
-        t += GAP
+        t += GAP + extra
     return edges, t
 
 
@@ -472,7 +475,7 @@ class CheckTask:
         h = self.bench.header
         c_slew, r_slew = self.slews()
         slews = [c_slew if probe.constrained[k] else r_slew for k in range(2)]
-        edges, ready = _planning_edges(probe.plan)
+        edges, ready = _planning_edges(probe.plan, self.load)
         (pa, ra), (pb, rb) = probe.edges
         before_a, after_a = h.lead(ra, slews[0])
         before_b, after_b = h.lead(rb, slews[1])
@@ -507,7 +510,7 @@ class CheckTask:
         names_ = [m.name for m in run.measures]
         values = sim.run(self.bench.deck(run), names_, run.purpose, optional=("d", "fin"))
         vdd = self.bench.header.vdd
-        if abs(values["pre"] - probe.expect.before * vdd) > FINAL * vdd:
+        if abs(values["pre"] - probe.expect.before * vdd) > SETTLED * vdd:
             return False, (f"before the check the output is {values['pre']:.3f} V, the library predicts "
                            f"{probe.expect.before}"), values
         passed, why = judge(probe.expect, values, relaxed, vdd)
@@ -596,11 +599,11 @@ class DelayTask:
 
     def run(self, e: Event) -> Run:
         h = self.bench.header
-        edges, ready = _planning_edges(e.plan)
+        farad = self.load * h.cap_unit
+        edges, ready = _planning_edges(e.plan, farad)
         before, after = h.lead(e.related_rising, self.slew)
         t = ready + before
         edges.append(Edge(self.group.related, e.related_rising, self.slew, t))
-        farad = self.load * h.cap_unit
         end = t + after + SETTLE + PER_SLEW * self.slew * h.time_unit + PER_LOAD * farad
         d = "rise" if e.output_rising else "fall"
         vdd, out = h.vdd, e.output
@@ -622,10 +625,10 @@ class DelayTask:
         for e in self.events:
             run = self.run(e)
             values = sim.run(self.bench.deck(run), [m.name for m in run.measures], run.purpose, optional=("d", "t"))
-            pre = values["pre"] / h.vdd
-            if abs(pre - (0 if e.output_rising else 1)) > FINAL or values["d"] is None or values["t"] is None:
-                out.append((e, math.nan, math.nan, f"the output is at {values['pre']:.3f} V before the edge"
-                            if abs(pre - (0 if e.output_rising else 1)) > FINAL else "the output does not switch"))
+            settled = abs(values["pre"] / h.vdd - (0 if e.output_rising else 1)) <= SETTLED
+            if not settled or values["d"] is None or values["t"] is None:
+                out.append((e, math.nan, math.nan, "the output does not switch" if settled else
+                            f"the output is at {values['pre']:.3f} V before the edge"))
                 continue
             out.append((e, values["d"] / h.time_unit, values["t"] / h.time_unit / h.slew_derate, ""))
         return out
@@ -643,7 +646,7 @@ class CapacitanceTask:
 
     def run(self, plan: Plan, condition: str) -> Run:
         h = self.bench.header
-        edges, ready = _planning_edges(plan)
+        edges, ready = _planning_edges(plan, self.bench.min_load)
         level = dict(plan.initial)
         for p in plan.toggles:
             level[p] = 1 - level[p]
@@ -661,14 +664,12 @@ class CapacitanceTask:
     def __call__(self, sim: Simulator) -> list[tuple[str, float, float]]:
         h = self.bench.header
         out = []
-        for side in _sides(self.cell, {self.pin}, ""):
-            for first in (0, 1):
-                levels = {p: side.get(p, first) for p in self.cell.inputs}
-                found = self.cell.plan(lambda lv, st: lv == levels)
-                if found is None:
-                    continue
-                condition = " ".join(f"{p}={v}" for p, v in levels.items())
-                run = self.run(Plan(tuple(found[0].items()), found[1]), condition)
+        for side, first, state in itertools.product(_sides(self.cell, {self.pin}, ""), (0, 1), _states(self.cell)):
+            levels = {p: side.get(p, first) for p in self.cell.inputs}
+            plan = _plan(self.cell, levels, state)
+            if plan is not None:
+                condition = " ".join(f"{p}={v}" for p, v in levels.items()) + (f" stored {state}" if state else "")
+                run = self.run(plan, condition)
                 values = sim.run(self.bench.deck(run), ["q1", "q2"], run.purpose)
                 q = {bool(1 - first): values["q1"], bool(first): values["q2"]}   # rising edge first if low
                 out.append((condition, abs(q[True]) / h.vdd / h.cap_unit, abs(q[False]) / h.vdd / h.cap_unit))
@@ -820,19 +821,36 @@ def worst_of_conditionals(lib: Library) -> list[Finding]:
             k = np.unravel_index(int(np.argmax(gap)), gap.shape)
             at = tuple(table.index[i][j] for i, j in enumerate(k))
             ok = bool(gap[k] <= WORST_TOLERANCE)
-            out.append(Finding(g, f"{name} (worst of {len(peers)} conditional)", at, float(table.values[k]),
+            out.append(Finding(g, f"{name} (worst of the conditional groups)", at, float(table.values[k]),
                                float(worst[k]), ok, "" if ok else "not the worst of the conditional tables"))
     return out
 
 
+def entry(lib: Library, cell: str, pin: str, related: str, timing_type: str, when: str = "") -> Group:
+    """The group of the library with these attributes (cell by its short or full name)."""
+    found = [g for g in lib.groups if g.cell.split("_ASAP7")[0] == cell.split("_ASAP7")[0] and g.pin == pin
+             and g.related == related and g.timing_type == timing_type and g.when == when]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} groups {cell} {related}->{pin} {timing_type} when {when!r} in {lib.path}")
+    return found[0]
+
+
+def kind_of(g: Group, table: str) -> str:
+    if g.timing_type == "capacitance":
+        return "capacitance"
+    return f"{g.timing_type} {table}"
+
+
 def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int = SEED,
-           only: str | None = None) -> list[Finding]:
-    """Every sampled entry of the library at `path` against its independent experiment."""
+           only: str | None = None, picks: dict | None = None) -> list[Finding]:
+    """Every sampled entry of the library at `path` against its independent experiment; or the entries
+    `picks` names (kind → [(group, table or direction, point)], see `sample`), and no static check."""
     from ..pool import run_tasks
     from ..simulate import Setup
 
     lib = Library.read(Path(path))
-    picks = sample(lib, points, seed, only)
+    chosen = picks is not None
+    picks = picks if chosen else sample(lib, points, seed, only)
     benches = {c: bench(lib, kit, c) for c in sorted({g.cell for ps in picks.values() for g, _, _ in ps})}
     tasks, where = [], []
     for kind, ps in picks.items():
@@ -849,7 +867,7 @@ def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int =
             where.append((kind, g, t, at))
     setup = Setup(kit.model_card, kit.osdi, work / "cache.sqlite", work / "failed-decks")
     answers = run_tasks(setup, tasks, jobs, "independent check")
-    findings = worst_of_conditionals(lib)
+    findings = [] if chosen else worst_of_conditionals(lib)
     delays: dict[Group, list] = {}
     for (kind, g, t, at), task, answer in zip(where, tasks, answers):
         if kind == "capacitance":
@@ -887,26 +905,29 @@ def _delay(g: Group, d: str, at: tuple, answer: list, sta: dict) -> list[Finding
 
 
 def _capacitance(lib: Library, g: Group, answer: list) -> list[Finding]:
+    """rise/fall_capacitance against the largest measured, a range's ends against the smallest and the
+    largest; and the capacitance OpenSTA reads (its `capacitance` property: the top of the rise range
+    where there is one, else rise_capacitance) against the library's text."""
     out = []
     for k, d in enumerate(("rise", "fall")):
         name = f"{d}_capacitance"
         measured = [a[1 + k] for a in answer]
         if name not in g.tables or not measured:
             continue
-        top = max(measured)
-        ok = cap_consistent(g.tables[name], top)
-        out.append(Finding(g, name, (), g.tables[name], top, ok, "" if ok else
-                           f"largest of {len(measured)} conditions {top:.4g}", len(measured)))
-        low = g.tables.get(f"{name}_range", (None,))[0]
-        if low is not None:
-            ok = cap_consistent(low, min(measured))
-            out.append(Finding(g, f"{name}_range", (), low, min(measured), ok, "" if ok else
-                               f"smallest of {len(measured)} conditions {min(measured):.4g}", len(measured)))
-    # OpenSTA's `capacitance` property of a pin is its rise capacitance where the library gives one
+        claims = [(name, g.tables[name], max(measured))]
+        if f"{name}_range" in g.tables:
+            low, high = g.tables[f"{name}_range"]
+            claims += [(f"{name}_range low", low, min(measured)), (f"{name}_range high", high, max(measured))]
+        for label, claimed, found in claims:
+            ok = cap_consistent(claimed, found)
+            out.append(Finding(g, label, (), claimed, found, ok, "" if ok else
+                               f"{len(measured)} conditions measured: {min(measured):.4g} to {max(measured):.4g}",
+                               len(measured)))
     sta = sta_capacitance(lib, g.cell, g.pin)
-    claimed = g.tables.get("rise_capacitance", g.tables.get("capacitance"))
+    claimed = g.tables["rise_capacitance_range"][1] if "rise_capacitance_range" in g.tables else \
+        g.tables.get("rise_capacitance", g.tables.get("capacitance"))
     ok = abs(sta - claimed) <= 1e-4 * max(claimed, 1e-9)
-    out.append(Finding(g, "rise_capacitance read by OpenSTA", (), claimed, sta, ok, "" if ok else
+    out.append(Finding(g, "capacitance read by OpenSTA", (), claimed, sta, ok, "" if ok else
                        f"OpenSTA reads {sta:.6g}"))
     return out
 
@@ -922,9 +943,10 @@ def corner_of(path: Path, flavour: str | None = None, corner: str | None = None)
 
 
 def _unit(kind: str) -> tuple[str, bool]:
-    """How a kind's distance is shown: (unit, relative)."""
-    return ("%", True) if "capacitance" in kind or kind.split()[-1] in ("rise", "fall") or "transition" in kind \
-        or kind.split()[-1].startswith("cell_") else ("ps", False)
+    """How a kind's distance is shown: (unit, relative): delays, transitions and capacitances relative."""
+    last = kind.split(" (")[0].split()[-1]
+    return ("%", True) if "capacitance" in kind or last.startswith("cell_") or last.endswith("_transition") \
+        else ("ps", False)
 
 
 def rows(findings: list[Finding]) -> list[tuple[str, int, int, str]]:

@@ -1,23 +1,16 @@
-"""Off-grid check: direct ngspice runs at (slew, load) points the tables never saw, against OpenSTA's
-interpolation of the written Liberty at the same points."""
+"""Off-grid check of a characterisation run: at (slew, load) points the tables never saw, in delay
+groups of every timing_type (conditional ones included), the independent check's direct runs
+(igra.verify.independent: its own plan, deck and measurement, the worst of every condition the group
+covers) against OpenSTA's interpolation of the written Liberty."""
 from __future__ import annotations
 
+import math
 import random
-import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-import numpy as np
+from . import independent as iv
 
-from ..arcs import Role
-from ..measure.delay import delay_task, read_events
-from ..stimulus import walk
-from . import run_sta
-
-_ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra.verify", "templates"), trim_blocks=True,
-                          lstrip_blocks=True, undefined=jinja2.StrictUndefined)
 SEED = 20261216
 
 
@@ -32,77 +25,45 @@ class Point:
     sta: dict
 
     def errors(self) -> dict[str, float]:
+        """Relative error per figure; a direct run that measured nothing counts as infinitely far."""
         out = {}
         for d in self.direct:
             for k, what in enumerate(("delay", "transition")):
-                out[f"{d} {what}"] = abs(self.sta[d][k] - self.direct[d][k]) / abs(self.direct[d][k])
+                direct = self.direct[d][k]
+                out[f"{d} {what}"] = (abs(self.sta[d][k] - direct) / abs(direct) if math.isfinite(direct) and d in self.sta
+                                      else math.inf)
         return out
 
 
-def eligible(res) -> list:
-    """Delay arcs that are the only timing group between their two pins (so OpenSTA's report is theirs)."""
-    arcs = [a for a in res.recognised.arcs if a.timing_type.role is Role.DELAY]
-    count = {}
-    for a in arcs:
-        count[(a.related_pin, a.pin)] = count.get((a.related_pin, a.pin), 0) + 1
-    return [a for a in arcs if count[(a.related_pin, a.pin)] == 1 and not a.when]
-
-
-def _between(rng: random.Random, index: tuple[float, ...]) -> float:
-    """A value inside the grid's range but on none of its points (log-uniform)."""
-    while True:
-        v = float(np.exp(rng.uniform(np.log(index[0]), np.log(index[-1]))))
-        v = float(f"{v:.3g}")
-        if all(abs(v - x) > 1e-6 * x for x in index):
-            return v
-
-
-def choose(ch, results, n: int, seed: int = SEED) -> list[tuple]:
+def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> list[Point]:
+    """`n` points, each in a delay group drawn with a fixed seed from the written libraries."""
     rng = random.Random(seed)
-    pool = [(res, arc) for res in results for arc in eligible(res)]
+    pool = []
+    for res in results:
+        lib = iv.Library.read(libs[res.name])
+        pool += [(lib, g) for g in lib.groups if g.check is None and g.timing_type != "capacitance"]
     picks = []
     for _ in range(n):
-        res, arc = rng.choice(pool)
-        slews, loads = ch.grid(res, arc)
-        picks.append((res, arc, _between(rng, slews), _between(rng, loads)))
-    return picks
-
-
-def sta_dcalc(libs: list[Path], res, related: str, pin: str, slew: float, load: float) -> dict:
-    rec = res.recognised
-    with tempfile.TemporaryDirectory() as tmp:
-        v = Path(tmp) / "top.v"
-        v.write_text(_ENV.get_template("one_cell.v.j2").render(
-            cell=rec.cell, pins=list(rec.pins.inputs) + list(rec.pins.outputs), inputs=rec.pins.inputs,
-            outputs=rec.pins.outputs))
-        out = run_sta("arc_dcalc.tcl", {"IGRA_LIBERTY": "\n".join(map(str, libs)), "IGRA_VERILOG": str(v),
-                                        "IGRA_FROM": related, "IGRA_TO": pin, "IGRA_SLEW": f"{slew:g}",
-                                        "IGRA_LOAD": f"{load:g}"})
-    found = {}
-    for block in re.split(r"^(?=\S+ [\^v] -> \S+ [\^v]$)", out, flags=re.M):
-        head = re.match(r"^\S+ [\^v] -> \S+ ([\^v])$", block, re.M)
-        delay = re.search(r"^Delay = (\S+)", block, re.M)
-        slew_ = re.search(r"^Slew = (\S+)", block, re.M)
-        if head and delay and slew_:
-            found["rise" if head.group(1) == "^" else "fall"] = (float(delay.group(1)), float(slew_.group(1)))
-    if not found:
-        raise RuntimeError(f"OpenSTA reported no arc {related}->{pin} of {rec.cell}: {out[-400:]}")
-    return found
-
-
-def check(ch, results, libs: dict[str, Path], n: int = 20) -> list[Point]:
-    picks = choose(ch, results, n)
-    tasks, walks = [], []
-    for res, arc, slew, load in picks:
-        w = walk(res.recognised.machine, arc.delay_events)
-        walks.append(w)
-        tasks.append(delay_task(res.bench, w, slew, load, res.pace,
-                                f"{res.recognised.cell} {arc.related_pin}->{arc.pin} off-grid slew={slew:g} load={load:g}"))
-    values = ch.run_tasks(tasks, "off-grid check")
+        lib, g = rng.choice(pool)
+        index = next(t.index for name, t in g.tables.items() if name.startswith("cell_"))
+        picks.append((lib, g, iv._between(rng, index[0]), iv._between(rng, index[1])))
+    tasks, where = [], []
+    for lib, g, slew, load in picks:
+        bench, cell = iv.bench(lib, ch.kit, g.cell), lib.cells[g.cell]
+        for d in ("rise", "fall"):
+            if f"cell_{d}" in g.tables:
+                tasks.append(iv.DelayTask(bench, g, slew, load, tuple(iv.delay_events(cell, g, d == "rise"))))
+                where.append(d)
+    answers = iter(zip(where, ch.run_tasks(tasks, "off-grid check")))
     points = []
-    for (res, arc, slew, load), w, v in zip(picks, walks, values):
-        measured = read_events(w, v, ch.conventions.time_scale, ch.conventions.slew_derate)
-        direct = {("rise" if e.output_rising else "fall"): dt for e, dt in measured.items()}
-        sta = sta_dcalc([libs[res.name]], res, arc.related_pin, arc.pin, slew, load)
-        points.append(Point(res.name, arc.related_pin, arc.pin, slew, load, direct, sta))
+    for lib, g, slew, load in picks:
+        direct = {}
+        for d in ("rise", "fall"):
+            if f"cell_{d}" in g.tables:
+                _, answer = next(answers)
+                ok = answer and not any(why for *_, why in answer)
+                direct[d] = tuple(max(a[1 + k] for a in answer) if ok else math.nan for k in range(2))
+        sta = iv.sta_delays(lib, g, [(slew, load)])[0]
+        points.append(Point(g.cell.split("_ASAP7")[0], g.related, g.pin + (f" when {g.when}" if g.when else ""),
+                            slew, load, direct, sta))
     return points

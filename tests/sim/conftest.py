@@ -45,13 +45,18 @@ def library(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def signoff(library, tmp_path_factory):
+def merged(library, tmp_path_factory) -> Path:
+    """The CI sample's cells in one library (as `make samples` merges each corner)."""
+    return merge.write(library[2], tmp_path_factory.mktemp("merged") / "igra_ci_TT.lib")
+
+
+@pytest.fixture(scope="session")
+def signoff(library, merged, tmp_path_factory):
     """Counter and pipeline through ORFS on the CI sample's TT library, timed at every scene of the spec:
     TT with the CI sample, FF and SS with the committed samples (no time on 2 cores for fresh ones)."""
-    _, _, paths, _ = library
     root = tmp_path_factory.mktemp("signoff")
     spec = signoff_spec.load()
-    libraries = {"TT": merge.write(paths, root / "igra_ci_TT.lib"),
+    libraries = {"TT": merged,
                  **{c: SAMPLES / f"asap7_R_{c}" / f"igra_asap7_R_{c}.lib" for c in ("FF", "SS")}}
     results, _ = verdict.signoff(spec, list(spec.designs), libraries, library[0].kit, root / "run", JOBS)
     for res in results:

@@ -37,7 +37,20 @@ igra flow --lib LIB [--path-check]                                  # OpenSTA pi
 igra check-lib LIB --against REF                                    # a library against a reference model
 igra corners DIR... --out MD                                        # corners and flavours beside each other and the kit
 igra signoff [--designs counter,pipeline] [--report MD] [--jobs N]  # ORFS through layout, then OpenSTA at every scene
+igra verify LIB... [--points N] [--only TEXT] [--report MD]         # every kind of entry against an independent experiment
 ```
+`verify` checks a written library the way a second engineer would, with an experiment of its own for
+each kind of entry (igra/verify/independent.py): it plans its input sequences on the cell as the
+library describes it (`ff`/`latch`/`statetable`, functions, `when`), builds its own decks from the
+library's own header (supply, thresholds, driver waveform) and runs them from power-up on the kit's
+netlist; it shares only the netlist reader and ngspice with the characteriser. Delay and transition
+tables of every timing_type: direct runs off the grid under every condition the group covers, the worst
+against OpenSTA's interpolation (5 %). Capacitances: the charge over each edge under every input
+assignment and stored value (10 %). Setup, hold, recovery, removal, non_seq and min_pulse_width at grid
+points: value + δ passes under every condition (and, for an asynchronous pin, every history before its
+release), value − δ fails under one (δ = max(2 ps, 5 %)), by the criterion the Liberty header states;
+the independent threshold by bisection. A group without `when` must hold the worst of its conditional
+tables. `--points N` entries per kind with a fixed seed; exit 1 on any inconsistency.
 `signoff` reads the sign-off spec `flows/signoff.toml` (constraints per design, limits, derates, the
 scenes with their library corner and RC corner), writes each design's SDC and ORFS config from it, runs
 the ORFS asap7 flow on Igra's TT library (`LIB_FILES`; cells without a LEF macro left out), then times the
@@ -59,6 +72,7 @@ make samples          # samples/asap7_R_{TT,FF,SS}: 8 sequential + 12 combinatio
                       # merged into igra_asap7_R_<CORNER>.lib; reports/asap7_R_{TT,FF,SS}.md (13-21 min a
                       # corner on 6-8 cores); `make samples SAMPLE_CORNERS=FF` redoes one corner
 make corners          # samples/asap7_{L_TT,SL_TT} (delay tables), reports/corners.md from every run's libraries
+make verification     # igra verify on the R samples at TT/FF/SS (VERIFY_POINTS per kind); reports/verification.md
 make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS; reports/signoff.md
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
