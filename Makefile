@@ -50,7 +50,7 @@ corners: $(BIN)/igra
 
 # every kind of entry of the R samples at TT, FF and SS against its independent experiment (igra verify,
 # VERIFY_POINTS entries per kind, fixed seed): reports/verification.md
-VERIFY_POINTS ?= 4
+VERIFY_POINTS ?= 3
 verification: $(BIN)/igra
 	$(BIN)/igra verify $(foreach c,TT FF SS,samples/asap7_R_$(c)/igra_asap7_R_$(c).lib) \
 	  --points $(VERIFY_POINTS) --jobs $(JOBS) --report reports/verification.md

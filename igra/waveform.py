@@ -12,6 +12,7 @@ import numpy as np
 from .liberty.conventions import Conventions
 
 SHAPES = ("driver", "ramp")
+CORNER_GAP = 0.5e-12   # s: see _join
 
 
 @dataclass(frozen=True)
@@ -99,10 +100,13 @@ def _join(points: list[tuple[float, float]], seg: list[tuple[float, float]], hig
     times = np.unique(np.concatenate([t_old[t_old >= start], t_new]))
     a = np.interp(times, t_old, v_old)
     b = np.interp(times, t_new, v_new)
-    # where the two cross between breakpoints, the crossing is a corner of the envelope too
+    # where the two cross between breakpoints, the crossing is a corner of the envelope too; not within
+    # CORNER_GAP of a breakpoint, where it changes the pin by well under a millivolt but two breakpoints a
+    # fraction of a picosecond apart can stall ngspice ("timestep too small" a few ps later)
     d = a - b
     cross = np.nonzero(d[:-1] * d[1:] < 0)[0]
     at = times[cross] + (times[cross + 1] - times[cross]) * d[cross] / (d[cross] - d[cross + 1])
+    at = at[np.min(np.abs(at[:, None] - times[None, :]), axis=1, initial=np.inf) > CORNER_GAP] if len(at) else at
     times = np.concatenate([times, at])
     order = np.argsort(times, kind="stable")
     a = np.concatenate([a, np.interp(at, t_old, v_old)])[order]

@@ -17,7 +17,7 @@ from .cell import _text
 
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra.verify", "templates"), trim_blocks=True,
                           lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-MAX_STEP = 2e-12     # s: the largest time step of an experiment
+MAX_STEP = 1e-12     # s: the largest time step of an experiment (delays within 0.03 ps, transitions 0.1 ps of a 0.5 ps step)
 _UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 
 
@@ -159,6 +159,7 @@ class Bench:
     header: Header
     outputs: tuple[str, ...]
     min_load: float                  # F: on every output that is not measured
+    settle: float                    # s: for an output under min_load to settle after an edge
 
     def deck(self, run: Run) -> str:
         h = self.header

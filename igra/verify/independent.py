@@ -40,6 +40,7 @@ from liberty.parser import parse_liberty
 from .. import netlist
 from ..kit import Kit
 from ..simulate import Simulator
+from ..spice import SpiceError
 from . import run_tcl
 from .cell import Cell, _text, expression, names, read_cell
 from .experiment import Bench, Edge, Header, Run, header, measure
@@ -61,7 +62,7 @@ GAP = 250e-12             # s: between the planning edges (and before the measur
 FAST = 5.0                # library units: the planning edges' transition
 SETTLE = 400e-12          # s: after the last measured edge, plus PER_SLEW per unit of its transition
 PER_SLEW = 2.0
-PER_LOAD = 40e-12 / 1e-15   # s per farad of load, after a measured edge
+SETTLE_TRANSITIONS = 3.0  # a step waits this many of the output's slowest transition at its load
 TAIL = 10e-12             # s simulated past the last measurement
 
 _TCL = jinja2.Environment(loader=jinja2.PackageLoader("igra.verify", "templates"), trim_blocks=True,
@@ -433,17 +434,28 @@ def delay_events(cell: Cell, g: Group, output_rising: bool) -> list[Event]:
 
 
 # --- runs -------------------------------------------------------------------------------------------
-def _planning_edges(plan: Plan, farad: float) -> tuple[list[Edge], float]:
-    """The plan's toggles as fast edges after power-up, each given time for an output under `farad`
-    to settle; and when the last has settled."""
+def _planning_edges(plan: Plan, settle: float) -> tuple[list[Edge], float]:
+    """The plan's toggles as fast edges after power-up, each given `settle` more than GAP (an output
+    under a large load); and when the last has settled."""
     levels = dict(plan.initial)
-    extra = PER_LOAD * farad
-    edges, t = [], START + extra
+    edges, t = [], START + settle
     for pin in plan.toggles:
         levels[pin] = 1 - levels[pin]
         edges.append(Edge(pin, bool(levels[pin]), FAST, t))
-        t += GAP + extra
+        t += GAP + settle
     return edges, t
+
+
+def settling(lib: "Library", cell: str, load: float) -> float:
+    """s for an output of `cell` under `load` (library units) to settle: SETTLE_TRANSITIONS times the
+    slowest transition the library gives the cell at the first load of its tables at or above it."""
+    slowest = 0.0
+    for g in lib.groups:
+        for t in g.tables.values() if g.cell == cell and g.timing_type != "capacitance" else ():
+            if t.name.endswith("_transition") and len(t.index) > 1:
+                column = int(np.searchsorted(t.index[1], load - 1e-9))
+                slowest = max(slowest, float(np.max(t.values[:, min(column, len(t.index[1]) - 1)])))
+    return SETTLE_TRANSITIONS * slowest * lib.header.time_unit
 
 
 @dataclass(frozen=True)
@@ -475,7 +487,7 @@ class CheckTask:
         h = self.bench.header
         c_slew, r_slew = self.slews()
         slews = [c_slew if probe.constrained[k] else r_slew for k in range(2)]
-        edges, ready = _planning_edges(probe.plan, self.load)
+        edges, ready = _planning_edges(probe.plan, self.bench.settle)
         (pa, ra), (pb, rb) = probe.edges
         before_a, after_a = h.lead(ra, slews[0])
         before_b, after_b = h.lead(rb, slews[1])
@@ -484,7 +496,7 @@ class CheckTask:
         edges += [Edge(pa, ra, slews[0], t_a), Edge(pb, rb, slews[1], t_b)]
         first = min(t_a - before_a, t_b - before_b)
         end = max(t_a + after_a, t_b + after_b) + SETTLE + PER_SLEW * max(slews) * h.time_unit \
-            + PER_LOAD * self.load
+            + self.bench.settle
         e, vdd, out = probe.expect, h.vdd, probe.expect.output
         measures = [measure("at", "pre", node=out, at=first - 1e-12), measure("at", "fin", node=out, at=end),
                     measure("max", "hi", node=out, start=first, stop=end),
@@ -520,6 +532,12 @@ class CheckTask:
         return 200.0 + 2 * max(self.slews())
 
     def __call__(self, sim: Simulator) -> Finding:
+        try:
+            return self.verdict(sim)
+        except SpiceError as exc:
+            return Finding(self.group, self.table, self._at(), self.value, None, False, f"a run failed: {exc}")
+
+    def verdict(self, sim: Simulator) -> Finding:
         v, d = self.value, delta(self.value)
         if not self.probes:
             return Finding(self.group, self.table, self._at(), v, None, False,
@@ -596,15 +614,16 @@ class DelayTask:
     slew: float
     load: float                     # library units
     events: tuple[Event, ...]
+    settle: float                   # s: for the output to settle under the load (see `settling`)
 
     def run(self, e: Event) -> Run:
         h = self.bench.header
         farad = self.load * h.cap_unit
-        edges, ready = _planning_edges(e.plan, farad)
+        edges, ready = _planning_edges(e.plan, self.settle)
         before, after = h.lead(e.related_rising, self.slew)
         t = ready + before
         edges.append(Edge(self.group.related, e.related_rising, self.slew, t))
-        end = t + after + SETTLE + PER_SLEW * self.slew * h.time_unit + PER_LOAD * farad
+        end = t + after + SETTLE + PER_SLEW * self.slew * h.time_unit + self.settle
         d = "rise" if e.output_rising else "fall"
         vdd, out = h.vdd, e.output
         lo, hi = h.slew_low[d] * vdd, h.slew_high[d] * vdd
@@ -624,7 +643,11 @@ class DelayTask:
         out = []
         for e in self.events:
             run = self.run(e)
-            values = sim.run(self.bench.deck(run), [m.name for m in run.measures], run.purpose, optional=("d", "t"))
+            try:
+                values = sim.run(self.bench.deck(run), [m.name for m in run.measures], run.purpose, optional=("d", "t"))
+            except SpiceError as exc:
+                out.append((e, math.nan, math.nan, f"a run failed: {exc}"))
+                continue
             settled = abs(values["pre"] / h.vdd - (0 if e.output_rising else 1)) <= SETTLED
             if not settled or values["d"] is None or values["t"] is None:
                 out.append((e, math.nan, math.nan, "the output does not switch" if settled else
@@ -646,7 +669,7 @@ class CapacitanceTask:
 
     def run(self, plan: Plan, condition: str) -> Run:
         h = self.bench.header
-        edges, ready = _planning_edges(plan, self.bench.min_load)
+        edges, ready = _planning_edges(plan, self.bench.settle)
         level = dict(plan.initial)
         for p in plan.toggles:
             level[p] = 1 - level[p]
@@ -670,7 +693,11 @@ class CapacitanceTask:
             if plan is not None:
                 condition = " ".join(f"{p}={v}" for p, v in levels.items()) + (f" stored {state}" if state else "")
                 run = self.run(plan, condition)
-                values = sim.run(self.bench.deck(run), ["q1", "q2"], run.purpose)
+                try:
+                    values = sim.run(self.bench.deck(run), ["q1", "q2"], run.purpose)
+                except SpiceError as exc:
+                    out.append((f"{condition}: a run failed: {exc}", math.nan, math.nan))
+                    continue
                 q = {bool(1 - first): values["q1"], bool(first): values["q2"]}   # rising edge first if low
                 out.append((condition, abs(q[True]) / h.vdd / h.cap_unit, abs(q[False]) / h.vdd / h.cap_unit))
         return out
@@ -742,8 +769,9 @@ def bench(lib: Library, kit: Kit, cell: str, cell_group=None) -> Bench:
                      if p.upper() in ("VDD", "VSS", "GND"))
     loads = [t.index[1] for g in lib.groups if g.cell == cell and g.timing_type != "capacitance"
              for t in g.tables.values() if t.name.startswith("cell_") and len(t.index) > 1]
-    min_load = min((min(i) for i in loads), default=0.0) * h.cap_unit
-    return Bench(cell, nl.spice_text(cell), tuple(nl[cell].ports), supplies, kit.model_card, h, c.outputs, min_load)
+    min_load = min((min(i) for i in loads), default=0.0)
+    return Bench(cell, nl.spice_text(cell), tuple(nl[cell].ports), supplies, kit.model_card, h, c.outputs,
+                 min_load * h.cap_unit, settling(lib, cell, min_load))
 
 
 def _between(rng: random.Random, index: tuple[float, ...]) -> float:
@@ -863,7 +891,8 @@ def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int =
             elif g.check is not None:
                 tasks.append(CheckTask(b, g, t, at, tuple(check_probes(cell, g, t)), b.min_load))
             else:
-                tasks.append(DelayTask(b, g, at[0], at[1], tuple(delay_events(cell, g, t == "rise"))))
+                tasks.append(DelayTask(b, g, at[0], at[1], tuple(delay_events(cell, g, t == "rise")),
+                                       settling(lib, g.cell, at[1])))
             where.append((kind, g, t, at))
     setup = Setup(kit.model_card, kit.osdi, work / "cache.sqlite", work / "failed-decks")
     answers = run_tasks(setup, tasks, jobs, "independent check")
@@ -908,6 +937,9 @@ def _capacitance(lib: Library, g: Group, answer: list) -> list[Finding]:
     """rise/fall_capacitance against the largest measured, a range's ends against the smallest and the
     largest; and the capacitance OpenSTA reads (its `capacitance` property: the top of the rise range
     where there is one, else rise_capacitance) against the library's text."""
+    failed = [a[0] for a in answer if not math.isfinite(a[1])]
+    if failed:
+        return [Finding(g, "capacitance", (), g.tables.get("capacitance", math.nan), None, False, failed[0])]
     out = []
     for k, d in enumerate(("rise", "fall")):
         name = f"{d}_capacitance"

@@ -52,7 +52,8 @@ def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> 
         bench, cell = iv.bench(lib, ch.kit, g.cell), lib.cells[g.cell]
         for d in ("rise", "fall"):
             if f"cell_{d}" in g.tables:
-                tasks.append(iv.DelayTask(bench, g, slew, load, tuple(iv.delay_events(cell, g, d == "rise"))))
+                tasks.append(iv.DelayTask(bench, g, slew, load, tuple(iv.delay_events(cell, g, d == "rise")),
+                                          iv.settling(lib, g.cell, load)))
                 where.append(d)
     answers = iter(zip(where, ch.run_tasks(tasks, "off-grid check")))
     points = []

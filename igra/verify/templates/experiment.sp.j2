@@ -11,7 +11,7 @@
 * cell {{ cell }}, {{ temperature }} C, VDD {{ vdd }} V
 .include {{ model_card }}
 .temp {{ temperature }}
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e10
+.options method=gear reltol=1e-4 trtol=1 abstol=1e-11 rshunt=1e10
 {{ subckt }}
 
 X{{ cell }} {{ ports | join(' ') }} {{ cell }}
