@@ -23,7 +23,6 @@ def test_a_crossing_between_breakpoints_is_a_corner_of_the_envelope():
 @pytest.mark.parametrize("gap, kept", ((CORNER_GAP * 0.9, False), (CORNER_GAP * 1.1, True)), ids=("inside", "past"))
 def test_a_crossing_next_to_a_breakpoint_is_left_out(gap, kept):
     rise = [(0.0, 0.0), (10 * PS, 0.0), (30 * PS, 0.7)]           # 0.035 V/ps from 10 ps
-    crossing = 10 * PS + gap
-    end = crossing * 0.7 / (0.7 - 0.035 * gap / PS)                # a fall from 0.7 V at 0 through it
-    out = _join(rise, [(2e-15, 0.7), (end, 0.0)], higher=False)
+    crossing = 10 * PS + gap                                       # a fall as steep, ending gap after it
+    out = _join(rise, [(2 * gap - 10 * PS, 0.7), (10 * PS + 2 * gap, 0.0)], higher=False)
     assert any(t == pytest.approx(crossing, rel=0, abs=1e-17) for t, _ in out) is kept
