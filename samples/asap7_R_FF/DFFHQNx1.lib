@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_FF_DFFHQNx1) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_FF_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.511374;
-      rise_capacitance : 0.511374;
-      rise_capacitance_range (0.510431, 0.511374);
-      fall_capacitance : 0.510501;
-      fall_capacitance_range (0.509558, 0.510501);
+      capacitance : 0.511826;
+      rise_capacitance : 0.511826;
+      rise_capacitance_range (0.510009, 0.511826);
+      fall_capacitance : 0.511032;
+      fall_capacitance_range (0.509542, 0.511032);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_FF_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.0787, 20.3287, 21.6412, 25.9048, 34.0373, 44.5788, 58.8521" \
+            "20.0787, 20.3287, 21.6412, 41.9537, 81.9537, 161.954, 321.954" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.7038, 18.2975, 21.3565, 27.3809, 36.4332, 48.7008, 67.4337" \
+            "17.7038, 18.2975, 21.3565, 40.0259, 80.0555, 160.008, 320.008" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_FF_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "25.5469, 25.7969, 27.2969, 31.0224, 38.8628, 51.4503, 69.307" \
+            "25.5469, 25.7969, 27.2969, 41.9219, 81.9219, 161.922, 321.922" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "13.2043, 14.9902, 19.3342, 25.8611, 35.1334, 47.7138, 65.8521" \
+            "13.2043, 14.9902, 20.0262, 40.0621, 80.0356, 160.009, 320.045" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_FF_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.60506;
-      rise_capacitance : 0.60506;
-      rise_capacitance_range (0.558386, 0.60506);
-      fall_capacitance : 0.604038;
-      fall_capacitance_range (0.498153, 0.604038);
+      capacitance : 0.604634;
+      rise_capacitance : 0.604634;
+      rise_capacitance_range (0.497384, 0.604634);
+      fall_capacitance : 0.603788;
+      fall_capacitance_range (0.498149, 0.603788);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_FF_DFFLQx4) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_FF_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515419;
-      rise_capacitance : 0.515419;
-      rise_capacitance_range (0.514686, 0.515419);
-      fall_capacitance : 0.514699;
-      fall_capacitance_range (0.513818, 0.514699);
+      capacitance : 0.515553;
+      rise_capacitance : 0.515553;
+      rise_capacitance_range (0.514577, 0.515553);
+      fall_capacitance : 0.514775;
+      fall_capacitance_range (0.513819, 0.514775);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_FF_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.6625, 15.9154, 19.4944, 25.1496, 32.5059, 41.8758, 53.5718" \
+            "14.6625, 15.9154, 21.0433, 41.9212, 81.9241, 161.927, 321.93" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.1914, 32.2653, 32.9954, 36.7655, 45.0371, 58.7484, 79.9695" \
+            "32.1914, 32.2653, 32.9954, 40.0275, 80.049, 160.06, 320.06" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_FF_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.9287, 16.4287, 20.1537, 26.0412, 33.7787, 43.2412, 55.3662" \
+            "14.9287, 16.4287, 21.0537, 41.9287, 81.9287, 161.929, 321.929" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.92, 33.3223, 35.1028, 40.251, 50.9157, 68.352, 94.4631" \
+            "32.92, 33.3223, 35.1028, 40.251, 80.0169, 160.025, 320.026" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_FF_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.600795;
-      rise_capacitance : 0.600795;
-      rise_capacitance_range (0.555166, 0.600795);
-      fall_capacitance : 0.600164;
-      fall_capacitance_range (0.491966, 0.600164);
+      capacitance : 0.601464;
+      rise_capacitance : 0.601464;
+      rise_capacitance_range (0.49067, 0.601464);
+      fall_capacitance : 0.600201;
+      fall_capacitance_range (0.490896, 0.600201);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_FF_DHLx2) {
   delay_model : table_lookup;
@@ -273,11 +273,11 @@ library (igra_asap7_R_FF_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.510225;
-      rise_capacitance : 0.510225;
-      rise_capacitance_range (0.509864, 0.510225);
+      capacitance : 0.510227;
+      rise_capacitance : 0.510227;
+      rise_capacitance_range (0.508721, 0.510227);
       fall_capacitance : 0.509725;
-      fall_capacitance_range (0.508474, 0.509725);
+      fall_capacitance_range (0.508466, 0.509725);
       max_transition : 320;
       clock : true;
       timing () {
@@ -287,7 +287,7 @@ library (igra_asap7_R_FF_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15, 15.5, 17.9424, 22.8516, 30.5065, 40.4771, 54.1659" \
+            "15, 15.5, 21.0625, 41.9375, 81.9375, 161.938, 321.938" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_FF_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.5469, 21.1719, 23.4219, 28.4538, 37.4752, 49.8097, 66.1818" \
+            "20.5469, 21.1719, 23.4219, 41.9219, 81.9219, 161.922, 321.922" \
           );
         }
 
@@ -309,11 +309,11 @@ library (igra_asap7_R_FF_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.59369;
-      rise_capacitance : 0.59369;
-      rise_capacitance_range (0.551252, 0.59369);
-      fall_capacitance : 0.592865;
-      fall_capacitance_range (0.487718, 0.592865);
+      capacitance : 0.594665;
+      rise_capacitance : 0.594665;
+      rise_capacitance_range (0.486579, 0.594665);
+      fall_capacitance : 0.592869;
+      fall_capacitance_range (0.486879, 0.592869);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_FF_DLLx1) {
   delay_model : table_lookup;
@@ -287,7 +287,7 @@ library (igra_asap7_R_FF_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "13.9062, 15.6461, 19.7871, 26.7127, 37.1047, 51.0583, 75.0399" \
+            "13.9062, 15.6461, 20.0479, 40.0492, 80.0249, 160.038, 320.025" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_FF_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "16.1719, 16.7344, 19.3729, 24.6937, 33.1196, 45.8179, 64.1948" \
+            "16.1719, 16.7344, 20.0659, 40.0414, 80.0359, 160.049, 320.019" \
           );
         }
 
@@ -311,7 +311,7 @@ library (igra_asap7_R_FF_DLLx1) {
       related_ground_pin : VSS;
       capacitance : 0.602913;
       rise_capacitance : 0.602913;
-      rise_capacitance_range (0.554673, 0.602913);
+      rise_capacitance_range (0.490725, 0.602913);
       fall_capacitance : 0.599136;
       fall_capacitance_range (0.491569, 0.599136);
       max_transition : 320;

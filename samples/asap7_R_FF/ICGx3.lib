@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_FF_ICGx3) {
   delay_model : table_lookup;
@@ -283,9 +283,9 @@ library (igra_asap7_R_FF_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 0.463173;
       rise_capacitance : 0.463173;
-      rise_capacitance_range (0.278797, 0.463173);
-      fall_capacitance : 0.46167;
-      fall_capacitance_range (0.277743, 0.46167);
+      rise_capacitance_range (0.278884, 0.463173);
+      fall_capacitance : 0.461671;
+      fall_capacitance_range (0.277718, 0.461671);
       max_transition : 320;
       clock_gate_enable_pin : true;
       timing () {
@@ -423,11 +423,11 @@ library (igra_asap7_R_FF_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.454156;
-      rise_capacitance : 0.453332;
-      rise_capacitance_range (0.367878, 0.453332);
-      fall_capacitance : 0.454156;
-      fall_capacitance_range (0.367062, 0.454156);
+      capacitance : 0.454599;
+      rise_capacitance : 0.453455;
+      rise_capacitance_range (0.368758, 0.453455);
+      fall_capacitance : 0.454599;
+      fall_capacitance_range (0.368003, 0.454599);
       max_transition : 320;
       clock_gate_test_pin : true;
       timing () {
@@ -580,14 +580,14 @@ library (igra_asap7_R_FF_ICGx3) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.3125, 12.5625, 16.4375, 21.5636, 28.2866, 37.1232, 44.8687" \
+            "10.3125, 12.5625, 21.0625, 41.9375, 81.9375, 161.938, 321.938" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.4927, 22.1568, 26.4581, 34.0915, 44.1106, 56.8961, 72.8801" \
+            "20.5011, 22.1655, 26.4672, 40.0551, 80.0534, 160.06, 320.047" \
           );
         }
 
@@ -599,7 +599,7 @@ library (igra_asap7_R_FF_ICGx3) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.375, 15, 16.8635, 23.7891, 32.3327, 41.9104, 57.7391" \
+            "14.375, 15, 20, 40, 80, 160, 320" \
           );
         }
 

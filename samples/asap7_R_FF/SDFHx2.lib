@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_FF.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_FF_SDFHx2) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_FF_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.501635;
-      rise_capacitance : 0.501635;
-      rise_capacitance_range (0.50011, 0.501635);
-      fall_capacitance : 0.500464;
-      fall_capacitance_range (0.49954, 0.500464);
+      capacitance : 0.501638;
+      rise_capacitance : 0.501638;
+      rise_capacitance_range (0.5, 0.501638);
+      fall_capacitance : 0.501157;
+      fall_capacitance_range (0.499471, 0.501157);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_FF_SDFHx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.4219, 27.3594, 27.4219, 29.2969, 35.4233, 46.5736, 60.1159" \
+            "27.4219, 27.3594, 27.4219, 41.9219, 81.9219, 161.922, 321.922" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.1812, 19.5118, 22.0615, 28.0095, 37.1683, 49.6004, 68.8682" \
+            "22.7951, 22.65, 23.4764, 40.0673, 80.0582, 160.048, 320.052" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_FF_SDFHx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.9375, 36.1875, 37.1875, 39.3125, 43.75, 53.8707, 72.8795" \
+            "35.9375, 36.1875, 37.1875, 41.9375, 81.9375, 161.937, 321.937" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.2084, 23.5021, 25.581, 31.4451, 41.0313, 51.152, 69.7447" \
+            "23.2084, 23.5021, 25.5486, 40.0495, 80.0559, 160.053, 320.057" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_FF_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 1.1262;
-      rise_capacitance : 1.1262;
-      rise_capacitance_range (0.827786, 1.1262);
-      fall_capacitance : 1.12332;
-      fall_capacitance_range (0.874908, 1.12332);
+      capacitance : 1.12656;
+      rise_capacitance : 1.12623;
+      rise_capacitance_range (0.823248, 1.12623);
+      fall_capacitance : 1.12656;
+      fall_capacitance_range (0.875648, 1.12656);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -341,13 +341,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.8501, 10.2521, 8.29397, 6.43137, 4.51947, 2.25938, -0.0471046", \
-            "12.5437, 10.9456, 8.98752, 7.12492, 5.18803, 2.92794, 0.508259", \
-            "13.8657, 12.2676, 10.2453, 8.29131, 6.28961, 3.94882, 1.52914", \
-            "15.9598, 14.3368, 12.2114, 10.0477, 7.89363, 5.48833, 2.94765", \
-            "19.2273, 17.6043, 15.3347, 12.789, 10.2517, 7.53358, 4.81331", \
-            "24.0298, 22.3817, 19.8969, 16.9246, 13.855, 10.644, 7.5068", \
-            "29.9939, 28.2359, 25.5458, 22.2378, 18.6685, 14.8561, 11.2448" \
+            "20.2338, 18.322, 14.8866, 9.99411, 4.51947, 2.25938, -0.0471046", \
+            "21.8165, 19.9048, 16.4693, 11.5769, 5.18803, 2.92794, 0.508259", \
+            "24.9077, 22.9959, 19.6115, 14.6812, 7.92945, 3.94882, 1.52914", \
+            "29.4822, 27.5705, 24.186, 19.2557, 12.479, 5.48833, 2.94765", \
+            "35.7471, 33.8354, 30.4259, 25.4956, 18.774, 10.0452, 4.81331", \
+            "43.826, 41.9143, 38.5048, 33.5745, 26.8529, 18.0202, 7.90152", \
+            "53.8663, 51.9546, 48.5451, 43.6148, 36.8932, 27.9439, 17.5478" \
           );
         }
 
@@ -355,13 +355,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "8.20633, 6.32472, 2.91244, -2.15738, -9.01376, -17.5352, -27.0744", \
-            "9.54777, 7.64116, 4.22888, -0.776514, -7.57865, -16.1251, -25.7139", \
-            "11.9216, 10.015, 6.60268, 1.70327, -5.04642, -13.7314, -23.5815", \
-            "16.1781, 14.2715, 10.8592, 5.95983, -0.822112, -9.94031, -20.4515", \
-            "22.2706, 20.364, 16.9517, 12.0523, 5.2282, -4.22225, -15.6315", \
-            "31.2341, 29.3275, 25.9647, 20.9939, 14.1174, 4.45744, -7.8244", \
-            "44.5511, 42.7022, 39.3395, 34.3394, 27.355, 17.4081, 4.26813" \
+            "26.2575, 24.538, 22.2175, 19.995, 17.9583, 15.843, 13.7565", \
+            "27.8932, 26.2195, 23.8659, 21.6435, 19.6068, 17.4664, 15.3799", \
+            "31.0802, 29.4065, 27.0529, 24.8304, 22.7937, 20.6534, 18.4842", \
+            "36.0365, 34.3628, 32.0092, 29.7867, 27.75, 25.6097, 23.3574", \
+            "43.2927, 41.619, 39.3192, 37.0967, 35.06, 32.9196, 30.6674", \
+            "53.532, 51.8583, 49.5585, 47.2834, 45.1924, 43.0006, 40.7483", \
+            "67.7929, 66.1192, 63.7945, 61.417, 59.1524, 56.9356, 54.6834" \
           );
         }
 
@@ -439,12 +439,12 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-6.53979, -5.63713, -4.62113, -3.42712, -1.92911, -0.206601, 1.52007", \
-            "-7.21377, -6.3111, -5.3201, -4.12609, -2.62808, -0.813605, 0.960463", \
-            "-8.36687, -7.4642, -6.39974, -5.20572, -3.64443, -1.82995, 0.0078851", \
-            "-10.0688, -9.08631, -7.92628, -6.58725, -5.02596, -3.16522, -1.32738", \
-            "-12.7459, -11.65, -10.3144, -8.74846, -6.93336, -4.91314, -2.98491", \
-            "-16.2543, -15.0368, -13.5801, -11.8499, -9.76015, -7.45692, -5.29777", \
+            "-6.53979, -5.05766, -2.09322, 2.01186, 7.39749, 13.9537, 21.6804", \
+            "-7.21377, -6.3111, -3.70435, 0.400735, 5.78637, 12.3425, 20.1154", \
+            "-8.36687, -7.4642, -6.39974, -2.74245, 2.64319, 9.27004, 17.0179", \
+            "-10.0688, -9.08631, -7.92628, -6.58725, -2.01015, 4.61669, 12.5908", \
+            "-12.7459, -11.65, -10.3144, -8.74846, -6.93336, -1.55928, 6.3837", \
+            "-16.2543, -15.0368, -13.5801, -11.8499, -9.76015, -7.45692, -1.29008", \
             "-19.8395, -18.6219, -17.1653, -15.4351, -13.2591, -10.8727, -8.39926" \
           );
         }
@@ -469,11 +469,11 @@ library (igra_asap7_R_FF_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.564235;
-      rise_capacitance : 0.564235;
-      rise_capacitance_range (0.371688, 0.564235);
-      fall_capacitance : 0.563929;
-      fall_capacitance_range (0.384994, 0.563929);
+      capacitance : 0.566164;
+      rise_capacitance : 0.561221;
+      rise_capacitance_range (0.371883, 0.561221);
+      fall_capacitance : 0.566164;
+      fall_capacitance_range (0.375891, 0.566164);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -549,12 +549,12 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "15.5605, 13.8481, 11.5625, 9.44311, 7.60727, 5.74565, 3.95202", \
-            "16.5652, 14.898, 12.5874, 10.443, 8.55364, 6.62101, 4.69535", \
-            "18.6401, 16.9729, 14.7073, 12.4193, 10.3303, 8.21987, 6.14264", \
-            "22.4524, 20.7852, 18.4741, 15.8864, 13.4031, 10.944, 8.68171", \
-            "27.9205, 26.2533, 23.8495, 20.9372, 17.9461, 14.9166, 12.1396", \
-            "35.8843, 34.1768, 31.585, 28.374, 24.888, 21.2029, 17.5988", \
-            "46.8922, 45.1302, 42.3605, 38.8045, 35.0135, 30.7465, 26.5573" \
+            "16.6253, 14.9255, 12.6236, 10.5032, 8.5854, 6.62821, 4.69535", \
+            "18.7619, 17.0622, 14.7603, 12.5418, 10.452, 8.37812, 6.34836", \
+            "22.6036, 20.9039, 18.602, 16.0207, 13.5776, 11.1676, 8.93091", \
+            "28.1252, 26.4738, 24.0259, 21.1288, 18.1582, 15.2084, 12.5317", \
+            "36.0852, 34.361, 31.7719, 28.5334, 25.0709, 21.4805, 17.9783", \
+            "46.9483, 45.2241, 42.4914, 38.9363, 35.1057, 30.9315, 26.7899" \
           );
         }
 
@@ -562,13 +562,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.41091, 5.58616, 2.48102, -2.14316, -8.45449, -16.478, -25.7026", \
-            "8.71088, 6.88612, 3.75599, -0.86819, -7.12192, -15.1454, -24.4034", \
-            "11.0054, 9.18061, 6.05048, 1.49976, -4.79103, -12.9035, -22.281", \
-            "14.9, 13.0753, 9.94514, 5.39443, -0.969116, -9.35711, -19.1732", \
-            "20.4554, 18.6306, 15.5005, 10.9498, 4.56034, -4.12948, -14.5607", \
-            "28.0396, 26.2844, 23.1543, 18.6036, 12.2142, 3.40724, -7.76239", \
-            "38.1089, 36.3538, 33.3261, 28.89, 22.6666, 13.8597, 2.31749" \
+            "11.5177, 9.64055, 6.22792, 1.2798, -5.40373, -14.042, -23.8091", \
+            "12.6585, 10.7813, 7.34221, 2.45423, -4.2293, -12.8675, -22.6597", \
+            "14.6251, 12.748, 9.30882, 4.42084, -2.20156, -10.8689, -20.7565", \
+            "18.109, 16.2318, 12.7927, 7.90473, 1.28232, -7.58388, -17.9107", \
+            "23.3611, 21.484, 18.0449, 13.1569, 6.47952, -2.6747, -13.5575", \
+            "30.8669, 28.9898, 25.6419, 20.7539, 14.0189, 4.66834, -7.02291", \
+            "41.4387, 39.5615, 36.298, 31.4101, 24.675, 15.1319, 2.71134" \
           );
         }
 
@@ -646,13 +646,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-9.19032, -8.19032, -7.21532, -6.18413, -5.01138, -3.69707, -2.50625", \
+            "-9.11862, -8.15039, -7.18216, -6.16276, -4.96202, -3.57996, -2.31774", \
             "-10.2115, -9.21149, -8.23649, -7.15622, -5.92347, -4.52371, -3.23987", \
             "-12.2981, -11.2981, -10.1877, -8.97605, -7.58134, -6.08237, -4.63839", \
             "-15.6211, -14.5488, -13.2709, -11.8222, -10.206, -8.53176, -6.97046", \
             "-20.5076, -19.3244, -17.8316, -16.094, -14.0747, -11.964, -10.1515", \
-            "-27.1876, -25.8744, -24.2268, -22.3147, -19.9989, -17.4979, -15.0517", \
-            "-36.1303, -34.7597, -32.992, -30.9727, -28.657, -25.9523, -23.2253" \
+            "-27.1068, -25.8744, -24.2268, -22.3147, -19.9989, -17.4979, -15.0517", \
+            "-35.6712, -34.4778, -32.9707, -30.9727, -28.657, -25.9523, -23.2253" \
           );
         }
 
@@ -663,10 +663,10 @@ library (igra_asap7_R_FF_SDFHx2) {
             "2.2438, 3.92778, 6.90933, 10.9962, 16.3704, 22.9973, 30.877", \
             "1.11329, 2.74358, 5.67038, 9.73229, 15.1064, 21.7333, 29.6643", \
             "-0.630682, 0.94258, 3.84438, 7.9063, 13.2453, 19.8722, 27.7782", \
-            "-3.06461, -1.5337, 1.3431, 5.47333, 10.8699, 17.4968, 25.4028", \
-            "-6.1885, -4.73772, -1.91515, 2.26152, 7.81549, 14.5591, 22.592", \
-            "-9.53578, -8.21926, -5.59375, -1.51723, 4.14376, 11.102, 19.2239", \
-            "-12.8457, -11.7389, -9.71209, -6.3382, -0.860662, 6.32638, 14.8358" \
+            "-3.06099, -1.5337, 1.3431, 5.47333, 10.8699, 17.4968, 25.4028", \
+            "-6.11897, -4.65195, -1.89206, 2.26152, 7.81549, 14.5591, 22.592", \
+            "-9.53578, -8.20965, -5.59375, -1.51723, 4.14376, 11.1777, 19.4439", \
+            "-12.8457, -11.7389, -9.71209, -6.3382, -0.860662, 6.47441, 15.2828" \
           );
         }
 
@@ -676,11 +676,11 @@ library (igra_asap7_R_FF_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.606686;
-      rise_capacitance : 0.606686;
-      rise_capacitance_range (0.400877, 0.606686);
-      fall_capacitance : 0.599556;
-      fall_capacitance_range (0.389332, 0.599556);
+      capacitance : 0.59956;
+      rise_capacitance : 0.598318;
+      rise_capacitance_range (0.400847, 0.598318);
+      fall_capacitance : 0.59956;
+      fall_capacitance_range (0.390308, 0.59956);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -755,13 +755,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.5306, 9.94153, 7.99468, 6.06639, 4.09508, 1.74483, -0.702373", \
-            "12.5157, 10.9016, 8.95479, 7.0015, 4.95652, 2.54282, -0.0745548", \
-            "14.5059, 12.8919, 10.8848, 8.75016, 6.50843, 3.98576, 1.24304", \
-            "17.7155, 16.1015, 13.9144, 11.4102, 8.85988, 6.09974, 3.22272", \
-            "22.3724, 20.7137, 18.277, 15.3666, 12.3122, 9.0649, 5.87031", \
-            "28.8325, 27.1266, 24.4807, 21.2511, 17.7044, 13.9187, 10.05", \
-            "37.7803, 35.9404, 33.0855, 29.5024, 25.6406, 21.265, 16.8265" \
+            "12.8159, 11.1776, 9.10577, 7.17422, 5.23032, 2.96503, 0.617183", \
+            "13.8689, 12.2306, 10.1587, 8.18881, 6.20584, 3.86497, 1.43945", \
+            "15.9078, 14.2694, 12.1673, 10.0211, 7.9183, 5.47723, 2.9804", \
+            "19.3319, 17.6936, 15.4464, 12.9434, 10.4878, 7.87667, 5.21652", \
+            "24.1926, 22.5293, 20.0783, 17.2032, 14.2434, 11.1337, 8.12403", \
+            "30.9395, 29.2169, 26.5904, 23.3744, 19.9269, 16.2269, 12.5214", \
+            "39.8753, 38.0954, 35.2946, 31.717, 27.8827, 23.6879, 19.3697" \
           );
         }
 
@@ -769,13 +769,13 @@ library (igra_asap7_R_FF_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "5.71672, 3.86961, 0.786794, -3.90647, -10.2406, -18.2155, -27.4151", \
-            "7.00468, 5.204, 2.09618, -2.59709, -8.87734, -16.8773, -26.1059", \
-            "9.3528, 7.55211, 4.4443, -0.131931, -6.48577, -14.6556, -24.1191", \
-            "13.3873, 11.5866, 8.47876, 3.90253, -2.5561, -11.1627, -21.2003", \
-            "19.0831, 17.3329, 14.1734, 9.59722, 3.13858, -5.81192, -16.6452", \
-            "27.1512, 25.4011, 22.2416, 17.6654, 11.2068, 2.17564, -9.44144", \
-            "38.5528, 36.8026, 33.6884, 29.1122, 22.7992, 13.7681, 1.72513" \
+            "10.5794, 8.70498, 5.29854, 0.360093, -6.40261, -15.0281, -24.7243", \
+            "11.8444, 9.97001, 6.53857, 1.60012, -5.08009, -13.7056, -23.4644", \
+            "14.1846, 12.2852, 8.85377, 4.04925, -2.63097, -11.3115, -21.3066", \
+            "18.6305, 16.7311, 13.3608, 8.55629, 1.87608, -7.18666, -17.8582", \
+            "25.1821, 23.2826, 19.9124, 15.0659, 8.35357, -0.926874, -12.4225", \
+            "34.6689, 32.8255, 29.4552, 24.5674, 17.7849, 8.2972, -3.9501", \
+            "48.3598, 46.5164, 43.2458, 38.358, 31.4742, 21.7498, 8.7308" \
           );
         }
 

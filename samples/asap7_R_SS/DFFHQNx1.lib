@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_SS.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_SS_DFFHQNx1) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_SS_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.437865;
-      rise_capacitance : 0.437865;
-      rise_capacitance_range (0.436333, 0.437865);
-      fall_capacitance : 0.429475;
-      fall_capacitance_range (0.429298, 0.429475);
+      capacitance : 0.438283;
+      rise_capacitance : 0.438283;
+      rise_capacitance_range (0.436263, 0.438283);
+      fall_capacitance : 0.430275;
+      fall_capacitance_range (0.428502, 0.430275);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_SS_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "39.6721, 40.2011, 41.7689, 47.3504, 62.6221, 87.9084, 125.151" \
+            "39.6721, 40.2011, 41.7689, 47.3504, 81.9457, 161.93, 321.928" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "42.0735, 41.9979, 42.6572, 48.5203, 61.9298, 80.2607, 102.888" \
+            "42.0735, 41.9979, 42.6572, 48.5203, 80.0211, 160.035, 320.061" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_SS_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "55.625, 55.875, 56.9375, 61.125, 72.5608, 97.3204, 138.001" \
+            "55.625, 55.875, 56.9375, 61.125, 81.9375, 161.937, 321.937" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.4997, 32.0328, 34.5659, 43.7725, 58.1525, 77.0486, 99.2108" \
+            "32.4997, 32.0328, 34.5659, 43.7091, 80.0248, 160.013, 320.049" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_SS_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.506951;
-      rise_capacitance : 0.506951;
-      rise_capacitance_range (0.464906, 0.506951);
-      fall_capacitance : 0.500759;
-      fall_capacitance_range (0.405659, 0.500759);
+      capacitance : 0.505984;
+      rise_capacitance : 0.505984;
+      rise_capacitance_range (0.405638, 0.505984);
+      fall_capacitance : 0.503146;
+      fall_capacitance_range (0.405673, 0.503146);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

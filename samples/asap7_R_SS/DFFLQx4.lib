@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_SS.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_SS_DFFLQx4) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_SS_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.444068;
-      rise_capacitance : 0.444068;
-      rise_capacitance_range (0.439429, 0.444068);
-      fall_capacitance : 0.427817;
-      fall_capacitance_range (0.426611, 0.427817);
+      capacitance : 0.444817;
+      rise_capacitance : 0.444817;
+      rise_capacitance_range (0.433851, 0.444817);
+      fall_capacitance : 0.428033;
+      fall_capacitance_range (0.426248, 0.428033);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_SS_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.6969, 31.819, 35.1718, 44.7267, 61.0514, 84.5209, 118.76" \
+            "30.6969, 31.819, 35.1718, 44.6668, 81.9288, 161.958, 321.942" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "78.686, 78.4805, 78.1155, 77.8291, 83.9517, 100.834, 127.125" \
+            "78.686, 78.4805, 78.1155, 77.8291, 83.8951, 160.001, 320.022" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_SS_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.2191, 31.5804, 35.3431, 45.1493, 61.8207, 85.6073, 120.072" \
+            "30.2191, 31.5804, 35.3431, 45.1138, 81.9553, 161.93, 321.913" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "70.5367, 70.4117, 70.8682, 74.44, 87.542, 112.096, 149.506" \
+            "70.5367, 70.4117, 70.8682, 74.44, 87.471, 160.024, 320.035" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_SS_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.498876;
-      rise_capacitance : 0.498876;
-      rise_capacitance_range (0.46026, 0.498876);
-      fall_capacitance : 0.49797;
-      fall_capacitance_range (0.399714, 0.49797);
+      capacitance : 0.501394;
+      rise_capacitance : 0.501394;
+      rise_capacitance_range (0.397876, 0.501394);
+      fall_capacitance : 0.499054;
+      fall_capacitance_range (0.39951, 0.499054);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

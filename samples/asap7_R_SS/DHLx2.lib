@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_SS.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_SS_DHLx2) {
   delay_model : table_lookup;
@@ -273,11 +273,11 @@ library (igra_asap7_R_SS_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.443575;
-      rise_capacitance : 0.443575;
-      rise_capacitance_range (0.438025, 0.443575);
-      fall_capacitance : 0.431616;
-      fall_capacitance_range (0.430994, 0.431616);
+      capacitance : 0.44357;
+      rise_capacitance : 0.44357;
+      rise_capacitance_range (0.434556, 0.44357);
+      fall_capacitance : 0.43327;
+      fall_capacitance_range (0.430994, 0.43327);
       max_transition : 320;
       clock : true;
       timing () {
@@ -287,7 +287,7 @@ library (igra_asap7_R_SS_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.7656, 30.4531, 32.7031, 40.9289, 57.1897, 81.0679, 116.368" \
+            "29.7656, 30.4531, 32.7031, 41.9397, 81.9128, 161.935, 321.944" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_SS_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "44.2969, 44.7344, 46.5469, 52.8594, 67.4529, 94.8811, 135.681" \
+            "44.2969, 44.7344, 46.5469, 52.8594, 81.9219, 161.922, 321.922" \
           );
         }
 
@@ -311,9 +311,9 @@ library (igra_asap7_R_SS_DHLx2) {
       related_ground_pin : VSS;
       capacitance : 0.484465;
       rise_capacitance : 0.484465;
-      rise_capacitance_range (0.456405, 0.484465);
-      fall_capacitance : 0.4788;
-      fall_capacitance_range (0.394762, 0.4788);
+      rise_capacitance_range (0.393822, 0.484465);
+      fall_capacitance : 0.478798;
+      fall_capacitance_range (0.394762, 0.478798);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_SS.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_SS_DLLx1) {
   delay_model : table_lookup;
@@ -287,7 +287,7 @@ library (igra_asap7_R_SS_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.8438, 30.8438, 34.4506, 44.2309, 59.9284, 81.4043, 110.207" \
+            "29.8438, 30.8438, 34.4506, 44.1741, 80.0141, 160.033, 320.044" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_SS_DLLx1) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "38.211, 38.2735, 38.8993, 43.9773, 55.9717, 74.5671, 97.3868" \
+            "38.211, 38.2735, 38.8993, 43.9413, 80.0245, 160.024, 320.002" \
           );
         }
 
@@ -311,9 +311,9 @@ library (igra_asap7_R_SS_DLLx1) {
       related_ground_pin : VSS;
       capacitance : 0.499122;
       rise_capacitance : 0.499122;
-      rise_capacitance_range (0.459659, 0.499122);
+      rise_capacitance_range (0.398916, 0.499122);
       fall_capacitance : 0.490952;
-      fall_capacitance_range (0.399852, 0.490952);
+      fall_capacitance_range (0.399676, 0.490952);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

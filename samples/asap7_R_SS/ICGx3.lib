@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_SS.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_SS_ICGx3) {
   delay_model : table_lookup;
@@ -281,11 +281,11 @@ library (igra_asap7_R_SS_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.393879;
-      rise_capacitance : 0.393879;
-      rise_capacitance_range (0.240502, 0.393879);
-      fall_capacitance : 0.384419;
-      fall_capacitance_range (0.239844, 0.384419);
+      capacitance : 0.393944;
+      rise_capacitance : 0.393944;
+      rise_capacitance_range (0.240502, 0.393944);
+      fall_capacitance : 0.384556;
+      fall_capacitance_range (0.239611, 0.384556);
       max_transition : 320;
       clock_gate_enable_pin : true;
       timing () {
@@ -425,9 +425,9 @@ library (igra_asap7_R_SS_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 0.385722;
       rise_capacitance : 0.385722;
-      rise_capacitance_range (0.30547, 0.385722);
-      fall_capacitance : 0.383724;
-      fall_capacitance_range (0.305705, 0.383724);
+      rise_capacitance_range (0.305452, 0.385722);
+      fall_capacitance : 0.384175;
+      fall_capacitance_range (0.306452, 0.384175);
       max_transition : 320;
       clock_gate_test_pin : true;
       timing () {
@@ -580,14 +580,14 @@ library (igra_asap7_R_SS_ICGx3) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.4531, 21.4531, 26.7031, 36.5156, 50.4784, 69.904, 95.9799" \
+            "19.4531, 21.4531, 26.75, 41.9531, 81.9531, 161.953, 321.953" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "48.3657, 49.895, 52.8313, 60.2092, 75.9222, 96.0077, 117.077" \
+            "48.3771, 49.9085, 52.846, 60.2249, 80.0452, 160.057, 320.055" \
           );
         }
 
@@ -599,7 +599,7 @@ library (igra_asap7_R_SS_ICGx3) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.375, 29.5625, 31.0625, 37.701, 52.438, 69.3472, 83.9521" \
+            "29.375, 29.5625, 31.0625, 40, 80, 160, 320" \
           );
         }
 

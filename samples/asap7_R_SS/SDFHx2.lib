@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_SS.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_SS_SDFHx2) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.427551;
-      rise_capacitance : 0.427551;
-      rise_capacitance_range (0.42541, 0.427551);
-      fall_capacitance : 0.419081;
-      fall_capacitance_range (0.418192, 0.419081);
+      capacitance : 0.427622;
+      rise_capacitance : 0.427622;
+      rise_capacitance_range (0.425403, 0.427622);
+      fall_capacitance : 0.419083;
+      fall_capacitance_range (0.417832, 0.419083);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_SS_SDFHx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "52.9207, 53.0457, 53.6707, 55.9832, 66.2064, 90.4451, 127.954" \
+            "52.9207, 53.0625, 53.6875, 55.9832, 81.9375, 161.937, 321.937" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "45.9313, 45.7293, 45.751, 50.1979, 63.4237, 81.9285, 105.525" \
+            "54.0957, 53.7042, 52.8261, 53.3505, 80.0526, 160.043, 320.041" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_SS_SDFHx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "82.1875, 82.375, 83.1875, 86.125, 93.125, 108.743, 144.243" \
+            "82.1875, 82.375, 83.1875, 86.125, 93.125, 161.969, 321.969" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "55.3076, 54.9843, 54.929, 58.0251, 70.3053, 83.2529, 105.68" \
+            "55.3076, 54.9843, 54.929, 58.0251, 80.0479, 160.06, 320.061" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.983429;
-      rise_capacitance : 0.983429;
-      rise_capacitance_range (0.763767, 0.983429);
-      fall_capacitance : 0.963316;
-      fall_capacitance_range (0.849811, 0.963316);
+      capacitance : 0.982508;
+      rise_capacitance : 0.982508;
+      rise_capacitance_range (0.75323, 0.982508);
+      fall_capacitance : 0.965365;
+      fall_capacitance_range (0.849824, 0.965365);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -341,13 +341,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.1013, 26.9888, 23.0486, 17.5031, 11.271, 3.73879, -6.75001", \
-            "30.3862, 28.2736, 24.3335, 18.788, 12.5559, 5.02368, -5.49012", \
-            "32.5719, 30.4593, 26.5192, 20.9317, 14.7481, 7.14821, -3.44869", \
-            "36.6301, 34.5175, 30.5773, 24.8923, 18.5766, 10.8398, 0.101286", \
-            "43.9699, 41.8574, 37.8636, 31.9079, 25.0506, 16.9143, 5.87878", \
-            "55.304, 53.1664, 49.1727, 42.9915, 35.3514, 26.2445, 14.6381", \
-            "73.2392, 71.0766, 67.0457, 60.5337, 51.9162, 41.5007, 28.3497" \
+            "44.4314, 42.2667, 37.7292, 29.1761, 15.692, 3.73879, -6.75001", \
+            "46.2957, 44.131, 39.5936, 31.0404, 17.5563, 5.02368, -5.49012", \
+            "50.2058, 48.0162, 43.4787, 34.9256, 21.4, 7.14821, -3.44869", \
+            "57.9872, 55.7975, 51.26, 42.6767, 29.1511, 10.8398, 0.101286", \
+            "70.6229, 68.4333, 63.8958, 55.3125, 41.7869, 22.581, 5.87878", \
+            "88.8137, 86.624, 82.0865, 73.4765, 60.0291, 40.7404, 14.6381", \
+            "114.597, 112.383, 107.845, 99.3052, 85.821, 66.497, 40.001" \
           );
         }
 
@@ -355,13 +355,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.9801, 17.8174, 13.3308, 4.78719, -9.12905, -28.6179, -54.3383", \
-            "21.6388, 19.476, 14.9894, 6.40676, -7.40821, -26.8132, -52.5335", \
-            "24.6126, 22.5066, 17.9873, 9.32689, -4.34262, -23.6429, -49.3633", \
-            "29.7716, 27.6095, 23.0901, 14.4047, 0.853929, -18.3722, -44.3368", \
-            "39.0432, 36.831, 32.3116, 23.7119, 10.1611, -9.41651, -36.4996", \
-            "51.5493, 49.337, 44.8823, 36.2826, 22.6896, 2.79744, -25.6613", \
-            "67.6202, 65.4808, 61.087, 52.6354, 38.9842, 19.0323, -10.5178" \
+            "60.7447, 58.612, 54.5537, 48.1373, 41.129, 33.1507, 22.726", \
+            "62.4873, 60.3547, 56.2964, 49.8799, 42.8716, 34.8933, 24.4436", \
+            "66.0285, 63.8958, 59.8376, 53.4211, 46.4887, 38.4659, 27.9781", \
+            "73.1959, 71.0633, 67.005, 60.5885, 53.6562, 45.6333, 35.1455", \
+            "85.3282, 83.1955, 79.1372, 72.7207, 65.7884, 57.8169, 47.189", \
+            "102.095, 99.9103, 95.852, 89.4355, 82.4502, 74.4538, 63.6818", \
+            "124.012, 121.827, 117.769, 111.484, 104.273, 96.0966, 85.4186" \
           );
         }
 
@@ -439,12 +439,12 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-13.3659, -11.7882, -9.36137, -5.9101, -1.45935, 4.9277, 14.3323", \
-            "-14.6284, -13.0507, -10.6239, -7.20142, -2.75067, 3.63639, 13.1202", \
-            "-16.7456, -15.1679, -12.7411, -9.34356, -4.84716, 1.62223, 11.1061", \
-            "-20.5844, -18.9548, -16.4407, -13.0682, -8.48188, -1.92844, 7.77746", \
-            "-26.5816, -24.8909, -22.2551, -18.6296, -13.8958, -7.27226, 2.39963", \
-            "-36.0333, -34.3425, -31.4811, -27.4311, -22.2806, -15.1254, -5.17235", \
+            "-11.3858, -9.55276, -5.53587, 2.1463, 13.2871, 28.7174, 49.8599", \
+            "-13.3426, -11.5095, -7.49261, 0.189562, 11.3876, 26.8179, 48.0195", \
+            "-16.7456, -15.1679, -11.518, -3.75669, 7.44135, 22.9515, 44.1531", \
+            "-20.5844, -18.9548, -16.4407, -11.8336, -0.635596, 14.9802, 36.2703", \
+            "-26.5816, -24.8909, -22.2551, -18.6296, -13.5322, 2.18812, 23.623", \
+            "-36.0333, -34.3425, -31.4811, -27.4311, -22.2806, -15.1254, 5.34122", \
             "-49.932, -48.2412, -45.1784, -40.8148, -35.2591, -27.7314, -17.0315" \
           );
         }
@@ -469,11 +469,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.457663;
-      rise_capacitance : 0.450537;
-      rise_capacitance_range (0.323467, 0.450537);
-      fall_capacitance : 0.457663;
-      fall_capacitance_range (0.332308, 0.457663);
+      capacitance : 0.461333;
+      rise_capacitance : 0.448767;
+      rise_capacitance_range (0.322792, 0.448767);
+      fall_capacitance : 0.461333;
+      fall_capacitance_range (0.326443, 0.461333);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -549,12 +549,12 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "36.0327, 33.9422, 29.884, 23.5789, 16.9333, 9.47825, -0.335266", \
-            "37.458, 35.3364, 31.2782, 24.9481, 18.3025, 10.8475, 0.991522", \
-            "40.0291, 37.9075, 33.8493, 27.5192, 20.8736, 13.324, 3.32339", \
-            "45.2554, 43.1338, 39.0756, 32.8208, 25.9076, 17.9955, 7.64096", \
-            "55.3951, 53.2485, 49.1903, 42.879, 35.2541, 26.4652, 15.3474", \
-            "70.7152, 68.5686, 64.5104, 58.1383, 49.8, 39.8402, 27.5202", \
-            "94.2298, 92.0832, 88, 81.407, 72.428, 61.2126, 47.2515" \
+            "37.4724, 35.3425, 31.2782, 24.9782, 18.3038, 10.8475, 0.991522", \
+            "40.2193, 38.0894, 34.0449, 27.7473, 21.0729, 13.4644, 3.39866", \
+            "45.5675, 43.4375, 39.368, 33.1379, 26.2167, 18.3306, 7.9675", \
+            "55.7499, 53.62, 49.5504, 43.2474, 35.6469, 26.9219, 15.8401", \
+            "71.2232, 69.0683, 64.9988, 58.6008, 50.2346, 40.3965, 28.1569", \
+            "94.7396, 92.5847, 88.4613, 81.8634, 72.8663, 61.6482, 47.781" \
           );
         }
 
@@ -562,13 +562,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.0288, 15.9097, 11.5505, 3.66874, -9.08363, -27.2466, -51.9516", \
-            "19.6872, 17.5681, 13.2089, 5.28131, -7.39423, -25.4855, -50.1906", \
-            "22.6952, 20.5761, 16.2169, 8.23026, -4.36061, -22.3725, -47.0776", \
-            "27.9894, 25.8411, 21.482, 13.4572, 0.866298, -17.1456, -41.9209", \
-            "37.0419, 34.8936, 30.5853, 22.4544, 9.74318, -8.58414, -34.0661", \
-            "49.5146, 47.3663, 43.058, 34.8861, 22.0246, 3.24395, -23.3864", \
-            "64.3576, 62.2093, 57.9818, 49.9139, 36.9972, 18.2165, -9.44995" \
+            "27.036, 24.8398, 20.3775, 11.79, -1.77148, -20.982, -46.9043", \
+            "28.6203, 26.4241, 21.9617, 13.325, -0.141301, -19.3518, -45.1868", \
+            "31.3563, 29.16, 24.6977, 16.0257, 2.55938, -16.4725, -42.3075", \
+            "35.9849, 33.7886, 29.3263, 20.6543, 7.18799, -11.7624, -37.6796", \
+            "44.0398, 41.8436, 37.3557, 28.7358, 15.2695, -3.88038, -30.3358", \
+            "55.7744, 53.5782, 49.0903, 40.5251, 26.9568, 7.38178, -20.1769", \
+            "70.0474, 67.9423, 63.5607, 55.1308, 41.5625, 21.9314, -6.74565" \
           );
         }
 
@@ -646,13 +646,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-17.6943, -16.0302, -13.5044, -10.3898, -6.44874, -0.74765, 7.84723", \
-            "-19.0622, -17.3981, -14.8723, -11.7964, -7.85534, -2.06558, 6.5293", \
+            "-17.6105, -15.9604, -13.4627, -10.3417, -6.36789, -0.582958, 8.10217", \
+            "-19.0612, -17.3981, -14.8723, -11.7964, -7.85146, -2.012, 6.67313", \
             "-21.6494, -19.9853, -17.4595, -14.3836, -10.3385, -4.42472, 4.3797", \
             "-26.9041, -25.24, -22.7142, -19.298, -15.0025, -8.83804, 0.259746", \
             "-35.7757, -34.1116, -31.3305, -27.5492, -22.7854, -16.2294, -6.81267", \
             "-49.2352, -47.4726, -44.4604, -40.2264, -34.7867, -27.4229, -17.328", \
-            "-68.9988, -67.2361, -64.0122, -59.2793, -53.4314, -45.571, -34.475" \
+            "-68.9591, -67.2361, -64.0122, -59.2793, -53.4314, -45.571, -34.475" \
           );
         }
 
@@ -665,8 +665,8 @@ library (igra_asap7_R_SS_SDFHx2) {
             "1.73443, 3.53667, 7.34401, 14.8415, 26.0581, 41.7606, 63.3547", \
             "-2.28404, -0.51625, 3.1526, 10.4077, 21.4704, 37.0666, 58.579", \
             "-7.19316, -5.45037, -1.88521, 5.25415, 16.3169, 31.6712, 52.8568", \
-            "-12.1787, -10.4893, -7.06144, -0.144115, 10.9957, 26.6389, 47.5706", \
-            "-14.4593, -12.8532, -9.67948, -3.16597, 7.4485, 23.3612, 44.6373" \
+            "-12.1787, -10.4782, -7.06144, -0.144115, 10.9957, 26.6389, 47.5706", \
+            "-14.4593, -12.8532, -9.67948, -3.16597, 7.4485, 23.3612, 44.6479" \
           );
         }
 
@@ -676,11 +676,11 @@ library (igra_asap7_R_SS_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.495321;
-      rise_capacitance : 0.495321;
-      rise_capacitance_range (0.352975, 0.495321);
-      fall_capacitance : 0.489581;
-      fall_capacitance_range (0.333773, 0.489581);
+      capacitance : 0.490473;
+      rise_capacitance : 0.489879;
+      rise_capacitance_range (0.348892, 0.489879);
+      fall_capacitance : 0.490473;
+      fall_capacitance_range (0.333748, 0.490473);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -755,13 +755,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.5146, 26.4021, 22.4082, 16.7644, 10.4704, 2.79482, -7.87863", \
-            "29.8416, 27.7291, 23.7352, 18.0915, 11.7975, 4.12184, -6.62562", \
-            "32.3528, 30.2403, 26.2464, 20.6027, 14.2837, 6.46977, -4.46717", \
-            "37.3883, 35.2758, 31.2819, 25.6132, 18.9927, 10.8656, -0.394459", \
-            "46.6815, 44.544, 40.5501, 34.5696, 27.1636, 18.2843, 6.44732", \
-            "60.3309, 58.1934, 54.1996, 47.8762, 39.6621, 29.6275, 16.8311", \
-            "81.306, 79.1685, 75.0906, 68.3914, 59.3566, 48.0399, 33.621" \
+            "30.3348, 28.212, 24.1882, 18.4034, 12.0218, 4.35448, -6.2379", \
+            "31.8148, 29.692, 25.6682, 19.8834, 13.5018, 5.8345, -4.80017", \
+            "34.4803, 32.3574, 28.3337, 22.5489, 16.1673, 8.42043, -2.342", \
+            "39.6394, 37.5166, 33.4928, 27.6806, 21.0684, 13.0406, 2.01235", \
+            "49.2415, 47.1187, 43.0646, 36.987, 29.6037, 20.813, 9.25487", \
+            "63.2617, 61.1389, 57.0848, 50.7708, 42.5749, 32.6882, 20.0556", \
+            "84.6149, 82.467, 78.3615, 71.6799, 62.6675, 51.432, 37.2651" \
           );
         }
 
@@ -769,13 +769,13 @@ library (igra_asap7_R_SS_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.6721, 12.541, 8.22151, 0.387078, -12.486, -30.6726, -55.3574", \
-            "16.2546, 14.1235, 9.77899, 1.94456, -10.8471, -28.9782, -53.663", \
-            "19.1745, 17.0434, 12.6989, 4.8228, -7.84737, -25.9785, -50.6632", \
-            "24.298, 22.1669, 17.888, 9.94572, -2.67567, -20.8526, -45.7727", \
-            "33.4504, 31.3193, 27.0153, 18.9607, 6.18923, -12.3965, -38.4309", \
-            "45.5404, 43.4093, 39.1053, 30.9545, 18.0818, -0.886922, -28.1817", \
-            "60.4073, 58.2762, 53.9722, 45.8828, 32.9035, 13.8735, -14.3463" \
+            "25.3138, 23.1206, 18.668, 10.0927, -3.4819, -22.8217, -48.7561", \
+            "26.7406, 24.5474, 20.0699, 11.4945, -2.08008, -21.317, -47.2513", \
+            "29.5137, 27.3205, 22.8429, 14.218, 0.734251, -18.4319, -44.3662", \
+            "34.5065, 32.3133, 27.8107, 19.1857, 5.77455, -13.3205, -39.4374", \
+            "43.787, 41.5938, 37.0912, 28.5594, 15.1482, -4.14418, -31.1421", \
+            "57.136, 54.9428, 50.4933, 41.9615, 28.4549, 8.79299, -19.4528", \
+            "74.1069, 71.994, 67.6385, 59.2514, 45.7198, 25.9515, -3.15163" \
           );
         }
 

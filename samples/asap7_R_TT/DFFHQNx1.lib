@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_TT_DFFHQNx1) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.468923;
-      rise_capacitance : 0.468923;
-      rise_capacitance_range (0.468427, 0.468923);
-      fall_capacitance : 0.46763;
-      fall_capacitance_range (0.467513, 0.46763);
+      capacitance : 0.470353;
+      rise_capacitance : 0.470353;
+      rise_capacitance_range (0.468417, 0.470353);
+      fall_capacitance : 0.468499;
+      fall_capacitance_range (0.467507, 0.468499);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.2131, 27.5256, 28.9341, 34.6258, 46.8333, 64.4269, 87.9788" \
+            "27.2131, 27.5256, 28.9341, 40.016, 80.0212, 160.012, 320.051" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.0359, 26.3807, 28.696, 36.2319, 48.2383, 64.3402, 86.1627" \
+            "26.0359, 26.3807, 28.696, 41.9572, 81.9142, 161.942, 321.916" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_DFFHQNx1) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "36.1719, 36.4219, 37.7344, 42.2398, 52.6181, 72.5015, 99.4006" \
+            "36.1719, 36.4219, 37.7344, 42.2291, 80.0311, 160.015, 320.057" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.3242, 20.5854, 25.1865, 33.8023, 46.1829, 62.7031, 84.613" \
+            "19.3242, 20.5854, 25.1599, 41.9227, 81.9364, 161.951, 321.966" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_TT_DFFHQNx1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.542777;
-      rise_capacitance : 0.542777;
-      rise_capacitance_range (0.4997, 0.542777);
-      fall_capacitance : 0.539724;
-      fall_capacitance_range (0.438624, 0.539724);
+      capacitance : 0.541424;
+      rise_capacitance : 0.540914;
+      rise_capacitance_range (0.440061, 0.540914);
+      fall_capacitance : 0.541424;
+      fall_capacitance_range (0.439601, 0.541424);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_TT_DFFLQx4) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_TT_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.473571;
-      rise_capacitance : 0.473571;
-      rise_capacitance_range (0.471439, 0.473571);
-      fall_capacitance : 0.472076;
-      fall_capacitance_range (0.471967, 0.472076);
+      capacitance : 0.473627;
+      rise_capacitance : 0.473627;
+      rise_capacitance_range (0.471451, 0.473627);
+      fall_capacitance : 0.472489;
+      fall_capacitance_range (0.47068, 0.472489);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.4761, 21.6724, 25.5808, 33.6315, 45.3869, 61.4719, 82.6367" \
+            "20.4761, 21.6724, 25.5669, 40.0348, 80.0133, 160.003, 320.003" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "48.0888, 48.0354, 48.0318, 50.5724, 60.2706, 77.8497, 103.374" \
+            "48.0888, 48.0354, 48.0318, 50.5528, 81.9109, 161.919, 321.951" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_DFFLQx4) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.6, 22.0603, 26.2184, 34.526, 46.6706, 63.0273, 84.4709" \
+            "20.6, 22.0603, 26.2184, 40.0118, 80.0031, 160.005, 320.017" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "46.3718, 46.5565, 47.8446, 53.1544, 66.4564, 88.9874, 122.644" \
+            "46.3718, 46.5565, 47.8446, 53.1544, 81.9235, 161.964, 321.964" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_TT_DFFLQx4) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.53642;
-      rise_capacitance : 0.53605;
-      rise_capacitance_range (0.494994, 0.53605);
-      fall_capacitance : 0.53642;
-      fall_capacitance_range (0.433143, 0.53642);
+      capacitance : 0.537907;
+      rise_capacitance : 0.537907;
+      rise_capacitance_range (0.432486, 0.537907);
+      fall_capacitance : 0.5376;
+      fall_capacitance_range (0.432526, 0.5376);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

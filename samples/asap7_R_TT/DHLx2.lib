@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_TT_DHLx2) {
   delay_model : table_lookup;
@@ -273,11 +273,11 @@ library (igra_asap7_R_TT_DHLx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.468343;
-      rise_capacitance : 0.468343;
-      rise_capacitance_range (0.468244, 0.468343);
+      capacitance : 0.468457;
+      rise_capacitance : 0.468457;
+      rise_capacitance_range (0.467971, 0.468457);
       fall_capacitance : 0.46759;
-      fall_capacitance_range (0.46693, 0.46759);
+      fall_capacitance_range (0.466726, 0.46759);
       max_transition : 320;
       clock : true;
       timing () {
@@ -287,7 +287,7 @@ library (igra_asap7_R_TT_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.3125, 20.875, 23.6586, 30.871, 42.5805, 59.5261, 81.5848" \
+            "20.3125, 20.875, 23.6586, 40.0383, 80.0141, 160.023, 320.004" \
           );
         }
 
@@ -299,7 +299,7 @@ library (igra_asap7_R_TT_DHLx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.1406, 29.6406, 31.8281, 38.236, 50.7341, 71.1765, 97.4725" \
+            "29.1406, 29.6406, 31.8281, 40.0208, 80.031, 160.046, 320.005" \
           );
         }
 
@@ -311,9 +311,9 @@ library (igra_asap7_R_TT_DHLx2) {
       related_ground_pin : VSS;
       capacitance : 0.529583;
       rise_capacitance : 0.529583;
-      rise_capacitance_range (0.490671, 0.529583);
-      fall_capacitance : 0.524441;
-      fall_capacitance_range (0.428664, 0.524441);
+      rise_capacitance_range (0.428606, 0.529583);
+      fall_capacitance : 0.52444;
+      fall_capacitance_range (0.428421, 0.52444);
       max_transition : 320;
       timing () {
         related_pin : "CLK";

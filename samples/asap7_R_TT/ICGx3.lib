@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_TT_ICGx3) {
   delay_model : table_lookup;
@@ -283,9 +283,9 @@ library (igra_asap7_R_TT_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 0.421524;
       rise_capacitance : 0.421524;
-      rise_capacitance_range (0.256243, 0.421524);
-      fall_capacitance : 0.418869;
-      fall_capacitance_range (0.255614, 0.418869);
+      rise_capacitance_range (0.256411, 0.421524);
+      fall_capacitance : 0.41887;
+      fall_capacitance_range (0.255507, 0.41887);
       max_transition : 320;
       clock_gate_enable_pin : true;
       timing () {
@@ -423,11 +423,11 @@ library (igra_asap7_R_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.412323;
+      capacitance : 0.412463;
       rise_capacitance : 0.412323;
-      rise_capacitance_range (0.328879, 0.412323);
-      fall_capacitance : 0.411614;
-      fall_capacitance_range (0.328373, 0.411614);
+      rise_capacitance_range (0.329686, 0.412323);
+      fall_capacitance : 0.412463;
+      fall_capacitance_range (0.329264, 0.412463);
       max_transition : 320;
       clock_gate_test_pin : true;
       timing () {
@@ -580,14 +580,14 @@ library (igra_asap7_R_TT_ICGx3) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "13.5156, 15.7656, 20.7574, 28.1393, 38.1612, 50.8856, 67.4329" \
+            "13.5156, 15.7656, 20.7656, 40.0156, 80.0156, 160.016, 320.016" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30, 31.7499, 35.5207, 44.7814, 58.7997, 76.5655, 96.384" \
+            "30, 31.763, 35.5622, 44.7591, 81.9235, 161.971, 321.936" \
           );
         }
 
@@ -599,7 +599,7 @@ library (igra_asap7_R_TT_ICGx3) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.6094, 20.2344, 21.9844, 30.3078, 42.3051, 55.9742, 73.0489" \
+            "19.6094, 20.2344, 22.0139, 41.9478, 81.9113, 161.967, 321.927" \
           );
         }
 

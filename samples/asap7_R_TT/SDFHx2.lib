@@ -3,8 +3,8 @@
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
   Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_R_TT_SDFHx2) {
   delay_model : table_lookup;
@@ -212,11 +212,11 @@ library (igra_asap7_R_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45927;
-      rise_capacitance : 0.45927;
-      rise_capacitance_range (0.45778, 0.45927);
-      fall_capacitance : 0.458;
-      fall_capacitance_range (0.456727, 0.458);
+      capacitance : 0.460097;
+      rise_capacitance : 0.460097;
+      rise_capacitance_range (0.457839, 0.460097);
+      fall_capacitance : 0.45804;
+      fall_capacitance_range (0.456714, 0.45804);
       max_transition : 320;
       clock : true;
       timing () {
@@ -226,14 +226,14 @@ library (igra_asap7_R_TT_SDFHx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "36.7969, 36.8594, 37.0469, 39.3594, 48.215, 66.3938, 90.7923" \
+            "36.7969, 36.8594, 37.0469, 40.0469, 80.0469, 160.047, 320.047" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.2636, 28.382, 29.9509, 37.1254, 49.2202, 65.6727, 87.7955" \
+            "33.3361, 33.1296, 33.0112, 41.9574, 81.9706, 161.97, 321.994" \
           );
         }
 
@@ -245,14 +245,14 @@ library (igra_asap7_R_TT_SDFHx2) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "52.4219, 52.6094, 53.5469, 56.2344, 61.9844, 76.3421, 103.377" \
+            "52.5, 52.625, 53.5625, 56.25, 80.0469, 160.047, 320.047" \
           );
         }
 
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.032, 34.032, 35.301, 41.5192, 53.7759, 66.6542, 88.2791" \
+            "34.032, 34.032, 35.301, 41.9572, 81.9515, 161.961, 321.945" \
           );
         }
 
@@ -262,11 +262,11 @@ library (igra_asap7_R_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 1.03906;
-      rise_capacitance : 1.03906;
-      rise_capacitance_range (0.792193, 1.03906);
-      fall_capacitance : 1.03533;
-      fall_capacitance_range (0.834149, 1.03533);
+      capacitance : 1.03986;
+      rise_capacitance : 1.03986;
+      rise_capacitance_range (0.78815, 1.03986);
+      fall_capacitance : 1.03831;
+      fall_capacitance_range (0.834077, 1.03831);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -341,13 +341,13 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.4718, 15.5538, 12.5374, 9.24921, 5.50576, 0.797435, -5.43678", \
-            "18.497, 16.5791, 13.5376, 10.2494, 6.506, 1.79767, -4.49043", \
-            "20.3111, 18.3931, 15.3239, 12.0107, 8.23298, 3.47646, -2.9098", \
-            "23.7245, 21.7816, 18.6285, 15.0981, 11.1279, 6.26073, -0.208548", \
-            "28.8919, 26.949, 23.7544, 19.8395, 15.4381, 10.2674, 3.67096", \
-            "37.04, 35.0971, 31.7855, 27.4308, 22.3047, 16.4334, 9.30413", \
-            "48.7315, 46.7445, 43.2722, 38.4358, 32.5493, 25.8788, 17.6867" \
+            "28.13, 26.0431, 21.8166, 14.9701, 5.50576, 0.797435, -5.43678", \
+            "29.8824, 27.7956, 23.569, 16.7226, 6.89619, 1.79767, -4.49043", \
+            "33.5168, 31.4299, 27.2034, 20.3569, 10.5305, 3.47646, -2.9098", \
+            "39.9613, 37.8744, 33.6479, 26.8014, 16.9751, 6.26073, -0.208548", \
+            "49.216, 47.1291, 42.9026, 36.0561, 26.2297, 12.6887, 3.67096", \
+            "62.2332, 60.1463, 55.9198, 49.0734, 39.247, 25.6503, 9.30413", \
+            "79.5651, 77.4514, 73.2249, 66.3534, 56.527, 42.9016, 25.4102" \
           );
         }
 
@@ -355,13 +355,13 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.7021, 9.64233, 5.43998, -1.57244, -11.7007, -25.1502, -41.8162", \
-            "13.3235, 11.2637, 7.02337, 0.0109426, -9.95928, -23.4088, -40.0748", \
-            "16.1314, 14.0717, 9.80291, 2.89258, -6.99823, -20.4478, -37.2318", \
-            "21.311, 19.2263, 15.0305, 8.12019, -1.68652, -15.3672, -32.7867", \
-            "29.6742, 27.5894, 23.3937, 16.4404, 6.51121, -7.64934, -26.3319", \
-            "41.2208, 39.1361, 35.0372, 28.0503, 18.0476, 3.58511, -16.2133", \
-            "56.7631, 54.7477, 50.7225, 43.8409, 33.7573, 19.1723, -1.39142" \
+            "37.6842, 35.7221, 32.3693, 28.4457, 24.3689, 19.6777, 13.6165", \
+            "39.4405, 37.4783, 34.1256, 30.2019, 26.1252, 21.434, 15.3478", \
+            "43.0408, 41.0787, 37.7259, 33.8023, 29.7255, 25.0343, 18.9032", \
+            "49.7246, 47.7624, 44.4097, 40.4861, 36.4986, 31.7719, 25.5643", \
+            "59.6134, 57.6512, 54.2735, 50.4239, 46.4364, 41.6847, 35.418", \
+            "73.7698, 71.8076, 68.4299, 64.5202, 60.5038, 55.7522, 49.4604", \
+            "92.7692, 90.8071, 87.4294, 83.4507, 79.202, 74.4503, 68.1109" \
           );
         }
 
@@ -439,12 +439,12 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-9.01072, -7.72167, -6.01057, -3.78119, -0.791529, 3.26536, 8.66366", \
-            "-9.97653, -8.71248, -7.00137, -4.8022, -1.81255, 2.31462, 7.71292", \
-            "-11.7167, -10.4526, -8.74151, -6.54234, -3.47009, 0.657073, 6.24758", \
-            "-14.574, -13.1822, -11.3945, -9.19534, -6.12309, -1.94849, 3.70001", \
-            "-18.9972, -17.6054, -15.5772, -13.0792, -9.81814, -5.5178, 0.130698", \
-            "-25.6256, -24.128, -21.9047, -19.0873, -15.4378, -10.79, -4.86765", \
+            "-8.28653, -6.49815, -2.71642, 3.23026, 11.3169, 22.2215, 36.1623", \
+            "-9.97653, -8.29292, -4.51119, 1.41049, 9.5494, 20.454, 34.3948", \
+            "-11.7167, -10.4526, -8.23935, -2.31767, 5.82124, 16.7259, 30.7269", \
+            "-14.574, -13.1822, -11.3945, -8.92077, -0.781864, 10.2767, 24.2777", \
+            "-18.9972, -17.6054, -15.5772, -13.0792, -9.81814, 0.71366, 14.8901", \
+            "-25.6256, -24.128, -21.9047, -19.0873, -15.4378, -10.79, 2.178", \
             "-34.3903, -32.8927, -30.4993, -27.5421, -23.6837, -18.6632, -12.1761" \
           );
         }
@@ -469,11 +469,11 @@ library (igra_asap7_R_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.500251;
-      rise_capacitance : 0.497664;
-      rise_capacitance_range (0.34153, 0.497664);
-      fall_capacitance : 0.500251;
-      fall_capacitance_range (0.353079, 0.500251);
+      capacitance : 0.502109;
+      rise_capacitance : 0.495159;
+      rise_capacitance_range (0.340736, 0.495159);
+      fall_capacitance : 0.502109;
+      fall_capacitance_range (0.345001, 0.502109);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -549,12 +549,12 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "22.1331, 20.1639, 16.8481, 13.0804, 9.30011, 4.97061, -0.696737", \
-            "23.3408, 21.3715, 18.0557, 14.288, 10.5077, 6.13219, 0.392185", \
-            "25.7688, 23.7995, 20.4837, 16.716, 12.7831, 8.27414, 2.36061", \
-            "30.6178, 28.6485, 25.3914, 21.4031, 17.0505, 12.2039, 6.04198", \
-            "38.3938, 36.4246, 33.1424, 28.8009, 23.8249, 18.3932, 11.7478", \
-            "49.853, 47.8838, 44.5384, 39.8679, 34.2363, 27.7949, 20.1702", \
-            "66.3451, 64.3416, 60.7844, 55.7682, 49.4856, 42.3067, 33.5511" \
+            "23.4702, 21.4911, 18.1546, 14.3833, 10.5483, 6.13219, 0.392185", \
+            "25.9768, 23.9976, 20.6611, 16.8898, 12.9453, 8.4253, 2.50547", \
+            "30.8986, 28.9195, 25.6282, 21.6202, 17.3297, 12.4846, 6.34277", \
+            "38.751, 36.7719, 33.4806, 29.1372, 24.1662, 18.7775, 12.1972", \
+            "50.3384, 48.3592, 44.9834, 40.2915, 34.6448, 28.2774, 20.7497", \
+            "66.7403, 64.7611, 61.2221, 56.2119, 49.9245, 42.7638, 34.0611" \
           );
         }
 
@@ -562,13 +562,13 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.4756, 8.45945, 4.57541, -1.79343, -11.1078, -23.7673, -39.9196", \
-            "12.0382, 10.022, 6.11301, -0.255839, -9.46957, -22.1291, -38.2814", \
-            "14.8612, 12.845, 8.91098, 2.60187, -6.61187, -19.2714, -35.4487", \
-            "19.8531, 17.837, 13.903, 7.55521, -1.65853, -14.4468, -30.944", \
-            "27.8359, 25.8198, 21.8538, 15.3968, 6.1071, -7.0925, -24.4719", \
-            "38.6437, 36.6276, 32.7226, 26.1806, 16.8647, 3.37677, -14.9645", \
-            "52.3609, 50.3448, 46.5345, 40.128, 30.8121, 17.3242, -1.65334" \
+            "16.2145, 14.1607, 9.93914, 3.06308, -6.79629, -20.2887, -37.1779", \
+            "17.6653, 15.6115, 11.39, 4.4889, -5.29611, -18.7886, -35.6209", \
+            "20.1742, 18.1204, 13.8739, 6.97282, -2.72825, -16.1375, -33.0489", \
+            "24.5768, 22.523, 18.2764, 11.3754, 1.67429, -11.76, -28.9182", \
+            "32.0671, 29.9883, 25.7417, 18.8407, 9.04642, -4.70053, -22.6722", \
+            "42.5197, 40.4409, 36.3028, 29.3548, 19.5093, 5.39832, -13.5234", \
+            "56.3748, 54.3588, 50.3211, 43.5403, 33.6379, 19.4483, -0.356826" \
           );
         }
 
@@ -646,13 +646,13 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-12.1133, -10.7487, -9.05405, -7.13523, -4.60506, -1.05566, 3.77865", \
-            "-13.3469, -11.9823, -10.2877, -8.36885, -5.75019, -2.1326, 2.75191", \
+            "-12.0444, -10.7055, -9.03323, -7.09715, -4.53122, -0.879115, 3.97393", \
+            "-13.3469, -11.9823, -10.2877, -8.36885, -5.75019, -2.1326, 2.81391", \
             "-15.7751, -14.4105, -12.7159, -10.6816, -7.94212, -4.1909, 0.852622", \
             "-20.313, -18.9484, -17.0416, -14.778, -11.7973, -7.85091, -2.62995", \
             "-27.3004, -25.7944, -23.6354, -20.9689, -17.5528, -13.2435, -7.83433", \
             "-37.2816, -35.6752, -33.2766, -30.2722, -26.4138, -21.4837, -15.4755", \
-            "-50.9522, -49.2777, -46.7197, -43.4439, -39.3845, -33.9635, -27.3179" \
+            "-50.7652, -49.2461, -46.7197, -43.4439, -39.3845, -33.9635, -27.3179" \
           );
         }
 
@@ -664,9 +664,9 @@ library (igra_asap7_R_TT_SDFHx2) {
             "2.23506, 4.03077, 7.71896, 13.6465, 21.8132, 32.7898, 46.983", \
             "-0.210969, 1.51243, 5.04287, 10.8918, 19.0585, 30.0351, 44.2033", \
             "-3.65444, -2.02238, 1.39144, 7.1835, 15.2744, 26.1637, 40.2794", \
-            "-8.33559, -6.73193, -3.41494, 2.3266, 10.5255, 21.5163, 35.6321", \
-            "-13.3753, -11.8337, -8.73081, -3.24918, 4.88165, 16.098, 30.1685", \
-            "-17.6812, -16.2643, -13.486, -8.6495, -1.04171, 10.1457, 24.6741" \
+            "-8.25878, -6.61945, -3.37011, 2.3266, 10.5255, 21.5163, 35.6321", \
+            "-13.3375, -11.7905, -8.73081, -3.24918, 4.88165, 16.098, 30.1685", \
+            "-17.6812, -16.2643, -13.486, -8.6495, -1.04171, 10.1457, 24.7766" \
           );
         }
 
@@ -676,11 +676,11 @@ library (igra_asap7_R_TT_SDFHx2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.540817;
-      rise_capacitance : 0.540817;
-      rise_capacitance_range (0.370581, 0.540817);
-      fall_capacitance : 0.53499;
-      fall_capacitance_range (0.356066, 0.53499);
+      capacitance : 0.535959;
+      rise_capacitance : 0.533393;
+      rise_capacitance_range (0.371537, 0.533393);
+      fall_capacitance : 0.535959;
+      fall_capacitance_range (0.356987, 0.535959);
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -755,13 +755,13 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.0953, 15.1508, 12.0776, 8.77174, 4.93128, 0.14047, -6.26632", \
-            "18.2654, 16.3208, 13.2476, 9.94179, 6.10133, 1.23942, -5.26006", \
-            "20.5866, 18.6421, 15.5689, 12.2094, 8.23934, 3.2471, -3.46318", \
-            "25.2116, 23.267, 20.1513, 16.3459, 11.9738, 6.71484, -0.195474", \
-            "31.8694, 29.9249, 26.7208, 22.488, 17.5145, 11.7197, 4.52872", \
-            "41.7517, 39.8071, 36.3998, 31.769, 26.0382, 19.4712, 11.4697", \
-            "55.7851, 53.7412, 50.1266, 45.0455, 38.7855, 31.2951, 22.2376" \
+            "18.5077, 16.5534, 13.4006, 9.99492, 6.16629, 1.42857, -4.87996", \
+            "19.816, 17.8618, 14.684, 11.2783, 7.44963, 2.68691, -3.7084", \
+            "22.2344, 20.2801, 17.1023, 13.6548, 9.74956, 4.87939, -1.6503", \
+            "26.9466, 24.9923, 21.7895, 18.0016, 13.6986, 8.57261, 1.89934", \
+            "33.9527, 31.9984, 28.7337, 24.5025, 19.6245, 13.9926, 6.95885", \
+            "44.2702, 42.2896, 38.8717, 34.2341, 28.5851, 22.1899, 14.3577", \
+            "58.7214, 56.6929, 53.0938, 48.0352, 41.7599, 34.4057, 25.5335" \
           );
         }
 
@@ -769,13 +769,13 @@ library (igra_asap7_R_TT_SDFHx2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "8.23978, 6.21763, 2.41591, -4.04385, -13.4254, -26.0429, -42.154", \
-            "9.78494, 7.76279, 3.93339, -2.46217, -11.7728, -24.3904, -40.5265", \
-            "12.555, 10.5329, 6.70347, 0.368111, -8.88652, -21.5703, -37.7905", \
-            "17.7046, 15.6825, 11.809, 5.47365, -3.81932, -16.8262, -33.5721", \
-            "25.6306, 23.6085, 19.686, 13.2456, 3.87249, -9.61248, -27.4378", \
-            "36.4399, 34.4178, 30.4953, 23.9664, 14.5673, 0.858192, -18.0424", \
-            "50.5751, 48.5529, 44.7179, 38.189, 28.7611, 15.0208, -4.39417" \
+            "14.9838, 12.9366, 8.72013, 1.84509, -8.07784, -21.5626, -38.4389", \
+            "16.4484, 14.4013, 10.1848, 3.30976, -6.54616, -20.0309, -36.9072", \
+            "19.1801, 17.108, 12.8915, 6.01647, -3.727, -17.1396, -34.1334", \
+            "24.2844, 22.2123, 17.9958, 11.2021, 1.45865, -12.0516, -29.5636", \
+            "33.068, 30.9959, 26.7794, 19.9233, 10.1398, -3.78849, -22.4159", \
+            "45.2543, 43.1822, 39.0801, 32.1437, 22.2514, 8.06642, -11.595", \
+            "61.5721, 59.5731, 55.5706, 48.7691, 38.8179, 24.3573, 4.11644" \
           );
         }
 

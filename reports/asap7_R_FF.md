@@ -4,14 +4,15 @@
 - conditions: 0 C, 0.77 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 20569
-- answered from cache: 0
-- ngspice solve time (s): 6690.4
-- Newton iterations per time point: 2.83
-- heavy runs (over 8 iterations per time point): 30
-- wall time (s): 1255.4
-- jobs: 6
-- stage wall times (s): recognise 1.5, confirm 23.1, capacitance 9.8, delay tables 146.0, constraint tables 1070.3
+- transients simulated: 1650
+- answered from cache: 27105
+- ngspice solve time (s): 302.3
+- Newton iterations per time point: 2.74
+- heavy runs (over 8 iterations per time point): 0
+- wall time (s): 58.6
+- jobs: 8
+- stage wall times (s): recognise 0.9, confirm 0.9, capacitance 0.2, delay tables 2.9, constraint tables 42.0
+- constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
@@ -24,7 +25,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 | cell_rise | 41 | 3.6 % | 29.7 % |
 | fall_capacitance | 39 | 2.1 % | 14.5 % |
 | fall_transition | 42 | 2.5 % | 18.5 % |
-| rise_capacitance | 39 | 1.4 % | 15.8 % |
+| rise_capacitance | 39 | 1.5 % | 15.8 % |
 | rise_transition | 41 | 1.6 % | 33.2 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
@@ -32,14 +33,14 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
 | hold_falling | 4 | 20.2 % | 3.50 | 9 |
-| hold_rising | 34 | 18.6 % | 3.67 | 11 |
-| min_pulse_width | 27 | 29.4 % | 7.99 | 14 |
-| non_seq_hold_rising | 6 | 27.4 % | 4.31 | 10 |
-| non_seq_setup_rising | 6 | 37.3 % | 4.26 | 10 |
-| recovery_rising | 4 | 15.6 % | 3.05 | 8 |
-| removal_rising | 4 | 8.6 % | 5.09 | 12 |
+| hold_rising | 34 | 18.6 % | 3.66 | 11 |
+| min_pulse_width | 27 | 0.7 % | 7.80 | 13 |
+| non_seq_hold_rising | 6 | 27.4 % | 8.96 | 17 |
+| non_seq_setup_rising | 6 | 34.4 % | 9.24 | 23 |
+| recovery_rising | 4 | 14.4 % | 11.61 | 30 |
+| removal_rising | 4 | 6.3 % | 12.29 | 33 |
 | setup_falling | 4 | 13.6 % | 5.31 | 12 |
-| setup_rising | 34 | 11.4 % | 4.06 | 12 |
+| setup_rising | 34 | 9.9 % | 4.04 | 12 |
 
 Error per grid point, all tables of each kind:
 
@@ -73,8 +74,8 @@ fall_transition (2058 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_capacitance (39 points)
-      0–2 % | ##########################               25
-      2–5 % | ############                             12
+      0–2 % | #########################                24
+      2–5 % | #############                            13
      5–10 % | #                                        1
     10–20 % | #                                        1
     20–50 % |                                          0
@@ -96,9 +97,9 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 |---|---|---|---|
 | cell_fall | 9 | 50.0 % | 65.7 % |
 | cell_rise | 8 | 46.1 % | 63.3 % |
-| fall_capacitance | 4 | 48.4 % | 54.7 % |
+| fall_capacitance | 4 | 48.5 % | 54.8 % |
 | fall_transition | 9 | 36.8 % | 56.3 % |
-| rise_capacitance | 4 | 48.4 % | 55.1 % |
+| rise_capacitance | 4 | 48.5 % | 55.0 % |
 | rise_transition | 8 | 36.9 % | 56.1 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
@@ -106,11 +107,11 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
 | hold_rising | 4 | 66.9 % | 4.08 | 10 |
-| min_pulse_width | 8 | 65.8 % | 7.05 | 14 |
-| non_seq_hold_falling | 6 | 70.7 % | 4.98 | 10 |
-| non_seq_setup_falling | 6 | 52.7 % | 4.94 | 10 |
-| recovery_rising | 4 | 53.1 % | 4.08 | 9 |
-| removal_rising | 4 | 65.5 % | 5.27 | 13 |
+| min_pulse_width | 8 | 4.1 % | 8.39 | 13 |
+| non_seq_hold_falling | 6 | 70.7 % | 10.29 | 18 |
+| non_seq_setup_falling | 6 | 52.3 % | 10.07 | 22 |
+| recovery_rising | 4 | 53.3 % | 12.24 | 30 |
+| removal_rising | 4 | 63.3 % | 12.49 | 28 |
 | setup_rising | 4 | 63.6 % | 4.82 | 13 |
 
 Error per grid point, all tables of each kind:
@@ -162,30 +163,30 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.37 %, fall transition 0.83 %, rise delay 2.35 %, rise transition 0.87 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.03 %, fall transition 1.21 %, rise delay 0.89 %, rise transition 0.99 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.30 % |
-| AND2x2 | A->Y | 68.2 | 64.8 | 0.23 % |
-| AND2x2 | B->Y | 172 | 2.78 | 0.56 % |
-| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.13 % |
-| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.11 % |
-| OAI21xp5 | B->Y | 318 | 1.99 | 1.10 % |
-| BUFx2 | A->Y | 5.73 | 22.2 | 0.25 % |
-| NOR2xp33 | A->Y | 55.1 | 21.8 | 0.07 % |
-| AOI21xp5 | A2->Y | 21 | 0.665 | 0.32 % |
-| AND2x2 | B->Y | 11.2 | 25.9 | 0.48 % |
-| OAI21xp5 | B->Y | 98.2 | 8.31 | 2.35 % |
-| DFFLQx4 | CLK->Q | 7.88 | 20 | 0.63 % |
-| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.39 % |
-| NAND2xp5 | B->Y | 7.63 | 11 | 0.11 % |
-| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.35 % |
-| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.11 % |
-| NAND2xp5 | A->Y | 8.91 | 0.386 | 0.54 % |
-| DLLx1 | D->Q | 9.29 | 4.29 | 0.68 % |
-| DLLx1 | D->Q | 31.8 | 22.6 | 0.15 % |
-| AND2x2 | B->Y | 32 | 13.3 | 0.83 % |
+| SDFHx2 | CLK->QN | 31.1 | 32.7 | 0.85 % |
+| OAI21xp5 | A1->Y | 172 | 0.695 | 0.94 % |
+| ASYNC_DFFHx1 | SET->QN when !CLK * !D * RESET | 6.47 | 29.7 | 0.09 % |
+| ICGx3 | CLK->GCLK when !ENA * !SE | 34.4 | 50.4 | 0.36 % |
+| XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.03 % |
+| XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.40 % |
+| NAND2xp5 | A->Y | 8.65 | 2.23 | 0.48 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.19 % |
+| XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.34 % |
+| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.17 % |
+| AND2x2 | A->Y | 7.63 | 43.9 | 0.35 % |
+| DLLx1 | D->Q | 52.8 | 17.2 | 0.61 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.81 % |
+| NOR2xp33 | B->Y | 8.91 | 0.386 | 0.99 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 0.87 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.27 % |
+| AOI21xp5 | A2->Y | 32 | 3.31 | 0.61 % |
+| DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 0.54 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.21 % |
+| DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.35 % |
 
 ## Tables
 
@@ -199,13 +200,13 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 170 | 17.7 % | 94.7 % |
 | DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 167 | 47.8 % | 102.1 % |
 | DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 160 | 11.5 % | 41.1 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 58 | 35.7 % | 81.7 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 60 | 32.0 % | 79.0 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 53 | 23.0 % | 78.4 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 58 | 35.8 % | 79.5 % |
-| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 2.2 % | 2.2 % |
-| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 65 | 0.9 % | 6.7 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 51 | 0.7 % | 12.1 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 64 | 0.6 % | 6.5 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 51 | 0.7 % | 5.5 % |
+| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 2.1 % | 2.1 % |
+| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 4.3 % | 5.0 % |
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 1.6 % | 3.9 % |
@@ -215,13 +216,13 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 214 | 11.6 % | 84.8 % |
 | DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 190 | 12.9 % | 146.0 % |
 | DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 203 | 21.6 % | 76.0 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 60 | 37.6 % | 83.3 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 47 | 8.7 % | 75.1 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 59 | 35.4 % | 82.8 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 56 | 7.0 % | 70.6 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 69 | 1.4 % | 7.6 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 36 | 0.6 % | 2.3 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 67 | 1.7 % | 5.9 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 50 | 0.7 % | 7.0 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
-| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | DFFLQx4 | pin D | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | DHLx2 | CLK->Q rising_edge | cell_rise | 7×7 | 49 | 4.6 % | 11.0 % |
 | DHLx2 | CLK->Q rising_edge | rise_transition | 7×7 | 49 | 1.6 % | 2.5 % |
@@ -235,11 +236,11 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 318 | 6.1 % | 27.8 % |
 | DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 151 | 20.2 % | 149.1 % |
 | DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 142 | 20.3 % | 72.5 % |
-| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 58 | 43.3 % | 83.1 % |
-| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 57 | 29.4 % | 79.4 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 65 | 1.7 % | 5.5 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 64 | 1.7 % | 5.1 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
-| DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.1 % | 4.1 % |
+| DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.0 % | 4.0 % |
 | DHLx2 | pin D | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
 | DLLx1 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 3.7 % | 5.1 % |
 | DLLx1 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 1.8 % | 2.6 % |
@@ -253,8 +254,8 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 261 | 23.4 % | 134.4 % |
 | DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 137 | 37.8 % | 79.7 % |
 | DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 151 | 16.3 % | 64.8 % |
-| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 52 | 33.7 % | 76.6 % |
-| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 60 | 38.7 % | 80.0 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 48 | 0.7 % | 3.6 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 44 | 0.7 % | 11.7 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 3.7 % | 3.7 % |
@@ -283,13 +284,13 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 133 | 15.0 % | 46.7 % |
 | ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 309 | 63.1 % | 96.3 % |
 | ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 133 | 15.0 % | 46.7 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 59 | 46.5 % | 86.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 37 | 15.4 % | 77.3 % |
-| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 54 | 40.9 % | 82.0 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 192 | 1.7 % | 6.4 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 130 | 0.7 % | 13.9 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 42 | 0.7 % | 9.4 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
-| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
-| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
+| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.2 % | 3.2 % |
 | ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
 | SDFHx2 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 4.1 % | 9.7 % |
@@ -300,49 +301,49 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 159 | 16.1 % | 90.0 % |
 | SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 139 | 5.9 % | 179.7 % |
 | SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 171 | 4.5 % | 27.1 % |
-| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 215 | 44.8 % | 100.7 % |
-| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 159 | 77.0 % | 243.5 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 354 | 5.9 % | 100.7 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 330 | 4.5 % | 27.1 % |
 | SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 178 | 29.5 % | 88.1 % |
 | SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 163 | 18.6 % | 64.8 % |
 | SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 151 | 17.6 % | 71.8 % |
 | SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 150 | 6.6 % | 22.4 % |
-| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 178 | 54.9 % | 131.8 % |
-| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 163 | 18.6 % | 64.8 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 329 | 35.9 % | 88.1 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 313 | 18.6 % | 64.8 % |
 | SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 217 | 6.5 % | 55.4 % |
 | SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 151 | 16.2 % | 128.4 % |
 | SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 211 | 6.8 % | 60.9 % |
 | SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 152 | 19.2 % | 119.5 % |
-| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 217 | 6.6 % | 60.6 % |
-| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 151 | 46.9 % | 160.2 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 428 | 6.9 % | 60.6 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 303 | 19.2 % | 119.5 % |
 | SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 189 | 18.4 % | 49.9 % |
 | SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 159 | 20.9 % | 93.9 % |
 | SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 191 | 16.1 % | 37.8 % |
 | SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 162 | 18.0 % | 78.8 % |
-| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 189 | 18.9 % | 49.9 % |
-| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 159 | 16.8 % | 65.8 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 380 | 18.9 % | 49.9 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 321 | 16.8 % | 65.8 % |
 | SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 220 | 10.1 % | 113.2 % |
 | SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 150 | 9.7 % | 96.0 % |
 | SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 216 | 8.0 % | 91.7 % |
 | SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 155 | 12.6 % | 116.5 % |
-| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 220 | 20.8 % | 109.4 % |
-| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 150 | 55.5 % | 201.8 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 436 | 11.8 % | 91.7 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 305 | 12.6 % | 116.5 % |
 | SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 185 | 35.4 % | 83.8 % |
 | SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 163 | 20.3 % | 66.6 % |
 | SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 185 | 30.5 % | 61.2 % |
 | SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 167 | 17.0 % | 64.6 % |
-| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 185 | 33.0 % | 83.8 % |
-| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 163 | 18.2 % | 66.6 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 54 | 27.3 % | 81.3 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 58 | 30.5 % | 78.5 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 64 | 5.0 % | 77.3 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 61 | 21.9 % | 78.3 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 370 | 33.0 % | 83.8 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 330 | 18.2 % | 66.6 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 244 | 4.1 % | 7.0 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 186 | 0.7 % | 2.3 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 265 | 1.7 % | 5.0 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 192 | 0.6 % | 7.0 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
-| SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
+| SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
-| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 2.7 % | 2.7 % |
-| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 0.9 % | 0.9 % |
-| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 0.7 % | 0.7 % |
+| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 2.5 % | 2.5 % |
+| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 1.5 % | 1.5 % |
+| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 1.6 % | 1.6 % |
+| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 2.0 % | 2.0 % |
 | SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 5.0 % | 10.9 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 2.1 % | 2.8 % |
@@ -386,34 +387,34 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 158 | 12.2 % | 79.8 % |
 | DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 170 | 38.1 % | 89.2 % |
 | DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 158 | 12.2 % | 79.8 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 143 | 9.1 % | 28.6 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 143 | 9.1 % | 28.6 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 206 | 10.0 % | 22.7 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 206 | 10.0 % | 22.7 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 207 | 43.5 % | 330.3 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 278 | 37.5 % | 130.1 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 485 | 37.5 % | 130.1 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 194 | 21.9 % | 35.4 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 177 | 111.5 % | 298.3 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 371 | 21.9 % | 35.4 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 156 | 22.1 % | 87.4 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 156 | 22.1 % | 87.4 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 293 | 7.3 % | 118.4 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 293 | 7.3 % | 118.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 182 | 5.8 % | 24.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 168 | 37.2 % | 115.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 350 | 5.8 % | 24.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 200 | 31.6 % | 86.7 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 274 | 27.4 % | 121.9 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 474 | 27.4 % | 121.9 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 61 | 29.4 % | 80.7 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 59 | 28.3 % | 77.2 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 57 | 14.7 % | 76.4 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 61 | 27.4 % | 76.6 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 53 | 24.3 % | 72.9 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 43 | 30.0 % | 81.5 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 49 | 19.4 % | 74.3 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 63 | 5.8 % | 71.2 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 700 | 10.2 % | 26.1 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 700 | 10.2 % | 26.1 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 661 | 5.4 % | 15.1 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 661 | 5.4 % | 15.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 447 | 42.6 % | 329.5 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 440 | 34.4 % | 123.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 887 | 34.4 % | 123.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 418 | 21.9 % | 35.4 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 352 | 112.0 % | 298.4 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 770 | 21.9 % | 35.4 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 438 | 18.7 % | 67.3 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 438 | 18.7 % | 67.3 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 543 | 7.3 % | 102.1 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 543 | 7.3 % | 102.1 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 468 | 5.1 % | 20.3 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 456 | 35.6 % | 113.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 924 | 5.1 % | 20.3 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 458 | 31.1 % | 86.4 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 529 | 27.4 % | 121.1 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 987 | 27.4 % | 121.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 68 | 1.9 % | 4.6 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 49 | 0.7 % | 6.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 65 | 1.7 % | 4.1 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 54 | 0.7 % | 9.2 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 48 | 0.7 % | 8.3 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 47 | 0.7 % | 15.2 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 48 | 0.7 % | 13.5 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 51 | 0.7 % | 5.3 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.4 % | 0.4 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.8 % | 0.8 % |
 | DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
@@ -464,42 +465,42 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 198 | 62.0 % | 162.4 % |
 | ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 202 | 71.7 % | 158.4 % |
 | ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 198 | 62.0 % | 162.4 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 193 | 61.8 % | 67.3 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 193 | 61.8 % | 67.3 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 210 | 65.2 % | 77.8 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 210 | 65.2 % | 77.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 276 | 17.6 % | 57.1 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 295 | 77.2 % | 167.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 571 | 77.2 % | 167.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 219 | 60.8 % | 73.5 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 203 | 103.8 % | 135.6 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 422 | 64.5 % | 73.5 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 207 | 44.4 % | 129.8 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 207 | 44.4 % | 129.8 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 306 | 65.8 % | 166.5 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 306 | 65.8 % | 166.5 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 209 | 52.7 % | 72.7 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 189 | 43.0 % | 86.9 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 398 | 52.7 % | 72.7 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 266 | 39.2 % | 55.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 288 | 76.9 % | 168.4 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 554 | 76.9 % | 168.4 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 53 | 65.7 % | 89.4 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 56 | 72.7 % | 86.4 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 48 | 67.1 % | 86.6 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 55 | 72.6 % | 86.5 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 46 | 62.8 % | 84.9 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 44 | 65.9 % | 95.4 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 40 | 52.9 % | 86.5 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 53 | 65.3 % | 85.1 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 484 | 61.9 % | 67.8 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 484 | 61.9 % | 67.8 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 469 | 62.8 % | 76.7 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 469 | 62.8 % | 76.7 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 508 | 17.6 % | 55.3 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 484 | 76.4 % | 162.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 992 | 76.4 % | 162.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 449 | 60.8 % | 73.5 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 484 | 102.8 % | 135.6 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 933 | 64.6 % | 73.5 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 716 | 44.8 % | 132.3 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 716 | 44.8 % | 132.3 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 755 | 63.8 % | 160.6 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 755 | 63.8 % | 160.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 495 | 52.3 % | 71.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 487 | 43.6 % | 87.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 982 | 52.3 % | 71.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 529 | 39.5 % | 56.1 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 555 | 76.9 % | 168.4 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1084 | 76.9 % | 168.4 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 64 | 4.1 % | 65.7 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 44 | 0.7 % | 72.9 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 69 | 7.5 % | 67.1 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 31 | 0.7 % | 72.6 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 65 | 4.0 % | 62.8 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 65 | 4.2 % | 65.9 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 65 | 4.1 % | 52.9 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 67 | 7.5 % | 65.4 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 45.5 % | 45.5 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 45.7 % | 45.7 % |
-| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 33.5 % | 33.5 % |
+| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 33.4 % | 33.4 % |
 | ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 33.9 % | 33.9 % |
-| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 51.3 % | 51.3 % |
-| ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 51.2 % | 51.2 % |
-| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 55.1 % | 55.1 % |
-| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 54.7 % | 54.7 % |
+| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 51.4 % | 51.4 % |
+| ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 51.3 % | 51.3 % |
+| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 55.0 % | 55.0 % |
+| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 54.8 % | 54.8 % |
 | INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 2.8 % | 4.3 % |
 | INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 1.3 % | 3.4 % |
 | INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 5.2 % | 25.8 % |

@@ -4,14 +4,15 @@
 - conditions: 100 C, 0.63 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 20387
-- answered from cache: 0
-- ngspice solve time (s): 5126.1
-- Newton iterations per time point: 2.78
-- heavy runs (over 8 iterations per time point): 28
-- wall time (s): 971.3
-- jobs: 6
-- stage wall times (s): recognise 1.3, confirm 23.0, capacitance 9.1, delay tables 142.3, constraint tables 791.4
+- transients simulated: 2394
+- answered from cache: 26463
+- ngspice solve time (s): 429.8
+- Newton iterations per time point: 2.74
+- heavy runs (over 8 iterations per time point): 0
+- wall time (s): 84.7
+- jobs: 8
+- stage wall times (s): recognise 0.7, confirm 0.5, capacitance 0.2, delay tables 1.6, constraint tables 55.6
+- constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
@@ -22,7 +23,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 |---|---|---|---|
 | cell_fall | 42 | 7.7 % | 23.5 % |
 | cell_rise | 41 | 6.5 % | 27.0 % |
-| fall_capacitance | 39 | 3.8 % | 14.7 % |
+| fall_capacitance | 39 | 3.6 % | 14.7 % |
 | fall_transition | 42 | 7.0 % | 10.1 % |
 | rise_capacitance | 39 | 2.6 % | 14.3 % |
 | rise_transition | 41 | 3.9 % | 30.4 % |
@@ -32,14 +33,14 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
 | hold_falling | 4 | 11.3 % | 3.44 | 12 |
-| hold_rising | 34 | 21.1 % | 3.76 | 13 |
-| min_pulse_width | 27 | 5.6 % | 8.39 | 16 |
-| non_seq_hold_rising | 6 | 21.2 % | 4.36 | 12 |
-| non_seq_setup_rising | 6 | 24.0 % | 4.41 | 12 |
-| recovery_rising | 4 | 13.9 % | 3.27 | 14 |
-| removal_rising | 4 | 5.5 % | 5.08 | 14 |
+| hold_rising | 34 | 21.1 % | 3.75 | 13 |
+| min_pulse_width | 27 | 2.4 % | 7.85 | 15 |
+| non_seq_hold_rising | 6 | 21.0 % | 9.89 | 21 |
+| non_seq_setup_rising | 6 | 21.3 % | 9.99 | 27 |
+| recovery_rising | 4 | 12.1 % | 11.88 | 34 |
+| removal_rising | 4 | 6.8 % | 12.07 | 34 |
 | setup_falling | 4 | 9.6 % | 5.27 | 12 |
-| setup_rising | 34 | 7.9 % | 3.83 | 16 |
+| setup_rising | 34 | 7.8 % | 3.81 | 16 |
 
 Error per grid point, all tables of each kind:
 
@@ -106,11 +107,11 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
 | hold_rising | 4 | 60.9 % | 3.97 | 9 |
-| min_pulse_width | 8 | 38.9 % | 7.20 | 15 |
-| non_seq_hold_falling | 6 | 48.1 % | 4.97 | 11 |
-| non_seq_setup_falling | 6 | 47.9 % | 4.90 | 11 |
-| recovery_rising | 4 | 25.5 % | 4.02 | 12 |
-| removal_rising | 4 | 37.8 % | 5.02 | 10 |
+| min_pulse_width | 8 | 4.1 % | 8.12 | 14 |
+| non_seq_hold_falling | 6 | 48.1 % | 10.26 | 22 |
+| non_seq_setup_falling | 6 | 46.4 % | 10.27 | 23 |
+| recovery_rising | 4 | 23.0 % | 12.17 | 27 |
+| removal_rising | 4 | 33.7 % | 12.70 | 28 |
 | setup_rising | 4 | 24.4 % | 4.06 | 9 |
 
 Error per grid point, all tables of each kind:
@@ -162,30 +163,30 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.08 %, fall transition 0.68 %, rise delay 1.22 %, rise transition 1.22 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.00 %, fall transition 2.00 %, rise delay 0.74 %, rise transition 1.19 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.18 % |
-| AND2x2 | A->Y | 68.2 | 64.8 | 0.16 % |
-| AND2x2 | B->Y | 172 | 2.78 | 0.66 % |
-| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.08 % |
-| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.01 % |
-| OAI21xp5 | B->Y | 318 | 1.99 | 1.22 % |
-| BUFx2 | A->Y | 5.73 | 22.2 | 0.09 % |
-| NOR2xp33 | A->Y | 55.1 | 21.8 | 0.00 % |
-| AOI21xp5 | A2->Y | 21 | 0.665 | 0.23 % |
-| AND2x2 | B->Y | 11.2 | 25.9 | 0.05 % |
-| OAI21xp5 | B->Y | 98.2 | 8.31 | 0.72 % |
-| DFFLQx4 | CLK->Q | 7.88 | 20 | 0.44 % |
-| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.07 % |
-| NAND2xp5 | B->Y | 7.63 | 11 | 0.02 % |
-| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.16 % |
-| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.06 % |
-| NAND2xp5 | A->Y | 8.91 | 0.386 | 0.68 % |
-| DLLx1 | D->Q | 9.29 | 4.29 | 0.36 % |
-| DLLx1 | D->Q | 31.8 | 22.6 | 0.03 % |
-| AND2x2 | B->Y | 32 | 13.3 | 0.30 % |
+| SDFHx2 | CLK->QN | 31.1 | 32.7 | 0.53 % |
+| OAI21xp5 | A1->Y | 172 | 0.695 | 0.82 % |
+| ASYNC_DFFHx1 | SET->QN when !CLK * !D * RESET | 6.47 | 29.7 | 0.01 % |
+| ICGx3 | CLK->GCLK when !ENA * !SE | 34.4 | 50.4 | 0.20 % |
+| XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.20 % |
+| XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.08 % |
+| NAND2xp5 | A->Y | 8.65 | 2.23 | 0.72 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.10 % |
+| XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.79 % |
+| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.20 % |
+| AND2x2 | A->Y | 7.63 | 43.9 | 0.07 % |
+| DLLx1 | D->Q | 52.8 | 17.2 | 0.36 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.45 % |
+| NOR2xp33 | B->Y | 8.91 | 0.386 | 1.25 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 1.08 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.13 % |
+| AOI21xp5 | A2->Y | 32 | 3.31 | 0.70 % |
+| DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 1.46 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 2.00 % |
+| DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.11 % |
 
 ## Tables
 
@@ -199,14 +200,14 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 170 | 11.1 % | 54.0 % |
 | DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 170 | 24.1 % | 110.8 % |
 | DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 173 | 10.3 % | 25.8 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 59 | 4.8 % | 61.0 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 3.9 % | 68.0 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 69 | 6.9 % | 57.0 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 59 | 2.9 % | 69.1 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 69 | 1.1 % | 4.8 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 47 | 1.4 % | 3.9 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 64 | 4.4 % | 6.9 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 55 | 0.7 % | 2.9 % |
 | DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
-| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
-| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
-| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
+| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.6 % | 3.6 % |
+| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 7.3 % | 8.3 % |
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 4.1 % | 7.5 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 7.6 % | 8.1 % |
@@ -215,14 +216,14 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 200 | 6.6 % | 71.8 % |
 | DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 164 | 6.2 % | 144.4 % |
 | DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 201 | 8.9 % | 66.1 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 60 | 8.1 % | 63.0 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 47 | 4.6 % | 60.4 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 11.2 % | 62.6 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 3.8 % | 53.4 % |
-| DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 62 | 1.7 % | 8.1 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 45 | 3.7 % | 4.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 65 | 3.6 % | 11.2 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 49 | 3.1 % | 4.2 % |
+| DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
 | DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 5.6 % | 5.6 % |
-| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.9 % | 4.9 % |
-| DFFLQx4 | pin D | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
+| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.4 % | 4.4 % |
+| DFFLQx4 | pin D | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
 | DHLx2 | CLK->Q rising_edge | cell_rise | 7×7 | 49 | 7.2 % | 11.9 % |
 | DHLx2 | CLK->Q rising_edge | rise_transition | 7×7 | 49 | 4.1 % | 5.6 % |
 | DHLx2 | CLK->Q rising_edge | cell_fall | 7×7 | 49 | 9.0 % | 13.2 % |
@@ -235,10 +236,10 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 332 | 5.1 % | 10.7 % |
 | DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 160 | 15.3 % | 178.7 % |
 | DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 150 | 13.8 % | 44.8 % |
-| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 59 | 8.5 % | 63.8 % |
-| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 68 | 13.9 % | 57.7 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 61 | 4.1 % | 8.5 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 67 | 8.9 % | 13.9 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
+| DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | DHLx2 | pin D | rise_capacitance | 1 | 1 | 6.6 % | 6.6 % |
 | DHLx2 | pin D | fall_capacitance | 1 | 1 | 6.4 % | 6.4 % |
 | DLLx1 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 6.0 % | 7.6 % |
@@ -253,8 +254,8 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 172 | 14.7 % | 227.5 % |
 | DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 144 | 20.4 % | 109.1 % |
 | DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 155 | 11.7 % | 71.1 % |
-| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 52 | 5.1 % | 65.7 % |
-| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 56 | 4.3 % | 69.7 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 56 | 0.7 % | 5.1 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 53 | 2.5 % | 4.3 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 5.1 % | 5.1 % |
@@ -283,13 +284,13 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 141 | 12.4 % | 29.8 % |
 | ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 295 | 72.7 % | 176.7 % |
 | ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 141 | 12.4 % | 29.8 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 67 | 17.2 % | 70.1 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 43 | 5.6 % | 63.5 % |
-| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 58 | 6.4 % | 73.9 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 207 | 4.1 % | 17.2 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 131 | 3.0 % | 5.6 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 50 | 0.7 % | 5.3 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
-| ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
+| ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
-| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
+| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 4.2 % | 4.2 % |
 | ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
 | SDFHx2 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 7.1 % | 10.9 % |
@@ -300,50 +301,50 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 158 | 14.8 % | 68.3 % |
 | SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 156 | 10.6 % | 113.9 % |
 | SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 160 | 4.7 % | 15.7 % |
-| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 189 | 31.4 % | 152.4 % |
-| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 158 | 72.1 % | 301.5 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 345 | 10.7 % | 152.4 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 318 | 4.7 % | 15.7 % |
 | SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 179 | 21.8 % | 86.0 % |
 | SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 162 | 24.4 % | 115.5 % |
 | SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 151 | 18.4 % | 104.5 % |
 | SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 155 | 6.7 % | 14.4 % |
-| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 179 | 33.9 % | 148.9 % |
-| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 162 | 24.4 % | 115.5 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 330 | 25.8 % | 104.5 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 317 | 24.4 % | 115.5 % |
 | SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 195 | 6.9 % | 99.0 % |
 | SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 162 | 8.1 % | 104.2 % |
 | SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 193 | 7.8 % | 97.9 % |
 | SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 149 | 10.1 % | 123.5 % |
-| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 195 | 6.8 % | 99.0 % |
-| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 162 | 29.4 % | 177.6 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 388 | 7.6 % | 99.0 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 311 | 10.1 % | 123.5 % |
 | SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 193 | 16.2 % | 89.0 % |
 | SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 173 | 29.9 % | 139.3 % |
 | SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 194 | 16.4 % | 94.1 % |
 | SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 172 | 39.5 % | 124.3 % |
-| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 193 | 16.2 % | 89.0 % |
-| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 173 | 29.9 % | 127.9 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 387 | 16.4 % | 94.1 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 345 | 29.9 % | 127.9 % |
 | SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 185 | 9.3 % | 108.3 % |
 | SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 157 | 6.9 % | 63.2 % |
 | SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 183 | 7.1 % | 110.8 % |
 | SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 147 | 15.4 % | 91.2 % |
-| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 185 | 7.9 % | 143.6 % |
-| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 157 | 37.8 % | 315.1 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 368 | 6.6 % | 110.8 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 304 | 15.4 % | 91.2 % |
 | SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 191 | 19.3 % | 98.6 % |
 | SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 166 | 29.7 % | 98.2 % |
 | SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 188 | 17.5 % | 88.6 % |
 | SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 175 | 37.5 % | 145.8 % |
-| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 191 | 19.8 % | 98.6 % |
-| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 166 | 29.7 % | 98.2 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 69 | 9.9 % | 60.1 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 58 | 10.1 % | 67.1 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 75 | 15.4 % | 55.1 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 69 | 12.7 % | 67.1 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 379 | 19.8 % | 98.6 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 341 | 29.7 % | 98.2 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 248 | 5.9 % | 9.9 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 194 | 0.9 % | 6.4 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 256 | 14.0 % | 15.6 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 187 | 9.7 % | 13.2 % |
 | SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 2.6 % | 2.6 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
-| SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
-| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 5.8 % | 5.8 % |
-| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 4.1 % | 4.1 % |
-| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 4.3 % | 4.3 % |
-| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 3.3 % | 3.3 % |
-| SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 5.9 % | 5.9 % |
+| SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 3.3 % | 3.3 % |
+| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 5.6 % | 5.6 % |
+| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 4.5 % | 4.5 % |
+| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
+| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 4.3 % | 4.3 % |
+| SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 5.8 % | 5.8 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 8.2 % | 12.0 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 4.5 % | 6.4 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 9.5 % | 11.9 % |
@@ -386,34 +387,34 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 168 | 11.2 % | 75.3 % |
 | DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 178 | 24.9 % | 119.8 % |
 | DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 168 | 11.2 % | 75.3 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 150 | 8.4 % | 19.1 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 150 | 8.4 % | 19.1 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 205 | 4.8 % | 17.3 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 205 | 4.8 % | 17.3 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 213 | 106.0 % | 187.7 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 302 | 25.5 % | 222.9 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 515 | 25.5 % | 222.9 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 178 | 16.3 % | 33.1 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 172 | 63.4 % | 391.1 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 350 | 16.3 % | 33.1 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 170 | 19.4 % | 80.4 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 170 | 19.4 % | 80.4 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 293 | 6.2 % | 77.2 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 293 | 6.2 % | 77.2 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 182 | 7.4 % | 15.6 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 168 | 22.6 % | 88.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 350 | 7.4 % | 15.6 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 214 | 29.6 % | 57.0 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 291 | 21.2 % | 202.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 505 | 21.2 % | 202.4 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 58 | 6.8 % | 58.6 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 58 | 2.6 % | 65.2 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 67 | 9.2 % | 54.1 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 55 | 5.4 % | 64.7 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 48 | 3.8 % | 61.1 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 44 | 4.5 % | 69.6 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 48 | 3.6 % | 60.7 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 70 | 4.4 % | 54.6 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 712 | 10.1 % | 42.1 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 712 | 10.1 % | 42.1 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 648 | 6.3 % | 13.9 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 648 | 6.3 % | 13.9 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 468 | 97.4 % | 183.6 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 559 | 22.5 % | 215.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 1027 | 22.5 % | 215.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 481 | 16.3 % | 33.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 452 | 63.4 % | 391.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 933 | 16.3 % | 33.1 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 452 | 14.0 % | 51.0 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 452 | 14.0 % | 51.0 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 535 | 7.4 % | 54.1 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 535 | 7.4 % | 54.1 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 476 | 8.0 % | 17.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 456 | 20.1 % | 96.7 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 932 | 8.0 % | 17.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 461 | 28.9 % | 54.2 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 545 | 21.0 % | 199.6 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 1006 | 21.0 % | 199.6 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 63 | 1.7 % | 6.9 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 47 | 1.7 % | 2.6 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 62 | 7.5 % | 9.6 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 43 | 0.7 % | 5.4 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 45 | 0.7 % | 3.8 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 39 | 0.7 % | 4.5 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 46 | 2.4 % | 3.6 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 61 | 1.8 % | 4.5 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 3.9 % | 3.9 % |
 | DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.4 % | 3.4 % |
@@ -464,38 +465,38 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 190 | 32.3 % | 141.1 % |
 | ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 199 | 89.4 % | 234.0 % |
 | ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 190 | 32.3 % | 141.1 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 176 | 27.6 % | 47.3 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 176 | 27.6 % | 47.3 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 203 | 40.5 % | 61.8 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 203 | 40.5 % | 61.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 288 | 40.7 % | 167.1 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 281 | 55.1 % | 112.6 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 569 | 55.1 % | 112.6 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 201 | 38.7 % | 52.5 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 198 | 101.7 % | 115.6 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 399 | 43.1 % | 58.2 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 218 | 23.4 % | 101.3 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 218 | 23.4 % | 101.3 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 289 | 35.1 % | 149.1 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 289 | 35.1 % | 149.1 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 203 | 29.9 % | 48.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 188 | 79.9 % | 186.5 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 391 | 29.9 % | 48.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 281 | 23.4 % | 159.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 294 | 53.1 % | 112.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 575 | 53.1 % | 112.6 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 44 | 38.2 % | 77.2 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 59 | 47.7 % | 84.4 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 51 | 34.9 % | 73.0 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 59 | 50.4 % | 84.3 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 55 | 32.5 % | 70.7 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 39 | 41.1 % | 81.7 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 37 | 18.6 % | 72.9 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 59 | 39.5 % | 69.5 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 465 | 28.6 % | 48.8 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 465 | 28.6 % | 48.8 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 487 | 33.1 % | 60.0 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 487 | 33.1 % | 60.0 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 533 | 39.6 % | 163.7 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 484 | 53.2 % | 125.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 1017 | 53.2 % | 125.9 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 428 | 38.7 % | 52.5 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 479 | 100.5 % | 115.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 907 | 43.1 % | 58.1 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 728 | 17.3 % | 91.8 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 728 | 17.3 % | 91.8 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 758 | 34.3 % | 142.6 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 758 | 34.3 % | 142.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 486 | 28.4 % | 49.9 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 510 | 79.9 % | 186.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 996 | 28.4 % | 49.9 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 551 | 23.6 % | 157.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 553 | 53.1 % | 112.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1104 | 53.1 % | 112.6 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 58 | 4.1 % | 38.2 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 36 | 0.7 % | 47.7 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 63 | 7.4 % | 34.9 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 53 | 0.7 % | 50.4 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 60 | 4.0 % | 32.5 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 60 | 4.1 % | 41.1 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 57 | 4.1 % | 18.6 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 68 | 7.5 % | 40.7 % |
 | ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 60.1 % | 60.1 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 60.2 % | 60.2 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 51.2 % | 51.2 % |
-| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 51.7 % | 51.7 % |
+| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 51.6 % | 51.6 % |
 | ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 64.5 % | 64.5 % |
 | ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 64.4 % | 64.4 % |
 | ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 67.2 % | 67.2 % |

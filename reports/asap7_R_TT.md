@@ -4,14 +4,15 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 20599
-- answered from cache: 0
-- ngspice solve time (s): 5554.5
-- Newton iterations per time point: 2.79
-- heavy runs (over 8 iterations per time point): 22
-- wall time (s): 791.9
+- transients simulated: 1378
+- answered from cache: 27514
+- ngspice solve time (s): 284.3
+- Newton iterations per time point: 2.75
+- heavy runs (over 8 iterations per time point): 0
+- wall time (s): 61.0
 - jobs: 8
-- stage wall times (s): recognise 1.1, confirm 23.5, capacitance 8.5, delay tables 136.3, constraint tables 617.4
+- stage wall times (s): recognise 0.7, confirm 0.5, capacitance 0.2, delay tables 1.6, constraint tables 36.6
+- constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
@@ -22,9 +23,9 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 |---|---|---|---|
 | cell_fall | 42 | 5.5 % | 28.2 % |
 | cell_rise | 41 | 4.6 % | 27.3 % |
-| fall_capacitance | 39 | 2.3 % | 14.9 % |
+| fall_capacitance | 39 | 2.1 % | 14.9 % |
 | fall_transition | 42 | 4.2 % | 13.8 % |
-| rise_capacitance | 39 | 1.7 % | 15.5 % |
+| rise_capacitance | 39 | 1.8 % | 15.5 % |
 | rise_transition | 41 | 2.6 % | 32.9 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
@@ -32,14 +33,14 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
 | hold_falling | 4 | 14.1 % | 3.50 | 11 |
-| hold_rising | 34 | 22.2 % | 3.76 | 13 |
-| min_pulse_width | 27 | 8.5 % | 7.95 | 14 |
-| non_seq_hold_rising | 6 | 23.4 % | 4.55 | 11 |
-| non_seq_setup_rising | 6 | 32.2 % | 4.39 | 11 |
-| recovery_rising | 4 | 13.5 % | 3.11 | 8 |
-| removal_rising | 4 | 7.4 % | 5.11 | 12 |
+| hold_rising | 34 | 22.2 % | 3.75 | 13 |
+| min_pulse_width | 27 | 1.7 % | 8.21 | 13 |
+| non_seq_hold_rising | 6 | 23.3 % | 9.37 | 19 |
+| non_seq_setup_rising | 6 | 30.8 % | 9.58 | 27 |
+| recovery_rising | 4 | 10.6 % | 11.54 | 29 |
+| removal_rising | 4 | 6.7 % | 12.36 | 36 |
 | setup_falling | 4 | 14.0 % | 5.29 | 12 |
-| setup_rising | 34 | 10.0 % | 4.00 | 15 |
+| setup_rising | 34 | 9.0 % | 3.98 | 15 |
 
 Error per grid point, all tables of each kind:
 
@@ -73,8 +74,8 @@ fall_transition (2058 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_capacitance (39 points)
-      0–2 % | #########################                24
-      2–5 % | #############                            13
+      0–2 % | #######################                  22
+      2–5 % | ###############                          15
      5–10 % | #                                        1
     10–20 % | #                                        1
     20–50 % |                                          0
@@ -106,11 +107,11 @@ Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search run
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
 | hold_rising | 4 | 63.2 % | 4.09 | 12 |
-| min_pulse_width | 8 | 56.2 % | 7.04 | 12 |
-| non_seq_hold_falling | 6 | 60.8 % | 5.00 | 10 |
-| non_seq_setup_falling | 6 | 45.3 % | 4.91 | 10 |
-| recovery_rising | 4 | 36.4 % | 4.14 | 12 |
-| removal_rising | 4 | 52.7 % | 5.32 | 12 |
+| min_pulse_width | 8 | 2.4 % | 7.07 | 12 |
+| non_seq_hold_falling | 6 | 60.7 % | 10.31 | 21 |
+| non_seq_setup_falling | 6 | 46.1 % | 10.27 | 21 |
+| recovery_rising | 4 | 36.6 % | 12.31 | 30 |
+| removal_rising | 4 | 50.5 % | 12.66 | 23 |
 | setup_rising | 4 | 40.8 % | 4.41 | 16 |
 
 Error per grid point, all tables of each kind:
@@ -162,30 +163,30 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice run against OpenSTA's interpolation of the written Liberty (report_dcalc). Worst error: fall delay 1.07 %, fall transition 0.88 %, rise delay 1.89 %, rise transition 1.06 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.06 %, fall transition 1.18 %, rise delay 0.77 %, rise transition 1.57 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| DHLx2 | CLK->Q | 31.1 | 32.7 | 0.22 % |
-| AND2x2 | A->Y | 68.2 | 64.8 | 0.25 % |
-| AND2x2 | B->Y | 172 | 2.78 | 0.53 % |
-| ASYNC_DFFHx1 | CLK->QN | 6.47 | 29.7 | 0.11 % |
-| DFFLQx4 | CLK->Q | 34.4 | 101 | 0.06 % |
-| OAI21xp5 | B->Y | 318 | 1.99 | 1.07 % |
-| BUFx2 | A->Y | 5.73 | 22.2 | 0.21 % |
-| NOR2xp33 | A->Y | 55.1 | 21.8 | 0.01 % |
-| AOI21xp5 | A2->Y | 21 | 0.665 | 0.64 % |
-| AND2x2 | B->Y | 11.2 | 25.9 | 0.08 % |
-| OAI21xp5 | B->Y | 98.2 | 8.31 | 1.89 % |
-| DFFLQx4 | CLK->Q | 7.88 | 20 | 0.88 % |
-| AOI21xp5 | A2->Y | 12.2 | 3.11 | 0.45 % |
-| NAND2xp5 | B->Y | 7.63 | 11 | 0.03 % |
-| DFFLQx4 | CLK->Q | 52.8 | 68.7 | 0.27 % |
-| AOI21xp5 | A2->Y | 10.2 | 10.9 | 0.06 % |
-| NAND2xp5 | A->Y | 8.91 | 0.386 | 0.37 % |
-| DLLx1 | D->Q | 9.29 | 4.29 | 0.41 % |
-| DLLx1 | D->Q | 31.8 | 22.6 | 0.08 % |
-| AND2x2 | B->Y | 32 | 13.3 | 0.73 % |
+| SDFHx2 | CLK->QN | 31.1 | 32.7 | 0.85 % |
+| OAI21xp5 | A1->Y | 172 | 0.695 | 0.99 % |
+| ASYNC_DFFHx1 | SET->QN when !CLK * !D * RESET | 6.47 | 29.7 | 0.05 % |
+| ICGx3 | CLK->GCLK when !ENA * !SE | 34.4 | 50.4 | 0.22 % |
+| XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.06 % |
+| XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.19 % |
+| NAND2xp5 | A->Y | 8.65 | 2.23 | 0.86 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.15 % |
+| XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.78 % |
+| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.18 % |
+| AND2x2 | A->Y | 7.63 | 43.9 | 0.24 % |
+| DLLx1 | D->Q | 52.8 | 17.2 | 0.58 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.65 % |
+| NOR2xp33 | B->Y | 8.91 | 0.386 | 1.57 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 0.83 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.21 % |
+| AOI21xp5 | A2->Y | 32 | 3.31 | 0.61 % |
+| DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 1.06 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.12 % |
+| DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.22 % |
 
 ## Tables
 
@@ -199,14 +200,14 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFHQNx1 | CLK->D setup_rising | fall_constraint | 7×7 | 175 | 20.2 % | 51.8 % |
 | DFFHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 173 | 29.9 % | 81.8 % |
 | DFFHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 160 | 11.0 % | 43.5 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 54 | 14.0 % | 72.6 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 57 | 10.1 % | 73.2 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 61 | 6.6 % | 69.0 % |
-| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 58 | 16.1 % | 73.6 % |
-| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
-| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.5 % | 1.5 % |
-| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 2.9 % | 2.9 % |
-| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.9 % | 2.9 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 57 | 0.7 % | 3.1 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 63 | 1.7 % | 4.2 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 55 | 2.2 % | 6.6 % |
+| DFFHQNx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 68 | 1.9 % | 12.1 % |
+| DFFHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.9 % | 0.9 % |
+| DFFHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 1.3 % | 1.3 % |
+| DFFHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
+| DFFHQNx1 | pin D | fall_capacitance | 1 | 1 | 2.6 % | 2.6 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_rise | 7×7 | 49 | 5.6 % | 6.4 % |
 | DFFLQx4 | CLK->Q falling_edge | rise_transition | 7×7 | 49 | 2.9 % | 5.2 % |
 | DFFLQx4 | CLK->Q falling_edge | cell_fall | 7×7 | 49 | 5.4 % | 5.6 % |
@@ -215,14 +216,14 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFLQx4 | CLK->D setup_falling | fall_constraint | 7×7 | 213 | 15.4 % | 71.3 % |
 | DFFLQx4 | CLK->D hold_falling | rise_constraint | 7×7 | 172 | 8.5 % | 108.5 % |
 | DFFLQx4 | CLK->D hold_falling | fall_constraint | 7×7 | 206 | 14.2 % | 71.9 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 60 | 16.5 % | 74.3 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 48 | 3.1 % | 67.8 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 14.3 % | 73.7 % |
-| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 49 | 2.1 % | 61.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 45 | 0.7 % | 6.8 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 58 | 1.7 % | 3.1 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 50 | 0.7 % | 6.2 % |
+| DFFLQx4 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 0.6 % | 2.1 % |
 | DFFLQx4 | pin CLK | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
-| DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 4.0 % | 4.0 % |
-| DFFLQx4 | pin D | fall_capacitance | 1 | 1 | 3.3 % | 3.3 % |
+| DFFLQx4 | pin CLK | fall_capacitance | 1 | 1 | 1.9 % | 1.9 % |
+| DFFLQx4 | pin D | rise_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| DFFLQx4 | pin D | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
 | DHLx2 | CLK->Q rising_edge | cell_rise | 7×7 | 49 | 5.6 % | 11.6 % |
 | DHLx2 | CLK->Q rising_edge | rise_transition | 7×7 | 49 | 2.7 % | 3.4 % |
 | DHLx2 | CLK->Q rising_edge | cell_fall | 7×7 | 49 | 7.2 % | 13.1 % |
@@ -235,8 +236,8 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DHLx2 | CLK->D setup_falling | fall_constraint | 7×7 | 315 | 5.8 % | 22.0 % |
 | DHLx2 | CLK->D hold_falling | rise_constraint | 7×7 | 161 | 25.9 % | 101.2 % |
 | DHLx2 | CLK->D hold_falling | fall_constraint | 7×7 | 147 | 14.0 % | 63.8 % |
-| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 49 | 23.4 % | 74.6 % |
-| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 60 | 5.6 % | 69.6 % |
+| DHLx2 | CLK->CLK min_pulse_width when D | rise_constraint | 7×1 | 52 | 0.7 % | 3.6 % |
+| DHLx2 | CLK->CLK min_pulse_width when !D | rise_constraint | 7×1 | 53 | 0.7 % | 5.6 % |
 | DHLx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | DHLx2 | pin CLK | fall_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | DHLx2 | pin D | rise_capacitance | 1 | 1 | 4.9 % | 4.9 % |
@@ -253,8 +254,8 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DLLx1 | CLK->D setup_rising | fall_constraint | 7×7 | 204 | 21.7 % | 136.8 % |
 | DLLx1 | CLK->D hold_rising | rise_constraint | 7×7 | 140 | 23.6 % | 106.1 % |
 | DLLx1 | CLK->D hold_rising | fall_constraint | 7×7 | 151 | 19.0 % | 76.4 % |
-| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 54 | 13.9 % | 71.2 % |
-| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 55 | 18.6 % | 74.1 % |
+| DLLx1 | CLK->CLK min_pulse_width when D | fall_constraint | 7×1 | 67 | 1.7 % | 11.5 % |
+| DLLx1 | CLK->CLK min_pulse_width when !D | fall_constraint | 7×1 | 69 | 1.9 % | 5.9 % |
 | DLLx1 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | DLLx1 | pin CLK | fall_capacitance | 1 | 1 | 2.1 % | 2.1 % |
 | DLLx1 | pin D | rise_capacitance | 1 | 1 | 4.6 % | 4.6 % |
@@ -283,13 +284,13 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ICGx3 | CLK->SE hold_rising when !ENA | fall_constraint | 7×7 | 137 | 13.8 % | 48.0 % |
 | ICGx3 | CLK->SE hold_rising | rise_constraint | 7×7 | 307 | 62.7 % | 199.4 % |
 | ICGx3 | CLK->SE hold_rising | fall_constraint | 7×7 | 137 | 13.8 % | 48.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 62 | 30.1 % | 79.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 38 | 5.6 % | 70.0 % |
-| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 55 | 24.8 % | 77.2 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | rise_constraint | 7×1 | 144 | 0.7 % | 0.7 % |
+| ICGx3 | CLK->CLK min_pulse_width when (ENA) + (SE) | fall_constraint | 7×1 | 148 | 1.7 % | 5.6 % |
+| ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 65 | 1.7 % | 5.1 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 1.7 % | 1.7 % |
 | ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.2 % | 2.2 % |
-| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
 | ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
 | SDFHx2 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 5.3 % | 10.5 % |
@@ -300,50 +301,50 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | SDFHx2 | CLK->SE setup_rising when !D * SI | fall_constraint | 7×7 | 156 | 16.8 % | 109.9 % |
 | SDFHx2 | CLK->SE setup_rising when D * !SI | rise_constraint | 7×7 | 142 | 8.3 % | 133.8 % |
 | SDFHx2 | CLK->SE setup_rising when D * !SI | fall_constraint | 7×7 | 167 | 3.4 % | 24.0 % |
-| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 201 | 41.0 % | 153.9 % |
-| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 156 | 74.5 % | 333.4 % |
+| SDFHx2 | CLK->SE setup_rising | rise_constraint | 7×7 | 343 | 8.3 % | 153.9 % |
+| SDFHx2 | CLK->SE setup_rising | fall_constraint | 7×7 | 323 | 3.4 % | 24.0 % |
 | SDFHx2 | CLK->SE hold_rising when !D * SI | rise_constraint | 7×7 | 175 | 22.8 % | 88.0 % |
 | SDFHx2 | CLK->SE hold_rising when !D * SI | fall_constraint | 7×7 | 168 | 26.2 % | 94.1 % |
 | SDFHx2 | CLK->SE hold_rising when D * !SI | rise_constraint | 7×7 | 153 | 13.9 % | 120.0 % |
 | SDFHx2 | CLK->SE hold_rising when D * !SI | fall_constraint | 7×7 | 164 | 7.3 % | 16.6 % |
-| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 175 | 48.8 % | 132.0 % |
-| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 168 | 26.2 % | 94.1 % |
+| SDFHx2 | CLK->SE hold_rising | rise_constraint | 7×7 | 328 | 37.1 % | 120.0 % |
+| SDFHx2 | CLK->SE hold_rising | fall_constraint | 7×7 | 332 | 26.2 % | 94.1 % |
 | SDFHx2 | CLK->D setup_rising when !SE * !SI | rise_constraint | 7×7 | 198 | 6.2 % | 93.1 % |
 | SDFHx2 | CLK->D setup_rising when !SE * !SI | fall_constraint | 7×7 | 154 | 17.4 % | 135.0 % |
 | SDFHx2 | CLK->D setup_rising when !SE * SI | rise_constraint | 7×7 | 196 | 5.5 % | 114.0 % |
 | SDFHx2 | CLK->D setup_rising when !SE * SI | fall_constraint | 7×7 | 157 | 8.8 % | 180.7 % |
-| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 198 | 5.8 % | 110.7 % |
-| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 154 | 41.5 % | 209.5 % |
+| SDFHx2 | CLK->D setup_rising | rise_constraint | 7×7 | 394 | 5.9 % | 110.7 % |
+| SDFHx2 | CLK->D setup_rising | fall_constraint | 7×7 | 311 | 8.8 % | 180.7 % |
 | SDFHx2 | CLK->D hold_rising when !SE * !SI | rise_constraint | 7×7 | 203 | 17.4 % | 65.3 % |
 | SDFHx2 | CLK->D hold_rising when !SE * !SI | fall_constraint | 7×7 | 177 | 32.1 % | 122.1 % |
 | SDFHx2 | CLK->D hold_rising when !SE * SI | rise_constraint | 7×7 | 195 | 16.6 % | 87.9 % |
 | SDFHx2 | CLK->D hold_rising when !SE * SI | fall_constraint | 7×7 | 166 | 30.3 % | 93.5 % |
-| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 203 | 23.3 % | 65.3 % |
-| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 177 | 24.2 % | 94.0 % |
+| SDFHx2 | CLK->D hold_rising | rise_constraint | 7×7 | 398 | 23.2 % | 65.3 % |
+| SDFHx2 | CLK->D hold_rising | fall_constraint | 7×7 | 343 | 24.3 % | 94.0 % |
 | SDFHx2 | CLK->SI setup_rising when SE * !D | rise_constraint | 7×7 | 209 | 10.7 % | 128.3 % |
 | SDFHx2 | CLK->SI setup_rising when SE * !D | fall_constraint | 7×7 | 163 | 17.0 % | 113.1 % |
 | SDFHx2 | CLK->SI setup_rising when SE * D | rise_constraint | 7×7 | 202 | 9.2 % | 132.3 % |
 | SDFHx2 | CLK->SI setup_rising when SE * D | fall_constraint | 7×7 | 159 | 10.3 % | 156.0 % |
-| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 209 | 16.7 % | 167.7 % |
-| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 163 | 44.7 % | 284.9 % |
+| SDFHx2 | CLK->SI setup_rising | rise_constraint | 7×7 | 411 | 9.9 % | 132.3 % |
+| SDFHx2 | CLK->SI setup_rising | fall_constraint | 7×7 | 322 | 10.3 % | 156.0 % |
 | SDFHx2 | CLK->SI hold_rising when SE * !D | rise_constraint | 7×7 | 192 | 20.7 % | 97.7 % |
 | SDFHx2 | CLK->SI hold_rising when SE * !D | fall_constraint | 7×7 | 166 | 21.5 % | 69.0 % |
 | SDFHx2 | CLK->SI hold_rising when SE * D | rise_constraint | 7×7 | 183 | 12.5 % | 75.9 % |
 | SDFHx2 | CLK->SI hold_rising when SE * D | fall_constraint | 7×7 | 165 | 31.1 % | 115.6 % |
-| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 192 | 20.7 % | 97.7 % |
-| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 166 | 21.5 % | 69.0 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 64 | 4.7 % | 71.7 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 57 | 14.2 % | 72.7 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 66 | 11.7 % | 67.8 % |
-| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 62 | 7.1 % | 72.5 % |
-| SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
+| SDFHx2 | CLK->SI hold_rising | rise_constraint | 7×7 | 375 | 20.7 % | 97.7 % |
+| SDFHx2 | CLK->SI hold_rising | fall_constraint | 7×7 | 331 | 21.5 % | 69.0 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | rise_constraint | 7×1 | 182 | 0.7 % | 4.7 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * !SI) + (!SE * !D) | fall_constraint | 7×1 | 225 | 0.5 % | 4.2 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | rise_constraint | 7×1 | 221 | 6.4 % | 11.7 % |
+| SDFHx2 | CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) | fall_constraint | 7×1 | 245 | 3.3 % | 7.1 % |
+| SDFHx2 | pin CLK | rise_capacitance | 1 | 1 | 1.2 % | 1.2 % |
 | SDFHx2 | pin CLK | fall_capacitance | 1 | 1 | 1.8 % | 1.8 % |
 | SDFHx2 | pin SE | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
-| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 3.4 % | 3.4 % |
-| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
-| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 2.4 % | 2.4 % |
-| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 1.3 % | 1.3 % |
-| SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
+| SDFHx2 | pin SE | fall_capacitance | 1 | 1 | 3.1 % | 3.1 % |
+| SDFHx2 | pin D | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |
+| SDFHx2 | pin D | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
+| SDFHx2 | pin SI | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
+| SDFHx2 | pin SI | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 6.2 % | 11.6 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 3.1 % | 4.2 % |
 | DFFASRHQNx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 7.5 % | 11.4 % |
@@ -386,34 +387,34 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | DFFASRHQNx1 | CLK->D hold_rising when RESETN * SETN | fall_constraint | 7×7 | 162 | 12.4 % | 59.2 % |
 | DFFASRHQNx1 | CLK->D hold_rising | rise_constraint | 7×7 | 174 | 29.0 % | 87.8 % |
 | DFFASRHQNx1 | CLK->D hold_rising | fall_constraint | 7×7 | 162 | 12.4 % | 59.2 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 148 | 8.6 % | 20.1 % |
-| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 148 | 8.6 % | 20.1 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 199 | 7.8 % | 19.5 % |
-| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 199 | 7.8 % | 19.5 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 221 | 68.0 % | 152.7 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 288 | 34.3 % | 216.8 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 509 | 34.3 % | 216.8 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 186 | 21.2 % | 35.7 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 176 | 88.1 % | 328.0 % |
-| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 362 | 21.2 % | 35.7 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 157 | 18.5 % | 75.8 % |
-| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 157 | 18.5 % | 75.8 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 302 | 7.0 % | 98.4 % |
-| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 302 | 7.0 % | 98.4 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 182 | 9.9 % | 23.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 170 | 30.0 % | 106.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 352 | 9.9 % | 23.8 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 233 | 24.3 % | 88.2 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 297 | 23.4 % | 185.5 % |
-| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 530 | 23.4 % | 185.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 59 | 5.4 % | 70.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 51 | 8.5 % | 71.1 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 57 | 6.3 % | 66.5 % |
-| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 57 | 5.6 % | 70.5 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 51 | 3.8 % | 66.8 % |
-| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 42 | 6.6 % | 74.0 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 46 | 6.1 % | 66.9 % |
-| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 70 | 8.7 % | 62.5 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising when D * SETN | rise_constraint | 7×7 | 694 | 8.8 % | 34.8 % |
+| DFFASRHQNx1 | CLK->RESETN recovery_rising | rise_constraint | 7×7 | 694 | 8.8 % | 34.8 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising when D * SETN | rise_constraint | 7×7 | 644 | 5.5 % | 10.3 % |
+| DFFASRHQNx1 | CLK->RESETN removal_rising | rise_constraint | 7×7 | 644 | 5.5 % | 10.3 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 429 | 64.9 % | 151.8 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 517 | 30.8 % | 208.0 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_setup_rising | rise_constraint | 7×7 | 946 | 30.8 % | 208.0 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 410 | 21.2 % | 35.7 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 412 | 88.1 % | 328.1 % |
+| DFFASRHQNx1 | SETN->RESETN non_seq_hold_rising | rise_constraint | 7×7 | 822 | 21.2 % | 35.7 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising when !D * RESETN | rise_constraint | 7×7 | 437 | 12.3 % | 52.6 % |
+| DFFASRHQNx1 | CLK->SETN recovery_rising | rise_constraint | 7×7 | 437 | 12.3 % | 52.6 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising when !D * RESETN | rise_constraint | 7×7 | 567 | 7.9 % | 71.9 % |
+| DFFASRHQNx1 | CLK->SETN removal_rising | rise_constraint | 7×7 | 567 | 7.9 % | 71.9 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when !CLK | rise_constraint | 7×7 | 469 | 6.3 % | 20.1 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising when CLK | rise_constraint | 7×7 | 463 | 31.8 % | 110.0 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_setup_rising | rise_constraint | 7×7 | 932 | 6.3 % | 20.1 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when !CLK | rise_constraint | 7×7 | 466 | 23.1 % | 87.6 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising when CLK | rise_constraint | 7×7 | 549 | 23.5 % | 182.8 % |
+| DFFASRHQNx1 | RESETN->SETN non_seq_hold_rising | rise_constraint | 7×7 | 1015 | 23.5 % | 182.8 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | rise_constraint | 7×1 | 46 | 0.7 % | 3.4 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when !D * RESETN * SETN | fall_constraint | 7×1 | 64 | 1.7 % | 8.5 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | rise_constraint | 7×1 | 55 | 0.9 % | 6.3 % |
+| DFFASRHQNx1 | CLK->CLK min_pulse_width when D * RESETN * SETN | fall_constraint | 7×1 | 64 | 2.1 % | 4.1 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when !CLK * SETN | fall_constraint | 7×1 | 60 | 1.6 % | 4.1 % |
+| DFFASRHQNx1 | RESETN->RESETN min_pulse_width when CLK * SETN | fall_constraint | 7×1 | 58 | 1.6 % | 6.6 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when !CLK * RESETN | fall_constraint | 7×1 | 62 | 1.7 % | 6.2 % |
+| DFFASRHQNx1 | SETN->SETN min_pulse_width when CLK * RESETN | fall_constraint | 7×1 | 70 | 1.8 % | 8.7 % |
 | DFFASRHQNx1 | pin CLK | rise_capacitance | 1 | 1 | 0.8 % | 0.8 % |
 | DFFASRHQNx1 | pin CLK | fall_capacitance | 1 | 1 | 0.0 % | 0.0 % |
 | DFFASRHQNx1 | pin D | rise_capacitance | 1 | 1 | 3.2 % | 3.2 % |
@@ -464,35 +465,35 @@ Direct ngspice run against OpenSTA's interpolation of the written Liberty (repor
 | ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 205 | 47.4 % | 133.1 % |
 | ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 196 | 79.1 % | 173.8 % |
 | ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 205 | 47.4 % | 133.1 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 194 | 45.8 % | 59.8 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 194 | 45.8 % | 59.8 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 213 | 53.0 % | 71.9 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 213 | 53.0 % | 71.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 290 | 19.3 % | 86.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 289 | 68.4 % | 116.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 579 | 68.4 % | 116.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 199 | 50.4 % | 65.8 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 202 | 101.4 % | 123.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 401 | 55.3 % | 65.8 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 212 | 27.0 % | 101.7 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 212 | 27.0 % | 101.7 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 308 | 52.5 % | 146.6 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 308 | 52.5 % | 146.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 197 | 41.3 % | 64.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 187 | 49.2 % | 127.7 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 384 | 41.3 % | 64.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 291 | 29.4 % | 68.3 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 288 | 66.3 % | 117.3 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 579 | 66.3 % | 117.3 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 52 | 55.9 % | 85.5 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 51 | 64.6 % | 84.8 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 48 | 56.0 % | 80.7 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 53 | 65.1 % | 84.6 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 50 | 52.9 % | 79.0 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 40 | 56.8 % | 87.4 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 43 | 40.5 % | 80.5 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 57 | 56.3 % | 76.4 % |
-| ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 54.3 % | 54.3 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 482 | 46.0 % | 60.4 % |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 482 | 46.0 % | 60.4 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 484 | 49.9 % | 70.7 % |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 484 | 49.9 % | 70.7 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 529 | 19.9 % | 82.3 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 488 | 66.3 % | 108.0 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 1017 | 66.3 % | 108.0 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 425 | 50.4 % | 65.8 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 491 | 100.0 % | 123.4 % |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 916 | 55.2 % | 65.8 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 724 | 27.1 % | 96.8 % |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 724 | 27.1 % | 96.8 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 757 | 51.2 % | 140.8 % |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 757 | 51.2 % | 140.8 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 485 | 40.4 % | 63.5 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 510 | 51.7 % | 127.6 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 995 | 40.4 % | 63.5 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 549 | 29.6 % | 67.0 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 555 | 66.3 % | 117.3 % |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1104 | 66.3 % | 117.3 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 43 | 0.7 % | 55.9 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 65 | 4.1 % | 64.6 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 50 | 11.6 % | 56.0 % |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 64 | 4.2 % | 65.1 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 45 | 0.7 % | 52.9 % |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 37 | 0.7 % | 56.8 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 41 | 0.7 % | 40.5 % |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 51 | 11.6 % | 56.6 % |
+| ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 54.2 % | 54.2 % |
 | ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 54.5 % | 54.5 % |
 | ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 44.6 % | 44.6 % |
 | ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 45.0 % | 45.0 % |

@@ -8,8 +8,7 @@ committed reports, so a row can neither be missing nor stay after its figure is 
 | figure | measured | bound | printed by | issue |
 |---|---|---|---|---|
 | parallel efficiency at 8 workers | 0.68–0.69 | ≥ 0.85 | `python bench/parallel.py` | 9 (blocked: the 8 vCPUs of this host deliver about 5.5 cores; a pure CPU loop reaches 0.58–0.88) |
-| constraint median error, non_seq_setup_rising, R TT | 32.2 % | ≤ 25 % | `make samples` → reports/asap7_R_TT.md | 5 |
-| constraint median error, min_pulse_width, R FF | 29.4 % | ≤ 25 % | `make samples` → reports/asap7_R_FF.md | 5, 15 |
+| constraint median error, non_seq_setup_rising, R TT | 30.8 % | ≤ 25 % | `make samples` → reports/asap7_R_TT.md | 5 |
 | constraint median error, non_seq_hold_rising, R FF | 27.4 % | ≤ 25 % | `make samples` → reports/asap7_R_FF.md | 5, 15 |
-| constraint median error, non_seq_setup_rising, R FF | 37.3 % | ≤ 25 % | `make samples` → reports/asap7_R_FF.md | 5, 15 |
+| constraint median error, non_seq_setup_rising, R FF | 34.4 % | ≤ 25 % | `make samples` → reports/asap7_R_FF.md | 5, 15 |
 | sign-off stage delays within 10 % of the kit's on the same stage | 6 of 119 stages beyond, worst 19 % | ≤ 10 %, or listed for the judge | `make signoff` → reports/signoff.md | 15 (listed there; 17 decides) |
