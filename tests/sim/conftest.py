@@ -79,6 +79,11 @@ def fault_report():
     return FAULTS
 
 
+@pytest.fixture(scope="session")
+def notes():
+    return NOTES
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_call(item):
     start = time.monotonic()

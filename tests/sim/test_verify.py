@@ -11,17 +11,17 @@ from liberty.parser import parse_liberty
 
 from igra.verify import independent as iv
 
-from .conftest import NOTES, SAMPLES
 
 POINTS = 1      # entries checked per kind of entry on the CI library
+SAMPLES = Path(__file__).parents[2] / "samples"
 
 
 @pytest.fixture(scope="session")
-def verified(merged, library, jobs, tmp_path_factory):
+def verified(merged, library, jobs, tmp_path_factory, notes):
     findings = iv.verify(merged, library[0].kit, POINTS, jobs, tmp_path_factory.mktemp("verify"))
-    NOTES.append("Independent verification of the CI library (igra verify, "
+    notes.append("Independent verification of the CI library (igra verify, "
                  f"{POINTS} point per kind of entry):")
-    NOTES.extend(f"  {k}: {c} of {n} consistent, worst distance {w}" for k, n, c, w in iv.rows(findings))
+    notes.extend(f"  {k}: {c} of {n} consistent, worst distance {w}" for k, n, c, w in iv.rows(findings))
     return findings
 
 
