@@ -9,7 +9,8 @@ under a side-input assignment, output edge); for a check, the constrained and re
   state (the values of every gate-driving net, settled with the switching pins unknown); each class
   becomes one `when`, written as a minimised sum of products;
 - a delay arc with several classes in one direction gets one conditional arc per class and a default
-  arc without `when` (whose table is the worst of the classes); clock-to-output edge arcs carry none;
+  arc without `when`; every delay table is the worst over every side assignment its group covers
+  (each measured); clock-to-output edge arcs carry no `when` and are measured with one event each way;
 - a check is conditioned on each side assignment under which the constrained pin matters (no
   grouping), with a default arc unless the one assignment is always true; every check table is the
   worst over every side assignment its group covers (a default arc: over all of them), each measured:
@@ -251,14 +252,15 @@ class ArcFinder:
         return arcs
 
     def _probes(self, events) -> tuple:
-        """Table group → one event per class of identical internal state, for each output direction;
-        a table over several classes holds the worst of them."""
+        """Table group → every event of the arc in each output direction: a table holds the worst of
+        them. One event per class of identical internal state is not enough: OAI21xp5's B->Y falls
+        13 % later with one of A1, A2 high than with both (the same class: no net but the output
+        tells them apart)."""
         out = []
         for r in (True, False):
-            evs = [e for e in events if e.output_rising == r]
+            evs = tuple(e for e in events if e.output_rising == r)
             if evs:
-                reps = tuple(next(e for e in evs if e.side == cls[0]) for cls in self._classes([e.side for e in evs]))
-                out += [(t, reps) for t in DELAY_TABLES[r]]
+                out += [(t, evs) for t in DELAY_TABLES[r]]
         return tuple(out)
 
     # --- checks -------------------------------------------------------------------------------------
