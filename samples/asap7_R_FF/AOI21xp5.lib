@@ -150,13 +150,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.56555, 9.4711, 13.2353, 20.707, 35.6167, 65.3673, 124.719", \
-            "8.80498, 10.7255, 14.5079, 22.0032, 36.9212, 66.6922, 126.063", \
-            "10.6951, 12.9317, 16.9854, 24.5148, 39.4706, 69.258, 128.651", \
-            "13.4647, 16.1812, 20.9769, 29.3726, 44.4935, 74.3489, 133.781", \
-            "17.3843, 20.8694, 26.8528, 36.943, 54.0972, 84.4407, 143.987", \
-            "23.1674, 27.6224, 35.3023, 48.031, 68.8266, 103.538, 164.366", \
-            "31.8757, 37.6941, 47.5859, 63.8844, 90.2891, 132.552, 202.303" \
+            "7.56555, 9.4711, 13.2353, 20.707, 35.6167, 65.3674, 124.719", \
+            "8.80498, 10.7254, 14.5079, 22.0032, 36.9212, 66.6922, 126.063", \
+            "10.6951, 12.9317, 16.9854, 24.5148, 39.4707, 69.258, 128.651", \
+            "13.4647, 16.1812, 20.9769, 29.3746, 44.4858, 74.349, 133.781", \
+            "17.3843, 20.8694, 26.8528, 36.943, 54.0972, 84.455, 143.987", \
+            "23.1674, 27.6224, 35.3023, 48.031, 68.8266, 103.537, 164.366", \
+            "31.8757, 37.6941, 47.5859, 63.8839, 90.2891, 132.552, 202.303" \
           );
         }
 
@@ -165,12 +165,12 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "9.71172, 13.7618, 21.9541, 38.3849, 71.2369, 136.583, 267.299", \
-            "10.3197, 14.2594, 22.2559, 38.4639, 71.2298, 136.572, 267.384", \
+            "10.3197, 14.2359, 22.2559, 38.4639, 71.2298, 136.572, 267.384", \
             "12.0379, 15.7131, 23.4191, 39.0612, 71.4975, 136.551, 267.393", \
-            "15.2214, 19.151, 26.8103, 41.8288, 73.3113, 137.222, 267.383", \
-            "20.4963, 24.9734, 33.5239, 48.9169, 78.9731, 141.026, 268.916", \
-            "28.8633, 34.3526, 44.1599, 61.4847, 93.035, 152.75, 276.937", \
-            "42.005, 48.9544, 61.0791, 81.7497, 117.551, 181.189, 300.925" \
+            "15.2214, 19.151, 26.8103, 41.8605, 73.3202, 137.222, 267.379", \
+            "20.4963, 24.97, 33.5239, 48.9169, 78.9734, 141.012, 268.916", \
+            "28.8633, 34.3526, 44.1599, 61.4847, 93.035, 152.749, 276.937", \
+            "42.005, 48.9544, 61.0791, 81.7508, 117.551, 181.189, 300.925" \
           );
         }
 
@@ -178,13 +178,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.20635, 7.74692, 10.777, 16.7736, 28.7161, 52.5668, 100.108", \
-            "7.19739, 8.82329, 11.8677, 17.8807, 29.8359, 53.7062, 101.237", \
-            "8.71312, 10.5707, 13.9413, 20.084, 32.0581, 55.9485, 103.46", \
-            "10.8876, 13.1773, 17.1688, 24.1028, 36.4817, 60.3831, 107.996", \
-            "13.655, 16.6551, 21.7729, 30.1894, 44.3763, 69.2657, 116.985", \
-            "16.905, 20.9203, 27.6843, 38.6713, 56.1069, 84.8425, 134.814", \
-            "20.4541, 25.797, 34.8335, 49.3632, 72.2752, 107.934, 165.758" \
+            "6.20635, 7.74693, 10.777, 16.7736, 28.7161, 52.5668, 100.108", \
+            "7.1974, 8.82329, 11.8677, 17.8807, 29.8359, 53.7062, 101.237", \
+            "8.71312, 10.5707, 13.941, 20.084, 32.0581, 55.9519, 103.46", \
+            "10.8876, 13.1773, 17.1688, 24.1028, 36.4817, 60.3833, 107.996", \
+            "13.655, 16.6551, 21.773, 30.1889, 44.3758, 69.2659, 116.985", \
+            "16.9052, 20.9203, 27.6776, 38.6387, 56.1003, 84.8456, 134.811", \
+            "20.4541, 25.797, 34.8335, 49.3632, 72.2752, 107.933, 165.758" \
           );
         }
 
@@ -193,12 +193,12 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.93516, 11.069, 17.3823, 30.1025, 55.7397, 107.215, 209.655", \
-            "8.50494, 11.5626, 17.7642, 30.2774, 55.752, 107.148, 209.679", \
-            "10.0938, 13.0769, 18.9497, 31.1282, 56.1476, 107.25, 209.667", \
-            "12.8021, 15.9761, 22.1362, 33.9505, 57.9739, 108.172, 209.735", \
-            "17.7465, 21.2686, 27.908, 40.2053, 63.9715, 112.074, 211.74", \
-            "26.1163, 30.4223, 37.9825, 51.5796, 76.5697, 123.946, 219.894", \
-            "39.6078, 45.2106, 54.7444, 70.956, 98.7947, 148.834, 243.41" \
+            "8.50501, 11.5626, 17.7642, 30.2774, 55.752, 107.148, 209.679", \
+            "10.0938, 13.0769, 18.9428, 31.1282, 56.1477, 107.282, 209.667", \
+            "12.8021, 15.9761, 22.1362, 33.9505, 57.9742, 108.172, 209.735", \
+            "17.7465, 21.2686, 27.9034, 40.2095, 63.9701, 112.074, 211.739", \
+            "26.1155, 30.4223, 37.9948, 51.6109, 76.7213, 123.948, 219.869", \
+            "39.6078, 45.2106, 54.7444, 70.956, 98.7946, 148.836, 243.41" \
           );
         }
 
@@ -212,11 +212,11 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "6.95601, 8.96754, 12.8638, 20.4164, 35.4585, 65.1382, 124.47", \
-            "8.04996, 10.102, 14.0372, 21.6677, 36.7435, 66.4453, 125.789", \
+            "8.04996, 10.102, 14.0373, 21.6677, 36.7435, 66.4453, 125.789", \
             "9.59771, 12.0499, 16.3388, 24.054, 39.1805, 68.9762, 128.322", \
-            "11.9396, 14.9076, 19.989, 28.6733, 44.0336, 73.9622, 133.447", \
-            "15.2024, 19.0467, 25.4326, 35.9103, 53.3737, 84.0018, 143.599", \
-            "19.9093, 24.9128, 33.1473, 46.4669, 67.7556, 102.804, 163.852", \
+            "11.9396, 14.9076, 19.989, 28.6733, 44.0388, 73.9622, 133.447", \
+            "15.2024, 19.0468, 25.4326, 35.9105, 53.377, 84.0016, 143.587", \
+            "19.9093, 24.9128, 33.1473, 46.4669, 67.7557, 102.804, 163.853", \
             "26.5781, 33.2448, 44.0867, 61.3119, 88.5216, 131.347, 201.539" \
           );
         }
@@ -225,13 +225,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.4799, 12.4649, 20.8827, 37.1921, 70.2418, 135.183, 266.062", \
-            "9.14283, 12.9642, 21.1306, 37.3661, 70.0899, 135.177, 266.014", \
+            "8.4799, 12.4649, 20.8827, 37.192, 70.2419, 135.183, 266.062", \
+            "9.14283, 12.9642, 21.1327, 37.3662, 70.0901, 135.177, 266.017", \
             "11.0996, 14.621, 22.2133, 38.2698, 70.4227, 135.179, 266.027", \
-            "14.1454, 18.1316, 25.8125, 40.8887, 71.8015, 136.033, 266.078", \
-            "19.2482, 23.863, 32.5828, 47.9767, 77.7081, 139.752, 267.612", \
-            "27.5668, 33.1056, 43.0457, 60.5701, 92.1856, 151.699, 275.519", \
-            "40.7284, 47.691, 60.0615, 80.9186, 116.952, 180.194, 299.774" \
+            "14.1454, 18.1316, 25.8125, 40.8887, 71.8621, 136.033, 266.078", \
+            "19.2481, 23.8627, 32.5828, 47.9764, 77.71, 139.752, 267.524", \
+            "27.5667, 33.1056, 43.0457, 60.5701, 92.1855, 151.699, 275.523", \
+            "40.7284, 47.6911, 60.0615, 80.9189, 116.952, 180.194, 299.774" \
           );
         }
 
@@ -240,11 +240,11 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "6.47791, 8.0431, 11.0943, 17.1012, 29.0531, 52.9144, 100.428", \
-            "7.97719, 9.58906, 12.6576, 18.6913, 30.6574, 54.5319, 102.047", \
+            "7.97719, 9.58906, 12.6576, 18.6913, 30.6574, 54.5317, 102.047", \
             "10.087, 12.2193, 15.7872, 21.8999, 33.8981, 57.775, 105.318", \
-            "12.8577, 15.6641, 20.376, 27.989, 40.3961, 64.2939, 111.872", \
-            "16.4067, 20.1125, 26.3432, 36.4498, 52.2627, 77.3303, 124.952", \
-            "20.9701, 25.7925, 33.9592, 47.3841, 68.3958, 100.756, 151.269", \
+            "12.8615, 15.6641, 20.376, 27.9915, 40.3961, 64.2939, 111.872", \
+            "16.4067, 20.1021, 26.3432, 36.4498, 52.2627, 77.3303, 124.954", \
+            "20.9701, 25.7925, 33.9742, 47.386, 68.3959, 100.753, 151.269", \
             "26.623, 32.961, 43.6846, 61.2416, 89.2306, 132.275, 197.683" \
           );
         }
@@ -256,9 +256,9 @@ library (igra_asap7_R_FF_AOI21xp5) {
             "7.93904, 11.0319, 17.3037, 30.1409, 55.7951, 107.198, 209.584", \
             "8.88495, 11.7902, 17.8476, 30.2905, 55.8753, 107.199, 209.609", \
             "11.3559, 14.1819, 19.8325, 31.6411, 56.3577, 107.201, 209.556", \
-            "14.6311, 18.2501, 24.7053, 36.0582, 59.4729, 108.566, 209.664", \
-            "19.9588, 24.3698, 32.0399, 45.2741, 68.6081, 115.163, 212.72", \
-            "28.6759, 34.1488, 43.6138, 59.5657, 86.5087, 133.471, 226.36", \
+            "14.6268, 18.2501, 24.7053, 36.0851, 59.4729, 108.566, 209.664", \
+            "19.9588, 24.3819, 32.0405, 45.2741, 68.6081, 115.163, 212.719", \
+            "28.6759, 34.1488, 43.5713, 59.5643, 86.518, 133.449, 226.36", \
             "42.7286, 49.8905, 62.313, 81.9782, 114.398, 169.002, 263.071" \
           );
         }
@@ -272,13 +272,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.38741, 6.86278, 9.75291, 15.3634, 26.5032, 48.469, 92.3302", \
-            "6.84462, 8.52394, 11.3892, 17.0201, 28.223, 50.242, 94.1234", \
-            "8.7622, 11.02, 14.647, 20.4636, 31.702, 53.7678, 97.6656", \
-            "11.3204, 14.3605, 19.2458, 26.8192, 38.5938, 60.8124, 104.787", \
-            "14.6619, 18.7347, 25.3858, 35.6413, 51.1594, 74.8481, 118.992", \
-            "19.1273, 24.5617, 33.3565, 47.3011, 68.3361, 99.7745, 147.372", \
-            "25.0239, 32.3236, 43.9953, 62.4602, 91.0676, 133.768, 196.959" \
+            "7.69408, 9.66173, 13.4928, 21.0226, 35.9637, 65.7265, 125.1", \
+            "9.21966, 11.1912, 15.0467, 22.6004, 37.5892, 67.3711, 126.733", \
+            "11.7085, 14.1512, 18.2503, 25.83, 40.8356, 70.6829, 130.082", \
+            "15.0329, 18.2439, 23.6261, 32.3639, 47.4332, 77.2892, 136.741", \
+            "19.4708, 23.721, 30.8507, 42.3598, 60.445, 90.6488, 150.125", \
+            "25.4956, 30.9935, 40.4331, 55.7313, 79.7055, 116.571, 177.004", \
+            "33.8186, 41.0194, 53.3004, 73.4421, 105.312, 154.284, 228.771" \
           );
         }
 
@@ -286,13 +286,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.41393, 9.37454, 15.406, 27.7257, 52.6407, 101.66, 200.015", \
-            "7.64729, 10.2721, 16.0865, 27.952, 52.8403, 101.665, 200.079", \
-            "10.3151, 13.0795, 18.3157, 29.4943, 53.4228, 101.491, 199.973", \
-            "13.7788, 17.4693, 23.6773, 34.3713, 56.3586, 103.293, 200.107", \
-            "19.1024, 23.8355, 31.7009, 44.5766, 66.602, 110.418, 203.477", \
-            "27.2789, 33.5127, 43.7598, 60.2485, 86.8386, 130.151, 218.23", \
-            "40.3412, 48.4992, 62.077, 83.4815, 116.994, 169.735, 257.746" \
+            "9.66078, 13.7243, 21.972, 38.2991, 71.175, 136.56, 267.387", \
+            "10.5282, 14.3445, 22.2051, 38.3838, 71.195, 136.579, 267.305", \
+            "13.2034, 16.6052, 24.0087, 39.4539, 71.4183, 136.557, 267.337", \
+            "17.1269, 21.6344, 29.0704, 43.4978, 73.994, 137.214, 267.309", \
+            "22.7911, 28.2387, 37.6437, 53.5266, 82.5603, 142.728, 268.947", \
+            "31.4973, 38.5046, 50.2394, 69.9111, 102.368, 160.329, 280.677", \
+            "45.3031, 54.2445, 69.3754, 94.0112, 134.074, 199.684, 316.187" \
           );
         }
 
@@ -300,13 +300,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.21454, 6.62375, 9.31161, 14.5957, 25.088, 45.5819, 86.6575", \
-            "6.56663, 8.19323, 10.9185, 16.2274, 26.7227, 47.264, 88.3598", \
-            "8.3326, 10.4968, 13.9671, 19.5058, 29.9923, 50.6961, 91.8223", \
-            "10.7206, 13.6003, 18.2619, 25.479, 36.6869, 57.4458, 98.671", \
-            "13.8784, 17.6896, 24.0078, 33.6661, 48.4474, 71.0523, 112.378", \
-            "18.002, 23.1308, 31.5034, 44.5272, 64.5097, 94.3801, 139.812", \
-            "23.0624, 29.9584, 41.2682, 58.9463, 85.8855, 126.167, 186.233" \
+            "5.3491, 6.76231, 9.47091, 14.7364, 25.1009, 45.7125, 86.8534", \
+            "6.74265, 8.36938, 11.1001, 16.4017, 26.7937, 47.4209, 88.5775", \
+            "8.59463, 10.7523, 14.2173, 19.7555, 30.1817, 50.8369, 92.0237", \
+            "11.0842, 13.9607, 18.6024, 25.7951, 36.974, 57.6761, 98.8848", \
+            "14.3951, 18.2128, 24.4398, 34.0993, 48.7885, 71.3491, 112.64", \
+            "18.69, 23.7654, 32.0481, 45.0939, 64.9137, 94.6949, 140.095", \
+            "23.8789, 30.6776, 41.8114, 59.3462, 86.2738, 126.56, 186.547" \
           );
         }
 
@@ -314,13 +314,13 @@ library (igra_asap7_R_FF_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.32061, 7.90478, 13.237, 24.153, 46.0108, 88.6591, 174.321", \
-            "6.43972, 8.77987, 13.7643, 24.3186, 46.0045, 88.7703, 174.306", \
-            "8.73161, 11.3494, 15.827, 25.6231, 46.4996, 88.7862, 174.171", \
-            "12.0519, 15.223, 20.7116, 30.087, 49.5205, 90.5162, 174.277", \
-            "17.1712, 21.3108, 28.1192, 39.5539, 58.8114, 97.3143, 177.995", \
-            "25.3017, 30.6737, 39.5287, 54.1855, 77.2644, 116.103, 192.225", \
-            "38.3364, 45.6296, 57.4615, 76.0934, 105.562, 152.437, 229.976" \
+            "6.49509, 9.03514, 14.342, 25.1298, 46.6764, 89.7475, 175.344", \
+            "7.58954, 9.94839, 14.9469, 25.2928, 46.6711, 89.7152, 175.438", \
+            "10.1039, 12.454, 16.9714, 26.8043, 47.2879, 89.7537, 175.47", \
+            "13.8052, 16.7631, 21.9397, 31.2245, 50.6926, 91.3876, 175.531", \
+            "19.6668, 23.2777, 29.7951, 40.8843, 59.889, 98.4115, 179.145", \
+            "28.8147, 33.7583, 41.9236, 55.9458, 78.5585, 117.196, 193.524", \
+            "43.3769, 50.0647, 60.8076, 78.8477, 107.5, 153.714, 231.107" \
           );
         }
 
@@ -330,33 +330,33 @@ library (igra_asap7_R_FF_AOI21xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.550661;
-      rise_capacitance : 0.550661;
-      rise_capacitance_range (0.492299, 0.550661);
-      fall_capacitance : 0.549355;
-      fall_capacitance_range (0.490165, 0.549355);
+      capacitance : 0.549684;
+      rise_capacitance : 0.549684;
+      rise_capacitance_range (0.491131, 0.549684);
+      fall_capacitance : 0.549386;
+      fall_capacitance_range (0.491269, 0.549386);
       max_transition : 320;
     }
     pin (A1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.593134;
-      rise_capacitance : 0.591921;
-      rise_capacitance_range (0.376021, 0.591921);
-      fall_capacitance : 0.593134;
-      fall_capacitance_range (0.384856, 0.593134);
+      capacitance : 0.593144;
+      rise_capacitance : 0.591758;
+      rise_capacitance_range (0.376021, 0.591758);
+      fall_capacitance : 0.593144;
+      fall_capacitance_range (0.385292, 0.593144);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.594581;
-      rise_capacitance : 0.594581;
-      rise_capacitance_range (0.351997, 0.594581);
-      fall_capacitance : 0.593475;
-      fall_capacitance_range (0.350809, 0.593475);
+      capacitance : 0.594405;
+      rise_capacitance : 0.594405;
+      rise_capacitance_range (0.351996, 0.594405);
+      fall_capacitance : 0.593835;
+      fall_capacitance_range (0.351826, 0.593835);
       max_transition : 320;
     }
   }

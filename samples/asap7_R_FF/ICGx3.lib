@@ -190,13 +190,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.8334, 13.4528, 16.1749, 21.0447, 30.3768, 49.0108, 85.8363", \
-            "13.5021, 15.1169, 17.8421, 22.7287, 32.1167, 50.6468, 87.4839", \
-            "16.5366, 18.1633, 20.9175, 25.8313, 35.2066, 53.7778, 90.6224", \
-            "20.9279, 22.6681, 25.5336, 30.5283, 39.9515, 58.4735, 95.4209", \
-            "27.1317, 29.0214, 32.0777, 37.2127, 46.6886, 65.2205, 102.183", \
-            "35.9319, 38.0667, 41.3935, 46.8048, 56.3399, 74.8194, 111.784", \
-            "48.7465, 51.1747, 54.8975, 60.7485, 70.6255, 89.1312, 126.006" \
+            "11.8607, 13.4733, 16.1946, 21.059, 30.4162, 49.0088, 85.8394", \
+            "13.5256, 15.1369, 17.8553, 22.7359, 32.1167, 50.6906, 87.5432", \
+            "16.5631, 18.1859, 20.9392, 25.8429, 35.225, 53.7971, 90.6753", \
+            "20.9622, 22.6989, 25.559, 30.5528, 39.9788, 58.5363, 95.4505", \
+            "27.1757, 29.0626, 32.1119, 37.2462, 46.7169, 65.2477, 102.212", \
+            "36.0062, 38.1151, 41.4412, 46.8351, 56.3723, 74.8597, 111.819", \
+            "48.8032, 51.2261, 54.9381, 60.7706, 70.6485, 89.1371, 126.044" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "5.58101, 8.0183, 12.7333, 22.3058, 41.796, 81.3456, 159.678", \
-            "5.58906, 7.99296, 12.7683, 22.3786, 41.8678, 81.1592, 159.643", \
-            "5.97647, 8.3183, 12.9809, 22.4807, 41.7178, 81.1911, 159.588", \
-            "6.82923, 9.15939, 13.6495, 22.884, 42.1888, 81.0849, 159.78", \
-            "8.16326, 10.4401, 14.8289, 23.7911, 42.6398, 81.5268, 159.964", \
-            "10.0897, 12.3697, 16.6744, 25.2344, 43.7279, 82.0119, 159.985", \
-            "12.8535, 15.2817, 19.5846, 27.9053, 45.5232, 83.0422, 160.585" \
+            "5.58252, 8.01836, 12.7332, 22.3229, 41.863, 81.3421, 159.749", \
+            "5.60349, 8.02052, 12.7683, 22.3786, 41.8678, 81.268, 159.735", \
+            "5.99209, 8.32521, 12.9815, 22.4808, 41.9685, 81.256, 159.769", \
+            "6.85008, 9.15937, 13.6496, 22.8842, 42.1881, 81.1088, 159.794", \
+            "8.16369, 10.4404, 14.8289, 23.7911, 42.6401, 81.5279, 159.964", \
+            "10.0981, 12.3697, 16.6747, 25.2357, 43.7233, 82.029, 159.987", \
+            "12.8536, 15.2822, 19.5846, 27.9885, 45.523, 83.046, 160.585" \
           );
         }
 
@@ -223,13 +223,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.1561, 13.9324, 16.9608, 22.4299, 32.9316, 53.7064, 94.8934", \
-            "13.7331, 15.5025, 18.5358, 24.0152, 34.5054, 55.2387, 96.4798", \
-            "16.3146, 18.1191, 21.1931, 26.7, 37.1998, 57.981, 99.248", \
-            "19.7069, 21.5401, 24.6559, 30.2291, 40.8527, 61.6522, 102.871", \
-            "24.1799, 26.0556, 29.2104, 34.7882, 45.399, 66.2472, 107.625", \
-            "29.6074, 31.73, 35.0414, 40.6716, 51.1835, 71.9702, 113.424", \
-            "35.7476, 38.1973, 41.9434, 47.8551, 58.4111, 79.1646, 120.488" \
+            "12.1562, 13.9324, 16.9615, 22.4306, 32.9325, 53.7073, 94.8946", \
+            "13.7335, 15.503, 18.5362, 24.0155, 34.5069, 55.2387, 96.4798", \
+            "16.3148, 18.1193, 21.1931, 26.7002, 37.2012, 57.9834, 99.2483", \
+            "19.7069, 21.5406, 24.6559, 30.2346, 40.8527, 61.6535, 102.871", \
+            "24.1808, 26.0578, 29.2125, 34.7889, 45.4013, 66.2474, 107.625", \
+            "29.6083, 31.7308, 35.0439, 40.6737, 51.1835, 71.9702, 113.428", \
+            "35.7476, 38.1973, 41.9435, 47.8561, 58.4116, 79.1646, 120.488" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.62592, 9.48601, 15.0145, 26.3722, 49.7209, 96.0632, 189.031", \
-            "6.64383, 9.52321, 15.1002, 26.4248, 49.3685, 95.7402, 188.958", \
-            "7.01383, 9.76684, 15.435, 26.6867, 49.5045, 96.0167, 189.135", \
-            "7.57467, 10.3083, 15.772, 27.1442, 49.7336, 96.1245, 189.007", \
-            "8.68711, 11.3027, 16.522, 27.3618, 50.2757, 96.4212, 189.428", \
-            "10.5921, 13.1379, 18.0597, 28.3954, 50.9768, 96.6346, 189.581", \
-            "13.3585, 16.0787, 20.7151, 30.4845, 52.1929, 97.1641, 189.871" \
+            "6.62968, 9.48624, 15.0145, 26.373, 49.7302, 96.0634, 189.032", \
+            "6.64413, 9.52323, 15.1012, 26.4303, 49.3768, 95.7403, 188.959", \
+            "7.01385, 9.77053, 15.435, 26.6921, 49.5113, 96.0211, 189.135", \
+            "7.5747, 10.3084, 15.7721, 27.1755, 49.7746, 96.1371, 189.011", \
+            "8.71107, 11.3028, 16.523, 27.3619, 50.2757, 96.4222, 189.428", \
+            "10.5948, 13.1379, 18.0597, 28.3954, 50.9768, 96.6348, 189.582", \
+            "13.3591, 16.0787, 20.7166, 30.4847, 52.2001, 97.1641, 189.871" \
           );
         }
 
@@ -251,13 +251,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.983, 13.6085, 16.3266, 21.1516, 30.4368, 49.0108, 85.838", \
-            "13.6534, 15.2711, 17.9892, 22.8216, 32.1204, 50.6468, 87.5322", \
-            "16.7459, 18.3817, 21.0942, 25.9146, 35.2207, 53.7778, 90.6224", \
-            "21.2458, 22.9426, 25.6725, 30.5283, 39.9515, 58.4735, 95.4209", \
-            "27.5513, 29.2339, 32.0777, 37.2127, 46.6886, 65.2205, 102.183", \
-            "35.9319, 38.0667, 41.3935, 46.8048, 56.3399, 74.8194, 111.784", \
-            "48.7465, 51.1747, 54.8975, 60.7485, 70.6255, 89.1312, 126.006" \
+            "11.983, 13.6085, 16.3266, 21.1516, 30.4368, 49.0088, 85.8394", \
+            "13.6534, 15.2711, 17.9892, 22.8216, 32.1204, 50.6906, 87.5432", \
+            "16.7459, 18.3817, 21.0942, 25.9146, 35.225, 53.7971, 90.6753", \
+            "21.2458, 22.9426, 25.6725, 30.5528, 39.9788, 58.5363, 95.4505", \
+            "27.5513, 29.2339, 32.1119, 37.2462, 46.7169, 65.2477, 102.212", \
+            "36.0062, 38.1151, 41.4412, 46.8351, 56.3723, 74.8597, 111.819", \
+            "48.8032, 51.2261, 54.9381, 60.7706, 70.6485, 89.1371, 126.044" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_R_FF_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "5.67537, 8.0183, 12.7333, 22.3058, 41.796, 81.3456, 159.678", \
-            "5.69784, 8.05918, 12.7683, 22.3786, 41.8678, 81.1592, 159.643", \
-            "6.09759, 8.34059, 12.9809, 22.4807, 41.7178, 81.1911, 159.588", \
-            "6.899, 9.15939, 13.6495, 22.884, 42.1888, 81.0849, 159.78", \
-            "8.16326, 10.4401, 14.8289, 23.7911, 42.6398, 81.5268, 159.964", \
-            "10.0897, 12.3697, 16.6744, 25.2344, 43.7279, 82.0119, 159.985", \
-            "12.8535, 15.2817, 19.5846, 27.9053, 45.5232, 83.0422, 160.585" \
+            "5.67537, 8.01836, 12.7332, 22.3229, 41.863, 81.3421, 159.749", \
+            "5.69784, 8.05918, 12.7683, 22.3786, 41.8678, 81.268, 159.735", \
+            "6.09759, 8.34059, 12.9815, 22.4808, 41.9685, 81.256, 159.769", \
+            "6.899, 9.15937, 13.6496, 22.8842, 42.1881, 81.1088, 159.794", \
+            "8.16369, 10.4404, 14.8289, 23.7911, 42.6401, 81.5279, 159.964", \
+            "10.0981, 12.3697, 16.6747, 25.2357, 43.7233, 82.029, 159.987", \
+            "12.8536, 15.2822, 19.5846, 27.9885, 45.523, 83.046, 160.585" \
           );
         }
 

@@ -272,13 +272,13 @@ library (igra_asap7_R_FF_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.02514, 6.03556, 8.00426, 11.8897, 19.6124, 35.0255, 65.8173", \
-            "6.58065, 7.76662, 9.79039, 13.6866, 21.4219, 36.8319, 67.6213", \
-            "8.74136, 10.3324, 12.9951, 17.2859, 25.0443, 40.479, 71.3054", \
-            "11.6973, 13.8664, 17.4958, 23.2596, 32.2424, 47.7595, 78.55", \
-            "15.685, 18.6507, 23.6373, 31.5486, 43.6585, 62.0947, 93.1742", \
-            "21.2421, 25.1998, 31.909, 42.7859, 59.4436, 84.3892, 121.771", \
-            "29.1635, 34.4225, 43.3877, 57.9572, 80.8347, 115.144, 165.774" \
+            "5.45153, 6.45922, 8.43013, 12.3213, 20.0388, 35.4587, 66.225", \
+            "7.09164, 8.21633, 10.2063, 14.113, 21.8507, 37.2778, 68.0873", \
+            "9.42655, 10.9297, 13.493, 17.7037, 25.4678, 40.9083, 71.7387", \
+            "12.6484, 14.6958, 18.1745, 23.7975, 32.6721, 48.1796, 79.0182", \
+            "17.017, 19.823, 24.5972, 32.2901, 44.2291, 62.5362, 93.6037", \
+            "23.0697, 26.838, 33.2874, 43.8803, 60.2626, 84.987, 122.228", \
+            "31.639, 36.6709, 45.3278, 59.5654, 82.088, 116.058, 166.427" \
           );
         }
 
@@ -286,13 +286,13 @@ library (igra_asap7_R_FF_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.63102, 7.65486, 11.7965, 20.3921, 37.7375, 72.3054, 141.14", \
-            "6.77303, 8.67324, 12.6167, 20.8116, 37.6834, 72.3567, 141.183", \
-            "9.21695, 11.3065, 14.9594, 22.6075, 38.7613, 72.5671, 141.196", \
-            "12.8894, 15.4808, 20.0082, 27.7043, 42.8957, 74.9708, 141.788", \
-            "18.415, 21.9198, 27.7052, 37.4068, 53.0463, 83.3372, 147.002", \
-            "26.8799, 31.6699, 39.4204, 52.1442, 72.0626, 103.817, 163.797", \
-            "40.2363, 46.7111, 57.5879, 74.4387, 100.793, 141.082, 205.363" \
+            "6.70315, 8.7521, 12.9017, 21.4483, 38.6887, 73.2681, 142.15", \
+            "7.86779, 9.71655, 13.6789, 21.8887, 38.7572, 73.0799, 142.157", \
+            "10.5542, 12.4133, 16.0287, 23.7396, 39.8946, 73.6103, 142.166", \
+            "14.4899, 16.9275, 21.2946, 28.7494, 43.9203, 76.0635, 142.764", \
+            "20.5478, 23.8162, 29.283, 38.5814, 54.1105, 84.3673, 147.994", \
+            "29.9302, 34.2893, 41.5004, 53.8764, 73.4369, 104.89, 164.752", \
+            "44.3537, 50.1066, 60.4414, 76.6512, 102.518, 142.323, 206.41" \
           );
         }
 
@@ -300,13 +300,13 @@ library (igra_asap7_R_FF_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.88668, 7.4598, 10.536, 16.5702, 28.6096, 52.3939, 99.9483", \
-            "6.75907, 8.47238, 11.5587, 17.6309, 29.7143, 53.566, 101.108", \
-            "8.0687, 10.0263, 13.5163, 19.7591, 31.8088, 55.7996, 103.324", \
-            "9.94521, 12.3921, 16.5448, 23.6376, 36.1564, 60.1451, 107.811", \
-            "12.3262, 15.5389, 20.8799, 29.518, 43.8917, 68.9609, 116.769", \
-            "15.1571, 19.4459, 26.5223, 37.7519, 55.4654, 84.3936, 134.546", \
-            "18.3196, 24.0388, 33.4564, 48.3426, 71.4738, 107.366, 165.364" \
+            "6.79454, 8.36341, 11.432, 17.4581, 29.4328, 53.3195, 100.875", \
+            "7.77326, 9.39586, 12.4819, 18.5432, 30.5559, 54.4488, 102.038", \
+            "9.23606, 11.1044, 14.5125, 20.6955, 32.718, 56.6724, 104.276", \
+            "11.4348, 13.7009, 17.6882, 24.6556, 37.0912, 61.0744, 108.74", \
+            "14.306, 17.2623, 22.3259, 30.7167, 44.9333, 69.8914, 117.708", \
+            "17.8167, 21.7511, 28.4186, 39.2766, 56.6953, 85.4242, 135.487", \
+            "21.8372, 27.0842, 35.9368, 50.3645, 73.0815, 108.617, 166.416" \
           );
         }
 
@@ -314,13 +314,13 @@ library (igra_asap7_R_FF_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.19369, 10.3096, 16.6813, 29.5227, 55.3276, 106.81, 209.117", \
-            "7.8656, 10.8587, 17.0655, 29.6947, 55.2824, 106.816, 209.227", \
-            "9.54141, 12.5595, 18.2301, 30.497, 55.7642, 106.528, 209.17", \
-            "12.2422, 15.4858, 21.5966, 33.3023, 57.375, 107.76, 209.257", \
-            "17.0601, 20.614, 27.431, 39.6802, 63.3426, 111.313, 211.298", \
-            "25.1281, 29.346, 36.9819, 51.0047, 75.8856, 123.354, 219.371", \
-            "37.7246, 43.4375, 53.0352, 69.8204, 97.7477, 148.496, 242.887" \
+            "8.21728, 11.3408, 17.6785, 30.5632, 56.2681, 107.657, 210.278", \
+            "8.80403, 11.8355, 18.0028, 30.6678, 56.224, 107.659, 210.203", \
+            "10.4075, 13.3415, 19.1922, 31.4768, 56.5324, 107.729, 210.295", \
+            "13.0669, 16.2782, 22.3929, 34.1319, 58.4272, 108.584, 210.332", \
+            "17.9196, 21.4478, 28.0258, 40.5146, 64.2632, 112.459, 212.297", \
+            "26.0071, 30.3951, 37.828, 51.7204, 76.6119, 124.088, 220.319", \
+            "39.2455, 44.6648, 54.2692, 70.6078, 98.5915, 149.069, 243.837" \
           );
         }
 

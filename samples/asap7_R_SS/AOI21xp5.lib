@@ -153,9 +153,9 @@ library (igra_asap7_R_SS_AOI21xp5) {
             "15.204, 20.0298, 29.6321, 48.74, 86.8241, 162.861, 314.979", \
             "16.6685, 21.5256, 31.143, 50.2649, 88.3212, 164.399, 316.538", \
             "19.3411, 24.2208, 33.8746, 52.9939, 91.1294, 167.222, 319.351", \
-            "23.668, 29.2059, 39.1208, 58.3109, 96.5173, 172.604, 324.76", \
+            "23.668, 29.2106, 39.1208, 58.3109, 96.5173, 172.604, 324.76", \
             "29.371, 36.3051, 48.2822, 68.8144, 107.132, 183.305, 335.476", \
-            "36.5506, 45.5917, 60.8101, 86.0425, 128.168, 204.639, 356.891", \
+            "36.5439, 45.5968, 60.8101, 86.0425, 128.168, 204.639, 356.891", \
             "45.4768, 57.3114, 77.2243, 109.485, 161.401, 246.722, 399.654" \
           );
         }
@@ -165,12 +165,12 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "21.8861, 32.0421, 52.581, 93.868, 175.692, 339.329, 666.728", \
-            "21.9513, 32.3091, 52.6138, 93.8655, 175.533, 339.255, 666.719", \
-            "23.1168, 33.0297, 53.3083, 93.8471, 175.529, 339.321, 666.734", \
-            "26.822, 36.1315, 55.7279, 95.1786, 175.799, 339.248, 666.761", \
-            "34.8455, 44.6233, 63.0346, 100.679, 179.143, 339.933, 666.745", \
-            "48.2413, 59.4044, 79.8542, 116.928, 191.38, 347.292, 668.23", \
-            "69.1102, 83.239, 107.704, 150.082, 224.79, 372.807, 683.49" \
+            "21.9513, 32.3091, 52.6137, 93.8655, 175.533, 339.255, 666.716", \
+            "23.1168, 33.0296, 53.3083, 93.8471, 175.529, 339.321, 666.735", \
+            "26.8221, 36.1192, 55.728, 95.1786, 175.799, 339.248, 666.761", \
+            "34.8455, 44.6233, 63.0346, 100.679, 179.143, 339.934, 666.745", \
+            "48.0838, 59.4067, 79.8542, 116.928, 191.38, 347.292, 668.23", \
+            "69.1101, 83.239, 107.704, 150.082, 224.79, 372.807, 683.49" \
           );
         }
 
@@ -178,13 +178,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5213, 15.0277, 21.9566, 35.7507, 63.1553, 117.838, 227.134", \
+            "11.5213, 15.0277, 21.9566, 35.7506, 63.1553, 117.838, 227.134", \
             "12.9928, 16.5168, 23.4673, 37.2513, 64.6702, 119.385, 228.669", \
-            "15.8158, 19.4066, 26.38, 40.1781, 67.6727, 122.347, 231.657", \
-            "20.3702, 24.6193, 32.1471, 46.0161, 73.5469, 128.246, 237.57", \
-            "27.2264, 32.6271, 41.7854, 57.435, 85.2548, 140.034, 249.392", \
-            "36.9441, 44.3245, 56.348, 75.8065, 107.82, 163.665, 273.096", \
-            "50.5083, 60.6813, 77.3628, 103.333, 143.632, 208.465, 320.392" \
+            "15.8158, 19.4073, 26.38, 40.1781, 67.6727, 122.347, 231.657", \
+            "20.3702, 24.6198, 32.1462, 46.0161, 73.5472, 128.246, 237.57", \
+            "27.2264, 32.6271, 41.7854, 57.4109, 85.2508, 140.034, 249.392", \
+            "36.944, 44.3237, 56.3368, 75.8033, 107.82, 163.664, 273.096", \
+            "50.5083, 60.6833, 77.3628, 103.333, 143.632, 208.465, 320.392" \
           );
         }
 
@@ -192,13 +192,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.4906, 22.5462, 36.539, 64.6457, 120.617, 231.934, 455.071", \
-            "15.7395, 22.6764, 36.5673, 64.5577, 120.626, 231.993, 455.109", \
-            "16.8912, 23.5405, 37.2335, 64.812, 120.552, 231.936, 455.092", \
-            "20.4708, 26.6856, 39.4483, 66.2728, 121.026, 231.922, 455.107", \
-            "27.3175, 34.1012, 46.9024, 71.9392, 124.723, 233.242, 455.06", \
-            "39.6447, 47.4821, 61.7409, 87.2008, 136.559, 241.187, 458.013", \
-            "60.4059, 70.3401, 87.1326, 116.169, 168.074, 266.347, 474.229" \
+            "15.4908, 22.5462, 36.5377, 64.6457, 120.617, 231.934, 455.071", \
+            "15.7395, 22.6764, 36.5671, 64.5577, 120.626, 231.993, 455.109", \
+            "16.8912, 23.5406, 37.2335, 64.812, 120.552, 231.936, 455.092", \
+            "20.4708, 26.6851, 39.4487, 66.2728, 121.021, 231.922, 455.107", \
+            "27.3175, 34.1012, 46.9024, 71.9006, 124.736, 233.242, 455.058", \
+            "39.6417, 47.482, 61.81, 87.2063, 136.617, 241.207, 458.013", \
+            "60.4059, 70.3418, 87.1325, 116.169, 168.074, 266.347, 474.229" \
           );
         }
 
@@ -211,12 +211,12 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.8112, 19.7626, 29.4901, 48.5718, 86.6455, 162.717, 314.832", \
+            "14.8112, 19.7625, 29.4892, 48.5718, 86.6455, 162.717, 314.832", \
             "16.1047, 21.1388, 30.9371, 50.0812, 88.1955, 164.28, 316.415", \
             "18.5365, 23.5652, 33.4768, 52.8245, 90.9138, 167.064, 319.215", \
-            "22.3004, 28.2138, 38.4509, 57.9594, 96.2104, 172.393, 324.606", \
-            "27.2153, 34.6235, 47.1043, 68.1461, 106.662, 182.996, 335.269", \
-            "33.3004, 42.9973, 58.88, 84.7576, 127.463, 204.173, 356.58", \
+            "22.3004, 28.2137, 38.4509, 57.9594, 96.2059, 172.393, 324.606", \
+            "27.2153, 34.6235, 47.1043, 68.1461, 106.662, 182.997, 335.269", \
+            "33.3004, 42.9961, 58.8801, 84.7568, 127.462, 204.18, 356.584", \
             "40.6032, 53.3416, 74.1905, 107.349, 160.027, 245.981, 399.183" \
           );
         }
@@ -225,13 +225,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.9827, 30.3429, 51.1333, 91.7837, 173.436, 337.043, 664.394", \
+            "19.9827, 30.3429, 51.1361, 91.7837, 173.436, 337.043, 664.394", \
             "19.8806, 30.2627, 50.9105, 91.8582, 173.456, 337.039, 664.364", \
-            "21.1873, 30.9438, 51.3785, 91.7169, 173.323, 337.019, 664.408", \
-            "25.2374, 34.0001, 53.1354, 92.9255, 173.433, 336.95, 664.405", \
-            "33.7114, 43.1101, 61.4488, 98.6383, 176.869, 337.616, 664.374", \
-            "46.443, 57.64, 78.2762, 115.274, 189.136, 344.922, 665.824", \
-            "66.9264, 81.1799, 105.894, 148.158, 222.795, 370.415, 681.102" \
+            "21.1871, 30.9438, 51.3785, 91.7169, 173.323, 337.019, 664.408", \
+            "25.2374, 34.0029, 53.1354, 92.9255, 173.415, 336.95, 664.405", \
+            "33.7114, 43.1104, 61.4488, 98.6383, 176.87, 337.616, 664.374", \
+            "46.443, 57.6285, 78.2782, 115.273, 189.137, 344.92, 665.824", \
+            "66.9266, 81.1799, 105.894, 148.158, 222.795, 370.415, 681.102" \
           );
         }
 
@@ -241,10 +241,10 @@ library (igra_asap7_R_SS_AOI21xp5) {
           values ( \
             "11.854, 15.3871, 22.3392, 36.1316, 63.5705, 118.206, 227.487", \
             "13.5535, 17.1205, 24.0978, 37.9087, 65.382, 120.023, 229.314", \
-            "17.0767, 20.6744, 27.696, 41.5376, 69.0308, 123.695, 232.995", \
+            "17.0767, 20.6744, 27.696, 41.5376, 69.0308, 123.696, 232.995", \
             "22.7065, 27.3546, 34.967, 48.8303, 76.3706, 131.085, 240.404", \
-            "30.5249, 36.8805, 47.2027, 63.4889, 91.1497, 145.895, 255.232", \
-            "41.4806, 50.0958, 64.2343, 86.4255, 120.321, 175.696, 285.031", \
+            "30.5279, 36.8805, 47.2027, 63.4889, 91.1512, 145.903, 255.256", \
+            "41.4657, 50.1025, 64.2344, 86.4255, 120.321, 175.696, 285.031", \
             "56.9038, 68.6439, 88.0478, 118.346, 164.579, 233.842, 344.888" \
           );
         }
@@ -255,10 +255,10 @@ library (igra_asap7_R_SS_AOI21xp5) {
           values ( \
             "15.5036, 22.5506, 36.4597, 64.6966, 120.499, 231.878, 455.11", \
             "15.7179, 22.539, 36.6293, 64.6876, 120.503, 231.881, 455.108", \
-            "17.4277, 23.875, 37.1857, 64.7336, 120.359, 231.865, 455.11", \
-            "22.6858, 28.3865, 40.772, 66.7635, 121.015, 231.964, 455.08", \
-            "30.9916, 38.3593, 50.9944, 75.047, 126.185, 233.308, 455.078", \
-            "44.644, 53.8632, 69.4573, 95.7898, 143.474, 244.532, 458.269", \
+            "17.4277, 23.875, 37.1857, 64.7336, 120.359, 231.892, 455.11", \
+            "22.6858, 28.3866, 40.772, 66.7635, 121.015, 231.964, 455.08", \
+            "30.9786, 38.3593, 50.9944, 75.047, 126.188, 233.306, 455.043", \
+            "44.6804, 53.8483, 69.4572, 95.7887, 143.474, 244.532, 458.269", \
             "66.2392, 78.4864, 98.6545, 131.178, 185.089, 280.44, 481.688" \
           );
         }
@@ -272,13 +272,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9375, 14.6287, 21.9098, 36.1494, 64.34, 120.775, 233.802", \
-            "12.5264, 16.2734, 23.5376, 37.8744, 66.1053, 122.587, 235.596", \
-            "15.7812, 19.5942, 26.9698, 41.2633, 69.5981, 126.158, 239.17", \
-            "20.1815, 25.4985, 33.8611, 48.2422, 76.7476, 133.32, 246.361", \
-            "25.623, 32.9532, 44.5537, 62.1912, 91.0374, 147.655, 260.757", \
-            "31.8081, 41.9025, 58.0092, 82.4518, 118.752, 176.439, 289.637", \
-            "38.2329, 51.9546, 73.9584, 107.865, 158.152, 231.791, 347.391" \
+            "15.7314, 20.6525, 30.341, 49.529, 87.5649, 163.645, 315.752", \
+            "17.1249, 22.1018, 31.8458, 51.0981, 89.1702, 165.268, 317.389", \
+            "20.1531, 25.1586, 34.9563, 54.2135, 92.4396, 168.52, 320.679", \
+            "25.5061, 31.3879, 41.3418, 60.6992, 98.9045, 175.084, 327.279", \
+            "32.1915, 40.0674, 53.0461, 73.7154, 112.072, 188.287, 340.511", \
+            "40.2408, 50.8784, 68.3677, 95.9768, 138.541, 214.86, 367.107", \
+            "49.275, 63.3822, 87.0152, 124.292, 181.497, 268.201, 420.554" \
           );
         }
 
@@ -286,13 +286,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.7243, 22.4728, 38.1047, 68.7477, 130.129, 252.861, 498.787", \
-            "14.9737, 22.4962, 37.9611, 68.6784, 130.047, 252.876, 498.747", \
-            "17.2163, 24.1904, 38.7564, 68.9497, 130.056, 252.918, 498.777", \
-            "23.5623, 29.5122, 42.8126, 71.5132, 130.691, 252.918, 498.74", \
-            "32.5627, 40.9216, 54.5884, 80.1863, 136.61, 254.441, 498.791", \
-            "45.983, 57.4359, 75.3895, 104.216, 156.177, 267.332, 502.55", \
-            "66.0734, 81.7064, 105.569, 143.736, 202.924, 307.17, 528.957" \
+            "21.9198, 32.0439, 52.8738, 93.6078, 175.508, 339.31, 666.764", \
+            "21.8814, 32.0376, 52.6609, 93.8184, 175.595, 339.323, 666.754", \
+            "23.4595, 33.1094, 52.9274, 93.8504, 175.644, 339.267, 666.756", \
+            "28.8615, 37.4843, 56.4444, 94.9945, 175.558, 339.293, 666.755", \
+            "38.9272, 49.243, 66.3113, 102.855, 179.776, 339.694, 666.722", \
+            "53.025, 65.9525, 87.986, 124.275, 196.165, 348.802, 667.832", \
+            "74.7565, 91.4863, 119.855, 164.908, 239.197, 382.85, 687.16" \
           );
         }
 
@@ -300,13 +300,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.4708, 12.4797, 18.2593, 29.654, 52.2918, 97.4652, 187.859", \
-            "11.3234, 14.3734, 20.2442, 31.6797, 54.3242, 99.4788, 189.901", \
-            "15.0022, 18.1996, 24.129, 35.6255, 58.3712, 103.55, 193.977", \
-            "20.3774, 24.938, 31.9765, 43.6226, 66.435, 111.702, 202.147", \
-            "28.0663, 34.4289, 44.3634, 59.3009, 82.6835, 127.994, 218.478", \
-            "39.0258, 48.1715, 62.0969, 83.0683, 113.84, 160.796, 251.307", \
-            "55.5115, 67.9895, 87.735, 117.192, 160.488, 222.923, 317.097" \
+            "9.60762, 12.5994, 18.409, 29.8764, 52.6272, 97.8745, 188.204", \
+            "11.4694, 14.5126, 20.3748, 31.8846, 54.661, 99.9331, 190.265", \
+            "15.2168, 18.4076, 24.3243, 35.8908, 58.7079, 104.005, 194.361", \
+            "20.7112, 25.2431, 32.2844, 43.9431, 66.8132, 112.163, 202.548", \
+            "28.5849, 34.9631, 44.8825, 59.7519, 83.0866, 128.501, 218.912", \
+            "40.0257, 48.9263, 62.8732, 83.7988, 114.428, 161.28, 251.77", \
+            "56.8704, 69.1957, 88.7666, 118.167, 161.262, 223.549, 317.606" \
           );
         }
 
@@ -314,13 +314,13 @@ library (igra_asap7_R_SS_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.5288, 16.3672, 27.8974, 51.1223, 95.8801, 186.338, 367.619", \
-            "10.7528, 16.3667, 27.9126, 50.9786, 95.7986, 186.333, 367.545", \
-            "12.7674, 17.805, 28.6544, 51.1249, 95.9563, 186.303, 367.546", \
-            "18.2426, 22.8322, 32.3714, 53.5121, 96.5202, 186.312, 367.606", \
-            "26.5231, 32.8421, 43.4139, 61.7972, 102.435, 188.21, 367.555", \
-            "39.8101, 48.259, 61.9325, 83.867, 121.006, 200.974, 372.096", \
-            "60.5171, 72.7208, 91.1974, 119.664, 164.572, 239.111, 398.245" \
+            "12.109, 17.8004, 29.2114, 52.0114, 97.54, 188.136, 369.394", \
+            "12.3944, 17.8839, 29.2373, 51.8056, 97.5495, 188.127, 369.393", \
+            "14.3973, 19.3485, 30.0604, 52.1724, 97.5473, 188.121, 369.395", \
+            "19.9367, 24.3562, 33.8896, 54.5241, 97.9616, 188.039, 369.397", \
+            "28.9892, 34.8369, 44.8625, 63.4296, 103.901, 189.909, 369.342", \
+            "43.494, 51.273, 64.2379, 85.5103, 122.62, 202.592, 373.871", \
+            "66.4556, 77.2001, 94.5866, 122.544, 166.227, 240.701, 400.002" \
           );
         }
 
@@ -330,33 +330,33 @@ library (igra_asap7_R_SS_AOI21xp5) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.449156;
-      rise_capacitance : 0.449156;
-      rise_capacitance_range (0.398411, 0.449156);
-      fall_capacitance : 0.446448;
-      fall_capacitance_range (0.39584, 0.446448);
+      capacitance : 0.449162;
+      rise_capacitance : 0.449162;
+      rise_capacitance_range (0.398454, 0.449162);
+      fall_capacitance : 0.446444;
+      fall_capacitance_range (0.396075, 0.446444);
       max_transition : 320;
     }
     pin (A1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.486556;
-      rise_capacitance : 0.486437;
-      rise_capacitance_range (0.327679, 0.486437);
-      fall_capacitance : 0.486556;
-      fall_capacitance_range (0.333268, 0.486556);
+      capacitance : 0.486552;
+      rise_capacitance : 0.486476;
+      rise_capacitance_range (0.326703, 0.486476);
+      fall_capacitance : 0.486552;
+      fall_capacitance_range (0.333268, 0.486552);
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.508475;
-      rise_capacitance : 0.508475;
-      rise_capacitance_range (0.31019, 0.508475);
-      fall_capacitance : 0.504632;
-      fall_capacitance_range (0.310297, 0.504632);
+      capacitance : 0.50833;
+      rise_capacitance : 0.50833;
+      rise_capacitance_range (0.310933, 0.50833);
+      fall_capacitance : 0.504665;
+      fall_capacitance_range (0.310657, 0.504665);
       max_transition : 320;
     }
   }

@@ -158,7 +158,7 @@ library (igra_asap7_R_SS_ICGx3) {
           values ( \
             "24.9008, 28.4289, 34.2676, 44.7336, 64.9779, 105.339, 185.906", \
             "26.618, 30.1488, 35.9991, 46.4784, 66.7299, 107.055, 187.647", \
-            "30.2259, 33.7424, 39.6029, 50.0991, 70.3615, 110.731, 191.305", \
+            "30.2259, 33.7424, 39.603, 50.099, 70.3616, 110.731, 191.305", \
             "37.3064, 40.8036, 46.6322, 57.1088, 77.3962, 117.785, 198.372", \
             "47.7129, 51.3401, 57.2207, 67.6953, 87.9713, 128.373, 208.972", \
             "61.1011, 64.6934, 70.5457, 80.9794, 101.352, 141.828, 222.479", \
@@ -171,12 +171,12 @@ library (igra_asap7_R_SS_ICGx3) {
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
             "12.4513, 17.2976, 26.7175, 46.2015, 86.4454, 167.564, 330.719", \
-            "12.4266, 17.2582, 26.747, 46.1979, 86.1912, 167.441, 330.684", \
-            "12.4396, 17.3674, 26.7569, 46.2194, 86.4328, 167.583, 330.72", \
-            "12.9743, 17.6835, 26.8013, 46.1357, 86.4607, 167.556, 330.728", \
+            "12.4266, 17.2582, 26.747, 46.1979, 86.1912, 167.442, 330.684", \
+            "12.4397, 17.3674, 26.7569, 46.2194, 86.4324, 167.583, 330.72", \
+            "12.9743, 17.6837, 26.8013, 46.1357, 86.4607, 167.556, 330.728", \
             "15.0262, 19.0988, 27.798, 46.721, 86.6322, 167.518, 330.689", \
             "16.6995, 20.4859, 28.5421, 47.2035, 86.7957, 167.794, 330.9", \
-            "17.1735, 20.6928, 28.7154, 47.3873, 86.8139, 168.143, 331.065" \
+            "17.1735, 20.6928, 28.7154, 47.3873, 86.8138, 168.143, 331.065" \
           );
         }
 
@@ -190,13 +190,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "24.4904, 28.0088, 33.9082, 44.4915, 64.9335, 105.296, 185.869", \
-            "26.2105, 29.7186, 35.6317, 46.2286, 66.6355, 107.057, 187.612", \
-            "29.8131, 33.3146, 39.2337, 49.83, 70.2837, 110.694, 191.266", \
-            "36.816, 40.328, 46.2744, 56.9214, 77.4239, 117.79, 198.383", \
-            "47.0232, 50.8259, 57.0574, 67.943, 88.4605, 128.867, 209.465", \
-            "60.5598, 64.7684, 71.4945, 82.7095, 103.459, 143.99, 224.523", \
-            "78.264, 83.0204, 90.4779, 102.306, 123.353, 163.899, 244.567" \
+            "24.5539, 28.0568, 33.9468, 44.5418, 64.935, 105.36, 185.984", \
+            "26.2754, 29.776, 35.6625, 46.2686, 66.7106, 107.076, 187.699", \
+            "29.8773, 33.3686, 39.2653, 49.8938, 70.3411, 110.735, 191.361", \
+            "36.8853, 40.3834, 46.3211, 56.9636, 77.4251, 117.861, 198.496", \
+            "47.1026, 50.9078, 57.121, 67.9928, 88.4819, 128.939, 209.559", \
+            "60.6532, 64.8639, 71.5654, 82.8114, 103.506, 144.055, 224.63", \
+            "78.3365, 83.1546, 90.5772, 102.378, 123.401, 163.953, 244.648" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.2259, 17.2588, 27.342, 47.2868, 87.3259, 168.491, 331.81", \
-            "12.2664, 17.3118, 27.3928, 47.2269, 87.5281, 168.665, 331.88", \
-            "12.275, 17.2647, 27.3732, 47.1925, 87.4259, 168.64, 331.873", \
-            "12.8958, 17.8534, 27.4622, 47.4027, 87.6672, 168.507, 331.785", \
-            "15.295, 19.9145, 29.2908, 48.4452, 88.4182, 168.739, 331.883", \
-            "18.8202, 23.3579, 32.3829, 50.9565, 89.9834, 169.843, 332.361", \
-            "24.1476, 28.552, 37.2686, 55.1494, 92.9106, 171.498, 333.309" \
+            "12.2339, 17.2905, 27.3427, 47.2875, 87.6003, 168.638, 331.861", \
+            "12.2666, 17.3133, 27.3922, 47.5059, 87.6265, 168.665, 331.88", \
+            "12.2751, 17.3363, 27.3733, 47.4371, 87.6788, 168.64, 331.874", \
+            "12.8953, 17.8533, 27.501, 47.446, 87.6755, 168.64, 331.838", \
+            "15.2948, 19.9144, 29.2908, 48.4458, 88.4213, 168.915, 331.884", \
+            "18.7667, 23.3549, 32.4142, 50.9678, 89.9884, 169.847, 332.364", \
+            "24.1478, 28.5815, 37.2686, 55.1498, 92.9108, 171.499, 333.309" \
           );
         }
 
@@ -223,13 +223,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "23.7473, 27.8561, 35.0251, 48.3252, 74.225, 125.544, 228.106", \
-            "25.5734, 29.6925, 36.8615, 50.1805, 76.0426, 127.425, 229.99", \
-            "29.2836, 33.3791, 40.5445, 53.8569, 79.7643, 131.181, 233.766", \
-            "35.8407, 39.9971, 47.1985, 60.5707, 86.5106, 137.9, 240.512", \
-            "45.1351, 49.4643, 56.8154, 70.34, 96.3308, 147.78, 250.383", \
-            "57.9608, 62.5967, 70.1745, 83.6312, 109.792, 161.379, 263.966", \
-            "75.2267, 80.4791, 88.5816, 102.265, 128.239, 179.791, 282.704" \
+            "23.7501, 27.8586, 35.0273, 48.3283, 74.2272, 125.546, 228.11", \
+            "25.5757, 29.6951, 36.8642, 50.1834, 76.0453, 127.428, 229.993", \
+            "29.2851, 33.3808, 40.5457, 53.859, 79.7667, 131.183, 233.767", \
+            "35.8415, 39.9981, 47.1997, 60.5712, 86.5106, 137.901, 240.513", \
+            "45.1351, 49.4645, 56.8154, 70.3435, 96.3573, 147.78, 250.383", \
+            "57.9608, 62.5988, 70.1745, 83.6312, 109.793, 161.379, 263.967", \
+            "75.2269, 80.479, 88.5816, 102.265, 128.24, 179.794, 282.705" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "14.9624, 21.5806, 35.5171, 63.1869, 118.589, 231.188, 456.668", \
-            "14.8775, 21.8188, 35.536, 63.2289, 118.872, 231.163, 456.685", \
-            "15.0944, 21.6619, 35.5152, 63.1002, 118.885, 231.208, 456.671", \
-            "15.7179, 22.3794, 35.9884, 63.2069, 118.899, 231.235, 456.689", \
-            "17.5061, 23.9738, 36.9607, 64.2815, 119.493, 231.417, 456.7", \
-            "20.7416, 26.7604, 39.4394, 65.447, 120.304, 232.035, 457.115", \
-            "26.1923, 31.8778, 43.024, 68.1984, 121.716, 232.957, 457.701" \
+            "14.9641, 21.5862, 35.5174, 63.1869, 118.589, 231.19, 456.668", \
+            "14.8783, 21.8197, 35.537, 63.229, 118.872, 231.163, 456.685", \
+            "15.0951, 21.666, 35.5152, 63.1002, 118.885, 231.209, 456.671", \
+            "15.7183, 22.3841, 35.9885, 63.2069, 118.901, 231.235, 456.689", \
+            "17.5064, 23.9741, 37.065, 64.2825, 119.493, 231.417, 456.701", \
+            "20.7416, 26.7592, 39.4397, 65.447, 120.304, 232.036, 457.115", \
+            "26.1923, 31.8834, 43.0276, 68.1984, 121.718, 232.957, 457.702" \
           );
         }
 
@@ -251,13 +251,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "24.9008, 28.4289, 34.2676, 44.7336, 64.9779, 105.339, 185.906", \
-            "26.618, 30.1488, 35.9991, 46.4784, 66.7299, 107.057, 187.647", \
-            "30.2259, 33.7424, 39.6029, 50.0991, 70.3615, 110.731, 191.305", \
-            "37.3064, 40.8036, 46.6322, 57.1088, 77.4239, 117.79, 198.383", \
-            "47.7129, 51.3401, 57.2207, 67.943, 88.4605, 128.867, 209.465", \
-            "61.1011, 64.7684, 71.4945, 82.7095, 103.459, 143.99, 224.523", \
-            "78.264, 83.0204, 90.4779, 102.306, 123.353, 163.899, 244.567" \
+            "24.9008, 28.4289, 34.2676, 44.7336, 64.9779, 105.36, 185.984", \
+            "26.618, 30.1488, 35.9991, 46.4784, 66.7299, 107.076, 187.699", \
+            "30.2259, 33.7424, 39.603, 50.099, 70.3616, 110.735, 191.361", \
+            "37.3064, 40.8036, 46.6322, 57.1088, 77.4251, 117.861, 198.496", \
+            "47.7129, 51.3401, 57.2207, 67.9928, 88.4819, 128.939, 209.559", \
+            "61.1011, 64.8639, 71.5654, 82.8114, 103.506, 144.055, 224.63", \
+            "78.3365, 83.1546, 90.5772, 102.378, 123.401, 163.953, 244.648" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "12.4513, 17.2976, 27.342, 47.2868, 87.3259, 168.491, 331.81", \
-            "12.4266, 17.3118, 27.3928, 47.2269, 87.5281, 168.665, 331.88", \
-            "12.4396, 17.3674, 27.3732, 47.1925, 87.4259, 168.64, 331.873", \
-            "12.9743, 17.8534, 27.4622, 47.4027, 87.6672, 168.507, 331.785", \
-            "15.295, 19.9145, 29.2908, 48.4452, 88.4182, 168.739, 331.883", \
-            "18.8202, 23.3579, 32.3829, 50.9565, 89.9834, 169.843, 332.361", \
-            "24.1476, 28.552, 37.2686, 55.1494, 92.9106, 171.498, 333.309" \
+            "12.4513, 17.2976, 27.3427, 47.2875, 87.6003, 168.638, 331.861", \
+            "12.4266, 17.3133, 27.3922, 47.5059, 87.6265, 168.665, 331.88", \
+            "12.4397, 17.3674, 27.3733, 47.4371, 87.6788, 168.64, 331.874", \
+            "12.9743, 17.8533, 27.501, 47.446, 87.6755, 168.64, 331.838", \
+            "15.2948, 19.9144, 29.2908, 48.4458, 88.4213, 168.915, 331.884", \
+            "18.7667, 23.3549, 32.4142, 50.9678, 89.9884, 169.847, 332.364", \
+            "24.1478, 28.5815, 37.2686, 55.1498, 92.9108, 171.499, 333.309" \
           );
         }
 
@@ -375,13 +375,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-32.0874, -31.4146, -31.0042, -30.5131, -28.9827, -26.9666, -23.2812", \
-            "-33.3942, -32.7215, -32.311, -31.8199, -30.2896, -28.2735, -24.588", \
-            "-36.3369, -35.6641, -35.2537, -34.7626, -33.173, -31.2063, -27.5208", \
-            "-42.613, -41.9402, -41.5298, -40.9731, -39.4388, -37.4721, -33.839", \
-            "-52.5092, -51.7901, -51.278, -50.6331, -49.0381, -46.9306, -43.4607", \
-            "-65.5258, -64.8068, -64.1759, -63.4096, -61.7043, -59.3484, -56.0049", \
-            "-82.3283, -81.6092, -80.9783, -80.1131, -78.237, -75.5646, -72.2867" \
+            "-32.0874, -31.4146, -31.0042, -30.5131, -28.9826, -26.971, -23.2812", \
+            "-33.3942, -32.7215, -32.311, -31.8199, -30.2894, -28.2779, -24.5881", \
+            "-36.3368, -35.6641, -35.2537, -34.7626, -33.173, -31.201, -27.5112", \
+            "-42.613, -41.9403, -41.5298, -40.9731, -39.4388, -37.4669, -33.8372", \
+            "-52.5092, -51.7901, -51.278, -50.623, -49.0888, -46.8984, -43.4614", \
+            "-65.5259, -64.8068, -64.1759, -63.4121, -61.6848, -59.3339, -56.0069", \
+            "-82.3282, -81.6092, -80.9783, -80.1142, -78.2359, -75.5644, -72.2864" \
           );
         }
 
@@ -407,13 +407,13 @@ library (igra_asap7_R_SS_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-32.0874, -31.4146, -31.0042, -30.5131, -28.9827, -26.9666, -23.2812", \
-            "-33.3942, -32.7215, -32.311, -31.8199, -30.2896, -28.2735, -24.588", \
-            "-36.3369, -35.6641, -35.2537, -34.7626, -33.173, -31.2063, -27.5208", \
-            "-42.613, -41.9402, -41.5298, -40.9731, -39.4388, -37.4721, -33.839", \
-            "-52.5092, -51.7901, -51.278, -50.6331, -49.0381, -46.9306, -43.4607", \
-            "-65.5258, -64.8068, -64.1759, -63.4096, -61.7043, -59.3484, -56.0049", \
-            "-82.3283, -81.6092, -80.9783, -80.1131, -78.237, -75.5646, -72.2867" \
+            "-32.0874, -31.4146, -31.0042, -30.5131, -28.9826, -26.971, -23.2812", \
+            "-33.3942, -32.7215, -32.311, -31.8199, -30.2894, -28.2779, -24.5881", \
+            "-36.3368, -35.6641, -35.2537, -34.7626, -33.173, -31.201, -27.5112", \
+            "-42.613, -41.9403, -41.5298, -40.9731, -39.4388, -37.4669, -33.8372", \
+            "-52.5092, -51.7901, -51.278, -50.623, -49.0888, -46.8984, -43.4614", \
+            "-65.5259, -64.8068, -64.1759, -63.4121, -61.6848, -59.3339, -56.0069", \
+            "-82.3282, -81.6092, -80.9783, -80.1142, -78.2359, -75.5644, -72.2864" \
           );
         }
 
@@ -423,11 +423,11 @@ library (igra_asap7_R_SS_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.385722;
-      rise_capacitance : 0.385722;
-      rise_capacitance_range (0.305452, 0.385722);
-      fall_capacitance : 0.384175;
-      fall_capacitance_range (0.306452, 0.384175);
+      capacitance : 0.385051;
+      rise_capacitance : 0.385051;
+      rise_capacitance_range (0.305452, 0.385051);
+      fall_capacitance : 0.384237;
+      fall_capacitance_range (0.306452, 0.384237);
       max_transition : 320;
       clock_gate_test_pin : true;
       timing () {
@@ -587,7 +587,7 @@ library (igra_asap7_R_SS_ICGx3) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "48.3771, 49.9085, 52.846, 60.2249, 80.0452, 160.057, 320.055" \
+            "48.3771, 49.9085, 52.8461, 60.2249, 80.0451, 160.057, 320.055" \
           );
         }
 

@@ -272,13 +272,13 @@ library (igra_asap7_R_SS_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.09699, 11.5719, 16.4355, 26.0841, 45.333, 83.7634, 160.46", \
-            "10.9604, 13.4439, 18.3542, 28.0279, 47.3163, 85.6763, 162.41", \
-            "14.5309, 17.2471, 22.1662, 31.8859, 51.1907, 89.5956, 166.298", \
-            "19.4394, 23.3103, 29.5568, 39.5833, 58.9666, 97.355, 174.112", \
-            "25.7317, 31.2272, 40.0898, 53.7354, 74.4044, 112.957, 189.736", \
-            "33.3873, 41.1444, 53.7182, 73.1302, 101.833, 144.037, 221.007", \
-            "42.3421, 52.9817, 70.5162, 98.0213, 138.792, 197.842, 283.331" \
+            "9.66349, 12.1314, 16.9992, 26.6576, 45.9593, 84.2972, 161.033", \
+            "11.5216, 14.0118, 18.9127, 28.5726, 47.8424, 86.2489, 162.976", \
+            "15.1784, 17.7968, 22.7167, 32.4255, 51.747, 90.1611, 166.881", \
+            "20.3449, 24.0748, 30.1699, 40.1512, 59.4644, 97.9095, 174.683", \
+            "27.034, 32.3066, 40.9363, 54.3879, 74.9412, 113.5, 190.3", \
+            "35.2622, 42.7395, 54.9831, 74.0662, 102.52, 144.576, 221.561", \
+            "44.9721, 55.2574, 72.3919, 99.4383, 139.829, 198.578, 283.886" \
           );
         }
 
@@ -286,13 +286,13 @@ library (igra_asap7_R_SS_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.7475, 17.1015, 27.6924, 48.6005, 90.9446, 175.08, 343.225", \
-            "12.3825, 17.4318, 27.6655, 48.6418, 91.0159, 174.995, 343.185", \
-            "14.8438, 19.4286, 29.1803, 49.1468, 91.0155, 175.079, 343.238", \
-            "20.8649, 25.23, 33.8857, 52.777, 92.7443, 175.071, 343.236", \
-            "30.001, 36.2387, 46.2144, 63.4149, 100.186, 179.092, 343.43", \
-            "43.6623, 52.3445, 66.2963, 87.7391, 122.82, 195.485, 351.983", \
-            "64.2727, 76.6144, 95.7606, 125.289, 170.174, 240.497, 385.705" \
+            "13.7536, 18.9768, 29.5128, 50.6684, 92.7186, 176.728, 345.12", \
+            "14.328, 19.3229, 29.5846, 50.7479, 92.593, 176.775, 345.123", \
+            "16.7687, 21.3832, 30.9815, 51.2275, 92.8079, 176.761, 345.123", \
+            "22.977, 27.1372, 35.9856, 54.795, 94.2522, 176.857, 345.125", \
+            "33.0164, 38.6741, 48.2529, 65.3241, 102.157, 180.907, 345.379", \
+            "47.8763, 55.9507, 68.7836, 90.0595, 124.683, 197.297, 353.822", \
+            "70.1345, 81.4771, 99.2896, 128.357, 172.534, 242.444, 387.582" \
           );
         }
 
@@ -300,13 +300,13 @@ library (igra_asap7_R_SS_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.5038, 15.0395, 21.981, 35.8001, 63.2304, 117.93, 227.418", \
-            "12.9195, 16.476, 23.4846, 37.3391, 64.7776, 119.535, 229.022", \
-            "15.6003, 19.2731, 26.3168, 40.2097, 67.7476, 122.516, 232.02", \
-            "19.7942, 24.2227, 31.9566, 45.9395, 73.5592, 128.385, 237.918", \
-            "26.164, 31.8027, 41.2494, 57.1439, 85.1792, 140.095, 249.672", \
-            "35.2272, 42.9743, 55.3763, 75.2104, 107.526, 163.607, 273.258", \
-            "48.1376, 58.7632, 75.9354, 102.354, 143.041, 208.204, 320.415" \
+            "12.8403, 16.3881, 23.3564, 37.1719, 64.6442, 119.37, 228.862", \
+            "14.2719, 17.8468, 24.8441, 38.7032, 66.1717, 120.97, 230.464", \
+            "17.0601, 20.6603, 27.7189, 41.6101, 69.1675, 123.937, 233.454", \
+            "21.5625, 25.8248, 33.4055, 47.3537, 74.9631, 129.823, 239.358", \
+            "28.48, 33.8322, 42.97, 58.6472, 86.5984, 141.524, 251.103", \
+            "38.492, 45.7254, 57.5904, 77.0194, 109.069, 165.04, 274.688", \
+            "52.6627, 62.5742, 79.0011, 104.711, 144.909, 209.767, 321.853" \
           );
         }
 
@@ -314,13 +314,13 @@ library (igra_asap7_R_SS_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.3591, 21.338, 35.4125, 63.3868, 119.395, 230.673, 453.973", \
-            "14.5186, 21.3965, 35.455, 63.6196, 119.143, 230.76, 453.96", \
-            "15.6686, 22.3304, 35.9807, 63.5856, 119.417, 230.768, 453.97", \
-            "19.466, 25.586, 38.2566, 65.1122, 119.679, 230.729, 453.968", \
-            "26.1492, 32.9974, 45.9862, 70.5337, 123.457, 231.968, 453.97", \
-            "38.0501, 46.0269, 60.3205, 86.0911, 135.549, 239.815, 456.835", \
-            "58.1825, 68.1398, 85.3214, 115.01, 166.554, 264.873, 472.945" \
+            "16.1327, 23.1473, 37.215, 65.3144, 121.074, 232.618, 455.869", \
+            "16.2401, 23.1768, 37.1551, 65.1539, 121.253, 232.68, 455.83", \
+            "17.2928, 23.9317, 37.6627, 65.4343, 121.04, 232.558, 455.892", \
+            "20.8257, 26.9382, 39.968, 66.8306, 121.685, 232.672, 455.858", \
+            "27.6066, 34.3578, 47.2485, 72.2712, 124.997, 233.81, 455.892", \
+            "39.5604, 47.4787, 61.6649, 87.5154, 136.87, 241.602, 458.652", \
+            "60.0505, 70.063, 86.7815, 116.299, 168.188, 266.486, 474.686" \
           );
         }
 

@@ -272,13 +272,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.38975, 9.62605, 14.0138, 22.5564, 39.7077, 73.5113, 141.356", \
-            "9.08561, 11.3619, 15.7725, 24.3383, 41.5327, 75.4126, 143.226", \
-            "11.8484, 14.7295, 19.33, 28.0363, 45.1728, 79.1065, 146.957", \
-            "15.4722, 19.4492, 25.7237, 35.2972, 52.5842, 86.568, 154.433", \
-            "20.1915, 25.6942, 34.3692, 47.5685, 67.2403, 101.436, 169.395", \
-            "26.0652, 33.605, 45.7808, 64.0888, 91.1891, 131.156, 199.394", \
-            "33.2495, 43.4454, 60.004, 85.5553, 123.357, 178.431, 258.931" \
+            "10.5514, 13.5547, 19.42, 30.9957, 54.0336, 99.8898, 191.522", \
+            "12.1001, 15.1275, 21.036, 32.6602, 55.7295, 101.608, 193.266", \
+            "15.2742, 18.4263, 24.3524, 36.0219, 59.1452, 105.07, 196.726", \
+            "19.7225, 23.9751, 31.0257, 42.8501, 66.0129, 112.001, 203.702", \
+            "25.617, 31.3715, 40.8434, 55.8626, 79.8599, 125.912, 217.666", \
+            "33.1364, 40.9774, 53.8954, 74.2395, 105.428, 153.912, 245.723", \
+            "42.6676, 53.1165, 70.5563, 98.3436, 140.757, 204.437, 302.006" \
           );
         }
 
@@ -286,13 +286,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.96143, 13.6435, 22.9775, 41.6289, 78.717, 152.212, 299.762", \
-            "9.81007, 14.1604, 23.0017, 41.4785, 78.602, 152.111, 299.693", \
-            "12.6067, 16.4305, 24.6102, 42.1848, 78.6711, 152.181, 299.762", \
-            "17.479, 22.0762, 29.8631, 46.1639, 80.808, 152.376, 299.767", \
-            "24.4347, 30.4506, 40.4341, 56.8625, 88.7603, 157.131, 300.448", \
-            "34.7025, 42.9531, 56.2538, 77.1039, 110.09, 173.9, 310.281", \
-            "50.135, 61.3794, 79.6459, 107.52, 149.99, 217.002, 344.538" \
+            "13.6727, 19.8452, 32.1779, 56.7771, 105.998, 204.276, 400.781", \
+            "14.0585, 20.0292, 32.221, 56.7366, 105.979, 204.15, 400.796", \
+            "16.193, 21.748, 33.2697, 57.1374, 105.991, 204.174, 400.758", \
+            "21.5477, 26.9816, 37.407, 59.9988, 107.053, 204.26, 400.792", \
+            "28.8579, 36.0668, 48.2624, 69.4542, 113.736, 207.161, 400.812", \
+            "39.8779, 49.0993, 64.5874, 89.846, 132.989, 221.079, 406.939", \
+            "56.4594, 68.6371, 89.0301, 121.571, 173.475, 259.944, 435.699" \
           );
         }
 
@@ -300,13 +300,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.82419, 8.80785, 12.6049, 20.0793, 34.9085, 64.267, 123.041", \
-            "8.56323, 10.5438, 14.392, 21.9194, 36.7888, 66.1712, 124.958", \
-            "11.2783, 13.902, 18.0514, 25.653, 40.4377, 69.9694, 128.784", \
-            "15.0122, 18.658, 24.3616, 33.069, 48.055, 77.5871, 136.43", \
-            "20.1583, 25.2361, 33.139, 45.0965, 63.0118, 92.82, 151.73", \
-            "27.379, 34.2433, 45.1821, 61.9404, 86.6054, 122.908, 182.414", \
-            "37.2434, 46.781, 61.9784, 85.2998, 119.599, 169.593, 242.701" \
+            "6.92921, 8.90204, 12.7111, 20.1899, 35.0061, 64.486, 123.3", \
+            "8.68966, 10.6931, 14.5466, 22.062, 36.9027, 66.3976, 125.222", \
+            "11.4781, 14.0972, 18.242, 25.8069, 40.6889, 70.2077, 129.055", \
+            "15.3135, 18.9308, 24.6361, 33.3353, 48.2713, 77.8303, 136.705", \
+            "20.6624, 25.6595, 33.5578, 45.5132, 63.3582, 93.093, 152.022", \
+            "28.0737, 34.9559, 45.9325, 62.5074, 87.0607, 123.264, 182.717", \
+            "38.36, 47.7349, 62.8315, 86.0064, 120.186, 170.049, 243.066" \
           );
         }
 
@@ -314,13 +314,13 @@ library (igra_asap7_R_TT_AOI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.03699, 10.815, 18.4242, 33.583, 63.7838, 122.876, 241.833", \
-            "7.81965, 11.3084, 18.4901, 33.3792, 63.6568, 122.892, 241.884", \
-            "10.3978, 13.4139, 20.0824, 34.1804, 63.7211, 122.679, 241.772", \
-            "14.6092, 18.4349, 24.8628, 37.9119, 66.1168, 123.297, 241.782", \
-            "21.0366, 26.0197, 34.4065, 48.0331, 73.7975, 128.2, 242.827", \
-            "30.9452, 37.7145, 48.8054, 66.3478, 94.1379, 144.725, 253.265", \
-            "46.5562, 55.7835, 70.9082, 93.9017, 129.648, 185.895, 287.068" \
+            "8.28127, 12.0073, 19.5413, 34.5028, 64.5193, 124.101, 243.141", \
+            "9.08044, 12.4702, 19.583, 34.3537, 64.4871, 124.092, 243.121", \
+            "11.5982, 14.6451, 21.2424, 35.3522, 64.3806, 123.922, 243.151", \
+            "16.279, 19.8873, 26.107, 39.0409, 66.7692, 124.531, 243.202", \
+            "23.4277, 27.9504, 35.8282, 49.1673, 74.6239, 129.342, 244.21", \
+            "34.496, 40.4748, 51.0343, 67.9308, 95.2665, 146.037, 254.56", \
+            "51.6554, 60.2293, 74.1783, 96.2843, 131.184, 187.247, 288.362" \
           );
         }
 

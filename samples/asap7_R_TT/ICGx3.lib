@@ -190,13 +190,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.2932, 18.569, 22.4046, 29.3004, 42.5935, 68.98, 121.557", \
-            "18.0695, 20.339, 24.1701, 31.0695, 44.3753, 70.7505, 123.349", \
-            "21.7192, 23.9829, 27.8078, 34.7377, 48.1175, 74.4912, 127.031", \
-            "27.6803, 30.0475, 33.9861, 40.9905, 54.3448, 80.7509, 133.293", \
-            "36.0861, 38.6292, 42.8092, 50.0031, 63.4205, 89.8466, 142.415", \
-            "47.6534, 50.5316, 55.0344, 62.5551, 76.0141, 102.435, 155.079", \
-            "63.5538, 66.8762, 71.9921, 80.0087, 93.8031, 120.152, 172.694" \
+            "16.3318, 18.6013, 22.4229, 29.3027, 42.599, 68.9802, 121.571", \
+            "18.1057, 20.3771, 24.2028, 31.0835, 44.3942, 70.7806, 123.363", \
+            "21.7536, 24.0143, 27.8403, 34.7614, 48.1306, 74.505, 127.038", \
+            "27.7193, 30.0942, 34.0181, 41.021, 54.3693, 80.7747, 133.319", \
+            "36.14, 38.6699, 42.8468, 50.0414, 63.4547, 89.8499, 142.455", \
+            "47.7399, 50.5921, 55.0959, 62.5854, 76.0477, 102.471, 155.117", \
+            "63.6279, 66.935, 72.0722, 80.0516, 93.8386, 120.202, 172.745" \
           );
         }
 
@@ -204,13 +204,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.78636, 11.1449, 17.7954, 30.9444, 58.2784, 111.735, 219.707", \
-            "7.80437, 11.1578, 17.7103, 30.9278, 58.2679, 111.69, 219.711", \
-            "7.87823, 11.2536, 17.6818, 31.0457, 57.9826, 111.608, 219.652", \
-            "8.93848, 12.0125, 18.3517, 31.4076, 58.4086, 111.795, 219.718", \
-            "10.625, 13.7131, 19.8954, 32.3259, 58.2847, 111.87, 219.74", \
-            "13.3394, 16.269, 22.2801, 34.3382, 60.0739, 112.353, 220.133", \
-            "17.0997, 20.3121, 25.9506, 37.5275, 62.3575, 113.971, 220.781" \
+            "7.78638, 11.1449, 17.7966, 30.9443, 58.2791, 111.735, 219.708", \
+            "7.80426, 11.1575, 17.7091, 30.9257, 58.268, 111.72, 219.712", \
+            "7.89819, 11.2536, 17.7015, 31.0458, 57.9826, 111.608, 219.685", \
+            "8.94041, 12.0131, 18.3517, 31.4169, 58.4187, 111.795, 219.718", \
+            "10.6256, 13.7145, 19.8978, 32.326, 58.3057, 111.97, 219.838", \
+            "13.3391, 16.2706, 22.2803, 34.3393, 60.0742, 112.353, 220.133", \
+            "17.0997, 20.3121, 25.9506, 37.5275, 62.3577, 113.972, 220.782" \
           );
         }
 
@@ -223,13 +223,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "16.3683, 18.9505, 23.402, 31.5682, 47.4403, 78.6932, 141.216", \
-            "18.1195, 20.6893, 25.1323, 33.3038, 49.1336, 80.483, 143", \
-            "21.4849, 24.0518, 28.5141, 36.7041, 52.5947, 83.9554, 146.427", \
-            "26.4099, 29.069, 33.6289, 41.9256, 57.8256, 89.2168, 151.689", \
-            "33.1671, 35.915, 40.514, 48.8517, 64.8508, 96.3058, 158.852", \
-            "42.0776, 45.0738, 49.8065, 58.1438, 74.043, 105.584, 168.249", \
-            "53.2484, 56.6673, 61.8854, 70.3886, 86.2362, 117.587, 180.234" \
+            "16.3701, 18.9522, 23.4039, 31.5682, 47.4423, 78.7036, 141.218", \
+            "18.1207, 20.6906, 25.1338, 33.3055, 49.134, 80.4856, 143.002", \
+            "21.4857, 24.0535, 28.5151, 36.7052, 52.5956, 83.9561, 146.428", \
+            "26.4106, 29.0696, 33.6308, 41.9261, 57.827, 89.2172, 151.689", \
+            "33.1707, 35.915, 40.5141, 48.8533, 64.8513, 96.3062, 158.852", \
+            "42.0781, 45.0802, 49.8069, 58.1439, 74.0433, 105.585, 168.249", \
+            "53.2484, 56.6678, 61.8854, 70.3886, 86.2362, 117.587, 180.235" \
           );
         }
 
@@ -237,13 +237,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "9.37754, 13.6223, 21.9674, 38.9973, 72.9724, 141.355, 278.934", \
-            "9.43564, 13.5512, 22.0225, 38.9221, 73.1328, 141.272, 278.89", \
-            "9.61123, 13.6316, 22.0739, 38.8332, 73.0825, 141.435, 278.968", \
-            "10.2939, 14.4859, 22.6999, 39.376, 72.9747, 141.536, 278.995", \
-            "11.6731, 15.458, 23.5244, 39.9001, 73.6645, 141.676, 279.137", \
-            "14.1278, 17.6565, 25.0704, 41.1636, 74.0388, 142.208, 279.531", \
-            "17.8797, 21.4968, 28.3467, 42.7571, 75.3815, 142.632, 279.89" \
+            "9.378, 13.6233, 21.9684, 38.9973, 72.9729, 141.376, 278.934", \
+            "9.4366, 13.5512, 22.0233, 38.9246, 73.1332, 141.272, 278.89", \
+            "9.61159, 13.6355, 22.0739, 38.8359, 73.0825, 141.435, 278.968", \
+            "10.294, 14.4862, 22.7016, 39.3801, 72.9747, 141.537, 278.995", \
+            "11.6877, 15.4583, 23.528, 39.9003, 73.6646, 141.676, 279.137", \
+            "14.1283, 17.6816, 25.0704, 41.1637, 74.0388, 142.209, 279.531", \
+            "17.8797, 21.4968, 28.3467, 42.7574, 75.3816, 142.632, 279.89" \
           );
         }
 
@@ -253,11 +253,11 @@ library (igra_asap7_R_TT_ICGx3) {
           values ( \
             "16.537, 18.8316, 22.648, 29.4758, 42.682, 68.9882, 121.583", \
             "18.3136, 20.5932, 24.4193, 31.2595, 44.474, 70.7908, 123.381", \
-            "21.978, 24.2486, 28.0606, 34.9081, 48.1375, 74.4912, 127.059", \
-            "28.0786, 30.434, 34.264, 41.0794, 54.3448, 80.7509, 133.293", \
-            "36.6489, 39.0155, 42.8307, 50.0031, 63.4205, 89.8466, 142.415", \
-            "47.8088, 50.5316, 55.0344, 62.5551, 76.0141, 102.435, 155.079", \
-            "63.5538, 66.8762, 71.9921, 80.0087, 93.8031, 120.152, 172.694" \
+            "21.978, 24.2486, 28.0606, 34.9081, 48.1375, 74.505, 127.059", \
+            "28.0786, 30.434, 34.264, 41.0794, 54.3693, 80.7747, 133.319", \
+            "36.6489, 39.0155, 42.8468, 50.0414, 63.4547, 89.8499, 142.455", \
+            "47.8088, 50.5921, 55.0959, 62.5854, 76.0477, 102.471, 155.117", \
+            "63.6279, 66.935, 72.0722, 80.0516, 93.8386, 120.202, 172.745" \
           );
         }
 
@@ -265,13 +265,13 @@ library (igra_asap7_R_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.95271, 11.2213, 17.7954, 30.9444, 58.2784, 111.735, 219.707", \
-            "7.94962, 11.1636, 17.7103, 30.9278, 58.2679, 111.69, 219.711", \
-            "8.07876, 11.2616, 17.6818, 31.0457, 57.9826, 111.608, 219.652", \
-            "9.00532, 12.0125, 18.3517, 31.4076, 58.4086, 111.795, 219.718", \
-            "10.625, 13.7131, 19.8954, 32.3259, 58.2847, 111.87, 219.74", \
-            "13.3394, 16.269, 22.2801, 34.3382, 60.0739, 112.353, 220.133", \
-            "17.0997, 20.3121, 25.9506, 37.5275, 62.3575, 113.971, 220.781" \
+            "7.95271, 11.2213, 17.7966, 30.9443, 58.2791, 111.735, 219.708", \
+            "7.94962, 11.1636, 17.7091, 30.9257, 58.268, 111.72, 219.712", \
+            "8.07876, 11.2616, 17.7015, 31.0458, 57.9826, 111.608, 219.685", \
+            "9.00532, 12.0131, 18.3517, 31.4169, 58.4187, 111.795, 219.718", \
+            "10.6256, 13.7145, 19.8978, 32.326, 58.3057, 111.97, 219.838", \
+            "13.3391, 16.2706, 22.2803, 34.3393, 60.0742, 112.353, 220.133", \
+            "17.0997, 20.3121, 25.9506, 37.5275, 62.3577, 113.972, 220.782" \
           );
         }
 

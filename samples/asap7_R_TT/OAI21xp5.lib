@@ -272,13 +272,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.53062, 8.04825, 11.0222, 16.9039, 28.6322, 52.0446, 98.6952", \
-            "8.4267, 9.95537, 12.9469, 18.8538, 30.5879, 53.9822, 100.689", \
-            "11.3904, 13.4397, 16.811, 22.744, 34.5091, 57.9253, 104.616", \
-            "15.4669, 18.3518, 23.0338, 30.3562, 42.3103, 65.7923, 112.528", \
-            "20.9369, 25.0131, 31.6335, 41.8847, 57.2884, 81.4637, 128.282", \
-            "28.0785, 33.7907, 43.1982, 57.735, 79.372, 111.091, 159.781", \
-            "37.5038, 45.3138, 58.3139, 78.9161, 109.648, 154.24, 218.607" \
+            "6.99911, 8.51355, 11.4896, 17.381, 29.0974, 52.4817, 99.1977", \
+            "8.88806, 10.4143, 13.4089, 19.3141, 31.0572, 54.4735, 101.126", \
+            "12.0347, 13.989, 17.2633, 23.2008, 34.9593, 58.4047, 105.082", \
+            "16.3762, 19.1183, 23.654, 30.8475, 42.7773, 66.2369, 112.963", \
+            "22.25, 26.1068, 32.516, 42.5546, 57.8032, 81.9073, 128.711", \
+            "29.94, 35.3858, 44.488, 58.7136, 80.0791, 111.616, 160.229", \
+            "40.0711, 47.5743, 60.1879, 80.3735, 110.72, 154.99, 219.148" \
           );
         }
 
@@ -286,13 +286,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.56892, 10.6779, 17.0876, 29.7778, 55.7188, 106.765, 208.906", \
-            "8.48623, 11.4234, 17.4493, 30.0544, 55.6272, 106.787, 209.045", \
-            "11.2294, 13.7938, 19.4403, 31.3586, 56.0889, 106.75, 208.957", \
-            "15.9089, 19.2037, 24.8385, 35.7515, 58.928, 107.671, 209.045", \
-            "23.0218, 27.4063, 34.7805, 46.9608, 68.4417, 114.003, 211.576", \
-            "33.4501, 39.7311, 50.1331, 66.0949, 90.6601, 133.657, 224.959", \
-            "49.0448, 58.1926, 72.3977, 94.7429, 127.608, 178.189, 263.831" \
+            "8.86325, 11.9581, 18.2484, 31.0048, 56.9364, 107.827, 210.278", \
+            "9.80165, 12.709, 18.7464, 31.1439, 56.9421, 107.93, 210.281", \
+            "12.4906, 15.1005, 20.7599, 32.3805, 57.3482, 107.978, 210.283", \
+            "17.5993, 20.7761, 26.1457, 36.8905, 60.1454, 109.042, 210.285", \
+            "25.4082, 29.4568, 36.5125, 48.1637, 69.6259, 115.374, 212.749", \
+            "36.7415, 42.4723, 52.3318, 67.6395, 92.0691, 134.572, 226.225", \
+            "53.7737, 62.0622, 75.6135, 97.0373, 129.691, 179.574, 265.031" \
           );
         }
 
@@ -300,13 +300,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.93473, 10.1988, 14.6168, 23.3431, 40.7613, 75.3675, 144.54", \
-            "9.178, 11.4541, 15.9074, 24.6883, 42.1595, 76.7307, 145.913", \
-            "11.176, 13.7962, 18.4622, 27.2785, 44.73, 79.4289, 148.63", \
-            "14.2413, 17.4392, 22.9167, 32.4457, 50.0287, 84.7331, 153.984", \
-            "18.5579, 22.8087, 29.7429, 41.1212, 60.3746, 95.3889, 164.697", \
-            "24.2224, 30.056, 39.5002, 54.228, 77.5154, 116.215, 186.102", \
-            "31.6188, 39.6148, 52.6181, 72.7029, 103.139, 150.217, 227.83" \
+            "8.96503, 11.2217, 15.639, 24.3763, 41.7774, 76.4535, 145.632", \
+            "10.2216, 12.4977, 16.9495, 25.7181, 43.1383, 77.8027, 147.011", \
+            "12.4161, 14.9476, 19.5203, 28.327, 45.7671, 80.5039, 149.717", \
+            "15.7824, 18.8073, 24.1308, 33.5439, 51.0382, 85.8021, 155.066", \
+            "20.6643, 24.6068, 31.238, 42.39, 61.49, 96.4696, 165.784", \
+            "27.1535, 32.5451, 41.5237, 55.8044, 78.8005, 117.337, 187.189", \
+            "35.6183, 43.037, 55.372, 74.8653, 104.778, 151.538, 228.968" \
           );
         }
 
@@ -314,13 +314,13 @@ library (igra_asap7_R_TT_OAI21xp5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.50814, 13.9925, 23.0315, 41.0943, 77.1912, 148.96, 292.409", \
-            "9.98613, 14.3354, 23.1228, 41.0632, 77.5195, 148.798, 292.379", \
-            "11.6178, 15.619, 24.1027, 41.6262, 77.4553, 148.935, 292.45", \
-            "14.743, 19.1044, 27.2421, 43.7517, 78.7819, 149.078, 292.441", \
-            "20.276, 25.1441, 33.9954, 50.5905, 83.3565, 152.132, 293.153", \
-            "29.6167, 35.4789, 45.7097, 63.8888, 97.3238, 162.234, 299.251", \
-            "44.676, 52.263, 65.0944, 86.8626, 123.644, 189.891, 319.931" \
+            "10.7117, 15.194, 24.1674, 42.1975, 78.3041, 150.117, 293.711", \
+            "11.0968, 15.4993, 24.2802, 42.2167, 78.1468, 150.192, 293.645", \
+            "12.55, 16.6547, 25.2113, 42.714, 78.2973, 150.171, 293.725", \
+            "15.7928, 20.0509, 28.1481, 44.7457, 79.6526, 150.472, 293.677", \
+            "21.2925, 26.0498, 34.9294, 51.4338, 84.3854, 153.264, 294.412", \
+            "30.7699, 36.3375, 46.5859, 64.8816, 98.0467, 163.236, 300.452", \
+            "46.1414, 53.5041, 66.0324, 87.5217, 124.144, 190.863, 320.993" \
           );
         }
 

@@ -4,16 +4,16 @@
 - conditions: 0 C, 0.77 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 1650
-- answered from cache: 27105
-- ngspice solve time (s): 302.3
-- Newton iterations per time point: 2.74
+- transients simulated: 990
+- answered from cache: 28255
+- ngspice solve time (s): 273.8
+- Newton iterations per time point: 2.67
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 58.6
-- jobs: 8
-- stage wall times (s): recognise 0.9, confirm 0.9, capacitance 0.2, delay tables 2.9, constraint tables 42.0
+- wall time (s): 72.4
+- jobs: 6
+- stage wall times (s): recognise 0.9, confirm 19.2, capacitance 0.3, delay tables 43.1, constraint tables 5.4
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
-- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
+- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
 
@@ -21,12 +21,12 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 42 | 4.0 % | 47.2 % |
-| cell_rise | 41 | 3.6 % | 29.7 % |
+| cell_fall | 42 | 4.2 % | 47.2 % |
+| cell_rise | 41 | 3.5 % | 29.7 % |
 | fall_capacitance | 39 | 2.1 % | 14.5 % |
-| fall_transition | 42 | 2.5 % | 18.5 % |
+| fall_transition | 42 | 2.5 % | 5.5 % |
 | rise_capacitance | 39 | 1.5 % | 15.8 % |
-| rise_transition | 41 | 1.6 % | 33.2 % |
+| rise_transition | 41 | 1.6 % | 15.9 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
 
@@ -46,18 +46,18 @@ Error per grid point, all tables of each kind:
 
 ```
 cell_fall (2058 points)
-      0–2 % | #                                        33
-      2–5 % | #############################            1491
-     5–10 % | ########                                 403
-    10–20 % | ##                                       115
-    20–50 % |                                          16
+      0–2 % |                                          22
+      2–5 % | #############################            1483
+     5–10 % | ########                                 408
+    10–20 % | ##                                       128
+    20–50 % |                                          17
      ≥ 50 % |                                          0
 cell_rise (2009 points)
-      0–2 % | ###                                      152
-      2–5 % | ############################             1384
-     5–10 % | ######                                   305
-    10–20 % | ###                                      131
-    20–50 % | #                                        37
+      0–2 % | ###                                      130
+      2–5 % | #############################            1458
+     5–10 % | ######                                   302
+    10–20 % | ##                                       106
+    20–50 % |                                          13
      ≥ 50 % |                                          0
 fall_capacitance (39 points)
       0–2 % | ###################                      19
@@ -67,10 +67,10 @@ fall_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_transition (2058 points)
-      0–2 % | #######                                  382
-      2–5 % | ################################         1651
-     5–10 % |                                          15
-    10–20 % |                                          10
+      0–2 % | #######                                  369
+      2–5 % | #################################        1686
+     5–10 % |                                          3
+    10–20 % |                                          0
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_capacitance (39 points)
@@ -81,11 +81,11 @@ rise_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_transition (2009 points)
-      0–2 % | ###########################              1379
-      2–5 % | ###########                              552
-     5–10 % |                                          16
-    10–20 % | #                                        34
-    20–50 % | #                                        28
+      0–2 % | ############################             1392
+      2–5 % | ###########                              567
+     5–10 % |                                          22
+    10–20 % | #                                        28
+    20–50 % |                                          0
      ≥ 50 % |                                          0
 ```
 
@@ -95,7 +95,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 9 | 50.0 % | 65.7 % |
+| cell_fall | 9 | 50.0 % | 65.6 % |
 | cell_rise | 8 | 46.1 % | 63.3 % |
 | fall_capacitance | 4 | 48.5 % | 54.8 % |
 | fall_transition | 9 | 36.8 % | 56.3 % |
@@ -163,7 +163,7 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.03 %, fall transition 1.21 %, rise delay 0.89 %, rise transition 0.99 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.03 %, fall transition 1.23 %, rise delay 0.89 %, rise transition 0.99 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
@@ -174,18 +174,18 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.03 % |
 | XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.40 % |
 | NAND2xp5 | A->Y | 8.65 | 2.23 | 0.48 % |
-| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.19 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.21 % |
 | XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.34 % |
-| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.17 % |
+| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.14 % |
 | AND2x2 | A->Y | 7.63 | 43.9 | 0.35 % |
 | DLLx1 | D->Q | 52.8 | 17.2 | 0.61 % |
 | DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.81 % |
 | NOR2xp33 | B->Y | 8.91 | 0.386 | 0.99 % |
 | DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 0.87 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.27 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.31 % |
 | AOI21xp5 | A2->Y | 32 | 3.31 | 0.61 % |
 | DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 0.54 % |
-| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.21 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.23 % |
 | DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.35 % |
 
 ## Tables
@@ -262,12 +262,12 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DLLx1 | pin D | fall_capacitance | 1 | 1 | 3.7 % | 3.7 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 3.7 % | 4.5 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 2.3 % | 3.4 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 3.7 % | 4.4 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 2.6 % | 4.1 % |
-| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 4.5 % | 15.0 % |
-| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 1.6 % | 3.9 % |
-| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 3.8 % | 6.0 % |
-| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 2.8 % | 5.5 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 147 | 3.8 % | 4.6 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 147 | 2.8 % | 4.1 % |
+| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 147 | 4.5 % | 15.0 % |
+| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 147 | 1.6 % | 3.9 % |
+| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 196 | 4.0 % | 6.0 % |
+| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 196 | 2.9 % | 5.5 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 151 | 3.0 % | 14.8 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 316 | 4.0 % | 26.6 % |
 | ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 151 | 3.0 % | 14.8 % |
@@ -353,32 +353,32 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | rise_transition | 7×7 | 49 | 1.8 % | 3.0 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 2.7 % | 3.4 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 1.9 % | 3.0 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 49 | 3.1 % | 4.4 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 1.8 % | 3.0 % |
-| DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 147 | 12.9 % | 29.7 % |
-| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 7.1 % | 15.9 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 98 | 3.1 % | 4.4 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 98 | 1.9 % | 3.3 % |
+| DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 196 | 12.9 % | 29.7 % |
+| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 196 | 7.1 % | 15.9 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 3.4 % | 13.1 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | rise_transition | 7×7 | 49 | 1.8 % | 2.9 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | cell_rise | 7×7 | 49 | 3.4 % | 12.7 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | rise_transition | 7×7 | 49 | 1.6 % | 2.7 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 49 | 4.4 % | 11.8 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 49 | 1.8 % | 3.7 % |
-| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 147 | 4.4 % | 11.8 % |
-| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 147 | 1.8 % | 3.7 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 98 | 4.4 % | 11.8 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 98 | 1.8 % | 3.7 % |
+| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 196 | 4.4 % | 11.8 % |
+| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 196 | 1.8 % | 3.7 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | cell_fall | 7×7 | 49 | 3.0 % | 3.5 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | fall_transition | 7×7 | 49 | 2.5 % | 3.9 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | cell_fall | 7×7 | 49 | 3.0 % | 3.6 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | fall_transition | 7×7 | 49 | 2.6 % | 3.4 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 2.9 % | 3.5 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 2.4 % | 3.6 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 3.0 % | 3.6 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 2.5 % | 3.6 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 4.3 % | 4.7 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 2.7 % | 4.1 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 49 | 4.2 % | 4.8 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 2.4 % | 3.2 % |
-| DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 4.2 % | 4.8 % |
-| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 2.4 % | 3.2 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 2.9 % | 3.5 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 2.5 % | 3.4 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 98 | 4.4 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 98 | 2.7 % | 4.2 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 98 | 4.2 % | 4.8 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 98 | 2.5 % | 3.3 % |
+| DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 392 | 4.2 % | 4.8 % |
+| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 392 | 2.5 % | 3.3 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 196 | 17.1 % | 159.9 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 175 | 36.5 % | 97.4 % |
 | DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 196 | 17.1 % | 159.9 % |
@@ -431,10 +431,10 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 35.0 % | 54.3 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 50.0 % | 58.3 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 35.1 % | 54.2 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 49 | 56.0 % | 65.7 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 49 | 37.5 % | 56.3 % |
-| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 147 | 51.6 % | 63.0 % |
-| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 147 | 37.5 % | 56.3 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | 56.0 % | 65.6 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | 37.5 % | 56.3 % |
+| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | 51.6 % | 63.0 % |
+| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | 37.5 % | 56.3 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 44.7 % | 53.1 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 36.8 % | 49.9 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 44.4 % | 53.9 % |
@@ -443,20 +443,20 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 36.7 % | 49.9 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 44.2 % | 53.5 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 35.6 % | 50.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 49 | 47.5 % | 56.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 49 | 39.0 % | 52.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 49 | 47.6 % | 57.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 49 | 37.0 % | 54.0 % |
-| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 294 | 47.5 % | 56.9 % |
-| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 294 | 39.0 % | 52.9 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | 47.5 % | 56.9 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | 39.0 % | 52.7 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | 47.6 % | 57.7 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | 37.0 % | 54.0 % |
+| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | 47.5 % | 56.9 % |
+| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | 39.0 % | 52.7 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 46.3 % | 59.1 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 34.6 % | 53.9 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 45.9 % | 59.1 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 34.5 % | 53.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 49 | 49.7 % | 62.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 36.8 % | 56.0 % |
-| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 49.7 % | 62.4 % |
-| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 36.8 % | 56.0 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | 49.7 % | 62.8 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | 36.8 % | 55.8 % |
+| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | 49.7 % | 62.4 % |
+| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | 36.8 % | 55.8 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 252 | 64.5 % | 100.0 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 220 | 62.8 % | 194.8 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 252 | 64.5 % | 100.0 % |
@@ -609,16 +609,16 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 1.5 % | 2.7 % |
 | AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 16.2 % |
 | AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 2.0 % | 2.7 % |
-| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 19.8 % | 27.9 % |
-| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.0 % | 33.2 % |
-| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 3.7 % | 14.7 % |
-| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.1 % | 18.5 % |
-| AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 2.5 % | 2.5 % |
+| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 147 | 2.8 % | 3.6 % |
+| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 147 | 1.3 % | 2.3 % |
+| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 147 | 4.9 % | 18.8 % |
+| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 147 | 1.7 % | 2.9 % |
+| AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 2.8 % | 2.8 % |
 | AOI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 0.5 % | 0.5 % |
 | AOI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 0.5 % | 0.5 % |
 | AOI21xp5 | pin B | rise_capacitance | 1 | 1 | 1.0 % | 1.0 % |
-| AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.1 % | 1.1 % |
+| AOI21xp5 | pin B | fall_capacitance | 1 | 1 | 1.0 % | 1.0 % |
 | OAI21xp5 | A1->Y combinational | cell_rise | 7×7 | 49 | 2.7 % | 4.0 % |
 | OAI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 2.3 % |
 | OAI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 5.2 % | 15.8 % |
@@ -627,10 +627,10 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 1.4 % | 2.5 % |
 | OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 21.8 % |
 | OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 2.1 % | 2.9 % |
-| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 1.8 % | 7.2 % |
-| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 1.1 % | 5.2 % |
-| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 3.6 % | 10.4 % |
-| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 1.7 % | 10.6 % |
+| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 147 | 2.8 % | 4.4 % |
+| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 147 | 4.5 % | 12.9 % |
+| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 147 | 5.6 % | 22.9 % |
+| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 147 | 2.3 % | 3.3 % |
 | OAI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 1.7 % | 1.7 % |
 | OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |

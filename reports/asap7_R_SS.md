@@ -4,16 +4,16 @@
 - conditions: 100 C, 0.63 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 2394
-- answered from cache: 26463
-- ngspice solve time (s): 429.8
-- Newton iterations per time point: 2.74
+- transients simulated: 1479
+- answered from cache: 27869
+- ngspice solve time (s): 350.6
+- Newton iterations per time point: 2.62
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 84.7
-- jobs: 8
-- stage wall times (s): recognise 0.7, confirm 0.5, capacitance 0.2, delay tables 1.6, constraint tables 55.6
+- wall time (s): 90.2
+- jobs: 6
+- stage wall times (s): recognise 1.1, confirm 15.5, capacitance 1.7, delay tables 44.8, constraint tables 18.7
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
-- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
+- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
 
@@ -21,12 +21,12 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 42 | 7.7 % | 23.5 % |
-| cell_rise | 41 | 6.5 % | 27.0 % |
+| cell_fall | 42 | 7.8 % | 23.5 % |
+| cell_rise | 41 | 6.4 % | 17.2 % |
 | fall_capacitance | 39 | 3.6 % | 14.7 % |
-| fall_transition | 42 | 7.0 % | 10.1 % |
+| fall_transition | 42 | 7.0 % | 9.6 % |
 | rise_capacitance | 39 | 2.6 % | 14.3 % |
-| rise_transition | 41 | 3.9 % | 30.4 % |
+| rise_transition | 41 | 3.9 % | 7.6 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
 
@@ -46,18 +46,18 @@ Error per grid point, all tables of each kind:
 
 ```
 cell_fall (2058 points)
-      0–2 % |                                          5
-      2–5 % | #                                        32
-     5–10 % | ####################################     1835
-    10–20 % | ####                                     182
+      0–2 % |                                          0
+      2–5 % |                                          23
+     5–10 % | ####################################     1837
+    10–20 % | ####                                     194
     20–50 % |                                          4
      ≥ 50 % |                                          0
 cell_rise (2009 points)
-      0–2 % |                                          9
-      2–5 % | ###############                          734
-     5–10 % | ######################                   1089
-    10–20 % | ###                                      156
-    20–50 % |                                          21
+      0–2 % |                                          4
+      2–5 % | ###############                          764
+     5–10 % | ######################                   1111
+    10–20 % | ###                                      130
+    20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_capacitance (39 points)
       0–2 % | #####                                    5
@@ -67,10 +67,10 @@ fall_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_transition (2058 points)
-      0–2 % | #                                        27
-      2–5 % | #####                                    251
-     5–10 % | ###################################      1779
-    10–20 % |                                          1
+      0–2 % |                                          7
+      2–5 % | #####                                    244
+     5–10 % | ###################################      1807
+    10–20 % |                                          0
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_capacitance (39 points)
@@ -81,11 +81,11 @@ rise_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_transition (2009 points)
-      0–2 % | #                                        44
-      2–5 % | ###############################          1537
-     5–10 % | ########                                 379
-    10–20 % |                                          15
-    20–50 % | #                                        34
+      0–2 % | #                                        41
+      2–5 % | ################################         1599
+     5–10 % | #######                                  369
+    10–20 % |                                          0
+    20–50 % |                                          0
      ≥ 50 % |                                          0
 ```
 
@@ -98,7 +98,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 | cell_fall | 9 | 13.3 % | 40.1 % |
 | cell_rise | 8 | 15.9 % | 56.6 % |
 | fall_capacitance | 4 | 62.3 % | 67.0 % |
-| fall_transition | 9 | 33.0 % | 55.9 % |
+| fall_transition | 9 | 33.6 % | 55.9 % |
 | rise_capacitance | 4 | 62.3 % | 67.2 % |
 | rise_transition | 8 | 52.5 % | 66.5 % |
 
@@ -140,10 +140,10 @@ fall_capacitance (4 points)
      ≥ 50 % | ######################################## 4
 fall_transition (441 points)
       0–2 % | ###                                      34
-      2–5 % | ##                                       26
-     5–10 % | ###                                      38
-    10–20 % | ######                                   63
-    20–50 % | ##############                           157
+      2–5 % | ###                                      30
+     5–10 % | ###                                      34
+    10–20 % | ######                                   61
+    20–50 % | ##############                           159
      ≥ 50 % | ###########                              123
 rise_capacitance (4 points)
       0–2 % |                                          0
@@ -163,7 +163,7 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.00 %, fall transition 2.00 %, rise delay 0.74 %, rise transition 1.19 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.00 %, fall transition 2.01 %, rise delay 0.74 %, rise transition 1.19 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
@@ -174,18 +174,18 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.20 % |
 | XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.08 % |
 | NAND2xp5 | A->Y | 8.65 | 2.23 | 0.72 % |
-| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.10 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.11 % |
 | XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.79 % |
-| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.20 % |
+| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.13 % |
 | AND2x2 | A->Y | 7.63 | 43.9 | 0.07 % |
 | DLLx1 | D->Q | 52.8 | 17.2 | 0.36 % |
 | DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.45 % |
 | NOR2xp33 | B->Y | 8.91 | 0.386 | 1.25 % |
 | DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 1.08 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.13 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.33 % |
 | AOI21xp5 | A2->Y | 32 | 3.31 | 0.70 % |
 | DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 1.46 % |
-| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 2.00 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 2.01 % |
 | DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.11 % |
 
 ## Tables
@@ -262,20 +262,20 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DLLx1 | pin D | fall_capacitance | 1 | 1 | 5.3 % | 5.3 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 7.0 % | 8.2 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 7.1 % | 8.3 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 6.9 % | 8.1 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 7.0 % | 8.8 % |
-| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 7.0 % | 15.0 % |
-| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 4.1 % | 6.9 % |
-| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 7.5 % | 8.6 % |
-| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 7.0 % | 9.6 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 147 | 7.0 % | 8.1 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 147 | 7.0 % | 8.8 % |
+| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 147 | 7.0 % | 15.0 % |
+| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 147 | 4.1 % | 6.9 % |
+| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 196 | 7.5 % | 8.6 % |
+| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 196 | 7.0 % | 9.6 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 152 | 2.7 % | 11.6 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 292 | 2.8 % | 19.8 % |
 | ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 152 | 2.7 % | 11.6 % |
 | ICGx3 | CLK->ENA setup_rising | fall_constraint | 7×7 | 292 | 2.8 % | 19.8 % |
 | ICGx3 | CLK->ENA hold_rising when !SE | rise_constraint | 7×7 | 304 | 72.6 % | 266.3 % |
-| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 142 | 11.2 % | 36.9 % |
+| ICGx3 | CLK->ENA hold_rising when !SE | fall_constraint | 7×7 | 143 | 11.2 % | 36.9 % |
 | ICGx3 | CLK->ENA hold_rising | rise_constraint | 7×7 | 304 | 72.6 % | 266.3 % |
-| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 142 | 11.2 % | 36.9 % |
+| ICGx3 | CLK->ENA hold_rising | fall_constraint | 7×7 | 143 | 11.2 % | 36.9 % |
 | ICGx3 | CLK->SE setup_rising when !ENA | rise_constraint | 7×7 | 157 | 4.2 % | 11.4 % |
 | ICGx3 | CLK->SE setup_rising when !ENA | fall_constraint | 7×7 | 307 | 1.9 % | 18.9 % |
 | ICGx3 | CLK->SE setup_rising | rise_constraint | 7×7 | 157 | 4.2 % | 11.4 % |
@@ -289,8 +289,8 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ICGx3 | CLK->CLK min_pulse_width when !ENA * !SE | fall_constraint | 7×1 | 50 | 0.7 % | 5.3 % |
 | ICGx3 | pin ENA | rise_capacitance | 1 | 1 | 1.4 % | 1.4 % |
 | ICGx3 | pin ENA | fall_capacitance | 1 | 1 | 3.5 % | 3.5 % |
-| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
-| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 4.2 % | 4.2 % |
+| ICGx3 | pin SE | rise_capacitance | 1 | 1 | 2.8 % | 2.8 % |
+| ICGx3 | pin SE | fall_capacitance | 1 | 1 | 4.1 % | 4.1 % |
 | ICGx3 | pin CLK | rise_capacitance | 1 | 1 | 1.1 % | 1.1 % |
 | ICGx3 | pin CLK | fall_capacitance | 1 | 1 | 3.8 % | 3.8 % |
 | SDFHx2 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 7.1 % | 10.9 % |
@@ -353,32 +353,32 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | rise_transition | 7×7 | 49 | 3.9 % | 6.8 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 5.8 % | 7.3 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 4.1 % | 6.9 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 49 | 6.5 % | 7.2 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 4.6 % | 7.3 % |
-| DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 147 | 6.5 % | 7.2 % |
-| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 4.6 % | 7.3 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 98 | 6.5 % | 7.2 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 98 | 4.6 % | 7.3 % |
+| DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 196 | 6.5 % | 7.2 % |
+| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 196 | 4.6 % | 7.3 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 6.9 % | 12.6 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | rise_transition | 7×7 | 49 | 4.1 % | 7.4 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | cell_rise | 7×7 | 49 | 6.9 % | 12.5 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | rise_transition | 7×7 | 49 | 4.1 % | 6.9 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 49 | 7.9 % | 12.3 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 49 | 4.4 % | 7.6 % |
-| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 147 | 7.9 % | 12.3 % |
-| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 147 | 4.4 % | 7.6 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 98 | 7.9 % | 12.3 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 98 | 4.4 % | 7.6 % |
+| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 196 | 7.9 % | 12.3 % |
+| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 196 | 4.4 % | 7.6 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | cell_fall | 7×7 | 49 | 6.2 % | 7.8 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | fall_transition | 7×7 | 49 | 6.9 % | 8.3 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | cell_fall | 7×7 | 49 | 6.5 % | 7.8 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | fall_transition | 7×7 | 49 | 6.9 % | 7.6 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 6.2 % | 7.7 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 6.9 % | 8.4 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 6.3 % | 7.9 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 7.0 % | 7.8 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 7.7 % | 8.4 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 7.0 % | 8.7 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 49 | 7.7 % | 8.5 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 6.8 % | 7.6 % |
-| DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 7.7 % | 8.5 % |
-| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 6.8 % | 7.6 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 6.0 % | 7.7 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 7.0 % | 8.0 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 98 | 7.9 % | 8.7 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 98 | 7.1 % | 8.7 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 98 | 7.7 % | 8.5 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 98 | 6.9 % | 7.7 % |
+| DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 392 | 7.7 % | 8.5 % |
+| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 392 | 6.9 % | 7.7 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 183 | 7.9 % | 156.8 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 167 | 19.4 % | 81.3 % |
 | DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 183 | 7.9 % | 156.8 % |
@@ -427,14 +427,14 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 41.8 % | 65.8 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 13.1 % | 33.6 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 26.1 % | 55.0 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 10.6 % | 36.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 37.9 % | 55.9 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 10.7 % | 36.4 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 38.4 % | 55.9 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 10.6 % | 36.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 38.5 % | 55.9 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 49 | 15.3 % | 30.6 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 49 | 32.6 % | 55.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 147 | 15.1 % | 32.8 % |
-| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 147 | 32.6 % | 55.4 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 37.9 % | 55.9 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | 15.3 % | 30.7 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | 32.6 % | 55.4 % |
+| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | 15.2 % | 32.8 % |
+| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | 32.6 % | 55.4 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 15.0 % | 55.6 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 52.5 % | 66.5 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 16.4 % | 56.5 % |
@@ -443,20 +443,20 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 52.5 % | 66.5 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 16.8 % | 56.6 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 56.5 % | 66.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 49 | 14.1 % | 51.0 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 49 | 45.8 % | 66.1 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 49 | 16.4 % | 53.0 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 49 | 52.9 % | 66.3 % |
-| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 294 | 14.1 % | 51.0 % |
-| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 294 | 45.8 % | 66.1 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | 14.1 % | 51.0 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | 45.9 % | 66.1 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | 16.4 % | 53.0 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | 52.9 % | 66.3 % |
+| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | 14.1 % | 51.0 % |
+| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | 45.9 % | 66.1 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 13.3 % | 40.0 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 37.7 % | 55.8 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 13.0 % | 40.1 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 38.5 % | 55.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 49 | 17.4 % | 36.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 33.0 % | 55.3 % |
-| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 17.4 % | 36.1 % |
-| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 33.0 % | 55.3 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | 17.4 % | 36.1 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | 33.6 % | 55.3 % |
+| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | 17.4 % | 36.1 % |
+| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | 33.6 % | 55.3 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 232 | 16.0 % | 48.7 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 166 | 32.9 % | 303.9 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 232 | 16.0 % | 48.7 % |
@@ -609,10 +609,10 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.1 % |
 | AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 9.3 % | 16.6 % |
 | AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 6.2 % | 7.9 % |
-| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 18.4 % | 27.0 % |
-| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.4 % | 30.4 % |
-| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 7.6 % | 13.2 % |
-| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 4.9 % | 10.1 % |
+| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 147 | 4.6 % | 5.2 % |
+| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 147 | 3.4 % | 4.3 % |
+| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 147 | 8.3 % | 15.9 % |
+| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 147 | 5.2 % | 7.3 % |
 | AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 3.4 % | 3.4 % |
 | AOI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 0.1 % | 0.1 % |
@@ -627,10 +627,10 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 3.7 % | 5.0 % |
 | OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 9.3 % | 18.6 % |
 | OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 6.4 % | 8.1 % |
-| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 3.2 % | 4.2 % |
-| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 2.6 % | 12.4 % |
-| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 7.0 % | 10.8 % |
-| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 4.3 % | 6.9 % |
+| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 147 | 4.8 % | 9.0 % |
+| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 147 | 3.1 % | 4.1 % |
+| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 147 | 9.2 % | 19.2 % |
+| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 147 | 7.0 % | 7.8 % |
 | OAI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 2.7 % | 2.7 % |
 | OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 3.6 % | 3.6 % |
 | OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 2.4 % | 2.4 % |

@@ -4,16 +4,16 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 1378
-- answered from cache: 27514
-- ngspice solve time (s): 284.3
-- Newton iterations per time point: 2.75
+- transients simulated: 843
+- answered from cache: 28539
+- ngspice solve time (s): 227.2
+- Newton iterations per time point: 2.65
 - heavy runs (over 8 iterations per time point): 0
-- wall time (s): 61.0
-- jobs: 8
-- stage wall times (s): recognise 0.7, confirm 0.5, capacitance 0.2, delay tables 1.6, constraint tables 36.6
+- wall time (s): 62.3
+- jobs: 6
+- stage wall times (s): recognise 0.9, confirm 15.7, capacitance 0.2, delay tables 35.5, constraint tables 4.7
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
-- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (3 events), SDFHx2 (2 events), DFFASRHQNx1 (14 events), ASYNC_DFFHx1 (14 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (6 events), OAI21xp5 (6 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
+- recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
 ## Against the shipped tables, extracted netlists (AND2x2, AOI21xp5, BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx3, INVx1, NAND2xp5, NOR2xp33, OAI21xp5, OR2x2, SDFHx2, XNOR2xp5, XOR2xp5)
 
@@ -21,12 +21,12 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 42 | 5.5 % | 28.2 % |
-| cell_rise | 41 | 4.6 % | 27.3 % |
+| cell_fall | 42 | 5.6 % | 28.2 % |
+| cell_rise | 41 | 4.6 % | 18.8 % |
 | fall_capacitance | 39 | 2.1 % | 14.9 % |
-| fall_transition | 42 | 4.2 % | 13.8 % |
+| fall_transition | 42 | 4.2 % | 7.6 % |
 | rise_capacitance | 39 | 1.8 % | 15.5 % |
-| rise_transition | 41 | 2.6 % | 32.9 % |
+| rise_transition | 41 | 2.6 % | 5.6 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
 
@@ -46,18 +46,18 @@ Error per grid point, all tables of each kind:
 
 ```
 cell_fall (2058 points)
-      0–2 % |                                          9
-      2–5 % | ########                                 415
-     5–10 % | #############################            1492
-    10–20 % | ###                                      134
-    20–50 % |                                          8
+      0–2 % |                                          0
+      2–5 % | #######                                  381
+     5–10 % | ##############################           1522
+    10–20 % | ###                                      146
+    20–50 % |                                          9
      ≥ 50 % |                                          0
 cell_rise (2009 points)
-      0–2 % |                                          20
-      2–5 % | ##########################               1290
-     5–10 % | ###########                              545
-    10–20 % | ###                                      135
-    20–50 % |                                          19
+      0–2 % |                                          15
+      2–5 % | ##########################               1322
+     5–10 % | ###########                              564
+    10–20 % | ##                                       108
+    20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_capacitance (39 points)
       0–2 % | ##################                       18
@@ -67,10 +67,10 @@ fall_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 fall_transition (2058 points)
-      0–2 % | #                                        65
-      2–5 % | #################################        1695
-     5–10 % | ######                                   295
-    10–20 % |                                          3
+      0–2 % | #                                        43
+      2–5 % | ##################################       1725
+     5–10 % | ######                                   290
+    10–20 % |                                          0
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_capacitance (39 points)
@@ -81,11 +81,11 @@ rise_capacitance (39 points)
     20–50 % |                                          0
      ≥ 50 % |                                          0
 rise_transition (2009 points)
-      0–2 % | #####                                    257
-      2–5 % | #################################        1678
-     5–10 % | #                                        26
-    10–20 % |                                          19
-    20–50 % | #                                        29
+      0–2 % | ######                                   280
+      2–5 % | ##################################       1719
+     5–10 % |                                          10
+    10–20 % |                                          0
+    20–50 % |                                          0
      ≥ 50 % |                                          0
 ```
 
@@ -98,7 +98,7 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 | cell_fall | 9 | 33.4 % | 50.1 % |
 | cell_rise | 8 | 24.4 % | 52.0 % |
 | fall_capacitance | 4 | 56.9 % | 62.3 % |
-| fall_transition | 9 | 13.2 % | 39.6 % |
+| fall_transition | 9 | 13.0 % | 39.6 % |
 | rise_capacitance | 4 | 56.9 % | 62.6 % |
 | rise_transition | 8 | 6.4 % | 37.6 % |
 
@@ -163,7 +163,7 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.06 %, fall transition 1.18 %, rise delay 0.77 %, rise transition 1.57 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.06 %, fall transition 1.21 %, rise delay 0.77 %, rise transition 1.57 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
@@ -176,16 +176,16 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | NAND2xp5 | A->Y | 8.65 | 2.23 | 0.86 % |
 | DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.15 % |
 | XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.78 % |
-| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.18 % |
+| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.13 % |
 | AND2x2 | A->Y | 7.63 | 43.9 | 0.24 % |
 | DLLx1 | D->Q | 52.8 | 17.2 | 0.58 % |
 | DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.65 % |
 | NOR2xp33 | B->Y | 8.91 | 0.386 | 1.57 % |
 | DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 0.83 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.21 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.23 % |
 | AOI21xp5 | A2->Y | 32 | 3.31 | 0.61 % |
 | DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 1.06 % |
-| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.12 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.21 % |
 | DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.22 % |
 
 ## Tables
@@ -262,12 +262,12 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DLLx1 | pin D | fall_capacitance | 1 | 1 | 4.0 % | 4.0 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | cell_fall | 7×7 | 49 | 5.1 % | 5.4 % |
 | ICGx3 | CLK->GCLK combinational_fall when !ENA * !SE | fall_transition | 7×7 | 49 | 4.2 % | 5.8 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 49 | 5.1 % | 5.3 % |
-| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 49 | 4.6 % | 6.0 % |
-| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 49 | 5.6 % | 15.1 % |
-| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 49 | 2.9 % | 4.9 % |
-| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 98 | 5.2 % | 6.8 % |
-| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 98 | 4.7 % | 7.6 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | cell_fall | 7×7 | 147 | 5.1 % | 5.5 % |
+| ICGx3 | CLK->GCLK combinational_fall when (ENA) + (SE) | fall_transition | 7×7 | 147 | 4.6 % | 6.1 % |
+| ICGx3 | CLK->GCLK combinational | cell_rise | 7×7 | 147 | 5.6 % | 15.1 % |
+| ICGx3 | CLK->GCLK combinational | rise_transition | 7×7 | 147 | 2.9 % | 4.9 % |
+| ICGx3 | CLK->GCLK combinational | cell_fall | 7×7 | 196 | 5.3 % | 6.8 % |
+| ICGx3 | CLK->GCLK combinational | fall_transition | 7×7 | 196 | 4.7 % | 7.6 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | rise_constraint | 7×7 | 160 | 2.7 % | 9.9 % |
 | ICGx3 | CLK->ENA setup_rising when !SE | fall_constraint | 7×7 | 318 | 3.1 % | 27.5 % |
 | ICGx3 | CLK->ENA setup_rising | rise_constraint | 7×7 | 160 | 2.7 % | 9.9 % |
@@ -353,32 +353,32 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * !D * SETN | rise_transition | 7×7 | 49 | 2.8 % | 4.3 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | cell_rise | 7×7 | 49 | 4.0 % | 4.8 % |
 | DFFASRHQNx1 | RESETN->QN preset when !CLK * D * SETN | rise_transition | 7×7 | 49 | 2.8 % | 4.5 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 49 | 4.4 % | 5.1 % |
-| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 49 | 3.2 % | 4.6 % |
-| DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 147 | 4.4 % | 5.1 % |
-| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 147 | 3.2 % | 4.6 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | cell_rise | 7×7 | 98 | 4.4 % | 5.1 % |
+| DFFASRHQNx1 | RESETN->QN preset when CLK * SETN | rise_transition | 7×7 | 98 | 3.3 % | 4.7 % |
+| DFFASRHQNx1 | RESETN->QN preset | cell_rise | 7×7 | 196 | 4.4 % | 5.1 % |
+| DFFASRHQNx1 | RESETN->QN preset | rise_transition | 7×7 | 196 | 3.3 % | 4.7 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | cell_rise | 7×7 | 49 | 4.6 % | 12.6 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * !D * !RESETN | rise_transition | 7×7 | 49 | 2.8 % | 4.9 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | cell_rise | 7×7 | 49 | 4.6 % | 12.4 % |
 | DFFASRHQNx1 | SETN->QN preset when !CLK * D * !RESETN | rise_transition | 7×7 | 49 | 2.4 % | 4.3 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 49 | 5.8 % | 12.1 % |
-| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 49 | 2.8 % | 4.9 % |
-| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 147 | 5.8 % | 12.1 % |
-| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 147 | 2.8 % | 4.9 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | cell_rise | 7×7 | 98 | 5.8 % | 12.1 % |
+| DFFASRHQNx1 | SETN->QN preset when CLK * !RESETN | rise_transition | 7×7 | 98 | 2.8 % | 4.9 % |
+| DFFASRHQNx1 | SETN->QN preset | cell_rise | 7×7 | 196 | 5.8 % | 12.1 % |
+| DFFASRHQNx1 | SETN->QN preset | rise_transition | 7×7 | 196 | 2.8 % | 4.9 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | cell_fall | 7×7 | 49 | 4.2 % | 4.9 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * !RESETN | fall_transition | 7×7 | 49 | 4.2 % | 5.8 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | cell_fall | 7×7 | 49 | 4.3 % | 5.0 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * !D * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.0 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | cell_fall | 7×7 | 49 | 4.1 % | 4.8 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * !RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.8 % |
-| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 4.2 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | cell_fall | 7×7 | 49 | 4.1 % | 4.9 % |
 | DFFASRHQNx1 | SETN->QN clear when !CLK * D * RESETN | fall_transition | 7×7 | 49 | 4.2 % | 5.3 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 49 | 5.5 % | 6.0 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 49 | 4.3 % | 6.2 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 49 | 5.5 % | 6.3 % |
-| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 49 | 4.1 % | 5.0 % |
-| DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 294 | 5.5 % | 6.3 % |
-| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 294 | 4.1 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | cell_fall | 7×7 | 98 | 5.7 % | 6.5 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * !RESETN | fall_transition | 7×7 | 98 | 4.4 % | 6.2 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | cell_fall | 7×7 | 98 | 5.5 % | 6.3 % |
+| DFFASRHQNx1 | SETN->QN clear when CLK * RESETN | fall_transition | 7×7 | 98 | 4.1 % | 5.0 % |
+| DFFASRHQNx1 | SETN->QN clear | cell_fall | 7×7 | 392 | 5.5 % | 6.3 % |
+| DFFASRHQNx1 | SETN->QN clear | fall_transition | 7×7 | 392 | 4.1 % | 5.0 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | rise_constraint | 7×7 | 193 | 9.7 % | 181.4 % |
 | DFFASRHQNx1 | CLK->D setup_rising when RESETN * SETN | fall_constraint | 7×7 | 175 | 25.9 % | 121.6 % |
 | DFFASRHQNx1 | CLK->D setup_rising | rise_constraint | 7×7 | 193 | 9.7 % | 181.4 % |
@@ -427,14 +427,14 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 13.1 % | 37.6 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 35.5 % | 46.1 % |
 | ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 17.6 % | 38.3 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 32.4 % | 44.8 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 32.3 % | 44.8 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 9.7 % | 37.1 % |
 | ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 32.3 % | 44.8 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 9.6 % | 37.2 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 49 | 38.8 % | 50.1 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 49 | 13.2 % | 39.6 % |
-| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 147 | 33.4 % | 50.1 % |
-| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 147 | 13.2 % | 39.6 % |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 9.6 % | 37.0 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | 38.7 % | 50.1 % |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | 13.2 % | 39.6 % |
+| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | 33.4 % | 50.1 % |
+| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | 13.2 % | 39.6 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 22.3 % | 38.9 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 6.0 % | 31.0 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 21.6 % | 40.3 % |
@@ -443,20 +443,20 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 6.0 % | 31.6 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 21.2 % | 39.7 % |
 | ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 4.5 % | 29.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 49 | 27.4 % | 43.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 49 | 10.1 % | 33.2 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 49 | 26.5 % | 45.1 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 49 | 6.8 % | 35.0 % |
-| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 294 | 27.4 % | 43.7 % |
-| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 294 | 10.1 % | 33.2 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | 27.4 % | 43.7 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | 10.1 % | 33.2 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | 26.5 % | 45.1 % |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | 6.8 % | 35.0 % |
+| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | 27.4 % | 43.7 % |
+| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | 10.1 % | 33.2 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 29.8 % | 44.7 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 9.7 % | 36.6 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 29.1 % | 44.8 % |
 | ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 9.8 % | 36.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 49 | 33.7 % | 48.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 49 | 13.2 % | 39.2 % |
-| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 147 | 33.7 % | 48.8 % |
-| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 147 | 13.2 % | 39.2 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | 33.7 % | 48.8 % |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | 13.0 % | 39.2 % |
+| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | 33.7 % | 48.8 % |
+| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | 13.0 % | 39.2 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 238 | 40.9 % | 66.3 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 194 | 40.7 % | 128.7 % |
 | ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 238 | 40.9 % | 66.3 % |
@@ -609,10 +609,10 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | AOI21xp5 | A1->Y combinational | rise_transition | 7×7 | 49 | 2.5 % | 4.0 % |
 | AOI21xp5 | A1->Y combinational | cell_fall | 7×7 | 49 | 6.8 % | 16.8 % |
 | AOI21xp5 | A1->Y combinational | fall_transition | 7×7 | 49 | 3.8 % | 4.7 % |
-| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 18.4 % | 27.3 % |
-| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 22.6 % | 32.9 % |
-| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 5.4 % | 13.0 % |
-| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 3.1 % | 13.8 % |
+| AOI21xp5 | B->Y combinational | cell_rise | 7×7 | 147 | 3.6 % | 4.4 % |
+| AOI21xp5 | B->Y combinational | rise_transition | 7×7 | 147 | 2.3 % | 3.8 % |
+| AOI21xp5 | B->Y combinational | cell_fall | 7×7 | 147 | 5.8 % | 16.3 % |
+| AOI21xp5 | B->Y combinational | fall_transition | 7×7 | 147 | 3.2 % | 4.5 % |
 | AOI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | AOI21xp5 | pin A2 | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | AOI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 0.5 % | 0.5 % |
@@ -627,10 +627,10 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | OAI21xp5 | A2->Y combinational | rise_transition | 7×7 | 49 | 2.3 % | 3.6 % |
 | OAI21xp5 | A2->Y combinational | cell_fall | 7×7 | 49 | 6.9 % | 19.7 % |
 | OAI21xp5 | A2->Y combinational | fall_transition | 7×7 | 49 | 3.9 % | 5.3 % |
-| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 49 | 2.6 % | 3.8 % |
-| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 49 | 1.8 % | 14.5 % |
-| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 49 | 4.9 % | 9.6 % |
-| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 49 | 2.9 % | 7.4 % |
+| OAI21xp5 | B->Y combinational | cell_rise | 7×7 | 147 | 4.7 % | 9.1 % |
+| OAI21xp5 | B->Y combinational | rise_transition | 7×7 | 147 | 1.6 % | 3.4 % |
+| OAI21xp5 | B->Y combinational | cell_fall | 7×7 | 147 | 6.5 % | 20.0 % |
+| OAI21xp5 | B->Y combinational | fall_transition | 7×7 | 147 | 4.2 % | 4.7 % |
 | OAI21xp5 | pin A1 | rise_capacitance | 1 | 1 | 1.9 % | 1.9 % |
 | OAI21xp5 | pin A1 | fall_capacitance | 1 | 1 | 3.0 % | 3.0 % |
 | OAI21xp5 | pin A2 | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |

@@ -1,7 +1,7 @@
 # Sign-off through layout
 
 - spec: signoff.toml; Igra's libraries: FF samples/asap7_R_FF/igra_asap7_R_FF.lib, SS samples/asap7_R_SS/igra_asap7_R_SS.lib, TT samples/asap7_R_TT/igra_asap7_R_TT.lib; the kit's: its shipped NLDM libraries (R, every family) of each corner
-- flow: OpenROAD-flow-scripts, platform asap7, LIB_FILES = Igra's TT library without the cells the LEF does not lay out (ASYNC_DFFHx1_ASAP7_75t_R); counter 31 s, 0 DRC violations; pipeline 24 s, 0 DRC violations
+- flow: OpenROAD-flow-scripts, platform asap7, LIB_FILES = Igra's TT library without the cells the LEF does not lay out (ASYNC_DFFHx1_ASAP7_75t_R); counter 79 s, 0 DRC violations; pipeline 44 s, 0 DRC violations
 
 ## Verdicts
 
@@ -11,7 +11,7 @@ Worst slack (ps) per scene, Igra's libraries / the kit's on the same routed netl
 |---|---|---|---|---|---|---|---|---|
 | counter | TT | TT, typical | 108.1* | 117.1 | 48.8* | 49.3 | setup met, hold met | setup met, hold met |
 | counter | SS | SS, RCworst | 20.1* | 35.3 | 40.3 | 41.2 | setup met, hold met | setup met, hold met |
-| counter | FF | FF, RCbest | 152.7 | 157.7 | 46.6* | 40.5 | setup met, hold met | setup met, hold met |
+| counter | FF | FF, RCbest | 152.8 | 157.7 | 46.6* | 40.5 | setup met, hold met | setup met, hold met |
 | pipeline | TT | TT, typical | 92.3* | 100.3 | 9.2* | 8.3 | setup met, hold met | setup met, hold met |
 | pipeline | SS | SS, RCworst | 19.6* | 35.3 | -13.5 | -9.9 | setup met, hold VIOLATED | setup met, hold VIOLATED |
 | pipeline | FF | FF, RCbest | 131.9 | 136.1 | 22.3* | 20.2 | setup met, hold met | setup met, hold met |
@@ -108,7 +108,7 @@ Each worst path of Igra's timing, stage by stage (a pin's delay is the net to it
 | capture | ^ count[3]$_SDFFE_PP0P_/CLK | DFFHQNx1_ASAP7_75t_R | 0.3 | 0.3 | -0.0 ps (0 %) |
 | capture |  library hold time |  | 21.4 | 19.5 | +1.9 ps (10 %) |
 
-**FF setup**: count[3]$_SDFFE_PP0P_ → count[3] (output external delay), slack Igra 152.7 ps, the kit on this path 157.7 ps
+**FF setup**: count[3]$_SDFFE_PP0P_ → count[3] (output external delay), slack Igra 152.8 ps, the kit on this path 157.7 ps
 
 | | pin or line | cell | Igra (ps) | kit (ps) | difference |
 |---|---|---|---|---|---|
