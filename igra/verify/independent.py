@@ -1009,7 +1009,9 @@ def report(results: dict[str, list[Finding]], command: str) -> str:
              "at grid points: value + δ passes under every condition (and every history before the release of "
              "an asynchronous pin), value − δ fails under one, δ = max("
              f"{DELTA_FLOOR:g} ps, {100 * DELTA_SHARE:g} %); a pulse must reach within {100 * FINAL:g} % of its rail "
-             "at the pin. Distance: |library − independent| (the independent threshold by bisection).", ""]
+             "at the pin. Distance: |library − independent| (the independent threshold by bisection, to "
+             "2δ/32). Rows marked \"(worst of the conditional groups)\" count tables, each compared at every grid "
+             "point with the largest of its conditional siblings (no simulation).", ""]
     for corner, findings in results.items():
         bad = [f for f in findings if not f.consistent]
         lines += [f"## {corner}: {len(findings) - len(bad)} of {len(findings)} consistent", "",
