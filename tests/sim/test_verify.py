@@ -90,18 +90,20 @@ def _largest(values: np.ndarray) -> tuple[int, ...]:
     return tuple(int(i) for i in np.unravel_index(int(np.argmax(np.abs(values))), values.shape))
 
 
-def test_a_constraint_table_halved(merged, kit, jobs, tmp_path, fault_report):
+@pytest.mark.parametrize("timing_type, factor", (("setup_rising", 0.5), ("hold_rising", -1.0)), ids=("halved", "negated"))
+def test_a_constraint_table_scaled(merged, kit, jobs, tmp_path, fault_report, timing_type, factor):
     _, pin = _groups(parse_liberty(merged.read_text()), "DFFHQNx1", "D")
-    original = _values(_timing(pin, "CLK", "setup_rising").get_groups("fall_constraint")[0])
+    original = _values(_timing(pin, "CLK", timing_type).get_groups("fall_constraint")[0])
     point = _largest(original)
 
-    def halve(lib):
-        t = _timing(_groups(lib, "DFFHQNx1", "D")[1], "CLK", "setup_rising").get_groups("fall_constraint")[0]
-        _set_values(t, _values(t) / 2)
-    f = _check(_plant(merged, tmp_path / "halved.lib", halve), kit, jobs, tmp_path, "DFFHQNx1", "D", "CLK",
-               "setup_rising", "fall_constraint", point)
-    assert not f.consistent and ("optimistic" if original[point] > 0 else "pessimistic") in f.reason
-    _record(fault_report, "setup fall_constraint halved", f)
+    def scale(lib):
+        t = _timing(_groups(lib, "DFFHQNx1", "D")[1], "CLK", timing_type).get_groups("fall_constraint")[0]
+        _set_values(t, factor * _values(t))
+    f = _check(_plant(merged, tmp_path / "scaled.lib", scale), kit, jobs, tmp_path, "DFFHQNx1", "D", "CLK",
+               timing_type, "fall_constraint", point)
+    lower = factor * original[point] < original[point]
+    assert not f.consistent and ("optimistic" if lower else "pessimistic") in f.reason
+    _record(fault_report, f"{timing_type} fall_constraint times {factor:g}", f)
 
 
 def test_rise_and_fall_constraint_swapped(merged, kit, jobs, tmp_path, fault_report):
@@ -167,17 +169,3 @@ def test_a_capacitance_off_by_two(merged, kit, jobs, tmp_path, fault_report):
     assert set(bad) == {"rise_capacitance", "rise_capacitance_range low", "rise_capacitance_range high"}
     assert bad["rise_capacitance"].library == pytest.approx(2 * bad["rise_capacitance"].independent, rel=0.1)
     _record(fault_report, "D rise_capacitance doubled", bad["rise_capacitance"])
-
-
-def test_a_hold_table_negated(merged, kit, jobs, tmp_path, fault_report):
-    _, pin = _groups(parse_liberty(merged.read_text()), "DFFHQNx1", "D")
-    original = _values(_timing(pin, "CLK", "hold_rising").get_groups("fall_constraint")[0])
-    point = _largest(original)
-
-    def negate(lib):
-        t = _timing(_groups(lib, "DFFHQNx1", "D")[1], "CLK", "hold_rising").get_groups("fall_constraint")[0]
-        _set_values(t, -_values(t))
-    f = _check(_plant(merged, tmp_path / "negated.lib", negate), kit, jobs, tmp_path, "DFFHQNx1", "D", "CLK",
-               "hold_rising", "fall_constraint", point)
-    assert not f.consistent and ("optimistic" if original[point] > 0 else "pessimistic") in f.reason
-    _record(fault_report, "hold fall_constraint negated", f)
