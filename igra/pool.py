@@ -78,6 +78,8 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
     stats = stats if stats is not None else Stats()
     progress = Progress(len(tasks), label)
     local = Simulator(setup)
+    local.cache   # made here, before any worker opens it: two processes putting a fresh file in WAL mode
+                  # race, and one fails with "database is locked"
     results: list = [None] * len(tasks)
     todo = []
     for i, task in enumerate(tasks):

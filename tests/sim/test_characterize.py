@@ -2,6 +2,7 @@
 read by OpenSTA without a warning, equal to direct ngspice runs off the grid and at a grid point."""
 from __future__ import annotations
 
+import itertools
 import re
 import subprocess
 from pathlib import Path
@@ -13,16 +14,25 @@ from igra import report
 from igra.measure.delay import delay_task
 from igra.stimulus import walk
 from igra.verify import sta_read_liberty
+from igra.verify.cell import expression
 
 
 def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
     ch, results, _, _ = library
     rows = report.table_rows(results)
     delay = [r for r in rows if r["table"] in report.DELAY_KINDS]
+    inputs = {res.name: res.recognised.pins.inputs for res in results}
     for r in delay:
         assert r["transients"] % 49 == 0 and r["grid"] == [7, 7], r
-        if "when" in r["arc"] or r["timing_type"] in ("rising_edge", "falling_edge"):
-            assert r["transients"] == 49, r      # one transient per grid point of a single-condition arc
+        if r["timing_type"] in ("rising_edge", "falling_edge"):
+            assert r["transients"] == 49, r      # one event each way: one transient per grid point
+        elif " when " in r["arc"]:
+            # one transient per grid point and side assignment the `when` covers
+            related, when = r["arc"].split("->")[0], r["arc"].split(" when ")[1]
+            sides = [p for p in inputs[r["cell"]] if p != related]
+            covered = sum(expression(when)(dict(zip(sides, bits))) == 1
+                          for bits in itertools.product((0, 1), repeat=len(sides)))
+            assert r["transients"] == 49 * covered, r
     summary = report.summary(rows, "extracted")
     kinds = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
     assert report.over_bound({k: summary[k] for k in kinds}, report.MEDIAN_BOUND) == {}, summary
