@@ -30,7 +30,7 @@ import math
 import random
 import re
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -759,7 +759,7 @@ def sta_capacitance(lib: Library, cell: str, pin: str) -> float:
 
 
 # --- the whole check --------------------------------------------------------------------------------
-def bench(lib: Library, kit: Kit, cell: str, cell_group=None) -> Bench:
+def bench(lib: Library, kit: Kit, cell: str) -> Bench:
     """The cell's kit netlist (the characteriser's reader, nothing else of it) with the library's supplies."""
     path = kit.netlist_for(cell)
     nl = netlist.read_cell(path, cell)
