@@ -21,7 +21,8 @@ MAX_STEP = 1e-12     # s: the largest time step of an experiment (delays within 
 _UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 
 
-def _numbers(value) -> list[float]:
+def numbers(value) -> list[float]:
+    """A Liberty index or values attribute (one string or a list of rows) as a flat list of floats."""
     rows = value if isinstance(value, list) else [value]
     return [float(x) for r in rows for x in str(r).strip('"').replace("\\", "").split(",") if x.strip()]
 
@@ -86,8 +87,8 @@ def header(path: Path) -> Header:
     for g in lib.get_groups("normalized_driver_waveform"):
         attrs = {x.name: x.value for x in g.attributes}
         name = _text(attrs.get("driver_waveform_name", ""))
-        slews, fractions = _numbers(attrs["index_1"]), _numbers(attrs["index_2"])
-        values = np.array(_numbers(attrs["values"])).reshape(len(slews), len(fractions))
+        slews, fractions = numbers(attrs["index_1"]), numbers(attrs["index_2"])
+        values = np.array(numbers(attrs["values"])).reshape(len(slews), len(fractions))
         w = Waveform(tuple(slews), tuple(fractions), tuple(tuple(r) for r in values))
         for d in ("rise", "fall"):
             if name.endswith(f":{d}") or (not name and d not in drivers):

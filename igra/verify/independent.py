@@ -43,7 +43,7 @@ from ..simulate import Simulator
 from ..spice import SpiceError
 from . import run_tcl
 from .cell import Cell, _text, expression, names, read_cell
-from .experiment import Bench, Edge, Header, Run, header, measure
+from .experiment import Bench, Edge, Header, Run, header, measure, numbers
 
 DELAY_TOLERANCE = 0.05    # relative: a direct run against OpenSTA's interpolated delay or transition
 CAP_TOLERANCE = 0.10      # relative: measured capacitance against the library's
@@ -106,11 +106,6 @@ class Group:
         return base if base in CHECKS else None
 
 
-def _numbers(value) -> list[float]:
-    rows = value if isinstance(value, list) else [value]
-    return [float(x) for r in rows for x in str(r).strip('"').replace("\\", "").split(",") if x.strip()]
-
-
 def read_groups(cell_group) -> list[Group]:
     cell = _text(cell_group.args[0])
     found = []
@@ -128,8 +123,8 @@ def read_groups(cell_group) -> list[Group]:
             tables = {}
             for g in t.groups:
                 ga = {x.name: x.value for x in g.attributes}
-                index = tuple(tuple(_numbers(ga[k])) for k in ("index_1", "index_2") if k in ga)
-                values = np.array(_numbers(ga["values"])).reshape(tuple(len(i) for i in index))
+                index = tuple(tuple(numbers(ga[k])) for k in ("index_1", "index_2") if k in ga)
+                values = np.array(numbers(ga["values"])).reshape(tuple(len(i) for i in index))
                 tables[g.group_name] = Table(g.group_name, _text(g.args[0]), index, values)
             found.append(Group(cell, name, _text(ta.get("related_pin")), _text(ta.get("timing_type", "combinational")),
                                _text(ta.get("timing_sense", "")), _text(ta.get("when", "")), tables))
@@ -251,10 +246,11 @@ def _sides(cell: Cell, fixed: set[str], when: str):
 
 
 def _states(cell: Cell) -> list[tuple]:
-    if not cell.storage:
-        return [()]
-    n = len(cell.storage.variables)
-    return [s for s in itertools.product((0, 1), repeat=n)]
+    return list(itertools.product((0, 1), repeat=len(cell.storage.variables))) if cell.storage else [()]
+
+
+def _condition(levels: dict) -> str:
+    return " ".join(f"{p}={v}" for p, v in levels.items())
 
 
 @dataclass(frozen=True)
@@ -273,11 +269,14 @@ def _plan(cell: Cell, levels: dict, state: tuple, name: str = "", held: dict | N
 
 
 def _clock(cell: Cell) -> str | None:
+    """The pin that clocks the storage: a statetable's first input, else the one pin of clocked_on or
+    enable (None if there is no such single pin)."""
     s = cell.storage
-    text = s.attributes.get("clocked_on", s.attributes.get("enable")) if s and s.kind != "statetable" else None
-    if s and s.kind == "statetable":
+    if s is None:
+        return None
+    if s.kind == "statetable":
         return next((p for p in s.table_inputs if p in cell.inputs), None)
-    pins = sorted(names(text)) if text else []
+    pins = sorted(names(s.attributes.get("clocked_on", s.attributes.get("enable", ""))))
     return pins[0] if len(pins) == 1 else None
 
 
@@ -300,11 +299,9 @@ def histories(cell: Cell, levels: dict, state: tuple, pin: str, asserted: int, o
         stored = cell.plan(lambda lv, st: cell.output(lv, st, output) == value and all(lv[p] == v for p, v in want.items()))
         if stored is None:
             continue
-        lv, st = cell.follow(*stored)
-        lv, st = cell.step(lv, st, pin)
-        rest = cell.plan(lambda a, b: a == levels and b == state, start=(lv, st), held=held)
+        rest = _plan(cell, levels, state, held=held, start=cell.step(*cell.follow(*stored), pin))
         if rest is not None:
-            bases.append(Plan(tuple(stored[0].items()), stored[1] + (pin,) + rest[1],
+            bases.append(Plan(tuple(stored[0].items()), stored[1] + (pin,) + rest.toggles,
                               f"asserted after holding {output}={value}" + (", inputs set before" if early else "")))
     plans = []
     for base in bases:
@@ -312,9 +309,9 @@ def histories(cell: Cell, levels: dict, state: tuple, pin: str, asserted: int, o
         if clock is None or clock == pin:
             continue
         lv, st = cell.follow(dict(base.initial), base.toggles + (clock, clock))
-        back = cell.plan(lambda a, b: a == levels and b == state, start=(lv, st), held=held)
+        back = _plan(cell, levels, state, held=held, start=(lv, st))
         if back is not None:
-            plans.append(Plan(base.initial, base.toggles + (clock, clock) + back[1], base.name + ", clock pulse"))
+            plans.append(Plan(base.initial, base.toggles + (clock, clock) + back.toggles, base.name + ", clock pulse"))
     unique = {}
     for p in plans:
         unique.setdefault((p.initial, p.toggles), p)
@@ -362,7 +359,8 @@ def check_probes(cell: Cell, g: Group, table: str) -> list[Probe]:
         levels = {p: pre.get(p, side.get(p)) for p in cell.inputs}
         best = None
         for state in _states(cell):
-            if cell.plan(lambda lv, st: lv == levels and st == state) is None:
+            plan = _plan(cell, levels, state)
+            if plan is None:
                 continue
             for out in cell.outputs:
                 before = cell.output(levels, state, out)
@@ -378,16 +376,16 @@ def check_probes(cell: Cell, g: Group, table: str) -> list[Probe]:
                 trigger = 0 if mid != before else (1 if end != before else None)
                 rank = 0 if trigger is not None else 1
                 if best is None or rank < best[0]:
-                    best = (rank, state, Expect(out, before, end, trigger, through,
-                                                rising if kind == "pulse" else None))
+                    best = (rank, state, plan, Expect(out, before, end, trigger, through,
+                                                      rising if kind == "pulse" else None))
         if best is None:
             continue
-        _, state, expect = best
-        condition = " ".join(f"{p}={v}" for p, v in side.items())
+        _, state, plan, expect = best
+        condition = _condition(side)
         if g.pin in asyncs and kind != "pulse":
             plans = histories(cell, levels, state, g.pin, asyncs[g.pin], expect.output)
         else:
-            plans = [p for p in [_plan(cell, levels, state)] if p]
+            plans = [plan]
         probes += [Probe(p, (a, b), constrained, expect, condition + (f" [{p.name}]" if p.name else ""))
                    for p in plans]
     return probes
@@ -427,8 +425,7 @@ def delay_events(cell: Cell, g: Group, output_rising: bool) -> list[Event]:
                     continue
                 plan = _plan(cell, levels, state)
                 if plan is not None:
-                    found.append(Event(plan, r, g.pin, output_rising,
-                                       " ".join(f"{p}={v}" for p, v in side.items())))
+                    found.append(Event(plan, r, g.pin, output_rising, _condition(side)))
                     break
     return found
 
@@ -468,7 +465,6 @@ class CheckTask:
     table: str
     point: tuple[int, ...]          # grid indices
     probes: tuple[Probe, ...]
-    load: float                     # F on every output
 
     @property
     def value(self) -> float:
@@ -513,7 +509,8 @@ class CheckTask:
             measures.append(measure("max" if e.pulse_high else "min", "swing", node=pa, start=first, stop=t_b))
         initial = dict(probe.plan.initial)
         return Run(f"{self.group.label} {self.table} tau={tau:.3f} [{probe.condition}]", tuple(initial.items()),
-                   tuple(edges), tuple((o, self.load) for o in self.bench.outputs), tuple(measures), end + TAIL)
+                   tuple(edges), tuple((o, self.bench.min_load) for o in self.bench.outputs), tuple(measures),
+                   end + TAIL)
 
     def trial(self, sim: Simulator, probe: Probe, tau: float, relaxed: float | None) -> tuple[bool, str, dict]:
         if probe.expect.pulse_high is not None and tau <= 0:
@@ -667,16 +664,14 @@ class CapacitanceTask:
     pin: str
     slew: float
 
-    def run(self, plan: Plan, condition: str) -> Run:
+    def run(self, plan: Plan, level: int, condition: str) -> Run:
+        """The plan, then the pin (at `level` once the plan is done) toggled and toggled back."""
         h = self.bench.header
         edges, ready = _planning_edges(plan, self.bench.settle)
-        level = dict(plan.initial)
-        for p in plan.toggles:
-            level[p] = 1 - level[p]
         before, after = h.lead(True, self.slew)
         t1 = ready + before
         t2 = t1 + after + GAP + before
-        edges += [Edge(self.pin, not level[self.pin], self.slew, t1), Edge(self.pin, bool(level[self.pin]), self.slew, t2)]
+        edges += [Edge(self.pin, not level, self.slew, t1), Edge(self.pin, bool(level), self.slew, t2)]
         window = lambda t: (t - before - 1e-12, t + after + 50e-12)
         measures = (measure("charge", "q1", node=self.pin, start=window(t1)[0], stop=window(t1)[1]),
                     measure("charge", "q2", node=self.pin, start=window(t2)[0], stop=window(t2)[1]))
@@ -691,8 +686,8 @@ class CapacitanceTask:
             levels = {p: side.get(p, first) for p in self.cell.inputs}
             plan = _plan(self.cell, levels, state)
             if plan is not None:
-                condition = " ".join(f"{p}={v}" for p, v in levels.items()) + (f" stored {state}" if state else "")
-                run = self.run(plan, condition)
+                condition = _condition(levels) + (f" stored {state}" if state else "")
+                run = self.run(plan, first, condition)
                 try:
                     values = sim.run(self.bench.deck(run), ["q1", "q2"], run.purpose)
                 except SpiceError as exc:
@@ -774,7 +769,7 @@ def bench(lib: Library, kit: Kit, cell: str) -> Bench:
                  min_load * h.cap_unit, settling(lib, cell, min_load))
 
 
-def _between(rng: random.Random, index: tuple[float, ...]) -> float:
+def between(rng: random.Random, index: tuple[float, ...]) -> float:
     """A value inside the index range but on none of its points (log-uniform)."""
     lo, hi = max(index[0], 1e-3), index[-1]
     while True:
@@ -825,7 +820,7 @@ def sample(lib: Library, points: int, seed: int = SEED, only: str | None = None)
                 picks.append((g, t, tuple(rng.randrange(len(i)) for i in table.index)))
             else:
                 table = g.tables["cell_rise" if t == "rise" else "cell_fall"]
-                picks.append((g, t, tuple(_between(rng, i) for i in table.index)))
+                picks.append((g, t, tuple(between(rng, i) for i in table.index)))
         out[kind] = picks
     return out
 
@@ -889,7 +884,7 @@ def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int =
                              if isinstance(t_, Table) and t_.name.startswith("cell_"))
                 tasks.append(CapacitanceTask(b, cell, g.pin, slews[len(slews) // 2]))
             elif g.check is not None:
-                tasks.append(CheckTask(b, g, t, at, tuple(check_probes(cell, g, t)), b.min_load))
+                tasks.append(CheckTask(b, g, t, at, tuple(check_probes(cell, g, t))))
             else:
                 tasks.append(DelayTask(b, g, at[0], at[1], tuple(delay_events(cell, g, t == "rise")),
                                        settling(lib, g.cell, at[1])))

@@ -46,7 +46,7 @@ def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> 
     for _ in range(n):
         lib, g = rng.choice(pool)
         index = next(t.index for name, t in g.tables.items() if name.startswith("cell_"))
-        picks.append((lib, g, iv._between(rng, index[0]), iv._between(rng, index[1])))
+        picks.append((lib, g, iv.between(rng, index[0]), iv.between(rng, index[1])))
     tasks, where = [], []
     for lib, g, slew, load in picks:
         bench, cell = iv.bench(lib, ch.kit, g.cell), lib.cells[g.cell]
