@@ -4,20 +4,12 @@
    from all nodes at 0 V, then the plan's own initialising input sequence; or `.ic` of every circuit
    node at the voltage an earlier run of that same sequence ended with (its operating point solves
    the models' internal nodes). Never a hidden retry. #}
-{#- Solver: gear with tight charge and truncation tolerances, tstep 10 ps (bench/solver_accuracy.py
-   compares them with a 0.25 ps reference); minbreak 1 fs so that a step that ends a hair short of a
-   breakpoint (float rounding) is taken as on it instead of forcing an attosecond step ("timestep too
-   small"); rshunt keeps isolated nodes of the extracted networks well conditioned; abstol 10 pA
-   (ngspice's default is 1 pA): at 1 pA some runs stayed at 10-37 Newton iterations per time point
-   to their end, or failed with "timestep too small", on leakage-level currents (eight cells' full
-   library: heavy runs 105 -> 22, iterations per point 3.14 -> 2.82; the 0.25 ps reference
-   comparison unchanged to 0.01 ps). #}
 {% import "measures.j2" as meas %}
 * igra: {{ purpose }}
 * cell {{ cell }}, {{ corner }} corner, {{ temperature }} C, VDD {{ vdd }} V, inputs: {{ input_shape }}
 .include {{ model_card }}
 .temp {{ temperature }}
-.options klu method=gear chgtol=1e-17 trtol=1 rshunt=1e10 minbreak=1e-15 abstol=1e-11
+{% include "solver.j2" %}
 {{ subckt }}
 
 {% for name, sub, nodes in instances %}

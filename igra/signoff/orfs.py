@@ -53,8 +53,8 @@ class FlowRun:
         return self._file("results", "6_final.sdc")
 
     @cached_property
-    def instances(self) -> dict[str, tuple[str, set[str]]]:
-        """The routed netlist's instances: name → (cell type, connected pins)."""
+    def instances(self) -> dict[str, tuple[str, dict[str, str]]]:
+        """The routed netlist's instances: name → (cell type, {connected pin: net})."""
         return instances(self.netlist.read_text())
 
     @property
@@ -123,26 +123,27 @@ def generic_cells(synth_stat: str) -> list[str]:
     return sorted({m.group(1) for m in re.finditer(r"^\s+\d+\s+(?:\S+\s+)?(\$\S+)\s*$", synth_stat, re.M)})
 
 
-def instances(netlist: str) -> dict[str, tuple[str, set[str]]]:
-    """Instance name → (cell type, pins connected to a net) of a structural Verilog netlist."""
+def instances(netlist: str) -> dict[str, tuple[str, dict[str, str]]]:
+    """Instance name → (cell type, {pin: net} of the pins connected to a net) of a structural Verilog
+    netlist; escaped names without their backslash, as OpenSTA and the SPEF name them."""
     keywords = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
     out = {}
     for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\);", netlist, re.M | re.S):
         if m.group(1) not in keywords:
-            pins = {p for p, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3)) if net}
+            pins = {p: net.lstrip("\\") for p, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3)) if net}
             out[m.group(2).lstrip("\\")] = (m.group(1), pins)
     return out
 
 
-def instantiated_masters(found: dict[str, tuple[str, set[str]]]) -> set[str]:
+def instantiated_masters(found: dict[str, tuple[str, dict[str, str]]]) -> set[str]:
     """Cell types of the instances of a netlist (as `instances` reads them)."""
     return {cell for cell, _ in found.values()}
 
 
-def driving(found: dict[str, tuple[str, set[str]]], pins: list[str]) -> list[str]:
+def driving(found: dict[str, tuple[str, dict[str, str]]], pins: list[str]) -> list[str]:
     """Those of `pins` (instance/PIN) that are connected to a net in the netlist's `instances`; a pin left
     open (the output of a dummy load that clock tree synthesis adds) drives nothing a SPEF could annotate."""
-    return [p for p in pins if p.rpartition("/")[2] in found.get(p.rpartition("/")[0], ("", set()))[1]]
+    return [p for p in pins if p.rpartition("/")[2] in found.get(p.rpartition("/")[0], ("", {}))[1]]
 
 
 NO_LIBERTY = re.compile(r"master (\S+) has signal pins but no liberty cell")

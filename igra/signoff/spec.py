@@ -50,6 +50,13 @@ class Design:
 
 
 @dataclass(frozen=True)
+class WireCase:
+    name: str
+    c: float          # every capacitance times this
+    r: float          # every resistance times this
+
+
+@dataclass(frozen=True)
 class Spec:
     path: Path
     platform: str
@@ -64,6 +71,8 @@ class Spec:
     rc_corners: dict[str, str]    # RC corner → the extraction rules that stand for it
     scenes: tuple[Scene, ...]
     designs: dict[str, Design]
+    wire_design: str                 # the design of the wire experiment (reference 004)
+    wire_cases: tuple[WireCase, ...]
 
 
 def load(path: Path = SPEC) -> Spec:
@@ -81,7 +90,8 @@ def load(path: Path = SPEC) -> Spec:
                     tuple(raw["flow"]["dont_use"]), float(raw["limits"]["max_transition"]),
                     float(raw["limits"]["max_capacitance"]), float(raw["limits"]["min_slack"]),
                     float(raw["derate"]["early"]), float(raw["derate"]["late"]), dict(raw["rc_corners"]),
-                    scenes, designs)
+                    scenes, designs, raw["wire_experiment"]["design"],
+                    tuple(WireCase(c["name"], float(c["c"]), float(c["r"])) for c in raw["wire_experiment"]["cases"]))
     except (OSError, KeyError, TypeError, ValueError) as exc:
         raise SpecError(f"{path}: {type(exc).__name__}: {exc}") from None
     for s in scenes:
@@ -89,6 +99,8 @@ def load(path: Path = SPEC) -> Spec:
             raise SpecError(f"{path}: scene {s.name} names RC corner {s.rc_corner}, which rc_corners lacks")
         if set(s.signs_off) - set(CHECKS):
             raise SpecError(f"{path}: scene {s.name} signs off {s.signs_off}; checks are {CHECKS}")
+    if spec.wire_design not in designs:
+        raise SpecError(f"{path}: the wire experiment's design {spec.wire_design} is no design of the spec")
     for d in designs.values():
         for scene, checks in d.must_meet.items():
             if scene not in {s.name for s in scenes} or set(checks) - set(CHECKS):

@@ -11,7 +11,8 @@ from pathlib import Path
 from ..kit import LIBERTY_FAMILIES, Kit
 from ..liberty.conventions import read_conventions
 from ..report import CHECK_FLOOR   # a library check time relative to at least this, as in the reports
-from . import orfs, sta
+from ..simulate import Setup
+from . import judge, orfs, spef, sta, wires
 from .spec import CHECKS, Design, Spec, sdc_differences, read_sdc
 
 STAGE_BOUND = 0.10   # a stage's delay within 10 % of the kit's on the same stage, or listed
@@ -70,6 +71,8 @@ class DesignSignoff:
     kit: sta.Timing
     gates: list[Gate] = field(default_factory=list)
     seconds: dict[str, float] = field(default_factory=dict)
+    judged: list[judge.Judged] = field(default_factory=list)
+    wires: list[wires.WireRow] = field(default_factory=list)
 
 
 def kit_libraries(corner: str) -> tuple[Path, ...]:
@@ -145,6 +148,51 @@ def timing_gates(spec: Spec, design: Design, igra: sta.Timing, instances: dict) 
             Gate(design.name, "checks the spec requires are met", tuple(slack_failures(spec, design, igra)))]
 
 
+def verdict(slack: float | None, bound: float) -> str:
+    return "–" if slack is None else ("met" if slack >= bound else "VIOLATED")
+
+
+def differing(spec: Spec, res: DesignSignoff) -> list[tuple[str, str]]:
+    """(scene, check) whose verdict differs between Igra's libraries and the kit's."""
+    return [(s.name, c) for s in spec.scenes for c in CHECKS
+            if verdict(_slack_of(res.igra, (s.name, c)), spec.min_slack)
+            != verdict(_slack_of(res.kit, (s.name, c)), spec.min_slack)]
+
+
+def judged_checks(spec: Spec, res: DesignSignoff) -> list[tuple[str, str]]:
+    """The paths the transistor-level judge simulates: the worst of each check at the scene that signs it
+    off, and the worst of every check whose verdict differs between the libraries."""
+    signed = {(s.name, c) for s in spec.scenes for c in s.signs_off}
+    wanted = signed | set(differing(spec, res))
+    return [(s.name, c) for s in spec.scenes for c in CHECKS if (s.name, c) in wanted and res.igra.worst.get((s.name, c))]
+
+
+def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path], flavour: str, folder: Path,
+                jobs: int) -> list[judge.Judged]:
+    """Each path of `judged_checks` in ngspice with the routed wires, at its scene's corner."""
+    wiring = spef.read(res.flow.spef.read_text())
+    out = []
+    for scene_name, check in judged_checks(spec, res):
+        s = next(x for x in spec.scenes if x.name == scene_name)
+        kit = Kit.from_env(flavour, s.library)
+        scene = judge.Scene(s.name, kit, read_conventions(kit.shipped_liberty("SEQ")), res.design)
+        setup = Setup(kit.model_card, kit.osdi, folder / "cache.sqlite", folder / "failed-decks")
+        path = res.igra.worst[(scene_name, check)]
+        sim = judge.simulate(path, res.flow.instances, wiring, scene, setup, jobs, res.flow.spef.name)
+        out.append(judge.judge(check, path, res.kit.again.get((scene_name, check)), sim, res.flow.instances,
+                               igra_libraries[s.library], scene, setup))
+    return out
+
+
+def judge_gates(res: DesignSignoff) -> list[Gate]:
+    gates = [Gate(res.design.name, f"the transistor-level judge within {100 * judge.BOUND:g} % of OpenSTA at every pin",
+                  tuple(f"{j.scene} {j.check}: {f}" for j in res.judged for f in j.failures))]
+    if res.wires:
+        gates.append(Gate(res.design.name, "the wire experiment goes the way reference 004 states",
+                          tuple(wires.direction(res.wires))))
+    return gates
+
+
 def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit: Kit, out: Path,
             jobs: int) -> tuple[list[DesignSignoff], list[str]]:
     """Every design through the flow on Igra's TT library and timed at every scene, Igra's libraries
@@ -168,18 +216,44 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
                                         again=[p for p in igra.worst.values() if p is not None])
         seconds["sign-off STA"] = time.monotonic() - start
         res = DesignSignoff(design, run, igra, kit_timing, seconds=seconds)
-        res.gates = flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.instances)
+        start = time.monotonic()
+        res.judged = judge_paths(spec, res, igra_libraries, kit.flavour, out / "judge", jobs)
+        seconds["transistor-level judge"] = time.monotonic() - start
+        if name == spec.wire_design:
+            start = time.monotonic()
+            res.wires = wires.experiment(spec, design, run.netlist, run.spef, folder / "constraint.sdc",
+                                         scene_libraries(spec, ours), igra.worst, run.instances, folder / "wires")
+            seconds["wire experiment"] = time.monotonic() - start
+        res.gates = (flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.instances)
+                     + judge_gates(res))
         results.append(res)
     return results, left_out
 
 
+def decide(res: DesignSignoff, scene: str, check: str, row: StageRow) -> str | None:
+    """Which library the judge's simulation of the path sides with on one stage (None: not judged)."""
+    j = next((x for x in res.judged if (x.scene, x.check) == (scene, check)), None)
+    if j is None or row.kit is None:
+        return None
+    if row.what.startswith("library "):
+        truth, what = j.check_independent, "the independent experiment"
+    else:
+        truth, what = judge.stage_delays(j.rows).get((row.section, row.what, row.edge == "^")), "ngspice"
+    if truth is None:
+        return None
+    nearer = "Igra" if abs(row.igra - truth) <= abs(row.kit - truth) else "the kit"
+    return (f"{what} {truth:.1f} ps: {nearer} is nearer ({abs(row.igra - truth):.1f} against "
+            f"{abs(row.kit - truth):.1f} ps)")
+
+
 # --- the report ------------------------------------------------------------------------------------------
+def _slack_of(t: sta.Timing, key: tuple[str, str]) -> float | None:
+    p = t.worst.get(key)
+    return None if p is None else p.slack
+
+
 def _slack(p: sta.TimedPath | None) -> str:
     return f"{p.slack:.1f}" if p is not None else "no path"
-
-
-def _verdict(p: sta.TimedPath | None, bound: float) -> str:
-    return "–" if p is None else ("met" if p.slack >= bound else "VIOLATED")
 
 
 def stage_table(res: DesignSignoff, scene: str, check: str) -> tuple[list[str], list[StageRow]]:
@@ -199,6 +273,102 @@ def stage_table(res: DesignSignoff, scene: str, check: str) -> tuple[list[str], 
     return lines, rows
 
 
+def _ps(x: float | None) -> str:
+    return "–" if x is None else f"{x:.1f}"
+
+
+def _off(sta_value: float | None, ngspice: float | None) -> str:
+    """OpenSTA's arrival against ngspice's, and the judge's error (relative to OpenSTA's)."""
+    if sta_value is None or ngspice is None:
+        return "–"
+    e = judge.error(sta_value, ngspice)
+    return f"{sta_value - ngspice:+.1f} ps ({100 * e:.1f} %)" + ("" if e <= judge.BOUND else " **beyond 10 %**")
+
+
+def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
+    """The transistor-level judge: the paths it simulated, the verdicts it decides, each path pin by pin."""
+    lines = ["", "## The transistor-level judge", "",
+             "The worst path of each check at the scene that signs it off, and of every check whose verdict "
+             "differs between the libraries, simulated in ngspice (igra/signoff/judge.py): the cells of the path "
+             "and of every load on its nets from the kit's extracted netlists, the path's nets as the SPEF wires "
+             "them, the scene's model card, voltage and temperature, the ports driven as the spec says; each "
+             "stage's side inputs at every level that passes its edge (the latest arrival kept for setup, the "
+             "earliest for hold), the cells that only load the path switching with it for setup (their largest "
+             "capacitance) and held for hold. Arrivals are times since the section's first pin (the port where "
+             "the clock or the data enters); the bound: ngspice within "
+             f"{100 * judge.BOUND:g} % of OpenSTA with Igra's libraries at every pin (relative to at least "
+             f"{judge.FLOOR:g} ps). The check at the capturing register is measured by `igra verify`'s "
+             "independent experiment at the slews the simulation gives its pins, so the ngspice slack owes no "
+             "number to either library.", "",
+             "| design | scene | check | path | worst pin | slack Igra | slack kit | slack ngspice | verdict Igra / kit / ngspice |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for res in results:
+        for j in res.judged:
+            worst = f"{100 * j.worst:.1f} %" if j.worst is not None else "–"
+            verdicts = " / ".join(verdict(x, spec.min_slack) for x in (j.slack_igra, j.slack_kit, j.slack_ngspice))
+            lines.append(f"| {res.design.name} | {j.scene} | {j.check} | {j.path.startpoint} → {j.path.endpoint} "
+                         f"({j.path.check}) | {worst} | {_ps(j.slack_igra)} | {_ps(j.slack_kit)} | "
+                         f"{_ps(j.slack_ngspice)} | {verdicts} |")
+    decisions = []
+    for res in results:
+        for scene, check in differing(spec, res):
+            j = next((x for x in res.judged if (x.scene, x.check) == (scene, check)), None)
+            if j is None or j.slack_ngspice is None:
+                decisions.append(f"- {res.design.name} {scene} {check}: NOT decided (the judge has no slack)")
+                continue
+            v = verdict(j.slack_ngspice, spec.min_slack)
+            side = "Igra's" if v == verdict(j.slack_igra, spec.min_slack) else "the kit's"
+            decisions.append(f"- {res.design.name} {scene} {check}: ngspice slack {j.slack_ngspice:.1f} ps, {v}: "
+                             f"{side} verdict confirmed (Igra {j.slack_igra:.1f} ps, kit {_ps(j.slack_kit)} ps)")
+    lines += ["", "Verdicts that differ between Igra's libraries and the kit's, decided by the judge: "
+              + ("" if decisions else "none differ."), ""] + decisions
+    for res in results:
+        for j in res.judged:
+            lines += ["", f"**{res.design.name} {j.scene} {j.check}**: {j.path.startpoint} → {j.path.endpoint} "
+                      f"({j.path.check}); side inputs: {j.simulated.sensitisation or '–'}; {j.simulated.runs} sensitisation"
+                      f"{'s' if j.simulated.runs != 1 else ''} simulated, {j.simulated.valid} switched the whole path", "",
+                      "| | pin or line | cell | OpenSTA Igra (ps) | OpenSTA kit (ps) | ngspice (ps) | Igra − ngspice | kit − ngspice |",
+                      "|---|---|---|---|---|---|---|---|"]
+            for r in j.rows:
+                lines.append(f"| {'launch' if r.section == 'arrival' else 'capture'} | {'^' if r.rising else 'v'} "
+                             f"{r.pin} | {r.cell} | {r.igra:.1f} | {_ps(r.kit)} | {_ps(r.ngspice)} | "
+                             f"{_off(r.igra, r.ngspice)} | {_off(r.kit, r.ngspice)} |")
+            if j.check_line:
+                lines.append(f"| capture | {j.check_line} | | {_ps(j.check_igra)} | {_ps(j.check_kit)} | "
+                             f"{_ps(j.check_independent)} (independent, {j.check_note}) | | |")
+            lines.append(f"| | slack | | {_ps(j.slack_igra)} | {_ps(j.slack_kit)} | {_ps(j.slack_ngspice)} | | |")
+            lines += [f"- {f}" for f in j.failures]
+    return lines
+
+
+def wire_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
+    """Reference 004's experiment: the slacks of each case, in both scopes, and how they go."""
+    lines = []
+    for res in (r for r in results if r.wires):
+        setup, hold = (wires.signing_scene(spec, c) for c in ("setup", "hold"))
+        first = res.wires[0]
+        lines += ["", f"## The wire experiment of reference 004 ({res.design.name})", "",
+                  f"The routed {res.design.name}'s SPEF scaled by hand, timed with Igra's libraries: setup at "
+                  f"{setup}, hold at {hold}. The paths: setup {first.setup.startpoint} → {first.setup.endpoint}, "
+                  f"hold {first.hold.startpoint} → {first.hold.endpoint} (the worst of the typical case, timed "
+                  "again in each case).", ""]
+        for scope, words in wires.SCOPES.items():
+            rows = [r for r in res.wires if r.scope == scope]
+            lines += [f"Scaled: {words}.", "",
+                      "| case | C | R | setup slack (ps) | hold slack (ps) | hold: data arrival | hold: capturing clock | worst setup | worst hold |",
+                      "|---|---|---|---|---|---|---|---|---|"]
+            for r in rows:
+                data, clock = wires.parts(r.hold)
+                lines.append(f"| {r.case.name} | {100 * (r.case.c - 1):+.0f} % | {100 * (r.case.r - 1):+.0f} % | "
+                             f"{r.setup.slack:.3f} | {r.hold.slack:.3f} | {data:.3f} | {_ps(clock)} | "
+                             f"{r.worst_setup:.3f} | {r.worst_hold:.3f} |")
+            found = wires.direction(res.wires, scope)
+            lines += ["", ("As reference 004 states: setup slack smallest with the slowest wires, hold slack with "
+                           "the fastest." if not found else "Not as reference 004 states: " + "; ".join(found) + "."),
+                      ""]
+    return lines
+
+
 def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> str:
     """reports/signoff.md: the verdicts, the gates, the stages of every worst path beside the kit's."""
     lines = ["# Sign-off through layout", ""] + [f"- {c}" for c in context] + [
@@ -213,13 +383,11 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> str:
             for check in CHECKS:
                 mark = "*" if check in res.design.must_meet.get(s.name, ()) else ""
                 cells += [_slack(res.igra.worst.get((s.name, check))) + mark, _slack(res.kit.worst.get((s.name, check)))]
-            verdicts = [", ".join(f"{c} {_verdict(t.worst.get((s.name, c)), spec.min_slack)}" for c in CHECKS)
+            verdicts = [", ".join(f"{c} {verdict(_slack_of(t, (s.name, c)), spec.min_slack)}" for c in CHECKS)
                         for t in (res.igra, res.kit)]
             lines.append(f"| {res.design.name} | {s.name} | {s.library}, {s.rc_corner} | " + " | ".join(cells)
                          + f" | {verdicts[0]} | {verdicts[1]} |")
-    differ = [f"{res.design.name} {s.name} {c}" for res in results for s in spec.scenes for c in CHECKS
-              if _verdict(res.igra.worst.get((s.name, c)), spec.min_slack)
-              != _verdict(res.kit.worst.get((s.name, c)), spec.min_slack)]
+    differ = [f"{res.design.name} {s} {c}" for res in results for s, c in differing(spec, res)]
     lines += ["", "Verdicts that differ between Igra's libraries and the kit's: "
               + (", ".join(differ) if differ else "none") + ".", "", "## Gates", "",
               "| design | gate | result |", "|---|---|---|"]
@@ -227,7 +395,8 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> str:
         for g in res.gates:
             lines.append(f"| {g.design} | {g.what} | " + ("passed" if g.passed else
                          "FAILED: " + "; ".join(g.failures[:5]) + (" …" if len(g.failures) > 5 else "")) + " |")
-    beyond, compared = [], 0
+    lines += judge_report(spec, results)
+    beyond, compared, decided = [], 0, 0
     lines += ["", "## Stages of the worst paths", "",
               "Each worst path of Igra's timing, stage by stage (a pin's delay is the net to it and the arc "
               "of its cell since the pin before), and the same path timed edge by edge with the kit's "
@@ -240,15 +409,20 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> str:
                 table, rows = stage_table(res, s.name, check)
                 lines += table + [""]
                 compared += len(rows)
-                beyond += [f"{res.design.name} {s.name} {check}: {r.edge} {r.what}".replace("  ", " ")
-                           + (f" ({r.cell})" if r.cell else "") + f": Igra {r.igra:.1f} ps, "
-                           + (f"kit {r.kit:.1f} ps ({r.igra - r.kit:+.1f} ps, {100 * r.error:.0f} % of "
-                              f"max(|kit|, {r.floor:g} ps))" if r.kit is not None else "not in the kit's path")
-                           for r in rows if not r.within]
+                for r in (r for r in rows if not r.within):
+                    decision = decide(res, s.name, check, r)
+                    decided += decision is not None
+                    beyond.append(f"{res.design.name} {s.name} {check}: {r.edge} {r.what}".replace("  ", " ")
+                                  + (f" ({r.cell})" if r.cell else "") + f": Igra {r.igra:.1f} ps, "
+                                  + (f"kit {r.kit:.1f} ps ({r.igra - r.kit:+.1f} ps, {100 * r.error:.0f} % of "
+                                     f"max(|kit|, {r.floor:g} ps))" if r.kit is not None else "not in the kit's path")
+                                  + f"; {decision or 'on no path the judge simulates'}")
     lines += ["## Stages beyond 10 % of the kit's", "",
-              f"{len(beyond)} of {compared} stages, listed for the transistor-level judge (issue 17), which "
-              "decides which library is right.", ""]
+              f"{len(beyond)} of {compared} stages; the transistor-level judge decides {decided} of them, those "
+              "on the paths it simulates (a stage's delay from its pins' simulated arrivals; a library check "
+              "time by the independent experiment at the simulated slews).", ""]
     lines += [f"- {b}" for b in beyond] or ["None."]
+    lines += wire_report(spec, results)
     lines += ["", "## The flow's logs", ""] + [
         f"- {res.design.name}: warnings by code (the gate above fails on those about the libraries): "
         + ", ".join(f"{k} × {n}" for k, n in sorted(orfs.warning_codes(res.flow.logs).items()))

@@ -46,8 +46,9 @@ endmodule
 
 def test_instances_of_a_routed_netlist():
     found = orfs.instances(NETLIST)
-    assert found == {"count[0]$_SDFFE_PP0P_": ("DFFHQNx1_ASAP7_75t_R", {"CLK", "D", "QN"}),
-                     "clkload0": ("BUFx2_ASAP7_75t_R", {"A"}), "_053_": ("INVx1_ASAP7_75t_R", {"A", "Y"})}
+    assert found == {"count[0]$_SDFFE_PP0P_": ("DFFHQNx1_ASAP7_75t_R", {"CLK": "clknet_0_clk", "D": "_015_", "QN": "_000_"}),
+                     "clkload0": ("BUFx2_ASAP7_75t_R", {"A": "clknet_0_clk"}),
+                     "_053_": ("INVx1_ASAP7_75t_R", {"A": "_000_", "Y": "y"})}
 
 
 LOGS = {"3_3_place_gp.log": "[WARNING GRT-0246] No diode with LEF class CORE ANTENNACELL found.\n",

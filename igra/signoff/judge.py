@@ -1,0 +1,692 @@
+"""The transistor-level judge of sign-off: one of OpenSTA's routed paths simulated in ngspice with its wires.
+
+The deck (igra/decks/path.sp.j2) holds every cell with a pin on a net of the path, each from the kit's
+extracted netlist, wired as the routed netlist places it; each net of the path as the SPEF gives it
+(resistors, capacitors, coupling grounded on the net's side as OpenSTA reads it); a net that a load cell
+drives off the path as its SPEF total; the scene's model card, voltage and temperature (the kit's
+library of that corner names them). The ports are driven as the spec's SDC drives them: the clock with
+its period and the input transition, an input port that launches the path at its input delay, both with
+the library's driver waveform; an output port carries the spec's load.
+
+What sensitises the path comes from the cells' functions as Igra recognises them from their transistors
+(never from a library): every side assignment of every stage that passes the stage's edge in the path's
+direction is simulated, and the latest arrival kept for a setup path, the earliest for a hold path. The
+launching register is loaded with the value the path switches away from one clock cycle before the
+launching edge (its data pins driven directly; a register in a loop with its own path is run with one
+and with two cycles before, and the run in which every pin starts where the path says is kept).
+
+Every pin's arrival is taken from the crossing of the library's delay threshold and compared with
+OpenSTA's: the time since the section's first pin (the port where the clock or the data enters) within
+BOUND of OpenSTA's. The check at the capturing register (setup, hold, recovery, removal) is measured
+at the slews the simulation gives its pins by the independent experiment of `igra verify`, so the
+judge's own slack owes no number to either library.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from ..characterize import locate, read_netlist
+from ..decks import template
+from ..discover import Recognised, recognise
+from ..kit import Kit
+from ..liberty.conventions import Conventions
+from ..measure.meas import Delay, Level, Transition
+from ..pool import run_tasks
+from ..simulate import Setup, Simulator
+from ..spice import SpiceError
+from ..recognize.behaviour import Combinational, Sequential
+from ..verify import independent
+from ..waveform import Edge, InputShape
+from . import spef
+from .spec import Design
+from .sta import Step, TimedPath
+
+BOUND = 0.10          # a pin's arrival within 10 % of OpenSTA's (the mission's figure for timed paths)
+FLOOR = 1.0           # library time units: a delay is judged relative to at least this
+START = 200e-12       # s of settling after power-up before the first clock edge
+RAMP = 20e-12         # s: the supplies, ties and sources rise from 0 V to their first level
+PRE_CYCLES = 1.5      # clock periods before the launching edge (one loads the launching register)
+TAIL_SHARE = 0.5      # simulated past the latest arrival OpenSTA gives: this share of the path ...
+TAIL = 50e-12         # ... plus this (s)
+STEP = 1e-12          # s: the transient's largest step
+FINAL = 0.10          # of VDD: how near its old level a pin must be before its edge
+MAX_RUNS = 64         # sensitisations of one path, at most
+
+
+class JudgeError(RuntimeError):
+    pass
+
+
+# --- the path on the routed netlist ------------------------------------------------------------------
+@dataclass(frozen=True)
+class Pin:
+    section: str       # "arrival" (launch clock and data) or "required" (capture clock)
+    name: str          # instance/PIN, or a port
+    rising: bool
+    sta: float         # OpenSTA's time at the pin (library units)
+    net: str
+
+    @property
+    def instance(self) -> str | None:
+        return self.name.rpartition("/")[0] or None
+
+    @property
+    def port(self) -> str:
+        return self.name.rpartition("/")[2]
+
+
+@dataclass(frozen=True)
+class Stage:
+    """A cell the path passes: its instance, the input pins on the path's net, the output pin, edges."""
+
+    instance: str
+    inputs: tuple[str, ...]
+    output: str
+    input_rising: bool
+    output_rising: bool
+
+
+@dataclass(frozen=True)
+class CellView:
+    """What the judge needs of a cell type, recognised from its transistors."""
+
+    subckt: str
+    text: str
+    ports: tuple[str, ...]
+    power: str
+    ground: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    behaviour: object
+
+    def async_inactive(self) -> dict[str, int]:
+        b = self.behaviour
+        return {a.pin: 1 - a.active for a in b.asyncs} if isinstance(b, Sequential) else {}
+
+
+@lru_cache(maxsize=None)
+def cell_view(kit: Kit, cell: str) -> CellView:
+    path, subckt = locate(kit, cell)
+    nl = read_netlist(path, subckt)
+    rec: Recognised = recognise(nl, subckt, kit.model_card)
+    return CellView(subckt, nl.spice_text(subckt), rec.ports, rec.pins.power, rec.pins.ground, rec.pins.inputs,
+                    rec.pins.outputs, rec.behaviour)
+
+
+def path_pins(path: TimedPath, instances: dict) -> list[Pin]:
+    """Every pin of a timed path, launch and data then capture clock, with its net in the netlist."""
+    out = []
+    for section, steps in (("arrival", path.arrival), ("required", path.required)):
+        for s in steps:
+            if not s.is_pin:
+                continue
+            inst, _, pin = s.what.rpartition("/")
+            net = instances[inst][1].get(pin) if inst else s.what
+            if net is None:
+                raise JudgeError(f"{s.what} of the path is connected to no net in the routed netlist")
+            out.append(Pin(section, s.what, s.edge == "^", s.time, net))
+    return out
+
+
+def stages(pins: list[Pin], instances: dict, views: dict[str, CellView]) -> list[Stage]:
+    """The cells the path passes (each once), from consecutive pins: an output pin after a pin on one
+    of its cell's input nets. A hop to an input pin or a port must stay on the net."""
+    found: dict[str, Stage] = {}
+    for section in ("arrival", "required"):
+        seq = [p for p in pins if p.section == section]
+        for p, q in zip(seq, seq[1:]):
+            view = views[instances[q.instance][0]] if q.instance else None
+            if view is None or q.port not in view.outputs:
+                if q.net != p.net:
+                    raise JudgeError(f"{p.name} and {q.name} follow each other in the path on different nets")
+                continue
+            ins = tuple(pin for pin, net in instances[q.instance][1].items() if net == p.net and pin in view.inputs)
+            if not ins:
+                raise JudgeError(f"{q.name} follows {p.name}, but no input of {q.instance} is on net {p.net}")
+            stage = Stage(q.instance, ins, q.port, p.rising, q.rising)
+            if found.setdefault(q.instance, stage) != stage:
+                raise JudgeError(f"{q.instance} is passed twice by the path, in two ways")
+    return list(found.values())
+
+
+# --- what sensitises it ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Launch:
+    """The launching register: its data pins' levels before (old) and after (new) the change."""
+
+    instance: str
+    old: tuple[tuple[str, int], ...]
+    new: tuple[tuple[str, int], ...]
+
+
+def _assignments(pins: tuple[str, ...]):
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, bits))
+
+
+def side_options(stage: Stage, view: CellView, path_nets: set[str], nets_of: dict[str, str]) -> list:
+    """Every way to hold the stage's side inputs so that its edge passes in the path's direction: side
+    levels (a dict) for a gate or an enabled clock gate; Launch options for the launching register."""
+    b = view.behaviour
+    free = tuple(p for p in view.inputs if p not in stage.inputs and nets_of.get(p) not in path_nets)
+    tied_to_path = [p for p in view.inputs if p not in stage.inputs and nets_of.get(p) in path_nets]
+    old_in, new_in = int(not stage.input_rising), int(stage.input_rising)
+    old_out, new_out = int(not stage.output_rising), int(stage.output_rising)
+    if isinstance(b, Combinational):
+        if tied_to_path:
+            raise JudgeError(f"{stage.instance}: side inputs {tied_to_path} are on the path (reconvergent)")
+        f = b.functions[stage.output]
+        return [a for a in _assignments(free)
+                if f.value({**a, **{p: old_in for p in stage.inputs}}) == old_out
+                and f.value({**a, **{p: new_in for p in stage.inputs}}) == new_out]
+    if not isinstance(b, Sequential) or stage.inputs != (b.clock,):
+        raise JudgeError(f"{stage.instance}: the path passes {view.subckt} from {stage.inputs}, not from its clock")
+    inactive = view.async_inactive()
+    data = tuple(p for p in b.next_state.variables if p not in inactive and p != b.clock)
+    if b.kind == "clock_gate":
+        return [{**inactive, **a} for a in _assignments(data) if b.next_state.value({**inactive, **a}) == 1]
+    lead = [a for a in _assignments(data) if b.next_state.value({**inactive, **a}) == new_out]
+    back = [a for a in _assignments(data) if b.next_state.value({**inactive, **a}) == old_out]
+    if not lead or not back:
+        raise JudgeError(f"{stage.instance}: no data makes {view.subckt}'s {stage.output} switch that way")
+    new = lead[0]
+    old = min(back, key=lambda a: sum(a[p] != new[p] for p in data))
+    free_data = {p for p in data if nets_of.get(p) not in path_nets}
+    return [Launch(stage.instance, tuple((p, old[p]) for p in sorted(free_data)) + tuple(sorted(inactive.items())),
+                   tuple((p, new[p]) for p in sorted(free_data)) + tuple(sorted(inactive.items())))]
+
+
+def load_levels(view: CellView, on_path: set[str], switching: bool) -> dict[str, int]:
+    """Levels of the free inputs of a cell that only loads a net of the path: where it makes an output
+    follow its pins on the path (`switching`: their capacitance with the Miller effect, the largest
+    load, for a setup path) or hold every output (the smallest, for a hold path); a register's
+    asynchronous pins inactive and its other inputs low."""
+    base = {**{p: 0 for p in view.inputs}, **view.async_inactive()}
+    b = view.behaviour
+    free = tuple(p for p in view.inputs if p not in on_path)
+    if not isinstance(b, Combinational) or not on_path:
+        return {p: base[p] for p in free}
+    for a in _assignments(free):
+        follows = any(f.value({**a, **{p: 0 for p in on_path}}) != f.value({**a, **{p: 1 for p in on_path}})
+                      for f in b.functions.values())
+        if follows == switching:
+            return a
+    return {p: base[p] for p in free}
+
+
+# --- the deck --------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Scene:
+    """What the deck takes from the scene and the spec: corner, conventions, ports' drive."""
+
+    name: str
+    kit: Kit
+    conventions: Conventions
+    design: Design
+
+    @property
+    def scale(self) -> float:
+        return self.conventions.time_scale
+
+
+class Nodes:
+    """SPICE node names for OpenSTA's and the SPEF's names: only letters, digits and '_' (ngspice reads
+    '$' as a comment and is blind to case), unique."""
+
+    def __init__(self) -> None:
+        self.names: dict[str, str] = {}
+        self.taken: set[str] = set()
+
+    def __call__(self, name: str) -> str:
+        if name not in self.names:
+            base = re.sub(r"[^A-Za-z0-9_]", "_", name)
+            n, k = base, 1
+            while n.lower() in self.taken:
+                n, k = f"{base}_{k}", k + 1
+            self.taken.add(n.lower())
+            self.names[name] = n
+        return self.names[name]
+
+
+@dataclass(frozen=True)
+class PathRun:
+    """One deck of the path (one sensitisation) for the pool: its measurements' values."""
+
+    deck: str
+    measures: tuple[str, ...]
+    purpose: str
+
+    def __call__(self, sim: Simulator) -> dict:
+        try:
+            return sim.run(self.deck, list(self.measures), self.purpose, optional=self.measures)
+        except SpiceError as exc:
+            return {"error": str(exc)}
+
+
+@dataclass(frozen=True)
+class Plan:
+    """A path made ready for decks: its pins, stages, nets, cells and the options of each stage."""
+
+    path: TimedPath
+    pins: tuple[Pin, ...]
+    stages: tuple[Stage, ...]
+    nets: frozenset[str]
+    cells: tuple[str, ...]                    # instances in the deck
+    options: tuple[tuple[str, tuple], ...]    # (instance, its side options) of every stage
+    loads: tuple[tuple[str, dict], ...]       # (instance, levels of its free inputs) of every load cell
+    loop: bool                                # the launching register's data is on the path
+
+    def choices(self) -> list[tuple[dict, int]]:
+        """(side levels by instance, extra cycles before the launch) of every sensitisation."""
+        names = [i for i, _ in self.options]
+        combos = [dict(zip(names, c)) for c in itertools.product(*(o for _, o in self.options))]
+        out = [(c, extra) for c in combos for extra in ((0, 1) if self.loop else (0,))]
+        if len(out) > MAX_RUNS:
+            raise JudgeError(f"{len(out)} sensitisations of {self.path.startpoint} -> {self.path.endpoint}, "
+                             f"more than {MAX_RUNS}")
+        return out
+
+
+def plan(path: TimedPath, instances: dict, wires: dict[str, spef.Net], kit: Kit) -> Plan:
+    pins = path_pins(path, instances)
+    nets = frozenset(p.net for p in pins)
+    missing = sorted(n for n in nets if n not in wires)
+    if missing:
+        raise JudgeError(f"nets of the path without wires in the SPEF: {missing}")
+    cells = tuple(sorted(i for i, (_, conn) in instances.items() if set(conn.values()) & nets))
+    views = {instances[i][0]: cell_view(kit, instances[i][0]) for i in cells}
+    found = stages(pins, instances, views)
+    options, loop = [], False
+    for s in found:
+        view = views[instances[s.instance][0]]
+        opts = side_options(s, view, nets, instances[s.instance][1])
+        if not opts:
+            raise JudgeError(f"no level of {s.instance}'s side inputs passes its edge {s.inputs} -> {s.output}")
+        if isinstance(opts[0], Launch):
+            b = view.behaviour
+            loop = any(instances[s.instance][1].get(p) in nets for p in b.next_state.variables if p != b.clock)
+        options.append((s.instance, tuple(opts)))
+    passed = {s.instance for s in found}
+    loads = tuple((i, load_levels(views[instances[i][0]], {p for p, n in instances[i][1].items() if n in nets},
+                                  path.delay == "max")) for i in cells if i not in passed)
+    return Plan(path, tuple(pins), tuple(found), nets, cells, tuple(options), loads, loop)
+
+
+def _origin(pins: tuple[Pin, ...], section: str) -> Pin | None:
+    return next((p for p in pins if p.section == section), None)
+
+
+def _clock_edge(path: TimedPath, section: str) -> tuple[float, bool] | None:
+    """(time, rising) of the clock edge a section starts from, as OpenSTA names it."""
+    steps = path.arrival if section == "arrival" else path.required
+    for s in steps:
+        m = re.match(r"clock \S+ \((rise|fall) edge\)", s.what)
+        if m:
+            return s.time, m.group(1) == "rise"
+    return None
+
+
+def deck(p: Plan, instances: dict, wires: dict[str, spef.Net], scene: Scene, choice: dict, extra: int,
+         wires_from: str) -> tuple[str, tuple[str, ...], float]:
+    """The deck of one sensitisation, its measurement names, and the simulated time of OpenSTA's 0."""
+    c, d = scene.conventions, scene.design
+    shape, scale, vdd, trip = InputShape(c), scene.scale, c.vdd, c.trip
+    period = d.period
+    node = Nodes()
+    launch_edge = _clock_edge(p.path, "arrival")
+    e_launch = launch_edge[0] if launch_edge else p.pins[0].sta
+    shift = START - (e_launch - (PRE_CYCLES + extra) * period) * scale
+    at = lambda t: t * scale + shift
+
+    resistors, capacitors = [], []
+    for net in sorted(p.nets):
+        w = wires[net]
+        resistors += [(f"{node(net)}_{k}", node(a), node(b), ohm) for k, (a, b, ohm) in enumerate(w.resistors)]
+        capacitors += [(f"{node(net)}_{k}", node(a), f) for k, (a, _, f) in enumerate(w.capacitors) if f > 0]
+    sides = {**dict(p.loads), **{i: v for i, v in choice.items() if isinstance(v, dict)}}
+    launch = next((v for v in choice.values() if isinstance(v, Launch)), None)
+    views, subckts, placed, ties, loads, sources = {}, {}, [], [], [], []
+    launch_pin = next((q for q in p.pins if launch and q.instance == launch.instance and q.section == "arrival"), None)
+    for inst in p.cells:
+        cell, conn = instances[inst]
+        view = views.setdefault(cell, cell_view(scene.kit, cell))
+        subckts[view.subckt] = view.text
+        nodes = []
+        for port in view.ports:
+            net = conn.get(port)
+            pin = f"{inst}/{port}"
+            if port in (view.power, view.ground):
+                nodes.append("VDD" if port == view.power else "VSS")
+            elif net in p.nets:
+                if pin not in wires[net].nodes:
+                    raise JudgeError(f"the SPEF's net {net} has no node for {pin}")
+                nodes.append(node(pin))
+            elif port in view.outputs:
+                nodes.append(node(pin))
+                if net in wires and wires[net].total > 0:
+                    loads.append((node(pin), node(pin), wires[net].total))
+            elif launch is not None and inst == launch.instance and port in dict(launch.new):
+                old, new = dict(launch.old)[port], dict(launch.new)[port]
+                nodes.append(node(pin))
+                if old == new:
+                    ties.append((node(pin), node(pin), old * vdd))
+                else:
+                    t_change = launch_pin.sta - period / 4   # a quarter period before its clock pin's edge
+                    sources.append((node(pin), node(pin), shape.pwl(old, [Edge(pin, at(t_change), bool(new),
+                                                                               d.input_transition)])))
+            else:
+                level = sides.get(inst, {}).get(port, {**{q: 0 for q in view.inputs}, **view.async_inactive()}[port])
+                nodes.append(node(pin))
+                ties.append((node(pin), node(pin), level * vdd))
+        placed.append((node(inst), nodes, view.subckt))
+
+    # the ports: the clock, an input port that launches the path, an output port's load
+    clock = d.clock_port
+    last = max(q.sta for q in p.pins)
+    if clock in p.nets:
+        half = period / 2
+        first = np.ceil((e_launch - (PRE_CYCLES + extra) * period) / half) * half
+        times = np.arange(first, last + half, half)
+        edges = [Edge(clock, at(t), int(round(t / half)) % 2 == 0, d.input_transition) for t in times]
+        sources.append((node(clock), node(clock), shape.pwl(int(not edges[0].rising), edges)))
+    origin = p.pins[0]
+    if origin.name != clock:
+        sources.append((node(origin.name), node(origin.name),
+                        shape.pwl(int(not origin.rising), [Edge(origin.name, at(origin.sta), origin.rising,
+                                                                d.input_transition)])))
+    for q in p.pins:
+        if q.instance is None and q.name not in (clock, origin.name):
+            loads.append((f"{node(q.name)}_load", node(q.name), d.output_load * c.cap_scale))
+
+    measures = []
+    for section in ("arrival", "required"):
+        o = _origin(p.pins, section)
+        if o is None:
+            continue
+        edge = shape.edge(Edge(o.name, at(o.sta), o.rising, d.input_transition))
+        after = edge[0][0] - STEP
+        seq = [q for q in p.pins if q.section == section]
+        for k, q in enumerate(seq):
+            tag = f"{section[0]}{k}"
+            out = q.instance is not None and q.port in views[instances[q.instance][0]].outputs
+            measures += [
+                Delay(f"d{tag}", node(o.name), o.rising, trip.delay_in_rise if o.rising else trip.delay_in_fall,
+                      node(q.name), q.rising,
+                      (trip.delay_out_rise if q.rising else trip.delay_out_fall) if out else
+                      (trip.delay_in_rise if q.rising else trip.delay_in_fall), after),
+                Level(f"v{tag}", node(q.name), after)]
+        end = seq[-1]
+        low, high = (trip.slew_low_rise, trip.slew_high_rise) if end.rising else (trip.slew_low_fall, trip.slew_high_fall)
+        measures.append(Transition(f"t{section[0]}", node(end.name), end.rising, low, high, after))
+    first_origin = min(q.sta for q in p.pins)
+    stop = at(last) + TAIL_SHARE * (last - first_origin) * scale + TAIL
+    saved = sorted({f"v({node(q.name)})" for q in p.pins})
+    text = template("path.sp.j2").render(
+        purpose=f"judge {p.path.startpoint} -> {p.path.endpoint} ({scene.name} {p.path.delay}) "
+                + describe(choice, extra),
+        corner=scene.kit.corner, temperature=c.nom_temperature, vdd=vdd, input_shape=shape.describe(),
+        wires_from=wires_from, model_card=scene.kit.model_card, subckt="\n".join(subckts.values()),
+        resistors=resistors, capacitors=capacitors, instances=placed, power="VDD", ground="VSS", ties=ties,
+        sources=[(n, x, _powered(pts)) for n, x, pts in sources], loads=loads, saved=saved, ramp=RAMP, tstep=STEP,
+        tstop=stop, measures=measures)
+    return text, tuple(m.name for m in measures), shift
+
+
+def _powered(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """A source's waveform rising from 0 V to its first level over RAMP (its first edge comes later)."""
+    if points[1][0] <= RAMP if len(points) > 1 else False:
+        raise JudgeError(f"a source switches at {points[1][0]:g} s, within the power-up ramp")
+    return [(0.0, 0.0), (RAMP, points[0][1])] + points[1:]
+
+
+def describe(choice: dict, extra: int) -> str:
+    """A sensitisation in words: each stage's side levels (and the launching register's data)."""
+    parts = []
+    for inst, v in sorted(choice.items()):
+        if isinstance(v, Launch):
+            changed = [f"{p} {dict(v.old)[p]}->{n}" for p, n in v.new if dict(v.old)[p] != n]
+            if changed:
+                parts.append(f"{inst}: " + ", ".join(changed))
+        elif v:
+            parts.append(f"{inst}: " + ", ".join(f"{p}={x}" for p, x in sorted(v.items())))
+    if extra:
+        parts.append(f"{extra} more cycle before the launch")
+    return "; ".join(parts) or "no side input"
+
+
+# --- the verdict -----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Row:
+    section: str
+    pin: str
+    rising: bool
+    cell: str
+    igra: float            # OpenSTA with Igra's libraries (library units, since the section's origin)
+    kit: float | None      # OpenSTA with the kit's libraries on the same path
+    ngspice: float | None
+
+    @property
+    def error(self) -> float | None:
+        """|ngspice − OpenSTA (Igra)| relative to OpenSTA's delay since the origin (at least FLOOR)."""
+        return None if self.ngspice is None else error(self.igra, self.ngspice)
+
+    @property
+    def within(self) -> bool:
+        return self.error is not None and self.error <= BOUND
+
+
+def error(sta: float, ngspice: float) -> float:
+    return abs(ngspice - sta) / max(abs(sta), FLOOR)
+
+
+@dataclass
+class Judged:
+    """One path, judged: its pins beside OpenSTA's, the check at the capturing register, the slacks."""
+
+    scene: str
+    check: str                          # setup / hold: the check the path is the worst of
+    path: TimedPath                     # OpenSTA's, Igra's libraries
+    kit_path: TimedPath | None          # the same path timed with the kit's libraries
+    simulated: "Simulated"
+    rows: list[Row]
+    check_line: str = ""                # the library check line ("library setup time"), if any
+    check_independent: float | None = None
+    check_note: str = ""
+    slack_ngspice: float | None = None
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def slack_igra(self) -> float:
+        return self.path.slack
+
+    @property
+    def slack_kit(self) -> float | None:
+        return None if self.kit_path is None else self.kit_path.slack
+
+    @property
+    def check_igra(self) -> float | None:
+        return check_value(self.path)
+
+    @property
+    def check_kit(self) -> float | None:
+        return None if self.kit_path is None else check_value(self.kit_path)
+
+    @property
+    def worst(self) -> float | None:
+        errors = [r.error for r in self.rows if r.error is not None]
+        return max(errors) if errors else None
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures
+
+
+def compare(path: TimedPath, kit_path: TimedPath | None, arrivals: dict[tuple[str, str, bool], float],
+            pins: tuple[Pin, ...]) -> list[Row]:
+    """Each pin of `path` (OpenSTA) beside its simulated arrival, both since the section's origin pin."""
+    theirs = {}
+    if kit_path is not None:
+        for section, steps in (("arrival", kit_path.arrival), ("required", kit_path.required)):
+            theirs.update({(section, s.what, s.edge == "^"): s.time for s in steps if s.is_pin})
+    rows = []
+    for section, steps in (("arrival", path.arrival), ("required", path.required)):
+        seq = [s for s in steps if s.is_pin]
+        if not seq:
+            continue
+        o = seq[0]
+        ko = theirs.get((section, o.what, o.edge == "^"))
+        for s in seq:
+            key = (section, s.what, s.edge == "^")
+            sim = arrivals.get(key)
+            k = theirs.get(key)
+            rows.append(Row(section, s.what, s.edge == "^", s.cell, s.time - o.time,
+                            None if k is None or ko is None else k - ko, None if sim is None else sim - o.time))
+    return rows
+
+
+def arrivals(p: Plan, values: dict, scale: float, vdd: float) -> dict | None:
+    """OpenSTA-style times (library units) of every pin of a run, or None if some pin did not start at
+    its old level or never switched (the run did not sensitise the whole path)."""
+    out = {}
+    for section in ("arrival", "required"):
+        seq = [q for q in p.pins if q.section == section]
+        for k, q in enumerate(seq):
+            tag = f"{section[0]}{k}"
+            d, v = values.get(f"d{tag}"), values.get(f"v{tag}")
+            if d is None or v is None or abs(v - (0 if q.rising else vdd)) > FINAL * vdd:
+                return None
+            out[(section, q.name, q.rising)] = seq[0].sta + d / scale
+    return out
+
+
+def slack(path: TimedPath, arrival: float, clock: float | None, check: float | None) -> float:
+    """The slack of `path` with its data arrival, capture clock arrival and library check time replaced
+    (None: OpenSTA's), each in OpenSTA's times."""
+    pins = [s for s in path.required if s.is_pin]
+    line = next((s for s in path.required if s.what.startswith("library ")), None)
+    required = path.required[-1].time
+    if pins and clock is not None:
+        required += clock - pins[-1].time
+    if line is not None and check is not None:
+        required += _contribution(path.check, check) - line.delay
+    return required - arrival if path.delay == "max" else arrival - required
+
+
+def _contribution(check: str, value: float) -> float:
+    """What a check time adds to the required time: a setup-like one comes before the clock edge."""
+    return -value if check in independent.SETUP_LIKE else value
+
+
+def check_value(path: TimedPath) -> float | None:
+    """The library check time OpenSTA used on the path, as its table holds it."""
+    line = next((s for s in path.required if s.what.startswith("library ")), None)
+    return None if line is None else _contribution(path.check, line.delay)
+
+
+def check_task(path: TimedPath, pins: tuple[Pin, ...], instances: dict, lib: independent.Library, kit: Kit,
+               slews: tuple[float, float]) -> independent.CheckTask | None:
+    """The independent experiment of the path's check at the capturing register, at the slews the
+    simulation gives its constrained (data) and related (clock) pins."""
+    value = check_value(path)
+    ends = [q for q in pins if q.section == "required"]
+    if value is None or not ends:
+        return None
+    data, clock = [q for q in pins if q.section == "arrival"][-1], ends[-1]
+    cell = instances[data.instance][0]
+    timing_type = f"{path.check}_{'rising' if clock.rising else 'falling'}"
+    g = independent.entry(lib, cell, data.port, clock.port, timing_type)
+    name = "rise_constraint" if data.rising else "fall_constraint"
+    t = g.tables[name]
+    variables = lib.header.templates.get(t.template, ("constrained_pin_transition", "related_pin_transition"))
+    index = tuple((slews[0],) if v == "constrained_pin_transition" else (slews[1],) for v in variables)
+    one = replace(g, tables={name: independent.Table(name, t.template, index, np.array(value).reshape((1,) * len(index)))})
+    b = independent.bench(lib, kit, cell)
+    return independent.CheckTask(b, one, name, (0,) * len(index), tuple(independent.check_probes(lib.cells[cell], one, name)))
+
+
+# --- the whole judgement ---------------------------------------------------------------------------------
+@dataclass
+class Simulated:
+    """A path's transistor-level arrivals: of the sensitisation that is latest (setup) or earliest (hold)."""
+
+    plan: Plan
+    arrivals: dict                   # (section, pin, rising) → OpenSTA-style time
+    slews: tuple[float, float] | None   # (data, clock) transitions at the capturing pins, library units
+    sensitisation: str
+    runs: int
+    valid: int
+    deck: str
+    errors: list[str]
+
+
+def simulate(path: TimedPath, instances: dict, wires: dict[str, spef.Net], scene: Scene, setup: Setup,
+             jobs: int, wires_from: str) -> Simulated:
+    p = plan(path, instances, wires, scene.kit)
+    choices = p.choices()
+    decks = [deck(p, instances, wires, scene, c, e, wires_from) for c, e in choices]
+    tasks = [PathRun(text, names, f"judge {path.startpoint} -> {path.endpoint} ({scene.name})")
+             for text, names, _ in decks]
+    values = run_tasks(setup, tasks, jobs, f"path judge {scene.name} {path.delay}")
+    c = scene.conventions
+    found = []
+    for (choice, extra), (text, _, _), v in zip(choices, decks, values):
+        a = None if "error" in v else arrivals(p, v, scene.scale, c.vdd)
+        if a is not None:
+            found.append((a, v, describe(choice, extra), text))
+    errors = sorted({v["error"] for v in values if "error" in v})
+    if not found:
+        return Simulated(p, {}, None, "", len(tasks), 0, decks[0][0], errors or
+                         ["no sensitisation switched every pin of the path as OpenSTA's path says"])
+    last = [q for q in p.pins if q.section == "arrival"][-1]
+    key = lambda f: f[0][(last.section, last.name, last.rising)]
+    a, v, words, text = (max if path.delay == "max" else min)(found, key=key)
+    to_lib = lambda t: None if t is None else t / scene.scale / c.slew_derate
+    slews = (to_lib(v.get("ta")), to_lib(v.get("tr"))) if v.get("tr") is not None else None
+    return Simulated(p, a, slews, words, len(tasks), len(found), text, errors)
+
+
+def judge(check: str, path: TimedPath, kit_path: TimedPath | None, sim: Simulated, instances: dict,
+          library: Path, scene: Scene, setup: Setup) -> Judged:
+    """The path's pins beside OpenSTA's (Igra's libraries and the kit's), the check at its capturing
+    register by the independent experiment at the simulated slews, and the slack ngspice gives."""
+    rows = compare(path, kit_path, sim.arrivals, sim.plan.pins)
+    j = Judged(scene.name, check, path, kit_path, sim, rows)
+    if not sim.arrivals:
+        j.failures = list(sim.errors)
+        return j
+    task = check_task(path, sim.plan.pins, instances, independent.Library.read(library), scene.kit, sim.slews) \
+        if sim.slews is not None else None
+    if task is not None:
+        finding = run_tasks(setup, [task], 1, "independent check at the capturing register")[0]
+        j.check_line = next(s.what for s in path.required if s.what.startswith("library "))
+        j.check_note = (f"at {sim.slews[0]:.1f} / {sim.slews[1]:.1f} ps (data / clock); "
+                        + ("Igra's value consistent ±δ" if finding.consistent else finding.reason))
+        if finding.independent is None or not np.isfinite(finding.independent):
+            j.failures.append(f"the independent {path.check} time was not found: {finding.reason}")
+        else:
+            j.check_independent = finding.independent
+    if task is None or j.check_independent is not None:
+        last = [q for q in sim.plan.pins if q.section == "arrival"][-1]
+        ends = [q for q in sim.plan.pins if q.section == "required"]
+        clock = sim.arrivals[("required", ends[-1].name, ends[-1].rising)] if ends else None
+        j.slack_ngspice = slack(path, sim.arrivals[("arrival", last.name, last.rising)], clock, j.check_independent)
+    j.failures += [f"{r.pin}: ngspice {r.ngspice:.1f} ps, OpenSTA {r.igra:.1f} ps ({100 * r.error:.1f} %)"
+                   if r.ngspice is not None else f"{r.pin}: no arrival" for r in rows if not r.within]
+    return j
+
+
+def stage_delays(rows: list[Row]) -> dict[tuple[str, str, bool], float]:
+    """ngspice's delay of each pin since the pin before it in its section (the net to it and the arc of
+    its cell), as OpenSTA reports a stage."""
+    out, last = {}, {}
+    for r in rows:
+        if r.section in last and r.ngspice is not None and last[r.section] is not None:
+            out[(r.section, r.pin, r.rising)] = r.ngspice - last[r.section]
+        last[r.section] = r.ngspice
+    return out
