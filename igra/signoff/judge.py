@@ -45,7 +45,7 @@ from ..verify import independent
 from ..waveform import Edge, InputShape
 from . import spef
 from .spec import Design
-from .sta import Step, TimedPath
+from .sta import TimedPath
 
 BOUND = 0.10          # a pin's arrival within 10 % of OpenSTA's (the mission's figure for timed paths)
 FLOOR = 1.0           # library time units: a delay is judged relative to at least this
@@ -135,9 +135,10 @@ def path_pins(path: TimedPath, instances: dict) -> list[Pin]:
 
 
 def stages(pins: list[Pin], instances: dict, views: dict[str, CellView]) -> list[Stage]:
-    """The cells the path passes (each once), from consecutive pins: an output pin after a pin on one
-    of its cell's input nets. A hop to an input pin or a port must stay on the net."""
-    found: dict[str, Stage] = {}
+    """The cells the path passes, from consecutive pins: an output pin after a pin on one of its cell's
+    input nets (a cell passed in both sections, the common clock buffers, once per edge). A hop to an
+    input pin or a port must stay on the net."""
+    found: list[Stage] = []
     for section in ("arrival", "required"):
         seq = [p for p in pins if p.section == section]
         for p, q in zip(seq, seq[1:]):
@@ -150,9 +151,9 @@ def stages(pins: list[Pin], instances: dict, views: dict[str, CellView]) -> list
             if not ins:
                 raise JudgeError(f"{q.name} follows {p.name}, but no input of {q.instance} is on net {p.net}")
             stage = Stage(q.instance, ins, q.port, p.rising, q.rising)
-            if found.setdefault(q.instance, stage) != stage:
-                raise JudgeError(f"{q.instance} is passed twice by the path, in two ways")
-    return list(found.values())
+            if stage not in found:
+                found.append(stage)
+    return found
 
 
 # --- what sensitises it ------------------------------------------------------------------------------
@@ -302,20 +303,23 @@ def plan(path: TimedPath, instances: dict, wires: dict[str, spef.Net], kit: Kit)
     cells = tuple(sorted(i for i, (_, conn) in instances.items() if set(conn.values()) & nets))
     views = {instances[i][0]: cell_view(kit, instances[i][0]) for i in cells}
     found = stages(pins, instances, views)
-    options, loop = [], False
+    options: dict[str, list] = {}
+    loop = False
     for s in found:
         view = views[instances[s.instance][0]]
         opts = side_options(s, view, nets, instances[s.instance][1])
-        if not opts:
-            raise JudgeError(f"no level of {s.instance}'s side inputs passes its edge {s.inputs} -> {s.output}")
-        if isinstance(opts[0], Launch):
+        if opts and isinstance(opts[0], Launch):
             b = view.behaviour
             loop = any(instances[s.instance][1].get(p) in nets for p in b.next_state.variables if p != b.clock)
-        options.append((s.instance, tuple(opts)))
+        # a cell passed twice (both clock sections) keeps the levels that pass both of its edges
+        options[s.instance] = [o for o in opts if o in options.get(s.instance, opts)]
+        if not options[s.instance]:
+            raise JudgeError(f"no level of {s.instance}'s side inputs passes its edge {s.inputs} -> {s.output}")
     passed = {s.instance for s in found}
     loads = tuple((i, load_levels(views[instances[i][0]], {p for p, n in instances[i][1].items() if n in nets},
                                   path.delay == "max")) for i in cells if i not in passed)
-    return Plan(path, tuple(pins), tuple(found), nets, cells, tuple(options), loads, loop)
+    return Plan(path, tuple(pins), tuple(found), nets, cells, tuple((i, tuple(o)) for i, o in options.items()),
+                loads, loop)
 
 
 def _origin(pins: tuple[Pin, ...], section: str) -> Pin | None:
@@ -400,9 +404,14 @@ def deck(p: Plan, instances: dict, wires: dict[str, spef.Net], scene: Scene, cho
         sources.append((node(origin.name), node(origin.name),
                         shape.pwl(int(not origin.rising), [Edge(origin.name, at(origin.sta), origin.rising,
                                                                 d.input_transition)])))
-    for q in p.pins:
-        if q.instance is None and q.name not in (clock, origin.name):
-            loads.append((f"{node(q.name)}_load", node(q.name), d.output_load * c.cap_scale))
+    for net in sorted(p.nets):
+        for port, kind, direction in wires[net].pins:
+            if kind != "P":
+                continue
+            if direction == "O":
+                loads.append((f"{node(port)}_load", node(port), d.output_load * c.cap_scale))
+            elif port not in (clock, origin.name):
+                raise JudgeError(f"input port {port} drives net {net} of the path, which does not start there")
 
     measures = []
     for section in ("arrival", "required"):
@@ -647,7 +656,7 @@ def simulate(path: TimedPath, instances: dict, wires: dict[str, spef.Net], scene
     key = lambda f: f[0][(last.section, last.name, last.rising)]
     a, v, words, text = (max if path.delay == "max" else min)(found, key=key)
     to_lib = lambda t: None if t is None else t / scene.scale / c.slew_derate
-    slews = (to_lib(v.get("ta")), to_lib(v.get("tr"))) if v.get("tr") is not None else None
+    slews = (to_lib(v["ta"]), to_lib(v["tr"])) if v.get("ta") is not None and v.get("tr") is not None else None
     return Simulated(p, a, slews, words, len(tasks), len(found), text, errors)
 
 
@@ -665,7 +674,8 @@ def judge(check: str, path: TimedPath, kit_path: TimedPath | None, sim: Simulate
     if task is not None:
         finding = run_tasks(setup, [task], 1, "independent check at the capturing register")[0]
         j.check_line = next(s.what for s in path.required if s.what.startswith("library "))
-        j.check_note = (f"at {sim.slews[0]:.1f} / {sim.slews[1]:.1f} ps (data / clock); "
+        step = 2 * independent.delta(finding.library) / 2 ** independent.HALVINGS
+        j.check_note = (f"at {sim.slews[0]:.1f} / {sim.slews[1]:.1f} ps (data / clock), to {step:.2f} ps; "
                         + ("Igra's value consistent ±δ" if finding.consistent else finding.reason))
         if finding.independent is None or not np.isfinite(finding.independent):
             j.failures.append(f"the independent {path.check} time was not found: {finding.reason}")

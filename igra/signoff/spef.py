@@ -24,14 +24,14 @@ class SpefError(ValueError):
 class Net:
     name: str
     total: float                                    # F: every capacitance the D_NET line sums
-    pins: tuple[tuple[str, str], ...]               # (node, "I" instance pin / "P" port)
+    pins: tuple[tuple[str, str, str], ...]          # (node, "I" instance pin / "P" port, direction I/O/B)
     capacitors: tuple[tuple[str, str | None, float], ...]   # (node, the other net's node or None, F)
     resistors: tuple[tuple[str, str, float], ...]   # (node, node, ohm)
 
     @property
     def nodes(self) -> list[str]:
         """Every node of this net (pins, then inner nodes), each once."""
-        seen = dict.fromkeys(n for n, _ in self.pins)
+        seen = dict.fromkeys(n for n, _, _ in self.pins)
         for a, b, _ in self.resistors:
             seen.update(dict.fromkeys((a, b)))
         for a, other, _ in self.capacitors:
@@ -76,7 +76,8 @@ def read(text: str) -> dict[str, Net]:
         part = lambda key: re.search(rf"^\*{key}\s*$(.*?)(?=^\*(?:CONN|CAP|RES|END)\b)", b, re.M | re.S)
         pins, caps, res = [], [], []
         if (conn := part("CONN")):
-            pins = [(node(m.group(2)), m.group(1)) for m in re.finditer(r"^\*([IP])\s+(\S+)", conn.group(1), re.M)]
+            pins = [(node(m.group(2)), m.group(1), m.group(3))
+                    for m in re.finditer(r"^\*([IP])\s+(\S+)\s+([IOB])", conn.group(1), re.M)]
         if (cap := part("CAP")):
             for line in cap.group(1).split("\n"):
                 w = line.split()

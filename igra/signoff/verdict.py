@@ -1,6 +1,8 @@
 """The sign-off of the spec's designs: each through the flow on Igra's typical library, timed at every
-scene with Igra's libraries and with the kit's on the same netlist and SPEF; the gates that fail it, and
-reports/signoff.md (the verdicts side by side, the stages of each worst path, the gates)."""
+scene with Igra's libraries and with the kit's on the same netlist and SPEF, its signed-off paths (and any
+whose verdict differs) judged at transistor level, the wire experiment on the spec's design; the gates
+that fail it, and reports/signoff.md (the verdicts side by side, the judge, the stages of each worst
+path, the wire experiment, the gates)."""
 from __future__ import annotations
 
 import time
@@ -360,12 +362,18 @@ def wire_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
             for r in rows:
                 data, clock = wires.parts(r.hold)
                 lines.append(f"| {r.case.name} | {100 * (r.case.c - 1):+.0f} % | {100 * (r.case.r - 1):+.0f} % | "
-                             f"{r.setup.slack:.3f} | {r.hold.slack:.3f} | {data:.3f} | {_ps(clock)} | "
+                             f"{r.setup.slack:.3f} | {r.hold.slack:.3f} | {data:.3f} | "
+                             + ("–" if clock is None else f"{clock:.3f}") + " | "
                              f"{r.worst_setup:.3f} | {r.worst_hold:.3f} |")
             found = wires.direction(res.wires, scope)
+            slow, fast = (next(r for r in rows if r.case == pick([x.case for x in rows]))
+                          for pick in (wires.slowest, wires.fastest))
+            (d_slow, c_slow), (d_fast, c_fast) = wires.parts(slow.hold), wires.parts(fast.hold)
+            moved = (f" From the slowest wires to the fastest, the hold path's data arrives {d_slow - d_fast:.3f} ps "
+                     f"earlier and its capturing clock {c_slow - c_fast:.3f} ps earlier." if c_slow is not None else "")
             lines += ["", ("As reference 004 states: setup slack smallest with the slowest wires, hold slack with "
-                           "the fastest." if not found else "Not as reference 004 states: " + "; ".join(found) + "."),
-                      ""]
+                           "the fastest." if not found else "Not as reference 004 states: " + "; ".join(found) + ".")
+                      + moved, ""]
     return lines
 
 

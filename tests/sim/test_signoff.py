@@ -9,7 +9,7 @@ from dataclasses import replace
 
 from igra.liberty.text import CELL, group_end
 from igra.signoff import spec as signoff_spec
-from igra.signoff import orfs, sta, verdict
+from igra.signoff import judge, orfs, spef, sta, verdict, wires
 from igra.signoff.spec import CHECKS, sdc_differences
 
 
@@ -20,7 +20,7 @@ def test_both_designs_route_without_drc_and_pass_every_gate(signoff):
         assert res.flow.drc_errors == 0
         failed = [f"{g.what}: {g.failures}" for g in res.gates if not g.passed]
         assert failed == [], (res.design.name, failed)
-        assert len(res.gates) == 9
+        assert len(res.gates) == (11 if res.design.name == spec.wire_design else 10)
         # the flow used Igra's cells only, and the routed netlist holds the sequential cells timed
         used = orfs.instantiated_masters(res.flow.instances)
         assert {"DFFHQNx1_ASAP7_75t_R"} <= used and all(c.endswith("_ASAP7_75t_R") for c in used)
@@ -81,3 +81,82 @@ def test_the_periods_leave_the_kits_slow_libraries_five_percent_of_the_period(si
     for res in results:
         slack = res.kit.worst[("SS", "setup")].slack
         assert slack >= 0.05 * res.design.period, (res.design.name, slack)
+
+
+def test_the_judge_simulates_the_signed_off_paths_of_both_designs_within_its_bound(signoff):
+    spec, _, results, _ = signoff
+    for res in results:
+        assert [(j.scene, j.check) for j in res.judged] == verdict.judged_checks(spec, res)
+        assert {("SS", "setup"), ("FF", "hold")} <= {(j.scene, j.check) for j in res.judged}
+        assert set(verdict.differing(spec, res)) <= {(j.scene, j.check) for j in res.judged}
+        for j in res.judged:
+            label = (res.design.name, j.scene, j.check)
+            assert j.failures == [], (label, j.failures)
+            assert j.simulated.valid >= 1 and all(r.ngspice is not None and r.kit is not None for r in j.rows), label
+            assert j.worst <= judge.BOUND, label
+            # the endpoint's arrival, and the judge's slack against OpenSTA's with either library
+            end = [r for r in j.rows if r.section == "arrival"][-1]
+            assert abs(end.ngspice - end.igra) <= judge.BOUND * end.igra, label
+            assert j.slack_ngspice is not None and abs(j.slack_ngspice - j.slack_igra) < 0.5 * j.path.arrival[-1].time
+            if j.check_line:
+                assert abs(j.check_independent - j.check_igra) <= max(3.0, 0.2 * abs(j.check_igra)), label
+
+
+def _scene(spec, libraries, name):
+    return [s for s in verdict.scene_libraries(spec, {c: (p,) for c, p in libraries.items()}) if s.name == name]
+
+
+def test_a_path_net_loaded_more_for_opensta_than_for_ngspice_puts_the_judge_just_past_its_bound(signoff, tmp_path):
+    # the counter's judged setup path; its path net of the largest capacitance, scaled in the SPEF OpenSTA
+    # reads (ngspice keeps the routed one) by a factor found by bisection on OpenSTA alone: the factor just
+    # past the bound must fail the judge, the one just inside must pass
+    spec, libraries, results, _ = signoff
+    res = results[0]
+    j = next(x for x in res.judged if (x.scene, x.check) == ("SS", "setup"))
+    text = res.flow.spef.read_text()
+    wiring = spef.read(text)
+    net = max(sorted(j.simulated.plan.nets), key=lambda n: wiring[n].total)
+    runs = []
+
+    def rows(factor: float) -> list[judge.Row]:
+        scaled = tmp_path / f"x{factor:.6f}.spef"
+        scaled.write_text(spef.scaled(text, factor, 1.0, {net}))
+        t = sta.run(res.design.top, res.flow.netlist, scaled, _scene(spec, libraries, "SS"),
+                    res.flow.folder / "constraint.sdc", tmp_path / f"sta{len(runs)}", again=[j.path])
+        runs.append(factor)
+        return judge.compare(t.again[("SS", "setup")], None, j.simulated.arrivals, j.simulated.plan.pins)
+
+    past = lambda found: not all(r.within for r in found)
+    lo, hi = 1.0, 2.0
+    while not past(rows(hi)):
+        assert hi < 256, "no factor up to 256 puts OpenSTA past the bound"
+        lo, hi = hi, 2 * hi
+    for _ in range(6):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (lo, mid) if past(rows(mid)) else (mid, hi)
+    beyond, inside = rows(hi), rows(lo)
+    assert past(beyond) and not past(inside), (net, lo, hi)
+    # the first pin past the bound lies on the scaled net or after it, in a section that holds the net
+    first = next(r for r in beyond if not r.within)
+    net_of = {(p.section, p.name): p.net for p in j.simulated.plan.pins}
+    section = [r.pin for r in beyond if r.section == first.section]
+    on_net = [k for k, pin in enumerate(section) if net_of[(first.section, pin)] == net]
+    assert on_net and section.index(first.pin) >= on_net[0], (net, first)
+    assert (hi - lo) / hi < 0.05, (lo, hi)
+
+
+def test_the_wire_experiment_goes_the_way_reference_004_states(signoff):
+    spec, _, results, _ = signoff
+    res = next(r for r in results if r.design.name == spec.wire_design)
+    data = [r for r in res.wires if r.scope == "data"]
+    slow, fast = wires.slowest(spec.wire_cases), wires.fastest(spec.wire_cases)
+    setup = {r.case: r.setup.slack for r in data}
+    hold = {r.case: r.hold.slack for r in data}
+    assert min(setup, key=setup.get) == slow and max(setup, key=setup.get) == fast
+    assert min(hold, key=hold.get) == fast and max(hold, key=hold.get) == slow
+    assert wires.direction(res.wires, "data") == []
+    # scaled on every net (an RC corner), setup still goes that way; the typical case is the routed SPEF
+    every = {r.case: r.setup.slack for r in res.wires if r.scope == "every"}
+    assert min(every, key=every.get) == slow
+    typical = next(r for r in res.wires if r.case.name == "typical" and r.scope == "every")
+    assert typical.worst_setup == res.igra.worst[(wires.signing_scene(spec, "setup"), "setup")].slack

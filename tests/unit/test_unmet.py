@@ -1,6 +1,7 @@
 """reports/unmet.md against the committed reports: every constraint timing_type whose median error is
-over its bound (issue 5: 25 %) at a committed corner has its row, and so has the count of sign-off stages
-beyond 10 % of the kit's (issue 15); no row outlives its figure."""
+over its bound (issue 5: 25 %) at a committed corner has its row, and so have the sign-off stages beyond
+10 % of the kit's that the transistor-level judge does not decide (issues 15, 17) and every judged path
+past the judge's bound (issue 17); no row outlives its figure."""
 from __future__ import annotations
 
 import re
@@ -43,11 +44,27 @@ def test_the_blocked_parallel_efficiency_is_listed():
     assert unmet(REPORTS / "unmet.md")["parallel efficiency at 8 workers"][1] == "≥ 0.85"
 
 
-def test_the_sign_off_stages_beyond_the_kits_are_listed_as_the_report_counts_them():
-    counted = re.search(r"^(\d+) of (\d+) stages, listed", (REPORTS / "signoff.md").read_text(), re.M)
+def test_the_sign_off_stages_beyond_the_kits_are_listed_unless_the_judge_decides_them():
+    counted = re.search(r"^(\d+) of (\d+) stages; the transistor-level judge decides (\d+) of them",
+                        (REPORTS / "signoff.md").read_text(), re.M)
     rows = unmet(REPORTS / "unmet.md")
-    figure = "sign-off stage delays within 10 % of the kit's on the same stage"
-    if counted.group(1) == "0":
+    figure = "sign-off stages beyond 10 % of the kit's that the transistor-level judge does not decide"
+    left = int(counted.group(1)) - int(counted.group(3))
+    if left == 0:
         assert figure not in rows
     else:
-        assert rows[figure][0].startswith(f"{counted.group(1)} of {counted.group(2)} stages beyond")
+        assert rows[figure][0].startswith(f"{left} of {counted.group(2)} stages")
+
+
+def test_a_judged_path_past_the_judges_bound_is_listed():
+    text = (REPORTS / "signoff.md").read_text().split("## The transistor-level judge")[1]
+    worst = {f"{m.group(1)} {m.group(2)} {m.group(3)}": float(m.group(4))
+             for m in re.finditer(r"^\| (\w+) \| (\w+) \| (setup|hold) \| .*? \| ([\d.]+) % \|", text, re.M)}
+    assert worst, "no judged path in reports/signoff.md"
+    rows = unmet(REPORTS / "unmet.md")
+    figure = "transistor-level judge: every pin's arrival within 10 % of OpenSTA's"
+    past = {k: v for k, v in worst.items() if v > 10.0}
+    if not past:
+        assert figure not in rows
+    else:
+        assert rows[figure][0] == ", ".join(f"{k} {v:.1f} %" for k, v in sorted(past.items()))

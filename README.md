@@ -58,7 +58,19 @@ routed netlist and SPEF with `define_scene` per scene, once with Igra's TT/FF/SS
 the kit's, and prints the verdicts side by side with the stages of every worst path. It exits 1 when a
 gate fails: a generic cell after synthesis, a Liberty warning in a flow log, a DRC violation, a driver
 left unannotated by the SPEF, an OpenSTA warning, a limit violated, a constraint or scene that differs
-from the spec, a check the spec requires below its bound.
+from the spec, a check the spec requires below its bound, a judged path off OpenSTA by more than 10 %, a
+wire experiment that does not go the way reference 004 states.
+The transistor-level judge (igra/signoff/judge.py) simulates the worst path of each check at the scene that
+signs it off (setup at SS, hold at FF), and of every check whose verdict differs between Igra's libraries
+and the kit's, in ngspice: the cells of the path and of every load on its nets from the kit's extracted
+netlists as placed, the path's nets with the SPEF's resistors and capacitors, the corner's model card,
+voltage and temperature, the ports driven as the spec says; side inputs at every level that passes each
+stage's edge (from the cells' recognised functions), the latest arrival kept for setup and the earliest
+for hold. Each pin's arrival is set beside OpenSTA's with Igra's libraries and with the kit's (bound 10 %),
+the check at the capturing register is measured by `verify`'s independent experiment at the simulated
+slews, and the slack that follows decides any verdict on which the libraries differ. The wire experiment
+of reference 004 scales the SPEF of the spec's design in five cases (C or C and R, 20 % down or up) and
+times the setup slack at SS and the hold slack at FF of each.
 `characterize` writes `DIR/<CELL>.lib`, `DIR/report.md` and `DIR/report.json` (per table: transients,
 grid, median and max error against the shipped table; constraint search runs per point). Measured
 values are cached in `work/cache.sqlite` under the sha256 of the deck, the model files and libngspice;
@@ -73,7 +85,8 @@ make samples          # samples/asap7_R_{TT,FF,SS}: 8 sequential + 12 combinatio
                       # corner on 6-8 cores); `make samples SAMPLE_CORNERS=FF` redoes one corner
 make corners          # samples/asap7_{L_TT,SL_TT} (delay tables), reports/corners.md from every run's libraries
 make verification     # igra verify on the R samples at TT/FF/SS (VERIFY_POINTS per kind); reports/verification.md
-make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS; reports/signoff.md
+make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS, the transistor-level judge
+                      # of the signed-off paths, the wire experiment; reports/signoff.md
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
 make bench            # cache rerun, model loading, parallel efficiency, a trial's solve time, full-library time (printed)
@@ -100,7 +113,8 @@ igra/liberty/            conventions, object model, writer template, merge, ship
 igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
 igra/corners.py          corners and flavours from written libraries: errors against the kit, ratios
 igra/signoff/            the sign-off spec and the SDC written from it, the ORFS flow and its gates, the
-                         OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's
+                         OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's, the SPEF
+                         reader, the transistor-level judge of routed paths, the wire experiment
 flows/                   Verilog and SDC of the designs the checks time; signoff.toml, the sign-off spec
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
