@@ -75,6 +75,7 @@ class DesignSignoff:
     seconds: dict[str, float] = field(default_factory=dict)
     judged: list[judge.Judged] = field(default_factory=list)
     wires: list[wires.WireRow] = field(default_factory=list)
+    confirmed: list[wires.Confirmed] = field(default_factory=list)   # the wire experiment in ngspice
 
 
 def kit_libraries(corner: str) -> tuple[Path, ...]:
@@ -169,20 +170,26 @@ def judged_checks(spec: Spec, res: DesignSignoff) -> list[tuple[str, str]]:
     return [(s.name, c) for s in spec.scenes for c in CHECKS if (s.name, c) in wanted and res.igra.worst.get((s.name, c))]
 
 
+def judged_scene(spec: Spec, design: Design, name: str, flavour: str, folder: Path) -> tuple[judge.Scene, Setup]:
+    """The judge's view of a scene (its library corner's kit, conventions) and the setup of its runs."""
+    s = next(x for x in spec.scenes if x.name == name)
+    kit = Kit.from_env(flavour, s.library)
+    return (judge.Scene(s.name, kit, read_conventions(kit.shipped_liberty("SEQ")), design),
+            Setup(kit.model_card, kit.osdi, folder / "cache.sqlite", folder / "failed-decks"))
+
+
 def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path], flavour: str, folder: Path,
                 jobs: int) -> list[judge.Judged]:
     """Each path of `judged_checks` in ngspice with the routed wires, at its scene's corner."""
     wiring = spef.read(res.flow.spef.read_text())
     out = []
     for scene_name, check in judged_checks(spec, res):
-        s = next(x for x in spec.scenes if x.name == scene_name)
-        kit = Kit.from_env(flavour, s.library)
-        scene = judge.Scene(s.name, kit, read_conventions(kit.shipped_liberty("SEQ")), res.design)
-        setup = Setup(kit.model_card, kit.osdi, folder / "cache.sqlite", folder / "failed-decks")
+        scene, setup = judged_scene(spec, res.design, scene_name, flavour, folder)
+        library = igra_libraries[next(s.library for s in spec.scenes if s.name == scene_name)]
         path = res.igra.worst[(scene_name, check)]
         sim = judge.simulate(path, res.flow.instances, wiring, scene, setup, jobs, res.flow.spef.name)
         out.append(judge.judge(check, path, res.kit.again.get((scene_name, check)), sim, res.flow.instances,
-                               igra_libraries[s.library], scene, setup))
+                               library, scene, setup))
     return out
 
 
@@ -190,8 +197,8 @@ def judge_gates(res: DesignSignoff) -> list[Gate]:
     gates = [Gate(res.design.name, f"the transistor-level judge within {100 * judge.BOUND:g} % of OpenSTA at every pin",
                   tuple(f"{j.scene} {j.check}: {f}" for j in res.judged for f in j.failures))]
     if res.wires:
-        gates.append(Gate(res.design.name, "the wire experiment goes the way reference 004 states",
-                          tuple(wires.direction(res.wires))))
+        gates.append(Gate(res.design.name, "the wire experiment goes the way reference 004 states, in ngspice too",
+                          tuple(wires.direction(res.wires) + wires.confirmed_direction(res.confirmed))))
     return gates
 
 
@@ -225,6 +232,10 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
             start = time.monotonic()
             res.wires = wires.experiment(spec, design, run.netlist, run.spef, folder / "constraint.sdc",
                                          scene_libraries(spec, ours), igra.worst, run.instances, folder / "wires")
+            views = {n: judged_scene(spec, design, n, kit.flavour, out / "judge") for n in
+                     (wires.signing_scene(spec, c) for c in ("setup", "hold"))}
+            res.confirmed = wires.confirm(spec, res.wires, run.instances, {n: v[0] for n, v in views.items()},
+                                          {n: v[1] for n, v in views.items()}, folder / "wires", jobs)
             seconds["wire experiment"] = time.monotonic() - start
         res.gates = (flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.instances)
                      + judge_gates(res))
@@ -323,7 +334,7 @@ def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
             decisions.append(f"- {res.design.name} {scene} {check}: ngspice slack {j.slack_ngspice:.1f} ps, {v}: "
                              f"{side} verdict confirmed (Igra {j.slack_igra:.1f} ps, kit {_ps(j.slack_kit)} ps)")
     lines += ["", "Verdicts that differ between Igra's libraries and the kit's, decided by the judge: "
-              + ("" if decisions else "none differ."), ""] + decisions
+              + ("" if decisions else "none differ.")] + ([""] + decisions if decisions else [])
     for res in results:
         for j in res.judged:
             lines += ["", f"**{res.design.name} {j.scene} {j.check}**: {j.path.startpoint} → {j.path.endpoint} "
@@ -374,6 +385,14 @@ def wire_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
             lines += ["", ("As reference 004 states: setup slack smallest with the slowest wires, hold slack with "
                            "the fastest." if not found else "Not as reference 004 states: " + "; ".join(found) + ".")
                       + moved, ""]
+            if scope == "data" and res.confirmed:
+                lines += ["In ngspice (the judge, each path with the slowest and the fastest wires), the data's arrival "
+                          "at the endpoint since the path's origin, OpenSTA's beside it: " + "; ".join(
+                              f"{c.check} path with {c.case.name} " + ("–" if c.arrival is None else f"{c.arrival:.3f}")
+                              + f" ps (OpenSTA {c.opensta:.3f} ps)"
+                              for c in res.confirmed) + ". " + ("; ".join(wires.confirmed_direction(res.confirmed))
+                                                               or "Later with the slower wires on both paths, as in "
+                                                                  "OpenSTA.") , ""]
     return lines
 
 

@@ -4,9 +4,11 @@ that signs setup off and the hold slack at the one that signs hold off, each wit
 
 As the reference does (it scales one net of its path's data part), the nets of the data part of the
 worst setup path and of the worst hold path are scaled, and those two paths timed again in each case:
-setup slack must be smallest with the slowest wires and hold slack with the fastest. The same cases on
-every net (what an RC corner changes) are reported beside them, with each path's data arrival and
-capturing clock, since scaled everywhere the wires also move the clock.
+setup slack must be smallest with the slowest wires and hold slack with the fastest. The transistor-level
+judge simulates both paths with the slowest and with the fastest wires: with the clock untouched, the data
+must arrive later with the slower wires there too. The same cases on every net (what an RC corner
+changes) are reported beside them, with each path's data arrival and capturing clock, since scaled
+everywhere the wires also move the clock.
 """
 from __future__ import annotations
 
@@ -14,8 +16,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spef, sta
-from .judge import path_pins
+from ..simulate import Setup
+from . import judge, spef, sta
 from .spec import Design, Spec, WireCase
 
 SCOPES = {"data": "the data nets of the worst setup and hold paths", "every": "every net"}
@@ -34,7 +36,7 @@ class WireRow:
 def data_nets(path: sta.TimedPath, instances: dict) -> set[str]:
     """The nets of a path's data part: from the launching register's output, or the input port that
     launches it, to the endpoint."""
-    pins = [p for p in path_pins(path, instances) if p.section == "arrival"]
+    pins = [p for p in judge.path_pins(path, instances) if p.section == "arrival"]
     start = next(k for k, p in enumerate(pins) if p.name == path.startpoint or p.instance == path.startpoint)
     return {p.net for p in pins[start + (pins[start].instance is not None):]}
 
@@ -52,16 +54,63 @@ def experiment(spec: Spec, design: Design, netlist: Path, spef_path: Path, sdc: 
     text = spef_path.read_text()
     used = [s for s in scenes if s.name in {k[0] for k in keys}]
     rows = []
+    folder.mkdir(parents=True, exist_ok=True)
     for scope in SCOPES:
         for case in spec.wire_cases:
-            tag = f"{scope}-{re.sub(r'[^a-z0-9]+', '_', case.name.lower())}"
-            scaled = folder / f"{tag}.spef"
-            scaled.parent.mkdir(parents=True, exist_ok=True)
+            scaled = spef_file(folder, scope, case)
             scaled.write_text(spef.scaled(text, case.c, case.r, nets if scope == "data" else None))
-            t = sta.run(design.top, netlist, scaled, used, sdc, folder / tag, again=paths)
+            t = sta.run(design.top, netlist, scaled, used, sdc, folder / scaled.stem, again=paths)
             rows.append(WireRow(case, scope, t.again[keys[0]], t.again[keys[1]], t.worst[keys[0]].slack,
                                 t.worst[keys[1]].slack))
     return rows
+
+
+def spef_file(folder: Path, scope: str, case: WireCase) -> Path:
+    return folder / f"{scope}-{re.sub(r'[^a-z0-9]+', '_', case.name.lower())}.spef"
+
+
+@dataclass(frozen=True)
+class Confirmed:
+    """A path of the experiment simulated by the judge with one case's wires."""
+
+    check: str
+    case: WireCase
+    arrival: float | None        # ngspice: the data's arrival at the endpoint since the path's origin
+    opensta: float               # OpenSTA's, the same way
+
+
+def confirm(spec: Spec, rows: list[WireRow], instances: dict, scenes: dict[str, "judge.Scene"],
+            setups: dict[str, Setup], folder: Path, jobs: int) -> list[Confirmed]:
+    """Both paths of the data scope simulated with the slowest and with the fastest wires."""
+    out = []
+    these = [r for r in rows if r.scope == "data"]
+    for check in ("setup", "hold"):
+        scene = signing_scene(spec, check)
+        for case in (slowest(spec.wire_cases), fastest(spec.wire_cases)):
+            timed = getattr(next(r for r in these if r.case == case), check)
+            scaled = spef_file(folder, "data", case)
+            sim = judge.simulate(timed, instances, spef.read(scaled.read_text()), scenes[scene], setups[scene], jobs,
+                                 scaled.name)
+            end = [p for p in sim.plan.pins if p.section == "arrival"]
+            arrival = sim.arrivals.get(("arrival", end[-1].name, end[-1].rising))
+            out.append(Confirmed(check, case, None if arrival is None else arrival - end[0].sta,
+                                 end[-1].sta - end[0].sta))
+    return out
+
+
+def confirmed_direction(found: list[Confirmed]) -> list[str]:
+    """How the judge's arrivals depart from the experiment's premise, one line each (empty: as OpenSTA):
+    on each path the data arrives later with the slowest wires than with the fastest."""
+    out = []
+    for check in ("setup", "hold"):
+        slow, fast = (next(c for c in found if c.check == check and c.case == pick([x.case for x in found]))
+                      for pick in (slowest, fastest))
+        if slow.arrival is None or fast.arrival is None:
+            out.append(f"ngspice did not switch the {check} path in every case")
+        elif slow.arrival <= fast.arrival:
+            out.append(f"ngspice: the {check} path's data arrives at {slow.arrival:.3f} ps with {slow.case.name}, "
+                       f"not later than with {fast.case.name} ({fast.arrival:.3f} ps)")
+    return out
 
 
 def slowest(cases) -> WireCase:

@@ -66,6 +66,8 @@ def signoff(library, merged, tmp_path_factory):
     NOTES.append("Sign-off: the TT library characterised afresh by CI; FF and SS from the committed samples "
                  "(samples/asap7_R_FF, samples/asap7_R_SS).")
     NOTES.extend(text.split("## Gates")[0].split("## Verdicts")[1].strip().splitlines())
+    judged = text.split("## The transistor-level judge")[1].split("Verdicts that differ")[0].strip().splitlines()
+    NOTES.extend(["", "The transistor-level judge (ngspice with the routed wires against OpenSTA):"] + judged[2:])
     return spec, libraries, results, root
 
 

@@ -155,6 +155,11 @@ def test_the_wire_experiment_goes_the_way_reference_004_states(signoff):
     assert min(setup, key=setup.get) == slow and max(setup, key=setup.get) == fast
     assert min(hold, key=hold.get) == fast and max(hold, key=hold.get) == slow
     assert wires.direction(res.wires, "data") == []
+    # the judge in ngspice: later data with the slower wires on both paths, by about OpenSTA's amount
+    assert wires.confirmed_direction(res.confirmed) == []
+    for check in ("setup", "hold"):
+        (s_, f_) = (next(c for c in res.confirmed if c.check == check and c.case == k) for k in (slow, fast))
+        assert 0.6 <= (s_.arrival - f_.arrival) / (s_.opensta - f_.opensta) <= 1.4, (check, s_, f_)
     # scaled on every net (an RC corner), setup still goes that way; the typical case is the routed SPEF
     every = {r.case: r.setup.slack for r in res.wires if r.scope == "every"}
     assert min(every, key=every.get) == slow

@@ -270,3 +270,14 @@ def test_the_direction_gate_fails_just_past_reference_004s_order_and_passes_just
 def test_the_data_part_of_a_path_begins_at_the_launching_output_or_the_input_port():
     # count[0]/QN, _061_/Y, _067_/Y, _097_/Y, _101_/Y (= count[7]/D); not the clock's nets
     assert wires.data_nets(COUNTER, ROUTED) == {"_000_", "_018_", "_024_", "_047_", "_015_"}
+
+
+@pytest.mark.parametrize("slow, fast, complaint", [
+    (30.001, 30.0, None), (30.0, 30.0, "ngspice: the hold path's data arrives"),
+    (29.999, 30.0, "ngspice: the hold path's data arrives"), (None, 30.0, "ngspice did not switch the hold path")])
+def test_the_judges_wire_cases_must_bring_the_data_later_with_the_slower_wires(slow, fast, complaint):
+    high, low = wires.slowest(CASES_OF_SPEC), wires.fastest(CASES_OF_SPEC)
+    found = [wires.Confirmed("setup", high, 201.3, 211.5), wires.Confirmed("setup", low, 198.9, 209.4),
+             wires.Confirmed("hold", high, slow, 30.9), wires.Confirmed("hold", low, fast, 30.6)]
+    out = wires.confirmed_direction(found)
+    assert (out == []) if complaint is None else (len(out) == 1 and out[0].startswith(complaint)), out

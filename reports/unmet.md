@@ -11,4 +11,3 @@ committed reports, so a row can neither be missing nor stay after its figure is 
 | constraint median error, non_seq_setup_rising, R TT | 30.8 % | ≤ 25 % | `make samples` → reports/asap7_R_TT.md | 5 |
 | constraint median error, non_seq_hold_rising, R FF | 27.4 % | ≤ 25 % | `make samples` → reports/asap7_R_FF.md | 5, 15 |
 | constraint median error, non_seq_setup_rising, R FF | 34.4 % | ≤ 25 % | `make samples` → reports/asap7_R_FF.md | 5, 15 |
-| sign-off stage delays within 10 % of the kit's on the same stage | 5 of 119 stages beyond, worst 20 % | ≤ 10 %, or listed for the judge | `make signoff` → reports/signoff.md | 15 (listed there; 17 decides) |
