@@ -60,7 +60,7 @@ MAX_RUNS = 64         # sensitisations of one path, at most
 
 
 class JudgeError(RuntimeError):
-    pass
+    """A path the judge cannot simulate as OpenSTA times it; the message says where and why."""
 
 
 # --- the path on the routed netlist ------------------------------------------------------------------
@@ -108,6 +108,10 @@ class CellView:
     def async_inactive(self) -> dict[str, int]:
         b = self.behaviour
         return {a.pin: 1 - a.active for a in b.asyncs} if isinstance(b, Sequential) else {}
+
+    def rest(self) -> dict[str, int]:
+        """Every input at rest: asynchronous pins inactive, the others low."""
+        return {**{p: 0 for p in self.inputs}, **self.async_inactive()}
 
 
 @lru_cache(maxsize=None)
@@ -208,7 +212,7 @@ def load_levels(view: CellView, on_path: set[str], switching: bool) -> dict[str,
     follow its pins on the path (`switching`: their capacitance with the Miller effect, the largest
     load, for a setup path) or hold every output (the smallest, for a hold path); a register's
     asynchronous pins inactive and its other inputs low."""
-    base = {**{p: 0 for p in view.inputs}, **view.async_inactive()}
+    base = view.rest()
     b = view.behaviour
     free = tuple(p for p in view.inputs if p not in on_path)
     if not isinstance(b, Combinational) or not on_path:
@@ -272,11 +276,10 @@ class PathRun:
 
 @dataclass(frozen=True)
 class Plan:
-    """A path made ready for decks: its pins, stages, nets, cells and the options of each stage."""
+    """A path made ready for decks: its pins, nets, cells and the side options of each stage."""
 
     path: TimedPath
     pins: tuple[Pin, ...]
-    stages: tuple[Stage, ...]
     nets: frozenset[str]
     cells: tuple[str, ...]                    # instances in the deck
     options: tuple[tuple[str, tuple], ...]    # (instance, its side options) of every stage
@@ -295,6 +298,8 @@ class Plan:
 
 
 def plan(path: TimedPath, instances: dict, wires: dict[str, spef.Net], kit: Kit) -> Plan:
+    """The path on the routed netlist and its wires: pins, nets, the cells on them (each recognised
+    from its transistors), every stage's side options, the levels of the cells that only load it."""
     pins = path_pins(path, instances)
     nets = frozenset(p.net for p in pins)
     missing = sorted(n for n in nets if n not in wires)
@@ -318,133 +323,152 @@ def plan(path: TimedPath, instances: dict, wires: dict[str, spef.Net], kit: Kit)
     passed = {s.instance for s in found}
     loads = tuple((i, load_levels(views[instances[i][0]], {p for p, n in instances[i][1].items() if n in nets},
                                   path.delay == "max")) for i in cells if i not in passed)
-    return Plan(path, tuple(pins), tuple(found), nets, cells, tuple((i, tuple(o)) for i, o in options.items()),
+    return Plan(path, tuple(pins), nets, cells, tuple((i, tuple(o)) for i, o in options.items()),
                 loads, loop)
 
 
-def _origin(pins: tuple[Pin, ...], section: str) -> Pin | None:
-    return next((p for p in pins if p.section == section), None)
+def _launch_edge(p: Plan) -> float:
+    """OpenSTA's time of the clock edge that launches the path (its first pin's time if none is named)."""
+    for s in p.path.arrival:
+        if re.match(r"clock \S+ \((rise|fall) edge\)", s.what):
+            return s.time
+    return p.pins[0].sta
 
 
-def _clock_edge(path: TimedPath, section: str) -> tuple[float, bool] | None:
-    """(time, rising) of the clock edge a section starts from, as OpenSTA names it."""
-    steps = path.arrival if section == "arrival" else path.required
-    for s in steps:
-        m = re.match(r"clock \S+ \((rise|fall) edge\)", s.what)
-        if m:
-            return s.time, m.group(1) == "rise"
-    return None
+class DeckWriter:
+    """The deck of one path for one sensitisation, part by part: the wires of its nets, the cells with
+    their pins wired, held or driven, the ports, the measurements."""
 
+    def __init__(self, p: Plan, instances: dict, wires: dict[str, spef.Net], scene: Scene, extra: int):
+        self.p, self.instances, self.wires, self.scene = p, instances, wires, scene
+        self.c, self.d = scene.conventions, scene.design
+        self.shape = InputShape(self.c)
+        self.node = Nodes()
+        self.shift = START - (_launch_edge(p) - (PRE_CYCLES + extra) * self.d.period) * scene.scale
+        self.extra = extra
 
-def deck(p: Plan, instances: dict, wires: dict[str, spef.Net], scene: Scene, choice: dict, extra: int,
-         wires_from: str) -> tuple[str, tuple[str, ...], float]:
-    """The deck of one sensitisation, its measurement names, and the simulated time of OpenSTA's 0."""
-    c, d = scene.conventions, scene.design
-    shape, scale, vdd, trip = InputShape(c), scene.scale, c.vdd, c.trip
-    period = d.period
-    node = Nodes()
-    launch_edge = _clock_edge(p.path, "arrival")
-    e_launch = launch_edge[0] if launch_edge else p.pins[0].sta
-    shift = START - (e_launch - (PRE_CYCLES + extra) * period) * scale
-    at = lambda t: t * scale + shift
+    def at(self, t: float) -> float:
+        """The simulated time (s) of OpenSTA's time `t` (library units)."""
+        return t * self.scene.scale + self.shift
 
-    resistors, capacitors = [], []
-    for net in sorted(p.nets):
-        w = wires[net]
-        resistors += [(f"{node(net)}_{k}", node(a), node(b), ohm) for k, (a, b, ohm) in enumerate(w.resistors)]
-        capacitors += [(f"{node(net)}_{k}", node(a), f) for k, (a, _, f) in enumerate(w.capacitors) if f > 0]
-    sides = {**dict(p.loads), **{i: v for i, v in choice.items() if isinstance(v, dict)}}
-    launch = next((v for v in choice.values() if isinstance(v, Launch)), None)
-    views, subckts, placed, ties, loads, sources = {}, {}, [], [], [], []
-    launch_pin = next((q for q in p.pins if launch and q.instance == launch.instance and q.section == "arrival"), None)
-    for inst in p.cells:
-        cell, conn = instances[inst]
-        view = views.setdefault(cell, cell_view(scene.kit, cell))
-        subckts[view.subckt] = view.text
-        nodes = []
-        for port in view.ports:
-            net = conn.get(port)
-            pin = f"{inst}/{port}"
-            if port in (view.power, view.ground):
-                nodes.append("VDD" if port == view.power else "VSS")
-            elif net in p.nets:
-                if pin not in wires[net].nodes:
-                    raise JudgeError(f"the SPEF's net {net} has no node for {pin}")
+    def edge(self, pin: str, t: float, rising: bool) -> Edge:
+        return Edge(pin, self.at(t), rising, self.d.input_transition)
+
+    def view(self, inst: str) -> CellView:
+        return cell_view(self.scene.kit, self.instances[inst][0])
+
+    def wiring(self) -> tuple[list, list]:
+        """The resistors and capacitors of the path's nets."""
+        node, resistors, capacitors = self.node, [], []
+        for net in sorted(self.p.nets):
+            w = self.wires[net]
+            resistors += [(f"{node(net)}_{k}", node(a), node(b), ohm) for k, (a, b, ohm) in enumerate(w.resistors)]
+            capacitors += [(f"{node(net)}_{k}", node(a), f) for k, (a, _, f) in enumerate(w.capacitors) if f > 0]
+        return resistors, capacitors
+
+    def cells(self, choice: dict) -> tuple[list, list, list, list]:
+        """(instances, ties, loads, sources): each cell's pins on the path's nets, its outputs off the path
+        loaded by their nets, its other inputs held at the sensitisation's levels (the launching register's
+        data driven from the old level to the new a quarter period before its clock pin's edge)."""
+        node, p, vdd = self.node, self.p, self.c.vdd
+        sides = {**dict(p.loads), **{i: v for i, v in choice.items() if isinstance(v, dict)}}
+        launch = next((v for v in choice.values() if isinstance(v, Launch)), None)
+        placed, ties, loads, sources = [], [], [], []
+        for inst in p.cells:
+            conn, view = self.instances[inst][1], self.view(inst)
+            nodes = []
+            for port in view.ports:
+                net, pin = conn.get(port), f"{inst}/{port}"
+                if port in (view.power, view.ground):
+                    nodes.append("VDD" if port == view.power else "VSS")
+                    continue
                 nodes.append(node(pin))
-            elif port in view.outputs:
-                nodes.append(node(pin))
-                if net in wires and wires[net].total > 0:
-                    loads.append((node(pin), node(pin), wires[net].total))
-            elif launch is not None and inst == launch.instance and port in dict(launch.new):
-                old, new = dict(launch.old)[port], dict(launch.new)[port]
-                nodes.append(node(pin))
-                if old == new:
-                    ties.append((node(pin), node(pin), old * vdd))
+                if net in p.nets:
+                    if pin not in self.wires[net].nodes:
+                        raise JudgeError(f"the SPEF's net {net} has no node for {pin}")
+                elif port in view.outputs:
+                    if net in self.wires and self.wires[net].total > 0:
+                        loads.append((node(pin), node(pin), self.wires[net].total))
+                elif launch is not None and inst == launch.instance and \
+                        dict(launch.old).get(port) != dict(launch.new).get(port):
+                    clock_pin = next(q for q in p.pins if q.instance == inst and q.section == "arrival")
+                    new = dict(launch.new)[port]
+                    sources.append((node(pin), node(pin), self.shape.pwl(
+                        1 - new, [self.edge(pin, clock_pin.sta - self.d.period / 4, bool(new))])))
                 else:
-                    t_change = launch_pin.sta - period / 4   # a quarter period before its clock pin's edge
-                    sources.append((node(pin), node(pin), shape.pwl(old, [Edge(pin, at(t_change), bool(new),
-                                                                               d.input_transition)])))
-            else:
-                level = sides.get(inst, {}).get(port, {**{q: 0 for q in view.inputs}, **view.async_inactive()}[port])
-                nodes.append(node(pin))
-                ties.append((node(pin), node(pin), level * vdd))
-        placed.append((node(inst), nodes, view.subckt))
+                    level = (dict(launch.old) if launch is not None and inst == launch.instance else
+                             sides.get(inst, {})).get(port, view.rest()[port])
+                    ties.append((node(pin), node(pin), level * vdd))
+            placed.append((node(inst), nodes, view.subckt))
+        return placed, ties, loads, sources
 
-    # the ports: the clock, an input port that launches the path, an output port's load
-    clock = d.clock_port
-    last = max(q.sta for q in p.pins)
-    if clock in p.nets:
-        half = period / 2
-        first = np.ceil((e_launch - (PRE_CYCLES + extra) * period) / half) * half
-        times = np.arange(first, last + half, half)
-        edges = [Edge(clock, at(t), int(round(t / half)) % 2 == 0, d.input_transition) for t in times]
-        sources.append((node(clock), node(clock), shape.pwl(int(not edges[0].rising), edges)))
-    origin = p.pins[0]
-    if origin.name != clock:
-        sources.append((node(origin.name), node(origin.name),
-                        shape.pwl(int(not origin.rising), [Edge(origin.name, at(origin.sta), origin.rising,
-                                                                d.input_transition)])))
-    for net in sorted(p.nets):
-        for port, kind, direction in wires[net].pins:
-            if kind != "P":
+    def ports(self) -> tuple[list, list]:
+        """(sources, loads): the clock's edges from PRE_CYCLES before the launch to the last pin, an input
+        port that launches the path, the spec's load on every output port of the path's nets."""
+        p, d, node = self.p, self.d, self.node
+        clock, origin = d.clock_port, p.pins[0]
+        sources, loads = [], []
+        if clock in p.nets:
+            half = d.period / 2
+            first = np.ceil((_launch_edge(p) - (PRE_CYCLES + self.extra) * d.period) / half) * half
+            times = np.arange(first, max(q.sta for q in p.pins) + half, half)
+            edges = [self.edge(clock, t, int(round(t / half)) % 2 == 0) for t in times]
+            sources.append((node(clock), node(clock), self.shape.pwl(int(not edges[0].rising), edges)))
+        if origin.name != clock:
+            sources.append((node(origin.name), node(origin.name), self.shape.pwl(
+                int(not origin.rising), [self.edge(origin.name, origin.sta, origin.rising)])))
+        for net in sorted(p.nets):
+            for port, kind, direction in self.wires[net].pins:
+                if kind == "P" and direction == "O":
+                    loads.append((f"{node(port)}_load", node(port), d.output_load * self.c.cap_scale))
+                elif kind == "P" and port not in (clock, origin.name):
+                    raise JudgeError(f"input port {port} drives net {net} of the path, which does not start there")
+        return sources, loads
+
+    def measures(self) -> list:
+        """Per pin, its delay from its section's origin and its level before the origin's edge; the
+        transition at each section's last pin (the capturing register's data and clock pins)."""
+        trip, node, out = self.c.trip, self.node, []
+        for section in ("arrival", "required"):
+            seq = [q for q in self.p.pins if q.section == section]
+            if not seq:
                 continue
-            if direction == "O":
-                loads.append((f"{node(port)}_load", node(port), d.output_load * c.cap_scale))
-            elif port not in (clock, origin.name):
-                raise JudgeError(f"input port {port} drives net {net} of the path, which does not start there")
+            o = seq[0]
+            after = self.shape.edge(self.edge(o.name, o.sta, o.rising))[0][0] - STEP
+            for k, q in enumerate(seq):
+                tag = f"{section[0]}{k}"
+                is_output = q.instance is not None and q.port in self.view(q.instance).outputs
+                targ = ((trip.delay_out_rise if q.rising else trip.delay_out_fall) if is_output else
+                        (trip.delay_in_rise if q.rising else trip.delay_in_fall))
+                out += [Delay(f"d{tag}", node(o.name), o.rising, trip.delay_in_rise if o.rising else trip.delay_in_fall,
+                              node(q.name), q.rising, targ, after),
+                        Level(f"v{tag}", node(q.name), after)]
+            end = seq[-1]
+            low, high = ((trip.slew_low_rise, trip.slew_high_rise) if end.rising else
+                         (trip.slew_low_fall, trip.slew_high_fall))
+            out.append(Transition(f"t{section[0]}", node(end.name), end.rising, low, high, after))
+        return out
 
-    measures = []
-    for section in ("arrival", "required"):
-        o = _origin(p.pins, section)
-        if o is None:
-            continue
-        edge = shape.edge(Edge(o.name, at(o.sta), o.rising, d.input_transition))
-        after = edge[0][0] - STEP
-        seq = [q for q in p.pins if q.section == section]
-        for k, q in enumerate(seq):
-            tag = f"{section[0]}{k}"
-            out = q.instance is not None and q.port in views[instances[q.instance][0]].outputs
-            measures += [
-                Delay(f"d{tag}", node(o.name), o.rising, trip.delay_in_rise if o.rising else trip.delay_in_fall,
-                      node(q.name), q.rising,
-                      (trip.delay_out_rise if q.rising else trip.delay_out_fall) if out else
-                      (trip.delay_in_rise if q.rising else trip.delay_in_fall), after),
-                Level(f"v{tag}", node(q.name), after)]
-        end = seq[-1]
-        low, high = (trip.slew_low_rise, trip.slew_high_rise) if end.rising else (trip.slew_low_fall, trip.slew_high_fall)
-        measures.append(Transition(f"t{section[0]}", node(end.name), end.rising, low, high, after))
-    first_origin = min(q.sta for q in p.pins)
-    stop = at(last) + TAIL_SHARE * (last - first_origin) * scale + TAIL
-    saved = sorted({f"v({node(q.name)})" for q in p.pins})
-    text = template("path.sp.j2").render(
-        purpose=f"judge {p.path.startpoint} -> {p.path.endpoint} ({scene.name} {p.path.delay}) "
-                + describe(choice, extra),
-        corner=scene.kit.corner, temperature=c.nom_temperature, vdd=vdd, input_shape=shape.describe(),
-        wires_from=wires_from, model_card=scene.kit.model_card, subckt="\n".join(subckts.values()),
-        resistors=resistors, capacitors=capacitors, instances=placed, power="VDD", ground="VSS", ties=ties,
-        sources=[(n, x, _powered(pts)) for n, x, pts in sources], loads=loads, saved=saved, ramp=RAMP, tstep=STEP,
-        tstop=stop, measures=measures)
-    return text, tuple(m.name for m in measures), shift
+    def render(self, choice: dict, wires_from: str) -> tuple[str, tuple[str, ...]]:
+        """The deck's text and the names of its measurements."""
+        p, c = self.p, self.c
+        resistors, capacitors = self.wiring()
+        placed, ties, loads, sources = self.cells(choice)
+        port_sources, port_loads = self.ports()
+        measures = self.measures()
+        last, first = max(q.sta for q in p.pins), min(q.sta for q in p.pins)
+        stop = self.at(last) + TAIL_SHARE * (last - first) * self.scene.scale + TAIL
+        subckts = {self.view(i).subckt: self.view(i).text for i in p.cells}
+        text = template("path.sp.j2").render(
+            purpose=f"judge {p.path.startpoint} -> {p.path.endpoint} ({self.scene.name} {p.path.delay}) "
+                    + describe(choice, self.extra),
+            corner=self.scene.kit.corner, temperature=c.nom_temperature, vdd=c.vdd, input_shape=self.shape.describe(),
+            wires_from=wires_from, model_card=self.scene.kit.model_card, subckt="\n".join(subckts.values()),
+            resistors=resistors, capacitors=capacitors, instances=placed, power="VDD", ground="VSS", ties=ties,
+            sources=[(n, x, _powered(pts)) for n, x, pts in sources + port_sources], loads=loads + port_loads,
+            saved=sorted({f"v({self.node(q.name)})" for q in p.pins}), ramp=RAMP, tstep=STEP, tstop=stop,
+            measures=measures)
+        return text, tuple(m.name for m in measures)
 
 
 def _powered(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -638,13 +662,13 @@ def simulate(path: TimedPath, instances: dict, wires: dict[str, spef.Net], scene
              jobs: int, wires_from: str) -> Simulated:
     p = plan(path, instances, wires, scene.kit)
     choices = p.choices()
-    decks = [deck(p, instances, wires, scene, c, e, wires_from) for c, e in choices]
+    decks = [DeckWriter(p, instances, wires, scene, e).render(c, wires_from) for c, e in choices]
     tasks = [PathRun(text, names, f"judge {path.startpoint} -> {path.endpoint} ({scene.name})")
-             for text, names, _ in decks]
+             for text, names in decks]
     values = run_tasks(setup, tasks, jobs, f"path judge {scene.name} {path.delay}")
     c = scene.conventions
     found = []
-    for (choice, extra), (text, _, _), v in zip(choices, decks, values):
+    for (choice, extra), (text, _), v in zip(choices, decks, values):
         a = None if "error" in v else arrivals(p, v, scene.scale, c.vdd)
         if a is not None:
             found.append((a, v, describe(choice, extra), text))

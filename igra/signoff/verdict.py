@@ -180,7 +180,9 @@ def judged_scene(spec: Spec, design: Design, name: str, flavour: str, folder: Pa
 
 def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path], flavour: str, folder: Path,
                 jobs: int) -> list[judge.Judged]:
-    """Each path of `judged_checks` in ngspice with the routed wires, at its scene's corner."""
+    """Each path of `judged_checks` in ngspice with the routed wires, at its scene's corner (the deck of
+    each kept in `folder`)."""
+    folder.mkdir(parents=True, exist_ok=True)
     wiring = spef.read(res.flow.spef.read_text())
     out = []
     for scene_name, check in judged_checks(spec, res):
@@ -188,6 +190,7 @@ def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path],
         library = igra_libraries[next(s.library for s in spec.scenes if s.name == scene_name)]
         path = res.igra.worst[(scene_name, check)]
         sim = judge.simulate(path, res.flow.instances, wiring, scene, setup, jobs, res.flow.spef.name)
+        (folder / f"{res.design.name}-{scene_name}-{check}.sp").write_text(sim.deck)   # to rerun by hand
         out.append(judge.judge(check, path, res.kit.again.get((scene_name, check)), sim, res.flow.instances,
                                library, scene, setup))
     return out
@@ -339,7 +342,8 @@ def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
         for j in res.judged:
             lines += ["", f"**{res.design.name} {j.scene} {j.check}**: {j.path.startpoint} → {j.path.endpoint} "
                       f"({j.path.check}); side inputs: {j.simulated.sensitisation or '–'}; {j.simulated.runs} sensitisation"
-                      f"{'s' if j.simulated.runs != 1 else ''} simulated, {j.simulated.valid} switched the whole path", "",
+                      f"{'s' if j.simulated.runs != 1 else ''} simulated, {j.simulated.valid} switched the whole path; "
+                      f"the deck: judge/{res.design.name}-{j.scene}-{j.check}.sp in the run folder", "",
                       "| | pin or line | cell | OpenSTA Igra (ps) | OpenSTA kit (ps) | ngspice (ps) | Igra − ngspice | kit − ngspice |",
                       "|---|---|---|---|---|---|---|---|"]
             for r in j.rows:

@@ -188,7 +188,7 @@ def test_a_load_cell_switches_with_the_path_for_setup_and_holds_for_hold():
 
 # --- a run's arrivals, the slack with simulated parts --------------------------------------------------------
 def _plan(pins) -> judge.Plan:
-    return judge.Plan(COUNTER, tuple(pins), (), frozenset(), (), (), (), False)
+    return judge.Plan(COUNTER, tuple(pins), frozenset(), (), (), (), False)
 
 
 def test_a_run_counts_only_if_every_pin_starts_at_its_old_level_and_switches():

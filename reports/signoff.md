@@ -1,7 +1,7 @@
 # Sign-off through layout
 
 - spec: signoff.toml; Igra's libraries: FF samples/asap7_R_FF/igra_asap7_R_FF.lib, SS samples/asap7_R_SS/igra_asap7_R_SS.lib, TT samples/asap7_R_TT/igra_asap7_R_TT.lib; the kit's: its shipped NLDM libraries (R, every family) of each corner
-- flow: OpenROAD-flow-scripts, platform asap7, LIB_FILES = Igra's TT library without the cells the LEF does not lay out (ASYNC_DFFHx1_ASAP7_75t_R); counter 34 s, 0 DRC violations; pipeline 30 s, 0 DRC violations
+- flow: OpenROAD-flow-scripts, platform asap7, LIB_FILES = Igra's TT library without the cells the LEF does not lay out (ASYNC_DFFHx1_ASAP7_75t_R); counter 32 s, 0 DRC violations; pipeline 28 s, 0 DRC violations
 
 ## Verdicts
 
@@ -57,7 +57,7 @@ The worst path of each check at the scene that signs it off, and of every check 
 
 Verdicts that differ between Igra's libraries and the kit's, decided by the judge: none differ.
 
-**counter SS setup**: count[0]$_SDFFE_PP0P_ → count[7]$_SDFFE_PP0P_ (setup); side inputs: _061_: A=0; _067_: B=1; _097_: A=0; _101_: A2=0, B=1; count[0]$_SDFFE_PP0P_: D 0->1; 1 sensitisation simulated, 1 switched the whole path
+**counter SS setup**: count[0]$_SDFFE_PP0P_ → count[7]$_SDFFE_PP0P_ (setup); side inputs: _061_: A=0; _067_: B=1; _097_: A=0; _101_: A2=0, B=1; count[0]$_SDFFE_PP0P_: D 0->1; 1 sensitisation simulated, 1 switched the whole path; the deck: judge/counter-SS-setup.sp in the run folder
 
 | | pin or line | cell | OpenSTA Igra (ps) | OpenSTA kit (ps) | ngspice (ps) | Igra − ngspice | kit − ngspice |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Verdicts that differ between Igra's libraries and the kit's, decided by the judg
 | capture | library setup time | | 17.3 | 18.4 | 17.9 (independent, at 29.5 / 21.9 ps (data / clock), to 0.12 ps; Igra's value consistent ±δ) | | |
 | | slack | | 20.1 | 35.3 | 40.7 | | |
 
-**counter FF hold**: count[7]$_SDFFE_PP0P_ → count[7]$_SDFFE_PP0P_ (hold); side inputs: _098_: B=1; _101_: A1=0, B=1; 1 more cycle before the launch; 2 sensitisations simulated, 1 switched the whole path
+**counter FF hold**: count[7]$_SDFFE_PP0P_ → count[7]$_SDFFE_PP0P_ (hold); side inputs: _098_: B=1; _101_: A1=0, B=1; 1 more cycle before the launch; 2 sensitisations simulated, 1 switched the whole path; the deck: judge/counter-FF-hold.sp in the run folder
 
 | | pin or line | cell | OpenSTA Igra (ps) | OpenSTA kit (ps) | ngspice (ps) | Igra − ngspice | kit − ngspice |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Verdicts that differ between Igra's libraries and the kit's, decided by the judg
 | capture | library hold time | | 9.0 | 11.2 | 8.5 (independent, at 10.7 / 10.5 ps (data / clock), to 0.12 ps; Igra's value consistent ±δ) | | |
 | | slack | | 46.6 | 40.5 | 46.2 | | |
 
-**pipeline SS setup**: l5 → y (output external delay); side inputs: l5: D 1->0; 1 sensitisation simulated, 1 switched the whole path
+**pipeline SS setup**: l5 → y (output external delay); side inputs: l5: D 1->0; 1 sensitisation simulated, 1 switched the whole path; the deck: judge/pipeline-SS-setup.sp in the run folder
 
 | | pin or line | cell | OpenSTA Igra (ps) | OpenSTA kit (ps) | ngspice (ps) | Igra − ngspice | kit − ngspice |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ Verdicts that differ between Igra's libraries and the kit's, decided by the judg
 | launch | v y | out | 210.4 | 194.7 | 200.1 | +10.3 ps (4.9 %) | -5.4 ps (2.8 %) |
 | | slack | | 19.6 | 35.3 | 29.9 | | |
 
-**pipeline FF hold**: rst_n → r1 (removal); side inputs: no side input; 1 sensitisation simulated, 1 switched the whole path
+**pipeline FF hold**: rst_n → r1 (removal); side inputs: no side input; 1 sensitisation simulated, 1 switched the whole path; the deck: judge/pipeline-FF-hold.sp in the run folder
 
 | | pin or line | cell | OpenSTA Igra (ps) | OpenSTA kit (ps) | ngspice (ps) | Igra − ngspice | kit − ngspice |
 |---|---|---|---|---|---|---|---|
