@@ -67,7 +67,7 @@ def signoff(library, merged, tmp_path_factory):
                  "(samples/asap7_R_FF, samples/asap7_R_SS).")
     NOTES.extend(text.split("## Gates")[0].split("## Verdicts")[1].strip().splitlines())
     judged = text.split("## The transistor-level judge")[1].split("Verdicts that differ")[0].strip().splitlines()
-    NOTES.extend(["", "The transistor-level judge (ngspice with the routed wires against OpenSTA):"] + judged[2:])
+    NOTES.extend(["", "The transistor-level judge (ngspice with the routed wires against OpenSTA):"] + judged[2:] + [""])
     return spec, libraries, results, root
 
 

@@ -106,7 +106,8 @@ def _scene(spec, libraries, name):
     return [s for s in verdict.scene_libraries(spec, {c: (p,) for c, p in libraries.items()}) if s.name == name]
 
 
-def test_a_path_net_loaded_more_for_opensta_than_for_ngspice_puts_the_judge_just_past_its_bound(signoff, tmp_path):
+def test_a_path_net_loaded_more_for_opensta_than_for_ngspice_puts_the_judge_just_past_its_bound(signoff, tmp_path,
+                                                                                              fault_report):
     # the counter's judged setup path; its path net of the largest capacitance, scaled in the SPEF OpenSTA
     # reads (ngspice keeps the routed one) by a factor found by bisection on OpenSTA alone: the factor just
     # past the bound must fail the judge, the one just inside must pass
@@ -143,6 +144,9 @@ def test_a_path_net_loaded_more_for_opensta_than_for_ngspice_puts_the_judge_just
     on_net = [k for k, pin in enumerate(section) if net_of[(first.section, pin)] == net]
     assert on_net and section.index(first.pin) >= on_net[0], (net, first)
     assert (hi - lo) / hi < 0.05, (lo, hi)
+    fault_report.append(f"judge, counter SS setup: net {net}'s capacitance x{hi:.3f} for OpenSTA alone: {first.pin} "
+                        f"{100 * first.error:.1f} % past the {100 * judge.BOUND:g} % bound; x{lo:.3f}: every pin "
+                        f"within ({100 * max(r.error for r in inside):.1f} %)")
 
 
 def test_the_wire_experiment_goes_the_way_reference_004_states(signoff):
