@@ -286,6 +286,10 @@ class Plan:
     loads: tuple[tuple[str, dict], ...]       # (instance, levels of its free inputs) of every load cell
     loop: bool                                # the launching register's data is on the path
 
+    def section(self, name: str) -> list[Pin]:
+        """The pins of one section ("arrival" or "required"), in the path's order."""
+        return [q for q in self.pins if q.section == name]
+
     def choices(self) -> list[tuple[dict, int]]:
         """(side levels by instance, extra cycles before the launch) of every sensitisation."""
         names = [i for i, _ in self.options]
@@ -430,7 +434,7 @@ class DeckWriter:
         transition at each section's last pin (the capturing register's data and clock pins)."""
         trip, node, out = self.c.trip, self.node, []
         for section in ("arrival", "required"):
-            seq = [q for q in self.p.pins if q.section == section]
+            seq = self.p.section(section)
             if not seq:
                 continue
             o = seq[0]
@@ -588,7 +592,7 @@ def arrivals(p: Plan, values: dict, scale: float, vdd: float) -> dict | None:
     its old level or never switched (the run did not sensitise the whole path)."""
     out = {}
     for section in ("arrival", "required"):
-        seq = [q for q in p.pins if q.section == section]
+        seq = p.section(section)
         for k, q in enumerate(seq):
             tag = f"{section[0]}{k}"
             d, v = values.get(f"d{tag}"), values.get(f"v{tag}")
@@ -602,7 +606,7 @@ def slack(path: TimedPath, arrival: float, clock: float | None, check: float | N
     """The slack of `path` with its data arrival, capture clock arrival and library check time replaced
     (None: OpenSTA's), each in OpenSTA's times."""
     pins = [s for s in path.required if s.is_pin]
-    line = next((s for s in path.required if s.what.startswith("library ")), None)
+    line = path.check_step
     required = path.required[-1].time
     if pins and clock is not None:
         required += clock - pins[-1].time
@@ -618,19 +622,20 @@ def _contribution(check: str, value: float) -> float:
 
 def check_value(path: TimedPath) -> float | None:
     """The library check time OpenSTA used on the path, as its table holds it."""
-    line = next((s for s in path.required if s.what.startswith("library ")), None)
+    line = path.check_step
     return None if line is None else _contribution(path.check, line.delay)
 
 
-def check_task(path: TimedPath, pins: tuple[Pin, ...], instances: dict, lib: independent.Library, kit: Kit,
+def check_task(p: Plan, instances: dict, lib: independent.Library, kit: Kit,
                slews: tuple[float, float]) -> independent.CheckTask | None:
     """The independent experiment of the path's check at the capturing register, at the slews the
     simulation gives its constrained (data) and related (clock) pins."""
+    path = p.path
     value = check_value(path)
-    ends = [q for q in pins if q.section == "required"]
+    ends = p.section("required")
     if value is None or not ends:
         return None
-    data, clock = [q for q in pins if q.section == "arrival"][-1], ends[-1]
+    data, clock = p.section("arrival")[-1], ends[-1]
     cell = instances[data.instance][0]
     timing_type = f"{path.check}_{'rising' if clock.rising else 'falling'}"
     g = independent.entry(lib, cell, data.port, clock.port, timing_type)
@@ -676,7 +681,7 @@ def simulate(path: TimedPath, instances: dict, wires: dict[str, spef.Net], scene
     if not found:
         return Simulated(p, {}, None, "", len(tasks), 0, decks[0][0], errors or
                          ["no sensitisation switched every pin of the path as OpenSTA's path says"])
-    last = [q for q in p.pins if q.section == "arrival"][-1]
+    last = p.section("arrival")[-1]
     key = lambda f: f[0][(last.section, last.name, last.rising)]
     a, v, words, text = (max if path.delay == "max" else min)(found, key=key)
     to_lib = lambda t: None if t is None else t / scene.scale / c.slew_derate
@@ -693,11 +698,11 @@ def judge(check: str, path: TimedPath, kit_path: TimedPath | None, sim: Simulate
     if not sim.arrivals:
         j.failures = list(sim.errors)
         return j
-    task = check_task(path, sim.plan.pins, instances, independent.Library.read(library), scene.kit, sim.slews) \
+    task = check_task(sim.plan, instances, independent.Library.read(library), scene.kit, sim.slews) \
         if sim.slews is not None else None
     if task is not None:
         finding = run_tasks(setup, [task], 1, "independent check at the capturing register")[0]
-        j.check_line = next(s.what for s in path.required if s.what.startswith("library "))
+        j.check_line = path.check_step.what
         step = 2 * independent.delta(finding.library) / 2 ** independent.HALVINGS
         j.check_note = (f"at {sim.slews[0]:.1f} / {sim.slews[1]:.1f} ps (data / clock), to {step:.2f} ps; "
                         + ("Igra's value consistent ±δ" if finding.consistent else finding.reason))
@@ -706,8 +711,7 @@ def judge(check: str, path: TimedPath, kit_path: TimedPath | None, sim: Simulate
         else:
             j.check_independent = finding.independent
     if task is None or j.check_independent is not None:
-        last = [q for q in sim.plan.pins if q.section == "arrival"][-1]
-        ends = [q for q in sim.plan.pins if q.section == "required"]
+        last, ends = sim.plan.section("arrival")[-1], sim.plan.section("required")
         clock = sim.arrivals[("required", ends[-1].name, ends[-1].rising)] if ends else None
         j.slack_ngspice = slack(path, sim.arrivals[("arrival", last.name, last.rising)], clock, j.check_independent)
     j.failures += [f"{r.pin}: ngspice {r.ngspice:.1f} ps, OpenSTA {r.igra:.1f} ps ({100 * r.error:.1f} %)"

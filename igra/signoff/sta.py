@@ -46,12 +46,16 @@ class TimedPath:
     required: tuple[Step, ...]  # the capturing clock path and the check
 
     @property
+    def check_step(self) -> Step | None:
+        """The required time's library check line ("library setup time"), if the path ends at a register."""
+        return next((s for s in self.required if re.match(r"library \w+ time", s.what)), None)
+
+    @property
     def check(self) -> str:
         """setup, hold, recovery, removal (library checks) or the named line that ends the required time."""
-        for s in self.required:
-            m = re.match(r"library (\w+) time", s.what)
-            if m:
-                return m.group(1)
+        step = self.check_step
+        if step is not None:
+            return step.what.split()[1]
         return self.required[-1].what if self.required else ""
 
     @property

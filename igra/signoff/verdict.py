@@ -187,12 +187,11 @@ def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path],
     out = []
     for scene_name, check in judged_checks(spec, res):
         scene, setup = judged_scene(spec, res.design, scene_name, flavour, folder)
-        library = igra_libraries[next(s.library for s in spec.scenes if s.name == scene_name)]
         path = res.igra.worst[(scene_name, check)]
         sim = judge.simulate(path, res.flow.instances, wiring, scene, setup, jobs, res.flow.spef.name)
         (folder / f"{res.design.name}-{scene_name}-{check}.sp").write_text(sim.deck)   # to rerun by hand
         out.append(judge.judge(check, path, res.kit.again.get((scene_name, check)), sim, res.flow.instances,
-                               library, scene, setup))
+                               igra_libraries[scene.kit.corner], scene, setup))
     return out
 
 
@@ -235,10 +234,9 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
             start = time.monotonic()
             res.wires = wires.experiment(spec, design, run.netlist, run.spef, folder / "constraint.sdc",
                                          scene_libraries(spec, ours), igra.worst, run.instances, folder / "wires")
-            views = {n: judged_scene(spec, design, n, kit.flavour, out / "judge") for n in
-                     (wires.signing_scene(spec, c) for c in ("setup", "hold"))}
-            res.confirmed = wires.confirm(spec, res.wires, run.instances, {n: v[0] for n, v in views.items()},
-                                          {n: v[1] for n, v in views.items()}, folder / "wires", jobs)
+            scenes = {n: judged_scene(spec, design, n, kit.flavour, out / "judge") for n in
+                      (wires.signing_scene(spec, c) for c in ("setup", "hold"))}
+            res.confirmed = wires.confirm(spec, res.wires, run.instances, scenes, folder / "wires", jobs)
             seconds["wire experiment"] = time.monotonic() - start
         res.gates = (flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.instances)
                      + judge_gates(res))
@@ -246,9 +244,13 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
     return results, left_out
 
 
+def _judged(res: DesignSignoff, scene: str, check: str) -> judge.Judged | None:
+    return next((j for j in res.judged if (j.scene, j.check) == (scene, check)), None)
+
+
 def decide(res: DesignSignoff, scene: str, check: str, row: StageRow) -> str | None:
     """Which library the judge's simulation of the path sides with on one stage (None: not judged)."""
-    j = next((x for x in res.judged if (x.scene, x.check) == (scene, check)), None)
+    j = _judged(res, scene, check)
     if j is None or row.kit is None:
         return None
     if row.what.startswith("library "):
@@ -328,7 +330,7 @@ def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
     decisions = []
     for res in results:
         for scene, check in differing(spec, res):
-            j = next((x for x in res.judged if (x.scene, x.check) == (scene, check)), None)
+            j = _judged(res, scene, check)
             if j is None or j.slack_ngspice is None:
                 decisions.append(f"- {res.design.name} {scene} {check}: NOT decided (the judge has no slack)")
                 continue

@@ -79,9 +79,10 @@ class Confirmed:
     opensta: float               # OpenSTA's, the same way
 
 
-def confirm(spec: Spec, rows: list[WireRow], instances: dict, scenes: dict[str, "judge.Scene"],
-            setups: dict[str, Setup], folder: Path, jobs: int) -> list[Confirmed]:
-    """Both paths of the data scope simulated with the slowest and with the fastest wires."""
+def confirm(spec: Spec, rows: list[WireRow], instances: dict, scenes: dict[str, tuple[judge.Scene, Setup]],
+            folder: Path, jobs: int) -> list[Confirmed]:
+    """Both paths of the data scope simulated with the slowest and with the fastest wires; `scenes`: the
+    judge's view of each signing scene and the setup of its runs."""
     out = []
     these = [r for r in rows if r.scope == "data"]
     for check in ("setup", "hold"):
@@ -89,9 +90,8 @@ def confirm(spec: Spec, rows: list[WireRow], instances: dict, scenes: dict[str, 
         for case in (slowest(spec.wire_cases), fastest(spec.wire_cases)):
             timed = getattr(next(r for r in these if r.case == case), check)
             scaled = spef_file(folder, "data", case)
-            sim = judge.simulate(timed, instances, spef.read(scaled.read_text()), scenes[scene], setups[scene], jobs,
-                                 scaled.name)
-            end = [p for p in sim.plan.pins if p.section == "arrival"]
+            sim = judge.simulate(timed, instances, spef.read(scaled.read_text()), *scenes[scene], jobs, scaled.name)
+            end = sim.plan.section("arrival")
             arrival = sim.arrivals.get(("arrival", end[-1].name, end[-1].rising))
             out.append(Confirmed(check, case, None if arrival is None else arrival - end[0].sta,
                                  end[-1].sta - end[0].sta))
