@@ -60,8 +60,8 @@ flow: $(BIN)/igra
 	$(BIN)/igra flow --lib $(MERGED) --out work/flow
 
 # counter and pipeline through ORFS on the R_TT sample, timed with their routed netlists and SPEFs at
-# the scenes of flows/signoff.toml with the R_TT/FF/SS samples and with the kit's libraries; the signed-off
-# paths judged in ngspice with their wires; the wire experiment of reference 004 on the pipeline
+# the scenes of spec/signoff.toml with the R_TT/FF/SS samples and with the kit's libraries; the signed-off
+# paths judged in ngspice with their wires; the wire experiment of RC corners ("Effect on One Path") on the pipeline
 signoff: $(BIN)/igra
 	$(BIN)/igra signoff --out work/signoff --report reports/signoff.md --jobs $(JOBS)
 

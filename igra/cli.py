@@ -377,7 +377,7 @@ def parser() -> argparse.ArgumentParser:
 
     g = sub.add_parser("signoff", help="the spec's designs through ORFS on Igra's TT library, timed at every scene "
                                        "with Igra's libraries and the kit's")
-    g.add_argument("--spec", default=str(signoff_spec.SPEC), help="the sign-off spec (default flows/signoff.toml)")
+    g.add_argument("--spec", default=str(signoff_spec.SPEC), help="the sign-off spec (default spec/signoff.toml)")
     g.add_argument("--designs", help="comma-separated designs of the spec (default: all)")
     g.add_argument("--libraries", default="samples/asap7_R_{corner}/igra_asap7_R_{corner}.lib",
                    help="Igra's merged library of each corner, {corner} standing for TT, FF, SS")

@@ -22,7 +22,8 @@ from .report import CHECK_FLOOR
 DELAYS = ("cell_rise", "cell_fall")
 TRANSITIONS = ("rise_transition", "fall_transition")
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
-SKY130_RATIOS = {"SS": 1.9, "FF": 0.66}   # reference document 000: sky130 and2_0 delay vs typical
+# Characterization and corners, "The Same Cell at Three Corners": sky130 and2_0 delay against typical
+SKY130_RATIOS = {"SS": 1.9, "FF": 0.66}
 
 Key = tuple[str, tuple, str]              # (cell, arc key, table name)
 
@@ -135,8 +136,8 @@ def write(path: Path, folders: list[Path]) -> Path:
               "corner): per table the median ratio over its grid, then the median over the tables of a kind "
               "(delay = cell_rise and cell_fall; constraints per timing_type, at grid points where the "
               f"reference is at least {CHECK_FLOOR:g} ps in size and of the same sign). The kit's ratio is the "
-              "same figure on its shipped tables of the same arcs; sky130's (reference document 000, and2_0) "
-              "for information.", "",
+              "same figure on its shipped tables of the same arcs; sky130's (Characterization and corners, "
+              "\"The Same Cell at Three Corners\", and2_0) for information.", "",
               "| flavour | corner | against | kind | tables | Igra | range | kit | sky130 |",
               "|---|---|---|---|---|---|---|---|---|"]
     for (flavour, corner), tables in runs.items():

@@ -1,4 +1,4 @@
-"""The sign-off spec (flows/signoff.toml): constraints per design, limits, derates and scenes.
+"""The sign-off spec (spec/signoff.toml): constraints per design, limits, derates and scenes.
 
 The SDC of each design is written from it; `sdc_differences` compares an SDC as a tool holds it (its
 own write_sdc) with the spec, so that a value lost or changed on the way is a failure, not a surprise.
@@ -14,7 +14,7 @@ import jinja2
 
 from ..verify import FLOWS
 
-SPEC = FLOWS / "signoff.toml"
+SPEC = FLOWS.parent / "spec" / "signoff.toml"
 CHECKS = ("setup", "hold")
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("igra.signoff", "templates"),
                                undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
@@ -29,7 +29,7 @@ class SpecError(ValueError):
 class Scene:
     name: str
     library: str             # the library corner: TT, FF or SS
-    rc_corner: str           # typical, RCworst, RCbest, ... (reference 004's names)
+    rc_corner: str           # typical, RCworst, RCbest, ... (RC corners, "The Four Corners")
     signs_off: tuple[str, ...]   # the checks this scene signs off (reference documents)
 
 
@@ -71,7 +71,7 @@ class Spec:
     rc_corners: dict[str, str]    # RC corner → the extraction rules that stand for it
     scenes: tuple[Scene, ...]
     designs: dict[str, Design]
-    wire_design: str                 # the design of the wire experiment (reference 004)
+    wire_design: str                 # the design of the wire experiment (RC corners, "Effect on One Path")
     wire_cases: tuple[WireCase, ...]
 
 

@@ -5,7 +5,7 @@
 capacitor is listed in the D_NET of each net it touches; read here it stands between this net's node
 and the other net's, and a deck grounds it on this net's side, as OpenSTA reads a SPEF (coupling
 factor 1). `scaled` writes the same SPEF with the capacitances and resistances of every net, or of
-chosen nets, multiplied: reference 004's wire cases, and planted faults.
+chosen nets, multiplied: the wire cases of RC corners ("Effect on One Path"), and planted faults.
 """
 from __future__ import annotations
 

@@ -199,7 +199,7 @@ def judge_gates(res: DesignSignoff) -> list[Gate]:
     gates = [Gate(res.design.name, f"the transistor-level judge within {100 * judge.BOUND:g} % of OpenSTA at every pin",
                   tuple(f"{j.scene} {j.check}: {f}" for j in res.judged for f in j.failures))]
     if res.wires:
-        gates.append(Gate(res.design.name, "the wire experiment goes the way reference 004 states, in ngspice too",
+        gates.append(Gate(res.design.name, "the wire experiment goes the way RC corners (\"Effect on One Path\") states, in ngspice too",
                           tuple(wires.direction(res.wires) + wires.confirmed_direction(res.confirmed))))
     return gates
 
@@ -361,12 +361,12 @@ def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
 
 
 def wire_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
-    """Reference 004's experiment: the slacks of each case, in both scopes, and how they go."""
+    """The experiment of RC corners ("Effect on One Path"): the slacks of each case, in both scopes, and how they go."""
     lines = []
     for res in (r for r in results if r.wires):
         setup, hold = (wires.signing_scene(spec, c) for c in ("setup", "hold"))
         first = res.wires[0]
-        lines += ["", f"## The wire experiment of reference 004 ({res.design.name})", "",
+        lines += ["", f"## The wire experiment of RC corners, \"Effect on One Path\" ({res.design.name})", "",
                   f"The routed {res.design.name}'s SPEF scaled by hand, timed with Igra's libraries: setup at "
                   f"{setup}, hold at {hold}. The paths: setup {first.setup.startpoint} → {first.setup.endpoint}, "
                   f"hold {first.hold.startpoint} → {first.hold.endpoint} (the worst of the typical case, timed "
@@ -388,8 +388,8 @@ def wire_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
             (d_slow, c_slow), (d_fast, c_fast) = wires.parts(slow.hold), wires.parts(fast.hold)
             moved = (f" From the slowest wires to the fastest, the hold path's data arrives {d_slow - d_fast:.3f} ps "
                      f"earlier and its capturing clock {c_slow - c_fast:.3f} ps earlier." if c_slow is not None else "")
-            lines += ["", ("As reference 004 states: setup slack smallest with the slowest wires, hold slack with "
-                           "the fastest." if not found else "Not as reference 004 states: " + "; ".join(found) + ".")
+            lines += ["", ("As RC corners (\"Effect on One Path\") states: setup slack smallest with the slowest wires, hold slack with "
+                           "the fastest." if not found else "Not as RC corners (\"Effect on One Path\") states: " + "; ".join(found) + ".")
                       + moved, ""]
             if scope == "data" and res.confirmed:
                 lines += ["In ngspice (the judge, each path with the slowest and the fastest wires), the data's arrival "

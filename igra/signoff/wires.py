@@ -1,4 +1,4 @@
-"""The wire experiment of reference 004 on a routed design: its SPEF scaled by hand in the spec's cases
+"""The wire experiment of RC corners ("Effect on One Path") on a routed design: its SPEF scaled by hand in the spec's cases
 (capacitance alone, or capacitance and resistance together, 20 % down or up), the setup slack at the scene
 that signs setup off and the hold slack at the one that signs hold off, each with Igra's libraries.
 
@@ -123,7 +123,7 @@ def fastest(cases) -> WireCase:
 
 
 def direction(rows: list[WireRow], scope: str = "data") -> list[str]:
-    """How the slacks of one scope depart from reference 004's direction, one line each (empty: as it
+    """How the slacks of one scope depart from the direction RC corners ("Effect on One Path") states, one line each (empty: as it
     states): setup slack smallest with the slowest wires and largest with the fastest; hold slack the
     other way round."""
     these = [r for r in rows if r.scope == scope]

@@ -1,6 +1,6 @@
 # Sign-off timing of one routed design: its netlist and SPEF at every scene of the sign-off spec, each
 # scene with its own libraries and RC corner; setup and hold reported at every scene all the same.
-# Written by igra.signoff.sta from flows/signoff.toml; lines starting with igra- are read back by Igra.
+# Written by igra.signoff.sta from spec/signoff.toml; lines starting with igra- are read back by Igra.
 {% for lib in libraries %}
 read_liberty {{ lib }}
 {% endfor %}

@@ -1,4 +1,4 @@
-// The counter (flows/counter.v) as ORFS routed it on Igra's R_TT library (igra signoff, flows/signoff.toml): 6_final.v
+// The counter (flows/counter.v) as ORFS routed it on Igra's R_TT library (igra signoff, spec/signoff.toml): 6_final.v
 module counter (clk,
     en,
     rst,

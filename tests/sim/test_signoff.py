@@ -76,7 +76,7 @@ def test_an_sdc_value_changed_on_the_way_is_caught(signoff, tmp_path):
 
 
 def test_the_periods_leave_the_kits_slow_libraries_five_percent_of_the_period(signoff):
-    # the spec's own premise for its periods (flows/signoff.toml)
+    # the spec's own premise for its periods (spec/signoff.toml)
     spec, _, results, _ = signoff
     for res in results:
         slack = res.kit.worst[("SS", "setup")].slack

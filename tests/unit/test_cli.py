@@ -73,7 +73,7 @@ def test_corrupt_cache_is_a_clear_error(tmp_path):
 def test_signoff_names_an_unknown_design_and_a_broken_spec(tmp_path):
     r = igra("signoff", "--designs", "gcd", "--out", str(tmp_path))
     assert r.returncode == 2 and "no design gcd in" in r.stderr and "counter, pipeline" in r.stderr
-    spec = Path(__file__).parents[2] / "flows" / "signoff.toml"
+    spec = Path(__file__).parents[2] / "spec" / "signoff.toml"
     broken = tmp_path / "signoff.toml"
     broken.write_text(spec.read_text().replace('rc_corner = "RCworst"', 'rc_corner = "Cworst"'))
     r = igra("signoff", "--spec", str(broken), "--out", str(tmp_path))

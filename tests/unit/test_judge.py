@@ -250,7 +250,7 @@ def test_the_slowest_and_fastest_wires_are_c_and_r_high_and_low():
     assert wires.slowest(CASES_OF_SPEC).name == "C and R high" and wires.fastest(CASES_OF_SPEC).name == "C and R low"
 
 
-# the cases in the spec's order: C low, C and R low, typical, C high, C and R high (reference 004's table)
+# the cases in the spec's order: C low, C and R low, typical, C high, C and R high (the table of RC corners, "Effect on One Path")
 AS_STATED = ([1.3938, 1.3969, 1.3822, 1.3705, 1.3660], [0.4976, 0.4955, 0.5129, 0.5283, 0.5310])
 
 

@@ -22,7 +22,7 @@ SPEC = signoff_spec.load()
 REFERENCE_PAIRS = {"setup": ("SS", {"RCworst", "Cworst"}), "hold": ("FF", {"RCbest", "Cbest"})}
 
 
-# Reference 004, "Effect on One Path": the wires scaled by hand in five cases, (case, C factor, R factor) in
+# RC corners, "Effect on One Path": the wires scaled by hand in five cases, (case, C factor, R factor) in
 # its table's order.
 REFERENCE_WIRE_CASES = [("C low", 0.8, 1.0), ("C and R low", 0.8, 0.8), ("typical", 1.0, 1.0), ("C high", 1.2, 1.0),
                         ("C and R high", 1.2, 1.2)]

@@ -51,7 +51,7 @@ points: value + δ passes under every condition (and, for an asynchronous pin, e
 release), value − δ fails under one (δ = max(2 ps, 5 %)), by the criterion the Liberty header states;
 the independent threshold by bisection. A group without `when` must hold the worst of its conditional
 tables. `--points N` entries per kind with a fixed seed; exit 1 on any inconsistency.
-`signoff` reads the sign-off spec `flows/signoff.toml` (constraints per design, limits, derates, the
+`signoff` reads the sign-off spec `spec/signoff.toml` (constraints per design, limits, derates, the
 scenes with their library corner and RC corner), writes each design's SDC and ORFS config from it, runs
 the ORFS asap7 flow on Igra's TT library (`LIB_FILES`; cells without a LEF macro left out), then times the
 routed netlist and SPEF with `define_scene` per scene, once with Igra's TT/FF/SS libraries and once with
@@ -59,7 +59,7 @@ the kit's, and prints the verdicts side by side with the stages of every worst p
 gate fails: a generic cell after synthesis, a Liberty warning in a flow log, a DRC violation, a driver
 left unannotated by the SPEF, an OpenSTA warning, a limit violated, a constraint or scene that differs
 from the spec, a check the spec requires below its bound, a judged path off OpenSTA by more than 10 %, a
-wire experiment that does not go the way reference 004 states.
+wire experiment that does not go the way RC corners ("Effect on One Path") states.
 The transistor-level judge (igra/signoff/judge.py) simulates the worst path of each check at the scene that
 signs it off (setup at SS, hold at FF), and of every check whose verdict differs between Igra's libraries
 and the kit's, in ngspice: the cells of the path and of every load on its nets from the kit's extracted
@@ -69,7 +69,7 @@ stage's edge (from the cells' recognised functions), the latest arrival kept for
 for hold. Each pin's arrival is set beside OpenSTA's with Igra's libraries and with the kit's (bound 10 %),
 the check at the capturing register is measured by `verify`'s independent experiment at the simulated
 slews, and the slack that follows decides any verdict on which the libraries differ. The wire experiment
-of reference 004 scales the SPEF of the spec's design in five cases (C or C and R, 20 % down or up) and
+of RC corners ("Effect on One Path") scales the SPEF of the spec's design in five cases (C or C and R, 20 % down or up) and
 times the setup slack at SS and the hold slack at FF of each.
 `characterize` writes `DIR/<CELL>.lib`, `DIR/report.md` and `DIR/report.json` (per table: transients,
 grid, median and max error against the shipped table; constraint search runs per point). Measured
@@ -115,7 +115,8 @@ igra/corners.py          corners and flavours from written libraries: errors aga
 igra/signoff/            the sign-off spec and the SDC written from it, the ORFS flow and its gates, the
                          OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's, the SPEF
                          reader, the transistor-level judge of routed paths, the wire experiment
-flows/                   Verilog and SDC of the designs the checks time; signoff.toml, the sign-off spec
+flows/                   Verilog and SDC of the designs the checks time
+spec/                    the specification: signoff.toml (sign-off settings), bounds.toml (every bound Igra holds)
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
 tests/cases/             test inputs Igra's project wrote (altered netlists: tests/cases/make_faults.py)

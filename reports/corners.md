@@ -16,7 +16,7 @@ Error against the kit's shipped library of the same flavour and corner, extracte
 | SL | FF | 2.7 % | 2.1 % | 0.8 % | 1.3 % | – | – | – | – | – | – | – | – | – | – | – |
 | SL | SS | 5.1 % | 5.0 % | 2.3 % | 3.8 % | – | – | – | – | – | – | – | – | – | – | – |
 
-Each run against its reference (a corner against TT of its flavour, a flavour against R at its corner): per table the median ratio over its grid, then the median over the tables of a kind (delay = cell_rise and cell_fall; constraints per timing_type, at grid points where the reference is at least 5 ps in size and of the same sign). The kit's ratio is the same figure on its shipped tables of the same arcs; sky130's (reference document 000, and2_0) for information.
+Each run against its reference (a corner against TT of its flavour, a flavour against R at its corner): per table the median ratio over its grid, then the median over the tables of a kind (delay = cell_rise and cell_fall; constraints per timing_type, at grid points where the reference is at least 5 ps in size and of the same sign). The kit's ratio is the same figure on its shipped tables of the same arcs; sky130's (Characterization and corners, "The Same Cell at Three Corners", and2_0) for information.
 
 | flavour | corner | against | kind | tables | Igra | range | kit | sky130 |
 |---|---|---|---|---|---|---|---|---|

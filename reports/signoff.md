@@ -42,7 +42,7 @@ Verdicts that differ between Igra's libraries and the kit's: none.
 | pipeline | limits met (max slew, max capacitance, min pulse width) | passed |
 | pipeline | checks the spec requires are met | passed |
 | pipeline | the transistor-level judge within 10 % of OpenSTA at every pin | passed |
-| pipeline | the wire experiment goes the way reference 004 states, in ngspice too | passed |
+| pipeline | the wire experiment goes the way RC corners ("Effect on One Path") states, in ngspice too | passed |
 
 ## The transistor-level judge
 
@@ -325,7 +325,7 @@ Each worst path of Igra's timing, stage by stage (a pin's delay is the net to it
 - counter FF hold: library hold time: Igra 9.0 ps, kit 11.2 ps (-2.2 ps, 20 % of max(|kit|, 5 ps)); the independent experiment 8.5 ps: Igra is nearer (0.5 against 2.7 ps)
 - pipeline FF hold: library removal time: Igra 17.9 ps, kit 20.4 ps (-2.5 ps, 12 % of max(|kit|, 5 ps)); the independent experiment 17.9 ps: Igra is nearer (0.0 against 2.5 ps)
 
-## The wire experiment of reference 004 (pipeline)
+## The wire experiment of RC corners, "Effect on One Path" (pipeline)
 
 The routed pipeline's SPEF scaled by hand, timed with Igra's libraries: setup at SS, hold at FF. The paths: setup l5 → y, hold rst_n → r1 (the worst of the typical case, timed again in each case).
 
@@ -339,7 +339,7 @@ Scaled: the data nets of the worst setup and hold paths.
 | C high | +20 % | +0 % | 18.555 | 22.394 | 90.822 | 45.498 | 18.555 | 22.394 |
 | C and R high | +20 % | +20 % | 18.478 | 22.429 | 90.861 | 45.498 | 18.478 | 22.429 |
 
-As reference 004 states: setup slack smallest with the slowest wires, hold slack with the fastest. From the slowest wires to the fastest, the hold path's data arrives 0.284 ps earlier and its capturing clock 0.000 ps earlier.
+As RC corners ("Effect on One Path") states: setup slack smallest with the slowest wires, hold slack with the fastest. From the slowest wires to the fastest, the hold path's data arrives 0.284 ps earlier and its capturing clock 0.000 ps earlier.
 
 In ngspice (the judge, each path with the slowest and the fastest wires), the data's arrival at the endpoint since the path's origin, OpenSTA's beside it: setup path with C and R high 201.332 ps (OpenSTA 211.522 ps); setup path with C and R low 198.943 ps (OpenSTA 209.370 ps); hold path with C and R high 29.857 ps (OpenSTA 30.861 ps); hold path with C and R low 29.577 ps (OpenSTA 30.577 ps). Later with the slower wires on both paths, as in OpenSTA.
 
@@ -353,7 +353,7 @@ Scaled: every net.
 | C high | +20 % | +0 % | 17.612 | 22.105 | 90.822 | 45.748 | 17.612 | 22.105 |
 | C and R high | +20 % | +20 % | 17.474 | 22.053 | 90.861 | 45.830 | 17.474 | 22.053 |
 
-Not as reference 004 states: hold slack is smallest with C and R high (22.053 ps), not with C and R low (22.573 ps); hold slack is largest with C and R low (22.573 ps), not with C and R high (22.053 ps). From the slowest wires to the fastest, the hold path's data arrives 0.284 ps earlier and its capturing clock 0.659 ps earlier.
+Not as RC corners ("Effect on One Path") states: hold slack is smallest with C and R high (22.053 ps), not with C and R low (22.573 ps); hold slack is largest with C and R low (22.573 ps), not with C and R high (22.053 ps). From the slowest wires to the fastest, the hold path's data arrives 0.284 ps earlier and its capturing clock 0.659 ps earlier.
 
 
 ## The flow's logs
