@@ -13,15 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
+from .bounds import bound
 from .liberty import compare
 from .liberty.cell import arc_label
 
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CHECK_FLOOR = 5.0    # library time units (ps): constraint errors are relative to max(|shipped|, 5 ps)
+CHECK_FLOOR = bound("constraint_floor").value   # ps: constraint errors are relative to max(|shipped|, this)
 BINS = (0.0, 0.02, 0.05, 0.10, 0.20, 0.50, np.inf)
-MEDIAN_BOUND = 0.10        # median error per delay table kind and per input capacitance (extracted netlists)
-CHECK_MEDIAN_BOUND = 0.25  # median error per constraint timing_type (issue 5), or listed in reports/unmet.md
-OFFGRID_BOUND = 0.05       # every off-grid delay and transition against the direct ngspice run
+OFFGRID_BOUND = bound("offgrid").value   # every off-grid delay and transition against the direct ngspice run
 
 
 def _pin_attributes(group, pin: str) -> dict:

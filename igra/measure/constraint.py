@@ -44,10 +44,11 @@ from . import settled
 from .followed import FOLLOWED
 from .meas import Delay, Extreme, Level
 from .settled import REST
+from ..bounds import bound
 
-BOUND = 0.10            # push-out allowed over the relaxed delay (chosen on DFFHQNx1: see the report)
-FINAL = 0.10            # of VDD: how close to the expected rail a passing run ends
-RESOLUTION = 0.1e-12    # s: the search stops when the boundary is bracketed this tightly
+BOUND = bound("constraint_criterion.push_out").value    # push-out allowed over the relaxed delay
+FINAL = bound("constraint_criterion.final").value       # of VDD: how close to the expected rail a passing run ends
+RESOLUTION = bound("constraint_criterion.resolution").value * 1e-12   # s: the search brackets this tightly
 SPAN = 600e-12          # s: |τ| searched up to this; τ = SPAN is the relaxed run
 FIRST_STEP = 10e-12     # s: first step outward while bracketing, with no neighbour to start from
 NEAR_STEP = 1e-12       # s: the same, starting from a neighbouring grid point's answer
@@ -540,7 +541,7 @@ class TableTask:
         return known[(start, key)]
 
 
-SAME_STATE = 1e-3    # V: two settled starts closer than this on every node are one
+SAME_STATE = bound("run.same_state").value    # V: two settled starts closer than this on every node are one
 
 
 def _same(a: tuple[tuple[str, float], ...], b: tuple[tuple[str, float], ...]) -> bool:

@@ -16,8 +16,9 @@ from ..simulate import LevelCheck, Simulator
 from ..stimulus import Pace, Walk, schedule
 from .followed import FOLLOWED, checks_for
 from .meas import Delay, Level, Transition
+from ..bounds import bound
 
-SETTLED = 0.02      # of VDD: an output must be this close to its rail before a measured edge
+SETTLED = bound("run.settled").value   # of VDD: an output must be this close to its rail before a measured edge
 
 
 @dataclass(frozen=True)

@@ -5,8 +5,9 @@ from __future__ import annotations
 from ..simulate import LevelCheck
 from ..stimulus import Timed, Walk
 from .meas import Level
+from ..bounds import bound
 
-FOLLOWED = 0.10     # of VDD: after a step, this close to the level the plan predicts
+FOLLOWED = bound("run.followed").value   # of VDD: after a step, this close to the level the plan predicts
 
 
 def checks_for(w: Walk, timed: Timed, vdd: float, prefix: str = "v") -> tuple[list, list[LevelCheck]]:

@@ -46,16 +46,17 @@ from ..waveform import Edge, InputShape
 from . import spef
 from .spec import Design
 from .sta import TimedPath
+from ..bounds import bound
 
-BOUND = 0.10          # a pin's arrival within 10 % of OpenSTA's (the mission's figure for timed paths)
-FLOOR = 1.0           # library time units: a delay is judged relative to at least this
+BOUND = bound("timed_path").value     # a pin's arrival against OpenSTA's
+FLOOR = bound("delay_floor").value     # ps: a delay is judged relative to at least this
 START = 200e-12       # s of settling after power-up before the first clock edge
 RAMP = 20e-12         # s: the supplies, ties and sources rise from 0 V to their first level
 PRE_CYCLES = 1.5      # clock periods before the launching edge (one loads the launching register)
 TAIL_SHARE = 0.5      # simulated past the latest arrival OpenSTA gives: this share of the path ...
 TAIL = 50e-12         # ... plus this (s)
 STEP = 1e-12          # s: the transient's largest step
-FINAL = 0.10          # of VDD: how near its old level a pin must be before its edge
+FINAL = bound("run.path_start").value   # of VDD: how near its old level a pin must be before its edge
 MAX_RUNS = 64         # sensitisations of one path, at most
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import jinja2
 
 from ..verify import FLOWS
+from ..bounds import bound
 
 SPEC = FLOWS.parent / "spec" / "signoff.toml"
 CHECKS = ("setup", "hold")
@@ -157,7 +158,7 @@ def read_sdc(text: str) -> HeldSdc:
                     if (m := re.match(r"set_timing_derate\s+-(early|late)\s+([\d.]+)$", l))})
 
 
-RESOLUTION = 1e-4   # write_sdc prints four decimals
+RESOLUTION = bound("sdc_resolution").value   # write_sdc prints four decimals
 
 
 def sdc_differences(spec: Spec, design: Design, held: HeldSdc, ports: dict[str, str], who: str) -> list[str]:

@@ -16,9 +16,10 @@ from ..report import CHECK_FLOOR   # a library check time relative to at least t
 from ..simulate import Setup
 from . import judge, orfs, spef, sta, wires
 from .spec import CHECKS, Design, Spec, sdc_differences, read_sdc
+from ..bounds import bound
 
-STAGE_BOUND = 0.10   # a stage's delay within 10 % of the kit's on the same stage, or listed
-DELAY_FLOOR = 1.0    # ps: relative to at least this (a wire-only stage is a fraction of a ps)
+STAGE_BOUND = bound("stage_vs_kit").value   # a stage's delay against the kit's on the same stage
+DELAY_FLOOR = bound("delay_floor").value     # ps: relative to at least this
 
 
 @dataclass(frozen=True)

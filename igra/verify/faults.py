@@ -16,8 +16,9 @@ import numpy as np
 from ..arcs import TimingType
 from ..liberty import compare, shipped
 from ..liberty.conventions import _scale
+from ..bounds import bound
 
-TOLERANCE = 0.10    # relative, per grid point, against Igra's own model of the unaltered netlist
+TOLERANCE = bound("fault").value   # relative, per grid point, against Igra's own model of the unaltered netlist
 
 
 @dataclass(frozen=True)

@@ -13,6 +13,7 @@ from pathlib import Path
 import jinja2
 
 from . import FLOWS, ToolError, complaints, run_sta
+from ..bounds import bound
 
 YOSYS_DIR = resources.files("igra") / "yosys"
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "yosys"), undefined=jinja2.StrictUndefined)
@@ -113,7 +114,7 @@ def yosys_map(lib: Path, out: Path) -> YosysRun:
 # OpenSTA writes each SDF timing check as a (min::max) pair from the early and late slews and takes the
 # late value for a hold check when it reads the file back, so a hold slack may move by a fraction of a
 # picosecond (0.7 ps on the CI library); delays and setup checks come back exactly.
-SDF_AGREEMENT = 1.0   # ps
+SDF_AGREEMENT = bound("sdf_agreement").value   # ps
 
 
 def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:

@@ -44,17 +44,18 @@ from ..spice import SpiceError
 from . import run_tcl
 from .cell import Cell, _text, expression, names, read_cell
 from .experiment import Bench, Edge, Header, Run, header, measure, numbers
+from ..bounds import bound
 
-DELAY_TOLERANCE = 0.05    # relative: a direct run against OpenSTA's interpolated delay or transition
-CAP_TOLERANCE = 0.10      # relative: measured capacitance against the library's
-DELTA_FLOOR = 2.0         # library time units (ps): the smallest δ of the ±δ verdict
-DELTA_SHARE = 0.05        # of |value|
-FINAL = 0.10              # of VDD
-SETTLED = 0.02            # of VDD: how close to its rail the output is before the measured edges
-BOUND = 0.10              # push-out over the relaxed delay that still passes
+DELAY_TOLERANCE = bound("offgrid").value                 # a direct run against OpenSTA's interpolation
+CAP_TOLERANCE = bound("independent.capacitance").value   # measured capacitance against the library's
+DELTA_FLOOR = bound("independent.delta_floor").value     # ps: the smallest δ of the ±δ verdict
+DELTA_SHARE = bound("independent.delta_share").value     # of |value|
+FINAL = bound("constraint_criterion.final").value        # of VDD
+SETTLED = bound("run.settled").value                     # of VDD: the output near its rail before the edges
+BOUND = bound("constraint_criterion.push_out").value     # push-out over the relaxed delay that still passes
 HALVINGS = 5              # bisection steps for the independent threshold
 OUTWARD = 6               # doubling steps outward when the threshold lies beyond ±δ
-WORST_TOLERANCE = 1e-4    # relative: a group without `when` against the largest conditional table
+WORST_TOLERANCE = bound("independent.worst_of_conditions").value   # a group without `when` against the largest
 SEED = 20261216
 
 START = 300e-12           # s: power-up before the first edge

@@ -23,6 +23,7 @@ from ..spice import NgSpice
 from ..signoff.sta import parse_path
 from ..waveform import Edge
 from . import FLOWS, run_sta
+from ..bounds import bound
 
 
 SEED = 7      # the inputs' pseudo-random sequence is fixed, so the check is repeatable
@@ -153,7 +154,7 @@ def check(ch, libs: list[Path], verilog: Path = FLOWS / "pipeline.v", sdc_path: 
     raise RuntimeError(f"no clock cycle switched the whole path {[p.pin for p in path]}")
 
 
-BOUND = 0.10   # the path check passes when every stage's arrival agrees within this
+BOUND = bound("timed_path").value   # the path check passes when every stage's arrival agrees within this
 
 
 def worst_error(rows: list[dict]) -> float:
