@@ -37,15 +37,16 @@ def _env_dir(var: str, sub: str) -> Path:
     return path
 
 
-def _kit_extra() -> Path | None:
-    """$IGRA_KIT_EXTRA, else the team's shared kit-extra beside the repository, else the repository's
-    own copy of it (tests/fixtures/kit-extra, same files, so a fresh clone is complete)."""
-    if os.environ.get("IGRA_KIT_EXTRA"):
-        return Path(os.environ["IGRA_KIT_EXTRA"])
-    for folder in (REPO.parent / "shared" / "kit-extra", REPO / "tests" / "fixtures" / "kit-extra"):
-        if folder.is_dir():
-            return folder
-    return None
+def _kit_extra() -> Path:
+    """$IGRA_KIT_EXTRA if set, else the repository's own copy (tests/fixtures/kit-extra); never a folder
+    elsewhere. A set variable that names no folder is an error."""
+    value = os.environ.get("IGRA_KIT_EXTRA")
+    if not value:
+        return REPO / "tests" / "fixtures" / "kit-extra"
+    if not Path(value).is_dir():
+        raise KitError(f"$IGRA_KIT_EXTRA={value} is not a folder: it should hold the kit-extra netlists "
+                       f"(ASYNC_DFFHx1); unset it to use the repository's tests/fixtures/kit-extra")
+    return Path(value)
 
 
 def cell_suffix(flavour: str) -> str:
@@ -107,6 +108,13 @@ class Kit:
         if not found:
             raise KitError(f"no shipped {family} Liberty for {self.flavour}/{self.corner} in {folder}")
         return found[-1]
+
+    def extra_liberty(self) -> list[Path]:
+        """The kit-extra's reference Liberty files of this flavour and corner (VT name and corner in the
+        file name), so that a cell is compared only with a reference of its own flavour and corner."""
+        if self.extra is None:
+            return []
+        return sorted(self.extra.glob(f"asap7sc7p5t_*_{VT_NAME[self.flavour]}_{self.corner}_nldm_*.lib"))
 
     @property
     def lef(self) -> Path:

@@ -26,41 +26,61 @@ def test_missing_kit_names_the_variable(tmp_path):
     assert r.returncode == 2 and "$PDK_ROOT is not set" in r.stderr
 
 
-def _fake_kit(tmp_path: Path, kit) -> tuple[Path, Path]:
-    """A copy of the kit's layout with links to the real files, to break one piece at a time."""
-    pdk, flow = tmp_path / "pdk", tmp_path / "flow"
-    shutil.copytree(kit.pdk / "models", pdk / "asap7" / "models", symlinks=True)
-    (pdk / "asap7" / "netlist").mkdir(parents=True)
+def test_pdk_root_at_nokit_names_the_folder(tmp_path):
+    nokit = tmp_path / "nokit"
+    nokit.mkdir()
+    r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
+             env={"PDK_ROOT": str(nokit)})
+    assert r.returncode == 2
+    assert f"igra: error: $PDK_ROOT={nokit} has no asap7/ (looked for {nokit / 'asap7'})" in r.stderr
+
+
+def test_flow_home_at_nokit_names_the_folder(tmp_path):
+    nokit = tmp_path / "nokit"
+    nokit.mkdir()
+    r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
+             env={"FLOW_HOME": str(nokit)})
+    assert r.returncode == 2
+    assert (f"igra: error: $FLOW_HOME={nokit} has no platforms/asap7/ (looked for {nokit / 'platforms' / 'asap7'})"
+            in r.stderr)
+
+
+def _nokit(tmp_path: Path, kit) -> Path:
+    """A folder `nokit` to be both PDK_ROOT and FLOW_HOME: the kit's layout (asap7/ and platforms/asap7/)
+    with links to the real files, to break one piece at a time."""
+    nokit = tmp_path / "nokit"
+    shutil.copytree(kit.pdk / "models", nokit / "asap7" / "models", symlinks=True)
+    (nokit / "asap7" / "netlist").mkdir(parents=True)
     for f in kit.netlist.parent.glob("asap7sc7p5t_28_R.*"):
-        (pdk / "asap7" / "netlist" / f.name).symlink_to(f)
-    nldm = flow / "platforms" / "asap7" / "lib" / "NLDM"
+        (nokit / "asap7" / "netlist" / f.name).symlink_to(f)
+    nldm = nokit / "platforms" / "asap7" / "lib" / "NLDM"
     nldm.mkdir(parents=True)
-    (flow / "platforms" / "asap7" / "lef").mkdir()
-    (flow / "platforms" / "asap7" / "lef" / kit.lef.name).symlink_to(kit.lef)
+    (nokit / "platforms" / "asap7" / "lef").mkdir()
+    (nokit / "platforms" / "asap7" / "lef" / kit.lef.name).symlink_to(kit.lef)
     (nldm / kit.shipped_liberty("SEQ").name).symlink_to(kit.shipped_liberty("SEQ"))
-    return pdk, flow
+    return nokit
 
 
 def test_unreadable_netlist(tmp_path, kit):
-    pdk, flow = _fake_kit(tmp_path, kit)
-    sp = pdk / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    nokit = _nokit(tmp_path, kit)
+    sp = nokit / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
     sp.unlink()
     sp.write_bytes(b"\xff\xfe not a netlist")
     r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
-             env={"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
-    assert r.returncode == 2 and "cannot read netlist" in r.stderr and "asap7sc7p5t_28_R.sp" in r.stderr
+             env={"PDK_ROOT": str(nokit), "FLOW_HOME": str(nokit)})
+    assert r.returncode == 2 and f"igra: error: cannot read netlist {sp}: " in r.stderr
 
 
 def test_grid_that_cannot_be_read(tmp_path, kit):
-    pdk, flow = _fake_kit(tmp_path, kit)
-    lib = flow / "platforms" / "asap7" / "lib" / "NLDM" / kit.shipped_liberty("SEQ").name
+    nokit = _nokit(tmp_path, kit)
+    lib = nokit / "platforms" / "asap7" / "lib" / "NLDM" / kit.shipped_liberty("SEQ").name
     text = lib.read_text().replace("lu_table_template (delay_template_7x7)", "lu_table_template (other_7x7)")
     text = text.replace("variable_2 : total_output_net_capacitance;", "variable_2 : related_pin_transition;")
     lib.unlink()
     lib.write_text(text)
     r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
-             env={"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
-    assert r.returncode == 2 and "cannot read the table grid" in r.stderr
+             env={"PDK_ROOT": str(nokit), "FLOW_HOME": str(nokit)})
+    assert r.returncode == 2 and f"igra: error: cannot read the table grid: {lib} has no lu_table_template" in r.stderr
 
 
 def test_corrupt_cache_is_a_clear_error(tmp_path):

@@ -14,10 +14,17 @@ make demo    # creates .venv, installs Igra, characterises DFFHQNx1 (ASAP7, R fl
 make test    # runs the tests (ngspice, OpenSTA, Yosys and the ORFS flow through layout; nothing is skipped)
 ```
 
-Needs: Python 3.11, ngspice 45 as `/usr/local/lib/libngspice.so` (or `$IGRA_LIBNGSPICE`), OpenSTA
-(`sta`) and Yosys on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` (with openroad and klayout on PATH,
-and Debian's `time`, which `.ci/run` installs), ImageMagick for `igra explain`'s pictures, and the kit:
-`$PDK_ROOT/asap7` (netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF). The venv receives
+Needs: Python 3.11 or newer with its venv module, make, ngspice 45 (`ngspice`, and the library Igra
+loads, `/usr/local/lib/libngspice.so` or `$IGRA_LIBNGSPICE`), OpenSTA 3 (`sta`) and Yosys on PATH,
+OpenROAD-flow-scripts in `$FLOW_HOME` with openroad, klayout and Debian's `time` (`/usr/bin/time`), and the
+kit: `$PDK_ROOT/asap7` (netlists, BSIM-CMG models) and `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF);
+ASYNC_DFFHx1, absent from the kit's release 28, is read from `$IGRA_KIT_EXTRA` or the repository's
+`tests/fixtures/kit-extra`. ImageMagick is needed only for the pictures of `igra explain` and
+`igra report --plots`, which no test draws. `.ci/run` prints the version of each before the tests,
+installs with apt (after `apt-get update`) the Debian packages among them that are missing (make,
+python3, python3-venv, time, klayout) and stops with one line naming any other that is missing and what
+provides it: ngspice, OpenSTA, Yosys and OpenROAD are builds from source in /usr/local, never replaced by
+Debian's packages. The venv receives
 exactly the packages Igra imports — numpy, scipy, networkx, jinja2, pytest, liberty-parser, dask,
 distributed — all served by PyPI under these names; Igra itself is put on the venv's path (no build
 step, no build tool fetched). `IGRA_JOBS` sets the number of workers the tests use.
