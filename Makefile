@@ -32,7 +32,7 @@ samples: $(addprefix sample-,$(SAMPLE_CORNERS))
 
 sample-%: $(BIN)/igra
 	$(BIN)/igra characterize --cells $(SEQ8),$(COMB) --corner $* --out samples/asap7_R_$* \
-	  --report reports/asap7_R_$*.md --offgrid 20 --jobs $(JOBS)
+	  --report reports/asap7_R_$*.md --offgrid 20 --outlier-points 3 --jobs $(JOBS)
 	$(BIN)/igra merge $$(ls samples/asap7_R_$*/*.lib | grep -v /igra_asap7_R_) \
 	  --out samples/asap7_R_$*/igra_asap7_R_$*.lib
 

@@ -23,7 +23,7 @@ from .liberty.conventions import Conventions, read_conventions
 from .liberty.model import Table
 from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
-from .measure.constraint import BOUND, RESOLUTION, TableTask, histories, scenario
+from .measure.constraint import BOUND, FINAL, RESOLUTION, TableTask, histories, scenario
 from .measure.delay import delay_task, read_events
 from .pool import Workers, run_tasks
 from .confirm import confirmation_task, evidence
@@ -92,7 +92,8 @@ def locate(kit: Kit, cell: str) -> tuple[Path, str]:
 
 
 def shipped_liberty(kit: Kit, subckt: str) -> Path | None:
-    """The shipped Liberty that holds this cell (kit-extra's reference for cells not in release 28)."""
+    """The shipped Liberty that holds this cell (kit-extra's reference, of the same flavour and corner, for
+    cells not in release 28)."""
     for family in LIBERTY_FAMILIES:
         try:
             path = kit.shipped_liberty(family)
@@ -100,10 +101,9 @@ def shipped_liberty(kit: Kit, subckt: str) -> Path | None:
             continue
         if subckt in shipped.cell_names(path):
             return path
-    if kit.extra is not None:
-        for path in sorted(kit.extra.glob("*.lib")):
-            if subckt in shipped.cell_names(path):
-                return path
+    for path in kit.extra_liberty():
+        if subckt in shipped.cell_names(path):
+            return path
     return None
 
 
@@ -348,15 +348,24 @@ class Characterizer:
         self.seconds = time.monotonic() - start
         return results
 
-    def write(self, results: list[CellResult]) -> list[Path]:
+    def write(self, results: list[CellResult], out: Path | None = None) -> list[Path]:
+        """One Liberty file per cell, in `out` (default: the run's output folder)."""
         paths = []
         for res in results:
             rec = res.recognised
             cell = build_cell(rec, self.conventions, res.tables, pin_attributes=self.pin_attributes(res),
                               area=self.kit.area(rec.cell))
-            paths.append(write_library(self.opts.out / f"{res.name}.lib", f"{self.library_name}_{res.name}",
-                                       self.conventions, [cell], self.header_comment()))
+            paths.append(write_library(Path(out or self.opts.out) / f"{res.name}.lib", f"{self.library_name}_{res.name}",
+                                       self.written_conventions, [cell], self.header_comment()))
         return paths
+
+    @property
+    def written_conventions(self) -> Conventions:
+        """The kit's conventions with the one header default Igra knows: the largest transition it
+        characterised (default_max_transition); no default leakage, fanout load or output pin
+        capacitance is stated, since Igra measures none of them."""
+        largest = max(self.template.indices[0])
+        return replace(self.conventions, defaults=self.conventions.defaults + (("default_max_transition", f"{largest:g}"),))
 
     def pin_attributes(self, res: CellResult) -> dict[str, list]:
         """Measured capacitances of inputs; the characterised range of slews and loads as limits."""
@@ -380,14 +389,18 @@ class Characterizer:
                 f"Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, {k.model_card.name}); "
                 "none is copied from a shipped library.",
                 f"Inputs driven with the {self.shape.describe()}.",
-                f"Units, trip points, table templates, PVT and driver waveform follow {self.conventions.source.name}.",
+                f"Units, trip points, table templates, driver waveform and the corner's conditions (process, voltage, "
+                f"temperature) are the kit's, as {self.conventions.source.name} states them; each cell's area is the "
+                f"kit's LEF's ({k.lef.name}). default_max_transition is the largest transition Igra characterised; "
+                "no default leakage, fanout load or output pin capacitance is stated: Igra measures none of them.",
                 "A timing group without `when` over several conditions holds the worst of the conditional tables; "
                 "a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.",
                 "Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between "
-                "the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, "
-                f"where it switches, its delay is at most {100 * BOUND:g} % above the delay with that time relaxed "
-                "(where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. "
-                "A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. "
+                f"the two edges for which the output ends within {100 * FINAL:g} % of VDD of the rail the cell must "
+                f"reach and, where it switches, its delay is at most {100 * BOUND:g} % above the delay with that time "
+                f"relaxed (where it must not switch, it never strays more than {100 * FINAL:g} % of VDD from its rail); "
+                f"a metastable run fails. A pulse (min_pulse_width) must also reach within {100 * FINAL:g} % of VDD of "
+                "its rail at the pin. "
                 f"Found by search to {RESOLUTION * 1e12:g} ps. "
                 "A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. "
                 "A check that releases an asynchronous pin holds the worst over every history before the release "

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import corners, netlist, report
+from . import corners, gate, netlist, report
 from .cache import Cache, CacheError
 from .characterize import Characterizer, Options, shipped_liberty
 from .confirm import both_asserted_levels, confirm
@@ -63,10 +63,7 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
     ch = Characterizer(opts)
     start = time.monotonic()
     results = ch.run()
-    paths = ch.write(results)
-    points = offgrid.check(ch, results, dict(zip([r.name for r in results], paths)), args.offgrid) \
-        if args.offgrid else []
-    rows = report.table_rows(results)
+    gated = gate.write_gated(ch, results, args.offgrid, args.outlier_points)
     stats = ch.stats
     context = {"kit": f"ASAP7 {ch.kit.flavour} flavour, {ch.kit.corner} corner, {ch.kit.netlist_kind} netlist "
                       f"({ch.kit.netlist.name})",
@@ -81,11 +78,14 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
                "wall time (s)": round(time.monotonic() - start, 1), "jobs": args.jobs,
                "stage wall times (s)": ", ".join(f"{k} {v:.1f}" for k, v in ch.stages.items()),
                "constraint criterion": ch.header_comment()[-1]}
-    report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, rows,
-                 {r.name: [e.sentence() for e in r.evidence] for r in results}, report.offgrid_rows(points))
-    for p in paths:
+    report.write(md, md.with_suffix(".json"), f"Igra characterisation, {ch.kit.tag}", context, gated.rows,
+                 {r.name: [e.sentence() for e in r.evidence] for r in results}, report.offgrid_rows(gated.points),
+                 gated)
+    for p in gated.paths:
         print(p)
     print(md)
+    for m in gated.misses:
+        print(f"{ch.kit.tag}: left out {m.model} ({m.netlist}; {m.measured}; {m.bound.name})", file=sys.stderr)
     total = stats.simulated + stats.cached
     print(f"{ch.kit.tag}: {stats.simulated} transients simulated, {stats.cached} of {total} from cache "
           f"({100 * stats.cached / max(total, 1):.0f} % hits)", file=sys.stderr)
@@ -315,6 +315,9 @@ def parser() -> argparse.ArgumentParser:
                    help="delay tables and capacitances only (no setup, hold, pulse-width ... tables)")
     c.add_argument("--offgrid", type=int, default=0, metavar="N",
                    help="check N random off-grid points: direct ngspice against OpenSTA's interpolation")
+    c.add_argument("--outlier-points", type=int, default=0, metavar="N",
+                   help="put each cell and table kind past its bound to the independent experiment at N grid "
+                        "points, Igra's tables and the kit's")
     c.set_defaults(func=_characterize)
 
     d = sub.add_parser("discover", help="recognise a cell from its transistors and list its arcs")

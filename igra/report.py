@@ -145,24 +145,54 @@ def _summary_table(s: dict) -> list[str]:
 
 
 def offgrid_rows(points) -> list[dict]:
-    return [{"cell": p.cell, "arc": f"{p.related}->{p.pin}", "slew": p.slew, "load": p.load,
+    return [{"cell": p.cell, "arc": p.arc, "slew": p.slew, "load": p.load,
              "direct": p.direct, "opensta": p.sta, "errors": p.errors()} for p in points]
 
 
 def offgrid_beyond(points, bound: float = OFFGRID_BOUND) -> list[str]:
     """Every off-grid figure (a point's rise or fall delay or transition) further than `bound` from the
     direct ngspice run, one line each (empty: the check passes)."""
-    return [f"{p.cell} {p.related}->{p.pin} slew={p.slew:g} load={p.load:g} {k}: {100 * e:.2f} %"
+    return [f"{p.cell} {p.arc} slew={p.slew:g} load={p.load:g} {k}: {100 * e:.2f} %"
             for p in points for k, e in p.errors().items() if e > bound]
 
 
+def gate_lines(gated) -> list[str]:
+    """What the accuracy gate left out of the written library, and the median of every cell and table
+    kind against its bound, with the independent experiment's verdict on each one past it."""
+    lines = ["", "## Left out of the written library", ""]
+    left = gated.left_out()
+    if left:
+        lines += ["| " + " | ".join(left[0]) + " |", "|" + "---|" * len(left[0])]
+        lines += ["| " + " | ".join(r.values()) + " |" for r in left]
+    else:
+        lines.append("Nothing left out: every table kind written is within its bound.")
+    lines += ["", "A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside "
+              "it) at this flavour and corner is not written: a delay, transition or capacitance kind leaves out "
+              "the cells that carry it, a constraint timing_type its arcs, an off-grid point beyond its bound its "
+              "timing group. reports/unmet.md lists each by name until it passes.", "",
+              "## Median error per cell and table kind", "",
+              "Each cell's own median of its tables' median errors, beside the bound of its kind; where it is past "
+              "that bound, the independent experiment of `igra verify` (its own deck, stimulus and measurement, "
+              "±δ at grid points for a constraint, direct runs for a delay) judges Igra's tables and the kit's "
+              "tables of the same cell and kind at the same number of grid points.", "",
+              "| cell | netlist | kind | tables | median error | bound | independent experiment |",
+              "|---|---|---|---|---|---|---|"]
+    for r in gated.per_cell():
+        med = "no kit table" if r["median_error"] is None else f"{100 * r['median_error']:.1f} %"
+        lines.append(f"| {r['cell']} | {r['netlist']} | {r['kind']} | {r['tables']} | {med} | {r['bound']} | "
+                     + ("" if r["within"] else "**past** " + (r["independent"] or "not checked")) + " |")
+    return lines
+
+
 def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[dict],
-          evidence: dict[str, list[str]] | None = None, offgrid: list[dict] | None = None) -> None:
-    """`evidence`: per cell, the confirmation run's measured events (in the JSON; counted in the text)."""
+          evidence: dict[str, list[str]] | None = None, offgrid: list[dict] | None = None, gated=None) -> None:
+    """`evidence`: per cell, the confirmation run's measured events (in the JSON; counted in the text);
+    `gated`: the accuracy gate's verdict (igra.gate.Gated)."""
     evidence = evidence or {}
     kinds = sorted({r["netlist"] for r in rows})
     data = {**context, "confirmation": evidence, "tables": rows,
-            "summary": {k: summary(rows, k) for k in kinds}, "offgrid": offgrid or []}
+            "summary": {k: summary(rows, k) for k in kinds}, "offgrid": offgrid or [],
+            "left_out": gated.left_out() if gated else [], "per_cell": gated.per_cell() if gated else []}
     lines = [f"# {title}", ""] + [f"- {k}: {v}" for k, v in context.items()]
     if evidence:
         lines.append("- recognised behaviour confirmed at transistor level: " + ", ".join(
@@ -194,6 +224,8 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
                   "| cell | arc | slew | load | worst error |", "|---|---|---|---|---|"]
         lines += [f"| {p['cell']} | {p['arc']} | {p['slew']:g} | {p['load']:g} | {100 * max(p['errors'].values()):.2f} % |"
                   for p in offgrid]
+    if gated is not None:
+        lines += gate_lines(gated)
     lines += ["", "## Tables", "", "| cell | arc | table | grid | transients | median error | max error |",
               "|---|---|---|---|---|---|---|"]
     for r in rows:

@@ -97,7 +97,7 @@ class Conventions:
     voltage_map: tuple[tuple[str, float], ...]
     templates: tuple[Template, ...]
     driver_waveforms: tuple[DriverWaveform, ...]
-    defaults: tuple[tuple[str, str], ...]
+    defaults: tuple[tuple[str, str], ...]   # header attributes that are conventions, not figures (in_place_swap_mode)
     io_voltages: tuple[tuple[str, str, tuple[tuple[str, float], ...]], ...]  # group, name, attributes
 
     @property
@@ -196,9 +196,7 @@ def read_conventions(path: Path) -> Conventions:
         voltage_map=tuple((_text(v[0]), float(v[1])) for v in lib.get_attributes("voltage_map")),
         templates=tuple(templates),
         driver_waveforms=tuple(waveforms),
-        defaults=tuple((k, _text(attr[k])) for k in ("default_cell_leakage_power", "default_fanout_load",
-                                                    "default_max_transition", "default_output_pin_cap",
-                                                    "in_place_swap_mode") if k in attr),
+        defaults=tuple((k, _text(attr[k])) for k in ("in_place_swap_mode",) if k in attr),
         io_voltages=tuple((kind, _text(g.args[0]), tuple((x.name, float(x.value)) for x in g.attributes))
                           for kind in ("input_voltage", "output_voltage") for g in lib.get_groups(kind)),
     )

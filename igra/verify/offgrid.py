@@ -23,6 +23,12 @@ class Point:
     load: float
     direct: dict          # "rise"/"fall" → (delay, transition), library units
     sta: dict
+    timing_type: str = "combinational"
+    when: str = ""
+
+    @property
+    def arc(self) -> str:
+        return f"{self.related}->{self.pin}" + (f" when {self.when}" if self.when else "")
 
     def errors(self) -> dict[str, float]:
         """Relative error per figure; a direct run that measured nothing counts as infinitely far."""
@@ -65,6 +71,5 @@ def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> 
                 ok = answer and not any(why for *_, why in answer)
                 direct[d] = tuple(max(a[1 + k] for a in answer) if ok else math.nan for k in range(2))
         sta = iv.sta_delays(lib, g, [(slew, load)])[0]
-        points.append(Point(g.cell.split("_ASAP7")[0], g.related, g.pin + (f" when {g.when}" if g.when else ""),
-                            slew, load, direct, sta))
+        points.append(Point(g.cell.split("_ASAP7")[0], g.related, g.pin, slew, load, direct, sta, g.timing_type, g.when))
     return points
