@@ -6,7 +6,8 @@ count: wall time, transients per second, per second per core, parallel efficienc
 and the overhead ratio (wall · n / ngspice's own solve time summed over the workers). Beside it, the
 machine's own ceiling: the efficiency of n processes each running the same fixed CPU-bound loop
 (no ngspice, no Igra), which no scheduling of ours can exceed.
-Usage: python bench/parallel.py [--workers 1,2,4,8]
+Usage: python bench/parallel.py [--workers 1,2,4,8] [--report reports/parallel.md]
+(--report also writes the figures as Markdown, with the line `igra unmet` reads.)
 """
 from __future__ import annotations
 
@@ -58,12 +59,27 @@ def spin_wall(n: int) -> float:
     return time.perf_counter() - start
 
 
+def write_report(path: Path, rows: list[tuple]) -> None:
+    """The figures as Markdown; the last line, at the most workers, is the one `igra unmet` reads."""
+    n, efficiency, machine = rows[-1][0], rows[-1][4], rows[-1][6]
+    lines = ["# Parallel efficiency", "",
+             f"`python bench/parallel.py --report {path}` on a host of {os.cpu_count()} vCPUs: the 49 transients of "
+             "DFFHQNx1's CLK->QN table, cold, per number of workers. Efficiency: T1 / (n · Tn); overhead: wall · n / "
+             "ngspice's own solve time; machine: the efficiency of n processes of a pure CPU loop on this host.", "",
+             "| workers | wall s | runs/s | runs/s/core | efficiency | overhead | machine |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {r[0]} | {r[1]:.2f} | {r[2]:.2f} | {r[3]:.2f} | {r[4]:.2f} | {r[5]:.2f} | {r[6]:.2f} |" for r in rows]
+    lines += ["", f"parallel efficiency at {n} workers: {efficiency:.2f}; the machine's own at {n} processes: {machine:.2f}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main() -> None:
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--workers", default=",".join(str(n) for n in (1, 2, 4, os.cpu_count()) if n <= os.cpu_count()))
+    p.add_argument("--report", type=Path, help="also write the figures here as Markdown (reports/parallel.md)")
     args = p.parse_args()
     counts = [int(n) for n in args.workers.split(",")]
     base = spun = None
+    rows = []
     print(f"{'workers':>7} {'wall s':>8} {'runs/s':>8} {'runs/s/core':>11} {'efficiency':>10} {'overhead':>8} "
           f"{'machine':>8}")
     for n in counts:
@@ -81,8 +97,12 @@ def main() -> None:
         base = base or wall * n
         machine = spin_wall(n)
         spun = spun or machine
-        print(f"{n:>7} {wall:8.2f} {len(jobs) / wall:8.2f} {len(jobs) / wall / n:11.2f} "
-              f"{base / (n * wall):10.2f} {wall * n / stats.solve_seconds:8.2f} {spun / machine:8.2f}")
+        row = (n, wall, len(jobs) / wall, len(jobs) / wall / n, base / (n * wall), wall * n / stats.solve_seconds,
+               spun / machine)
+        rows.append(row)
+        print(f"{n:>7} {row[1]:8.2f} {row[2]:8.2f} {row[3]:11.2f} {row[4]:10.2f} {row[5]:8.2f} {row[6]:8.2f}")
+    if args.report:
+        write_report(args.report, rows)
 
 
 if __name__ == "__main__":

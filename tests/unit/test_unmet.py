@@ -1,70 +1,195 @@
-"""reports/unmet.md against the committed reports: every constraint timing_type whose median error is
-over its bound (issue 5: 25 %) at a committed corner has its row, and so have the sign-off stages beyond
-10 % of the kit's that the transistor-level judge does not decide (issues 15, 17) and every judged path
-past the judge's bound (issue 17); no row outlives its figure."""
+"""reports/unmet.md is what `igra unmet` writes from the committed files now, so a row can neither be
+missing nor outlive its figure; and each derivation of igra/unmet.py on small hand-written cases
+(tests/cases/unmet): a cell not built, a table kind not built, a planted fault without its test, a model
+left out of a written library, the sign-off figures just past and just inside their bounds, the parallel
+efficiency measured or not."""
 from __future__ import annotations
 
-import re
+import difflib
+import importlib.util
 from pathlib import Path
 
-from igra.report import CHECK_MEDIAN_BOUND, unmet
+import pytest
 
-REPORTS = Path(__file__).parents[2] / "reports"
-CONSTRAINT_BOUND = 100 * CHECK_MEDIAN_BOUND   # % (issue 5: per timing_type, relative to max(|shipped|, 5 ps))
+from igra.bounds import bound
+from igra.unmet import (PARALLEL, Row, UnmetError, built, cells_not_built, derive, faults_untested, kinds_not_built,
+                        left_out, load_target, parallel, render, signoff)
 
-
-def constraint_medians(report: Path) -> dict[str, float]:
-    """timing_type → median error (%) of a characterisation report's constraint table (extracted)."""
-    text = report.read_text().split("## Against the shipped tables, plain")[0]
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^\| (\w+) \| \d+ \| ([\d.]+) % \| [\d.]+ \| \d+ \|$", text, re.M)}
-
-
-def over_bound() -> dict[str, str]:
-    """Figure name → measured value of every constraint kind over its bound in the committed reports."""
-    out = {}
-    for corner in ("TT", "FF", "SS"):
-        for tt, median in constraint_medians(REPORTS / f"asap7_R_{corner}.md").items():
-            if median > CONSTRAINT_BOUND:
-                out[f"constraint median error, {tt}, R {corner}"] = f"{median:.1f} %"
-    return out
+REPO = Path(__file__).parents[2]
+CASES = REPO / "tests" / "cases" / "unmet"
+TARGET = load_target()
+UNMET = "`igra unmet`"
+ACCURACY_WORDS = ("median", "off-grid", "worst error", "timed path")   # never in the figure column
 
 
-def test_every_constraint_kind_over_its_bound_is_listed_and_no_other():
-    rows = unmet(REPORTS / "unmet.md")
-    assert {f: m for f, (m, _) in rows.items() if f.startswith("constraint median error")} == over_bound()
-    assert all(b == f"≤ {CONSTRAINT_BOUND:g} %" for f, (_, b) in rows.items() if f.startswith("constraint median"))
+def test_the_committed_list_is_what_igra_unmet_writes():
+    committed = (REPO / "reports" / "unmet.md").read_text()
+    diff = "".join(difflib.unified_diff(committed.splitlines(True), render(*derive(REPO, TARGET), TARGET).splitlines(True),
+                                        "reports/unmet.md (committed)", "igra unmet (now)"))
+    assert not diff, f"reports/unmet.md differs from what `python -m igra.unmet --out reports/unmet.md` writes:\n{diff}"
 
 
-def test_the_report_parser_reads_every_timing_type():
-    medians = constraint_medians(REPORTS / "asap7_R_TT.md")
-    assert {"setup_rising", "hold_rising", "min_pulse_width", "recovery_rising", "removal_rising"} <= set(medians)
+def test_written_libraries_without_their_characterisation_report_are_an_error(tmp_path):
+    (tmp_path / "samples" / "asap7_R_TT").mkdir(parents=True)
+    (tmp_path / "samples" / "asap7_R_TT" / "cells.lib").write_text((CASES / "cells.lib").read_text())
+    with pytest.raises(UnmetError, match="samples/asap7_R_TT has no characterisation report reports/asap7_R_TT.md"):
+        derive(tmp_path, TARGET)
 
 
-def test_the_blocked_parallel_efficiency_is_listed():
-    assert unmet(REPORTS / "unmet.md")["parallel efficiency at 8 workers"][1] == "≥ 0.85"
+def test_the_target_is_every_flavour_corner_family_and_kind():
+    assert (TARGET.flavours, TARGET.corners) == (("R", "L", "SL"), ("TT", "FF", "SS"))
+    assert TARGET.families == {"SEQ": ("ASYNC_DFFHx1",), "INVBUF": (), "SIMPLE": (), "AO": (), "OA": ()}
+    assert list(TARGET.kinds) == ["delay", "transition", "capacitance", "constraint", "internal_power", "leakage_power"]
+    assert all(path.is_file() for path in TARGET.extra_models.values())
+    assert [test.split("::test_")[1][0] for _, test in TARGET.faults] == list("1234567")
 
 
-def test_the_sign_off_stages_beyond_the_kits_are_listed_unless_the_judge_decides_them():
-    counted = re.search(r"^(\d+) of (\d+) stages; the transistor-level judge decides (\d+) of them",
-                        (REPORTS / "signoff.md").read_text(), re.M)
-    rows = unmet(REPORTS / "unmet.md")
-    figure = "sign-off stages beyond 10 % of the kit's that the transistor-level judge does not decide"
-    left = int(counted.group(1)) - int(counted.group(3))
-    if left == 0:
-        assert figure not in rows
+def test_a_cell_no_written_library_holds_is_listed():
+    assert cells_not_built("SEQ", "R", "TT", ["DFFHQNx1", "DFFHQNx2", "ASYNC_DFFHx1"], {"DFFHQNx1": frozenset()}) == Row(
+        "SEQ R TT: cells not built", "2 of 3 not built: DFFHQNx2, ASYNC_DFFHx1", "all 3 built", "target.families.SEQ",
+        UNMET, "not built yet")
+    assert cells_not_built("SEQ", "R", "TT", ["DFFHQNx1"], {"DFFHQNx1": frozenset()}) is None
+
+
+def test_a_cell_holds_a_kind_in_any_written_library_of_its_flavour():
+    assert built(CASES, "R", TARGET.kinds) == {
+        "DFFHQNx1": frozenset(TARGET.kinds), "TIEHIx1": frozenset(),
+        "INVx1": frozenset({"capacitance", "delay"})}   # capacitance in cells.lib, delay in INVx1.lib
+    assert built(CASES, "L", TARGET.kinds) == {"INVx1": frozenset({"capacitance"})}
+
+
+def test_a_table_kind_a_built_cell_should_hold_and_does_not_is_listed():
+    should = {"DFFHQNx1": frozenset({"delay", "constraint", "internal_power"}),
+              "INVx1": frozenset({"delay", "internal_power"}), "TIEHIx1": frozenset()}
+    held = {"DFFHQNx1": frozenset({"delay"}), "INVx1": frozenset({"delay"}), "TIEHIx1": frozenset()}
+    assert kinds_not_built("L", "TT", should, held, TARGET.kinds) == [
+        Row("L TT: constraint not built", "1 of 1 built cells that should hold it: every one",
+            "held by every built cell whose kit model holds it", "target.table_kinds.constraint", UNMET, "not built yet"),
+        Row("L TT: internal_power not built", "2 of 2 built cells that should hold it: every one",
+            "held by every built cell whose kit model holds it", "target.table_kinds.internal_power", UNMET,
+            "not built yet")]
+    held["INVx1"] = frozenset({"delay", "internal_power"})
+    assert [r.measured for r in kinds_not_built("L", "TT", should, held, TARGET.kinds)] == [
+        "1 of 1 built cells that should hold it: every one", "1 of 2 built cells that should hold it: DFFHQNx1"]
+
+
+def test_a_planted_fault_whose_test_does_not_exist_is_listed(tmp_path):
+    (tmp_path / "tests" / "sim").mkdir(parents=True)
+    (tmp_path / "tests" / "sim" / "test_faults.py").write_text(
+        'def test_1_planted(): pass\n# def test_2_planted(): a comment is no test\n')
+    faults = [("one", "tests/sim/test_faults.py::test_1_planted"), ("two", "tests/sim/test_faults.py::test_2_planted"),
+              ("three", "tests/sim/test_more.py::test_3_planted")]
+    assert faults_untested(faults, tmp_path) == [
+        Row("planted fault: two", "no tests/sim/test_faults.py::test_2_planted", "caught by its CI test",
+            "target.faults", UNMET, "not built yet: no CI test plants it"),
+        Row("planted fault: three", "no tests/sim/test_more.py::test_3_planted", "caught by its CI test",
+            "target.faults", UNMET, "not built yet: no CI test plants it")]
+
+
+def test_every_planted_fault_of_the_target_has_its_ci_test():
+    assert faults_untested(TARGET.faults, REPO) == []
+
+
+def left(case: str, text: str | None = None) -> list[Row]:
+    return left_out(text or (CASES / case).read_text(), "reports/asap7_R_TT.md", "R", "TT")
+
+
+def test_a_model_left_out_of_a_written_library_is_listed_with_its_figure():
+    plain, constraint = bound("kit_median.plain"), bound("kit_median.constraint")
+    assert left("report_left_out.md") == [
+        Row("ASYNC_DFFHx1 at R TT: left out of the written library", "cell_fall 33.4 %, cell_rise 24.4 %", plain.limit,
+            "kit_median.plain", "`make samples` → reports/asap7_R_TT.md", "left out: over its bound (plain netlist)"),
+        Row("non_seq_setup_rising of DFFASRHQNx1 at R TT: left out of the written library", "30.8 %", constraint.limit,
+            "kit_median.constraint", "`make samples` → reports/asap7_R_TT.md",
+            "left out: over its bound (extracted netlist)")]
+    assert left("report_nothing_left_out.md") == []
+
+
+def test_a_report_without_the_section_is_an_error_that_names_it():
+    with pytest.raises(UnmetError, match=r"reports/asap7_R_TT.md has no section '## Left out of the written library'"):
+        left("report_without_section.md")
+
+
+@pytest.mark.parametrize("change, error", [
+    (("| non_seq_setup_rising | DFFASRHQNx1 | extracted | 30.8 % | ≤ 25 % | kit_median.constraint |\n", ""), None),
+    (("≤ 25 % | kit_median.constraint", "≤ 20 % | kit_median.constraint"), "gives bound ≤ 20 % as kit_median.constraint"),
+    (("| kit_median.constraint |", "| kit_median.nothing |"), "no such bound"),
+    (("| ASYNC_DFFHx1 | plain |", "| ASYNC_DFFHx1 |"), "is not a row of the table"),
+    (("|---|---|---|---|---|---|\n", ""), "is neither"),
+    (("## Tables", "## Left out of the written library"), "has 2 section"),
+])
+def test_a_left_out_section_written_otherwise_is_an_error(change, error):
+    text = (CASES / "report_left_out.md").read_text().replace(*change)
+    if error is None:
+        assert [r.figure for r in left("", text)] == ["ASYNC_DFFHx1 at R TT: left out of the written library"]
     else:
-        assert rows[figure][0].startswith(f"{left} of {counted.group(2)} stages")
+        with pytest.raises(UnmetError, match=error):
+            left("", text)
 
 
-def test_a_judged_path_past_the_judges_bound_is_listed():
-    text = (REPORTS / "signoff.md").read_text().split("## The transistor-level judge")[1]
-    worst = {f"{m.group(1)} {m.group(2)} {m.group(3)}": float(m.group(4))
-             for m in re.finditer(r"^\| (\w+) \| (\w+) \| (setup|hold) \| .*? \| ([\d.]+) % \|", text, re.M)}
-    assert worst, "no judged path in reports/signoff.md"
-    rows = unmet(REPORTS / "unmet.md")
-    figure = "transistor-level judge: every pin's arrival within 10 % of OpenSTA's"
-    past = {k: v for k, v in worst.items() if v > 10.0}
-    if not past:
-        assert figure not in rows
-    else:
-        assert rows[figure][0] == ", ".join(f"{k} {v:.1f} %" for k, v in sorted(past.items()))
+def judged(worst: str = "7.4 %", decided: int = 5, head: str = "10 %") -> list[Row]:
+    text = (CASES / "signoff.md").read_text().replace("7.4 %", worst).replace("decides 5", f"decides {decided}")
+    return signoff(text.replace("## Stages beyond 10 %", f"## Stages beyond {head}"))
+
+
+def test_a_judged_path_past_the_judges_bound_is_listed_and_one_inside_it_not():
+    value = 100 * bound("timed_path").value
+    assert judged(f"{value + 0.01:.2f} %") == [
+        Row("judged sign-off paths with a pin past the transistor-level judge's bound",
+            f"counter SS setup {value + 0.01:.2f} %", bound("timed_path").limit, "timed_path",
+            "`make signoff` → reports/signoff.md", "Igra's libraries off ngspice on a routed path")]
+    assert judged(f"{value - 0.01:.2f} %") == judged(f"{value:g} %") == judged() == []
+
+
+def test_the_stages_beyond_the_kits_that_the_judge_does_not_decide_are_listed():
+    stage = bound("stage_vs_kit")
+    assert judged(decided=4) == [
+        Row(f"sign-off stages beyond {stage.shown} of the kit's that the transistor-level judge does not decide",
+            "1 of 119 stages", stage.limit, "stage_vs_kit", "`make signoff` → reports/signoff.md",
+            "not decided: off the paths the judge simulates")]
+    with pytest.raises(UnmetError, match="no section '## Stages beyond 10 % of the kit's'"):
+        judged(head="11 %")   # counted against another bound: a stale report
+    with pytest.raises(UnmetError, match="no judged path"):
+        signoff((CASES / "signoff.md").read_text().replace("| counter | SS |", "").replace("| pipeline | FF |", ""))
+
+
+def efficiency(tmp_path, text: str | None) -> list[Row]:
+    if text is not None:
+        (tmp_path / "parallel.md").write_text(text)
+    return parallel(tmp_path / "parallel.md")
+
+
+def test_the_parallel_efficiency_is_listed_when_short_of_its_bound_or_not_measured(tmp_path):
+    b, printed = bound("parallel_efficiency"), f"`python bench/parallel.py --report {PARALLEL}`"
+    case = (CASES / "parallel.md").read_text()
+    assert efficiency(tmp_path, None) == [
+        Row("parallel efficiency: not measured", f"no {PARALLEL}", b.limit, "parallel_efficiency", printed,
+            "not measured")]
+    assert efficiency(tmp_path, case) == [
+        Row("parallel efficiency at 8 workers", "0.68", b.limit, "parallel_efficiency", printed,
+            "blocked: this host's own efficiency at 8 processes (a pure CPU loop) is 0.74")]
+    line = "parallel efficiency at 8 workers: 0.68; the machine's own at 8 processes: 0.74"
+    assert efficiency(tmp_path, case.replace(line, line.replace("0.74", "0.95"))).pop().reason == "short of its bound"
+    assert efficiency(tmp_path, case.replace("0.68;", f"{b.value - 0.01:.2f};")) != []
+    assert efficiency(tmp_path, case.replace("0.68;", f"{b.value:.2f};")) == []
+    with pytest.raises(UnmetError, match="has no line 'parallel efficiency at N workers"):
+        efficiency(tmp_path, case.replace(line, ""))
+
+
+def test_the_benchs_report_is_read_as_written(tmp_path):
+    spec = importlib.util.spec_from_file_location("parallel_bench", REPO / "bench" / "parallel.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    bench.write_report(tmp_path / "parallel.md", [(1, 30.1, 1.63, 1.63, 1.0, 1.04, 1.0),
+                                                  (8, 5.5, 8.91, 1.11, 0.684, 1.52, 0.736)])
+    assert [(r.figure, r.measured, r.reason) for r in parallel(tmp_path / "parallel.md")] == [
+        ("parallel efficiency at 8 workers", "0.68", "blocked: this host's own efficiency at 8 processes (a pure CPU "
+                                                     "loop) is 0.74")]
+
+
+def test_no_figure_names_an_accuracy_figure():
+    rows = (left("report_left_out.md") + judged("99.9 %", decided=0)
+            + efficiency(Path("/nonexistent"), None) + [cells_not_built("SEQ", "R", "TT", ["DFFHQNx1"], {})]
+            + kinds_not_built("R", "TT", {"INVx1": frozenset(TARGET.kinds)}, {"INVx1": frozenset()}, TARGET.kinds))
+    assert len(rows) == 12
+    assert [r.figure for r in rows if any(word in r.figure.lower() for word in ACCURACY_WORDS)] == []

@@ -1,0 +1,22 @@
+# A hand-written characterisation report, R TT
+
+- kit: ASAP7 R flavour, TT corner, extracted netlist (asap7sc7p5t_28_R.sp)
+
+## Against the shipped tables, extracted netlists (DFFASRHQNx1)
+
+| table kind | tables | median error | max error |
+|---|---|---|---|
+| cell_fall | 9 | 5.6 % | 28.2 % |
+
+## Left out of the written library
+
+| left out | cells | netlist | measured | bound | specification key |
+|---|---|---|---|---|---|
+| cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | cell_fall 33.4 %, cell_rise 24.4 % | ≤ 25 % | kit_median.plain |
+| non_seq_setup_rising | DFFASRHQNx1 | extracted | 30.8 % | ≤ 25 % | kit_median.constraint |
+
+## Tables
+
+| cell | arc | table | grid | transients | median error | max error |
+|---|---|---|---|---|---|---|
+| DFFASRHQNx1 | CLK->QN | cell_fall | 7×7 | 49 | 5.6 % | 28.2 % |

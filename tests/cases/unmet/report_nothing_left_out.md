@@ -1,0 +1,13 @@
+# A hand-written characterisation report, R FF
+
+- kit: ASAP7 R flavour, FF corner, extracted netlist (asap7sc7p5t_28_R.sp)
+
+## Left out of the written library
+
+Nothing left out: every table kind written is within its bound.
+
+## Tables
+
+| cell | arc | table | grid | transients | median error | max error |
+|---|---|---|---|---|---|---|
+| INVx1 | A->Y | cell_fall | 7×7 | 49 | 2.1 % | 4.0 % |
