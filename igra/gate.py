@@ -13,6 +13,7 @@ The medians are computed again over what remains, so the written library meets e
 from __future__ import annotations
 
 import random
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -280,4 +281,28 @@ def written_misses(paths: list[Path], misses: list[Miss]) -> list[str]:
                 if whole or g.timing_type == m.timing_type or (
                         m.arc is not None and (g.pin, g.related, g.timing_type, g.when) == m.arc):
                     out.append(f"{path.name}: {g.label} ({m.model}, {m.measured}, {m.bound.name})")
+    return out
+
+
+def read_left_out(text: str, where: str = "the report") -> list[Miss]:
+    """The misses a characterisation report names in its left-out section (an error when the report
+    has no such section, so that a report written before the gate cannot hide a miss)."""
+    if report.LEFT_OUT not in text:
+        raise ValueError(f"{where} has no '{report.LEFT_OUT[3:]}' section: write it again with `igra characterize`")
+    section = text.split(report.LEFT_OUT, 1)[1].split("\n## ", 1)[0]
+    rows = [[c.strip() for c in line.strip().strip("|").split("|")] for line in section.splitlines()
+            if line.startswith("| ") and not line.startswith("| left out |")]
+    if not rows and report.NOTHING_LEFT_OUT not in section:
+        raise ValueError(f"{where}: the left-out section has neither rows nor '{report.NOTHING_LEFT_OUT}'")
+    out = []
+    for model, cells, netlist, measured, _, key in rows:
+        b, names = bound(key), tuple(cells.split(", "))
+        arc = re.fullmatch(r"\S+ (\S+)->(\S+) (\S+)(?: when (.+))?", model)
+        if model.startswith("cell "):
+            out.append(Miss(model, names, netlist, measured, b))
+        elif arc:
+            related, pin, tt, when = arc.groups()
+            out.append(Miss(model, names, netlist, measured, b, arc=(pin, related, tt, when or "")))
+        else:
+            out.append(Miss(model, names, netlist, measured, b, timing_type=model))
     return out

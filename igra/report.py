@@ -20,6 +20,8 @@ from .liberty.cell import arc_label
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHECK_FLOOR = bound("constraint_floor").value   # ps: constraint errors are relative to max(|shipped|, this)
 BINS = (0.0, 0.02, 0.05, 0.10, 0.20, 0.50, np.inf)
+LEFT_OUT = "## Left out of the written library"
+NOTHING_LEFT_OUT = "Nothing left out: every table kind written is within its bound."
 OFFGRID_BOUND = bound("offgrid").value   # every off-grid delay and transition against the direct ngspice run
 
 
@@ -84,12 +86,6 @@ def summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
             out[kind] = {"tables": len(errs), "median_error": float(np.median([r["median_error"] for r in errs])),
                          "max_error": float(max(r["max_error"] for r in errs))}
     return out
-
-
-def over_bound(summary: dict[str, dict], bound: float) -> dict[str, float | None]:
-    """The kinds of a `summary` or `check_summary` whose median error is over `bound`: kind → median
-    (None: no shipped table, so nothing shows it within)."""
-    return {k: v["median_error"] for k, v in summary.items() if v["median_error"] is None or v["median_error"] > bound}
 
 
 def mean_runs_per_point(checks) -> float:
@@ -159,13 +155,13 @@ def offgrid_beyond(points, bound: float = OFFGRID_BOUND) -> list[str]:
 def gate_lines(gated) -> list[str]:
     """What the accuracy gate left out of the written library, and the median of every cell and table
     kind against its bound, with the independent experiment's verdict on each one past it."""
-    lines = ["", "## Left out of the written library", ""]
+    lines = ["", LEFT_OUT, ""]
     left = gated.left_out()
     if left:
         lines += ["| " + " | ".join(left[0]) + " |", "|" + "---|" * len(left[0])]
         lines += ["| " + " | ".join(r.values()) + " |" for r in left]
     else:
-        lines.append("Nothing left out: every table kind written is within its bound.")
+        lines.append(NOTHING_LEFT_OUT)
     lines += ["", "A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside "
               "it) at this flavour and corner is not written: a delay, transition or capacitance kind leaves out "
               "the cells that carry it, a constraint timing_type its arcs, an off-grid point beyond its bound its "

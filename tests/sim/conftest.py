@@ -10,11 +10,11 @@ from pathlib import Path
 
 import pytest
 
+from igra import gate
 from igra.characterize import Characterizer, Options
 from igra.liberty import merge
 from igra.signoff import spec as signoff_spec
 from igra.signoff import verdict
-from igra.verify import offgrid
 
 # The fixed sample CI characterises: four sequential kinds on the full grid with every constraint
 # table (the sign-off times the pipeline, which uses all four, at TT with them), and the combinational
@@ -26,8 +26,11 @@ COMBINATIONAL = ["INVx1", "BUFx2", "NAND2xp5", "NOR2xp33", "AND2x2", "OR2x2", "X
 SAMPLES = Path(__file__).parents[2] / "samples"
 
 JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))   # workers (CI sets its core count)
+OFFGRID_POINTS = 20     # points no table saw, drawn with a fixed seed
+OUTLIER_POINTS = 1      # grid points of each cell and kind past its bound put to the independent experiment
 FAULTS: list[str] = []                    # one line per caught fault, printed at the end
 NOTES: list[str] = []                     # what the sign-off timed, and its verdict table
+GATE: list[str] = []                      # what the accuracy gate left out of the CI sample, and why
 STAGES: dict[str, float] = defaultdict(float)
 
 
@@ -38,10 +41,12 @@ def library(tmp_path_factory):
     ch = Characterizer(Options(cells=SEQUENTIAL + COMBINATIONAL, out=root / "out", work=root / "work",
                                jobs=JOBS))
     results = ch.run()
-    paths = ch.write(results)
-    points = offgrid.check(ch, results, dict(zip([r.name for r in results], paths)), 20)
+    gated = gate.write_gated(ch, results, OFFGRID_POINTS, OUTLIER_POINTS)
     STAGES["characterise the CI sample (ngspice)"] += time.monotonic() - start
-    return ch, results, paths, points
+    GATE.extend([f"{m.model} ({m.netlist}): {m.measured}, {m.bound.name}" for m in gated.misses] or ["nothing left out"])
+    GATE.extend(f"past its bound: {r['cell']} {r['kind']} {100 * r['median_error']:.1f} % ({r['independent']})"
+                for r in gated.per_cell() if not r["within"] and r["median_error"] is not None)
+    return ch, gate.leave_out(results, gated.misses), gated.paths, gated.points, gated
 
 
 @pytest.fixture(scope="session")
@@ -97,6 +102,10 @@ def pytest_terminal_summary(terminalreporter):
     if FAULTS:
         terminalreporter.section("planted faults, each caught on its arc")
         for line in FAULTS:
+            terminalreporter.write_line(line)
+    if GATE:
+        terminalreporter.section("accuracy gate: left out of the CI sample's libraries")
+        for line in GATE:
             terminalreporter.write_line(line)
     if NOTES:
         terminalreporter.section("sign-off")

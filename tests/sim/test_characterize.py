@@ -5,12 +5,12 @@ from __future__ import annotations
 import itertools
 import re
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from igra import report
+from igra import gate, report
+from igra.bounds import bound
 from igra.measure.delay import delay_task
 from igra.stimulus import walk
 from igra.verify import sta_read_liberty
@@ -18,7 +18,7 @@ from igra.verify.cell import expression
 
 
 def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
-    ch, results, _, _ = library
+    ch, results, paths, _, gated = library
     rows = report.table_rows(results)
     delay = [r for r in rows if r["table"] in report.DELAY_KINDS]
     inputs = {res.name: res.recognised.pins.inputs for res in results}
@@ -33,31 +33,39 @@ def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
             covered = sum(expression(when)(dict(zip(sides, bits))) == 1
                           for bits in itertools.product((0, 1), repeat=len(sides)))
             assert r["transients"] == 49 * covered, r
-    summary = report.summary(rows, "extracted")
-    kinds = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
-    assert report.over_bound({k: summary[k] for k in kinds}, report.MEDIAN_BOUND) == {}, summary
+    # every delay, transition and capacitance kind of the extracted cells within its bound: no cell left out
+    assert [m.model for m in gated.misses if m.timing_type is None and m.arc is None] == []
+    medians = gate.kind_medians(rows, "extracted")
+    assert all(bound("kit_median.extracted").holds(medians[k]) for k in gate.CELL_KINDS), medians
+
+
+def test_the_written_libraries_hold_nothing_the_gate_left_out(library):
+    _, results, paths, _, gated = library
+    assert gate.written_misses(paths, gated.misses) == []
+    assert gate.kit_misses(report.table_rows(results)) == []     # what is written meets every kit-median bound
+    assert [p.stem for p in paths] == [r.name for r in results]
 
 
 def test_clock_to_q_uses_the_x2_grid_where_the_kit_does(library):
-    _, results, _, _ = library
+    _, results, _, _, _ = library
     dhl = next(r for r in results if r.name == "DHLx2")
     clk = next(t for k, t in dhl.tables.items() if k[1] == "CLK" and k[2] == "rising_edge")
     assert clk[0].index[1][-1] > 46.08     # the shipped DHLx2 table has larger loads than the template
 
 
 def test_opensta_reads_every_library_without_warning(library):
-    _, _, paths, _ = library
+    _, _, paths, _, _ = library
     assert sta_read_liberty(*paths) == []
 
 
 def test_off_grid_points_agree_with_opensta_interpolation(library):
-    _, _, _, points = library
+    _, _, _, points, _ = library
     assert len(points) == 20
     assert report.offgrid_beyond(points) == []
 
 
 def test_a_table_value_equals_a_batch_ngspice_run(library, tmp_path, kit):
-    ch, results, _, _ = library
+    ch, results, _, _, _ = library
     res = next(r for r in results if r.name == "DFFHQNx1")
     rec = res.recognised
     arc = next(a for a in rec.arcs if a.timing_type.value == "rising_edge")
@@ -77,7 +85,7 @@ def test_a_table_value_equals_a_batch_ngspice_run(library, tmp_path, kit):
 
 
 def test_confirmation_evidence_for_the_asynchronous_flop(library):
-    _, results, _, _ = library
+    _, results, _, _, _ = library
     dff = next(r for r in results if r.name == "DFFASRHQNx1")
     sentences = [e.sentence() for e in dff.evidence]
     # QN rises when RESETN falls and falls when SETN falls: preset and clear confirmed at transistor level
@@ -88,7 +96,7 @@ def test_confirmation_evidence_for_the_asynchronous_flop(library):
 
 def test_opensta_checks_setup_and_hold_between_two_flops(library):
     from igra.verify import two_flop_checks
-    _, results, paths, _ = library
+    _, results, paths, _, _ = library
     libs = [p for r, p in zip(results, paths) if r.name in ("DFFHQNx1", "INVx1")]
     found = two_flop_checks(*libs)
     dff = next(r for r in results if r.name == "DFFHQNx1")
@@ -101,13 +109,12 @@ def test_opensta_checks_setup_and_hold_between_two_flops(library):
 
 
 def test_constraint_tables_near_the_shipped_ones_with_few_runs(library):
-    _, results, _, _ = library
-    rows = [r for r in report.table_rows(results) if "runs_per_point" in r]
+    _, _, _, _, gated = library
+    rows = [r for r in gated.rows if "runs_per_point" in r]
     checks = report.check_summary(rows)
     assert {"setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width"} <= set(checks)
-    # a kind over the bound must be a figure reports/unmet.md lists for the committed R TT sample
-    listed = report.unmet(Path(__file__).parents[2] / "reports" / "unmet.md")
-    over = report.over_bound(checks, report.CHECK_MEDIAN_BOUND)
-    assert all(f"constraint median error, {tt}, R TT" in listed for tt in over), over
-    mean = report.mean_runs_per_point(checks.values())
-    assert mean <= 8, mean
+    # the kinds past their bound are exactly the ones the gate left out, arcs and not cells
+    past = {tt for tt, v in checks.items()
+            if v["median_error"] is None or not bound("kit_median.constraint").holds(v["median_error"])}
+    assert {m.timing_type for m in gated.misses if m.timing_type in checks} == past
+    assert bound("search.runs_per_point").holds(report.mean_runs_per_point(checks.values()))

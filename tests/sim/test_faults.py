@@ -33,7 +33,7 @@ def characterize(cell: str, netlist: Path | None, tmp: Path, jobs: int) -> Path:
 
 
 def lib_of(library, name: str) -> Path:
-    _, results, paths, _ = library
+    _, results, paths, _, _ = library
     return next(p for r, p in zip(results, paths) if r.name == name)
 
 

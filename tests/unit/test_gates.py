@@ -1,6 +1,6 @@
 """Every gate on planted figures just past its bound (fails) and just inside it (passes), on both sides
-(Igra above the reference and below it) and for each kind the gate covers: the median errors against
-the shipped tables, the off-grid check, the path check, the sign-off stages, check-lib's tolerance."""
+(Igra above the reference and below it) and for each kind the gate covers: the off-grid check, the path
+check, the sign-off stages, check-lib's tolerance (the kit-median gate: test_accuracy_gate.py)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -24,53 +24,6 @@ def planted(theirs, error: float, floor: float = 0.0) -> np.ndarray:
     """Values off `theirs` by `error` of max(|theirs|, floor) at every point (negative: below it)."""
     theirs = np.asarray(theirs, float)
     return theirs + error * np.maximum(np.abs(theirs), floor)
-
-
-# --- median error against the shipped tables ------------------------------------------------------------
-SHIPPED = {"cell_rise": [[12.0, 25.0], [31.0, 64.0]], "cell_fall": [[9.5, 20.0], [27.0, 55.0]],
-           "rise_transition": [[6.0, 18.0], [11.0, 40.0]], "fall_transition": [[5.0, 15.0], [9.0, 33.0]],
-           "rise_capacitance": [0.52], "fall_capacitance": [0.49]}
-
-
-def _rows(kind: str, error: float, netlist: str = "extracted", floor: float = 0.0, **extra) -> list[dict]:
-    """Three tables of one kind, one exact, one off by `error`, one off by five times the bound: the
-    median of their medians is `error`, the worst point far past the bound."""
-    theirs = SHIPPED.get(kind, [[-2.0, 4.0], [12.0, 30.0]])
-    return [{"table": kind, "netlist": netlist, **extra,
-             **report.table_errors(planted(theirs, e, floor), theirs, floor)}
-            for e in (0.0, error, 5 * np.sign(error) * report.MEDIAN_BOUND)]
-
-
-@pytest.mark.parametrize("kind", report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance"))
-@SIDES
-@LIMIT
-def test_the_median_error_of_a_table_kind(kind, sign, margin, passes):
-    error = sign * (report.MEDIAN_BOUND + margin)
-    plain = _rows(kind, sign * 3 * report.MEDIAN_BOUND, "plain")    # another netlist kind, not judged
-    summary = report.summary(_rows(kind, error) + plain)
-    assert summary[kind]["median_error"] == pytest.approx(abs(error), rel=1e-9)
-    assert summary[kind]["max_error"] == pytest.approx(5 * report.MEDIAN_BOUND)
-    assert report.over_bound(summary, report.MEDIAN_BOUND) == ({} if passes else {kind: summary[kind]["median_error"]})
-
-
-@pytest.mark.parametrize("timing_type", ("setup_rising", "hold_falling", "recovery_rising", "min_pulse_width"))
-@SIDES
-@LIMIT
-def test_the_median_error_of_a_constraint_kind(timing_type, sign, margin, passes):
-    # relative to max(|shipped|, 5 ps): the -2 ps and 4 ps points are off by a share of 5 ps
-    error = sign * (report.CHECK_MEDIAN_BOUND + margin)
-    rows = _rows("rise_constraint", error, floor=report.CHECK_FLOOR, timing_type=timing_type, grid=[2, 2],
-                 runs_per_point={"mean": 3.0, "max": 5})
-    checks = report.check_summary(rows)
-    assert checks[timing_type]["median_error"] == pytest.approx(abs(error), rel=1e-9)
-    assert report.over_bound(checks, report.CHECK_MEDIAN_BOUND) == (
-        {} if passes else {timing_type: checks[timing_type]["median_error"]})
-
-
-def test_a_constraint_kind_without_a_shipped_table_is_not_shown_within():
-    rows = [{"table": "rise_constraint", "netlist": "extracted", "timing_type": "non_seq_hold_rising", "grid": [2, 2],
-             "runs_per_point": {"mean": 3.0, "max": 5}}]
-    assert report.over_bound(report.check_summary(rows), report.CHECK_MEDIAN_BOUND) == {"non_seq_hold_rising": None}
 
 
 # --- off-grid points against OpenSTA's interpolation --------------------------------------------------------

@@ -1,0 +1,222 @@
+"""The accuracy gate (igra/gate.py) on planted figures: each table kind just past its bound on each side
+(left out) and just inside (written), for each netlist kind; one kind missing among several; a table no
+kit table can show within; the off-grid gate per point; what a written library must not hold; and the
+committed samples of every corner gated from their own reports."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from igra import gate, report
+from igra.arcs import Role, TimingType
+from igra.bounds import bound
+from igra.characterize import CellResult
+from igra.verify.offgrid import Point
+
+REPO = Path(__file__).parents[2]
+EPS = 1e-6
+SIDES = pytest.mark.parametrize("sign", (1, -1), ids=("above", "below"))
+LIMIT = pytest.mark.parametrize("margin, passes", ((EPS, False), (-EPS, True)), ids=("past", "inside"))
+CONSTRAINTS = sorted(t.value for t in TimingType if t.role is Role.CHECK)
+KIT = {"cell_rise": [[12.0, 25.0], [31.0, 64.0]], "cell_fall": [[9.5, 20.0], [27.0, 55.0]],
+       "rise_transition": [[6.0, 18.0], [11.0, 40.0]], "fall_transition": [[5.0, 15.0], [9.0, 33.0]],
+       "rise_capacitance": [0.52], "fall_capacitance": [0.49]}
+
+
+def planted(theirs, error: float, floor: float = 0.0) -> np.ndarray:
+    theirs = np.asarray(theirs, float)
+    return theirs + error * np.maximum(np.abs(theirs), floor)
+
+
+def _rows(kind: str, error: float, cell: str = "DFFx1", netlist: str = "extracted") -> list[dict]:
+    """Three tables of one kind of one cell, off the kit's by 0, `error` and 5 × `error`: the median of
+    their medians is |error|, the worst point far past it. A constraint kind is a timing_type."""
+    check = kind not in KIT
+    floor = report.CHECK_FLOOR if check else 0.0
+    theirs = [[-2.0, 4.0], [12.0, 30.0]] if check else KIT[kind]
+    extra = {"timing_type": kind, "runs_per_point": {"mean": 3.0, "max": 5}} if check else {"timing_type": ""}
+    return [{"cell": cell, "netlist": netlist, "table": "rise_constraint" if check else kind, **extra,
+             **report.table_errors(planted(theirs, e, floor), theirs, floor)} for e in (0.0, error, 5 * error)]
+
+
+@pytest.mark.parametrize("netlist", ("extracted", "plain"))
+@pytest.mark.parametrize("kind", gate.CELL_KINDS)
+@SIDES
+@LIMIT
+def test_a_delay_transition_or_capacitance_kind_past_its_bound_leaves_its_cells_out(kind, netlist, sign, margin,
+                                                                                      passes):
+    b = gate.median_bound(kind, netlist)
+    assert b.key == f"kit_median.{netlist}"
+    rows = _rows(kind, sign * (b.value + margin), "DFFx1", netlist) + _rows(kind, sign * (b.value + margin), "INVx1",
+                                                                             netlist)
+    assert gate.kind_medians(rows, netlist)[kind] == pytest.approx(b.value + margin, rel=1e-9)
+    misses = gate.kit_misses(rows)
+    if passes:
+        assert misses == []
+    else:
+        assert [(m.model, m.cells, m.timing_type, m.bound.key) for m in misses] == [
+            ("cell DFFx1", ("DFFx1",), None, b.key), ("cell INVx1", ("INVx1",), None, b.key)]
+        assert misses[0].measured == f"{kind} {100 * (b.value + margin):.1f} %"
+
+
+@pytest.mark.parametrize("netlist", ("extracted", "plain"))
+@pytest.mark.parametrize("timing_type", CONSTRAINTS)
+@SIDES
+@LIMIT
+def test_a_constraint_kind_past_its_bound_leaves_its_arcs_out(timing_type, netlist, sign, margin, passes):
+    b = gate.median_bound(timing_type, netlist)
+    assert b.key == "kit_median.constraint"
+    rows = _rows(timing_type, sign * (b.value + margin), "DFFx1", netlist) + _rows("cell_rise", 0.0, "DFFx1", netlist)
+    misses = gate.kit_misses(rows)
+    assert [(m.model, m.cells, m.timing_type) for m in misses] == (
+        [] if passes else [(timing_type, ("DFFx1",), timing_type)])
+
+
+def test_one_kind_past_among_several_leaves_out_that_kind_alone():
+    ok = bound("kit_median.constraint").value - 0.01
+    rows = (_rows("setup_rising", ok, "A") + _rows("hold_rising", 0.3, "A") + _rows("hold_rising", 0.3, "B")
+            + _rows("setup_rising", ok, "B") + _rows("cell_rise", 0.02, "A") + _rows("cell_fall", 0.02, "B"))
+    assert [(m.model, m.cells) for m in gate.kit_misses(rows)] == [("hold_rising", ("A", "B"))]
+
+
+def test_one_cell_kind_past_among_several_leaves_out_every_cell_that_carries_it():
+    rows = (_rows("cell_rise", 0.02, "A") + _rows("fall_transition", 0.2, "A") + _rows("cell_rise", 0.02, "B")
+            + _rows("setup_rising", 0.9, "A") + _rows("setup_rising", 0.01, "B"))
+    misses = gate.kit_misses(rows)
+    # A goes whole; the constraint kind is judged again over B alone, and holds
+    assert [(m.model, m.measured) for m in misses] == [("cell A", "fall_transition 20.0 %")]
+
+
+def test_a_table_without_a_kit_table_is_not_shown_within():
+    rows = _rows("cell_rise", 0.01, "A") + [{"cell": "B", "netlist": "extracted", "table": "cell_rise", "timing_type": ""}]
+    assert [(m.model, m.measured) for m in gate.kit_misses(rows)] == [("cell A", "cell_rise no kit table"),
+                                                                      ("cell B", "cell_rise no kit table")]
+    rows = _rows("cell_rise", 0.01, "A") + [{"cell": "A", "netlist": "extracted", "table": "rise_constraint",
+                                             "timing_type": "non_seq_hold_rising", "runs_per_point": {}}]
+    assert [(m.model, m.measured) for m in gate.kit_misses(rows)] == [("non_seq_hold_rising", "no kit table")]
+
+
+def test_the_median_is_of_the_tables_medians_whatever_their_order():
+    rows = _rows("cell_rise", 0.04, "A") + _rows("cell_rise", 0.2, "B") + _rows("cell_rise", 0.06, "C")
+    for order in (rows, rows[::-1]):
+        assert gate.kind_medians(order, "extracted")["cell_rise"] == pytest.approx(0.06)
+        assert gate.cell_medians(order)[("B", "cell_rise")] == ("extracted", pytest.approx(0.2), 3)
+
+
+# --- leaving out ---------------------------------------------------------------------------------------------
+def _arc(pin, related, timing_type, when=""):
+    key = (pin, related, timing_type, when)
+    return SimpleNamespace(pin=pin, related_pin=related, when=when, timing_type=SimpleNamespace(value=timing_type),
+                           key=lambda: key)
+
+
+def _result(name: str) -> CellResult:
+    arcs = [_arc("QN", "CLK", "rising_edge"), _arc("D", "CLK", "setup_rising"), _arc("D", "CLK", "hold_rising"),
+            _arc("QN", "SETN", "preset", "RESETN"), _arc("QN", "SETN", "preset", "!RESETN")]
+    return CellResult(name, SimpleNamespace(arcs=arcs), tables={a.key(): [name] for a in arcs})
+
+
+def test_leave_out_drops_whole_cells_arcs_of_a_kind_and_single_timing_groups():
+    results = [_result("A"), _result("B"), _result("C")]
+    b = bound("kit_median.constraint")
+    misses = [gate.Miss("cell B", ("B",), "extracted", "", b),
+              gate.Miss("hold_rising", ("A",), "extracted", "", b, timing_type="hold_rising"),
+              gate.Miss("C SETN->QN preset when !RESETN", ("C",), "extracted", "", bound("offgrid"),
+                        arc=("QN", "SETN", "preset", "!RESETN"))]
+    written = gate.leave_out(results, misses)
+    assert [r.name for r in written] == ["A", "C"]
+    assert {k[2] for k in written[0].tables} == {"rising_edge", "setup_rising", "preset"}
+    assert sorted(k[3] for k in written[1].tables if k[2] == "preset") == ["RESETN"]
+    assert len(results[0].tables) == 5      # the measured results are not changed
+
+
+# --- off-grid gate per point --------------------------------------------------------------------------------
+DIRECT = {"rise": (31.0, 17.0), "fall": (24.0, 12.5)}
+
+
+def _point(cell: str, error: float, figure: tuple[str, int] = ("fall", 1), when: str = "") -> Point:
+    sta = {e: list(v) for e, v in DIRECT.items()}
+    sta[figure[0]][figure[1]] = float(planted(DIRECT[figure[0]][figure[1]], error))
+    return Point(cell, "CLK", "QN", 17.3, 2.91, DIRECT, {e: tuple(v) for e, v in sta.items()}, "rising_edge", when)
+
+
+@pytest.mark.parametrize("figure", (("rise", 0), ("rise", 1), ("fall", 0), ("fall", 1)))
+@SIDES
+@LIMIT
+def test_one_off_grid_point_past_its_bound_leaves_out_its_timing_group(figure, sign, margin, passes):
+    b = bound("offgrid")
+    points = [_point("A", b.value / 2), _point("B", sign * (b.value + margin), figure, "D"), _point("C", -b.value / 2)]
+    misses = gate.offgrid_misses(points, {"A": "extracted", "B": "extracted", "C": "plain"})
+    if passes:
+        assert misses == []
+    else:
+        assert [(m.model, m.cells, m.arc, m.bound.key) for m in misses] == [
+            ("B CLK->QN rising_edge when D", ("B",), ("QN", "CLK", "rising_edge", "D"), "offgrid")]
+
+
+# --- what a written library must not hold -----------------------------------------------------------------
+SAMPLE = REPO / "samples" / "asap7_R_TT" / "DFFHQNx1.lib"
+
+
+def test_a_written_library_holding_a_left_out_kind_is_found():
+    b = bound("kit_median.constraint")
+    held = gate.written_misses([SAMPLE], [gate.Miss("hold_rising", ("DFFHQNx1",), "extracted", "30 %", b,
+                                                    timing_type="hold_rising")])
+    assert held and all("hold_rising" in line and b.name in line for line in held)
+    assert gate.written_misses([SAMPLE], [gate.Miss("hold_rising", ("DHLx2",), "extracted", "30 %", b,
+                                                    timing_type="hold_rising")]) == []
+    whole = gate.written_misses([SAMPLE], [gate.Miss("cell DFFHQNx1", ("DFFHQNx1",), "extracted", "", b)])
+    assert any("capacitance" in line for line in whole) and any("rising_edge" in line for line in whole)
+
+
+def test_the_left_out_section_is_read_back_as_written():
+    b = bound("kit_median.constraint")
+    misses = [gate.Miss("cell X", ("X",), "plain", "cell_fall 33.4 %", bound("kit_median.plain")),
+              gate.Miss("non_seq_setup_rising", ("A", "B"), "extracted", "30.8 %", b, timing_type="non_seq_setup_rising"),
+              gate.Miss("A CLK->QN rising_edge when D", ("A",), "extracted", "rise delay 5.10 %", bound("offgrid"),
+                        arc=("QN", "CLK", "rising_edge", "D"))]
+    text = "\n".join(report.gate_lines(gate.Gated([], [], misses)))
+    assert gate.read_left_out(text) == misses
+    assert gate.read_left_out("\n".join(report.gate_lines(gate.Gated([], [], [])))) == []
+    with pytest.raises(ValueError, match="no 'Left out of the written library' section"):
+        gate.read_left_out("# a report written before the gate\n")
+
+
+# --- the committed samples, every corner ---------------------------------------------------------------------
+def _summary(text: str) -> dict[tuple[str, str], float]:
+    """(netlist kind, table kind) → median error of a characterisation report's summary tables."""
+    out = {}
+    for section in re.split(r"^## Against the shipped tables, ", text, flags=re.M)[1:]:
+        netlist = section.split(" ")[0]
+        body = section.split("\n## ")[0]
+        for m in re.finditer(r"^\| (\w+) \| \d+ \| ([\d.]+) % \| ", body, re.M):
+            out[(netlist, m.group(1))] = float(m.group(2)) / 100
+    return out
+
+
+def _carriers(text: str) -> dict[tuple[str, str], set[str]]:
+    """(netlist kind, table kind) → the cells the report's per-cell table shows carrying it."""
+    body = text.split("## Median error per cell and table kind")[1].split("\n## ")[0]
+    out: dict = {}
+    for m in re.finditer(r"^\| (\w+) \| (extracted|plain) \| (\w+) \| \d+ \|", body, re.M):
+        out.setdefault((m.group(2), m.group(3)), set()).add(m.group(1))
+    return out
+
+
+@pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
+def test_every_kind_past_its_bound_at_a_committed_corner_is_left_out_of_its_library(corner):
+    text = (REPO / "reports" / f"asap7_R_{corner}.md").read_text()
+    misses = gate.read_left_out(text, f"reports/asap7_R_{corner}.md")
+    carriers = _carriers(text)
+    for (netlist, kind), median in _summary(text).items():
+        if gate.median_bound(kind, netlist).holds(median):
+            continue
+        for cell in carriers[(netlist, kind)]:
+            assert any(m.cells == (cell,) and m.timing_type is None and m.arc is None
+                       or cell in m.cells and m.timing_type == kind for m in misses), (corner, netlist, kind, cell)
+    merged = REPO / "samples" / f"asap7_R_{corner}" / f"igra_asap7_R_{corner}.lib"
+    assert gate.written_misses([merged], misses) == []
