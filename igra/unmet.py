@@ -182,30 +182,34 @@ def faults_untested(faults, repo: Path = REPO) -> list[Row]:
 
 def left_out(text: str, report: str, flavour: str, corner: str) -> list[Row]:
     """The rows of a characterisation report's section "Left out of the written library" (`report`: its
-    path, for the rows and the errors); a report without the section, or with it written otherwise, is an
-    error, so a stale report cannot hide a model left out."""
+    path, for the rows and the errors). The section's first paragraph is the line NOTHING_LEFT_OUT or the
+    table of LEFT_OUT_COLUMNS with a row per model; a report without the section, or with it written
+    otherwise, is an error, so a stale report cannot hide a model left out."""
     lines = text.splitlines()
     at = [i for i, line in enumerate(lines) if line == LEFT_OUT]
     if len(at) != 1:
         raise UnmetError(f"{report} has {len(at) or 'no'} section '{LEFT_OUT}' (one expected): regenerate it "
                          f"with `{MADE_BY[flavour]}`")
     end = next((i for i in range(at[0] + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
-    body = [line for line in lines[at[0] + 1:end] if line.strip()]
-    if body == [NOTHING_LEFT_OUT]:
+    first = "\n".join(lines[at[0] + 1:end]).strip().split("\n\n")[0].splitlines()
+    if first == [NOTHING_LEFT_OUT]:
         return []
-    if body[:2] != table_head(LEFT_OUT_COLUMNS) or len(body) < 3:
-        raise UnmetError(f"{report}: section '{LEFT_OUT}' is neither '{NOTHING_LEFT_OUT}' nor the table "
+    if first[:2] != table_head(LEFT_OUT_COLUMNS) or len(first) < 3:
+        raise UnmetError(f"{report}: section '{LEFT_OUT}' begins with neither '{NOTHING_LEFT_OUT}' nor the table "
                          f"{' '.join(table_head(LEFT_OUT_COLUMNS))} with a row per model left out")
     rows = []
-    for line in body[2:]:
+    for line in first[2:]:
         cells = [c.strip() for c in line.strip().removeprefix("|").removesuffix("|").split("|")]
         if not line.startswith("|") or len(cells) != len(LEFT_OUT_COLUMNS):
             raise UnmetError(f"{report}: '{line}' is not a row of the table of '{LEFT_OUT}'")
-        what, names, netlist, measured, limit, key = cells
+        model, names, netlist, measured, limit, key = cells
         if key not in BOUNDS or BOUNDS[key].limit != limit:
             raise UnmetError(f"{report}: '{line}' gives bound {limit} as {key}, the specification's is "
                              f"{BOUNDS[key].limit if key in BOUNDS else 'no such bound'}: regenerate it")
-        model = names if what == f"cell {names}" else f"{what} of {names}"
+        if model == f"cell {names}":
+            model = names
+        elif model.split()[0] not in names.split(", "):   # a table kind; a timing group names its cell
+            model = f"{model} of {names}"
         rows.append(Row(f"{model} at {flavour} {corner}: left out of the written library", measured, limit, key,
                         f"`{MADE_BY[flavour]}` → {report}", f"left out: over its bound ({netlist} netlist)"))
     return rows
@@ -257,9 +261,8 @@ def parallel(path: Path, report: str = PARALLEL) -> list[Row]:
     return [Row(f"parallel efficiency at {workers} workers", f"{efficiency:.2f}", b.limit, b.key, printed, reason)]
 
 
-def derive(repo: Path = REPO, target: Target | None = None) -> tuple[dict, list[Row]]:
+def derive(repo: Path, target: Target) -> tuple[dict, list[Row]]:
     """(coverage: (family, flavour, corner) → (cells built, the kit's cells), every row in the list's order)."""
-    target = target or load_target(repo / "spec" / "target.toml", repo)
     coverage, not_built, kinds, dropped = {}, {}, [], []
     for flavour in target.flavours:
         for corner in target.corners:

@@ -95,13 +95,16 @@ def left(case: str, text: str | None = None) -> list[Row]:
 
 
 def test_a_model_left_out_of_a_written_library_is_listed_with_its_figure():
-    plain, constraint = bound("kit_median.plain"), bound("kit_median.constraint")
+    plain, constraint, offgrid = bound("kit_median.plain"), bound("kit_median.constraint"), bound("offgrid")
     assert left("report_left_out.md") == [
         Row("ASYNC_DFFHx1 at R TT: left out of the written library", "cell_fall 33.4 %, cell_rise 24.4 %", plain.limit,
             "kit_median.plain", "`make samples` → reports/asap7_R_TT.md", "left out: over its bound (plain netlist)"),
         Row("non_seq_setup_rising of DFFASRHQNx1 at R TT: left out of the written library", "30.8 %", constraint.limit,
             "kit_median.constraint", "`make samples` → reports/asap7_R_TT.md",
-            "left out: over its bound (extracted netlist)")]
+            "left out: over its bound (extracted netlist)"),
+        Row("SDFHx2 CLK->QN rising_edge at R TT: left out of the written library",
+            "cell_rise 5.31 % at slew 31.1, load 32.7", offgrid.limit, "offgrid",
+            "`make samples` → reports/asap7_R_TT.md", "left out: over its bound (extracted netlist)")]
     assert left("report_nothing_left_out.md") == []
 
 
@@ -115,13 +118,15 @@ def test_a_report_without_the_section_is_an_error_that_names_it():
     (("≤ 25 % | kit_median.constraint", "≤ 20 % | kit_median.constraint"), "gives bound ≤ 20 % as kit_median.constraint"),
     (("| kit_median.constraint |", "| kit_median.nothing |"), "no such bound"),
     (("| ASYNC_DFFHx1 | plain |", "| ASYNC_DFFHx1 |"), "is not a row of the table"),
-    (("|---|---|---|---|---|---|\n", ""), "is neither"),
+    (("|---|---|---|---|---|---|\n", ""), "begins with neither"),
+    (("offgrid |\n\n", "offgrid |\n"), "is not a row of the table"),
     (("## Tables", "## Left out of the written library"), "has 2 section"),
 ])
 def test_a_left_out_section_written_otherwise_is_an_error(change, error):
     text = (CASES / "report_left_out.md").read_text().replace(*change)
     if error is None:
-        assert [r.figure for r in left("", text)] == ["ASYNC_DFFHx1 at R TT: left out of the written library"]
+        assert [r.figure for r in left("", text)] == ["ASYNC_DFFHx1 at R TT: left out of the written library",
+                                                      "SDFHx2 CLK->QN rising_edge at R TT: left out of the written library"]
     else:
         with pytest.raises(UnmetError, match=error):
             left("", text)
@@ -191,5 +196,5 @@ def test_no_figure_names_an_accuracy_figure():
     rows = (left("report_left_out.md") + judged("99.9 %", decided=0)
             + efficiency(Path("/nonexistent"), None) + [cells_not_built("SEQ", "R", "TT", ["DFFHQNx1"], {})]
             + kinds_not_built("R", "TT", {"INVx1": frozenset(TARGET.kinds)}, {"INVx1": frozenset()}, TARGET.kinds))
-    assert len(rows) == 12
+    assert len(rows) == 13
     assert [r.figure for r in rows if any(word in r.figure.lower() for word in ACCURACY_WORDS)] == []

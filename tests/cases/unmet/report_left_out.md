@@ -14,6 +14,10 @@
 |---|---|---|---|---|---|
 | cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | cell_fall 33.4 %, cell_rise 24.4 % | ≤ 25 % | kit_median.plain |
 | non_seq_setup_rising | DFFASRHQNx1 | extracted | 30.8 % | ≤ 25 % | kit_median.constraint |
+| SDFHx2 CLK->QN rising_edge | SDFHx2 | extracted | cell_rise 5.31 % at slew 31.1, load 32.7 | ≤ 5 % | offgrid |
+
+A table kind whose median error misses the specification's bound at this flavour and corner is not written;
+reports/unmet.md lists each by name until it passes.
 
 ## Tables
 

@@ -6,6 +6,9 @@
 
 Nothing left out: every table kind written is within its bound.
 
+A table kind whose median error misses the specification's bound at this flavour and corner is not written;
+reports/unmet.md lists each by name until it passes.
+
 ## Tables
 
 | cell | arc | table | grid | transients | median error | max error |
