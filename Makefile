@@ -9,7 +9,7 @@ COMB   := INVx1,BUFx2,NAND2xp5,NOR2xp33,AND2x2,OR2x2,XOR2xp5,XNOR2xp5,AOI21xp5,O
 SAMPLE := samples/asap7_R_TT
 MERGED := $(SAMPLE)/igra_asap7_R_TT.lib
 
-.PHONY: demo test samples corners verification flow signoff reports bench clean
+.PHONY: demo test samples corners verification flow signoff unmet reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
@@ -64,6 +64,11 @@ flow: $(BIN)/igra
 # paths judged in ngspice with their wires; the wire experiment of RC corners ("Effect on One Path") on the pipeline
 signoff: $(BIN)/igra
 	$(BIN)/igra signoff --out work/signoff --report reports/signoff.md --jobs $(JOBS)
+
+# the one list of what is not met or not built, from the committed samples and reports and the kit's
+# cell lists (tests/unit/test_unmet.py fails when the committed file differs from it)
+unmet: $(BIN)/igra
+	$(BIN)/igra unmet --out reports/unmet.md
 
 reports: $(BIN)/igra
 	$(BIN)/igra compare-arcs --cells $(SEQ8) --markdown reports/arc-differences.md > /dev/null

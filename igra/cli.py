@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import corners, gate, netlist, report
+from . import corners, gate, netlist, report, unmet
 from .cache import Cache, CacheError
 from .characterize import Characterizer, Options, shipped_liberty
 from .confirm import both_asserted_levels, confirm
@@ -357,6 +357,11 @@ def parser() -> argparse.ArgumentParser:
     k.add_argument("--against", required=True, help="the reference (Igra's model of the unaltered netlist)")
     k.add_argument("--tolerance", type=float, default=TOLERANCE, help="relative, per grid point")
     k.set_defaults(func=_check_lib)
+
+    u = sub.add_parser("unmet", help="the list of what Igra does not meet or has not built, from the committed "
+                                     "samples and reports and the kit's cell lists (reports/unmet.md)")
+    u.add_argument("--out", help="write it here (default: print it)")
+    u.set_defaults(func=lambda args: unmet.main(["--out", args.out] if args.out else []))
 
     m = sub.add_parser("merge", help="join per-cell Liberty files written by Igra into one library")
     m.add_argument("libs", metavar="LIB", nargs="+", help="per-cell Liberty files")

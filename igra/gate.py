@@ -20,12 +20,13 @@ from pathlib import Path
 import numpy as np
 
 from . import report
-from .bounds import Bound, bound
+from .bounds import BOUNDS, Bound, bound
 from .liberty import merge
 from .verify import independent as iv
 from .verify import offgrid
 
 SEED = 20261217
+LEFT_OUT_COLUMNS = ("left out", "cells", "netlist", "measured", "bound", "specification key")
 
 CELL_KINDS = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
 
@@ -226,8 +227,8 @@ class Gated:
 
     def left_out(self) -> list[dict]:
         """The misses as the report's rows (reports/unmet.md lists them from there)."""
-        return [{"left out": m.model, "cells": ", ".join(m.cells), "netlist": m.netlist, "measured": m.measured,
-                 "bound": m.bound.limit, "specification key": m.bound.key} for m in self.misses]
+        return [dict(zip(LEFT_OUT_COLUMNS, (m.model, ", ".join(m.cells), m.netlist, m.measured, m.bound.limit,
+                                            m.bound.key))) for m in self.misses]
 
     def per_cell(self) -> list[dict]:
         """The median error of every cell and table kind against its kind's bound, outliers with the
@@ -285,24 +286,36 @@ def written_misses(paths: list[Path], misses: list[Miss]) -> list[str]:
 
 
 def read_left_out(text: str, where: str = "the report") -> list[Miss]:
-    """The misses a characterisation report names in its left-out section (an error when the report
-    has no such section, so that a report written before the gate cannot hide a miss)."""
-    if report.LEFT_OUT not in text:
-        raise ValueError(f"{where} has no '{report.LEFT_OUT[3:]}' section: write it again with `igra characterize`")
-    section = text.split(report.LEFT_OUT, 1)[1].split("\n## ", 1)[0]
-    rows = [[c.strip() for c in line.strip().strip("|").split("|")] for line in section.splitlines()
-            if line.startswith("| ") and not line.startswith("| left out |")]
-    if not rows and report.NOTHING_LEFT_OUT not in section:
-        raise ValueError(f"{where}: the left-out section has neither rows nor '{report.NOTHING_LEFT_OUT}'")
+    """The misses a characterisation report names in its one left-out section: the line NOTHING_LEFT_OUT,
+    or the table `Gated.left_out` writes. A report without the section, with it written otherwise, or with
+    a bound that is not the specification's is an error, so that a stale report cannot hide a miss."""
+    lines = text.splitlines()
+    at = [i for i, line in enumerate(lines) if line == report.LEFT_OUT]
+    if len(at) != 1:
+        raise ValueError(f"{where} has {len(at) or 'no'} section '{report.LEFT_OUT}' (one expected)")
+    end = next((i for i in range(at[0] + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
+    first = "\n".join(lines[at[0] + 1:end]).strip().split("\n\n")[0].splitlines()
+    if first == [report.NOTHING_LEFT_OUT]:
+        return []
+    if first[:2] != report.table_head(LEFT_OUT_COLUMNS) or len(first) < 3:
+        raise ValueError(f"{where}: section '{report.LEFT_OUT}' begins with neither '{report.NOTHING_LEFT_OUT}' nor "
+                         f"the table {report.table_line(LEFT_OUT_COLUMNS)} with a row per model left out")
     out = []
-    for model, cells, netlist, measured, _, key in rows:
-        b, names = bound(key), tuple(cells.split(", "))
+    for line in first[2:]:
+        cells = [c.strip() for c in line.strip().removeprefix("|").removesuffix("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(LEFT_OUT_COLUMNS):
+            raise ValueError(f"{where}: '{line}' is not a row of the table of '{report.LEFT_OUT}'")
+        model, names, netlist, measured, limit, key = cells
+        if key not in BOUNDS or BOUNDS[key].limit != limit:
+            raise ValueError(f"{where}: '{line}' gives bound {limit} as {key}, the specification's is "
+                             f"{BOUNDS[key].limit if key in BOUNDS else 'no such bound'}")
+        b, cells_ = BOUNDS[key], tuple(names.split(", "))
         arc = re.fullmatch(r"\S+ (\S+)->(\S+) (\S+)(?: when (.+))?", model)
         if model.startswith("cell "):
-            out.append(Miss(model, names, netlist, measured, b))
+            out.append(Miss(model, cells_, netlist, measured, b))
         elif arc:
             related, pin, tt, when = arc.groups()
-            out.append(Miss(model, names, netlist, measured, b, arc=(pin, related, tt, when or "")))
+            out.append(Miss(model, cells_, netlist, measured, b, arc=(pin, related, tt, when or "")))
         else:
-            out.append(Miss(model, names, netlist, measured, b, timing_type=model))
+            out.append(Miss(model, cells_, netlist, measured, b, timing_type=model))
     return out

@@ -152,14 +152,23 @@ def offgrid_beyond(points, bound: float = OFFGRID_BOUND) -> list[str]:
             for p in points for k, e in p.errors().items() if e > bound]
 
 
+def table_line(cells) -> str:
+    """One line of a Markdown table."""
+    return "| " + " | ".join(cells) + " |"
+
+
+def table_head(columns) -> list[str]:
+    """A Markdown table's first two lines."""
+    return [table_line(columns), "|" + "---|" * len(columns)]
+
+
 def gate_lines(gated) -> list[str]:
     """What the accuracy gate left out of the written library, and the median of every cell and table
     kind against its bound, with the independent experiment's verdict on each one past it."""
     lines = ["", LEFT_OUT, ""]
     left = gated.left_out()
     if left:
-        lines += ["| " + " | ".join(left[0]) + " |", "|" + "---|" * len(left[0])]
-        lines += ["| " + " | ".join(r.values()) + " |" for r in left]
+        lines += table_head(left[0]) + [table_line(r.values()) for r in left]
     else:
         lines.append(NOTHING_LEFT_OUT)
     lines += ["", "A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside "
@@ -233,10 +242,3 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
     path_md.write_text("\n".join(lines) + "\n")
     path_json.parent.mkdir(parents=True, exist_ok=True)
     path_json.write_text(json.dumps(data, indent=1) + "\n")
-
-
-def unmet(path: Path) -> dict[str, tuple[str, str]]:
-    """reports/unmet.md, the one list of figures not yet met: figure → (measured, bound)."""
-    rows = re.finditer(r"^\| ([^|]+) \| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \|$", Path(path).read_text(), re.M)
-    return {m.group(1).strip(): (m.group(2).strip(), m.group(3).strip()) for m in rows
-            if m.group(1).strip() not in ("figure", "---")}

@@ -18,7 +18,9 @@ from pathlib import Path
 
 from liberty.types import Group
 
+from . import gate
 from .bounds import BOUNDS, BoundsError, bound
+from .report import table_head, table_line
 from .kit import REPO, Kit, KitError, cell_suffix
 from .liberty import shipped
 from .liberty.text import LibertyReadError
@@ -28,21 +30,9 @@ MADE_BY = {"R": "make samples", "L": "make corners", "SL": "make corners"}   # w
 UNMET = "`igra unmet`"
 SIGNOFF = "`make signoff` → reports/signoff.md"
 PARALLEL = "reports/parallel.md"
-LEFT_OUT = "## Left out of the written library"
-LEFT_OUT_COLUMNS = ("left out", "cells", "netlist", "measured", "bound", "specification key")
-NOTHING_LEFT_OUT = "Nothing left out: every table kind written is within its bound."
 EFFICIENCY = re.compile(r"^parallel efficiency at (\d+) workers: ([\d.]+); the machine's own at \1 processes: ([\d.]+)$",
                         re.M)
 COLUMNS = ("figure", "measured", "bound", "specification key", "printed by", "reason")
-
-
-def table_line(cells) -> str:
-    return "| " + " | ".join(cells) + " |"
-
-
-def table_head(columns) -> list[str]:
-    """A Markdown table's first two lines."""
-    return [table_line(columns), "|" + "---|" * len(columns)]
 
 
 class UnmetError(RuntimeError):
@@ -181,37 +171,19 @@ def faults_untested(faults, repo: Path = REPO) -> list[Row]:
 
 
 def left_out(text: str, report: str, flavour: str, corner: str) -> list[Row]:
-    """The rows of a characterisation report's section "Left out of the written library" (`report`: its
-    path, for the rows and the errors). The section's first paragraph is the line NOTHING_LEFT_OUT or the
-    table of LEFT_OUT_COLUMNS with a row per model; a report without the section, or with it written
-    otherwise, is an error, so a stale report cannot hide a model left out."""
-    lines = text.splitlines()
-    at = [i for i, line in enumerate(lines) if line == LEFT_OUT]
-    if len(at) != 1:
-        raise UnmetError(f"{report} has {len(at) or 'no'} section '{LEFT_OUT}' (one expected): regenerate it "
-                         f"with `{MADE_BY[flavour]}`")
-    end = next((i for i in range(at[0] + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
-    first = "\n".join(lines[at[0] + 1:end]).strip().split("\n\n")[0].splitlines()
-    if first == [NOTHING_LEFT_OUT]:
-        return []
-    if first[:2] != table_head(LEFT_OUT_COLUMNS) or len(first) < 3:
-        raise UnmetError(f"{report}: section '{LEFT_OUT}' begins with neither '{NOTHING_LEFT_OUT}' nor the table "
-                         f"{' '.join(table_head(LEFT_OUT_COLUMNS))} with a row per model left out")
+    """The rows of the models a characterisation report (`report`: its path) left out of its written
+    library, read by gate.read_left_out (a report without the section is an error)."""
+    try:
+        misses = gate.read_left_out(text, report)
+    except ValueError as exc:
+        raise UnmetError(f"{exc}: regenerate it with `{MADE_BY[flavour]}`") from None
     rows = []
-    for line in first[2:]:
-        cells = [c.strip() for c in line.strip().removeprefix("|").removesuffix("|").split("|")]
-        if not line.startswith("|") or len(cells) != len(LEFT_OUT_COLUMNS):
-            raise UnmetError(f"{report}: '{line}' is not a row of the table of '{LEFT_OUT}'")
-        model, names, netlist, measured, limit, key = cells
-        if key not in BOUNDS or BOUNDS[key].limit != limit:
-            raise UnmetError(f"{report}: '{line}' gives bound {limit} as {key}, the specification's is "
-                             f"{BOUNDS[key].limit if key in BOUNDS else 'no such bound'}: regenerate it")
-        if model == f"cell {names}":
-            model = names
-        elif model.split()[0] not in names.split(", "):   # a table kind; a timing group names its cell
-            model = f"{model} of {names}"
-        rows.append(Row(f"{model} at {flavour} {corner}: left out of the written library", measured, limit, key,
-                        f"`{MADE_BY[flavour]}` → {report}", f"left out: over its bound ({netlist} netlist)"))
+    for m in misses:
+        names = ", ".join(m.cells)
+        model = names if m.model == f"cell {names}" else \
+            m.model if m.model.split()[0] in m.cells else f"{m.model} of {names}"
+        rows.append(Row(f"{model} at {flavour} {corner}: left out of the written library", m.measured, m.bound.limit,
+                        m.bound.key, f"`{MADE_BY[flavour]}` → {report}", f"left out: over its bound ({m.netlist} netlist)"))
     return rows
 
 

@@ -182,8 +182,11 @@ def test_the_left_out_section_is_read_back_as_written():
     text = "\n".join(report.gate_lines(gate.Gated([], [], misses)))
     assert gate.read_left_out(text) == misses
     assert gate.read_left_out("\n".join(report.gate_lines(gate.Gated([], [], [])))) == []
-    with pytest.raises(ValueError, match="no 'Left out of the written library' section"):
+    with pytest.raises(ValueError, match="has no section '## Left out of the written library'"):
         gate.read_left_out("# a report written before the gate\n")
+    wrong = "\n".join(report.gate_lines(gate.Gated([], [], misses[:1]))).replace("≤ 25 %", "≤ 30 %")
+    with pytest.raises(ValueError, match="gives bound ≤ 30 % as kit_median.plain, the specification's is ≤ 25 %"):
+        gate.read_left_out(wrong)
 
 
 # --- the committed samples, every corner ---------------------------------------------------------------------

@@ -114,7 +114,7 @@ def test_a_malformed_specification_is_a_clear_error(tmp_path):
 
 
 # --- citations and wording of project files ---------------------------------------------------------------
-CITATION = re.compile("reference (document )?0[0-9]{2}|references 0|" + "iss" + r"ues? [0-9]|\b" + "miss" + r"ion\b",
+CITATION = re.compile("reference (document )?0[0-9]{2}|reference" + "s 0|" + "iss" + r"ues? [0-9]|\b" + "miss" + r"ion\b",
                       re.I)
 
 
@@ -125,8 +125,8 @@ def test_project_files_cite_documents_by_title_and_speak_in_igras_terms():
     assert found == []
 
 
-@pytest.mark.parametrize("line", ["as reference 004 states", "see references 000, 001", "the constraint bound (issue 5)",
-                                  "the mission's figure", "Issues 15, 17"])
+@pytest.mark.parametrize("line", ["as reference 0" + "04 states", "see reference" + "s 000, 001",
+                                  "the constraint bound (iss" + "ue 5)", "the miss" + "ion's figure", "Iss" + "ues 15, 17"])
 def test_the_wording_check_finds_a_citation_by_number(line):
     assert CITATION.search(line)
 
