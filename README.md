@@ -37,7 +37,7 @@ igra compare-arcs [--cells A,B]                                     # discovered
 igra explain --cell CELL [--nets n1,n2] --out waves.png            # the confirmation run as a picture
 igra characterize --cells A,B --flavour R[,L,SL] --corner TT[,FF,SS] --out DIR \
                   [--jobs N] [--netlist plain] [--input-shape driver|ramp] [--no-checks] [--offgrid 20] \
-                  [--executor dask [--scheduler ADDRESS]] [--rebuild-cache]
+                  [--outlier-points 3] [--executor dask [--scheduler ADDRESS]] [--rebuild-cache]
 igra report DIR/report.json [--plots DIR]                           # error histograms (text, PNG)
 igra merge A.lib B.lib ... --out LIB                                # one library from per-cell files
 igra flow --lib LIB [--path-check]                                  # OpenSTA pipeline, SDF, Yosys, path check
@@ -45,6 +45,7 @@ igra check-lib LIB --against REF                                    # a library 
 igra corners DIR... --out MD                                        # corners and flavours beside each other and the kit
 igra signoff [--designs counter,pipeline] [--report MD] [--jobs N]  # ORFS through layout, then OpenSTA at every scene
 igra verify LIB... [--points N] [--only TEXT] [--report MD]         # every kind of entry against an independent experiment
+igra unmet [--out MD]                                               # what is not met or not built (reports/unmet.md)
 ```
 `verify` checks a written library the way a second engineer would, with an experiment of its own for
 each kind of entry (igra/verify/independent.py): it plans its input sequences on the cell as the
@@ -79,7 +80,18 @@ slews, and the slack that follows decides any verdict on which the libraries dif
 of RC corners ("Effect on One Path") scales the SPEF of the spec's design in five cases (C or C and R, 20 % down or up) and
 times the setup slack at SS and the hold slack at FF of each.
 `characterize` writes `DIR/<CELL>.lib`, `DIR/report.md` and `DIR/report.json` (per table: transients,
-grid, median and max error against the shipped table; constraint search runs per point). Measured
+grid, median and max error against the shipped table; constraint search runs per point). Between the
+tables and the Liberty stands the accuracy gate (igra/gate.py): per netlist kind and table kind, the
+median of the tables' median errors against the kit's must meet the specification's bound
+(spec/bounds.toml: `kit_median.extracted` 10 %, `kit_median.plain` 25 % for delays, transitions and pin
+capacitances; `kit_median.constraint` 25 % per constraint timing_type, with its measured reason), and
+every off-grid point the `offgrid` bound (5 %). What misses is left out of the written library, never
+written with a caveat: a delay, transition or capacitance kind leaves out the cells that carry it (a cell
+without a kit table to compare with too), a constraint timing_type its arcs, an off-grid point its timing
+group. The report names each left-out model with its figure and bound, gives the median of every cell
+and table kind, and, with `--outlier-points N`, puts each cell and kind past its bound to `igra verify`'s
+independent experiment at N grid points, on Igra's tables and on the kit's (which of the two the
+experiment bears out). Measured
 values are cached in `work/cache.sqlite` under the sha256 of the deck, the model files and libngspice;
 a failing deck is saved under `work/failed-decks/` and named in the error. `work/` is git-ignored:
 waveforms, caches and bulk results never enter git.
@@ -94,6 +106,8 @@ make corners          # samples/asap7_{L_TT,SL_TT} (delay tables), reports/corne
 make verification     # igra verify on the R samples at TT/FF/SS (VERIFY_POINTS per kind); reports/verification.md
 make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS, the transistor-level judge
                       # of the signed-off paths, the wire experiment; reports/signoff.md
+make unmet            # reports/unmet.md: every cell, flavour, corner and table kind of the kit (spec/target.toml)
+                      # that no written library holds, every model left out with its figure, every unmet figure
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
 make bench            # cache rerun, model loading, parallel efficiency, a trial's solve time, full-library time (printed)
@@ -116,14 +130,19 @@ igra/simulate.py, pool.py, cache.py   one run (cache, engine, failed decks); pro
 igra/measure/            .meas kinds; delay, capacitance and constraint measurement (search); the settled
                          start (a constraint table's walk run once, its trials start from its state)
 igra/characterize.py     cells → tables
+igra/gate.py             the accuracy gate: tables → what the written library may hold (and what it leaves out)
+igra/report.py           a characterisation run's report (errors against the kit, left-out models, per cell)
 igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison
 igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
 igra/corners.py          corners and flavours from written libraries: errors against the kit, ratios
+igra/bounds.py, unmet.py the specification's bounds, read once; the list of what is not met or not built
 igra/signoff/            the sign-off spec and the SDC written from it, the ORFS flow and its gates, the
                          OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's, the SPEF
                          reader, the transistor-level judge of routed paths, the wire experiment
 flows/                   Verilog and SDC of the designs the checks time
-spec/                    the specification: signoff.toml (sign-off settings), bounds.toml (every bound Igra holds)
+spec/                    the specification: bounds.toml (every bound Igra holds, read by igra/bounds.py),
+                         signoff.toml (sign-off settings), target.toml (the cells, corners, table kinds and
+                         planted faults Igra aims to build, against which igra/unmet.py lists what is not)
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
 tests/cases/             test inputs Igra's project wrote (altered netlists: tests/cases/make_faults.py)
