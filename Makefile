@@ -41,8 +41,8 @@ sample-%: $(BIN)/igra
 # flavour beside the shipped libraries and beside each other, from the libraries written
 corners: $(BIN)/igra
 	$(BIN)/igra characterize --cells $(SEQ8) --flavour L,SL --corner TT,FF,SS --no-checks \
-	  --out work/corners --jobs $(JOBS)
-	for run in L_TT SL_TT; do mkdir -p samples/asap7_$$run && \
+	  --out work/corners --outlier-points 3 --jobs $(JOBS)
+	for run in L_TT SL_TT; do mkdir -p samples/asap7_$$run && rm -f samples/asap7_$$run/*.lib && \
 	  cp work/corners/asap7_$$run/*.lib samples/asap7_$$run/ && \
 	  cp work/corners/asap7_$$run/report.md reports/asap7_$$run.md; done
 	$(BIN)/igra corners samples/asap7_R_TT samples/asap7_R_FF samples/asap7_R_SS \
