@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from . import corners, gate, netlist, report, unmet
+from .bounds import bound
 from .cache import Cache, CacheError
 from .characterize import Characterizer, Options, shipped_liberty
 from .confirm import both_asserted_levels, confirm
@@ -214,7 +215,7 @@ def _flow(args) -> int:
         passed = passed and worst <= pathcheck.BOUND
         lines.append(("ok    " if worst <= pathcheck.BOUND else "FAIL  ") +
                      f"path check, transistor level against OpenSTA, worst stage {100 * worst:.1f} % "
-                     f"(bound {100 * pathcheck.BOUND:g} %):" + "".join(
+                     f"({bound('timed_path').name}):" + "".join(
                          f"\n        {r['pin']:>8} {r['edge']}: OpenSTA {r['opensta']:7.2f} ps, ngspice "
                          f"{r['ngspice']:7.2f} ps" for r in rows))
     print("\n".join(lines))

@@ -197,7 +197,8 @@ def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path],
 
 
 def judge_gates(res: DesignSignoff) -> list[Gate]:
-    gates = [Gate(res.design.name, f"the transistor-level judge within {100 * judge.BOUND:g} % of OpenSTA at every pin",
+    gates = [Gate(res.design.name, f"the transistor-level judge within {bound('timed_path').name}, of OpenSTA at "
+                                   "every pin",
                   tuple(f"{j.scene} {j.check}: {f}" for j in res.judged for f in j.failures))]
     if res.wires:
         gates.append(Gate(res.design.name, "the wire experiment goes the way RC corners (\"Effect on One Path\") states, in ngspice too",
@@ -285,7 +286,7 @@ def stage_table(res: DesignSignoff, scene: str, check: str) -> tuple[list[str], 
              "| | pin or line | cell | Igra (ps) | kit (ps) | difference |", "|---|---|---|---|---|---|"]
     for r in rows:
         diff = "not in the kit's path" if r.kit is None else (
-            f"{r.igra - r.kit:+.1f} ps ({100 * r.error:.0f} %)" + ("" if r.within else " **beyond 10 %**"))
+            f"{r.igra - r.kit:+.1f} ps ({100 * r.error:.0f} %)" + ("" if r.within else f" **beyond {bound('stage_vs_kit').shown}**"))
         kit = f"{r.kit:.1f}" if r.kit is not None else "–"
         lines.append(f"| {'launch' if r.section == 'arrival' else 'capture'} | {r.edge} {r.what} | {r.cell} | "
                      f"{r.igra:.1f} | {kit} | {diff} |")
@@ -301,7 +302,7 @@ def _off(sta_value: float | None, ngspice: float | None) -> str:
     if sta_value is None or ngspice is None:
         return "–"
     e = judge.error(sta_value, ngspice)
-    return f"{sta_value - ngspice:+.1f} ps ({100 * e:.1f} %)" + ("" if e <= judge.BOUND else " **beyond 10 %**")
+    return f"{sta_value - ngspice:+.1f} ps ({100 * e:.1f} %)" + ("" if e <= judge.BOUND else f" **beyond {bound('timed_path').shown}**")
 
 
 def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
@@ -315,8 +316,8 @@ def judge_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
              "earliest for hold), the cells that only load the path switching with it for setup (their largest "
              "capacitance) and held for hold. Arrivals are times since the section's first pin (the port where "
              "the clock or the data enters); the bound: ngspice within "
-             f"{100 * judge.BOUND:g} % of OpenSTA with Igra's libraries at every pin (relative to at least "
-             f"{judge.FLOOR:g} ps). The check at the capturing register is measured by `igra verify`'s "
+             f"{bound('timed_path').name}, of OpenSTA with Igra's libraries at every pin (relative to at least "
+             f"{judge.FLOOR:g} ps, the delay_floor). The check at the capturing register is measured by `igra verify`'s "
              "independent experiment at the slews the simulation gives its pins, so the ngspice slack owes no "
              "number to either library.", "",
              "| design | scene | check | path | worst pin | slack Igra | slack kit | slack ngspice | verdict Igra / kit / ngspice |",
@@ -451,7 +452,7 @@ def report(spec: Spec, results: list[DesignSignoff], context: list[str]) -> str:
                                   + (f"kit {r.kit:.1f} ps ({r.igra - r.kit:+.1f} ps, {100 * r.error:.0f} % of "
                                      f"max(|kit|, {r.floor:g} ps))" if r.kit is not None else "not in the kit's path")
                                   + f"; {decision or 'on no path the judge simulates'}")
-    lines += ["## Stages beyond 10 % of the kit's", "",
+    lines += [f"## Stages beyond {bound('stage_vs_kit').shown} of the kit's", "",
               f"{len(beyond)} of {compared} stages; the transistor-level judge decides {decided} of them, those "
               "on the paths it simulates (a stage's delay from its pins' simulated arrivals; a library check "
               "time by the independent experiment at the simulated slews).", ""]

@@ -31,7 +31,7 @@ Verdicts that differ between Igra's libraries and the kit's: none.
 | counter | OpenSTA holds the spec's constraints and scenes | passed |
 | counter | limits met (max slew, max capacitance, min pulse width) | passed |
 | counter | checks the spec requires are met | passed |
-| counter | the transistor-level judge within 10 % of OpenSTA at every pin | passed |
+| counter | the transistor-level judge within the specification's timed_path bound, 10 %, of OpenSTA at every pin | passed |
 | pipeline | no generic cell after synthesis | passed |
 | pipeline | no Liberty warning in the flow's logs | passed |
 | pipeline | no DRC violation after detailed routing | passed |
@@ -41,12 +41,12 @@ Verdicts that differ between Igra's libraries and the kit's: none.
 | pipeline | OpenSTA holds the spec's constraints and scenes | passed |
 | pipeline | limits met (max slew, max capacitance, min pulse width) | passed |
 | pipeline | checks the spec requires are met | passed |
-| pipeline | the transistor-level judge within 10 % of OpenSTA at every pin | passed |
+| pipeline | the transistor-level judge within the specification's timed_path bound, 10 %, of OpenSTA at every pin | passed |
 | pipeline | the wire experiment goes the way RC corners ("Effect on One Path") states, in ngspice too | passed |
 
 ## The transistor-level judge
 
-The worst path of each check at the scene that signs it off, and of every check whose verdict differs between the libraries, simulated in ngspice (igra/signoff/judge.py): the cells of the path and of every load on its nets from the kit's extracted netlists, the path's nets as the SPEF wires them, the scene's model card, voltage and temperature, the ports driven as the spec says; each stage's side inputs at every level that passes its edge (the latest arrival kept for setup, the earliest for hold), the cells that only load the path switching with it for setup (their largest capacitance) and held for hold. Arrivals are times since the section's first pin (the port where the clock or the data enters); the bound: ngspice within 10 % of OpenSTA with Igra's libraries at every pin (relative to at least 1 ps). The check at the capturing register is measured by `igra verify`'s independent experiment at the slews the simulation gives its pins, so the ngspice slack owes no number to either library.
+The worst path of each check at the scene that signs it off, and of every check whose verdict differs between the libraries, simulated in ngspice (igra/signoff/judge.py): the cells of the path and of every load on its nets from the kit's extracted netlists, the path's nets as the SPEF wires them, the scene's model card, voltage and temperature, the ports driven as the spec says; each stage's side inputs at every level that passes its edge (the latest arrival kept for setup, the earliest for hold), the cells that only load the path switching with it for setup (their largest capacitance) and held for hold. Arrivals are times since the section's first pin (the port where the clock or the data enters); the bound: ngspice within the specification's timed_path bound, 10 %, of OpenSTA with Igra's libraries at every pin (relative to at least 1 ps, the delay_floor). The check at the capturing register is measured by `igra verify`'s independent experiment at the slews the simulation gives its pins, so the ngspice slack owes no number to either library.
 
 | design | scene | check | path | worst pin | slack Igra | slack kit | slack ngspice | verdict Igra / kit / ngspice |
 |---|---|---|---|---|---|---|---|---|
