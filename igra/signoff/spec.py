@@ -1,10 +1,12 @@
 """The sign-off spec (spec/signoff.toml): constraints per design, limits, derates and scenes.
 
 The SDC of each design is written from it; `sdc_differences` compares an SDC as a tool holds it (its
-own write_sdc) with the spec, so that a value lost or changed on the way is a failure, not a surprise.
+own write_sdc) with the spec, so that a value lost or changed on the way, or a constraint the spec does
+not describe, is a failure, not a surprise.
 """
 from __future__ import annotations
 
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass
@@ -82,7 +84,7 @@ def load(path: Path = SPEC) -> Spec:
         raw = tomllib.loads(path.read_text())
         scenes = tuple(Scene(n, s["library"], s["rc_corner"], tuple(s["signs_off"]))
                        for n, s in raw["scenes"].items())
-        designs = {n: Design(n, path.parent / d["verilog"], d["top"], d["clock_port"], float(d["period"]),
+        designs = {n: Design(n, FLOWS / d["verilog"], d["top"], d["clock_port"], float(d["period"]),
                              float(d["uncertainty_setup"]), float(d["uncertainty_hold"]), float(d["input_delay"]),
                              float(d["output_delay"]), float(d["input_transition"]), float(d["output_load"]),
                              {s: tuple(c) for s, c in d["must_meet"].items()})
@@ -109,13 +111,67 @@ def load(path: Path = SPEC) -> Spec:
     return spec
 
 
-def sdc_text(spec: Spec, design: Design) -> str:
-    """The design's SDC, written from the spec (igra/signoff/templates/constraint.sdc.j2)."""
-    return TEMPLATES.get_template("constraint.sdc.j2").render(spec=spec, d=design)
+def sdc_text(spec: Spec, design: Design, propagated: bool = False) -> str:
+    """The design's SDC, written from the spec (igra/signoff/templates/constraint.sdc.j2). `propagated`:
+    the clock timed through the netlist's own cells from its port, for a netlist timed before layout
+    (ORFS propagates the clock itself once it has built the tree)."""
+    return TEMPLATES.get_template("constraint.sdc.j2").render(spec=spec, d=design, propagated=propagated)
+
+
+def sdc_file(spec: Spec, design: Design, folder: Path, propagated: bool = False) -> Path:
+    """`sdc_text` written into `folder` as <design>.sdc."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{design.name}.sdc"
+    path.write_text(sdc_text(spec, design, propagated))
+    return path
 
 
 # --- what a tool holds, read back from its own write_sdc ---------------------------------------------
-_PORT = r"\[get_ports \{([^}]+)\}\]"      # write_sdc puts every name in braces
+_NUMBER = r"(-?[\d.]+)"
+_PORT = r"\[get_ports \{([^}]+)\}\]"        # write_sdc puts every name in braces
+_CLOCK = r"\[get_clocks \{[^}]+\}\]"
+# The forms in which the spec's SDC comes back from write_sdc: pattern, the table it fills, its (key, value)s.
+_FORMS = tuple((re.compile(pattern), table, pairs) for pattern, table, pairs in (
+    (rf"create_clock -name \S+ -period {_NUMBER} {_PORT}", "periods", lambda m: [(m[2], m[1])]),
+    (rf"set_clock_uncertainty -(setup|hold) {_NUMBER} \S+", "uncertainty", lambda m: [(m[1], m[2])]),
+    (rf"set_clock_uncertainty {_NUMBER} \S+", "uncertainty", lambda m: [("setup", m[1]), ("hold", m[1])]),
+    (rf"set_input_delay {_NUMBER} -clock {_CLOCK} -add_delay {_PORT}", "input_delay", lambda m: [(m[2], m[1])]),
+    (rf"set_output_delay {_NUMBER} -clock {_CLOCK} -add_delay {_PORT}", "output_delay", lambda m: [(m[2], m[1])]),
+    (rf"set_input_transition {_NUMBER} {_PORT}", "input_transition", lambda m: [(m[2], m[1])]),
+    (rf"set_load -pin_load {_NUMBER} {_PORT}", "load", lambda m: [(m[2], m[1])]),
+    (rf"set_(max_transition|max_capacitance) {_NUMBER} \[current_design\]", "limits", lambda m: [(m[1], m[2])]),
+))
+# The propagated clock of a routed design (ORFS and the sign-off script set it; it holds no value).
+_PROPAGATED = re.compile(rf"set_propagated_clock {_CLOCK}")
+
+# set_timing_derate's flags: type, early/late, clock/data, rise/fall; then the factor and an object, if any
+_DERATE_FLAGS = (("cell_delay", "cell_check", "net_delay"), ("early", "late"), ("clock", "data"), ("rise", "fall"))
+_DERATE = re.compile(rf"set_timing_derate((?: -[a-z_]+)+) {_NUMBER}"
+                     r"(?: (\[get_(?:cells|lib_cells|nets) \{[^}]+\}\]))?")
+
+
+@dataclass(frozen=True)
+class Derate:
+    """One set_timing_derate: its factor on every (type, early/late, clock/data, rise/fall) it sets, on
+    the whole design or on one object."""
+    factor: float
+    sets: tuple[tuple[str, str, str, str], ...]
+    on: str            # "" (the whole design) or write_sdc's [get_cells {..}], [get_lib_cells {..}], [get_nets {..}]
+    line: str
+
+
+def read_derate(line: str) -> Derate | None:
+    """A set_timing_derate in any form write_sdc prints; None for another form. Without a type it sets
+    cell and net delays, not checks (as OpenSTA); without -clock/-data or -rise/-fall it sets both."""
+    m = _DERATE.fullmatch(line)
+    flags = [f[1:] for f in m[1].split()] if m else []
+    given = [[f for f in flags if f in names] for names in _DERATE_FLAGS]
+    if not m or sum(map(len, given)) != len(flags) or any(len(g) > 1 for g in given) or not given[1]:
+        return None
+    types, early_late, paths, edges = (tuple(g) or names for g, names in zip(given, _DERATE_FLAGS))
+    if not given[0]:
+        types = ("cell_delay", "net_delay")
+    return Derate(float(m[2]), tuple(itertools.product(types, early_late, paths, edges)), m[3] or "", line)
 
 
 @dataclass(frozen=True)
@@ -129,36 +185,52 @@ class HeldSdc:
     load: dict[str, float]
     max_transition: float | None
     max_capacitance: float | None
-    derates: dict[str, float]                 # early / late → factor (absent: 1, no derate)
+    derates: tuple[Derate, ...] = ()          # none: every factor 1, no derate
+    design: str | None = None                 # current_design
+    other: tuple[str, ...] = ()               # every command the spec does not describe, as written
+
+
+def commands(text: str) -> list[str]:
+    """The commands of an SDC, one a string: comments and blank lines dropped, continued lines joined."""
+    lines = (c.strip() for c in re.sub(r"\s*\\\n\s*", " ", text).splitlines())
+    return [c for c in lines if c and not c.startswith("#")]
 
 
 def read_sdc(text: str) -> HeldSdc:
-    lines = [l.strip() for l in text.splitlines() if l.strip() and not l.startswith("#")]
-
-    def per_port(command: str) -> dict[str, float]:
-        out = {}
-        for l in lines:
-            m = re.match(rf"{command}\s+(?:-pin_load\s+)?(-?[\d.]+).*{_PORT}$", l)
-            if m:
-                out[m.group(2)] = float(m.group(1))
-        return out
-
-    def design_limit(command: str) -> float | None:
-        found = [float(m.group(1)) for l in lines if (m := re.match(rf"{command}\s+(-?[\d.]+)\s+\[current_design\]", l))]
-        return found[-1] if found else None
-
-    periods = {m.group(2): float(m.group(1)) for l in lines
-               if (m := re.match(rf"create_clock .*-period\s+([\d.]+)\s+{_PORT}", l))}
-    uncertainty = {m.group(1): float(m.group(2)) for l in lines
-                   if (m := re.match(r"set_clock_uncertainty\s+-(setup|hold)\s+([\d.]+)", l))}
-    return HeldSdc(periods, uncertainty, per_port("set_input_delay"), per_port("set_output_delay"),
-                   per_port("set_input_transition"), per_port("set_load"), design_limit("set_max_transition"),
-                   design_limit("set_max_capacitance"),
-                   {m.group(1): float(m.group(2)) for l in lines
-                    if (m := re.match(r"set_timing_derate\s+-(early|late)\s+([\d.]+)$", l))})
+    """The SDC as write_sdc prints it: the values of the forms the spec's SDC comes back in, the derates,
+    and, in `other`, every other command and every one that sets a value already set."""
+    tables = {t: {} for t in ("periods", "uncertainty", "input_delay", "output_delay", "input_transition", "load",
+                              "limits")}
+    derates, design, other, seen = [], None, [], set()
+    for line in commands(text):
+        form = next(((table, pairs(m)) for pattern, table, pairs in _FORMS if (m := pattern.fullmatch(line))), None)
+        derate = read_derate(line)
+        keys = ({(form[0], k) for k, _ in form[1]} if form else
+                {(k, derate.on) for k in derate.sets} if derate else set())
+        if keys & seen:
+            other.append(line)
+        elif form:
+            tables[form[0]].update((k, float(v)) for k, v in form[1])
+        elif derate:
+            derates.append(derate)
+        elif line.startswith("current_design ") and design is None:
+            design = line.split(maxsplit=1)[1]
+        elif not _PROPAGATED.fullmatch(line):
+            other.append(line)
+        seen |= keys
+    limits = tables.pop("limits")
+    return HeldSdc(**tables, max_transition=limits.get("max_transition"),
+                   max_capacitance=limits.get("max_capacitance"), derates=tuple(derates), design=design,
+                   other=tuple(other))
 
 
 RESOLUTION = bound("sdc_resolution").value   # write_sdc prints four decimals
+
+
+def derate_wanted(spec: Spec, key: tuple[str, str, str, str]) -> float:
+    """The spec's factor for a (type, early/late, clock/data, rise/fall): its early and late factors derate
+    cell and net delays (the global set_timing_derate its SDC writes), never checks."""
+    return 1.0 if key[0] == "cell_check" else {"early": spec.derate_early, "late": spec.derate_late}[key[1]]
 
 
 def sdc_differences(spec: Spec, design: Design, held: HeldSdc, ports: dict[str, str], who: str) -> list[str]:
@@ -166,23 +238,43 @@ def sdc_differences(spec: Spec, design: Design, held: HeldSdc, ports: dict[str, 
     `ports`: the design's ports → direction ("input" / "output"), as OpenSTA lists them."""
     out = []
 
-    def same(what: str, found, want: float) -> None:
+    def same(what: str, found: float | None, want: float) -> None:
         if found is None or abs(found - want) > RESOLUTION:
             out.append(f"{who}: {what} is {'missing' if found is None else f'{found:g}'}, the spec says {want:g}")
 
-    same(f"clock {design.clock_port} period", held.periods.get(design.clock_port), design.period)
+    if held.design != design.top:
+        out.append(f"{who}: current_design is {held.design or 'missing'}, the spec says {design.top}")
+    inputs = sorted(p for p, d in ports.items() if d == "input")
+    outputs = sorted(p for p, d in ports.items() if d == "output")
+    per_port = (("create_clock", "clock {} period", held.periods, {design.clock_port: design.period}),
+                ("set_input_transition", "input transition of {}", held.input_transition,
+                 dict.fromkeys(inputs, design.input_transition)),
+                ("set_input_delay", "input delay of {}", held.input_delay,
+                 dict.fromkeys([p for p in inputs if p != design.clock_port], design.input_delay)),
+                ("set_output_delay", "output delay of {}", held.output_delay,
+                 dict.fromkeys(outputs, design.output_delay)),
+                ("set_load", "load of {}", held.load, dict.fromkeys(outputs, design.output_load)))
+    for command, what, found, want in per_port:
+        for port in sorted(found.keys() | want.keys()):
+            if port in want:
+                same(what.format(port), found.get(port), want[port])
+            else:
+                out.append(f"{who}: a {command} the spec does not describe: {what.format(port)} {found[port]:g}")
     same("setup uncertainty", held.uncertainty.get("setup"), design.uncertainty_setup)
     same("hold uncertainty", held.uncertainty.get("hold"), design.uncertainty_hold)
-    for port, direction in sorted(ports.items()):
-        if direction == "input":
-            same(f"input transition of {port}", held.input_transition.get(port), design.input_transition)
-            if port != design.clock_port:
-                same(f"input delay of {port}", held.input_delay.get(port), design.input_delay)
-        elif direction == "output":
-            same(f"output delay of {port}", held.output_delay.get(port), design.output_delay)
-            same(f"load of {port}", held.load.get(port), design.output_load)
     same("max_transition", held.max_transition, spec.max_transition)
     same("max_capacitance", held.max_capacitance, spec.max_capacitance)
-    for kind, want in (("early", spec.derate_early), ("late", spec.derate_late)):
-        same(f"{kind} derate", held.derates.get(kind, 1.0), want)
+    for d in held.derates:
+        want = next((w for k in d.sets if abs(d.factor - (w := derate_wanted(spec, k))) > RESOLUTION), None)
+        if want is not None:
+            out.append(f"{who}: {d.line} derates by {d.factor:g}, the spec says {want:g}")
+    everywhere = {k for d in held.derates if not d.on for k in d.sets}
+    unset: dict[tuple[str, str], list[str]] = {}     # (type, early/late) → clock/data rise/fall left at 1
+    for key in itertools.product(*_DERATE_FLAGS):
+        if key not in everywhere and abs(derate_wanted(spec, key) - 1.0) > RESOLUTION:
+            unset.setdefault(key[:2], []).append(" ".join(key[2:]))
+    for (kind, early_late), which in unset.items():
+        want = derate_wanted(spec, (kind, early_late, "", ""))
+        out.append(f"{who}: {early_late} derate of {kind} ({', '.join(which)}) is missing, the spec says {want:g}")
+    out += [f"{who}: a {line.split()[0]} the spec does not describe: {line}" for line in held.other]
     return out

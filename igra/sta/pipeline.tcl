@@ -1,6 +1,7 @@
 # Static timing of flows/pipeline.v on an Igra library: setup and hold checks from the Liberty tables,
 # then the same checks from the SDF that OpenSTA writes and reads back.
-# Environment: IGRA_LIBERTY (paths, one per line), IGRA_VERILOG, IGRA_SDC, IGRA_SDF (the SDF to write).
+# Environment: IGRA_LIBERTY (paths, one per line), IGRA_VERILOG, IGRA_SDC (written from the sign-off spec),
+# IGRA_SDF (the SDF to write).
 foreach lib [split [string trim $::env(IGRA_LIBERTY)] "\n"] {
   read_liberty $lib
 }

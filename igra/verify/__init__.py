@@ -4,6 +4,8 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import tempfile
+from dataclasses import replace
 from importlib import resources
 from pathlib import Path
 
@@ -48,7 +50,16 @@ FLOWS = Path(__file__).resolve().parents[2] / "flows"
 def two_flop_checks(*paths: Path) -> dict[str, float]:
     """OpenSTA's setup and hold check between two DFFHQNx1 (flows/two_flops.v): the library setup and
     hold times it used and the slacks. Raises if OpenSTA complains or reports no such check."""
-    out = run_sta("two_flops.tcl", {"IGRA_LIBERTY": "\n".join(str(p) for p in paths), "IGRA_FLOWS": str(FLOWS)})
+    from ..signoff import spec as signoff_spec     # igra.signoff.spec imports FLOWS from here
+    spec = signoff_spec.load()
+    # The two flops take the pipeline's constraints, with an ideal clock: they check how OpenSTA reads a
+    # library's setup and hold tables and are no design of the spec (a [designs] entry would go through
+    # ORFS in `igra signoff`), so the spec holds one set of clock settings for both.
+    design = replace(spec.designs["pipeline"], name="two_flops", top="two_flops", verilog=FLOWS / "two_flops.v")
+    with tempfile.TemporaryDirectory() as folder:
+        sdc = signoff_spec.sdc_file(spec, design, Path(folder))
+        out = run_sta("two_flops.tcl", {"IGRA_LIBERTY": "\n".join(str(p) for p in paths),
+                                        "IGRA_VERILOG": str(design.verilog), "IGRA_SDC": str(sdc)})
     bad = complaints(out)
     if bad:
         raise ToolError("OpenSTA: " + "; ".join(bad))

@@ -1,5 +1,5 @@
-"""A merged library in a small flow: OpenSTA times flows/pipeline.v on it (setup, hold, SDF written and read
-back) and Yosys maps flows/counter.v onto it alone."""
+"""A merged library in a small flow: OpenSTA times flows/pipeline.v on it with the sign-off spec's constraints
+(setup, hold, SDF written and read back) and Yosys maps flows/counter.v onto it alone."""
 from __future__ import annotations
 
 import math
@@ -14,6 +14,7 @@ import jinja2
 
 from . import FLOWS, ToolError, complaints, run_sta
 from ..bounds import bound
+from ..signoff import spec as signoff_spec
 
 YOSYS_DIR = resources.files("igra") / "yosys"
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "yosys"), undefined=jinja2.StrictUndefined)
@@ -70,12 +71,15 @@ def _timing(text: str) -> Timing:
 
 
 def sta_pipeline(lib: Path, out: Path) -> StaRun:
-    """Run igra/sta/pipeline.tcl on the library; the SDF goes to OUT/pipeline.sdf."""
-    out.mkdir(parents=True, exist_ok=True)
+    """Run igra/sta/pipeline.tcl on the library with the pipeline's SDC written from the spec (its clock
+    propagated through the clock gate and inverter) into OUT/pipeline.sdc; the SDF goes to OUT/pipeline.sdf."""
+    spec = signoff_spec.load()
+    design = spec.designs["pipeline"]
+    sdc = signoff_spec.sdc_file(spec, design, out, propagated=True)
     sdf = out / "pipeline.sdf"
     sdf.unlink(missing_ok=True)
-    text = run_sta("pipeline.tcl", {"IGRA_LIBERTY": str(lib), "IGRA_VERILOG": str(FLOWS / "pipeline.v"),
-                                    "IGRA_SDC": str(FLOWS / "pipeline.sdc"), "IGRA_SDF": str(sdf)})
+    text = run_sta("pipeline.tcl", {"IGRA_LIBERTY": str(lib), "IGRA_VERILOG": str(design.verilog),
+                                    "IGRA_SDC": str(sdc), "IGRA_SDF": str(sdf)})
     (out / "pipeline.log").write_text(text)
     stages = re.split(r"^igra-stage: (\w+)$", text, flags=re.M)
     if len(stages) != 5 or "igra-sdf-written" not in text:

@@ -1,17 +1,19 @@
 """Path check: the worst setup path of a design, simulated at transistor level and set beside OpenSTA.
 
 The whole design is instantiated from the cells' extracted netlists as its structural Verilog says,
-the clock and inputs are driven as its SDC says (period, transitions, input delays), the outputs
-loaded as it says, and the inputs stepped through a pseudo-random sequence. The inputs change half a
-period after the SDC's input delay (after the falling clock edge), so that they stand still while a
-register-to-register path switches and only set which paths are sensitised. The first clock cycle in
-which every pin of OpenSTA's path switches in the path's direction, in the path's order, gives the
-transistor-level arrival of each pin after the launching clock edge, compared with OpenSTA's arrival.
+the clock and inputs are driven as the sign-off spec says (period, transitions, input delays; OpenSTA
+reads the SDC written from it), the outputs loaded as it says, and the inputs stepped through a
+pseudo-random sequence. The inputs change half a period after the spec's input delay (after the falling
+clock edge), so that they stand still while a register-to-register path switches and only set which
+paths are sensitised. The first clock cycle in which every pin of OpenSTA's path switches in the path's
+direction, in the path's order, gives the transistor-level arrival of each pin after the launching clock
+edge, compared with OpenSTA's arrival.
 """
 from __future__ import annotations
 
 import random
 import re
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,9 +22,11 @@ import numpy as np
 from ..decks import Bench, Transient
 from ..decks import render
 from ..spice import NgSpice
+from ..signoff import spec as signoff_spec
+from ..signoff.spec import Design
 from ..signoff.sta import parse_path
 from ..waveform import Edge
-from . import FLOWS, run_sta
+from . import run_sta
 from ..bounds import bound
 
 
@@ -56,16 +60,6 @@ def read_verilog(path: Path) -> tuple[str, list[str], list[str], list[Instance]]
     return module, inputs, outputs, instances
 
 
-def read_sdc(path: Path) -> dict[str, float]:
-    text = Path(path).read_text()
-    number = lambda pattern: float(re.search(pattern, text).group(1))
-    return {"period": number(r"create_clock.*-period\s+(\S+)"),
-            "clock_transition": number(r"set_clock_transition\s+(\S+)"),
-            "input_delay": number(r"set_input_delay\s+(\S+)"),
-            "input_transition": number(r"set_input_transition\s+(\S+)"),
-            "load": number(r"set_load\s+(\S+)")}
-
-
 def sta_path(libs: list[Path], verilog: Path, top: str, sdc: Path) -> list[PathPoint]:
     out = run_sta("path.tcl", {"IGRA_LIBERTY": "\n".join(map(str, libs)), "IGRA_VERILOG": str(verilog),
                                "IGRA_TOP": top, "IGRA_SDC": str(sdc)})
@@ -90,27 +84,29 @@ def circuit(ch, verilog: Path) -> tuple[Bench, list[str], list[str], str]:
     return bench, inputs, outputs, top
 
 
-def simulate(ch, bench: Bench, inputs: list[str], outputs: list[str], sdc: dict, nets: list[str],
-             clock: str = "clk", reset: str = "rst_n", cycles: int = 40) -> dict[str, np.ndarray]:
+def simulate(ch, bench: Bench, inputs: list[str], outputs: list[str], design: Design, nets: list[str],
+             reset: str = "rst_n", cycles: int = 40) -> dict[str, np.ndarray]:
+    """The design's transient, driven as the spec constrains it. The clock has the spec's input transition,
+    as in OpenSTA, which sets it on every input and propagates the clock from its port."""
     scale = ch.conventions.time_scale
-    period = sdc["period"] * scale
+    clock, period = design.clock_port, design.period * scale
     edges, initial = [], {p: 0 for p in inputs}
     for k in range(cycles):
-        edges += [Edge(clock, (k + 0.5) * period, True, sdc["clock_transition"]),
-                  Edge(clock, (k + 1) * period, False, sdc["clock_transition"])]
+        edges += [Edge(clock, (k + 0.5) * period, True, design.input_transition),
+                  Edge(clock, (k + 1) * period, False, design.input_transition)]
     data = [p for p in inputs if p not in (clock, reset)]
     level = {p: 0 for p in data}
     rng = random.Random(SEED)
     for k in range(1, cycles):
-        t = (k + 1) * period + sdc["input_delay"] * scale
+        t = (k + 1) * period + design.input_delay * scale
         for p in data:
             b = rng.randint(0, 1)
             if b != level[p]:
-                edges.append(Edge(p, t, bool(b), sdc["input_transition"]))
+                edges.append(Edge(p, t, bool(b), design.input_transition))
                 level[p] = b
     if reset in inputs:        # held asserted for the first cycle, then released
-        edges.append(Edge(reset, 1.5 * period + sdc["input_delay"] * scale, True, sdc["input_transition"]))
-    load = sdc["load"] * ch.conventions.cap_scale
+        edges.append(Edge(reset, 1.5 * period + design.input_delay * scale, True, design.input_transition))
+    load = design.output_load * ch.conventions.cap_scale
     run = Transient("path check", tuple(initial.items()), tuple(edges), tuple((o, load) for o in outputs), (),
                     (cycles + 1) * period, saved=tuple(f"v({n})" for n in [clock] + nets))
     return NgSpice.get([ch.kit.osdi]).run(render(bench, run), [], waves=tuple([clock] + nets)).waves
@@ -123,20 +119,23 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def check(ch, libs: list[Path], verilog: Path = FLOWS / "pipeline.v", sdc_path: Path = FLOWS / "pipeline.sdc",
-          clock: str = "clk") -> list[dict]:
-    """Per pin of the worst setup path: OpenSTA's arrival and the transistor-level one (library units)."""
-    bench, inputs, outputs, top = circuit(ch, verilog)
-    path = sta_path(libs, verilog, top, sdc_path)
-    _, _, _, instances = read_verilog(verilog)
+def check(ch, libs: list[Path]) -> list[dict]:
+    """Per pin of the pipeline's worst setup path: OpenSTA's arrival and the transistor-level one (library
+    units). OpenSTA reads the pipeline's SDC written from the spec, its clock propagated as in `igra flow`."""
+    spec = signoff_spec.load()
+    design = spec.designs["pipeline"]
+    bench, inputs, outputs, top = circuit(ch, design.verilog)
+    with tempfile.TemporaryDirectory() as folder:
+        sdc = signoff_spec.sdc_file(spec, design, Path(folder), propagated=True)
+        path = sta_path(libs, design.verilog, top, sdc)
+    _, _, _, instances = read_verilog(design.verilog)
     net_of = {f"{i.name}/{p}": n for i in instances for p, n in i.pins.items()}
     nets = [net_of[p.pin] for p in path]
-    sdc = read_sdc(sdc_path)
-    waves = simulate(ch, bench, inputs, outputs, sdc, sorted(set(nets)), clock)
+    waves = simulate(ch, bench, inputs, outputs, design, sorted(set(nets)))
     half = ch.conventions.vdd / 2
     t = waves["time"]
-    clock_edges = crossings(t, waves[clock], half, True)
-    period = sdc["period"] * ch.conventions.time_scale
+    clock_edges = crossings(t, waves[design.clock_port], half, True)
+    period = design.period * ch.conventions.time_scale
     scale = ch.conventions.time_scale
     for t0 in clock_edges:
         times, last, previous = [], t0 - period / 2, None

@@ -10,8 +10,8 @@ import sys
 import pytest
 
 from igra.liberty import merge, text
-from igra.verify import FLOWS, sta_read_liberty
-from igra.verify.pathcheck import read_sdc
+from igra.signoff import spec as signoff_spec
+from igra.verify import sta_read_liberty
 from igra.verify import flow
 from igra.verify.flow import sta_pipeline, yosys_map
 
@@ -71,7 +71,7 @@ def test_pipeline_times_writes_and_reads_back_sdf(merged, tmp_path):
     assert slow.complaints == []
     # every arrival through a cell grows; an arrival of the input delay alone (rst_n wired straight to
     # the flops' RESETN, timed by their recovery and removal checks) holds no table to double
-    alone = read_sdc(FLOWS / "pipeline.sdc")["input_delay"]
+    alone = signoff_spec.load().designs["pipeline"].input_delay
     pairs = list(zip(slow.liberty.arrivals, t.arrivals))
     assert all(s > a for s, a in pairs if a != alone) and all(s == a for s, a in pairs if a == alone)
     assert any(a != alone for _, a in pairs) and slow.liberty.setup < t.setup

@@ -4,6 +4,9 @@ current_design {{ d.top }}
 create_clock -name {{ d.clock_port }} -period {{ d.period }} [get_ports {{ d.clock_port }}]
 set_clock_uncertainty -setup {{ d.uncertainty_setup }} [get_clocks {{ d.clock_port }}]
 set_clock_uncertainty -hold {{ d.uncertainty_hold }} [get_clocks {{ d.clock_port }}]
+{% if propagated %}
+set_propagated_clock [get_clocks {{ d.clock_port }}]
+{% endif %}
 set_input_delay {{ d.input_delay }} -clock {{ d.clock_port }} [all_inputs -no_clocks]
 set_output_delay {{ d.output_delay }} -clock {{ d.clock_port }} [all_outputs]
 set_input_transition {{ d.input_transition }} [all_inputs]
