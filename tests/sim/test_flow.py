@@ -18,7 +18,7 @@ from igra.verify.flow import sta_pipeline, yosys_map
 
 @pytest.fixture(scope="module")
 def merged(library, tmp_path_factory):
-    _, _, paths, _ = library
+    _, _, paths, _, _ = library
     return merge.write(paths, tmp_path_factory.mktemp("merged") / "igra_ci.lib")
 
 
@@ -31,7 +31,7 @@ def _slower(lib, out):
 
 
 def test_merged_library_reads_cleanly_in_opensta(library, merged):
-    _, results, paths, _ = library
+    _, results, paths, _, _ = library
     raw = merged.read_text()
     names = [m.group(1) for m in text.CELL.finditer(raw)]
     assert names == sorted(f"{r.name}_ASAP7_75t_R" for r in results) and len(names) == len(paths)
@@ -40,7 +40,7 @@ def test_merged_library_reads_cleanly_in_opensta(library, merged):
 
 
 def test_duplicate_cell_or_other_header_fails_with_a_clear_message(library, tmp_path):
-    _, _, paths, _ = library
+    _, _, paths, _, _ = library
     run = [sys.executable, "-m", "igra.cli", "merge", "--out", str(tmp_path / "dup.lib")]
     r = subprocess.run(run + [str(paths[0]), str(paths[1]), str(paths[0])], capture_output=True, text=True)
     assert r.returncode != 0 and not (tmp_path / "dup.lib").exists()
@@ -100,7 +100,7 @@ def test_igra_flow_passes_on_the_merged_library(merged, tmp_path):
 
 def test_worst_setup_path_at_transistor_level_agrees_with_opensta(library, merged):
     from igra.verify import pathcheck
-    ch, _, _, _ = library
+    ch, _, _, _, _ = library
     rows = pathcheck.check(ch, [merged])
     assert rows[-1]["pin"].endswith("/D") and len(rows) >= 3
     assert all(r["ngspice"] > 0 for r in rows[1:])

@@ -65,8 +65,7 @@ the ORFS asap7 flow on Igra's TT library (`LIB_FILES`; cells without a LEF macro
 routed netlist and SPEF with `define_scene` per scene, once with Igra's TT/FF/SS libraries and once with
 the kit's, and prints the verdicts side by side with the stages of every worst path. It exits 1 when a
 gate fails: a generic cell after synthesis, a Liberty warning in a flow log, a DRC violation, a driver
-left unannotated by the SPEF, an OpenSTA warning, a limit violated, a constraint or scene that differs
-from the spec, a check the spec requires below its bound, a judged path off OpenSTA by more than 10 %, a
+left unannotated by the SPEF, an OpenSTA warning, a limit violated, a constraint, derate (every type, early/late, clock/data, edge and object) or scene that differs from the spec, an SDC command the spec does not describe, a check the spec requires below its bound, a judged path off OpenSTA by more than 10 %, a
 wire experiment that does not go the way RC corners ("Effect on One Path") states.
 The transistor-level judge (igra/signoff/judge.py) simulates the worst path of each check at the scene that
 signs it off (setup at SS, hold at FF), and of every check whose verdict differs between Igra's libraries
@@ -139,7 +138,7 @@ igra/bounds.py, unmet.py the specification's bounds, read once; the list of what
 igra/signoff/            the sign-off spec and the SDC written from it, the ORFS flow and its gates, the
                          OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's, the SPEF
                          reader, the transistor-level judge of routed paths, the wire experiment
-flows/                   Verilog and SDC of the designs the checks time
+flows/                   Verilog of the designs the checks time (their SDC is written from spec/signoff.toml)
 spec/                    the specification: bounds.toml (every bound Igra holds, read by igra/bounds.py),
                          signoff.toml (sign-off settings), target.toml (the cells, corners, table kinds and
                          planted faults Igra aims to build, against which igra/unmet.py lists what is not)
