@@ -59,18 +59,13 @@ class Miss:
         return self.timing_type is None or arc.timing_type.value == self.timing_type
 
 
-def _percent(x: float | None) -> str:
-    return "no kit table" if x is None else f"{100 * x:.1f} %"
-
-
 def kind_medians(rows: list[dict], netlist: str) -> dict[str, float | None]:
-    """Table kind → median of the tables' median errors over one netlist kind (None: some table of the
-    kind has no kit table to compare with, so nothing shows it within its bound)."""
+    """Table kind → median of the tables' median errors over one netlist kind, of the tables that have
+    a kit table to compare with (None: none of them has)."""
     out: dict[str, float | None] = {}
     for kind in sorted({_kind(r) for r in rows if r["netlist"] == netlist}):
-        mine = [r for r in rows if r["netlist"] == netlist and _kind(r) == kind]
-        out[kind] = (float(np.median([r["median_error"] for r in mine]))
-                     if all("median_error" in r for r in mine) else None)
+        errors = [r["median_error"] for r in rows if r["netlist"] == netlist and _kind(r) == kind and "median_error" in r]
+        out[kind] = float(np.median(errors)) if errors else None
     return out
 
 
@@ -90,30 +85,43 @@ def _kind(row: dict) -> str:
 
 
 def kit_misses(rows: list[dict]) -> list[Miss]:
-    """Every model the kit-median gate leaves out of the library written from `rows`: first the cells
-    whose delay, transition or capacitance kind misses (whole), then, over the cells that remain, each
-    constraint timing_type that misses (its arcs)."""
-    cell_misses = []
-    for netlist in sorted({r["netlist"] for r in rows}):
-        missed = {k: m for k, m in kind_medians(rows, netlist).items()
-                  if k in CELL_KINDS and (m is None or not median_bound(k, netlist).holds(m))}
-        if not missed:
-            continue
-        cells = sorted({r["cell"] for r in rows if r["netlist"] == netlist and _kind(r) in missed})
-        measured = ", ".join(f"{k} {_percent(m)}" for k, m in missed.items())
-        b = median_bound(next(iter(missed)), netlist)
-        cell_misses += [Miss(f"cell {c}", (c,), netlist, measured, b) for c in cells]
-    gone = {c for m in cell_misses for c in m.cells}
-    left = [r for r in rows if r["cell"] not in gone]
-    arc_misses = []
+    """Every model the kit-median gate leaves out of the library written from `rows`, in this order:
+    the cells with a delay, transition or capacitance table no kit table can show within its bound
+    (whole); then, over the rest, the cells that carry a delay, transition or capacitance kind whose
+    median misses (whole); then, over the cells that remain, a constraint arc without a kit table (its
+    cell's arcs of that timing_type) and each constraint timing_type whose median misses (its arcs)."""
+    cell = lambda r: _kind(r) in CELL_KINDS
+    unseen: dict[str, list[str]] = {}
+    for r in rows:
+        if cell(r) and "median_error" not in r:
+            unseen.setdefault(r["cell"], []).append(r["table"])
+    out = [Miss(f"cell {c}", (c,), _netlist(rows, c), "no kit table for " + ", ".join(sorted(set(k))),
+                median_bound(k[0], _netlist(rows, c))) for c, k in sorted(unseen.items())]
+    left = [r for r in rows if r["cell"] not in unseen]
+    for netlist in sorted({r["netlist"] for r in left}):
+        missed = {k: m for k, m in kind_medians(left, netlist).items()
+                  if k in CELL_KINDS and not median_bound(k, netlist).holds(m)}
+        if missed:
+            cells = sorted({r["cell"] for r in left if r["netlist"] == netlist and _kind(r) in missed})
+            measured = ", ".join(f"{k} {100 * m:.1f} %" for k, m in missed.items())
+            out += [Miss(f"cell {c}", (c,), netlist, measured, median_bound(next(iter(missed)), netlist)) for c in cells]
+    gone = {c for m in out for c in m.cells}
+    left = [r for r in rows if r["cell"] not in gone and not cell(r)]
+    unseen_arcs = sorted({(r["cell"], _kind(r)) for r in left if "median_error" not in r})
+    out += [Miss(kind, (c,), _netlist(rows, c), "no kit table", median_bound(kind, "extracted"), timing_type=kind)
+            for c, kind in unseen_arcs]
+    left = [r for r in left if (r["cell"], _kind(r)) not in unseen_arcs]
     for netlist in sorted({r["netlist"] for r in left}):
         for kind, median in kind_medians(left, netlist).items():
-            b = median_bound(kind, netlist)
-            if kind in CELL_KINDS or (median is not None and b.holds(median)):
-                continue
-            cells = tuple(sorted({r["cell"] for r in left if r["netlist"] == netlist and _kind(r) == kind}))
-            arc_misses.append(Miss(kind, cells, netlist, _percent(median), b, timing_type=kind))
-    return cell_misses + arc_misses
+            if median is not None and not median_bound(kind, netlist).holds(median):
+                cells = tuple(sorted({r["cell"] for r in left if r["netlist"] == netlist and _kind(r) == kind}))
+                out.append(Miss(kind, cells, netlist, f"{100 * median:.1f} %", median_bound(kind, netlist),
+                                timing_type=kind))
+    return out
+
+
+def _netlist(rows: list[dict], cell: str) -> str:
+    return next(r["netlist"] for r in rows if r["cell"] == cell)
 
 
 def offgrid_misses(points, netlists: dict[str, str]) -> list[Miss]:

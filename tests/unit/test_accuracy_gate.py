@@ -91,13 +91,17 @@ def test_one_cell_kind_past_among_several_leaves_out_every_cell_that_carries_it(
     assert [(m.model, m.measured) for m in misses] == [("cell A", "fall_transition 20.0 %")]
 
 
-def test_a_table_without_a_kit_table_is_not_shown_within():
-    rows = _rows("cell_rise", 0.01, "A") + [{"cell": "B", "netlist": "extracted", "table": "cell_rise", "timing_type": ""}]
-    assert [(m.model, m.measured) for m in gate.kit_misses(rows)] == [("cell A", "cell_rise no kit table"),
-                                                                      ("cell B", "cell_rise no kit table")]
-    rows = _rows("cell_rise", 0.01, "A") + [{"cell": "A", "netlist": "extracted", "table": "rise_constraint",
-                                             "timing_type": "non_seq_hold_rising", "runs_per_point": {}}]
-    assert [(m.model, m.measured) for m in gate.kit_misses(rows)] == [("non_seq_hold_rising", "no kit table")]
+def test_a_table_without_a_kit_table_leaves_out_its_cell_or_its_arcs_alone():
+    lone = lambda cell, table, tt="": {"cell": cell, "netlist": "extracted", "table": table, "timing_type": tt,
+                                       **({"runs_per_point": {}} if tt else {})}
+    rows = _rows("cell_rise", 0.01, "A") + _rows("cell_rise", 0.02, "B") + [lone("B", "fall_transition")]
+    assert [(m.model, m.cells, m.measured) for m in gate.kit_misses(rows)] == [
+        ("cell B", ("B",), "no kit table for fall_transition")]
+    # A's hold arcs have no kit table: they go, B's are judged alone (and hold, though A's would not)
+    rows = (_rows("cell_rise", 0.01, "A") + _rows("cell_rise", 0.01, "B") + _rows("hold_rising", 0.02, "B")
+            + _rows("hold_rising", 0.9, "A")[:1] + [lone("A", "rise_constraint", "hold_rising")])
+    assert [(m.model, m.cells, m.measured, m.timing_type) for m in gate.kit_misses(rows)] == [
+        ("hold_rising", ("A",), "no kit table", "hold_rising")]
 
 
 def test_the_median_is_of_the_tables_medians_whatever_their_order():
