@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 
 def igra(*args, env=None, cwd=None):
     return subprocess.run([sys.executable, "-m", "igra.cli", *args], capture_output=True, text=True,
@@ -26,22 +28,14 @@ def test_missing_kit_names_the_variable(tmp_path):
     assert r.returncode == 2 and "$PDK_ROOT is not set" in r.stderr
 
 
-def test_pdk_root_at_nokit_names_the_folder(tmp_path):
+@pytest.mark.parametrize("variable, sub", (("PDK_ROOT", ("asap7",)), ("FLOW_HOME", ("platforms", "asap7"))))
+def test_a_kit_variable_at_nokit_names_the_folder(tmp_path, variable, sub):
     nokit = tmp_path / "nokit"
     nokit.mkdir()
     r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
-             env={"PDK_ROOT": str(nokit)})
+             env={variable: str(nokit)})
     assert r.returncode == 2
-    assert f"igra: error: $PDK_ROOT={nokit} has no asap7/ (looked for {nokit / 'asap7'})" in r.stderr
-
-
-def test_flow_home_at_nokit_names_the_folder(tmp_path):
-    nokit = tmp_path / "nokit"
-    nokit.mkdir()
-    r = igra("characterize", "--cells", "DFFHQNx1", "--out", str(tmp_path / "o"), "--work", str(tmp_path / "w"),
-             env={"FLOW_HOME": str(nokit)})
-    assert r.returncode == 2
-    assert (f"igra: error: $FLOW_HOME={nokit} has no platforms/asap7/ (looked for {nokit / 'platforms' / 'asap7'})"
+    assert (f"igra: error: ${variable}={nokit} has no {'/'.join(sub)}/ (looked for {nokit.joinpath(*sub)})"
             in r.stderr)
 
 
