@@ -184,8 +184,9 @@ def gate_lines(gated) -> list[str]:
               "|---|---|---|---|---|---|---|"]
     for r in gated.per_cell():
         med = "no kit table" if r["median_error"] is None else f"{100 * r['median_error']:.1f} %"
-        lines.append(f"| {r['cell']} | {r['netlist']} | {r['kind']} | {r['tables']} | {med} | {r['bound']} | "
-                     + ("" if r["within"] else "**past** " + (r["independent"] or "not checked")) + " |")
+        verdict = ("" if r["within"] else "not shown within: no kit table" if r["median_error"] is None
+                   else "**past** " + (r["independent"] or "not checked"))
+        lines.append(f"| {r['cell']} | {r['netlist']} | {r['kind']} | {r['tables']} | {med} | {r['bound']} | {verdict} |")
     return lines
 
 
