@@ -2,9 +2,9 @@
   Written by Igra from the transistor netlist asap7sc7p5t_28_L.sp (extracted) of ASAP7 L, corner TT.
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
-  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Units, trip points, table templates, driver waveform and the corner's conditions (process, voltage, temperature) are the kit's, as asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib states them; each cell's area is the kit's LEF's (asap7sc7p5t_28_L_1x_220121a.lef). default_max_transition is the largest transition Igra characterised; no default leakage, fanout load or output pin capacitance is stated: Igra measures none of them.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_L_TT_DFFASRHQNx1) {
   delay_model : table_lookup;
@@ -17,11 +17,8 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
   voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
   voltage_map (GND, 0);
-  default_cell_leakage_power : 0;
-  default_fanout_load : 1;
-  default_max_transition : 320;
-  default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
+  default_max_transition : 320;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -302,12 +299,12 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.7344, 21.6626, 32.3168, 53.2393, 94.3897, 179.303, 351.295", \
-            "15.7246, 21.5736, 32.397, 53.2179, 94.4461, 179.306, 351.294", \
-            "15.7289, 21.6881, 32.4162, 53.2006, 94.4556, 179.305, 351.293", \
-            "15.7304, 21.6542, 32.3595, 53.2376, 94.2321, 179.307, 351.292", \
-            "15.5676, 21.3057, 32.1247, 52.6194, 94.4175, 179.327, 351.309", \
-            "15.8387, 21.603, 32.3053, 52.6377, 93.9063, 179.115, 351.111", \
+            "15.7344, 21.7215, 32.3168, 53.2393, 94.5413, 179.309, 351.295", \
+            "15.7246, 21.6904, 32.397, 53.2179, 94.5846, 179.306, 351.294", \
+            "15.7498, 21.6881, 32.4162, 53.214, 94.4556, 179.309, 351.294", \
+            "15.7637, 21.6542, 32.4469, 53.2376, 94.2321, 179.309, 351.293", \
+            "15.5676, 21.3057, 32.2503, 52.6194, 94.4175, 179.327, 351.309", \
+            "15.8387, 21.6113, 32.3053, 52.6555, 93.9075, 179.115, 351.117", \
             "16.9056, 22.8097, 33.1718, 53.7753, 94.8208, 179.172, 351.117" \
           );
         }
@@ -335,12 +332,12 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.7344, 21.6626, 32.3168, 53.2393, 94.3897, 179.303, 351.295", \
-            "15.7246, 21.5736, 32.397, 53.2179, 94.4461, 179.306, 351.294", \
-            "15.7289, 21.6881, 32.4162, 53.2006, 94.4556, 179.305, 351.293", \
-            "15.7304, 21.6542, 32.3595, 53.2376, 94.2321, 179.307, 351.292", \
-            "15.5676, 21.3057, 32.1247, 52.6194, 94.4175, 179.327, 351.309", \
-            "15.8387, 21.603, 32.3053, 52.6377, 93.9063, 179.115, 351.111", \
+            "15.7344, 21.7215, 32.3168, 53.2393, 94.5413, 179.309, 351.295", \
+            "15.7246, 21.6904, 32.397, 53.2179, 94.5846, 179.306, 351.294", \
+            "15.7498, 21.6881, 32.4162, 53.214, 94.4556, 179.309, 351.294", \
+            "15.7637, 21.6542, 32.4469, 53.2376, 94.2321, 179.309, 351.293", \
+            "15.5676, 21.3057, 32.2503, 52.6194, 94.4175, 179.327, 351.309", \
+            "15.8387, 21.6113, 32.3053, 52.6555, 93.9075, 179.115, 351.117", \
             "16.9056, 22.8097, 33.1718, 53.7753, 94.8208, 179.172, 351.117" \
           );
         }
@@ -355,11 +352,11 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.0847, 31.7699, 37.9856, 48.7168, 68.6419, 107.434, 184.754", \
-            "28.5898, 32.2813, 38.4923, 49.2143, 69.1363, 107.956, 185.282", \
+            "28.0847, 31.7698, 37.9856, 48.7168, 68.6419, 107.434, 184.754", \
+            "28.5898, 32.2814, 38.4923, 49.2143, 69.1363, 107.956, 185.282", \
             "29.5268, 33.207, 39.4186, 50.1482, 70.0806, 108.921, 186.206", \
             "31.1859, 34.8842, 41.1282, 51.9412, 71.8415, 110.713, 188.024", \
-            "33.991, 37.7546, 44.0973, 54.9725, 75.0177, 113.97, 191.313", \
+            "33.9911, 37.7546, 44.0973, 54.9725, 75.0177, 113.97, 191.313", \
             "38.3217, 42.2739, 48.801, 59.8741, 80.0503, 119.066, 196.534", \
             "43.9917, 48.2516, 55.1634, 66.7958, 87.4837, 126.849, 204.418" \
           );
@@ -369,8 +366,8 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.2932, 19.9835, 30.3023, 51.1621, 92.7812, 178.124, 350.705", \
-            "14.3742, 19.9272, 30.3658, 51.1075, 92.6585, 178.136, 350.613", \
+            "14.2932, 19.9833, 30.3023, 51.1621, 92.7812, 178.124, 350.705", \
+            "14.3742, 19.9273, 30.3658, 51.1075, 92.6585, 178.136, 350.613", \
             "14.3853, 19.9884, 30.3913, 51.1575, 92.8508, 178.15, 350.703", \
             "14.6307, 20.148, 30.5767, 51.1933, 92.6662, 178.224, 350.675", \
             "15.2887, 20.7799, 31.0327, 51.5329, 93.4504, 178.44, 350.907", \
@@ -423,11 +420,11 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.5256, 36.4685, 43.0784, 54.321, 74.6476, 113.575, 190.8", \
-            "33.1913, 37.1387, 43.759, 54.9779, 75.2624, 114.229, 191.443", \
-            "34.6219, 38.5687, 45.1748, 56.4036, 76.6628, 115.615, 192.854", \
+            "32.5256, 36.4685, 43.0784, 54.321, 74.6476, 113.575, 190.815", \
+            "33.1913, 37.139, 43.7591, 54.9781, 75.2633, 114.23, 191.444", \
+            "34.6219, 38.5687, 45.1748, 56.4038, 76.6632, 115.615, 192.855", \
             "37.3685, 41.3394, 47.9743, 59.2325, 79.529, 118.474, 195.702", \
-            "41.4558, 45.5219, 52.2212, 63.6024, 84.0802, 123.098, 200.355", \
+            "41.4558, 45.5219, 52.2212, 63.6024, 84.0805, 123.098, 200.355", \
             "47.5314, 51.6677, 58.5912, 70.2827, 90.839, 130.004, 207.37", \
             "55.4021, 59.8472, 67.196, 79.3459, 100.334, 139.72, 217.239" \
           );
@@ -437,13 +434,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6971, 21.6242, 32.2701, 53.241, 94.6089, 179.337, 351.323", \
-            "15.7022, 21.5505, 32.4239, 53.1977, 94.2901, 179.298, 351.334", \
-            "15.7654, 21.5361, 32.4297, 53.2379, 94.3164, 179.304, 351.313", \
-            "16.0196, 21.8868, 32.6055, 53.3889, 94.642, 179.264, 351.291", \
-            "16.6142, 22.4077, 32.9647, 53.3181, 95.1092, 179.553, 351.437", \
-            "17.7065, 23.8387, 34.5025, 54.623, 96.2811, 180.226, 351.889", \
-            "20.2118, 26.3447, 37.0977, 57.7921, 98.027, 181.779, 352.696" \
+            "15.6977, 21.6257, 32.2744, 53.2422, 94.6089, 179.337, 351.323", \
+            "15.7022, 21.5755, 32.4244, 53.1987, 94.2933, 179.298, 351.334", \
+            "15.767, 21.5371, 32.4301, 53.2385, 94.3175, 179.304, 351.313", \
+            "16.0198, 21.8872, 32.6084, 53.3891, 94.642, 179.264, 351.291", \
+            "16.6143, 22.408, 32.9649, 53.3195, 95.1098, 179.553, 351.437", \
+            "17.7065, 23.8507, 34.5025, 54.6232, 96.2845, 180.228, 351.889", \
+            "20.2118, 26.3447, 37.0977, 57.7922, 98.0271, 181.779, 352.706" \
           );
         }
 
@@ -456,11 +453,11 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.5256, 36.4685, 43.0784, 54.321, 74.6476, 113.575, 190.8", \
-            "33.1913, 37.1387, 43.759, 54.9779, 75.2624, 114.229, 191.443", \
-            "34.6219, 38.5687, 45.1748, 56.4036, 76.6628, 115.615, 192.854", \
+            "32.5256, 36.4685, 43.0784, 54.321, 74.6476, 113.575, 190.815", \
+            "33.1913, 37.139, 43.7591, 54.9781, 75.2633, 114.23, 191.444", \
+            "34.6219, 38.5687, 45.1748, 56.4038, 76.6632, 115.615, 192.855", \
             "37.3685, 41.3394, 47.9743, 59.2325, 79.529, 118.474, 195.702", \
-            "41.4558, 45.5219, 52.2212, 63.6024, 84.0802, 123.098, 200.355", \
+            "41.4558, 45.5219, 52.2212, 63.6024, 84.0805, 123.098, 200.355", \
             "47.5314, 51.6677, 58.5912, 70.2827, 90.839, 130.004, 207.37", \
             "55.4021, 59.8472, 67.196, 79.3459, 100.334, 139.72, 217.239" \
           );
@@ -470,13 +467,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6971, 21.6242, 32.2701, 53.241, 94.6089, 179.337, 351.323", \
-            "15.7022, 21.5505, 32.4239, 53.1977, 94.2901, 179.298, 351.334", \
-            "15.7654, 21.5361, 32.4297, 53.2379, 94.3164, 179.304, 351.313", \
-            "16.0196, 21.8868, 32.6055, 53.3889, 94.642, 179.264, 351.291", \
-            "16.6142, 22.4077, 32.9647, 53.3181, 95.1092, 179.553, 351.437", \
-            "17.7065, 23.8387, 34.5025, 54.623, 96.2811, 180.226, 351.889", \
-            "20.2118, 26.3447, 37.0977, 57.7921, 98.027, 181.779, 352.696" \
+            "15.6977, 21.6257, 32.2744, 53.2422, 94.6089, 179.337, 351.323", \
+            "15.7022, 21.5755, 32.4244, 53.1987, 94.2933, 179.298, 351.334", \
+            "15.767, 21.5371, 32.4301, 53.2385, 94.3175, 179.304, 351.313", \
+            "16.0198, 21.8872, 32.6084, 53.3891, 94.642, 179.264, 351.291", \
+            "16.6143, 22.408, 32.9649, 53.3195, 95.1098, 179.553, 351.437", \
+            "17.7065, 23.8507, 34.5025, 54.6232, 96.2845, 180.228, 351.889", \
+            "20.2118, 26.3447, 37.0977, 57.7922, 98.0271, 181.779, 352.706" \
           );
         }
 
@@ -592,13 +589,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.5211, 30.1698, 36.0678, 45.5279, 62.4426, 95.3113, 160.717", \
-            "27.7584, 31.4066, 37.3028, 46.7598, 63.6801, 96.5549, 161.993", \
-            "29.9492, 33.591, 39.4856, 48.9547, 65.872, 98.7288, 164.201", \
-            "33.8841, 37.5458, 43.4241, 52.8742, 69.7516, 102.625, 168.088", \
-            "39.6482, 43.4975, 49.5375, 59.0564, 75.9674, 108.865, 174.299", \
-            "48.416, 52.4698, 58.6463, 68.232, 85.1868, 118.022, 183.51", \
-            "62.1119, 66.3972, 72.6692, 82.2593, 99.1456, 131.969, 197.407" \
+            "26.4787, 30.1267, 36.0204, 45.477, 62.3513, 95.2002, 160.627", \
+            "27.7102, 31.3563, 37.2465, 46.6948, 63.6045, 96.4539, 161.835", \
+            "29.893, 33.5328, 39.4215, 48.8806, 65.7584, 98.6118, 164.045", \
+            "33.8239, 37.4831, 43.3555, 52.7979, 69.6683, 102.525, 167.935", \
+            "39.5917, 43.4423, 49.4715, 58.9852, 75.8525, 108.747, 174.156", \
+            "48.3864, 52.4392, 58.6132, 68.1963, 85.144, 117.966, 183.43", \
+            "62.1043, 66.4035, 72.6607, 82.2557, 99.1439, 131.971, 197.39" \
           );
         }
 
@@ -606,13 +603,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.0324, 17.6443, 25.8219, 41.6741, 74.0651, 140.486, 276.325", \
-            "12.9951, 17.6438, 25.8401, 41.8491, 74.3044, 140.563, 276.365", \
-            "12.9873, 17.6262, 25.8547, 41.5908, 74.2669, 140.691, 276.399", \
-            "13.536, 18.0428, 26.0748, 41.6383, 74.1908, 140.708, 276.384", \
-            "14.8675, 19.2193, 27.0378, 42.2552, 74.5814, 140.82, 276.392", \
-            "16.9928, 21.1748, 28.6351, 43.2931, 75.0158, 140.876, 276.487", \
-            "20.3287, 24.1421, 31.0196, 44.9825, 75.6682, 141.395, 276.635" \
+            "12.9922, 17.6429, 25.8943, 41.6332, 74.2637, 140.691, 276.397", \
+            "12.9873, 17.6421, 25.7748, 41.75, 74.2373, 140.482, 276.307", \
+            "12.9708, 17.6257, 25.8565, 41.593, 74.2443, 140.69, 276.398", \
+            "13.5215, 18.0475, 26.0825, 41.7003, 74.2764, 140.675, 276.368", \
+            "14.8782, 19.2347, 27.0491, 42.2379, 74.5348, 140.833, 276.411", \
+            "16.997, 21.1798, 28.6175, 43.3333, 75.0159, 140.866, 276.484", \
+            "20.3289, 24.0991, 30.9699, 44.9712, 75.6689, 141.396, 276.635" \
           );
         }
 
@@ -626,13 +623,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.9086, 30.4348, 36.1794, 45.8792, 63.1363, 96.1769, 161.618", \
-            "28.389, 31.9088, 37.655, 47.374, 64.6444, 97.6177, 163.108", \
-            "31.2913, 34.7992, 40.5684, 50.2522, 67.5622, 100.583, 166.001", \
-            "36.328, 39.8736, 45.663, 55.4163, 72.7286, 105.736, 171.192", \
-            "43.4301, 47.1181, 53.0585, 62.9307, 80.3901, 113.55, 178.986", \
-            "53.4934, 57.4086, 63.6215, 73.7874, 91.5302, 124.72, 190.307", \
-            "68.0725, 72.3311, 79.0451, 89.7528, 107.841, 141.338, 206.923" \
+            "27.0336, 30.5573, 36.3086, 46.0069, 63.2726, 96.3146, 161.756", \
+            "28.4992, 32.021, 37.7731, 47.4917, 64.7232, 97.767, 163.234", \
+            "31.392, 34.9043, 40.6568, 50.3583, 67.655, 100.695, 166.131", \
+            "36.423, 39.9753, 45.7668, 55.5217, 72.8382, 105.849, 171.307", \
+            "43.5089, 47.1965, 53.1404, 63.0157, 80.481, 113.647, 179.091", \
+            "53.5413, 57.439, 63.6593, 73.8322, 91.5793, 124.777, 190.369", \
+            "68.0612, 72.3195, 79.0322, 89.7401, 107.829, 141.327, 206.931" \
           );
         }
 
@@ -640,13 +637,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.056, 17.5318, 26.1336, 42.6355, 75.6137, 141.987, 277.421", \
-            "13.0764, 17.6588, 26.1636, 42.8259, 75.3326, 142.045, 277.438", \
-            "13.1013, 17.6835, 26.2201, 42.5356, 75.4698, 141.915, 277.34", \
-            "13.5452, 18.0834, 26.5199, 42.9501, 75.3599, 142.069, 277.415", \
-            "14.7343, 19.2512, 27.3936, 43.4856, 76.3025, 142.244, 277.481", \
-            "16.6241, 21.1726, 29.2697, 45.2737, 77.0568, 143.01, 277.991", \
-            "19.5529, 24.1237, 32.4343, 48.0027, 79.5742, 144.577, 278.674" \
+            "13.0581, 17.5944, 26.1435, 42.6146, 75.6201, 142.001, 277.432", \
+            "13.0757, 17.6573, 26.1649, 42.825, 75.5763, 142.044, 277.439", \
+            "13.1083, 17.7102, 26.2141, 42.6096, 75.6168, 141.952, 277.392", \
+            "13.6041, 18.084, 26.5188, 42.9497, 75.3619, 142.075, 277.417", \
+            "14.7416, 19.2478, 27.3907, 43.485, 76.3095, 142.245, 277.488", \
+            "16.62, 21.1774, 29.3247, 45.2796, 77.0693, 143.011, 277.998", \
+            "19.5803, 24.1541, 32.4641, 48.0278, 79.5864, 144.588, 278.692" \
           );
         }
 
@@ -660,13 +657,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.8004, 33.0382, 40.0732, 50.848, 68.7357, 102.001, 167.465", \
-            "30.2596, 34.489, 41.5157, 52.2894, 70.1638, 103.441, 168.915", \
-            "33.1425, 37.3679, 44.3905, 55.1667, 73.0484, 106.304, 171.801", \
-            "38.3449, 42.5852, 49.6076, 60.3766, 78.272, 111.527, 177.02", \
-            "45.738, 50.0343, 57.0423, 67.7959, 85.6758, 118.94, 184.427", \
-            "56.287, 60.8441, 68.1549, 79.1584, 97.2047, 130.468, 196.031", \
-            "71.7329, 76.7751, 84.7253, 96.1795, 114.395, 147.673, 213.226" \
+            "28.797, 33.0378, 40.0735, 50.8497, 68.7431, 101.999, 167.469", \
+            "30.2577, 34.4887, 41.5171, 52.2916, 70.1662, 103.444, 168.918", \
+            "33.1408, 37.3667, 44.3916, 55.1687, 73.0527, 106.308, 171.803", \
+            "38.3418, 42.5845, 49.6086, 60.3784, 78.274, 111.529, 177.022", \
+            "45.735, 50.0344, 57.0402, 67.7947, 85.6764, 118.946, 184.428", \
+            "56.2778, 60.8311, 68.1492, 79.1457, 97.207, 130.484, 196.03", \
+            "71.7755, 76.8148, 84.7627, 96.2122, 114.424, 147.7, 213.237" \
           );
         }
 
@@ -674,13 +671,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.2946, 20.7352, 29.7327, 46.2937, 78.1049, 143.107, 277.706", \
-            "15.2532, 20.7414, 29.7898, 45.9438, 78.1091, 143.207, 277.733", \
-            "15.3401, 20.786, 29.7462, 46.2833, 78.1578, 143.33, 277.689", \
-            "15.7916, 21.1938, 30.0796, 46.284, 78.0568, 143.295, 277.745", \
-            "16.9674, 22.099, 30.6907, 46.5772, 78.3797, 143.262, 277.778", \
-            "19.1835, 24.3376, 32.7678, 48.1688, 79.113, 143.833, 278.026", \
-            "23.0236, 28.2058, 36.3877, 51.387, 81.0748, 144.702, 278.367" \
+            "15.3208, 20.7574, 29.8364, 46.204, 78.1685, 143.163, 277.764", \
+            "15.3207, 20.7626, 29.8167, 46.273, 78.112, 143.318, 277.809", \
+            "15.3453, 20.7791, 29.7776, 46.2863, 78.1575, 143.333, 277.81", \
+            "15.8346, 21.2023, 30.1506, 46.2871, 78.2222, 143.296, 277.745", \
+            "16.9758, 22.1019, 30.6978, 46.5762, 78.382, 143.288, 277.79", \
+            "19.2213, 24.2897, 32.7821, 48.1712, 79.1147, 143.835, 278.027", \
+            "23.0226, 28.2061, 36.396, 51.4406, 81.0766, 144.711, 278.368" \
           );
         }
 
@@ -693,13 +690,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "28.8004, 33.0382, 40.0732, 50.848, 68.7357, 102.001, 167.465", \
-            "30.2596, 34.489, 41.5157, 52.2894, 70.1638, 103.441, 168.915", \
-            "33.1425, 37.3679, 44.3905, 55.1667, 73.0484, 106.304, 171.801", \
-            "38.3449, 42.5852, 49.6076, 60.3766, 78.272, 111.527, 177.02", \
-            "45.738, 50.0343, 57.0423, 67.7959, 85.6758, 118.94, 184.427", \
-            "56.287, 60.8441, 68.1549, 79.1584, 97.2047, 130.468, 196.031", \
-            "71.7329, 76.7751, 84.7253, 96.1795, 114.395, 147.673, 213.226" \
+            "28.797, 33.0378, 40.0735, 50.8497, 68.7431, 101.999, 167.469", \
+            "30.2577, 34.4887, 41.5171, 52.2916, 70.1662, 103.444, 168.918", \
+            "33.1408, 37.3667, 44.3916, 55.1687, 73.0527, 106.308, 171.803", \
+            "38.3418, 42.5845, 49.6086, 60.3784, 78.274, 111.529, 177.022", \
+            "45.735, 50.0344, 57.0402, 67.7947, 85.6764, 118.946, 184.428", \
+            "56.2778, 60.8311, 68.1492, 79.1457, 97.207, 130.484, 196.03", \
+            "71.7755, 76.8148, 84.7627, 96.2122, 114.424, 147.7, 213.237" \
           );
         }
 
@@ -707,13 +704,13 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.2946, 20.7352, 29.7327, 46.2937, 78.1049, 143.107, 277.706", \
-            "15.2532, 20.7414, 29.7898, 45.9438, 78.1091, 143.207, 277.733", \
-            "15.3401, 20.786, 29.7462, 46.2833, 78.1578, 143.33, 277.689", \
-            "15.7916, 21.1938, 30.0796, 46.284, 78.0568, 143.295, 277.745", \
-            "16.9674, 22.099, 30.6907, 46.5772, 78.3797, 143.262, 277.778", \
-            "19.1835, 24.3376, 32.7678, 48.1688, 79.113, 143.833, 278.026", \
-            "23.0236, 28.2058, 36.3877, 51.387, 81.0748, 144.702, 278.674" \
+            "15.3208, 20.7574, 29.8364, 46.204, 78.1685, 143.163, 277.764", \
+            "15.3207, 20.7626, 29.8167, 46.273, 78.112, 143.318, 277.809", \
+            "15.3453, 20.7791, 29.7776, 46.2863, 78.1575, 143.333, 277.81", \
+            "15.8346, 21.2023, 30.1506, 46.2871, 78.2222, 143.296, 277.745", \
+            "16.9758, 22.1019, 30.6978, 46.5762, 78.382, 143.288, 277.79", \
+            "19.2213, 24.2897, 32.7821, 48.1712, 79.1147, 143.835, 278.027", \
+            "23.0226, 28.2061, 36.396, 51.4406, 81.0766, 144.711, 278.692" \
           );
         }
 
@@ -725,9 +722,9 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
       related_ground_pin : VSS;
       capacitance : 0.476016;
       rise_capacitance : 0.476016;
-      rise_capacitance_range (0.47173, 0.476016);
+      rise_capacitance_range (0.471967, 0.476016);
       fall_capacitance : 0.472246;
-      fall_capacitance_range (0.471149, 0.472246);
+      fall_capacitance_range (0.470984, 0.472246);
       max_transition : 320;
       clock : true;
     }
@@ -737,9 +734,9 @@ library (igra_asap7_L_TT_DFFASRHQNx1) {
       related_ground_pin : VSS;
       capacitance : 0.579754;
       rise_capacitance : 0.579754;
-      rise_capacitance_range (0.468657, 0.579754);
+      rise_capacitance_range (0.467691, 0.579754);
       fall_capacitance : 0.575101;
-      fall_capacitance_range (0.468763, 0.575101);
+      fall_capacitance_range (0.468084, 0.575101);
       max_transition : 320;
     }
     pin (RESETN) {

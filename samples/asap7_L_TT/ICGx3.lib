@@ -2,9 +2,9 @@
   Written by Igra from the transistor netlist asap7sc7p5t_28_L.sp (extracted) of ASAP7 L, corner TT.
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
-  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Units, trip points, table templates, driver waveform and the corner's conditions (process, voltage, temperature) are the kit's, as asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib states them; each cell's area is the kit's LEF's (asap7sc7p5t_28_L_1x_220121a.lef). default_max_transition is the largest transition Igra characterised; no default leakage, fanout load or output pin capacitance is stated: Igra measures none of them.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_L_TT_ICGx3) {
   delay_model : table_lookup;
@@ -17,11 +17,8 @@ library (igra_asap7_L_TT_ICGx3) {
   voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
   voltage_map (GND, 0);
-  default_cell_leakage_power : 0;
-  default_fanout_load : 1;
-  default_max_transition : 320;
-  default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
+  default_max_transition : 320;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -190,13 +187,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.0292, 14.9279, 18.1675, 23.942, 35.1011, 57.1297, 100.994", \
-            "14.532, 16.4235, 19.6589, 25.4501, 36.5661, 58.6652, 102.513", \
-            "17.3543, 19.2513, 22.5057, 28.3078, 39.4515, 61.5419, 105.364", \
-            "21.4021, 23.4162, 26.7732, 32.6841, 43.8676, 65.9546, 109.796", \
-            "27.2699, 29.4385, 32.9886, 39.0264, 50.2423, 72.2875, 116.25", \
-            "36.0587, 38.4221, 42.2611, 48.5903, 59.9369, 81.9485, 125.912", \
-            "49.4406, 52.0912, 56.3267, 63.203, 75.0584, 97.2821, 141.297" \
+            "13.0632, 14.9586, 18.1938, 23.9504, 35.109, 57.1263, 101.025", \
+            "14.5652, 16.4526, 19.6861, 25.4724, 36.5928, 58.6849, 102.516", \
+            "17.391, 19.2911, 22.5378, 28.3346, 39.4785, 61.5596, 105.392", \
+            "21.4484, 23.4584, 26.8116, 32.7174, 43.8981, 65.9822, 109.822", \
+            "27.3285, 29.4847, 33.0364, 39.0673, 50.2795, 72.3215, 116.282", \
+            "36.1131, 38.4767, 42.3156, 48.6307, 59.9812, 82.0028, 125.941", \
+            "49.4903, 52.1289, 56.3616, 63.2312, 75.0764, 97.2937, 141.305" \
           );
         }
 
@@ -204,13 +201,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.74086, 9.55146, 15.19, 26.5124, 49.6697, 96.0504, 189.37", \
-            "6.74775, 9.588, 15.1814, 26.5553, 49.7519, 96.2376, 189.22", \
-            "7.21443, 9.95556, 15.4324, 26.644, 49.8489, 96.2441, 189.313", \
-            "8.23702, 10.8756, 16.2014, 27.0872, 50.0445, 96.3331, 189.381", \
-            "9.66171, 12.3304, 17.4302, 28.2951, 50.4988, 96.2661, 189.515", \
-            "11.9164, 14.6009, 19.6511, 30.0447, 51.6708, 97.2061, 189.803", \
-            "15.3738, 18.0348, 23.1585, 33.4368, 54.7343, 99.1377, 191" \
+            "6.74073, 9.5505, 15.1853, 26.5095, 49.6626, 96.0297, 189.37", \
+            "6.74846, 9.58801, 15.1831, 26.5788, 49.7831, 96.2386, 189.28", \
+            "7.21442, 9.95556, 15.4324, 26.644, 49.8489, 96.2441, 189.313", \
+            "8.23697, 10.8756, 16.2014, 27.0888, 50.0451, 96.3332, 189.381", \
+            "9.66605, 12.3648, 17.4299, 28.2977, 50.4988, 96.2972, 189.515", \
+            "11.9016, 14.5817, 19.6511, 30.0447, 51.671, 97.2077, 189.804", \
+            "15.3738, 18.0348, 23.1585, 33.437, 54.7343, 99.1409, 191" \
           );
         }
 
@@ -223,12 +220,12 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.0578, 15.1847, 18.8857, 25.6471, 38.7521, 64.6986, 116.48", \
-            "14.4574, 16.5816, 20.277, 27.0683, 40.2136, 66.1952, 117.918", \
-            "16.6779, 18.8358, 22.5637, 29.3704, 42.4903, 68.5136, 120.205", \
-            "19.4486, 21.6367, 25.4017, 32.2983, 45.4925, 71.4973, 123.26", \
-            "23.0086, 25.2243, 29.0314, 35.8874, 49.087, 75.1965, 127.004", \
-            "27.1247, 29.5179, 33.5081, 40.434, 53.5808, 79.6588, 131.616", \
+            "13.0588, 15.1852, 18.8864, 25.648, 38.7964, 64.6987, 116.481", \
+            "14.4577, 16.582, 20.2776, 27.0687, 40.2136, 66.2064, 117.918", \
+            "16.678, 18.8358, 22.5641, 29.371, 42.4903, 68.5136, 120.206", \
+            "19.4486, 21.6367, 25.402, 32.2983, 45.4933, 71.4986, 123.26", \
+            "23.0086, 25.2243, 29.0314, 35.8916, 49.0872, 75.2049, 127.004", \
+            "27.1247, 29.5183, 33.5081, 40.4341, 53.582, 79.6632, 131.617", \
             "31.1752, 33.8491, 38.174, 45.4175, 58.7548, 85.0657, 136.997" \
           );
         }
@@ -237,13 +234,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.95819, 11.5675, 18.6125, 32.9256, 61.7972, 120.066, 236.946", \
-            "8.04737, 11.5262, 18.4844, 32.6831, 61.9505, 119.889, 236.958", \
-            "8.39977, 11.9829, 18.8115, 32.7457, 61.5746, 120.074, 236.894", \
-            "9.1678, 12.6026, 19.4062, 33.4455, 62.3136, 120.176, 236.986", \
-            "10.2948, 13.6148, 20.2779, 34.0957, 62.5524, 120.468, 237.224", \
-            "12.3171, 15.6118, 21.9028, 35.329, 63.5355, 121.006, 237.524", \
-            "15.5809, 18.849, 24.9712, 37.9481, 65.0915, 122.379, 238.498" \
+            "7.9582, 11.5681, 18.6125, 32.9256, 61.9727, 120.066, 236.946", \
+            "8.04755, 11.5266, 18.4844, 32.6831, 61.9507, 119.89, 236.958", \
+            "8.39977, 11.9837, 18.8116, 32.7457, 61.5746, 120.075, 236.895", \
+            "9.1678, 12.6026, 19.4064, 33.4456, 62.3141, 120.176, 236.986", \
+            "10.2948, 13.615, 20.2779, 34.0957, 62.5533, 120.496, 237.224", \
+            "12.3171, 15.6135, 21.9045, 35.329, 63.5366, 121.006, 237.524", \
+            "15.5809, 18.8518, 24.9724, 37.9481, 65.1037, 122.379, 238.498" \
           );
         }
 
@@ -251,13 +248,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "13.2194, 15.1268, 18.3056, 24, 35.1011, 57.1297, 100.994", \
-            "14.7197, 16.6164, 19.7989, 25.4973, 36.5661, 58.6652, 102.513", \
-            "17.5881, 19.472, 22.6305, 28.314, 39.4515, 61.5419, 105.364", \
-            "21.7248, 23.6761, 26.8627, 32.6841, 43.8676, 65.9546, 109.796", \
-            "27.6777, 29.648, 32.9886, 39.0264, 50.2423, 72.2875, 116.25", \
-            "36.1396, 38.4221, 42.2611, 48.5903, 59.9369, 81.9485, 125.912", \
-            "49.4406, 52.0912, 56.3267, 63.203, 75.0584, 97.2821, 141.297" \
+            "13.2194, 15.1268, 18.3056, 24, 35.109, 57.1263, 101.025", \
+            "14.7197, 16.6164, 19.7989, 25.4973, 36.5928, 58.6849, 102.516", \
+            "17.5881, 19.472, 22.6305, 28.3346, 39.4785, 61.5596, 105.392", \
+            "21.7248, 23.6761, 26.8627, 32.7174, 43.8981, 65.9822, 109.822", \
+            "27.6777, 29.648, 33.0364, 39.0673, 50.2795, 72.3215, 116.282", \
+            "36.1396, 38.4767, 42.3156, 48.6307, 59.9812, 82.0028, 125.941", \
+            "49.4903, 52.1289, 56.3616, 63.2312, 75.0764, 97.2937, 141.305" \
           );
         }
 
@@ -265,13 +262,13 @@ library (igra_asap7_L_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.82623, 9.55146, 15.19, 26.5124, 49.6697, 96.0504, 189.37", \
-            "6.8454, 9.588, 15.1814, 26.5553, 49.7519, 96.2376, 189.22", \
+            "6.82623, 9.5505, 15.1853, 26.5095, 49.6626, 96.0297, 189.37", \
+            "6.8454, 9.58801, 15.1831, 26.5788, 49.7831, 96.2386, 189.28", \
             "7.22745, 9.95556, 15.4324, 26.644, 49.8489, 96.2441, 189.313", \
-            "8.23702, 10.8756, 16.2014, 27.0872, 50.0445, 96.3331, 189.381", \
-            "9.66171, 12.3304, 17.4302, 28.2951, 50.4988, 96.2661, 189.515", \
-            "11.9164, 14.6009, 19.6511, 30.0447, 51.6708, 97.2061, 189.803", \
-            "15.3738, 18.0348, 23.1585, 33.4368, 54.7343, 99.1377, 191" \
+            "8.23697, 10.8756, 16.2014, 27.0888, 50.0451, 96.3332, 189.381", \
+            "9.66605, 12.3648, 17.4299, 28.2977, 50.4988, 96.2972, 189.515", \
+            "11.9016, 14.5817, 19.6511, 30.0447, 51.671, 97.2077, 189.804", \
+            "15.3738, 18.0348, 23.1585, 33.437, 54.7343, 99.1409, 191" \
           );
         }
 
@@ -283,9 +280,9 @@ library (igra_asap7_L_TT_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 0.436624;
       rise_capacitance : 0.436624;
-      rise_capacitance_range (0.264577, 0.436624);
-      fall_capacitance : 0.43504;
-      fall_capacitance_range (0.263799, 0.43504);
+      rise_capacitance_range (0.264564, 0.436624);
+      fall_capacitance : 0.435053;
+      fall_capacitance_range (0.263697, 0.435053);
       max_transition : 320;
       clock_gate_enable_pin : true;
     }
@@ -293,11 +290,11 @@ library (igra_asap7_L_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.429981;
-      rise_capacitance : 0.429669;
-      rise_capacitance_range (0.345607, 0.429669);
-      fall_capacitance : 0.429981;
-      fall_capacitance_range (0.345297, 0.429981);
+      capacitance : 0.4307;
+      rise_capacitance : 0.429843;
+      rise_capacitance_range (0.346427, 0.429843);
+      fall_capacitance : 0.4307;
+      fall_capacitance_range (0.34605, 0.4307);
       max_transition : 320;
       clock_gate_test_pin : true;
     }

@@ -2,9 +2,9 @@
   Written by Igra from the transistor netlist asap7sc7p5t_28_SL.sp (extracted) of ASAP7 SL, corner TT.
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
-  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Units, trip points, table templates, driver waveform and the corner's conditions (process, voltage, temperature) are the kit's, as asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib states them; each cell's area is the kit's LEF's (asap7sc7p5t_28_SL_1x_220121a.lef). default_max_transition is the largest transition Igra characterised; no default leakage, fanout load or output pin capacitance is stated: Igra measures none of them.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_SL_TT_DFFASRHQNx1) {
   delay_model : table_lookup;
@@ -17,11 +17,8 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
   voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
   voltage_map (GND, 0);
-  default_cell_leakage_power : 0;
-  default_fanout_load : 1;
-  default_max_transition : 320;
-  default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
+  default_max_transition : 320;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -293,8 +290,8 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
             "43.4939, 46.6376, 52.1302, 61.863, 79.5531, 113.661, 181.255", \
             "45.2525, 48.3959, 53.8891, 63.6111, 81.3245, 115.406, 183.009", \
             "47.4347, 50.5408, 55.9814, 65.5938, 83.3128, 117.367, 185.014", \
-            "49.0221, 52.174, 57.7058, 67.4319, 85.1075, 119.052, 186.657", \
-            "47.4784, 50.8337, 56.4907, 66.3623, 84.1754, 118.204, 185.787" \
+            "49.0221, 52.174, 57.7058, 67.4319, 85.1075, 119.052, 186.661", \
+            "47.5041, 50.8524, 56.5195, 66.3852, 84.1807, 118.216, 185.81" \
           );
         }
 
@@ -302,13 +299,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.3847, 19.3316, 28.8303, 47.2739, 84.025, 159.606, 312.797", \
-            "14.457, 19.3279, 28.8268, 47.0053, 84.0637, 159.562, 312.806", \
-            "14.4636, 19.3333, 28.8241, 46.9489, 83.9784, 159.601, 312.796", \
-            "14.4971, 19.3279, 28.8489, 47.0735, 83.7718, 159.576, 312.806", \
-            "14.321, 19.2049, 28.6022, 46.9665, 83.6926, 159.507, 312.825", \
-            "15.3729, 20.2724, 29.394, 47.243, 84.2424, 159.633, 312.717", \
-            "16.2727, 21.1064, 30.4299, 48.445, 84.8872, 160.018, 312.738" \
+            "14.4523, 19.3316, 28.8303, 47.2739, 84.0796, 159.606, 312.797", \
+            "14.4622, 19.3279, 28.8268, 47.0222, 84.0637, 159.562, 312.806", \
+            "14.4636, 19.3333, 28.8511, 47.0289, 84.0151, 159.601, 312.799", \
+            "14.4971, 19.3616, 28.8489, 47.0735, 83.7875, 159.587, 312.807", \
+            "14.3415, 19.2049, 28.6022, 46.9665, 83.7688, 159.524, 312.826", \
+            "15.3729, 20.2763, 29.394, 47.2578, 84.2424, 159.64, 312.717", \
+            "16.3221, 21.1503, 30.5375, 48.445, 84.8872, 160.024, 312.738" \
           );
         }
 
@@ -335,13 +332,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.3847, 19.3316, 28.8303, 47.2739, 84.025, 159.606, 312.797", \
-            "14.457, 19.3279, 28.8268, 47.0053, 84.0637, 159.562, 312.806", \
-            "14.4636, 19.3333, 28.8241, 46.9489, 83.9784, 159.601, 312.796", \
-            "14.4971, 19.3279, 28.8489, 47.0735, 83.7718, 159.576, 312.806", \
-            "14.321, 19.2049, 28.6022, 46.9665, 83.6926, 159.507, 312.825", \
-            "15.3729, 20.2724, 29.394, 47.243, 84.2424, 159.633, 312.717", \
-            "16.2727, 21.1064, 30.4299, 48.445, 84.8872, 160.018, 312.738" \
+            "14.4523, 19.3316, 28.8303, 47.2739, 84.0796, 159.606, 312.797", \
+            "14.4622, 19.3279, 28.8268, 47.0222, 84.0637, 159.562, 312.806", \
+            "14.4636, 19.3333, 28.8511, 47.0289, 84.0151, 159.601, 312.799", \
+            "14.4971, 19.3616, 28.8489, 47.0735, 83.7875, 159.587, 312.807", \
+            "14.3415, 19.2049, 28.6022, 46.9665, 83.7688, 159.524, 312.826", \
+            "15.3729, 20.2763, 29.394, 47.2578, 84.2424, 159.64, 312.717", \
+            "16.3221, 21.1503, 30.5375, 48.445, 84.8872, 160.024, 312.738" \
           );
         }
 
@@ -371,7 +368,7 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           values ( \
             "13.2936, 18.0742, 27.293, 45.4973, 82.3901, 158.675, 312.217", \
             "13.192, 18.065, 27.2454, 45.6573, 82.7223, 158.673, 312.201", \
-            "13.2971, 18.104, 27.3464, 45.3476, 82.639, 158.652, 312.183", \
+            "13.297, 18.104, 27.3465, 45.3476, 82.639, 158.652, 312.183", \
             "13.7699, 18.4707, 27.5938, 45.887, 83.039, 158.726, 312.324", \
             "15.1006, 19.6977, 28.6649, 46.7474, 83.7017, 159.118, 312.572", \
             "17.7078, 22.5848, 31.7221, 49.4892, 85.9451, 160.889, 313.505", \
@@ -390,8 +387,8 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "23.7351, 26.7408, 31.9945, 41.3635, 58.7653, 92.7504, 160.367", \
-            "23.901, 26.9115, 32.1738, 41.509, 58.8926, 92.9252, 160.541", \
-            "24.3784, 27.3627, 32.5982, 41.9492, 59.3545, 93.3395, 160.96", \
+            "23.9008, 26.9115, 32.1738, 41.509, 58.8926, 92.9252, 160.541", \
+            "24.3778, 27.3625, 32.5982, 41.9492, 59.3545, 93.3395, 160.96", \
             "25.2774, 28.2816, 33.5379, 42.9284, 60.3691, 94.3531, 161.983", \
             "26.9897, 30.0973, 35.4795, 44.9365, 62.419, 96.4856, 164.142", \
             "29.2802, 32.5899, 38.266, 48.1393, 66.0966, 100.3, 168.095", \
@@ -405,7 +402,7 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           values ( \
             "13.1516, 18.0444, 27.247, 45.5913, 82.4695, 158.675, 312.219", \
             "13.2551, 18.0314, 27.2891, 45.1475, 82.7563, 158.664, 312.198", \
-            "13.2024, 18.0494, 27.2073, 45.5564, 82.5229, 158.674, 312.245", \
+            "13.1946, 18.0495, 27.2073, 45.5564, 82.5229, 158.674, 312.245", \
             "13.6844, 18.4523, 27.4946, 45.866, 83.0234, 158.742, 312.316", \
             "14.9686, 19.6433, 28.6566, 46.7148, 83.7039, 159.146, 312.574", \
             "17.6467, 22.3406, 31.5709, 49.4428, 85.8933, 160.853, 313.506", \
@@ -423,13 +420,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.968, 30.1085, 35.6073, 45.3213, 63.0408, 97.0941, 164.703", \
-            "27.3645, 30.5024, 35.995, 45.7014, 63.3922, 97.4828, 165.095", \
-            "28.3583, 31.4967, 36.978, 46.6854, 64.3911, 98.4643, 166.047", \
-            "30.211, 33.3599, 38.8775, 48.6345, 66.3144, 100.377, 167.987", \
+            "26.968, 30.1085, 35.6073, 45.3213, 63.0408, 97.0943, 164.703", \
+            "27.3645, 30.5065, 35.995, 45.7028, 63.3923, 97.483, 165.096", \
+            "28.3583, 31.4967, 36.978, 46.6854, 64.3912, 98.4646, 166.047", \
+            "30.211, 33.3599, 38.8775, 48.6345, 66.3148, 100.378, 167.987", \
             "33.08, 36.2784, 41.8175, 51.6246, 69.4332, 103.637, 171.22", \
-            "36.9895, 40.3519, 46.1309, 56.1758, 74.2478, 108.557, 176.27", \
-            "41.2225, 44.869, 51.0399, 61.6256, 80.603, 115.776, 183.896" \
+            "36.9895, 40.3519, 46.1309, 56.1758, 74.248, 108.557, 176.27", \
+            "41.2225, 44.869, 51.0399, 61.6258, 80.6032, 115.777, 183.896" \
           );
         }
 
@@ -437,12 +434,12 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.3233, 19.1978, 28.8179, 46.8675, 83.8526, 159.544, 312.816", \
-            "14.3253, 19.2994, 28.8294, 47.3745, 84.1609, 159.558, 312.847", \
-            "14.4079, 19.3623, 28.8513, 47.1247, 83.9061, 159.67, 312.825", \
-            "14.7861, 19.77, 28.9788, 47.5568, 84.371, 159.586, 312.854", \
-            "15.6386, 20.65, 29.889, 47.8752, 84.9603, 160.132, 313.086", \
-            "17.8903, 22.7414, 32.0806, 50.4699, 86.5641, 161.319, 313.715", \
+            "14.3242, 19.2018, 28.8181, 46.8681, 83.8526, 159.545, 312.816", \
+            "14.3272, 19.2994, 28.8296, 47.3745, 84.1612, 159.558, 312.847", \
+            "14.4079, 19.3623, 28.8516, 47.1247, 83.908, 159.671, 312.825", \
+            "14.7865, 19.77, 28.9827, 47.5568, 84.3732, 159.587, 312.854", \
+            "15.6386, 20.65, 29.8893, 47.8752, 84.9603, 160.133, 313.086", \
+            "17.8903, 22.7414, 32.0806, 50.4703, 86.5643, 161.32, 313.715", \
             "21.6883, 26.5236, 35.9987, 54.8293, 90.9077, 165.041, 316.362" \
           );
         }
@@ -456,13 +453,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "26.968, 30.1085, 35.6073, 45.3213, 63.0408, 97.0941, 164.703", \
-            "27.3645, 30.5024, 35.995, 45.7014, 63.3922, 97.4828, 165.095", \
-            "28.3583, 31.4967, 36.978, 46.6854, 64.3911, 98.4643, 166.047", \
-            "30.211, 33.3599, 38.8775, 48.6345, 66.3144, 100.377, 167.987", \
+            "26.968, 30.1085, 35.6073, 45.3213, 63.0408, 97.0943, 164.703", \
+            "27.3645, 30.5065, 35.995, 45.7028, 63.3923, 97.483, 165.096", \
+            "28.3583, 31.4967, 36.978, 46.6854, 64.3912, 98.4646, 166.047", \
+            "30.211, 33.3599, 38.8775, 48.6345, 66.3148, 100.378, 167.987", \
             "33.08, 36.2784, 41.8175, 51.6246, 69.4332, 103.637, 171.22", \
-            "36.9895, 40.3519, 46.1309, 56.1758, 74.2478, 108.557, 176.27", \
-            "41.2225, 44.869, 51.0399, 61.6256, 80.603, 115.776, 183.896" \
+            "36.9895, 40.3519, 46.1309, 56.1758, 74.248, 108.557, 176.27", \
+            "41.2225, 44.869, 51.0399, 61.6258, 80.6032, 115.777, 183.896" \
           );
         }
 
@@ -470,12 +467,12 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.3233, 19.1978, 28.8179, 46.8675, 83.8526, 159.544, 312.816", \
-            "14.3253, 19.2994, 28.8294, 47.3745, 84.1609, 159.558, 312.847", \
-            "14.4079, 19.3623, 28.8513, 47.1247, 83.9061, 159.67, 312.825", \
-            "14.7861, 19.77, 28.9788, 47.5568, 84.371, 159.586, 312.854", \
-            "15.6386, 20.65, 29.889, 47.8752, 84.9603, 160.132, 313.086", \
-            "17.8903, 22.7414, 32.0806, 50.4699, 86.5641, 161.319, 313.715", \
+            "14.3242, 19.2018, 28.8181, 46.8681, 83.8526, 159.545, 312.816", \
+            "14.3272, 19.2994, 28.8296, 47.3745, 84.1612, 159.558, 312.847", \
+            "14.4079, 19.3623, 28.8516, 47.1247, 83.908, 159.671, 312.825", \
+            "14.7865, 19.77, 28.9827, 47.5568, 84.3732, 159.587, 312.854", \
+            "15.6386, 20.65, 29.8893, 47.8752, 84.9603, 160.133, 313.086", \
+            "17.8903, 22.7414, 32.0806, 50.4703, 86.5643, 161.32, 313.715", \
             "22.4468, 27.1879, 36.7361, 55.2989, 91.9565, 166.027, 317.349" \
           );
         }
@@ -592,13 +589,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "22.2162, 25.2529, 30.2841, 38.5859, 53.5585, 82.6807, 140.805", \
-            "23.0625, 26.1022, 31.1311, 39.4299, 54.3949, 83.5472, 141.67", \
-            "24.6488, 27.6632, 32.6738, 40.9729, 55.9423, 85.1062, 143.197", \
-            "27.4679, 30.5304, 35.553, 43.8388, 58.7634, 87.8893, 145.993", \
-            "32.23, 35.3513, 40.4069, 48.7106, 63.5979, 92.7421, 150.807", \
-            "40.1857, 43.419, 48.4849, 56.7068, 71.533, 100.511, 158.578", \
-            "52.8107, 56.0838, 61.0043, 69.0369, 83.6424, 112.397, 170.232" \
+            "22.1877, 25.2232, 30.2522, 38.5522, 53.5043, 82.6549, 140.745", \
+            "23.0285, 26.0686, 31.0969, 39.397, 54.3574, 83.458, 141.586", \
+            "24.6148, 27.6279, 32.6351, 40.929, 55.89, 85.0413, 143.114", \
+            "27.4402, 30.5017, 35.5218, 43.8018, 58.7142, 87.8176, 145.939", \
+            "32.2119, 35.3353, 40.386, 48.688, 63.5654, 92.707, 150.767", \
+            "40.1822, 43.4158, 48.4815, 56.711, 71.5277, 100.506, 158.569", \
+            "52.8106, 56.0837, 61.0043, 69.0368, 83.6423, 112.397, 170.231" \
           );
         }
 
@@ -606,13 +603,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.3716, 16.2596, 23.5359, 37.754, 66.9898, 127.732, 251.129", \
-            "12.4046, 16.2623, 23.4631, 37.797, 67.4221, 127.752, 251.121", \
-            "12.4186, 16.2546, 23.4692, 37.7791, 66.982, 127.642, 251.113", \
-            "13.276, 16.9967, 23.9881, 38.081, 67.318, 127.629, 251.137", \
-            "15.058, 18.5856, 25.3219, 38.8565, 67.5679, 127.805, 251.225", \
-            "18.2374, 21.4221, 27.6148, 40.6715, 68.7751, 128.191, 251.273", \
-            "23.0586, 25.9524, 31.4812, 43.1322, 69.7527, 128.595, 251.438" \
+            "12.3654, 16.2577, 23.5845, 37.6577, 67.4405, 127.798, 251.1", \
+            "12.4027, 16.2411, 23.581, 37.6572, 66.9153, 127.66, 251.13", \
+            "12.3739, 16.2529, 23.4687, 37.7804, 66.9878, 127.646, 251.114", \
+            "13.2774, 17.0044, 24.004, 38.049, 67.3894, 127.728, 251.126", \
+            "15.0697, 18.5862, 25.3249, 38.859, 67.6171, 127.793, 251.225", \
+            "18.2331, 21.3783, 27.6158, 40.7009, 68.6589, 128.195, 251.271", \
+            "23.0587, 25.9524, 31.4813, 43.1323, 69.7528, 128.595, 251.438" \
           );
         }
 
@@ -626,13 +623,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.8165, 24.7217, 29.6649, 38.1478, 53.5183, 82.8054, 140.96", \
-            "23.0132, 25.9263, 30.8573, 39.3698, 54.7204, 84.0186, 142.139", \
-            "25.3411, 28.2479, 33.1822, 41.6899, 57.0463, 86.377, 144.494", \
-            "29.0817, 32.0282, 37.009, 45.586, 60.9557, 90.3143, 148.426", \
-            "34.5417, 37.5673, 42.6838, 51.379, 66.8439, 96.3499, 154.455", \
-            "42.7426, 45.9945, 51.362, 60.3858, 76.1288, 105.689, 163.903", \
-            "55.0702, 58.6522, 64.5761, 74.243, 90.8137, 120.889, 179.275" \
+            "21.911, 24.8253, 29.7648, 38.2741, 53.6247, 82.9366, 141.093", \
+            "23.0992, 26.0129, 30.9466, 39.4623, 54.8015, 84.1457, 142.29", \
+            "25.4144, 28.3196, 33.2512, 41.7675, 57.1258, 86.4215, 144.594", \
+            "29.1436, 32.0922, 37.0752, 45.6548, 61.0296, 90.3948, 148.523", \
+            "34.5778, 37.6038, 42.7263, 51.4257, 66.8935, 96.4002, 154.527", \
+            "42.7538, 46.0095, 51.3748, 60.4096, 76.1552, 105.718, 163.948", \
+            "55.0834, 58.6676, 64.5947, 74.2679, 90.8316, 120.911, 179.307" \
           );
         }
 
@@ -640,13 +637,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.763, 15.6914, 23.458, 38.2912, 68.1407, 128.732, 251.966", \
-            "11.7864, 15.7791, 23.4305, 38.3897, 68.0961, 128.675, 251.954", \
-            "11.9703, 15.927, 23.5627, 38.3971, 68.0807, 128.881, 251.942", \
-            "12.7369, 16.6593, 24.1566, 38.9711, 68.579, 128.867, 251.86", \
-            "14.1611, 18.0114, 25.3743, 39.8036, 69.3245, 129.502, 252.106", \
-            "16.927, 20.6564, 28.0113, 42.0717, 70.93, 130.414, 252.682", \
-            "21.7187, 25.6947, 32.8341, 46.9114, 75.1437, 133.32, 254.594" \
+            "11.7634, 15.6951, 23.4564, 38.4881, 68.1431, 128.811, 251.967", \
+            "11.815, 15.7943, 23.487, 38.5176, 68.2053, 128.895, 251.954", \
+            "11.9598, 15.9294, 23.6002, 38.4322, 68.0759, 128.772, 251.955", \
+            "12.7396, 16.6572, 24.1585, 38.9711, 68.5797, 128.903, 251.876", \
+            "14.1572, 18.0099, 25.3954, 39.8217, 69.3537, 129.499, 252.106", \
+            "16.973, 20.6295, 28.0026, 42.0802, 70.9372, 130.424, 252.685", \
+            "21.7312, 25.7078, 32.843, 46.9257, 75.1645, 133.334, 254.601" \
           );
         }
 
@@ -660,13 +657,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "23.441, 26.874, 32.7227, 42.0582, 57.8516, 87.3793, 145.543", \
-            "24.6264, 28.0549, 33.8985, 43.2394, 59.0412, 88.5604, 146.725", \
-            "26.9752, 30.3948, 36.2291, 45.5696, 61.36, 90.8913, 149.056", \
-            "30.8722, 34.3021, 40.1395, 49.4563, 65.2283, 94.7325, 152.9", \
-            "36.561, 40.0075, 45.8087, 55.1087, 70.865, 100.345, 158.508", \
-            "45.3769, 49.0929, 55.1508, 64.6646, 80.5558, 109.991, 168.165", \
-            "58.8554, 62.9725, 69.6322, 79.6318, 95.7159, 125.104, 183.063" \
+            "23.4381, 26.8719, 32.7219, 42.0588, 57.8511, 87.3797, 145.544", \
+            "24.6233, 28.0526, 33.8975, 43.2392, 59.0413, 88.5606, 146.726", \
+            "26.9724, 30.3927, 36.2284, 45.5695, 61.3602, 90.8918, 149.057", \
+            "30.8686, 34.2998, 40.1385, 49.456, 65.228, 94.7329, 152.901", \
+            "36.5608, 40.0074, 45.8024, 55.106, 70.8691, 100.342, 158.51", \
+            "45.4078, 49.0812, 55.1622, 64.6844, 80.5525, 109.989, 168.146", \
+            "58.8579, 62.972, 69.6312, 79.6298, 95.714, 125.102, 183.062" \
           );
         }
 
@@ -674,13 +671,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.8775, 18.3413, 26.4152, 41.0678, 70.4957, 130.015, 252.227", \
-            "13.9164, 18.3751, 26.3331, 41.2811, 70.0967, 130.021, 252.271", \
-            "14.0898, 18.5206, 26.5414, 41.2806, 70.4002, 130.032, 252.276", \
-            "14.8584, 19.2456, 26.9431, 41.6387, 70.5957, 130.035, 252.275", \
-            "16.221, 20.4377, 27.7855, 42.1017, 70.6246, 130.01, 252.337", \
-            "19.4112, 23.4285, 30.7694, 44.5581, 72.2417, 130.852, 252.594", \
-            "25.0662, 29.0705, 36.0199, 48.9959, 75.8755, 132.393, 253.056" \
+            "13.8964, 18.3852, 26.4417, 41.2233, 70.4992, 130.018, 252.228", \
+            "13.9474, 18.3999, 26.426, 41.2845, 70.3248, 130.022, 252.27", \
+            "14.1134, 18.5206, 26.56, 41.2828, 70.5876, 130.038, 252.275", \
+            "14.8789, 19.2678, 26.9438, 41.6397, 70.6052, 130.061, 252.273", \
+            "16.2306, 20.4435, 27.7913, 42.1161, 70.7031, 130.123, 252.338", \
+            "19.4075, 23.3853, 30.7749, 44.5516, 72.2412, 130.852, 252.595", \
+            "25.0645, 29.069, 36.0474, 48.9944, 75.9034, 132.393, 253.067" \
           );
         }
 
@@ -693,13 +690,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "23.441, 26.874, 32.7227, 42.0582, 57.8516, 87.3793, 145.543", \
-            "24.6264, 28.0549, 33.8985, 43.2394, 59.0412, 88.5604, 146.725", \
-            "26.9752, 30.3948, 36.2291, 45.5696, 61.36, 90.8913, 149.056", \
-            "30.8722, 34.3021, 40.1395, 49.4563, 65.2283, 94.7325, 152.9", \
-            "36.561, 40.0075, 45.8087, 55.1087, 70.865, 100.345, 158.508", \
-            "45.3769, 49.0929, 55.1508, 64.6646, 80.5558, 109.991, 168.165", \
-            "58.8554, 62.9725, 69.6322, 79.6318, 95.7159, 125.104, 183.063" \
+            "23.4381, 26.8719, 32.7219, 42.0588, 57.8511, 87.3797, 145.544", \
+            "24.6233, 28.0526, 33.8975, 43.2392, 59.0413, 88.5606, 146.726", \
+            "26.9724, 30.3927, 36.2284, 45.5695, 61.3602, 90.8918, 149.057", \
+            "30.8686, 34.2998, 40.1385, 49.456, 65.228, 94.7329, 152.901", \
+            "36.5608, 40.0074, 45.8024, 55.106, 70.8691, 100.342, 158.51", \
+            "45.4078, 49.0812, 55.1622, 64.6844, 80.5525, 109.989, 168.146", \
+            "58.8579, 62.972, 69.6312, 79.6298, 95.714, 125.102, 183.062" \
           );
         }
 
@@ -707,13 +704,13 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.8775, 18.3413, 26.4152, 41.0678, 70.4957, 130.015, 252.227", \
-            "13.9164, 18.3751, 26.3331, 41.2811, 70.0967, 130.021, 252.271", \
-            "14.0898, 18.5206, 26.5414, 41.2806, 70.4002, 130.032, 252.276", \
-            "14.8584, 19.2456, 26.9431, 41.6387, 70.5957, 130.035, 252.275", \
-            "16.221, 20.4377, 27.7855, 42.1017, 70.6246, 130.01, 252.337", \
-            "19.4112, 23.4285, 30.7694, 44.5581, 72.2417, 130.852, 252.682", \
-            "25.0662, 29.0705, 36.0199, 48.9959, 75.8755, 134.111, 254.971" \
+            "13.8964, 18.3852, 26.4417, 41.2233, 70.4992, 130.018, 252.228", \
+            "13.9474, 18.3999, 26.426, 41.2845, 70.3248, 130.022, 252.27", \
+            "14.1134, 18.5206, 26.56, 41.2828, 70.5876, 130.038, 252.275", \
+            "14.8789, 19.2678, 26.9438, 41.6397, 70.6052, 130.061, 252.273", \
+            "16.2306, 20.4435, 27.7913, 42.1161, 70.7031, 130.123, 252.338", \
+            "19.4075, 23.3853, 30.7749, 44.5516, 72.2412, 130.852, 252.685", \
+            "25.0645, 29.069, 36.0474, 48.9944, 75.9034, 134.111, 254.971" \
           );
         }
 
@@ -725,9 +722,9 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
       related_ground_pin : VSS;
       capacitance : 0.489241;
       rise_capacitance : 0.489241;
-      rise_capacitance_range (0.487283, 0.489241);
-      fall_capacitance : 0.48761;
-      fall_capacitance_range (0.486341, 0.48761);
+      rise_capacitance_range (0.487344, 0.489241);
+      fall_capacitance : 0.487621;
+      fall_capacitance_range (0.486341, 0.487621);
       max_transition : 320;
       clock : true;
     }
@@ -737,9 +734,9 @@ library (igra_asap7_SL_TT_DFFASRHQNx1) {
       related_ground_pin : VSS;
       capacitance : 0.610464;
       rise_capacitance : 0.610464;
-      rise_capacitance_range (0.497587, 0.610464);
+      rise_capacitance_range (0.497589, 0.610464);
       fall_capacitance : 0.606484;
-      fall_capacitance_range (0.497733, 0.606484);
+      fall_capacitance_range (0.497836, 0.606484);
       max_transition : 320;
     }
     pin (RESETN) {

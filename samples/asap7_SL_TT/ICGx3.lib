@@ -2,9 +2,9 @@
   Written by Igra from the transistor netlist asap7sc7p5t_28_SL.sp (extracted) of ASAP7 SL, corner TT.
   Every table value was measured by Igra with ngspice (BSIM-CMG OSDI, 7nm_TT.pm); none is copied from a shipped library.
   Inputs driven with the normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise.
-  Units, trip points, table templates, PVT and driver waveform follow asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib.
-  A timing group without `when` over several conditions holds the worst of the conditional tables.
-  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed.
+  Units, trip points, table templates, driver waveform and the corner's conditions (process, voltage, temperature) are the kit's, as asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib states them; each cell's area is the kit's LEF's (asap7sc7p5t_28_SL_1x_220121a.lef). default_max_transition is the largest transition Igra characterised; no default leakage, fanout load or output pin capacitance is stated: Igra measures none of them.
+  A timing group without `when` over several conditions holds the worst of the conditional tables; a check table is the worst over every input assignment its `when` (or, without one, its pin) covers.
+  Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 */
 library (igra_asap7_SL_TT_ICGx3) {
   delay_model : table_lookup;
@@ -17,11 +17,8 @@ library (igra_asap7_SL_TT_ICGx3) {
   voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
   voltage_map (GND, 0);
-  default_cell_leakage_power : 0;
-  default_fanout_load : 1;
-  default_max_transition : 320;
-  default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
+  default_max_transition : 320;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -190,13 +187,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.1038, 12.7445, 15.5855, 20.7412, 30.5934, 50.2608, 89.3192", \
-            "12.3651, 13.9904, 16.8243, 21.9761, 31.8665, 51.5615, 90.5928", \
-            "14.531, 16.1773, 19.0413, 24.2046, 34.0926, 53.7411, 92.8075", \
-            "17.8085, 19.5039, 22.4521, 27.6784, 37.5939, 57.2801, 96.304", \
-            "22.9577, 24.7596, 27.836, 33.2312, 43.1914, 62.7639, 101.886", \
-            "30.8711, 32.8506, 36.1964, 41.9268, 52.1788, 71.9543, 111.098", \
-            "43.1746, 45.3742, 49.1092, 55.3497, 66.3171, 86.8505, 126.673" \
+            "11.1316, 12.7733, 15.6173, 20.7534, 30.6574, 50.2607, 89.3315", \
+            "12.398, 14.0194, 16.8493, 21.9826, 31.8998, 51.5615, 90.6061", \
+            "14.5672, 16.2143, 19.0746, 24.2261, 34.1118, 53.771, 92.8296", \
+            "17.8529, 19.5466, 22.4924, 27.7107, 37.6227, 57.2971, 96.3192", \
+            "23.0033, 24.7994, 27.8719, 33.2613, 43.2347, 62.785, 101.917", \
+            "30.8937, 32.8719, 36.232, 41.9443, 52.2013, 71.9691, 111.105", \
+            "43.1994, 45.3911, 49.1214, 55.3528, 66.3171, 86.8724, 126.689" \
           );
         }
 
@@ -204,13 +201,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.26338, 8.75483, 13.7412, 24.0123, 44.9282, 87.6341, 172.631", \
-            "6.35894, 8.87553, 13.7747, 24.0328, 45.0291, 87.3747, 172.653", \
-            "6.97453, 9.36731, 14.2286, 24.3051, 45.0871, 87.6677, 172.574", \
-            "8.06463, 10.387, 15.0561, 24.9042, 45.4733, 87.6366, 172.575", \
-            "9.88471, 12.1253, 16.6946, 26.1822, 46.3666, 87.8388, 172.886", \
-            "13.0156, 15.152, 19.612, 28.7761, 48.6651, 89.5125, 173.43", \
-            "17.8041, 19.9248, 24.4312, 33.5283, 52.8065, 92.993, 176.367" \
+            "6.26356, 8.79044, 13.7758, 24.0124, 45.0664, 87.6729, 172.631", \
+            "6.35933, 8.87573, 13.7852, 24.0389, 45.0693, 87.6488, 172.653", \
+            "6.97643, 9.4002, 14.2335, 24.3056, 45.0818, 87.6677, 172.574", \
+            "8.06407, 10.3869, 15.0568, 24.904, 45.5727, 87.7215, 172.577", \
+            "9.88543, 12.1254, 16.6954, 26.181, 46.3676, 87.8439, 172.869", \
+            "13.0184, 15.1832, 19.6452, 28.7778, 48.6653, 89.5165, 173.43", \
+            "17.8041, 19.9248, 24.4312, 33.5283, 52.8066, 92.993, 176.357" \
           );
         }
 
@@ -223,13 +220,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.1075, 12.9178, 16.1236, 22.0569, 33.5457, 56.2922, 101.7", \
-            "12.2296, 14.018, 17.2034, 23.1275, 34.6262, 57.4491, 102.784", \
-            "13.6822, 15.4716, 18.7129, 24.6513, 36.1386, 58.9151, 104.254", \
-            "15.5656, 17.3475, 20.5412, 26.4964, 38.0347, 60.8425, 106.209", \
-            "17.8793, 19.6969, 22.9425, 28.8787, 40.3879, 63.2111, 108.647", \
-            "20.1456, 22.0879, 25.4524, 31.5018, 43.1731, 66.1151, 111.656", \
-            "21.2957, 23.4005, 27.022, 33.3717, 45.3008, 68.8481, 115.039" \
+            "11.1078, 12.9181, 16.1239, 22.0573, 33.5461, 56.2979, 101.7", \
+            "12.2298, 14.0181, 17.2035, 23.1281, 34.6264, 57.45, 102.784", \
+            "13.6822, 15.4719, 18.7129, 24.6513, 36.1386, 58.9151, 104.305", \
+            "15.5656, 17.3475, 20.5412, 26.4964, 38.0356, 60.8425, 106.209", \
+            "17.88, 19.6969, 22.9478, 28.8789, 40.3879, 63.2111, 108.649", \
+            "20.1456, 22.0879, 25.4524, 31.5018, 43.1735, 66.1181, 111.656", \
+            "21.2957, 23.4006, 27.0235, 33.3717, 45.3008, 68.8484, 115.039" \
           );
         }
 
@@ -237,13 +234,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "7.25978, 10.3328, 16.5472, 29.3642, 55.1318, 106.855, 211.399", \
-            "7.30795, 10.365, 16.618, 29.1009, 55.2342, 107.011, 211.386", \
-            "7.80659, 10.8891, 17.0606, 29.478, 55.0078, 107.063, 211.43", \
-            "8.56031, 11.4601, 17.4381, 29.9246, 55.1212, 107.306, 211.428", \
-            "10.057, 12.8867, 18.6832, 30.8031, 56.0337, 107.588, 211.657", \
-            "12.6918, 15.3502, 20.8678, 32.7313, 57.5313, 108.795, 212.369", \
-            "17.0139, 19.5207, 24.9024, 36.3621, 61.049, 111.951, 215.151" \
+            "7.25995, 10.3334, 16.5503, 29.3644, 55.1321, 106.855, 211.399", \
+            "7.30797, 10.3658, 16.6218, 29.1133, 55.2342, 107.017, 211.387", \
+            "7.80771, 10.89, 17.0662, 29.4916, 55.0078, 107.063, 211.43", \
+            "8.56031, 11.4601, 17.4383, 29.9277, 55.1212, 107.306, 211.428", \
+            "10.057, 12.8871, 18.6842, 30.8031, 56.0337, 107.588, 211.657", \
+            "12.6926, 15.3533, 20.8679, 32.7313, 57.5319, 108.796, 212.37", \
+            "17.014, 19.5213, 24.9321, 36.3621, 61.049, 111.951, 215.151" \
           );
         }
 
@@ -251,13 +248,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "11.2421, 12.8644, 15.6385, 20.7412, 30.5934, 50.2608, 89.3192", \
-            "12.5075, 14.1012, 16.857, 21.9761, 31.8665, 51.5615, 90.5928", \
-            "14.705, 16.2983, 19.0433, 24.2046, 34.0926, 53.7411, 92.8075", \
-            "18.0372, 19.6415, 22.4521, 27.6784, 37.5939, 57.2801, 96.304", \
-            "23.109, 24.7596, 27.836, 33.2312, 43.1914, 62.7639, 101.886", \
-            "30.8711, 32.8506, 36.1964, 41.9268, 52.1788, 71.9543, 111.098", \
-            "43.1746, 45.3742, 49.1092, 55.3497, 66.3171, 86.8505, 126.673" \
+            "11.2421, 12.8644, 15.6385, 20.7534, 30.6574, 50.2607, 89.3315", \
+            "12.5075, 14.1012, 16.857, 21.9826, 31.8998, 51.5615, 90.6061", \
+            "14.705, 16.2983, 19.0746, 24.2261, 34.1118, 53.771, 92.8296", \
+            "18.0372, 19.6415, 22.4924, 27.7107, 37.6227, 57.2971, 96.3192", \
+            "23.109, 24.7994, 27.8719, 33.2613, 43.2347, 62.785, 101.917", \
+            "30.8937, 32.8719, 36.232, 41.9443, 52.2013, 71.9691, 111.105", \
+            "43.1994, 45.3911, 49.1214, 55.3528, 66.3171, 86.8724, 126.689" \
           );
         }
 
@@ -265,13 +262,13 @@ library (igra_asap7_SL_TT_ICGx3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "6.28418, 8.75483, 13.7412, 24.0123, 44.9282, 87.6341, 172.631", \
-            "6.35894, 8.87553, 13.7747, 24.0328, 45.0291, 87.3747, 172.653", \
-            "6.97453, 9.36731, 14.2286, 24.3051, 45.0871, 87.6677, 172.574", \
-            "8.06463, 10.387, 15.0561, 24.9042, 45.4733, 87.6366, 172.575", \
-            "9.88471, 12.1253, 16.6946, 26.1822, 46.3666, 87.8388, 172.886", \
-            "13.0156, 15.152, 19.612, 28.7761, 48.6651, 89.5125, 173.43", \
-            "17.8041, 19.9248, 24.4312, 33.5283, 52.8065, 92.993, 176.367" \
+            "6.28418, 8.79044, 13.7758, 24.0124, 45.0664, 87.6729, 172.631", \
+            "6.35933, 8.87573, 13.7852, 24.0389, 45.0693, 87.6488, 172.653", \
+            "6.97643, 9.4002, 14.2335, 24.3056, 45.0818, 87.6677, 172.574", \
+            "8.06407, 10.3869, 15.0568, 24.904, 45.5727, 87.7215, 172.577", \
+            "9.88543, 12.1254, 16.6954, 26.181, 46.3676, 87.8439, 172.869", \
+            "13.0184, 15.1832, 19.6452, 28.7778, 48.6653, 89.5165, 173.43", \
+            "17.8041, 19.9248, 24.4312, 33.5283, 52.8066, 92.993, 176.357" \
           );
         }
 
@@ -283,9 +280,9 @@ library (igra_asap7_SL_TT_ICGx3) {
       related_ground_pin : VSS;
       capacitance : 0.452329;
       rise_capacitance : 0.452329;
-      rise_capacitance_range (0.272109, 0.452329);
-      fall_capacitance : 0.450584;
-      fall_capacitance_range (0.271559, 0.450584);
+      rise_capacitance_range (0.272127, 0.452329);
+      fall_capacitance : 0.450757;
+      fall_capacitance_range (0.271341, 0.450757);
       max_transition : 320;
       clock_gate_enable_pin : true;
     }
@@ -293,11 +290,11 @@ library (igra_asap7_SL_TT_ICGx3) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.447856;
+      capacitance : 0.448217;
       rise_capacitance : 0.447646;
-      rise_capacitance_range (0.362387, 0.447646);
-      fall_capacitance : 0.447856;
-      fall_capacitance_range (0.362674, 0.447856);
+      rise_capacitance_range (0.36321, 0.447646);
+      fall_capacitance : 0.448217;
+      fall_capacitance_range (0.36353, 0.448217);
       max_transition : 320;
       clock_gate_test_pin : true;
     }

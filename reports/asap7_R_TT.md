@@ -4,14 +4,14 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 843
-- answered from cache: 28539
-- ngspice solve time (s): 227.2
-- Newton iterations per time point: 2.65
-- heavy runs (over 8 iterations per time point): 0
-- wall time (s): 62.3
-- jobs: 6
-- stage wall times (s): recognise 0.9, confirm 15.7, capacitance 0.2, delay tables 35.5, constraint tables 4.7
+- transients simulated: 29270
+- answered from cache: 110
+- ngspice solve time (s): 7499.1
+- Newton iterations per time point: 2.78
+- heavy runs (over 8 iterations per time point): 22
+- wall time (s): 4182.1
+- jobs: 5
+- stage wall times (s): recognise 1.6, confirm 28.4, capacitance 20.6, delay tables 201.2, constraint tables 1425.3
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
@@ -163,30 +163,186 @@ rise_transition (392 points)
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.06 %, fall transition 1.21 %, rise delay 0.77 %, rise transition 1.57 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.29 %, fall transition 1.51 %, rise delay 1.15 %, rise transition 0.84 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| SDFHx2 | CLK->QN | 31.1 | 32.7 | 0.85 % |
-| OAI21xp5 | A1->Y | 172 | 0.695 | 0.99 % |
-| ASYNC_DFFHx1 | SET->QN when !CLK * !D * RESET | 6.47 | 29.7 | 0.05 % |
-| ICGx3 | CLK->GCLK when !ENA * !SE | 34.4 | 50.4 | 0.22 % |
-| XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.06 % |
-| XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.19 % |
-| NAND2xp5 | A->Y | 8.65 | 2.23 | 0.86 % |
-| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.15 % |
-| XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.78 % |
-| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.13 % |
-| AND2x2 | A->Y | 7.63 | 43.9 | 0.24 % |
-| DLLx1 | D->Q | 52.8 | 17.2 | 0.58 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.65 % |
-| NOR2xp33 | B->Y | 8.91 | 0.386 | 1.57 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 0.83 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.23 % |
-| AOI21xp5 | A2->Y | 32 | 3.31 | 0.61 % |
-| DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 1.06 % |
-| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.21 % |
-| DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.22 % |
+| DLLx1 | CLK->Q | 31.1 | 16.3 | 0.55 % |
+| AND2x2 | A->Y | 68.2 | 64.8 | 0.23 % |
+| NOR2xp33 | B->Y | 172 | 0.695 | 0.91 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 6.47 | 29.7 | 0.08 % |
+| DHLx2 | D->Q | 34.4 | 50.4 | 0.24 % |
+| OAI21xp5 | B->Y | 318 | 1.99 | 1.29 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 5.73 | 11.1 | 0.59 % |
+| BUFx2 | A->Y | 55.1 | 87.1 | 0.25 % |
+| XOR2xp5 | B->Y when !A | 21 | 0.665 | 0.82 % |
+| NOR2xp33 | B->Y | 11.2 | 6.47 | 0.22 % |
+| OAI21xp5 | A2->Y | 98.2 | 8.31 | 0.90 % |
+| DHLx2 | D->Q | 7.88 | 10 | 1.29 % |
+| XOR2xp5 | B->Y when !A | 12.2 | 3.11 | 1.51 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 7.63 | 22 | 0.35 % |
+| DHLx2 | CLK->Q | 52.8 | 34.3 | 0.50 % |
+| XOR2xp5 | B->Y when A | 10.2 | 10.9 | 0.22 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 8.91 | 0.773 | 1.44 % |
+| DFFASRHQNx1 | CLK->QN | 9.29 | 4.29 | 0.81 % |
+| DFFASRHQNx1 | RESETN->QN when !CLK * !D * SETN | 31.8 | 22.6 | 0.08 % |
+| NOR2xp33 | A->Y | 32 | 3.31 | 0.90 % |
+
+## Left out of the written library
+
+| left out | cells | netlist | measured | bound | specification key |
+|---|---|---|---|---|---|
+| cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | cell_fall 33.4 %, fall_capacitance 56.9 %, rise_capacitance 56.9 % | ≤ 25 % | kit_median.plain |
+| non_seq_setup_rising | DFFASRHQNx1 | extracted | 30.8 % | ≤ 25 % | kit_median.constraint |
+
+A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside it) at this flavour and corner is not written: a delay, transition or capacitance kind leaves out the cells that carry it, a constraint timing_type its arcs, an off-grid point beyond its bound its timing group. reports/unmet.md lists each by name until it passes.
+
+## Median error per cell and table kind
+
+Each cell's own median of its tables' median errors, beside the bound of its kind; where it is past that bound, the independent experiment of `igra verify` (its own deck, stimulus and measurement, ±δ at grid points for a constraint, direct runs for a delay) judges Igra's tables and the kit's tables of the same cell and kind at the same number of grid points.
+
+| cell | netlist | kind | tables | median error | bound | independent experiment |
+|---|---|---|---|---|---|---|
+| AND2x2 | extracted | cell_fall | 2 | 5.5 % | ≤ 10 % |  |
+| AND2x2 | extracted | cell_rise | 2 | 5.7 % | ≤ 10 % |  |
+| AND2x2 | extracted | fall_capacitance | 2 | 3.2 % | ≤ 10 % |  |
+| AND2x2 | extracted | fall_transition | 2 | 4.4 % | ≤ 10 % |  |
+| AND2x2 | extracted | rise_capacitance | 2 | 2.3 % | ≤ 10 % |  |
+| AND2x2 | extracted | rise_transition | 2 | 2.6 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | cell_fall | 3 | 6.8 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | cell_rise | 3 | 3.3 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | fall_capacitance | 3 | 1.1 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | fall_transition | 3 | 3.8 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | rise_capacitance | 3 | 1.1 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | rise_transition | 3 | 2.3 % | ≤ 10 % |  |
+| ASYNC_DFFHx1 | plain | cell_fall | 9 | 33.4 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ASYNC_DFFHx1 | plain | cell_rise | 8 | 24.4 % | ≤ 25 % |  |
+| ASYNC_DFFHx1 | plain | fall_capacitance | 4 | 56.9 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ASYNC_DFFHx1 | plain | fall_transition | 9 | 13.0 % | ≤ 25 % |  |
+| ASYNC_DFFHx1 | plain | hold_rising | 4 | 63.2 % | ≤ 25 % | **past** Igra 3 of 3, kit 1 of 3 consistent |
+| ASYNC_DFFHx1 | plain | min_pulse_width | 8 | 2.4 % | ≤ 25 % |  |
+| ASYNC_DFFHx1 | plain | non_seq_hold_falling | 6 | 60.7 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ASYNC_DFFHx1 | plain | non_seq_setup_falling | 6 | 46.1 % | ≤ 25 % | **past** Igra 3 of 3, kit 1 of 3 consistent |
+| ASYNC_DFFHx1 | plain | recovery_rising | 4 | 36.6 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ASYNC_DFFHx1 | plain | removal_rising | 4 | 50.5 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ASYNC_DFFHx1 | plain | rise_capacitance | 4 | 56.9 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ASYNC_DFFHx1 | plain | rise_transition | 8 | 6.4 % | ≤ 25 % |  |
+| ASYNC_DFFHx1 | plain | setup_rising | 4 | 40.8 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| BUFx2 | extracted | cell_fall | 1 | 5.4 % | ≤ 10 % |  |
+| BUFx2 | extracted | cell_rise | 1 | 5.3 % | ≤ 10 % |  |
+| BUFx2 | extracted | fall_capacitance | 1 | 1.0 % | ≤ 10 % |  |
+| BUFx2 | extracted | fall_transition | 1 | 4.3 % | ≤ 10 % |  |
+| BUFx2 | extracted | rise_capacitance | 1 | 0.9 % | ≤ 10 % |  |
+| BUFx2 | extracted | rise_transition | 1 | 2.4 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | cell_fall | 8 | 4.9 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | cell_rise | 9 | 4.6 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | fall_capacitance | 4 | 0.7 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | fall_transition | 8 | 4.2 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | hold_rising | 4 | 20.7 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | min_pulse_width | 8 | 1.6 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | non_seq_hold_rising | 6 | 23.3 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | non_seq_setup_rising | 6 | 30.8 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| DFFASRHQNx1 | extracted | recovery_rising | 4 | 10.6 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | removal_rising | 4 | 6.7 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | rise_capacitance | 4 | 0.9 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | rise_transition | 9 | 2.8 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | setup_rising | 4 | 17.8 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | cell_fall | 1 | 6.9 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | cell_rise | 1 | 5.3 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | fall_capacitance | 2 | 1.9 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | fall_transition | 1 | 4.9 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | hold_rising | 2 | 20.5 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | min_pulse_width | 4 | 1.8 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | rise_capacitance | 2 | 2.0 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | rise_transition | 1 | 3.2 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | setup_rising | 2 | 17.5 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | cell_fall | 1 | 5.4 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | cell_rise | 1 | 5.6 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | fall_capacitance | 2 | 2.5 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | fall_transition | 1 | 4.6 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | hold_falling | 2 | 11.4 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | min_pulse_width | 4 | 0.7 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | rise_capacitance | 2 | 2.7 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | rise_transition | 1 | 2.9 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | setup_falling | 2 | 14.6 % | ≤ 25 % |  |
+| DHLx2 | extracted | cell_fall | 2 | 6.0 % | ≤ 10 % |  |
+| DHLx2 | extracted | cell_rise | 2 | 4.9 % | ≤ 10 % |  |
+| DHLx2 | extracted | fall_capacitance | 2 | 3.1 % | ≤ 10 % |  |
+| DHLx2 | extracted | fall_transition | 2 | 4.2 % | ≤ 10 % |  |
+| DHLx2 | extracted | hold_falling | 2 | 19.9 % | ≤ 25 % |  |
+| DHLx2 | extracted | min_pulse_width | 2 | 0.7 % | ≤ 25 % |  |
+| DHLx2 | extracted | rise_capacitance | 2 | 3.1 % | ≤ 10 % |  |
+| DHLx2 | extracted | rise_transition | 2 | 2.6 % | ≤ 10 % |  |
+| DHLx2 | extracted | setup_falling | 2 | 10.1 % | ≤ 25 % |  |
+| DLLx1 | extracted | cell_fall | 2 | 5.2 % | ≤ 10 % |  |
+| DLLx1 | extracted | cell_rise | 2 | 4.5 % | ≤ 10 % |  |
+| DLLx1 | extracted | fall_capacitance | 2 | 3.1 % | ≤ 10 % |  |
+| DLLx1 | extracted | fall_transition | 2 | 4.2 % | ≤ 10 % |  |
+| DLLx1 | extracted | hold_rising | 2 | 21.3 % | ≤ 25 % |  |
+| DLLx1 | extracted | min_pulse_width | 2 | 1.8 % | ≤ 25 % |  |
+| DLLx1 | extracted | rise_capacitance | 2 | 2.9 % | ≤ 10 % |  |
+| DLLx1 | extracted | rise_transition | 2 | 2.5 % | ≤ 10 % |  |
+| DLLx1 | extracted | setup_rising | 2 | 17.2 % | ≤ 25 % |  |
+| ICGx3 | extracted | cell_fall | 3 | 5.1 % | ≤ 10 % |  |
+| ICGx3 | extracted | cell_rise | 1 | 5.6 % | ≤ 10 % |  |
+| ICGx3 | extracted | fall_capacitance | 3 | 3.5 % | ≤ 10 % |  |
+| ICGx3 | extracted | fall_transition | 3 | 4.6 % | ≤ 10 % |  |
+| ICGx3 | extracted | hold_rising | 8 | 38.2 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ICGx3 | extracted | min_pulse_width | 3 | 1.7 % | ≤ 25 % |  |
+| ICGx3 | extracted | rise_capacitance | 3 | 1.3 % | ≤ 10 % |  |
+| ICGx3 | extracted | rise_transition | 1 | 2.9 % | ≤ 10 % |  |
+| ICGx3 | extracted | setup_rising | 8 | 3.1 % | ≤ 25 % |  |
+| INVx1 | extracted | cell_fall | 1 | 6.5 % | ≤ 10 % |  |
+| INVx1 | extracted | cell_rise | 1 | 3.7 % | ≤ 10 % |  |
+| INVx1 | extracted | fall_capacitance | 1 | 0.7 % | ≤ 10 % |  |
+| INVx1 | extracted | fall_transition | 1 | 4.0 % | ≤ 10 % |  |
+| INVx1 | extracted | rise_capacitance | 1 | 0.8 % | ≤ 10 % |  |
+| INVx1 | extracted | rise_transition | 1 | 2.2 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | cell_fall | 2 | 6.8 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | cell_rise | 2 | 3.5 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | fall_capacitance | 2 | 1.9 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | fall_transition | 2 | 4.1 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | rise_capacitance | 2 | 2.6 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | rise_transition | 2 | 2.2 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | cell_fall | 2 | 6.3 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | cell_rise | 2 | 3.6 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | fall_capacitance | 2 | 2.4 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | fall_transition | 2 | 4.1 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | rise_capacitance | 2 | 1.8 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | rise_transition | 2 | 2.5 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | cell_fall | 3 | 6.5 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | cell_rise | 3 | 3.6 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | fall_capacitance | 3 | 1.9 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | fall_transition | 3 | 3.9 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | rise_capacitance | 3 | 1.6 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | rise_transition | 3 | 2.3 % | ≤ 10 % |  |
+| OR2x2 | extracted | cell_fall | 2 | 5.4 % | ≤ 10 % |  |
+| OR2x2 | extracted | cell_rise | 2 | 5.6 % | ≤ 10 % |  |
+| OR2x2 | extracted | fall_capacitance | 2 | 2.1 % | ≤ 10 % |  |
+| OR2x2 | extracted | fall_transition | 2 | 4.4 % | ≤ 10 % |  |
+| OR2x2 | extracted | rise_capacitance | 2 | 1.4 % | ≤ 10 % |  |
+| OR2x2 | extracted | rise_transition | 2 | 2.5 % | ≤ 10 % |  |
+| SDFHx2 | extracted | cell_fall | 1 | 7.1 % | ≤ 10 % |  |
+| SDFHx2 | extracted | cell_rise | 1 | 5.3 % | ≤ 10 % |  |
+| SDFHx2 | extracted | fall_capacitance | 4 | 2.6 % | ≤ 10 % |  |
+| SDFHx2 | extracted | fall_transition | 1 | 4.9 % | ≤ 10 % |  |
+| SDFHx2 | extracted | hold_rising | 18 | 22.2 % | ≤ 25 % |  |
+| SDFHx2 | extracted | min_pulse_width | 4 | 2.0 % | ≤ 25 % |  |
+| SDFHx2 | extracted | rise_capacitance | 4 | 2.4 % | ≤ 10 % |  |
+| SDFHx2 | extracted | rise_transition | 1 | 3.3 % | ≤ 10 % |  |
+| SDFHx2 | extracted | setup_rising | 18 | 9.0 % | ≤ 25 % |  |
+| XNOR2xp5 | extracted | cell_fall | 4 | 6.0 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | cell_rise | 4 | 4.5 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | fall_capacitance | 2 | 8.9 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | fall_transition | 4 | 4.3 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | rise_capacitance | 2 | 4.7 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | rise_transition | 4 | 2.6 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | cell_fall | 4 | 6.0 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | cell_rise | 4 | 4.1 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | fall_capacitance | 2 | 4.3 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | fall_transition | 4 | 4.2 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | rise_capacitance | 2 | 8.8 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | rise_transition | 4 | 2.4 % | ≤ 10 % |  |
 
 ## Tables
 
