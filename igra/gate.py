@@ -27,6 +27,7 @@ from .verify import offgrid
 
 SEED = 20261217
 LEFT_OUT_COLUMNS = ("left out", "cells", "netlist", "measured", "bound", "specification key")
+PER_CELL = "## Median error per cell and table kind"
 
 CELL_KINDS = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
 
@@ -327,3 +328,12 @@ def read_left_out(text: str, where: str = "the report") -> list[Miss]:
         else:
             out.append(Miss(model, cells_, netlist, measured, b, timing_type=model))
     return out
+
+
+def read_per_cell(text: str) -> dict[tuple[str, str], tuple[str, str]]:
+    """(cell, table kind) → (netlist kind, the independent experiment's verdict or "") of a report's
+    per-cell table."""
+    body = text.split(PER_CELL, 1)[1].split("\n## ", 1)[0] if PER_CELL in text else ""
+    return {(m.group(1), m.group(3)): (m.group(2), m.group(4).strip().removeprefix("**past** "))
+            for m in re.finditer(r"^\| (\w+) \| (extracted|plain) \| (\w+) \| \d+ \| [^|]+ \| [^|]+ \|([^|]*)\|$",
+                                 body, re.M)}

@@ -177,13 +177,19 @@ def left_out(text: str, report: str, flavour: str, corner: str) -> list[Row]:
         misses = gate.read_left_out(text, report)
     except ValueError as exc:
         raise UnmetError(f"{exc}: regenerate it with `{MADE_BY[flavour]}`") from None
+    verdicts = gate.read_per_cell(text)
     rows = []
     for m in misses:
         names = ", ".join(m.cells)
         model = names if m.model == f"cell {names}" else \
             m.model if m.model.split()[0] in m.cells else f"{m.model} of {names}"
+        kinds = [m.timing_type] if m.timing_type else re.findall(r"(\w+) [\d.]+ %", m.measured)
+        checked = [f"{c} {k}: {verdicts[(c, k)][1]}" for c in m.cells for k in kinds
+                   if verdicts.get((c, k), ("", ""))[1].startswith("Igra")]
+        reason = f"left out: over its bound ({m.netlist} netlist)" + (
+            "; the independent experiment, " + "; ".join(checked) if checked else "")
         rows.append(Row(f"{model} at {flavour} {corner}: left out of the written library", m.measured, m.bound.limit,
-                        m.bound.key, f"`{MADE_BY[flavour]}` → {report}", f"left out: over its bound ({m.netlist} netlist)"))
+                        m.bound.key, f"`{MADE_BY[flavour]}` → {report}", reason))
     return rows
 
 

@@ -207,23 +207,50 @@ def _summary(text: str) -> dict[tuple[str, str], float]:
 
 def _carriers(text: str) -> dict[tuple[str, str], set[str]]:
     """(netlist kind, table kind) → the cells the report's per-cell table shows carrying it."""
-    body = text.split("## Median error per cell and table kind")[1].split("\n## ")[0]
     out: dict = {}
-    for m in re.finditer(r"^\| (\w+) \| (extracted|plain) \| (\w+) \| \d+ \|", body, re.M):
-        out.setdefault((m.group(2), m.group(3)), set()).add(m.group(1))
+    for (cell, kind), (netlist, _) in gate.read_per_cell(text).items():
+        out.setdefault((netlist, kind), set()).add(cell)
     return out
+
+
+def corner_violations(text: str, merged: Path) -> list[str]:
+    """What a committed corner's report and merged library break of the gate: a kind past its bound whose
+    cells are neither left out whole nor left out of that kind, and a left-out model the library holds."""
+    misses = gate.read_left_out(text)
+    carriers = _carriers(text)
+    out = []
+    for (netlist, kind), median in _summary(text).items():
+        if gate.median_bound(kind, netlist).holds(median):
+            continue
+        out += [f"{netlist} {kind} {100 * median:.1f} %: {cell} written" for cell in sorted(carriers[(netlist, kind)])
+                if not any(m.cells == (cell,) and m.timing_type is None and m.arc is None
+                           or cell in m.cells and m.timing_type == kind for m in misses)]
+    return out + gate.written_misses([merged], misses)
+
+
+def _committed(corner: str) -> tuple[str, Path]:
+    return ((REPO / "reports" / f"asap7_R_{corner}.md").read_text(),
+            REPO / "samples" / f"asap7_R_{corner}" / f"igra_asap7_R_{corner}.lib")
 
 
 @pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
 def test_every_kind_past_its_bound_at_a_committed_corner_is_left_out_of_its_library(corner):
-    text = (REPO / "reports" / f"asap7_R_{corner}.md").read_text()
-    misses = gate.read_left_out(text, f"reports/asap7_R_{corner}.md")
-    carriers = _carriers(text)
+    assert corner_violations(*_committed(corner)) == []
+
+
+@pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
+@LIMIT
+def test_a_committed_corners_kind_planted_past_its_bound_is_caught(corner, margin, passes):
+    """Each kind of the extracted summary of each committed corner, its median planted just past (0.1 %,
+    the report's resolution, beyond) or just at its bound: past, its written cells are caught."""
+    text, merged = _committed(corner)
     for (netlist, kind), median in _summary(text).items():
-        if gate.median_bound(kind, netlist).holds(median):
+        b = gate.median_bound(kind, netlist)
+        if netlist != "extracted" or not b.holds(median) or any(m.timing_type == kind for m in gate.read_left_out(text)):
             continue
-        for cell in carriers[(netlist, kind)]:
-            assert any(m.cells == (cell,) and m.timing_type is None and m.arc is None
-                       or cell in m.cells and m.timing_type == kind for m in misses), (corner, netlist, kind, cell)
-    merged = REPO / "samples" / f"asap7_R_{corner}" / f"igra_asap7_R_{corner}.lib"
-    assert gate.written_misses([merged], misses) == []
+        planted = 100 * b.value + (0.1 if margin > 0 else 0.0)
+        row = re.compile(rf"^(\| {kind} \| \d+ \| )[\d.]+ %", re.M)
+        section = text.split("## Against the shipped tables, extracted")[1].split("\n## ")[0]
+        changed = text.replace(section, row.sub(lambda m: f"{m.group(1)}{planted:.1f} %", section, count=1))
+        found = corner_violations(changed, merged)
+        assert (found == []) is passes, (corner, kind, found)
