@@ -27,7 +27,8 @@ SAMPLES = Path(__file__).parents[2] / "samples"
 
 JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))   # workers (CI sets its core count)
 OFFGRID_POINTS = 20     # points no table saw, drawn with a fixed seed
-OUTLIER_POINTS = 1      # grid points of each cell and kind past its bound put to the independent experiment
+# No cell and kind past its bound is put to the independent experiment here: with the kit's tables too, that
+# takes longer than CI has on 2 cores (`make samples` does it, 3 points each; test_accuracy_gate.py reads it)
 FAULTS: list[str] = []                    # one line per caught fault, printed at the end
 NOTES: list[str] = []                     # what the sign-off timed, and its verdict table
 GATE: list[str] = []                      # what the accuracy gate left out of the CI sample, and why
@@ -41,11 +42,11 @@ def library(tmp_path_factory):
     ch = Characterizer(Options(cells=SEQUENTIAL + COMBINATIONAL, out=root / "out", work=root / "work",
                                jobs=JOBS))
     results = ch.run()
-    gated = gate.write_gated(ch, results, OFFGRID_POINTS, OUTLIER_POINTS)
+    gated = gate.write_gated(ch, results, OFFGRID_POINTS)
     STAGES["characterise the CI sample (ngspice)"] += time.monotonic() - start
     GATE.extend([f"{m.model} ({m.netlist}): {m.measured}, {m.bound.name}" for m in gated.misses] or ["nothing left out"])
-    GATE.extend(f"past its bound: {r['cell']} {r['kind']} {100 * r['median_error']:.1f} % ({r['independent']})"
-                for r in gated.per_cell() if not r["within"] and r["median_error"] is not None)
+    GATE.extend(f"a cell's own median past its kind's bound: {r['cell']} {r['kind']} {100 * r['median_error']:.1f} % "
+                f"({r['bound']})" for r in gated.per_cell() if not r["within"] and r["median_error"] is not None)
     return ch, gate.leave_out(results, gated.misses), gated.paths, gated.points, gated
 
 

@@ -254,3 +254,20 @@ def test_a_committed_corners_kind_planted_past_its_bound_is_caught(corner, margi
         changed = text.replace(section, row.sub(lambda m: f"{m.group(1)}{planted:.1f} %", section, count=1))
         found = corner_violations(changed, merged)
         assert (found == []) is passes, (corner, kind, found)
+
+
+def test_an_outlier_is_put_to_the_independent_experiment_at_grid_points_of_its_own_kind():
+    from igra.verify import independent as iv
+    lib = iv.Library.read(REPO / "samples" / "asap7_R_TT" / "ICGx3.lib")
+    (kind, chosen), = gate.picks(lib, "ICGx3", "hold_rising", 3).items()
+    assert kind == "hold_rising" and len(chosen) == 3
+    for g, table, at in chosen:
+        assert g.timing_type == "hold_rising" and table in g.tables
+        assert all(0 <= i < len(ix) for i, ix in zip(at, g.tables[table].index))
+    assert gate.picks(lib, "ICGx3", "hold_rising", 3) == gate.picks(lib, "ICGx3", "hold_rising", 3)   # fixed seed
+    (kind, chosen), = gate.picks(lib, "ICGx3", "fall_transition", 2).items()
+    assert kind == "fall_transition" and {d for _, d, _ in chosen} == {"fall"}
+    assert all(at[0] in g.tables["fall_transition"].index[0] and at[1] in g.tables["fall_transition"].index[1]
+               for g, _, at in chosen)                                    # a grid point, where the kit has a value
+    (kind, chosen), = gate.picks(lib, "ICGx3", "rise_capacitance", 5).items()
+    assert kind == "capacitance" and {g.pin for g, _, _ in chosen} == {"CLK", "ENA", "SE"}
