@@ -20,10 +20,10 @@ from liberty.types import Group
 
 from . import gate
 from .bounds import BOUNDS, BoundsError, bound
-from .report import table_head, table_line
 from .kit import REPO, Kit, KitError, cell_suffix
 from .liberty import shipped
 from .liberty.text import LibertyReadError
+from .report import table_head, table_line
 
 TARGET = REPO / "spec" / "target.toml"
 MADE_BY = {"R": "make samples", "L": "make corners", "SL": "make corners"}   # writes each flavour's reports
