@@ -198,3 +198,25 @@ def test_no_figure_names_an_accuracy_figure():
             + kinds_not_built("R", "TT", {"INVx1": frozenset(TARGET.kinds)}, {"INVx1": frozenset()}, TARGET.kinds))
     assert len(rows) == 13
     assert [r.figure for r in rows if any(word in r.figure.lower() for word in ACCURACY_WORDS)] == []
+
+
+def test_a_left_out_models_reason_says_why_and_what_the_independent_experiment_found():
+    text = """## Left out of the written library
+
+| left out | cells | netlist | measured | bound | specification key |
+|---|---|---|---|---|---|
+| cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | no kit table for cell_fall | ≤ 25 % | kit_median.plain |
+| hold_rising | ICGx3 | extracted | 38.2 % | ≤ 25 % | kit_median.constraint |
+
+## Median error per cell and table kind
+
+| cell | netlist | kind | tables | median error | bound | independent experiment |
+|---|---|---|---|---|---|---|
+| ASYNC_DFFHx1 | plain | cell_fall | 9 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ICGx3 | extracted | hold_rising | 8 | 38.2 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ICGx3 | extracted | setup_rising | 8 | 8.2 % | ≤ 25 % |  |
+"""
+    assert [r.reason for r in left("", text)] == [
+        "left out: no kit table to compare with (plain netlist)",
+        "left out: over its bound (extracted netlist); the independent experiment, ICGx3 hold_rising: Igra 3 of 3, "
+        "kit 0 of 3 consistent"]

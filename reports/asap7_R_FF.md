@@ -4,14 +4,14 @@
 - conditions: 0 C, 0.77 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 990
-- answered from cache: 28255
-- ngspice solve time (s): 273.8
-- Newton iterations per time point: 2.67
-- heavy runs (over 8 iterations per time point): 0
-- wall time (s): 72.4
-- jobs: 6
-- stage wall times (s): recognise 0.9, confirm 19.2, capacitance 0.3, delay tables 43.1, constraint tables 5.4
+- transients simulated: 24245
+- answered from cache: 4998
+- ngspice solve time (s): 7056.9
+- Newton iterations per time point: 2.81
+- heavy runs (over 8 iterations per time point): 17
+- wall time (s): 5285.4
+- jobs: 4
+- stage wall times (s): recognise 1.6, confirm 1.2, capacitance 0.8, delay tables 6.0, constraint tables 1974.5
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
@@ -95,98 +95,207 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 9 | 50.0 % | 65.6 % |
-| cell_rise | 8 | 46.1 % | 63.3 % |
-| fall_capacitance | 4 | 48.5 % | 54.8 % |
-| fall_transition | 9 | 36.8 % | 56.3 % |
-| rise_capacitance | 4 | 48.5 % | 55.0 % |
-| rise_transition | 8 | 36.9 % | 56.1 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
 
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
-| hold_rising | 4 | 66.9 % | 4.08 | 10 |
-| min_pulse_width | 8 | 4.1 % | 8.39 | 13 |
-| non_seq_hold_falling | 6 | 70.7 % | 10.29 | 18 |
-| non_seq_setup_falling | 6 | 52.3 % | 10.07 | 22 |
-| recovery_rising | 4 | 53.3 % | 12.24 | 30 |
-| removal_rising | 4 | 63.3 % | 12.49 | 28 |
-| setup_rising | 4 | 63.6 % | 4.82 | 13 |
+| hold_rising | 4 | no shipped table | 4.08 | 10 |
+| min_pulse_width | 8 | no shipped table | 8.39 | 13 |
+| non_seq_hold_falling | 6 | no shipped table | 10.29 | 18 |
+| non_seq_setup_falling | 6 | no shipped table | 10.07 | 22 |
+| recovery_rising | 4 | no shipped table | 12.24 | 30 |
+| removal_rising | 4 | no shipped table | 12.49 | 28 |
+| setup_rising | 4 | no shipped table | 4.82 | 13 |
 
 Error per grid point, all tables of each kind:
 
 ```
-cell_fall (441 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % | ####################                     218
-     ≥ 50 % | ####################                     223
-cell_rise (392 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % | ##############################           294
-     ≥ 50 % | ##########                               98
-fall_capacitance (4 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % | ####################                     2
-     ≥ 50 % | ####################                     2
-fall_transition (441 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % | #################################        367
-     ≥ 50 % | #######                                  74
-rise_capacitance (4 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % | ####################                     2
-     ≥ 50 % | ####################                     2
-rise_transition (392 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % | #####################################    359
-     ≥ 50 % | ###                                      33
 ```
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.03 %, fall transition 1.23 %, rise delay 0.89 %, rise transition 0.99 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 2.21 %, fall transition 1.43 %, rise delay 1.50 %, rise transition 0.88 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| SDFHx2 | CLK->QN | 31.1 | 32.7 | 0.85 % |
-| OAI21xp5 | A1->Y | 172 | 0.695 | 0.94 % |
-| ASYNC_DFFHx1 | SET->QN when !CLK * !D * RESET | 6.47 | 29.7 | 0.09 % |
-| ICGx3 | CLK->GCLK when !ENA * !SE | 34.4 | 50.4 | 0.36 % |
-| XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.03 % |
-| XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.40 % |
-| NAND2xp5 | A->Y | 8.65 | 2.23 | 0.48 % |
-| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.21 % |
-| XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.34 % |
-| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.14 % |
-| AND2x2 | A->Y | 7.63 | 43.9 | 0.35 % |
-| DLLx1 | D->Q | 52.8 | 17.2 | 0.61 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.81 % |
-| NOR2xp33 | B->Y | 8.91 | 0.386 | 0.99 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 0.87 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.31 % |
-| AOI21xp5 | A2->Y | 32 | 3.31 | 0.61 % |
-| DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 0.54 % |
-| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 1.23 % |
-| DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.35 % |
+| DLLx1 | CLK->Q | 31.1 | 16.3 | 0.37 % |
+| AND2x2 | A->Y | 68.2 | 64.8 | 0.17 % |
+| NOR2xp33 | B->Y | 172 | 0.695 | 1.08 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 6.47 | 29.7 | 0.14 % |
+| DHLx2 | D->Q | 34.4 | 50.4 | 0.35 % |
+| OAI21xp5 | B->Y | 318 | 1.99 | 1.57 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 5.73 | 11.1 | 0.65 % |
+| BUFx2 | A->Y | 55.1 | 87.1 | 0.20 % |
+| XOR2xp5 | B->Y when !A | 21 | 0.665 | 1.43 % |
+| NOR2xp33 | B->Y | 11.2 | 6.47 | 0.34 % |
+| OAI21xp5 | A2->Y | 98.2 | 8.31 | 2.21 % |
+| DHLx2 | D->Q | 7.88 | 10 | 0.88 % |
+| XOR2xp5 | B->Y when !A | 12.2 | 3.11 | 1.33 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 7.63 | 22 | 0.31 % |
+| DHLx2 | CLK->Q | 52.8 | 34.3 | 0.58 % |
+| XOR2xp5 | B->Y when A | 10.2 | 10.9 | 0.20 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 8.91 | 0.773 | 0.23 % |
+| DFFASRHQNx1 | CLK->QN | 9.29 | 4.29 | 0.75 % |
+| DFFASRHQNx1 | RESETN->QN when !CLK * !D * SETN | 31.8 | 22.6 | 0.11 % |
+| NOR2xp33 | A->Y | 32 | 3.31 | 0.82 % |
+
+## Left out of the written library
+
+| left out | cells | netlist | measured | bound | specification key |
+|---|---|---|---|---|---|
+| cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain |
+| non_seq_hold_rising | DFFASRHQNx1 | extracted | 27.4 % | ≤ 25 % | kit_median.constraint |
+| non_seq_setup_rising | DFFASRHQNx1 | extracted | 34.4 % | ≤ 25 % | kit_median.constraint |
+
+A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside it) at this flavour and corner is not written: a delay, transition or capacitance kind leaves out the cells that carry it, a constraint timing_type its arcs, an off-grid point beyond its bound its timing group. reports/unmet.md lists each by name until it passes.
+
+## Median error per cell and table kind
+
+Each cell's own median of its tables' median errors, beside the bound of its kind; where it is past that bound, the independent experiment of `igra verify` (its own deck, stimulus and measurement, ±δ at grid points for a constraint, direct runs for a delay) judges Igra's tables and the kit's tables of the same cell and kind at the same number of grid points.
+
+| cell | netlist | kind | tables | median error | bound | independent experiment |
+|---|---|---|---|---|---|---|
+| AND2x2 | extracted | cell_fall | 2 | 3.7 % | ≤ 10 % |  |
+| AND2x2 | extracted | cell_rise | 2 | 3.9 % | ≤ 10 % |  |
+| AND2x2 | extracted | fall_capacitance | 2 | 1.7 % | ≤ 10 % |  |
+| AND2x2 | extracted | fall_transition | 2 | 2.6 % | ≤ 10 % |  |
+| AND2x2 | extracted | rise_capacitance | 2 | 2.2 % | ≤ 10 % |  |
+| AND2x2 | extracted | rise_transition | 2 | 1.8 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | cell_fall | 3 | 5.4 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | cell_rise | 3 | 2.6 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | fall_capacitance | 3 | 1.0 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | fall_transition | 3 | 2.0 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | rise_capacitance | 3 | 1.0 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | rise_transition | 3 | 1.4 % | ≤ 10 % |  |
+| ASYNC_DFFHx1 | plain | cell_fall | 9 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | cell_rise | 8 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | fall_capacitance | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | fall_transition | 9 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | hold_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | min_pulse_width | 8 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | non_seq_hold_falling | 6 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | non_seq_setup_falling | 6 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | recovery_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | removal_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | rise_capacitance | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | rise_transition | 8 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | setup_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| BUFx2 | extracted | cell_fall | 1 | 4.1 % | ≤ 10 % |  |
+| BUFx2 | extracted | cell_rise | 1 | 4.6 % | ≤ 10 % |  |
+| BUFx2 | extracted | fall_capacitance | 1 | 0.7 % | ≤ 10 % |  |
+| BUFx2 | extracted | fall_transition | 1 | 2.6 % | ≤ 10 % |  |
+| BUFx2 | extracted | rise_capacitance | 1 | 0.7 % | ≤ 10 % |  |
+| BUFx2 | extracted | rise_transition | 1 | 1.4 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | cell_fall | 8 | 3.6 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | cell_rise | 9 | 3.4 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | fall_capacitance | 4 | 0.8 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | fall_transition | 8 | 2.5 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | hold_rising | 4 | 25.1 % | ≤ 25 % | **past** Igra 3 of 3, kit 1 of 3 consistent |
+| DFFASRHQNx1 | extracted | min_pulse_width | 8 | 0.7 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | non_seq_hold_rising | 6 | 27.4 % | ≤ 25 % | **past** Igra 3 of 3, kit 1 of 3 consistent |
+| DFFASRHQNx1 | extracted | non_seq_setup_rising | 6 | 34.4 % | ≤ 25 % | **past** Igra 3 of 3, kit 1 of 3 consistent |
+| DFFASRHQNx1 | extracted | recovery_rising | 4 | 14.4 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | removal_rising | 4 | 6.3 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | rise_capacitance | 4 | 0.4 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | rise_transition | 9 | 1.8 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | setup_rising | 4 | 26.8 % | ≤ 25 % | **past** Igra 3 of 3, kit 2 of 3 consistent |
+| DFFHQNx1 | extracted | cell_fall | 1 | 5.5 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | cell_rise | 1 | 4.0 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | fall_capacitance | 2 | 2.3 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | fall_transition | 1 | 3.4 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | hold_rising | 2 | 29.6 % | ≤ 25 % | **past** Igra 3 of 3, kit 1 of 3 consistent |
+| DFFHQNx1 | extracted | min_pulse_width | 4 | 0.7 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | rise_capacitance | 2 | 1.9 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | rise_transition | 1 | 1.9 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | setup_rising | 2 | 20.2 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | cell_fall | 1 | 3.9 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | cell_rise | 1 | 4.3 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | fall_capacitance | 2 | 2.3 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | fall_transition | 1 | 2.7 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | hold_falling | 2 | 17.2 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | min_pulse_width | 4 | 1.0 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | rise_capacitance | 2 | 2.3 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | rise_transition | 1 | 1.6 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | setup_falling | 2 | 13.9 % | ≤ 25 % |  |
+| DHLx2 | extracted | cell_fall | 2 | 4.7 % | ≤ 10 % |  |
+| DHLx2 | extracted | cell_rise | 2 | 4.1 % | ≤ 10 % |  |
+| DHLx2 | extracted | fall_capacitance | 2 | 2.5 % | ≤ 10 % |  |
+| DHLx2 | extracted | fall_transition | 2 | 2.5 % | ≤ 10 % |  |
+| DHLx2 | extracted | hold_falling | 2 | 20.2 % | ≤ 25 % |  |
+| DHLx2 | extracted | min_pulse_width | 2 | 1.7 % | ≤ 25 % |  |
+| DHLx2 | extracted | rise_capacitance | 2 | 3.0 % | ≤ 10 % |  |
+| DHLx2 | extracted | rise_transition | 2 | 1.7 % | ≤ 10 % |  |
+| DHLx2 | extracted | setup_falling | 2 | 10.8 % | ≤ 25 % |  |
+| DLLx1 | extracted | cell_fall | 2 | 3.7 % | ≤ 10 % |  |
+| DLLx1 | extracted | cell_rise | 2 | 3.6 % | ≤ 10 % |  |
+| DLLx1 | extracted | fall_capacitance | 2 | 3.3 % | ≤ 10 % |  |
+| DLLx1 | extracted | fall_transition | 2 | 2.5 % | ≤ 10 % |  |
+| DLLx1 | extracted | hold_rising | 2 | 27.1 % | ≤ 25 % | **past** Igra 3 of 3, kit 3 of 3 consistent |
+| DLLx1 | extracted | min_pulse_width | 2 | 0.7 % | ≤ 25 % |  |
+| DLLx1 | extracted | rise_capacitance | 2 | 2.6 % | ≤ 10 % |  |
+| DLLx1 | extracted | rise_transition | 2 | 1.7 % | ≤ 10 % |  |
+| DLLx1 | extracted | setup_rising | 2 | 16.9 % | ≤ 25 % |  |
+| ICGx3 | extracted | cell_fall | 3 | 3.8 % | ≤ 10 % |  |
+| ICGx3 | extracted | cell_rise | 1 | 4.5 % | ≤ 10 % |  |
+| ICGx3 | extracted | fall_capacitance | 3 | 3.2 % | ≤ 10 % |  |
+| ICGx3 | extracted | fall_transition | 3 | 2.8 % | ≤ 10 % |  |
+| ICGx3 | extracted | hold_rising | 8 | 39.9 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ICGx3 | extracted | min_pulse_width | 3 | 0.7 % | ≤ 25 % |  |
+| ICGx3 | extracted | rise_capacitance | 3 | 1.4 % | ≤ 10 % |  |
+| ICGx3 | extracted | rise_transition | 1 | 1.6 % | ≤ 10 % |  |
+| ICGx3 | extracted | setup_rising | 8 | 3.8 % | ≤ 25 % |  |
+| INVx1 | extracted | cell_fall | 1 | 5.2 % | ≤ 10 % |  |
+| INVx1 | extracted | cell_rise | 1 | 2.8 % | ≤ 10 % |  |
+| INVx1 | extracted | fall_capacitance | 1 | 1.0 % | ≤ 10 % |  |
+| INVx1 | extracted | fall_transition | 1 | 2.4 % | ≤ 10 % |  |
+| INVx1 | extracted | rise_capacitance | 1 | 0.9 % | ≤ 10 % |  |
+| INVx1 | extracted | rise_transition | 1 | 1.3 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | cell_fall | 2 | 5.3 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | cell_rise | 2 | 2.4 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | fall_capacitance | 2 | 1.6 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | fall_transition | 2 | 2.4 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | rise_capacitance | 2 | 2.3 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | rise_transition | 2 | 1.4 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | cell_fall | 2 | 4.1 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | cell_rise | 2 | 2.5 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | fall_capacitance | 2 | 2.4 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | fall_transition | 2 | 2.4 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | rise_capacitance | 2 | 1.2 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | rise_transition | 2 | 1.5 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | cell_fall | 3 | 5.4 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | cell_rise | 3 | 2.8 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | fall_capacitance | 3 | 2.1 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | fall_transition | 3 | 2.1 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | rise_capacitance | 3 | 1.6 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | rise_transition | 3 | 1.4 % | ≤ 10 % |  |
+| OR2x2 | extracted | cell_fall | 2 | 3.7 % | ≤ 10 % |  |
+| OR2x2 | extracted | cell_rise | 2 | 3.9 % | ≤ 10 % |  |
+| OR2x2 | extracted | fall_capacitance | 2 | 2.4 % | ≤ 10 % |  |
+| OR2x2 | extracted | fall_transition | 2 | 2.7 % | ≤ 10 % |  |
+| OR2x2 | extracted | rise_capacitance | 2 | 1.3 % | ≤ 10 % |  |
+| OR2x2 | extracted | rise_transition | 2 | 1.6 % | ≤ 10 % |  |
+| SDFHx2 | extracted | cell_fall | 1 | 5.7 % | ≤ 10 % |  |
+| SDFHx2 | extracted | cell_rise | 1 | 4.1 % | ≤ 10 % |  |
+| SDFHx2 | extracted | fall_capacitance | 4 | 2.0 % | ≤ 10 % |  |
+| SDFHx2 | extracted | fall_transition | 1 | 3.5 % | ≤ 10 % |  |
+| SDFHx2 | extracted | hold_rising | 18 | 18.6 % | ≤ 25 % |  |
+| SDFHx2 | extracted | min_pulse_width | 4 | 1.2 % | ≤ 25 % |  |
+| SDFHx2 | extracted | rise_capacitance | 4 | 1.8 % | ≤ 10 % |  |
+| SDFHx2 | extracted | rise_transition | 1 | 2.3 % | ≤ 10 % |  |
+| SDFHx2 | extracted | setup_rising | 18 | 9.9 % | ≤ 25 % |  |
+| XNOR2xp5 | extracted | cell_fall | 4 | 4.5 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | cell_rise | 4 | 3.6 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | fall_capacitance | 2 | 8.5 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | fall_transition | 4 | 2.5 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | rise_capacitance | 2 | 3.8 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | rise_transition | 4 | 1.6 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | cell_fall | 4 | 4.1 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | cell_rise | 4 | 3.2 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | fall_capacitance | 2 | 3.5 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | fall_transition | 4 | 2.5 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | rise_capacitance | 2 | 8.7 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | rise_transition | 4 | 1.5 % | ≤ 10 % |  |
 
 ## Tables
 
@@ -423,84 +532,84 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.2 % | 0.2 % |
 | DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 0.4 % | 0.4 % |
 | DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 0.8 % | 0.8 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 55.9 % | 63.3 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 40.4 % | 56.1 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 53.3 % | 59.9 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 40.6 % | 56.1 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 50.0 % | 58.3 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 35.0 % | 54.3 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 50.0 % | 58.3 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 35.1 % | 54.2 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | 56.0 % | 65.6 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | 37.5 % | 56.3 % |
-| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | 51.6 % | 63.0 % |
-| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | 37.5 % | 56.3 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 44.7 % | 53.1 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 36.8 % | 49.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 44.4 % | 53.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | rise_transition | 7×7 | 49 | 35.7 % | 50.3 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | cell_rise | 7×7 | 49 | 44.5 % | 52.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 36.7 % | 49.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 44.2 % | 53.5 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 35.6 % | 50.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | 47.5 % | 56.9 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | 39.0 % | 52.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | 47.6 % | 57.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | 37.0 % | 54.0 % |
-| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | 47.5 % | 56.9 % |
-| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | 39.0 % | 52.7 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 46.3 % | 59.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 34.6 % | 53.9 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 45.9 % | 59.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 34.5 % | 53.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | 49.7 % | 62.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | 36.8 % | 55.8 % |
-| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | 49.7 % | 62.4 % |
-| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | 36.8 % | 55.8 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 252 | 64.5 % | 100.0 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 220 | 62.8 % | 194.8 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 252 | 64.5 % | 100.0 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 220 | 62.8 % | 194.8 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 202 | 71.7 % | 158.4 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 198 | 62.0 % | 162.4 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 202 | 71.7 % | 158.4 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 198 | 62.0 % | 162.4 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 484 | 61.9 % | 67.8 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 484 | 61.9 % | 67.8 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 469 | 62.8 % | 76.7 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 469 | 62.8 % | 76.7 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 508 | 17.6 % | 55.3 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 484 | 76.4 % | 162.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 992 | 76.4 % | 162.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 449 | 60.8 % | 73.5 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 484 | 102.8 % | 135.6 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 933 | 64.6 % | 73.5 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 716 | 44.8 % | 132.3 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 716 | 44.8 % | 132.3 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 755 | 63.8 % | 160.6 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 755 | 63.8 % | 160.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 495 | 52.3 % | 71.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 487 | 43.6 % | 87.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 982 | 52.3 % | 71.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 529 | 39.5 % | 56.1 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 555 | 76.9 % | 168.4 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1084 | 76.9 % | 168.4 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 64 | 4.1 % | 65.7 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 44 | 0.7 % | 72.9 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 69 | 7.5 % | 67.1 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 31 | 0.7 % | 72.6 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 65 | 4.0 % | 62.8 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 65 | 4.2 % | 65.9 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 65 | 4.1 % | 52.9 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 67 | 7.5 % | 65.4 % |
-| ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 45.5 % | 45.5 % |
-| ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 45.7 % | 45.7 % |
-| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 33.4 % | 33.4 % |
-| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 33.9 % | 33.9 % |
-| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 51.4 % | 51.4 % |
-| ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 51.3 % | 51.3 % |
-| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 55.0 % | 55.0 % |
-| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 54.8 % | 54.8 % |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 252 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 220 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 252 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 220 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 202 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 198 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 202 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 198 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 484 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 484 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 469 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 469 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 508 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 484 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 992 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 449 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 484 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 933 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 716 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 716 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 755 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 755 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 495 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 487 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 982 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 529 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 555 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1084 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 64 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 44 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 69 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 31 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 65 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 65 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 65 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 67 | no shipped table |  |
+| ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | no shipped table |  |
 | INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 2.8 % | 4.3 % |
 | INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 1.3 % | 3.4 % |
 | INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 5.2 % | 25.8 % |

@@ -4,14 +4,14 @@
 - conditions: 100 C, 0.63 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 1479
-- answered from cache: 27869
-- ngspice solve time (s): 350.6
-- Newton iterations per time point: 2.62
-- heavy runs (over 8 iterations per time point): 0
-- wall time (s): 90.2
-- jobs: 6
-- stage wall times (s): recognise 1.1, confirm 15.5, capacitance 1.7, delay tables 44.8, constraint tables 18.7
+- transients simulated: 29238
+- answered from cache: 108
+- ngspice solve time (s): 8566.6
+- Newton iterations per time point: 2.77
+- heavy runs (over 8 iterations per time point): 28
+- wall time (s): 2462.8
+- jobs: 4
+- stage wall times (s): recognise 1.6, confirm 30.3, capacitance 27.0, delay tables 281.6, constraint tables 2075.5
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
@@ -95,98 +95,205 @@ Error = |Igra − shipped| / |shipped| per grid point. Per table kind: the media
 
 | table kind | tables | median error | max error |
 |---|---|---|---|
-| cell_fall | 9 | 13.3 % | 40.1 % |
-| cell_rise | 8 | 15.9 % | 56.6 % |
-| fall_capacitance | 4 | 62.3 % | 67.0 % |
-| fall_transition | 9 | 33.6 % | 55.9 % |
-| rise_capacitance | 4 | 62.3 % | 67.2 % |
-| rise_transition | 8 | 52.5 % | 66.5 % |
 
 Constraints, per timing_type (error relative to max(|shipped|, 5 ps); search runs per grid point, including the relaxed runs):
 
 | timing_type | tables | median error | runs per point, mean | max |
 |---|---|---|---|---|
-| hold_rising | 4 | 60.9 % | 3.97 | 9 |
-| min_pulse_width | 8 | 4.1 % | 8.12 | 14 |
-| non_seq_hold_falling | 6 | 48.1 % | 10.26 | 22 |
-| non_seq_setup_falling | 6 | 46.4 % | 10.27 | 23 |
-| recovery_rising | 4 | 23.0 % | 12.17 | 27 |
-| removal_rising | 4 | 33.7 % | 12.70 | 28 |
-| setup_rising | 4 | 24.4 % | 4.06 | 9 |
+| hold_rising | 4 | no shipped table | 3.97 | 9 |
+| min_pulse_width | 8 | no shipped table | 8.12 | 14 |
+| non_seq_hold_falling | 6 | no shipped table | 10.26 | 22 |
+| non_seq_setup_falling | 6 | no shipped table | 10.27 | 23 |
+| recovery_rising | 4 | no shipped table | 12.17 | 27 |
+| removal_rising | 4 | no shipped table | 12.70 | 28 |
+| setup_rising | 4 | no shipped table | 4.06 | 9 |
 
 Error per grid point, all tables of each kind:
 
 ```
-cell_fall (441 points)
-      0–2 % | ###                                      35
-      2–5 % | ###                                      38
-     5–10 % | ######                                   67
-    10–20 % | ###############                          168
-    20–50 % | ############                             133
-     ≥ 50 % |                                          0
-cell_rise (392 points)
-      0–2 % | ##                                       17
-      2–5 % | #####                                    52
-     5–10 % | ########                                 75
-    10–20 % | ########                                 80
-    20–50 % | ##############                           133
-     ≥ 50 % | ####                                     35
-fall_capacitance (4 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % |                                          0
-     ≥ 50 % | ######################################## 4
-fall_transition (441 points)
-      0–2 % | ###                                      34
-      2–5 % | ###                                      30
-     5–10 % | ###                                      34
-    10–20 % | ######                                   61
-    20–50 % | ##############                           159
-     ≥ 50 % | ###########                              123
-rise_capacitance (4 points)
-      0–2 % |                                          0
-      2–5 % |                                          0
-     5–10 % |                                          0
-    10–20 % |                                          0
-    20–50 % |                                          0
-     ≥ 50 % | ######################################## 4
-rise_transition (392 points)
-      0–2 % | #                                        7
-      2–5 % | #                                        8
-     5–10 % | ##                                       17
-    10–20 % | #####                                    52
-    20–50 % | ###########                              109
-     ≥ 50 % | ####################                     199
 ```
 
 ## Off-grid check: 20 points no table saw
 
-Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.00 %, fall transition 2.01 %, rise delay 0.74 %, rise transition 1.19 %
+Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the worst of every condition the group covers) against OpenSTA's interpolation of the written Liberty (report_dcalc, the group alone between its pins). Worst error: fall delay 1.13 %, fall transition 2.40 %, rise delay 1.28 %, rise transition 0.65 %
 
 | cell | arc | slew | load | worst error |
 |---|---|---|---|---|
-| SDFHx2 | CLK->QN | 31.1 | 32.7 | 0.53 % |
-| OAI21xp5 | A1->Y | 172 | 0.695 | 0.82 % |
-| ASYNC_DFFHx1 | SET->QN when !CLK * !D * RESET | 6.47 | 29.7 | 0.01 % |
-| ICGx3 | CLK->GCLK when !ENA * !SE | 34.4 | 50.4 | 0.20 % |
-| XOR2xp5 | A->Y when !B | 102 | 1.33 | 1.20 % |
-| XOR2xp5 | B->Y when A | 55.1 | 21.8 | 0.08 % |
-| NAND2xp5 | A->Y | 8.65 | 2.23 | 0.72 % |
-| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 48.5 | 41 | 0.11 % |
-| XOR2xp5 | A->Y when B | 6.25 | 0.555 | 0.79 % |
-| ASYNC_DFFHx1 | RESET->QN when CLK * !SET | 61.8 | 40.1 | 0.13 % |
-| AND2x2 | A->Y | 7.63 | 43.9 | 0.07 % |
-| DLLx1 | D->Q | 52.8 | 17.2 | 0.36 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 16.9 | 16 | 0.45 % |
-| NOR2xp33 | B->Y | 8.91 | 0.386 | 1.25 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 9.29 | 4.29 | 1.08 % |
-| DFFASRHQNx1 | SETN->QN when !CLK * D * RESETN | 31.8 | 22.6 | 0.33 % |
-| AOI21xp5 | A2->Y | 32 | 3.31 | 0.70 % |
-| DFFHQNx1 | CLK->QN | 6.49 | 1.41 | 1.46 % |
-| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 93.5 | 2.43 | 2.01 % |
-| DFFASRHQNx1 | SETN->QN | 22.5 | 19.5 | 0.11 % |
+| DLLx1 | CLK->Q | 31.1 | 16.3 | 0.31 % |
+| AND2x2 | A->Y | 68.2 | 64.8 | 0.20 % |
+| NOR2xp33 | B->Y | 172 | 0.695 | 0.95 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * D * !RESETN | 6.47 | 29.7 | 0.03 % |
+| DHLx2 | D->Q | 34.4 | 50.4 | 0.10 % |
+| OAI21xp5 | B->Y | 318 | 1.99 | 1.28 % |
+| DFFASRHQNx1 | SETN->QN when !CLK * !D * RESETN | 5.73 | 11.1 | 0.42 % |
+| BUFx2 | A->Y | 55.1 | 87.1 | 0.22 % |
+| XOR2xp5 | B->Y when !A | 21 | 0.665 | 1.13 % |
+| NOR2xp33 | B->Y | 11.2 | 6.47 | 0.10 % |
+| OAI21xp5 | A2->Y | 98.2 | 8.31 | 0.93 % |
+| DHLx2 | D->Q | 7.88 | 10 | 1.25 % |
+| XOR2xp5 | B->Y when !A | 12.2 | 3.11 | 1.37 % |
+| DFFASRHQNx1 | SETN->QN when CLK * RESETN | 7.63 | 22 | 0.23 % |
+| DHLx2 | CLK->Q | 52.8 | 34.3 | 0.32 % |
+| XOR2xp5 | B->Y when A | 10.2 | 10.9 | 0.08 % |
+| DFFASRHQNx1 | SETN->QN when CLK * !RESETN | 8.91 | 0.773 | 2.40 % |
+| DFFASRHQNx1 | CLK->QN | 9.29 | 4.29 | 0.92 % |
+| DFFASRHQNx1 | RESETN->QN when !CLK * !D * SETN | 31.8 | 22.6 | 0.02 % |
+| NOR2xp33 | A->Y | 32 | 3.31 | 0.83 % |
+
+## Left out of the written library
+
+| left out | cells | netlist | measured | bound | specification key |
+|---|---|---|---|---|---|
+| cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain |
+
+A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside it) at this flavour and corner is not written: a delay, transition or capacitance kind leaves out the cells that carry it, a constraint timing_type its arcs, an off-grid point beyond its bound its timing group. reports/unmet.md lists each by name until it passes.
+
+## Median error per cell and table kind
+
+Each cell's own median of its tables' median errors, beside the bound of its kind; where it is past that bound, the independent experiment of `igra verify` (its own deck, stimulus and measurement, ±δ at grid points for a constraint, direct runs for a delay) judges Igra's tables and the kit's tables of the same cell and kind at the same number of grid points.
+
+| cell | netlist | kind | tables | median error | bound | independent experiment |
+|---|---|---|---|---|---|---|
+| AND2x2 | extracted | cell_fall | 2 | 7.8 % | ≤ 10 % |  |
+| AND2x2 | extracted | cell_rise | 2 | 7.3 % | ≤ 10 % |  |
+| AND2x2 | extracted | fall_capacitance | 2 | 3.4 % | ≤ 10 % |  |
+| AND2x2 | extracted | fall_transition | 2 | 7.0 % | ≤ 10 % |  |
+| AND2x2 | extracted | rise_capacitance | 2 | 3.5 % | ≤ 10 % |  |
+| AND2x2 | extracted | rise_transition | 2 | 3.9 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | cell_fall | 3 | 9.2 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | cell_rise | 3 | 4.6 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | fall_capacitance | 3 | 1.6 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | fall_transition | 3 | 6.2 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | rise_capacitance | 3 | 1.0 % | ≤ 10 % |  |
+| AOI21xp5 | extracted | rise_transition | 3 | 3.6 % | ≤ 10 % |  |
+| ASYNC_DFFHx1 | plain | cell_fall | 9 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | cell_rise | 8 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | fall_capacitance | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | fall_transition | 9 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | hold_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | min_pulse_width | 8 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | non_seq_hold_falling | 6 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | non_seq_setup_falling | 6 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | recovery_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | removal_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | rise_capacitance | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | rise_transition | 8 | no kit table | ≤ 25 % | not shown within: no kit table |
+| ASYNC_DFFHx1 | plain | setup_rising | 4 | no kit table | ≤ 25 % | not shown within: no kit table |
+| BUFx2 | extracted | cell_fall | 1 | 7.5 % | ≤ 10 % |  |
+| BUFx2 | extracted | cell_rise | 1 | 6.5 % | ≤ 10 % |  |
+| BUFx2 | extracted | fall_capacitance | 1 | 3.5 % | ≤ 10 % |  |
+| BUFx2 | extracted | fall_transition | 1 | 7.0 % | ≤ 10 % |  |
+| BUFx2 | extracted | rise_capacitance | 1 | 1.1 % | ≤ 10 % |  |
+| BUFx2 | extracted | rise_transition | 1 | 3.7 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | cell_fall | 8 | 7.1 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | cell_rise | 9 | 6.9 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | fall_capacitance | 4 | 2.7 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | fall_transition | 8 | 6.9 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | hold_rising | 4 | 18.1 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | min_pulse_width | 8 | 1.7 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | non_seq_hold_rising | 6 | 21.0 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | non_seq_setup_rising | 6 | 21.3 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | recovery_rising | 4 | 12.1 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | removal_rising | 4 | 6.8 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | rise_capacitance | 4 | 2.6 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | rise_transition | 9 | 4.4 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | setup_rising | 4 | 13.6 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | cell_fall | 1 | 8.9 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | cell_rise | 1 | 6.8 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | fall_capacitance | 2 | 3.3 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | fall_transition | 1 | 7.4 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | hold_rising | 2 | 17.2 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | min_pulse_width | 4 | 1.3 % | ≤ 25 % |  |
+| DFFHQNx1 | extracted | rise_capacitance | 2 | 2.7 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | rise_transition | 1 | 4.3 % | ≤ 10 % |  |
+| DFFHQNx1 | extracted | setup_rising | 2 | 11.0 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | cell_fall | 1 | 7.6 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | cell_rise | 1 | 7.3 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | fall_capacitance | 2 | 4.6 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | fall_transition | 1 | 7.6 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | hold_falling | 2 | 7.5 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | min_pulse_width | 4 | 3.4 % | ≤ 25 % |  |
+| DFFLQx4 | extracted | rise_capacitance | 2 | 3.4 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | rise_transition | 1 | 4.1 % | ≤ 10 % |  |
+| DFFLQx4 | extracted | setup_falling | 2 | 9.6 % | ≤ 25 % |  |
+| DHLx2 | extracted | cell_fall | 2 | 7.9 % | ≤ 10 % |  |
+| DHLx2 | extracted | cell_rise | 2 | 6.7 % | ≤ 10 % |  |
+| DHLx2 | extracted | fall_capacitance | 2 | 4.7 % | ≤ 10 % |  |
+| DHLx2 | extracted | fall_transition | 2 | 6.9 % | ≤ 10 % |  |
+| DHLx2 | extracted | hold_falling | 2 | 14.5 % | ≤ 25 % |  |
+| DHLx2 | extracted | min_pulse_width | 2 | 6.5 % | ≤ 25 % |  |
+| DHLx2 | extracted | rise_capacitance | 2 | 4.1 % | ≤ 10 % |  |
+| DHLx2 | extracted | rise_transition | 2 | 4.0 % | ≤ 10 % |  |
+| DHLx2 | extracted | setup_falling | 2 | 9.6 % | ≤ 25 % |  |
+| DLLx1 | extracted | cell_fall | 2 | 7.2 % | ≤ 10 % |  |
+| DLLx1 | extracted | cell_rise | 2 | 6.0 % | ≤ 10 % |  |
+| DLLx1 | extracted | fall_capacitance | 2 | 4.2 % | ≤ 10 % |  |
+| DLLx1 | extracted | fall_transition | 2 | 7.0 % | ≤ 10 % |  |
+| DLLx1 | extracted | hold_rising | 2 | 16.1 % | ≤ 25 % |  |
+| DLLx1 | extracted | min_pulse_width | 2 | 1.6 % | ≤ 25 % |  |
+| DLLx1 | extracted | rise_capacitance | 2 | 3.3 % | ≤ 10 % |  |
+| DLLx1 | extracted | rise_transition | 2 | 3.9 % | ≤ 10 % |  |
+| DLLx1 | extracted | setup_rising | 2 | 11.2 % | ≤ 25 % |  |
+| ICGx3 | extracted | cell_fall | 3 | 7.0 % | ≤ 10 % |  |
+| ICGx3 | extracted | cell_rise | 1 | 7.0 % | ≤ 10 % |  |
+| ICGx3 | extracted | fall_capacitance | 3 | 3.8 % | ≤ 10 % |  |
+| ICGx3 | extracted | fall_transition | 3 | 7.0 % | ≤ 10 % |  |
+| ICGx3 | extracted | hold_rising | 8 | 42.5 % | ≤ 25 % | **past** Igra 3 of 3, kit 0 of 3 consistent |
+| ICGx3 | extracted | min_pulse_width | 3 | 3.0 % | ≤ 25 % |  |
+| ICGx3 | extracted | rise_capacitance | 3 | 1.4 % | ≤ 10 % |  |
+| ICGx3 | extracted | rise_transition | 1 | 4.1 % | ≤ 10 % |  |
+| ICGx3 | extracted | setup_rising | 8 | 2.7 % | ≤ 25 % |  |
+| INVx1 | extracted | cell_fall | 1 | 8.7 % | ≤ 10 % |  |
+| INVx1 | extracted | cell_rise | 1 | 4.5 % | ≤ 10 % |  |
+| INVx1 | extracted | fall_capacitance | 1 | 0.9 % | ≤ 10 % |  |
+| INVx1 | extracted | fall_transition | 1 | 6.6 % | ≤ 10 % |  |
+| INVx1 | extracted | rise_capacitance | 1 | 1.0 % | ≤ 10 % |  |
+| INVx1 | extracted | rise_transition | 1 | 3.6 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | cell_fall | 2 | 9.3 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | cell_rise | 2 | 4.5 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | fall_capacitance | 2 | 2.3 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | fall_transition | 2 | 6.6 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | rise_capacitance | 2 | 2.8 % | ≤ 10 % |  |
+| NAND2xp5 | extracted | rise_transition | 2 | 3.5 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | cell_fall | 2 | 8.6 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | cell_rise | 2 | 4.8 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | fall_capacitance | 2 | 4.7 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | fall_transition | 2 | 7.0 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | rise_capacitance | 2 | 1.8 % | ≤ 10 % |  |
+| NOR2xp33 | extracted | rise_transition | 2 | 3.8 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | cell_fall | 3 | 9.3 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | cell_rise | 3 | 4.6 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | fall_capacitance | 3 | 3.6 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | fall_transition | 3 | 6.4 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | rise_capacitance | 3 | 2.4 % | ≤ 10 % |  |
+| OAI21xp5 | extracted | rise_transition | 3 | 3.7 % | ≤ 10 % |  |
+| OR2x2 | extracted | cell_fall | 2 | 7.7 % | ≤ 10 % |  |
+| OR2x2 | extracted | cell_rise | 2 | 6.7 % | ≤ 10 % |  |
+| OR2x2 | extracted | fall_capacitance | 2 | 7.8 % | ≤ 10 % |  |
+| OR2x2 | extracted | fall_transition | 2 | 6.9 % | ≤ 10 % |  |
+| OR2x2 | extracted | rise_capacitance | 2 | 1.4 % | ≤ 10 % |  |
+| OR2x2 | extracted | rise_transition | 2 | 3.7 % | ≤ 10 % |  |
+| SDFHx2 | extracted | cell_fall | 1 | 9.1 % | ≤ 10 % |  |
+| SDFHx2 | extracted | cell_rise | 1 | 7.1 % | ≤ 10 % |  |
+| SDFHx2 | extracted | fall_capacitance | 4 | 4.9 % | ≤ 10 % |  |
+| SDFHx2 | extracted | fall_transition | 1 | 7.1 % | ≤ 10 % |  |
+| SDFHx2 | extracted | hold_rising | 18 | 23.1 % | ≤ 25 % |  |
+| SDFHx2 | extracted | min_pulse_width | 4 | 7.8 % | ≤ 25 % |  |
+| SDFHx2 | extracted | rise_capacitance | 4 | 3.8 % | ≤ 10 % |  |
+| SDFHx2 | extracted | rise_transition | 1 | 4.7 % | ≤ 10 % |  |
+| SDFHx2 | extracted | setup_rising | 18 | 8.7 % | ≤ 25 % |  |
+| XNOR2xp5 | extracted | cell_fall | 4 | 8.2 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | cell_rise | 4 | 5.8 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | fall_capacitance | 2 | 8.7 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | fall_transition | 4 | 7.2 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | rise_capacitance | 2 | 4.6 % | ≤ 10 % |  |
+| XNOR2xp5 | extracted | rise_transition | 4 | 3.9 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | cell_fall | 4 | 8.3 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | cell_rise | 4 | 5.5 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | fall_capacitance | 2 | 5.6 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | fall_transition | 4 | 7.1 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | rise_capacitance | 2 | 8.3 % | ≤ 10 % |  |
+| XOR2xp5 | extracted | rise_transition | 4 | 3.7 % | ≤ 10 % |  |
 
 ## Tables
 
@@ -423,84 +530,84 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 | DFFASRHQNx1 | pin RESETN | fall_capacitance | 1 | 1 | 0.4 % | 0.4 % |
 | DFFASRHQNx1 | pin SETN | rise_capacitance | 1 | 1 | 1.6 % | 1.6 % |
 | DFFASRHQNx1 | pin SETN | fall_capacitance | 1 | 1 | 2.0 % | 2.0 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | 20.7 % | 41.2 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | 41.8 % | 65.8 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | 13.1 % | 33.6 % |
-| ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | 26.1 % | 55.0 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | 10.7 % | 36.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | 38.4 % | 55.9 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | 10.6 % | 36.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | 37.9 % | 55.9 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | 15.3 % | 30.7 % |
-| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | 32.6 % | 55.4 % |
-| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | 15.2 % | 32.8 % |
-| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | 32.6 % | 55.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | 15.0 % | 55.6 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | 52.5 % | 66.5 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | 16.4 % | 56.5 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | rise_transition | 7×7 | 49 | 56.3 % | 66.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | cell_rise | 7×7 | 49 | 15.5 % | 55.7 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | 52.5 % | 66.5 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | 16.8 % | 56.6 % |
-| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | 56.5 % | 66.4 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | 14.1 % | 51.0 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | 45.9 % | 66.1 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | 16.4 % | 53.0 % |
-| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | 52.9 % | 66.3 % |
-| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | 14.1 % | 51.0 % |
-| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | 45.9 % | 66.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | 13.3 % | 40.0 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | 37.7 % | 55.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | 13.0 % | 40.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | 38.5 % | 55.8 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | 17.4 % | 36.1 % |
-| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | 33.6 % | 55.3 % |
-| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | 17.4 % | 36.1 % |
-| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | 33.6 % | 55.3 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 232 | 16.0 % | 48.7 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 166 | 32.9 % | 303.9 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 232 | 16.0 % | 48.7 % |
-| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 166 | 32.9 % | 303.9 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 199 | 89.4 % | 234.0 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 190 | 32.3 % | 141.1 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 199 | 89.4 % | 234.0 % |
-| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 190 | 32.3 % | 141.1 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 465 | 28.6 % | 48.8 % |
-| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 465 | 28.6 % | 48.8 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 487 | 33.1 % | 60.0 % |
-| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 487 | 33.1 % | 60.0 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 533 | 39.6 % | 163.7 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 484 | 53.2 % | 125.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 1017 | 53.2 % | 125.9 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 428 | 38.7 % | 52.5 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 479 | 100.5 % | 115.4 % |
-| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 907 | 43.1 % | 58.1 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 728 | 17.3 % | 91.8 % |
-| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 728 | 17.3 % | 91.8 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 758 | 34.3 % | 142.6 % |
-| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 758 | 34.3 % | 142.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 486 | 28.4 % | 49.9 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 510 | 79.9 % | 186.8 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 996 | 28.4 % | 49.9 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 551 | 23.6 % | 157.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 553 | 53.1 % | 112.6 % |
-| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1104 | 53.1 % | 112.6 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 58 | 4.1 % | 38.2 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 36 | 0.7 % | 47.7 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 63 | 7.4 % | 34.9 % |
-| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 53 | 0.7 % | 50.4 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 60 | 4.0 % | 32.5 % |
-| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 60 | 4.1 % | 41.1 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 57 | 4.1 % | 18.6 % |
-| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 68 | 7.5 % | 40.7 % |
-| ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | 60.1 % | 60.1 % |
-| ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | 60.2 % | 60.2 % |
-| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | 51.2 % | 51.2 % |
-| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | 51.6 % | 51.6 % |
-| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | 64.5 % | 64.5 % |
-| ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | 64.4 % | 64.4 % |
-| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | 67.2 % | 67.2 % |
-| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | 67.0 % | 67.0 % |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->QN rising_edge | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * !D * !SET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when !CLK * D * !SET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | cell_fall | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear when CLK * !SET | fall_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear | cell_fall | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->QN clear | fall_transition | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * !RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * !D * RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * !RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | cell_rise | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when !CLK * D * RESET | rise_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | cell_rise | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * !RESET | rise_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | cell_rise | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset when CLK * RESET | rise_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset | cell_rise | 7×7 | 392 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN preset | rise_transition | 7×7 | 392 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * !D * RESET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | cell_fall | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when !CLK * D * RESET | fall_transition | 7×7 | 49 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | cell_fall | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear when CLK * RESET | fall_transition | 7×7 | 98 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear | cell_fall | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->QN clear | fall_transition | 7×7 | 196 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | rise_constraint | 7×7 | 232 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising when !RESET * !SET | fall_constraint | 7×7 | 166 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising | rise_constraint | 7×7 | 232 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D setup_rising | fall_constraint | 7×7 | 166 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | rise_constraint | 7×7 | 199 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising when !RESET * !SET | fall_constraint | 7×7 | 190 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising | rise_constraint | 7×7 | 199 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->D hold_rising | fall_constraint | 7×7 | 190 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising when !D * !SET | fall_constraint | 7×7 | 465 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET recovery_rising | fall_constraint | 7×7 | 465 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising when !D * !SET | fall_constraint | 7×7 | 487 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->RESET removal_rising | fall_constraint | 7×7 | 487 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 533 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 484 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_setup_falling | fall_constraint | 7×7 | 1017 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 428 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 479 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->RESET non_seq_hold_falling | fall_constraint | 7×7 | 907 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising when D * !RESET | fall_constraint | 7×7 | 728 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET recovery_rising | fall_constraint | 7×7 | 728 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET removal_rising when D * !RESET | fall_constraint | 7×7 | 758 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->SET removal_rising | fall_constraint | 7×7 | 758 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when !CLK | fall_constraint | 7×7 | 486 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling when CLK | fall_constraint | 7×7 | 510 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_setup_falling | fall_constraint | 7×7 | 996 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when !CLK | fall_constraint | 7×7 | 551 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling when CLK | fall_constraint | 7×7 | 553 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->SET non_seq_hold_falling | fall_constraint | 7×7 | 1104 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | rise_constraint | 7×1 | 58 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when !D * !RESET * !SET | fall_constraint | 7×1 | 36 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | rise_constraint | 7×1 | 63 | no shipped table |  |
+| ASYNC_DFFHx1 | CLK->CLK min_pulse_width when D * !RESET * !SET | fall_constraint | 7×1 | 53 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when !CLK * !SET | rise_constraint | 7×1 | 60 | no shipped table |  |
+| ASYNC_DFFHx1 | RESET->RESET min_pulse_width when CLK * !SET | rise_constraint | 7×1 | 60 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when !CLK * !RESET | rise_constraint | 7×1 | 57 | no shipped table |  |
+| ASYNC_DFFHx1 | SET->SET min_pulse_width when CLK * !RESET | rise_constraint | 7×1 | 68 | no shipped table |  |
+| ASYNC_DFFHx1 | pin CLK | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin CLK | fall_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin D | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin D | fall_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin RESET | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin RESET | fall_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin SET | rise_capacitance | 1 | 1 | no shipped table |  |
+| ASYNC_DFFHx1 | pin SET | fall_capacitance | 1 | 1 | no shipped table |  |
 | INVx1 | A->Y combinational | cell_rise | 7×7 | 49 | 4.5 % | 5.6 % |
 | INVx1 | A->Y combinational | rise_transition | 7×7 | 49 | 3.6 % | 5.8 % |
 | INVx1 | A->Y combinational | cell_fall | 7×7 | 49 | 8.7 % | 19.7 % |
