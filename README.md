@@ -98,9 +98,11 @@ waveforms, caches and bulk results never enter git.
 ## Committed outputs and how they are made
 
 ```sh
-make samples          # samples/asap7_R_{TT,FF,SS}: 8 sequential + 12 combinational cells, all tables, each
-                      # merged into igra_asap7_R_<CORNER>.lib; reports/asap7_R_{TT,FF,SS}.md (13-21 min a
-                      # corner on 6-8 cores); `make samples SAMPLE_CORNERS=FF` redoes one corner
+make samples          # samples/asap7_R_{TT,FF,SS}: 8 sequential + 12 combinational cells, all tables, through
+                      # the accuracy gate, each merged into igra_asap7_R_<CORNER>.lib; reports/asap7_R_*.md
+                      # (35 min a corner on 4-5 cores, and 10-50 min more for the outliers' independent
+                      # experiment, mostly the kit's asynchronous checks); `make samples SAMPLE_CORNERS=FF`
+                      # redoes one corner
 make corners          # samples/asap7_{L_TT,SL_TT} (delay tables), reports/corners.md from every run's libraries
 make verification     # igra verify on the R samples at TT/FF/SS (VERIFY_POINTS per kind); reports/verification.md
 make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/SS, the transistor-level judge
