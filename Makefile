@@ -25,14 +25,17 @@ test: $(BIN)/igra
 	$(BIN)/python -m pytest -q
 
 # the committed R samples at TT, FF and SS: the eight flops, latches and clock gate, and the
-# combinational cells Yosys and the flow need, with every constraint table (about 15 minutes per
-# corner on 8 cores); each corner merged into one library. `make samples SAMPLE_CORNERS=FF` redoes one.
+# combinational cells Yosys and the flow need, with every constraint table; each corner merged into one
+# library. What the accuracy gate leaves out at one corner is left out at the others too (read from their
+# reports), so every corner holds the same arcs: when a corner's own left-out models change, run it again
+# (from the cache, minutes). `make samples SAMPLE_CORNERS=FF` redoes one.
 SAMPLE_CORNERS ?= TT FF SS
 samples: $(addprefix sample-,$(SAMPLE_CORNERS))
 
 sample-%: $(BIN)/igra
 	$(BIN)/igra characterize --cells $(SEQ8),$(COMB) --corner $* --out samples/asap7_R_$* \
-	  --report reports/asap7_R_$*.md --offgrid 20 --outlier-points 3 --jobs $(JOBS)
+	  --report reports/asap7_R_$*.md --offgrid 20 --outlier-points 3 --jobs $(JOBS) \
+	  --missed-elsewhere $(filter-out reports/asap7_R_$*.md,$(foreach c,TT FF SS,reports/asap7_R_$(c).md))
 	$(BIN)/igra merge $$(ls samples/asap7_R_$*/*.lib | grep -v /igra_asap7_R_) \
 	  --out samples/asap7_R_$*/igra_asap7_R_$*.lib
 

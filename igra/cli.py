@@ -64,7 +64,8 @@ def _characterize_one(args, flavour: str, corner: str, out: Path, md: Path, work
     ch = Characterizer(opts)
     start = time.monotonic()
     results = ch.run()
-    gated = gate.write_gated(ch, results, args.offgrid, args.outlier_points)
+    gated = gate.write_gated(ch, results, args.offgrid, args.outlier_points,
+                             gate.missed_elsewhere([Path(r) for r in args.missed_elsewhere]))
     stats = ch.stats
     context = {"kit": f"ASAP7 {ch.kit.flavour} flavour, {ch.kit.corner} corner, {ch.kit.netlist_kind} netlist "
                       f"({ch.kit.netlist.name})",
@@ -319,6 +320,9 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--outlier-points", type=int, default=0, metavar="N",
                    help="put each cell and table kind past its bound to the independent experiment at N grid "
                         "points, Igra's tables and the kit's")
+    c.add_argument("--missed-elsewhere", nargs="*", default=[], metavar="REPORT",
+                   help="the reports of the flavour's other corners: what they left out is left out here too, "
+                        "so every corner holds the same arcs")
     c.set_defaults(func=_characterize)
 
     d = sub.add_parser("discover", help="recognise a cell from its transistors and list its arcs")

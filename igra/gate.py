@@ -28,6 +28,7 @@ from .verify import offgrid
 SEED = 20261217
 LEFT_OUT_COLUMNS = ("left out", "cells", "netlist", "measured", "bound", "specification key")
 PER_CELL = "## Median error per cell and table kind"
+ELSEWHERE = re.compile(r" \(missed at (\w+ \w+)\)$")    # a left-out row another corner of the flavour missed
 
 CELL_KINDS = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
 
@@ -254,13 +255,17 @@ class Gated:
         return out
 
 
-def write_gated(ch, results, offgrid_points: int = 0, outlier_points: int = 0) -> Gated:
-    """Write what meets every bound: the kit-median gate first, then the off-grid check on the written
+def write_gated(ch, results, offgrid_points: int = 0, outlier_points: int = 0, elsewhere: tuple = ()) -> Gated:
+    """Write what meets every bound: the kit-median gate first, with the models the same flavour left out
+    at its other corners (`elsewhere`, see `missed_elsewhere`), then the off-grid check on the written
     libraries (a timing group with a point beyond its bound is left out and the cell written again);
     each outlier cell and kind is then put to the independent experiment. A left-out cell's file from
     an earlier run is removed, so a folder never holds a model that misses."""
     rows = report.table_rows(results)
-    misses = kit_misses(rows)
+    own = kit_misses(rows)
+    names = {r.name for r in results}
+    misses = own + [m for m in elsewhere if set(m.cells) & names and
+                    not any((o.model, o.cells) == (m.model, m.cells) for o in own)]
     written = leave_out(results, misses)
     paths = ch.write(written)
     points = offgrid.check(ch, written, {r.name: p for r, p in zip(written, paths)}, offgrid_points) \
@@ -291,6 +296,18 @@ def written_misses(paths: list[Path], misses: list[Miss]) -> list[str]:
                 if whole or g.timing_type == m.timing_type or (
                         m.arc is not None and (g.pin, g.related, g.timing_type, g.when) == m.arc):
                     out.append(f"{path.name}: {g.label} ({m.model}, {m.measured}, {m.bound.name})")
+    return out
+
+
+def missed_elsewhere(reports: list[Path]) -> list[Miss]:
+    """The models that other corners of a flavour missed there (their reports' own left-out rows, not the
+    ones they took from elsewhere): left out at this corner too, so that every corner of a flavour holds
+    the same arcs and a multi-corner analysis reads one arc set (OpenSTA warns, 1111, where they differ)."""
+    out = []
+    for path in reports:
+        corner = " ".join(Path(path).stem.split("_")[1:3])          # asap7_R_FF → "R FF"
+        out += [replace(m, measured=f"{m.measured} (missed at {corner})")
+                for m in read_left_out(Path(path).read_text(), str(path)) if not ELSEWHERE.search(m.measured)]
     return out
 
 

@@ -186,7 +186,9 @@ def left_out(text: str, report: str, flavour: str, corner: str) -> list[Row]:
         kinds = [m.timing_type] if m.timing_type else re.findall(r"(\w+) [\d.]+ %", m.measured)
         checked = [f"{c} {k}: {verdicts[(c, k)][1]}" for c in m.cells for k in kinds
                    if verdicts.get((c, k), ("", ""))[1].startswith("Igra")]
-        why = "no kit table to compare with" if m.measured.startswith("no kit table") else "over its bound"
+        elsewhere = gate.ELSEWHERE.search(m.measured)
+        why = (f"missed at {elsewhere.group(1)}, and every corner of a flavour holds the same arcs" if elsewhere
+               else "no kit table to compare with" if m.measured.startswith("no kit table") else "over its bound")
         reason = f"left out: {why} ({m.netlist} netlist)" + (
             "; the independent experiment, " + "; ".join(checked) if checked else "")
         rows.append(Row(f"{model} at {flavour} {corner}: left out of the written library", m.measured, m.bound.limit,

@@ -24,6 +24,7 @@ SEQUENTIAL = ["DFFHQNx1", "DHLx2", "ICGx3", "DFFASRHQNx1"]
 COMBINATIONAL = ["INVx1", "BUFx2", "NAND2xp5", "NOR2xp33", "AND2x2", "OR2x2", "XOR2xp5", "XNOR2xp5", "AOI21xp5",
                  "OAI21xp5", "TIEHIx1", "TIELOx1"]
 SAMPLES = Path(__file__).parents[2] / "samples"
+REPORTS = Path(__file__).parents[2] / "reports"
 
 JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))   # workers (CI sets its core count)
 OFFGRID_POINTS = 20     # points no table saw, drawn with a fixed seed
@@ -42,7 +43,9 @@ def library(tmp_path_factory):
     ch = Characterizer(Options(cells=SEQUENTIAL + COMBINATIONAL, out=root / "out", work=root / "work",
                                jobs=JOBS))
     results = ch.run()
-    gated = gate.write_gated(ch, results, OFFGRID_POINTS)
+    # what the committed FF and SS samples left out is left out here too: the sign-off times all three at once
+    elsewhere = gate.missed_elsewhere([REPORTS / f"asap7_R_{c}.md" for c in ("FF", "SS")])
+    gated = gate.write_gated(ch, results, OFFGRID_POINTS, elsewhere=elsewhere)
     STAGES["characterise the CI sample (ngspice)"] += time.monotonic() - start
     GATE.extend([f"{m.model} ({m.netlist}): {m.measured}, {m.bound.name}" for m in gated.misses] or ["nothing left out"])
     GATE.extend(f"a cell's own median past its kind's bound: {r['cell']} {r['kind']} {100 * r['median_error']:.1f} % "

@@ -116,5 +116,6 @@ def test_constraint_tables_near_the_shipped_ones_with_few_runs(library):
     # the kinds past their bound are exactly the ones the gate left out, arcs and not cells
     past = {tt for tt, v in checks.items()
             if v["median_error"] is None or not bound("kit_median.constraint").holds(v["median_error"])}
-    assert {m.timing_type for m in gated.misses if m.timing_type in checks} == past
+    own = [m for m in gated.misses if not gate.ELSEWHERE.search(m.measured)]
+    assert {m.timing_type for m in own if m.timing_type in checks} == past
     assert bound("search.runs_per_point").holds(report.mean_runs_per_point(checks.values()))

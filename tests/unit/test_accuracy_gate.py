@@ -271,3 +271,15 @@ def test_an_outlier_is_put_to_the_independent_experiment_at_grid_points_of_its_o
                for g, _, at in chosen)                                    # a grid point, where the kit has a value
     (kind, chosen), = gate.picks(lib, "ICGx3", "rise_capacitance", 5).items()
     assert kind == "capacitance" and {g.pin for g, _, _ in chosen} == {"CLK", "ENA", "SE"}
+
+
+def test_a_model_missed_at_another_corner_is_left_out_here_too_and_not_passed_on_again(tmp_path):
+    b = bound("kit_median.constraint")
+    own = gate.Miss("non_seq_hold_rising", ("DFFASRHQNx1",), "extracted", "27.4 %", b, timing_type="non_seq_hold_rising")
+    taken = gate.Miss("non_seq_setup_rising", ("DFFASRHQNx1",), "extracted", "30.8 % (missed at R TT)", b,
+                      timing_type="non_seq_setup_rising")
+    (tmp_path / "asap7_R_FF.md").write_text("\n".join(report.gate_lines(gate.Gated([], [], [own, taken]))))
+    (tmp_path / "asap7_R_SS.md").write_text("\n".join(report.gate_lines(gate.Gated([], [], []))))
+    found = gate.missed_elsewhere([tmp_path / "asap7_R_FF.md", tmp_path / "asap7_R_SS.md"])
+    assert [(m.model, m.measured) for m in found] == [("non_seq_hold_rising", "27.4 % (missed at R FF)")]
+    assert gate.ELSEWHERE.search(found[0].measured).group(1) == "R FF"

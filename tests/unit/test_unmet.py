@@ -207,6 +207,7 @@ def test_a_left_out_models_reason_says_why_and_what_the_independent_experiment_f
 |---|---|---|---|---|---|
 | cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | no kit table for cell_fall | ≤ 25 % | kit_median.plain |
 | hold_rising | ICGx3 | extracted | 38.2 % | ≤ 25 % | kit_median.constraint |
+| non_seq_hold_rising | DFFASRHQNx1 | extracted | 27.4 % (missed at R FF) | ≤ 25 % | kit_median.constraint |
 
 ## Median error per cell and table kind
 
@@ -219,4 +220,5 @@ def test_a_left_out_models_reason_says_why_and_what_the_independent_experiment_f
     assert [r.reason for r in left("", text)] == [
         "left out: no kit table to compare with (plain netlist)",
         "left out: over its bound (extracted netlist); the independent experiment, ICGx3 hold_rising: Igra 3 of 3, "
-        "kit 0 of 3 consistent"]
+        "kit 0 of 3 consistent",
+        "left out: missed at R FF, and every corner of a flavour holds the same arcs (extracted netlist)"]
