@@ -262,10 +262,11 @@ def write_gated(ch, results, offgrid_points: int = 0, outlier_points: int = 0, e
     each outlier cell and kind is then put to the independent experiment. A left-out cell's file from
     an earlier run is removed, so a folder never holds a model that misses."""
     rows = report.table_rows(results)
-    own = kit_misses(rows)
     names = {r.name for r in results}
-    misses = own + [m for m in elsewhere if set(m.cells) & names and
-                    not any((o.model, o.cells) == (m.model, m.cells) for o in own)]
+    misses = kit_misses(rows)
+    for m in elsewhere:      # once each, and not where this corner missed it itself
+        if set(m.cells) & names and not any((o.model, o.cells) == (m.model, m.cells) for o in misses):
+            misses.append(m)
     written = leave_out(results, misses)
     paths = ch.write(written)
     points = offgrid.check(ch, written, {r.name: p for r, p in zip(written, paths)}, offgrid_points) \
