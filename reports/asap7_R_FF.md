@@ -4,14 +4,14 @@
 - conditions: 0 C, 0.77 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 24245
-- answered from cache: 4998
-- ngspice solve time (s): 7056.9
-- Newton iterations per time point: 2.81
-- heavy runs (over 8 iterations per time point): 17
-- wall time (s): 5285.4
-- jobs: 4
-- stage wall times (s): recognise 1.6, confirm 1.2, capacitance 0.8, delay tables 6.0, constraint tables 1974.5
+- transients simulated: 0
+- answered from cache: 29243
+- ngspice solve time (s): 0.0
+- Newton iterations per time point: 0.0
+- heavy runs (over 8 iterations per time point): 0
+- wall time (s): 29.2
+- jobs: 8
+- stage wall times (s): recognise 1.6, confirm 1.1, capacitance 0.3, delay tables 4.3, constraint tables 8.2
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 

@@ -4,14 +4,14 @@
 - conditions: 25 C, 0.7 V (nominal and operating conditions of asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib)
 - inputs: normalized_driver_waveform PreDriver20.5:fall / PreDriver20.5:rise
 - delay grid: 7 × 7 (delay_template_7x7)
-- transients simulated: 29270
-- answered from cache: 110
-- ngspice solve time (s): 7499.1
-- Newton iterations per time point: 2.78
-- heavy runs (over 8 iterations per time point): 22
-- wall time (s): 4182.1
-- jobs: 5
-- stage wall times (s): recognise 1.6, confirm 28.4, capacitance 20.6, delay tables 201.2, constraint tables 1425.3
+- transients simulated: 0
+- answered from cache: 29380
+- ngspice solve time (s): 0.0
+- Newton iterations per time point: 0.0
+- heavy runs (over 8 iterations per time point): 0
+- wall time (s): 33.7
+- jobs: 8
+- stage wall times (s): recognise 1.4, confirm 1.1, capacitance 0.4, delay tables 4.5, constraint tables 8.0
 - constraint criterion: Constraints (setup, hold, recovery, removal, non_seq_*, min_pulse_width): the smallest time between the two edges for which the output ends within 10 % of VDD of the rail the cell must reach and, where it switches, its delay is at most 10 % above the delay with that time relaxed (where it must not switch, it never strays more than 10 % of VDD from its rail); a metastable run fails. A pulse (min_pulse_width) must also reach within 10 % of VDD of its rail at the pin. Found by search to 0.1 ps. A setup is measured with the hold relaxed (the data stays), a hold with the setup relaxed. A check that releases an asynchronous pin holds the worst over every history before the release (asserted from the start, or after the cell held 0 or 1; each without and with a clock pulse during the assertion).
 - recognised behaviour confirmed at transistor level: DFFHQNx1 (2 events), DFFLQx4 (2 events), DHLx2 (4 events), DLLx1 (4 events), ICGx3 (7 events), SDFHx2 (2 events), DFFASRHQNx1 (18 events), ASYNC_DFFHx1 (18 events), INVx1 (2 events), BUFx2 (2 events), NAND2xp5 (4 events), NOR2xp33 (4 events), AND2x2 (4 events), OR2x2 (4 events), XOR2xp5 (8 events), XNOR2xp5 (8 events), AOI21xp5 (10 events), OAI21xp5 (10 events), TIEHIx1 (0 events), TIELOx1 (0 events) (measured events in the .json)
 
@@ -194,6 +194,7 @@ Direct ngspice runs of the independent check (igra verify's own plan, deck and m
 |---|---|---|---|---|---|
 | cell ASYNC_DFFHx1 | ASYNC_DFFHx1 | plain | cell_fall 33.4 %, fall_capacitance 56.9 %, rise_capacitance 56.9 % | ≤ 25 % | kit_median.plain |
 | non_seq_setup_rising | DFFASRHQNx1 | extracted | 30.8 % | ≤ 25 % | kit_median.constraint |
+| non_seq_hold_rising | DFFASRHQNx1 | extracted | 27.4 % (missed at R FF) | ≤ 25 % | kit_median.constraint |
 
 A table kind whose median error misses the specification's bound (spec/bounds.toml, key beside it) at this flavour and corner is not written: a delay, transition or capacitance kind leaves out the cells that carry it, a constraint timing_type its arcs, an off-grid point beyond its bound its timing group. reports/unmet.md lists each by name until it passes.
 

@@ -15,7 +15,7 @@ Cells in a written library, of the kit's cells of each family at each flavour an
 | OA | 1 of 34 | 1 of 34 | 1 of 34 | 0 of 34 | 0 of 34 | 0 of 34 | 0 of 34 | 0 of 34 | 0 of 34 |
 | all | 19 of 203 | 19 of 203 | 19 of 203 | 7 of 203 | 0 of 203 | 0 of 203 | 7 of 203 | 0 of 203 | 0 of 203 |
 
-## Not met or not built: 66 rows
+## Not met or not built: 69 rows
 
 | figure | measured | bound | specification key | printed by | reason |
 |---|---|---|---|---|---|
@@ -78,10 +78,13 @@ Cells in a written library, of the kit's cells of each family at each flavour an
 | SL TT: leakage_power not built | 7 of 7 built cells that should hold it: every one | held by every built cell whose kit model holds it | target.table_kinds.leakage_power | `igra unmet` | not built yet |
 | ASYNC_DFFHx1 at R TT: left out of the written library | cell_fall 33.4 %, fall_capacitance 56.9 %, rise_capacitance 56.9 % | ≤ 25 % | kit_median.plain | `make samples` → reports/asap7_R_TT.md | left out: over its bound (plain netlist); the independent experiment, ASYNC_DFFHx1 cell_fall: Igra 3 of 3, kit 0 of 3 consistent; ASYNC_DFFHx1 fall_capacitance: Igra 3 of 3, kit 0 of 3 consistent; ASYNC_DFFHx1 rise_capacitance: Igra 3 of 3, kit 0 of 3 consistent |
 | non_seq_setup_rising of DFFASRHQNx1 at R TT: left out of the written library | 30.8 % | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_TT.md | left out: over its bound (extracted netlist); the independent experiment, DFFASRHQNx1 non_seq_setup_rising: Igra 3 of 3, kit 0 of 3 consistent |
+| non_seq_hold_rising of DFFASRHQNx1 at R TT: left out of the written library | 27.4 % (missed at R FF) | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_TT.md | left out: missed at R FF, and every corner of a flavour holds the same arcs (extracted netlist) |
 | ASYNC_DFFHx1 at R FF: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make samples` → reports/asap7_R_FF.md | left out: no kit table to compare with (plain netlist) |
 | non_seq_hold_rising of DFFASRHQNx1 at R FF: left out of the written library | 27.4 % | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_FF.md | left out: over its bound (extracted netlist); the independent experiment, DFFASRHQNx1 non_seq_hold_rising: Igra 3 of 3, kit 1 of 3 consistent |
 | non_seq_setup_rising of DFFASRHQNx1 at R FF: left out of the written library | 34.4 % | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_FF.md | left out: over its bound (extracted netlist); the independent experiment, DFFASRHQNx1 non_seq_setup_rising: Igra 3 of 3, kit 1 of 3 consistent |
 | ASYNC_DFFHx1 at R SS: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make samples` → reports/asap7_R_SS.md | left out: no kit table to compare with (plain netlist) |
+| non_seq_setup_rising of DFFASRHQNx1 at R SS: left out of the written library | 30.8 % (missed at R TT) | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_SS.md | left out: missed at R TT, and every corner of a flavour holds the same arcs (extracted netlist) |
+| non_seq_hold_rising of DFFASRHQNx1 at R SS: left out of the written library | 27.4 % (missed at R FF) | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_SS.md | left out: missed at R FF, and every corner of a flavour holds the same arcs (extracted netlist) |
 | ASYNC_DFFHx1 at L TT: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make corners` → reports/asap7_L_TT.md | left out: no kit table to compare with (plain netlist) |
 | ASYNC_DFFHx1 at SL TT: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make corners` → reports/asap7_SL_TT.md | left out: no kit table to compare with (plain netlist) |
 | parallel efficiency: not measured | no reports/parallel.md | ≥ 0.85 | parallel_efficiency | `python bench/parallel.py --report reports/parallel.md` | not measured |
