@@ -3,7 +3,8 @@
 The target (spec/target.toml) against the written libraries under samples/: cells per family, flavour
 and corner, and the table kinds of each built cell (those the kit's shipped model of the cell holds);
 the models each characterisation report left out of its written library; the planted faults without
-their CI test; the sign-off figures (reports/signoff.md) and the parallel efficiency (reports/parallel.md)
+their CI test; the entries `igra verify` found inconsistent (reports/verification.md); the sign-off figures
+(reports/signoff.md) and the parallel efficiency (reports/parallel.md)
 short of their bounds (spec/bounds.toml). Usage: igra unmet [--out reports/unmet.md]
 """
 from __future__ import annotations
@@ -30,6 +31,7 @@ MADE_BY = {"R": "make samples", "L": "make corners", "SL": "make corners"}   # w
 UNMET = "`igra unmet`"
 SIGNOFF = "`make signoff` → reports/signoff.md"
 PARALLEL = "reports/parallel.md"
+VERIFICATION = "reports/verification.md"
 EFFICIENCY = re.compile(r"^parallel efficiency at (\d+) workers: ([\d.]+); the machine's own at \1 processes: ([\d.]+)$",
                         re.M)
 COLUMNS = ("figure", "measured", "bound", "specification key", "printed by", "reason")
@@ -242,6 +244,24 @@ def parallel(path: Path, report: str = PARALLEL) -> list[Row]:
     return [Row(f"parallel efficiency at {workers} workers", f"{efficiency:.2f}", b.limit, b.key, printed, reason)]
 
 
+def verification(text: str, report: str = VERIFICATION) -> list[Row]:
+    """Every entry `igra verify` found inconsistent with its independent experiment (reports/verification.md)."""
+    sections = re.findall(r"^## (\w+) \([^)]*\): \d+ of \d+ consistent$(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not sections:
+        raise UnmetError(f"{report} has no section '## <flavour>_<corner> (<library>): N of M consistent': write "
+                         "it again with `make verification`")
+    delta = f"δ = max({bound('independent.delta_floor').shown}, {bound('independent.delta_share').shown} of the value)"
+    rows = []
+    for corner, body in sections:
+        for m in re.finditer(r"^- (.+?): library (\S+), independent (\S+): (.+)$", body, re.M):
+            entry = m[1].replace("_ASAP7_75t_", " ", 1).split(" ", 2)
+            rows.append(Row(f"{entry[0]} {entry[2]}, {corner.replace('_', ' ')}: inconsistent with its independent "
+                            "experiment", f"library {m[2]}, independent {m[3]}",
+                            f"value + δ passes, value − δ fails; {delta}", "independent.delta_floor",
+                            f"`make verification` → {report}", m[4]))
+    return rows
+
+
 def derive(repo: Path, target: Target) -> tuple[dict, list[Row]]:
     """(coverage: (family, flavour, corner) → (cells built, the kit's cells), every row in the list's order)."""
     coverage, not_built, kinds, dropped = {}, {}, [], []
@@ -263,7 +283,8 @@ def derive(repo: Path, target: Target) -> tuple[dict, list[Row]]:
             kinds += kinds_not_built(flavour, corner, should, held, target.kinds)
     cells = [not_built[f, fl, c] for f in target.families for fl in target.flavours for c in target.corners]
     rows = ([r for r in cells if r] + kinds + dropped + faults_untested(target.faults, repo)
-            + signoff((repo / "reports" / "signoff.md").read_text()) + parallel(repo / PARALLEL))
+            + verification((repo / VERIFICATION).read_text()) + signoff((repo / "reports" / "signoff.md").read_text())
+            + parallel(repo / PARALLEL))
     return coverage, rows
 
 

@@ -222,3 +222,33 @@ def test_a_left_out_models_reason_says_why_and_what_the_independent_experiment_f
         "left out: over its bound (extracted netlist); the independent experiment, ICGx3 hold_rising: Igra 3 of 3, "
         "kit 0 of 3 consistent",
         "left out: missed at R FF, and every corner of a flavour holds the same arcs (extracted netlist)"]
+
+
+def test_an_entry_inconsistent_with_its_independent_experiment_is_listed_and_a_consistent_one_is_not():
+    from igra.unmet import verification
+    text = """# Independent verification
+
+## R_TT (igra_asap7_R_TT.lib): 146 of 147 consistent
+
+| entry | points | consistent | worst distance |
+|---|---|---|---|
+| min_pulse_width rise_constraint | 3 | 2 | 3.16 ps |
+
+Inconsistent:
+
+- SDFHx2_ASAP7_75t_R CLK->CLK min_pulse_width when D rise_constraint at (40): library 56.25, independent 53.09: passes at −δ under every condition (pessimistic)
+
+## R_FF (igra_asap7_R_FF.lib): 147 of 147 consistent
+
+| entry | points | consistent | worst distance |
+|---|---|---|---|
+| min_pulse_width rise_constraint | 3 | 3 | 1.83 ps |
+"""
+    rows = verification(text)
+    assert [(r.figure, r.measured, r.key, r.reason) for r in rows] == [
+        ("SDFHx2 CLK->CLK min_pulse_width when D rise_constraint at (40), R TT: inconsistent with its independent "
+         "experiment", "library 56.25, independent 53.09", "independent.delta_floor",
+         "passes at −δ under every condition (pessimistic)")]
+    assert verification(text.replace("146 of 147", "147 of 147").split("Inconsistent:")[0]) == []
+    with pytest.raises(UnmetError, match="has no section"):
+        verification("# a report of another kind\n")

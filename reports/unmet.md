@@ -15,7 +15,7 @@ Cells in a written library, of the kit's cells of each family at each flavour an
 | OA | 1 of 34 | 1 of 34 | 1 of 34 | 0 of 34 | 0 of 34 | 0 of 34 | 0 of 34 | 0 of 34 | 0 of 34 |
 | all | 19 of 203 | 19 of 203 | 19 of 203 | 7 of 203 | 0 of 203 | 0 of 203 | 7 of 203 | 0 of 203 | 0 of 203 |
 
-## Not met or not built: 69 rows
+## Not met or not built: 71 rows
 
 | figure | measured | bound | specification key | printed by | reason |
 |---|---|---|---|---|---|
@@ -87,4 +87,6 @@ Cells in a written library, of the kit's cells of each family at each flavour an
 | non_seq_hold_rising of DFFASRHQNx1 at R SS: left out of the written library | 27.4 % (missed at R FF) | ≤ 25 % | kit_median.constraint | `make samples` → reports/asap7_R_SS.md | left out: missed at R FF, and every corner of a flavour holds the same arcs (extracted netlist) |
 | ASYNC_DFFHx1 at L TT: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make corners` → reports/asap7_L_TT.md | left out: no kit table to compare with (plain netlist) |
 | ASYNC_DFFHx1 at SL TT: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make corners` → reports/asap7_SL_TT.md | left out: no kit table to compare with (plain netlist) |
+| SDFHx2 CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) rise_constraint at (40), R TT: inconsistent with its independent experiment | library 56.25, independent 53.09 | value + δ passes, value − δ fails; δ = max(2 ps, 5 % of the value) | independent.delta_floor | `make verification` → reports/verification.md | passes at −δ under every condition (pessimistic) |
+| SDFHx2 CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) rise_constraint at (40), R SS: inconsistent with its independent experiment | library 86.12, independent 80.74 | value + δ passes, value − δ fails; δ = max(2 ps, 5 % of the value) | independent.delta_floor | `make verification` → reports/verification.md | passes at −δ under every condition (pessimistic) |
 | parallel efficiency: not measured | no reports/parallel.md | ≥ 0.85 | parallel_efficiency | `python bench/parallel.py --report reports/parallel.md` | not measured |
