@@ -80,7 +80,7 @@ reports: $(BIN)/igra
 bench: $(BIN)/igra
 	$(BIN)/python bench/cache_rerun.py
 	$(BIN)/python bench/model_load.py
-	$(BIN)/python bench/parallel.py
+	$(BIN)/python bench/parallel.py --report reports/parallel.md
 	$(BIN)/python bench/window.py
 	$(BIN)/python bench/full_library.py --against $(SAMPLE)
 

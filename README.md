@@ -111,7 +111,8 @@ make unmet            # reports/unmet.md: every cell, flavour, corner and table 
                       # that no written library holds, every model left out with its figure, every unmet figure
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
-make bench            # cache rerun, model loading, parallel efficiency, a trial's solve time, full-library time (printed)
+make bench            # cache rerun, model loading, parallel efficiency (reports/parallel.md), a trial's solve
+                      # time, full-library time (printed)
 ```
 
 ## Layout

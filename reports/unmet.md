@@ -89,4 +89,4 @@ Cells in a written library, of the kit's cells of each family at each flavour an
 | ASYNC_DFFHx1 at SL TT: left out of the written library | no kit table for cell_fall, cell_rise, fall_capacitance, fall_transition, rise_capacitance, rise_transition | ≤ 25 % | kit_median.plain | `make corners` → reports/asap7_SL_TT.md | left out: no kit table to compare with (plain netlist) |
 | SDFHx2 CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) rise_constraint at (40), R TT: inconsistent with its independent experiment | library 56.25, independent 53.09 | value + δ passes, value − δ fails; δ = max(2 ps, 5 % of the value) | independent.delta_floor | `make verification` → reports/verification.md | passes at −δ under every condition (pessimistic) |
 | SDFHx2 CLK->CLK min_pulse_width when (SE * SI) + (!SE * D) rise_constraint at (40), R SS: inconsistent with its independent experiment | library 86.12, independent 80.74 | value + δ passes, value − δ fails; δ = max(2 ps, 5 % of the value) | independent.delta_floor | `make verification` → reports/verification.md | passes at −δ under every condition (pessimistic) |
-| parallel efficiency: not measured | no reports/parallel.md | ≥ 0.85 | parallel_efficiency | `python bench/parallel.py --report reports/parallel.md` | not measured |
+| parallel efficiency at 8 workers | 0.76 | ≥ 0.85 | parallel_efficiency | `python bench/parallel.py --report reports/parallel.md` | blocked: this host's own efficiency at 8 processes (a pure CPU loop) is 0.70 |
