@@ -52,13 +52,22 @@ class Miss:
     timing_type: str | None = None   # None: the cells whole; else the arcs of this timing_type
     arc: tuple | None = None         # (pin, related, timing_type, when) of one timing group (off-grid)
 
-    def drops(self, cell: str, arc) -> bool:
-        """True when this miss leaves out `arc` of `cell`."""
+    @property
+    def whole(self) -> bool:
+        """True when the miss leaves out its cells whole."""
+        return self.timing_type is None and self.arc is None
+
+    def covers(self, cell: str, pin: str, related: str, timing_type: str, when: str) -> bool:
+        """True when this miss leaves out that timing group (or pin capacitance) of `cell`."""
         if cell not in self.cells:
             return False
         if self.arc is not None:
-            return (arc.pin, arc.related_pin, arc.timing_type.value, arc.when or "") == self.arc
-        return self.timing_type is None or arc.timing_type.value == self.timing_type
+            return (pin, related, timing_type, when) == self.arc
+        return self.whole or timing_type == self.timing_type
+
+    def drops(self, cell: str, arc) -> bool:
+        """True when this miss leaves out a recognised `arc` of `cell`."""
+        return self.covers(cell, arc.pin, arc.related_pin, arc.timing_type.value, arc.when or "")
 
 
 def kind_medians(rows: list[dict], netlist: str) -> dict[str, float | None]:
@@ -145,7 +154,7 @@ def leave_out(results: list, misses: list[Miss]) -> list:
     tables (a library holds only measured arcs). The measured results themselves are not changed."""
     out = []
     for res in results:
-        if any(m.cells == (res.name,) and m.timing_type is None and m.arc is None for m in misses):
+        if any(m.whole and m.cells == (res.name,) for m in misses):
             continue
         arcs = {a.key(): a for a in res.recognised.arcs}
         tables = {k: t for k, t in res.tables.items() if not any(m.drops(res.name, arcs[k]) for m in misses)}
@@ -290,13 +299,8 @@ def written_misses(paths: list[Path], misses: list[Miss]) -> list[str]:
         lib = iv.Library.read(path)
         for g in lib.groups:
             cell = g.cell.split("_ASAP7")[0]
-            for m in misses:
-                if cell not in m.cells:
-                    continue
-                whole = m.timing_type is None and m.arc is None
-                if whole or g.timing_type == m.timing_type or (
-                        m.arc is not None and (g.pin, g.related, g.timing_type, g.when) == m.arc):
-                    out.append(f"{path.name}: {g.label} ({m.model}, {m.measured}, {m.bound.name})")
+            out += [f"{path.name}: {g.label} ({m.model}, {m.measured}, {m.bound.name})" for m in misses
+                    if m.covers(cell, g.pin, g.related, g.timing_type, g.when)]
     return out
 
 

@@ -254,8 +254,8 @@ def verification(text: str, report: str = VERIFICATION) -> list[Row]:
     rows = []
     for corner, body in sections:
         for m in re.finditer(r"^- (.+?): library (\S+), independent (\S+): (.+)$", body, re.M):
-            entry = m[1].replace("_ASAP7_75t_", " ", 1).split(" ", 2)
-            rows.append(Row(f"{entry[0]} {entry[2]}, {corner.replace('_', ' ')}: inconsistent with its independent "
+            cell, entry = m[1].split(" ", 1)
+            rows.append(Row(f"{cell.split('_ASAP7')[0]} {entry}, {corner.replace('_', ' ')}: inconsistent with its independent "
                             "experiment", f"library {m[2]}, independent {m[3]}",
                             f"value + δ passes, value − δ fails; {delta}", "independent.delta_floor",
                             f"`make verification` → {report}", m[4]))

@@ -34,7 +34,7 @@ def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
                           for bits in itertools.product((0, 1), repeat=len(sides)))
             assert r["transients"] == 49 * covered, r
     # every delay, transition and capacitance kind of the extracted cells within its bound: no cell left out
-    assert [m.model for m in gated.misses if m.timing_type is None and m.arc is None] == []
+    assert [m.model for m in gated.misses if m.whole] == []
     medians = gate.kind_medians(rows, "extracted")
     assert all(bound("kit_median.extracted").holds(medians[k]) for k in gate.CELL_KINDS), medians
 

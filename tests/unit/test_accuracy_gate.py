@@ -223,8 +223,8 @@ def corner_violations(text: str, merged: Path) -> list[str]:
         if gate.median_bound(kind, netlist).holds(median):
             continue
         out += [f"{netlist} {kind} {100 * median:.1f} %: {cell} written" for cell in sorted(carriers[(netlist, kind)])
-                if not any(m.cells == (cell,) and m.timing_type is None and m.arc is None
-                           or cell in m.cells and m.timing_type == kind for m in misses)]
+                if not any(m.whole and m.cells == (cell,) or cell in m.cells and m.timing_type == kind
+                           for m in misses)]
     return out + gate.written_misses([merged], misses)
 
 
