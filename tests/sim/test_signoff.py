@@ -7,6 +7,7 @@ import math
 import re
 from dataclasses import replace
 
+from igra.bounds import bound
 from igra.liberty.text import CELL, group_end
 from igra.signoff import spec as signoff_spec
 from igra.signoff import judge, orfs, spef, sta, verdict, wires
@@ -80,7 +81,7 @@ def test_the_periods_leave_the_kits_slow_libraries_five_percent_of_the_period(si
     spec, _, results, _ = signoff
     for res in results:
         slack = res.kit.worst[("SS", "setup")].slack
-        assert slack >= 0.05 * res.design.period, (res.design.name, slack)
+        assert bound("signoff.period_slack").holds(slack / res.design.period), (res.design.name, slack)
 
 
 def test_the_judge_simulates_the_signed_off_paths_of_both_designs_within_its_bound(signoff):
@@ -143,7 +144,7 @@ def test_a_path_net_loaded_more_for_opensta_than_for_ngspice_puts_the_judge_just
     section = [r.pin for r in beyond if r.section == first.section]
     on_net = [k for k, pin in enumerate(section) if net_of[(first.section, pin)] == net]
     assert on_net and section.index(first.pin) >= on_net[0], (net, first)
-    assert (hi - lo) / hi < 0.05, (lo, hi)
+    assert bound("signoff.planted_factor_resolution").holds((hi - lo) / hi), (lo, hi)
     fault_report.append(f"judge, counter SS setup: net {net}'s capacitance x{hi:.3f} for OpenSTA alone: {first.pin} "
                         f"{100 * first.error:.1f} % past the {100 * judge.BOUND:g} % bound; x{lo:.3f}: every pin "
                         f"within ({100 * max(r.error for r in inside):.1f} %)")
@@ -163,7 +164,8 @@ def test_the_wire_experiment_goes_the_way_reference_004_states(signoff):
     assert wires.confirmed_direction(res.confirmed) == []
     for check in ("setup", "hold"):
         (s_, f_) = (next(c for c in res.confirmed if c.check == check and c.case == k) for k in (slow, fast))
-        assert 0.6 <= (s_.arrival - f_.arrival) / (s_.opensta - f_.opensta) <= 1.4, (check, s_, f_)
+        ratio = (s_.arrival - f_.arrival) / (s_.opensta - f_.opensta)
+        assert bound("signoff.wire_direction_ratio").holds(abs(ratio - 1)), (check, ratio, s_, f_)
     # scaled on every net (an RC corner), setup still goes that way; the typical case is the routed SPEF
     every = {r.case: r.setup.slack for r in res.wires if r.scope == "every"}
     assert min(every, key=every.get) == slow
