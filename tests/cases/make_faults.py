@@ -1,18 +1,15 @@
-"""Write the altered netlists and the faulty Liberty file of tests/cases/ from the kit and the samples.
+"""Write the altered netlists of tests/cases/ from the kit.
 
     python tests/cases/make_faults.py
 
 1. DFFLQx4 with the FinFETs of its output stage (those on the Q net) twice as long;
 2. DHLx2 with its first clock inverter removed and that inverter's output net joined to CLK, so the
    latch is transparent while CLK is low instead of high;
-3. a writer fault: NOR2xp33's Liberty (Igra's sample) with cell_rise and cell_fall swapped on its
-   A->Y arc, whose rise and fall differ by far more than 25 %.
 The faults are found by recognition (which FETs drive the output, which stage the clock drives first),
 never by net names, so the script holds for any copy of the kit.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -22,7 +19,6 @@ from igra.kit import Kit
 from igra.netlist import Device, spice_number
 
 HERE = Path(__file__).parent
-REPO = HERE.parents[1]
 HEADER = "* Written by tests/cases/make_faults.py from {source} (ASAP7, BSD 3-Clause licence): {what}\n"
 
 
@@ -62,23 +58,9 @@ def clock_inverter_removed(kit: Kit, path: Path) -> Path:
     return path
 
 
-def swapped_rise_fall(path: Path) -> Path:
-    source = REPO / "samples" / "asap7_R_TT" / "NOR2xp33.lib"
-    text = source.read_text()
-    timing = re.search(r'timing \(\) \{\s*related_pin : "A";.*?\n      \}\n', text, re.S)
-    block = timing.group(0)
-    swapped = (block.replace("cell_rise (", "cell_TMP (").replace("cell_fall (", "cell_rise (")
-               .replace("cell_TMP (", "cell_fall ("))
-    path.write_text(text.replace(block, swapped).replace(
-        "/*\n", f"/*\n  FAULT written by tests/cases/make_faults.py from {source.name}: cell_rise and cell_fall "
-                "swapped on A->Y.\n", 1))
-    return path
-
-
 CASES = {
     "DFFLQx4_long_output.sp": lambda kit, p: longer_output_stage(kit, "DFFLQx4_ASAP7_75t_R", p),
     "DHLx2_clock_inverter_removed.sp": clock_inverter_removed,
-    "NOR2xp33_rise_fall_swapped.lib": lambda kit, p: swapped_rise_fall(p),
 }
 
 

@@ -2,8 +2,9 @@
 a timing_sense / timing_type mismatch; never only through a simulator error.
 
 The reference is Igra's own model of the unaltered netlist (the CI sample, characterised afresh).
-Netlist faults go through the whole pipeline (recognition, confirmation, measurement); the library
-faults are edits of a freshly written Liberty file.
+Netlist faults go through the whole pipeline (recognition, confirmation, measurement); the writer fault
+is Igra's own code with a planted patch (applied to a copy); the other library faults are edits of a
+freshly written Liberty file.
 """
 from __future__ import annotations
 
@@ -19,11 +20,19 @@ from igra.verify.faults import check_library
 CASES = Path(__file__).parents[1] / "cases"
 sys.path.insert(0, str(CASES))
 import make_faults  # noqa: E402  (the script that writes tests/cases)
+from planted import MUTATIONS, patched_copy, python_in  # noqa: E402
 
 
 def test_the_committed_cases_are_what_the_script_writes(kit, tmp_path):
     for name, make in make_faults.CASES.items():
         assert make(kit, tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+WRITE_ONE = """from pathlib import Path
+from igra.characterize import Characterizer, Options
+ch = Characterizer(Options(cells=["{cell}"], out=Path("{out}"), work=Path("{work}"), jobs={jobs}, checks=False))
+print(ch.write(ch.run())[0])
+"""
 
 
 def characterize(cell: str, netlist: Path | None, tmp: Path, jobs: int) -> Path:
@@ -58,10 +67,16 @@ def test_2_dhlx2_clock_inverter_removed(library, tmp_path, fault_report, jobs):
            "2 DHLx2 first clock inverter removed, CLK joined to its output")
 
 
-def test_3_writer_swaps_rise_and_fall(library, fault_report):
-    findings = check_library(CASES / "NOR2xp33_rise_fall_swapped.lib", lib_of(library, "NOR2xp33"))
+def test_3_writer_swaps_rise_and_fall(library, tmp_path, fault_report, jobs):
+    """The writer fault as code: a copy of Igra with rise and fall swapped where delay tables are named
+    (a planted patch) writes NOR2xp33 from the CI sample's own transients (their cache)."""
+    root = patched_copy(MUTATIONS / "writer-delay-rise-fall-swapped.patch", tmp_path / "copy")
+    run = python_in(root, "-c", WRITE_ONE.format(cell="NOR2xp33", out=tmp_path / "out",
+                                                 work=library[0].opts.work, jobs=jobs))
+    assert run.returncode == 0, run.stderr[-3000:]
+    findings = check_library(Path(run.stdout.split()[-1]), lib_of(library, "NOR2xp33"))
     caught(findings, "A->Y combinational", "cell_rise value outside tolerance", fault_report,
-           "3 writer fault: cell_rise/cell_fall swapped (tests/cases)")
+           "3 writer fault: cell_rise/cell_fall swapped by a planted patch (writer-delay-rise-fall-swapped)")
 
 
 def _arc_block(text: str, related: str, timing_type: str) -> str:

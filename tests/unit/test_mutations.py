@@ -2,98 +2,20 @@
 rise and fall swapped, index_1 and index_2 swapped, a bound's comparison inverted...). The patch is
 applied to a copy of the repository, never to the product; the tests it names are run against the copy
 and must fail there, and the same tests must pass on the unpatched copy. The session's table of patches,
-tests and outcomes is printed at the end of the run.
-
-A patch file is a header followed by a unified diff against the repository's root:
-
-    Mutation: <what is planted>
-    Tests: tests/unit/test_x.py::test_a tests/unit/test_y.py::test_b
-    diff -ru a/igra/... b/igra/...
+tests and outcomes is printed at the end of the run. (tests/planted.py reads, copies and applies.)
 """
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-REPO = Path(__file__).resolve().parents[2]
-MUTATIONS = REPO / "tests" / "cases" / "mutations"
-COPIED = ("igra", "spec", "tests", "pyproject.toml")     # copied; the rest of the repository is linked
-LINKED = ("samples", "reports", "flows")
-IGNORED = shutil.ignore_patterns("__pycache__", ".pytest_cache")
+from planted import FAILED, MUTATIONS, Mutation, Outcome, copy_repository, plant, pytest_in, python_in, read_mutation
+
 JOBS = int(os.environ.get("IGRA_JOBS", os.cpu_count() or 1))
-FAILED = 1          # pytest's status when tests ran and some failed (2-5: interrupted, usage, none ran)
-
-
-@dataclass(frozen=True)
-class Mutation:
-    name: str
-    what: str
-    tests: tuple[str, ...]
-    path: Path
-
-
-def read_mutation(path: Path) -> Mutation:
-    """The header of a patch file: what it plants and the tests that must catch it."""
-    head: dict[str, str] = {}
-    for line in path.read_text().splitlines():
-        if line.startswith(("diff ", "--- ")):
-            break
-        key, sep, value = line.partition(":")
-        if sep and key in ("Mutation", "Tests"):
-            head[key] = value.strip()
-    if not head.get("Mutation") or not head.get("Tests"):
-        raise ValueError(f"{path.name}: a patch needs a 'Mutation:' and a 'Tests:' line before its diff")
-    return Mutation(path.stem, head["Mutation"], tuple(head["Tests"].split()), path)
-
-
-def copy_repository(dest: Path) -> Path:
-    """A copy of what the tests import and read: igra/, spec/, tests/ copied, the committed outputs linked."""
-    dest.mkdir(parents=True)
-    for name in COPIED:
-        src = REPO / name
-        if src.is_dir():
-            shutil.copytree(src, dest / name, ignore=IGNORED)
-        else:
-            shutil.copy2(src, dest / name)
-    for name in LINKED:
-        (dest / name).symlink_to(REPO / name)
-    return dest
-
-
-def pytest_in(root: Path, tests: tuple[str, ...]) -> subprocess.CompletedProcess:
-    """Run `tests` with the copy's igra (the working folder comes first on `python -m`'s path)."""
-    env = {k: v for k, v in os.environ.items() if k not in ("PYTEST_ADDOPTS", "PYTHONPATH")}
-    env["PYTHONDONTWRITEBYTECODE"] = "1"
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *tests],
-                          cwd=root, env=env, capture_output=True, text=True)
-
-
-def apply(root: Path, patch: Path) -> subprocess.CompletedProcess:
-    return subprocess.run(["git", "apply", "--whitespace=nowarn", str(patch)], cwd=root,
-                          capture_output=True, text=True)
-
-
-@dataclass(frozen=True)
-class Outcome:
-    applied: bool
-    status: int | None
-    output: str
-
-
-def plant(mutation: Mutation, root: Path) -> Outcome:
-    copy_repository(root)
-    done = apply(root, mutation.path)
-    if done.returncode:
-        return Outcome(False, None, done.stderr)
-    run = pytest_in(root, mutation.tests)
-    return Outcome(True, run.returncode, run.stdout[-3000:] + run.stderr[-2000:])
 
 
 ALL = sorted(MUTATIONS.glob("*.patch"))
@@ -130,8 +52,7 @@ def test_the_named_tests_pass_on_the_unpatched_copy(unpatched):
 
 def test_the_copy_imports_its_own_igra(unpatched):
     root, _ = unpatched
-    found = subprocess.run([sys.executable, "-c", "import igra; print(igra.__file__)"], cwd=root,
-                           capture_output=True, text=True, env={**os.environ, "PYTHONDONTWRITEBYTECODE": "1"})
+    found = python_in(root, "-c", "import igra; print(igra.__file__)")
     assert Path(found.stdout.strip()).parent == root / "igra", found
 
 
