@@ -71,14 +71,15 @@ class DriverWaveform:
     times: tuple[tuple[float, ...], ...]
 
     def times_for(self, slew: float) -> np.ndarray:
-        """Times of the normalized voltages for one input transition, interpolated between rows."""
+        """Times of the normalized voltages for one input transition: linear between the two rows around
+        it, and before the first or past the last row extrapolated from the two nearest, as Liberty's
+        table lookup (OpenSTA's too) reads the waveform."""
         table = np.array(self.times)
         slews = np.array(self.slews)
-        if slew <= slews[0] or slew >= slews[-1]:
-            # outside the table the shape scales with the slew, as the rows themselves do
-            row = 0 if slew <= slews[0] else -1
-            return table[row] * slew / slews[row]
-        return np.array([np.interp(slew, slews, table[:, k]) for k in range(table.shape[1])])
+        if slews[0] <= slew <= slews[-1]:
+            return np.array([np.interp(slew, slews, table[:, k]) for k in range(table.shape[1])])
+        k = 0 if slew < slews[0] else len(slews) - 2
+        return table[k] + (slew - slews[k]) / (slews[k + 1] - slews[k]) * (table[k + 1] - table[k])
 
 
 @dataclass(frozen=True)

@@ -37,9 +37,13 @@ class Waveform:
     times: tuple[tuple[float, ...], ...]
 
     def at(self, slew: float) -> np.ndarray:
-        """Times (library units) of each fraction for this transition, linear between the rows."""
-        t = np.array(self.times)
-        return np.array([np.interp(slew, self.slews, t[:, k]) for k in range(len(self.fractions))])
+        """Times (library units) of each fraction for this transition: linear between the rows, and before
+        the first or past the last row extrapolated from the two nearest (Liberty's table lookup)."""
+        t, s = np.array(self.times), np.array(self.slews)
+        if s[0] <= slew <= s[-1]:
+            return np.array([np.interp(slew, s, t[:, k]) for k in range(len(self.fractions))])
+        k = 0 if slew < s[0] else len(s) - 2
+        return t[k] + (slew - s[k]) / (s[k + 1] - s[k]) * (t[k + 1] - t[k])
 
 
 @dataclass(frozen=True)

@@ -41,18 +41,25 @@ class Point:
         return out
 
 
-def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> list[Point]:
-    """`n` points, each in a delay group drawn with a fixed seed from the written libraries."""
+def draw(pool: list[tuple], n: int, seed: int = SEED) -> list[tuple]:
+    """`n` (library, group, slew, load), drawn with a fixed seed: a delay group of `pool` ((library,
+    group) pairs), a slew inside its index_1 and a load inside its index_2, on no grid point."""
     rng = random.Random(seed)
-    pool = []
-    for res in results:
-        lib = iv.Library.read(libs[res.name])
-        pool += [(lib, g) for g in lib.groups if g.check is None and g.timing_type != "capacitance"]
     picks = []
     for _ in range(n):
         lib, g = rng.choice(pool)
         index = next(t.index for name, t in g.tables.items() if name.startswith("cell_"))
         picks.append((lib, g, iv.between(rng, index[0]), iv.between(rng, index[1])))
+    return picks
+
+
+def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> list[Point]:
+    """`n` points, each in a delay group drawn with a fixed seed from the written libraries."""
+    pool = []
+    for res in results:
+        lib = iv.Library.read(libs[res.name])
+        pool += [(lib, g) for g in lib.groups if g.check is None and g.timing_type != "capacitance"]
+    picks = draw(pool, n, seed)
     tasks, where = [], []
     for lib, g, slew, load in picks:
         bench, cell = iv.bench(lib, ch.kit, g.cell), lib.cells[g.cell]
