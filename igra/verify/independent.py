@@ -56,6 +56,7 @@ BOUND = bound("constraint_criterion.push_out").value     # push-out over the rel
 HALVINGS = 5              # bisection steps for the independent threshold
 OUTWARD = 6               # doubling steps outward when the threshold lies beyond ±δ
 WORST_TOLERANCE = bound("independent.worst_of_conditions").value   # a group without `when` against the largest
+STA_CAP_TOLERANCE = bound("independent.sta_capacitance").value   # OpenSTA's pin capacitance against the text
 SEED = 20261216
 
 START = 300e-12           # s: power-up before the first edge
@@ -954,7 +955,7 @@ def _capacitance(lib: Library, g: Group, answer: list) -> list[Finding]:
     sta = sta_capacitance(lib, g.cell, g.pin)
     claimed = g.tables["rise_capacitance_range"][1] if "rise_capacitance_range" in g.tables else \
         g.tables.get("rise_capacitance", g.tables.get("capacitance"))
-    ok = abs(sta - claimed) <= 1e-4 * max(claimed, 1e-9)
+    ok = abs(sta - claimed) <= STA_CAP_TOLERANCE * max(claimed, 1e-9)
     out.append(Finding(g, "capacitance read by OpenSTA", (), claimed, sta, ok, "" if ok else
                        f"OpenSTA reads {sta:.6g}"))
     return out
