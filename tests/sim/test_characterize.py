@@ -103,8 +103,9 @@ def test_opensta_checks_setup_and_hold_between_two_flops(library):
     setup = next(t for k, ts in dff.tables.items() if k[2] == "setup_rising" for t in ts)
     hold = next(t for k, ts in dff.tables.items() if k[2] == "hold_rising" for t in ts)
     # the check values OpenSTA used lie within Igra's own tables (it interpolates them)
-    assert setup.values.min() - 0.01 <= -found["setup_time"] <= setup.values.max() + 0.01
-    assert hold.values.min() - 0.01 <= found["hold_time"] <= hold.values.max() + 0.01
+    digit = 1e-3      # ps: the last digit OpenSTA prints (report_checks -digits 3)
+    assert setup.values.min() - digit <= -found["setup_time"] <= setup.values.max() + digit
+    assert hold.values.min() - digit <= found["hold_time"] <= hold.values.max() + digit
     assert found["setup_slack"] > 0 and found["hold_slack"] > 0
 
 

@@ -9,7 +9,7 @@ import pytest
 from igra.cache import Cache, CacheError
 from igra.characterize import Characterizer, Options
 from igra.measure.delay import delay_task
-from igra.simulate import Simulator
+from igra.simulate import HEAVY, Simulator
 from igra.spice import SpiceError
 from igra.stimulus import walk
 
@@ -32,7 +32,7 @@ def test_inverter_runs_and_second_run_is_cached(inverter):
     values = task(first)
     assert first.stats.simulated == 1 and first.stats.cached == 0
     # ngspice's own effort counters reach the statistics: a healthy run takes a few iterations per point
-    assert first.stats.timepoints > 20 and 1 <= first.stats.iterations / first.stats.timepoints < 8
+    assert first.stats.timepoints > 20 and 1 <= first.stats.iterations / first.stats.timepoints < HEAVY
     assert first.stats.heavy == 0
     assert 1e-12 < values["d0"] < 50e-12 and 1e-12 < values["d1"] < 50e-12
     second = Simulator(ch.setup)

@@ -56,7 +56,8 @@ def test_pipeline_times_writes_and_reads_back_sdf(merged, tmp_path):
     sta = sta_pipeline(merged, tmp_path / "a")
     assert sta.complaints == []
     t = sta.liberty
-    assert math.isfinite(t.setup) and math.isfinite(t.hold) and abs(t.setup) < 500 and abs(t.hold) < 500
+    period = signoff_spec.load().designs["pipeline"].period
+    assert math.isfinite(t.setup) and math.isfinite(t.hold) and abs(t.setup) < period and abs(t.hold) < period
     assert "Path Type: max" in sta.output and "Path Type: min" in sta.output
     assert len(t.arrivals) >= 2 and all(a > 0 for a in t.arrivals)
     if "timing_type : setup_rising" in merged.read_text():

@@ -8,6 +8,7 @@ from dataclasses import replace
 import pytest
 
 from igra.arcs import Role
+from igra.bounds import bound
 from igra.characterize import Characterizer, Options
 from igra.decks import render
 from igra.measure.constraint import CheckRun, TableTask, scenario
@@ -36,7 +37,7 @@ def test_a_trial_from_the_settled_start_equals_the_whole_walk(setup_table, tau_p
                     optional=optional)
     long = sim.run(render(task.bench, task.whole(trial)), ["d"], "after the whole walk", optional=optional)
     assert short["d"] is not None and 20e-12 < short["d"] < 200e-12
-    assert abs(short["d"] - long["d"]) < 0.01e-12, (short["d"], long["d"])
+    assert bound("run.settled_start").holds(abs(short["d"] - long["d"]) * 1e12), (short["d"], long["d"])
 
 
 def test_the_settled_start_decides_the_stored_value(setup_table):

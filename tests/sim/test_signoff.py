@@ -12,6 +12,7 @@ from igra.liberty.text import CELL, group_end
 from igra.signoff import spec as signoff_spec
 from igra.signoff import judge, orfs, spef, sta, verdict, wires
 from igra.signoff.spec import CHECKS, sdc_differences
+from igra.verify import independent
 
 
 def test_both_designs_route_without_drc_and_pass_every_gate(signoff):
@@ -98,9 +99,14 @@ def test_the_judge_simulates_the_signed_off_paths_of_both_designs_within_its_bou
             # the endpoint's arrival, and the judge's slack against OpenSTA's with either library
             end = [r for r in j.rows if r.section == "arrival"][-1]
             assert abs(end.ngspice - end.igra) <= judge.BOUND * end.igra, label
-            assert j.slack_ngspice is not None and abs(j.slack_ngspice - j.slack_igra) < 0.5 * j.path.arrival[-1].time
+            # the slacks differ by no more than the data arrival, the capture clock and the check may each differ
+            ends = [r for r in j.rows if r.section == "required"]
+            within = judge.BOUND * sum(max(abs(r.igra), judge.FLOOR) for r in [end] + ends[-1:])
             if j.check_line:
-                assert abs(j.check_independent - j.check_igra) <= max(3.0, 0.2 * abs(j.check_igra)), label
+                # Igra's check time against the independent experiment's: the specification's ±δ verdict
+                assert abs(j.check_independent - j.check_igra) <= independent.delta(j.check_igra), label
+                within += independent.delta(j.check_igra)
+            assert j.slack_ngspice is not None and abs(j.slack_ngspice - j.slack_igra) <= within, label
 
 
 def _scene(spec, libraries, name):

@@ -167,5 +167,6 @@ def test_a_capacitance_off_by_two(merged, kit, jobs, tmp_path, fault_report):
     found = iv.verify(path, kit, 0, jobs, tmp_path, picks={"capacitance": [(g, "", ())]})
     bad = {f.table: f for f in found if not f.consistent}
     assert set(bad) == {"rise_capacitance", "rise_capacitance_range low", "rise_capacitance_range high"}
-    assert bad["rise_capacitance"].library == pytest.approx(2 * bad["rise_capacitance"].independent, rel=0.1)
+    assert bad["rise_capacitance"].library == pytest.approx(2 * bad["rise_capacitance"].independent,
+                                                         rel=iv.CAP_TOLERANCE)
     _record(fault_report, "D rise_capacitance doubled", bad["rise_capacitance"])
