@@ -257,6 +257,11 @@ def _signoff(args) -> int:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
     print(text)
+    return signoff_status(results)
+
+
+def signoff_status(results: list[verdict.DesignSignoff]) -> int:
+    """igra signoff's exit status: 1 if any gate of any design fails (each printed), else 0."""
     failed = [g for r in results for g in r.gates if not g.passed]
     for g in failed:
         print(f"FAIL  {g.design}: {g.what}: " + "; ".join(g.failures), file=sys.stderr)

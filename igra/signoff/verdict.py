@@ -140,6 +140,11 @@ def slack_failures(spec: Spec, design: Design, timing: sta.Timing) -> list[str]:
     return out
 
 
+def limit_failures(timing: sta.Timing) -> list[str]:
+    """Every limit OpenSTA reports violated (max slew, max capacitance, min pulse width), at every scene."""
+    return [f"{scene}: {v}" for scene, vs in timing.limits.items() for v in vs]
+
+
 def timing_gates(spec: Spec, design: Design, igra: sta.Timing, instances: dict) -> list[Gate]:
     return [Gate(design.name, "OpenSTA prints no warning", tuple(igra.warnings)),
             Gate(design.name, "every driver of a net annotated by the SPEF",
@@ -147,8 +152,7 @@ def timing_gates(spec: Spec, design: Design, igra: sta.Timing, instances: dict) 
             Gate(design.name, "OpenSTA holds the spec's constraints and scenes",
                  tuple(sdc_differences(spec, design, igra.held, igra.ports, "OpenSTA")
                        + corner_differences(spec, igra.script.read_text(), "OpenSTA"))),
-            Gate(design.name, "limits met (max slew, max capacitance, min pulse width)",
-                 tuple(f"{scene}: {v}" for scene, vs in igra.limits.items() for v in vs)),
+            Gate(design.name, "limits met (max slew, max capacitance, min pulse width)", tuple(limit_failures(igra))),
             Gate(design.name, "checks the spec requires are met", tuple(slack_failures(spec, design, igra)))]
 
 
