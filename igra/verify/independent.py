@@ -57,6 +57,7 @@ HALVINGS = 5              # bisection steps for the independent threshold
 OUTWARD = 6               # doubling steps outward when the threshold lies beyond ±δ
 WORST_TOLERANCE = bound("independent.worst_of_conditions").value   # a group without `when` against the largest
 STA_CAP_TOLERANCE = bound("independent.sta_capacitance").value   # OpenSTA's pin capacitance against the text
+FLOOR = bound("delay_floor").value                       # ps: a time is compared relative to at least this
 SEED = 20261216
 
 START = 300e-12           # s: power-up before the first edge
@@ -842,7 +843,7 @@ def worst_of_conditionals(lib: Library) -> list[Finding]:
             if not peers:
                 continue
             worst = np.max([p.values for p in peers], axis=0)
-            gap = np.abs(table.values - worst) / np.maximum(np.abs(worst), 1.0)
+            gap = np.abs(table.values - worst) / np.maximum(np.abs(worst), FLOOR)
             k = np.unravel_index(int(np.argmax(gap)), gap.shape)
             at = tuple(table.index[i][j] for i, j in enumerate(k))
             ok = bool(gap[k] <= WORST_TOLERANCE)
