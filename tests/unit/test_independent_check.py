@@ -147,8 +147,9 @@ def test_an_edge_crosses_the_input_threshold_when_asked():
     w = Waveform((10.0, 20.0), (0.0, 0.5, 1.0), ((0.0, 5.0, 10.0), (0.0, 10.0, 20.0)))
     h = Header(VDD, 25.0, 1e-12, 1e-15, {"rise": 0.5, "fall": 0.5}, {}, {}, {}, 1.0, {"rise": w, "fall": w})
     points = h.edge(True, 15.0, 100e-12)
-    assert np.interp(0.5 * VDD, [v for _, v in points], [t for t, _ in points]) == pytest.approx(100e-12)
-    assert points[-1][0] - points[0][0] == pytest.approx(15e-12)
+    ps = [(t * 1e12, v) for t, v in points]     # in ps: approx's absolute default would pass any 1 ps
+    assert np.interp(0.5 * VDD, [v for _, v in ps], [t for t, _ in ps]) == pytest.approx(100.0)
+    assert ps[-1][0] - ps[0][0] == pytest.approx(15.0)
 
 
 # --- gates -----------------------------------------------------------------------------------------
