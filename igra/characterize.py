@@ -123,6 +123,12 @@ def pair_events(events: list[Event]) -> list[list[Event]]:
     return pairs
 
 
+def worst_of(tables: list) -> np.ndarray:
+    """The worst of several conditions' tables (the `when` classes of a default arc, the side assignments
+    a check covers): the largest value at every point."""
+    return np.max(np.array(tables, dtype=float), axis=0)
+
+
 class Characterizer:
     def __init__(self, opts: Options, kit: Kit | None = None):
         self.opts = opts
@@ -213,7 +219,7 @@ class Characterizer:
                 for name, checks in arc.probes:
                     grid = self.check_grid(res, arc, name)
                     found = [answers[plans[(res.name, chk, grid)]] for chk in checks]
-                    values = np.max([np.array(a) for a, _ in found], axis=0)
+                    values = worst_of([a for a, _ in found])
                     if len(grid) == 1:
                         values = values[:, 0]
                     tables.append(Table(name, self.check_template(arc).name, grid, values))
@@ -267,8 +273,8 @@ class Characterizer:
                 tables, counts = [], {}
                 for name, events in arc.probes:
                     which = 0 if name.startswith("cell_") else 1
-                    values = np.array([[max(measured[(res.name, e)][(s, c)][which] for e in events)
-                                        for c in loads] for s in slews])
+                    values = worst_of([[[measured[(res.name, e)][(s, c)][which] for c in loads] for s in slews]
+                                       for e in events])
                     tables.append(Table(name, self.template.name, (slews, loads), values))
                     counts[name] = len(events) * len(slews) * len(loads)
                 res.tables[arc.key()] = tables

@@ -10,10 +10,11 @@ the library's driver waveform; an output port carries the spec's load.
 
 What sensitises the path comes from the cells' functions as Igra recognises them from their transistors
 (never from a library): every side assignment of every stage that passes the stage's edge in the path's
-direction is simulated, and the latest arrival kept for a setup path, the earliest for a hold path. The
-launching register is loaded with the value the path switches away from one clock cycle before the
-launching edge (its data pins driven directly; a register in a loop with its own path is run with one
-and with two cycles before, and the run in which every pin starts where the path says is kept).
+direction is simulated, and the latest arrival kept for a setup path, the earliest for a hold path; a
+run that ends in an error fails the path, named by its side levels. The launching register is loaded
+with the value the path switches away from one clock cycle before the launching edge (its data pins
+driven directly; a register in a loop with its own path is run with one and with two cycles before,
+and the run in which every pin starts where the path says is kept).
 
 Every pin's arrival is taken from the crossing of the library's delay threshold and compared with
 OpenSTA's: the time since the section's first pin (the port where the clock or the data enters) within
@@ -652,7 +653,8 @@ def check_task(p: Plan, instances: dict, lib: independent.Library, kit: Kit,
 # --- the whole judgement ---------------------------------------------------------------------------------
 @dataclass
 class Simulated:
-    """A path's transistor-level arrivals: of the sensitisation that is latest (setup) or earliest (hold)."""
+    """A path's transistor-level arrivals: of the sensitisation that is latest (setup) or earliest (hold);
+    none where a run ended in an error (`errors` names each)."""
 
     plan: Plan
     arrivals: dict                   # (section, pin, rising) → OpenSTA-style time
@@ -673,21 +675,30 @@ def simulate(path: TimedPath, instances: dict, wires: dict[str, spef.Net], scene
              for text, names in decks]
     values = run_tasks(setup, tasks, jobs, f"path judge {scene.name} {path.delay}")
     c = scene.conventions
-    found = []
-    for (choice, extra), (text, _), v in zip(choices, decks, values):
-        a = None if "error" in v else arrivals(p, v, scene.scale, c.vdd)
-        if a is not None:
-            found.append((a, v, describe(choice, extra), text))
-    errors = sorted({v["error"] for v in values if "error" in v})
-    if not found:
-        return Simulated(p, {}, None, "", len(tasks), 0, decks[0][0], errors or
+    runs = [(describe(choice, extra), text, v) for (choice, extra), (text, _), v in zip(choices, decks, values)]
+    best, valid, errors = sensitised(p, runs, scene.scale, c.vdd)
+    if best is None:
+        return Simulated(p, {}, None, "", len(tasks), valid, decks[0][0], errors or
                          ["no sensitisation switched every pin of the path as OpenSTA's path says"])
-    last = p.section("arrival")[-1]
-    key = lambda f: f[0][(last.section, last.name, last.rising)]
-    a, v, words, text = (max if path.delay == "max" else min)(found, key=key)
+    a, v, words, text = best
     to_lib = lambda t: None if t is None else t / scene.scale / c.slew_derate
     slews = (to_lib(v["ta"]), to_lib(v["tr"])) if v.get("ta") is not None and v.get("tr") is not None else None
-    return Simulated(p, a, slews, words, len(tasks), len(found), text, errors)
+    return Simulated(p, a, slews, words, len(tasks), valid, text, errors)
+
+
+def sensitised(p: Plan, runs: list[tuple[str, str, dict]], scale: float, vdd: float) -> tuple[tuple | None, int, list[str]]:
+    """Of the runs (sensitisation in words, deck, values): the one whose data arrives latest (a setup
+    path) or earliest (a hold path) as (arrivals, values, words, deck), how many switched the whole path,
+    and every run that ended in an error, named by its sensitisation. A run in error leaves none chosen:
+    the path fails rather than be judged on the sensitisations that ran."""
+    errors = [f"the run with {words} failed: {v['error']}" for words, _, v in runs if "error" in v]
+    found = [(a, v, words, text) for words, text, v in runs
+             if "error" not in v and (a := arrivals(p, v, scale, vdd)) is not None]
+    if errors or not found:
+        return None, len(found), errors
+    last = p.section("arrival")[-1]
+    key = lambda f: f[0][(last.section, last.name, last.rising)]
+    return (max if p.path.delay == "max" else min)(found, key=key), len(found), errors
 
 
 def judge(check: str, path: TimedPath, kit_path: TimedPath | None, sim: Simulated, instances: dict,
