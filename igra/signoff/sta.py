@@ -155,8 +155,8 @@ def unannotated_drivers(report: str) -> list[str]:
 
 
 def violations(report: str) -> list[str]:
-    """The rows of report_check_types -violators that are violated."""
-    return [l.strip() for l in report.splitlines() if "(VIOLATED)" in l]
+    """The rows of report_check_types that are violated, each once."""
+    return list(dict.fromkeys(l.strip() for l in report.splitlines() if "(VIOLATED)" in l))
 
 
 def run(top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: Path,

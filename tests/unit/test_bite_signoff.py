@@ -259,13 +259,13 @@ def _library(folder: Path, name: str, high: float, low: float) -> Path:
     return path
 
 
-def _limits(folder: Path, design, widths: dict[str, tuple[float, float]]) -> sta.Timing:
+def _limits(folder: Path, design, widths: dict[str, tuple[float, float]], spec=SPEC) -> sta.Timing:
     """The tiny design timed by the sign-off script at the scenes named in `widths`, each with its own
     library of these (high, low) pulse widths, constrained by the spec's SDC of `design`."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tiny.v").write_text(TINY)
     (folder / "tiny.spef").write_text(TINY_SPEF)
-    sdc = signoff_spec.sdc_file(SPEC, replace(design, name="tiny", top="tiny", verilog=folder / "tiny.v"), folder)
+    sdc = signoff_spec.sdc_file(spec, replace(design, name="tiny", top="tiny", verilog=folder / "tiny.v"), folder)
     scenes = [sta.SceneLibraries(s.name, s.rc_corner, (_library(folder, s.name, *widths[s.name]),))
               for s in SPEC.scenes if s.name in widths]
     return sta.run("tiny", folder / "tiny.v", folder / "tiny.spef", scenes, sdc, folder / "sta")
@@ -283,15 +283,20 @@ LIMITS = {
                  ["clk", "d", "r/CLK", "r/D"]),
     "high pulse": (lambda s: replace(DESIGN, period=2 * (PULSE - s * LIMIT_STEP)), (PULSE, EASY), ["r/CLK (high)"]),
     "low pulse": (lambda s: replace(DESIGN, period=2 * (PULSE - s * LIMIT_STEP)), (EASY, PULSE), ["r/CLK (low)"]),
+    "max capacitance": (lambda s: replace(DESIGN, output_load=SPEC.max_capacitance + s * LIMIT_STEP), (EASY, EASY),
+                        ["r/QN"]),
 }
+# QN's transition at the spec's max capacitance is past the spec's max slew: the capacitance is planted alone
+SLEW_FREE = replace(SPEC, max_transition=10 * SPEC.max_transition)
 
 
 @pytest.mark.parametrize("kind", LIMITS)
 def test_a_limit_just_past_as_opensta_reports_it_fails_and_just_inside_passes(kind, tmp_path):
     design, widths, pins = LIMITS[kind]
-    inside = _limits(tmp_path / "inside", design(-1), {SCENE: widths})
+    spec = SLEW_FREE if kind == "max capacitance" else SPEC
+    inside = _limits(tmp_path / "inside", design(-1), {SCENE: widths}, spec)
     assert inside.limits == {SCENE: []} and limit_failures(inside) == []
-    past = _limits(tmp_path / "past", design(+1), {SCENE: widths})
+    past = _limits(tmp_path / "past", design(+1), {SCENE: widths}, spec)
     assert _pins(limit_failures(past)) == pins
     assert all(row.startswith(f"{SCENE}: ") and row.endswith("(VIOLATED)") for row in limit_failures(past))
 

@@ -42,7 +42,9 @@ def test_there_are_planted_bugs_and_each_names_its_tests():
     assert len(ALL) >= 1
     for path in ALL:
         m = read_mutation(path)
-        assert all(t.startswith("tests/") and "::" in t for t in m.tests), (m.name, m.tests)
+        # a node id is one word: a parameter id with a space would be split into two
+        assert all(t.startswith("tests/") and "::" in t and t.count("[") == t.count("]") for t in m.tests), \
+            (m.name, m.tests)
 
 
 def test_the_named_tests_pass_on_the_unpatched_copy(unpatched):
