@@ -9,7 +9,7 @@ COMB   := INVx1,BUFx2,NAND2xp5,NOR2xp33,AND2x2,OR2x2,XOR2xp5,XNOR2xp5,AOI21xp5,O
 SAMPLE := samples/asap7_R_TT
 MERGED := $(SAMPLE)/igra_asap7_R_TT.lib
 
-.PHONY: demo test samples corners verification flow signoff unmet reports bench clean
+.PHONY: demo test samples corners verification flow signoff unmet sanity reports bench clean
 
 $(BIN)/igra: pyproject.toml
 	python3 -m venv $(VENV)
@@ -38,6 +38,7 @@ sample-%: $(BIN)/igra
 	  --missed-elsewhere $(filter-out reports/asap7_R_$*.md,$(foreach c,TT FF SS,reports/asap7_R_$(c).md))
 	$(BIN)/igra merge $$(ls samples/asap7_R_$*/*.lib | grep -v /igra_asap7_R_) \
 	  --out samples/asap7_R_$*/igra_asap7_R_$*.lib
+	$(BIN)/igra sanity samples/asap7_R_$*/*.lib --jobs $(JOBS)
 
 # delay tables of the eight cells in the L and SL flavours at every corner (one run, cache shared);
 # the L_TT and SL_TT samples are copied out of work/corners; reports/corners.md sets every corner and
@@ -72,6 +73,12 @@ signoff: $(BIN)/igra
 # cell lists (tests/unit/test_unmet.py fails when the committed file differs from it)
 unmet: $(BIN)/igra
 	$(BIN)/igra unmet --out reports/unmet.md
+
+# every committed sample library checked as a library validator checks it (igra/liberty/sanity.py), beside the
+# kit's shipped libraries that hold the same cells, in figures only: reports/sanity.md (tests/unit/test_sanity.py
+# fails when the committed file differs from it); exit 1 on a finding in a sample
+sanity: $(BIN)/igra
+	$(BIN)/igra sanity $(sort $(wildcard samples/*/*.lib)) --kit --jobs $(JOBS) --report reports/sanity.md
 
 reports: $(BIN)/igra
 	$(BIN)/igra compare-arcs --cells $(SEQ8) --markdown reports/arc-differences.md > /dev/null

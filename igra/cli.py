@@ -299,6 +299,32 @@ def _verify(args) -> int:
     return 1 if bad else 0
 
 
+def _sanity(args) -> int:
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from .kit import REPO
+    from .liberty import sanity
+    from .verify.independent import corner_of
+    ours, found = [Path(p) for p in args.libraries], []
+    for path in ours if args.kit else []:
+        try:
+            kit = Kit.from_env(*corner_of(path))
+        except ValueError as exc:
+            print(f"igra: error: {exc}", file=sys.stderr)
+            return 2
+        found += [shipped_liberty(kit, cell) for cell in shipped.cell_names(path)]
+    theirs = [lib for lib in dict.fromkeys(found) if lib is not None]
+    with ProcessPoolExecutor(args.jobs, mp_context=get_context("spawn")) as pool:
+        checked = list(pool.map(sanity.check_library, ours + theirs))
+    shown = lambda p: str(p.absolute().relative_to(REPO)) if p.absolute().is_relative_to(REPO) else str(p)
+    text = sanity.render(checked[:len(ours)], checked[len(ours):], shown)
+    if args.report:
+        Path(args.report).write_text(text)
+    print(text)
+    return 1 if any(c.findings for c in checked[:len(ours)]) else 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="igra", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -372,6 +398,16 @@ def parser() -> argparse.ArgumentParser:
                                      "samples and reports and the kit's cell lists (reports/unmet.md)")
     u.add_argument("--out", help="write it here (default: print it)")
     u.set_defaults(func=lambda args: unmet.main(["--out", args.out] if args.out else []))
+
+    s = sub.add_parser("sanity", help="library sanity as a library validator checks it: tables monotonic in load "
+                                      "and transition, no negative transition, no empty or constant table, grids "
+                                      "as their templates'; exit 1 on a finding")
+    s.add_argument("libraries", nargs="+", metavar="LIB")
+    s.add_argument("--kit", action="store_true", help="also the kit's shipped libraries that hold the same cells "
+                                                      "at the same flavour and corner, in figures only")
+    s.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="libraries read at once")
+    s.add_argument("--report", help="write the Markdown report here (e.g. reports/sanity.md)")
+    s.set_defaults(func=_sanity)
 
     m = sub.add_parser("merge", help="join per-cell Liberty files written by Igra into one library")
     m.add_argument("libs", metavar="LIB", nargs="+", help="per-cell Liberty files")

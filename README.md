@@ -109,6 +109,9 @@ make signoff          # counter and pipeline through ORFS and OpenSTA at TT/FF/S
                       # of the signed-off paths, the wire experiment; reports/signoff.md
 make unmet            # reports/unmet.md: every cell, flavour, corner and table kind of the kit (spec/target.toml)
                       # that no written library holds, every model left out with its figure, every unmet figure
+make sanity           # reports/sanity.md: every sample library checked as a library validator checks it (tables
+                      # monotonic in load and transition, no negative transition, no empty or constant table,
+                      # grids as their templates'), the kit's libraries of the same cells beside it in figures
 make reports          # reports/arc-differences.md, reports/arc-match-seq-R.md
 make flow             # the merged R_TT sample through OpenSTA (pipeline, SDF) and Yosys (counter)
 make bench            # cache rerun, model loading, parallel efficiency (reports/parallel.md), a trial's solve
