@@ -236,11 +236,11 @@ def derate_wanted(spec: Spec, key: tuple[str, str, str, str]) -> float:
 def sdc_differences(spec: Spec, design: Design, held: HeldSdc, ports: dict[str, str], who: str) -> list[str]:
     """Every way an SDC as `who` holds it differs from the spec, one line each (empty: as specified).
     `ports`: the design's ports → direction ("input" / "output"), as OpenSTA lists them."""
-    out = []
+    out = []       # values shown to ten digits: a difference just past the resolution shows in its message
 
     def same(what: str, found: float | None, want: float) -> None:
         if found is None or abs(found - want) > RESOLUTION:
-            out.append(f"{who}: {what} is {'missing' if found is None else f'{found:g}'}, the spec says {want:g}")
+            out.append(f"{who}: {what} is {'missing' if found is None else f'{found:.10g}'}, the spec says {want:.10g}")
 
     if held.design != design.top:
         out.append(f"{who}: current_design is {held.design or 'missing'}, the spec says {design.top}")
@@ -267,7 +267,7 @@ def sdc_differences(spec: Spec, design: Design, held: HeldSdc, ports: dict[str, 
     for d in held.derates:
         want = next((w for k in d.sets if abs(d.factor - (w := derate_wanted(spec, k))) > RESOLUTION), None)
         if want is not None:
-            out.append(f"{who}: {d.line} derates by {d.factor:g}, the spec says {want:g}")
+            out.append(f"{who}: {d.line} derates by {d.factor:.10g}, the spec says {want:.10g}")
     everywhere = {k for d in held.derates if not d.on for k in d.sets}
     unset: dict[tuple[str, str], list[str]] = {}     # (type, early/late) → clock/data rise/fall left at 1
     for key in itertools.product(*_DERATE_FLAGS):
@@ -275,6 +275,6 @@ def sdc_differences(spec: Spec, design: Design, held: HeldSdc, ports: dict[str, 
             unset.setdefault(key[:2], []).append(" ".join(key[2:]))
     for (kind, early_late), which in unset.items():
         want = derate_wanted(spec, (kind, early_late, "", ""))
-        out.append(f"{who}: {early_late} derate of {kind} ({', '.join(which)}) is missing, the spec says {want:g}")
+        out.append(f"{who}: {early_late} derate of {kind} ({', '.join(which)}) is missing, the spec says {want:.10g}")
     out += [f"{who}: a {line.split()[0]} the spec does not describe: {line}" for line in held.other]
     return out

@@ -82,14 +82,14 @@ def test_every_value_of_every_port_just_past_the_resolution_is_the_one_named(fie
     assert _differences(_with(held, field, key, want + sign * INSIDE * RESOLUTION)) == []
     found = _differences(_with(held, field, key, want + sign * PAST * RESOLUTION))
     assert len(found) == 1 and found[0].startswith(f"tool: {what} is ") \
-        and found[0].endswith(f", the spec says {want:g}"), found
+        and found[0].endswith(f", the spec says {want:.10g}"), found
 
 
 @pytest.mark.parametrize("field, key, what", VALUES, ids=[w for _, _, w in VALUES])
 def test_every_value_of_every_port_left_out_is_the_one_named(field, key, what):
     held = _held()
     want = _value(held, field, key)
-    assert _differences(_with(held, field, key, None)) == [f"tool: {what} is missing, the spec says {want:g}"]
+    assert _differences(_with(held, field, key, None)) == [f"tool: {what} is missing, the spec says {want:.10g}"]
 
 
 # a constraint on a port the spec gives none of that kind: (field, port, its command, how it is named)
@@ -136,7 +136,7 @@ def test_one_derate_kind_of_all_just_past_the_resolution_is_the_one_named(index,
     past_factor = float(f"{want + sign * PAST * RESOLUTION:.9f}")
     past = _derate(kind, past_factor)
     assert _derating(lines[:index] + [past] + lines[index + 1:]) == \
-        [f"tool: {past} derates by {past_factor:g}, the spec says {want:g}"]
+        [f"tool: {past} derates by {past_factor:.10g}, the spec says {want:.10g}"]
 
 
 @pytest.mark.parametrize("index", range(len(DERATE_KINDS)), ids=["-".join(k) for k in DERATE_KINDS])
@@ -148,7 +148,7 @@ def test_one_derate_kind_of_all_left_out_is_named_where_the_spec_derates_it(inde
         assert found == []
     else:
         assert found == [f"tool: {kind[1]} derate of {kind[0]} ({kind[2]} {kind[3]}) is missing, the spec says "
-                         f"{_factor(DERATING, kind):g}"]
+                         f"{_factor(DERATING, kind):.10g}"]
 
 
 @pytest.mark.parametrize("early_late", ["early", "late"])
@@ -159,7 +159,7 @@ def test_a_spec_factor_just_past_the_resolution_from_one_must_be_held(early_late
     past = replace(SPEC, **{f"derate_{early_late}": 1 + sign * PAST * RESOLUTION})
     every = ", ".join(f"{p} {e}" for p, e in itertools.product(("clock", "data"), ("rise", "fall")))
     assert _differences(_held(), past) == [
-        f"tool: {early_late} derate of {kind} ({every}) is missing, the spec says {1 + sign * PAST * RESOLUTION:g}"
+        f"tool: {early_late} derate of {kind} ({every}) is missing, the spec says {1 + sign * PAST * RESOLUTION:.10g}"
         for kind in ("cell_delay", "net_delay")]
 
 

@@ -109,7 +109,7 @@ def test_a_port_without_its_constraint_differs():
     d = SPEC.designs["counter"]
     held = _held(d, PORTS)
     found = sdc_differences(SPEC, d, replace(held, load={"count[0]": d.output_load}), PORTS, "OpenSTA")
-    assert found == [f"OpenSTA: load of count[1] is missing, the spec says {d.output_load:g}"]
+    assert found == [f"OpenSTA: load of count[1] is missing, the spec says {d.output_load:.10g}"]
 
 
 def _written(d, spec=SPEC, ports=PORTS) -> str:
@@ -173,7 +173,7 @@ def test_each_derate_form_just_past_the_resolution_differs_just_inside_it_does_n
     inside = form.format(f=f"{1 + sign * 0.5 * RESOLUTION:.6f}")
     assert _differences(inside + "\n") == []
     past = form.format(f=f"{1 + sign * 2 * RESOLUTION:.6f}")
-    assert _differences(past + "\n") == [f"ORFS: {past} derates by {1 + sign * 2 * RESOLUTION:g}, the spec says 1"]
+    assert _differences(past + "\n") == [f"ORFS: {past} derates by {1 + sign * 2 * RESOLUTION:.10g}, the spec says 1"]
 
 
 def test_one_derate_among_several_wrong_is_the_one_named():
@@ -183,7 +183,7 @@ def test_one_derate_among_several_wrong_is_the_one_named():
     wrong = lines[2].replace("1.0000", f"{1 + 2 * RESOLUTION:.4f}")
     assert _differences("\n".join(lines) + "\n") == []
     assert _differences("\n".join(lines[:2] + [wrong] + lines[3:]) + "\n") == \
-        [f"ORFS: {wrong} derates by {1 + 2 * RESOLUTION:g}, the spec says 1"]
+        [f"ORFS: {wrong} derates by {1 + 2 * RESOLUTION:.10g}, the spec says 1"]
 
 
 DERATING = replace(SPEC, derate_early=0.95, derate_late=1.05)
@@ -218,7 +218,7 @@ def test_a_derating_specs_factor_just_past_the_resolution_differs_just_inside_it
     assert _differences(f"set_timing_derate -early {0.95 + sign * 0.5 * RESOLUTION:.6f}\n" + late, DERATING) == []
     past = f"set_timing_derate -early {0.95 + sign * 2 * RESOLUTION:.6f}"
     assert _differences(past + "\n" + late, DERATING) == \
-        [f"ORFS: {past} derates by {0.95 + sign * 2 * RESOLUTION:g}, the spec says 0.95"]
+        [f"ORFS: {past} derates by {0.95 + sign * 2 * RESOLUTION:.10g}, the spec says 0.95"]
 
 
 # Commands the spec does not describe, as write_sdc prints them (continued lines as it breaks them), and
