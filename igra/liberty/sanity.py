@@ -16,9 +16,10 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Group
 
+from ..bounds import bound
 from ..report import table_head, table_line
 from . import shipped
-from .conventions import Template
+from .conventions import Template, _scale
 from .text import CELL, group_end, read
 
 LOAD = "total_output_net_capacitance"
@@ -29,6 +30,7 @@ TABLES = DELAYS + TRANSITIONS + ("rise_constraint", "fall_constraint")
 LATER_STAGE_SENSES = ("positive_unate", "non_unate")          # an odd number of inverting stages cannot give these
 CLOCKED_OR_ASYNCHRONOUS = ("rising_edge", "falling_edge", "preset", "clear")
 POWER_GROUPS = re.compile(r"^\s*(internal_power|leakage_power)\s*\(", re.M)   # not checked: cut before parsing
+NOISE = bound("sanity.noise").value      # ps: the largest fall a flat-in-slew exception explains
 AXIS_NAMES = {LOAD: "load", SLEW: "slew", "constrained_pin_transition": "constrained transition",
               "related_pin_transition": "related transition"}
 
@@ -52,11 +54,11 @@ EXCEPTIONS = {
         "slew", "the transition of an arc that reaches the output through further stages (positive_unate or "
                 "non_unate, or a rising_edge, falling_edge, preset or clear arc) is set by the last stage, which the "
                 "input's transition reaches only through the earlier ones: flat in the input's transition, it "
-                "falls by no more than the measurement's noise"),
+                "falls by no more than the measurement's noise (the specification's sanity.noise bound)"),
     "step input": (
         "slew", "a transition may fall as the input transition grows where the input's transition is no longer "
                 "than the output's: in this step-input regime the output's edge is set by the stage and its load, "
-                "flat in the input's transition, and falls by no more than the measurement's noise"),
+                "flat in the input's transition, and falls by no more than the measurement's noise (the specification's sanity.noise bound)"),
     "drive-scaled loads": (
         "grid", "the load index is the template's times one factor and every other index is the template's: the "
                 "kit scales each cell's load points to its drive strength, and Igra measures each arc on the grid "
@@ -162,10 +164,13 @@ def _steps(values: np.ndarray, axis: int, grid: tuple, names: tuple[str, ...]):
     return out
 
 
-def _slew_excuse(table: str, arc: Arc, value: float, slew: float) -> str:
-    """The exception kind that explains a fall along the input transition ('' for none)."""
+def _slew_excuse(table: str, arc: Arc, value: float, slew: float, fall: float, noise: float) -> str:
+    """The exception kind that explains a fall along the input transition ('' for none). A transition flat
+    in the input's transition falls by no more than `noise` (the specification's sanity.noise bound)."""
     if table in DELAYS:
         return "early switching" if value < slew else ""
+    if fall > noise:
+        return ""
     if arc.timing_sense in LATER_STAGE_SENSES or arc.timing_type in CLOCKED_OR_ASYNCHRONOUS:
         return "later stage"
     return "step input" if slew <= value else ""
@@ -199,8 +204,8 @@ def _grid(arc: Arc, table: str, own: tuple, template: Template) -> list[Finding]
                     "drive-scaled loads" if scaled else "")]
 
 
-def check_table(arc: Arc, table: str, group: Group, known: dict[str, Template]) -> list[Finding]:
-    """Every check on one table of one arc."""
+def check_table(arc: Arc, table: str, group: Group, known: dict[str, Template], noise: float = NOISE) -> list[Finding]:
+    """Every check on one table of one arc (`noise` in the library's time unit)."""
     def finding(what: str, where: str) -> Finding:
         return Finding(arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.when, table, what, where)
 
@@ -236,11 +241,11 @@ def check_table(arc: Arc, table: str, group: Group, known: dict[str, Template]) 
         out += _grouped(arc, table, "load", _steps(values, template.variables.index(LOAD), grid, names), lambda s: "")
     if SLEW in template.variables:
         out += _grouped(arc, table, "slew", _steps(values, template.variables.index(SLEW), grid, names),
-                        lambda s: _slew_excuse(table, arc, s[2], s[3]))
+                        lambda s: _slew_excuse(table, arc, s[2], s[3], s[0], noise))
     return out
 
 
-def check_cell(cell: Group, known: dict[str, Template]) -> tuple[int, list[Finding]]:
+def check_cell(cell: Group, known: dict[str, Template], noise: float = NOISE) -> tuple[int, list[Finding]]:
     """(tables checked, findings and exceptions) of one cell group."""
     tables, out = 0, []
     for pin in cell.get_groups("pin"):
@@ -251,7 +256,7 @@ def check_cell(cell: Group, known: dict[str, Template]) -> tuple[int, list[Findi
             for group in timing.groups:
                 if group.group_name in TABLES:
                     tables += 1
-                    out += check_table(arc, group.group_name, group, known)
+                    out += check_table(arc, group.group_name, group, known, noise)
     return tables, out
 
 
@@ -268,12 +273,15 @@ def _timing_only(raw: str) -> str:
 def check_library(path: Path) -> Checked:
     """Every cell of a Liberty file, each cut out and parsed on its own."""
     path, raw = Path(path), read(Path(path))
-    known = templates(shipped.header(path))
+    header = shipped.header(path)
+    known = templates(header)
+    time_unit = next(_text(a.value) for a in header.attributes if a.name == "time_unit")
+    noise = NOISE * _scale("1ps", "s") / _scale(time_unit, "s")
     cells, tables, out = 0, 0, []
     for m in CELL.finditer(raw):
         cut = _timing_only(raw[m.start():group_end(raw, m.start())])
         cell = shipped._parse("library (cut) {\n" + cut + "\n}\n", path).get_groups("cell")[0]
-        n, found = check_cell(cell, known)
+        n, found = check_cell(cell, known, noise)
         cells, tables, out = cells + 1, tables + n, out + found
     return Checked(path, cells, tables, tuple(out))
 

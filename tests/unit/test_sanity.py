@@ -107,6 +107,20 @@ def test_each_exception_kind_explains_its_case_and_a_finding_stays_one(tmp_path,
     assert results(planted(tmp_path, old, new)) == [expected]
 
 
+@pytest.mark.parametrize("margin, excused", [(-0.01, True), (0.0, True), (0.01, False)],
+                         ids=["just-inside", "at", "just-past"])
+@pytest.mark.parametrize("kind, old, new, arc, table, where, before", [
+    ("later stage", '"15, 27, 71"', '"{v:g}, 27, 71"', CLK_Q, "rise_transition", "slew 40 → 160 at load 1", 14.5),
+    ("step input", '"12, 22, 61"', '"12, 22, {v:g}"', A_Y, "fall_transition", "slew 10 → 40 at load 16", 60.0),
+], ids=["later-stage", "step-input"])
+def test_a_transition_flat_in_slew_falls_by_the_noise_bound_at_most(tmp_path, margin, excused, kind, old, new, arc,
+                                                                    table, where, before):
+    fall = sanity.NOISE + margin
+    v = before - fall
+    assert results(planted(tmp_path, old, new.format(v=v))) == [
+        Finding(*arc, table, "slew", f"{where}: {before:g} → {v:g}", kind if excused else "", pytest.approx(fall))]
+
+
 def test_falls_of_one_table_are_grouped_per_exception_kind_with_the_largest_named(tmp_path):
     path = planted(tmp_path, '"13, 23, 62", "31, 35, 67"', '"13, 23, 60", "7, 10, 67"')   # A->Y rise_transition
     assert results(path) == [

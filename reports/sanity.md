@@ -19,8 +19,8 @@ Exception kinds: a step against a check that one of these explains is counted an
 | kind | check | reason |
 |---|---|---|
 | early switching | slew | a delay may fall as the input transition grows where the delay is shorter than the input's transition: the stage switches at its own threshold, not at the input's 50 % point, and a slower input moves its 50 % crossing later than the output's (most at light loads) |
-| later stage | slew | the transition of an arc that reaches the output through further stages (positive_unate or non_unate, or a rising_edge, falling_edge, preset or clear arc) is set by the last stage, which the input's transition reaches only through the earlier ones: flat in the input's transition, it falls by no more than the measurement's noise |
-| step input | slew | a transition may fall as the input transition grows where the input's transition is no longer than the output's: in this step-input regime the output's edge is set by the stage and its load, flat in the input's transition, and falls by no more than the measurement's noise |
+| later stage | slew | the transition of an arc that reaches the output through further stages (positive_unate or non_unate, or a rising_edge, falling_edge, preset or clear arc) is set by the last stage, which the input's transition reaches only through the earlier ones: flat in the input's transition, it falls by no more than the measurement's noise (the specification's sanity.noise bound) |
+| step input | slew | a transition may fall as the input transition grows where the input's transition is no longer than the output's: in this step-input regime the output's edge is set by the stage and its load, flat in the input's transition, and falls by no more than the measurement's noise (the specification's sanity.noise bound) |
 | drive-scaled loads | grid | the load index is the template's times one factor and every other index is the template's: the kit scales each cell's load points to its drive strength, and Igra measures each arc on the grid of the kit's table of that arc so that the two compare point by point |
 
 ## Igra's libraries
@@ -198,11 +198,11 @@ none
 | asap7sc7p5t_OA_RVT_FF_nldm_211120.lib.gz | 34 | 9176 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz | 34 | 9176 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz | 34 | 9176 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 33 | 872 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 33 | 872 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 33 | 872 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 872 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 33 | 872 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 33 | 872 | 0 | 13 | 0 | 0 | 0 | 0 | 0 |
+| asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 33 | 872 | 0 | 9 | 0 | 0 | 0 | 0 | 0 |
+| asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 33 | 872 | 0 | 10 | 0 | 0 | 0 | 0 | 0 |
+| asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 872 | 0 | 8 | 0 | 0 | 0 | 0 | 0 |
+| asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 33 | 872 | 0 | 16 | 0 | 0 | 0 | 0 | 0 |
 | asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz | 56 | 932 | 0 | 8 | 0 | 0 | 0 | 0 | 0 |
 | asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz | 56 | 876 | 0 | 6 | 0 | 0 | 0 | 0 | 0 |
 | asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz | 56 | 876 | 0 | 8 | 0 | 0 | 0 | 0 | 0 |
@@ -220,11 +220,11 @@ Exceptions (tables of each kind; after ≤, the largest fall it explains, in the
 | asap7sc7p5t_OA_RVT_FF_nldm_211120.lib.gz | 68 (≤ 5.97) | 2525 (≤ 0.293) | 1968 (≤ 0.126) | 6832 |
 | asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz | 0 | 2588 (≤ 0.223) | 1998 (≤ 0.253) | 6832 |
 | asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz | 4 (≤ 1.69) | 2566 (≤ 0.266) | 1993 (≤ 0.167) | 6832 |
-| asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 2 (≤ 0.337) | 104 (≤ 2.46) | 0 | 152 |
-| asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 0 | 105 (≤ 1.78) | 0 | 152 |
-| asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 0 | 111 (≤ 3.64) | 0 | 152 |
-| asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 0 | 109 (≤ 2.58) | 0 | 152 |
-| asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 13 (≤ 2.59) | 93 (≤ 2.2) | 0 | 152 |
+| asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 2 (≤ 0.337) | 104 (≤ 0.956) | 0 | 152 |
+| asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 0 | 105 (≤ 0.993) | 0 | 152 |
+| asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 0 | 111 (≤ 0.988) | 0 | 152 |
+| asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 0 | 109 (≤ 0.887) | 0 | 152 |
+| asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 13 (≤ 2.59) | 93 (≤ 0.994) | 0 | 152 |
 | asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz | 25 (≤ 6.22) | 242 (≤ 0.489) | 213 (≤ 0.371) | 652 |
 | asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz | 1 (≤ 0.0919) | 214 (≤ 0.63) | 223 (≤ 0.5) | 568 |
 | asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz | 5 (≤ 1.18) | 212 (≤ 0.583) | 221 (≤ 0.39) | 568 |
