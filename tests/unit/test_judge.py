@@ -64,10 +64,11 @@ y O
 def test_a_spef_is_read_in_ohms_and_farads_with_opensta_names():
     nets = spef.read(SPEF)
     n1 = nets["n1"]
-    assert n1.total == pytest.approx(3e-15)
+    farads = lambda x: pytest.approx(x, rel=1e-9, abs=0)      # approx's absolute default (1e-12) passes any fF
+    assert n1.total == farads(3e-15)
     assert n1.pins == (("u[0]$x/Y", "I", "O"), ("u2/A", "I", "I"), ("y", "P", "O"))
-    assert n1.capacitors == (("u[0]$x/Y", None, pytest.approx(1e-15)), ("n1:5", None, pytest.approx(1.5e-15)),
-                             ("n1:5", "n2:2", pytest.approx(0.5e-15)))
+    assert n1.capacitors == (("u[0]$x/Y", None, farads(1e-15)), ("n1:5", None, farads(1.5e-15)),
+                             ("n1:5", "n2:2", farads(0.5e-15)))
     assert n1.resistors == (("u[0]$x/Y", "n1:5", 40.0), ("n1:5", "u2/A", 60.0), ("n1:5", "y", 10.0))
     assert n1.nodes == ["u[0]$x/Y", "u2/A", "y", "n1:5"]
     assert nets["n2"].resistors == ()
