@@ -46,6 +46,7 @@ igra corners DIR... --out MD                                        # corners an
 igra signoff [--designs counter,pipeline] [--report MD] [--jobs N]  # ORFS through layout, then OpenSTA at every scene
 igra verify LIB... [--points N] [--only TEXT] [--report MD]         # every kind of entry against an independent experiment
 igra unmet [--out MD]                                               # what is not met or not built (reports/unmet.md)
+igra sanity LIB... [--kit] [--report MD]                            # library sanity, as a library validator checks it
 ```
 `verify` checks a written library the way a second engineer would, with an experiment of its own for
 each kind of entry (igra/verify/independent.py): it plans its input sequences on the cell as the
@@ -151,5 +152,9 @@ spec/                    the specification: bounds.toml (every bound Igra holds,
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
 tests/cases/             test inputs Igra's project wrote (altered netlists: tests/cases/make_faults.py)
+tests/cases/mutations/   planted code bugs: patches to igra/ (min for max, rise for fall, index_1 for
+                         index_2, a bound's comparison inverted...), each naming the tests that must
+                         catch it; tests/unit/test_mutations.py applies each to a copy of the
+                         repository (tests/planted.py), runs them there and prints the table
 tests/fixtures/          files from elsewhere, with origin and licence
 ```
