@@ -138,7 +138,8 @@ igra/measure/            .meas kinds; delay, capacitance and constraint measurem
 igra/characterize.py     cells → tables
 igra/gate.py             the accuracy gate: tables → what the written library may hold (and what it leaves out)
 igra/report.py           a characterisation run's report (errors against the kit, left-out models, per cell)
-igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison
+igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison,
+                         library sanity (sanity.py)
 igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
 igra/corners.py          corners and flavours from written libraries: errors against the kit, ratios
 igra/bounds.py, unmet.py the specification's bounds, read once; the list of what is not met or not built
