@@ -52,6 +52,7 @@ RESOLUTION = bound("constraint_criterion.resolution").value * 1e-12   # s: the s
 SPAN = 600e-12          # s: |τ| searched up to this; τ = SPAN is the relaxed run
 FIRST_STEP = 10e-12     # s: first step outward while bracketing, with no neighbour to start from
 NEAR_STEP = 1e-12       # s: the same, starting from a neighbouring grid point's answer
+MAX_TRIALS = int(bound("search.max_trials").value)   # runs of one search before it fails loudly
 
 
 @dataclass(frozen=True)
@@ -371,7 +372,8 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
     pair straddling it by just under half the resolution: when it is right, the pair closes the search. An
     estimate that misses twice in a row, one that falls outside the bracket, or one after two runs that
     did not halve the bracket gives way to bisection; with no bracket yet the search steps outward by
-    `step`, doubling. So the bracket keeps shrinking and the search always ends."""
+    `step`, doubling. So the bracket keeps shrinking and the search always ends; one that has not closed
+    in MAX_TRIALS runs fails loudly."""
     trials: list[Trial] = [run.trial(sim, guess, relaxed)]
 
     def estimate() -> float | None:
@@ -426,6 +428,9 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
                                      "bracketed", SPAN)
             tau = min(lo.tau + step, SPAN)
             step *= 2
+        if len(trials) >= MAX_TRIALS:
+            run.fail_loudly(sim, f"the search did not close in {MAX_TRIALS} runs (the specification's "
+                                 "search.max_trials bound)", tau)
         trials.append(run.trial(sim, tau, relaxed))
 
 

@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 
 import pytest
 
+from igra.bounds import bound
+from igra.measure import constraint
 from igra.measure.constraint import BOUND, FINAL, FIRST_STEP, NEAR_STEP, RESOLUTION, SPAN, Trial, search
 
 PS = 1e-12
@@ -86,3 +88,19 @@ def test_only_a_pulse_has_a_narrowest_width():
     for kind in ("setup", "hold"):
         run = CheckRun(None, Scenario(None, (), None, "Q", 0, 1, kind), 20.0, 20.0, None, 1.0, "", ())
         assert run.full_swing == -math.inf
+
+
+@pytest.mark.parametrize("spare, closes", [(0, True), (-1, False)], ids=["just-inside", "just-past"])
+def test_a_search_closes_in_max_trials_runs_and_not_one_fewer(monkeypatch, spare, closes):
+    """The count is the specification's search.max_trials; here it is set to what one search needs."""
+    assert constraint.MAX_TRIALS == bound("search.max_trials").value
+    needed = Fake(7.77 * PS, "step")
+    answer = search(None, needed, None, -30 * PS, FIRST_STEP)
+    monkeypatch.setattr(constraint, "MAX_TRIALS", len(needed.trials) + spare)
+    run = Fake(7.77 * PS, "step")
+    if closes:
+        assert search(None, run, None, -30 * PS, FIRST_STEP) == answer
+    else:
+        with pytest.raises(Unbracketed, match="did not close in"):
+            search(None, run, None, -30 * PS, FIRST_STEP)
+    assert len(run.trials) == len(needed.trials) + spare
