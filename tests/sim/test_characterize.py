@@ -11,6 +11,7 @@ import pytest
 
 from igra import gate, report
 from igra.bounds import bound
+from igra.liberty import sanity
 from igra.measure.delay import delay_task
 from igra.stimulus import walk
 from igra.verify import sta_read_liberty
@@ -56,6 +57,13 @@ def test_clock_to_q_uses_the_x2_grid_where_the_kit_does(library):
 def test_opensta_reads_every_library_without_warning(library):
     _, _, paths, _, _ = library
     assert sta_read_liberty(*paths) == []
+
+
+def test_the_ci_library_passes_library_sanity(merged):
+    """The CI sample, merged, checked as every committed sample is (make sanity): no finding."""
+    checked = sanity.check_library(merged)
+    assert checked.cells == 16 and checked.tables > 100
+    assert [f.line() for f in checked.findings] == []
 
 
 def test_off_grid_points_agree_with_opensta_interpolation(library):
