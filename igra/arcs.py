@@ -26,7 +26,7 @@ from dataclasses import dataclass
 from enum import Enum
 
 from .boolean import Function
-from .recognize.behaviour import Behaviour, Combinational, Sequential
+from .recognize.behaviour import Behaviour, Combinational
 from .recognize.fsm import Machine
 from .recognize.switch import X
 

@@ -10,7 +10,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-SPEC = Path(__file__).resolve().parents[1] / "spec" / "bounds.toml"
+from . import repository
+
+SPEC = repository.SPEC / "bounds.toml"
 COMPARISONS = {"<=": operator.le, "<": operator.lt, ">=": operator.ge, ">": operator.gt}
 
 

@@ -16,9 +16,9 @@ import numpy as np
 from . import netlist
 from .arcs import Event, Role
 from .decks import Bench
-from .kit import LIBERTY_FAMILIES, Kit, KitError, unknown_cell_message
-from .liberty import compare, shipped
-from .liberty.cell import arc_label, build_cell
+from .kit import Kit
+from .liberty import compare
+from .liberty.cell import build_cell
 from .liberty.conventions import Conventions, read_conventions
 from .liberty.model import Table
 from .liberty.writer import write_library
@@ -79,34 +79,6 @@ def read_netlist(path: Path, subckt: str) -> netlist.Netlist:
     return netlist.read_cell(path, subckt)
 
 
-def locate(kit: Kit, cell: str) -> tuple[Path, str]:
-    """(netlist file, subcircuit name) of a cell given by its short or full name."""
-    subckt = kit.subckt_name(cell)
-    path = kit.netlist_for(subckt)
-    _, blocks = netlist.index(path)
-    if subckt not in blocks:
-        suffix = f"_ASAP7_75t_{kit.flavour}"
-        known = [c.replace(suffix, "") for c in blocks if c.endswith(suffix)]
-        raise KitError(unknown_cell_message(cell, known))
-    return path, subckt
-
-
-def shipped_liberty(kit: Kit, subckt: str) -> Path | None:
-    """The shipped Liberty that holds this cell (kit-extra's reference, of the same flavour and corner, for
-    cells not in release 28)."""
-    for family in LIBERTY_FAMILIES:
-        try:
-            path = kit.shipped_liberty(family)
-        except KitError:
-            continue
-        if subckt in shipped.cell_names(path):
-            return path
-    for path in kit.extra_liberty():
-        if subckt in shipped.cell_names(path):
-            return path
-    return None
-
-
 def pair_events(events: list[Event]) -> list[list[Event]]:
     """Group an arc family's events two by two, a rising with a falling output where possible."""
     rising = [e for e in events if e.output_rising]
@@ -159,7 +131,7 @@ class Characterizer:
         if self.opts.netlist_file is not None:
             path, subckt = Path(self.opts.netlist_file), self.kit.subckt_name(cell)
         else:
-            path, subckt = locate(self.kit, cell)
+            path, subckt = self.kit.locate(cell)
         return recognise(read_netlist(path, subckt), subckt, self.kit.model_card), path
 
     def grid(self, res: CellResult, arc) -> tuple[tuple[float, ...], ...]:
@@ -333,7 +305,7 @@ class Characterizer:
         stage = start
         for cell in self.opts.cells:
             rec, path = self.recognise(cell)
-            results.append(CellResult(cell, rec, shipped=shipped_liberty(self.kit, rec.cell),
+            results.append(CellResult(cell, rec, shipped=self.kit.library_holding(rec.cell),
                                       bench=self.bench(rec, path),
                                       netlist_kind="plain" if path.suffix.lower() == ".cdl" else "extracted"))
         self.stages["recognise"] = time.monotonic() - stage

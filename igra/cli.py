@@ -11,11 +11,11 @@ from pathlib import Path
 from . import corners, gate, netlist, report, unmet
 from .bounds import bound
 from .cache import Cache, CacheError
-from .characterize import Characterizer, Options, shipped_liberty
+from .characterize import Characterizer, Options
 from .confirm import both_asserted_levels, confirm
 from .discover import RecognitionError, discovery_json, recognise
 from .explain import explain, histogram_png
-from .kit import CORNERS, FLAVOURS, Kit, KitError
+from .kit import CORNERS, FLAVOURS, Kit, KitError, short_name
 from .liberty import compare, merge, shipped
 from .liberty.cell import build_cell
 from .liberty.shipped import LibertyReadError
@@ -23,7 +23,8 @@ from .simulate import HEAVY
 from .liberty.writer import write_library
 from .signoff import orfs, verdict
 from .signoff import spec as signoff_spec
-from .verify import ToolError, flow, offgrid, pathcheck
+from .opensta import ToolError
+from .verify import acceptance, pathcheck
 from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
 from .pool import EXECUTORS
@@ -135,7 +136,7 @@ def _both_asserted_evidence(ch, rec, path, name: str) -> list[str]:
 def _compare_arcs(args) -> int:
     ch = Characterizer(Options(cells=[], flavour=args.flavour, corner="TT", work=Path(args.work)))
     cells = args.cells.split(",") if args.cells else [
-        c.replace(f"_ASAP7_75t_{ch.kit.flavour}", "") for c in shipped.cell_names(ch.kit.shipped_liberty("SEQ"))]
+        short_name(c) for c in shipped.cell_names(ch.kit.shipped_liberty("SEQ"))]
     lines, mismatched = [], 0
     for name in cells:
         try:
@@ -144,7 +145,7 @@ def _compare_arcs(args) -> int:
             lines.append(f"## {name}\n\nnot recognised: {exc}\n")
             mismatched += 1
             continue
-        lib = shipped_liberty(ch.kit, rec.cell)
+        lib = ch.kit.library_holding(rec.cell)
         group = shipped.find_cell(lib, rec.cell) if lib else None
         if group is None:
             lines.append(f"## {name}\n\nno shipped Liberty holds {rec.cell}\n")
@@ -205,7 +206,7 @@ def _merge(args) -> int:
 def _flow(args) -> int:
     lib, out = Path(args.lib), Path(args.out)
     try:
-        passed, lines = flow.verdict(flow.sta_pipeline(lib, out), flow.yosys_map(lib, out))
+        passed, lines = acceptance.verdict(acceptance.sta_pipeline(lib, out), acceptance.yosys_map(lib, out))
     except ToolError as exc:
         print(f"igra: error: {exc}", file=sys.stderr)
         return 2
@@ -292,7 +293,7 @@ def _verify(args) -> int:
         for f in findings:
             print(("ok    " if f.consistent else "FAIL  ") + str(f))
     if args.report:
-        Path(args.report).write_text(independent.report(results, "igra verify " + " ".join(args.argv)))
+        Path(args.report).write_text(independent.markdown(results, "igra verify " + " ".join(args.argv)))
     bad = sum(not f.consistent for fs in results.values() for f in fs)
     total = sum(len(fs) for fs in results.values())
     print(f"{total - bad} of {total} entries consistent with their independent experiment", file=sys.stderr)
@@ -303,7 +304,7 @@ def _sanity(args) -> int:
     from concurrent.futures import ProcessPoolExecutor
     from multiprocessing import get_context
 
-    from .kit import REPO
+    from .repository import REPO
     from .liberty import sanity
     from .verify.independent import corner_of
     ours, found = [Path(p) for p in args.libraries], []
@@ -313,7 +314,7 @@ def _sanity(args) -> int:
         except ValueError as exc:
             print(f"igra: error: {exc}", file=sys.stderr)
             return 2
-        found += [shipped_liberty(kit, cell) for cell in shipped.cell_names(path)]
+        found += [kit.library_holding(cell) for cell in shipped.cell_names(path)]
     theirs = [lib for lib in dict.fromkeys(found) if lib is not None]
     with ProcessPoolExecutor(args.jobs, mp_context=get_context("spawn")) as pool:
         checked = list(pool.map(sanity.check_library, ours + theirs))

@@ -14,8 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterize import locate, shipped_liberty
-from .kit import Kit
+from .kit import Kit, in_flavour as cell_in_flavour
 from .liberty import compare, shipped
 from .report import CHECK_FLOOR
 
@@ -63,7 +62,7 @@ def errors(tables: dict[Key, np.ndarray], flavour: str, corner: str) -> dict[str
     """Per kind, the median relative error of each table against the kit's shipped twin (extracted
     netlists only: a cell characterised from a plain netlist is not comparable)."""
     kit = Kit.from_env(flavour, corner)
-    plain = {c for c in {k[0] for k in tables} if locate(kit, c)[0].suffix.lower() == ".cdl"}
+    plain = {c for c in {k[0] for k in tables} if kit.locate(c)[0].suffix.lower() == ".cdl"}
     shipped_twins = kit_tables(tables, flavour, corner)
     out: dict[str, list[float]] = {}
     for key, ours in tables.items():
@@ -83,8 +82,8 @@ def ratio(ours: np.ndarray, base: np.ndarray, floor: float) -> float | None:
 
 
 def in_flavour(key: Key, flavour: str) -> Key:
-    """The same table of the same cell in another flavour (the cell name ends in _ASAP7_75t_<flavour>)."""
-    return (re.sub(r"_ASAP7_75t_\w+$", f"_ASAP7_75t_{flavour}", key[0]), key[1], key[2])
+    """The same table of the same cell in another flavour."""
+    return (cell_in_flavour(key[0], flavour), key[1], key[2])
 
 
 def ratios(tables: dict[Key, np.ndarray], base: dict[Key, np.ndarray], base_flavour: str) -> dict[str, list[float]]:
@@ -106,7 +105,7 @@ def kit_tables(keys, flavour: str, corner: str) -> dict[Key, np.ndarray]:
     out = {}
     for key in keys:
         twin = in_flavour(key, flavour)
-        lib = shipped_liberty(kit, twin[0])
+        lib = kit.library_holding(twin[0])
         t = compare.shipped_table(lib, *twin) if lib else None
         if t is not None:
             out[twin] = t

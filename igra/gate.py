@@ -21,6 +21,7 @@ import numpy as np
 
 from . import report
 from .bounds import BOUNDS, Bound, bound
+from .kit import short_name
 from .liberty import merge
 from .verify import independent as iv
 from .verify import offgrid
@@ -185,16 +186,15 @@ def outliers(rows: list[dict]) -> list[Outlier]:
 def picks(lib: iv.Library, cell: str, kind: str, points: int, seed: int = SEED) -> dict[str, list]:
     """`points` grid points (a fixed seed) of one cell's tables of one kind, as `iv.verify` takes them."""
     rng = random.Random(f"{seed}:{cell}:{kind}")
-    short = lambda g: g.cell.split("_ASAP7")[0]
     if kind in ("rise_capacitance", "fall_capacitance"):
-        groups = [g for g in lib.groups if short(g) == cell and g.timing_type == "capacitance" and kind in g.tables]
+        groups = [g for g in lib.groups if short_name(g.cell) == cell and g.timing_type == "capacitance" and kind in g.tables]
         return {"capacitance": [(g, "", ()) for g in groups[:points]]}
     if kind in report.DELAY_KINDS:
         d = "rise" if "rise" in kind else "fall"
-        tables = [(g, g.tables[kind]) for g in lib.groups if short(g) == cell and g.check is None and kind in g.tables]
+        tables = [(g, g.tables[kind]) for g in lib.groups if short_name(g.cell) == cell and g.check is None and kind in g.tables]
         chosen = [rng.choice(tables) for _ in range(points)] if tables else []
         return {kind: [(g, d, tuple(rng.choice(i) for i in t.index)) for g, t in chosen]}
-    tables = [(g, name) for g in lib.groups if short(g) == cell and g.timing_type == kind for name in g.tables]
+    tables = [(g, name) for g in lib.groups if short_name(g.cell) == cell and g.timing_type == kind for name in g.tables]
     chosen = [rng.choice(tables) for _ in range(points)] if tables else []
     return {kind: [(g, name, tuple(rng.randrange(len(i)) for i in g.tables[name].index)) for g, name in chosen]}
 
@@ -211,7 +211,7 @@ def _verdicts(path: Path, kit, found: list[Outlier], points: int, jobs: int, wor
     findings = iv.verify(path, kit, points, jobs, work, picks=chosen)
     out = {}
     for o in found:
-        mine = [f for f in findings if f.group.cell.split("_ASAP7")[0] == o.cell and
+        mine = [f for f in findings if short_name(f.group.cell) == o.cell and
                 (f.group.timing_type == o.kind or f.table == o.kind)]
         out[(o.cell, o.kind)] = (sum(f.consistent for f in mine), len(mine))
     return out
@@ -298,7 +298,7 @@ def written_misses(paths: list[Path], misses: list[Miss]) -> list[str]:
     for path in paths:
         lib = iv.Library.read(path)
         for g in lib.groups:
-            cell = g.cell.split("_ASAP7")[0]
+            cell = short_name(g.cell)
             out += [f"{path.name}: {g.label} ({m.model}, {m.measured}, {m.bound.name})" for m in misses
                     if m.covers(cell, g.pin, g.related, g.timing_type, g.when)]
     return out

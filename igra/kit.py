@@ -1,7 +1,8 @@
-"""The ASAP7 kit on this machine: where its netlists, model cards and shipped Liberty files are.
+"""The ASAP7 kit on this machine: where its netlists, model cards and shipped Liberty files are, which
+netlist and which shipped library holds a cell, and how the kit names its cells.
 
-Everything path-like about the kit lives here, so the rest of Igra speaks of flavours (R, L, SL),
-corners (TT, FF, SS) and cell names only.
+Everything about the kit lives here, so the rest of Igra speaks of flavours (R, L, SL), corners
+(TT, FF, SS) and cell names only.
 """
 from __future__ import annotations
 
@@ -12,6 +13,10 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import netlist
+from .liberty import shipped
+from .repository import KIT_EXTRA
+
 FLAVOURS = ("R", "L", "SL")
 CORNERS = ("TT", "FF", "SS")
 VT_NAME = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
@@ -19,9 +24,6 @@ NETLIST_KINDS = ("extracted", "plain")
 
 # Shipped Liberty families; a cell is compared with the one that holds it.
 LIBERTY_FAMILIES = ("SEQ", "INVBUF", "SIMPLE", "AO", "OA")
-
-REPO = Path(__file__).resolve().parent.parent
-
 
 class KitError(RuntimeError):
     """The kit, or something asked of it, is not there; the message says what and where."""
@@ -42,7 +44,7 @@ def _kit_extra() -> Path:
     elsewhere. A set variable that names no folder is an error."""
     value = os.environ.get("IGRA_KIT_EXTRA")
     if not value:
-        return REPO / "tests" / "fixtures" / "kit-extra"
+        return KIT_EXTRA
     if not Path(value).is_dir():
         raise KitError(f"$IGRA_KIT_EXTRA={value} is not a folder: it should hold the kit-extra netlists "
                        f"(ASYNC_DFFHx1); unset it to use the repository's tests/fixtures/kit-extra")
@@ -51,6 +53,19 @@ def _kit_extra() -> Path:
 
 def cell_suffix(flavour: str) -> str:
     return f"_ASAP7_75t_{flavour}"
+
+
+CELL_NAME = r"\w+_ASAP7_75t_\w+"     # a kit cell's full name, as a regular expression
+
+
+def short_name(cell: str) -> str:
+    """A cell's name without the kit's suffix ("DFFHQNx1_ASAP7_75t_R" → "DFFHQNx1")."""
+    return cell.split("_ASAP7_75t_")[0]
+
+
+def in_flavour(cell: str, flavour: str) -> str:
+    """The same cell's full name in another flavour."""
+    return short_name(cell) + cell_suffix(flavour)
 
 
 @dataclass(frozen=True)
@@ -109,6 +124,25 @@ class Kit:
             raise KitError(f"no shipped {family} Liberty for {self.flavour}/{self.corner} in {folder}")
         return found[-1]
 
+    def libraries(self) -> tuple[Path, ...]:
+        """The shipped NLDM libraries of this flavour and corner, one per family."""
+        return tuple(self.shipped_liberty(f) for f in LIBERTY_FAMILIES)
+
+    def library_holding(self, subckt: str) -> Path | None:
+        """The shipped Liberty that holds this cell (kit-extra's reference, of the same flavour and corner,
+        for cells not in release 28)."""
+        for family in LIBERTY_FAMILIES:
+            try:
+                path = self.shipped_liberty(family)
+            except KitError:
+                continue
+            if subckt in shipped.cell_names(path):
+                return path
+        for path in self.extra_liberty():
+            if subckt in shipped.cell_names(path):
+                return path
+        return None
+
     def extra_liberty(self) -> list[Path]:
         """The kit-extra's reference Liberty files of this flavour and corner (VT name and corner in the
         file name), so that a cell is compared only with a reference of its own flavour and corner."""
@@ -134,6 +168,17 @@ class Kit:
 
     def subckt_name(self, cell: str) -> str:
         return cell if cell.endswith(cell_suffix(self.flavour)) else cell + cell_suffix(self.flavour)
+
+    def locate(self, cell: str) -> tuple[Path, str]:
+        """(netlist file, subcircuit name) of a cell given by its short or full name."""
+        subckt = self.subckt_name(cell)
+        path = self.netlist_for(subckt)
+        _, blocks = netlist.index(path)
+        if subckt not in blocks:
+            suffix = cell_suffix(self.flavour)
+            known = [c.replace(suffix, "") for c in blocks if c.endswith(suffix)]
+            raise KitError(unknown_cell_message(cell, known))
+        return path, subckt
 
     @staticmethod
     def _exists(path: Path) -> Path:

@@ -8,7 +8,6 @@ netlist (no parasitics; ASYNC_DFFHx1, whose extracted netlist does not exist) is
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
 import numpy as np

@@ -20,13 +20,14 @@ from pathlib import Path
 from liberty.types import Group
 
 from . import gate
-from .bounds import BOUNDS, BoundsError, bound
-from .kit import REPO, Kit, KitError, cell_suffix
+from .bounds import BoundsError, bound
+from .kit import Kit, KitError, cell_suffix, short_name
+from .repository import REPO, SPEC
 from .liberty import shipped
 from .liberty.text import LibertyReadError
 from .report import table_head, table_line
 
-TARGET = REPO / "spec" / "target.toml"
+TARGET = SPEC / "target.toml"
 MADE_BY = {"R": "make samples", "L": "make corners", "SL": "make corners"}   # writes each flavour's reports
 UNMET = "`igra unmet`"
 SIGNOFF = "`make signoff` → reports/signoff.md"
@@ -113,7 +114,7 @@ def built(folder: Path, flavour: str, kinds: dict[str, Kind]) -> dict[str, froze
 def _named(lib: Path, cell: str) -> str:
     """The name of a cell in a kit Liberty file, whatever its flavour suffix."""
     for name in shipped.cell_names(lib):
-        if name.split("_ASAP7_75t_")[0] == cell:
+        if short_name(name) == cell:
             return name
     raise UnmetError(f"the kit's model {lib} holds no cell {cell}")
 
@@ -255,7 +256,7 @@ def verification(text: str, report: str = VERIFICATION) -> list[Row]:
     for corner, body in sections:
         for m in re.finditer(r"^- (.+?): library (\S+), independent (\S+): (.+)$", body, re.M):
             cell, entry = m[1].split(" ", 1)
-            rows.append(Row(f"{cell.split('_ASAP7')[0]} {entry}, {corner.replace('_', ' ')}: inconsistent with its independent "
+            rows.append(Row(f"{short_name(cell)} {entry}, {corner.replace('_', ' ')}: inconsistent with its independent "
                             "experiment", f"library {m[2]}, independent {m[3]}",
                             f"value + δ passes, value − δ fails; {delta}", "independent.delta_floor",
                             f"`make verification` → {report}", m[4]))

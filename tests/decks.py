@@ -70,24 +70,25 @@ def characteriser_decks(cell: str) -> dict[str, str]:
 def independent_decks(cell: str) -> dict[str, str]:
     from igra.kit import Kit
     from igra.verify import independent as iv
+    from igra.verify.independent import plan as iv_plan, run as iv_run, tasks as iv_tasks
 
     lib = iv.Library.read(SAMPLE / f"{cell}.lib")
     kit = Kit.from_env("R", "TT")
-    b, c = iv.bench(lib, kit, lib.groups[0].cell), lib.cells[lib.groups[0].cell]
-    picks = iv.sample(lib, 1)
+    b, c = iv_tasks.bench(lib, kit, lib.groups[0].cell), lib.cells[lib.groups[0].cell]
+    picks = iv_run.sample(lib, 1)
     out = {}
     for kind, ps in sorted(picks.items()):
         g, t, at = ps[0]
         if kind == "capacitance" and "capacitance" not in out:
-            task = iv.CapacitanceTask(b, c, g.pin, 10.0)
-            plan = next(p for state in iv._states(c) if (p := iv._plan(c, {q: 0 for q in c.inputs}, state)))
+            task = iv_tasks.CapacitanceTask(b, c, g.pin, 10.0)
+            plan = next(p for state in iv_plan._states(c) if (p := iv_plan._plan(c, {q: 0 for q in c.inputs}, state)))
             out["capacitance"] = b.deck(task.run(plan, 0, "every input low"))
         elif g.check is not None and "check" not in out:
-            task = iv.CheckTask(b, g, t, at, tuple(iv.check_probes(c, g, t)))
+            task = iv_tasks.CheckTask(b, g, t, at, tuple(iv_plan.check_probes(c, g, t)))
             out["check"] = b.deck(task.run(task.probes[0], task.value))
         elif g.check is None and kind != "capacitance" and "delay" not in out:
-            events = iv.delay_events(c, g, t == "rise")
-            task = iv.DelayTask(b, g, at[0], at[1], tuple(events), iv.settling(lib, g.cell, at[1]))
+            events = iv_plan.delay_events(c, g, t == "rise")
+            task = iv_tasks.DelayTask(b, g, at[0], at[1], tuple(events), iv_tasks.settling(lib, g.cell, at[1]))
             out["delay"] = b.deck(task.run(events[0]))
     return out
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from ..measure.meas import Measure
+from .meas import Measure
 from ..waveform import Edge, InputShape
 
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "decks"), undefined=jinja2.StrictUndefined,

@@ -1,4 +1,4 @@
-{# One macro per kind of .meas line (see igra.measure.meas); each prints one number named m.name. #}
+{# One macro per kind of .meas line (see igra.decks.meas); each prints one number named m.name. #}
 {% macro edge(rising) %}{{ 'RISE' if rising else 'FALL' }}=1{% endmacro %}
 {% macro at(value) %}{{ '%.6g' % value }}{% endmacro %}
 

@@ -24,7 +24,7 @@ THRESHOLD_ATTRIBUTES = (
 STRING_UNITS = ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit")
 
 
-def _scale(unit: str, base: str) -> float:
+def unit_scale(unit: str, base: str) -> float:
     """Seconds per '1ps', farads per 'ff' and so on."""
     text = unit.strip('"').lower()
     digits = len(text) - len(text.lstrip("0123456789."))
@@ -103,12 +103,12 @@ class Conventions:
 
     @property
     def time_scale(self) -> float:
-        return _scale(self.time_unit, "s")
+        return unit_scale(self.time_unit, "s")
 
     @property
     def cap_scale(self) -> float:
         number, unit = self.capacitive_load_unit
-        return float(number) * _scale(unit, "f")
+        return float(number) * unit_scale(unit, "f")
 
     @property
     def vdd(self) -> float:

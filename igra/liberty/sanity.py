@@ -19,7 +19,7 @@ from liberty.types import Group
 from ..bounds import bound
 from ..report import table_head, table_line
 from . import shipped
-from .conventions import Template, _scale
+from .conventions import Template, unit_scale
 from .text import CELL, group_end, read
 
 LOAD = "total_output_net_capacitance"
@@ -276,7 +276,7 @@ def check_library(path: Path) -> Checked:
     header = shipped.header(path)
     known = templates(header)
     time_unit = next(_text(a.value) for a in header.attributes if a.name == "time_unit")
-    noise = NOISE * _scale("1ps", "s") / _scale(time_unit, "s")
+    noise = NOISE * unit_scale("1ps", "s") / unit_scale(time_unit, "s")
     cells, tables, out = 0, 0, []
     for m in CELL.finditer(raw):
         cut = _timing_only(raw[m.start():group_end(raw, m.start())])

@@ -14,7 +14,7 @@ from ..decks import Bench, Transient, render
 from ..stimulus import Pace, Walk, schedule
 from .delay import DeckTask
 from .followed import checks_for
-from .meas import Charge
+from ..decks.meas import Charge
 
 SETTLE = 20e-12   # s after an edge ends during which its charge is still counted
 

@@ -42,7 +42,7 @@ from ..stimulus import Pace, PlanError, Step, Walk
 from ..waveform import Edge
 from . import settled
 from .followed import FOLLOWED
-from .meas import Delay, Extreme, Level
+from ..decks.meas import Delay, Extreme, Level
 from .settled import REST
 from ..bounds import bound
 

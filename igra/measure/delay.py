@@ -15,7 +15,7 @@ from ..decks import Bench, Transient, render
 from ..simulate import LevelCheck, Simulator
 from ..stimulus import Pace, Walk, schedule
 from .followed import FOLLOWED, checks_for
-from .meas import Delay, Level, Transition
+from ..decks.meas import Delay, Level, Transition
 from ..bounds import bound
 
 SETTLED = bound("run.settled").value   # of VDD: an output must be this close to its rail before a measured edge

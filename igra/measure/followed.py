@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from ..simulate import LevelCheck
 from ..stimulus import Timed, Walk
-from .meas import Level
+from ..decks.meas import Level
 from ..bounds import bound
 
 FOLLOWED = bound("run.followed").value   # of VDD: after a step, this close to the level the plan predicts

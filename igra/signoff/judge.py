@@ -26,18 +26,19 @@ from __future__ import annotations
 
 import itertools
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from ..characterize import locate, read_netlist
+from .. import netlist
 from ..decks import template
 from ..discover import Recognised, recognise
 from ..kit import Kit
 from ..liberty.conventions import Conventions
-from ..measure.meas import Delay, Level, Transition
+from ..opensta import TimedPath
+from ..decks.meas import Delay, Level, Transition
 from ..pool import run_tasks
 from ..simulate import Setup, Simulator
 from ..spice import SpiceError
@@ -46,7 +47,6 @@ from ..verify import independent
 from ..waveform import Edge, InputShape
 from . import spef
 from .spec import Design
-from .sta import TimedPath
 from ..bounds import bound
 
 BOUND = bound("timed_path").value     # a pin's arrival against OpenSTA's
@@ -118,8 +118,8 @@ class CellView:
 
 @lru_cache(maxsize=None)
 def cell_view(kit: Kit, cell: str) -> CellView:
-    path, subckt = locate(kit, cell)
-    nl = read_netlist(path, subckt)
+    path, subckt = kit.locate(cell)
+    nl = netlist.read_cell(path, subckt)
     rec: Recognised = recognise(nl, subckt, kit.model_card)
     return CellView(subckt, nl.spice_text(subckt), rec.ports, rec.pins.power, rec.pins.ground, rec.pins.inputs,
                     rec.pins.outputs, rec.behaviour)
@@ -628,10 +628,9 @@ def check_value(path: TimedPath) -> float | None:
     return None if line is None else _contribution(path.check, line.delay)
 
 
-def check_task(p: Plan, instances: dict, lib: independent.Library, kit: Kit,
-               slews: tuple[float, float]) -> independent.CheckTask | None:
+def check_task(p: Plan, instances: dict, library: Path, kit: Kit, slews: tuple[float, float]):
     """The independent experiment of the path's check at the capturing register, at the slews the
-    simulation gives its constrained (data) and related (clock) pins."""
+    simulation gives its constrained (data) and related (clock) pins (None: the path has no such check)."""
     path = p.path
     value = check_value(path)
     ends = p.section("required")
@@ -640,14 +639,8 @@ def check_task(p: Plan, instances: dict, lib: independent.Library, kit: Kit,
     data, clock = p.section("arrival")[-1], ends[-1]
     cell = instances[data.instance][0]
     timing_type = f"{path.check}_{'rising' if clock.rising else 'falling'}"
-    g = independent.entry(lib, cell, data.port, clock.port, timing_type)
     name = "rise_constraint" if data.rising else "fall_constraint"
-    t = g.tables[name]
-    variables = lib.header.templates.get(t.template, ("constrained_pin_transition", "related_pin_transition"))
-    index = tuple((slews[0],) if v == "constrained_pin_transition" else (slews[1],) for v in variables)
-    one = replace(g, tables={name: independent.Table(name, t.template, index, np.array(value).reshape((1,) * len(index)))})
-    b = independent.bench(lib, kit, cell)
-    return independent.CheckTask(b, one, name, (0,) * len(index), tuple(independent.check_probes(lib.cells[cell], one, name)))
+    return independent.check_at(library, kit, cell, data.port, clock.port, timing_type, name, slews, value)
 
 
 # --- the whole judgement ---------------------------------------------------------------------------------
@@ -710,12 +703,12 @@ def judge(check: str, path: TimedPath, kit_path: TimedPath | None, sim: Simulate
     if not sim.arrivals:
         j.failures = list(sim.errors)
         return j
-    task = check_task(sim.plan, instances, independent.Library.read(library), scene.kit, sim.slews) \
+    task = check_task(sim.plan, instances, library, scene.kit, sim.slews) \
         if sim.slews is not None else None
     if task is not None:
         finding = run_tasks(setup, [task], 1, "independent check at the capturing register")[0]
         j.check_line = path.check_step.what
-        step = 2 * independent.delta(finding.library) / 2 ** independent.HALVINGS
+        step = independent.resolution(finding.library)
         j.check_note = (f"at {sim.slews[0]:.1f} / {sim.slews[1]:.1f} ps (data / clock), to {step:.2f} ps; "
                         + ("Igra's value consistent ±δ" if finding.consistent else finding.reason))
         if finding.independent is None or not np.isfinite(finding.independent):

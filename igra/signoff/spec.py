@@ -14,10 +14,10 @@ from pathlib import Path
 
 import jinja2
 
-from ..verify import FLOWS
+from ..repository import FLOWS, SPEC as SPEC_FOLDER
 from ..bounds import bound
 
-SPEC = FLOWS.parent / "spec" / "signoff.toml"
+SPEC = SPEC_FOLDER / "signoff.toml"
 CHECKS = ("setup", "hold")
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("igra.signoff", "templates"),
                                undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,

@@ -10,9 +10,10 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kit import LIBERTY_FAMILIES, Kit
+from ..kit import Kit
 from ..liberty.conventions import read_conventions
 from ..report import CHECK_FLOOR   # a library check time relative to at least this, as in the reports
+from ..opensta import TimedPath
 from ..simulate import Setup
 from . import judge, orfs, spef, sta, wires
 from .spec import CHECKS, Design, Spec, sdc_differences, read_sdc
@@ -55,7 +56,7 @@ class StageRow:
         return self.error is not None and self.error <= STAGE_BOUND
 
 
-def stage_rows(ours: sta.TimedPath, theirs: sta.TimedPath | None) -> list[StageRow]:
+def stage_rows(ours: TimedPath, theirs: TimedPath | None) -> list[StageRow]:
     """Each stage of `ours` beside the same stage (section, pin or line, edge) of `theirs`."""
     twin = {(sec, s.what, s.edge): s for sec, s in theirs.stages} if theirs else {}
     rows = []
@@ -81,8 +82,7 @@ class DesignSignoff:
 
 def kit_libraries(corner: str) -> tuple[Path, ...]:
     """The kit's shipped NLDM libraries of one corner (R flavour), every family."""
-    kit = Kit.from_env("R", corner)
-    return tuple(kit.shipped_liberty(f) for f in LIBERTY_FAMILIES)
+    return Kit.from_env("R", corner).libraries()
 
 
 def scene_libraries(spec: Spec, libraries: dict[str, tuple[Path, ...]]) -> list[sta.SceneLibraries]:
@@ -276,7 +276,7 @@ def _slack_of(t: sta.Timing, key: tuple[str, str]) -> float | None:
     return None if p is None else p.slack
 
 
-def _slack(p: sta.TimedPath | None) -> str:
+def _slack(p: TimedPath | None) -> str:
     return f"{p.slack:.1f}" if p is not None else "no path"
 
 

@@ -16,6 +16,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..opensta import TimedPath
 from ..simulate import Setup
 from . import judge, spef, sta
 from .spec import Design, Spec, WireCase
@@ -27,13 +28,13 @@ SCOPES = {"data": "the data nets of the worst setup and hold paths", "every": "e
 class WireRow:
     case: WireCase
     scope: str                       # a key of SCOPES
-    setup: sta.TimedPath             # the typical case's worst setup path at the setup scene, timed again
-    hold: sta.TimedPath              # the worst hold path at the hold scene, timed again
+    setup: TimedPath             # the typical case's worst setup path at the setup scene, timed again
+    hold: TimedPath              # the worst hold path at the hold scene, timed again
     worst_setup: float               # the design's worst slacks at those scenes
     worst_hold: float
 
 
-def data_nets(path: sta.TimedPath, instances: dict) -> set[str]:
+def data_nets(path: TimedPath, instances: dict) -> set[str]:
     """The nets of a path's data part: from the launching register's output, or the input port that
     launches it, to the endpoint."""
     pins = [p for p in judge.path_pins(path, instances) if p.section == "arrival"]
@@ -142,7 +143,7 @@ def direction(rows: list[WireRow], scope: str = "data") -> list[str]:
     return out
 
 
-def parts(path: sta.TimedPath) -> tuple[float, float | None]:
+def parts(path: TimedPath) -> tuple[float, float | None]:
     """(data arrival, capturing clock arrival at the register) of a timed path."""
     clock = [s for s in path.required if s.is_pin]
     return path.arrival[-1].time, clock[-1].time if clock else None

@@ -15,7 +15,7 @@ import numpy as np
 
 from ..arcs import TimingType
 from ..liberty import compare, shipped
-from ..liberty.conventions import _scale
+from ..liberty.conventions import unit_scale
 from ..bounds import bound
 
 TOLERANCE = bound("fault").value   # relative, per grid point, against Igra's own model of the unaltered netlist
@@ -36,7 +36,7 @@ class Finding:
 def _units(lib) -> tuple[float, float]:
     attr = {a.name: a.value for a in lib.attributes}
     number, unit = attr["capacitive_load_unit"]
-    return _scale(str(attr["time_unit"]), "s"), float(number) * _scale(str(unit), "f")
+    return unit_scale(str(attr["time_unit"]), "s"), float(number) * unit_scale(str(unit), "f")
 
 
 def _family(timing_type: str) -> str:

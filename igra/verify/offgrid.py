@@ -9,6 +9,7 @@ import random
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..kit import short_name
 from . import independent as iv
 
 SEED = 20261216
@@ -60,23 +61,5 @@ def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> 
         lib = iv.Library.read(libs[res.name])
         pool += [(lib, g) for g in lib.groups if g.check is None and g.timing_type != "capacitance"]
     picks = draw(pool, n, seed)
-    tasks, where = [], []
-    for lib, g, slew, load in picks:
-        bench, cell = iv.bench(lib, ch.kit, g.cell), lib.cells[g.cell]
-        for d in ("rise", "fall"):
-            if f"cell_{d}" in g.tables:
-                tasks.append(iv.DelayTask(bench, g, slew, load, tuple(iv.delay_events(cell, g, d == "rise")),
-                                          iv.settling(lib, g.cell, load)))
-                where.append(d)
-    answers = iter(zip(where, ch.run_tasks(tasks, "off-grid check")))
-    points = []
-    for lib, g, slew, load in picks:
-        direct = {}
-        for d in ("rise", "fall"):
-            if f"cell_{d}" in g.tables:
-                _, answer = next(answers)
-                ok = answer and not any(why for *_, why in answer)
-                direct[d] = tuple(max(a[1 + k] for a in answer) if ok else math.nan for k in range(2))
-        sta = iv.sta_delays(lib, g, [(slew, load)])[0]
-        points.append(Point(g.cell.split("_ASAP7")[0], g.related, g.pin, slew, load, direct, sta, g.timing_type, g.when))
-    return points
+    return [Point(short_name(g.cell), g.related, g.pin, slew, load, direct, sta, g.timing_type, g.when)
+            for (_, g, slew, load), (direct, sta) in zip(picks, iv.delays_at(picks, ch.kit, ch.run_tasks))]

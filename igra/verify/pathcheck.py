@@ -19,14 +19,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ..decks import Bench, Transient
-from ..decks import render
+from ..decks import Bench, Transient, render
+from ..kit import CELL_NAME, short_name
+from ..opensta import parse_path, run_sta
 from ..spice import NgSpice
 from ..signoff import spec as signoff_spec
 from ..signoff.spec import Design
-from ..signoff.sta import parse_path
 from ..waveform import Edge
-from . import run_sta
 from ..bounds import bound
 
 
@@ -56,7 +55,7 @@ def read_verilog(path: Path) -> tuple[str, list[str], list[str], list[Instance]]
     inputs = [n for decl in re.findall(r"\binput\s+([^;]+);", text) for n in re.split(r"[\s,]+", decl) if n]
     outputs = [n for decl in re.findall(r"\boutput\s+([^;]+);", text) for n in re.split(r"[\s,]+", decl) if n]
     instances = [Instance(cell, name, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body)))
-                 for cell, name, body in re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+(\w+)\s*\((.*?)\);", text, re.S | re.M)]
+                 for cell, name, body in re.findall(rf"^\s*({CELL_NAME})\s+(\w+)\s*\((.*?)\);", text, re.S | re.M)]
     return module, inputs, outputs, instances
 
 
@@ -74,7 +73,7 @@ def circuit(ch, verilog: Path) -> tuple[Bench, list[str], list[str], str]:
     top, inputs, outputs, instances = read_verilog(verilog)
     subckts, placed, power, ground = {}, [], "VDD", "VSS"
     for inst in instances:
-        rec, path = ch.recognise(inst.cell.replace(f"_ASAP7_75t_{ch.kit.flavour}", ""))
+        rec, path = ch.recognise(short_name(inst.cell))
         if inst.cell not in subckts:
             subckts[inst.cell] = ch.bench(rec, path).subckt
         rails = {rec.pins.power: power, rec.pins.ground: ground}

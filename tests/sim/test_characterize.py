@@ -14,8 +14,8 @@ from igra.bounds import bound
 from igra.liberty import sanity
 from igra.measure.delay import delay_task
 from igra.stimulus import walk
-from igra.verify import sta_read_liberty
-from igra.verify.cell import expression
+from igra.opensta import liberty_complaints
+from igra.verify.independent.cell import expression
 
 
 def test_every_delay_table_on_its_grid_and_near_the_shipped_one(library):
@@ -56,7 +56,7 @@ def test_clock_to_q_uses_the_x2_grid_where_the_kit_does(library):
 
 def test_opensta_reads_every_library_without_warning(library):
     _, _, paths, _, _ = library
-    assert sta_read_liberty(*paths) == []
+    assert liberty_complaints(*paths) == []
 
 
 def test_the_ci_library_passes_library_sanity(merged):
@@ -103,7 +103,7 @@ def test_confirmation_evidence_for_the_asynchronous_flop(library):
 
 
 def test_opensta_checks_setup_and_hold_between_two_flops(library):
-    from igra.verify import two_flop_checks
+    from igra.verify.acceptance import two_flop_checks
     _, results, paths, _, _ = library
     libs = [p for r, p in zip(results, paths) if r.name in ("DFFHQNx1", "INVx1")]
     found = two_flop_checks(*libs)

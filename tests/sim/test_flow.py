@@ -11,9 +11,9 @@ import pytest
 
 from igra.liberty import merge, text
 from igra.signoff import spec as signoff_spec
-from igra.verify import sta_read_liberty
-from igra.verify import flow
-from igra.verify.flow import sta_pipeline, yosys_map
+from igra.opensta import liberty_complaints
+from igra.verify import acceptance
+from igra.verify.acceptance import sta_pipeline, yosys_map
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +36,7 @@ def test_merged_library_reads_cleanly_in_opensta(library, merged):
     names = [m.group(1) for m in text.CELL.finditer(raw)]
     assert names == sorted(f"{r.name}_ASAP7_75t_R" for r in results) and len(names) == len(paths)
     assert len(re.findall(r"^library \(", raw, re.M)) == 1 and "library (igra_ci)" in raw
-    assert sta_read_liberty(merged) == []
+    assert liberty_complaints(merged) == []
 
 
 def test_duplicate_cell_or_other_header_fails_with_a_clear_message(library, tmp_path):
@@ -66,7 +66,7 @@ def test_pipeline_times_writes_and_reads_back_sdf(merged, tmp_path):
     assert "(DELAYFILE" in sdf and "(INSTANCE r3)" in sdf and "(INSTANCE cg)" in sdf
     assert sta.annotated[1] > 50 and sta.sdf_complete
     assert sta.sdf.setup == pytest.approx(t.setup, abs=0.01)
-    assert sta.sdf.hold == pytest.approx(t.hold, abs=flow.SDF_AGREEMENT)
+    assert sta.sdf.hold == pytest.approx(t.hold, abs=acceptance.SDF_AGREEMENT)
     assert sta.sdf.arrivals == pytest.approx(t.arrivals, abs=0.01)
     slow = sta_pipeline(_slower(merged, tmp_path / "slow.lib"), tmp_path / "b")
     assert slow.complaints == []

@@ -13,6 +13,7 @@ from igra.signoff import spec as signoff_spec
 from igra.signoff import judge, orfs, spef, sta, verdict, wires
 from igra.signoff.spec import CHECKS, sdc_differences
 from igra.verify import independent
+from igra.verify.independent import criterion as iv_criterion
 
 
 def test_both_designs_route_without_drc_and_pass_every_gate(signoff):
@@ -104,8 +105,8 @@ def test_the_judge_simulates_the_signed_off_paths_of_both_designs_within_its_bou
             within = judge.BOUND * sum(max(abs(r.igra), judge.FLOOR) for r in [end] + ends[-1:])
             if j.check_line:
                 # Igra's check time against the independent experiment's: the specification's ±δ verdict
-                assert abs(j.check_independent - j.check_igra) <= independent.delta(j.check_igra), label
-                within += independent.delta(j.check_igra)
+                assert abs(j.check_independent - j.check_igra) <= iv_criterion.delta(j.check_igra), label
+                within += iv_criterion.delta(j.check_igra)
             assert j.slack_ngspice is not None and abs(j.slack_ngspice - j.slack_igra) <= within, label
 
 

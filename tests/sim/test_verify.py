@@ -11,6 +11,8 @@ from liberty.parser import parse_liberty
 
 from igra.verify import independent as iv
 
+from igra.verify.independent import criterion as iv_criterion, library as iv_library, report as iv_report, run as iv_run
+
 
 POINTS = 1      # entries checked per kind of entry on the CI library
 SAMPLES = Path(__file__).parents[2] / "samples"
@@ -21,7 +23,7 @@ def verified(merged, library, jobs, tmp_path_factory, notes):
     findings = iv.verify(merged, library[0].kit, POINTS, jobs, tmp_path_factory.mktemp("verify"))
     notes.append("Independent verification of the CI library (igra verify, "
                  f"{POINTS} point per kind of entry):")
-    notes.extend(f"  {k}: {c} of {n} consistent, worst distance {w}" for k, n, c, w in iv.rows(findings))
+    notes.extend(f"  {k}: {c} of {n} consistent, worst distance {w}" for k, n, c, w in iv_report.rows(findings))
     return findings
 
 
@@ -33,7 +35,7 @@ def test_every_sampled_entry_of_the_ci_library_is_consistent(verified):
 def test_every_kind_of_entry_the_library_holds_was_checked(verified, merged):
     checked = {f.kind.split(" (")[0] for f in verified}
     lib = iv.Library.read(merged)
-    for kind in iv.kinds(lib):
+    for kind in iv_run.kinds(lib):
         if kind == "capacitance":
             assert {"rise_capacitance", "fall_capacitance"} <= checked
         elif kind.endswith((" rise", " fall")):
@@ -77,8 +79,8 @@ def _plant(src: Path, dst: Path, edit) -> Path:
 
 def _check(path: Path, kit, jobs, work, cell, pin, related, timing_type, table, point, when=""):
     lib = iv.Library.read(path)
-    g = iv.entry(lib, cell, pin, related, timing_type, when)
-    (finding,) = iv.verify(path, kit, 0, jobs, work, picks={iv.kind_of(g, table): [(g, table, point)]})
+    g = iv_library.entry(lib, cell, pin, related, timing_type, when)
+    (finding,) = iv.verify(path, kit, 0, jobs, work, picks={iv_run.kind_of(g, table): [(g, table, point)]})
     return finding
 
 
@@ -146,7 +148,7 @@ def test_a_group_without_when_given_the_smallest_of_its_conditional_tables(kit, 
         t = _timing(_groups(lib, "SDFHx2", "SE")[1], "CLK", "setup_rising").get_groups("fall_constraint")[0]
         _set_values(t, np.min(tables, axis=0))
     path = _plant(src, tmp_path / "smallest.lib", smallest)
-    static = [f for f in iv.worst_of_conditionals(iv.Library.read(path)) if not f.consistent]
+    static = [f for f in iv_run.worst_of_conditionals(iv.Library.read(path)) if not f.consistent]
     assert [(f.group.pin, f.group.timing_type, f.table.split()[0]) for f in static] == \
         [("SE", "setup_rising", "fall_constraint")]
     f = _check(path, kit, jobs, tmp_path, "SDFHx2", "SE", "CLK", "setup_rising", "fall_constraint", point)
@@ -163,10 +165,10 @@ def test_a_capacitance_off_by_two(merged, kit, jobs, tmp_path, fault_report):
             elif attr.name == "rise_capacitance_range":
                 attr.value = [2 * float(v) for v in attr.value]
     path = _plant(merged, tmp_path / "doubled.lib", double)
-    g = iv.entry(iv.Library.read(path), "DFFHQNx1", "D", "D", "capacitance")
+    g = iv_library.entry(iv.Library.read(path), "DFFHQNx1", "D", "D", "capacitance")
     found = iv.verify(path, kit, 0, jobs, tmp_path, picks={"capacitance": [(g, "", ())]})
     bad = {f.table: f for f in found if not f.consistent}
     assert set(bad) == {"rise_capacitance", "rise_capacitance_range low", "rise_capacitance_range high"}
     assert bad["rise_capacitance"].library == pytest.approx(2 * bad["rise_capacitance"].independent,
-                                                         rel=iv.CAP_TOLERANCE)
+                                                         rel=iv_criterion.CAP_TOLERANCE)
     _record(fault_report, "D rise_capacitance doubled", bad["rise_capacitance"])

@@ -18,9 +18,10 @@ from igra.liberty.model import Table
 from igra.measure import constraint
 from igra.measure.capacitance import PinCapacitance
 from igra.signoff import judge, verdict
-from igra.signoff.sta import parse_path
+from igra.opensta import parse_path
 from igra.verify import faults, offgrid, pathcheck
 from igra.verify import independent as iv
+from igra.verify.independent import criterion as iv_criterion, plan as iv_plan, run as iv_run, tasks as iv_tasks
 from igra.waveform import Edge, InputShape
 
 PS = 1e-12
@@ -173,15 +174,15 @@ DIRECT = [(f"A2={k}", d, t, "") for k, (d, t) in enumerate(((20.0, 9.0), (25.0, 
 @ORDER
 def test_a_direct_delay_run_is_the_worst_over_the_conditions(order):
     g = iv.Group("AO21x1", "Y", "A1", "combinational", "positive_unate", "", {})
-    found = iv._delay(g, "rise", (10.0, 1.44), DIRECT[::order], {"rise": (25.0, 11.0)})
+    found = iv_run._delay(g, "rise", (10.0, 1.44), DIRECT[::order], {"rise": (25.0, 11.0)})
     assert [(f.table, f.independent, f.consistent) for f in found] == [("cell_rise", 25.0, True),
                                                                        ("rise_transition", 11.0, True)]
 
 
 @ORDER
 def test_an_off_grid_point_is_the_worst_direct_run_over_the_conditions(monkeypatch, order):
-    monkeypatch.setattr(iv, "bench", lambda lib, kit, cell: None)
-    monkeypatch.setattr(iv, "sta_delays", lambda lib, g, points: [{d: (25.0, 11.0) for d in ("rise", "fall")}])
+    monkeypatch.setattr(iv_run, "bench", lambda lib, kit, cell: None)
+    monkeypatch.setattr(iv_run, "sta_delays", lambda lib, g, points: [{d: (25.0, 11.0) for d in ("rise", "fall")}])
     ch = SimpleNamespace(kit=None, run_tasks=lambda tasks, label: [DIRECT[::order] for _ in tasks])
     points = offgrid.check(ch, [SimpleNamespace(name="INVx1")], {"INVx1": SAMPLES / "INVx1.lib"}, n=2)
     assert [p.direct for p in points] == [{"rise": (25.0, 11.0), "fall": (25.0, 11.0)}] * 2
@@ -193,9 +194,9 @@ def test_an_off_grid_point_is_the_worst_direct_run_over_the_conditions(monkeypat
 def test_measured_capacitances_are_the_largest_and_a_ranges_ends_the_smallest_and_the_largest(monkeypatch, order):
     tables = {"rise_capacitance": 0.62, "rise_capacitance_range": (0.50, 0.62), "fall_capacitance": 0.58,
               "fall_capacitance_range": (0.48, 0.58)}
-    monkeypatch.setattr(iv, "sta_capacitance", lambda lib, cell, pin: 0.62)
+    monkeypatch.setattr(iv_run, "sta_capacitance", lambda lib, cell, pin: 0.62)
     answer = [("B=0", 0.55, 0.58), ("B=1", 0.62, 0.48), ("B=1 stored 1", 0.50, 0.53)][::order]
-    found = iv._capacitance(None, iv.Group("NAND2xp33", "A", "", "capacitance", "", "", tables), answer)
+    found = iv_run._capacitance(None, iv.Group("NAND2xp33", "A", "", "capacitance", "", "", tables), answer)
     assert {f.table: f.independent for f in found} == {
         "rise_capacitance": 0.62, "rise_capacitance_range low": 0.50, "rise_capacitance_range high": 0.62,
         "fall_capacitance": 0.58, "fall_capacitance_range low": 0.48, "fall_capacitance_range high": 0.58,
@@ -206,18 +207,18 @@ def test_measured_capacitances_are_the_largest_and_a_ranges_ends_the_smallest_an
 @ORDER
 def test_an_independent_check_time_is_the_largest_over_the_conditions(monkeypatch, order):
     value = 20.0
-    d = iv.delta(value)
+    d = iv_criterion.delta(value)
     boundary = {"SE=0": value - d / 2, "SE=1": value + d / 2, "SE=0 SI=1": value}   # each condition's smallest τ
-    probes = tuple(iv.Probe(None, (("D", True), ("CLK", True)), (True, False), iv.Expect("QN", 1, 0, 1), c)
+    probes = tuple(iv_plan.Probe(None, (("D", True), ("CLK", True)), (True, False), iv_criterion.Expect("QN", 1, 0, 1), c)
                    for c in boundary)[::order]
-    monkeypatch.setattr(iv.CheckTask, "trial",
+    monkeypatch.setattr(iv_tasks.CheckTask, "trial",
                         lambda self, sim, probe, tau, relaxed: (tau >= boundary[probe.condition], "", {"d": 1.0}))
     table = iv.Table("rise_constraint", "t", ((5.0,), (5.0,)), np.array([[value]]))
     g = iv.Group("DFFHQNx1", "D", "CLK", "setup_rising", "", "", {"rise_constraint": table})
     bench = SimpleNamespace(header=SimpleNamespace(templates={}))
-    found = iv.CheckTask(bench, g, "rise_constraint", (0, 0), probes)(None)
+    found = iv_tasks.CheckTask(bench, g, "rise_constraint", (0, 0), probes)(None)
     assert found.consistent
-    assert found.independent == pytest.approx(value + d / 2, abs=2 * d / 2 ** iv.HALVINGS)
+    assert found.independent == pytest.approx(value + d / 2, abs=2 * d / 2 ** iv_criterion.HALVINGS)
 
 
 @ORDER

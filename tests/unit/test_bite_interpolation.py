@@ -17,10 +17,12 @@ from igra.liberty import model
 from igra.liberty.conventions import read_conventions
 from igra.liberty.writer import library_text
 from igra.measure.constraint import CheckRun
-from igra.measure.meas import Delay, Transition
+from igra.decks.meas import Delay, Transition
 from igra.spice import NgSpice
-from igra.verify import experiment, offgrid
+from igra.verify import offgrid
+from igra.verify.independent import experiment
 from igra.verify import independent as iv
+from igra.verify.independent import interpolation as iv_interpolation, tasks as iv_tasks
 from igra.verify.pathcheck import crossings
 from igra.waveform import Edge, InputShape
 
@@ -110,7 +112,7 @@ def sta(request, case, tmp_path_factory) -> dict[str, dict]:
     """OpenSTA's (delay, transition) per direction at each point, asked as the off-grid check asks it,
     of the case as written by hand and as Igra's writer writes its tables."""
     lib = case if request.param == "by-hand" else iv.Library.read(written_by_igra(case, tmp_path_factory.mktemp("w")))
-    return dict(zip(POINTS, iv.sta_delays(lib, timing(lib), list(POINTS.values()))))
+    return dict(zip(POINTS, iv_interpolation.sta_delays(lib, timing(lib), list(POINTS.values()))))
 
 
 @pytest.mark.parametrize("point", POINTS)
@@ -137,7 +139,7 @@ def test_the_off_grid_points_lie_inside_each_axis_and_reach_its_last_interval(ca
 @pytest.mark.parametrize("load, slowest", [(0.6, 42.6), (1.1, 45.3), (4.5, 58.1), (8.1, 58.1), (9.5, 58.1)],
                          ids=["on-first", "first-interval", "last-interval", "on-last", "beyond"])
 def test_a_settling_time_takes_the_slowest_transition_at_the_first_load_at_or_above(case, load, slowest):
-    assert iv.settling(case, CELL, load) / PS == pytest.approx(iv.SETTLE_TRANSITIONS * slowest, rel=1e-12)
+    assert iv_tasks.settling(case, CELL, load) / PS == pytest.approx(iv_tasks.SETTLE_TRANSITIONS * slowest, rel=1e-12)
 
 
 # --- the driver waveform: linear between its rows, extrapolated from the two nearest beyond them -----

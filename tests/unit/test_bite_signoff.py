@@ -16,7 +16,7 @@ from igra.cli import signoff_status
 from igra.signoff import judge, spec as signoff_spec, sta, wires
 from igra.signoff.judge import BOUND, FINAL, FLOOR, MAX_RUNS, JudgeError, Pin
 from igra.signoff.spec import RESOLUTION, HeldSdc, read_derate, sdc_differences
-from igra.signoff.sta import TimedPath, parse_path
+from igra.opensta import TimedPath, parse_path
 from igra.signoff.verdict import (DesignSignoff, Gate, differing, judge_gates, judged_checks, limit_failures,
                                   slack_failures)
 from igra.verify import independent

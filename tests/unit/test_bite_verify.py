@@ -13,9 +13,10 @@ import numpy as np
 import pytest
 
 from igra import gate, report
-from igra.verify import flow
+from igra.verify import acceptance
 from igra.verify import independent as iv
-from igra.verify.experiment import Bench, Header, Waveform
+from igra.verify.independent import criterion as iv_criterion, plan as iv_plan, report as iv_report, run as iv_run, tasks as iv_tasks
+from igra.verify.independent.experiment import Bench, Header, Waveform
 from igra.verify.offgrid import Point
 
 EPS = 1e-6                       # how far past (or short of) a bound a planted figure lies
@@ -29,7 +30,7 @@ HALF = {"rise": 0.5, "fall": 0.5}
 HEADER = Header(VDD, 25.0, 1e-12, 1e-15, HALF, HALF, {"rise": 0.2, "fall": 0.2}, {"rise": 0.8, "fall": 0.8}, 1.0,
                 {"rise": WAVE, "fall": WAVE})
 BENCH = Bench("FLOP", "", ("CLK", "D", "SE", "QN"), (), Path("models.sp"), HEADER, ("QN",), 1e-15, 0.0)
-PLAN = iv.Plan((("CLK", 0), ("D", 0), ("SE", 0)), ())
+PLAN = iv_plan.Plan((("CLK", 0), ("D", 0), ("SE", 0)), ())
 CONDITIONS = ("D=0 SE=0", "D=1 SE=0", "D=1 SE=1")     # the middle one is planted where one item decides
 
 
@@ -49,9 +50,9 @@ def _setup(value: float) -> iv.Group:
     return iv.Group("FLOP", "D", "CLK", "setup_rising", "", "", {"rise_constraint": table})
 
 
-def _probe(condition: str, before: int = 1) -> iv.Probe:
+def _probe(condition: str, before: int = 1) -> iv_plan.Probe:
     """A setup condition: D then CLK rising, the output switching from `before` on the clock edge."""
-    return iv.Probe(PLAN, (("D", True), ("CLK", True)), (True, False), iv.Expect("QN", before, 1 - before, 1),
+    return iv_plan.Probe(PLAN, (("D", True), ("CLK", True)), (True, False), iv_criterion.Expect("QN", before, 1 - before, 1),
                     condition)
 
 
@@ -62,27 +63,27 @@ def _probe(condition: str, before: int = 1) -> iv.Probe:
 def test_a_check_run_starts_settled_on_its_rail(rail, sign, margin, passes):
     """The specification's run.settled bound on the output before a check's edges."""
     probe = _probe(CONDITIONS[0], before=rail)
-    pre = rail * VDD + sign * (iv.SETTLED + margin) * VDD
+    pre = rail * VDD + sign * (iv_tasks.SETTLED + margin) * VDD
     sim = Measured([{"pre": pre, "fin": (1 - rail) * VDD, "hi": VDD, "lo": 0.0, "d": 30e-12}])
-    ok, why, _ = iv.CheckTask(BENCH, _setup(12.0), "rise_constraint", (0, 0), (probe,)).trial(sim, probe, 20.0, None)
+    ok, why, _ = iv_tasks.CheckTask(BENCH, _setup(12.0), "rise_constraint", (0, 0), (probe,)).trial(sim, probe, 20.0, None)
     assert ok is passes
     assert why.startswith("before the check the output is") is not passes
 
 
-def _judged(term: str, rail: int, off: float) -> tuple[iv.Expect, dict, str]:
+def _judged(term: str, rail: int, off: float) -> tuple[iv_criterion.Expect, dict, str]:
     """A run whose figure of `term` lies `off` V from `rail`, every other figure on its rail; and how
     the run's failure begins."""
     r, other = rail * VDD, (1 - rail) * VDD
     if term == "swing":      # a min_pulse_width pulse reaching its rail at the pin
-        return (iv.Expect("QN", 0, 1, 1, pulse_high=bool(rail)), {"swing": r + off, "fin": VDD, "d": 30e-12},
+        return (iv_criterion.Expect("QN", 0, 1, 1, pulse_high=bool(rail)), {"swing": r + off, "fin": VDD, "d": 30e-12},
                 "the pulse reaches")
     if term == "final":      # the output ends on the rail the library's function predicts
-        return iv.Expect("QN", 1 - rail, rail, 1), {"fin": r + off, "d": 30e-12}, "the output ends at"
+        return iv_criterion.Expect("QN", 1 - rail, rail, 1), {"fin": r + off, "d": 30e-12}, "the output ends at"
     if term == "stray":      # where it must not switch, the output never strays from its rail
-        return (iv.Expect("QN", rail, rail, None), {"fin": r, "hi": r + max(off, 0.0), "lo": r + min(off, 0.0)},
+        return (iv_criterion.Expect("QN", rail, rail, None), {"fin": r, "hi": r + max(off, 0.0), "lo": r + min(off, 0.0)},
                 "the output strays")
     # "peak": a pulse the output copies through reaches the other rail
-    return (iv.Expect("QN", 1 - rail, 1 - rail, 0, through=True),
+    return (iv_criterion.Expect("QN", 1 - rail, 1 - rail, 0, through=True),
             {"fin": other, "hi": r + off if rail else other, "lo": other if rail else r + off, "d": 30e-12},
             "the output's pulse reaches")
 
@@ -94,13 +95,13 @@ def _judged(term: str, rail: int, off: float) -> tuple[iv.Expect, dict, str]:
 def test_a_run_reaches_its_rails_within_the_final_bound(term, rail, sign, margin, passes):
     """The specification's constraint_criterion.final bound on each level a run must reach, short of
     its rail and beyond it."""
-    expect, values, failure = _judged(term, rail, sign * (iv.FINAL + margin) * VDD)
-    ok, why = iv.judge(expect, values, None, VDD)
+    expect, values, failure = _judged(term, rail, sign * (iv_criterion.FINAL + margin) * VDD)
+    ok, why = iv_criterion.judge(expect, values, None, VDD)
     assert ok is passes and (passes or why.startswith(failure))
 
 
-def _events(rising: bool) -> tuple[iv.Event, ...]:
-    return tuple(iv.Event(PLAN, True, "QN", rising, c) for c in CONDITIONS)
+def _events(rising: bool) -> tuple[iv_plan.Event, ...]:
+    return tuple(iv_plan.Event(PLAN, True, "QN", rising, c) for c in CONDITIONS)
 
 
 DELAY = iv.Group("FLOP", "QN", "CLK", "rising_edge", "non_unate", "", {})
@@ -108,7 +109,7 @@ DELAY = iv.Group("FLOP", "QN", "CLK", "rising_edge", "non_unate", "", {})
 
 def _direct(rising: bool, rows: list[tuple[float, float, float]]) -> list:
     """The delay task's answer from planted (pre in V, delay, transition in ps) per condition."""
-    task = iv.DelayTask(BENCH, DELAY, 10.0, 1.0, _events(rising), 0.0)
+    task = iv_tasks.DelayTask(BENCH, DELAY, 10.0, 1.0, _events(rising), 0.0)
     return task(Measured([{"pre": pre, "d": d * 1e-12, "t": t * 1e-12} for pre, d, t in rows]))
 
 
@@ -123,10 +124,10 @@ def test_a_delay_run_starts_settled_under_every_condition(rail, sign, margin, pa
     """The specification's run.settled bound before the related edge, under one condition of three: an
     unsettled one leaves both tables of the group inconsistent."""
     rising = rail == 0
-    pres = [rail * VDD, rail * VDD + sign * (iv.SETTLED + margin) * VDD, rail * VDD]
+    pres = [rail * VDD, rail * VDD + sign * (iv_tasks.SETTLED + margin) * VDD, rail * VDD]
     answer = _direct(rising, [(p, *r) for p, r in zip(pres, ROWS)])
     d = "rise" if rising else "fall"
-    findings = iv._delay(DELAY, d, (10.0, 1.0), answer, {d: WORST})
+    findings = iv_run._delay(DELAY, d, (10.0, 1.0), answer, {d: WORST})
     assert [(f.table, f.consistent) for f in findings] == [(f"cell_{d}", passes), (f"{d}_transition", passes)]
     if passes:
         assert [f.independent for f in findings] == pytest.approx(WORST)
@@ -141,15 +142,15 @@ def test_opensta_against_the_worst_condition(k, table, sign, margin, passes):
     """The specification's offgrid bound on OpenSTA's figure against the worst of the conditions."""
     answer = _direct(True, [(0.0, *r) for r in ROWS])
     sta = list(WORST)
-    sta[k] = WORST[k] * (1 + sign * (iv.DELAY_TOLERANCE + margin))
-    findings = {f.table: f for f in iv._delay(DELAY, "rise", (10.0, 1.0), answer, {"rise": tuple(sta)})}
+    sta[k] = WORST[k] * (1 + sign * (iv_criterion.DELAY_TOLERANCE + margin))
+    findings = {f.table: f for f in iv_run._delay(DELAY, "rise", (10.0, 1.0), answer, {"rise": tuple(sta)})}
     assert {t: f.consistent for t, f in findings.items()} == {"cell_rise": True, "rise_transition": True,
                                                                table: passes}
     assert findings[table].independent == pytest.approx(WORST[k])
 
 
 # --- δ and the ±δ verdict on a constraint ------------------------------------------------------------------
-SWITCH_OVER = iv.DELTA_FLOOR / iv.DELTA_SHARE        # |value| at which the floor and the share give one δ
+SWITCH_OVER = iv_criterion.DELTA_FLOOR / iv_criterion.DELTA_SHARE        # |value| at which the floor and the share give one δ
 
 
 @pytest.mark.parametrize("sign", (1, -1), ids=("positive", "negative"))
@@ -158,12 +159,12 @@ def test_delta_switches_from_its_floor_to_its_share(sign, side):
     """The specification's independent.delta_floor and independent.delta_share bounds meet at |value| =
     floor / share: just below it δ is the floor, just above it the share of |value|."""
     value = sign * SWITCH_OVER * (1 + side * EPS)
-    assert iv.delta(value) == pytest.approx(iv.DELTA_FLOOR if side < 0 else iv.DELTA_SHARE * abs(value), rel=1e-12)
-    assert (iv.delta(value) > iv.DELTA_FLOOR) is (side > 0)
+    assert iv_criterion.delta(value) == pytest.approx(iv_criterion.DELTA_FLOOR if side < 0 else iv_criterion.DELTA_SHARE * abs(value), rel=1e-12)
+    assert (iv_criterion.delta(value) > iv_criterion.DELTA_FLOOR) is (side > 0)
 
 
 @dataclass(frozen=True)
-class Thresholds(iv.CheckTask):
+class Thresholds(iv_tasks.CheckTask):
     """A check whose run under each condition passes from that condition's planted threshold on."""
 
     at: tuple = ()
@@ -183,14 +184,14 @@ def test_a_library_value_against_the_independent_threshold(threshold, side, marg
     target = threshold + side * margin
     value = target
     for _ in range(100):                                   # value ∓ δ(value) = target: δ changes by at most its share
-        value = target + side * iv.delta(value)
-    d = iv.delta(value)
+        value = target + side * iv_criterion.delta(value)
+    d = iv_criterion.delta(value)
     at = dict(zip(CONDITIONS, (threshold - d / 2, threshold, threshold - d / 2)))
     task = Thresholds(BENCH, _setup(value), "rise_constraint", (0, 0), tuple(map(_probe, CONDITIONS)),
                       tuple(at.items()))
     f = task.verdict(None)
     assert f.consistent is passes and f.library == value
-    assert threshold <= f.independent <= threshold + 2 * d / 2 ** iv.HALVINGS
+    assert threshold <= f.independent <= threshold + 2 * d / 2 ** iv_criterion.HALVINGS
     assert ("" if passes else "pessimistic" if side > 0 else "optimistic") in f.reason
 
 
@@ -226,9 +227,9 @@ def test_a_capacitance_against_the_conditions_measured(monkeypatch, label, sign,
     """The specification's independent.capacitance bound on each claim of a pin: rise and fall against the
     largest of the conditions, a range's ends against the smallest and the largest; one claim planted,
     the others exact."""
-    tables = _planted(label, 1 + sign * (iv.CAP_TOLERANCE + margin))
-    monkeypatch.setattr(iv, "sta_capacitance", lambda lib, cell, pin: tables["rise_capacitance_range"][1])
-    found = {f.table: f.consistent for f in iv._capacitance(None, _pin(tables), MEASURED)}
+    tables = _planted(label, 1 + sign * (iv_criterion.CAP_TOLERANCE + margin))
+    monkeypatch.setattr(iv_run, "sta_capacitance", lambda lib, cell, pin: tables["rise_capacitance_range"][1])
+    found = {f.table: f.consistent for f in iv_run._capacitance(None, _pin(tables), MEASURED)}
     assert found == {**dict.fromkeys(CLAIMS, True), STA: True, label: passes}
 
 
@@ -240,15 +241,15 @@ def test_the_capacitance_opensta_reads(monkeypatch, ranged, sign, margin, passes
     the top of its rise range where it has one, else its rise_capacitance."""
     tables = {**(EXACT if ranged else {"fall_capacitance": 0.5}), "rise_capacitance": 0.58}
     claimed = 0.6 if ranged else 0.58
-    monkeypatch.setattr(iv, "sta_capacitance",
-                        lambda lib, cell, pin: claimed * (1 + sign * (iv.STA_CAP_TOLERANCE + margin)))
-    found = {f.table: f.consistent for f in iv._capacitance(None, _pin(tables), MEASURED)}
+    monkeypatch.setattr(iv_run, "sta_capacitance",
+                        lambda lib, cell, pin: claimed * (1 + sign * (iv_run.STA_CAP_TOLERANCE + margin)))
+    found = {f.table: f.consistent for f in iv_run._capacitance(None, _pin(tables), MEASURED)}
     assert found == {**{k: True for k in CLAIMS if CLAIMS[k][0] in tables}, STA: passes}
 
 
 def test_a_capacitance_run_failing_under_one_condition_fails_the_pin():
     answer = [MEASURED[0], ("A=0 B=1: a run failed: no convergence", math.nan, math.nan), MEASURED[2]]
-    (f,) = iv._capacitance(None, _pin(EXACT), answer)
+    (f,) = iv_run._capacitance(None, _pin(EXACT), answer)
     assert (f.consistent, f.reason) == (False, answer[1][0])
 
 
@@ -262,11 +263,11 @@ def test_one_point_of_a_group_without_when_against_its_conditional_siblings(at, 
     first, second = np.array([[50.0, 10.0, 30.0], [5.0, 60.0, 8.0]]), np.array([[20.0, 40.0, 30.0], [70.0, 6.0, 9.0]])
     worst = np.maximum(first, second)
     plain = worst.copy()
-    plain[at] *= 1 + sign * (iv.WORST_TOLERANCE + margin)
+    plain[at] *= 1 + sign * (iv_run.WORST_TOLERANCE + margin)
     groups = tuple(iv.Group("C", "D", "CLK", "setup_rising", "", when,
                             {"rise_constraint": iv.Table("rise_constraint", "t", index, v)})
                    for when, v in (("SE", first), ("!SE", second), ("", plain)))
-    (f,) = iv.worst_of_conditionals(iv.Library(None, None, {}, groups))
+    (f,) = iv_run.worst_of_conditionals(iv.Library(None, None, {}, groups))
     assert f.consistent is passes
     assert (f.point, f.independent) == ((index[0][at[0]], index[1][at[1]]), worst[at])
 
@@ -277,29 +278,29 @@ def test_the_report_counts_one_inconsistent_entry_among_several():
     findings = [iv.Finding(g, "rise_constraint", (5.0, 5.0), 12.0, 11.0, True),
                 iv.Finding(g, "rise_constraint", (5.0, 40.0), 12.0, 16.0, False, "fails at +δ under 1 of 3 conditions"),
                 iv.Finding(g, "rise_constraint", (40.0, 5.0), 12.0, 11.5, True)]
-    assert iv.rows(findings) == [("setup_rising rise_constraint", 3, 2, "4.00 ps")]
-    text = iv.report({"R TT": findings}, "igra verify")
+    assert iv_report.rows(findings) == [("setup_rising rise_constraint", 3, 2, "4.00 ps")]
+    text = iv.markdown({"R TT": findings}, "igra verify")
     assert "## R TT: 2 of 3 consistent" in text
     assert [line for line in text.splitlines() if line.startswith("- ")] == [f"- {findings[1]}"]
 
 
 # --- the flow verdict: worst slacks, the SDF read back, Yosys -------------------------------------------------
 @pytest.fixture
-def flows(tmp_path) -> tuple[flow.StaRun, flow.YosysRun]:
+def flows(tmp_path) -> tuple[acceptance.StaRun, acceptance.YosysRun]:
     """A pipeline timed and a counter mapped that pass every check of the verdict."""
     sdf = tmp_path / "pipeline.sdf"
     sdf.write_text("(DELAYFILE)\n")
-    t = flow.Timing(12.0, 3.0, [40.0])
-    return (flow.StaRun(t, t, sdf, (86, 86), [], [], ""),
-            flow.YosysRun({"DFFHQNx1_ASAP7_75t_R": 4, "INVx1_ASAP7_75t_R": 3}, 1.5, 0, [], ""))
+    t = acceptance.Timing(12.0, 3.0, [40.0])
+    return (acceptance.StaRun(t, t, sdf, (86, 86), [], [], ""),
+            acceptance.YosysRun({"DFFHQNx1_ASAP7_75t_R": 4, "INVx1_ASAP7_75t_R": 3}, 1.5, 0, [], ""))
 
 
-def _failing(sta: flow.StaRun, yosys: flow.YosysRun) -> tuple[bool, list[str]]:
-    ok, lines = flow.verdict(sta, yosys)
+def _failing(sta: acceptance.StaRun, yosys: acceptance.YosysRun) -> tuple[bool, list[str]]:
+    ok, lines = acceptance.verdict(sta, yosys)
     return ok, [line for line in lines if line.startswith("FAIL")]
 
 
-def _slack(sta: flow.StaRun, kind: str, liberty: float, sdf: float) -> flow.StaRun:
+def _slack(sta: acceptance.StaRun, kind: str, liberty: float, sdf: float) -> acceptance.StaRun:
     return replace(sta, liberty=replace(sta.liberty, **{kind: liberty}), sdf=replace(sta.sdf, **{kind: sdf}))
 
 
@@ -319,7 +320,7 @@ def test_the_sdf_read_back_agrees(flows, kind, sign, margin, passes):
     """The specification's sdf_agreement bound on each worst slack after read_sdf."""
     sta, yosys = flows
     liberty = getattr(sta.liberty, kind)
-    ok, failing = _failing(_slack(sta, kind, liberty, liberty + sign * (flow.SDF_AGREEMENT + margin)), yosys)
+    ok, failing = _failing(_slack(sta, kind, liberty, liberty + sign * (acceptance.SDF_AGREEMENT + margin)), yosys)
     assert ok is passes
     assert [line.split(" written")[0] for line in failing] == ([] if passes else [f"FAIL  SDF {sta.sdf_path}"])
 

@@ -2,7 +2,7 @@
 unannotated (the OpenSTA output lines are as `report_annotated_delay -report_unannotated` prints them)."""
 from pathlib import Path
 
-from igra.verify.flow import StaRun, Timing
+from igra.verify.acceptance import StaRun, Timing
 
 T = Timing(100.0, 20.0, [])
 NON_SEQ = "non-sequential hold r1/RESETN -> r1/SETN"

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from igra import report
-from igra.signoff import sta
+from igra import opensta
 from igra.signoff.verdict import DELAY_FLOOR, STAGE_BOUND, StageRow, stage_rows
 from igra.verify import faults, pathcheck
 from igra.verify.offgrid import Point
@@ -71,7 +71,7 @@ def test_a_stage_against_the_kits(section, kit, floor, sign, margin, passes):
 
 def test_a_stage_the_kits_path_lacks_is_not_within_and_each_stage_has_its_floor():
     assert not StageRow("arrival", "x/Y", "^", "INVx1", 10.0, None, DELAY_FLOOR).within
-    recovery = sta.parse_path((Path(__file__).parents[1] / "cases" / "report_checks_pipeline.txt").read_text()
+    recovery = opensta.parse_path((Path(__file__).parents[1] / "cases" / "report_checks_pipeline.txt").read_text()
                               .split("Startpoint: l5")[0], "TT", "max")
     floors = {r.what: r.floor for r in stage_rows(recovery, recovery)}
     assert floors["library recovery time"] == report.CHECK_FLOOR

@@ -8,8 +8,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from igra.verify import independent as iv
-from igra.verify.cell import expression, read_cell
-from igra.verify.experiment import Header, Waveform, _envelope
+
+from igra.verify.independent import criterion as iv_criterion, plan as iv_plan, run as iv_run
+from igra.verify.independent.cell import expression, read_cell
+from igra.verify.independent.experiment import Header, Waveform, _envelope
 
 CELLS = """library (t) {
   cell (FLOP) {
@@ -100,23 +102,23 @@ def _group(cell, pin, related, tt, when="", tables=None):
 
 def test_a_setup_check_starts_where_the_output_switches(cells):
     g = _group("FLOP", "D", "CLK", "setup_rising", "RESETN * SETN")
-    (probe,) = iv.check_probes(cells["FLOP"], g, "rise_constraint")
+    (probe,) = iv_plan.check_probes(cells["FLOP"], g, "rise_constraint")
     assert probe.edges == (("D", True), ("CLK", True)) and probe.constrained == (True, False)
     assert (probe.expect.before, probe.expect.after, probe.expect.trigger) == (1, 0, 1)
 
 
 def test_a_hold_check_starts_with_the_related_edge(cells):
-    (probe,) = iv.check_probes(cells["FLOP"], _group("FLOP", "D", "CLK", "hold_rising", "RESETN * SETN"),
+    (probe,) = iv_plan.check_probes(cells["FLOP"], _group("FLOP", "D", "CLK", "hold_rising", "RESETN * SETN"),
                                "fall_constraint")
     assert probe.edges == (("CLK", True), ("D", False)) and probe.expect.trigger == 0
 
 
 def test_a_check_on_the_wrong_clock_edge_has_no_observable_condition(cells):
-    assert iv.check_probes(cells["FLOP"], _group("FLOP", "D", "CLK", "setup_falling"), "rise_constraint") == []
+    assert iv_plan.check_probes(cells["FLOP"], _group("FLOP", "D", "CLK", "setup_falling"), "rise_constraint") == []
 
 
 def test_every_history_before_a_release(cells):
-    probes = iv.check_probes(cells["FLOP"], _group("FLOP", "RESETN", "CLK", "recovery_rising", "D * SETN"),
+    probes = iv_plan.check_probes(cells["FLOP"], _group("FLOP", "RESETN", "CLK", "recovery_rising", "D * SETN"),
                              "rise_constraint")
     names = [p.condition.split("[")[1] for p in probes]
     assert len(probes) == 10 and sum("clock pulse" in n for n in names) == 5
@@ -125,17 +127,17 @@ def test_every_history_before_a_release(cells):
 
 
 def test_a_pulse_width_of_a_clock_gate_passes_the_pulse_through(cells):
-    probes = iv.check_probes(cells["GATE"], _group("GATE", "CLK", "CLK", "min_pulse_width", "ENA + SE"),
+    probes = iv_plan.check_probes(cells["GATE"], _group("GATE", "CLK", "CLK", "min_pulse_width", "ENA + SE"),
                              "rise_constraint")
     assert len(probes) == 3 and all(p.expect.through and p.expect.pulse_high for p in probes)
 
 
 def test_a_delay_group_covers_every_assignment_of_its_when(cells):
-    events = iv.delay_events(cells["XOR"], iv.Group("XOR", "Y", "A", "combinational", "negative_unate", "B", {}),
+    events = iv_plan.delay_events(cells["XOR"], iv.Group("XOR", "Y", "A", "combinational", "negative_unate", "B", {}),
                              output_rising=True)
     assert [(e.related_rising, e.condition) for e in events] == [(False, "B=1")]
     preset = iv.Group("FLOP", "QN", "RESETN", "preset", "negative_unate", "", {})
-    assert len(iv.delay_events(cells["FLOP"], preset, True)) == 4     # CLK, D free; SETN=1
+    assert len(iv_plan.delay_events(cells["FLOP"], preset, True)) == 4     # CLK, D free; SETN=1
 
 
 def test_a_pin_is_the_envelope_of_its_edges():
@@ -154,7 +156,7 @@ def test_an_edge_crosses_the_input_threshold_when_asked():
 
 # --- gates -----------------------------------------------------------------------------------------
 EPS = 1e-6
-SWITCH = iv.Expect("QN", 0, 1, 1)
+SWITCH = iv_criterion.Expect("QN", 0, 1, 1)
 
 
 def _values(**kw):
@@ -164,30 +166,30 @@ def _values(**kw):
 @pytest.mark.parametrize("side", (-1, 1), ids=("low", "high"))
 @pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
 def test_the_end_level_gate(side, margin, ok):
-    end = (VDD if side < 0 else VDD + 0.0) + side * (iv.FINAL + margin) * VDD
-    assert iv.judge(SWITCH, _values(fin=end), None, VDD)[0] is ok
+    end = (VDD if side < 0 else VDD + 0.0) + side * (iv_criterion.FINAL + margin) * VDD
+    assert iv_criterion.judge(SWITCH, _values(fin=end), None, VDD)[0] is ok
 
 
 @pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
 def test_the_push_out_gate(margin, ok):
-    assert iv.judge(SWITCH, _values(d=50e-12 * (1 + iv.BOUND + margin)), 50e-12, VDD)[0] is ok
+    assert iv_criterion.judge(SWITCH, _values(d=50e-12 * (1 + iv_criterion.BOUND + margin)), 50e-12, VDD)[0] is ok
 
 
 @pytest.mark.parametrize("high", (True, False), ids=("high-pulse", "low-pulse"))
 @pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
 def test_the_full_swing_gate(high, margin, ok):
-    swing = VDD - (iv.FINAL + margin) * VDD if high else (iv.FINAL + margin) * VDD
-    expect = iv.Expect("QN", 0, 1, 1, pulse_high=high)
-    assert iv.judge(expect, _values(swing=swing), None, VDD)[0] is ok
+    swing = VDD - (iv_criterion.FINAL + margin) * VDD if high else (iv_criterion.FINAL + margin) * VDD
+    expect = iv_criterion.Expect("QN", 0, 1, 1, pulse_high=high)
+    assert iv_criterion.judge(expect, _values(swing=swing), None, VDD)[0] is ok
 
 
 @pytest.mark.parametrize("where", ("hi", "lo"))
 @pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
 def test_the_stray_gate_where_the_output_must_not_switch(where, margin, ok):
-    hold = iv.Expect("QN", 1, 1, None)
-    stray = (iv.FINAL + margin) * VDD
+    hold = iv_criterion.Expect("QN", 1, 1, None)
+    stray = (iv_criterion.FINAL + margin) * VDD
     values = _values(fin=VDD, hi=VDD + (stray if where == "hi" else 0), lo=VDD - (stray if where == "lo" else 0))
-    assert iv.judge(hold, values, None, VDD)[0] is ok
+    assert iv_criterion.judge(hold, values, None, VDD)[0] is ok
 
 
 @pytest.mark.parametrize("plus, minus, ok", (
@@ -196,15 +198,15 @@ def test_the_stray_gate_where_the_output_must_not_switch(where, margin, ok):
     ([True, True], [True, True], False)),      # past, pessimistic: every condition passes at −δ
     ids=("consistent", "optimistic", "pessimistic"))
 def test_the_plus_minus_delta_verdict(plus, minus, ok):
-    assert iv.constraint_verdict(plus, minus)[0] is ok
+    assert iv_criterion.constraint_verdict(plus, minus)[0] is ok
 
 
-@pytest.mark.parametrize("value, d", ((10.0, iv.DELTA_FLOOR), (-10.0, iv.DELTA_FLOOR), (200.0, 10.0), (-200.0, 10.0)))
+@pytest.mark.parametrize("value, d", ((10.0, iv_criterion.DELTA_FLOOR), (-10.0, iv_criterion.DELTA_FLOOR), (200.0, 10.0), (-200.0, 10.0)))
 def test_delta_is_the_larger_of_its_floor_and_share(value, d):
-    assert iv.delta(value) == pytest.approx(d)
+    assert iv_criterion.delta(value) == pytest.approx(d)
 
 
-@pytest.mark.parametrize("gate, bound", ((iv.delay_consistent, iv.DELAY_TOLERANCE), (iv.cap_consistent, iv.CAP_TOLERANCE)),
+@pytest.mark.parametrize("gate, bound", ((iv_criterion.delay_consistent, iv_criterion.DELAY_TOLERANCE), (iv_criterion.cap_consistent, iv_criterion.CAP_TOLERANCE)),
                          ids=("delay", "capacitance"))
 @pytest.mark.parametrize("side", (-1, 1), ids=("below", "above"))
 @pytest.mark.parametrize("margin, ok", ((-EPS, True), (EPS, False)), ids=("inside", "past"))
@@ -219,9 +221,9 @@ def _table(values):
 @pytest.mark.parametrize("side", (-1, 1), ids=("below", "above"))
 @pytest.mark.parametrize("margin, ok", ((-1e-7, True), (1e-7, False)), ids=("inside", "past"))
 def test_a_group_without_when_holds_the_worst_of_its_conditional_tables(side, margin, ok):
-    worst = 50.0 * (1 + side * (iv.WORST_TOLERANCE + margin))
+    worst = 50.0 * (1 + side * (iv_run.WORST_TOLERANCE + margin))
     groups = (_group("C", "D", "CLK", "setup_rising", "SE", {"rise_constraint": _table([10.0, 50.0])}),
               _group("C", "D", "CLK", "setup_rising", "!SE", {"rise_constraint": _table([20.0, 5.0])}),
               _group("C", "D", "CLK", "setup_rising", "", {"rise_constraint": _table([20.0, worst])}))
-    (finding,) = iv.worst_of_conditionals(iv.Library(None, None, {}, groups))
+    (finding,) = iv_run.worst_of_conditionals(iv.Library(None, None, {}, groups))
     assert finding.consistent is ok and finding.point == (2.0,)

@@ -13,7 +13,7 @@ from igra.recognize.behaviour import Async, Combinational, Sequential
 from igra.signoff import judge, orfs, spef, wires
 from igra.signoff import spec as signoff_spec
 from igra.signoff.judge import BOUND, FLOOR, CellView, JudgeError, Launch, Pin, Row, Stage
-from igra.signoff.sta import TimedPath, parse_path
+from igra.opensta import TimedPath, parse_path
 
 CASES = Path(__file__).parents[1] / "cases"
 

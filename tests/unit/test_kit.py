@@ -7,7 +7,8 @@ import shutil
 import pytest
 
 import igra.kit
-from igra.kit import REPO, Kit, KitError
+from igra.kit import Kit, KitError
+from igra.repository import REPO
 
 COPY = REPO / "tests" / "fixtures" / "kit-extra"
 REFERENCE = "asap7sc7p5t_SEQ_RVT_TT_nldm_201020_ASYNC_DFFHx1.lib"
@@ -36,7 +37,7 @@ def test_nothing_outside_the_repository(tmp_path, monkeypatch):
     """A kit-extra beside the repository is never read: without the repository's copy there is none."""
     monkeypatch.delenv("IGRA_KIT_EXTRA", raising=False)
     shutil.copytree(COPY, tmp_path / "shared" / "kit-extra")
-    monkeypatch.setattr(igra.kit, "REPO", tmp_path / "repo")
+    monkeypatch.setattr(igra.kit, "KIT_EXTRA", tmp_path / "repo" / "tests" / "fixtures" / "kit-extra")
     kit = Kit.from_env("R", "TT")
     assert kit.extra == tmp_path / "repo" / "tests" / "fixtures" / "kit-extra"
     assert kit.extra_netlist is None and kit.extra_liberty() == []

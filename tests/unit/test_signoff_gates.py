@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from igra import opensta
 from igra.signoff import orfs, sta
 from igra.signoff.spec import load
 from igra.signoff.verdict import STAGE_BOUND, StageRow, slack_failures, stage_rows
@@ -106,17 +107,17 @@ REPORT = (CASES / "report_checks_pipeline.txt").read_text()
 
 
 def test_the_path_of_least_slack_of_all_path_groups_is_read():
-    p = sta.parse_path(REPORT, "TT", "max")
+    p = opensta.parse_path(REPORT, "TT", "max")
     assert (p.startpoint, p.endpoint, p.slack, p.check) == ("l5", "y", -27.676, "output external delay")
     assert [(s.what, s.edge, s.delay) for s in p.arrival if s.is_pin][-4:] == [
         ("l5/CLK", "^", 0.038), ("l5/Q", "v", 39.799), ("output9/Y", "v", 24.468), ("y", "v", 0.484)]
     assert p.options() == ["-rise_from [get_pins {l5/CLK}]", "-fall_through [get_pins {l5/Q}]",
                            "-fall_through [get_pins {output9/Y}]", "-fall_to [get_ports {y}]"]
-    recovery = sta.parse_path(REPORT.split("Startpoint: l5")[0], "TT", "max")
+    recovery = opensta.parse_path(REPORT.split("Startpoint: l5")[0], "TT", "max")
     assert (recovery.check, recovery.slack) == ("recovery", 365.692)
     assert recovery.options()[0] == "-rise_from [get_ports {rst_n}]"
     assert ("required", "library recovery time", 19.262) in [(sec, s.what, s.delay) for sec, s in recovery.stages]
-    assert sta.parse_path("No paths found.\n", "TT", "max") is None
+    assert opensta.parse_path("No paths found.\n", "TT", "max") is None
 
 
 def test_a_stage_just_past_ten_percent_of_the_kits_is_listed():
@@ -131,15 +132,15 @@ def test_a_stage_just_past_ten_percent_of_the_kits_is_listed():
 
 
 def test_stages_of_a_path_set_beside_the_same_path_of_another_library():
-    ours = sta.parse_path(REPORT, "TT", "max")
+    ours = opensta.parse_path(REPORT, "TT", "max")
     slower = REPORT.replace("39.799  312.724 v l5/Q", "45.000  317.925 v l5/Q")
-    rows = stage_rows(ours, sta.parse_path(slower, "TT", "max"))
+    rows = stage_rows(ours, opensta.parse_path(slower, "TT", "max"))
     assert [r.what for r in rows if not r.within] == ["l5/Q"]
     assert all(r.kit is None for r in stage_rows(ours, None))
 
 
 def _timing(slack: float) -> sta.Timing:
-    p = sta.parse_path(REPORT.replace("-27.676   slack (VIOLATED)", f"{slack:.3f}   slack (MET)"), "SS", "max")
+    p = opensta.parse_path(REPORT.replace("-27.676   slack (VIOLATED)", f"{slack:.3f}   slack (MET)"), "SS", "max")
     return sta.Timing({("SS", "setup"): p}, {}, {}, [], {}, None, [], CASES / "none.tcl", "")
 
 
@@ -175,7 +176,7 @@ Path Type: max
 
 
 def test_a_report_in_opensta_s_full_format_with_a_pin_shown_by_its_time_alone():
-    p = sta.parse_path(FULL, "", "max")
+    p = opensta.parse_path(FULL, "", "max")
     assert [(s.what, s.delay, s.time) for s in p.arrival if s.is_pin] == [
         ("r3/CLK", 0.0, 19.754), ("r3/QN", 55.859, 75.613), ("r4/D", 0.0, 75.613)]
     assert [(s.what, s.delay, s.time) for s in p.required] == [

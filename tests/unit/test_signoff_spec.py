@@ -10,13 +10,14 @@ from pathlib import Path
 
 import pytest
 
-from igra import verify
 from igra.kit import Kit
 from igra.liberty.conventions import read_conventions
 from igra.signoff import spec as signoff_spec
 from igra.signoff.spec import RESOLUTION, Derate, HeldSdc, read_sdc, sdc_differences
 from igra.signoff.verdict import corner_differences
-from igra.verify import FLOWS, complaints, flow, run_tcl
+from igra.opensta import complaints, run_tcl
+from igra.repository import FLOWS
+from igra.verify import acceptance
 from igra.verify.pathcheck import read_verilog
 
 SPEC = signoff_spec.load()
@@ -434,7 +435,7 @@ def test_dont_use_keeps_the_patterns_that_match_a_cell_of_the_library():
 
 
 def test_igra_flow_times_the_pipeline_with_the_spec_sdc_written_into_its_run_folder(tmp_path):
-    run = flow.sta_pipeline(LIB, tmp_path)
+    run = acceptance.sta_pipeline(LIB, tmp_path)
     assert run.complaints == [] and not (FLOWS / "pipeline.sdc").exists()
     assert (tmp_path / "pipeline.sdc").read_text().splitlines() == [
         "# pipeline: written by Igra from signoff.toml (the sign-off spec); change the spec, not this file.",
@@ -444,14 +445,14 @@ def test_igra_flow_times_the_pipeline_with_the_spec_sdc_written_into_its_run_fol
 
 
 def test_the_two_flops_are_timed_with_the_pipelines_constraints_and_an_ideal_clock(monkeypatch):
-    written, real = {}, verify.run_sta
+    written, real = {}, acceptance.run_sta
 
     def recording(script: str, env: dict[str, str], timeout: int = 600) -> str:
         written[script] = Path(env["IGRA_SDC"]).read_text()
         return real(script, env, timeout)
 
-    monkeypatch.setattr(verify, "run_sta", recording)
-    found = verify.two_flop_checks(SAMPLE / "asap7_R_TT" / "DFFHQNx1.lib", SAMPLE / "asap7_R_TT" / "INVx1.lib")
+    monkeypatch.setattr(acceptance, "run_sta", recording)
+    found = acceptance.two_flop_checks(SAMPLE / "asap7_R_TT" / "DFFHQNx1.lib", SAMPLE / "asap7_R_TT" / "INVx1.lib")
     two = replace(PIPELINE, top="two_flops")
     assert written["two_flops.tcl"].splitlines()[2:] == _sdc_lines(two) and not (FLOWS / "two_flops.sdc").exists()
     # the capture edge a period less the setup uncertainty after the launch, the hold check the hold

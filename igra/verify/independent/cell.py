@@ -121,7 +121,8 @@ def _xor(xs: list[Value]) -> Value:
     return None if None in xs else sum(xs) % 2
 
 
-def _text(v) -> str:
+def unquoted(v) -> str:
+    """A Liberty attribute's value as plain text, without its quotes."""
     return str(v).strip().strip('"').strip("'")
 
 
@@ -161,7 +162,7 @@ class Storage:
         forced = {k: e(new) for k, e in self.asynchronous().items()}
         if forced.get("clear") == 1 and forced.get("preset") == 1:
             def pick(key: str, v: Value) -> Value:
-                code = _text(self.attributes.get(key, "X"))
+                code = unquoted(self.attributes.get(key, "X"))
                 return v if code == "N" else _not(v) if code == "T" else _FORCED.get(code)
             values = (pick("clear_preset_var1", values[0]), pick("clear_preset_var2", values[1]))
         elif forced.get("clear") == 1:
@@ -266,25 +267,25 @@ def read_cell(group) -> Cell:
     inputs, outputs, functions = [], [], {}
     for pin in group.get_groups("pin"):
         a = {x.name: x.value for x in pin.attributes}
-        name, direction = _text(pin.args[0]), _text(a.get("direction"))
+        name, direction = unquoted(pin.args[0]), unquoted(a.get("direction"))
         if direction == "input":
             inputs.append(name)
         elif direction == "output":
             outputs.append(name)
             text = a.get("function", a.get("state_function"))
             if text is not None:
-                functions[name] = _text(text)
+                functions[name] = unquoted(text)
     storage = None
     for kind in ("ff", "latch", "statetable"):
         for g in group.get_groups(kind):
-            attrs = {x.name: _text(x.value) for x in g.attributes}
+            attrs = {x.name: unquoted(x.value) for x in g.attributes}
             if kind == "statetable":
-                table_inputs = tuple(_text(g.args[0]).split())
+                table_inputs = tuple(unquoted(g.args[0]).split())
                 rows = []
                 for row in attrs["table"].split(","):
                     ins, cur, nxt = (part.split() for part in row.split(":"))
                     rows.append((tuple(ins), cur[0], nxt[0]))
-                storage = Storage(kind, (_text(g.args[1]),), attrs, tuple(rows), table_inputs)
+                storage = Storage(kind, (unquoted(g.args[1]),), attrs, tuple(rows), table_inputs)
             else:
-                storage = Storage(kind, tuple(_text(v) for v in g.args), attrs)
-    return Cell(_text(group.args[0]), tuple(inputs), tuple(outputs), functions, storage)
+                storage = Storage(kind, tuple(unquoted(v) for v in g.args), attrs)
+    return Cell(unquoted(group.args[0]), tuple(inputs), tuple(outputs), functions, storage)

@@ -1,19 +1,23 @@
-"""A merged library in a small flow: OpenSTA times flows/pipeline.v on it with the sign-off spec's constraints
-(setup, hold, SDF written and read back) and Yosys maps flows/counter.v onto it alone."""
+"""Tool acceptance: OpenSTA and Yosys use a written library as meant. OpenSTA reads it without a
+warning, times flows/pipeline.v on it with the sign-off spec's constraints (setup, hold, SDF written and
+read back) and checks two flops with its setup and hold tables; Yosys maps flows/counter.v onto it
+alone."""
 from __future__ import annotations
 
 import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+import tempfile
+from dataclasses import dataclass, replace
 from importlib import resources
 from pathlib import Path
 
 import jinja2
 
-from . import FLOWS, ToolError, complaints, run_sta
 from ..bounds import bound
+from ..opensta import ToolError, complaints, run_sta
+from ..repository import FLOWS
 from ..signoff import spec as signoff_spec
 
 YOSYS_DIR = resources.files("igra") / "yosys"
@@ -152,3 +156,30 @@ def verdict(sta: StaRun, yosys: YosysRun) -> tuple[bool, list[str]]:
           f"counter: {sum(yosys.cells.values())} cells ({flops}), area {yosys.area:.4f}, "
           + (f"generic cells left: {', '.join(yosys.generic)}" if yosys.generic else "no generic cell left"))
     return ok, lines
+
+
+def two_flop_checks(*paths: Path) -> dict[str, float]:
+    """OpenSTA's setup and hold check between two DFFHQNx1 (flows/two_flops.v): the library setup and
+    hold times it used and the slacks. Raises if OpenSTA complains or reports no such check."""
+    spec = signoff_spec.load()
+    # The two flops take the pipeline's constraints, with an ideal clock: they check how OpenSTA reads a
+    # library's setup and hold tables and are no design of the spec (a [designs] entry would go through
+    # ORFS in `igra signoff`), so the spec holds one set of clock settings for both.
+    design = replace(spec.designs["pipeline"], name="two_flops", top="two_flops", verilog=FLOWS / "two_flops.v")
+    with tempfile.TemporaryDirectory() as folder:
+        sdc = signoff_spec.sdc_file(spec, design, Path(folder))
+        out = run_sta("two_flops.tcl", {"IGRA_LIBERTY": "\n".join(str(p) for p in paths),
+                                        "IGRA_VERILOG": str(design.verilog), "IGRA_SDC": str(sdc)})
+    bad = complaints(out)
+    if bad:
+        raise ToolError("OpenSTA: " + "; ".join(bad))
+    found = {}
+    for key, pattern in (("setup_time", r"library setup time"), ("hold_time", r"library hold time")):
+        m = re.search(rf"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+{pattern}", out, re.M)
+        if m:
+            found[key] = float(m.group(1))
+    slacks = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", out, re.M)]
+    if len(slacks) != 2 or len(found) != 2:
+        raise ToolError(f"OpenSTA reported no setup and hold check between the flops:\n{out[-1500:]}")
+    found["setup_slack"], found["hold_slack"] = slacks
+    return found

@@ -13,9 +13,9 @@ import jinja2
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .cell import _text
+from .cell import unquoted
 
-_ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra.verify", "templates"), trim_blocks=True,
+_ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra.verify.independent", "templates"), trim_blocks=True,
                           lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 MAX_STEP = 1e-12     # s: the largest time step of an experiment (delays within 0.03 ps, transitions 0.1 ps of a 0.5 ps step)
 _UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -85,12 +85,12 @@ def header(path: Path) -> Header:
     lib = parse_liberty(text[:cut] + "\n}\n" if cut > 0 else text)
     a = {x.name: x.value for x in lib.attributes}
     number, unit = a["capacitive_load_unit"]
-    time_unit = _text(a["time_unit"])
+    time_unit = unquoted(a["time_unit"])
     pct = lambda key: float(a[key]) / 100
     drivers = {}
     for g in lib.get_groups("normalized_driver_waveform"):
         attrs = {x.name: x.value for x in g.attributes}
-        name = _text(attrs.get("driver_waveform_name", ""))
+        name = unquoted(attrs.get("driver_waveform_name", ""))
         slews, fractions = numbers(attrs["index_1"]), numbers(attrs["index_2"])
         values = np.array(numbers(attrs["values"])).reshape(len(slews), len(fractions))
         w = Waveform(tuple(slews), tuple(fractions), tuple(tuple(r) for r in values))
@@ -100,7 +100,7 @@ def header(path: Path) -> Header:
     templates = {}
     for g in lib.get_groups("lu_table_template"):
         attrs = {x.name: x.value for x in g.attributes}
-        templates[_text(g.args[0])] = tuple(_text(attrs[k]) for k in ("variable_1", "variable_2", "variable_3")
+        templates[unquoted(g.args[0])] = tuple(unquoted(attrs[k]) for k in ("variable_1", "variable_2", "variable_3")
                                             if k in attrs)
     return Header(vdd=float(a["nom_voltage"]), temperature=float(a["nom_temperature"]),
                   time_unit=float(time_unit[:-2] or 1) * _UNITS[time_unit[-2:]],
