@@ -74,7 +74,7 @@ signoff: $(BIN)/igra
 unmet: $(BIN)/igra
 	$(BIN)/igra unmet --out reports/unmet.md
 
-# every committed sample library checked as a library validator checks it (igra/liberty/sanity.py), beside the
+# every committed sample library checked as a library validator checks it (igra/verify/sanity.py), beside the
 # kit's shipped libraries that hold the same cells, in figures only: reports/sanity.md (tests/unit/test_sanity.py
 # fails when the committed file differs from it); exit 1 on a finding in a sample
 sanity: $(BIN)/igra

@@ -22,7 +22,7 @@ from .liberty.shipped import LibertyReadError
 from .simulate import HEAVY
 from .liberty.writer import write_library
 from .signoff import orfs, verdict
-from .signoff import spec as signoff_spec
+from . import signoff_spec
 from .opensta import ToolError
 from .verify import acceptance, pathcheck
 from .verify.faults import TOLERANCE, check_library
@@ -305,7 +305,7 @@ def _sanity(args) -> int:
     from multiprocessing import get_context
 
     from .repository import REPO
-    from .liberty import sanity
+    from .verify import sanity
     from .verify.independent import corner_of
     ours, found = [Path(p) for p in args.libraries], []
     for path in ours if args.kit else []:

@@ -16,7 +16,7 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
 MUTATIONS = REPO / "tests" / "cases" / "mutations"
-COPIED = ("igra", "spec", "tests", "pyproject.toml")     # copied; the rest of the repository is linked
+COPIED = ("igra", "spec", "tests", "pyproject.toml", "README.md")   # copied (README: its layers); the rest linked
 LINKED = ("samples", "reports", "flows")
 IGNORED = shutil.ignore_patterns("__pycache__", ".pytest_cache")
 FAILED = 1          # pytest's status when tests ran and some failed (2-5: interrupted, usage, none ran)
@@ -45,7 +45,8 @@ def read_mutation(path: Path) -> Mutation:
 
 
 def copy_repository(dest: Path) -> Path:
-    """A copy of what the tests import and read: igra/, spec/, tests/ copied, the committed outputs linked."""
+    """A copy of what the tests import and read: igra/, spec/, tests/ and the README copied, the committed
+    outputs linked."""
     dest.mkdir(parents=True)
     for name in COPIED:
         src = REPO / name

@@ -1,8 +1,8 @@
 """Sign-off through layout: a design through OpenROAD-flow-scripts on Igra's typical library, then timed
 with its routed netlist and SPEF at the scenes of spec/signoff.toml, with Igra's libraries and with the
-kit's, side by side; every step a gate that fails on a miss.
+kit's, side by side; every step a gate that fails on a miss. The sign-off spec (spec/signoff.toml) and
+the SDC written from it are read by igra/signoff_spec.py, below the checks that also use them.
 
-spec.py     the sign-off spec (spec/signoff.toml) and the SDC written from it, read back and compared
 orfs.py     the ORFS flow of one design and the gates on what it leaves (synthesis, logs, DRC)
 sta.py      the sign-off timing in OpenSTA (define_scene per scene) and what it reports
 spef.py     the SPEF's wires per net, and the SPEF scaled

@@ -46,7 +46,7 @@ from ..recognize.behaviour import Combinational, Sequential
 from ..verify import independent
 from ..waveform import Edge, InputShape
 from . import spef
-from .spec import Design
+from ..signoff_spec import Design
 from ..bounds import bound
 
 BOUND = bound("timed_path").value     # a pin's arrival against OpenSTA's

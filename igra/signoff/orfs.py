@@ -16,8 +16,8 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..liberty import merge, shipped
-from . import spec as signoff_spec
-from .spec import TEMPLATES, Design, Spec
+from .. import signoff_spec
+from ..signoff_spec import TEMPLATES, Design, Spec
 
 
 class FlowError(RuntimeError):

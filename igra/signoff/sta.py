@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from ..opensta import TimedPath, complaints, parse_path, run_tcl
-from .spec import HeldSdc, read_sdc
+from ..signoff_spec import HeldSdc, read_sdc
 
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "sta"), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)

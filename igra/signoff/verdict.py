@@ -16,7 +16,7 @@ from ..report import CHECK_FLOOR   # a library check time relative to at least t
 from ..opensta import TimedPath
 from ..simulate import Setup
 from . import judge, orfs, spef, sta, wires
-from .spec import CHECKS, Design, Spec, sdc_differences, read_sdc
+from ..signoff_spec import CHECKS, Design, Spec, sdc_differences, read_sdc
 from ..bounds import bound
 
 STAGE_BOUND = bound("stage_vs_kit").value   # a stage's delay against the kit's on the same stage

@@ -19,7 +19,7 @@ from pathlib import Path
 from ..opensta import TimedPath
 from ..simulate import Setup
 from . import judge, spef, sta
-from .spec import Design, Spec, WireCase
+from ..signoff_spec import Design, Spec, WireCase
 
 SCOPES = {"data": "the data nets of the worst setup and hold paths", "every": "every net"}
 

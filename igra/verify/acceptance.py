@@ -18,7 +18,7 @@ import jinja2
 from ..bounds import bound
 from ..opensta import ToolError, complaints, run_sta
 from ..repository import FLOWS
-from ..signoff import spec as signoff_spec
+from .. import signoff_spec
 
 YOSYS_DIR = resources.files("igra") / "yosys"
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("igra", "yosys"), undefined=jinja2.StrictUndefined)

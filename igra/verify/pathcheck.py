@@ -23,8 +23,8 @@ from ..decks import Bench, Transient, render
 from ..kit import CELL_NAME, short_name
 from ..opensta import parse_path, run_sta
 from ..spice import NgSpice
-from ..signoff import spec as signoff_spec
-from ..signoff.spec import Design
+from .. import signoff_spec
+from ..signoff_spec import Design
 from ..waveform import Edge
 from ..bounds import bound
 

@@ -13,7 +13,7 @@ import pytest
 from igra import gate
 from igra.characterize import Characterizer, Options
 from igra.liberty import merge
-from igra.signoff import spec as signoff_spec
+from igra import signoff_spec
 from igra.signoff import verdict
 
 # The fixed sample CI characterises: four sequential kinds on the full grid with every constraint

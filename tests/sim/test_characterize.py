@@ -11,7 +11,7 @@ import pytest
 
 from igra import gate, report
 from igra.bounds import bound
-from igra.liberty import sanity
+from igra.verify import sanity
 from igra.measure.delay import delay_task
 from igra.stimulus import walk
 from igra.opensta import liberty_complaints

@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from igra.liberty import merge, text
-from igra.signoff import spec as signoff_spec
+from igra import signoff_spec
 from igra.opensta import liberty_complaints
 from igra.verify import acceptance
 from igra.verify.acceptance import sta_pipeline, yosys_map

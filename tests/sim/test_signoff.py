@@ -9,9 +9,9 @@ from dataclasses import replace
 
 from igra.bounds import bound
 from igra.liberty.text import CELL, group_end
-from igra.signoff import spec as signoff_spec
+from igra import signoff_spec
 from igra.signoff import judge, orfs, spef, sta, verdict, wires
-from igra.signoff.spec import CHECKS, sdc_differences
+from igra.signoff_spec import CHECKS, sdc_differences
 from igra.verify import independent
 from igra.verify.independent import criterion as iv_criterion
 

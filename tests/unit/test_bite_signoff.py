@@ -13,9 +13,10 @@ from pathlib import Path
 import pytest
 
 from igra.cli import signoff_status
-from igra.signoff import judge, spec as signoff_spec, sta, wires
+from igra import signoff_spec
+from igra.signoff import judge, sta, wires
 from igra.signoff.judge import BOUND, FINAL, FLOOR, MAX_RUNS, JudgeError, Pin
-from igra.signoff.spec import RESOLUTION, HeldSdc, read_derate, sdc_differences
+from igra.signoff_spec import RESOLUTION, HeldSdc, read_derate, sdc_differences
 from igra.opensta import TimedPath, parse_path
 from igra.signoff.verdict import (DesignSignoff, Gate, differing, judge_gates, judged_checks, limit_failures,
                                   slack_failures)

@@ -11,7 +11,7 @@ import pytest
 from igra.boolean import Function
 from igra.recognize.behaviour import Async, Combinational, Sequential
 from igra.signoff import judge, orfs, spef, wires
-from igra.signoff import spec as signoff_spec
+from igra import signoff_spec
 from igra.signoff.judge import BOUND, FLOOR, CellView, JudgeError, Launch, Pin, Row, Stage
 from igra.opensta import TimedPath, parse_path
 

@@ -1,4 +1,4 @@
-"""Library sanity (igra/liberty/sanity.py): each check finds its fault planted in a copy of two small clean
+"""Library sanity (igra/verify/sanity.py): each check finds its fault planted in a copy of two small clean
 cells (tests/cases/sanity/cells.lib) and names the arc and table it is on, on the axes the template names
 in either order; each exception kind explains its own case and no other; reports/sanity.md is what
 `igra sanity` writes over every committed sample library and the kit's libraries that hold the same cells."""
@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from igra import cli
-from igra.liberty import sanity
-from igra.liberty.sanity import Finding
+from igra.verify import sanity
+from igra.verify.sanity import Finding
 
 REPO = Path(__file__).parents[2]
 CLEAN = REPO / "tests" / "cases" / "sanity" / "cells.lib"

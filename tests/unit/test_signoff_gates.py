@@ -9,7 +9,7 @@ import pytest
 
 from igra import opensta
 from igra.signoff import orfs, sta
-from igra.signoff.spec import load
+from igra.signoff_spec import load
 from igra.signoff.verdict import STAGE_BOUND, StageRow, slack_failures, stage_rows
 
 CASES = Path(__file__).parents[1] / "cases"

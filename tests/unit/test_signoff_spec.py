@@ -12,8 +12,8 @@ import pytest
 
 from igra.kit import Kit
 from igra.liberty.conventions import read_conventions
-from igra.signoff import spec as signoff_spec
-from igra.signoff.spec import RESOLUTION, Derate, HeldSdc, read_sdc, sdc_differences
+from igra import signoff_spec
+from igra.signoff_spec import RESOLUTION, Derate, HeldSdc, read_sdc, sdc_differences
 from igra.signoff.verdict import corner_differences
 from igra.opensta import complaints, run_tcl
 from igra.repository import FLOWS

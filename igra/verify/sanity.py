@@ -18,9 +18,9 @@ from liberty.types import Group
 
 from ..bounds import bound
 from ..report import table_head, table_line
-from . import shipped
-from .conventions import Template, unit_scale
-from .text import CELL, group_end, read
+from ..liberty import shipped
+from ..liberty.conventions import Template, unit_scale
+from ..liberty.text import CELL, group_end, read
 
 LOAD = "total_output_net_capacitance"
 SLEW = "input_net_transition"

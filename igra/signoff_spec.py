@@ -14,8 +14,8 @@ from pathlib import Path
 
 import jinja2
 
-from ..repository import FLOWS, SPEC as SPEC_FOLDER
-from ..bounds import bound
+from .repository import FLOWS, SPEC as SPEC_FOLDER
+from .bounds import bound
 
 SPEC = SPEC_FOLDER / "signoff.toml"
 CHECKS = ("setup", "hold")

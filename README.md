@@ -121,8 +121,17 @@ make bench            # cache rerun, model loading, parallel efficiency (reports
 
 ## Layout
 
+Characterisation flows one way: netlist → recognise → arcs → stimulus → decks → measure → characterize
+→ liberty, then the accuracy gate. Verification reads what characterisation wrote and checks it, each
+check in a file of igra/verify/: the independent experiment (library under test → plan → decks → runs →
+criterion → report) shares only the netlist reader, the kit, the engine and the pool with the
+characteriser. Sign-off takes the libraries through layout and judges the routed paths at transistor
+level.
+
 ```
-igra/kit.py              ASAP7 paths: netlists, model cards, shipped Liberty, LEF (area)
+igra/repository.py       the repository's folders the package reads (spec/, flows/, the kit-extra fixture)
+igra/kit.py              everything about the ASAP7 kit: netlists and the one holding a cell, model cards,
+                         the shipped libraries of a corner and the one holding a cell, LEF (area), cell names
 igra/netlist.py          .subckt reader (continuations, $ comments, PM_ parasitic nets), OSDI adaptation
 igra/recognize/          FET network, supplies and pins, channel-connected components, switch-level model,
                          state machine, behaviour (ff / latch / clock gate / combinational)
@@ -130,20 +139,35 @@ igra/discover.py         the recognised cell in one object
 igra/arcs.py             timing types and roles; arcs and their `when` conditions
 igra/confirm.py          the transistor-level confirmation of a recognised cell
 igra/stimulus.py         input sequences planned on the state machine, and their timing
-igra/decks/*.j2          SPICE deck templates
+igra/decks/              SPICE deck templates (*.j2), a transient rendered from them, the .meas kinds (meas.py)
 igra/spice.py            libngspice by ctypes, one per process
 igra/simulate.py, pool.py, cache.py   one run (cache, engine, failed decks); process pool or Dask; SQLite
-igra/measure/            .meas kinds; delay, capacitance and constraint measurement (search); the settled
+igra/measure/            delay, capacitance and constraint measurement (search); the settled
                          start (a constraint table's walk run once, its trials start from its state)
 igra/characterize.py     cells → tables
 igra/gate.py             the accuracy gate: tables → what the written library may hold (and what it leaves out)
 igra/report.py           a characterisation run's report (errors against the kit, left-out models, per cell)
-igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison,
-                         library sanity (sanity.py)
-igra/verify/, igra/sta/, igra/yosys/   OpenSTA and Yosys checks, off-grid check, path check, fault checks
+igra/liberty/            conventions, object model, writer template, merge, shipped-file reading, comparison
+igra/opensta.py          OpenSTA as Igra runs it (a Tcl file of igra/sta/, its complaints) and its path reports read back
+igra/verify/             the verification side, one check per file:
+  independent/             the independent experiment of every kind of entry (`igra verify`): library.py and
+                           cell.py read the library under test (liberty-parser), plan.py plans the stimuli on the
+                           cell it describes, experiment.py and templates/ write the decks from its header,
+                           tasks.py runs them (benches and pool tasks), criterion.py judges each run and each
+                           entry (±δ, tolerances), interpolation.py asks OpenSTA, run.py samples the entries and
+                           collects the findings (and holds `check_at` and `delays_at` for single entries),
+                           report.py writes the report; other modules use only the names of its __init__
+  acceptance.py            tool acceptance: OpenSTA reads the library, times flows/pipeline.v (SDF too) and two
+                           flops with it; Yosys maps flows/counter.v onto it alone
+  offgrid.py               the off-grid check of a characterisation run (direct runs against OpenSTA)
+  faults.py                the planted-fault check: a library against a reference, the worst point by arc
+  pathcheck.py             the pre-layout path check: a design's worst setup path at transistor level
+  sanity.py                library sanity, as a library validator checks it
+igra/sta/, igra/yosys/   the Tcl and Yosys scripts those checks run
 igra/corners.py          corners and flavours from written libraries: errors against the kit, ratios
 igra/bounds.py, unmet.py the specification's bounds, read once; the list of what is not met or not built
-igra/signoff/            the sign-off spec and the SDC written from it, the ORFS flow and its gates, the
+igra/signoff_spec.py     the sign-off spec (spec/signoff.toml) and the SDC written from it, read back and compared
+igra/signoff/            the ORFS flow and its gates, the
                          OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's, the SPEF
                          reader, the transistor-level judge of routed paths, the wire experiment
 flows/                   Verilog of the designs the checks time (their SDC is written from spec/signoff.toml)
@@ -159,3 +183,28 @@ tests/cases/mutations/   planted code bugs: patches to igra/ (min for max, rise 
                          repository (tests/planted.py), runs them there and prints the table
 tests/fixtures/          files from elsewhere, with origin and licence
 ```
+
+## Layers
+
+Each module imports only from its own group or from a lower layer; never up, never across to the
+other group of its layer, and no two modules or packages import each other, even through others.
+tests/unit/test_layers.py reads this list from here and fails on any import that breaks it, on a module
+missing from it and on a cycle. Names are relative to igra/ (`x.*`: the modules of package x).
+
+```
+1  specification and kit   igra repository bounds signoff_spec boolean netlist liberty liberty.text
+                           liberty.shipped kit
+2  engine                  spice cache simulate pool opensta
+3  characterisation        recognize recognize.* discover arcs waveform stimulus decks decks.* measure
+                           measure.* confirm liberty.model liberty.conventions liberty.cell liberty.writer
+                           liberty.merge liberty.compare characterize report explain
+3  independent experiment  verify.independent verify.independent.*
+4  checks                  verify verify.acceptance verify.offgrid verify.faults verify.pathcheck
+                           verify.sanity gate corners unmet
+5  sign-off                signoff signoff.*
+6  command line            cli __main__
+```
+
+The independent experiment imports from the rest of Igra only: `netlist`, `kit`, `spice`, `simulate`,
+`pool`, `bounds` and `opensta` (the netlist reader, the kit, the engine, the pool, the specification's
+bounds and the OpenSTA runner), and every other module uses only the names its `__init__` lists.
