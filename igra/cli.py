@@ -212,7 +212,7 @@ def _flow(args) -> int:
         return 2
     if args.path_check:
         ch = Characterizer(Options(cells=[], flavour=args.flavour, work=Path(args.work)))
-        rows = pathcheck.check(ch, [lib])
+        rows = pathcheck.check(ch.kit, ch.shape, [lib])
         worst = pathcheck.worst_error(rows)
         passed = passed and worst <= pathcheck.BOUND
         lines.append(("ok    " if worst <= pathcheck.BOUND else "FAIL  ") +

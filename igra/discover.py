@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .arcs import Arc, find_arcs
-from .netlist import Netlist
+from .netlist import Netlist, read_cell
 from .recognize.behaviour import Behaviour, Combinational, Sequential, classify
 from .recognize.ccc import ComponentGraph, components
 from .recognize.fsm import Machine
@@ -81,6 +81,13 @@ def recognise(netlist: Netlist, cell: str, model_card: Path) -> Recognised:
                                f"{len(graph.components)} channel-connected components, {loops} storage loops; "
                                f"not classified: {exc}") from None
     return Recognised(cell, network, pins, graph, machine, behaviour, find_arcs(machine, behaviour))
+
+
+def recognise_file(path: Path, subckt: str, model_card: Path) -> tuple[Recognised, str]:
+    """`subckt` of a netlist file recognised, with the SPICE text of it and of the parasitic subcircuits it
+    instantiates (for a deck that places it)."""
+    nl = read_cell(path, subckt)
+    return recognise(nl, subckt, model_card), nl.spice_text(subckt)
 
 
 def discovery_json(rec: Recognised, cell) -> dict:

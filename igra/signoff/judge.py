@@ -32,9 +32,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import netlist
 from ..decks import template
-from ..discover import Recognised, recognise
+from ..discover import recognise_file
 from ..kit import Kit
 from ..liberty.conventions import Conventions
 from ..opensta import TimedPath
@@ -118,10 +117,8 @@ class CellView:
 
 @lru_cache(maxsize=None)
 def cell_view(kit: Kit, cell: str) -> CellView:
-    path, subckt = kit.locate(cell)
-    nl = netlist.read_cell(path, subckt)
-    rec: Recognised = recognise(nl, subckt, kit.model_card)
-    return CellView(subckt, nl.spice_text(subckt), rec.ports, rec.pins.power, rec.pins.ground, rec.pins.inputs,
+    rec, text = recognise_file(*kit.locate(cell), kit.model_card)
+    return CellView(rec.cell, text, rec.ports, rec.pins.power, rec.pins.ground, rec.pins.inputs,
                     rec.pins.outputs, rec.behaviour)
 
 

@@ -20,12 +20,13 @@ from pathlib import Path
 import numpy as np
 
 from ..decks import Bench, Transient, render
-from ..kit import CELL_NAME, short_name
+from ..discover import recognise_file
+from ..kit import CELL_NAME, Kit, short_name
 from ..opensta import parse_path, run_sta
 from ..spice import NgSpice
 from .. import signoff_spec
 from ..signoff_spec import Design
-from ..waveform import Edge
+from ..waveform import Edge, InputShape
 from ..bounds import bound
 
 
@@ -68,26 +69,28 @@ def sta_path(libs: list[Path], verilog: Path, top: str, sdc: Path) -> list[PathP
     return [PathPoint(s.what, s.edge == "^", s.time) for s in path.arrival if s.is_pin]
 
 
-def circuit(ch, verilog: Path) -> tuple[Bench, list[str], list[str], str]:
-    """The design as one bench: every cell's extracted netlist once, an instance per Verilog cell."""
+def circuit(kit: Kit, shape: InputShape, verilog: Path) -> tuple[Bench, list[str], list[str], str]:
+    """The design as one bench: every cell's extracted netlist once, an instance per Verilog cell, each
+    cell's pins as recognised from its transistors."""
     top, inputs, outputs, instances = read_verilog(verilog)
-    subckts, placed, power, ground = {}, [], "VDD", "VSS"
+    cells, placed, power, ground = {}, [], "VDD", "VSS"
     for inst in instances:
-        rec, path = ch.recognise(short_name(inst.cell))
-        if inst.cell not in subckts:
-            subckts[inst.cell] = ch.bench(rec, path).subckt
+        if inst.cell not in cells:
+            cells[inst.cell] = recognise_file(*kit.locate(short_name(inst.cell)), kit.model_card)
+        rec = cells[inst.cell][0]
         rails = {rec.pins.power: power, rec.pins.ground: ground}
         placed.append((inst.name, inst.cell, tuple(rails.get(p) or inst.pins[p] for p in rec.ports)))
-    bench = Bench(top, tuple(inputs + outputs), power, ground, "\n".join(subckts.values()), ch.kit.model_card,
-                  ch.kit.corner, ch.conventions.nom_temperature, ch.shape, tuple(outputs), tuple(placed))
+    bench = Bench(top, tuple(inputs + outputs), power, ground, "\n".join(text for _, text in cells.values()),
+                  kit.model_card, kit.corner, shape.conventions.nom_temperature, shape, tuple(outputs), tuple(placed))
     return bench, inputs, outputs, top
 
 
-def simulate(ch, bench: Bench, inputs: list[str], outputs: list[str], design: Design, nets: list[str],
+def simulate(kit: Kit, bench: Bench, inputs: list[str], outputs: list[str], design: Design, nets: list[str],
              reset: str = "rst_n", cycles: int = 40) -> dict[str, np.ndarray]:
     """The design's transient, driven as the spec constrains it. The clock has the spec's input transition,
     as in OpenSTA, which sets it on every input and propagates the clock from its port."""
-    scale = ch.conventions.time_scale
+    conventions = bench.shape.conventions
+    scale = conventions.time_scale
     clock, period = design.clock_port, design.period * scale
     edges, initial = [], {p: 0 for p in inputs}
     for k in range(cycles):
@@ -105,10 +108,10 @@ def simulate(ch, bench: Bench, inputs: list[str], outputs: list[str], design: De
                 level[p] = b
     if reset in inputs:        # held asserted for the first cycle, then released
         edges.append(Edge(reset, 1.5 * period + design.input_delay * scale, True, design.input_transition))
-    load = design.output_load * ch.conventions.cap_scale
+    load = design.output_load * conventions.cap_scale
     run = Transient("path check", tuple(initial.items()), tuple(edges), tuple((o, load) for o in outputs), (),
                     (cycles + 1) * period, saved=tuple(f"v({n})" for n in [clock] + nets))
-    return NgSpice.get([ch.kit.osdi]).run(render(bench, run), [], waves=tuple([clock] + nets)).waves
+    return NgSpice.get([kit.osdi]).run(render(bench, run), [], waves=tuple([clock] + nets)).waves
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
@@ -118,24 +121,25 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def check(ch, libs: list[Path]) -> list[dict]:
+def check(kit: Kit, shape: InputShape, libs: list[Path]) -> list[dict]:
     """Per pin of the pipeline's worst setup path: OpenSTA's arrival and the transistor-level one (library
-    units). OpenSTA reads the pipeline's SDC written from the spec, its clock propagated as in `igra flow`."""
+    units), the inputs driven with `shape`. OpenSTA reads the pipeline's SDC written from the spec, its
+    clock propagated as in `igra flow`."""
     spec = signoff_spec.load()
     design = spec.designs["pipeline"]
-    bench, inputs, outputs, top = circuit(ch, design.verilog)
+    bench, inputs, outputs, top = circuit(kit, shape, design.verilog)
     with tempfile.TemporaryDirectory() as folder:
         sdc = signoff_spec.sdc_file(spec, design, Path(folder), propagated=True)
         path = sta_path(libs, design.verilog, top, sdc)
     _, _, _, instances = read_verilog(design.verilog)
     net_of = {f"{i.name}/{p}": n for i in instances for p, n in i.pins.items()}
     nets = [net_of[p.pin] for p in path]
-    waves = simulate(ch, bench, inputs, outputs, design, sorted(set(nets)))
-    half = ch.conventions.vdd / 2
+    waves = simulate(kit, bench, inputs, outputs, design, sorted(set(nets)))
+    half = shape.conventions.vdd / 2
     t = waves["time"]
     clock_edges = crossings(t, waves[design.clock_port], half, True)
-    period = design.period * ch.conventions.time_scale
-    scale = ch.conventions.time_scale
+    period = design.period * shape.conventions.time_scale
+    scale = shape.conventions.time_scale
     for t0 in clock_edges:
         times, last, previous = [], t0 - period / 2, None
         for p, n in zip(path, nets):

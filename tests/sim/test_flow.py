@@ -102,7 +102,7 @@ def test_igra_flow_passes_on_the_merged_library(merged, tmp_path):
 def test_worst_setup_path_at_transistor_level_agrees_with_opensta(library, merged):
     from igra.verify import pathcheck
     ch, _, _, _, _ = library
-    rows = pathcheck.check(ch, [merged])
+    rows = pathcheck.check(ch.kit, ch.shape, [merged])
     assert rows[-1]["pin"].endswith("/D") and len(rows) >= 3
     assert all(r["ngspice"] > 0 for r in rows[1:])
     worst = pathcheck.worst_error(rows)

@@ -3,6 +3,8 @@ plans and conditions it derives, the pin waveforms, and every gate it enforces, 
 bound (must fail) and just inside (must pass), on both sides."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -227,3 +229,30 @@ def test_a_group_without_when_holds_the_worst_of_its_conditional_tables(side, ma
               _group("C", "D", "CLK", "setup_rising", "", {"rise_constraint": _table([20.0, worst])}))
     (finding,) = iv_run.worst_of_conditionals(iv.Library(None, None, {}, groups))
     assert finding.consistent is ok and finding.point == (2.0,)
+
+
+SAMPLE_R_TT = Path(__file__).resolve().parents[2] / "samples" / "asap7_R_TT"
+
+
+@pytest.mark.parametrize("timing_type, table, point", [("setup_rising", "rise_constraint", (2, 5)),
+                                                        ("hold_rising", "fall_constraint", (6, 0))])
+def test_one_check_off_its_grid_is_the_grid_experiment_where_it_meets_the_grid(timing_type, table, point):
+    """`check_at` at a grid point's transitions and value writes the decks the grid point's own task does,
+    the constrained transition from index_1 and the related one from index_2 (a swap is caught: the two
+    transitions differ)."""
+    from igra.kit import Kit
+    from igra.verify.independent import library as iv_library, tasks as iv_tasks
+
+    path = SAMPLE_R_TT / "DFFHQNx1.lib"
+    lib, kit = iv.Library.read(path), Kit.from_env("R", "TT")
+    g = iv_library.entry(lib, "DFFHQNx1", "D", "CLK", timing_type)
+    t = g.tables[table]
+    slews = (t.index[0][point[0]], t.index[1][point[1]])
+    assert slews[0] != slews[1]
+    one = iv.check_at(path, kit, "DFFHQNx1", "D", "CLK", timing_type, table, slews, float(t.values[point]))
+    grid = iv_tasks.CheckTask(iv_tasks.bench(lib, kit, g.cell), g, table, point,
+                              tuple(iv_plan.check_probes(lib.cells[g.cell], g, table)))
+    assert one.value == grid.value and one.slews() == grid.slews() == slews
+    assert len(one.probes) == len(grid.probes) > 0
+    for a, b in zip(one.probes, grid.probes):
+        assert one.bench.deck(one.run(a, one.value)).split("\n", 1)[1] == grid.bench.deck(grid.run(b, grid.value)).split("\n", 1)[1]

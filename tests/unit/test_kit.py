@@ -1,5 +1,6 @@
-"""Where the kit-extra (ASYNC_DFFHx1, absent from release 28) is read from, and which of its reference
-Liberty files belong to a flavour and corner."""
+"""What kit.py answers about the kit: which netlist and which shipped library holds a cell, the shipped
+libraries of a corner, the kit's cell names; where the kit-extra (ASYNC_DFFHx1, absent from release 28)
+is read from, and which of its reference Liberty files belong to a flavour and corner."""
 from __future__ import annotations
 
 import shutil
@@ -7,7 +8,7 @@ import shutil
 import pytest
 
 import igra.kit
-from igra.kit import Kit, KitError
+from igra.kit import LIBERTY_FAMILIES, Kit, KitError, in_flavour, short_name
 from igra.repository import REPO
 
 COPY = REPO / "tests" / "fixtures" / "kit-extra"
@@ -69,3 +70,47 @@ def test_empty_nokit_extra_folder_has_nothing(tmp_path, monkeypatch):
     kit = Kit.from_env("R", "TT")
     assert kit.extra == nokit and kit.extra_netlist is None and kit.extra_liberty() == []
     assert kit.netlist_for("ASYNC_DFFHx1_ASAP7_75t_R") == kit.netlist
+
+
+@pytest.mark.parametrize("cell", ["DFFHQNx1", "DFFHQNx1_ASAP7_75t_L"])
+def test_a_cell_is_located_in_the_netlist_of_its_flavour_by_its_short_or_full_name(cell):
+    kit = Kit.from_env("L", "TT")
+    assert kit.locate(cell) == (kit.netlist, "DFFHQNx1_ASAP7_75t_L")
+
+
+def test_a_cell_of_the_kit_extra_is_located_in_its_own_netlist(monkeypatch):
+    monkeypatch.delenv("IGRA_KIT_EXTRA", raising=False)
+    assert Kit.from_env("R", "TT").locate("ASYNC_DFFHx1") == (COPY / "ASYNC_DFFHx1_ASAP7_75t_R.cdl",
+                                                              "ASYNC_DFFHx1_ASAP7_75t_R")
+
+
+def test_nokit_cell_is_refused_with_the_nearest_names():
+    with pytest.raises(KitError, match=r"no cell 'DFFHQNx9' in the netlist; did you mean .*DFFHQNx1"):
+        Kit.from_env("R", "TT").locate("DFFHQNx9")
+
+
+@pytest.mark.parametrize("cell, family", [("DFFHQNx1_ASAP7_75t_R", "SEQ"), ("INVx1_ASAP7_75t_R", "INVBUF"),
+                                          ("NAND2xp5_ASAP7_75t_R", "SIMPLE"), ("AOI21xp5_ASAP7_75t_R", "AO"),
+                                          ("OAI21xp5_ASAP7_75t_R", "OA")])
+def test_the_shipped_library_holding_a_cell_is_its_familys(cell, family):
+    kit = Kit.from_env("R", "SS")
+    assert kit.library_holding(cell) == kit.shipped_liberty(family)
+    assert f"_{family}_RVT_SS_" in kit.library_holding(cell).name
+
+
+def test_the_kit_extras_reference_holds_its_cell_and_nokit_cell_has_none(monkeypatch):
+    monkeypatch.delenv("IGRA_KIT_EXTRA", raising=False)
+    kit = Kit.from_env("R", "TT")
+    assert kit.library_holding("ASYNC_DFFHx1_ASAP7_75t_R") == COPY / REFERENCE
+    assert kit.library_holding("DFFHQNx9_ASAP7_75t_R") is None
+
+
+def test_the_libraries_of_a_corner_are_one_per_family_of_its_flavour_and_corner():
+    found = Kit.from_env("R", "FF").libraries()
+    assert [p.name.split("_")[1] for p in found] == list(LIBERTY_FAMILIES)
+    assert all("_RVT_FF_nldm_" in p.name for p in found)
+
+
+def test_a_cells_short_name_and_its_name_in_another_flavour():
+    assert short_name("DFFHQNx1_ASAP7_75t_SL") == "DFFHQNx1" and short_name("DFFHQNx1") == "DFFHQNx1"
+    assert in_flavour("DFFHQNx1_ASAP7_75t_SL", "R") == "DFFHQNx1_ASAP7_75t_R"

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from ...kit import short_name
 from .cell import read_cell, unquoted
 from .experiment import Header, header, numbers
 
@@ -95,7 +96,7 @@ class Library:
 
 def entry(lib: Library, cell: str, pin: str, related: str, timing_type: str, when: str = "") -> Group:
     """The group of the library with these attributes (cell by its short or full name)."""
-    found = [g for g in lib.groups if g.cell.split("_ASAP7")[0] == cell.split("_ASAP7")[0] and g.pin == pin
+    found = [g for g in lib.groups if short_name(g.cell) == short_name(cell) and g.pin == pin
              and g.related == related and g.timing_type == timing_type and g.when == when]
     if len(found) != 1:
         raise ValueError(f"{len(found)} groups {cell} {related}->{pin} {timing_type} when {when!r} in {lib.path}")

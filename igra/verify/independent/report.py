@@ -46,7 +46,8 @@ def markdown(results: dict[str, list[Finding]], command: str) -> str:
     lines = ["# Independent verification of Igra's libraries (`igra verify`)", "",
              f"Made by `{command}`. Each entry is checked by an experiment of its own (igra/verify/independent/: "
              "its own deck, stimulus planned on the library's own description of the cell, its own "
-             "measurements), sharing with the characteriser only the netlist reader and ngspice. Delays and "
+             "measurements), sharing with the characteriser only the netlist reader, the kit and the engine "
+             "(ngspice, the pool). Delays and "
              f"transitions: direct runs off the grid against OpenSTA, within {100 * DELAY_TOLERANCE:g} % of the "
              "worst condition the group covers; capacitances within "
              f"{100 * CAP_TOLERANCE:g} % over every input assignment and stored value; constraints and pulse widths "

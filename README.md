@@ -49,10 +49,11 @@ igra unmet [--out MD]                                               # what is no
 igra sanity LIB... [--kit] [--report MD]                            # library sanity, as a library validator checks it
 ```
 `verify` checks a written library the way a second engineer would, with an experiment of its own for
-each kind of entry (igra/verify/independent.py): it plans its input sequences on the cell as the
+each kind of entry (igra/verify/independent/): it plans its input sequences on the cell as the
 library describes it (`ff`/`latch`/`statetable`, functions, `when`), builds its own decks from the
 library's own header (supply, thresholds, driver waveform) and runs them from power-up on the kit's
-netlist; it shares only the netlist reader and ngspice with the characteriser. Delay and transition
+netlist; it shares only the netlist reader, the kit and the engine (ngspice, the pool) with the
+characteriser, a rule tests/unit/test_layers.py holds. Delay and transition
 tables of every timing_type: direct runs off the grid under every condition the group covers, the worst
 against OpenSTA's interpolation (5 %). Capacitances: the charge over each edge under every input
 assignment and stored value (10 %). Setup, hold, recovery, removal, non_seq and min_pulse_width at grid
