@@ -81,7 +81,7 @@ def independent_decks(cell: str) -> dict[str, str]:
         g, t, at = ps[0]
         if kind == "capacitance" and "capacitance" not in out:
             task = iv_tasks.CapacitanceTask(b, c, g.pin, 10.0)
-            plan = next(p for state in iv_plan._states(c) if (p := iv_plan._plan(c, {q: 0 for q in c.inputs}, state)))
+            plan = next(p for state in iv_plan.states(c) if (p := iv_plan.plan_to(c, {q: 0 for q in c.inputs}, state)))
             out["capacitance"] = b.deck(task.run(plan, 0, "every input low"))
         elif g.check is not None and "check" not in out:
             task = iv_tasks.CheckTask(b, g, t, at, tuple(iv_plan.check_probes(c, g, t)))

@@ -297,3 +297,12 @@ def test_an_import_of_the_characteriser_by_the_independent_experiment_is_named(t
              "verify/independent/plan.py": ""}
     found = independent_imports(imports(_package(tmp_path, files)), ("netlist",))
     assert found == ["verify.independent.tasks imports characterize, line 5"]
+
+
+def test_every_template_and_script_of_the_package_is_named_by_its_code():
+    """No dead file: each template, Tcl or Yosys script of igra/ is named in another file of igra/."""
+    files = [p for p in ROOT.rglob("*") if p.is_file() and "__pycache__" not in p.parts]
+    text = {p: p.read_text() for p in files if p.suffix in (".py", ".j2", ".tcl", ".ys")}
+    dead = [str(p.relative_to(ROOT)) for p in files if p.suffix != ".py"
+            and not any(p.name in t for q, t in text.items() if q != p)]
+    assert dead == []

@@ -11,7 +11,7 @@ from .criterion import Expect
 from .library import SETUP_LIKE, Group
 
 
-def _sides(cell: Cell, fixed: set[str], when: str):
+def sides(cell: Cell, fixed: set[str], when: str):
     """Assignments of the inputs not in `fixed` that satisfy `when` (all of them without one)."""
     others = [p for p in cell.inputs if p not in fixed]
     f = expression(when) if when else None
@@ -21,11 +21,11 @@ def _sides(cell: Cell, fixed: set[str], when: str):
             yield side
 
 
-def _states(cell: Cell) -> list[tuple]:
+def states(cell: Cell) -> list[tuple]:
     return list(itertools.product((0, 1), repeat=len(cell.storage.variables))) if cell.storage else [()]
 
 
-def _condition(levels: dict) -> str:
+def condition_words(levels: dict) -> str:
     return " ".join(f"{p}={v}" for p, v in levels.items())
 
 
@@ -38,7 +38,7 @@ class Plan:
     name: str = ""
 
 
-def _plan(cell: Cell, levels: dict, state: tuple, name: str = "", held: dict | None = None,
+def plan_to(cell: Cell, levels: dict, state: tuple, name: str = "", held: dict | None = None,
           start: tuple | None = None) -> Plan | None:
     found = cell.plan(lambda lv, st: lv == levels and st == state, held=held, start=start)
     return None if found is None else Plan(tuple(found[0].items()), found[1], name)
@@ -66,16 +66,16 @@ def histories(cell: Cell, levels: dict, state: tuple, pin: str, asserted: int, o
     clock = _clock(cell)
     held = {pin: asserted}
     bases = []
-    first = _plan(cell, levels, state, "asserted from power-up", held=held)
+    first = plan_to(cell, levels, state, "asserted from power-up", held=held)
     if first:
         bases.append(first)
-    sides = {p: v for p, v in levels.items() if p not in asyncs and p != clock}
+    held_sides = {p: v for p, v in levels.items() if p not in asyncs and p != clock}
     for value, early in itertools.product((0, 1), (False, True)):
-        want = inactive | (sides if early else {})
+        want = inactive | (held_sides if early else {})
         stored = cell.plan(lambda lv, st: cell.output(lv, st, output) == value and all(lv[p] == v for p, v in want.items()))
         if stored is None:
             continue
-        rest = _plan(cell, levels, state, held=held, start=cell.step(*cell.follow(*stored), pin))
+        rest = plan_to(cell, levels, state, held=held, start=cell.step(*cell.follow(*stored), pin))
         if rest is not None:
             bases.append(Plan(tuple(stored[0].items()), stored[1] + (pin,) + rest.toggles,
                               f"asserted after holding {output}={value}" + (", inputs set before" if early else "")))
@@ -85,7 +85,7 @@ def histories(cell: Cell, levels: dict, state: tuple, pin: str, asserted: int, o
         if clock is None or clock == pin:
             continue
         lv, st = cell.follow(dict(base.initial), base.toggles + (clock, clock))
-        back = _plan(cell, levels, state, held=held, start=(lv, st))
+        back = plan_to(cell, levels, state, held=held, start=(lv, st))
         if back is not None:
             plans.append(Plan(base.initial, base.toggles + (clock, clock) + back.toggles, base.name + ", clock pulse"))
     unique = {}
@@ -130,12 +130,12 @@ def check_probes(cell: Cell, g: Group, table: str) -> list[Probe]:
         fixed = {g.pin, g.related}
     asyncs = cell.asynchronous_pins()
     probes = []
-    for side in _sides(cell, fixed, g.when):
+    for side in sides(cell, fixed, g.when):
         pre = {b[0]: 0 if b[1] else 1, a[0]: 0 if a[1] else 1}
         levels = {p: pre.get(p, side.get(p)) for p in cell.inputs}
         best = None
-        for state in _states(cell):
-            plan = _plan(cell, levels, state)
+        for state in states(cell):
+            plan = plan_to(cell, levels, state)
             if plan is None:
                 continue
             for out in cell.outputs:
@@ -157,7 +157,7 @@ def check_probes(cell: Cell, g: Group, table: str) -> list[Probe]:
         if best is None:
             continue
         _, state, plan, expect = best
-        condition = _condition(side)
+        condition = condition_words(side)
         if g.pin in asyncs and kind != "pulse":
             plans = histories(cell, levels, state, g.pin, asyncs[g.pin], expect.output)
         else:
@@ -191,16 +191,16 @@ def delay_events(cell: Cell, g: Group, output_rising: bool) -> list[Event]:
     else:
         directions = [True, False]
     found = []
-    for side in _sides(cell, {g.related}, g.when):
+    for side in sides(cell, {g.related}, g.when):
         for r in directions:
             levels = {p: (side[p] if p != g.related else 0 if r else 1) for p in cell.inputs}
-            for state in _states(cell):
+            for state in states(cell):
                 before = cell.output(levels, state, g.pin)
                 after = cell.output(*cell.step(levels, state, g.related), g.pin)
                 if (before, after) != (0 if output_rising else 1, 1 if output_rising else 0):
                     continue
-                plan = _plan(cell, levels, state)
+                plan = plan_to(cell, levels, state)
                 if plan is not None:
-                    found.append(Event(plan, r, g.pin, output_rising, _condition(side)))
+                    found.append(Event(plan, r, g.pin, output_rising, condition_words(side)))
                     break
     return found

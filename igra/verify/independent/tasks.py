@@ -17,7 +17,7 @@ from ...spice import SpiceError
 from .criterion import HALVINGS, Finding, constraint_verdict, delta, judge
 from .experiment import Bench, Edge, Run, measure
 from .library import Group, Library
-from .plan import Event, Plan, Probe, _condition, _plan, _sides, _states
+from .plan import Event, Plan, Probe, condition_words, plan_to, sides, states
 from .cell import Cell
 
 SETTLED = bound("run.settled").value     # of VDD: the output near its rail before the edges
@@ -297,11 +297,11 @@ class CapacitanceTask:
     def __call__(self, sim: Simulator) -> list[tuple[str, float, float]]:
         h = self.bench.header
         out = []
-        for side, first, state in itertools.product(_sides(self.cell, {self.pin}, ""), (0, 1), _states(self.cell)):
+        for side, first, state in itertools.product(sides(self.cell, {self.pin}, ""), (0, 1), states(self.cell)):
             levels = {p: side.get(p, first) for p in self.cell.inputs}
-            plan = _plan(self.cell, levels, state)
+            plan = plan_to(self.cell, levels, state)
             if plan is not None:
-                condition = _condition(levels) + (f" stored {state}" if state else "")
+                condition = condition_words(levels) + (f" stored {state}" if state else "")
                 run = self.run(plan, first, condition)
                 try:
                     values = sim.run(self.bench.deck(run), ["q1", "q2"], run.purpose)

@@ -168,9 +168,9 @@ igra/sta/, igra/yosys/   the Tcl and Yosys scripts those checks run
 igra/corners.py          corners and flavours from written libraries: errors against the kit, ratios
 igra/bounds.py, unmet.py the specification's bounds, read once; the list of what is not met or not built
 igra/signoff_spec.py     the sign-off spec (spec/signoff.toml) and the SDC written from it, read back and compared
-igra/signoff/            the ORFS flow and its gates, the
-                         OpenSTA scenes (igra/sta/signoff.tcl.j2), the verdicts beside the kit's, the SPEF
-                         reader, the transistor-level judge of routed paths, the wire experiment
+igra/signoff/            the ORFS flow and its gates, the OpenSTA scenes (igra/sta/signoff.tcl.j2), the
+                         verdicts beside the kit's, the SPEF reader, the transistor-level judge of routed
+                         paths, the wire experiment
 flows/                   Verilog of the designs the checks time (their SDC is written from spec/signoff.toml)
 spec/                    the specification: bounds.toml (every bound Igra holds, read by igra/bounds.py),
                          signoff.toml (sign-off settings), target.toml (the cells, corners, table kinds and
@@ -178,6 +178,8 @@ spec/                    the specification: bounds.toml (every bound Igra holds,
 bench/                   benchmarks (print figures; not tests)
 samples/, reports/       small committed outputs written by Igra
 tests/cases/             test inputs Igra's project wrote (altered netlists: tests/cases/make_faults.py)
+tests/cases/decks/       golden decks of three cells, the characteriser's and the independent experiment's
+                         (written by tests/decks.py, compared byte for byte by tests/unit/test_golden_decks.py)
 tests/cases/mutations/   planted code bugs: patches to igra/ (min for max, rise for fall, index_1 for
                          index_2, a bound's comparison inverted...), each naming the tests that must
                          catch it; tests/unit/test_mutations.py applies each to a copy of the
