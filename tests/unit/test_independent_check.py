@@ -256,3 +256,16 @@ def test_one_check_off_its_grid_is_the_grid_experiment_where_it_meets_the_grid(t
     assert len(one.probes) == len(grid.probes) > 0
     for a, b in zip(one.probes, grid.probes):
         assert one.bench.deck(one.run(a, one.value)).split("\n", 1)[1] == grid.bench.deck(grid.run(b, grid.value)).split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("pin", ["D", "CLK"])
+def test_opensta_reads_a_pins_capacitance_as_the_top_of_its_rise_range(pin):
+    """OpenSTA's `capacitance` of an input pin, read from the library by templates/capacitance.tcl.j2: the
+    top of rise_capacitance_range (D and CLK differ, so a pin mixed up is caught)."""
+    from igra.verify.independent import interpolation as iv_interpolation, library as iv_library
+
+    lib = iv.Library.read(SAMPLE_R_TT / "DFFHQNx1.lib")
+    caps = {p: iv_library.entry(lib, "DFFHQNx1", p, p, "capacitance").tables for p in ("D", "CLK")}
+    assert caps["D"]["rise_capacitance_range"][1] != caps["CLK"]["rise_capacitance_range"][1]
+    found = iv_interpolation.sta_capacitance(lib, "DFFHQNx1_ASAP7_75t_R", pin)
+    assert found == pytest.approx(caps[pin]["rise_capacitance_range"][1], rel=1e-6)

@@ -60,10 +60,10 @@ def sta_delays(lib: Library, g: Group, points: list[tuple[float, float]]) -> lis
 
 
 def sta_capacitance(lib: Library, cell: str, pin: str) -> float:
-    script = f"read_liberty {lib.path}\nputs \"igra-cap [get_property [get_lib_pins */{cell}/{pin}] capacitance]\"\n"
+    """The capacitance OpenSTA reads for an input pin (templates/capacitance.tcl.j2)."""
     with tempfile.TemporaryDirectory() as tmp:
         path = Path(tmp) / "cap.tcl"
-        path.write_text(script)
+        path.write_text(_TCL.get_template("capacitance.tcl.j2").render(liberty=lib.path, cell=cell, pin=pin))
         out = run_tcl(path)
     m = re.search(r"igra-cap (\S+)", out)
     if m is None:
