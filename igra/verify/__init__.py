@@ -7,4 +7,5 @@ acceptance.py  tool acceptance: OpenSTA and Yosys read and use the library as me
 offgrid.py     the off-grid check: direct runs at points no table saw, against OpenSTA's interpolation
 faults.py      the planted-fault check: a library against a reference, the worst table point by arc
 pathcheck.py   the pre-layout path check: a design's worst setup path at transistor level beside OpenSTA
+sanity.py      library sanity: tables monotonic, no negative transition, grids as their templates'
 """
