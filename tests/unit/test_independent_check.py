@@ -269,3 +269,11 @@ def test_opensta_reads_a_pins_capacitance_as_the_top_of_its_rise_range(pin):
     assert caps["D"]["rise_capacitance_range"][1] != caps["CLK"]["rise_capacitance_range"][1]
     found = iv_interpolation.sta_capacitance(lib, "DFFHQNx1_ASAP7_75t_R", pin)
     assert found == pytest.approx(caps[pin]["rise_capacitance_range"][1], rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [-30.0, 10.0, 80.0])
+def test_the_resolution_of_a_threshold_is_its_bracket_halved_halvings_times(value):
+    """2δ (the ±δ bracket) halved HALVINGS times: the floor's below the switch-over, the share's above."""
+    d = max(iv_criterion.DELTA_FLOOR, iv_criterion.DELTA_SHARE * abs(value))
+    assert iv.resolution(value) == pytest.approx(2 * d / 2 ** iv_criterion.HALVINGS, rel=1e-12)
+    assert iv.resolution(value) == pytest.approx(2 * iv_criterion.delta(value) / 32)
