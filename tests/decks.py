@@ -30,7 +30,7 @@ def _portable(text: str) -> str:
         text = text.replace(os.environ[var], f"${var}")
     blocks = lambda m: (f"* subcircuits: {m.group(0).count(chr(10))} lines, sha256 "
                         f"{hashlib.sha256(m.group(0).encode()).hexdigest()}\n")
-    return re.sub(r"(?ms)^\.subckt .*?^\.ends\s*?\n(?:(?=\.subckt ))?(?:^\.subckt .*?^\.ends\s*?\n)*", blocks, text)
+    return re.sub(r"(?ms)(?:^\.subckt .*?^\.ends\s*?\n)+", blocks, text)
 
 
 def characteriser_decks(cell: str) -> dict[str, str]:
