@@ -1,8 +1,10 @@
 """Planted code bugs: a patch of tests/cases/mutations/ applied to a copy of the repository, never to
 the product. A patch file is a header followed by a unified diff against the repository's root:
 
-    Mutation: <what is planted>
+    Deliberate test bug: <what is planted>
     Tests: tests/unit/test_x.py::test_a tests/unit/test_y.py::test_b
+
+The first line says, before anything else, that the patch is a deliberate test bug.
     diff -ru a/igra/... b/igra/...
 """
 from __future__ import annotations
@@ -19,6 +21,7 @@ MUTATIONS = REPO / "tests" / "cases" / "mutations"
 COPIED = ("igra", "spec", "tests", "pyproject.toml", "README.md")   # copied (README: its layers); the rest linked
 LINKED = ("samples", "reports", "flows")
 IGNORED = shutil.ignore_patterns("__pycache__", ".pytest_cache")
+HEADER = "Deliberate test bug:"   # the first line of every patch
 FAILED = 1          # pytest's status when tests ran and some failed (2-5: interrupted, usage, none ran)
 
 
@@ -31,16 +34,22 @@ class Mutation:
 
 
 def read_mutation(path: Path) -> Mutation:
-    """The header of a patch file: what it plants and the tests that must catch it."""
-    head: dict[str, str] = {}
-    for line in path.read_text().splitlines():
+    """The header of a patch file: its first line says that it is a deliberate test bug and what it plants,
+    a later line before the diff names the tests that must catch it."""
+    lines = path.read_text().splitlines()
+    first = lines[0] if lines else ""
+    if not first.startswith(HEADER):
+        raise ValueError(f"{path.name}: a patch opens with '{HEADER} <what it plants>', not {first[:60]!r}")
+    head = {"Mutation": first[len(HEADER):].strip()}
+    for line in lines[1:]:
         if line.startswith(("diff ", "--- ")):
             break
         key, sep, value = line.partition(":")
-        if sep and key in ("Mutation", "Tests"):
+        if sep and key == "Tests":
             head[key] = value.strip()
-    if not head.get("Mutation") or not head.get("Tests"):
-        raise ValueError(f"{path.name}: a patch needs a 'Mutation:' and a 'Tests:' line before its diff")
+    if not head["Mutation"] or not head.get("Tests"):
+        raise ValueError(f"{path.name}: a patch needs what it plants after '{HEADER}' and a 'Tests:' line "
+                         "before its diff")
     return Mutation(path.stem, head["Mutation"], tuple(head["Tests"].split()), path)
 
 

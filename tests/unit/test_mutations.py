@@ -70,22 +70,31 @@ def test_the_planted_bug_fails_its_tests(path, outcomes, mutation_table):
 
 
 @pytest.mark.parametrize("header, error", [
-    ("Mutation: x\nTests: tests/unit/a.py::b\n", None),
-    ("Tests: tests/unit/a.py::b\n", "Mutation"),
-    ("Mutation: x\n", "Tests"),
-    ("Mutation: x\n--- a/igra/x.py\nTests: tests/unit/a.py::b\n", "Tests"),
-], ids=["whole", "no-mutation", "no-tests", "tests-after-diff"])
+    ("Deliberate test bug: x\nTests: tests/unit/a.py::b\n", None),
+    ("Tests: tests/unit/a.py::b\nDeliberate test bug: x\n", "opens with"),
+    ("Mutation: x\nTests: tests/unit/a.py::b\n", "opens with"),
+    ("\nDeliberate test bug: x\nTests: tests/unit/a.py::b\n", "opens with"),
+    ("Deliberate test bug:\nTests: tests/unit/a.py::b\n", "what it plants"),
+    ("Deliberate test bug: x\n", "'Tests:'"),
+    ("Deliberate test bug: x\n--- a/igra/x.py\nTests: tests/unit/a.py::b\n", "'Tests:'"),
+], ids=["whole", "tests-first", "old-word", "blank-first", "nothing-planted", "no-tests", "tests-after-diff"])
 def test_a_patch_header_is_read_or_refused(tmp_path, header, error):
     p = tmp_path / "m.patch"
     p.write_text(header + "diff -ru a/igra/x.py b/igra/x.py\n")
     if error is None:
         assert read_mutation(p) == Mutation("m", "x", ("tests/unit/a.py::b",), p)
     else:
-        with pytest.raises(ValueError, match="'Mutation:' and a 'Tests:'"):
+        with pytest.raises(ValueError, match=error):
             read_mutation(p)
 
 
-HARMLESS = """Mutation: a docstring shortened
+def test_every_patch_opens_by_saying_it_is_a_deliberate_test_bug():
+    """Held on the files themselves, not only through read_mutation: the first line of every patch."""
+    firsts = {p.name: p.read_text().split("\n", 1)[0] for p in ALL}
+    assert [n for n, f in firsts.items() if not f.startswith("Deliberate test bug: ")] == []
+
+
+HARMLESS = """Deliberate test bug: a docstring shortened
 Tests: tests/unit/test_bite_liberty.py::test_a_written_library_reads_back_as_built
 --- a/igra/liberty/model.py
 +++ b/igra/liberty/model.py
