@@ -75,6 +75,8 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
     `workers` is a pool kept by the caller (else one is made for these tasks). `executor` "dask" runs
     them on a Dask cluster: the scheduler at `scheduler`, else a LocalCluster of `jobs` single-threaded
     worker processes."""
+    if executor not in EXECUTORS:
+        raise ValueError(f"unknown executor {executor!r}: choose one of {', '.join(EXECUTORS)}")
     stats = stats if stats is not None else Stats()
     progress = Progress(len(tasks), label)
     local = Simulator(setup)
@@ -91,10 +93,10 @@ def run_tasks(setup: Setup, tasks: Sequence[Task], jobs: int, label: str = "simu
             results[i] = found
             progress.step()
     stats.add(local.stats)
-    if executor == "dask" and todo:
+    if not todo:            # nothing to run (no task, or every one answered from the cache): no executor is asked
+        return results
+    if executor == "dask":
         return _run_dask(setup, tasks, todo, jobs, scheduler, results, stats, progress)
-    if executor != "process":
-        raise ValueError(f"unknown executor {executor!r}: choose one of {', '.join(EXECUTORS)}")
     if jobs <= 1 or len(todo) <= 1:
         for i in todo:
             results[i], delta = _call(setup, tasks[i])

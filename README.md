@@ -95,7 +95,33 @@ independent experiment at N grid points, on Igra's tables and on the kit's (whic
 experiment bears out). Measured
 values are cached in `work/cache.sqlite` under the sha256 of the deck, the model files and libngspice;
 a failing deck is saved under `work/failed-decks/` and named in the error. `work/` is git-ignored:
-waveforms, caches and bulk results never enter git.
+waveforms, caches and bulk results never enter git. A cache another process keeps locked past the wait
+(60 s) is reported as locked (let that run end, or give this one its own `--work`); only a file or row
+that does not read asks for `--rebuild-cache`.
+
+### On a Dask cluster
+
+`--executor dask --scheduler ADDRESS` sends the runs to a Dask cluster instead of the local process pool
+(without `--scheduler`, a LocalCluster of `--jobs` workers on this machine). Each worker runs one deck at
+a time in its own libngspice, so give every worker one thread and no nanny:
+
+```sh
+dask scheduler --host 10.0.0.1 --port 8786 --no-dashboard                  # one machine
+dask worker tcp://10.0.0.1:8786 --nthreads 1 --nworkers N --no-nanny      # each machine, N its cores
+igra characterize --cells DFFHQNx1 --executor dask --scheduler tcp://10.0.0.1:8786 --work W --out DIR
+```
+
+Every worker machine needs what a run names by its path, at the same path: the kit (`$PDK_ROOT/asap7`, whose
+model card and OSDI library each deck includes), libngspice (`$IGRA_LIBNGSPICE` or `/usr/local/lib/libngspice.so`,
+ngspice 45), and Igra in the same venv (`dask` from Igra's venv, so that workers import the same code), and
+the work folder `W`, where each worker writes what it measured into `W/cache.sqlite` and failing decks into
+`W/failed-decks/`. The cache is SQLite in WAL mode, which SQLite supports only among processes of one host
+(not over NFS): put `W` on a local disk of each machine at the same path. Each machine then keeps the values
+its own workers measured; the client's machine answers from its own cache before it sends anything, and
+every value comes back to it with its task, so the written library does not depend on where a run ran. A
+stage with nothing to run (a combinational cell's constraint stage, a stage the cache answers wholly)
+asks the cluster nothing. tests/sim/test_dask.py starts a scheduler and two such workers on 127.0.0.1 and
+compares the Liberty they give with the process pool's byte for byte; several machines were not tried.
 
 ## Committed outputs and how they are made
 
