@@ -5,6 +5,7 @@ message or a report says "the specification's offgrid bound, 5 %" and the number
 """
 from __future__ import annotations
 
+import math
 import operator
 import tomllib
 from dataclasses import dataclass
@@ -77,6 +78,8 @@ def load(path: Path = SPEC) -> dict[str, Bound]:
         if missing or b["comparison"] not in COMPARISONS:
             raise BoundsError(f"{Path(path).name}: bound {key} needs value, comparison ({', '.join(COMPARISONS)}), "
                               f"unit and bounds; has {', '.join(sorted(b))}")
+        if isinstance(b["value"], bool) or not isinstance(b["value"], (int, float)) or not math.isfinite(b["value"]):
+            raise BoundsError(f"{Path(path).name}: bound {key} has value {b['value']!r}, not a finite number")
         out[key] = Bound(key, float(b["value"]), b["comparison"], b["unit"], " ".join(b["bounds"].split()),
                          " ".join(b.get("reason", "").split()))
     return out

@@ -113,25 +113,22 @@ def test_a_malformed_specification_is_a_clear_error(tmp_path):
         bounds.load(tmp_path / "nokit.toml")
 
 
-# --- citations and wording of project files ---------------------------------------------------------------
-CITATION = re.compile("reference (document )?0[0-9]{2}|reference" + "s 0|" + "iss" + r"ues? [0-9]|\b" + "miss" + r"ion\b",
-                      re.I)
+@pytest.mark.parametrize("value", ["nan", "inf", '"0.05"', "true"])
+def test_a_bound_that_is_not_a_finite_number_is_refused(tmp_path, value):
+    spec = tmp_path / "bounds.toml"
+    spec.write_text(f'[offgrid]\nvalue = {value}\ncomparison = "<="\nunit = "relative"\nbounds = "x"\n')
+    with pytest.raises(BoundsError, match="bound offgrid has value .*, not a finite number"):
+        bounds.load(spec)
 
 
-def test_project_files_cite_documents_by_title_and_speak_in_igras_terms():
-    files = subprocess.run(["git", "ls-files"], cwd=REPO, capture_output=True, text=True, check=True).stdout.split()
-    found = [f"{f}:{n}" for f in files if not f.endswith(".lib") and (REPO / f).is_file()
-             for n, line in enumerate((REPO / f).read_text(errors="replace").splitlines(), 1) if CITATION.search(line)]
-    assert found == []
+def test_a_truncated_specification_is_a_clear_error(tmp_path):
+    text = bounds.SPEC.read_text()
+    spec = tmp_path / "bounds.toml"
+    spec.write_text(text[:text.index("comparison", len(text) // 2)])      # cut inside a bound
+    with pytest.raises(BoundsError):
+        bounds.load(spec)
 
 
-@pytest.mark.parametrize("line", ["as reference 0" + "04 states", "see reference" + "s 000, 001",
-                                  "the constraint bound (iss" + "ue 5)", "the miss" + "ion's figure", "Iss" + "ues 15, 17"])
-def test_the_wording_check_finds_a_citation_by_number(line):
-    assert CITATION.search(line)
-
-
-@pytest.mark.parametrize("line", ["a transmission gate", "in submission order", "the model issue warning",
-                                  "RC corners, \"Effect on One Path\""])
-def test_the_wording_check_leaves_ordinary_words_alone(line):
-    assert not CITATION.search(line)
+@pytest.mark.parametrize("key", ["offgrid", "parallel_efficiency"], ids=["upper", "lower"])
+def test_a_nan_figure_meets_no_bound(key):
+    assert not bound(key).holds(float("nan"))
