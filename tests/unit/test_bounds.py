@@ -132,3 +132,27 @@ def test_a_truncated_specification_is_a_clear_error(tmp_path):
 @pytest.mark.parametrize("key", ["offgrid", "parallel_efficiency"], ids=["upper", "lower"])
 def test_a_nan_figure_meets_no_bound(key):
     assert not bound(key).holds(float("nan"))
+
+
+# --- citations and wording of project files ---------------------------------------------------------------
+CITATION = re.compile("reference (document )?0[0-9]{2}|reference" + "s 0|" + "iss" + r"ues? [0-9]|\b" + "miss" + r"ion\b",
+                      re.I)
+
+
+def test_project_files_cite_documents_by_title_and_speak_in_igras_terms():
+    files = subprocess.run(["git", "ls-files"], cwd=REPO, capture_output=True, text=True, check=True).stdout.split()
+    found = [f"{f}:{n}" for f in files if not f.endswith(".lib") and (REPO / f).is_file()
+             for n, line in enumerate((REPO / f).read_text(errors="replace").splitlines(), 1) if CITATION.search(line)]
+    assert found == []
+
+
+@pytest.mark.parametrize("line", ["as reference 0" + "04 states", "see reference" + "s 000, 001",
+                                  "the constraint bound (iss" + "ue 5)", "the miss" + "ion's figure", "Iss" + "ues 15, 17"])
+def test_the_wording_check_finds_a_citation_by_number(line):
+    assert CITATION.search(line)
+
+
+@pytest.mark.parametrize("line", ["a transmission gate", "in submission order", "the model issue warning",
+                                  "RC corners, \"Effect on One Path\""])
+def test_the_wording_check_leaves_ordinary_words_alone(line):
+    assert not CITATION.search(line)
