@@ -130,6 +130,8 @@ def path_pins(path: TimedPath, instances: dict) -> list[Pin]:
             if not s.is_pin:
                 continue
             inst, _, pin = s.what.rpartition("/")
+            if inst and inst not in instances:
+                raise JudgeError(f"{s.what} of the path: no instance {inst} in the routed netlist")
             net = instances[inst][1].get(pin) if inst else s.what
             if net is None:
                 raise JudgeError(f"{s.what} of the path is connected to no net in the routed netlist")

@@ -1,10 +1,12 @@
 """One design through OpenROAD-flow-scripts (synthesis, floorplan, placement, CTS, routing, fill, RCX to
 SPEF, final report) on one library, and the gates on what the flow leaves: no generic cell after
-synthesis, no Liberty warning in any log, no DRC left after detailed routing."""
+synthesis, every stage's log whole and no Liberty warning in any, no DRC left after detailed routing.
+Each reader of what the flow leaves raises FlowError naming the file and the line or key it cannot read."""
 from __future__ import annotations
 
 import fnmatch
 import json
+import math
 import os
 import re
 import shutil
@@ -21,7 +23,13 @@ from ..signoff_spec import TEMPLATES, Design, Spec
 
 
 class FlowError(RuntimeError):
-    pass
+    """The flow failed, or left a file missing or in a form its reader does not know; the message says which."""
+
+
+def _read(path: Path) -> str:
+    if not path.is_file():
+        raise FlowError(f"the flow left no {path}")
+    return path.read_text(errors="replace")
 
 
 @dataclass(frozen=True)
@@ -52,18 +60,31 @@ class FlowRun:
         """The SDC as the flow holds it at the end (its own write_sdc)."""
         return self._file("results", "6_final.sdc")
 
+    @property
+    def sdc_text(self) -> str:
+        return _read(self.sdc)
+
     @cached_property
     def instances(self) -> dict[str, tuple[str, dict[str, str]]]:
         """The routed netlist's instances: name → (cell type, {connected pin: net})."""
-        return instances(self.netlist.read_text())
+        return instances(_read(self.netlist), str(self.netlist))
+
+    @property
+    def synth_stat_file(self) -> Path:
+        return self._file("reports", "synth_stat.txt")
 
     @property
     def synth_stat(self) -> str:
-        return self._file("reports", "synth_stat.txt").read_text()
+        return _read(self.synth_stat_file)
 
     @property
     def drc_errors(self) -> int:
-        return drc_errors(json.loads(self._file("logs", "5_2_route.json").read_text()))
+        path = self._file("logs", "5_2_route.json")
+        try:
+            metrics = json.loads(_read(path))
+        except json.JSONDecodeError as exc:
+            raise FlowError(f"{path}: not JSON ({exc})") from None
+        return drc_errors(metrics, str(path))
 
     @property
     def logs(self) -> dict[str, str]:
@@ -118,20 +139,93 @@ def run(spec: Spec, design: Design, liberty: Path, folder: Path, jobs: int) -> F
 
 
 # --- gates on what the flow leaves -----------------------------------------------------------------------
-def generic_cells(synth_stat: str) -> list[str]:
+_STAT_MODULE = re.compile(r"^=== (.+) ===$", re.M)
+_STAT_CELLS = re.compile(r"\s*(\d+)\s+(?:(?:[\d.]+|-)\s+)?cells")          # count, its area (or -), cells
+_STAT_ROW = re.compile(r"\s+(\d+)\s+(?:(?:[\d.]+|-)\s+)?(\S+)")            # count, area (or -), cell type
+
+
+def stat_cells(synth_stat: str, source: str = "synth_stat.txt") -> dict[str, int]:
+    """Cell type → count from the cell tables of Yosys's stat report (`=== module ===`, its `N cells`
+    line, then one indented row per cell type, as many as that line counts), over every module. A report
+    without a module, a module without its cell table, a table whose rows do not add up to its count,
+    raise FlowError naming the line."""
+    parts = _STAT_MODULE.split(synth_stat)
+    modules = [(name, body) for name, body in zip(parts[1::2], parts[2::2]) if name != "design hierarchy"]
+    if not modules:
+        raise FlowError(f"{source}: no module's statistics (=== name ===) in Yosys's stat report")
+    found: dict[str, int] = {}
+    for name, body in modules:
+        line0 = synth_stat[:synth_stat.index(f"=== {name} ===")].count("\n") + 1
+        lines = body.splitlines()
+        at = next((k for k, l in enumerate(lines) if _STAT_CELLS.fullmatch(l)), None)
+        if at is None:
+            raise FlowError(f"{source}: module {name} has no cell table (no `N cells` line)")
+        total, listed = int(_STAT_CELLS.fullmatch(lines[at]).group(1)), 0
+        for k, line in enumerate(lines[at + 1:], at + 1):
+            row = _STAT_ROW.fullmatch(line)
+            if row is None:
+                break
+            found[row.group(2)] = found.get(row.group(2), 0) + int(row.group(1))
+            listed += int(row.group(1))
+        else:
+            k, line = len(lines), "(the end)"
+        if listed != total:
+            raise FlowError(f"{source} line {line0 + k}: module {name}'s cell table counts {total} cells, its "
+                            f"rows {listed}; the table ends at {line!r}")
+    return found
+
+
+def generic_cells(synth_stat: str, source: str = "synth_stat.txt") -> list[str]:
     """Cells Yosys left generic ($_DFF_P_, $_AND_, ...) in the statistics the flow writes after synthesis."""
-    return sorted({m.group(1) for m in re.finditer(r"^\s+\d+\s+(?:\S+\s+)?(\$\S+)\s*$", synth_stat, re.M)})
+    return sorted(c for c in stat_cells(synth_stat, source) if c.startswith("$"))
 
 
-def instances(netlist: str) -> dict[str, tuple[str, dict[str, str]]]:
+_DECLARATION = re.compile(r"(?:input|output|inout|wire|reg|tri|supply0|supply1)\s.*", re.S)
+_INSTANCE = re.compile(r"([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)", re.S)
+_CONNECTION = r"\.(\w+)\s*\(\s*([^()]*?)\s*\)"
+_CONNECTIONS = re.compile(rf"\s*(?:{_CONNECTION}\s*(?:,\s*{_CONNECTION}\s*)*)?", re.S)
+_KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
+
+
+def instances(netlist: str, source: str = "netlist") -> dict[str, tuple[str, dict[str, str]]]:
     """Instance name → (cell type, {pin: net} of the pins connected to a net) of a structural Verilog
-    netlist; escaped names without their backslash, as OpenSTA and the SPEF name them."""
-    keywords = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
-    out = {}
-    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\);", netlist, re.M | re.S):
-        if m.group(1) not in keywords:
-            pins = {p: net.lstrip("\\") for p, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3)) if net}
-            out[m.group(2).lstrip("\\")] = (m.group(1), pins)
+    netlist of one module; escaped names without their backslash, as OpenSTA and the SPEF name them.
+    Every statement must be the module's header, a declaration, an assign or an instance whose every
+    connection is .PIN(net), and the module must end: anything else raises FlowError naming the line."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", lambda m: "\n" * m.group(0).count("\n"), netlist, flags=re.S)
+    out: dict[str, tuple[str, dict[str, str]]] = {}
+    statements = text.split(";")
+    line, module = 1, None
+    for k, raw in enumerate(statements):
+        stmt = raw.strip()
+        at = line + raw[:len(raw) - len(raw.lstrip())].count("\n")
+        line += raw.count("\n")
+        if k == len(statements) - 1:
+            if stmt != "endmodule" or module is None:
+                raise FlowError(f"{source} line {at}: the netlist does not end with its module's endmodule: "
+                                f"{stmt[:80]!r}")
+            break
+        fail = lambda why: FlowError(f"{source} line {at}: {why}: {stmt[:120]!r}")
+        if module is None:
+            m = re.fullmatch(r"module\s+(\S+?)\s*(?:\(.*\))?", stmt, re.S)
+            if m is None:
+                raise fail("not a module header")
+            module = m.group(1)
+            continue
+        if stmt.startswith("endmodule"):
+            raise fail("a second module (a sign-off netlist holds one, flattened)")
+        if _DECLARATION.fullmatch(stmt) or stmt.startswith("assign "):
+            continue
+        m = _INSTANCE.fullmatch(stmt)
+        if m is None or m.group(1) in _KEYWORDS:
+            raise fail("not a declaration, an assign or an instance")
+        if not _CONNECTIONS.fullmatch(m.group(3)):
+            raise fail(f"a connection of {m.group(2)} that is not .PIN(net)")
+        name = m.group(2).lstrip("\\")
+        if name in out:
+            raise fail(f"a second instance {name}")
+        pins = {pin: net.lstrip("\\") for pin, net in re.findall(_CONNECTION, m.group(3)) if net}
+        out[name] = (m.group(1), pins)
     return out
 
 
@@ -141,9 +235,34 @@ def instantiated_masters(found: dict[str, tuple[str, dict[str, str]]]) -> set[st
 
 
 def driving(found: dict[str, tuple[str, dict[str, str]]], pins: list[str]) -> list[str]:
-    """Those of `pins` (instance/PIN) that are connected to a net in the netlist's `instances`; a pin left
-    open (the output of a dummy load that clock tree synthesis adds) drives nothing a SPEF could annotate."""
-    return [p for p in pins if p.rpartition("/")[2] in found.get(p.rpartition("/")[0], ("", {}))[1]]
+    """Those of `pins` (instance/PIN, or a port) that drive a net: a port, or a pin connected to a net in
+    the netlist's `instances`; a pin left open (the output of a dummy load that clock tree synthesis
+    adds) drives nothing a SPEF could annotate. A pin of an instance the netlist lacks raises FlowError."""
+    out = []
+    for p in pins:
+        inst, _, pin = p.rpartition("/")
+        if inst and inst not in found:
+            raise FlowError(f"{p}: no instance {inst} in the routed netlist")
+        if not inst or pin in found[inst][1]:
+            out.append(p)
+    return out
+
+
+# the log of every stage ORFS runs (Makefile: synthesis to the final report and the GDS merge), each
+# closed by the time it took
+STAGE_LOGS = ("1_1_yosys_canonicalize.log", "1_2_yosys.log", "1_synth.log", "2_1_floorplan.log",
+              "2_2_floorplan_macro.log", "2_3_floorplan_tapcell.log", "2_4_floorplan_pdn.log",
+              "3_1_place_gp_skip_io.log", "3_2_place_iop.log", "3_3_place_gp.log", "3_4_place_resized.log",
+              "3_5_place_dp.log", "4_1_cts.log", "5_1_grt.log", "5_2_route.log", "5_3_fillcell.log",
+              "6_1_fill.log", "6_1_merge.log", "6_report.log")
+LOG_CLOSED = re.compile(r"^Elapsed time: ", re.M)
+
+
+def log_failures(logs: dict[str, str]) -> list[str]:
+    """Every stage log of STAGE_LOGS that is missing, or ends before its closing `Elapsed time:` line."""
+    return [f"no log {name}" if name not in logs else
+            f"{name} ends before its closing 'Elapsed time:' line" for name in STAGE_LOGS
+            if name not in logs or not LOG_CLOSED.search(logs[name])]
 
 
 NO_LIBERTY = re.compile(r"master (\S+) has signal pins but no liberty cell")
@@ -185,8 +304,16 @@ def masters_without_liberty(logs: dict[str, str]) -> list[str]:
     return sorted({m.group(1) for text in logs.values() for m in NO_LIBERTY.finditer(text)})
 
 
-def drc_errors(route_metrics: dict) -> int:
-    """Violations left after detailed routing, from the route step's metrics (5_2_route.json)."""
-    if "detailedroute__route__drc_errors" not in route_metrics:
-        raise FlowError("the route step's metrics hold no detailedroute__route__drc_errors")
-    return int(route_metrics["detailedroute__route__drc_errors"])
+DRC_KEY = "detailedroute__route__drc_errors"
+
+
+def drc_errors(route_metrics: dict, source: str = "5_2_route.json") -> int:
+    """Violations left after detailed routing, from the route step's metrics (5_2_route.json); the key
+    missing, or a value that is not a count, raises FlowError naming the file and the key."""
+    if not isinstance(route_metrics, dict) or DRC_KEY not in route_metrics:
+        raise FlowError(f"{source}: the route step's metrics hold no {DRC_KEY}")
+    value = route_metrics[DRC_KEY]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value != int(value) or value < 0:
+        raise FlowError(f"{source}: {DRC_KEY} is {value!r}, not a count")
+    return int(value)

@@ -5,6 +5,7 @@ that fail it, and reports/signoff.md (the verdicts side by side, the judge, the 
 path, the wire experiment, the gates)."""
 from __future__ import annotations
 
+import math
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -115,34 +116,49 @@ def corner_differences(spec: Spec, script: str, who: str) -> list[str]:
 
 
 def flow_gates(run: orfs.FlowRun, spec: Spec, design: Design, ports: dict[str, str]) -> list[Gate]:
+    """The gates on what the flow leaves; its logs: every stage's there and whole, none warning about the
+    library. A file a reader cannot read raises FlowError."""
     logs = run.logs
     used = orfs.instantiated_masters(run.instances)
     return [Gate(design.name, "no generic cell after synthesis",
-                 tuple(f"generic cell {c}" for c in orfs.generic_cells(run.synth_stat))),
-            Gate(design.name, "no Liberty warning in the flow's logs", tuple(orfs.liberty_warnings(logs, used))),
+                 tuple(f"generic cell {c}" for c in orfs.generic_cells(run.synth_stat, str(run.synth_stat_file)))),
+            Gate(design.name, "no Liberty warning in the flow's logs",
+                 tuple(orfs.log_failures(logs) + orfs.liberty_warnings(logs, used))),
             Gate(design.name, "no DRC violation after detailed routing",
                  (f"{run.drc_errors} violations",) if run.drc_errors else ()),
             Gate(design.name, "the flow holds the spec's constraints",
-                 tuple(sdc_differences(spec, design, read_sdc(run.sdc.read_text()), ports, "ORFS")))]
+                 tuple(sdc_differences(spec, design, read_sdc(run.sdc_text), ports, "ORFS")))]
 
 
 def slack_failures(spec: Spec, design: Design, timing: sta.Timing) -> list[str]:
-    """Every check the spec requires of the design whose worst slack is below the spec's bound."""
+    """Every check the spec requires of the design whose worst slack is below the spec's bound, or not a
+    number, or that has no path."""
     out = []
     for scene, checks in design.must_meet.items():
         for check in checks:
             p = timing.worst.get((scene, check))
             if p is None:
                 out.append(f"{scene} {check}: no path timed")
+            elif not math.isfinite(p.slack):
+                out.append(f"{scene} {check}: slack {p.slack} is not a number ({p.startpoint} -> {p.endpoint})")
             elif p.slack < spec.min_slack:
                 out.append(f"{scene} {check}: slack {p.slack:.3f} ps below {spec.min_slack:g} ps "
                            f"({p.startpoint} -> {p.endpoint})")
     return out
 
 
-def limit_failures(timing: sta.Timing) -> list[str]:
-    """Every limit OpenSTA reports violated (max slew, max capacitance, min pulse width), at every scene."""
-    return [f"{scene}: {v}" for scene, vs in timing.limits.items() for v in vs]
+def limit_failures(spec: Spec, timing: sta.Timing) -> list[str]:
+    """Every limit OpenSTA reports violated (max slew, max capacitance, min pulse width), at every scene;
+    a scene of the spec whose limits were not read, or lack a check's worst pin, fails too."""
+    out = []
+    for s in spec.scenes:
+        limits = timing.limits.get(s.name)
+        if limits is None:
+            out.append(f"{s.name}: no limits read")
+            continue
+        out += [f"{s.name}: no {c} read" for c in sta.LIMIT_CHECKS if c not in limits.worst]
+        out += [f"{s.name}: {v}" for v in limits.violated]
+    return out
 
 
 def timing_gates(spec: Spec, design: Design, igra: sta.Timing, instances: dict) -> list[Gate]:
@@ -152,7 +168,7 @@ def timing_gates(spec: Spec, design: Design, igra: sta.Timing, instances: dict) 
             Gate(design.name, "OpenSTA holds the spec's constraints and scenes",
                  tuple(sdc_differences(spec, design, igra.held, igra.ports, "OpenSTA")
                        + corner_differences(spec, igra.script.read_text(), "OpenSTA"))),
-            Gate(design.name, "limits met (max slew, max capacitance, min pulse width)", tuple(limit_failures(igra))),
+            Gate(design.name, "limits met (max slew, max capacitance, min pulse width)", tuple(limit_failures(spec, igra))),
             Gate(design.name, "checks the spec requires are met", tuple(slack_failures(spec, design, igra)))]
 
 
@@ -200,13 +216,21 @@ def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path],
     return out
 
 
-def judge_gates(res: DesignSignoff) -> list[Gate]:
+def judge_gates(spec: Spec, res: DesignSignoff) -> list[Gate]:
+    """The judge's gate: every path it must judge (each signed-off check, each differing verdict) judged,
+    within its bound; on the spec's wire design, the wire experiment's gate: every case timed, its
+    slacks and the judge's arrivals going the way RC corners states."""
+    judged = {(j.scene, j.check) for j in res.judged}
+    wanted = {(s.name, c) for s in spec.scenes for c in s.signs_off} | set(differing(spec, res))
+    unjudged = [f"{s.name} {c}: not judged" + ("" if res.igra.worst.get((s.name, c)) else " (no path timed)")
+                for s in spec.scenes for c in CHECKS if (s.name, c) in wanted - judged]
     gates = [Gate(res.design.name, f"the transistor-level judge within {bound('timed_path').name}, of OpenSTA at "
                                    "every pin",
-                  tuple(f"{j.scene} {j.check}: {f}" for j in res.judged for f in j.failures))]
-    if res.wires:
+                  tuple(unjudged + [f"{j.scene} {j.check}: {f}" for j in res.judged for f in j.failures]))]
+    if res.design.name == spec.wire_design:
         gates.append(Gate(res.design.name, "the wire experiment goes the way RC corners (\"Effect on One Path\") states, in ngspice too",
-                          tuple(wires.direction(res.wires) + wires.confirmed_direction(res.confirmed))))
+                          tuple(wires.direction(res.wires, "data", spec.wire_cases)
+                                + wires.confirmed_direction(res.confirmed))))
     return gates
 
 
@@ -245,7 +269,7 @@ def signoff(spec: Spec, designs: list[str], igra_libraries: dict[str, Path], kit
             res.confirmed = wires.confirm(spec, res.wires, run.instances, scenes, folder / "wires", jobs)
             seconds["wire experiment"] = time.monotonic() - start
         res.gates = (flow_gates(run, spec, design, igra.ports) + timing_gates(spec, design, igra, run.instances)
-                     + judge_gates(res))
+                     + judge_gates(spec, res))
         results.append(res)
     return results, left_out
 

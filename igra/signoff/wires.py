@@ -12,11 +12,12 @@ everywhere the wires also move the clock.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..opensta import TimedPath
+from ..opensta import TimedPath, ToolError
 from ..simulate import Setup
 from . import judge, spef, sta
 from ..signoff_spec import Design, Spec, WireCase
@@ -38,7 +39,9 @@ def data_nets(path: TimedPath, instances: dict) -> set[str]:
     """The nets of a path's data part: from the launching register's output, or the input port that
     launches it, to the endpoint."""
     pins = [p for p in judge.path_pins(path, instances) if p.section == "arrival"]
-    start = next(k for k, p in enumerate(pins) if p.name == path.startpoint or p.instance == path.startpoint)
+    start = next((k for k, p in enumerate(pins) if p.name == path.startpoint or p.instance == path.startpoint), None)
+    if start is None:
+        raise ValueError(f"no pin of {path.startpoint} in its path to {path.endpoint} ({path.scene} {path.delay})")
     return {p.net for p in pins[start + (pins[start].instance is not None):]}
 
 
@@ -61,6 +64,11 @@ def experiment(spec: Spec, design: Design, netlist: Path, spef_path: Path, sdc: 
             scaled = spef_file(folder, scope, case)
             scaled.write_text(spef.scaled(text, case.c, case.r, nets if scope == "data" else None))
             t = sta.run(design.top, netlist, scaled, used, sdc, folder / scaled.stem, again=paths)
+            missing = [f"{what} {k[0]} {k[1]}" for what, found in (("the path timed again at", t.again),
+                                                                    ("the worst path at", t.worst))
+                       for k in keys if found.get(k) is None]
+            if missing:
+                raise ToolError(f"{scaled.stem} ({t.script}): OpenSTA found no path: {'; '.join(missing)}")
             rows.append(WireRow(case, scope, t.again[keys[0]], t.again[keys[1]], t.worst[keys[0]].slack,
                                 t.worst[keys[1]].slack))
     return rows
@@ -101,13 +109,23 @@ def confirm(spec: Spec, rows: list[WireRow], instances: dict, scenes: dict[str, 
 
 def confirmed_direction(found: list[Confirmed]) -> list[str]:
     """How the judge's arrivals depart from the experiment's premise, one line each (empty: as OpenSTA):
-    on each path the data arrives later with the slowest wires than with the fastest."""
+    on each path the data arrives later with the slowest wires than with the fastest. A path not
+    simulated with both, or an arrival that is not a number, is a departure too."""
     out = []
+    if not found:
+        return ["ngspice simulated no path of the experiment"]
     for check in ("setup", "hold"):
-        slow, fast = (next(c for c in found if c.check == check and c.case == pick([x.case for x in found]))
-                      for pick in (slowest, fastest))
+        ends = [next((c for c in found if c.check == check and c.case == pick([x.case for x in found])), None)
+                for pick in (slowest, fastest)]
+        if None in ends:
+            out.append(f"ngspice did not simulate the {check} path with both the slowest and the fastest wires")
+            continue
+        slow, fast = ends
         if slow.arrival is None or fast.arrival is None:
             out.append(f"ngspice did not switch the {check} path in every case")
+        elif not (math.isfinite(slow.arrival) and math.isfinite(fast.arrival)):
+            out.append(f"ngspice: the {check} path's data arrives at {slow.arrival} ps with {slow.case.name}, "
+                       f"{fast.arrival} ps with {fast.case.name}: not numbers")
         elif slow.arrival <= fast.arrival:
             out.append(f"ngspice: the {check} path's data arrives at {slow.arrival:.3f} ps with {slow.case.name}, "
                        f"not later than with {fast.case.name} ({fast.arrival:.3f} ps)")
@@ -123,14 +141,22 @@ def fastest(cases) -> WireCase:
     return min(cases, key=lambda c: (c.c * c.r, c.c))
 
 
-def direction(rows: list[WireRow], scope: str = "data") -> list[str]:
+def direction(rows: list[WireRow], scope: str = "data", cases: list[WireCase] | None = None) -> list[str]:
     """How the slacks of one scope depart from the direction RC corners ("Effect on One Path") states, one line each (empty: as it
     states): setup slack smallest with the slowest wires and largest with the fastest; hold slack the
-    other way round."""
+    other way round. A case of `cases` (the spec's) not timed once, or a slack that is not a number,
+    departs too, and the direction is then not read."""
     these = [r for r in rows if r.scope == scope]
+    out = [f"{scope} scope: {c.name} timed {n} times, not once" for c in (cases or [])
+           if (n := sum(r.case == c for r in these)) != 1]
+    out += [f"{scope} scope: {r.case.name}'s {check} slack is {getattr(r, check).slack}, not a number"
+            for r in these for check in ("setup", "hold") if not math.isfinite(getattr(r, check).slack)]
+    if not these:
+        out.append(f"{scope} scope: no case timed")
+    if out:
+        return out
     cases = [r.case for r in these]
     slow, fast = slowest(cases), fastest(cases)
-    out = []
     for check, least, most in (("setup", slow, fast), ("hold", fast, slow)):
         slack = {r.case: getattr(r, check).slack for r in these}
         low, high = min(slack, key=slack.get), max(slack, key=slack.get)

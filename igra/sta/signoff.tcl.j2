@@ -27,10 +27,11 @@ foreach scene { {{ scenes | map(attribute='name') | join(' ') }} } {
     puts "igra-worst: $scene $delay"
     report_checks -scenes $scene -path_delay $delay -format full_clock_expanded -fields {slew cap} -digits 3
   }
-  puts "igra-limits: $scene"
+  puts "igra-violators: $scene"
   report_check_types -scenes $scene -max_slew -max_capacitance -min_pulse_width -violators -digits 3
   # -violators leaves out a slack within 1e-15 of zero in SI units (1 fF); the worst pin of each check is
-  # printed (VIOLATED) at any negative slack
+  # printed (VIOLATED) at any negative slack, and every check must be there
+  puts "igra-limits: $scene"
   report_check_types -scenes $scene -max_slew -max_capacitance -min_pulse_width -digits 3
 }
 {% for p in paths %}

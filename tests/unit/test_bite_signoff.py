@@ -185,13 +185,13 @@ def test_a_slack_just_below_min_slack_fails_setup_and_hold_and_at_it_passes(chec
 
 
 @pytest.mark.parametrize("scene, check", REQUIRED)
-@pytest.mark.parametrize("term", ["below", "untimed"])
+@pytest.mark.parametrize("term", ["below", "untimed", "not a number"])
 def test_one_required_check_of_several_failing_is_the_one_named(scene, check, term):
     slacks = dict.fromkeys(REQUIRED, SPEC.min_slack)
     assert slack_failures(SPEC, DESIGN, _timing(slacks)) == []
-    slacks[(scene, check)] = SPEC.min_slack - SLACK_STEP if term == "below" else None
+    slacks[(scene, check)] = {"below": SPEC.min_slack - SLACK_STEP, "untimed": None, "not a number": math.nan}[term]
     found = slack_failures(SPEC, DESIGN, _timing(slacks))
-    named = "slack" if term == "below" else "no path timed"
+    named = {"below": "slack", "untimed": "no path timed", "not a number": "slack nan is not a number"}[term]
     assert len(found) == 1 and found[0].startswith(f"{scene} {check}: {named}"), found
 
 
@@ -295,11 +295,13 @@ SLEW_FREE = replace(SPEC, max_transition=10 * SPEC.max_transition)
 def test_a_limit_just_past_as_opensta_reports_it_fails_and_just_inside_passes(kind, tmp_path):
     design, widths, pins = LIMITS[kind]
     spec = SLEW_FREE if kind == "max capacitance" else SPEC
+    alone = replace(SPEC, scenes=tuple(s for s in SPEC.scenes if s.name == SCENE))
     inside = _limits(tmp_path / "inside", design(-1), {SCENE: widths}, spec)
-    assert inside.limits == {SCENE: []} and limit_failures(inside) == []
+    assert list(inside.limits) == [SCENE] and inside.limits[SCENE].violated == []
+    assert sorted(inside.limits[SCENE].worst) == sorted(sta.LIMIT_CHECKS) and limit_failures(alone, inside) == []
     past = _limits(tmp_path / "past", design(+1), {SCENE: widths}, spec)
-    assert _pins(limit_failures(past)) == pins
-    assert all(row.startswith(f"{SCENE}: ") and row.endswith("(VIOLATED)") for row in limit_failures(past))
+    assert _pins(limit_failures(alone, past)) == pins
+    assert all(row.startswith(f"{SCENE}: ") and row.endswith("(VIOLATED)") for row in limit_failures(alone, past))
 
 
 @pytest.mark.parametrize("planted", [s.name for s in SPEC.scenes[1:]])
@@ -307,7 +309,7 @@ def test_one_scene_of_several_past_a_limit_is_the_one_named(planted, tmp_path):
     meets, misses = (PULSE - LIMIT_STEP, EASY), (PULSE + LIMIT_STEP, EASY)
     timing = _limits(tmp_path, replace(DESIGN, period=2 * PULSE),
                      {s.name: misses if s.name == planted else meets for s in SPEC.scenes})
-    found = limit_failures(timing)
+    found = limit_failures(SPEC, timing)
     assert len(found) == 1 and found[0].startswith(f"{planted}: ") and _pins(found) == ["r/CLK (high)"], found
 
 
@@ -422,6 +424,10 @@ def test_the_independent_check_time_not_found_fails_the_path(value, independent_
     assert found.slack_ngspice is None
 
 
+def _key(q: Pin) -> tuple[str, str, bool]:
+    return (q.section, q.name, q.rising)
+
+
 JUDGED = [(COUNTER, "TT", "setup"), (COUNTER, "SS", "setup"), (PIPELINE, "FF", "hold")]
 # a term of the judge's verdict → (the arrivals, slews and errors of a path it fails, how its failure starts)
 TERMS = {
@@ -429,21 +435,55 @@ TERMS = {
     "OpenSTA later": lambda p: ((_planted(p, -1, -PAST), None, ()), f"{_path_pins(p)[-1].name}: ngspice "),
     "no sensitisation": lambda p: (({}, None, ("no sensitisation switched every pin",)), "no sensitisation"),
     "independent time not found": lambda p: ((_as_opensta(p), (20.0, 20.0), ()), f"the independent {p.check} time"),
+    "ngspice not a number": lambda p: (({**_as_opensta(p), _key(_path_pins(p)[-1]): math.nan}, None, ()),
+                                       f"{_path_pins(p)[-1].name}: ngspice nan ps"),
 }
+
+
+def _judged_design(judged: list) -> DesignSignoff:
+    """The counter with Igra's and the kit's timing holding JUDGED's paths, and these judged paths."""
+    timing = sta.Timing({(scene, check): p for p, scene, check in JUDGED}, {}, {}, [], {}, None, [],
+                        CASES / "none.tcl", "")
+    return DesignSignoff(DESIGN, None, timing, timing, judged=judged)
 
 
 @pytest.mark.parametrize("position", range(1, len(JUDGED)))
 @pytest.mark.parametrize("term", TERMS)
 def test_one_judged_path_of_several_failing_is_the_one_named(position, term, independent_check):
     judged = [_judged(p, scene, check, _as_opensta(p)) for p, scene, check in JUDGED]
-    res = DesignSignoff(DESIGN, None, None, None, judged=judged)
-    assert [g.failures for g in judge_gates(res)] == [()]
+    res = _judged_design(judged)
+    assert [g.failures for g in judge_gates(SPEC, res)] == [()]
     independent_check["value"] = None
     path, scene, check = JUDGED[position]
     planted, start = TERMS[term](path)
     judged[position] = _judged(path, scene, check, *planted)
-    (gate,) = judge_gates(res)
+    (gate,) = judge_gates(SPEC, res)
     assert len(gate.failures) == 1 and gate.failures[0].startswith(f"{scene} {check}: {start}"), gate.failures
+
+
+SIGNED = [(s.name, c) for s in SPEC.scenes for c in s.signs_off]
+
+
+@pytest.mark.parametrize("scene, check", SIGNED)
+def test_a_signed_off_path_left_unjudged_fails_the_judges_gate(scene, check):
+    judged = [_judged(p, s, c, _as_opensta(p)) for p, s, c in JUDGED]
+    res = _judged_design([j for j in judged if (j.scene, j.check) != (scene, check)])
+    (gate,) = judge_gates(SPEC, res)
+    assert gate.failures == (f"{scene} {check}: not judged",)
+    # with no path of that check in Igra's timing (nor in the kit's), nothing could be judged
+    del res.igra.worst[(scene, check)]
+    (gate,) = judge_gates(SPEC, res)
+    assert gate.failures == (f"{scene} {check}: not judged (no path timed)",)
+
+
+def test_a_differing_verdict_left_unjudged_fails_the_judges_gate():
+    judged = [_judged(p, s, c, _as_opensta(p)) for p, s, c in JUDGED]
+    res = _judged_design(judged)
+    kit = _timing({("TT", "hold"): SPEC.min_slack - SLACK_STEP})
+    res = DesignSignoff(DESIGN, None, res.igra, replace(res.kit, worst={**res.kit.worst, **kit.worst}), judged=judged)
+    assert differing(SPEC, res) == [("TT", "hold")]
+    (gate,) = judge_gates(SPEC, res)
+    assert gate.failures == ("TT hold: not judged (no path timed)",)
 
 
 # --- the wire experiment's direction: each check, each end, each case ------------------------------------------
@@ -482,6 +522,52 @@ def test_one_wire_case_just_past_the_case_due_at_an_end_is_the_one_named(check, 
     assert len(found) == 1 and found[0].startswith(f"{check} slack is {end} with {case.name} "), found
 
 
+@pytest.mark.parametrize("case", CASES_OF_SPEC, ids=[c.name for c in CASES_OF_SPEC])
+def test_one_wire_case_left_out_or_timed_twice_is_the_one_named(case):
+    rows = _wire_rows(**_as_stated())
+    assert wires.direction(rows, "data", CASES_OF_SPEC) == []
+    assert wires.direction([r for r in rows if r.case != case], "data", CASES_OF_SPEC) == [
+        f"data scope: {case.name} timed 0 times, not once"]
+    assert wires.direction(rows + [r for r in rows if r.case == case], "data", CASES_OF_SPEC) == [
+        f"data scope: {case.name} timed 2 times, not once"]
+
+
+@pytest.mark.parametrize("check", ["setup", "hold"])
+@pytest.mark.parametrize("case", CASES_OF_SPEC, ids=[c.name for c in CASES_OF_SPEC])
+def test_one_wire_slack_not_a_number_is_the_one_named(check, case):
+    slacks = _as_stated()
+    slacks[check][case] = math.nan
+    assert wires.direction(_wire_rows(**slacks), "data", CASES_OF_SPEC) == [
+        f"data scope: {case.name}'s {check} slack is nan, not a number"]
+
+
+def test_the_wire_design_without_its_experiment_fails_and_another_design_has_no_such_gate():
+    empty = sta.Timing({}, {}, {}, [], {}, None, [], CASES / "none.tcl", "")
+    wire_design = DesignSignoff(SPEC.designs[SPEC.wire_design], None, empty, empty)
+    judge_gate, wire_gate = judge_gates(SPEC, wire_design)
+    assert wire_gate.failures == tuple(f"data scope: {c.name} timed 0 times, not once" for c in CASES_OF_SPEC) + (
+        "data scope: no case timed", "ngspice simulated no path of the experiment")
+    other = next(d for d in SPEC.designs.values() if d.name != SPEC.wire_design)
+    assert [g.what for g in judge_gates(SPEC, DesignSignoff(other, None, empty, empty))] == [judge_gate.what]
+
+
+CONFIRMED = [wires.Confirmed("setup", SLOW, 201.3, 211.5), wires.Confirmed("setup", FAST, 198.9, 209.4),
+             wires.Confirmed("hold", SLOW, 30.9, 30.9), wires.Confirmed("hold", FAST, 30.6, 30.6)]
+
+
+@pytest.mark.parametrize("index", range(len(CONFIRMED)), ids=[f"{c.check}-{c.case.name}" for c in CONFIRMED])
+def test_one_judged_wire_case_left_out_or_not_a_number_is_the_one_named(index):
+    assert wires.confirmed_direction(CONFIRMED) == []
+    check = CONFIRMED[index].check
+    assert wires.confirmed_direction(CONFIRMED[:index] + CONFIRMED[index + 1:]) == [
+        f"ngspice did not simulate the {check} path with both the slowest and the fastest wires"]
+    planted = CONFIRMED[:index] + [replace(CONFIRMED[index], arrival=math.nan)] + CONFIRMED[index + 1:]
+    found = wires.confirmed_direction(planted)
+    assert len(found) == 1 and found[0].startswith(f"ngspice: the {check} path's data arrives at ") \
+        and found[0].endswith(": not numbers"), found
+    assert wires.confirmed_direction([]) == ["ngspice simulated no path of the experiment"]
+
+
 # --- igra signoff's exit status: one failing design among passing ones ---------------------------------------
 def _signed_off(name: str, failing: bool) -> DesignSignoff:
     gates = [Gate(name, "checks the spec requires are met", ()),
@@ -499,3 +585,11 @@ def test_one_failing_design_among_passing_ones_makes_signoff_exit_1(position, ca
     assert signoff_status([_signed_off(n, k == position) for k, n in enumerate(names)]) == 1
     assert capsys.readouterr().err.splitlines() == [
         f"FAIL  {names[position]}: limits met (max slew, max capacitance, min pulse width): SS: r/QN (VIOLATED)"]
+
+
+def test_signoff_exits_1_on_no_design_and_on_a_design_with_no_gate(capsys):
+    assert signoff_status([]) == 1
+    assert capsys.readouterr().err.splitlines() == ["FAIL  no design signed off"]
+    bare = replace(_signed_off("pipeline", False), gates=[])
+    assert signoff_status([_signed_off("counter", False), bare]) == 1
+    assert capsys.readouterr().err.splitlines() == ["FAIL  pipeline: no gate decided"]
