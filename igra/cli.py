@@ -244,16 +244,17 @@ def _signoff(args) -> int:
         return 2
     libraries = {c: Path(args.libraries.replace("{corner}", c)) for c in sorted({s.library for s in spec.scenes})}
     try:
+        # a tool's output or a file of the flow that cannot be read ends the sign-off (exit 2)
         results, left_out = verdict.signoff(spec, designs, libraries, Kit.from_env(), Path(args.out), args.jobs)
-    except (ToolError, orfs.FlowError) as exc:
+        context = [f"spec: {spec.path.name}; Igra's libraries: " + ", ".join(f"{c} {p}" for c, p in libraries.items())
+                   + "; the kit's: its shipped NLDM libraries (R, every family) of each corner",
+                   f"flow: OpenROAD-flow-scripts, platform {spec.platform}, LIB_FILES = Igra's TT library without the "
+                   f"cells the LEF does not lay out ({', '.join(left_out) or 'none'}); " + "; ".join(
+                       f"{r.design.name} {r.seconds['flow']:.0f} s, {r.flow.drc_errors} DRC violations" for r in results)]
+        text = verdict.report(spec, results, context)
+    except (ToolError, orfs.FlowError, verdict.judge.JudgeError) as exc:
         print(f"igra: error: {exc}", file=sys.stderr)
         return 2
-    context = [f"spec: {spec.path.name}; Igra's libraries: " + ", ".join(f"{c} {p}" for c, p in libraries.items())
-               + "; the kit's: its shipped NLDM libraries (R, every family) of each corner",
-               f"flow: OpenROAD-flow-scripts, platform {spec.platform}, LIB_FILES = Igra's TT library without the "
-               f"cells the LEF does not lay out ({', '.join(left_out) or 'none'}); " + "; ".join(
-                   f"{r.design.name} {r.seconds['flow']:.0f} s, {r.flow.drc_errors} DRC violations" for r in results)]
-    text = verdict.report(spec, results, context)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
@@ -262,15 +263,26 @@ def _signoff(args) -> int:
 
 
 def signoff_status(results: list[verdict.DesignSignoff]) -> int:
-    """igra signoff's exit status: 1 if any gate of any design fails (each printed), else 0."""
+    """igra signoff's exit status: 1 if any gate of any design fails (each printed), if a design has no
+    gate decided, or if no design was signed off; else 0."""
+    if not results:
+        print("FAIL  no design signed off", file=sys.stderr)
+        return 1
     failed = [g for r in results for g in r.gates if not g.passed]
     for g in failed:
         print(f"FAIL  {g.design}: {g.what}: " + "; ".join(g.failures), file=sys.stderr)
-    return 1 if failed else 0
+    undecided = [r.design.name for r in results if not r.gates]
+    for name in undecided:
+        print(f"FAIL  {name}: no gate decided", file=sys.stderr)
+    return 1 if failed or undecided else 0
 
 
 def _check_lib(args) -> int:
-    found = check_library(Path(args.library), Path(args.against), args.tolerance)
+    try:
+        found = check_library(Path(args.library), Path(args.against), args.tolerance)
+    except ValueError as exc:         # a tolerance that is not a positive number
+        print(f"igra: error: {exc}", file=sys.stderr)
+        return 2
     for f in found:
         print(f)
     print(f"{len(found)} findings: {args.library} against {args.against} "
