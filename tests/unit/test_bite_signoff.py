@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from igra.cli import signoff_status
-from igra import signoff_spec
+from igra import opensta, signoff_spec
 from igra.signoff import judge, sta, wires
 from igra.signoff.judge import BOUND, FINAL, FLOOR, MAX_RUNS, JudgeError, Pin
 from igra.signoff_spec import RESOLUTION, HeldSdc, read_derate, sdc_differences
@@ -549,6 +549,31 @@ def test_the_wire_design_without_its_experiment_fails_and_another_design_has_no_
         "data scope: no case timed", "ngspice simulated no path of the experiment")
     other = next(d for d in SPEC.designs.values() if d.name != SPEC.wire_design)
     assert [g.what for g in judge_gates(SPEC, DesignSignoff(other, None, empty, empty))] == [judge_gate.what]
+
+
+@pytest.mark.parametrize("case", CASES_OF_SPEC, ids=[c.name for c in CASES_OF_SPEC])
+def test_a_wire_case_opensta_times_no_path_of_raises_naming_it(case, tmp_path, monkeypatch):
+    """The experiment on the routed wires (a SPEF file), OpenSTA standing in: each case times both paths
+    again, but at `case`, with every net scaled, the hold path is not found."""
+    spef_path = tmp_path / "routed.spef"
+    spef_path.write_text(TINY_SPEF)
+    worst = {("SS", "setup"): COUNTER, ("FF", "hold"): PIPELINE}
+    monkeypatch.setattr(wires, "data_nets", lambda path, instances: set())
+
+    def timed(top, netlist, spef, scenes, sdc, folder, again):
+        found = {(p.scene, "setup" if p.delay == "max" else "hold"): p for p in again}
+        if folder.name == wires.spef_file(tmp_path, "every", case).stem:
+            found[("FF", "hold")] = None
+        return sta.Timing(dict(worst), found, {}, [], {}, None, [], folder / "signoff.tcl", "")
+
+    monkeypatch.setattr(wires.sta, "run", timed)
+    scenes = [sta.SceneLibraries(s.name, s.rc_corner, ()) for s in SPEC.scenes]
+    with pytest.raises(opensta.ToolError) as found:
+        wires.experiment(SPEC, DESIGN, tmp_path / "routed.v", spef_path, tmp_path / "c.sdc", scenes, worst, {},
+                         tmp_path / "wires")
+    stem = wires.spef_file(tmp_path, "every", case).stem
+    assert str(found.value) == (f"{stem} ({tmp_path / 'wires' / stem / 'signoff.tcl'}): OpenSTA found no path: "
+                                "the path timed again at FF hold")
 
 
 CONFIRMED = [wires.Confirmed("setup", SLOW, 201.3, 211.5), wires.Confirmed("setup", FAST, 198.9, 209.4),

@@ -4,7 +4,6 @@ garbled (both fail, naming the file and the line or key); and the reading of Ope
 stage comparison rests on."""
 from __future__ import annotations
 
-import json
 import re
 import shutil
 from dataclasses import replace
@@ -15,7 +14,7 @@ import pytest
 from igra import opensta
 from igra.opensta import ToolError
 from igra.signoff import orfs, sta
-from igra.signoff_spec import load, read_sdc
+from igra.signoff_spec import load, read_sdc, sdc_differences
 from igra.signoff.verdict import (STAGE_BOUND, StageRow, corner_differences, flow_gates, limit_failures,
                                   slack_failures, stage_rows, timing_gates)
 
@@ -577,3 +576,32 @@ def test_one_scene_of_several_garbled_or_on_another_corner_is_the_one_named(scen
     swapped = script.replace(line, line.replace(f"-spef {rc}", f"-spef {other}"))
     assert corner_differences(SPEC, swapped, "OpenSTA") == [
         f"OpenSTA: scene {scene} reads RC corner {other}, the spec says {rc}"]
+
+
+HELD = (SIGNOFF / "held_counter.sdc").read_text()
+
+
+def _run(tmp_path: Path, monkeypatch, held: str | None) -> sta.Timing:
+    """sta.run on the counter, OpenSTA standing in: it prints the counter's output and writes `held` as the
+    SDC it holds (None: writes none)."""
+    def opensta_run(script: Path) -> str:
+        if held is not None:
+            (script.parent / "held.sdc").write_text(held)
+        return LOG
+    monkeypatch.setattr(sta, "run_tcl", opensta_run)
+    scenes = [sta.SceneLibraries(s.name, s.rc_corner, (tmp_path / f"{s.library}.lib",)) for s in SPEC.scenes]
+    return sta.run("counter", ROUTED, tmp_path / "6_final.spef", scenes, tmp_path / "constraint.sdc", tmp_path / "sta")
+
+
+def test_the_sdc_opensta_holds_removed_raises_and_a_value_left_out_fails(tmp_path, monkeypatch):
+    t = _run(tmp_path, monkeypatch, HELD)
+    assert sdc_differences(SPEC, COUNTER, t.held, t.ports, "OpenSTA") == []
+    line = "set_input_delay 68.0000 -clock [get_clocks {clk}] -add_delay [get_ports {en}]\n"
+    assert HELD.count(line) == 1
+    t = _run(tmp_path, monkeypatch, HELD.replace(line, ""))
+    assert sdc_differences(SPEC, COUNTER, t.held, t.ports, "OpenSTA") == [
+        "OpenSTA: input delay of en is missing, the spec says 68"]
+    folder = tmp_path / "none"
+    with pytest.raises(ToolError, match=re.escape(f"OpenSTA wrote no {folder / 'sta' / 'held.sdc'} "
+                                                  f"({folder / 'sta' / 'signoff.tcl'})")):
+        _run(folder, monkeypatch, None)
