@@ -25,6 +25,7 @@ from .liberty.writer import write_library
 from .measure.capacitance import capacitance_task, read_capacitance
 from .measure.constraint import BOUND, FINAL, RESOLUTION, TableTask, histories, scenario
 from .measure.delay import delay_task, read_events
+from .measure.values import MeasurementError
 from .pool import Workers, run_tasks
 from .confirm import confirmation_task, evidence
 from .discover import Recognised, RecognitionError, recognise
@@ -99,6 +100,16 @@ def worst_of(tables: list) -> np.ndarray:
     """The worst of several conditions' tables (the `when` classes of a default arc, the side assignments
     a check covers): the largest value at every point."""
     return np.max(np.array(tables, dtype=float), axis=0)
+
+
+def finite_table(values: np.ndarray, what: str) -> np.ndarray:
+    """A table's values, if every one is a finite number; else it raises naming the table and the first
+    point that is not (no NaN or infinity is ever a table value)."""
+    bad = np.argwhere(~np.isfinite(values))
+    if len(bad):
+        raise MeasurementError(f"{what}: value {float(values[tuple(bad[0])])!r} at point {tuple(int(i) for i in bad[0])} "
+                               f"is not a finite number ({len(bad)} such)")
+    return values
 
 
 class Characterizer:
@@ -191,7 +202,7 @@ class Characterizer:
                 for name, checks in arc.probes:
                     grid = self.check_grid(res, arc, name)
                     found = [answers[plans[(res.name, chk, grid)]] for chk in checks]
-                    values = worst_of([a for a, _ in found])
+                    values = finite_table(worst_of([a for a, _ in found]), f"{res.name} {arc.key()} {name}")
                     if len(grid) == 1:
                         values = values[:, 0]
                     tables.append(Table(name, self.check_template(arc).name, grid, values))
@@ -234,8 +245,9 @@ class Characterizer:
                     where.append((res, w, s, c))
         values = self.run_tasks(tasks, "delay tables")
         measured: dict[tuple, dict[tuple, tuple]] = {}
-        for (res, w, s, c), v in zip(where, values):
-            for e, dt in read_events(w, v, self.conventions.time_scale, self.conventions.slew_derate).items():
+        for (res, w, s, c), v, task in zip(where, values, tasks):
+            for e, dt in read_events(w, v, self.conventions.time_scale, self.conventions.slew_derate,
+                                     task.context).items():
                 measured.setdefault((res.name, e), {})[(s, c)] = dt
         for res in results:
             for arc in res.recognised.arcs:
@@ -245,8 +257,8 @@ class Characterizer:
                 tables, counts = [], {}
                 for name, events in arc.probes:
                     which = 0 if name.startswith("cell_") else 1
-                    values = worst_of([[[measured[(res.name, e)][(s, c)][which] for c in loads] for s in slews]
-                                       for e in events])
+                    values = finite_table(worst_of([[[measured[(res.name, e)][(s, c)][which] for c in loads]
+                                                     for s in slews] for e in events]), f"{res.name} {arc.key()} {name}")
                     tables.append(Table(name, self.template.name, (slews, loads), values))
                     counts[name] = len(events) * len(slews) * len(loads)
                 res.tables[arc.key()] = tables
@@ -263,10 +275,11 @@ class Characterizer:
                 w = toggle_walk(rec.machine, pin)
                 tasks.append(capacitance_task(res.bench, w, pin, slew, load, res.pace,
                                               f"{rec.cell} {pin} capacitance, slew={slew:g}"))
-                where.append((res, pin))
+                where.append((res, pin, w))
         values = self.run_tasks(tasks, "pin capacitance")
-        for (res, pin), v in zip(where, values):
-            res.capacitance[pin] = read_capacitance(pin, v, self.conventions.vdd, self.conventions.cap_scale)
+        for (res, pin, w), v, task in zip(where, values, tasks):
+            res.capacitance[pin] = read_capacitance(pin, w, v, self.conventions.vdd, self.conventions.cap_scale,
+                                                    task.context)
 
     @property
     def capacitance_slew(self) -> float:
@@ -289,8 +302,8 @@ class Characterizer:
             values = self.run_tasks([task for _, task, _ in plans], "confirmation")
         except SpiceError as exc:
             raise RecognitionError(f"a transistor-level run does not confirm the recognised behaviour: {exc}") from None
-        for res, (load, _, w), v in zip(results, plans, values):
-            res.evidence = evidence(w, v, self.conventions)
+        for res, (load, task, w), v in zip(results, plans, values):
+            res.evidence = evidence(w, v, self.conventions, task.context)
             slowest = max((e.transition_ps for e in res.evidence), default=0.0) * self.conventions.time_scale
             per_farad = SETTLE_TRANSITIONS * slowest / (load * self.conventions.cap_scale)
             res.pace = replace(self.pace, per_farad=max(per_farad, MIN_SETTLE))

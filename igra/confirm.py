@@ -62,11 +62,13 @@ def confirm(rec: Recognised, bench: Bench, setup: Setup, pace: Pace, slew: float
     except SpiceError as exc:
         raise RecognitionError(f"{rec.cell}: the transistor-level run does not confirm the recognised "
                                f"behaviour: {exc}") from None
-    return evidence(w, values, bench.shape.conventions)
+    return evidence(w, values, bench.shape.conventions, task.context)
 
 
-def evidence(w, values: dict[str, float], conventions) -> list[Evidence]:
-    measured = read_events(w, values, conventions.time_scale, conventions.slew_derate)
+def evidence(w, values: dict[str, float], conventions, context: str = "") -> list[Evidence]:
+    """Each measured event of the walk with its delay and transition; one missing from `values` or not a
+    finite number raises, naming it (measure.delay.read_events)."""
+    measured = read_events(w, values, conventions.time_scale, conventions.slew_derate, context)
     return [Evidence(e, d, t) for e, (d, t) in measured.items()]
 
 

@@ -15,6 +15,7 @@ from ..stimulus import Pace, Walk, schedule
 from .delay import DeckTask
 from .followed import checks_for
 from ..decks.meas import Charge
+from . import values as readings
 
 SETTLE = 20e-12   # s after an edge ends during which its charge is still counted
 
@@ -48,7 +49,20 @@ def capacitance_task(bench: Bench, w: Walk, pin: str, slew: float, load: float, 
     return DeckTask(render(bench, run), tuple(m.name for m in measures), context, tuple(checks))
 
 
-def read_capacitance(pin: str, values: dict[str, float], vdd: float, cap_scale: float) -> PinCapacitance:
-    rise = [abs(v) / vdd / cap_scale for k, v in values.items() if k.startswith("q") and k.endswith("_r")]
-    fall = [abs(v) / vdd / cap_scale for k, v in values.items() if k.startswith("q") and k.endswith("_f")]
-    return PinCapacitance(pin, tuple(rise), tuple(fall))
+def charges(w: Walk, pin: str) -> tuple[tuple[str, bool], ...]:
+    """(measurement name, rising) of every edge of `pin` in the walk, as `capacitance_task` names them."""
+    return tuple((f"q{k}_{'r' if step.rising else 'f'}", step.rising) for k, step in enumerate(w.steps)
+                 if step.pin == pin)
+
+
+def read_capacitance(pin: str, w: Walk, values: dict[str, float], vdd: float, cap_scale: float,
+                     context: str = "") -> PinCapacitance:
+    """The pin's capacitance from the charge of each of its edges in the walk: every one must be among
+    `values`, a finite number (see measure.values), and the walk must raise and lower the pin."""
+    measured_edges = {rising: [abs(readings.value(values, name, context)) / vdd / cap_scale
+                               for name, r in charges(w, pin) if r == rising] for rising in (True, False)}
+    for rising, found in measured_edges.items():
+        if not found:
+            raise readings.MeasurementError(f"no {'rising' if rising else 'falling'} edge of {pin} is measured",
+                                            context=context)
+    return PinCapacitance(pin, tuple(measured_edges[True]), tuple(measured_edges[False]))

@@ -44,6 +44,7 @@ from . import settled
 from .followed import FOLLOWED
 from ..decks.meas import Delay, Extreme, Level
 from .settled import REST
+from . import values as readings
 from ..bounds import bound
 
 BOUND = bound("constraint_criterion.push_out").value    # push-out allowed over the relaxed delay
@@ -275,7 +276,9 @@ class CheckRun:
 
     def judge(self, values: dict, relaxed: float | None) -> tuple[bool, float | None, float | None]:
         """Passed, the delay (None: no switch) and the stray (checks whose output must not switch).
-        No `fin`: the run stopped when the output came within FINAL of its rail (see `transient`)."""
+        No `fin`: the run stopped when the output came within FINAL of its rail (see `transient`).
+        A measurement the verdict reads that is missing, or not a finite number, raises (`readable`)."""
+        self.readable(values, relaxed)
         vdd = self.bench.vdd
         if self.scen.kind == "pulse":
             high = self.scen.edges[0][1]
@@ -291,6 +294,20 @@ class CheckRun:
         if self.scen.through and abs(values["peak"] - (1 - self.scen.before) * vdd) > FINAL * vdd:
             return False, d, None      # the output's pulse did not reach its rail
         return (relaxed is None or d <= (1 + self.bound) * relaxed), d, None
+
+    def readable(self, values: dict, relaxed: float | None) -> None:
+        """Every measurement `judge` reads a finite number: `fin` (None: the run stopped once the output
+        was there), the pin's `swing` of a pulse, the output's `peak` where it must not switch or passes
+        a pulse on, its delay `d` where it switches (None: it did not), and the relaxed delay. Else it
+        raises, naming the measurement (see measure.values)."""
+        s = self.scen
+        needed = [("fin", True)] + [("swing", False)] * (s.kind == "pulse") \
+            + [("peak", False)] * (s.trigger is None or s.through) + [("d", True)] * (s.trigger is not None)
+        for name, may_be_none in needed:
+            readings.value(values, name, self.context, may_be_none)
+        if relaxed is not None and not readings.finite(relaxed):
+            raise readings.MeasurementError(f"the relaxed delay is {relaxed!r}, not a finite number",
+                                            context=self.context)
 
     @property
     def full_swing(self) -> float:
@@ -320,7 +337,7 @@ class CheckRun:
             self.trials.append(t)
             return t
         deck, names, checks, optional = self.deck(tau)
-        values = sim.run(deck, list(names), f"{self.context} tau={tau * 1e12:.2f}ps", checks, optional=optional)
+        values = readings.run(sim, deck, names, f"{self.context} tau={tau * 1e12:.2f}ps", checks, optional=optional)
         passed, d, stray = self.judge(values, relaxed)
         t = Trial(tau, passed, d, stray)
         self.trials.append(t)
@@ -362,6 +379,16 @@ def slope(trials: list[Trial], relaxed: float | None, bound: float) -> float | N
     return k if k < 0 else None
 
 
+def refuse_garbled(sim: Simulator, run: CheckRun, t: Trial) -> Trial:
+    """The trial, if its τ, delay and stray are finite numbers (or None); else the search fails loudly,
+    naming the one that is not."""
+    for what, x in (("tau", t.tau), ("delay", t.delay), ("stray", t.glitch)):
+        if x is not None and not readings.finite(x):
+            run.fail_loudly(sim, f"a trial's {what} is {x!r}, not a finite number",
+                            t.tau if readings.finite(t.tau) else SPAN)
+    return t
+
+
 def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, step: float,
            borrowed: float | None = None) -> float:
     """The smallest passing τ (s), starting from `guess` (a neighbouring point's answer).
@@ -373,7 +400,12 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
     estimate that misses twice in a row, one that falls outside the bracket, or one after two runs that
     did not halve the bracket gives way to bisection; with no bracket yet the search steps outward by
     `step`, doubling. So the bracket keeps shrinking and the search always ends; one that has not closed
-    in MAX_TRIALS runs fails loudly."""
+    in MAX_TRIALS runs fails loudly, and so does one given, or whose trial gives, a number that is not
+    finite (`refuse_garbled`)."""
+    for what, x in (("starting tau", guess), ("first step", step), ("relaxed delay", relaxed),
+                    ("borrowed slope", borrowed)):
+        if x is not None and not readings.finite(x):
+            run.fail_loudly(sim, f"the search's {what} is {x!r}, not a finite number", SPAN)
     trials: list[Trial] = [run.trial(sim, guess, relaxed)]
 
     def estimate() -> float | None:
@@ -388,7 +420,7 @@ def search(sim: Simulator, run: CheckRun, relaxed: float | None, guess: float, s
 
     misses, expected, widths = 0, None, []
     while True:
-        last = trials[-1]
+        last = refuse_garbled(sim, run, trials[-1])
         if expected is not None:
             misses = 0 if last.passed == expected else misses + 1
         fails = [t for t in trials if not t.passed]
@@ -484,10 +516,17 @@ class TableTask:
 
     def starts(self, sim: Simulator) -> list[tuple[tuple[str, float], ...]]:
         """The states the trials of the table start from, one per history that leaves a state of its own
-        (a node SAME_STATE apart or more), each run once per table."""
+        (a node SAME_STATE apart or more), each run once per table. Two histories that leave different
+        nodes (one missing from a run's values) cannot be compared: that raises, naming the nodes."""
         found = []
         for walk in self.scen.walks:
             state = settled.start(sim, self.bench, *self.settling(walk))
+            nodes = {n for n, _ in state}
+            if found and nodes != {n for n, _ in found[0]}:
+                other = {n for n, _ in found[0]}
+                raise readings.MeasurementError(
+                    f"the settled starts of the table's histories leave different nodes: "
+                    f"{', '.join(sorted(nodes ^ other))} in one only", context=self.context)
             if not any(_same(state, other) for other in found):
                 found.append(state)
         return found

@@ -16,6 +16,7 @@ from ..simulate import LevelCheck, Simulator
 from ..stimulus import Pace, Walk, schedule
 from .followed import FOLLOWED, checks_for
 from ..decks.meas import Delay, Level, Transition
+from . import values as readings
 from ..bounds import bound
 
 SETTLED = bound("run.settled").value   # of VDD: an output must be this close to its rail before a measured edge
@@ -31,10 +32,11 @@ class DeckTask:
     levels: tuple[LevelCheck, ...] = ()
 
     def __call__(self, sim: Simulator) -> dict[str, float]:
-        return sim.run(self.deck, list(self.measures), self.context, self.levels)
+        """The run's values, every measurement a finite number (see measure.values)."""
+        return readings.run(sim, self.deck, self.measures, self.context, self.levels)
 
     def from_cache(self, sim: Simulator) -> dict[str, float] | None:
-        return sim.run(self.deck, list(self.measures), self.context, self.levels, simulate=False)
+        return readings.run(sim, self.deck, self.measures, self.context, self.levels, simulate=False)
 
 
 def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, context: str,
@@ -67,12 +69,15 @@ def delay_task(bench: Bench, w: Walk, slew: float, load: float, pace: Pace, cont
     return DeckTask(render(bench, run), tuple(m.name for m in measures), context, tuple(checks))
 
 
-def read_events(w: Walk, values: dict[str, float], time_scale: float, slew_derate: float) -> dict[Event, tuple[float, float]]:
-    """(delay, transition) per event, in library time units."""
+def read_events(w: Walk, values: dict[str, float], time_scale: float, slew_derate: float,
+                context: str = "") -> dict[Event, tuple[float, float]]:
+    """(delay, transition) per event, in library time units. A delay or transition missing from `values`
+    (an edge that never crossed) or not a finite number raises, naming it (see measure.values)."""
     out = {}
     for k, step in enumerate(w.steps):
         if step.event is not None:
-            out[step.event] = (values[f"d{k}"] / time_scale, values[f"t{k}"] / time_scale / slew_derate)
+            d, t = (readings.value(values, f"{m}{k}", context) for m in "dt")
+            out[step.event] = (d / time_scale, t / time_scale / slew_derate)
     return out
 
 

@@ -14,6 +14,7 @@ from ..decks import Bench, Transient, render
 from ..simulate import LevelCheck, Simulator, final_state
 from ..stimulus import Pace, Walk, schedule
 from .followed import checks_for
+from . import values as readings
 
 REST = 1e-12    # s: the settling run ends this long after the walk's last slot, and a trial's first
                 # edge starts this long after t = 0. It also sets ngspice's first step after the
@@ -40,7 +41,15 @@ def settling(bench: Bench, walk: Walk, pace: Pace, farad: float, output: str,
 
 def start(sim: Simulator, bench: Bench, run: Transient, checks: tuple[LevelCheck, ...]) -> tuple[tuple[str, float], ...]:
     """Every node's voltage at the end of the `settling` run, but those a source drives (supplies,
-    inputs)."""
-    values = sim.run(render(bench, run), run.measure_names, run.purpose, checks, final=True)
+    inputs). A level or node voltage that is not a finite number, or a run that left no node to start
+    from, raises (see measure.values)."""
+    deck = render(bench, run)
+    values = readings.run(sim, deck, run.measure_names, run.purpose, checks, final=True)
     driven = {p.lower() for p, _ in run.initial} | {bench.power.lower(), bench.ground.lower()}
-    return tuple((n, v) for n, v in final_state(values) if n not in driven)
+    state = tuple((n, v) for n, v in final_state(values) if n not in driven)
+    bad = [f"node {n} is {v!r}, not a finite number" for n, v in state if not readings.finite(v)]
+    if bad or not state:
+        raise readings.MeasurementError((bad[0] + (f" ({len(bad)} such)" if len(bad) > 1 else "")) if bad else
+                                        "the run left no node voltage to start from", deck=sim.save_failed(deck),
+                                        context=run.purpose)
+    return state

@@ -1,0 +1,439 @@
+"""The characterisation side refuses a measurement it needs that is missing or garbled, and never reads
+one into a verdict, a level check or a table value:
+- a constraint run's verdict (CheckRun.judge): each measurement it reads (final level, delay, stray
+  peak, pulse swing, output pulse) removed or NaN, and a relaxed delay that is NaN;
+- the levels a run must reach (run.settled before a measured edge, run.followed after each step, in a
+  delay run, a levels run, a settled start and a constraint trial) removed or NaN, one bad step among
+  good ones; the settled start's node voltages NaN or none; two settled starts that leave different
+  nodes (run.same_state cannot compare them);
+- the delay and transition reading (read_events), the capacitance reading (read_capacitance) and the
+  confirmation's evidence: one measurement removed or NaN among good ones;
+- the constraint search: a NaN start, a NaN trial among good ones;
+- a table value that is not a finite number.
+A removed measurement is one absent from the run's values; a garbled one is NaN or infinite there.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+import pytest
+
+from igra.arcs import Event
+from igra.characterize import finite_table
+from igra.confirm import evidence
+from igra.decks import Bench
+from igra.liberty.conventions import read_conventions
+from igra.measure import delay, settled
+from igra.measure.capacitance import capacitance_task, read_capacitance
+from igra.measure.constraint import BOUND, FIRST_STEP, CheckRun, Scenario, TableTask, Trial, search
+from igra.measure.values import MeasurementError
+from igra.simulate import NODE, Setup, Simulator
+from igra.spice import SpiceError
+from igra.stimulus import Pace, Step, Walk
+from igra.waveform import InputShape
+
+PS = 1e-12
+NAN, INF = float("nan"), float("inf")
+PACE = Pace(fast_slew=5.0)
+WALK = Walk((("CLK", 0), ("D", 0)), (Step("CLK", True, None, (("QN", 1),)), Step("CLK", False, None, (("QN", 1),))),
+            (("QN", 1),))
+GARBLED = pytest.mark.parametrize("bad", (NAN, INF, -INF), ids=("nan", "inf", "-inf"))
+
+
+def missing(name: str) -> str:
+    return f"measurement {name} is missing from the run's values"
+
+
+def garbled(name: str, bad: float) -> str:
+    return f"measurement {name} is {bad!r}, not a finite number"
+
+
+def message(exc: pytest.ExceptionInfo) -> str:
+    """The error's own words, without the run's context and the saved deck."""
+    return str(exc.value).split(" [")[0]
+
+
+@pytest.fixture(scope="module")
+def conventions(kit):
+    return read_conventions(kit.shipped_liberty("SEQ"))
+
+
+@pytest.fixture(scope="module")
+def bench(kit, conventions) -> Bench:
+    """A flip-flop's ports and the kit's conventions; no run is simulated, so the cell itself is empty."""
+    return Bench("DFFx1", ("CLK", "D", "QN", "VDD", "VSS"), "VDD", "VSS", ".subckt DFFx1 CLK D QN VDD VSS\n.ends\n",
+                 kit.model_card, kit.corner, conventions.nom_temperature, InputShape(conventions), ("QN",))
+
+
+@dataclass
+class Replay(Simulator):
+    """A simulator that runs nothing: each deck it is asked for returns the next of `answers` (as if from
+    the cache), its levels checked as any run's are."""
+    answers: list = field(default_factory=list)
+
+    def cached(self, deck: str, measures: list[str], final: bool = False) -> dict:
+        return self.answers.pop(0)
+
+
+def replay(tmp_path, *answers: dict) -> Replay:
+    setup = Setup(tmp_path / "models.pm", tmp_path / "models.osdi", tmp_path / "cache.sqlite", tmp_path / "failed")
+    return Replay(setup, answers=list(answers))
+
+
+def without(values: dict, name: str) -> dict:
+    return {k: v for k, v in values.items() if k != name}
+
+
+# --- a constraint run's verdict --------------------------------------------------------------------------------
+CONFIGS = {   # kind, trigger, through: what the verdict reads
+    "setup-switching": ("setup", 1, False),
+    "setup-holding": ("setup", None, False),
+    "hold-switching": ("hold", 1, False),
+    "pulse-switching": ("pulse", 1, False),
+    "pulse-holding": ("pulse", None, False),
+    "pulse-through": ("pulse", 0, True),
+}
+READ = {"setup-switching": ("fin", "d"), "setup-holding": ("fin", "peak"), "hold-switching": ("fin", "d"),
+        "pulse-switching": ("fin", "swing", "d"), "pulse-holding": ("fin", "swing", "peak"),
+        "pulse-through": ("fin", "swing", "d", "peak")}
+JUDGED = [(c, n) for c, names in READ.items() for n in names]
+
+
+def check_run(bench: Bench, config: str) -> CheckRun:
+    kind, trigger, through = CONFIGS[config]
+    edges = ((("CLK", True, "C"), ("CLK", False, "R")) if kind == "pulse" else (("D", True, "C"), ("CLK", True, "R")))
+    after, before = 0, (0 if through or trigger is None else 1)
+    return CheckRun(bench, Scenario(WALK, edges, trigger, "QN", before, after, kind, through), 10.0, 10.0, PACE, 1.0,
+                    "planted", ())
+
+
+def passing(run: CheckRun) -> dict:
+    """A run that passes with room to spare, with every measurement the verdict may read."""
+    s, vdd = run.scen, run.bench.vdd
+    return {"fin": s.after * vdd, "d": 20 * PS, "peak": (1 - s.before) * vdd if s.through else s.after * vdd,
+            "swing": s.edges[0][1] * vdd}
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_a_run_with_every_measurement_its_verdict_reads_is_judged(bench, config):
+    run = check_run(bench, config)
+    assert run.judge(passing(run), 20 * PS)[0] is True
+
+
+@pytest.mark.parametrize("config, name", JUDGED)
+def test_a_measurement_the_verdict_reads_removed_is_refused(bench, config, name):
+    run = check_run(bench, config)
+    with pytest.raises(MeasurementError) as raised:
+        run.judge(without(passing(run), name), 20 * PS)
+    assert str(raised.value) == f"{missing(name)} [planted]"
+
+
+@pytest.mark.parametrize("config, name", JUDGED)
+@GARBLED
+def test_a_measurement_the_verdict_reads_garbled_is_refused(bench, config, name, bad):
+    run = check_run(bench, config)
+    with pytest.raises(MeasurementError) as raised:
+        run.judge(passing(run) | {name: bad}, 20 * PS)
+    assert str(raised.value) == f"{garbled(name, bad)} [planted]"
+
+
+@pytest.mark.parametrize("config", ("setup-switching", "setup-holding", "pulse-holding"))
+def test_a_run_whose_output_never_reached_its_rail_fails_and_is_not_refused(bench, config):
+    """None is what a measurement that found nothing gives (the delay of an output that never switched, the
+    final level of a run stopped once there): the verdict's own answer, not a garbled value."""
+    run = check_run(bench, config)
+    values = passing(run) | ({"d": None} if run.scen.trigger is not None else {"fin": None})
+    assert run.judge(values, 20 * PS) == ((False, None, None) if run.scen.trigger is not None else (True, None, 0.0))
+
+
+@pytest.mark.parametrize("config", ("setup-holding", "pulse-holding"))
+def test_a_peak_that_found_nothing_is_refused(bench, config):
+    """Only the delay and the final level may find nothing; a stray peak or a swing always has a value."""
+    run = check_run(bench, config)
+    with pytest.raises(MeasurementError, match="measurement peak found nothing"):
+        run.judge(passing(run) | {"peak": None}, None)
+
+
+@GARBLED
+def test_a_garbled_relaxed_delay_is_refused(bench, bad):
+    run = check_run(bench, "setup-switching")
+    with pytest.raises(MeasurementError) as raised:
+        run.judge(passing(run), bad)
+    assert str(raised.value) == f"the relaxed delay is {bad!r}, not a finite number [planted]"
+
+
+@pytest.mark.parametrize("name", ("start", "fin", "d"))
+def test_a_trials_measurement_garbled_is_refused_with_its_deck(bench, tmp_path, name):
+    """A trial from its settled start (CheckRun.trial): its level in the start, its final level, its delay."""
+    run = check_run(bench, "setup-switching")
+    sim = replay(tmp_path, passing(run) | {"start": bench.vdd} | {name: NAN})
+    with pytest.raises(MeasurementError) as raised:
+        run.trial(sim, 100 * PS, None)
+    assert message(raised) == garbled(name, NAN) and raised.value.deck.is_file()
+    assert run.trials == []
+
+
+def test_a_trial_with_its_level_in_the_start_removed_is_refused(bench, tmp_path):
+    run = check_run(bench, "setup-switching")
+    sim = replay(tmp_path, passing(run))
+    with pytest.raises((KeyError, SpiceError), match="start"):
+        run.trial(sim, 100 * PS, None)
+    assert run.trials == []
+
+
+# --- levels a run must reach ------------------------------------------------------------------------------------
+def _measured_walk() -> Walk:
+    """Two steps (their output followed: v0_qn, v1_qn) and a measured edge (d2, t2, settled before: pre2)."""
+    return Walk(WALK.initial, WALK.steps + (Step("D", True, Event("D", True, "QN", False, ()), (("QN", 0),)),),
+                (("QN", 1),))
+
+
+def _delay_values(bench: Bench) -> dict:
+    return {"v0_qn": bench.vdd, "v1_qn": bench.vdd, "v2_qn": 0.0, "d2": 20 * PS, "t2": 15 * PS, "pre2": bench.vdd}
+
+
+def test_a_delay_run_with_every_level_and_measurement_reads(bench, tmp_path):
+    task = delay.delay_task(bench, _measured_walk(), 10.0, 1.0, PACE, "planted")
+    assert sorted(task.measures) == sorted(_delay_values(bench))
+    assert task(replay(tmp_path, _delay_values(bench))) == _delay_values(bench)
+
+
+@pytest.mark.parametrize("name", ("v0_qn", "v1_qn", "pre2", "d2", "t2"))
+@GARBLED
+def test_one_garbled_level_or_measurement_of_a_delay_run_among_good_ones_is_refused(bench, tmp_path, name, bad):
+    """run.followed (v*_qn after each step), run.settled (pre2, before the measured edge), the delay and
+    transition: one NaN among the others as they should be."""
+    task = delay.delay_task(bench, _measured_walk(), 10.0, 1.0, PACE, "planted")
+    with pytest.raises(SpiceError) as raised:
+        task(replay(tmp_path, _delay_values(bench) | {name: bad}))
+    if name in {c.name for c in task.levels} and not math.isnan(bad):
+        # an infinite level is past any tolerance: the level check itself fails
+        assert message(raised).startswith(f"the cell did not follow the plan: v(QN) ") and f"is {bad} V" in message(raised)
+    else:
+        assert type(raised.value) is MeasurementError
+        assert str(raised.value) == f"{garbled(name, bad)} [planted]; deck saved at {raised.value.deck}"
+
+
+@pytest.mark.parametrize("name", ("v1_qn", "pre2", "d2"))
+def test_one_level_or_measurement_of_a_delay_run_removed_is_refused(bench, tmp_path, name):
+    task = delay.delay_task(bench, _measured_walk(), 10.0, 1.0, PACE, "planted")
+    with pytest.raises((KeyError, SpiceError), match=name):
+        task(replay(tmp_path, without(_delay_values(bench), name)))
+
+
+def test_a_garbled_run_from_the_cache_is_refused_not_rerun(bench, tmp_path):
+    """DeckTask.from_cache (a warm rerun, answered in the main process) reads as a run does."""
+    task = delay.delay_task(bench, _measured_walk(), 10.0, 1.0, PACE, "planted")
+    with pytest.raises(MeasurementError) as raised:
+        task.from_cache(replay(tmp_path, _delay_values(bench) | {"v1_qn": NAN}))
+    assert message(raised) == garbled("v1_qn", NAN)
+
+
+@pytest.mark.parametrize("name", ("v0_qn", "at_0"))
+def test_a_garbled_level_of_a_levels_run_is_refused(bench, tmp_path, name):
+    task = delay.levels_task(bench, WALK, ("xdffx1.mh",), PACE, 1.0, "planted", expect=(("xdffx1.mh", 1),))
+    values = {"v0_qn": bench.vdd, "v1_qn": bench.vdd, "at_0": bench.vdd}
+    assert task(replay(tmp_path, values)) == values
+    with pytest.raises(MeasurementError) as raised:
+        task(replay(tmp_path, values | {name: NAN}))
+    assert message(raised) == garbled(name, NAN)
+
+
+def _settling(bench: Bench, tmp_path, answer: dict):
+    run, checks = settled.settling(bench, WALK, PACE, 1e-15, "QN", "planted")
+    return settled.start(replay(tmp_path, answer), bench, run, checks)
+
+
+SETTLED = {"v0_qn": 0.7, "v1_qn": 0.7, NODE + "xdffx1.mh": 0.3, NODE + "xdffx1.sh": 0.4, NODE + "clk": 0.0}
+
+
+def test_a_settled_start_reads_every_node_but_the_driven_ones(bench, tmp_path):
+    assert _settling(bench, tmp_path, SETTLED) == (("xdffx1.mh", 0.3), ("xdffx1.sh", 0.4))
+
+
+@GARBLED
+def test_a_settled_start_with_one_garbled_node_among_good_ones_is_refused(bench, tmp_path, bad):
+    with pytest.raises(MeasurementError) as raised:
+        _settling(bench, tmp_path, SETTLED | {NODE + "xdffx1.sh": bad})
+    assert message(raised) == f"node xdffx1.sh is {bad!r}, not a finite number" and raised.value.deck.is_file()
+
+
+def test_a_settled_start_without_a_node_voltage_is_refused(bench, tmp_path):
+    with pytest.raises(MeasurementError) as raised:
+        _settling(bench, tmp_path, {"v0_qn": 0.7, "v1_qn": 0.7, NODE + "clk": 0.0})
+    assert message(raised) == "the run left no node voltage to start from"
+
+
+def test_a_settled_start_with_a_garbled_level_is_refused(bench, tmp_path):
+    with pytest.raises(MeasurementError) as raised:
+        _settling(bench, tmp_path, SETTLED | {"v1_qn": NAN})
+    assert message(raised) == garbled("v1_qn", NAN)
+
+
+def test_a_settled_start_with_a_level_removed_is_refused(bench, tmp_path):
+    with pytest.raises((KeyError, SpiceError), match="v1_qn"):
+        _settling(bench, tmp_path, without(SETTLED, "v1_qn"))
+
+
+def _two_histories(bench: Bench) -> TableTask:
+    other = Walk((("CLK", 0), ("D", 1)), WALK.steps, WALK.start_expect)
+    scen = Scenario(WALK, (("D", True, "C"), ("CLK", True, "R")), 1, "QN", 1, 0, "setup", histories=(other,))
+    return TableTask(bench, scen, (10.0,), (10.0,), PACE, 1.0, "planted", PS)
+
+
+def test_two_settled_starts_that_leave_different_nodes_are_refused(bench, tmp_path):
+    """run.same_state compares the starts node by node: a node one of them lacks cannot be compared."""
+    sim = replay(tmp_path, SETTLED, without(SETTLED, NODE + "xdffx1.sh"))
+    with pytest.raises(MeasurementError) as raised:
+        _two_histories(bench).starts(sim)
+    assert str(raised.value) == ("the settled starts of the table's histories leave different nodes: xdffx1.sh in "
+                                 "one only [planted]")
+
+
+def test_a_garbled_node_of_a_second_settled_start_is_refused(bench, tmp_path):
+    sim = replay(tmp_path, SETTLED, SETTLED | {NODE + "xdffx1.mh": NAN})
+    with pytest.raises(MeasurementError) as raised:
+        _two_histories(bench).starts(sim)
+    assert message(raised) == "node xdffx1.mh is nan, not a finite number"
+
+
+# --- delay, transition, capacitance and the confirmation's evidence ------------------------------------------
+TWO_EVENTS = Walk((("CLK", 0), ("D", 0)), (
+    Step("CLK", True, Event("CLK", True, "QN", False, ()), (("QN", 0),)),
+    Step("D", True, None, (("QN", 0),)),
+    Step("CLK", False, Event("CLK", False, "QN", True, ()), (("QN", 1),))), (("QN", 1),))
+EVENTS = {"d0": 12 * PS, "t0": 8 * PS, "d2": 14 * PS, "t2": 9 * PS}
+
+
+def test_the_events_of_a_walk_are_read_in_library_units():
+    found = delay.read_events(TWO_EVENTS, EVENTS, PS, 0.5)
+    assert found == {TWO_EVENTS.steps[0].event: pytest.approx((12.0, 16.0)),
+                     TWO_EVENTS.steps[2].event: pytest.approx((14.0, 18.0))}
+
+
+@pytest.mark.parametrize("name", sorted(EVENTS))
+def test_one_delay_or_transition_removed_among_good_ones_is_refused(name):
+    """An edge that never crossed its threshold: its delay or transition is not among the values."""
+    with pytest.raises(MeasurementError) as raised:
+        delay.read_events(TWO_EVENTS, without(EVENTS, name), PS, 1.0, "planted")
+    assert str(raised.value) == f"{missing(name)} [planted]"
+
+
+@pytest.mark.parametrize("name", sorted(EVENTS))
+@GARBLED
+def test_one_delay_or_transition_garbled_among_good_ones_is_refused(name, bad):
+    with pytest.raises(MeasurementError) as raised:
+        delay.read_events(TWO_EVENTS, EVENTS | {name: bad}, PS, 1.0, "planted")
+    assert str(raised.value) == f"{garbled(name, bad)} [planted]"
+
+
+@pytest.mark.parametrize("name", sorted(EVENTS))
+def test_the_confirmations_evidence_with_a_measurement_removed_or_garbled_is_refused(conventions, name):
+    assert [round(e.delay_ps, 6) for e in evidence(TWO_EVENTS, EVENTS, conventions)] == [12.0, 14.0]
+    with pytest.raises(MeasurementError) as raised:
+        evidence(TWO_EVENTS, without(EVENTS, name), conventions, "planted")
+    assert str(raised.value) == f"{missing(name)} [planted]"
+    with pytest.raises(MeasurementError) as raised:
+        evidence(TWO_EVENTS, EVENTS | {name: NAN}, conventions, "planted")
+    assert str(raised.value) == f"{garbled(name, NAN)} [planted]"
+
+
+TOGGLES = Walk((("CLK", 0), ("D", 0)), (
+    Step("D", True, None, (("QN", 1),)), Step("D", False, None, (("QN", 1),)), Step("CLK", True, None, (("QN", 1),)),
+    Step("D", True, None, (("QN", 1),)), Step("D", False, None, (("QN", 1),))), ())
+CHARGES = {"q0_r": 0.35e-15, "q1_f": -0.30e-15, "q3_r": 0.42e-15, "q4_f": -0.28e-15}
+
+
+def test_the_capacitance_task_measures_the_charges_the_reading_reads(bench):
+    task = capacitance_task(bench, TOGGLES, "D", 10.0, 1.0, PACE, "planted")
+    assert sorted(n for n in task.measures if n.startswith("q")) == sorted(CHARGES)
+    cap = read_capacitance("D", TOGGLES, CHARGES | {"q9_r": NAN}, 0.7, 1e-15)   # another pin's: not read
+    assert cap.rise == pytest.approx((0.5, 0.6)) and cap.fall == pytest.approx((0.3 / 0.7, 0.4))
+
+
+@pytest.mark.parametrize("name", sorted(CHARGES))
+def test_one_charge_removed_among_good_ones_is_refused(name):
+    with pytest.raises(MeasurementError) as raised:
+        read_capacitance("D", TOGGLES, without(CHARGES, name), 0.7, 1e-15, "planted")
+    assert str(raised.value) == f"{missing(name)} [planted]"
+
+
+@pytest.mark.parametrize("name", sorted(CHARGES))
+@GARBLED
+def test_one_charge_garbled_among_good_ones_is_refused(name, bad):
+    with pytest.raises(MeasurementError) as raised:
+        read_capacitance("D", TOGGLES, CHARGES | {name: bad}, 0.7, 1e-15, "planted")
+    assert str(raised.value) == f"{garbled(name, bad)} [planted]"
+
+
+def test_a_pin_the_walk_never_lowers_is_refused():
+    rises = Walk(TOGGLES.initial, TOGGLES.steps[:1], ())
+    with pytest.raises(MeasurementError) as raised:
+        read_capacitance("D", rises, CHARGES, 0.7, 1e-15, "planted")
+    assert str(raised.value) == "no falling edge of D is measured [planted]"
+
+
+# --- the constraint search -----------------------------------------------------------------------------------
+class Refused(Exception):
+    def __init__(self, message: str, tau: float):
+        super().__init__(message)
+        self.tau = tau
+
+
+@dataclass
+class Fake:
+    """A check that passes from τ = 0 on, its delay pushed out past the bound below; its `garbled`-th run
+    (from 1) gives `bad` for its delay."""
+    garbled: int = 0
+    bad: float = NAN
+    bound: float = BOUND
+    trials: list[Trial] = field(default_factory=list)
+
+    def trial(self, sim, tau: float, relaxed: float | None) -> Trial:
+        d = relaxed * (1 + self.bound * math.exp(-tau / (5 * PS)))
+        t = Trial(tau, tau >= 0, self.bad if len(self.trials) + 1 == self.garbled else d)
+        self.trials.append(t)
+        return t
+
+    def fail_loudly(self, sim, message: str, tau: float):
+        raise Refused(message, tau)
+
+
+def test_the_fake_search_closes_at_its_boundary():
+    run = Fake()
+    assert 0 <= search(None, run, 20 * PS, -30 * PS, FIRST_STEP) < 0.1 * PS and len(run.trials) > 3
+
+
+@pytest.mark.parametrize("at", (1, 2, 3))
+@GARBLED
+def test_one_garbled_trial_among_good_ones_fails_the_search(at, bad):
+    run = Fake(at, bad)
+    with pytest.raises(Refused) as raised:
+        search(None, run, 20 * PS, -30 * PS, FIRST_STEP)
+    assert str(raised.value) == f"a trial's delay is {bad!r}, not a finite number"
+    assert raised.value.tau == run.trials[at - 1].tau and len(run.trials) == at
+
+
+@pytest.mark.parametrize("what, args", [
+    ("starting tau", (20 * PS, NAN, FIRST_STEP, None)), ("first step", (20 * PS, 0.0, NAN, None)),
+    ("relaxed delay", (NAN, 0.0, FIRST_STEP, None)), ("borrowed slope", (20 * PS, 0.0, FIRST_STEP, INF))])
+def test_a_search_given_a_garbled_start_fails_before_any_run(what, args):
+    run = Fake()
+    relaxed, guess, step, borrowed = args
+    with pytest.raises(Refused) as raised:
+        search(None, run, relaxed, guess, step, borrowed)
+    bad = next(x for x in args if x is not None and not math.isfinite(x))
+    assert str(raised.value) == f"the search's {what} is {bad!r}, not a finite number" and run.trials == []
+
+
+# --- a table value -------------------------------------------------------------------------------------------
+def test_a_table_with_one_value_that_is_not_a_finite_number_is_refused():
+    good = np.array([[1.0, 2.0], [3.0, 4.0]])
+    assert finite_table(good, "planted") is good
+    bad = good.copy()
+    bad[1, 0] = NAN
+    with pytest.raises(MeasurementError) as raised:
+        finite_table(bad, "DFFx1 rise_constraint")
+    assert str(raised.value) == "DFFx1 rise_constraint: value nan at point (1, 0) is not a finite number (1 such)"
