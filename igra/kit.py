@@ -7,6 +7,7 @@ Everything about the kit lives here, so the rest of Igra speaks of flavours (R, 
 from __future__ import annotations
 
 import difflib
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -130,12 +131,9 @@ class Kit:
 
     def library_holding(self, subckt: str) -> Path | None:
         """The shipped Liberty that holds this cell (kit-extra's reference, of the same flavour and corner,
-        for cells not in release 28)."""
-        for family in LIBERTY_FAMILIES:
-            try:
-                path = self.shipped_liberty(family)
-            except KitError:
-                continue
+        for cells not in release 28); None where none does. A family's library missing from the kit is an
+        error (`shipped_liberty`), never a library passed over."""
+        for path in self.libraries():
             if subckt in shipped.cell_names(path):
                 return path
         for path in self.extra_liberty():
@@ -155,10 +153,24 @@ class Kit:
         return self._exists(self.platform / "lef" / f"asap7sc7p5t_28_{self.flavour}_1x_220121a.lef")
 
     def area(self, subckt: str) -> float | None:
-        """Cell area (um2) from the kit's LEF SIZE: a physical fact of the layout, not a Liberty value."""
-        m = re.search(rf"^MACRO {re.escape(subckt)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;",
-                      _read(self.lef), re.M | re.S)
-        return round(float(m.group(1)) * float(m.group(2)), 6) if m else None
+        """Cell area (um2) from the kit's LEF SIZE: a physical fact of the layout, not a Liberty value.
+        None where the LEF has no MACRO of the cell (a kit-extra cell); a MACRO without a SIZE line, or
+        whose SIZE is not two positive numbers, is an error naming the LEF and the cell."""
+        lef = self.lef
+        name = re.escape(subckt)
+        block = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}\s*$", _read(lef), re.M | re.S)
+        if block is None:
+            return None
+        m = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1), re.M)
+        if m is None:
+            raise KitError(f"{lef}: MACRO {subckt} has no SIZE line")
+        try:
+            w, h = float(m.group(1)), float(m.group(2))
+        except ValueError:
+            w = h = math.nan
+        if not (math.isfinite(w) and math.isfinite(h) and w > 0 and h > 0):
+            raise KitError(f"{lef}: MACRO {subckt} has SIZE {m.group(1)} BY {m.group(2)}, not two positive numbers")
+        return round(w * h, 6)
 
     def netlist_for(self, subckt: str) -> Path:
         """The kit netlist, or the kit-extra one for a cell missing from release 28 (plain only)."""

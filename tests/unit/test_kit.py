@@ -114,3 +114,101 @@ def test_the_libraries_of_a_corner_are_one_per_family_of_its_flavour_and_corner(
 def test_a_cells_short_name_and_its_name_in_another_flavour():
     assert short_name("DFFHQNx1_ASAP7_75t_SL") == "DFFHQNx1" and short_name("DFFHQNx1") == "DFFHQNx1"
     assert in_flavour("DFFHQNx1_ASAP7_75t_SL", "R") == "DFFHQNx1_ASAP7_75t_R"
+
+
+def _nokit(tmp_path, kit: Kit, keep=()) -> Kit:
+    """A kit whose folders are there but hold only `keep` (names of the real kit's shipped libraries and
+    LEF, linked): every other file it is asked for is missing."""
+    nokit = Kit(pdk=tmp_path / "nokit" / "asap7", platform=tmp_path / "nokit" / "platforms" / "asap7")
+    for folder in (nokit.pdk / "netlist", nokit.pdk / "models" / "ngspice", nokit.pdk / "models" / "osdi",
+                   nokit.platform / "lib" / "NLDM", nokit.platform / "lef"):
+        folder.mkdir(parents=True)
+    for path in kit.libraries() + (kit.lef,):
+        if path.name in keep:
+            (nokit.platform / path.parent.relative_to(kit.platform) / path.name).symlink_to(path)
+    return nokit
+
+
+@pytest.mark.parametrize("what, sub", [("netlist", "netlist/asap7sc7p5t_28_R.sp"),
+                                       ("model_card", "models/ngspice/7nm_TT.pm"),
+                                       ("osdi", "models/osdi/bsimcmg.osdi")])
+def test_nokit_netlist_model_card_or_osdi_is_a_clear_error(tmp_path, kit, what, sub):
+    nokit = _nokit(tmp_path, kit)
+    with pytest.raises(KitError) as caught:
+        getattr(nokit, what)
+    assert str(caught.value) == f"kit file missing: {nokit.pdk / sub}"
+
+
+def test_nokit_netlist_is_an_error_when_a_cell_is_located(tmp_path, kit):
+    nokit = _nokit(tmp_path, kit)
+    with pytest.raises(KitError, match=r"kit file missing: .*/nokit/asap7/netlist/asap7sc7p5t_28_R.sp$"):
+        nokit.locate("DFFHQNx1")
+
+
+def test_nokit_lef_is_a_clear_error_and_no_area_is_guessed(tmp_path, kit):
+    nokit = _nokit(tmp_path, kit)
+    with pytest.raises(KitError) as caught:
+        nokit.area("DFFHQNx1_ASAP7_75t_R")
+    assert str(caught.value) == f"kit file missing: {nokit.platform / 'lef' / kit.lef.name}"
+
+
+def test_nokit_shipped_libraries_are_an_error_not_a_cell_held_by_none(tmp_path, kit):
+    """Without the shipped libraries, which one holds a cell cannot be told: an error, never None."""
+    nokit = _nokit(tmp_path, kit)
+    folder = nokit.platform / "lib" / "NLDM"
+    with pytest.raises(KitError) as caught:
+        nokit.library_holding("DFFHQNx1_ASAP7_75t_R")
+    assert str(caught.value) == f"no shipped SEQ Liberty for R/TT in {folder}"
+
+
+@pytest.mark.parametrize("family", LIBERTY_FAMILIES)
+def test_nokit_library_of_one_family_among_the_others_is_an_error(tmp_path, kit, family):
+    """Every family's library there but one's: the one missing is named, whichever cell is asked for."""
+    nokit = _nokit(tmp_path, kit, keep={p.name for p in kit.libraries() if f"_{family}_" not in p.name})
+    with pytest.raises(KitError) as caught:
+        nokit.library_holding("DFFHQNx1_ASAP7_75t_R")
+    assert str(caught.value) == f"no shipped {family} Liberty for R/TT in {nokit.platform / 'lib' / 'NLDM'}"
+
+
+LEF_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
+
+
+def _lef_kit(tmp_path, kit: Kit, change=lambda text: text) -> Kit:
+    """The kit with a copy of its LEF, changed by `change`."""
+    nokit = _nokit(tmp_path, kit)
+    (nokit.platform / "lef" / kit.lef.name).write_text(change(kit.lef.read_text()))
+    return nokit
+
+
+def _resized(cell: str, text: str, size: str | None) -> str:
+    """The LEF text with the SIZE line of `cell`'s MACRO set to `size` (None: removed)."""
+    start, end = text.index(f"MACRO {cell}\n"), text.index(f"END {cell}\n")
+    lines = text[start:end].splitlines(keepends=True)
+    k = next(i for i, line in enumerate(lines) if line.strip().startswith("SIZE "))
+    lines[k:k + 1] = [] if size is None else [f"  SIZE {size} ;\n"]
+    return text[:start] + "".join(lines) + text[end:]
+
+
+def test_nokit_lef_copy_gives_each_cells_area_as_the_kits(tmp_path, kit):
+    nokit = _lef_kit(tmp_path, kit)
+    assert [nokit.area(c) for c in LEF_CELLS] == [kit.area(c) for c in LEF_CELLS] and kit.area(LEF_CELLS[0]) == 0.2916
+    assert nokit.area("ASYNC_DFFHx1_ASAP7_75t_R") is None      # no MACRO of it: a cell the LEF does not hold
+
+
+@pytest.mark.parametrize("cell", LEF_CELLS)
+def test_nokit_size_of_one_macro_removed_among_others_is_an_error_not_the_next_macros(tmp_path, kit, cell):
+    nokit = _lef_kit(tmp_path, kit, lambda text: _resized(cell, text, None))
+    with pytest.raises(KitError) as caught:
+        nokit.area(cell)
+    assert str(caught.value) == f"{nokit.lef}: MACRO {cell} has no SIZE line"
+    assert [nokit.area(c) for c in LEF_CELLS if c != cell] == [kit.area(c) for c in LEF_CELLS if c != cell]
+
+
+@pytest.mark.parametrize("size", ["nan BY 0.27", "1.08 BY inf", "0 BY 0.27", "1.08 BY -0.27", "x BY 0.27"])
+def test_nokit_size_garbled_is_an_error(tmp_path, kit, size):
+    cell = LEF_CELLS[0]
+    nokit = _lef_kit(tmp_path, kit, lambda text: _resized(cell, text, size))
+    with pytest.raises(KitError) as caught:
+        nokit.area(cell)
+    assert str(caught.value) == f"{nokit.lef}: MACRO {cell} has SIZE {size}, not two positive numbers"
+    assert nokit.area(LEF_CELLS[1]) == kit.area(LEF_CELLS[1])
