@@ -6,6 +6,7 @@ alike, so the rise threshold can never be written into the fall one.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -143,7 +144,8 @@ class Conventions:
         named = [w for w in self.driver_waveforms if w.name and w.name.endswith(want)]
         default = [w for w in self.driver_waveforms if w.name is None]
         if not (named or default):
-            raise KeyError(f"{self.source} has no normalized_driver_waveform")
+            raise shipped.LibertyReadError(f"{self.source} has no normalized_driver_waveform "
+                                           f"{'rise' if rising else 'fall'} and no library default")
         return (named or default)[0]
 
 
@@ -151,53 +153,116 @@ def _text(value) -> str:
     return str(value).strip('"')
 
 
+NUMBERS = {"finite": ("a finite number", lambda x: True), "positive": ("a positive number", lambda x: x > 0),
+           "percent": ("a percentage (0 to 100)", lambda x: 0 <= x <= 100)}
+
+
+def _number(path: Path, field: str, value, kind: str = "finite") -> float:
+    """A header value as a finite number of its `kind` (NUMBERS); else an error naming the file and field."""
+    what, fits = NUMBERS[kind]
+    try:
+        x = float(_text(value)) if not isinstance(value, bool) else math.nan
+    except (TypeError, ValueError):
+        x = math.nan
+    if not (math.isfinite(x) and fits(x)):
+        raise shipped.LibertyReadError(f"{path}: {field} is {_text(value)!r}, not {what}")
+    return x
+
+
+def _row(path: Path, field: str, value) -> tuple[float, ...]:
+    """A Liberty index or values row ("1, 2, 3"): at least one number, each finite; else an error naming
+    the file and field."""
+    text = value[0] if isinstance(value, list) and len(value) == 1 else value
+    items = [x for x in _text(text).replace("\\", "").split(",") if x.strip()]
+    if not items:
+        raise shipped.LibertyReadError(f"{path}: {field} holds no number")
+    return tuple(_number(path, field, x.strip()) for x in items)
+
+
+def _unit(path: Path, field: str, unit: str, base: str) -> None:
+    try:
+        unit_scale(unit, base)
+    except ValueError as exc:
+        raise shipped.LibertyReadError(f"{path}: {field}: {exc}") from None
+
+
 def read_conventions(path: Path) -> Conventions:
+    """The header of a Liberty file. Every field Igra reads must be there and read: a missing one, a
+    number that is not finite (or a threshold outside 0-100 %, a supply, unit or slew derate that is not
+    positive), a unit that is not one, a template or driver waveform whose rows do not read or do not
+    match its axes, raise naming the file and the field."""
     lib = shipped.header(path)
     attr = {a.name: a.value for a in lib.attributes}
     missing = [k for k in (*THRESHOLD_ATTRIBUTES, "time_unit", "capacitive_load_unit", "nom_voltage",
-                           "slew_derate_from_library") if k not in attr]
+                           "nom_temperature", "nom_process", "slew_derate_from_library") if k not in attr]
     if missing:
         raise shipped.LibertyReadError(f"{path}: header lacks {', '.join(missing)}")
+    time_unit = _text(attr["time_unit"])
+    _unit(path, "time_unit", time_unit, "s")
+    load_unit = attr["capacitive_load_unit"]
+    if not (isinstance(load_unit, list) and len(load_unit) == 2):
+        raise shipped.LibertyReadError(f"{path}: capacitive_load_unit is {load_unit!r}, not (number, unit)")
+    number = _number(path, "capacitive_load_unit", load_unit[0], "positive")
+    _unit(path, "capacitive_load_unit", _text(load_unit[1]), "f")
     templates = []
     for kind in ("lu_table_template", "power_lut_template"):
         for g in lib.get_groups(kind):
             a = {x.name: x.value for x in g.attributes}
+            name = _text(g.args[0]) if g.args else "?"
             variables = tuple(_text(a[f"variable_{i}"]) for i in (1, 2, 3) if f"variable_{i}" in a)
-            indices = tuple(tuple(shipped.numbers(a[f"index_{i}"][0] if isinstance(a[f"index_{i}"], list)
-                                                  else a[f"index_{i}"]))
-                            for i in (1, 2, 3) if f"index_{i}" in a)
-            templates.append(Template(_text(g.args[0]), kind, variables, indices))
+            indices = tuple(_row(path, f"{kind} ({name}) index_{i}", a[f"index_{i}"]) for i in (1, 2, 3)
+                            if f"index_{i}" in a)
+            if len(indices) != len(variables):
+                raise shipped.LibertyReadError(f"{path}: {kind} ({name}) has {len(variables)} variables and "
+                                               f"{len(indices)} indices")
+            templates.append(Template(name, kind, variables, indices))
     waveforms = []
     for g in lib.get_groups("normalized_driver_waveform"):
         a = {x.name: x.value for x in g.attributes}
+        what = f"normalized_driver_waveform {_text(a.get('driver_waveform_name', '(library default)'))}"
+        lacks = [k for k in ("index_1", "index_2", "values") if not g.get_attributes(k)]
+        if lacks:
+            raise shipped.LibertyReadError(f"{path}: {what} lacks {', '.join(lacks)}")
+        slews = _row(path, f"{what} index_1", g.get_attributes("index_1")[0])
+        voltages = _row(path, f"{what} index_2", g.get_attributes("index_2")[0])
+        rows = g.get_attributes("values")[0]
+        times = tuple(_row(path, f"{what} values", r) for r in (rows if isinstance(rows, list) else [rows]))
+        if len(times) != len(slews) or any(len(r) != len(voltages) for r in times):
+            raise shipped.LibertyReadError(f"{path}: {what} values are {len(times)} rows of "
+                                           f"{sorted({len(r) for r in times})} numbers, not {len(slews)} of "
+                                           f"{len(voltages)} (index_1 by index_2)")
         waveforms.append(DriverWaveform(
             name=_text(a["driver_waveform_name"]) if "driver_waveform_name" in a else None,
-            template=_text(g.args[0]),
-            slews=tuple(shipped.numbers(g.get_attributes("index_1")[0][0])),
-            voltages=tuple(shipped.numbers(g.get_attributes("index_2")[0][0])),
-            times=tuple(tuple(r) for r in shipped.table(g))))
+            template=_text(g.args[0]), slews=slews, voltages=voltages, times=times))
+    if not waveforms:
+        raise shipped.LibertyReadError(f"{path}: header has no normalized_driver_waveform")
     oc = lib.get_groups("operating_conditions")
     if not oc:
         raise shipped.LibertyReadError(f"{path}: header has no operating_conditions")
     oca = {x.name: x.value for x in oc[0].attributes}
-    number, unit = attr["capacitive_load_unit"]
+    lacks = [k for k in ("process", "temperature", "voltage") if k not in oca]
+    if lacks:
+        raise shipped.LibertyReadError(f"{path}: operating_conditions lacks {', '.join(lacks)}")
     return Conventions(
         library=_text(lib.args[0]),
         source=Path(path),
-        time_unit=_text(attr["time_unit"]),
-        capacitive_load_unit=(float(number), _text(unit)),
+        time_unit=time_unit,
+        capacitive_load_unit=(number, _text(load_unit[1])),
         string_units=tuple((k, _text(attr[k])) for k in STRING_UNITS if k in attr),
-        thresholds=tuple((k, float(attr[k])) for k in THRESHOLD_ATTRIBUTES),
-        slew_derate=float(attr["slew_derate_from_library"]),
-        nom_process=float(attr.get("nom_process", 1)),
-        nom_temperature=float(attr["nom_temperature"]),
-        nom_voltage=float(attr["nom_voltage"]),
-        operating_conditions=(_text(oc[0].args[0]), float(oca["process"]), float(oca["temperature"]),
-                              float(oca["voltage"])),
-        voltage_map=tuple((_text(v[0]), float(v[1])) for v in lib.get_attributes("voltage_map")),
+        thresholds=tuple((k, _number(path, k, attr[k], "percent")) for k in THRESHOLD_ATTRIBUTES),
+        slew_derate=_number(path, "slew_derate_from_library", attr["slew_derate_from_library"], "positive"),
+        nom_process=_number(path, "nom_process", attr["nom_process"]),
+        nom_temperature=_number(path, "nom_temperature", attr["nom_temperature"]),
+        nom_voltage=_number(path, "nom_voltage", attr["nom_voltage"], "positive"),
+        operating_conditions=(_text(oc[0].args[0]),
+                              *(_number(path, f"operating_conditions {k}", oca[k])
+                                for k in ("process", "temperature", "voltage"))),
+        voltage_map=tuple((_text(v[0]), _number(path, f"voltage_map ({_text(v[0])})", v[1]))
+                          for v in lib.get_attributes("voltage_map")),
         templates=tuple(templates),
         driver_waveforms=tuple(waveforms),
         defaults=tuple((k, _text(attr[k])) for k in ("in_place_swap_mode",) if k in attr),
-        io_voltages=tuple((kind, _text(g.args[0]), tuple((x.name, float(x.value)) for x in g.attributes))
+        io_voltages=tuple((kind, _text(g.args[0]), tuple((x.name, _number(path, f"{kind} {x.name}", x.value))
+                                                          for x in g.attributes))
                           for kind in ("input_voltage", "output_voltage") for g in lib.get_groups(kind)),
     )

@@ -29,7 +29,10 @@ def split(path: Path) -> tuple[str, dict[str, str]]:
             raise MergeError(f"{path}: cell {m.group(1)} appears twice")
         if pos is None:
             header = raw[:m.start()]
-        pos = group_end(raw, m.start())
+        try:
+            pos = group_end(raw, m.start())
+        except LibertyReadError as exc:     # a truncated file: the cell's group never closes
+            raise MergeError(f"{path}: cell {m.group(1)}: {exc}") from None
         cells[m.group(1)] = raw[m.start():pos].strip()
     if pos is None or raw[pos:].strip() != "}":
         raise MergeError(f"{path}: expected cell groups followed by the library's closing brace")

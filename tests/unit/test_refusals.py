@@ -15,7 +15,9 @@ A removed measurement is one absent from the run's values; a garbled one is NaN 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -24,11 +26,14 @@ from igra.arcs import Event
 from igra.characterize import finite_table
 from igra.confirm import evidence
 from igra.decks import Bench
-from igra.liberty.conventions import read_conventions
+from igra.liberty.conventions import NUMBERS, THRESHOLD_ATTRIBUTES, read_conventions
+from igra.liberty.merge import MergeError, merge
+from igra.liberty.text import CELL, LibertyReadError, read as liberty_text
 from igra.measure import delay, settled
 from igra.measure.capacitance import capacitance_task, read_capacitance
 from igra.measure.constraint import BOUND, FIRST_STEP, CheckRun, Scenario, TableTask, Trial, search
 from igra.measure.values import MeasurementError
+from igra.repository import REPO
 from igra.simulate import NODE, Setup, Simulator
 from igra.spice import SpiceError
 from igra.stimulus import Pace, Step, Walk
@@ -437,3 +442,214 @@ def test_a_table_with_one_value_that_is_not_a_finite_number_is_refused():
     with pytest.raises(MeasurementError) as raised:
         finite_table(bad, "DFFx1 rise_constraint")
     assert str(raised.value) == "DFFx1 rise_constraint: value nan at point (1, 0) is not a finite number (1 such)"
+
+
+# --- the kit's conventions: the shipped library's header ------------------------------------------------------
+NUMBER_FIELDS = {**{k: "percent" for k in THRESHOLD_ATTRIBUTES}, "nom_voltage": "positive",
+                 "slew_derate_from_library": "positive", "nom_temperature": "finite", "nom_process": "finite"}
+HEADER_FIELDS = tuple(NUMBER_FIELDS) + ("time_unit", "capacitive_load_unit")
+WAVEFORMS = ("PreDriver20.5:rise", "PreDriver20.5:fall", "(library default)")
+
+
+@pytest.fixture(scope="module")
+def header_text(kit) -> str:
+    """The shipped SEQ library's header, as a library with no cell."""
+    raw = liberty_text(kit.shipped_liberty("SEQ"))
+    return raw[raw.index("library ("):CELL.search(raw).start()] + "}\n"
+
+
+def _header(tmp_path, text: str) -> Path:
+    path = tmp_path / "header.lib"
+    path.write_text(text)
+    return path
+
+
+def _waveform_span(text: str, name: str) -> tuple[int, int]:
+    """Where one normalized_driver_waveform group lies in the header (by its name; the default has none)."""
+    starts = [m.start() for m in re.finditer(r"normalized_driver_waveform \(", text)]
+    if name == "(library default)":
+        start = next(s for s in starts if "driver_waveform_name" not in text[s:text.index("}", s)])
+    else:
+        start = next(s for s in starts if f'"{name}"' in text[s:text.index("}", s)])
+    return start, text.index("}", start) + 1
+
+
+def test_the_header_alone_reads_as_the_shipped_library(kit, header_text, tmp_path):
+    conv = read_conventions(_header(tmp_path, header_text))
+    assert replace(conv, source=None) == replace(read_conventions(kit.shipped_liberty("SEQ")), source=None)
+    assert [w.name or "(library default)" for w in conv.driver_waveforms] == list(WAVEFORMS)
+
+
+@pytest.mark.parametrize("field", HEADER_FIELDS)
+def test_a_header_field_removed_is_refused_naming_the_file_and_field(header_text, tmp_path, field):
+    text, n = re.subn(rf"(?m)^\s*{field}\b[^;]*;\n", "", header_text)
+    assert n == 1
+    path = _header(tmp_path, text)
+    with pytest.raises(LibertyReadError) as raised:
+        read_conventions(path)
+    assert str(raised.value) == f"{path}: header lacks {field}"
+
+
+@pytest.mark.parametrize("field", NUMBER_FIELDS)
+@pytest.mark.parametrize("bad", ("nan", "inf", "-1", '"x"'))
+def test_a_header_number_garbled_is_refused_naming_the_file_and_field(header_text, tmp_path, field, bad):
+    kind = NUMBER_FIELDS[field]
+    if bad == "-1" and kind == "finite":
+        bad = "1e999"      # -1 is a temperature or process number like any other; past a double's range is not
+    text, n = re.subn(rf"(?m)^(\s*{field} : )[^;]*;", rf"\g<1>{bad};", header_text)
+    assert n == 1
+    path = _header(tmp_path, text)
+    with pytest.raises(LibertyReadError) as raised:
+        read_conventions(path)
+    shown = {"1e999": "inf"}.get(bad, bad.strip('"'))
+    assert str(raised.value) == f"{path}: {field} is {shown!r}, not {NUMBERS[kind][0]}"
+
+
+@pytest.mark.parametrize("text, error", [
+    ('time_unit : "1parsec";', "time_unit: unit '1parsec' is not a multiple of s"),
+    ("capacitive_load_unit (nan,ff);", "capacitive_load_unit is 'nan', not a positive number"),
+    ("capacitive_load_unit (1,fV);", "capacitive_load_unit: unit 'fV' is not a multiple of f"),
+    ("capacitive_load_unit (1);", "capacitive_load_unit is [1], not (number, unit)"),
+    ("voltage_map (VDD, nan);", "voltage_map (VDD) is 'nan', not a finite number"),
+], ids=("time-unit", "load-unit-nan", "load-unit-unit", "load-unit-short", "voltage-map"))
+def test_a_unit_or_supply_garbled_is_refused(header_text, tmp_path, text, error):
+    field = text.split()[0]
+    changed, n = re.subn(rf"(?m)^(\s*){field}\b[^;]*;", r"\g<1>" + text.replace("\\", "\\\\"), header_text, count=1)
+    assert n == 1
+    path = _header(tmp_path, changed)
+    with pytest.raises(LibertyReadError) as raised:
+        read_conventions(path)
+    assert str(raised.value) == f"{path}: {error}"
+
+
+@pytest.mark.parametrize("field", ("process", "temperature", "voltage"))
+def test_the_operating_conditions_removed_or_garbled_are_refused(header_text, tmp_path, field):
+    oc = header_text[header_text.index("operating_conditions ("):]
+    oc = oc[:oc.index("}") + 1]
+    for changed, error in ((header_text.replace(oc, ""), "header has no operating_conditions"),
+                           (header_text.replace(oc, re.sub(rf"\n\s*{field} : [^;]*;", "", oc)),
+                            f"operating_conditions lacks {field}"),
+                           (header_text.replace(oc, re.sub(rf"({field} : )[^;]*;", r"\1nan;", oc)),
+                            f"operating_conditions {field} is 'nan', not a finite number")):
+        assert changed != header_text
+        path = tmp_path / f"header-{len(changed)}-{error.split()[-1]}.lib"
+        path.write_text(changed)
+        with pytest.raises(LibertyReadError) as raised:
+            read_conventions(path)
+        assert str(raised.value) == f"{path}: {error}"
+
+
+def test_a_header_without_a_driver_waveform_is_refused(header_text, tmp_path):
+    text = header_text
+    for name in WAVEFORMS:
+        start, end = _waveform_span(text, name)
+        text = text[:start] + text[end:]
+    path = _header(tmp_path, text)
+    with pytest.raises(LibertyReadError) as raised:
+        read_conventions(path)
+    assert str(raised.value) == f"{path}: header has no normalized_driver_waveform"
+
+
+@pytest.mark.parametrize("name", WAVEFORMS)
+@pytest.mark.parametrize("change", ("nan", "row-cut", "row-removed", "index-removed"))
+def test_one_driver_waveform_garbled_among_good_ones_is_refused(header_text, tmp_path, name, change):
+    start, end = _waveform_span(header_text, name)
+    group = header_text[start:end]
+    first = re.search(r'"0, 0\.375, [^"]*"', group)
+    changed = {"nan": lambda g: g.replace("0, 0.375,", "0, nan,", 1),
+               "row-cut": lambda g: g.replace(", 6.65625\"", "\"", 1),
+               "row-removed": lambda g: g.replace(first.group(0) + ", \\\n", "", 1),
+               "index-removed": lambda g: re.sub(r"\n\s*index_2 \([^)]*\);", "", g, count=1)}[change](group)
+    assert changed != group
+    path = _header(tmp_path, header_text[:start] + changed + header_text[end:])
+    what = f"normalized_driver_waveform {name}"
+    error = {"nan": f"{what} values is 'nan', not a finite number",
+             "row-cut": f"{what} values are 7 rows of [16, 17] numbers, not 7 of 17 (index_1 by index_2)",
+             "row-removed": f"{what} values are 6 rows of [17] numbers, not 7 of 17 (index_1 by index_2)",
+             "index-removed": f"{what} lacks index_2"}[change]
+    with pytest.raises(LibertyReadError) as raised:
+        read_conventions(path)
+    assert str(raised.value) == f"{path}: {error}"
+
+
+@pytest.mark.parametrize("change, error", [
+    (lambda t: t.replace('index_2 ("0.72, 1.44,', 'index_2 ("0.72, nan,', 1),
+     "lu_table_template (delay_template_7x7) index_2 is 'nan', not a finite number"),
+    (lambda t: re.sub(r'(delay_template_7x7\) \{[^}]*?)\n\s*index_2 \([^)]*\);', r"\1", t, count=1),
+     "lu_table_template (delay_template_7x7) has 2 variables and 1 indices"),
+    (lambda t: t.replace('index_1 ("5, 10, 20, 40, 80, 160, 320");\n  }\n  power_lut_template (passive',
+                         'index_1 ("");\n  }\n  power_lut_template (passive', 1),
+     "lu_table_template (mpw_constraint_template_7x7) index_1 holds no number"),
+], ids=("index-nan", "index-removed", "index-empty"))
+def test_a_template_garbled_is_refused(header_text, tmp_path, change, error):
+    changed = change(header_text)
+    assert changed != header_text
+    path = _header(tmp_path, changed)
+    with pytest.raises(LibertyReadError) as raised:
+        read_conventions(path)
+    assert str(raised.value) == f"{path}: {error}"
+
+
+def test_a_template_renamed_is_refused_where_the_grid_is_read(header_text, tmp_path):
+    path = _header(tmp_path, header_text.replace("variable_2 : total_output_net_capacitance;\n    index_1 (\"5",
+                                                 "variable_2 : related_pin_transition;\n    index_1 (\"5", 1))
+    conv = read_conventions(path)
+    with pytest.raises(LibertyReadError) as raised:
+        conv.template_for(("input_net_transition", "total_output_net_capacitance"))
+    assert str(raised.value) == (f"cannot read the table grid: {path} has no lu_table_template over "
+                                 "input_net_transition × total_output_net_capacitance")
+
+
+# --- merging per-cell libraries --------------------------------------------------------------------------------
+SAMPLE = REPO / "samples" / "asap7_R_TT"
+
+
+def _samples(tmp_path, *cells: str) -> list[Path]:
+    out = []
+    for cell in cells:
+        (tmp_path / f"{cell}.lib").write_text((SAMPLE / f"{cell}.lib").read_text())
+        out.append(tmp_path / f"{cell}.lib")
+    return out
+
+
+def test_per_cell_libraries_merge_into_one(tmp_path):
+    text = merge(_samples(tmp_path, "INVx1", "AND2x2", "DFFHQNx1"), "igra_all")
+    assert re.search(r"(?m)^library \(igra_all\) \{$", text) and text.endswith("\n}\n")
+    assert [m.group(1) for m in CELL.finditer(text)] == [f"{c}_ASAP7_75t_R" for c in ("AND2x2", "DFFHQNx1", "INVx1")]
+
+
+@pytest.mark.parametrize("at", (0, 1, 2))
+def test_one_library_whose_header_differs_among_others_is_refused(tmp_path, at):
+    paths = _samples(tmp_path, "INVx1", "AND2x2", "DFFHQNx1")
+    paths[at].write_text(paths[at].read_text().replace("nom_voltage : 0.7;", "nom_voltage : 0.75;", 1))
+    with pytest.raises(MergeError) as raised:
+        merge(paths, "igra_all")
+    other = paths[1] if at == 0 else paths[at]
+    assert str(raised.value) == f"{other}: header differs from that of {paths[0]} (beyond the library name)"
+
+
+@pytest.mark.parametrize("at", (0, 1))
+def test_a_library_without_a_cell_among_others_is_refused(tmp_path, at):
+    paths = _samples(tmp_path, "INVx1", "AND2x2")
+    text = paths[at].read_text()
+    paths[at].write_text(text[:CELL.search(text).start()] + "}\n")
+    with pytest.raises(MergeError) as raised:
+        merge(paths, "igra_all")
+    assert str(raised.value) == f"{paths[at]}: expected cell groups followed by the library's closing brace"
+
+
+def test_a_truncated_library_among_others_is_refused_naming_its_cell(tmp_path):
+    paths = _samples(tmp_path, "INVx1", "AND2x2")
+    text = paths[1].read_text()
+    paths[1].write_text(text[:len(text) // 2])
+    with pytest.raises(MergeError) as raised:
+        merge(paths, "igra_all")
+    assert str(raised.value) == f"{paths[1]}: cell AND2x2_ASAP7_75t_R: unbalanced braces"
+
+
+def test_a_missing_library_or_none_is_refused(tmp_path):
+    paths = _samples(tmp_path, "INVx1")
+    with pytest.raises(MergeError, match="^no Liberty file to merge$"):
+        merge([], "igra_all")
+    with pytest.raises(LibertyReadError, match=f"^cannot read Liberty {tmp_path / 'nokit.lib'}: "):
+        merge(paths + [tmp_path / "nokit.lib"], "igra_all")
