@@ -7,6 +7,7 @@ not describe, is a failure, not a surprise.
 from __future__ import annotations
 
 import itertools
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -78,25 +79,122 @@ class Spec:
     wire_cases: tuple[WireCase, ...]
 
 
+def _number(value, positive: bool = False) -> bool:
+    """A finite number (positive, if asked); a Boolean or a string is none."""
+    return (not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+            and (value > 0 or not positive))
+
+
+class _Raw:
+    """The values of one table of the spec by their dotted key (`limits.max_transition`), `prefix` the
+    table's own key. A value missing, of another type than the spec's, not a finite (or positive) number,
+    or a key the spec does not have, raises SpecError naming the file and the key."""
+
+    def __init__(self, path: Path, raw, prefix: str = ""):
+        self.path, self.raw, self.prefix = path, raw, prefix
+
+    def name(self, key: str) -> str:
+        return ".".join(k for k in (self.prefix, key) if k)
+
+    def error(self, key: str, what: str) -> SpecError:
+        return SpecError(f"{self.path}: {self.name(key)} {what}")
+
+    def at(self, key: str):
+        value = self.raw
+        for k in key.split(".") if key else ():
+            if not isinstance(value, dict) or k not in value:
+                raise self.error(key, "is missing")
+            value = value[k]
+        return value
+
+    def table(self, key: str, known: tuple[str, ...] | None = None) -> dict:
+        """A table that is not empty; with `known`, every key of it must be one of them."""
+        value = self.at(key)
+        if not isinstance(value, dict) or not value:
+            raise self.error(key, f"is {value!r}, not a table")
+        unknown = sorted(set(value) - set(known or value))
+        if unknown:
+            raise self.error(f"{key + '.' if key else ''}{unknown[0]}", "is not a key of the sign-off spec")
+        return value
+
+    def text(self, key: str) -> str:
+        value = self.at(key)
+        if not isinstance(value, str) or not value.strip():
+            raise self.error(key, f"is {value!r}, not a text")
+        return value
+
+    def number(self, key: str, positive: bool = False) -> float:
+        value = self.at(key)
+        if not _number(value, positive):
+            raise self.error(key, f"is {value!r}, not a {'positive' if positive else 'finite'} number")
+        return float(value)
+
+    def texts(self, key: str) -> tuple[str, ...]:
+        """A list of texts (it may be empty)."""
+        value = self.at(key)
+        if not isinstance(value, list) or not all(isinstance(v, str) and v.strip() for v in value):
+            raise self.error(key, f"is {value!r}, not a list of texts")
+        return tuple(value)
+
+    def numbers(self, key: str, count: int) -> tuple[float, ...]:
+        value = self.at(key)
+        if not isinstance(value, list) or len(value) != count or not all(_number(v) for v in value):
+            raise self.error(key, f"is {value!r}, not a list of {count} finite numbers")
+        return tuple(float(v) for v in value)
+
+    def tables(self, key: str) -> list["_Raw"]:
+        """A list of tables that is not empty, each read with its own key (`key[k]`)."""
+        value = self.at(key)
+        if not isinstance(value, list) or not value:
+            raise self.error(key, f"is {value!r}, not a list of tables")
+        return [_Raw(self.path, v, f"{self.name(key)}[{k}]") for k, v in enumerate(value)]
+
+
+SECTIONS = ("rc_corners", "flow", "limits", "derate", "scenes", "wire_experiment", "designs")
+DESIGN_KEYS = ("verilog", "top", "clock_port", "period", "uncertainty_setup", "uncertainty_hold", "input_delay",
+               "output_delay", "input_transition", "output_load", "must_meet")
+
+
 def load(path: Path = SPEC) -> Spec:
+    """spec/signoff.toml. A file that does not read, a section or key missing or renamed, a key the spec
+    does not have, a value of the wrong type or a number that is not finite (or, for a period, a limit, a
+    derate or a wire factor, not positive) is a SpecError naming the file and the key; so is a scene,
+    check or design named where there is none."""
     path = Path(path)
     try:
         raw = tomllib.loads(path.read_text())
-        scenes = tuple(Scene(n, s["library"], s["rc_corner"], tuple(s["signs_off"]))
-                       for n, s in raw["scenes"].items())
-        designs = {n: Design(n, FLOWS / d["verilog"], d["top"], d["clock_port"], float(d["period"]),
-                             float(d["uncertainty_setup"]), float(d["uncertainty_hold"]), float(d["input_delay"]),
-                             float(d["output_delay"]), float(d["input_transition"]), float(d["output_load"]),
-                             {s: tuple(c) for s, c in d["must_meet"].items()})
-                   for n, d in raw["designs"].items()}
-        spec = Spec(path, raw["flow"]["platform"], tuple(raw["flow"]["die_area"]), tuple(raw["flow"]["core_area"]),
-                    tuple(raw["flow"]["dont_use"]), float(raw["limits"]["max_transition"]),
-                    float(raw["limits"]["max_capacitance"]), float(raw["limits"]["min_slack"]),
-                    float(raw["derate"]["early"]), float(raw["derate"]["late"]), dict(raw["rc_corners"]),
-                    scenes, designs, raw["wire_experiment"]["design"],
-                    tuple(WireCase(c["name"], float(c["c"]), float(c["r"])) for c in raw["wire_experiment"]["cases"]))
-    except (OSError, KeyError, TypeError, ValueError) as exc:
-        raise SpecError(f"{path}: {type(exc).__name__}: {exc}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as exc:
+        raise SpecError(f"{path}: cannot read the sign-off spec: {type(exc).__name__}: {exc}") from None
+    r = _Raw(path, raw)
+    r.table("", SECTIONS)
+    for section, keys in (("flow", ("platform", "die_area", "core_area", "dont_use")),
+                          ("limits", ("max_transition", "max_capacitance", "min_slack")),
+                          ("derate", ("early", "late")), ("wire_experiment", ("design", "cases"))):
+        r.table(section, keys)
+    rc_corners = {c: r.text(f"rc_corners.{c}") for c in r.table("rc_corners")}
+    scenes = []
+    for n in r.table("scenes"):
+        r.table(f"scenes.{n}", ("library", "rc_corner", "signs_off"))
+        scenes.append(Scene(n, r.text(f"scenes.{n}.library"), r.text(f"scenes.{n}.rc_corner"),
+                            r.texts(f"scenes.{n}.signs_off")))
+    scenes = tuple(scenes)
+    designs = {}
+    for n in r.table("designs"):
+        d = f"designs.{n}"
+        r.table(d, DESIGN_KEYS)
+        designs[n] = Design(n, FLOWS / r.text(f"{d}.verilog"), r.text(f"{d}.top"), r.text(f"{d}.clock_port"),
+                            r.number(f"{d}.period", positive=True),
+                            *(r.number(f"{d}.{k}") for k in DESIGN_KEYS[4:10]),
+                            {s: r.texts(f"{d}.must_meet.{s}") for s in r.table(f"{d}.must_meet")})
+    wire_cases = []
+    for case in r.tables("wire_experiment.cases"):
+        case.table("", ("name", "c", "r"))
+        wire_cases.append(WireCase(case.text("name"), case.number("c", positive=True), case.number("r", positive=True)))
+    spec = Spec(path, r.text("flow.platform"), r.numbers("flow.die_area", 4), r.numbers("flow.core_area", 4),
+                r.texts("flow.dont_use"), r.number("limits.max_transition", positive=True),
+                r.number("limits.max_capacitance", positive=True), r.number("limits.min_slack"),
+                r.number("derate.early", positive=True), r.number("derate.late", positive=True), rc_corners,
+                scenes, designs, r.text("wire_experiment.design"), tuple(wire_cases))
     for s in scenes:
         if s.rc_corner not in spec.rc_corners:
             raise SpecError(f"{path}: scene {s.name} names RC corner {s.rc_corner}, which rc_corners lacks")
@@ -108,6 +206,11 @@ def load(path: Path = SPEC) -> Spec:
         for scene, checks in d.must_meet.items():
             if scene not in {s.name for s in scenes} or set(checks) - set(CHECKS):
                 raise SpecError(f"{path}: design {d.name} must meet {checks} at {scene}, which is no scene/check")
+        for s in scenes:
+            unmet = [c for c in s.signs_off if c not in d.must_meet.get(s.name, ())]
+            if unmet:
+                raise SpecError(f"{path}: designs.{d.name}.must_meet.{s.name} lacks {', '.join(unmet)}, which "
+                                f"scene {s.name} signs off")
     return spec
 
 

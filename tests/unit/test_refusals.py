@@ -14,8 +14,10 @@ A removed measurement is one absent from the run's values; a garbled one is NaN 
 """
 from __future__ import annotations
 
+import json
 import math
 import re
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -23,6 +25,7 @@ import numpy as np
 import pytest
 
 from igra.arcs import Event
+from igra import signoff_spec
 from igra.characterize import finite_table
 from igra.confirm import evidence
 from igra.decks import Bench
@@ -34,6 +37,7 @@ from igra.measure.capacitance import capacitance_task, read_capacitance
 from igra.measure.constraint import BOUND, FIRST_STEP, CheckRun, Scenario, TableTask, Trial, search
 from igra.measure.values import MeasurementError
 from igra.repository import REPO
+from igra.signoff_spec import SpecError
 from igra.simulate import NODE, Setup, Simulator
 from igra.spice import SpiceError
 from igra.stimulus import Pace, Step, Walk
@@ -653,3 +657,166 @@ def test_a_missing_library_or_none_is_refused(tmp_path):
         merge([], "igra_all")
     with pytest.raises(LibertyReadError, match=f"^cannot read Liberty {tmp_path / 'nokit.lib'}: "):
         merge(paths + [tmp_path / "nokit.lib"], "igra_all")
+
+
+# --- the sign-off spec (spec/signoff.toml) --------------------------------------------------------------------
+def _toml(value) -> str:
+    """A value as TOML (tables inline), enough for the sign-off spec's types."""
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{json.dumps(k)} = {_toml(v)}" for k, v in value.items()) + " }"
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(v) for v in value) + "]"
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, float) and not math.isfinite(value):
+        return "nan" if math.isnan(value) else ("inf" if value > 0 else "-inf")
+    return json.dumps(value)
+
+
+def _spec_file(tmp_path, raw: dict) -> Path:
+    path = tmp_path / "signoff.toml"
+    path.write_text("".join(f"{json.dumps(k)} = {_toml(v)}\n" for k, v in raw.items()))
+    return path
+
+
+def _spec_raw() -> dict:
+    return tomllib.loads(signoff_spec.SPEC.read_text())
+
+
+def _at(raw: dict, key: str) -> tuple[dict | list, str | int]:
+    """The table (or list) that holds `key` (dotted, `[k]` for a list's item), and its last part."""
+    parts = [int(p[1:-1]) if p.startswith("[") else p for p in re.findall(r"[^.\[]+|\[\d+\]", key)]
+    for p in parts[:-1]:
+        raw = raw[p]
+    return raw, parts[-1]
+
+
+SPEC_KEYS = (["rc_corners", "rc_corners.RCworst", "flow", "flow.platform", "flow.die_area", "flow.core_area",
+              "flow.dont_use", "limits", "limits.max_transition", "limits.max_capacitance", "limits.min_slack",
+              "derate", "derate.early", "derate.late", "scenes", "scenes.SS.library", "scenes.SS.rc_corner",
+              "scenes.FF.signs_off", "wire_experiment", "wire_experiment.design", "wire_experiment.cases",
+              "wire_experiment.cases[2].name", "wire_experiment.cases[2].c", "wire_experiment.cases[4].r", "designs",
+              "designs.counter.must_meet.SS"]
+             + [f"designs.pipeline.{k}" for k in signoff_spec.DESIGN_KEYS])
+NUMBER_KEYS = {"limits.max_transition": True, "limits.max_capacitance": True, "limits.min_slack": False,
+               "derate.early": True, "derate.late": True, "wire_experiment.cases[2].c": True,
+               "wire_experiment.cases[4].r": True, "designs.pipeline.period": True,
+               **{f"designs.counter.{k}": False for k in signoff_spec.DESIGN_KEYS[4:10]}}
+TEXT_KEYS = ("rc_corners.RCworst", "flow.platform", "scenes.SS.library", "scenes.SS.rc_corner",
+             "wire_experiment.design", "wire_experiment.cases[2].name", "designs.counter.verilog",
+             "designs.counter.top", "designs.pipeline.clock_port")
+
+
+def test_the_spec_written_back_reads_as_the_committed_one(tmp_path):
+    spec = signoff_spec.load(_spec_file(tmp_path, _spec_raw()))
+    assert replace(spec, path=None) == replace(signoff_spec.load(), path=None)
+
+
+@pytest.mark.parametrize("key", SPEC_KEYS)
+def test_a_spec_key_or_section_removed_is_refused_naming_the_file_and_key(tmp_path, key):
+    raw = _spec_raw()
+    table, last = _at(raw, key)
+    del table[last]
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    if key == "rc_corners.RCworst":    # the scene that names it is the one that fails
+        assert str(raised.value) == f"{path}: scene SS names RC corner RCworst, which rc_corners lacks"
+    elif key == "designs.counter.must_meet.SS":    # a design must meet what each scene signs off
+        assert str(raised.value) == f"{path}: designs.counter.must_meet.SS lacks setup, which scene SS signs off"
+    else:
+        assert str(raised.value) == f"{path}: {key} is missing"
+
+
+@pytest.mark.parametrize("key", [k for k in SPEC_KEYS if "." in k and "[" not in k and k != "designs.counter.must_meet.SS"
+                                 and k != "rc_corners.RCworst"])
+def test_a_spec_key_renamed_is_refused_naming_the_file_and_the_new_key(tmp_path, key):
+    raw = _spec_raw()
+    table, last = _at(raw, key)
+    table[last + "s"] = table.pop(last)
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    assert str(raised.value) == f"{path}: {key}s is not a key of the sign-off spec"
+
+
+@pytest.mark.parametrize("section", signoff_spec.SECTIONS)
+def test_a_spec_section_renamed_is_refused(tmp_path, section):
+    raw = _spec_raw()
+    raw[section + "s"] = raw.pop(section)
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    assert str(raised.value) == f"{path}: {section}s is not a key of the sign-off spec"
+
+
+@pytest.mark.parametrize("key", NUMBER_KEYS)
+@pytest.mark.parametrize("bad", (NAN, INF, "340.0", True, [1.0]), ids=("nan", "inf", "text", "boolean", "list"))
+def test_a_spec_number_garbled_is_refused_naming_the_file_and_key(tmp_path, key, bad):
+    raw = _spec_raw()
+    table, last = _at(raw, key)
+    table[last] = bad
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    kind = "positive" if NUMBER_KEYS[key] else "finite"
+    assert str(raised.value) == f"{path}: {key} is {bad!r}, not a {kind} number"
+
+
+@pytest.mark.parametrize("key", [k for k, positive in NUMBER_KEYS.items() if positive])
+@pytest.mark.parametrize("bad", (0.0, -1.0))
+def test_a_period_limit_derate_or_wire_factor_that_is_not_positive_is_refused(tmp_path, key, bad):
+    raw = _spec_raw()
+    table, last = _at(raw, key)
+    table[last] = bad
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    assert str(raised.value) == f"{path}: {key} is {bad!r}, not a positive number"
+
+
+@pytest.mark.parametrize("key", TEXT_KEYS)
+@pytest.mark.parametrize("bad", (5, "", NAN), ids=("number", "empty", "nan"))
+def test_a_spec_text_garbled_is_refused_naming_the_file_and_key(tmp_path, key, bad):
+    raw = _spec_raw()
+    table, last = _at(raw, key)
+    table[last] = bad
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    assert str(raised.value) == f"{path}: {key} is {bad!r}, not a text"
+
+
+@pytest.mark.parametrize("key, bad, error", [
+    ("flow.die_area", [0.0, 0.0, 15.0], "is [0.0, 0.0, 15.0], not a list of 4 finite numbers"),
+    ("flow.core_area", [1.08, 1.08, NAN, 13.92], "is [1.08, 1.08, nan, 13.92], not a list of 4 finite numbers"),
+    ("flow.dont_use", "SDF*", "is 'SDF*', not a list of texts"),
+    ("scenes.SS.signs_off", ["setup", 1], "is ['setup', 1], not a list of texts"),
+    ("designs.counter.must_meet", [], "is [], not a table"),
+    ("wire_experiment.cases", {"name": "typical"}, "is {'name': 'typical'}, not a list of tables"),
+    ("wire_experiment.cases[1]", ["C low"], "is ['C low'], not a table"),
+    ("scenes", {}, "is {}, not a table"),
+])
+def test_a_spec_list_or_table_garbled_is_refused(tmp_path, key, bad, error):
+    raw = _spec_raw()
+    table, last = _at(raw, key)
+    table[last] = bad
+    path = _spec_file(tmp_path, raw)
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(path)
+    assert str(raised.value) == f"{path}: {key} {error}"
+
+
+def test_a_spec_missing_or_truncated_is_refused(tmp_path):
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(tmp_path / "nokit.toml")
+    assert str(raised.value).startswith(f"{tmp_path / 'nokit.toml'}: cannot read the sign-off spec: FileNotFoundError")
+    text = signoff_spec.SPEC.read_text()
+    cut = tmp_path / "cut.toml"
+    cut.write_text(text[:text.index("[wire_experiment]")])        # every section after the scenes gone
+    with pytest.raises(SpecError) as raised:
+        signoff_spec.load(cut)
+    assert str(raised.value) == f"{cut}: wire_experiment is missing"
+    cut.write_text(text[:text.index("rc_corner", text.index("[scenes.SS]")) + 5])    # cut inside a line
+    with pytest.raises(SpecError, match=f"^{re.escape(str(cut))}: cannot read the sign-off spec: TOMLDecodeError"):
+        signoff_spec.load(cut)
