@@ -226,7 +226,11 @@ def _flow(args) -> int:
 
 
 def _corners(args) -> int:
-    print(corners.write(Path(args.out), [Path(f) for f in args.runs]))
+    try:
+        print(corners.write(Path(args.out), [Path(f) for f in args.runs]))
+    except ValueError as exc:         # a run folder or table that does not read or compare
+        print(f"igra: error: {exc}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -5,7 +5,9 @@ each table kind (delays) and timing_type (constraints) against the kit's shipped
 (a corner against TT of its flavour, a flavour against R at its corner): the ratio of each table to its
 twin, the kit's own ratio on the same tables beside it. A constraint ratio is taken only at grid points
 where the reference value is at least CHECK_FLOOR in size and of the same sign (hold times near zero
-have no meaningful ratio).
+have no meaningful ratio). A table that does not read, or is not compared where it should be (a run
+without a library, a value that is not a finite number, a kit twin missing or of another size, a twin of
+another shape), is an error naming it; a table whose twin the reference run does not hold has no ratio.
 """
 from __future__ import annotations
 
@@ -35,16 +37,26 @@ def run_of(folder: Path) -> tuple[str, str]:
 
 
 def read_tables(folder: Path) -> dict[Key, np.ndarray]:
-    """Every table of the per-cell libraries in `folder` (merged libraries, igra_*.lib, left out)."""
+    """Every table of the per-cell libraries in `folder` (merged libraries, igra_*.lib, left out). A folder
+    without one, or a table whose values do not read or are not all finite numbers, is an error."""
     out = {}
-    for path in sorted(Path(folder).glob("*.lib")):
-        if path.name.startswith("igra_"):
-            continue
+    paths = [p for p in sorted(Path(folder).glob("*.lib")) if not p.name.startswith("igra_")]
+    if not paths:
+        raise ValueError(f"{folder}: no per-cell library (*.lib) of a run")
+    for path in paths:
         for cell in shipped.cell_names(path):
             for a in compare.shipped_arcs(shipped.find_cell(path, cell)):
                 key = (a.pin, a.related_pin, a.timing_type, a.timing_sense, a.when)
                 for name, group in a.tables.items():
-                    out[(cell, key, name)] = shipped.table(group)
+                    where = f"{path}: cell {cell} {a.related_pin}->{a.pin} {a.timing_type}" + (
+                        f" when {a.when}" if a.when else "") + f" {name}"
+                    try:
+                        values = shipped.table(group)
+                    except (IndexError, ValueError) as exc:
+                        raise ValueError(f"{where}: values do not read ({exc})") from None
+                    if not np.isfinite(values).all():
+                        raise ValueError(f"{where}: a value that is not a finite number")
+                    out[(cell, key, name)] = values
     return out
 
 
@@ -66,9 +78,13 @@ def errors(tables: dict[Key, np.ndarray], flavour: str, corner: str) -> dict[str
     shipped_twins = kit_tables(tables, flavour, corner)
     out: dict[str, list[float]] = {}
     for key, ours in tables.items():
-        theirs = shipped_twins.get(key)
-        if key[0] in plain or theirs is None or theirs.size != ours.size:
+        if key[0] in plain:
             continue
+        theirs = shipped_twins.get(key)
+        if theirs is None or theirs.size != ours.size:
+            raise ValueError(f"{flavour} {corner}: {key[0]} {key[1][1]}->{key[1][0]} {key[1][2]} {key[2]}: the kit's "
+                             "shipped library " + ("has no such table" if theirs is None else
+                                                   f"has it of {theirs.size} values, not {ours.size}"))
         err = np.abs(compare.relative_errors(ours, theirs.reshape(ours.shape), _floor(key)))
         out.setdefault(kind(key), []).append(float(np.median(err)))
     return out
@@ -91,8 +107,11 @@ def ratios(tables: dict[Key, np.ndarray], base: dict[Key, np.ndarray], base_flav
     out: dict[str, list[float]] = {}
     for key, values in tables.items():
         twin = base.get(in_flavour(key, base_flavour))
-        if key[2] in TRANSITIONS or twin is None or twin.shape != values.shape:
+        if key[2] in TRANSITIONS or twin is None:
             continue
+        if twin.shape != values.shape:
+            raise ValueError(f"{key[0]} {key[1][1]}->{key[1][0]} {key[1][2]} {key[2]}: a grid of {values.shape} "
+                             f"against its twin's {twin.shape} in {base_flavour}")
         r = ratio(values, twin, _floor(key))
         if r is not None:
             out.setdefault("delay" if key[2] in DELAYS else kind(key), []).append(r)

@@ -29,6 +29,10 @@ from .verify import offgrid
 SEED = 20261217
 LEFT_OUT_COLUMNS = ("left out", "cells", "netlist", "measured", "bound", "specification key")
 PER_CELL = "## Median error per cell and table kind"
+PER_CELL_COLUMNS = ("cell", "netlist", "kind", "tables", "median error", "bound", "independent experiment")
+PER_CELL_ROW = re.compile(r"\| (\w+) \| (extracted|plain) \| (\w+) \| \d+ \| (?:(?:[\d.]+|nan) %|no kit table) \| "
+                          r"([^|]+) \|([^|]*)\|")
+REPORT_NAME = re.compile(r"asap7_(R|L|SL)_(TT|FF|SS)")   # a characterisation report of a flavour and corner
 ELSEWHERE = re.compile(r" \(missed at (\w+ \w+)\)$")    # a left-out row another corner of the flavour missed
 
 CELL_KINDS = report.DELAY_KINDS + ("rise_capacitance", "fall_capacitance")
@@ -310,7 +314,11 @@ def missed_elsewhere(reports: list[Path]) -> list[Miss]:
     the same arcs and a multi-corner analysis reads one arc set (OpenSTA warns, 1111, where they differ)."""
     out = []
     for path in reports:
-        corner = " ".join(Path(path).stem.split("_")[1:3])          # asap7_R_FF → "R FF"
+        name = REPORT_NAME.fullmatch(Path(path).stem)
+        if name is None:
+            raise ValueError(f"{path}: a report of another corner is named asap7_<flavour>_<corner>.md, "
+                             "the corner it was written at")
+        corner = " ".join(name.groups())          # asap7_R_FF → "R FF"
         out += [replace(m, measured=f"{m.measured} (missed at {corner})")
                 for m in read_left_out(Path(path).read_text(), str(path)) if not ELSEWHERE.search(m.measured)]
     return out
@@ -337,6 +345,8 @@ def read_left_out(text: str, where: str = "the report") -> list[Miss]:
         if not line.startswith("|") or len(cells) != len(LEFT_OUT_COLUMNS):
             raise ValueError(f"{where}: '{line}' is not a row of the table of '{report.LEFT_OUT}'")
         model, names, netlist, measured, limit, key = cells
+        if netlist not in ("extracted", "plain"):
+            raise ValueError(f"{where}: '{line}' gives netlist {netlist!r} (extracted or plain)")
         if key not in BOUNDS or BOUNDS[key].limit != limit:
             raise ValueError(f"{where}: '{line}' gives bound {limit} as {key}, the specification's is "
                              f"{BOUNDS[key].limit if key in BOUNDS else 'no such bound'}")
@@ -352,10 +362,34 @@ def read_left_out(text: str, where: str = "the report") -> list[Miss]:
     return out
 
 
-def read_per_cell(text: str) -> dict[tuple[str, str], tuple[str, str]]:
+def read_per_cell(text: str, where: str = "the report",
+                  required: bool = False) -> dict[tuple[str, str], tuple[str, str]]:
     """(cell, table kind) → (netlist kind, the independent experiment's verdict or "") of a report's
-    per-cell table."""
-    body = text.split(PER_CELL, 1)[1].split("\n## ", 1)[0] if PER_CELL in text else ""
-    return {(m.group(1), m.group(3)): (m.group(2), m.group(4).strip().removeprefix("**past** "))
-            for m in re.finditer(r"^\| (\w+) \| (extracted|plain) \| (\w+) \| \d+ \| [^|]+ \| [^|]+ \|([^|]*)\|$",
-                                 body, re.M)}
+    per-cell table. The section twice, its table written otherwise, without a row, a row that does not
+    read or a bound that is not the specification's is an error naming the report and the line. Where it
+    is `required` (a whole report), a report without the section or ending with it (cut short: the
+    report's table of tables follows it) is an error too; without it and not required: no verdicts."""
+    lines = text.splitlines()
+    at = [i for i, line in enumerate(lines) if line == PER_CELL]
+    if not at and not required:
+        return {}
+    if len(at) != 1:
+        raise ValueError(f"{where} has {len(at) or 'no'} section '{PER_CELL}' (one expected)")
+    end = next((i for i in range(at[0] + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
+    if required and end == len(lines):
+        raise ValueError(f"{where} ends in section '{PER_CELL}': the sections that follow it are missing")
+    table = [(i, lines[i]) for i in range(at[0] + 1, end) if lines[i].startswith("|")]
+    if [line for _, line in table[:2]] != report.table_head(PER_CELL_COLUMNS) or len(table) < 3:
+        raise ValueError(f"{where}: section '{PER_CELL}' holds no table {report.table_line(PER_CELL_COLUMNS)} "
+                         "with a row per cell and table kind")
+    out = {}
+    for i, line in table[2:]:
+        m = PER_CELL_ROW.fullmatch(line)
+        if m is None:
+            raise ValueError(f"{where}, line {i + 1}: '{line}' is not a row of the table of '{PER_CELL}'")
+        cell, netlist, kind, limit, verdict = m.groups()
+        if limit != median_bound(kind, netlist).limit:
+            raise ValueError(f"{where}, line {i + 1}: '{line}' gives bound {limit} for {kind} ({netlist}), the "
+                             f"specification's is {median_bound(kind, netlist).limit}")
+        out[(cell, kind)] = (netlist, verdict.strip().removeprefix("**past** "))
+    return out

@@ -8,6 +8,7 @@ netlist (no parasitics; ASYNC_DFFHx1, whose extracted netlist does not exist) is
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,9 @@ DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHECK_FLOOR = bound("constraint_floor").value   # ps: constraint errors are relative to max(|shipped|, this)
 BINS = (0.0, 0.02, 0.05, 0.10, 0.20, 0.50, np.inf)
 LEFT_OUT = "## Left out of the written library"
+AGAINST = "## Against the shipped tables, "
+SUMMARY_COLUMNS = ("table kind", "tables", "median error", "max error")
+CHECK_COLUMNS = ("timing_type", "tables", "median error", "runs per point, mean", "max")
 NOTHING_LEFT_OUT = "Nothing left out: every table kind written is within its bound."
 OFFGRID_BOUND = bound("offgrid").value   # every off-grid delay and transition against the direct ngspice run
 
@@ -83,7 +87,7 @@ def summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dict]:
                 and "runs_per_point" not in r]
         if errs:
             out[kind] = {"tables": len(errs), "median_error": float(np.median([r["median_error"] for r in errs])),
-                         "max_error": float(max(r["max_error"] for r in errs))}
+                         "max_error": float(np.max([r["max_error"] for r in errs]))}   # a NaN stays NaN
     return out
 
 
@@ -108,12 +112,21 @@ def check_summary(rows: list[dict], netlist: str = "extracted") -> dict[str, dic
     return out
 
 
-def histogram(rows: list[dict], kind: str, netlist: str = "extracted") -> list[int]:
-    """Grid points of all tables of one kind per error bin (BINS)."""
-    errs = [e for r in rows if r["table"] == kind and r["netlist"] == netlist and "runs_per_point" not in r
+def _errors(rows: list[dict], kind: str, netlist: str) -> list[float]:
+    return [e for r in rows if r["table"] == kind and r["netlist"] == netlist and "runs_per_point" not in r
             for e in r.get("errors", [])]
-    counts, _ = np.histogram(errs, bins=BINS)
+
+
+def histogram(rows: list[dict], kind: str, netlist: str = "extracted") -> list[int]:
+    """Grid points of all tables of one kind per error bin (BINS); a point whose error is not a number is
+    in no bin (`unnumbered` counts them)."""
+    counts, _ = np.histogram(_errors(rows, kind, netlist), bins=BINS)
     return [int(c) for c in counts]
+
+
+def unnumbered(rows: list[dict], kind: str, netlist: str = "extracted") -> int:
+    """Grid points of all tables of one kind whose error is not a number."""
+    return sum(1 for e in _errors(rows, kind, netlist) if np.isnan(e))
 
 
 def bin_label(k: int) -> str:
@@ -125,11 +138,13 @@ def text_histograms(rows: list[dict], netlist: str = "extracted", width: int = 4
     lines = []
     kinds = [k for k in summary(rows, netlist)]
     for kind in kinds:
-        counts = histogram(rows, kind, netlist)
-        total = sum(counts) or 1
+        counts, nan = histogram(rows, kind, netlist), unnumbered(rows, kind, netlist)
+        total = sum(counts) + nan or 1
         lines.append(f"{kind} ({total} points)")
         for k, c in enumerate(counts):
             lines.append(f"  {bin_label(k):>9} | {'#' * round(width * c / total):<{width}} {c}")
+        if nan:
+            lines.append(f"  {'no number':>9} | {'#' * round(width * nan / total):<{width}} {nan}")
     return lines
 
 
@@ -146,9 +161,9 @@ def offgrid_rows(points) -> list[dict]:
 
 def offgrid_beyond(points, bound: float = OFFGRID_BOUND) -> list[str]:
     """Every off-grid figure (a point's rise or fall delay or transition) further than `bound` from the
-    direct ngspice run, one line each (empty: the check passes)."""
+    direct ngspice run, or whose error is not a number, one line each (empty: the check passes)."""
     return [f"{p.cell} {p.arc} slew={p.slew:g} load={p.load:g} {k}: {100 * e:.2f} %"
-            for p in points for k, e in p.errors().items() if e > bound]
+            for p in points for k, e in p.errors().items() if not e <= bound]
 
 
 def table_line(cells) -> str:
@@ -219,7 +234,7 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
             data["summary"][kind + " checks"] = checks
         lines += ["", "Error per grid point, all tables of each kind:", "", "```"] + text_histograms(rows, kind) + ["```"]
     if offgrid:
-        worst = {k: max(p["errors"][k] for p in offgrid if k in p["errors"])
+        worst = {k: np.max([p["errors"][k] for p in offgrid if k in p["errors"]])     # a NaN stays NaN
                  for k in sorted({k for p in offgrid for k in p["errors"]})}
         lines += ["", f"## Off-grid check: {len(offgrid)} points no table saw", "",
                   "Direct ngspice runs of the independent check (igra verify's own plan, deck and measurement; the "
@@ -227,7 +242,7 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
                   "Liberty (report_dcalc, the group alone between its pins). "
                   "Worst error: " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in worst.items()), "",
                   "| cell | arc | slew | load | worst error |", "|---|---|---|---|---|"]
-        lines += [f"| {p['cell']} | {p['arc']} | {p['slew']:g} | {p['load']:g} | {100 * max(p['errors'].values()):.2f} % |"
+        lines += [f"| {p['cell']} | {p['arc']} | {p['slew']:g} | {p['load']:g} | {100 * np.max(list(p['errors'].values())):.2f} % |"
                   for p in offgrid]
     if gated is not None:
         lines += gate_lines(gated)
@@ -242,3 +257,53 @@ def write(path_md: Path, path_json: Path, title: str, context: dict, rows: list[
     path_md.write_text("\n".join(lines) + "\n")
     path_json.parent.mkdir(parents=True, exist_ok=True)
     path_json.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_summary(text: str, where: str = "the report",
+                 netlists: tuple[str, ...] = ()) -> dict[tuple[str, str], float | None]:
+    """(netlist kind, table kind) → the median error a characterisation report's summary tables give: per
+    section `## Against the shipped tables, <netlist kind> netlists (...)`, its table per table kind and
+    its table per constraint timing_type (None where it has no shipped table). A report without such a
+    section (or without one of each of `netlists`), a section without its table per table kind, ending
+    before its next section, or with a table row that does not read, is an error naming the report and
+    the line."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.startswith(AGAINST)]
+    found = [line[len(AGAINST):].split(" ")[0] for line in (lines[i] for i in starts)]
+    if not starts or any(found.count(n) != 1 for n in netlists):
+        raise ValueError(f"{where} has " + (", ".join(f"'{lines[i]}'" for i in starts) or "no section") + ": one "
+                         f"section '{AGAINST}<netlist kind> netlists (<cells>)' expected per netlist kind"
+                         + (f" ({', '.join(netlists)})" if netlists else ""))
+    shapes = {tuple(table_head(SUMMARY_COLUMNS)):
+              re.compile(r"\| (\w+) \| \d+ \| ((?:[\d.]+|nan) %) \| (?:[\d.]+|nan|inf) % \|"),
+              tuple(table_head(CHECK_COLUMNS)):
+              re.compile(r"\| (\w+) \| \d+ \| ((?:[\d.]+|nan) %|no shipped table) \| [\d.]+ \| \d+ \|")}
+    out: dict[tuple[str, str], float | None] = {}
+    for start in starts:
+        head = re.fullmatch(re.escape(AGAINST) + r"(extracted|plain) netlists \([^)]*\)", lines[start])
+        if head is None:
+            raise ValueError(f"{where}, line {start + 1}: '{lines[start]}' names no netlist kind (extracted or plain)")
+        end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("## ")), None)
+        if end is None:
+            raise ValueError(f"{where}, line {start + 1}: section '{lines[start]}' is the last one: the report ends "
+                             "before the sections that follow it")
+        seen, row, ruled = [], None, 0
+        for i in range(start + 1, end):
+            line = lines[i]
+            if not line.startswith("|"):
+                row = None
+            elif row is None:                    # a table's first two lines: one of the two heads
+                if (line, lines[i + 1]) not in shapes:
+                    raise ValueError(f"{where}, line {i + 1}: '{line}' heads no summary table of '{lines[start]}'")
+                row, ruled = shapes[(line, lines[i + 1])], i + 1
+                seen.append(line)
+            elif i != ruled:
+                m = row.fullmatch(line)
+                if m is None:
+                    raise ValueError(f"{where}, line {i + 1}: '{line}' is not a row of the table of '{lines[start]}'")
+                out[(head.group(1), m.group(1))] = (None if m.group(2) == "no shipped table"
+                                                    else float(m.group(2).removesuffix(" %")) / 100)
+        if table_line(SUMMARY_COLUMNS) not in seen:
+            raise ValueError(f"{where}, line {start + 1}: section '{lines[start]}' has no table "
+                             f"{table_line(SUMMARY_COLUMNS)}")
+    return out

@@ -32,14 +32,15 @@ class Point:
         return f"{self.related}->{self.pin}" + (f" when {self.when}" if self.when else "")
 
     def errors(self) -> dict[str, float]:
-        """Relative error per figure; a direct run that measured nothing counts as infinitely far."""
+        """Relative error per figure; a direct run that measured nothing, an interpolation that gave no
+        number and a point without a direct run count as infinitely far."""
         out = {}
         for d in self.direct:
             for k, what in enumerate(("delay", "transition")):
                 direct = self.direct[d][k]
                 out[f"{d} {what}"] = (abs(self.sta[d][k] - direct) / abs(direct) if math.isfinite(direct) and d in self.sta
                                       else math.inf)
-        return out
+        return {k: math.inf if math.isnan(e) else e for k, e in out.items()} or {"direct run": math.inf}
 
 
 def draw(pool: list[tuple], n: int, seed: int = SEED) -> list[tuple]:
@@ -60,6 +61,8 @@ def check(ch, results, libs: dict[str, Path], n: int = 20, seed: int = SEED) -> 
     for res in results:
         lib = iv.Library.read(libs[res.name])
         pool += [(lib, g) for g in lib.groups if g.check is None and g.timing_type != "capacitance"]
+    if n and not pool:
+        raise ValueError("the off-grid check finds no delay group in " + ", ".join(str(libs[r.name]) for r in results))
     picks = draw(pool, n, seed)
     return [Point(short_name(g.cell), g.related, g.pin, slew, load, direct, sta, g.timing_type, g.when)
-            for (_, g, slew, load), (direct, sta) in zip(picks, iv.delays_at(picks, ch.kit, ch.run_tasks))]
+            for (_, g, slew, load), (direct, sta) in zip(picks, iv.delays_at(picks, ch.kit, ch.run_tasks), strict=True)]

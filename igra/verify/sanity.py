@@ -3,9 +3,11 @@ lu_table_template names (variable_1, variable_2), never on an assumed order.
 
 Checks (CHECKS): a delay or transition that falls as the load grows; a transition that falls as the input
 transition grows, and a delay that does where no exception kind explains it; a negative transition; a
-table without values, or with values that do not fill its grid; a constant table; an index that differs
-from its template's. A step against a check that a known physical or deliberate cause explains is kept as
-an exception of its kind (EXCEPTIONS, each with its reason): listed and counted apart, never dropped.
+table without values (or with a value that is not a finite number, counted as empty), or with values that
+do not fill its grid; a constant table; an index that differs from its template's. A library that does
+not read (no cell, unbalanced braces, a number that does not read, no time_unit) is an error naming it.
+A step against a check that a known physical or deliberate cause explains is kept as an exception of its
+kind (EXCEPTIONS, each with its reason): listed and counted apart, never dropped.
 """
 from __future__ import annotations
 
@@ -20,7 +22,7 @@ from ..bounds import bound
 from ..report import table_head, table_line
 from ..liberty import shipped
 from ..liberty.conventions import Template, unit_scale
-from ..liberty.text import CELL, group_end, read
+from ..liberty.text import CELL, LibertyReadError, group_end, read
 
 LOAD = "total_output_net_capacitance"
 SLEW = "input_net_transition"
@@ -227,6 +229,13 @@ def check_table(arc: Arc, table: str, group: Group, known: dict[str, Template], 
         on = " × ".join(str(len(ix)) for ix in grid) + " grid" if known_grid else "grid its template does not give"
         return out + [finding("shape", f"rows of {', '.join(map(str, lengths))} values on a {on}")]
     values = np.array(rows, dtype=float)
+    if not np.isfinite(values).all():        # a grid point without a value: no other check can judge it
+        bad = [tuple(int(i) for i in ix) for ix in np.argwhere(~np.isfinite(values))]
+        first = values[bad[0]]
+        at = (", ".join(f"{AXIS_NAMES.get(v, v)} {grid[k][bad[0][k]]:g}" for k, v in enumerate(template.variables))
+              if known_grid and len(grid) == values.ndim else f"index {bad[0]}")
+        return out + [finding("empty", f"{len(bad)} of {values.size} values not a finite number, the first {first:g} "
+                                       f"at {at}")]
     if values.size > 1 and np.all(values == values.flat[0]):
         out.append(finding("constant", f"every one of {values.size} values is {values.flat[0]:g}"))
     if table not in DELAYS + TRANSITIONS or not known_grid:
@@ -271,18 +280,33 @@ def _timing_only(raw: str) -> str:
 
 
 def check_library(path: Path) -> Checked:
-    """Every cell of a Liberty file, each cut out and parsed on its own."""
+    """Every cell of a Liberty file, each cut out and parsed on its own. A file without a cell, with
+    unbalanced braces (a truncated file), without a time_unit or with a number that does not read is an
+    error naming it."""
     path, raw = Path(path), read(Path(path))
+    if raw.count("{") != raw.count("}"):
+        raise LibertyReadError(f"{path}: unbalanced braces ({raw.count('{')} '{{', {raw.count('}')} '}}'): a "
+                               "truncated or garbled library")
     header = shipped.header(path)
-    known = templates(header)
-    time_unit = next(_text(a.value) for a in header.attributes if a.name == "time_unit")
+    try:
+        known = templates(header)
+    except ValueError as exc:
+        raise LibertyReadError(f"{path}: an lu_table_template's index does not read: {exc}") from None
+    time_unit = next((_text(a.value) for a in header.attributes if a.name == "time_unit"), None)
+    if time_unit is None:
+        raise LibertyReadError(f"{path}: no time_unit: the noise bound cannot be set in its unit")
     noise = NOISE * unit_scale("1ps", "s") / unit_scale(time_unit, "s")
     cells, tables, out = 0, 0, []
     for m in CELL.finditer(raw):
-        cut = _timing_only(raw[m.start():group_end(raw, m.start())])
-        cell = shipped._parse("library (cut) {\n" + cut + "\n}\n", path).get_groups("cell")[0]
-        n, found = check_cell(cell, known, noise)
+        try:
+            cut = _timing_only(raw[m.start():group_end(raw, m.start())])
+            cell = shipped._parse("library (cut) {\n" + cut + "\n}\n", path).get_groups("cell")[0]
+            n, found = check_cell(cell, known, noise)
+        except (LibertyReadError, ValueError) as exc:
+            raise LibertyReadError(f"{path}: cell {m.group(1)}: {exc}") from None
         cells, tables, out = cells + 1, tables + n, out + found
+    if not cells:
+        raise LibertyReadError(f"{path}: no cell to check")
     return Checked(path, cells, tables, tuple(out))
 
 

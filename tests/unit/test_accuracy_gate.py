@@ -194,43 +194,35 @@ def test_the_left_out_section_is_read_back_as_written():
 
 
 # --- the committed samples, every corner ---------------------------------------------------------------------
-def _summary(text: str) -> dict[tuple[str, str], float]:
-    """(netlist kind, table kind) → median error of a characterisation report's summary tables."""
-    out = {}
-    for section in re.split(r"^## Against the shipped tables, ", text, flags=re.M)[1:]:
-        netlist = section.split(" ")[0]
-        body = section.split("\n## ")[0]
-        for m in re.finditer(r"^\| (\w+) \| \d+ \| ([\d.]+) % \| ", body, re.M):
-            out[(netlist, m.group(1))] = float(m.group(2)) / 100
-    return out
-
-
-def _carriers(text: str) -> dict[tuple[str, str], set[str]]:
+def _carriers(per_cell: dict) -> dict[tuple[str, str], set[str]]:
     """(netlist kind, table kind) → the cells the report's per-cell table shows carrying it."""
     out: dict = {}
-    for (cell, kind), (netlist, _) in gate.read_per_cell(text).items():
+    for (cell, kind), (netlist, _) in per_cell.items():
         out.setdefault((netlist, kind), set()).add(cell)
     return out
 
 
-def corner_violations(text: str, merged: Path) -> list[str]:
-    """What a committed corner's report and merged library break of the gate: a kind past its bound whose
-    cells are neither left out whole nor left out of that kind, and a left-out model the library holds."""
-    misses = gate.read_left_out(text)
-    carriers = _carriers(text)
+def corner_violations(text: str, merged: Path, where: str = "the report") -> list[str]:
+    """What a committed corner's report and merged library break of the gate: a kind past its bound (or
+    whose median is not a number, or that has no shipped table) whose cells are neither left out whole nor
+    left out of that kind, and a left-out model the library holds. Each section it reads must be there
+    and read whole (report.read_summary, gate.read_left_out, gate.read_per_cell raise)."""
+    misses = gate.read_left_out(text, where)
+    carriers = _carriers(gate.read_per_cell(text, where, required=True))
     out = []
-    for (netlist, kind), median in _summary(text).items():
-        if gate.median_bound(kind, netlist).holds(median):
+    for (netlist, kind), median in report.read_summary(text, where, tuple(sorted({n for n, _ in carriers}))).items():
+        if median is not None and gate.median_bound(kind, netlist).holds(median):
             continue
-        out += [f"{netlist} {kind} {100 * median:.1f} %: {cell} written" for cell in sorted(carriers[(netlist, kind)])
+        shown = "no shipped table" if median is None else f"{100 * median:.1f} %"
+        out += [f"{netlist} {kind} {shown}: {cell} written" for cell in sorted(carriers[(netlist, kind)])
                 if not any(m.whole and m.cells == (cell,) or cell in m.cells and m.timing_type == kind
                            for m in misses)]
     return out + gate.written_misses([merged], misses)
 
 
-def _committed(corner: str) -> tuple[str, Path]:
-    return ((REPO / "reports" / f"asap7_R_{corner}.md").read_text(),
-            REPO / "samples" / f"asap7_R_{corner}" / f"igra_asap7_R_{corner}.lib")
+def _committed(corner: str, reports: Path = REPO / "reports") -> tuple[str, Path, str]:
+    path = reports / f"asap7_R_{corner}.md"
+    return path.read_text(), REPO / "samples" / f"asap7_R_{corner}" / f"igra_asap7_R_{corner}.lib", str(path)
 
 
 @pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
@@ -243,10 +235,10 @@ def test_every_kind_past_its_bound_at_a_committed_corner_is_left_out_of_its_libr
 def test_a_committed_corners_kind_planted_past_its_bound_is_caught(corner, margin, passes):
     """Each kind of the extracted summary of each committed corner, its median planted just past (0.1 %,
     the report's resolution, beyond) or just at its bound: past, its written cells are caught."""
-    text, merged = _committed(corner)
-    for (netlist, kind), median in _summary(text).items():
+    text, merged, _ = _committed(corner)
+    for (netlist, kind), median in report.read_summary(text).items():
         b = gate.median_bound(kind, netlist)
-        if netlist != "extracted" or not b.holds(median) or any(m.timing_type == kind for m in gate.read_left_out(text)):
+        if netlist != "extracted" or median is None or not b.holds(median) or any(m.timing_type == kind for m in gate.read_left_out(text)):
             continue
         planted = 100 * b.value + (0.1 if margin > 0 else 0.0)
         row = re.compile(rf"^(\| {kind} \| \d+ \| )[\d.]+ %", re.M)
@@ -254,6 +246,151 @@ def test_a_committed_corners_kind_planted_past_its_bound_is_caught(corner, margi
         changed = text.replace(section, row.sub(lambda m: f"{m.group(1)}{planted:.1f} %", section, count=1))
         found = corner_violations(changed, merged)
         assert (found == []) is passes, (corner, kind, found)
+
+
+def _line(text: str, start: str, after: str = "") -> int:
+    """The index of the first line of `text` that starts with `start`, after the line `after` (if given)."""
+    lines = text.splitlines()
+    first = lines.index(after) if after else 0
+    return next(i for i in range(first, len(lines)) if lines[i].startswith(start))
+
+
+def _garbled(text: str, at: int, line: str) -> str:
+    lines = text.splitlines()
+    lines[at] = line
+    return "\n".join(lines) + "\n"
+
+
+EXTRACTED = report.AGAINST + "extracted netlists"
+
+
+@pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
+@pytest.mark.parametrize("section, renamed", [
+    (EXTRACTED, "## Against the kit's tables, extracted netlists"),
+    (gate.PER_CELL, "## Median error per cell"),
+    (report.LEFT_OUT, "## Left out"),
+], ids=["summary", "per-cell", "left-out"])
+def test_a_committed_corners_report_with_a_section_renamed_fails_its_check(tmp_path, corner, section, renamed):
+    text, merged, where = _committed(corner)
+    head = text.splitlines()[_line(text, section)]
+    changed = text.replace(head, head.replace(section, renamed))
+    plain = [line for line in text.splitlines() if line.startswith(report.AGAINST + "plain")]
+    error = {EXTRACTED: f"{where} has '{plain[0]}': one section '{report.AGAINST}<netlist kind> netlists (<cells>)' "
+                        "expected per netlist kind (extracted, plain)",
+             gate.PER_CELL: f"{where} has no section '{gate.PER_CELL}' (one expected)",
+             report.LEFT_OUT: f"{where} has no section '{report.LEFT_OUT}' (one expected)"}[section]
+    with pytest.raises(ValueError, match=re.escape(error)):
+        corner_violations(changed, merged, where)
+
+
+@pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
+@pytest.mark.parametrize("section, start, garble, error", [
+    (EXTRACTED, "| cell_fall |", lambda line: line.replace(" % | ", " | ", 1), "is not a row of the table of '{section}"),
+    (EXTRACTED, "| setup_rising |", lambda line: line.replace(" | ", " | x", 1), "is not a row of the table of '{section}"),
+    (EXTRACTED, "| table kind |", lambda line: line.replace("median error", "median"), "heads no summary table of"),
+    (gate.PER_CELL, "| AND2x2 |", lambda line: line.replace(" | extracted | ", " | extract | "),
+     "is not a row of the table of '{section}'"),
+    (gate.PER_CELL, "| AND2x2 |", lambda line: line.replace("≤ 10 %", "≤ 12 %"), "gives bound ≤ 12 % for"),
+    (report.LEFT_OUT, "| ", lambda line: line.rsplit(" | ", 1)[0] + " |", "is not a row of the table of '{section}'"),
+], ids=["summary-row", "constraint-row", "summary-head", "per-cell-row", "per-cell-bound", "left-out-row"])
+def test_a_committed_corners_report_with_one_row_garbled_among_good_ones_fails_its_check(corner, section, start, garble,
+                                                                                          error):
+    text, merged, where = _committed(corner)
+    at = _line(text, start, next(line for line in text.splitlines() if line.startswith(section)))
+    if section == report.LEFT_OUT:
+        at += 2                                   # its first row, after the head and the rule
+    line = garble(text.splitlines()[at])
+    changed = _garbled(text, at, line)
+    head = next(h for h in changed.splitlines() if h.startswith(section))
+    message = (f"{where}, line {at + 1}: '{line}' " if section != report.LEFT_OUT else f"{where}: '{line}' ") + \
+        error.format(section=head)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        corner_violations(changed, merged, where)
+
+
+@pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
+def test_a_committed_corners_median_that_is_not_a_number_is_past_its_bound(corner):
+    """cell_fall's median in the extracted summary replaced by nan: every cell carrying it is written."""
+    text, merged, where = _committed(corner)
+    at = _line(text, "| cell_fall |", next(line for line in text.splitlines() if line.startswith(EXTRACTED)))
+    line = re.sub(r"^(\| cell_fall \| \d+ \| )[\d.]+ %", r"\1nan %", text.splitlines()[at])
+    carriers = _carriers(gate.read_per_cell(text, where, required=True))[("extracted", "cell_fall")]
+    left = {c for m in gate.read_left_out(text) if m.whole for c in m.cells}
+    assert corner_violations(_garbled(text, at, line), merged, where) == [
+        f"extracted cell_fall nan %: {cell} written" for cell in sorted(carriers - left)]
+    assert len(carriers - left) > 10
+
+
+@pytest.mark.parametrize("corner", ("TT", "FF", "SS"))
+@pytest.mark.parametrize("cut", ("before-per-cell", "in-per-cell", "in-summary-row"))
+def test_a_committed_corners_report_cut_short_or_missing_fails_its_check(tmp_path, corner, cut):
+    text, merged, where = _committed(corner)
+    lines = text.splitlines(True)
+    per_cell = _line(text, gate.PER_CELL)
+    if cut == "before-per-cell":
+        short, error = "".join(lines[:per_cell]), f"{where} has no section '{gate.PER_CELL}' (one expected)"
+    elif cut == "in-per-cell":
+        short, error = "".join(lines[:per_cell + 9]), f"{where} ends in section '{gate.PER_CELL}': the sections " \
+                                                      "that follow it are missing"
+    else:
+        at = _line(text, "| cell_rise |")
+        short, error = "".join(lines[:at]) + lines[at][:len(lines[at]) // 2], f"{where} has no section '{report.LEFT_OUT}'"
+        head = _line(text, EXTRACTED)
+        with pytest.raises(ValueError, match=re.escape(f"{where}, line {head + 1}: section '{lines[head].strip()}' is "
+                                                       "the last one: the report ends before the sections that follow")):
+            report.read_summary(short, where)
+    with pytest.raises(ValueError, match=re.escape(error)):
+        corner_violations(short, merged, where)
+    (tmp_path / f"asap7_R_{corner}.md").write_text(short)
+    with pytest.raises(ValueError, match=re.escape(error.replace(where, str(tmp_path / f"asap7_R_{corner}.md")))):
+        corner_violations(*_committed(corner, tmp_path))
+    with pytest.raises(FileNotFoundError, match=f"asap7_R_{corner}.md"):
+        _committed(corner, tmp_path / "nowhere")
+
+
+def test_the_summary_tables_are_read_back_as_written_a_nan_as_a_nan(tmp_path):
+    rows = [{**r, "arc": "A->Y combinational", "grid": [2, 2], "transients": 4}
+            for r in _rows("cell_rise", 0.04, "A") + _rows("hold_rising", 0.1, "A") + _rows("cell_fall", 0.02, "B", "plain")]
+    rows[1] = {**rows[1], "median_error": float("nan"), "max_error": float("nan")}
+    report.write(tmp_path / "r.md", tmp_path / "r.json", "run", {}, rows)
+    read = report.read_summary((tmp_path / "r.md").read_text(), "r.md", ("extracted", "plain"))
+    assert read.keys() == {("extracted", "cell_rise"), ("extracted", "hold_rising"), ("plain", "cell_fall")}
+    assert np.isnan(read[("extracted", "cell_rise")])
+    assert (read[("extracted", "hold_rising")], read[("plain", "cell_fall")]) == (pytest.approx(0.1), pytest.approx(0.02))
+
+
+# --- NaN in the kit-median gate ------------------------------------------------------------------------------
+@pytest.mark.parametrize("at", (0, 1, 2), ids=("first", "middle", "last"))
+@pytest.mark.parametrize("kind", ("cell_rise", "hold_rising"))
+def test_a_table_whose_error_is_not_a_number_leaves_its_kind_out(kind, at):
+    """One table's median error NaN among tables well within: the kind's median is no number, and misses."""
+    rows = _rows(kind, 0.01, "A") + _rows("cell_fall", 0.01, "A")
+    rows[at] = {**rows[at], "median_error": float("nan")}
+    assert np.isnan(gate.kind_medians(rows, "extracted")[kind])
+    expected = ("cell A", "cell_rise nan %", None) if kind == "cell_rise" else ("hold_rising", "nan %", "hold_rising")
+    assert [(m.model, m.measured, m.timing_type) for m in gate.kit_misses(rows)] == [expected]
+    assert [(r["kind"], r["within"]) for r in gate.Gated([], rows, []).per_cell()] == sorted(
+        [("cell_fall", True), (kind, False)])
+
+
+# --- other corners' reports read back --------------------------------------------------------------------------
+def test_another_corners_report_that_is_missing_misnamed_or_garbled_is_an_error(tmp_path):
+    good = "\n".join(report.gate_lines(gate.Gated([], [], [gate.Miss("hold_rising", ("A",), "extracted", "30.1 %",
+                                                                           bound("kit_median.constraint"),
+                                                                           timing_type="hold_rising")])))
+    (tmp_path / "asap7_R_SS.md").write_text(good)
+    (tmp_path / "asap7_R_FF.md").write_text(good.replace("| extracted |", "| extractd |"))
+    (tmp_path / "report.md").write_text(good)
+    with pytest.raises(FileNotFoundError, match="asap7_R_TT.md"):
+        gate.missed_elsewhere([tmp_path / "asap7_R_SS.md", tmp_path / "asap7_R_TT.md"])
+    with pytest.raises(ValueError, match=re.escape(f"{tmp_path / 'report.md'}: a report of another corner is named "
+                                                   "asap7_<flavour>_<corner>.md")):
+        gate.missed_elsewhere([tmp_path / "asap7_R_SS.md", tmp_path / "report.md"])
+    with pytest.raises(ValueError, match=re.escape(f"{tmp_path / 'asap7_R_FF.md'}: '| hold_rising | A | extractd | "
+                                                   "30.1 % | ≤ 25 % | kit_median.constraint |' gives netlist 'extractd'")):
+        gate.missed_elsewhere([tmp_path / "asap7_R_SS.md", tmp_path / "asap7_R_FF.md"])
+    assert [(m.model, m.measured) for m in gate.missed_elsewhere([tmp_path / "asap7_R_SS.md"])] == [
+        ("hold_rising", "30.1 % (missed at R SS)")]
 
 
 def test_an_outlier_is_put_to_the_independent_experiment_at_grid_points_of_its_own_kind():

@@ -12,6 +12,7 @@ import pytest
 from igra import cli
 from igra.verify import sanity
 from igra.verify.sanity import Finding
+from igra.liberty.text import LibertyReadError
 
 REPO = Path(__file__).parents[2]
 CLEAN = REPO / "tests" / "cases" / "sanity" / "cells.lib"
@@ -126,6 +127,61 @@ def test_falls_of_one_table_are_grouped_per_exception_kind_with_the_largest_name
     assert results(path) == [
         Finding(*A_Y, "rise_transition", "slew", "slew 40 → 160 at load 4: 23 → 10 (and 1 more)", "", 13.0),
         Finding(*A_Y, "rise_transition", "slew", "slew 10 → 40 at load 16: 61 → 60", "step input", 1.0)]
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ('"9, 21, 61"', '"nan, 21, 61"',
+     Finding(*A_Y, "rise_transition", "empty", "1 of 9 values not a finite number, the first nan at slew 10, load 1")),
+    ('"14, 24, 54"', '"14, 24, inf"',
+     Finding(*A_Y, "cell_fall", "empty", "1 of 9 values not a finite number, the first inf at slew 40, load 16")),
+    ('"12, 8, -2", "18, 14, 4", "35, 31, 21"', '"nan, nan, nan", "nan, nan, nan", "nan, nan, nan"',
+     Finding(*SETUP, "rise_constraint", "empty", "9 of 9 values not a finite number, the first nan at constrained "
+                                                 "transition 10, related transition 10")),
+    ('values ("30, 45, 160")', 'values ("30, NaN, 160")',
+     Finding(*PULSE, "rise_constraint", "empty", "1 of 3 values not a finite number, the first nan at index (0, 1)")),
+], ids=["one-nan", "one-inf", "table-of-nan", "one-nan-1d"])
+def test_a_value_that_is_not_a_finite_number_is_a_finding_on_its_table_alone(tmp_path, old, new, expected):
+    """One table of the twelve garbled: a finding on it, none on the others."""
+    checked = sanity.check_library(planted(tmp_path, old, new))
+    assert (checked.tables, list(checked.results)) == (12, [expected])
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ('"9, 21, 61"', '"9, twenty-one, 61"', "planted.lib: cell NAND2P: could not convert string to float: ' twenty-one'"),
+    ('index_1 ("10, 40, 160");\n    index_2 ("1, 4, 16");\n  }\n  lu_table_template (delay_load_first_3x3)',
+     'index_1 ("10, forty, 160");\n    index_2 ("1, 4, 16");\n  }\n  lu_table_template (delay_load_first_3x3)',
+     "planted.lib: an lu_table_template's index does not read: could not convert string to float: ' forty'"),
+    ('  time_unit : "1ps";\n', "", "planted.lib: no time_unit"),
+    ("  cell (NAND2P) {", "  cell (NAND2P) {{", r"planted.lib: unbalanced braces \(32 '\{', 31 '\}'\)"),
+], ids=["value-garbled", "index-garbled", "no-time-unit", "braces"])
+def test_a_library_that_does_not_read_is_an_error_naming_it(tmp_path, old, new, error):
+    with pytest.raises(LibertyReadError, match=error):
+        sanity.check_library(planted(tmp_path, old, new))
+
+
+def test_a_truncated_library_or_one_without_a_cell_is_an_error_naming_it(tmp_path):
+    text = CLEAN.read_text()
+    for name, cut in (("truncated.lib", text[:text.index("  cell (DFFP)") + 40]), ("between.lib", text[:text.rindex("}")]),
+                      ("no-cell.lib", text[:text.index("  cell (NAND2P)")] + "}\n")):
+        path = tmp_path / name
+        path.write_text(cut)
+        with pytest.raises(LibertyReadError, match=f"{path}: " + ("no cell to check" if name == "no-cell.lib"
+                                                                 else "unbalanced braces")):
+            sanity.check_library(path)
+    with pytest.raises(LibertyReadError, match=f"cannot read Liberty {tmp_path / 'missing.lib'}"):
+        sanity.check_library(tmp_path / "missing.lib")
+
+
+def test_igra_sanity_exits_1_on_a_value_that_is_no_number_and_2_on_a_library_it_cannot_read(tmp_path, capsys):
+    nan = planted(tmp_path, '"9, 21, 61"', '"nan, 21, 61"')
+    assert cli.main(["sanity", str(CLEAN), str(nan), "--jobs", "1"]) == 1
+    assert f"- {nan}: NAND2P A->Y combinational rise_transition: empty: 1 of 9 values not a finite number" in \
+        capsys.readouterr().out
+    truncated = tmp_path / "truncated.lib"
+    truncated.write_text(CLEAN.read_text()[:-3])
+    assert cli.main(["sanity", str(CLEAN), str(truncated), "--jobs", "1"]) == 2
+    assert capsys.readouterr().err == f"igra: error: {truncated}: unbalanced braces (31 '{{', 30 '}}'): a truncated or " \
+                                      "garbled library\n"
 
 
 def test_the_report_counts_each_check_and_lists_each_finding(tmp_path):
