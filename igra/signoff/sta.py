@@ -79,7 +79,8 @@ class Section:
 
 def sections(output: str) -> list[Section]:
     """Every `igra-<marker>: args` line of an output and the lines after it, up to the next such line
-    or igra-done."""
+    or igra-done; without OpenSTA's warnings and errors, which it prints where they arise and the
+    warning gate reads from the whole output (`complaints`)."""
     out, body = [], None
     for n, line in enumerate(output.splitlines(), 1):
         if line == "igra-done":
@@ -88,7 +89,7 @@ def sections(output: str) -> list[Section]:
         if m:
             body = []
             out.append((m.group(1), m.group(2).strip(), body, n + 1))
-        elif body is not None:
+        elif body is not None and not complaints(line):
             body.append(line)
     return [Section(marker, args, "\n".join(body) + "\n", first) for marker, args, body, first in out]
 

@@ -459,12 +459,23 @@ def _script(folder: Path) -> Path:
     return script
 
 
+def _before_line(output: str, start: int, text: str, planted: str) -> str:
+    """`output` with `planted` put before the line holding the first `text` after `start`."""
+    at = output.rindex("\n", 0, output.index(text, start)) + 1
+    return output[:at] + planted + output[at:]
+
+
 def test_an_opensta_warning_among_the_sections_fails_its_gate(tmp_path):
-    start, _ = _scene_part(LOG, "worst", "SS min")
-    warned = LOG[:start] + "Warning: counter.v line 3, planted.\n" + LOG[start:]
+    # where OpenSTA prints them: before a section, inside a path, a limits table, the annotation report
+    warned = _before_line(LOG, _scene_part(LOG, "worst", "SS min")[0], "Startpoint", "Warning: planted 1.\n")
+    warned = _before_line(warned, _scene_part(warned, "worst", "TT max")[0], "data arrival time", "Warning: planted 2.\n")
+    warned = _before_line(warned, _scene_part(warned, "limits", "FF")[0], "_067_/Y", "Error: planted 3.\n")
+    warned = _before_line(warned, 0, "Found 0 partially", "Warning: planted 4.\n")
     t = replace(_read(warned), held=read_sdc((SIGNOFF / "held_counter.sdc").read_text()), script=_script(tmp_path))
+    assert t.worst == _read(LOG).worst and t.limits == _read(LOG).limits
     gates = {g.what: g.failures for g in timing_gates(SPEC, COUNTER, t, orfs.instances(ROUTED.read_text()))}
-    assert gates == {"OpenSTA prints no warning": ("Warning: counter.v line 3, planted.",),
+    assert gates == {"OpenSTA prints no warning": ("Warning: planted 4.", "Warning: planted 2.", "Warning: planted 1.",
+                                                   "Error: planted 3."),
                      "every driver of a net annotated by the SPEF": (),
                      "OpenSTA holds the spec's constraints and scenes": (),
                      "limits met (max slew, max capacitance, min pulse width)": (),
