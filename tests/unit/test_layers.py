@@ -26,19 +26,39 @@ class Group:
     members: tuple[str, ...]     # module names relative to igra ("igra" for the package itself), "x.*"
 
 
+class LayersError(ValueError):
+    """The README's Layers section is not there or does not read."""
+
+
 def read_layers(readme: Path) -> tuple[list[Group], tuple[str, ...]]:
-    """The README's layer groups, and the modules the independent experiment may import."""
-    section = readme.read_text().split("\n## Layers\n", 1)[1].split("\n## ", 1)[0]
-    block = section.split("```", 2)[1]
+    """The README's layer groups, and the modules the independent experiment may import. A section that
+    is not there, a list that is not a fenced block, a line that is neither a group ("<level>  <name>
+    <modules>") nor an indented continuation of one, levels that do not run 1, 2, ... in order, and no
+    sentence naming what the independent experiment imports, each raise LayersError naming the file."""
+    text = readme.read_text()
+    if "\n## Layers\n" not in text:
+        raise LayersError(f"{readme}: no '## Layers' section")
+    section = text.split("\n## Layers\n", 1)[1].split("\n## ", 1)[0]
+    parts = section.split("```")
+    if len(parts) < 3:
+        raise LayersError(f"{readme}: the Layers section holds no fenced block of layers")
     groups: list[Group] = []
-    for line in block.splitlines():
+    for line in parts[1].splitlines():
         head = re.match(r"^(\d)\s+(.+?)\s{2,}(.+)$", line)
         if head:
             groups.append(Group(int(head[1]), head[2], tuple(head[3].split())))
         elif line.strip():
+            if not groups or not line[0].isspace():
+                raise LayersError(f"{readme}: Layers line {line!r} is neither a group nor a continuation of one")
             last = groups[-1]
             groups[-1] = Group(last.level, last.name, last.members + tuple(line.split()))
+    levels = [g.level for g in groups]
+    if not groups or levels != sorted(levels) or sorted(set(levels)) != list(range(1, max(levels) + 1)):
+        raise LayersError(f"{readme}: the Layers block's levels are {levels}, not 1, 2, ... in order")
     allowed = re.search(r"imports from the rest of Igra only: ((?:`[\w.]+`(?:,\s+|\s+and\s+)?)+)", section)
+    if allowed is None:
+        raise LayersError(f"{readme}: the Layers section does not say what the independent experiment imports "
+                          "('imports from the rest of Igra only: `...`')")
     return groups, tuple(re.findall(r"`([\w.]+)`", allowed[1]))
 
 
@@ -306,3 +326,86 @@ def test_every_template_and_script_of_the_package_is_named_by_its_code():
     dead = [str(p.relative_to(ROOT)) for p in files if p.suffix != ".py"
             and not any(p.name in t for q, t in text.items() if q != p)]
     assert dead == []
+
+
+# --- the README's Layers section removed or garbled (on copies) -----------------------------------------------
+README = REPO / "README.md"
+
+
+def _readme(tmp_path: Path, change) -> Path:
+    path = tmp_path / "README.md"
+    path.write_text(change(README.read_text()))
+    assert path.read_text() != README.read_text()
+    return path
+
+
+def _block(text: str) -> str:
+    section = text.split("\n## Layers\n", 1)[1].split("\n## ", 1)[0]
+    return section.split("```")[1]
+
+
+def test_the_layers_read_from_a_copy_are_the_readmes(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text(README.read_text())
+    assert read_layers(path) == (GROUPS, ALLOWED)
+    assert [g.level for g in GROUPS] == [1, 2, 3, 3, 4, 5, 6] and len(ALLOWED) == 7
+
+
+@pytest.mark.parametrize("change", [lambda t: t.replace("\n## Layers\n", "\n## Layer\n"),
+                                    lambda t: t.replace("\n## Layers\n", "\n"),
+                                    lambda t: t.replace("\n## Layers\n", "\n### Layers\n")],
+                         ids=("renamed", "heading-removed", "demoted"))
+def test_a_readme_without_its_layers_section_is_refused(tmp_path, change):
+    path = _readme(tmp_path, change)
+    with pytest.raises(LayersError) as raised:
+        read_layers(path)
+    assert str(raised.value) == f"{path}: no '## Layers' section"
+
+
+def test_a_layers_section_without_its_block_is_refused(tmp_path):
+    path = _readme(tmp_path, lambda t: t.replace(_block(t), "").replace("``````", ""))
+    with pytest.raises(LayersError) as raised:
+        read_layers(path)
+    assert str(raised.value) == f"{path}: the Layers section holds no fenced block of layers"
+
+
+@pytest.mark.parametrize("old, new, complaint", [
+    ("2  engine                  spice", "2 engine spice", "Layers line '2 engine spice cache simulate pool opensta' is "
+                                                             "neither a group nor a continuation of one"),
+    ("\n                           liberty.shipped kit", "\nliberty.shipped kit",
+     "Layers line 'liberty.shipped kit' is neither a group nor a continuation of one"),
+    ("5  sign-off", "7  sign-off", "the Layers block's levels are [1, 2, 3, 3, 4, 7, 6], not 1, 2, ... in order"),
+    ("4  checks  ", "5  checks  ", "the Layers block's levels are [1, 2, 3, 3, 5, 5, 6], not 1, 2, ... in order"),
+], ids=("group-line-garbled", "continuation-unindented", "level-out-of-order", "level-skipped"))
+def test_one_garbled_line_of_the_layers_block_among_good_ones_is_refused(tmp_path, old, new, complaint):
+    path = _readme(tmp_path, lambda t: t.replace(old, new, 1))
+    with pytest.raises(LayersError) as raised:
+        read_layers(path)
+    assert str(raised.value) == f"{path}: {complaint}"
+
+
+def test_a_layers_block_emptied_is_refused(tmp_path):
+    path = _readme(tmp_path, lambda t: t.replace(_block(t), "\n"))
+    with pytest.raises(LayersError) as raised:
+        read_layers(path)
+    assert str(raised.value) == f"{path}: the Layers block's levels are [], not 1, 2, ... in order"
+
+
+def test_a_layers_section_that_does_not_say_what_the_independent_experiment_imports_is_refused(tmp_path):
+    path = _readme(tmp_path, lambda t: t.replace("imports from the rest of Igra only:", "imports from the rest of Igra:"))
+    with pytest.raises(LayersError) as raised:
+        read_layers(path)
+    assert str(raised.value).startswith(f"{path}: the Layers section does not say what the independent experiment")
+
+
+@pytest.mark.parametrize("module", ["kit", "pool", "measure", "gate", "cli"])
+def test_a_module_removed_from_the_layers_block_has_no_layer(tmp_path, module):
+    """The block reads, but the module it no longer lists has no layer: the check fails, naming it."""
+    def removed(block: str) -> str:     # its last mention: the first may be in a group's name ("... and kit")
+        last = list(re.finditer(rf"(?<=\s){re.escape(module)}(?=\s)", block))[-1]
+        return block[:last.start()] + block[last.end():]
+
+    path = _readme(tmp_path, lambda t: t.replace(_block(t), removed(_block(t))))
+    groups, _ = read_layers(path)
+    with pytest.raises(ValueError, match=f"^{module} is in 0 layer groups$"):
+        {m: group_of(m, groups).level for m in modules(ROOT)}
