@@ -96,12 +96,6 @@ def pair_events(events: list[Event]) -> list[list[Event]]:
     return pairs
 
 
-def worst_of(tables: list) -> np.ndarray:
-    """The worst of several conditions' tables (the `when` classes of a default arc, the side assignments
-    a check covers): the largest value at every point."""
-    return np.max(np.array(tables, dtype=float), axis=0)
-
-
 def finite_table(values: np.ndarray, what: str) -> np.ndarray:
     """A table's values, if every one is a finite number; else it raises naming the table and the first
     point that is not (no NaN or infinity is ever a table value)."""
@@ -110,6 +104,12 @@ def finite_table(values: np.ndarray, what: str) -> np.ndarray:
         raise MeasurementError(f"{what}: value {float(values[tuple(bad[0])])!r} at point {tuple(int(i) for i in bad[0])} "
                                f"is not a finite number ({len(bad)} such)")
     return values
+
+
+def worst_of(tables: list) -> np.ndarray:
+    """The worst of several conditions' tables (the `when` classes of a default arc, the side assignments
+    a check covers): the largest value at every point."""
+    return np.max(np.array(tables, dtype=float), axis=0)
 
 
 class Characterizer:

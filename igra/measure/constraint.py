@@ -274,6 +274,20 @@ class CheckRun:
     def trigger_slew(self) -> float | None:
         return None if self.scen.trigger is None else self.slew(self.scen.edges[self.scen.trigger][2])
 
+    def readable(self, values: dict, relaxed: float | None) -> None:
+        """Every measurement `judge` reads a finite number: `fin` (None: the run stopped once the output
+        was there), the pin's `swing` of a pulse, the output's `peak` where it must not switch or passes
+        a pulse on, its delay `d` where it switches (None: it did not), and the relaxed delay. Else it
+        raises, naming the measurement (see measure.values)."""
+        s = self.scen
+        needed = [("fin", True)] + [("swing", False)] * (s.kind == "pulse") \
+            + [("peak", False)] * (s.trigger is None or s.through) + [("d", True)] * (s.trigger is not None)
+        for name, may_be_none in needed:
+            readings.value(values, name, self.context, may_be_none)
+        if relaxed is not None and not readings.finite(relaxed):
+            raise readings.MeasurementError(f"the relaxed delay is {relaxed!r}, not a finite number",
+                                            context=self.context)
+
     def judge(self, values: dict, relaxed: float | None) -> tuple[bool, float | None, float | None]:
         """Passed, the delay (None: no switch) and the stray (checks whose output must not switch).
         No `fin`: the run stopped when the output came within FINAL of its rail (see `transient`).
@@ -294,20 +308,6 @@ class CheckRun:
         if self.scen.through and abs(values["peak"] - (1 - self.scen.before) * vdd) > FINAL * vdd:
             return False, d, None      # the output's pulse did not reach its rail
         return (relaxed is None or d <= (1 + self.bound) * relaxed), d, None
-
-    def readable(self, values: dict, relaxed: float | None) -> None:
-        """Every measurement `judge` reads a finite number: `fin` (None: the run stopped once the output
-        was there), the pin's `swing` of a pulse, the output's `peak` where it must not switch or passes
-        a pulse on, its delay `d` where it switches (None: it did not), and the relaxed delay. Else it
-        raises, naming the measurement (see measure.values)."""
-        s = self.scen
-        needed = [("fin", True)] + [("swing", False)] * (s.kind == "pulse") \
-            + [("peak", False)] * (s.trigger is None or s.through) + [("d", True)] * (s.trigger is not None)
-        for name, may_be_none in needed:
-            readings.value(values, name, self.context, may_be_none)
-        if relaxed is not None and not readings.finite(relaxed):
-            raise readings.MeasurementError(f"the relaxed delay is {relaxed!r}, not a finite number",
-                                            context=self.context)
 
     @property
     def full_swing(self) -> float:
