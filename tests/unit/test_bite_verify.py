@@ -253,6 +253,39 @@ def test_a_capacitance_run_failing_under_one_condition_fails_the_pin():
     assert (f.consistent, f.reason) == (False, answer[1][0])
 
 
+@pytest.mark.parametrize("answer, reason", [
+    ([], "no assignment of the other inputs could be planned: nothing measured"),
+    ([MEASURED[0], ("A=0 B=1", 0.6, math.nan), MEASURED[2]], "A=0 B=1"),
+], ids=["nothing-measured", "fall-nan-among-good"])
+def test_a_pin_measured_under_no_condition_or_with_a_nan_is_inconsistent(answer, reason):
+    """A pin whose runs measured nothing, or a NaN in one direction of one condition among good ones, is one
+    inconsistent finding, never the claims judged on what is left."""
+    (f,) = iv_run._capacitance(None, _pin(EXACT), answer)
+    assert (f.table, f.consistent, f.independent, f.reason) == ("capacitance", False, None, reason)
+
+
+def test_a_pin_with_no_capacitance_to_judge_is_inconsistent():
+    (f,) = iv_run._capacitance(None, _pin({}), MEASURED)
+    assert (f.consistent, f.reason) == (False, "the pin has no capacitance, rise_capacitance or fall_capacitance: "
+                                               "nothing judged")
+
+
+@SIDES
+@LIMIT
+def test_a_pins_capacitance_alone_is_judged_in_both_directions(monkeypatch, sign, margin, passes):
+    """A pin with `capacitance` alone: against the largest rise (0.6) and the largest fall (0.5) measured,
+    the specification's independent.capacitance bound on each; here the fall side decides."""
+    claimed = 0.5 * (1 + sign * (iv_criterion.CAP_TOLERANCE + margin))
+    monkeypatch.setattr(iv_run, "sta_capacitance", lambda lib, cell, pin: claimed)
+    found = {f.table: (f.consistent, f.independent) for f in iv_run._capacitance(None, _pin({"capacitance": claimed}), MEASURED)}
+    assert found == {"capacitance (rise)": (cap_ok(claimed, 0.6), 0.6), "capacitance (fall)": (passes, 0.5),
+                     STA: (True, claimed)}
+
+
+def cap_ok(claimed: float, measured: float) -> bool:
+    return abs(claimed - measured) <= iv_criterion.CAP_TOLERANCE * measured
+
+
 # --- a group without `when`: the worst of its conditional siblings, one point of many ------------------------
 @pytest.mark.parametrize("at", ((0, 1), (1, 1)), ids=("worst-of-second", "worst-of-first"))
 @SIDES
@@ -374,3 +407,95 @@ def test_one_off_grid_figure_among_several(figure, sign, margin, passes):
         [] if passes else [f"B CLK->QN slew=17.3 load=2.91 {what}"])
     assert [(m.cells, m.measured.split(" %")[0]) for m in gate.offgrid_misses(points, dict.fromkeys("ABC", "extracted"))] == (
         [] if passes else [(("B",), f"{what} {100 * (b + margin):.2f}")])
+
+
+# --- a group without `when` whose siblings lie on other grids: judged where the grids meet, never skipped --------
+GRID = ((5.0, 40.0), (5.0, 20.0, 40.0))
+
+
+def _family(plain: np.ndarray, second_index=GRID, second=None, nan_at=None) -> list:
+    first = np.array([[50.0, 10.0, 30.0], [5.0, 60.0, 8.0]])
+    second = np.array([[20.0, 40.0, 30.0], [70.0, 6.0, 9.0]]) if second is None else second
+    if nan_at is not None:
+        second = second.copy()
+        second[nan_at] = math.nan
+    tables = (("SE", GRID, first), ("!SE", second_index, second), ("", GRID, plain))
+    return iv_run.worst_of_conditionals(iv.Library(None, None, {}, tuple(
+        iv.Group("C", "D", "CLK", "setup_rising", "", when, {"rise_constraint": iv.Table("rise_constraint", "t", ix, v)})
+        for when, ix, v in tables)))
+
+
+WORST_ALL = np.array([[50.0, 40.0, 30.0], [70.0, 60.0, 9.0]])
+LABEL = "rise_constraint (worst of the conditional groups)"
+
+
+def test_a_sibling_on_a_grid_that_shares_some_points_is_judged_there_and_says_so():
+    """The second sibling's index_2 (5, 25, 40) meets the group's (5, 20, 40) at two of three: the group is
+    judged at those 4 of 6 points; a planted value at a shared point fails, one at the other point does not
+    count (the second sibling gives no value there), and the finding names how many points were judged."""
+    other = (GRID[0], (5.0, 25.0, 40.0))
+    partial = f"rise_constraint (worst of the conditional groups, at the 4 of 6 grid points their grids share)"
+    (f,) = _family(WORST_ALL, other)
+    assert (f.table, f.consistent) == (partial, True)
+    shared, unshared = WORST_ALL.copy(), WORST_ALL.copy()
+    shared[1, 2] *= 1 + 2 * iv_run.WORST_TOLERANCE
+    unshared[0, 1] *= 2
+    (f,) = _family(shared, other)
+    assert (f.table, f.consistent, f.point, f.library, f.independent) == (partial, False, (40.0, 40.0), shared[1, 2], 9.0)
+    assert _family(unshared, other)[0].consistent
+
+
+@pytest.mark.parametrize("other, grids", [
+    ((GRID[0], (6.0, 21.0, 41.0)), "(5, 40) × (5, 20, 40) shares no point with the grids of its conditional tables "
+                                   "(C CLK->D setup_rising when SE: (5, 40) × (5, 20, 40); C CLK->D setup_rising when "
+                                   "!SE: (5, 40) × (6, 21, 41))"),
+    (((5.0, 40.0),), "(5, 40) × (5, 20, 40) shares no point with the grids of its conditional tables (C CLK->D "
+                     "setup_rising when SE: (5, 40) × (5, 20, 40); C CLK->D setup_rising when !SE: (5, 40))"),
+], ids=["no-shared-point", "other-axes"])
+def test_a_sibling_on_a_grid_that_shares_no_point_makes_the_group_inconsistent(other, grids):
+    second = np.array([20.0, 70.0]) if len(other) == 1 else None
+    (f,) = _family(WORST_ALL, other, second)
+    assert (f.table, f.consistent, f.point, f.independent) == (LABEL, False, (), None)
+    assert f.reason == f"not judged: its grid {grids}"
+
+
+def test_a_nan_in_one_sibling_among_good_ones_makes_the_group_inconsistent():
+    (f,) = _family(WORST_ALL, nan_at=(0, 1))
+    assert (f.table, f.consistent, f.point) == (LABEL, False, (5.0, 20.0))
+    assert _family(WORST_ALL)[0].consistent
+
+
+# --- the path check: its worst stage over the pins after the launching clock, nothing measured never passes ------
+def _path(*errors: float) -> list[dict]:
+    rows = [{"pin": "r3/CLK", "edge": "rise", "opensta": 20.0, "ngspice": 19.0}]
+    return rows + [{"pin": f"g{k}/Y", "edge": "rise", "opensta": 100.0, "ngspice": 100.0 * (1 + e)}
+                   for k, e in enumerate(errors)]
+
+
+def test_the_path_checks_worst_stage_counts_an_unmeasured_pin_as_infinitely_far():
+    from igra.verify import pathcheck
+    assert pathcheck.worst_error(_path(0.01, -0.03, 0.02)) == pytest.approx(0.03)
+    assert pathcheck.worst_error(_path(0.01, math.nan, 0.02)) == math.inf       # NaN among good pins: not dropped
+    zero = _path(0.01, 0.02)
+    zero[2]["opensta"] = 0.0
+    assert pathcheck.worst_error(zero) == math.inf
+
+
+@pytest.mark.parametrize("rows", [[], _path()], ids=["no-pin", "launching-pin-alone"])
+def test_a_path_check_that_measured_no_stage_is_an_error(rows):
+    from igra.verify import pathcheck
+    with pytest.raises(pathcheck.PathCheckError, match=f"the path check measured {len(rows)} pins: no stage after "
+                                                       "the launching clock pin"):
+        pathcheck.worst_error(rows)
+
+
+@pytest.mark.parametrize("text, error", [
+    ("", "holds no module"),
+    ("module top (a, y);\n input a;\n output y;\nendmodule\n", "module top instantiates no cell of the kit"),
+], ids=["removed", "no-cell"])
+def test_a_design_the_path_check_cannot_read_is_an_error(tmp_path, text, error):
+    from igra.verify import pathcheck
+    v = tmp_path / "top.v"
+    v.write_text(text)
+    with pytest.raises(pathcheck.PathCheckError, match=error):
+        pathcheck.read_verilog(v)

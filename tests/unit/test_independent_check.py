@@ -277,3 +277,57 @@ def test_the_resolution_of_a_threshold_is_its_bracket_halved_halvings_times(valu
     d = max(iv_criterion.DELTA_FLOOR, iv_criterion.DELTA_SHARE * abs(value))
     assert iv.resolution(value) == pytest.approx(2 * d / 2 ** iv_criterion.HALVINGS, rel=1e-12)
     assert iv.resolution(value) == pytest.approx(2 * iv_criterion.delta(value) / 32)
+
+
+# --- nothing passes unmeasured -------------------------------------------------------------------------------
+def test_a_library_without_entries_is_refused_before_any_run():
+    """TIEHIx1 has no input pin and no timing group: nothing to measure is an error, not 0 of 0 consistent."""
+    path = SAMPLE_R_TT / "TIEHIx1.lib"
+    with pytest.raises(iv.NothingChecked, match=f"^{path} holds no entry the independent experiment checks "
+                                                r"\(no timing group, no input pin\): nothing measured$"):
+        iv_run.sample(iv.Library.read(path), 2)
+
+
+@pytest.mark.parametrize("only, points, error", [
+    ("NAND2xp5", 2, "--only 'NAND2xp5' names no entry of {path}: no kind of entry (e.g. 'capacitance') and no group "
+                    "(e.g. 'INVx1_ASAP7_75t_R A->Y combinational') holds it"),
+    ("setup_rising", 2, "--only 'setup_rising' names no entry of {path}"),
+    (None, 0, "{path}: 0 entries per kind of entry leave nothing to measure"),
+    (None, -1, "{path}: -1 entries per kind of entry leave nothing to measure"),
+], ids=["only-another-cell", "only-another-kind", "no-points", "negative-points"])
+def test_a_choice_that_leaves_no_entry_is_refused(only, points, error):
+    path = SAMPLE_R_TT / "INVx1.lib"
+    with pytest.raises(iv.NothingChecked) as caught:
+        iv_run.sample(iv.Library.read(path), points, only=only)
+    assert str(caught.value).startswith(error.format(path=path))
+
+
+def test_only_keeps_the_entries_it_names_and_every_kind_is_sampled_without_it():
+    lib = iv.Library.read(SAMPLE_R_TT / "INVx1.lib")
+    assert sorted(iv_run.sample(lib, 1)) == ["capacitance", "combinational fall", "combinational rise"]
+    assert sorted(iv_run.sample(lib, 1, only="combinational fall")) == ["combinational fall"]
+    assert {k: len(v) for k, v in iv_run.sample(lib, 1, only="A->Y").items()} == {"combinational fall": 1,
+                                                                                  "combinational rise": 1}
+
+
+def test_no_entry_picked_is_refused(tmp_path):
+    from igra.kit import Kit
+    path = SAMPLE_R_TT / "INVx1.lib"
+    for picks in ({}, {"capacitance": []}):
+        with pytest.raises(iv.NothingChecked, match="no entry picked: nothing measured"):
+            iv.verify(path, Kit.from_env("R", "TT"), 1, 1, tmp_path, picks=picks)
+
+
+def test_a_pin_of_a_cell_without_delay_tables_is_inconsistent_not_skipped(tmp_path):
+    """INVx1 with its timing group removed: its pin's capacitance has no transition to be measured at,
+    and says so (no run, no pass)."""
+    import re
+    from igra.kit import Kit
+    text = (SAMPLE_R_TT / "INVx1.lib").read_text()
+    untimed = tmp_path / "INVx1_untimed.lib"
+    untimed.write_text(re.sub(r"\n      timing \(\) \{.*?\n      \}\n", "\n", text, flags=re.S))
+    assert "timing ()" not in untimed.read_text() and "capacitance : 0.61524;" in untimed.read_text()
+    findings = iv.verify(untimed, Kit.from_env("R", "TT"), 1, 1, tmp_path)
+    assert [(f.group.label, f.table, f.consistent, f.reason) for f in findings] == [
+        ("INVx1_ASAP7_75t_R A capacitance", "capacitance", False, "no cell_rise or cell_fall table of the cell gives a "
+                                                                  "transition to drive the pin with: nothing measured")]

@@ -24,7 +24,10 @@ the names below.
   switches it is at most (1 + BOUND) of the same delay with the two edges far apart; where it must
   not switch, it never strays more than FINAL of VDD (criterion.py). The independent threshold is then
   found by bisection (HALVINGS) for the report.
-- A group without `when` that has conditional siblings holds the worst of them at every point.
+- A group without `when` that has conditional siblings holds the worst of them at every point (of its
+  grid that their grids hold too; a table whose grid shares no point with theirs is inconsistent).
+- Nothing passes unmeasured: a library, `only` or `points` that leaves no entry raises NothingChecked;
+  an entry whose runs measured nothing is an inconsistent finding.
 
 library.py the library under test; cell.py the cell it describes; experiment.py its header and decks;
 plan.py the stimuli; criterion.py the verdicts; tasks.py the benches and pool tasks; interpolation.py
@@ -33,7 +36,7 @@ OpenSTA's reading; run.py the whole check and the single entries others ask for;
 from .criterion import Finding, resolution
 from .library import SETUP_LIKE, Group, Library, Table
 from .report import corner_of, markdown
-from .run import SEED, between, check_at, delays_at, verify
+from .run import SEED, NothingChecked, between, check_at, delays_at, verify
 
-__all__ = ["Finding", "Group", "Library", "SEED", "SETUP_LIKE", "Table", "between", "check_at", "corner_of",
-           "delays_at", "markdown", "resolution", "verify"]
+__all__ = ["Finding", "Group", "Library", "NothingChecked", "SEED", "SETUP_LIKE", "Table", "between", "check_at",
+           "corner_of", "delays_at", "markdown", "resolution", "verify"]

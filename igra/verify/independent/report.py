@@ -56,7 +56,8 @@ def markdown(results: dict[str, list[Finding]], command: str) -> str:
              f"{DELTA_FLOOR:g} ps, {100 * DELTA_SHARE:g} %); a pulse must reach within {100 * FINAL:g} % of its rail "
              "at the pin. Distance: |library − independent| (the independent threshold by bisection, to "
              "2δ/32). Rows marked \"(worst of the conditional groups)\" count tables, each compared at every grid "
-             "point with the largest of its conditional siblings (no simulation).", ""]
+             "point with the largest of its conditional siblings (no simulation; where their grids differ, at the "
+             "points they share, their number said; sharing none, the table is inconsistent).", ""]
     for corner, findings in results.items():
         bad = [f for f in findings if not f.consistent]
         lines += [f"## {corner}: {len(findings) - len(bad)} of {len(findings)} consistent", "",

@@ -1,6 +1,8 @@
 """The run of the check: entries sampled by kind with a fixed seed, their tasks in the pool, each answer
 judged into findings; the static check of groups without `when`; and the entries the accuracy gate, the
-off-grid check and the sign-off judge ask for one by one (`check_at`, `delays_at`)."""
+off-grid check and the sign-off judge ask for one by one (`check_at`, `delays_at`). Nothing is passed
+unmeasured: a library or a choice (`only`, `points`) that leaves no entry to check raises NothingChecked,
+and an entry whose runs measured nothing is an inconsistent finding that says so."""
 from __future__ import annotations
 
 import math
@@ -27,6 +29,11 @@ WORST_TOLERANCE = bound("independent.worst_of_conditions").value   # a group wit
 STA_CAP_TOLERANCE = bound("independent.sta_capacitance").value   # OpenSTA's pin capacitance against the text
 FLOOR = bound("delay_floor").value                       # ps: a time is compared relative to at least this
 SEED = 20261216
+
+
+class NothingChecked(ValueError):
+    """The library under test, or the choice of its entries, leaves nothing to measure; the message names
+    the library and why."""
 
 
 def between(rng: random.Random, index: tuple[float, ...]) -> float:
@@ -58,9 +65,16 @@ def kinds(lib: Library) -> dict[str, list]:
 def sample(lib: Library, points: int, seed: int = SEED, only: str | None = None) -> dict[str, list]:
     """`points` entries of each kind (whose name contains `only`, if given), each at one point drawn with
     a fixed seed: tables taken in a shuffled order, in turn; a grid point for a check, a point off the
-    grid for a delay."""
+    grid for a delay. NothingChecked when no entry would be drawn: `points` below 1, a library without
+    entries, or `only` in no kind of entry and no group's name."""
+    every = kinds(lib)
+    if points < 1:
+        raise NothingChecked(f"{lib.path}: {points} entries per kind of entry leave nothing to measure")
+    if not every:
+        raise NothingChecked(f"{lib.path} holds no entry the independent experiment checks (no timing group, "
+                             "no input pin): nothing measured")
     out = {}
-    for kind, entries in sorted(kinds(lib).items()):
+    for kind, entries in sorted(every.items()):
         if only and only not in kind and not any(only in g.label for g, _ in entries):
             continue
         if only:
@@ -82,12 +96,46 @@ def sample(lib: Library, points: int, seed: int = SEED, only: str | None = None)
                 table = g.tables["cell_rise" if t == "rise" else "cell_fall"]
                 picks.append((g, t, tuple(between(rng, i) for i in table.index)))
         out[kind] = picks
+    if not out:
+        raise NothingChecked(f"--only {only!r} names no entry of {lib.path}: no kind of entry (e.g. "
+                             f"{min(every)!r}) and no group (e.g. {lib.groups[0].label!r}) holds it")
     return out
+
+
+def _grid(table: Table) -> str:
+    return " × ".join("(" + ", ".join(f"{x:g}" for x in axis) + ")" for axis in table.index)
+
+
+def _position(axis: tuple[float, ...], x: float) -> int | None:
+    hit = np.flatnonzero(np.isclose(axis, x, rtol=1e-9, atol=0))
+    return int(hit[0]) if hit.size else None
+
+
+def _shared(table: Table, peers: list[Table]) -> tuple[list, list[list]] | None:
+    """The points of `table`'s grid that every peer's grid holds too: per axis, their positions in
+    `table` and in each peer; None where an axis shares no value (or the tables differ in axes)."""
+    if any(len(p.index) != len(table.index) for p in peers):
+        return None
+    own, theirs = [], [[] for _ in peers]
+    for k, axis in enumerate(table.index):
+        found = [[_position(p.index[k], x) for p in peers] for x in axis]
+        keep = [i for i, at in enumerate(found) if None not in at]
+        if not keep:
+            return None
+        own.append(keep)
+        for j in range(len(peers)):
+            theirs[j].append([found[i][j] for i in keep])
+    return own, theirs
 
 
 def worst_of_conditionals(lib: Library) -> list[Finding]:
     """Every table of a group without `when` that has conditional siblings (same pins and timing_type,
-    or a delay group's combinational_rise/fall) against the largest of their same tables."""
+    or a delay group's combinational_rise/fall) against the largest of their same tables, at every point
+    of its grid that each sibling's grid holds too: equality to a largest taken point by point is defined
+    only where each table holds a characterised value (between its grid points a table gives an
+    interpolation, whose error the bound does not allow for). Judged at part of its grid, the finding
+    says at how many points; where the grids share no point, it is an inconsistency naming the group
+    and the grids."""
     out = []
     delay = lambda tt: tt.startswith("combinational")
     for g in lib.groups:
@@ -96,16 +144,29 @@ def worst_of_conditionals(lib: Library) -> list[Finding]:
         family = [s for s in lib.groups if s.when and s.cell == g.cell and s.pin == g.pin and s.related == g.related
                   and (s.timing_type == g.timing_type or (delay(g.timing_type) and delay(s.timing_type)))]
         for name, table in g.tables.items():
-            peers = [s.tables[name] for s in family if name in s.tables and s.tables[name].index == table.index]
-            if not peers:
+            siblings = [s for s in family if name in s.tables]
+            if not siblings:
                 continue
-            worst = np.max([p.values for p in peers], axis=0)
-            gap = np.abs(table.values - worst) / np.maximum(np.abs(worst), FLOOR)
+            shared = _shared(table, [s.tables[name] for s in siblings])
+            label = f"{name} (worst of the conditional groups)"
+            if shared is None:
+                grids = "; ".join(f"{s.label}: {_grid(s.tables[name])}" for s in siblings)
+                out.append(Finding(g, label, (), math.nan, None, False, f"not judged: its grid {_grid(table)} "
+                                   f"shares no point with the grids of its conditional tables ({grids})"))
+                continue
+            own, theirs = shared
+            values = table.values[np.ix_(*own)]
+            peers = [s.tables[name].values[np.ix_(*ix)] for s, ix in zip(siblings, theirs)]
+            if values.size < table.values.size:
+                label = f"{name} (worst of the conditional groups, at the {values.size} of {table.values.size} " \
+                        "grid points their grids share)"
+            worst = np.max(peers, axis=0)
+            gap = np.abs(values - worst) / np.maximum(np.abs(worst), FLOOR)
             k = np.unravel_index(int(np.argmax(gap)), gap.shape)
-            at = tuple(table.index[i][j] for i, j in enumerate(k))
+            at = tuple(table.index[i][own[i][j]] for i, j in enumerate(k))
             ok = bool(gap[k] <= WORST_TOLERANCE)
-            out.append(Finding(g, f"{name} (worst of the conditional groups)", at, float(table.values[k]),
-                               float(worst[k]), ok, "" if ok else "not the worst of the conditional tables"))
+            out.append(Finding(g, label, at, float(values[k]), float(worst[k]), ok,
+                               "" if ok else "not the worst of the conditional tables"))
     return out
 
 
@@ -122,14 +183,20 @@ def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int =
     lib = Library.read(Path(path))
     chosen = picks is not None
     picks = picks if chosen else sample(lib, points, seed, only)
+    if not any(picks.values()):
+        raise NothingChecked(f"{path}: no entry picked: nothing measured")
     benches = {c: bench(lib, kit, c) for c in sorted({g.cell for ps in picks.values() for g, _, _ in ps})}
-    tasks, where = [], []
+    tasks, where, unmeasured = [], [], []
     for kind, ps in picks.items():
         for g, t, at in ps:
             b, cell = benches[g.cell], lib.cells[g.cell]
             if kind == "capacitance":
-                slews = next(t_.index[0] for x in lib.groups if x.cell == g.cell for t_ in x.tables.values()
-                             if isinstance(t_, Table) and t_.name.startswith("cell_"))
+                slews = next((t_.index[0] for x in lib.groups if x.cell == g.cell for t_ in x.tables.values()
+                              if isinstance(t_, Table) and t_.name.startswith("cell_")), None)
+                if slews is None:
+                    unmeasured.append(Finding(g, "capacitance", (), math.nan, None, False, "no cell_rise or cell_fall "
+                                              "table of the cell gives a transition to drive the pin with: nothing measured"))
+                    continue
                 tasks.append(CapacitanceTask(b, cell, g.pin, slews[len(slews) // 2]))
             elif g.check is not None:
                 tasks.append(CheckTask(b, g, t, at, tuple(check_probes(cell, g, t))))
@@ -138,10 +205,10 @@ def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int =
                                        settling(lib, g.cell, at[1])))
             where.append((kind, g, t, at))
     setup = Setup(kit.model_card, kit.osdi, work / "cache.sqlite", work / "failed-decks")
-    answers = run_tasks(setup, tasks, jobs, "independent check")
-    findings = [] if chosen else worst_of_conditionals(lib)
+    answers = run_tasks(setup, tasks, jobs, "independent check") if tasks else []
+    findings = unmeasured + ([] if chosen else worst_of_conditionals(lib))
     delays: dict[Group, list] = {}
-    for (kind, g, t, at), task, answer in zip(where, tasks, answers):
+    for (kind, g, t, at), task, answer in zip(where, tasks, answers, strict=True):
         if kind == "capacitance":
             findings += _capacitance(lib, g, answer)
         elif g.check is not None:
@@ -150,7 +217,7 @@ def verify(path: Path, kit: Kit, points: int, jobs: int, work: Path, seed: int =
             delays.setdefault(g, []).append((t, at, answer))
     for g, rows in delays.items():
         sta = sta_delays(lib, g, [at for _, at, _ in rows])
-        for (d, at, answer), s in zip(rows, sta):
+        for (d, at, answer), s in zip(rows, sta, strict=True):
             findings += _delay(g, d, at, answer, s)
     return findings
 
@@ -177,19 +244,26 @@ def _delay(g: Group, d: str, at: tuple, answer: list, sta: dict) -> list[Finding
 
 
 def _capacitance(lib: Library, g: Group, answer: list) -> list[Finding]:
-    """rise/fall_capacitance against the largest measured, a range's ends against the smallest and the
-    largest; and the capacitance OpenSTA reads (its `capacitance` property: the top of the rise range
-    where there is one, else rise_capacitance) against the library's text."""
-    failed = [a[0] for a in answer if not math.isfinite(a[1])]
+    """rise/fall_capacitance (where the pin lacks one, its `capacitance` in its place) against the largest
+    measured, a range's ends against the smallest and the largest; and the capacitance OpenSTA reads (its
+    `capacitance` property: the top of the rise range where there is one, else rise_capacitance) against
+    the library's text. A pin with no condition measured, or with no capacitance to judge, is inconsistent."""
+    failed = [a[0] for a in answer if not (math.isfinite(a[1]) and math.isfinite(a[2]))]
     if failed:
         return [Finding(g, "capacitance", (), g.tables.get("capacitance", math.nan), None, False, failed[0])]
+    if not answer:
+        return [Finding(g, "capacitance", (), g.tables.get("capacitance", math.nan), None, False,
+                        "no assignment of the other inputs could be planned: nothing measured")]
     out = []
     for k, d in enumerate(("rise", "fall")):
         name = f"{d}_capacitance"
         measured = [a[1 + k] for a in answer]
-        if name not in g.tables or not measured:
+        if name in g.tables:
+            claims = [(name, g.tables[name], max(measured))]
+        elif "capacitance" in g.tables:
+            claims = [(f"capacitance ({d})", g.tables["capacitance"], max(measured))]
+        else:
             continue
-        claims = [(name, g.tables[name], max(measured))]
         if f"{name}_range" in g.tables:
             low, high = g.tables[f"{name}_range"]
             claims += [(f"{name}_range low", low, min(measured)), (f"{name}_range high", high, max(measured))]
@@ -198,6 +272,9 @@ def _capacitance(lib: Library, g: Group, answer: list) -> list[Finding]:
             out.append(Finding(g, label, (), claimed, found, ok, "" if ok else
                                f"{len(measured)} conditions measured: {min(measured):.4g} to {max(measured):.4g}",
                                len(measured)))
+    if not out:
+        return [Finding(g, "capacitance", (), math.nan, None, False,
+                        "the pin has no capacitance, rise_capacitance or fall_capacitance: nothing judged")]
     sta = sta_capacitance(lib, g.cell, g.pin)
     claimed = g.tables["rise_capacitance_range"][1] if "rise_capacitance_range" in g.tables else \
         g.tables.get("rise_capacitance", g.tables.get("capacitance"))
