@@ -212,8 +212,13 @@ def _flow(args) -> int:
         return 2
     if args.path_check:
         ch = Characterizer(Options(cells=[], flavour=args.flavour, work=Path(args.work)))
-        rows = pathcheck.check(ch.kit, ch.shape, [lib])
-        worst = pathcheck.worst_error(rows)
+        try:   # a path check that cannot run ends the flow (exit 2), after what acceptance found
+            rows = pathcheck.check(ch.kit, ch.shape, [lib])
+            worst = pathcheck.worst_error(rows)
+        except (pathcheck.PathCheckError, ToolError, SpiceError) as exc:
+            print("\n".join(lines))
+            print(f"igra: error: path check: {exc}", file=sys.stderr)
+            return 2
         passed = passed and worst <= pathcheck.BOUND
         lines.append(("ok    " if worst <= pathcheck.BOUND else "FAIL  ") +
                      f"path check, transistor level against OpenSTA, worst stage {100 * worst:.1f} % "
@@ -303,8 +308,15 @@ def _verify(args) -> int:
         except ValueError as exc:
             print(f"igra: error: {exc}", file=sys.stderr)
             return 2
-        findings = independent.verify(Path(path), Kit.from_env(flavour, corner), args.points, args.jobs,
-                                      Path(args.work), only=args.only)
+        try:   # a library, --only or --points that leaves nothing to measure ends the check (exit 2)
+            findings = independent.verify(Path(path), Kit.from_env(flavour, corner), args.points, args.jobs,
+                                          Path(args.work), only=args.only)
+        except independent.NothingChecked as exc:
+            print(f"igra: error: {exc}", file=sys.stderr)
+            return 2
+        if not findings:
+            print(f"igra: error: {path}: no entry checked", file=sys.stderr)
+            return 2
         results[f"{flavour}_{corner} ({Path(path).name})"] = findings
         for f in findings:
             print(("ok    " if f.consistent else "FAIL  ") + str(f))

@@ -7,10 +7,13 @@ pseudo-random sequence. The inputs change half a period after the spec's input d
 clock edge), so that they stand still while a register-to-register path switches and only set which
 paths are sensitised. The first clock cycle in which every pin of OpenSTA's path switches in the path's
 direction, in the path's order, gives the transistor-level arrival of each pin after the launching clock
-edge, compared with OpenSTA's arrival.
+edge, compared with OpenSTA's arrival. A check that cannot run (no path, a path pin the Verilog does not
+connect, a wave ngspice did not save, no cycle that switches the whole path) raises PathCheckError; a pin
+without a finite error counts as infinitely far, so the check never passes on what it did not measure.
 """
 from __future__ import annotations
 
+import math
 import random
 import re
 import tempfile
@@ -35,6 +38,10 @@ CAUSAL = 3    # a path pin must switch within this many times OpenSTA's delay of
 SLACK = 20.0  # ... plus this (library time units) after the pin before it
 
 
+class PathCheckError(RuntimeError):
+    """The path check cannot run or measured nothing; the message says what is missing."""
+
+
 @dataclass(frozen=True)
 class Instance:
     cell: str
@@ -52,11 +59,16 @@ class PathPoint:
 def read_verilog(path: Path) -> tuple[str, list[str], list[str], list[Instance]]:
     """A flat structural Verilog module: name, inputs, outputs, cell instances with named connections."""
     text = re.sub(r"//.*", "", Path(path).read_text())
-    module = re.search(r"\bmodule\s+(\w+)", text).group(1)
+    found = re.search(r"\bmodule\s+(\w+)", text)
+    if found is None:
+        raise PathCheckError(f"{path} holds no module")
+    module = found.group(1)
     inputs = [n for decl in re.findall(r"\binput\s+([^;]+);", text) for n in re.split(r"[\s,]+", decl) if n]
     outputs = [n for decl in re.findall(r"\boutput\s+([^;]+);", text) for n in re.split(r"[\s,]+", decl) if n]
     instances = [Instance(cell, name, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body)))
                  for cell, name, body in re.findall(rf"^\s*({CELL_NAME})\s+(\w+)\s*\((.*?)\);", text, re.S | re.M)]
+    if not instances:
+        raise PathCheckError(f"{path}: module {module} instantiates no cell of the kit")
     return module, inputs, outputs, instances
 
 
@@ -65,8 +77,11 @@ def sta_path(libs: list[Path], verilog: Path, top: str, sdc: Path) -> list[PathP
                                "IGRA_TOP": top, "IGRA_SDC": str(sdc)})
     path = parse_path(out, "", "max")
     if path is None:
-        raise RuntimeError(f"OpenSTA reported no path into a flip-flop:\n{out[-1500:]}")
-    return [PathPoint(s.what, s.edge == "^", s.time) for s in path.arrival if s.is_pin]
+        raise PathCheckError(f"OpenSTA reported no path into a flip-flop:\n{out[-1500:]}")
+    points = [PathPoint(s.what, s.edge == "^", s.time) for s in path.arrival if s.is_pin]
+    if len(points) < 2:
+        raise PathCheckError(f"OpenSTA's worst path has {len(points)} pins: no stage to compare:\n{out[-1500:]}")
+    return points
 
 
 def circuit(kit: Kit, shape: InputShape, verilog: Path) -> tuple[Bench, list[str], list[str], str]:
@@ -133,8 +148,14 @@ def check(kit: Kit, shape: InputShape, libs: list[Path]) -> list[dict]:
         path = sta_path(libs, design.verilog, top, sdc)
     _, _, _, instances = read_verilog(design.verilog)
     net_of = {f"{i.name}/{p}": n for i in instances for p, n in i.pins.items()}
+    unknown = [p.pin for p in path if p.pin not in net_of]
+    if unknown:
+        raise PathCheckError(f"OpenSTA's path pins {', '.join(unknown)} are no instance pins of {design.verilog}")
     nets = [net_of[p.pin] for p in path]
     waves = simulate(kit, bench, inputs, outputs, design, sorted(set(nets)))
+    unsaved = [n for n in ["time", design.clock_port] + nets if n not in waves]
+    if unsaved:
+        raise PathCheckError(f"ngspice saved no wave of {', '.join(unsaved)}")
     half = shape.conventions.vdd / 2
     t = waves["time"]
     clock_edges = crossings(t, waves[design.clock_port], half, True)
@@ -153,12 +174,17 @@ def check(kit: Kit, shape: InputShape, libs: list[Path]) -> list[dict]:
         else:
             return [{"pin": p.pin, "edge": "rise" if p.rising else "fall", "opensta": p.arrival,
                      "ngspice": float((x - t0) / scale)} for p, x in zip(path, times)]
-    raise RuntimeError(f"no clock cycle switched the whole path {[p.pin for p in path]}")
+    raise PathCheckError(f"no clock cycle switched the whole path {[p.pin for p in path]}")
 
 
 BOUND = bound("timed_path").value   # the path check passes when every stage's arrival agrees within this
 
 
 def worst_error(rows: list[dict]) -> float:
-    """The largest |ngspice − OpenSTA| / OpenSTA over the path's pins after the launching clock pin."""
-    return max(abs(r["ngspice"] - r["opensta"]) / abs(r["opensta"]) for r in rows[1:])
+    """The largest |ngspice − OpenSTA| / OpenSTA over the path's pins after the launching clock pin; a pin
+    whose figures give no finite error (NaN, OpenSTA's arrival 0) counts as infinitely far. A path of
+    fewer than two pins is a PathCheckError: no stage was measured."""
+    if len(rows) < 2:
+        raise PathCheckError(f"the path check measured {len(rows)} pins: no stage after the launching clock pin")
+    errors = [abs(r["ngspice"] - r["opensta"]) / abs(r["opensta"]) if r["opensta"] else math.inf for r in rows[1:]]
+    return max(e if math.isfinite(e) else math.inf for e in errors)

@@ -92,3 +92,21 @@ def test_signoff_names_an_unknown_design_and_a_broken_spec(tmp_path):
     broken.write_text(spec.read_text().replace('rc_corner = "RCworst"', 'rc_corner = "Cworst"'))
     r = igra("signoff", "--spec", str(broken), "--out", str(tmp_path))
     assert r.returncode == 2 and "scene SS names RC corner Cworst, which rc_corners lacks" in r.stderr
+
+
+SAMPLE_R_TT = Path(__file__).parents[2] / "samples" / "asap7_R_TT"
+
+
+@pytest.mark.parametrize("library, options, error", [
+    ("INVx1.lib", ["--only", "NAND2xp5"], "--only 'NAND2xp5' names no entry of {lib}: no kind of entry (e.g. "
+                                         "'capacitance') and no group (e.g. 'INVx1_ASAP7_75t_R A->Y combinational') holds it"),
+    ("INVx1.lib", ["--points", "0"], "{lib}: 0 entries per kind of entry leave nothing to measure"),
+    ("TIEHIx1.lib", [], "{lib} holds no entry the independent experiment checks (no timing group, no input pin): "
+                        "nothing measured"),
+], ids=["only-matches-nothing", "no-points", "library-without-entries"])
+def test_verify_that_would_measure_nothing_exits_2_with_one_line(tmp_path, library, options, error):
+    """Before any run: no report written, one line on stderr naming the library and what is not measured."""
+    lib = SAMPLE_R_TT / library
+    r = igra("verify", str(lib), *options, "--work", str(tmp_path / "w"), "--report", str(tmp_path / "v.md"))
+    assert (r.returncode, r.stdout, r.stderr) == (2, "", f"igra: error: {error.format(lib=lib)}\n")
+    assert not (tmp_path / "v.md").exists() and not (tmp_path / "w" / "cache.sqlite").exists()
