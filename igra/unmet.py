@@ -6,6 +6,10 @@ the models each characterisation report left out of its written library; the pla
 their CI test; the entries `igra verify` found inconsistent (reports/verification.md); the sign-off figures
 (reports/signoff.md) and the parallel efficiency (reports/parallel.md)
 short of their bounds (spec/bounds.toml). Usage: igra unmet [--out reports/unmet.md]
+
+Every committed report is read as its writer writes it: a missing report or section, a renamed heading,
+a row that cannot be read and counts that disagree with the rows listed raise UnmetError naming the file
+(and the line); a judged path the judge did not measure is listed, never dropped.
 """
 from __future__ import annotations
 
@@ -30,16 +34,59 @@ from .report import table_head, table_line
 TARGET = SPEC / "target.toml"
 MADE_BY = {"R": "make samples", "L": "make corners", "SL": "make corners"}   # writes each flavour's reports
 UNMET = "`igra unmet`"
-SIGNOFF = "`make signoff` → reports/signoff.md"
+SIGNOFF_REPORT = "reports/signoff.md"
+SIGNOFF = f"`make signoff` → {SIGNOFF_REPORT}"
 PARALLEL = "reports/parallel.md"
 VERIFICATION = "reports/verification.md"
-EFFICIENCY = re.compile(r"^parallel efficiency at (\d+) workers: ([\d.]+); the machine's own at \1 processes: ([\d.]+)$",
-                        re.M)
+NUMBER = r"\d+(?:\.\d+)?"
+EFFICIENCY = re.compile(rf"^parallel efficiency at (\d+) workers: ({NUMBER}); the machine's own at \1 processes: "
+                        rf"({NUMBER})$", re.M)
+JUDGE = "## The transistor-level judge"
+JUDGE_COLUMNS = ("design", "scene", "check", "path", "worst pin", "slack Igra", "slack kit", "slack ngspice",
+                 "verdict Igra / kit / ngspice")
+VERIFIED = re.compile(r"^## (\w+) \(([^)]*)\): (\d+) of (\d+) consistent$")
+VERIFIED_COLUMNS = ("entry", "points", "consistent", "worst distance")
+INCONSISTENT = re.compile(r"^- (\S+) (.+?): library (\S+), independent (\S+): (.+)$")
 COLUMNS = ("figure", "measured", "bound", "specification key", "printed by", "reason")
 
 
 class UnmetError(RuntimeError):
     """An input of the list is missing or not as its writer writes it; the message names it."""
+
+
+def _one_section(lines: list[str], head: str, report: str, remedy: str) -> int:
+    """The index of the one line `head` of a report."""
+    at = [k for k, line in enumerate(lines) if line == head]
+    if len(at) != 1:
+        raise UnmetError(f"{report} has {len(at) or 'no'} section '{head}' (one expected): {remedy}")
+    return at[0]
+
+
+def _cells(line: str) -> list[str]:
+    return [c.strip() for c in line.strip().removeprefix("|").removesuffix("|").split("|")]
+
+
+def _table(lines: list[str], first: int, columns: tuple[str, ...], report: str, section: str) -> list[tuple[int, list[str]]]:
+    """(line number, cells) of each row of the table a section opens with after its prose (from line
+    index `first`, the section's heading), whose head is `columns`; UnmetError on another head, no row, or
+    a row of another width, naming the file and line."""
+    end = next((k for k in range(first + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
+    start = next((k for k in range(first + 1, end) if lines[k].startswith("|")), None)
+    if start is None or lines[start:start + 2] != table_head(columns):
+        at = f"{report}:{start + 1}" if start is not None else report
+        raise UnmetError(f"{at}: section '{section}' has no table {table_line(columns)}")
+    rows = []
+    for k in range(start + 2, end):
+        if not lines[k].startswith("|"):
+            break
+        cells = _cells(lines[k])
+        if len(cells) != len(columns):
+            raise UnmetError(f"{report}:{k + 1}: '{lines[k]}' is not a row of the table of '{section}' "
+                             f"({len(cells)} cells, {len(columns)} columns)")
+        rows.append((k + 1, cells))
+    if not rows:
+        raise UnmetError(f"{report}:{start + 1}: the table of '{section}' has no row")
+    return rows
 
 
 @dataclass(frozen=True)
@@ -159,13 +206,19 @@ def kinds_not_built(flavour: str, corner: str, should: dict[str, frozenset[str]]
 def _test_functions(path: Path) -> set[str]:
     if not path.is_file():
         return set()
-    return {n.name for n in ast.parse(path.read_text()).body if isinstance(n, ast.FunctionDef)}
+    try:
+        tree = ast.parse(path.read_text())
+    except SyntaxError as exc:
+        raise UnmetError(f"{path}:{exc.lineno}: {exc.msg}: its planted-fault tests cannot be read") from None
+    return {n.name for n in tree.body if isinstance(n, ast.FunctionDef)}
 
 
 def faults_untested(faults, repo: Path = REPO) -> list[Row]:
     """A row per planted fault of the target whose CI test does not exist."""
     rows = []
     for fault, test in faults:
+        if test.count("::") != 1:
+            raise UnmetError(f"the target's fault {fault!r} names its test {test!r}, not as file::function")
         file, function = test.split("::")
         if function not in _test_functions(repo / file):
             rows.append(Row(f"planted fault: {fault}", f"no {test}", "caught by its CI test", "target.faults", UNMET,
@@ -175,12 +228,13 @@ def faults_untested(faults, repo: Path = REPO) -> list[Row]:
 
 def left_out(text: str, report: str, flavour: str, corner: str) -> list[Row]:
     """The rows of the models a characterisation report (`report`: its path) left out of its written
-    library, read by gate.read_left_out (a report without the section is an error)."""
+    library, read by gate.read_left_out and gate.read_per_cell (a report without either section, or with
+    one written otherwise, is an error naming it and the line)."""
     try:
         misses = gate.read_left_out(text, report)
+        verdicts = gate.read_per_cell(text, report, required=True)
     except ValueError as exc:
         raise UnmetError(f"{exc}: regenerate it with `{MADE_BY[flavour]}`") from None
-    verdicts = gate.read_per_cell(text)
     rows = []
     for m in misses:
         names = ", ".join(m.cells)
@@ -199,31 +253,46 @@ def left_out(text: str, report: str, flavour: str, corner: str) -> list[Row]:
     return rows
 
 
-def signoff(text: str, report: str = "reports/signoff.md") -> list[Row]:
-    """The sign-off stages beyond the kit's that the transistor-level judge does not decide, and the judged
-    paths with a pin past the judge's bound."""
+def signoff(text: str, report: str = SIGNOFF_REPORT) -> list[Row]:
+    """The sign-off stages beyond the kit's that the transistor-level judge does not decide, the judged
+    paths with a pin past the judge's bound, and the judged paths without a measured pin (worst pin "–")."""
     stage, judge = bound("stage_vs_kit"), bound("timed_path")
+    lines = text.splitlines()
+    remedy = "regenerate it with `make signoff`"
     head = f"## Stages beyond {stage.shown} of the kit's"
-    counted = re.search(rf"^{re.escape(head)}\n\n(\d+) of (\d+) stages; the transistor-level judge decides (\d+) of them",
-                        text, re.M)
-    if not counted:
-        raise UnmetError(f"{report} has no section '{head}' with its count ({stage.name}): regenerate it with "
-                         "`make signoff`")
+    if head not in lines:
+        raise UnmetError(f"{report} has no section '{head}' with its count ({stage.name}): {remedy}")
+    at = _one_section(lines, head, report, remedy)
+    count = lines[at + 2] if at + 2 < len(lines) else ""
+    counted = re.match(r"^(\d+) of (\d+) stages; the transistor-level judge decides (\d+) of them", count)
+    if not counted or lines[at + 1] != "" or not int(counted[3]) <= int(counted[1]) <= int(counted[2]):
+        raise UnmetError(f"{report}:{at + 3}: '{count}' is not 'N of M stages; the transistor-level judge decides K "
+                         f"of them' (K ≤ N ≤ M) under '{head}': {remedy}")
     rows = []
     left = int(counted[1]) - int(counted[3])
     if left:
         rows.append(Row(f"sign-off stages beyond {stage.shown} of the kit's that the transistor-level judge does "
                         "not decide", f"{left} of {counted[2]} stages", stage.limit, stage.key, SIGNOFF,
                         "not decided: off the paths the judge simulates"))
-    section = re.search(r"^## The transistor-level judge\n(.*?)(?=^## |\Z)", text, re.M | re.S)
-    paths = re.findall(r"^\| (\w+) \| (\w+) \| (setup|hold) \| .*? \| ([\d.]+) % \|", section[1] if section else "", re.M)
-    if not paths:
-        raise UnmetError(f"{report} has no judged path in its section '## The transistor-level judge'")
-    past = [f"{design} {scene} {check} {worst} %" for design, scene, check, worst in paths
-            if not judge.holds(float(worst) / 100)]
+    past, undecided = [], []
+    for n, (design, scene, check, _, worst, *_) in _table(lines, _one_section(lines, JUDGE, report, remedy),
+                                                           JUDGE_COLUMNS, report, JUDGE):
+        figure = re.fullmatch(rf"({NUMBER}) %", worst)
+        if not (re.fullmatch(r"\w+", design) and re.fullmatch(r"\w+", scene) and check in ("setup", "hold")
+                and (figure or worst == "–")):
+            raise UnmetError(f"{report}:{n}: '{lines[n - 1]}' is not a judged path (design, scene, setup or hold, "
+                             "path, worst pin 'N %' or '–', ...)")
+        if figure is None:
+            undecided.append(f"{design} {scene} {check}")
+        elif not judge.holds(float(figure[1]) / 100):
+            past.append(f"{design} {scene} {check} {worst}")
     if past:
         rows.append(Row("judged sign-off paths with a pin past the transistor-level judge's bound", ", ".join(past),
                         judge.limit, judge.key, SIGNOFF, "Igra's libraries off ngspice on a routed path"))
+    if undecided:
+        rows.append(Row("judged sign-off paths of which the transistor-level judge measured no pin",
+                        f"{', '.join(undecided)}: worst pin –", judge.limit, judge.key, SIGNOFF,
+                        "not decided: no pin of the path measured"))
     return rows
 
 
@@ -245,26 +314,84 @@ def parallel(path: Path, report: str = PARALLEL) -> list[Row]:
     return [Row(f"parallel efficiency at {workers} workers", f"{efficiency:.2f}", b.limit, b.key, printed, reason)]
 
 
+KINDS_VERIFIED = (   # (an entry's kind as `igra verify` lists it, its specification key)
+    (r" \(worst of the conditional groups(?:, at the \d+ of \d+ grid points their grids share)?\)", "independent.worst_of_conditions"),
+    (r" capacitance read by OpenSTA", "independent.sta_capacitance"),
+    (r" capacitance (?:(?:rise|fall)_capacitance(?:_range (?:low|high))?|capacitance(?: \((?:rise|fall)\))?)",
+     "independent.capacitance"),
+    (r" (?:rise|fall)_constraint", "independent.delta_floor"),
+    (r" (?:cell_(?:rise|fall)|(?:rise|fall)_transition)", "offgrid"))
+
+
+def _verified_bound(entry: str, report: str, n: int) -> tuple[str, str]:
+    """(bound column, specification key) of an entry `igra verify` found inconsistent, by its kind."""
+    key = next((k for kind, k in KINDS_VERIFIED if re.search(kind + r" at \(", entry)), None)
+    if key is None:
+        raise UnmetError(f"{report}:{n}: '{entry}' is no kind of entry `igra verify` checks")
+    if key == "independent.delta_floor":
+        delta = f"δ = max({bound('independent.delta_floor').shown}, {bound('independent.delta_share').shown} of the value)"
+        return f"value + δ passes, value − δ fails; {delta}", key
+    return bound(key).limit, key
+
+
 def verification(text: str, report: str = VERIFICATION) -> list[Row]:
-    """Every entry `igra verify` found inconsistent with its independent experiment (reports/verification.md)."""
-    sections = re.findall(r"^## (\w+) \([^)]*\): \d+ of \d+ consistent$(.*?)(?=^## |\Z)", text, re.M | re.S)
-    if not sections:
-        raise UnmetError(f"{report} has no section '## <flavour>_<corner> (<library>): N of M consistent': write "
-                         "it again with `make verification`")
-    delta = f"δ = max({bound('independent.delta_floor').shown}, {bound('independent.delta_share').shown} of the value)"
+    """Every entry `igra verify` found inconsistent with its independent experiment (reports/verification.md).
+    Each section's heading 'N of M consistent' must agree with its table (M points, N consistent) and its
+    list (M − N entries)."""
+    remedy = "write it again with `make verification`"
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.startswith("## ")]
+    if not heads:
+        raise UnmetError(f"{report} has no section '## <flavour>_<corner> (<library>): N of M consistent': {remedy}")
     rows = []
-    for corner, body in sections:
-        for m in re.finditer(r"^- (.+?): library (\S+), independent (\S+): (.+)$", body, re.M):
-            cell, entry = m[1].split(" ", 1)
-            rows.append(Row(f"{short_name(cell)} {entry}, {corner.replace('_', ' ')}: inconsistent with its independent "
-                            "experiment", f"library {m[2]}, independent {m[3]}",
-                            f"value + δ passes, value − δ fails; {delta}", "independent.delta_floor",
-                            f"`make verification` → {report}", m[4]))
+    for k in heads:
+        m = VERIFIED.match(lines[k])
+        if m is None:
+            raise UnmetError(f"{report}:{k + 1}: heading '{lines[k]}' is not '## <flavour>_<corner> (<library>): N of M "
+                             f"consistent': {remedy}")
+        corner, consistent, total = m[1], int(m[3]), int(m[4])
+        table = _table(lines, k, VERIFIED_COLUMNS, report, lines[k])
+        points = checked = 0
+        for n, c in table:
+            if not (re.fullmatch(r"\d+", c[1]) and re.fullmatch(r"\d+", c[2]) and int(c[2]) <= int(c[1])):
+                raise UnmetError(f"{report}:{n}: '{lines[n - 1]}' gives no count of points and of consistent ones")
+            points, checked = points + int(c[1]), checked + int(c[2])
+        if (points, checked) != (total, consistent):
+            raise UnmetError(f"{report}:{k + 1}: '{lines[k]}' disagrees with its table: {checked} of {points} consistent")
+        end = next((j for j in heads if j > k), len(lines))
+        listed = 0
+        for n in range(table[-1][0], end):
+            line = lines[n]
+            if line in ("", "Inconsistent:"):
+                continue
+            found = INCONSISTENT.match(line)
+            if found is None:
+                raise UnmetError(f"{report}:{n + 1}: '{line}' is not an inconsistent entry "
+                                 "('- <cell> <entry>: library X, independent Y: <cause>')")
+            listed += 1
+            key_limit, key = _verified_bound(f"{found[1]} {found[2]}", report, n + 1)
+            rows.append(Row(f"{short_name(found[1])} {found[2]}, {corner.replace('_', ' ')}: inconsistent with its "
+                            "independent experiment", f"library {found[3]}, independent {found[4]}", key_limit, key,
+                            f"`make verification` → {report}", found[5]))
+        if listed != total - consistent:
+            raise UnmetError(f"{report}:{k + 1}: '{lines[k]}' counts {total - consistent} inconsistent entries, its list "
+                             f"holds {listed}")
     return rows
 
 
+def _committed(repo: Path, report: str, made_by: str) -> str:
+    """The text of a committed report; UnmetError naming it where it is missing."""
+    path = repo / report
+    if not path.is_file():
+        raise UnmetError(f"{report} is missing: write it with {made_by}")
+    return path.read_text()
+
+
 def derive(repo: Path, target: Target) -> tuple[dict, list[Row]]:
-    """(coverage: (family, flavour, corner) → (cells built, the kit's cells), every row in the list's order)."""
+    """(coverage: (family, flavour, corner) → (cells built, the kit's cells), every row in the list's order).
+    The reports of `igra verify`, the sign-off and the bench are read first."""
+    checked = (verification(_committed(repo, VERIFICATION, "`make verification`"))
+               + signoff(_committed(repo, SIGNOFF_REPORT, "`make signoff`")) + parallel(repo / PARALLEL))
     coverage, not_built, kinds, dropped = {}, {}, [], []
     for flavour in target.flavours:
         for corner in target.corners:
@@ -283,9 +410,7 @@ def derive(repo: Path, target: Target) -> tuple[dict, list[Row]]:
                 should.update({c: held_kinds(shipped.find_cell(*models[c]), target.kinds) for c in models if c in held})
             kinds += kinds_not_built(flavour, corner, should, held, target.kinds)
     cells = [not_built[f, fl, c] for f in target.families for fl in target.flavours for c in target.corners]
-    rows = ([r for r in cells if r] + kinds + dropped + faults_untested(target.faults, repo)
-            + verification((repo / VERIFICATION).read_text()) + signoff((repo / "reports" / "signoff.md").read_text())
-            + parallel(repo / PARALLEL))
+    rows = [r for r in cells if r] + kinds + dropped + faults_untested(target.faults, repo) + checked
     return coverage, rows
 
 

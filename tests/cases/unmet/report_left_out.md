@@ -19,6 +19,16 @@
 A table kind whose median error misses the specification's bound at this flavour and corner is not written;
 reports/unmet.md lists each by name until it passes.
 
+## Median error per cell and table kind
+
+| cell | netlist | kind | tables | median error | bound | independent experiment |
+|---|---|---|---|---|---|---|
+| ASYNC_DFFHx1 | plain | cell_fall | 9 | 33.4 % | ≤ 25 % |  |
+| ASYNC_DFFHx1 | plain | cell_rise | 9 | 24.4 % | ≤ 25 % |  |
+| DFFASRHQNx1 | extracted | cell_fall | 9 | 5.6 % | ≤ 10 % |  |
+| DFFASRHQNx1 | extracted | non_seq_setup_rising | 2 | 30.8 % | ≤ 25 % |  |
+| SDFHx2 | extracted | cell_rise | 8 | 4.1 % | ≤ 10 % |  |
+
 ## Tables
 
 | cell | arc | table | grid | transients | median error | max error |

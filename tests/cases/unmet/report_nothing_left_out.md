@@ -9,6 +9,12 @@ Nothing left out: every table kind written is within its bound.
 A table kind whose median error misses the specification's bound at this flavour and corner is not written;
 reports/unmet.md lists each by name until it passes.
 
+## Median error per cell and table kind
+
+| cell | netlist | kind | tables | median error | bound | independent experiment |
+|---|---|---|---|---|---|---|
+| INVx1 | extracted | cell_fall | 1 | 2.1 % | ≤ 10 % |  |
+
 ## Tables
 
 | cell | arc | table | grid | transients | median error | max error |
