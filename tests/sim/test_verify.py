@@ -172,3 +172,49 @@ def test_a_capacitance_off_by_two(merged, kit, jobs, tmp_path, fault_report):
     assert bad["rise_capacitance"].library == pytest.approx(2 * bad["rise_capacitance"].independent,
                                                          rel=iv_criterion.CAP_TOLERANCE)
     _record(fault_report, "D rise_capacitance doubled", bad["rise_capacitance"])
+
+
+# --- `igra verify`'s exit status on one small cell: 0 when every entry is consistent, 1 when one is not ---------
+@pytest.fixture(scope="module")
+def verify_work(tmp_path_factory) -> Path:
+    """One work folder (cache) for both runs: the copy differs in one table, so its other runs are cache hits."""
+    return tmp_path_factory.mktemp("verify-exit")
+
+
+def _igra_verify(lib: Path, work: Path):
+    import subprocess
+    import sys
+    return subprocess.run([sys.executable, "-m", "igra.cli", "verify", str(lib), "--points", "1", "--jobs", "2",
+                           "--work", str(work)], capture_output=True, text=True)
+
+
+def _verdicts(stdout: str) -> dict[str, str]:
+    """Entry (cell, group and table) → ok or FAIL, from the lines `igra verify` prints."""
+    return {line[6:].split(" at (")[0]: line[:6].strip() for line in stdout.splitlines()}
+
+
+INVX1_ENTRIES = ["A capacitance rise_capacitance", "A capacitance rise_capacitance_range low",
+                 "A capacitance rise_capacitance_range high", "A capacitance fall_capacitance",
+                 "A capacitance fall_capacitance_range low", "A capacitance fall_capacitance_range high",
+                 "A capacitance capacitance read by OpenSTA", "A->Y combinational cell_fall",
+                 "A->Y combinational fall_transition", "A->Y combinational cell_rise", "A->Y combinational rise_transition"]
+
+
+def test_igra_verify_exits_0_on_a_consistent_cell(verify_work):
+    r = _igra_verify(SAMPLES / "asap7_R_TT" / "INVx1.lib", verify_work)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert _verdicts(r.stdout) == {f"INVx1_ASAP7_75t_R {e}": "ok" for e in INVX1_ENTRIES}
+    assert r.stderr.splitlines()[-1] == "11 of 11 entries consistent with their independent experiment"
+
+
+def test_igra_verify_exits_1_on_a_cell_whose_cell_rise_is_doubled(verify_work, tmp_path):
+    def double(lib):
+        _, pin = _groups(lib, "INVx1", "Y")
+        t = _timing(pin, "A", "combinational").get_groups("cell_rise")[0]
+        _set_values(t, 2 * _values(t))
+    path = _plant(SAMPLES / "asap7_R_TT" / "INVx1.lib", tmp_path / "INVx1.lib", double)
+    r = _igra_verify(path, verify_work)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert _verdicts(r.stdout) == {f"INVx1_ASAP7_75t_R {e}": "FAIL" if e.endswith("cell_rise") else "ok"
+                                   for e in INVX1_ENTRIES}
+    assert r.stderr.splitlines()[-1] == "10 of 11 entries consistent with their independent experiment"
