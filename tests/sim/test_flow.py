@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -107,3 +108,36 @@ def test_worst_setup_path_at_transistor_level_agrees_with_opensta(library, merge
     assert all(r["ngspice"] > 0 for r in rows[1:])
     worst = pathcheck.worst_error(rows)
     assert worst <= pathcheck.BOUND, rows
+
+
+# --- `igra flow --path-check`'s exit status on the committed R TT library: 0 as it is, 1 with every table doubled --
+SAMPLE_TT = Path(__file__).parents[2] / "samples" / "asap7_R_TT" / "igra_asap7_R_TT.lib"
+
+
+def _igra_flow(lib: Path, out: Path):
+    return subprocess.run([sys.executable, "-m", "igra.cli", "flow", "--lib", str(lib), "--out", str(out), "--path-check",
+                           "--work", str(out / "work")], capture_output=True, text=True)
+
+
+def _path_check_line(stdout: str) -> str:
+    (line,) = [x for x in stdout.splitlines() if "path check, transistor level against OpenSTA" in x]
+    return line
+
+
+def test_igra_flow_with_the_path_check_exits_0_on_the_committed_library(tmp_path):
+    r = _igra_flow(SAMPLE_TT, tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert not re.search(r"^FAIL", r.stdout, re.M)
+    assert re.fullmatch(r"ok    path check, transistor level against OpenSTA, worst stage \d+\.\d % \(the "
+                        r"specification's timed_path bound, 10 %\):", _path_check_line(r.stdout))
+    assert r.stdout.rstrip().endswith(f"{SAMPLE_TT}: PASS (logs, SDF and Yosys script in {tmp_path})")
+
+
+def test_igra_flow_with_the_path_check_exits_1_on_the_library_with_every_table_doubled(tmp_path):
+    """OpenSTA's arrivals double, the transistor-level ones do not: the path check fails the flow."""
+    r = _igra_flow(_slower(SAMPLE_TT, tmp_path / "slow.lib"), tmp_path)
+    assert r.returncode == 1, r.stdout + r.stderr
+    worst = re.fullmatch(r"FAIL  path check, transistor level against OpenSTA, worst stage (\d+\.\d) % \(the "
+                         r"specification's timed_path bound, 10 %\):", _path_check_line(r.stdout))
+    assert worst and float(worst[1]) > 10
+    assert r.stdout.rstrip().endswith(f"{tmp_path / 'slow.lib'}: FAIL (logs, SDF and Yosys script in {tmp_path})")
