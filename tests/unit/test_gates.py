@@ -336,3 +336,16 @@ def test_the_igra_command_exits_with_check_libs_status(tmp_path):
     assert run(INV).returncode == 0
     doubled = run(_inv(tmp_path, lambda x: repr(2 * x)))
     assert (doubled.returncode, doubled.stdout.count("value outside tolerance")) == (1, 1)
+
+
+@pytest.mark.parametrize("order", (1, -1), ids=("forward", "reversed"))
+def test_a_shift_that_is_not_a_number_is_the_largest_of_its_kind_whatever_the_order(monkeypatch, order):
+    ref = np.array([[10.0, 20.0], [40.0, 50.0]])
+    moved = [ref + np.array([[0.0, 9.0], [0.0, 0.0]]), np.where(ref == 40.0, NAN, ref + 0.1)]
+    found = [faults.Pair("AND2x2", f"{pin}->Y combinational", "combinational", "cell_rise", got, ref)
+             for pin, got in zip("AB", moved)][::order]
+    monkeypatch.setattr(faults, "read", lambda path: path)
+    monkeypatch.setattr(faults, "pairs", lambda test, reference: iter(found))
+    worst, unpaired = faults.shifts(Path("tested.lib"), Path("reference.lib"))
+    assert worst == {("combinational", "cell_rise"): (np.inf, "AND2x2 B->Y combinational at (1, 0): nan vs 40.0000")}
+    assert unpaired == []
