@@ -123,10 +123,11 @@ class Netlist:
         return "\n".join(write_subckt(self.subckts[n], osdi) for n in self.dependencies(name))
 
 
-def _logical_lines(path: Path, text: str):
-    """Yield (line number, text) with comments removed and continuations joined."""
+def _logical_lines(path: Path, text: str, first: int = 1):
+    """Yield (line number, text) with comments removed and continuations joined; `first`: the number of
+    the text's first line in its file."""
     current, start = None, 0
-    for no, raw in enumerate(text.splitlines(), 1):
+    for no, raw in enumerate(text.splitlines(), first):
         line = raw.split("$", 1)[0].rstrip()
         stripped = line.lstrip()
         if not stripped or stripped.startswith("*"):
@@ -143,50 +144,83 @@ def _logical_lines(path: Path, text: str):
         yield start, current
 
 
+# positional words (nodes, then model or value) of each element kind Igra reads; X: its nodes and subcircuit
+_POSITIONAL = {"M": 5, "R": 3, "C": 3}
+
+
 def _device(path: Path, no: int, words: list[str]) -> Device:
     name, kind = words[0], words[0][0].upper()
     positional = [w for w in words[1:] if "=" not in w]
     params = tuple(tuple(w.split("=", 1)) for w in words[1:] if "=" in w)
+    if kind not in "MRCX":
+        raise NetlistError(f"{path}:{no}: element kind {kind!r} is not supported ({words[0]})")
+    want = _POSITIONAL.get(kind)
+    if (want is not None and len(positional) != want) or (kind == "X" and len(positional) < 2):
+        raise NetlistError(f"{path}:{no}: element {name} has {len(positional)} nodes and model/value words, "
+                           f"{kind} takes {want or 'at least 2'}: {' '.join(words)!r}")
+    if any(not k or not v for k, v in params):
+        raise NetlistError(f"{path}:{no}: element {name} has a parameter without a name or value: {' '.join(words)!r}")
     try:
         if kind == "M":
             return Device(kind, name, tuple(positional[:4]), model=positional[4], params=params)
         if kind in "RC":
             return Device(kind, name, tuple(positional[:2]), value=spice_number(positional[2]), params=params)
-        if kind == "X":
-            return Device(kind, name, tuple(positional[:-1]), model=positional[-1], params=params)
-    except (IndexError, ValueError) as exc:
+        return Device(kind, name, tuple(positional[:-1]), model=positional[-1], params=params)
+    except ValueError as exc:
         raise NetlistError(f"{path}:{no}: cannot read element {' '.join(words)!r}: {exc}") from None
-    raise NetlistError(f"{path}:{no}: element kind {kind!r} is not supported ({words[0]})")
 
 
-def parse(text: str, path: Path | str = "<text>") -> Netlist:
-    """Read every `.subckt … .ends` block of a SPICE or CDL file."""
+def parse(text: str, path: Path | str = "<text>", first: int = 1) -> Netlist:
+    """Read every `.subckt … .ends` block of a SPICE or CDL file. Outside the blocks only comments and
+    `.end` may stand; inside them, elements (M, R, C, X). Anything else raises NetlistError naming the
+    file and line (`first`: the number of the text's first line in the file): a card Igra does not read
+    would change the circuit unseen."""
     path = Path(path)
     subckts: dict[str, Subckt] = {}
     current: Subckt | None = None
-    for no, line in _logical_lines(path, text):
+    ended = False
+    for no, line in _logical_lines(path, text, first):
         words = line.split()
         head = words[0].lower()
+        if ended:
+            raise NetlistError(f"{path}:{no}: a line after .end: {line!r}")
         if head == ".subckt":
             if current is not None:
                 raise NetlistError(f"{path}:{no}: .subckt inside .subckt {current.name}")
             if len(words) < 2:
                 raise NetlistError(f"{path}:{no}: .subckt without a name")
-            current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+            if any("=" in w for w in words[2:]):
+                raise NetlistError(f"{path}:{no}: .subckt {words[1]} has parameters, which Igra does not read: "
+                                   f"{line!r}")
+            if words[1] in subckts:
+                raise NetlistError(f"{path}:{no}: .subckt {words[1]} is defined twice")
+            current = Subckt(words[1], words[2:])
         elif head == ".ends":
             if current is None:
                 raise NetlistError(f"{path}:{no}: .ends without .subckt")
+            if len(words) > 2 or (len(words) == 2 and words[1] != current.name):
+                raise NetlistError(f"{path}:{no}: {line!r} does not end .subckt {current.name}")
             subckts[current.name] = current
             current = None
-        elif head.startswith("."):
-            continue  # .include/.param etc. outside our concern; the kit files carry none inside cells
-        elif current is not None:
+        elif head == ".end" and current is None:
+            ended = True
+        elif head.startswith(".") and current is not None:
+            raise NetlistError(f"{path}:{no}: {words[0]} inside .subckt {current.name}: a card Igra does not read")
+        elif current is None:
+            raise _outside(path, no, words)
+        else:
             current.devices.append(_device(path, no, words))
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
     if not subckts:
         raise NetlistError(f"{path}: no .subckt found")
     return Netlist(path, subckts)
+
+
+def _outside(path: Path, no: int, words: list[str]) -> NetlistError:
+    if words[0].startswith("."):
+        return NetlistError(f"{path}:{no}: {words[0]} outside any .subckt: a card Igra does not read")
+    return NetlistError(f"{path}:{no}: element {words[0]} outside any .subckt")
 
 
 def _text(path: Path) -> str:
@@ -206,17 +240,45 @@ _END = re.compile(r"^[ \t]*\.ends\b.*$", re.I | re.M)
 
 
 @lru_cache(maxsize=8)
-def index(path: Path) -> tuple[str, dict[str, tuple[int, int]]]:
-    """A file's text and where each `.subckt` block starts and ends, without parsing the blocks."""
+def index(path: Path) -> tuple[str, dict[str, tuple[int, int, int]]]:
+    """A file's text and where each `.subckt` block starts and ends (offsets) and its first line, without
+    parsing the blocks. Between the blocks only comments and a last `.end` may stand (else NetlistError)."""
     text = _text(path)
-    blocks = {}
+    blocks, done, line, counted, ended = {}, 0, 1, 0, None
+
+    def line_at(offset: int) -> int:
+        nonlocal line, counted
+        if offset < counted:
+            return 1 + text.count("\n", 0, offset)
+        line += text.count("\n", counted, offset)
+        counted = offset
+        return line
+
+    def outside(start: int, stop: int) -> None:
+        """Only comments (and `.end`, after the last block) between two blocks."""
+        nonlocal ended
+        for no, card in _logical_lines(path, text[start:stop], line_at(start)):
+            if ended is None and card.split()[0].lower() == ".end":
+                ended = no
+            else:
+                raise _outside(path, no, card.split())
+
     for m in _START.finditer(text):
+        if m.start() < done:
+            raise NetlistError(f"{path}:{line_at(m.start())}: .subckt {m.group(1)} inside the .subckt before it")
+        outside(done, m.start())
+        if ended is not None:
+            raise NetlistError(f"{path}:{line_at(m.start())}: .subckt {m.group(1)} after .end (line {ended})")
         end = _END.search(text, m.end())
         if end is None:
             raise NetlistError(f"{path}: .subckt {m.group(1)} has no .ends")
-        blocks[m.group(1)] = (m.start(), end.end())
+        if m.group(1) in blocks:
+            raise NetlistError(f"{path}:{line_at(m.start())}: .subckt {m.group(1)} is defined twice")
+        blocks[m.group(1)] = (m.start(), end.end(), line_at(m.start()))
+        done = end.end()
     if not blocks:
         raise NetlistError(f"{path}: no .subckt found")
+    outside(done, len(text))
     return text, blocks
 
 
@@ -232,8 +294,8 @@ def read_cell(path: Path | str, name: str) -> Netlist:
             continue
         if n not in blocks:
             raise NetlistError(f"{path}: no subcircuit {n!r}")
-        start, end = blocks[n]
-        sub = parse(text[start:end], path).subckts[n]
+        start, end, first = blocks[n]
+        sub = parse(text[start:end], path, first).subckts[n]
         subckts[n] = sub
         todo += [d.model for d in sub.devices if d.kind == "X"]
     return Netlist(path, subckts)

@@ -11,7 +11,8 @@ from importlib import resources
 from pathlib import Path
 
 STA_DIR = resources.files("igra") / "sta"
-_NUMBERS = r"((?:-?[\d.]+\s+)+)"
+_NUMBER = r"-?\d+(?:\.\d+)?"                 # report_checks prints fixed decimals (-digits)
+_NUMBERS = rf"((?:{_NUMBER}\s+)+)"
 
 
 class ToolError(RuntimeError):
@@ -24,13 +25,27 @@ def run_sta(script: str, env: dict[str, str], timeout: int = 600) -> str:
 
 
 def run_tcl(path: Path, env: dict[str, str] | None = None, timeout: int = 600) -> str:
-    """Run a Tcl file in OpenSTA; return everything it printed."""
+    """Run a Tcl file in OpenSTA; return everything it printed. A Tcl error ends OpenSTA (`-exit`) with
+    status 1: any status but 0, and a time-out, raise ToolError naming the script, the status and the
+    end of what it printed."""
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True,
-                              text=True, timeout=timeout, env={**os.environ, **(env or {})})
+                              stdin=subprocess.DEVNULL, text=True, timeout=timeout, env={**os.environ, **(env or {})})
     except FileNotFoundError:
         raise ToolError("OpenSTA (sta) is not on PATH") from None
-    return done.stdout + done.stderr
+    except subprocess.TimeoutExpired as exc:
+        printed = "".join(x.decode(errors="replace") if isinstance(x, bytes) else x
+                          for x in (exc.stdout, exc.stderr) if x)
+        raise ToolError(f"OpenSTA did not finish {path} within {timeout} s; it printed last:\n"
+                        f"{_tail(printed)}") from None
+    out = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise ToolError(f"OpenSTA exited with status {done.returncode} on {path}; it printed last:\n{_tail(out)}")
+    return out
+
+
+def _tail(text: str, lines: int = 20) -> str:
+    return "\n".join(text.strip().splitlines()[-lines:]) or "(nothing)"
 
 
 def complaints(output: str) -> list[str]:
@@ -106,32 +121,78 @@ class TimedPath:
 
 
 def parse_path(report: str, scene: str, delay: str) -> TimedPath | None:
-    """The path of least slack in a report_checks text (full_clock_expanded; one path per path group,
-    e.g. the clock's and the asynchronous one); None for "No paths found."."""
-    paths = [_one_path(p, scene, delay) for p in re.split(r"^(?=Startpoint: )", report, flags=re.M)[1:]]
-    return min(paths, key=lambda p: p.slack, default=None)
+    """The path of least slack in a report_checks text (full or full_clock_expanded; one path per path
+    group, e.g. the clock's and the asynchronous one); None for "No paths found.". Raises ToolError on a
+    report with neither, and on a line of a path it does not understand, naming the line."""
+    lines = report.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith("Startpoint: ")]
+    if not starts:
+        if any(line.strip() == "No paths found." for line in lines):
+            return None
+        raise ToolError(f"OpenSTA's path report ({scene or 'no scene'}, {delay}) holds no path and no "
+                        f"'No paths found.': {report.strip()[-300:]!r}")
+    paths = [_one_path(lines, a, b, scene, delay) for a, b in zip(starts, starts[1:] + [len(lines)])]
+    return min(paths, key=lambda p: p.slack)
 
 
-def _one_path(report: str, scene: str, delay: str) -> TimedPath:
-    start = re.search(r"^Startpoint: (\S+)", report, re.M)
-    end = re.search(r"^Endpoint: (\S+)", report, re.M).group(1)
-    slack = float(re.search(r"^\s+(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", report, re.M).group(1))
-    body = report[report.index("Description"):]
-    arrival, required = body.split("data arrival time", 1)
-    required = required.split("data required time", 1)[0]
-    return TimedPath(scene, delay, start.group(1), end, slack, _steps(arrival), _steps(required))
+_HEAD = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type|Corner|Scene|Mode): (\S.*)$")
+_PIN = re.compile(rf"^\s*{_NUMBERS}([\^v])\s+(\S+)\s+\((.+?)\)\s*$")
+# a named line ("clock clk (rise edge)", "library setup time"); one shows an edge, "^ input external delay",
+# and is no pin; a pin line that lost its cell is neither
+_NAMED = re.compile(rf"^\s*{_NUMBERS}(?:[\^v]\s+(?=input external delay))?(?![\^v]\s)([a-z].*?)\s*$")
+_TOTAL = re.compile(rf"^\s*({_NUMBER})\s+data (arrival|required) time\s*$")
+_SLACK = re.compile(rf"^\s*({_NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$")
+_RULE = re.compile(r"^-+$")
 
 
-def _steps(text: str) -> tuple[Step, ...]:
-    out = []
-    for line in text.splitlines():
-        pin = re.match(rf"^\s*{_NUMBERS}([\^v])\s+(\S+)\s+\((.+?)\)\s*$", line)
-        named = re.match(rf"^\s*{_NUMBERS}([a-z].*?)\s*$", line)
-        if pin:
+def _one_path(lines: list[str], first: int, end: int, scene: str, delay: str) -> TimedPath:
+    """The path whose report takes lines[first:end] (from its Startpoint line), read line by line: its
+    head, the steps up to the data arrival time, those up to the data required time, the slack."""
+    def error(k: int, what: str) -> ToolError:
+        line = f"line {k + 1}: {lines[k]!r}" if k < end else "its end"
+        return ToolError(f"OpenSTA's path report ({scene or 'no scene'}, {delay}) from {lines[first]!r}, "
+                         f"{line}: {what}")
+
+    head, k = {}, first
+    while k < end and not lines[k].rstrip().endswith("Description"):
+        if (m := _HEAD.match(lines[k])):
+            head[m.group(1)] = m.group(2)
+        elif lines[k].strip() and not re.match(r"^\s+\(.*\)\s*$", lines[k]):   # a description wrapped
+            raise error(k, "not a line of a path's head")
+        k += 1
+    if k == end or "Time" not in lines[k].split():
+        raise error(k, "no column head (... Delay Time Description) of the path")
+    for key in ("Startpoint", "Endpoint"):
+        if key not in head:
+            raise error(k, f"no {key} line")
+    k += 1
+    if k == end or not _RULE.match(lines[k]):
+        raise error(k, "no rule under the column head")
+    sections, steps = [], []
+    for k in range(k + 1, end):
+        line = lines[k]
+        if (total := _TOTAL.match(line)):
+            if total.group(2) != ("arrival", "required")[len(sections)] or not steps:
+                raise error(k, "a total out of order, or with no step before it")
+            sections.append(tuple(steps))
+            steps = []
+            if len(sections) == 2:
+                break
+        elif (pin := _PIN.match(line)):
             # a pin shown with its time alone (the capturing clock pin after "clock network delay") adds nothing
             numbers = [0.0] + [float(x) for x in pin.group(1).split()]
-            out.append(Step(pin.group(3), pin.group(2), pin.group(4), numbers[-2], numbers[-1]))
-        elif named and len(named.group(1).split()) >= 2:
+            steps.append(Step(pin.group(3), pin.group(2), pin.group(4), numbers[-2], numbers[-1]))
+        elif (named := _NAMED.match(line)) and len(named.group(1).split()) >= 2:
             numbers = named.group(1).split()
-            out.append(Step(named.group(2), "", "", float(numbers[-2]), float(numbers[-1])))
-    return tuple(out)
+            steps.append(Step(named.group(2), "", "", float(numbers[-2]), float(numbers[-1])))
+        elif line.strip():
+            raise error(k, "not a step of the path")
+    else:
+        raise error(end, f"no data {('arrival', 'required')[len(sections)]} time")
+    for k in range(k + 1, end):
+        if (slack := _SLACK.match(lines[k])):
+            return TimedPath(scene, delay, head["Startpoint"].split()[0], head["Endpoint"].split()[0],
+                             float(slack.group(1)), *sections)
+        if lines[k].strip() and not _RULE.match(lines[k]) and not _TOTAL.match(lines[k]):
+            raise error(k, "not a line of the slack's sum")
+    raise error(end, "no slack line")

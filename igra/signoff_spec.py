@@ -230,7 +230,12 @@ def sdc_file(spec: Spec, design: Design, folder: Path, propagated: bool = False)
 
 
 # --- what a tool holds, read back from its own write_sdc ---------------------------------------------
-_NUMBER = r"(-?[\d.]+)"
+class SdcError(ValueError):
+    """An SDC a tool wrote (write_sdc) that does not read; the message names its source and line."""
+
+
+# a number as write_sdc prints it, or a word in a number's place that read_sdc refuses (1.2.3, nan, inf)
+_NUMBER = r"(-?(?:[\d.]+(?:e[-+]?\d+)?|(?i:nan|inf)))"
 _PORT = r"\[get_ports \{([^}]+)\}\]"        # write_sdc puts every name in braces
 _CLOCK = r"\[get_clocks \{[^}]+\}\]"
 # The forms in which the spec's SDC comes back from write_sdc: pattern, the table it fills, its (key, value)s.
@@ -265,7 +270,8 @@ class Derate:
 
 def read_derate(line: str) -> Derate | None:
     """A set_timing_derate in any form write_sdc prints; None for another form. Without a type it sets
-    cell and net delays, not checks (as OpenSTA); without -clock/-data or -rise/-fall it sets both."""
+    cell and net delays, not checks (as OpenSTA); without -clock/-data or -rise/-fall it sets both. A
+    factor that is no finite number raises SdcError naming the line."""
     m = _DERATE.fullmatch(line)
     flags = [f[1:] for f in m[1].split()] if m else []
     given = [[f for f in flags if f in names] for names in _DERATE_FLAGS]
@@ -274,7 +280,17 @@ def read_derate(line: str) -> Derate | None:
     types, early_late, paths, edges = (tuple(g) or names for g, names in zip(given, _DERATE_FLAGS))
     if not given[0]:
         types = ("cell_delay", "net_delay")
-    return Derate(float(m[2]), tuple(itertools.product(types, early_late, paths, edges)), m[3] or "", line)
+    return Derate(_value(m[2], line), tuple(itertools.product(types, early_late, paths, edges)), m[3] or "", line)
+
+
+def _value(word: str, line: str) -> float:
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SdcError(f"{line!r}: {word} is not a finite number")
+    return value
 
 
 @dataclass(frozen=True)
@@ -293,27 +309,72 @@ class HeldSdc:
     other: tuple[str, ...] = ()               # every command the spec does not describe, as written
 
 
+def _numbered(text: str) -> list[tuple[int, str]]:
+    """(number of its first line, command) of every command of an SDC: comments and blank lines dropped,
+    continued lines joined."""
+    out, current, first = [], None, 0
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip() if current is None else current + " " + raw.strip()
+        first = no if current is None else first
+        if line.endswith("\\"):
+            current = line[:-1].rstrip()
+            continue
+        current = None
+        if line and not line.startswith("#"):
+            out.append((first, line))
+    if current is not None:
+        out.append((first, current + " \\"))     # continued past the end: refused by read_sdc
+    return out
+
+
 def commands(text: str) -> list[str]:
     """The commands of an SDC, one a string: comments and blank lines dropped, continued lines joined."""
-    lines = (c.strip() for c in re.sub(r"\s*\\\n\s*", " ", text).splitlines())
-    return [c for c in lines if c and not c.startswith("#")]
+    return [c for _, c in _numbered(text)]
 
 
-def read_sdc(text: str) -> HeldSdc:
+def _unreadable(command: str) -> str | None:
+    """Why a command is no Tcl command as write_sdc prints them (None: it is one)."""
+    if command.endswith("\\"):
+        return "continued past the end of the file"
+    if not re.match(r"[a-z_][a-z0-9_]*( |$)", command):
+        return "no command name first"
+    depth = []
+    for ch in command:
+        if ch in "[{":
+            depth.append("]}"["[{".index(ch)])
+        elif ch in "]}" and (not depth or depth.pop() != ch):
+            return f"an unmatched {ch!r}"
+    if depth or command.count('"') % 2:
+        return "brackets, braces or quotes left open"
+    return None
+
+
+def read_sdc(text: str, source: str = "write_sdc's SDC") -> HeldSdc:
     """The SDC as write_sdc prints it: the values of the forms the spec's SDC comes back in, the derates,
-    and, in `other`, every other command and every one that sets a value already set."""
+    and, in `other`, every other command and every one that sets a value already set. An SDC without a
+    command, a line that is no Tcl command (truncated, brackets left open, no command name) and a value
+    that is no finite number raise SdcError naming `source` and the line."""
     tables = {t: {} for t in ("periods", "uncertainty", "input_delay", "output_delay", "input_transition", "load",
                               "limits")}
     derates, design, other, seen = [], None, [], set()
-    for line in commands(text):
-        form = next(((table, pairs(m)) for pattern, table, pairs in _FORMS if (m := pattern.fullmatch(line))), None)
-        derate = read_derate(line)
+    numbered = _numbered(text)
+    if not numbered:
+        raise SdcError(f"{source}: no command (an empty SDC)")
+    for no, line in numbered:
+        if (why := _unreadable(line)):
+            raise SdcError(f"{source}:{no}: {line!r}: {why}")
+        try:
+            form = next(((table, [(k, _value(v, line)) for k, v in pairs(m)])
+                         for pattern, table, pairs in _FORMS if (m := pattern.fullmatch(line))), None)
+            derate = read_derate(line)
+        except SdcError as exc:
+            raise SdcError(f"{source}:{no}: {exc}") from None
         keys = ({(form[0], k) for k, _ in form[1]} if form else
                 {(k, derate.on) for k in derate.sets} if derate else set())
         if keys & seen:
             other.append(line)
         elif form:
-            tables[form[0]].update((k, float(v)) for k, v in form[1])
+            tables[form[0]].update(form[1])
         elif derate:
             derates.append(derate)
         elif line.startswith("current_design ") and design is None:

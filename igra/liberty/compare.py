@@ -1,7 +1,8 @@
 """Set Igra's arcs and tables beside a shipped Liberty cell (read with liberty-parser).
 
 Pins match case-insensitively (the kit's netlists and Liberty spell some pins differently, e.g.
-SETn/SETN); `when` strings match as Boolean functions, not as text.
+SETn/SETN); `when` strings, functions and ff/latch expressions match as Boolean functions, not as text:
+one that igra/boolean.py cannot read raises ComparisonError naming the cell, the pin and the text.
 """
 from __future__ import annotations
 
@@ -11,6 +12,11 @@ import numpy as np
 
 from .. import boolean
 from . import shipped
+
+
+class ComparisonError(boolean.ExpressionError):
+    """A `when`, function or ff/latch expression that is no Boolean expression Igra reads; the message
+    names the cell, the pin or group, and the text."""
 
 
 def _text(v) -> str:
@@ -39,11 +45,19 @@ def shipped_arcs(cell_group) -> list[ShippedArc]:
     return out
 
 
-def same_when(a: str, b: str) -> bool:
-    if not a or not b:
-        return a == b
-    fa = boolean.parse(_upper(a))
-    fb = boolean.parse(_upper(b))
+def _expression(text: str, what: str) -> boolean.Function:
+    try:
+        return boolean.parse(_upper(text))
+    except boolean.ExpressionError as exc:
+        raise ComparisonError(f"{what}: {text!r} is no Boolean expression Igra reads ({exc})") from None
+
+
+def same_when(a: str, b: str, what: str = "when") -> bool:
+    """Whether two `when` strings (or expressions) are the same function; an empty one equals only an
+    empty one. `what` names them in the ComparisonError of one that does not parse."""
+    fa, fb = (_expression(x, what) if x else None for x in (a, b))
+    if fa is None or fb is None:
+        return fa is fb
     return fa.equivalent(fb)
 
 
@@ -58,14 +72,14 @@ def _upper(expr: str) -> str:
     return out
 
 
-def matches(arc_key: tuple, s: ShippedArc) -> bool:
+def matches(arc_key: tuple, s: ShippedArc, cell: str = "") -> bool:
     pin, related, tt, sense, when = arc_key
     return (pin.upper() == s.pin.upper() and related.upper() == s.related_pin.upper()
-            and tt == s.timing_type and same_when(when, s.when))
+            and tt == s.timing_type and same_when(when, s.when, f"{cell} pin {s.pin} when (from {s.related_pin})"))
 
 
-def find(arcs: list[ShippedArc], arc_key: tuple) -> ShippedArc | None:
-    found = [s for s in arcs if matches(arc_key, s)]
+def find(arcs: list[ShippedArc], arc_key: tuple, cell: str = "") -> ShippedArc | None:
+    found = [s for s in arcs if matches(arc_key, s, cell)]
     return found[0] if found else None
 
 
@@ -73,7 +87,7 @@ def shipped_table(path, cell: str, arc_key: tuple, table: str) -> np.ndarray | N
     group = shipped.find_cell(path, cell)
     if group is None:
         return None
-    s = find(shipped_arcs(group), arc_key)
+    s = find(shipped_arcs(group), arc_key, cell)
     if s is None or table not in s.tables:
         return None
     return shipped.table(s.tables[table])
@@ -82,7 +96,7 @@ def shipped_table(path, cell: str, arc_key: tuple, table: str) -> np.ndarray | N
 def shipped_indices(path, cell: str, arc_key: tuple, table: str) -> tuple[tuple[float, ...], ...] | None:
     """The index grid written in the shipped table itself (a cell may override its template's)."""
     group = shipped.find_cell(path, cell)
-    s = find(shipped_arcs(group), arc_key) if group is not None else None
+    s = find(shipped_arcs(group), arc_key, cell) if group is not None else None
     if s is None or table not in s.tables:
         return None
     t = s.tables[table]
@@ -124,6 +138,7 @@ class CellView:
     functions: dict         # pin → function or state_function
     directions: dict        # pin → direction
     cell_attributes: dict
+    cell: str = ""          # its name, for the messages of ComparisonError
 
 
 def shipped_view(cell_group) -> CellView:
@@ -141,7 +156,7 @@ def shipped_view(cell_group) -> CellView:
         if f is not None:
             functions[name] = _text(f)
     attrs = {x.name: _text(x.value) for x in cell_group.attributes if x.name == "clock_gating_integrated_cell"}
-    return CellView(arcs, groups, functions, directions, attrs)
+    return _read(CellView(arcs, groups, functions, directions, attrs, _text(cell_group.args[0])))
 
 
 def igra_view(rec, cell) -> CellView:
@@ -151,18 +166,30 @@ def igra_view(rec, cell) -> CellView:
     groups = {g.head.split()[0]: {k: v.strip('"') for k, v in g.attributes} for g in cell.groups}
     functions = {p.name: v.strip('"') for p in cell.pins for k, v in p.attributes if k in ("function", "state_function")}
     directions = {p.name: p.direction for p in cell.pins}
-    return CellView(arcs, groups, functions, directions, {k: v for k, v in cell.attributes})
+    return _read(CellView(arcs, groups, functions, directions, {k: v for k, v in cell.attributes}, rec.cell))
 
 
 _EXPRESSIONS = {"clocked_on", "next_state", "clear", "preset", "enable", "data_in"}
 
 
-def _same_value(key: str, a: str, b: str) -> bool:
+def _read(view: CellView) -> CellView:
+    """The view, once every `when`, function and ff/latch expression of it reads as a Boolean expression
+    (else ComparisonError naming the cell, the pin or group, and the text)."""
+    for a in view.arcs:
+        if a.when:
+            _expression(a.when, f"{view.cell} pin {a.pin} when (from {a.related_pin})")
+    for pin, f in view.functions.items():
+        _expression(f.replace("&", "*"), f"{view.cell} pin {pin} function")
+    for kind, attributes in view.groups.items():
+        for key, value in attributes.items():
+            if key in _EXPRESSIONS and value:
+                _expression(value, f"{view.cell} {kind} {key}")
+    return view
+
+
+def _same_value(key: str, a: str, b: str, what: str) -> bool:
     if key in _EXPRESSIONS:
-        try:
-            return same_when(a, b)
-        except boolean.ExpressionError:
-            return a == b
+        return same_when(a, b, what)
     if key == "table":
         norm = lambda t: " ".join(t.replace("\\", " ").replace(",", " , ").split())
         return norm(a) == norm(b)
@@ -171,7 +198,7 @@ def _same_value(key: str, a: str, b: str) -> bool:
 
 def differences(ours: CellView, theirs: CellView) -> list[str]:
     """Every way Igra's cell differs from the shipped one, one line each (empty: identical)."""
-    out = []
+    out, cell = [], theirs.cell or ours.cell
     upper = lambda d: {k.upper(): (k, v) for k, v in d.items()}
     for pin, (name, d) in upper(theirs.directions).items():
         mine = upper(ours.directions).get(pin)
@@ -186,22 +213,25 @@ def differences(ours: CellView, theirs: CellView) -> list[str]:
             out.append(f"pin {name}: Igra has it, the shipped cell does not")
     for pin, (name, f) in upper(theirs.functions).items():
         mine = upper(ours.functions).get(pin)
-        if mine is None or not _same_function(mine[1], f):
+        if mine is None or not _same_function(mine[1], f, f"{cell} pin {name} function"):
             out.append(f"pin {name}: function {mine[1] if mine else '(none)'} in Igra, {f} shipped")
+    for pin, (name, f) in upper(ours.functions).items():
+        if pin not in upper(theirs.functions):
+            out.append(f"pin {name}: function {f} in Igra, (none) shipped")
     for kind in sorted(set(ours.groups) | set(theirs.groups)):
         a, b = ours.groups.get(kind), theirs.groups.get(kind)
         if a is None or b is None:
             out.append(f"{kind} group: {'Igra' if b is None else 'shipped'} only")
             continue
         for key in sorted(set(a) | set(b)):
-            if key not in a or key not in b or not _same_value(key, a[key], b[key]):
+            if key not in a or key not in b or not _same_value(key, a[key], b[key], f"{cell} {kind} {key}"):
                 out.append(f"{kind} {key}: {a.get(key, '(none)')} in Igra, {b.get(key, '(none)')} shipped")
     for key in sorted(set(ours.cell_attributes) | set(theirs.cell_attributes)):
         if ours.cell_attributes.get(key) != theirs.cell_attributes.get(key):
             out.append(f"{key}: {ours.cell_attributes.get(key)} in Igra, {theirs.cell_attributes.get(key)} shipped")
     unmatched = list(theirs.arcs)
     for arc in ours.arcs:
-        twin = next((s for s in unmatched if _same_arc(arc, s)), None)
+        twin = next((s for s in unmatched if _same_arc(arc, s, cell)), None)
         if twin is None:
             out.append(f"arc only in Igra: {arc.label()}")
             continue
@@ -215,13 +245,11 @@ def differences(ours: CellView, theirs: CellView) -> list[str]:
     return out
 
 
-def _same_arc(a: ArcView, b: ArcView) -> bool:
+def _same_arc(a: ArcView, b: ArcView, cell: str) -> bool:
     return (a.pin.upper() == b.pin.upper() and a.related_pin.upper() == b.related_pin.upper()
-            and a.timing_type == b.timing_type and same_when(a.when, b.when))
+            and a.timing_type == b.timing_type
+            and same_when(a.when, b.when, f"{cell} pin {b.pin} when (from {b.related_pin})"))
 
 
-def _same_function(a: str, b: str) -> bool:
-    try:
-        return same_when(a.replace("&", "*"), b.replace("&", "*"))
-    except boolean.ExpressionError:
-        return a == b
+def _same_function(a: str, b: str, what: str) -> bool:
+    return same_when(a.replace("&", "*"), b.replace("&", "*"), what)

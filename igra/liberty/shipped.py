@@ -39,9 +39,11 @@ def header(path: Path) -> Group:
 
 
 def numbers(value) -> list[float]:
-    """A Liberty index or values row ("1, 2, 3") as floats."""
+    """A Liberty index or values row ("1, 2, 3") as floats; an empty row as none (its reader judges
+    it). An empty entry in a row ("1, , 3") or one that is not a number raises ValueError."""
     text = value if isinstance(value, str) else str(value)
-    return [float(x) for x in text.strip('"').replace("\\", "").split(",") if x.strip()]
+    entries = text.strip('"').replace("\\", "").split(",")
+    return [float(x) for x in entries] if "".join(entries).strip() else []
 
 
 def table(group: Group) -> np.ndarray:
@@ -57,7 +59,11 @@ def find_cell(path: Path, name: str) -> Group | None:
     raw = text(path)
     for m in CELL.finditer(raw):
         if m.group(1) == name:
-            lib = _parse("library (cut) {\n" + raw[m.start():group_end(raw, m.start())] + "\n}\n", Path(path))
+            try:
+                end = group_end(raw, m.start())
+            except LibertyReadError as exc:     # a truncated file: the cell's group never closes
+                raise LibertyReadError(f"{path}: cell {name}: {exc}") from None
+            lib = _parse("library (cut) {\n" + raw[m.start():end] + "\n}\n", Path(path))
             return lib.get_groups("cell")[0]
     return None
 

@@ -68,10 +68,69 @@ class YosysRun:
         return [c for c in self.cells if c.startswith("$")]
 
 
-def _timing(text: str) -> Timing:
-    value = {k: float(re.search(rf"^igra-worst-{k}: {_NUMBER}", text, re.M).group(1)) for k in ("setup", "hold")}
+def _timing(text: str, where: str) -> Timing:
+    value = {}
+    for k in ("setup", "hold"):
+        found = re.findall(rf"^igra-worst-{k}: (.*)$", text, re.M)
+        if len(found) != 1 or not re.fullmatch(_NUMBER, found[0].strip()):
+            raise ToolError(f"{where}: not one igra-worst-{k} line with a number: {found}")
+        value[k] = float(found[0])
     arrivals = [float(a) for a in re.findall(r"^\s*([\d.]+)\s+data arrival time", text, re.M)]
     return Timing(value["setup"], value["hold"], arrivals)
+
+
+# report_annotated_delay's rows (OpenSTA's ReportAnnotation.cc): a count of each delay type, the total;
+# then each arc not annotated: its role (padded to 18), from -> to, and its SDF condition, if any
+_DELAY_TYPES = ("cell arcs", "internal net arcs", "net arcs from primary inputs", "net arcs to primary outputs")
+_COUNTS = re.compile(rf"^({'|'.join(_DELAY_TYPES)})?\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+_ARC = re.compile(r"^ ([a-z][a-z -]*?) +(\S+) -> (\S+)(?: \S.*)?$")
+
+
+def read_annotation(lines: list[str], first: int, end: int, source: str) -> tuple[tuple[int, int], list[str]]:
+    """((annotated, total), the arcs not annotated as listed) of report_annotated_delay -report_unannotated
+    in lines[first:end]; OpenSTA's warnings there are passed over (`complaints` holds them). A line it
+    does not understand, a count that does not add up or a part missing raises ToolError naming
+    `source` and the line."""
+    def error(k: int, what: str) -> ToolError:
+        return ToolError(f"{source}:{k + 1}: {lines[k]!r}: {what}" if k < end else
+                         f"{source}: the annotation report ends at line {end}: {what}")
+
+    rows = [k for k in range(first, end) if not lines[k].startswith(("Warning", "Error"))]
+    while rows and not lines[rows[0]].strip():      # blank lines before the head
+        rows.pop(0)
+    heads = (lambda l: l.split() == ["Not"], lambda l: l.split() == ["Delay", "type", "Total", "Annotated", "Annotated"],
+             lambda l: bool(re.fullmatch(r"-+", l)))
+    for n, head in enumerate(heads):
+        if n >= len(rows) or not head(lines[rows[n]]):
+            raise error(rows[n] if n < len(rows) else end, "not the head of report_annotated_delay")
+    counts, n = {}, len(heads)
+    while n < len(rows) and (m := _COUNTS.match(lines[rows[n]])) and m.group(1):
+        if m.group(1) in counts or int(m.group(2)) - int(m.group(3)) != int(m.group(4)):
+            raise error(rows[n], "a delay type twice, or counts that do not add up")
+        counts[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+        n += 1
+    if not counts:
+        raise error(rows[n] if n < len(rows) else end, "no count of a delay type")
+    if n >= len(rows) or not re.fullmatch(r"-+", lines[rows[n]]):
+        raise error(rows[n] if n < len(rows) else end, "not a count of a delay type nor the rule under them")
+    n += 1
+    m = _COUNTS.match(lines[rows[n]]) if n < len(rows) else None
+    total, annotated = (sum(c[i] for c in counts.values()) for i in (0, 1))
+    if m is None or m.group(1) or (int(m.group(2)), int(m.group(3)), int(m.group(4))) != \
+            (total, annotated, total - annotated):
+        raise error(rows[n] if n < len(rows) else end, f"not the total of the counts above it ({total}, {annotated})")
+    n += 1
+    while n < len(rows) and not lines[rows[n]].strip():
+        n += 1
+    if n >= len(rows) or lines[rows[n]].strip() != "Unannotated Arcs":
+        raise error(rows[n] if n < len(rows) else end, "no 'Unannotated Arcs' list")
+    missing = []
+    for k in rows[n + 1:]:
+        if _ARC.match(lines[k]):
+            missing.append(lines[k].strip())
+        elif lines[k].strip():
+            raise error(k, "not an arc of the 'Unannotated Arcs' list")
+    return (annotated, total), missing
 
 
 def sta_pipeline(lib: Path, out: Path) -> StaRun:
@@ -84,15 +143,19 @@ def sta_pipeline(lib: Path, out: Path) -> StaRun:
     sdf.unlink(missing_ok=True)
     text = run_sta("pipeline.tcl", {"IGRA_LIBERTY": str(lib), "IGRA_VERILOG": str(design.verilog),
                                     "IGRA_SDC": str(sdc), "IGRA_SDF": str(sdf)})
-    (out / "pipeline.log").write_text(text)
+    log = out / "pipeline.log"
+    log.write_text(text)
     stages = re.split(r"^igra-stage: (\w+)$", text, flags=re.M)
     if len(stages) != 5 or "igra-sdf-written" not in text:
         raise ToolError(f"OpenSTA did not finish the pipeline script: {text.strip()[-500:]}")
-    total = re.search(r"^-+\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$", stages[2], re.M)
-    listed = stages[2].split("Unannotated Arcs", 1)[1:]
-    missing = [l.strip() for l in listed[0].splitlines() if l.strip()] if listed else []
-    return StaRun(_timing(stages[2]), _timing(stages[4]), sdf,
-                  (int(total.group(2)), int(total.group(1))) if total else (0, 0), missing, complaints(text), text)
+    lines = text.splitlines()
+    written = [k for k, l in enumerate(lines) if l.startswith("igra-sdf-written: ")]
+    second = [k for k, l in enumerate(lines) if l == "igra-stage: sdf"]
+    if len(written) != 1 or len(second) != 1 or second[0] < written[0]:
+        raise ToolError(f"{log}: not one igra-sdf-written line before the second stage")
+    annotated, missing = read_annotation(lines, written[0] + 1, second[0], str(log))
+    return StaRun(_timing(stages[2], f"{log}, stage liberty"), _timing(stages[4], f"{log}, stage sdf"), sdf,
+                  annotated, missing, complaints(text), text)
 
 
 def yosys_map(lib: Path, out: Path) -> YosysRun:

@@ -55,3 +55,68 @@ def test_unreadable_netlist(tmp_path):
     bad.write_text(".subckt X a b\nM1 a b\n.ends\n")
     with pytest.raises(netlist.NetlistError, match="bad.sp:2"):
         netlist.read(bad)
+
+
+# --- what the reader refuses: each named by file and line, whole file or one cell alone ---------------------
+READERS = CASES / "readers"
+
+
+@pytest.mark.parametrize("case, error", [
+    ("no_cell.sp", "no_cell.sp: no .subckt found"),
+    ("truncated.sp", "truncated.sp: .subckt INV_a has no .ends"),
+    ("element_outside.sp", "element_outside.sp:6: element M9 outside any .subckt"),
+    ("include_outside.sp", "include_outside.sp:2: .include outside any .subckt: a card Igra does not read"),
+    ("short_transistor.sp", "short_transistor.sp:3: element M0 has 4 nodes and model/value words, M takes 5: "
+                            "'M0 Y A VSS nmos_rvt l=20n nfin=2'"),
+], ids=["removed", "truncated", "element-outside", "card-outside", "word-count"])
+def test_a_netlist_without_a_cell_or_with_a_line_the_reader_does_not_read_is_refused(case, error):
+    for read in (netlist.read, lambda p: netlist.read_cell(p, "INV_a")):
+        with pytest.raises(netlist.NetlistError) as raised:
+            read(READERS / case)
+        assert str(raised.value) == f"{READERS / case}{error[len(case):]}"
+
+
+def test_a_card_inside_one_cell_among_good_ones_is_named_and_the_others_read():
+    path = READERS / "three_cells.sp"
+    error = f"{path}:8: .param inside .subckt INV_b: a card Igra does not read"
+    with pytest.raises(netlist.NetlistError) as raised:
+        netlist.read(path)
+    assert str(raised.value) == error
+    # read alone, the cell names the line of the file, not of its block
+    with pytest.raises(netlist.NetlistError) as raised:
+        netlist.read_cell(path, "INV_b")
+    assert str(raised.value) == error
+    for cell in ("INV_a", "INV_c"):
+        assert [d.name for d in netlist.read_cell(path, cell)[cell].devices] == ["M0", "M1"]
+
+
+@pytest.mark.parametrize("text, error", [
+    (".subckt A a b\nR1 a b 1k\n.ends B\n", "2.sp:3: '.ends B' does not end .subckt A"),
+    (".subckt A a b\nR1 a b 1k\n.ends\n.subckt A a b\nR1 a b 2k\n.ends\n", "2.sp:4: .subckt A is defined twice"),
+    (".subckt A a b w=1\nR1 a b 1k\n.ends\n", "2.sp:1: .subckt A has parameters, which Igra does not read: "
+                                             "'.subckt A a b w=1'"),
+    (".subckt A a b\nR1 a b\n.ends\n", "2.sp:2: element R1 has 2 nodes and model/value words, R takes 3: 'R1 a b'"),
+    (".subckt A a b\nR1 a b 1k w=\n.ends\n", "2.sp:2: element R1 has a parameter without a name or value: "
+                                            "'R1 a b 1k w='"),
+    (".subckt A a b\nR1 a b 1k\n.ends\n.end\n.subckt B a b\nR1 a b 1k\n.ends\n", "2.sp:5: a line after .end: "
+                                                                               "'.subckt B a b'"),
+], ids=["ends-other", "twice", "subckt-params", "resistor-short", "empty-param", "after-end"])
+def test_a_garbled_block_is_refused_naming_the_line(tmp_path, text, error):
+    (tmp_path / "2.sp").write_text(text)
+    with pytest.raises(netlist.NetlistError) as raised:
+        netlist.read(tmp_path / "2.sp")
+    assert str(raised.value) == f"{tmp_path}/{error}"
+
+
+def test_every_netlist_igra_reads_reads(kit):
+    """The kit's extracted and plain netlists of every flavour, the kit-extra ones and the cases: each
+    whole, and each cell alone as the characteriser reads it."""
+    from igra.kit import Kit
+    paths = sorted({p for f in ("R", "L", "SL") for kind in ("extracted", "plain")
+                    for k in [Kit.from_env(f, "TT", kind)] for p in (k.netlist, k.extra_netlist)} |
+                   set(CASES.glob("*.sp")))
+    assert len(paths) == 14
+    for path in paths:
+        whole = netlist.read(path)
+        for cell in whole.cells():
+            assert netlist.read_cell(path, cell)[cell] == whole[cell], (path, cell)
