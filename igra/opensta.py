@@ -139,7 +139,8 @@ _HEAD = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type|Corner|Scene|Mod
 _PIN = re.compile(rf"^\s*{_NUMBERS}([\^v])\s+(\S+)\s+\((.+?)\)\s*$")
 # a named line ("clock clk (rise edge)", "library setup time"); one shows an edge, "^ input external delay",
 # and is no pin; a pin line that lost its cell is neither
-_NAMED = re.compile(rf"^\s*{_NUMBERS}(?:[\^v]\s+(?=input external delay))?(?![\^v]\s)([a-z].*?)\s*$")
+_NAMED = re.compile(rf"^\s*{_NUMBERS}(?:[\^v]\s+(?=input external delay))?"
+                    r"(clock \S+ \((?:rise|fall) edge\)|[a-z][a-z0-9_' ]*?(?: \([a-z ]+\))?)\s*$")
 _TOTAL = re.compile(rf"^\s*({_NUMBER})\s+data (arrival|required) time\s*$")
 _SLACK = re.compile(rf"^\s*({_NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$")
 _RULE = re.compile(r"^-+$")

@@ -180,6 +180,7 @@ def read(text: str, source: str = "SPEF") -> dict[str, Net]:
 def scaled(text: str, c: float = 1.0, r: float = 1.0, nets: set[str] | None = None, source: str = "SPEF") -> str:
     """The same SPEF with every capacitance (the D_NET totals too) times `c` and every resistance times
     `r`, in every net or in the nets named in `nets`. The text is read first (`read`'s SpefError)."""
+    read(text, source)
     names, _, lines = _parse(text, source)
     out, factor = text.split("\n"), False
     for line in lines:

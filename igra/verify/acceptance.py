@@ -93,7 +93,7 @@ def read_annotation(lines: list[str], first: int, end: int, source: str) -> tupl
     `source` and the line."""
     def error(k: int, what: str) -> ToolError:
         return ToolError(f"{source}:{k + 1}: {lines[k]!r}: {what}" if k < end else
-                         f"{source}: the annotation report ends at line {end}: {what}")
+                         f"{source}: nothing after line {end}: {what}")
 
     rows = [k for k in range(first, end) if not lines[k].startswith(("Warning", "Error"))]
     while rows and not lines[rows[0]].strip():      # blank lines before the head

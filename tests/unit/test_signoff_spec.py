@@ -459,3 +459,40 @@ def test_the_two_flops_are_timed_with_the_pipelines_constraints_and_an_ideal_clo
     # uncertainty after it
     assert 0 < found["setup_slack"] < PIPELINE.period - PIPELINE.uncertainty_setup
     assert 0 < found["hold_slack"] and found["setup_time"] < 0 < found["hold_time"]
+
+
+# --- write_sdc read back: what read_sdc does not understand raises, naming the SDC and the line --------------
+def test_an_sdc_without_a_command_is_refused():
+    for text in ("", "###\n# Created by write_sdc\n###\n\n"):
+        with pytest.raises(signoff_spec.SdcError) as raised:
+            read_sdc(text, "held.sdc")
+        assert str(raised.value) == "held.sdc: no command (an empty SDC)"
+
+
+@pytest.mark.parametrize("good, bad, why", [
+    ("set_load -pin_load 2.0000 [get_ports {count[0]}]", "set_load -pin_load nan [get_ports {count[0]}]",
+     "nan is not a finite number"),
+    ("set_input_transition 20.0000 [get_ports {clk}]", "set_input_transition 1.2.3 [get_ports {clk}]",
+     "1.2.3 is not a finite number"),
+    ("set_timing_derate -early 0.9500", "set_timing_derate -early inf", "inf is not a finite number"),
+    ("create_clock -name clk -period 320.0000 [get_ports {clk}]", "create_clock -name clk -period 320.0000 [get_ports {cl",
+     "brackets, braces or quotes left open"),
+    ("set_clock_uncertainty -hold 5.0000 clk", "set_clock_uncertainty -hold 5.0000 clk]", "an unmatched ']'"),
+    ("set_max_transition 320.0000 [current_design]", "320.0000 [current_design]", "no command name first"),
+], ids=["nan", "not-a-number", "derate-inf", "truncated", "unmatched", "no-command"])
+def test_one_garbled_line_among_good_ones_is_refused_naming_it(good, bad, why):
+    assert WRITTEN.count(good) == 1
+    text = WRITTEN.replace(good, bad)
+    no = text.splitlines().index(bad) + 1
+    with pytest.raises(signoff_spec.SdcError) as raised:
+        read_sdc(text, "held.sdc")
+    assert str(raised.value) == f"held.sdc:{no}: {bad!r}: {why}"
+
+
+def test_an_sdc_continued_past_its_end_is_refused():
+    text = WRITTEN + "set_false_path\\\n    -from [get_ports {en}]\\\n"
+    no = len(WRITTEN.splitlines()) + 1
+    with pytest.raises(signoff_spec.SdcError) as raised:
+        read_sdc(text, "held.sdc")
+    assert str(raised.value) == \
+        f"held.sdc:{no}: 'set_false_path -from [get_ports {{en}}] \\\\': continued past the end of the file"
