@@ -5,6 +5,7 @@ measured from that instant is the delay the table means.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -36,7 +37,11 @@ class InputShape:
         return "normalized_driver_waveform " + " / ".join(sorted(names))
 
     def edge(self, edge: Edge) -> list[tuple[float, float]]:
-        """(time s, volts) of one edge, crossing the input threshold at `edge.time`."""
+        """(time s, volts) of one edge, crossing the input threshold at `edge.time`. A time that is not a
+        finite number, or a transition that is not a positive one, is refused: no deck is written from it."""
+        if not (math.isfinite(edge.time) and math.isfinite(edge.slew) and edge.slew > 0):
+            raise ValueError(f"{edge.pin}: {'rising' if edge.rising else 'falling'} edge at {edge.time!r} s with "
+                             f"transition {edge.slew!r}: not a finite time and a positive transition")
         c = self.conventions
         trip, vdd, scale = c.trip, c.vdd, c.time_scale
         threshold = trip.delay_in_rise if edge.rising else trip.delay_in_fall

@@ -26,3 +26,30 @@ def test_a_crossing_next_to_a_breakpoint_is_left_out(gap, kept):
     crossing = 10 * PS + gap                                       # a fall as steep, ending gap after it
     out = _join(rise, [(2 * gap - 10 * PS, 0.7), (10 * PS + 2 * gap, 0.0)], higher=False)
     assert any(t == pytest.approx(crossing, rel=0, abs=1e-17) for t, _ in out) is kept
+
+
+@pytest.fixture(scope="module")
+def shape(kit):
+    from igra.liberty.conventions import read_conventions
+    from igra.waveform import InputShape
+    return InputShape(read_conventions(kit.shipped_liberty("SEQ")))
+
+
+@pytest.mark.parametrize("time, slew", [(float("nan"), 20.0), (float("inf"), 20.0), (0.0, float("nan")),
+                                        (0.0, float("inf")), (0.0, 0.0), (0.0, -5.0)],
+                         ids=("time-nan", "time-inf", "slew-nan", "slew-inf", "slew-zero", "slew-negative"))
+def test_an_edge_at_a_garbled_time_or_transition_is_refused(shape, time, slew):
+    from igra.waveform import Edge
+    assert shape.edge(Edge("A", 0.0, True, 20.0))[0][1] == 0.0
+    with pytest.raises(ValueError) as raised:
+        shape.edge(Edge("A", time, True, slew))
+    assert str(raised.value) == (f"A: rising edge at {time!r} s with transition {slew!r}: not a finite time and a "
+                                 "positive transition")
+
+
+def test_one_garbled_edge_among_good_ones_is_refused_in_a_pins_waveform(shape):
+    from igra.waveform import Edge
+    edges = [Edge("A", 100 * PS, True, 20.0), Edge("A", 300 * PS, False, float("nan")), Edge("A", 500 * PS, True, 20.0)]
+    assert len(shape.pwl(0, edges[:1])) > 2
+    with pytest.raises(ValueError, match=r"^A: falling edge at 3e-10 s with transition nan: not a finite time"):
+        shape.pwl(0, edges)
