@@ -120,7 +120,7 @@ def test_a_garbled_line_of_a_path_is_refused_naming_it(good, bad, what):
 
 
 # --- SPEF ---------------------------------------------------------------------------------------------------
-SPEF_PATH = READERS / "two_nets.spef"
+SPEF_PATH = READERS / "two_nets.spef.txt"   # .spef files are ignored by git
 SPEF = SPEF_PATH.read_text()
 
 
