@@ -3,6 +3,8 @@ inputs in both orders: a reduction that takes the other extreme, or the first or
 fails. Runs that would need ngspice or OpenSTA are planted through the module's own code."""
 from __future__ import annotations
 
+import math
+
 import json
 from dataclasses import replace
 from pathlib import Path
@@ -177,6 +179,27 @@ def test_a_direct_delay_run_is_the_worst_over_the_conditions(order):
     found = iv_run._delay(g, "rise", (10.0, 1.44), DIRECT[::order], {"rise": (25.0, 11.0)})
     assert [(f.table, f.independent, f.consistent) for f in found] == [("cell_rise", 25.0, True),
                                                                        ("rise_transition", 11.0, True)]
+
+
+NAN_AMONG = [(f"A2={k}", d, t, "") for k, (d, t) in enumerate(((20.0, 9.0), (math.nan, math.nan), (22.0, 11.0)))]
+
+
+@ORDER
+def test_a_direct_run_that_is_not_a_number_among_good_ones_is_no_pass_in_either_order(order):
+    g = iv.Group("AO21x1", "Y", "A1", "combinational", "positive_unate", "", {})
+    found = iv_run._delay(g, "rise", (10.0, 1.44), NAN_AMONG[::order], {"rise": (22.0, 11.0)})
+    assert [(f.table, math.isnan(f.independent), f.consistent) for f in found] == [("cell_rise", True, False),
+                                                                                  ("rise_transition", True, False)]
+
+
+@ORDER
+def test_an_off_grid_point_with_a_direct_run_that_is_not_a_number_is_infinitely_far(monkeypatch, order):
+    monkeypatch.setattr(iv_run, "bench", lambda lib, kit, cell: None)
+    monkeypatch.setattr(iv_run, "sta_delays", lambda lib, g, points: [{d: (22.0, 11.0) for d in ("rise", "fall")}])
+    ch = SimpleNamespace(kit=None, run_tasks=lambda tasks, label: [NAN_AMONG[::order] for _ in tasks])
+    points = offgrid.check(ch, [SimpleNamespace(name="INVx1")], {"INVx1": SAMPLES / "INVx1.lib"}, n=1)
+    assert [p.errors() for p in points] == [dict.fromkeys(("rise delay", "rise transition", "fall delay",
+                                                           "fall transition"), math.inf)]
 
 
 @ORDER

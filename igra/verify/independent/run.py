@@ -231,7 +231,7 @@ def _delay(g: Group, d: str, at: tuple, answer: list, sta: dict) -> list[Finding
         if d not in sta:
             out.append(Finding(g, name, at, math.nan, None, False, "OpenSTA reports no such edge"))
             continue
-        direct = max(a[1 + k] for a in answer) if not bad else None
+        direct = float(np.max([a[1 + k] for a in answer])) if not bad else None    # a NaN run stays NaN
         if bad:
             out.append(Finding(g, name, at, sta[d][k], None, False, f"{bad[0][0].condition}: {bad[0][1]}",
                                len(answer)))
@@ -320,6 +320,6 @@ def delays_at(picks: list[tuple[Library, Group, float, float]], kit: Kit, run: R
             if f"cell_{d}" in g.tables:
                 _, answer = next(answers)
                 ok = answer and not any(why for *_, why in answer)
-                direct[d] = tuple(max(a[1 + k] for a in answer) if ok else math.nan for k in range(2))
+                direct[d] = tuple(float(np.max([a[1 + k] for a in answer])) if ok else math.nan for k in range(2))
         out.append((direct, sta_delays(lib, g, [(slew, load)])[0]))
     return out
