@@ -120,18 +120,61 @@ class Target:
     faults: tuple[tuple[str, str], ...]    # (fault, CI test as file::function)
 
 
+TARGET_KEYS = {"flavours", "corners", "families", "extra_models", "table_kinds", "faults"}
+
+
+def _only(where: str, table, allowed: set[str], required: set[str] = frozenset()) -> dict:
+    """`table` as a TOML table holding no key but `allowed` and every key of `required`: a renamed or
+    misspelt key is an error, never read as an empty default."""
+    if not isinstance(table, dict):
+        raise UnmetError(f"{where} is not a table")
+    unknown, missing = set(table) - allowed, required - set(table)
+    if unknown or missing:
+        raise UnmetError(f"{where}: " + "; ".join(
+            ([f"unknown key(s) {', '.join(sorted(unknown))}"] if unknown else [])
+            + ([f"no {', '.join(sorted(missing))}"] if missing else [])))
+    return table
+
+
+def _words(where: str, value) -> tuple[str, ...]:
+    if not isinstance(value, list) or not value or not all(isinstance(v, str) and v for v in value):
+        raise UnmetError(f"{where} is {value!r}, not a list of names")
+    return tuple(value)
+
+
 def load_target(path: Path = TARGET, repo: Path = REPO) -> Target:
-    """spec/target.toml; model paths relative to `repo`."""
+    """spec/target.toml; model paths relative to `repo`. Every key is required or refused by name: a family
+    may have `extra` cells, a table kind needs `groups` or `pin_attributes` (or both), a fault its `fault`
+    and `test`."""
     try:
         raw = tomllib.loads(Path(path).read_text())
-        return Target(tuple(raw["flavours"]), tuple(raw["corners"]),
-                      {f: tuple(v.get("extra", ())) for f, v in raw["families"].items()},
-                      {c: repo / p for c, p in raw["extra_models"].items()},
-                      {k: Kind(frozenset(v.get("groups", ())), frozenset(v.get("pin_attributes", ())))
-                       for k, v in raw["table_kinds"].items()},
-                      tuple((f["fault"], f["test"]) for f in raw["faults"]))
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as exc:
-        raise UnmetError(f"cannot read the target {path}: {exc!r}") from None
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise UnmetError(f"cannot read the target {path}: {exc}") from None
+    name = Path(path).name
+    _only(name, raw, TARGET_KEYS, TARGET_KEYS)
+    families = {}
+    for f, v in _only(f"{name}: families", raw["families"], set(raw["families"])).items():
+        _only(f"{name}: families.{f}", v, {"extra"})
+        families[f] = _words(f"{name}: families.{f}.extra", v["extra"]) if "extra" in v else ()
+    kinds = {}
+    for k, v in _only(f"{name}: table_kinds", raw["table_kinds"], set(raw["table_kinds"])).items():
+        where = f"{name}: table_kinds.{k}"
+        _only(where, v, {"groups", "pin_attributes"})
+        if not v:
+            raise UnmetError(f"{where} names no groups and no pin_attributes")
+        kinds[k] = Kind(*(frozenset(_words(f"{where}.{a}", v[a]) if a in v else ())
+                          for a in ("groups", "pin_attributes")))
+    if not isinstance(raw["faults"], list) or not raw["faults"]:
+        raise UnmetError(f"{name}: faults is not a list of tables")
+    faults = tuple((_only(f"{name}: faults[{i}]", f, {"fault", "test"}, {"fault", "test"})["fault"], f["test"])
+                   for i, f in enumerate(raw["faults"]))
+    if not all(isinstance(w, str) and w for fault in faults for w in fault):
+        raise UnmetError(f"{name}: a fault or its test is not a text")
+    models = _only(f"{name}: extra_models", raw["extra_models"], set(raw["extra_models"]))
+    if not all(isinstance(m, str) and m for m in models.values()):
+        raise UnmetError(f"{name}: an extra model's path is not a text")
+    return Target(_words(f"{name}: flavours", raw["flavours"]), _words(f"{name}: corners", raw["corners"]),
+                  families, {c: repo / m for c, m in models.items()}, kinds, faults)
 
 
 def held_kinds(cell: Group, kinds: dict[str, Kind]) -> frozenset[str]:

@@ -432,3 +432,50 @@ def test_igra_unmet_exits_2_on_a_removed_or_garbled_committed_report(copied, rep
     r = python_in(copied, "-m", "igra.cli", "unmet", "--out", str(copied / "unmet.md"))
     assert (r.returncode, r.stdout, r.stderr) == (2, "", f"igra unmet: error: {error}\n")
     assert not (copied / "unmet.md").exists()
+
+
+# --- the target (spec/target.toml) -------------------------------------------------------------------------
+TARGET_TEXT = (Path(__file__).parents[2] / "spec" / "target.toml").read_text()
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ('flavours = ["R", "L", "SL"]\n', "", r"target.toml: no flavours"),
+    ('[table_kinds.delay]\ngroups = ["cell_rise", "cell_fall"]\n', "[table_kinds.delay]\n",
+     r"table_kinds.delay names no groups and no pin_attributes"),
+    ("SEQ = { extra = [", "SEQ = { extras = [", r"families.SEQ: unknown key\(s\) extras"),
+    ("[table_kinds.transition]\ngroups =", "[table_kinds.transition]\ngroup =",
+     r"table_kinds.transition: unknown key\(s\) group"),
+    ("[extra_models]", "[extra_model]", r"target.toml: unknown key\(s\) extra_model; no extra_models"),
+    ('corners = ["TT", "FF", "SS"]', 'corners = "TT"', r"corners is 'TT', not a list of names"),
+    ('groups = ["leakage_power"]', 'groups = ["leakage_power", 3]', r"table_kinds.leakage_power.groups is"),
+    ("test = \"tests/sim/test_faults.py::test_1", "tests = \"tests/sim/test_faults.py::test_1",
+     r"faults\[0\]: unknown key\(s\) tests; no test"),
+], ids=["section-removed", "kind-emptied", "extra-renamed", "groups-renamed", "table-renamed", "not-a-list",
+        "not-a-name", "fault-key-renamed"])
+def test_a_target_with_a_key_removed_renamed_or_garbled_is_an_error_naming_it(tmp_path, old, new, error):
+    assert old in TARGET_TEXT
+    path = tmp_path / "target.toml"
+    path.write_text(TARGET_TEXT.replace(old, new, 1))
+    with pytest.raises(UnmetError, match=error):
+        load_target(path)
+
+
+@pytest.mark.parametrize("text", ["", TARGET_TEXT[:len(TARGET_TEXT) // 2] + "[[faults"], ids=["empty", "truncated"])
+def test_a_target_emptied_or_cut_short_is_an_error(tmp_path, text):
+    path = tmp_path / "target.toml"
+    path.write_text(text)
+    with pytest.raises(UnmetError, match="target"):
+        load_target(path)
+
+
+def test_a_missing_target_is_an_error_naming_it(tmp_path):
+    with pytest.raises(UnmetError, match=f"cannot read the target {tmp_path / 'nokit.toml'}"):
+        load_target(tmp_path / "nokit.toml")
+
+
+def test_the_committed_target_reads_as_written():
+    assert (TARGET.flavours, TARGET.corners) == (("R", "L", "SL"), ("TT", "FF", "SS"))
+    assert TARGET.families == {"SEQ": ("ASYNC_DFFHx1",), "INVBUF": (), "SIMPLE": (), "AO": (), "OA": ()}
+    assert TARGET.kinds["capacitance"].pin_attributes == {"capacitance", "rise_capacitance", "fall_capacitance"}
+    assert TARGET.kinds["constraint"].groups == {"rise_constraint", "fall_constraint", "min_pulse_width"}
+    assert len(TARGET.faults) == TARGET_TEXT.count("[[faults]]")
