@@ -335,19 +335,20 @@ def _sanity(args) -> int:
     from .repository import REPO
     from .verify import sanity
     from .verify.independent import corner_of
-    ours, found = [Path(p) for p in args.libraries], []
+    ours, found = [Path(p) for p in args.libraries], {}
     for path in ours if args.kit else []:
         try:
             kit = Kit.from_env(*corner_of(path))
         except ValueError as exc:
             print(f"igra: error: {exc}", file=sys.stderr)
             return 2
-        found += [kit.library_holding(cell) for cell in shipped.cell_names(path)]
-    theirs = [lib for lib in dict.fromkeys(found) if lib is not None]
+        found |= {f"{cell} at {kit.corner}": kit.library_holding(cell) for cell in shipped.cell_names(path)}
+    theirs = [lib for lib in dict.fromkeys(found.values()) if lib is not None]
+    unmatched = tuple(cell for cell, lib in found.items() if lib is None)
     with ProcessPoolExecutor(args.jobs, mp_context=get_context("spawn")) as pool:
         checked = list(pool.map(sanity.check_library, ours + theirs))
     shown = lambda p: str(p.absolute().relative_to(REPO)) if p.absolute().is_relative_to(REPO) else str(p)
-    text = sanity.render(checked[:len(ours)], checked[len(ours):], shown)
+    text = sanity.render(checked[:len(ours)], checked[len(ours):], shown, unmatched)
     if args.report:
         Path(args.report).write_text(text)
     print(text)

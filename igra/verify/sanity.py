@@ -41,7 +41,7 @@ CHECKS = {
     "slew": "a transition that falls as the input transition grows (along the template's input_net_transition), "
             "and a delay that does where no exception kind explains it",
     "negative": "a transition below zero",
-    "empty": "a table without values",
+    "empty": "a table without values, or a value that is not a finite number",
     "shape": "values that do not fill the table's grid (index_1 rows by index_2 columns)",
     "constant": "a table of more than one point whose values are all equal",
     "grid": "an index given in the table that differs from its template's, or a template the library lacks",
@@ -338,9 +338,10 @@ def _section(title: str, checked: list[Checked], shown, listed: bool) -> list[st
     return lines
 
 
-def render(ours: list[Checked], theirs: list[Checked], shown=lambda p: str(p)) -> str:
+def render(ours: list[Checked], theirs: list[Checked], shown=lambda p: str(p), unmatched: tuple[str, ...] = ()) -> str:
     """The report: the checks, the exception kinds with their reasons, then per library its counts; every
-    finding of `ours` listed, `theirs` (the kit's libraries, for comparison) in figures only."""
+    finding of `ours` listed, `theirs` (the kit's libraries, for comparison) in figures only, and the cells
+    of `ours` that no kit library holds (`unmatched`), named so that none is left out unseen."""
     ours, theirs = sorted(ours, key=lambda c: shown(c.path)), sorted(theirs, key=lambda c: c.path.name)
     kit = (" and, for comparison, the kit's shipped libraries that hold the same cells at the same flavour and "
            "corner (`--kit`)") if theirs else ""
@@ -355,4 +356,7 @@ def render(ours: list[Checked], theirs: list[Checked], shown=lambda p: str(p)) -
     lines += _section("Igra's libraries", ours, shown, True)
     if theirs:
         lines += _section("The kit's libraries, for comparison", theirs, lambda p: p.name, False)
+    if unmatched:
+        lines += ["", "Cells of Igra's libraries that no shipped library of the kit holds at their flavour and corner "
+                  f"(nothing beside them): {', '.join(sorted(set(unmatched)))}."]
     return "\n".join(lines) + "\n"

@@ -208,3 +208,11 @@ def test_the_committed_report_is_what_igra_sanity_writes_over_the_samples(tmp_pa
     diff = "".join(difflib.unified_diff(committed.splitlines(True), written.read_text().splitlines(True),
                                         "reports/sanity.md (committed)", "igra sanity (now)"))
     assert not diff, f"reports/sanity.md differs from what `make sanity` writes:\n{diff}"
+
+
+def test_a_cell_no_kit_library_holds_is_named_not_left_out_unseen():
+    ours = sanity.check_library(CLEAN)
+    text = sanity.render([ours], [], lambda p: p.name, ("NAND2P at TT", "AND9x1 at TT", "NAND2P at TT"))
+    assert text.endswith("\n\nCells of Igra's libraries that no shipped library of the kit holds at their flavour "
+                         "and corner (nothing beside them): AND9x1 at TT, NAND2P at TT.\n")
+    assert "no shipped library" not in sanity.render([ours], [], lambda p: p.name)

@@ -7,7 +7,7 @@ Written by `igra sanity` over Igra's libraries and, for comparison, the kit's sh
 | load | a delay or transition that falls as the load grows (along the template's total_output_net_capacitance) |
 | slew | a transition that falls as the input transition grows (along the template's input_net_transition), and a delay that does where no exception kind explains it |
 | negative | a transition below zero |
-| empty | a table without values |
+| empty | a table without values, or a value that is not a finite number |
 | shape | values that do not fill the table's grid (index_1 rows by index_2 columns) |
 | constant | a table of more than one point whose values are all equal |
 | grid | an index given in the table that differs from its template's, or a template the library lacks |
