@@ -16,7 +16,7 @@ from pathlib import Path
 import jinja2
 
 from ..bounds import bound
-from ..opensta import ToolError, complaints, run_sta
+from ..opensta import ToolError, complaints, parse_path, run_sta
 from ..repository import FLOWS
 from .. import signoff_spec
 
@@ -236,13 +236,15 @@ def two_flop_checks(*paths: Path) -> dict[str, float]:
     bad = complaints(out)
     if bad:
         raise ToolError("OpenSTA: " + "; ".join(bad))
+    reports = re.split(r"^(?=Startpoint: )", out, flags=re.M)[1:]
+    if len(reports) != 2:
+        raise ToolError(f"OpenSTA reported {len(reports)} paths between the flops, not a setup and a hold one:\n"
+                        f"{out[-1500:]}")
     found = {}
-    for key, pattern in (("setup_time", r"library setup time"), ("hold_time", r"library hold time")):
-        m = re.search(rf"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+{pattern}", out, re.M)
-        if m:
-            found[key] = float(m.group(1))
-    slacks = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", out, re.M)]
-    if len(slacks) != 2 or len(found) != 2:
-        raise ToolError(f"OpenSTA reported no setup and hold check between the flops:\n{out[-1500:]}")
-    found["setup_slack"], found["hold_slack"] = slacks
+    for text, delay, check in ((reports[0], "max", "setup"), (reports[1], "min", "hold")):
+        path = parse_path(text, "two flops", delay)
+        if path.check != check or path.check_step is None:
+            raise ToolError(f"OpenSTA's {delay} path between the flops ends in {path.check!r}, not the library "
+                            f"{check} time:\n{text[-1500:]}")
+        found[f"{check}_time"], found[f"{check}_slack"] = path.check_step.delay, path.slack
     return found

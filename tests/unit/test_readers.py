@@ -334,3 +334,30 @@ def test_the_worst_slacks_of_a_stage_are_one_number_each_or_refused():
         with pytest.raises(ToolError) as raised:
             _timing(text, "pipeline.log, stage liberty")
         assert str(raised.value) == f"pipeline.log, stage liberty: not one igra-worst-setup line with a number: {found}"
+
+
+# --- the two flops' setup and hold checks, read with the path reader ----------------------------------------
+def _two_flops(monkeypatch, change) -> str:
+    from igra.verify import acceptance
+    real = acceptance.run_sta
+    monkeypatch.setattr(acceptance, "run_sta", lambda script, env, timeout=600: change(real(script, env, timeout)))
+    samples = Path(__file__).parents[2] / "samples" / "asap7_R_TT"
+    with pytest.raises(ToolError) as raised:
+        acceptance.two_flop_checks(samples / "DFFHQNx1.lib", samples / "INVx1.lib")
+    return str(raised.value)
+
+
+def test_the_two_flop_checks_without_their_hold_report_are_refused(monkeypatch):
+    cut = lambda out: out[:out.rindex("Startpoint: ")]
+    assert _two_flops(monkeypatch, cut).startswith(
+        "OpenSTA reported 1 paths between the flops, not a setup and a hold one:\n")
+
+
+def test_the_two_flop_checks_with_a_garbled_check_or_step_are_refused(monkeypatch):
+    renamed = lambda out: out.replace("library hold time", "library hold tme")
+    assert _two_flops(monkeypatch, renamed).startswith(
+        "OpenSTA's min path between the flops ends in 'library hold tme', not the library hold time:\n")
+    lost = lambda out: out.replace(" (DFFHQNx1_ASAP7_75t_R)", "", 1)
+    error = _two_flops(monkeypatch, lost)
+    assert error.startswith("OpenSTA's path report (two flops, max) from 'Startpoint: ff1 (rising edge-triggered "
+                            "flip-flop clocked by clk)', line ") and error.endswith(" ff1/CLK': not a step of the path")
