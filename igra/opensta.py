@@ -1,6 +1,7 @@
 """OpenSTA as Igra runs it: a Tcl file (igra/sta/) in `sta`, what it printed, its warnings and errors, and
-the path report read back pin by pin. Below both the verification and the sign-off side: neither
-reaches into the other for it."""
+the path report read back pin by pin. A run that exits with a status or outlasts its time-out, and a
+path report line it does not understand, raise ToolError. Below both the verification and the sign-off
+side: neither reaches into the other for it."""
 from __future__ import annotations
 
 import os

@@ -6,6 +6,8 @@ capacitor is listed in the D_NET of each net it touches; read here it stands bet
 and the other net's, and a deck grounds it on this net's side, as OpenSTA reads a SPEF (coupling
 factor 1). `scaled` writes the same SPEF with the capacitances and resistances of every net, or of
 chosen nets, multiplied: the wire cases of RC corners ("Effect on One Path"), and planted faults.
+Both read the text line by line and raise SpefError on a line they do not understand, naming the source
+and the line.
 """
 from __future__ import annotations
 
