@@ -176,10 +176,11 @@ def parse(text: str, variables: tuple[str, ...] | None = None) -> Function:
             return lambda a, v=tok == "1": v
         if tok == "(":
             inner = expr_or()
-            if take()[1] != ")":
+            if peek()[1] != ")":
                 raise ExpressionError(f"{text!r}: missing )")
+            take()
             return inner
-        raise ExpressionError(f"{text!r}: unexpected {tok!r}")
+        raise ExpressionError(f"{text!r}: unexpected {tok!r}" if tok is not None else f"{text!r}: ends too soon")
 
     f = expr_or()
     if pos != len(tokens):

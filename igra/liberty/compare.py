@@ -49,10 +49,7 @@ def _expression(text: str, what: str) -> boolean.Function:
     try:
         return boolean.parse(_upper(text))
     except boolean.ExpressionError as exc:
-        reason = str(exc)
-    except IndexError:          # boolean.parse runs off the end of an expression cut short
-        reason = "it ends before the expression does"
-    raise ComparisonError(f"{what}: {text!r} is no Boolean expression Igra reads ({reason})")
+        raise ComparisonError(f"{what}: {text!r} is no Boolean expression Igra reads ({exc})") from None
 
 
 def same_when(a: str, b: str, what: str = "when") -> bool:

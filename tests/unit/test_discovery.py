@@ -3,6 +3,7 @@ independence from every name and order in the netlist."""
 from __future__ import annotations
 
 import random
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -155,3 +156,13 @@ def test_compare_arcs_on_the_eight(tmp_path):
     assert "equal the shipped ones: 7 of 8" in r.stdout
     diffs = [l for l in r.stdout.splitlines() if l.startswith("- ")]
     assert diffs == ["- ff clear_preset_var2: H in Igra, L shipped"]
+
+
+@pytest.mark.parametrize("text, error", [("!(A * B", "missing )"), ("A *", "ends too soon"), ("", "ends too soon"),
+                                         ("(A+B))", "unexpected ')'"), ("A + C", "unknown variable C"),
+                                         ("A % B", "cannot read at '% B'")],
+                         ids=["cut-in-brackets", "cut-after-operator", "empty", "bracket-too-many", "unknown-name",
+                              "unknown-sign"])
+def test_an_expression_cut_short_or_garbled_is_an_expression_error(text, error):
+    with pytest.raises(boolean.ExpressionError, match=re.escape(error)):
+        boolean.parse(text, ("A", "B"))

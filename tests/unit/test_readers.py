@@ -258,9 +258,9 @@ def test_a_cell_compared_with_itself_has_no_difference_and_a_function_removed_is
 
 @pytest.mark.parametrize("good, bad, error", [
     ('when : "A";', 'when : "A &";',
-     "NAND2_case pin Y when (from B): 'A &' is no Boolean expression Igra reads ('A &': unexpected None)"),
+     "NAND2_case pin Y when (from B): 'A &' is no Boolean expression Igra reads ('A &': ends too soon)"),
     ('function : "!(A * B)";', 'function : "!(A * B";',
-     "NAND2_case pin Y function: '!(A * B' is no Boolean expression Igra reads (it ends before the expression does)"),
+     "NAND2_case pin Y function: '!(A * B' is no Boolean expression Igra reads ('!(A * B': missing ))"),
 ], ids=["when", "function"])
 def test_an_unparsable_when_or_function_among_good_ones_raises_naming_the_cell_and_pin(tmp_path, good, bad, error):
     with pytest.raises(compare.ComparisonError) as raised:
@@ -274,7 +274,7 @@ def test_an_unparsable_expression_is_never_compared_as_text():
                                view.directions, {}, "NAND2_case")
     with pytest.raises(compare.ComparisonError) as raised:
         compare.differences(garbled, garbled)
-    assert str(raised.value) == "NAND2_case ff next_state: 'D (' is no Boolean expression Igra reads ('D (': unexpected None)"
+    assert str(raised.value) == "NAND2_case ff next_state: 'D (' is no Boolean expression Igra reads ('D (': ends too soon)"
 
 
 # --- ngspice's .meas results --------------------------------------------------------------------------------
