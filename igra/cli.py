@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import corners, gate, netlist, report, unmet
-from .bounds import bound
+from . import boolean, corners, gate, netlist, report, unmet
+from .bounds import BoundsError, bound
 from .cache import Cache, CacheError
 from .characterize import Characterizer, Options
 from .confirm import both_asserted_levels, confirm
@@ -22,6 +22,8 @@ from .liberty.shipped import LibertyReadError
 from .simulate import HEAVY
 from .liberty.writer import write_library
 from .signoff import orfs, verdict
+from .signoff.judge import JudgeError
+from .signoff.spef import SpefError
 from . import signoff_spec
 from .opensta import ToolError
 from .verify import acceptance, pathcheck
@@ -29,9 +31,13 @@ from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
 from .pool import EXECUTORS
 from .spice import SpiceError
+from .stimulus import PlanError
 from .waveform import SHAPES
 
-EXPECTED = (KitError, NetlistError, LibertyReadError, RecognitionError, SpiceError, CacheError)
+# what a command could not read or run: one line on stderr and exit 2 (1 is a check that ran and failed)
+EXPECTED = (KitError, NetlistError, LibertyReadError, RecognitionError, SpiceError, CacheError, ToolError,
+            boolean.ExpressionError, BoundsError, signoff_spec.SpecError, signoff_spec.SdcError, SpefError,
+            orfs.FlowError, JudgeError, pathcheck.PathCheckError, unmet.UnmetError, PlanError)
 
 
 def _characterize(args) -> int:

@@ -250,7 +250,7 @@ def run(top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: 
     if "igra-done" in out.splitlines() and not held.is_file():
         raise ToolError(f"OpenSTA wrote no {held} ({script})")
     return read(out, [s.name for s in scenes], [(p.scene, p.delay) for p in again], log, script,
-                read_sdc(held.read_text()) if held.is_file() else None)
+                read_sdc(held.read_text(), str(held)) if held.is_file() else None)
 
 
 def run_each_scene(top: str, netlist: Path, spef: Path, scenes: list[SceneLibraries], sdc: Path, folder: Path,

@@ -127,7 +127,7 @@ def flow_gates(run: orfs.FlowRun, spec: Spec, design: Design, ports: dict[str, s
             Gate(design.name, "no DRC violation after detailed routing",
                  (f"{run.drc_errors} violations",) if run.drc_errors else ()),
             Gate(design.name, "the flow holds the spec's constraints",
-                 tuple(sdc_differences(spec, design, read_sdc(run.sdc_text), ports, "ORFS")))]
+                 tuple(sdc_differences(spec, design, read_sdc(run.sdc_text, str(run.sdc)), ports, "ORFS")))]
 
 
 def slack_failures(spec: Spec, design: Design, timing: sta.Timing) -> list[str]:
@@ -204,7 +204,7 @@ def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path],
     """Each path of `judged_checks` in ngspice with the routed wires, at its scene's corner (the deck of
     each kept in `folder`)."""
     folder.mkdir(parents=True, exist_ok=True)
-    wiring = spef.read(res.flow.spef.read_text())
+    wiring = spef.read(res.flow.spef.read_text(), str(res.flow.spef))
     out = []
     for scene_name, check in judged_checks(spec, res):
         scene, setup = judged_scene(spec, res.design, scene_name, flavour, folder)

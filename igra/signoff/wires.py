@@ -62,7 +62,7 @@ def experiment(spec: Spec, design: Design, netlist: Path, spef_path: Path, sdc: 
     for scope in SCOPES:
         for case in spec.wire_cases:
             scaled = spef_file(folder, scope, case)
-            scaled.write_text(spef.scaled(text, case.c, case.r, nets if scope == "data" else None))
+            scaled.write_text(spef.scaled(text, case.c, case.r, nets if scope == "data" else None, str(spef_path)))
             t = sta.run(design.top, netlist, scaled, used, sdc, folder / scaled.stem, again=paths)
             missing = [f"{what} {k[0]} {k[1]}" for what, found in (("the path timed again at", t.again),
                                                                     ("the worst path at", t.worst))
@@ -99,7 +99,7 @@ def confirm(spec: Spec, rows: list[WireRow], instances: dict, scenes: dict[str, 
         for case in (slowest(spec.wire_cases), fastest(spec.wire_cases)):
             timed = getattr(next(r for r in these if r.case == case), check)
             scaled = spef_file(folder, "data", case)
-            sim = judge.simulate(timed, instances, spef.read(scaled.read_text()), *scenes[scene], jobs, scaled.name)
+            sim = judge.simulate(timed, instances, spef.read(scaled.read_text(), str(scaled)), *scenes[scene], jobs, scaled.name)
             end = sim.plan.section("arrival")
             arrival = sim.arrivals.get(("arrival", end[-1].name, end[-1].rising))
             out.append(Confirmed(check, case, None if arrival is None else arrival - end[0].sta,

@@ -110,3 +110,25 @@ def test_verify_that_would_measure_nothing_exits_2_with_one_line(tmp_path, libra
     r = igra("verify", str(lib), *options, "--work", str(tmp_path / "w"), "--report", str(tmp_path / "v.md"))
     assert (r.returncode, r.stdout, r.stderr) == (2, "", f"igra: error: {error.format(lib=lib)}\n")
     assert not (tmp_path / "v.md").exists() and not (tmp_path / "w" / "cache.sqlite").exists()
+
+
+@pytest.mark.parametrize("error", __import__("igra.cli").cli.EXPECTED, ids=lambda e: e.__name__)
+def test_what_a_command_could_not_read_or_run_is_one_line_and_exit_2(monkeypatch, capsys, error):
+    """A reader's refusal (a SPEF, an SDC, an expression, a flow's output...) is exit 2 with its message, never a
+    traceback's exit 1, which would read as a check that ran and failed."""
+    from igra import cli
+
+    def refuse(args):
+        raise _made(error)
+    monkeypatch.setattr(cli.unmet, "main", refuse)
+    assert cli.main(["unmet"]) == 2
+    assert capsys.readouterr().err == f"igra: error: {error.__name__} planted in a test\n"
+
+
+def _made(error):
+    try:
+        return error(f"{error.__name__} planted in a test")
+    except TypeError:             # an error whose constructor takes more (a run's deck and context)
+        exc = error.__new__(error)
+        Exception.__init__(exc, f"{error.__name__} planted in a test")
+        return exc
