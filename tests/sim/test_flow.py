@@ -100,18 +100,10 @@ def test_igra_flow_passes_on_the_merged_library(merged, tmp_path):
     assert (tmp_path / "pipeline.sdf").stat().st_size > 0 and "no generic cell left" in r.stdout
 
 
-def test_worst_setup_path_at_transistor_level_agrees_with_opensta(library, merged):
-    from igra.verify import pathcheck
-    ch, _, _, _, _ = library
-    rows = pathcheck.check(ch.kit, ch.shape, [merged])
-    assert rows[-1]["pin"].endswith("/D") and len(rows) >= 3
-    assert all(r["ngspice"] > 0 for r in rows[1:])
-    worst = pathcheck.worst_error(rows)
-    assert worst <= pathcheck.BOUND, rows
-
-
-# --- `igra flow --path-check`'s exit status on the committed R TT library: 0 as it is, 1 with every table doubled --
+# --- `igra flow --path-check`: exit 0 on the CI sample (its worst setup path at transistor level agrees with
+# OpenSTA), exit 1 on the committed R TT library with every table doubled -------------------------------------
 SAMPLE_TT = Path(__file__).parents[2] / "samples" / "asap7_R_TT" / "igra_asap7_R_TT.lib"
+ROW = re.compile(r"^ +(\S+) (rise|fall): OpenSTA +(-?[\d.]+) ps, ngspice +(-?[\d.]+) ps$", re.M)
 
 
 def _igra_flow(lib: Path, out: Path):
@@ -124,13 +116,18 @@ def _path_check_line(stdout: str) -> str:
     return line
 
 
-def test_igra_flow_with_the_path_check_exits_0_on_the_committed_library(tmp_path):
-    r = _igra_flow(SAMPLE_TT, tmp_path)
+def test_worst_setup_path_at_transistor_level_agrees_with_opensta_and_the_flow_exits_0(merged, tmp_path):
+    from igra.verify import pathcheck
+    r = _igra_flow(merged, tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert not re.search(r"^FAIL", r.stdout, re.M)
-    assert re.fullmatch(r"ok    path check, transistor level against OpenSTA, worst stage \d+\.\d % \(the "
-                        r"specification's timed_path bound, 10 %\):", _path_check_line(r.stdout))
-    assert r.stdout.rstrip().endswith(f"{SAMPLE_TT}: PASS (logs, SDF and Yosys script in {tmp_path})")
+    worst = re.fullmatch(r"ok    path check, transistor level against OpenSTA, worst stage (\d+\.\d) % \(the "
+                         r"specification's timed_path bound, 10 %\):", _path_check_line(r.stdout))
+    assert worst and float(worst[1]) <= 100 * pathcheck.BOUND
+    rows = [(pin, edge, float(sta), float(spice)) for pin, edge, sta, spice in ROW.findall(r.stdout)]
+    assert rows[-1][0].endswith("/D") and len(rows) >= 3
+    assert all(spice > 0 for *_, spice in rows[1:])
+    assert r.stdout.rstrip().endswith(f"{merged}: PASS (logs, SDF and Yosys script in {tmp_path})")
 
 
 def test_igra_flow_with_the_path_check_exits_1_on_the_library_with_every_table_doubled(tmp_path):
