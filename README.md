@@ -146,6 +146,75 @@ make bench            # cache rerun, model loading, parallel efficiency (reports
                       # time, full-library time (printed)
 ```
 
+## Gates
+
+Every gate of Igra, and every reader of what a tool wrote, refuses what it cannot judge: a missing tool,
+file, log or report section, a line it does not understand, a non-zero exit, a crash, a time-out or a
+value that is not a finite number is a failure (or an error naming the file and line), never a pass, a
+zero or a silent skip. A command exits 0 on a pass, 1 on a check that ran and failed, 2 on what it could
+not read or run. For each gate, one test removes its input and one garbles it (truncated, renamed,
+unparsable, NaN); both must fail. tests/unit/test_gate_list.py reads this table and fails on a row it
+cannot read or a test that does not exist.
+
+| gate | where | removed input | garbled input |
+|---|---|---|---|
+| constraint criterion | measure/constraint.py | tests/unit/test_refusals.py::test_a_measurement_the_verdict_reads_removed_is_refused | tests/unit/test_refusals.py::test_a_measurement_the_verdict_reads_garbled_is_refused |
+| constraint search | measure/constraint.py | tests/unit/test_refusals.py::test_a_trial_with_its_level_in_the_start_removed_is_refused | tests/unit/test_refusals.py::test_one_garbled_trial_among_good_ones_fails_the_search |
+| a run's levels (settled, followed) | measure/values.py, settled.py | tests/unit/test_refusals.py::test_one_level_or_measurement_of_a_delay_run_removed_is_refused | tests/unit/test_refusals.py::test_one_garbled_level_or_measurement_of_a_delay_run_among_good_ones_is_refused |
+| same settled state | measure/constraint.py | tests/unit/test_refusals.py::test_two_settled_starts_that_leave_different_nodes_are_refused | tests/unit/test_refusals.py::test_a_garbled_node_of_a_second_settled_start_is_refused |
+| delay and transition reading | measure/delay.py | tests/unit/test_refusals.py::test_one_delay_or_transition_removed_among_good_ones_is_refused | tests/unit/test_refusals.py::test_one_delay_or_transition_garbled_among_good_ones_is_refused |
+| pin capacitance reading | measure/capacitance.py | tests/unit/test_refusals.py::test_one_charge_removed_among_good_ones_is_refused | tests/unit/test_refusals.py::test_one_charge_garbled_among_good_ones_is_refused |
+| table values | characterize.py | tests/unit/test_refusals.py::test_a_table_with_one_value_that_is_not_a_finite_number_is_refused | tests/unit/test_refusals.py::test_a_table_with_one_value_that_is_not_a_finite_number_is_refused |
+| accuracy gate, kit median | gate.py | tests/unit/test_accuracy_gate.py::test_a_table_without_a_kit_table_leaves_out_its_cell_or_its_arcs_alone | tests/unit/test_accuracy_gate.py::test_a_table_whose_error_is_not_a_number_leaves_its_kind_out |
+| accuracy gate, off-grid points | gate.py, verify/offgrid.py | tests/unit/test_gates.py::test_an_off_grid_figure_without_a_number_is_infinitely_far_and_fails | tests/unit/test_gates.py::test_an_off_grid_figure_that_is_not_a_number_is_beyond_its_bound_among_figures_within |
+| committed corners' reports | report.py, gate.py | tests/unit/test_accuracy_gate.py::test_a_committed_corners_report_cut_short_or_missing_fails_its_check | tests/unit/test_accuracy_gate.py::test_a_committed_corners_report_with_one_row_garbled_among_good_ones_fails_its_check |
+| other corners' left-out models | gate.py | tests/unit/test_accuracy_gate.py::test_another_corners_report_that_is_missing_misnamed_or_garbled_is_an_error | tests/unit/test_accuracy_gate.py::test_a_committed_corners_report_with_a_section_renamed_fails_its_check |
+| independent experiment (`igra verify`) | verify/independent/ | tests/unit/test_independent_check.py::test_a_library_without_entries_is_refused_before_any_run | tests/unit/test_bite_verify.py::test_a_pin_measured_under_no_condition_or_with_a_nan_is_inconsistent |
+| worst of the conditional groups | verify/independent/run.py | tests/unit/test_bite_verify.py::test_a_sibling_on_a_grid_that_shares_no_point_makes_the_group_inconsistent | tests/unit/test_bite_verify.py::test_a_nan_in_one_sibling_among_good_ones_makes_the_group_inconsistent |
+| direct delay runs | verify/independent/run.py | tests/unit/test_independent_check.py::test_no_entry_picked_is_refused | tests/unit/test_bite_extremes.py::test_a_direct_run_that_is_not_a_number_among_good_ones_is_no_pass_in_either_order |
+| library against a reference (`igra check-lib`) | verify/faults.py | tests/unit/test_gates.py::test_what_the_tested_library_lacks_or_garbles_is_a_finding_on_its_arc | tests/unit/test_gates.py::test_a_value_that_is_not_a_number_is_a_finding_that_hides_no_other_point |
+| library sanity | verify/sanity.py | tests/unit/test_sanity.py::test_a_truncated_library_or_one_without_a_cell_is_an_error_naming_it | tests/unit/test_sanity.py::test_a_value_that_is_not_a_finite_number_is_a_finding_on_its_table_alone |
+| tool acceptance: SDF annotation | verify/acceptance.py | tests/unit/test_readers.py::test_an_empty_or_cut_annotation_report_is_refused | tests/unit/test_readers.py::test_a_garbled_row_of_the_annotation_report_is_refused_naming_it |
+| tool acceptance: slacks and two-flop checks | verify/acceptance.py | tests/unit/test_readers.py::test_the_two_flop_checks_without_their_hold_report_are_refused | tests/unit/test_readers.py::test_the_two_flop_checks_with_a_garbled_check_or_step_are_refused |
+| pre-layout path check | verify/pathcheck.py | tests/unit/test_bite_verify.py::test_a_path_check_that_measured_no_stage_is_an_error | tests/unit/test_bite_verify.py::test_the_path_checks_worst_stage_counts_an_unmeasured_pin_as_infinitely_far |
+| sign-off: generic cell after synthesis | signoff/orfs.py | tests/unit/test_signoff_gates.py::test_synthesis_statistics_removed_fail_the_flow_gates | tests/unit/test_signoff_gates.py::test_synthesis_statistics_without_a_whole_cell_table_raise_naming_the_line |
+| sign-off: Liberty warning in a flow log | signoff/orfs.py | tests/unit/test_signoff_gates.py::test_no_log_at_all_fails_naming_every_stage | tests/unit/test_signoff_gates.py::test_one_stage_log_of_all_removed_or_cut_short_is_the_one_named |
+| sign-off: DRC after routing | signoff/orfs.py | tests/unit/test_signoff_gates.py::test_the_route_metrics_removed_raise_naming_the_file | tests/unit/test_signoff_gates.py::test_the_route_metrics_garbled_raise_naming_the_file_and_key |
+| sign-off: routed netlist | signoff/orfs.py | tests/unit/test_signoff_gates.py::test_the_routed_netlist_removed_raises_naming_it | tests/unit/test_signoff_gates.py::test_a_garbled_routed_netlist_raises_naming_the_line |
+| sign-off: drivers the SPEF annotates | signoff/sta.py | tests/unit/test_signoff_gates.py::test_a_part_of_the_output_removed_raises_naming_it | tests/unit/test_signoff_gates.py::test_a_garbled_annotation_report_raises_naming_the_line |
+| sign-off: limits (slew, capacitance, pulse width) | signoff/sta.py, verdict.py | tests/unit/test_signoff_gates.py::test_one_scenes_limits_empty_or_removed_raise | tests/unit/test_signoff_gates.py::test_one_scenes_garbled_limits_raise_naming_the_line |
+| sign-off: OpenSTA's output and warnings | signoff/sta.py | tests/unit/test_signoff_gates.py::test_a_path_asked_again_and_not_reported_raises | tests/unit/test_signoff_gates.py::test_a_worst_path_garbled_raises_naming_its_section |
+| sign-off: SDC and derates as the tools hold them | signoff/verdict.py | tests/unit/test_signoff_gates.py::test_the_sdc_opensta_holds_removed_raises_and_a_value_left_out_fails | tests/unit/test_signoff_spec.py::test_one_garbled_line_among_good_ones_is_refused_naming_it |
+| sign-off: scenes | signoff/sta.py | tests/unit/test_signoff_gates.py::test_the_scenes_a_script_defines_removed_fail | tests/unit/test_signoff_gates.py::test_one_scene_of_several_garbled_or_on_another_corner_is_the_one_named |
+| sign-off: required slack | signoff/verdict.py | tests/unit/test_bite_signoff.py::test_one_required_check_of_several_failing_is_the_one_named | tests/unit/test_bite_signoff.py::test_one_required_check_of_several_failing_is_the_one_named |
+| sign-off: transistor-level judge | signoff/judge.py, verdict.py | tests/unit/test_bite_signoff.py::test_a_signed_off_path_left_unjudged_fails_the_judges_gate | tests/unit/test_bite_signoff.py::test_one_judged_path_of_several_failing_is_the_one_named |
+| sign-off: wire experiment | signoff/wires.py, verdict.py | tests/unit/test_bite_signoff.py::test_one_wire_case_left_out_or_timed_twice_is_the_one_named | tests/unit/test_bite_signoff.py::test_one_wire_slack_not_a_number_is_the_one_named |
+| the list of what is not met (`igra unmet`) | unmet.py | tests/unit/test_unmet.py::test_a_missing_committed_report_is_an_error_naming_it | tests/unit/test_unmet.py::test_a_verification_report_written_otherwise_is_an_error_naming_its_line |
+| reader: netlist | netlist.py | tests/unit/test_netlist.py::test_a_netlist_without_a_cell_or_with_a_line_the_reader_does_not_read_is_refused | tests/unit/test_netlist.py::test_a_garbled_block_is_refused_naming_the_line |
+| reader: ngspice's measurements | spice.py, simulate.py | tests/unit/test_readers.py::test_a_measurement_the_deck_does_not_hold_raises_naming_it | tests/unit/test_readers.py::test_a_measurement_printed_as_no_number_raises |
+| reader: OpenSTA's exit | opensta.py | tests/unit/test_readers.py::test_a_missing_script_raises | tests/unit/test_readers.py::test_a_tcl_error_in_opensta_raises_naming_the_script_the_status_and_what_it_printed |
+| reader: OpenSTA's path reports | opensta.py | tests/unit/test_readers.py::test_an_empty_report_is_refused_and_no_paths_found_is_none | tests/unit/test_readers.py::test_a_garbled_line_of_a_path_is_refused_naming_it |
+| reader: SPEF | signoff/spef.py | tests/unit/test_readers.py::test_a_spef_without_its_nets_or_units_is_refused | tests/unit/test_readers.py::test_a_garbled_line_of_the_second_net_or_the_header_is_refused_naming_it |
+| reader: write_sdc's SDC | signoff_spec.py | tests/unit/test_signoff_spec.py::test_an_sdc_without_a_command_is_refused | tests/unit/test_signoff_spec.py::test_an_sdc_continued_past_its_end_is_refused |
+| reader: `when` and function expressions | boolean.py, liberty/compare.py | tests/unit/test_readers.py::test_a_cell_compared_with_itself_has_no_difference_and_a_function_removed_is_one | tests/unit/test_readers.py::test_an_unparsable_when_or_function_among_good_ones_raises_naming_the_cell_and_pin |
+| reader: the kit's Liberty header | liberty/conventions.py | tests/unit/test_refusals.py::test_a_header_field_removed_is_refused_naming_the_file_and_field | tests/unit/test_refusals.py::test_a_header_number_garbled_is_refused_naming_the_file_and_field |
+| reader: the kit's LEF | kit.py | tests/unit/test_kit.py::test_nokit_lef_is_a_clear_error_and_no_area_is_guessed | tests/unit/test_kit.py::test_nokit_size_garbled_is_an_error |
+| merge of per-cell libraries | liberty/merge.py | tests/unit/test_refusals.py::test_a_library_without_a_cell_among_others_is_refused | tests/unit/test_refusals.py::test_a_truncated_library_among_others_is_refused_naming_its_cell |
+| the cache | cache.py | tests/unit/test_cache.py::test_a_file_that_is_not_a_cache_asks_for_a_rebuild | tests/unit/test_cache.py::test_a_garbled_row_asks_for_a_rebuild |
+| specification: bounds | bounds.py | tests/unit/test_bounds.py::test_a_malformed_specification_is_a_clear_error | tests/unit/test_bounds.py::test_a_bound_that_is_not_a_finite_number_is_refused |
+| specification: sign-off | signoff_spec.py | tests/unit/test_refusals.py::test_a_spec_key_or_section_removed_is_refused_naming_the_file_and_key | tests/unit/test_refusals.py::test_a_spec_number_garbled_is_refused_naming_the_file_and_key |
+| specification: target | unmet.py | tests/unit/test_unmet.py::test_a_missing_target_is_an_error_naming_it | tests/unit/test_unmet.py::test_a_target_with_a_key_removed_renamed_or_garbled_is_an_error_naming_it |
+| golden decks | tests/unit/test_golden_decks.py | tests/unit/test_golden_decks.py::test_a_golden_deck_removed_is_named | tests/unit/test_golden_decks.py::test_a_golden_deck_truncated_is_named |
+| layers | tests/unit/test_layers.py | tests/unit/test_layers.py::test_a_readme_without_its_layers_section_is_refused | tests/unit/test_layers.py::test_one_garbled_line_of_the_layers_block_among_good_ones_is_refused |
+| planted code bugs | tests/planted.py | tests/unit/test_mutations.py::test_a_patch_header_is_read_or_refused | tests/unit/test_mutations.py::test_a_patch_header_is_read_or_refused |
+| this list | tests/unit/test_gate_list.py | tests/unit/test_gate_list.py::test_a_list_without_its_table_or_a_row_is_refused | tests/unit/test_gate_list.py::test_a_garbled_row_or_a_test_that_does_not_exist_is_refused |
+
+Exit statuses on a pass and on a fail: `igra verify` (tests/sim/test_verify.py, 0 and 1; tests/unit/test_cli.py,
+2), `igra check-lib` (tests/unit/test_gates.py, 0, 1 and 2), `igra flow --path-check` (tests/sim/test_flow.py, 0
+and 1), `igra signoff` (tests/unit/test_bite_signoff.py, 0 and 1; tests/sim/test_signoff.py on the real flow),
+`igra unmet` (tests/unit/test_unmet.py, 0 and 2), and every error a command could not read or run is exit 2
+(tests/unit/test_cli.py).
+
 ## Layout
 
 Characterisation flows one way: netlist → recognise → arcs → stimulus → decks → measure → characterize
@@ -170,7 +239,8 @@ igra/decks/              SPICE deck templates (*.j2), a transient rendered from 
 igra/spice.py            libngspice by ctypes, one per process
 igra/simulate.py, pool.py, cache.py   one run (cache, engine, failed decks); process pool or Dask; SQLite
 igra/measure/            delay, capacitance and constraint measurement (search); the settled
-                         start (a constraint table's walk run once, its trials start from its state)
+                         start (a constraint table's walk run once, its trials start from its state);
+                         values.py reads a run's values (a missing or non-finite one is refused)
 igra/characterize.py     cells → tables
 igra/gate.py             the accuracy gate: tables → what the written library may hold (and what it leaves out)
 igra/report.py           a characterisation run's report (errors against the kit, left-out models, per cell)
@@ -207,9 +277,13 @@ tests/cases/             test inputs Igra's project wrote (altered netlists: tes
 tests/cases/decks/       golden decks of three cells, the characteriser's and the independent experiment's
                          (written by tests/decks.py, compared byte for byte by tests/unit/test_golden_decks.py)
 tests/cases/mutations/   planted code bugs: patches to igra/ (min for max, rise for fall, index_1 for
-                         index_2, a bound's comparison inverted...), each naming the tests that must
-                         catch it; tests/unit/test_mutations.py applies each to a copy of the
-                         repository (tests/planted.py), runs them there and prints the table
+                         index_2, a bound's comparison inverted...), each opening with "Deliberate test
+                         bug:" and what it plants, then naming the tests that must catch it;
+                         tests/unit/test_mutations.py applies each to a copy of the repository
+                         (tests/planted.py), runs them there and prints the table
+tests/cases/readers/     tool outputs and netlists the readers are tested on, whole and garbled
+tests/cases/signoff/     a real ORFS run's logs, metrics, synth_stat, routed netlist and SDC, and
+                         OpenSTA's sign-off output, for the sign-off gates' tests (origin in its README)
 tests/fixtures/          files from elsewhere, with origin and licence
 ```
 
