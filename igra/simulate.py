@@ -5,6 +5,7 @@ A failing deck is saved under the work folder and named in the exception, with w
 from __future__ import annotations
 
 import hashlib
+import math
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
@@ -13,6 +14,25 @@ from .spice import LIBNGSPICE, NgSpice, SpiceError
 
 
 HEAVY = 8   # Newton iterations per time point above which a run counts as heavy (a healthy one takes ~3)
+
+
+class MeasurementError(SpiceError):
+    """A measurement that a reading needs is missing from a run's values or is not a finite number."""
+
+
+def finite(x) -> bool:
+    """A finite number (a Boolean or a string is none)."""
+    return not isinstance(x, bool) and isinstance(x, (int, float)) and math.isfinite(x)
+
+
+def problem(values: dict, name: str, may_be_none: bool = False) -> str | None:
+    """What is wrong with measurement `name` among `values` (None: nothing)."""
+    if name not in values:
+        return f"measurement {name} is missing from the run's values"
+    v = values[name]
+    if v is None:
+        return None if may_be_none else f"measurement {name} found nothing"
+    return None if finite(v) else f"measurement {name} is {v!r}, not a finite number"
 
 
 @dataclass
@@ -108,6 +128,10 @@ class Simulator:
                                  int(result.iterations > HEAVY * result.timepoints)))
             values = dict(result.measures) | {NODE + n: v for n, v in result.final.items()}
             self.cache.put(self.key(deck), values)
+        unread = [p for c in levels if (p := problem(values, c.name))]   # a level missing or NaN is no pass
+        if unread:
+            more = f" ({len(unread)} such)" if len(unread) > 1 else ""
+            raise MeasurementError(unread[0] + more, deck=self.save_failed(deck), context=context)
         wrong = [c for c in levels if abs(values[c.name] - c.volts) > c.tolerance]
         if wrong:
             c = wrong[0]

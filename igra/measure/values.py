@@ -7,29 +7,9 @@ one, see NgSpice.run: a trial whose output never switched) may be None, never Na
 """
 from __future__ import annotations
 
-import math
+from ..simulate import LevelCheck, MeasurementError, Simulator, finite, problem
 
-from ..simulate import LevelCheck, Simulator
-from ..spice import SpiceError
-
-
-class MeasurementError(SpiceError):
-    """A measurement that a reading needs is missing from a run's values or is not a finite number."""
-
-
-def finite(x) -> bool:
-    """A finite number (a Boolean or a string is none)."""
-    return not isinstance(x, bool) and isinstance(x, (int, float)) and math.isfinite(x)
-
-
-def problem(values: dict, name: str, may_be_none: bool = False) -> str | None:
-    """What is wrong with measurement `name` among `values` (None: nothing)."""
-    if name not in values:
-        return f"measurement {name} is missing from the run's values"
-    v = values[name]
-    if v is None:
-        return None if may_be_none else f"measurement {name} found nothing"
-    return None if finite(v) else f"measurement {name} is {v!r}, not a finite number"
+__all__ = ["MeasurementError", "finite", "problem", "run", "value"]
 
 
 def value(values: dict, name: str, context: str = "", may_be_none: bool = False) -> float | None:

@@ -13,7 +13,7 @@ from igra.kit import Kit
 from igra.liberty import compare, shipped
 from igra.opensta import ToolError, parse_path, run_tcl
 from igra.signoff import spef
-from igra.simulate import Setup, Simulator
+from igra.simulate import LevelCheck, MeasurementError, Setup, Simulator
 from igra.spice import SpiceError
 from igra.verify.acceptance import read_annotation
 
@@ -311,6 +311,25 @@ def test_a_measurement_without_a_value_raises(sim):
         sim.run(deck, ["tr", "bad"], "planted rc")
     assert str(raised.value) == f"ngspice reported a failure: Error: Bad value. [planted rc]; deck saved at " \
                                 f"{raised.value.deck}"
+
+
+@pytest.mark.parametrize("level, error", [
+    (None, "measurement lv is missing from the run's values"),
+    (float("nan"), "measurement lv is nan, not a finite number"),
+    (float("inf"), "measurement lv is inf, not a finite number"),
+], ids=["removed", "nan", "inf"])
+def test_a_level_the_engine_checks_missing_or_not_a_number_is_refused_not_passed(sim, level, error):
+    """Simulator.run's own level check (every caller's, the independent experiment's and the judge's too): a
+    level it cannot compare is refused before the comparison, with the deck saved; one within its tolerance passes."""
+    deck = "* a deck answered from the cache\n.end\n"
+    check = LevelCheck("lv", 0.7, 0.05, "v(Q) after the clock")
+    sim.cache.put(sim.key(deck), {"tr": 1e-12, "lv": 0.72})
+    assert sim.run(deck, ["tr"], "planted", levels=(check,))["lv"] == 0.72
+    sim.cache.put(sim.key(deck), {"tr": 1e-12} | ({} if level is None else {"lv": level}))
+    with pytest.raises(MeasurementError) as raised:
+        sim.run(deck, ["tr"], "planted", levels=(check,))
+    assert str(raised.value) == f"{error} [planted]; deck saved at {raised.value.deck}"
+    assert raised.value.deck.read_text() == deck
 
 
 @pytest.mark.parametrize("printed, error", [

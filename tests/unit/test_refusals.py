@@ -187,8 +187,9 @@ def test_a_trials_measurement_garbled_is_refused_with_its_deck(bench, tmp_path, 
 def test_a_trial_with_its_level_in_the_start_removed_is_refused(bench, tmp_path):
     run = check_run(bench, "setup-switching")
     sim = replay(tmp_path, passing(run))
-    with pytest.raises((KeyError, SpiceError), match="start"):
+    with pytest.raises(MeasurementError) as raised:
         run.trial(sim, 100 * PS, None)
+    assert message(raised).startswith("measurement start") and message(raised).endswith(" is missing from the run's values")
     assert run.trials == []
 
 
@@ -217,19 +218,16 @@ def test_one_garbled_level_or_measurement_of_a_delay_run_among_good_ones_is_refu
     task = delay.delay_task(bench, _measured_walk(), 10.0, 1.0, PACE, "planted")
     with pytest.raises(SpiceError) as raised:
         task(replay(tmp_path, _delay_values(bench) | {name: bad}))
-    if name in {c.name for c in task.levels} and not math.isnan(bad):
-        # an infinite level is past any tolerance: the level check itself fails
-        assert message(raised).startswith(f"the cell did not follow the plan: v(QN) ") and f"is {bad} V" in message(raised)
-    else:
-        assert type(raised.value) is MeasurementError
-        assert str(raised.value) == f"{garbled(name, bad)} [planted]; deck saved at {raised.value.deck}"
+    assert type(raised.value) is MeasurementError          # a level too: refused before it is compared
+    assert str(raised.value) == f"{garbled(name, bad)} [planted]; deck saved at {raised.value.deck}"
 
 
 @pytest.mark.parametrize("name", ("v1_qn", "pre2", "d2"))
 def test_one_level_or_measurement_of_a_delay_run_removed_is_refused(bench, tmp_path, name):
     task = delay.delay_task(bench, _measured_walk(), 10.0, 1.0, PACE, "planted")
-    with pytest.raises((KeyError, SpiceError), match=name):
+    with pytest.raises(MeasurementError) as raised:
         task(replay(tmp_path, without(_delay_values(bench), name)))
+    assert message(raised) == f"measurement {name} is missing from the run's values"
 
 
 def test_a_garbled_run_from_the_cache_is_refused_not_rerun(bench, tmp_path):
@@ -282,8 +280,9 @@ def test_a_settled_start_with_a_garbled_level_is_refused(bench, tmp_path):
 
 
 def test_a_settled_start_with_a_level_removed_is_refused(bench, tmp_path):
-    with pytest.raises((KeyError, SpiceError), match="v1_qn"):
+    with pytest.raises(MeasurementError) as raised:
         _settling(bench, tmp_path, without(SETTLED, "v1_qn"))
+    assert message(raised) == "measurement v1_qn is missing from the run's values"
 
 
 def _two_histories(bench: Bench) -> TableTask:
