@@ -26,7 +26,7 @@ from .signoff.judge import JudgeError
 from .signoff.spef import SpefError
 from . import signoff_spec
 from .opensta import ToolError
-from .verify import acceptance, pathcheck
+from .verify import acceptance, independent, pathcheck
 from .verify.faults import TOLERANCE, check_library
 from .netlist import NetlistError
 from .pool import EXECUTORS
@@ -217,11 +217,12 @@ def _flow(args) -> int:
         print(f"igra: error: {exc}", file=sys.stderr)
         return 2
     if args.path_check:
-        ch = Characterizer(Options(cells=[], flavour=args.flavour, work=Path(args.work)))
         try:   # a path check that cannot run ends the flow (exit 2), after what acceptance found
+            flavour, corner = independent.corner_of(lib, args.flavour, args.corner)
+            ch = Characterizer(Options(cells=[], flavour=flavour, corner=corner, work=Path(args.work)))
             rows = pathcheck.check(ch.kit, ch.shape, [lib])
             worst = pathcheck.worst_error(rows)
-        except (pathcheck.PathCheckError, ToolError, SpiceError) as exc:
+        except (pathcheck.PathCheckError, ToolError, SpiceError, ValueError) as exc:
             print("\n".join(lines))
             print(f"igra: error: path check: {exc}", file=sys.stderr)
             return 2
@@ -306,7 +307,6 @@ def _check_lib(args) -> int:
 
 
 def _verify(args) -> int:
-    from .verify import independent
     results = {}
     for path in args.libraries:
         try:
@@ -456,7 +456,10 @@ def parser() -> argparse.ArgumentParser:
     f.add_argument("--out", default="work/flow", help="folder for the SDF, the logs and the Yosys script")
     f.add_argument("--path-check", action="store_true",
                    help="also simulate the worst setup path at transistor level and compare with OpenSTA")
-    f.add_argument("--flavour", default="R", choices=FLAVOURS, help="with --path-check: the netlists' flavour")
+    f.add_argument("--flavour", choices=FLAVOURS,
+                   help="with --path-check: the netlists' flavour (default: the one the library's name gives)")
+    f.add_argument("--corner", choices=CORNERS,
+                   help="with --path-check: the model card's corner (default: the one the library's name gives)")
     f.add_argument("--work", default="work")
     f.set_defaults(func=_flow)
 

@@ -106,9 +106,9 @@ SAMPLE_TT = Path(__file__).parents[2] / "samples" / "asap7_R_TT" / "igra_asap7_R
 ROW = re.compile(r"^ +(\S+) (rise|fall): OpenSTA +(-?[\d.]+) ps, ngspice +(-?[\d.]+) ps$", re.M)
 
 
-def _igra_flow(lib: Path, out: Path):
+def _igra_flow(lib: Path, out: Path, *corner: str):
     return subprocess.run([sys.executable, "-m", "igra.cli", "flow", "--lib", str(lib), "--out", str(out), "--path-check",
-                           "--work", str(out / "work")], capture_output=True, text=True)
+                           "--work", str(out / "work"), *corner], capture_output=True, text=True)
 
 
 def _path_check_line(stdout: str) -> str:
@@ -118,7 +118,7 @@ def _path_check_line(stdout: str) -> str:
 
 def test_worst_setup_path_at_transistor_level_agrees_with_opensta_and_the_flow_exits_0(merged, tmp_path):
     from igra.verify import pathcheck
-    r = _igra_flow(merged, tmp_path)
+    r = _igra_flow(merged, tmp_path, "--flavour", "R", "--corner", "TT")     # the CI library's name gives neither
     assert r.returncode == 0, r.stdout + r.stderr
     assert not re.search(r"^FAIL", r.stdout, re.M)
     worst = re.fullmatch(r"ok    path check, transistor level against OpenSTA, worst stage (\d+\.\d) % \(the "

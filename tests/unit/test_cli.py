@@ -132,3 +132,16 @@ def _made(error):
         exc = error.__new__(error)
         Exception.__init__(exc, f"{error.__name__} planted in a test")
         return exc
+
+
+def test_a_path_check_on_a_library_whose_name_gives_no_corner_exits_2_before_any_run(tmp_path):
+    """The path check simulates the kit at the library's own flavour and corner, read from its name or given;
+    a library that says neither is not checked against a corner guessed for it."""
+    sample = Path(__file__).parents[2] / "samples" / "asap7_R_TT" / "igra_asap7_R_TT.lib"
+    lib = tmp_path / "mine.lib"
+    lib.write_text(sample.read_text().replace("library (igra_asap7_R_TT)", "library (mine)", 1))
+    r = igra("flow", "--lib", str(lib), "--out", str(tmp_path / "flow"), "--path-check", "--work", str(tmp_path / "w"))
+    assert r.returncode == 2
+    assert r.stderr == (f"igra: error: path check: {lib}: the library's name does not say its flavour and corner: "
+                        "give --flavour and --corner\n")
+    assert not (tmp_path / "w").exists()

@@ -40,7 +40,7 @@ igra characterize --cells A,B --flavour R[,L,SL] --corner TT[,FF,SS] --out DIR \
                   [--outlier-points 3] [--executor dask [--scheduler ADDRESS]] [--rebuild-cache]
 igra report DIR/report.json [--plots DIR]                           # error histograms (text, PNG)
 igra merge A.lib B.lib ... --out LIB                                # one library from per-cell files
-igra flow --lib LIB [--path-check]                                  # OpenSTA pipeline, SDF, Yosys, path check
+igra flow --lib LIB [--path-check [--flavour F --corner C]]        # OpenSTA pipeline, SDF, Yosys, path check
 igra check-lib LIB --against REF                                    # a library against a reference model
 igra corners DIR... --out MD                                        # corners and flavours beside each other and the kit
 igra signoff [--designs counter,pipeline] [--report MD] [--jobs N]  # ORFS through layout, then OpenSTA at every scene
