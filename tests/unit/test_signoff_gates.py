@@ -30,10 +30,16 @@ PORTS = sta.ports_read([s for s in sta.sections(LOG) if s.marker == "port"], str
 
 
 # --- what the flow leaves: the counter's run (tests/cases/signoff/flow, as ORFS lays it out) --------------------
+# the routed netlist of that run is tests/cases/counter_routed.v, below its one line of origin
+ROUTED_TEXT = (CASES / "counter_routed.v").read_text().split("\n", 1)[1]
+
+
 def _flow(tmp_path: Path) -> orfs.FlowRun:
-    """A copy of the counter's flow folder, to remove or garble a file of."""
+    """A copy of the counter's flow folder (its routed netlist put in place), to remove or garble a file of."""
     shutil.copytree(SIGNOFF / "flow", tmp_path / "flow")
-    return orfs.FlowRun("counter", "asap7", tmp_path / "flow", tmp_path / "none.lib", 0.0)
+    run = orfs.FlowRun("counter", "asap7", tmp_path / "flow", tmp_path / "none.lib", 0.0)
+    run.netlist.write_text(ROUTED_TEXT)
+    return run
 
 
 def _file(run: orfs.FlowRun, kind: str, name: str) -> Path:
@@ -127,11 +133,11 @@ def test_instances_of_a_routed_netlist():
     assert found == {"count[0]$_SDFFE_PP0P_": ("DFFHQNx1_ASAP7_75t_R", {"CLK": "clknet_0_clk", "D": "_015_", "QN": "_000_"}),
                      "clkload0": ("BUFx2_ASAP7_75t_R", {"A": "clknet_0_clk"}),
                      "_053_": ("INVx1_ASAP7_75t_R", {"A": "_000_", "Y": "y"})}
-    routed = orfs.instances((SIGNOFF / "flow" / "results" / "asap7" / "counter" / "base" / "6_final.v").read_text())
+    routed = orfs.instances(ROUTED_TEXT)
     assert len(routed) == 65 and routed["count[7]$_SDFFE_PP0P_"][0] == "DFFHQNx1_ASAP7_75t_R"
 
 
-ROUTED = SIGNOFF / "flow" / "results" / "asap7" / "counter" / "base" / "6_final.v"
+ROUTED = CASES / "counter_routed.v"
 # how the routed netlist is garbled → the line named, and what is said of it
 GARBLED_NETLIST = {
     "empty": (lambda text: "", "line 1: the netlist does not end with its module's endmodule"),
@@ -150,7 +156,7 @@ GARBLED_NETLIST = {
 def test_a_garbled_routed_netlist_raises_naming_the_line(case, tmp_path):
     run = _flow(tmp_path)
     garble, message = GARBLED_NETLIST[case]
-    run.netlist.write_text(garble(ROUTED.read_text()))
+    run.netlist.write_text(garble(ROUTED_TEXT))
     with pytest.raises(orfs.FlowError) as found:
         flow_gates(run, SPEC, COUNTER, PORTS)
     assert str(found.value).startswith(f"{run.netlist} {message}: "), found.value
@@ -473,7 +479,7 @@ def test_an_opensta_warning_among_the_sections_fails_its_gate(tmp_path):
     warned = _before_line(warned, 0, "Found 0 partially", "Warning: planted 4.\n")
     t = replace(_read(warned), held=read_sdc((SIGNOFF / "held_counter.sdc").read_text()), script=_script(tmp_path))
     assert t.worst == _read(LOG).worst and t.limits == _read(LOG).limits
-    gates = {g.what: g.failures for g in timing_gates(SPEC, COUNTER, t, orfs.instances(ROUTED.read_text()))}
+    gates = {g.what: g.failures for g in timing_gates(SPEC, COUNTER, t, orfs.instances(ROUTED_TEXT))}
     assert gates == {"OpenSTA prints no warning": ("Warning: planted 4.", "Warning: planted 2.", "Warning: planted 1.",
                                                    "Error: planted 3."),
                      "every driver of a net annotated by the SPEF": (),
