@@ -210,7 +210,7 @@ def judge_paths(spec: Spec, res: DesignSignoff, igra_libraries: dict[str, Path],
         scene, setup = judged_scene(spec, res.design, scene_name, flavour, folder)
         path = res.igra.worst[(scene_name, check)]
         sim = judge.simulate(path, res.flow.instances, wiring, scene, setup, jobs, res.flow.spef.name)
-        (folder / f"{res.design.name}-{scene_name}-{check}.sp").write_text(sim.deck)   # to rerun by hand
+        (folder / f"{res.design.name}-{scene_name}-{check}.sp").write_text(sim.deck)   # to rerun alone in ngspice
         out.append(judge.judge(check, path, res.kit.again.get((scene_name, check)), sim, res.flow.instances,
                                igra_libraries[scene.kit.corner], scene, setup))
     return out

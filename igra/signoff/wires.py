@@ -1,4 +1,4 @@
-"""The wire experiment of RC corners ("Effect on One Path") on a routed design: its SPEF scaled by hand in the spec's cases
+"""The wire experiment of RC corners ("Effect on One Path") on a routed design: its SPEF scaled by Igra (spef.scaled) in the spec's cases
 (capacitance alone, or capacitance and resistance together, 20 % down or up), the setup slack at the scene
 that signs setup off and the hold slack at the one that signs hold off, each with Igra's libraries.
 
