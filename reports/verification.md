@@ -1,6 +1,6 @@
 # Independent verification of Igra's libraries (`igra verify`)
 
-Made by `igra verify samples/asap7_R_TT/igra_asap7_R_TT.lib samples/asap7_R_FF/igra_asap7_R_FF.lib samples/asap7_R_SS/igra_asap7_R_SS.lib --points 3 --jobs 3 --report reports/verification.md`. Each entry is checked by an experiment of its own (igra/verify/independent/: its own deck, stimulus planned on the library's own description of the cell, its own measurements), sharing with the characteriser only the netlist reader, the kit and the engine (ngspice, the pool). Delays and transitions: direct runs off the grid against OpenSTA, within 5 % of the worst condition the group covers; capacitances within 10 % over every input assignment and stored value; constraints and pulse widths at grid points: value + δ passes under every condition (and every history before the release of an asynchronous pin), value − δ fails under one, δ = max(2 ps, 5 %); a pulse must reach within 10 % of its rail at the pin. Distance: |library − independent| (the independent threshold by bisection, to 2δ/32). Rows marked "(worst of the conditional groups)" count tables, each compared at every grid point with the largest of its conditional siblings (no simulation).
+Made by `igra verify samples/asap7_R_TT/igra_asap7_R_TT.lib samples/asap7_R_FF/igra_asap7_R_FF.lib samples/asap7_R_SS/igra_asap7_R_SS.lib --points 3 --jobs 3 --report reports/verification.md`. Each entry is checked by an experiment of its own (igra/verify/independent/: its own deck, stimulus planned on the library's own description of the cell, its own measurements), sharing with the characteriser only the netlist reader, the kit and the engine (ngspice, the pool). Delays and transitions: direct runs off the grid against OpenSTA, within 5 % of the worst condition the group covers; capacitances within 10 % over every input assignment and stored value; constraints and pulse widths at grid points: value + δ passes under every condition (and every history before the release of an asynchronous pin), value − δ fails under one, δ = max(2 ps, 5 %); a pulse must reach within 10 % of its rail at the pin. Distance: |library − independent| (the independent threshold by bisection, to 2δ/32). Rows marked "(worst of the conditional groups)" count tables, each compared at every grid point with the largest of its conditional siblings (no simulation; where their grids differ, at the points they share, their number said; sharing none, the table is inconsistent).
 
 ## R_TT (igra_asap7_R_TT.lib): 146 of 147 consistent
 
