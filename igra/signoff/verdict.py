@@ -397,7 +397,7 @@ def wire_report(spec: Spec, results: list[DesignSignoff]) -> list[str]:
         setup, hold = (wires.signing_scene(spec, c) for c in ("setup", "hold"))
         first = res.wires[0]
         lines += ["", f"## The wire experiment of RC corners, \"Effect on One Path\" ({res.design.name})", "",
-                  f"The routed {res.design.name}'s SPEF scaled by hand, timed with Igra's libraries: setup at "
+                  f"The routed {res.design.name}'s SPEF scaled by Igra (spef.scaled), timed with Igra's libraries: setup at "
                   f"{setup}, hold at {hold}. The paths: setup {first.setup.startpoint} → {first.setup.endpoint}, "
                   f"hold {first.hold.startpoint} → {first.hold.endpoint} (the worst of the typical case, timed "
                   "again in each case).", ""]

@@ -157,7 +157,7 @@ def test_a_path_net_loaded_more_for_opensta_than_for_ngspice_puts_the_judge_just
                         f"within ({100 * max(r.error for r in inside):.1f} %)")
 
 
-def test_the_wire_experiment_goes_the_way_reference_004_states(signoff):
+def test_the_wire_experiment_goes_the_way_rc_corners_effect_on_one_path_states(signoff):
     spec, _, results, _ = signoff
     res = next(r for r in results if r.design.name == spec.wire_design)
     data = [r for r in res.wires if r.scope == "data"]

@@ -107,11 +107,11 @@ def written_by_igra(lib: iv.Library, folder: Path) -> Path:
     return path
 
 
-@pytest.fixture(scope="module", params=("by-hand", "by-igra"))
+@pytest.fixture(scope="module", params=("as-written", "by-igra"))
 def sta(request, case, tmp_path_factory) -> dict[str, dict]:
     """OpenSTA's (delay, transition) per direction at each point, asked as the off-grid check asks it,
-    of the case as written by hand and as Igra's writer writes its tables."""
-    lib = case if request.param == "by-hand" else iv.Library.read(written_by_igra(case, tmp_path_factory.mktemp("w")))
+    of the case as written and as Igra's writer writes its tables."""
+    lib = case if request.param == "as-written" else iv.Library.read(written_by_igra(case, tmp_path_factory.mktemp("w")))
     return dict(zip(POINTS, iv_interpolation.sta_delays(lib, timing(lib), list(POINTS.values()))))
 
 

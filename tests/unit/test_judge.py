@@ -260,7 +260,7 @@ AS_STATED = ([1.3938, 1.3969, 1.3822, 1.3705, 1.3660], [0.4976, 0.4955, 0.5129, 
     ("setup", 1, 1.3938 + 1e-4, None), ("setup", 1, 1.3938 - 1e-4, "setup slack is largest with C low"),
     ("hold", 1, 0.4976 - 1e-4, None), ("hold", 1, 0.4976 + 1e-4, "hold slack is smallest with C low"),
     ("hold", 4, 0.5283 + 1e-4, None), ("hold", 4, 0.5283 - 1e-4, "hold slack is largest with C high")])
-def test_the_direction_gate_fails_just_past_reference_004s_order_and_passes_just_inside(check, index, value, complaint):
+def test_the_direction_gate_fails_just_past_rc_corners_order_and_passes_just_inside(check, index, value, complaint):
     setup, hold = (list(x) for x in AS_STATED)
     assert wires.direction(_rows(setup, hold)) == []
     (setup if check == "setup" else hold)[index] = value

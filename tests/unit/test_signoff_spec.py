@@ -28,13 +28,13 @@ SPEC = signoff_spec.load()
 REFERENCE_PAIRS = {"setup": ("SS", {"RCworst", "Cworst"}), "hold": ("FF", {"RCbest", "Cbest"})}
 
 
-# RC corners, "Effect on One Path": the wires scaled by hand in five cases, (case, C factor, R factor) in
+# RC corners, "Effect on One Path": the wires scaled by Igra in five cases, (case, C factor, R factor) in
 # its table's order.
 REFERENCE_WIRE_CASES = [("C low", 0.8, 1.0), ("C and R low", 0.8, 0.8), ("typical", 1.0, 1.0), ("C high", 1.2, 1.0),
                         ("C and R high", 1.2, 1.2)]
 
 
-def test_the_wire_experiment_scales_the_cases_of_reference_004_on_the_pipeline():
+def test_the_wire_experiment_scales_the_cases_of_rc_corners_on_the_pipeline():
     assert [(c.name, c.c, c.r) for c in SPEC.wire_cases] == REFERENCE_WIRE_CASES
     assert SPEC.wire_design == "pipeline"
 

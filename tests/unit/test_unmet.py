@@ -1,5 +1,5 @@
 """reports/unmet.md is what `igra unmet` writes from the committed files now (exit 0), so a row can neither be
-missing nor outlive its figure; and each derivation of igra/unmet.py on small hand-written cases
+missing nor outlive its figure; and each derivation of igra/unmet.py on small cases written for the tests
 (tests/cases/unmet): a cell not built, a table kind not built, a planted fault without its test, a model
 left out of a written library, the sign-off figures just past and just inside their bounds, the parallel
 efficiency measured or not; and every reader of a committed report on the report removed and garbled (a

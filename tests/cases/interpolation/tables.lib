@@ -1,5 +1,5 @@
 /*
-  Written by hand for Igra's tests (tests/unit/test_bite_interpolation.py): one inverter whose every
+  Written for Igra's tests (tests/unit/test_bite_interpolation.py): one inverter whose every
   table is 4 slews (index_1) by 3 loads (index_2), both unequally spaced, all twelve values distinct
   and no plane through them, so index_1 read as index_2, rows read as columns or an extrapolation
   taken for an interpolation gives other numbers. The driver waveform's rows are not proportional to

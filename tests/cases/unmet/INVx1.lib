@@ -1,4 +1,4 @@
-/* A hand-written case: a per-cell file beside a library that holds the same cell (tests/unit/test_unmet.py). */
+/* A case written for the tests: a per-cell file beside a library that holds the same cell (tests/unit/test_unmet.py). */
 library (unmet_case_inv) {
   cell (INVx1_ASAP7_75t_R) {
     pin (Y) {

@@ -1,4 +1,4 @@
-/* A hand-written case: cells holding some table kinds each (tests/unit/test_unmet.py). */
+/* A case written for the tests: cells holding some table kinds each (tests/unit/test_unmet.py). */
 library (unmet_cases) {
   cell (DFFHQNx1_ASAP7_75t_R) {
     leakage_power () {

@@ -327,7 +327,7 @@ Each worst path of Igra's timing, stage by stage (a pin's delay is the net to it
 
 ## The wire experiment of RC corners, "Effect on One Path" (pipeline)
 
-The routed pipeline's SPEF scaled by hand, timed with Igra's libraries: setup at SS, hold at FF. The paths: setup l5 → y, hold rst_n → r1 (the worst of the typical case, timed again in each case).
+The routed pipeline's SPEF scaled by Igra (spef.scaled), timed with Igra's libraries: setup at SS, hold at FF. The paths: setup l5 → y, hold rst_n → r1 (the worst of the typical case, timed again in each case).
 
 Scaled: the data nets of the worst setup and hold paths.
 

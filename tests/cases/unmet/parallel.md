@@ -1,6 +1,6 @@
 # Parallel efficiency
 
-`python bench/parallel.py --report reports/parallel.md` on a host of 8 vCPUs (a hand-written case).
+`python bench/parallel.py --report reports/parallel.md` on a host of 8 vCPUs (a case written for the tests).
 
 | workers | wall s | runs/s | runs/s/core | efficiency | overhead | machine |
 |---|---|---|---|---|---|---|

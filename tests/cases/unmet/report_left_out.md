@@ -1,4 +1,4 @@
-# A hand-written characterisation report, R TT
+# A characterisation report written for the tests, R TT
 
 - kit: ASAP7 R flavour, TT corner, extracted netlist (asap7sc7p5t_28_R.sp)
 

@@ -1,4 +1,4 @@
-# A hand-written characterisation report, R FF
+# A characterisation report written for the tests, R FF
 
 - kit: ASAP7 R flavour, FF corner, extracted netlist (asap7sc7p5t_28_R.sp)
 

@@ -1,4 +1,4 @@
-# Sign-off through layout (a hand-written case)
+# Sign-off through layout (a case written for the tests)
 
 ## The transistor-level judge
 
