@@ -11,7 +11,6 @@
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
 from types import SimpleNamespace
 
 import pytest
@@ -25,11 +24,12 @@ from igra.liberty.conventions import read_conventions
 from igra.measure import constraint, delay, followed, settled
 from igra.measure.constraint import CheckRun, Scenario, TableTask
 from igra.report import CHECK_FLOOR, table_errors
-from igra.simulate import NODE, Setup, Simulator
+from igra.simulate import NODE
 from igra.spice import SpiceError
 from igra.stimulus import Pace, Step, Walk
 from igra.verify.offgrid import Point
 from igra.waveform import InputShape
+from replay import replay
 
 PS = 1e-12
 EPS = 1e-6                        # how far past or inside a limit (of the limit, or of VDD for a level)
@@ -53,21 +53,6 @@ def bench(kit) -> Bench:
     conv = read_conventions(kit.shipped_liberty("SEQ"))
     return Bench("DFFx1", ("CLK", "D", "QN", "VDD", "VSS"), "VDD", "VSS", ".subckt DFFx1 CLK D QN VDD VSS\n.ends\n",
                  kit.model_card, kit.corner, conv.nom_temperature, InputShape(conv), ("QN",))
-
-
-@dataclass
-class Replay(Simulator):
-    """A simulator that runs nothing: each deck it is asked for returns the next of `answers`, and its
-    levels are checked as any run's are."""
-    answers: list = field(default_factory=list)
-
-    def cached(self, deck: str, measures: list[str], final: bool = False) -> dict:
-        return self.answers.pop(0)
-
-
-def replay(tmp_path, *answers: dict) -> Replay:
-    setup = Setup(tmp_path / "models.pm", tmp_path / "models.osdi", tmp_path / "cache.sqlite", tmp_path / "failed")
-    return Replay(setup, answers=list(answers))
 
 
 # --- a constraint run's verdict --------------------------------------------------------------------------------

@@ -38,10 +38,11 @@ from igra.measure.constraint import BOUND, FIRST_STEP, CheckRun, Scenario, Table
 from igra.measure.values import MeasurementError
 from igra.repository import REPO
 from igra.signoff_spec import SpecError
-from igra.simulate import NODE, Setup, Simulator
+from igra.simulate import NODE
 from igra.spice import SpiceError
 from igra.stimulus import Pace, Step, Walk
 from igra.waveform import InputShape
+from replay import replay
 
 PS = 1e-12
 NAN, INF = float("nan"), float("inf")
@@ -74,21 +75,6 @@ def bench(kit, conventions) -> Bench:
     """A flip-flop's ports and the kit's conventions; no run is simulated, so the cell itself is empty."""
     return Bench("DFFx1", ("CLK", "D", "QN", "VDD", "VSS"), "VDD", "VSS", ".subckt DFFx1 CLK D QN VDD VSS\n.ends\n",
                  kit.model_card, kit.corner, conventions.nom_temperature, InputShape(conventions), ("QN",))
-
-
-@dataclass
-class Replay(Simulator):
-    """A simulator that runs nothing: each deck it is asked for returns the next of `answers` (as if from
-    the cache), its levels checked as any run's are."""
-    answers: list = field(default_factory=list)
-
-    def cached(self, deck: str, measures: list[str], final: bool = False) -> dict:
-        return self.answers.pop(0)
-
-
-def replay(tmp_path, *answers: dict) -> Replay:
-    setup = Setup(tmp_path / "models.pm", tmp_path / "models.osdi", tmp_path / "cache.sqlite", tmp_path / "failed")
-    return Replay(setup, answers=list(answers))
 
 
 def without(values: dict, name: str) -> dict:
